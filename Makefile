@@ -18,7 +18,7 @@ THERM_PRESET ?= 18
 
 export TMPDIR := /tmp
 
-.PHONY: all build schematics netlist rtl test logic loop loop-behavioural ring plots clean
+.PHONY: all build netlist rtl test logic loop loop-behavioural ring plots clean
 
 all: ring loop plots
 
@@ -30,11 +30,6 @@ build: netlist rtl
 # xschem exits 1 without a netlist where HOME has no .xschem folder.
 
 netlist: $(NETLISTS)
-
-# The schematics are written by cells/generate and committed; tests/
-# test_schematics.py fails when a committed one differs from the generator's.
-schematics:
-	$(PYTHON) cells/generate
 
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	@mkdir -p build/cells $(HOME)/.xschem
