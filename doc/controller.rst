@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. controller.rst: PLL controller ports, sequence and registers
+.. controller.rst: PLL controller datasheet
 .. ----------------------------------------------------------------------------
 
 PLL controller
@@ -9,33 +9,152 @@ PLL controller
 ---------
 
 pll_ctrl is synthesisable SystemVerilog clocked by the reference (clk_ref),
-with an asynchronous active-low reset (rst_n). This version holds the start-up
-into tracking, the thermometer tracking logic, lock detection and the register
-block. Band search, gain calibration, standby and loss of reference are not
-in it yet, so the band and pump codes come from the register block.
+with an asynchronous active-low reset (rst_n). Two small blocks run from the
+feedback clock (clk_fb, the ring divided by 8): a counter of feedback edges,
+which crosses into the reference domain in Gray code, and the loss-of-reference
+detector with the pump enable. The blocks are listed below.
 
-After reset the bias and ring are enabled at the first reference edge with
-vctrl parked at vmid. START_CYCLES reference cycles later the working band
-and thermometer codes are loaded from their registers and park is released.
-The PFD, divider and pumps are released together on the following falling
-reference edge, so the first rising edge that the PFD sees comes half a
-period after its reset has gone.
+=================  ==========================================================
+Module             Function
+=================  ==========================================================
+pll_ctrl           top, PFD and divider release on the falling reference edge
+ctrl_sequence      start, band search, calibration, track entry and standby
+ctrl_count         feedback edge counter with Gray crossing and count window
+ctrl_refloss       loss-of-reference flag and pump enable (feedback domain)
+ctrl_gain          pump code from the calibration counts
+ctrl_track         thermometer tracking with hold-off
+ctrl_lock          lock detection from the PFD window
+ctrl_registers     register block
+=================  ==========================================================
 
-While tracking, each comparator decision moves the thermometer by one leg and
-starts a hold-off. Above (vctrl above vhigh) adds a leg and below removes one.
-Before the first Locked the legs switch at once (ramp low) and the hold-off is
-128 reference cycles. From the first Locked on, ramp is high and the hold-off
-is the time in the hold-off register at the frequency in the reference
-frequency register. A decision that would step past 0 or 31 legs holds the
-code and sets cal_fail, which stays set until it is cleared through the status
-register. The band never changes while tracking.
+Every time that the sequence waits (start, settling, restart, locked
+hold-off) is given in ns and turned into reference cycles without a divider.
+A timer adds 1000 each cycle and the wait ends when the sum reaches the time
+in ns times the reference frequency register in MHz. A count window of N
+cycles is a limit of N times 1000.
+
+Every enable that reaches an analog block (osc_en, bias_en, park, pfd_rst)
+comes straight from a flop. pfd_rst is released on the falling reference
+edge, so the first rising edge that the PFD sees comes half a period after
+its reset has gone.
+
+2. Sequence
+-----------
+
+2.1 Normal operation
+~~~~~~~~~~~~~~~~~~~~
+
+After reset the codes are at mid-scale (band 8, 16 legs, pump code 3), the
+bias, ring and pumps are off, the outputs are gated and the PFD and divider
+are held. At the first reference edge the bias and ring are enabled with
+vctrl parked at vmid, and the start wait (start register, 1 µs) begins.
+
+The band search then runs from the top bit. For each bit the trial band has
+that bit set, the ring settles for 50 ns, and the feedback edges are counted
+over 64 reference cycles. A count above 64 means the ring is faster than
+8 × fref and the bit is cleared. The search ends with
+f(b) ≤ 8 × fref < f(b+1) to within the count resolution, so a last step
+counts bands b and b+1 over 256 cycles each and keeps the one whose count is
+nearer to 256 (b on a tie). At band 15 the second count is skipped. The PFD and
+divider run during the search and calibration, with the pumps off and vctrl
+parked.
+
+Gain calibration counts the feedback edges at 8 and at 24 legs, over 256
+cycles each. The difference d is 512 × leg step / fref, so d × fref is
+512 times the leg step in MHz. The pump code is the code k whose scale,
+0.5 × 4^(k/7), brings scale × leg step nearest to the value that code 2 gives
+at the leg step in the leg register (25.0 MHz at reset). The comparison is
+made against thresholds at the geometric midpoints of the scale table, one a
+cycle, with no divider. The thresholds are listed below as ratios of the
+measured leg step to the leg register.
+
+=========  ==================  ==========================================
+Boundary   Ratio               Decision
+=========  ==================  ==========================================
+high       above 1.709         cal_fail, code 0
+0 / 1      1.346               code 0 above, code 1 below
+1 / 2      1.104
+2 / 3      0.906
+3 / 4      0.743
+4 / 5      0.610
+5 / 6      0.500
+6 / 7      0.410               code 6 above, code 7 below
+low        below 0.316         cal_fail, code 7
+=========  ==================  ==========================================
+
+The two end thresholds are where the end codes leave the loop gain more than
+15% from its target. A zero or negative difference (no leg step, or no
+feedback) falls below the low threshold. In every case the sequence goes on to
+tracking with the code it has.
+
+Tracking starts with 16 legs. The PFD and divider are held for one cycle and
+released together on the next falling reference edge, park is released, and
+both pumps are enabled at the first rising feedback edge after the release.
+Each comparator decision then steps the thermometer by one leg and starts a
+hold-off. Above (vctrl above vhigh) adds a leg and below removes one. Before
+the first Locked the legs switch at once and the hold-off is 128 reference
+cycles. From the first Locked on, ramp is high and the hold-off is the hold-off
+register. A decision that would step past 0 or 31 legs holds the code and sets
+cal_fail. The band never changes while tracking.
 
 Locked is asserted on the 32nd consecutive reference cycle with inside_window
-high and drops after any cycle with it low. The outputs are gated from reset
-until the first Locked, which comes well after the ring has settled, and then
-stay open when Locked drops.
+high and dropped after any cycle with it low. Locked also needs pump_en, so it
+falls with the pumps. The outputs (out_en) and the leg ramp open at the first
+Locked after reset or standby exit and stay open until standby entry or reset.
 
-2. Ports
+2.2 Bring-up
+~~~~~~~~~~~~
+
+A write to the bring-up register with bit 15 set, made before the start wait
+ends, loads its band, legs and pump code and goes from start straight to
+tracking, skipping the search and calibration. With bit 14 also set the start
+wait is skipped as well. The sequencer sees the write in the cycle in which
+it is made, so a write held from reset to the first reference edge starts
+tracking at that edge. The closed-loop bench starts this way (Section 7).
+
+2.3 Standby
+~~~~~~~~~~~
+
+The standby input is a level and is synchronised by two flops, after which
+out_en falls at the next reference edge (the converters gate their outputs at
+a clock edge). The pumps and PFD stop at the falling edge one and a half
+cycles later, and the ring at the rising edge after it. The codes and the charge on C_I are held, park is off and
+the bias stays on.
+
+On exit the ring restarts and the sequencer waits 20 ns. If either comparator
+then reports vctrl out of the window, vctrl is parked at vmid until both are
+quiet, for at most 128 cycles. The PFD and divider are then released together
+on a falling reference edge, the pumps follow at the first feedback edge, and
+the comparators are ignored for one hold-off. A standby that interrupts the
+start, search or calibration is followed by that step again from its
+beginning (the search from its top bit, the calibration from 8 legs).
+
+2.4 Loss of reference
+~~~~~~~~~~~~~~~~~~~~~
+
+A toggle flop clocked by the reference is sampled on the falling feedback
+edge, which in lock lies half a period away from the reference edge, and
+compared on the rising edge with the sample before. Each rising feedback edge
+without a change is counted, and the flag (ref_lost) rises at the second in a
+row while the pumps run, or the eighth otherwise. Sampling the reference level
+itself would not work, because in lock the feedback edges sit on the
+reference edges and would read the same level every cycle. In lock the flag
+rises two feedback cycles after the missing reference edge, and at most three
+at any phase of the feedback. While the pumps are off the search may run the
+feedback up to about 3.6 times the reference, which the longer count allows
+for. After each release the short count waits for a first change of the
+toggle, since the samples restart from zero.
+
+The flag clears both pumps asynchronously, and with them Locked, without a
+reference edge. The pumps then stay off until the sequencer has released the
+PFD and divider again. When the reference returns, the flag falls at the next
+change of the toggle and reaches the reference domain through two flops. A
+search or calibration step is then run again from the beginning of its group,
+and tracking restarts with the PFD and divider released on one falling edge
+and the comparators ignored for one hold-off. A count window is taken two
+cycles after it closes, so a loss inside the window always aborts the step.
+
+3. Ports
 --------
 
 The ports are listed below in the order of the module.
@@ -44,10 +163,12 @@ The ports are listed below in the order of the module.
 Port               Dir    Bits   Function
 =================  =====  =====  ==================================================
 clk_ref            in     1      reference clock
+clk_fb             in     1      feedback clock (divider output fb)
 rst_n              in     1      asynchronous reset, active low
+standby            in     1      standby request, high for standby
 above              in     1      vctrl above vhigh, from a comparator
 below              in     1      vctrl below vlow, from a comparator
-inside_window      in     1      PFD lock window (the PFD's inside pin)
+inside_window      in     1      PFD lock window
 reg_write          in     1      register write strobe
 reg_address        in     4      register address
 reg_write_data     in     16     register write data
@@ -59,76 +180,206 @@ ramp               out    1      legs ramp over 1 µs when high
 locked             out    1      lock indicator
 out_en             out    1      output converter enable
 pfd_rst            out    1      PFD and divider reset
-pump_en            out    1      integral and proportional pump enable
+pump_en            out    1      both pumps enabled
 park               out    1      pulls vctrl to vmid
-cal_fail           out    1      thermometer end reached
-osc_en             out    1      bias and ring enable
+cal_fail           out    1      calibration out of range or thermometer end reached
+osc_en             out    1      ring enable
+bias_en            out    1      bias enable, held on in standby
+ref_lost           out    1      loss of reference flag (feedback domain)
 =================  =====  =====  ==================================================
 
-3. Parameters
+4. Parameters
 -------------
 
-The module parameters set the reset values of the registers and the start-up
-wait. A testbench wrapper sets them to start the closed loop from preset codes.
+The module parameters set the reset values of the codes and registers. The
+d_cosim wrapper sets the code parameters to its presets, so the codes hold
+still from time zero.
 
 =============  =======  ====================================================
 Parameter      Default  Function
 =============  =======  ====================================================
-BAND_RESET     8        band register and band output at reset
-THERM_RESET    16       thermometer register and legs on at reset
-PUMP_RESET     3        pump code at reset
+BAND_RESET     8        band output and bring-up band at reset
+THERM_RESET    16       legs on and bring-up legs at reset
+PUMP_RESET     3        pump code and bring-up pump code at reset
 FREF_RESET     400      reference frequency register at reset, MHz
 HOLDOFF_RESET  1400     locked hold-off register at reset, ns
-START_CYCLES   256      reference cycles from reset to tracking
+START_RESET    1000     start wait register at reset, ns
+LEG_RESET      250      leg register at reset, 0.1 MHz
 =============  =======  ====================================================
 
-4. Registers
+5. Registers
 ------------
 
 Writes take effect at the rising reference edge with reg_write high. Reads
 are registered, so reg_read_data shows the addressed register one cycle after
-reg_address is set. Unlisted addresses read 0.
+reg_address is set. Unlisted addresses read 0. Registers 0x0 to 0x2 are the
+code fields of the bring-up register 0x7. The register map follows.
 
 =======  ========  ======  ======  ========================================================
 Address  Name      Bits    Access  Function
 =======  ========  ======  ======  ========================================================
-0x0      band      3:0     RW      band loaded at tracking start
-0x1      therm     4:0     RW      legs on loaded at tracking start, 0 to 31
-0x2      pump      2:0     RW      pump scale code, drives pump directly
+0x0      band      3:0     RW      bring-up band
+0x1      therm     4:0     RW      bring-up legs, 0 to 31
+0x2      pump      2:0     RW      bring-up pump code
 0x3      fref      8:0     RW      reference frequency, MHz
 0x4      holdoff   15:0    RW      hold-off after the first Locked, ns
 0x5      status    0       RO      locked
 0x5      status    1       RW1C    cal_fail, cleared by writing 1
-0x5      status    2       RO      first Locked seen (outputs open, ramp high)
+0x5      status    2       RO      Locked seen since reset or standby (outputs open)
 0x5      status    3       RO      tracking
+0x5      status    4       RW1C    loss of reference seen, cleared by writing 1
+0x5      status    5       RO      in standby
 0x5      status    15:8    RO      thermometer steps since reset, saturating at 255
 0x6      codes     4:0     RO      legs on now
-0x6      codes     11:8    RO      band output now
+0x6      codes     11:8    RO      band now
+0x6      codes     14:12   RO      pump code now
+0x7      bringup   3:0     RW      band
+0x7      bringup   8:4     RW      legs
+0x7      bringup   11:9    RW      pump code
+0x7      bringup   14      RW      skip the start wait
+0x7      bringup   15      RW      enable, taken before the start wait ends
+0x8      start     15:0    RW      start wait, ns
+0x9      leg       9:0     RW      leg step that pump code 2 suits, 0.1 MHz
+0xA      sequence  3:0     RO      state (table below)
+0xA      sequence  6:4     RO      measurement step (table below)
+0xB      count     11:0    RO      feedback edges in the last window
+0xC      count8    11:0    RO      feedback edges at 8 legs, 256 cycles
+0xD      count24   11:0    RO      feedback edges at 24 legs, 256 cycles
 =======  ========  ======  ======  ========================================================
 
-5. Verification
+The state and step codes read from register 0xA are given below.
+
+=====  ============  ========================  ====  ==================================
+State  Name          Function                  Step  Measurement
+=====  ============  ========================  ====  ==================================
+0      OFF           reset                     0     band bit 3, 64 cycles
+1      START         start wait                1     band bit 2, 64 cycles
+2      MEASURE       search or calibration     2     band bit 1, 64 cycles
+3      GAIN          pump code decision        3     band bit 0, 64 cycles
+4      TRACK_RESET   PFD and divider held      4     band b, 256 cycles
+5      TRACK         tracking                  5     band b+1, 256 cycles
+6      PARK          vctrl parked after exit   6     8 legs, 256 cycles
+7      STANDBY_GATE  outputs gated             7     24 legs, 256 cycles
+8      STANDBY       ring and pumps off
+9      RESTART       ring restart after exit
+=====  ============  ========================  ====  ==================================
+
+6. Timing
+---------
+
+Each step of the sequence takes the reference cycles below. A search step is
+its settling, a 64-cycle window and two cycles before its result is taken. A
+256-cycle step is built the same way.
+
+==============================  =========  =========  =========
+Step                            250 MHz    400 MHz    500 MHz
+==============================  =========  =========  =========
+start wait (1 µs)               250        400        500
+settling (50 ns)                13         20         25
+search step, each of 4          79         86         91
+final step, each of 2           271        278        283
+calibration step, each of 2     271        278        283
+gain decision                   10         10         10
+PFD and divider reset           1          1          1
+reset to tracking               1661       1867       2007
+restart after standby (20 ns)   5          8          10
+hold-off before first Locked    128        128        128
+hold-off after it (1.4 µs)      350        560        700
+lock count                      32         32         32
+==============================  =========  =========  =========
+
+The cold-lock budget below adds the tracking that follows. It takes the plan's
+six tracking steps at most, each a pre-lock hold-off, and its 0.6 µs for
+settling and the lock count. Every budget is within the specification's 20 µs
+for cold lock.
+
+==============================  =========  =========  =========
+Cold lock                       250 MHz    400 MHz    500 MHz
+==============================  =========  =========  =========
+reset to tracking, cycles       1661       1867       2007
+six tracking steps, cycles      768        768        768
+settling and lock, cycles       150        240        300
+total, cycles                   2579       2875       3075
+total, µs                       10.3       7.19       6.15
+==============================  =========  =========  =========
+
+The reset-to-tracking row is measured by sequence_tb (Section 8), which counts
+the reference edges from the first edge after reset to the track entry. The
+other rows are from the step timing above.
+
+7. Closed-loop bench
+--------------------
+
+bench/loop/ctrl_cosim.sv wraps pll_ctrl for ngspice's d_cosim, with standby
+tied low. It holds a bring-up write with the skip bit from reset to the first
+reference edge, with the codes of its parameters BAND_PRESET, THERM_PRESET and
+PUMP_PRESET. The loop therefore tracks from the first reference edge, as it
+did before the sequence was added. The d_cosim inputs are ref, fb, rst_n,
+above, below and inside, and bias_en and ref_lost are recorded but drive
+nothing.
+
+The behavioural deck (bench/loop/behavioural.sp with the typical corner's
+views, band 4, 18 legs, pump code 2) was run once with this controller in
+/tmp/h1/beh, outside signoff, and once with the previous controller for
+comparison. Park fell at 0.23 ns, the PFD and divider were released at
+1.48 ns, pump_en rose at 2.58 ns (19 ps after the first feedback edge),
+ref_lost stayed low, and Locked rose at 172.7 ns against 175.2 ns before.
+post.py gave therm_steps = 1, lock_error_ps = 4.54 and spur_dbc = -62.4
+(4.94 and -60.1 with the previous controller). These figures come from the
+behavioural views, not from transistors, and the transistor loop was not run
+with this controller.
+
+8. Verification
 ---------------
 
-bench/logic/run_logic.sh builds and runs both testbenches in Icarus and prints
-their figures. reset_tb holds the clock still through reset and counts every
-output bit that is unknown in reset and eight cycles after it. track_tb closes
-the tracking loop around a behavioural stand-in for vctrl (20 MHz legs,
-130 MHz/V, 1 µs leg ramp after the first Locked) with a 400 MHz reference.
-The results of the RTL in Icarus are listed below.
+bench/logic/run_logic.sh builds and runs three testbenches in Icarus and
+prints their figures. reset_tb holds both clocks still through reset and
+counts every output bit that is unknown in reset and eight cycles after it.
+track_tb closes the tracking loop around a behavioural stand-in for vctrl
+(20 MHz legs, 130 MHz/V, 1 µs leg ramp after the first Locked) with a
+400 MHz reference, after a bring-up write during the start wait.
+sequence_tb runs the sequence against a behavioural ring
+(1500 MHz + 250 MHz per band + the leg step per leg) and divide-by-8, and
+checks the cases listed below.
+
+==========================================================  ===============================
+Case                                                        Checked
+==========================================================  ===============================
+cold start at 250, 320, 400, 460 and 500 MHz                nearest band, pump code 2,
+                                                            exact cycles to tracking, Locked
+targets 1% and 2% below a band boundary                     nearest band
+leg steps 14, 40 and 9 MHz at 400 MHz                       pump codes 5, 0 and 7
+leg steps 50, 5 and 0 MHz                                   cal_fail with codes 0, 7 and 7
+bring-up written during reset                               codes and tracking at the first
+                                                            edge, PFD half a cycle later,
+                                                            pumps at the first feedback edge
+standby from Locked, inside and outside the window          gate order, codes held, park,
+                                                            release edge, hold-off, relock
+reference stopped while Locked                              flag time, pumps and Locked off
+                                                            at the flag, restart, relock
+reference stopped in search steps 1 and 5 and               step group run again, same
+calibration step 7, standby in steps 2 and 6                band and pump code
+==========================================================  ===============================
+
+The figures of the RTL in Icarus, from run_logic.sh in build/logic, are
+listed below.
 
 ========================================================  ==========  =========
 Check                                                     Expected    Result
 ========================================================  ==========  =========
 unknown output bits, in reset and after it                0           0
-PFD release after park release                            1250 ps     1250 ps
-step interval before the first Locked                     128         128
-step interval after it, 1.4 µs at 400 MHz                 560         560
-step interval with 250 MHz in the fref register           350         350
-Locked after consecutive cycles inside                    32          32
-thermometer held at 31 and at 0 legs, with cal_fail       yes         yes
-out_en at the first Locked, held when Locked drops        yes         yes
+track_tb failed checks                                    0           0
+sequence_tb failed checks                                 0           0
+reference edges from reset to tracking, 250 MHz           1661        1661
+reference edges from reset to tracking, 400 MHz           1867        1867
+reference edges from reset to tracking, 500 MHz           2007        2007
+flag after a missing reference edge, feedback periods     at most 3   2.42
 ========================================================  ==========  =========
 
-bench/loop/cosim_demo.sp runs the controller in ngspice's d_cosim with a
-400 MHz reference and above held high from 20 ns to 480 ns. The thermometer
-steps from 16 to 17 legs at 23.5 ns and to 18 legs 128 reference cycles later.
+In the flag case the behavioural feedback runs free at 418.8 MHz against
+400 MHz, so its phase to the reference is not that of lock.
+
+bench/loop/cosim_demo.sp runs the controller in d_cosim with a 400 MHz
+reference and above held high from 20 ns to 480 ns. Built with band 8,
+16 legs and pump code 2, the thermometer steps from 16 to 17 legs at 23.5 ns
+and to 18 legs 128 reference cycles later (run in /tmp/h1/demo).

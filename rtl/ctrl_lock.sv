@@ -9,6 +9,7 @@ module ctrl_lock (
     input  logic rst_n,
 
     input  logic enable,
+    input  logic forget,
     input  logic inside_window,
 
     output logic locked,
@@ -18,11 +19,11 @@ module ctrl_lock (
     localparam int LOCK_CYCLES = 32;
 
     logic [4:0] inside_count;
-    logic       lock_now;
+    logic       counting, lock_now;
 
     // Locked rises on the 32nd consecutive cycle inside the window
-    assign lock_now = enable && inside_window
-                      && inside_count == 5'(LOCK_CYCLES - 1);
+    assign counting = enable && !forget && inside_window;
+    assign lock_now = counting && inside_count == 5'(LOCK_CYCLES - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -30,13 +31,13 @@ module ctrl_lock (
             locked       <= 1'b0;
             lock_seen    <= 1'b0;
         end else begin
-            if (enable && inside_window && !lock_now)
+            if (counting && !lock_now)
                 inside_count <= inside_count + 5'd1;
-            else if (!(enable && inside_window))
+            else if (!counting)
                 inside_count <= '0;
 
             locked    <= lock_now;
-            lock_seen <= lock_seen || lock_now;
+            lock_seen <= !forget && (lock_seen || lock_now);
         end
     end
 

@@ -11,14 +11,16 @@ module ctrl_track #(
     input  logic        rst_n,
 
     input  logic        load,
+    input  logic        hold,
     input  logic        enable,
     input  logic        above,
     input  logic        below,
     input  logic        lock_seen,
 
-    input  logic [4:0]  therm_preset,
+    input  logic [4:0]  load_legs,
     input  logic [8:0]  fref_mhz,
     input  logic [15:0] holdoff_ns,
+    input  logic        cal_fail_set,
     input  logic        cal_fail_clear,
 
     output logic [30:0] therm,
@@ -80,6 +82,9 @@ module ctrl_track #(
         if (!rst_n) begin
             holding <= 1'b0;
             elapsed <= '0;
+        end else if (hold) begin
+            holding <= 1'b1;
+            elapsed <= '0;
         end else if (load) begin
             holding <= 1'b0;
             elapsed <= '0;
@@ -108,8 +113,8 @@ module ctrl_track #(
             therm       <= ~(THERM_ALL << THERM_RESET);
             therm_count <= 5'(THERM_RESET);
         end else if (load) begin
-            therm       <= ~(THERM_ALL << therm_preset);
-            therm_count <= therm_preset;
+            therm       <= ~(THERM_ALL << load_legs);
+            therm_count <= load_legs;
         end else if (decide && step_up && !at_top) begin
             therm       <= {therm[29:0], 1'b1};
             therm_count <= therm_count + 5'd1;
@@ -135,7 +140,7 @@ module ctrl_track #(
             if (decide && !blocked && step_count != 8'hff)
                 step_count <= step_count + 8'd1;
 
-            if (decide && blocked)
+            if ((decide && blocked) || cal_fail_set)
                 cal_fail <= 1'b1;
             else if (cal_fail_clear)
                 cal_fail <= 1'b0;

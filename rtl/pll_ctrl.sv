@@ -10,10 +10,13 @@ module pll_ctrl #(
     parameter int PUMP_RESET    = 3,
     parameter int FREF_RESET    = 400,
     parameter int HOLDOFF_RESET = 1400,
-    parameter int START_CYCLES  = 256
+    parameter int START_RESET   = 1000,
+    parameter int LEG_RESET     = 250
 ) (
     input  logic        clk_ref,
+    input  logic        clk_fb,
     input  logic        rst_n,
+    input  logic        standby,
 
     input  logic        above,
     input  logic        below,
@@ -34,73 +37,143 @@ module pll_ctrl #(
     output logic        pump_en,
     output logic        park,
     output logic        cal_fail,
-    output logic        osc_en
+    output logic        osc_en,
+    output logic        bias_en,
+    output logic        ref_lost
 );
 
-    localparam int START_WIDTH = START_CYCLES > 1 ? $clog2(START_CYCLES + 1) : 1;
-
-    logic [3:0]  band_preset;
-    logic [4:0]  therm_preset;
+    logic        bringup_enable, bringup_skip;
+    logic [3:0]  bringup_band;
+    logic [4:0]  bringup_legs;
+    logic [2:0]  bringup_pump;
     logic [8:0]  fref_mhz;
-    logic [15:0] holdoff_ns;
-    logic        cal_fail_clear;
-    logic [4:0]  therm_count;
+    logic [15:0] holdoff_ns, start_ns;
+    logic [9:0]  leg_nominal;
+    logic        cal_fail_clear, cal_fail_set;
+
+    logic [11:0] count, last_count, count_low, count_high;
+    logic        count_start;
+    logic        gain_start, gain_done, gain_fail;
+    logic [2:0]  gain_code;
+
+    logic        therm_load, holdoff_start, lock_forget;
+    logic [4:0]  therm_legs, therm_count;
     logic [7:0]  step_count;
-    logic        lock_seen;
+    logic        pfd_hold, track_run, lost;
+    logic        locked_count, lock_seen;
+    logic [3:0]  state_code;
+    logic [2:0]  step_code;
 
     // -------------------------------------------------------------------------
-    // Start-up
+    // Sequencer
     // -------------------------------------------------------------------------
-    // Bias and ring start at the first reference edge after reset, with vctrl
-    // parked. Tracking starts START_CYCLES later, when the working codes are
-    // loaded from the registers.
 
-    logic [START_WIDTH-1:0] start_count;
-    logic                   tracking, load_codes;
+    ctrl_sequence #(
+        .BAND_RESET     (BAND_RESET),
+        .PUMP_RESET     (PUMP_RESET),
+        .FREF_RESET     (FREF_RESET),
+        .START_RESET    (START_RESET)
+    ) sequence_control (
+        .clk            (clk_ref),
+        .rst_n          (rst_n),
+        .standby        (standby),
+        .lost           (lost),
+        .above          (above),
+        .below          (below),
+        .fref_mhz       (fref_mhz),
+        .start_ns       (start_ns),
+        .bringup_enable (bringup_enable),
+        .bringup_skip   (bringup_skip),
+        .bringup_band   (bringup_band),
+        .bringup_legs   (bringup_legs),
+        .bringup_pump   (bringup_pump),
+        .count          (count),
+        .count_start    (count_start),
+        .gain_start     (gain_start),
+        .gain_done      (gain_done),
+        .gain_code      (gain_code),
+        .gain_fail      (gain_fail),
+        .band           (band),
+        .pump           (pump),
+        .therm_load     (therm_load),
+        .therm_legs     (therm_legs),
+        .holdoff_start  (holdoff_start),
+        .lock_forget    (lock_forget),
+        .cal_fail_set   (cal_fail_set),
+        .osc_en         (osc_en),
+        .bias_en        (bias_en),
+        .park           (park),
+        .pfd_hold       (pfd_hold),
+        .track_run      (track_run),
+        .state_code     (state_code),
+        .step_code      (step_code),
+        .last_count     (last_count),
+        .count_low      (count_low),
+        .count_high     (count_high)
+    );
 
-    assign load_codes = !tracking && start_count == START_WIDTH'(START_CYCLES);
+    // -------------------------------------------------------------------------
+    // PFD, divider and pump release
+    // -------------------------------------------------------------------------
+    // The release is taken on the falling reference edge, so the first rising
+    // edge that the PFD sees comes half a period after its reset has gone and
+    // cannot race it.
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    logic divider_run, pump_allow;
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            osc_en      <= 1'b0;
-            tracking    <= 1'b0;
-            start_count <= '0;
+            divider_run <= 1'b0;
+            pump_allow  <= 1'b0;
         end else begin
-            osc_en <= 1'b1;
-            if (load_codes)
-                tracking <= 1'b1;
-            else if (!tracking)
-                start_count <= start_count + 1'b1;
+            divider_run <= !pfd_hold;
+            pump_allow  <= track_run;
         end
     end
 
-    assign park = !tracking;
-
-    // PFD, divider and pumps are released on the falling reference edge, so
-    // the first rising edge that the PFD sees comes half a period after its
-    // reset has gone and cannot race it.
-    logic running;
-
-    always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
-            running <= 1'b0;
-        else
-            running <= tracking;
-    end
-
-    assign pfd_rst = !running;
-    assign pump_en = running;
+    assign pfd_rst = !divider_run;
 
     // -------------------------------------------------------------------------
-    // Band
+    // Feedback clock
     // -------------------------------------------------------------------------
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
-            band <= 4'(BAND_RESET);
-        else if (load_codes)
-            band <= band_preset;
-    end
+    ctrl_count #(
+        .WIDTH          (12)
+    ) feedback_count (
+        .clk_ref        (clk_ref),
+        .clk_fb         (clk_fb),
+        .rst_n          (rst_n),
+        .start          (count_start),
+        .count          (count)
+    );
+
+    ctrl_refloss reference_loss (
+        .clk_ref        (clk_ref),
+        .clk_fb         (clk_fb),
+        .rst_n          (rst_n),
+        .detect         (divider_run),
+        .pump_allow     (pump_allow),
+        .ref_lost       (ref_lost),
+        .lost_sync      (lost),
+        .pump_en        (pump_en)
+    );
+
+    // -------------------------------------------------------------------------
+    // Gain calibration
+    // -------------------------------------------------------------------------
+
+    ctrl_gain gain (
+        .clk            (clk_ref),
+        .rst_n          (rst_n),
+        .start          (gain_start),
+        .count_low      (count_low),
+        .count_high     (count_high),
+        .fref_mhz       (fref_mhz),
+        .leg_nominal    (leg_nominal),
+        .done           (gain_done),
+        .code           (gain_code),
+        .fail           (gain_fail)
+    );
 
     // -------------------------------------------------------------------------
     // Tracking and lock
@@ -111,14 +184,16 @@ module pll_ctrl #(
     ) track (
         .clk            (clk_ref),
         .rst_n          (rst_n),
-        .load           (load_codes),
-        .enable         (running),
+        .load           (therm_load),
+        .hold           (holdoff_start),
+        .enable         (pump_allow),
         .above          (above),
         .below          (below),
         .lock_seen      (lock_seen),
-        .therm_preset   (therm_preset),
+        .load_legs      (therm_legs),
         .fref_mhz       (fref_mhz),
         .holdoff_ns     (holdoff_ns),
+        .cal_fail_set   (cal_fail_set),
         .cal_fail_clear (cal_fail_clear),
         .therm          (therm),
         .therm_count    (therm_count),
@@ -129,15 +204,20 @@ module pll_ctrl #(
     ctrl_lock lock (
         .clk            (clk_ref),
         .rst_n          (rst_n),
-        .enable         (running),
+        .enable         (pump_allow),
+        .forget         (lock_forget),
         .inside_window  (inside_window),
-        .locked         (locked),
+        .locked         (locked_count),
         .lock_seen      (lock_seen)
     );
 
-    // Outputs stay gated from reset until the first Locked, which comes well
-    // after the ring has settled. They then stay open while Locked drops and
-    // returns, and ramped leg steps start at the same edge.
+    // Locked needs the pumps on, so a loss of reference clears it at once,
+    // without a reference edge.
+    assign locked = locked_count && pump_en;
+
+    // Outputs stay gated from reset or standby until the next Locked, which
+    // comes well after the ring has settled, and ramped leg steps start at
+    // the same edge.
     assign out_en = lock_seen;
     assign ramp   = lock_seen;
 
@@ -150,7 +230,9 @@ module pll_ctrl #(
         .THERM_RESET    (THERM_RESET),
         .PUMP_RESET     (PUMP_RESET),
         .FREF_RESET     (FREF_RESET),
-        .HOLDOFF_RESET  (HOLDOFF_RESET)
+        .HOLDOFF_RESET  (HOLDOFF_RESET),
+        .START_RESET    (START_RESET),
+        .LEG_RESET      (LEG_RESET)
     ) registers (
         .clk            (clk_ref),
         .rst_n          (rst_n),
@@ -161,15 +243,25 @@ module pll_ctrl #(
         .locked         (locked),
         .cal_fail       (cal_fail),
         .lock_seen      (lock_seen),
-        .tracking       (tracking),
+        .lost           (lost),
+        .state_code     (state_code),
+        .step_code      (step_code),
         .step_count     (step_count),
         .therm_count    (therm_count),
         .band           (band),
-        .band_preset    (band_preset),
-        .therm_preset   (therm_preset),
-        .pump_code      (pump),
+        .pump           (pump),
+        .last_count     (last_count),
+        .count_low      (count_low),
+        .count_high     (count_high),
+        .bringup_enable (bringup_enable),
+        .bringup_skip   (bringup_skip),
+        .bringup_band   (bringup_band),
+        .bringup_legs   (bringup_legs),
+        .bringup_pump   (bringup_pump),
         .fref_mhz       (fref_mhz),
         .holdoff_ns     (holdoff_ns),
+        .start_ns       (start_ns),
+        .leg_nominal    (leg_nominal),
         .cal_fail_clear (cal_fail_clear)
     );
 

@@ -3,7 +3,9 @@
 // -----------------------------------------------------------------------------
 
     logic        clk_ref        = 1'b0;
+    logic        clk_fb         = 1'b0;
     logic        rst_n          = 1'b1;
+    logic        standby        = 1'b0;
     logic        above          = 1'b0;
     logic        below          = 1'b0;
     logic        inside_window  = 1'b0;
@@ -15,5 +17,6 @@
     logic [30:0] therm;
     logic [2:0]  pump;
     logic        ramp, locked, out_en, pfd_rst, pump_en, park, cal_fail, osc_en;
+    logic        bias_en, ref_lost;
 
     pll_ctrl dut (.*);

@@ -42,13 +42,16 @@ module reset_tb;
         count_unknown(phase, "park",          32'(park),          1);
         count_unknown(phase, "cal_fail",      32'(cal_fail),      1);
         count_unknown(phase, "osc_en",        32'(osc_en),        1);
+        count_unknown(phase, "bias_en",       32'(bias_en),       1);
+        count_unknown(phase, "ref_lost",      32'(ref_lost),      1);
     endtask
 
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
-    // The clock stays still through reset, so every output must take its
-    // value from the asynchronous reset alone.
+    // Both clocks stay still through reset, so every output must take its
+    // value from the asynchronous reset alone. The feedback clock then runs
+    // as fast as the reference, as it does once the divider is released.
 
     initial begin
         #(PERIOD_PS) rst_n = 1'b0;
@@ -56,8 +59,8 @@ module reset_tb;
 
         rst_n = 1'b1;
         repeat (8) begin
-            #(PERIOD_PS / 2) clk_ref = 1'b1;
-            #(PERIOD_PS / 2) clk_ref = 1'b0;
+            #(PERIOD_PS / 2) {clk_ref, clk_fb} = 2'b11;
+            #(PERIOD_PS / 2) {clk_ref, clk_fb} = 2'b00;
         end
         check_outputs("after_reset");
 

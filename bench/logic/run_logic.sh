@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# run_logic.sh: controller reset and tracking testbenches
+# run_logic.sh: controller reset, tracking and sequence testbenches
 # ------------------------------------------------------------------------------
 set -euo pipefail
 
@@ -32,6 +32,8 @@ result() {
 
 run_bench reset_tb
 run_bench track_tb
+run_bench sequence_tb
 
 result reset_tb unknown_outputs
 result track_tb track_failures
+result sequence_tb sequence_failures

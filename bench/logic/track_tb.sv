@@ -15,6 +15,8 @@ module track_tb;
     localparam real   KVV_MHZ     = 130.0;
     localparam real   SETTLE_GAIN = 0.05;
     localparam real   RAMP_CYCLES = 400.0;
+    localparam int    FB_DELAY_PS = 100;
+    localparam int    START_WAIT  = 400;
 
     // -------------------------------------------------------------------------
     // Controller
@@ -23,6 +25,10 @@ module track_tb;
     `include "ctrl_dut.svh"
 
     always #(PERIOD_PS / 2) clk_ref = !clk_ref;
+
+    // Feedback at the reference frequency, held low with the divider
+    always @(clk_ref)
+        clk_fb <= #(FB_DELAY_PS) clk_ref && !pfd_rst;
 
     int cycle = 0;
     always @(posedge clk_ref) cycle <= cycle + 1;
@@ -163,16 +169,23 @@ module track_tb;
               && band == 4'd8 && pump == 3'd3,
               $sformatf("therm %0d legs, band %0d, pump %0d", legs(therm), band, pump));
         check("reset_gates", park && pfd_rst && !pump_en && !out_en && !osc_en
-              && !locked && !ramp && !cal_fail,
+              && !bias_en && !ref_lost && !locked && !ramp && !cal_fail,
               $sformatf("park %b pfd_rst %b pump_en %b out_en %b osc_en %b",
                         park, pfd_rst, pump_en, out_en, osc_en));
         rst_n = 1'b1;
 
+        // bring-up codes written during the start wait
+        first_step = cycle;
+        write_register(4'h7, 16'h8708);
         @(negedge park) park_release_time = $time;
+        check("bringup_after_start", cycle - first_step == START_WAIT + 1,
+              $sformatf("tracking %0d cycles after reset", cycle - first_step));
         @(negedge pfd_rst) pfd_release_time = $time;
         check("release_one_edge", pfd_release_time - park_release_time == PERIOD_PS / 2
-              && pump_en && clk_ref == 1'b0 && osc_en,
+              && !pump_en && clk_ref == 1'b0 && osc_en && bias_en,
               $sformatf("park fell %0d ps before pfd_rst", pfd_release_time - park_release_time));
+        @(posedge clk_fb) #1;
+        check("pump_first_fb", pump_en, "pump_en low after the first feedback edge");
 
         // pre-lock steps, target 2.6 legs above mid-scale
         target_mhz = 18.6 * LEG_MHZ;
@@ -251,7 +264,8 @@ module track_tb;
         check("band_fixed", band_changes == 0 && band == 4'd8,
               $sformatf("%0d band changes", band_changes));
         check("known_outputs", ^{band, therm, pump, ramp, locked, out_en, pfd_rst, pump_en,
-                                 park, cal_fail, osc_en, reg_read_data} !== 1'bx,
+                                 park, cal_fail, osc_en, bias_en, ref_lost,
+                                 reg_read_data} !== 1'bx,
               "unknown output bit");
 
         $display("track_failures = %0d", failures);

@@ -15,19 +15,20 @@ vrst    rst_a    0  pwl(0 0 0.4n 0 0.42n {vdd})
 vabove  above_a  0  pwl(0 0 20n 0 20.1n {vdd} 480n {vdd} 480.1n 0)
 vbelow  below_a  0  0
 vinside inside_a 0  0
+vfb     fb_a     0  pulse(0 {vdd} 1.1n 20p 20p 1.23n 2.5n)
 
 * ------------------------------------------------------------------------------
 * Controller
 * ------------------------------------------------------------------------------
 * Every XSPICE delay is set, since bridges and d_cosim default to 1 ns.
 
-aadc [clk_a rst_a above_a below_a inside_a] [clk rst_n above below inside] adc
+aadc [clk_a fb_a rst_a above_a below_a inside_a] [clk fb rst_n above below inside] adc
 .model adc adc_bridge in_low=0.3 in_high=0.4 rise_delay=1p fall_delay=1p
 
-actrl [clk rst_n above below inside] [b3 b2 b1 b0 t30 t29 t28 t27 t26 t25
+actrl [clk fb rst_n above below inside] [b3 b2 b1 b0 t30 t29 t28 t27 t26 t25
 + t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5
 + t4 t3 t2 t1 t0 p2 p1 p0 ramp locked out_en pfd_rst pump_en park cal_fail
-+ osc_en] ctrl
++ osc_en bias_en ref_lost] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["build/rtl/ctrl_cosim.vvp"]
 + delay=1p
 

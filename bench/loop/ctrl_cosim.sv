@@ -10,9 +10,10 @@ module ctrl_cosim #(
     parameter int THERM_PRESET = 16,
     parameter int PUMP_PRESET  = 3,
     parameter int FREF_MHZ     = 400,
-    parameter int START_CYCLES = 0
+    parameter bit SKIP_START   = 1'b1
 ) (
     input  logic        clk_ref,
+    input  logic        clk_fb,
     input  logic        rst_n,
     input  logic        above,
     input  logic        below,
@@ -28,7 +29,9 @@ module ctrl_cosim #(
     output logic        pump_en,
     output logic        park,
     output logic        cal_fail,
-    output logic        osc_en
+    output logic        osc_en,
+    output logic        bias_en,
+    output logic        ref_lost
 );
 
     // d_cosim sets every input to 0 before the first process waits, so a
@@ -43,24 +46,44 @@ module ctrl_cosim #(
         forever @(rst_n) reset_n = rst_n;
     end
 
-    // Register port held idle
+    // -------------------------------------------------------------------------
+    // Bring-up write
+    // -------------------------------------------------------------------------
+    // The write is held from reset to the first reference edge, where the
+    // controller takes it in the same cycle and starts tracking from the
+    // presets, as the loop bench expects.
+
+    localparam logic [15:0] BRINGUP = {1'b1, SKIP_START, 2'b00, 3'(PUMP_PRESET),
+                                       5'(THERM_PRESET), 4'(BAND_PRESET)};
+
+    logic        written;
     logic [15:0] reg_read_data;
 
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n)
+            written <= 1'b0;
+        else
+            written <= 1'b1;
+    end
+
+    // The presets are also the reset codes, so the codes hold still from
+    // time zero and the bench sees no code step at the first edge.
     pll_ctrl #(
         .BAND_RESET     (BAND_PRESET),
         .THERM_RESET    (THERM_PRESET),
         .PUMP_RESET     (PUMP_PRESET),
-        .FREF_RESET     (FREF_MHZ),
-        .START_CYCLES   (START_CYCLES)
+        .FREF_RESET     (FREF_MHZ)
     ) controller (
         .clk_ref        (clk_ref),
+        .clk_fb         (clk_fb),
         .rst_n          (reset_n),
+        .standby        (1'b0),
         .above          (above),
         .below          (below),
         .inside_window  (inside_window),
-        .reg_write      (1'b0),
-        .reg_address    (4'h0),
-        .reg_write_data (16'h0000),
+        .reg_write      (!written),
+        .reg_address    (4'h7),
+        .reg_write_data (BRINGUP),
         .reg_read_data  (reg_read_data),
         .band           (band),
         .therm          (therm),
@@ -72,7 +95,9 @@ module ctrl_cosim #(
         .pump_en        (pump_en),
         .park           (park),
         .cal_fail       (cal_fail),
-        .osc_en         (osc_en)
+        .osc_en         (osc_en),
+        .bias_en        (bias_en),
+        .ref_lost       (ref_lost)
     );
 
 endmodule

@@ -1,0 +1,458 @@
+// -----------------------------------------------------------------------------
+// sequence_tb.sv: search, calibration, standby and loss of reference
+// -----------------------------------------------------------------------------
+
+`timescale 1ps/1ps
+
+module sequence_tb;
+
+    localparam real F_BASE_MHZ   = 1500.0;
+    localparam real BAND_MHZ     = 250.0;
+    localparam real LEG_TYPICAL  = 25.1;
+    localparam real RING_STEP_PS = 10.0;
+
+    localparam int  STATE_MEASURE = 2;
+    localparam int  STATE_TRACK   = 5;
+    localparam int  STATE_STANDBY = 8;
+
+    // -------------------------------------------------------------------------
+    // Controller
+    // -------------------------------------------------------------------------
+
+    `include "ctrl_dut.svh"
+
+    // -------------------------------------------------------------------------
+    // Reference with a stop
+    // -------------------------------------------------------------------------
+    // A stopped reference finishes its high phase and stays low.
+
+    real period_ps = 2500.0;
+    bit  ref_on    = 1'b1;
+
+    always begin
+        #(period_ps / 2.0);
+        if (ref_on || clk_ref)
+            clk_ref = !clk_ref;
+    end
+
+    int ref_edges = 0;
+    always @(posedge clk_ref) ref_edges++;
+
+    // -------------------------------------------------------------------------
+    // Ring and divide-by-8
+    // -------------------------------------------------------------------------
+    // The ring's frequency is linear in band and legs. The divider restarts
+    // from its reset phase, so its first rising edge comes half a feedback
+    // period after release.
+
+    real leg_mhz  = LEG_TYPICAL;
+    real fb_phase = 0.0;
+
+    function automatic int legs(input logic [30:0] code);
+        legs = 0;
+        for (int i = 0; i < 31; i++)
+            legs += (code[i] === 1'b1);
+    endfunction
+
+    function automatic real ring_mhz(input int band_code, input int legs_on);
+        ring_mhz = F_BASE_MHZ + BAND_MHZ * band_code + leg_mhz * (legs_on - 16);
+    endfunction
+
+    real fb_advance = 0.0;
+
+    always @(band or therm or leg_mhz)
+        fb_advance = ring_mhz(band, legs(therm)) * 1.0e-6 * RING_STEP_PS / 8.0;
+
+    always #(RING_STEP_PS) begin
+        if (osc_en !== 1'b1 || pfd_rst !== 1'b0) begin
+            fb_phase = 0.0;
+            clk_fb   = 1'b0;
+        end else begin
+            fb_phase += fb_advance;
+            if (fb_phase >= 1.0)
+                fb_phase -= 1.0;
+            clk_fb = fb_phase >= 0.5;
+        end
+    end
+
+    // Window inside while the pumps run, comparators quiet
+    bit window_ok = 1'b1;
+
+    always @(posedge clk_ref)
+        inside_window <= pump_en && window_ok;
+
+    // -------------------------------------------------------------------------
+    // Checks and helpers
+    // -------------------------------------------------------------------------
+
+    int failures = 0;
+
+    task automatic check(input string name, input bit pass, input string detail);
+        if (!pass) begin
+            failures++;
+            $display("FAIL %s: %s", name, detail);
+        end
+    endtask
+
+    task automatic wait_cycles(input int count);
+        repeat (count) @(negedge clk_ref);
+    endtask
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        @(negedge clk_ref);
+        reg_address    = address;
+        reg_write_data = data;
+        reg_write      = 1'b1;
+        @(negedge clk_ref);
+        reg_write      = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+        @(negedge clk_ref);
+        reg_address = address;
+        @(negedge clk_ref);
+        data = reg_read_data;
+    endtask
+
+    function automatic logic [15:0] bringup_word(input int band_code, input int legs_on,
+                                                 input int pump_code, input bit skip);
+        bringup_word = {1'b1, skip, 2'b00, 3'(pump_code), 5'(legs_on), 4'(band_code)};
+    endfunction
+
+    // Waits for a state, at most limit reference cycles
+    task automatic wait_state(input int state, input int limit, output bit reached);
+        reached = 1'b0;
+        for (int i = 0; i < limit && !reached; i++) begin
+            @(negedge clk_ref);
+            reached = dut.state_code == 4'(state);
+        end
+    endtask
+
+    task automatic reset_controller(input real period, input real leg);
+        period_ps = period;
+        leg_mhz   = leg;
+        ref_on    = 1'b1;
+        standby   = 1'b0;
+        above     = 1'b0;
+        below     = 1'b0;
+        @(negedge clk_ref) rst_n = 1'b0;
+        wait_cycles(2);
+        rst_n = 1'b1;
+    endtask
+
+    function automatic real scale(input int code);
+        scale = 0.5 * 4.0 ** (code / 7.0);
+    endfunction
+
+    // Pump code and failure expected from the leg step, against code 2 at 25 MHz
+    task automatic expected_gain(input real leg, output int code, output bit fail);
+        real ratio, best;
+        code = leg > 0.0 ? 0 : 7;
+        best = leg > 0.0 ? 1.0e9 : 0.0;
+        for (int k = 0; k < 8; k++) begin
+            ratio = scale(k) * leg / (scale(2) * 25.0);
+            if ((ratio > 1.0 ? ratio : 1.0 / ratio) < best) begin
+                best = ratio > 1.0 ? ratio : 1.0 / ratio;
+                code = k;
+            end
+        end
+        ratio = scale(code) * leg / (scale(2) * 25.0);
+        fail  = ratio > 1.15 || ratio < 0.85;
+    endtask
+
+    function automatic int nearest_band(input real target_mhz);
+        real error, best;
+        nearest_band = 0;
+        best = 1.0e9;
+        for (int b = 0; b < 16; b++) begin
+            error = ring_mhz(b, 16) - target_mhz;
+            error = error < 0.0 ? -error : error;
+            if (error < best) begin
+                best         = error;
+                nearest_band = b;
+            end
+        end
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Cold start through search and calibration
+    // -------------------------------------------------------------------------
+    // The track entry must come at exactly the cycle the step timing gives:
+    // start, four search steps, one or two final counts, two calibration
+    // counts, ten cycles of gain decision and one of PFD reset.
+
+    task automatic cold_start(input string name, input real period, input int fref_register,
+                              input real leg);
+        int  band_expected, code_expected, settle, cycles_expected, final_steps, cycles;
+        bit  fail_expected, reached;
+        int  first_edge;
+        reset_controller(period, leg);
+        @(posedge clk_ref) #1 first_edge = ref_edges;
+        write_register(4'h3, 16'(fref_register));
+
+        wait_state(STATE_TRACK, 6000, reached);
+        check({name, "_tracks"}, reached, "no tracking within 6000 cycles");
+        band_expected = nearest_band(8.0e6 / period);
+        expected_gain(leg, code_expected, fail_expected);
+        check({name, "_band"}, band == 4'(band_expected),
+              $sformatf("band %0d, nearest %0d", band, band_expected));
+        check({name, "_pump"}, pump == 3'(code_expected),
+              $sformatf("pump %0d, expected %0d", pump, code_expected));
+        check({name, "_cal_fail"}, cal_fail == fail_expected,
+              $sformatf("cal_fail %b, expected %b", cal_fail, fail_expected));
+        check({name, "_legs"}, legs(therm) == 16 && park == 1'b0,
+              $sformatf("legs %0d park %b", legs(therm), park));
+
+        settle          = (50 * fref_register + 999) / 1000;
+        final_steps     = band_expected == 15 ? 1 : 2;
+        cycles_expected = fref_register + 4 * (settle + 66)
+                          + (final_steps + 2) * (settle + 258) + 11;
+        cycles = ref_edges - first_edge;
+        check({name, "_cycles"}, cycles == cycles_expected,
+              $sformatf("tracking after %0d cycles, expected %0d", cycles, cycles_expected));
+        $display("%s: tracking after %0d cycles of %.1f ps, band %0d, pump %0d, cal_fail %b",
+                 name, cycles, period, band, pump, cal_fail);
+
+        @(posedge pump_en);
+        wait_cycles(40);
+        check({name, "_locked"}, locked && out_en, "no Locked 40 cycles after pump_en");
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Bring-up start
+    // -------------------------------------------------------------------------
+
+    task automatic bringup_start();
+        time edge_time, park_time, release_time;
+        reset_controller(2500.0, LEG_TYPICAL);
+        @(negedge clk_ref);
+        rst_n          = 1'b0;
+        reg_address    = 4'h7;
+        reg_write_data = bringup_word(7, 18, 2, 1'b1);
+        reg_write      = 1'b1;
+        #(period_ps / 4.0) rst_n = 1'b1;
+        @(posedge clk_ref) edge_time = $time;
+        #1 reg_write = 1'b0;
+        check("bringup_first_edge", park == 1'b0 && osc_en && bias_en && band == 4'd7
+              && legs(therm) == 18 && pump == 3'd2,
+              $sformatf("park %b osc_en %b band %0d legs %0d pump %0d",
+                        park, osc_en, band, legs(therm), pump));
+        park_time = $time;
+        @(negedge pfd_rst) release_time = $time;
+        check("bringup_release", release_time - edge_time == longint'(period_ps / 2.0)
+              && !pump_en, $sformatf("PFD released %0d ps after the first edge",
+                                     release_time - edge_time));
+        @(posedge clk_fb) #1;
+        check("bringup_pump_first_fb", pump_en, "pump_en low after the first feedback edge");
+        wait_cycles(40);
+        check("bringup_locked", locked && out_en && ramp, "no Locked 40 cycles after release");
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Standby from Locked and exit
+    // -------------------------------------------------------------------------
+
+    task automatic standby_cycle(input string name, input bit out_of_window);
+        logic [30:0] therm_before;
+        logic [3:0]  band_before;
+        logic [2:0]  pump_before;
+        int          gate_cycle, stop_cycle, steps_before;
+        time         release_time;
+        bit          reached;
+        therm_before = therm;
+        band_before  = band;
+        pump_before  = pump;
+        standby      = 1'b1;
+        gate_cycle   = 0;
+        while (out_en && gate_cycle < 10) begin
+            @(negedge clk_ref);
+            gate_cycle++;
+        end
+        check({name, "_gate"}, !out_en && osc_en && gate_cycle <= 3,
+              $sformatf("out_en fell after %0d cycles, osc_en %b", gate_cycle, osc_en));
+        stop_cycle = 0;
+        while (osc_en && stop_cycle < 10) begin
+            @(negedge clk_ref);
+            stop_cycle++;
+        end
+        check({name, "_stop"}, !osc_en && !pump_en && pfd_rst && stop_cycle == 2 && !locked,
+              $sformatf("osc_en fell %0d cycles after out_en, pump_en %b pfd_rst %b",
+                        stop_cycle, pump_en, pfd_rst));
+        wait_cycles(200);
+        check({name, "_held"}, therm === therm_before && band == band_before
+              && pump == pump_before && !park && bias_en && !out_en && !locked,
+              $sformatf("codes moved or park %b bias_en %b out_en %b", park, bias_en, out_en));
+
+        if (out_of_window) below = 1'b1;
+        window_ok = 1'b0;
+        standby   = 1'b0;
+        @(posedge osc_en);
+        if (out_of_window) begin
+            @(posedge park);
+            wait_cycles(10);
+            check({name, "_parked"}, park && pfd_rst, "park released early");
+            below = 1'b0;
+            @(negedge park);
+        end
+        @(negedge pfd_rst) release_time = $time;
+        check({name, "_release_edge"}, clk_ref == 1'b0 && !pump_en && !park,
+              "PFD released away from a falling reference edge");
+        @(posedge clk_fb) #1;
+        check({name, "_pump_first_fb"}, pump_en, "pump_en low after the first feedback edge");
+
+        // comparators ignored for one hold-off
+        steps_before = dut.step_count;
+        above = 1'b1;
+        wait_cycles(100);
+        check({name, "_ignored"}, dut.step_count == 8'(steps_before),
+              "thermometer stepped inside the hold-off after exit");
+        wait_cycles(40);
+        above     = 1'b0;
+        window_ok = 1'b1;
+        check({name, "_after_holdoff"}, dut.step_count == 8'(steps_before + 1),
+              $sformatf("%0d steps after the hold-off", dut.step_count - steps_before));
+        wait_state(STATE_TRACK, 10, reached);
+        wait_cycles(40);
+        check({name, "_relock"}, locked && out_en, "no Locked after exit");
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Loss of reference while Locked
+    // -------------------------------------------------------------------------
+
+    task automatic lose_reference(input string name);
+        time missing, flagged, pump_off, lock_off;
+        logic [30:0] therm_before;
+        therm_before = therm;
+        @(posedge clk_ref);
+        ref_on  = 1'b0;
+        missing = $time + longint'(period_ps);
+        fork
+            begin
+                @(posedge ref_lost) flagged = $time;
+            end
+            begin
+                @(negedge pump_en) pump_off = $time;
+            end
+            begin
+                @(negedge locked) lock_off = $time;
+            end
+        join
+        $display("%s: flag %0d ps after the missing reference edge, %.2f periods of a %.1f MHz feedback",
+                 name, flagged - missing,
+                 (flagged - missing) * ring_mhz(band, legs(therm)) / 8.0e6,
+                 ring_mhz(band, legs(therm)) / 8.0);
+        check({name, "_flag_time"}, flagged - missing <= 3 * longint'(8.0e6
+              / ring_mhz(band, legs(therm))),
+              $sformatf("flag %0d ps after the missing edge", flagged - missing));
+        check({name, "_pumps_at_once"}, pump_off == flagged && lock_off == flagged,
+              $sformatf("pump_en fell %0d ps, locked %0d ps after the flag",
+                        pump_off - flagged, lock_off - flagged));
+        #(50 * period_ps);
+        check({name, "_held"}, !pump_en && !locked && ref_lost && therm === therm_before,
+              "pumps or Locked back without a reference");
+
+        ref_on = 1'b1;
+        @(negedge ref_lost);
+        @(posedge pfd_rst);
+        check({name, "_restart"}, !pump_en, "pumps on while PFD and divider restart");
+        @(negedge pfd_rst);
+        check({name, "_release_edge"}, clk_ref == 1'b0, "release away from a falling edge");
+        @(posedge clk_fb) #1;
+        check({name, "_pump_back"}, pump_en, "pump_en low after the first feedback edge");
+        wait_cycles(40);
+        check({name, "_relock"}, locked, "no Locked after the reference returned");
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Interruptions of search and calibration
+    // -------------------------------------------------------------------------
+
+    task automatic interrupt(input string name, input int step, input bit by_standby);
+        bit reached;
+        int restarts = 0;
+        reset_controller(2500.0, LEG_TYPICAL);
+        while (!(dut.state_code == 4'(STATE_MEASURE) && dut.step_code == 3'(step)
+                 && dut.sequence_control.phase == 1))
+            @(negedge clk_ref);
+        wait_cycles(30);
+        if (by_standby) begin
+            standby = 1'b1;
+            wait_state(STATE_STANDBY, 20, reached);
+            wait_cycles(100);
+            standby = 1'b0;
+        end else begin
+            ref_on = 1'b0;
+            #(40 * period_ps);
+            ref_on = 1'b1;
+            @(negedge dut.lost);
+        end
+        // the step that was cut must run again from the start of its group
+        while (!(dut.state_code == 4'(STATE_MEASURE))) @(negedge clk_ref);
+        check({name, "_rerun"}, dut.step_code == (step < 6 ? 3'd0 : 3'd6),
+              $sformatf("resumed at step %0d", dut.step_code));
+        wait_state(STATE_TRACK, 6000, reached);
+        check({name, "_tracks"}, reached, "no tracking after the interruption");
+        check({name, "_codes"}, band == 4'd7 && pump == 3'd2 && !cal_fail,
+              $sformatf("band %0d pump %0d cal_fail %b", band, pump, cal_fail));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
+
+    logic [15:0] status;
+
+    // A bench that hangs stops here without its result line
+    initial begin
+        #(2000.0 * 1.0e6);
+        $display("FAIL watchdog: the sequence did not finish");
+        $finish;
+    end
+
+    initial begin
+        // band search and calibration at five references, both orders of
+        // the final pair, and targets 1 and 2% below a band boundary
+        cold_start("cold_250",      4000.0, 250, LEG_TYPICAL);
+        cold_start("cold_320",      3125.0, 320, LEG_TYPICAL);
+        cold_start("cold_400",      2500.0, 400, LEG_TYPICAL);
+        cold_start("cold_460",      1.0e6 / 460.0, 460, LEG_TYPICAL);
+        cold_start("cold_500",      2000.0, 500, LEG_TYPICAL);
+        cold_start("below_edge_1",  8.0e6 / (0.99 * 3250.0), 402, LEG_TYPICAL);
+        cold_start("below_edge_2",  8.0e6 / (0.98 * 3750.0), 459, LEG_TYPICAL);
+
+        // gain calibration at 400 MHz
+        cold_start("gain_14",       2500.0, 400, 14.0);
+        cold_start("gain_40",       2500.0, 400, 40.0);
+        cold_start("gain_9",        2500.0, 400, 9.0);
+        cold_start("gain_50_fail",  2500.0, 400, 50.0);
+        cold_start("gain_5_fail",   2500.0, 400, 5.0);
+        cold_start("gain_zero",     2500.0, 400, 0.0);
+
+        read_register(4'h5, status);
+        check("status_cal_fail", status[1] && status[0] === locked,
+              $sformatf("status %h", status));
+
+        // bring-up, standby and loss of reference
+        bringup_start();
+        standby_cycle("standby", 1'b0);
+        standby_cycle("standby_parked", 1'b1);
+        lose_reference("ref_lost");
+        read_register(4'h5, status);
+        check("status_ref_lost", status[4], $sformatf("status %h", status));
+
+        interrupt("search_lost",     1, 1'b0);
+        interrupt("search_standby",  2, 1'b1);
+        interrupt("final_lost",      5, 1'b0);
+        interrupt("cal_lost",        7, 1'b0);
+        interrupt("cal_standby",     6, 1'b1);
+
+        check("known_outputs", ^{band, therm, pump, ramp, locked, out_en, pfd_rst, pump_en,
+                                 park, cal_fail, osc_en, bias_en, ref_lost,
+                                 reg_read_data} !== 1'bx, "unknown output bit");
+
+        $display("sequence_failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
