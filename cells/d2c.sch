@@ -86,102 +86,162 @@ C {devices/lab_pin.sym} 880 80 0 0 {lab=s2b}
 C {devices/lab_pin.sym} 920 110 0 1 {lab=vss}
 C {devices/lab_pin.sym} 920 80 0 1 {lab=vss}
 T {sized with Nk2bp} 970 110 0 0 0.17 0.17 {}
-C {nfet.sym} 0 240 0 0 {name=Nmtn l=20n nfin=1}
-C {devices/lab_pin.sym} 20 210 0 1 {lab=en}
-C {devices/lab_pin.sym} -20 240 0 0 {lab=s2a}
-C {devices/lab_pin.sym} 20 270 0 1 {lab=em}
-C {devices/lab_pin.sym} 20 240 0 1 {lab=vss}
-T {master open while s2a is high} 70 270 0 0 0.17 0.17 {}
-C {pfet.sym} 300 240 0 0 {name=Nmtp l=20n nfin=1}
-C {devices/lab_pin.sym} 320 210 0 1 {lab=en}
-C {devices/lab_pin.sym} 280 240 0 0 {lab=s2b}
-C {devices/lab_pin.sym} 320 270 0 1 {lab=em}
+C {pfet.sym} 0 240 0 0 {name=Nupp1 l=20n nfin=1}
+C {devices/lab_pin.sym} 20 210 0 1 {lab=upper}
+C {devices/lab_pin.sym} -20 240 0 0 {lab=set_n}
+C {devices/lab_pin.sym} 20 270 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 20 240 0 1 {lab=vdd}
+T {upper input latch, holds en while s2b is low} 70 270 0 0 0.17 0.17 {}
+C {pfet.sym} 300 240 0 0 {name=Nupp2 l=20n nfin=1}
+C {devices/lab_pin.sym} 320 210 0 1 {lab=upper}
+C {devices/lab_pin.sym} 280 240 0 0 {lab=lower}
+C {devices/lab_pin.sym} 320 270 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 320 240 0 1 {lab=vdd}
-T {sized with Nmtn} 370 270 0 0 0.17 0.17 {}
-C {pfet.sym} 600 240 0 0 {name=Nmip l=20n nfin=1}
-C {devices/lab_pin.sym} 620 210 0 1 {lab=emb}
-C {devices/lab_pin.sym} 580 240 0 0 {lab=em}
-C {devices/lab_pin.sym} 620 270 0 1 {lab=vdd}
-C {devices/lab_pin.sym} 620 240 0 1 {lab=vdd}
-T {minimum, enable is slow} 670 270 0 0 0.17 0.17 {}
-C {nfet.sym} 900 240 0 0 {name=Nmin l=20n nfin=1}
-C {devices/lab_pin.sym} 920 210 0 1 {lab=emb}
-C {devices/lab_pin.sym} 880 240 0 0 {lab=em}
+T {sized with Nupp1} 370 270 0 0 0.17 0.17 {}
+C {nfet.sym} 600 240 0 0 {name=Nupn1 l=20n nfin=1}
+C {devices/lab_pin.sym} 620 210 0 1 {lab=upper}
+C {devices/lab_pin.sym} 580 240 0 0 {lab=set_n}
+C {devices/lab_pin.sym} 620 270 0 1 {lab=upper_x}
+C {devices/lab_pin.sym} 620 240 0 1 {lab=vss}
+T {sized with Nupp1} 670 270 0 0 0.17 0.17 {}
+C {nfet.sym} 900 240 0 0 {name=Nupn2 l=20n nfin=1}
+C {devices/lab_pin.sym} 920 210 0 1 {lab=upper_x}
+C {devices/lab_pin.sym} 880 240 0 0 {lab=lower}
 C {devices/lab_pin.sym} 920 270 0 1 {lab=vss}
 C {devices/lab_pin.sym} 920 240 0 1 {lab=vss}
-T {sized with Nmip} 970 270 0 0 0.17 0.17 {}
-C {pfet.sym} 0 400 0 0 {name=Nmfp1 l=20n nfin=1}
-C {devices/lab_pin.sym} 20 370 0 1 {lab=mf_p}
-C {devices/lab_pin.sym} -20 400 0 0 {lab=emb}
-C {devices/lab_pin.sym} 20 430 0 1 {lab=vdd}
-C {devices/lab_pin.sym} 20 400 0 1 {lab=vdd}
-T {master keeper, on while s2a is low} 70 430 0 0 0.17 0.17 {}
-C {pfet.sym} 300 400 0 0 {name=Nmfp2 l=20n nfin=1}
-C {devices/lab_pin.sym} 320 370 0 1 {lab=em}
-C {devices/lab_pin.sym} 280 400 0 0 {lab=s2a}
-C {devices/lab_pin.sym} 320 430 0 1 {lab=mf_p}
+T {sized with Nupp1} 970 270 0 0 0.17 0.17 {}
+C {pfet.sym} 1200 240 0 0 {name=Nsetp1 l=20n nfin=1}
+C {devices/lab_pin.sym} 1220 210 0 1 {lab=set_n}
+C {devices/lab_pin.sym} 1180 240 0 0 {lab=s2b}
+C {devices/lab_pin.sym} 1220 270 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 1220 240 0 1 {lab=vdd}
+T {falls at the s2b rise when en is high} 1270 270 0 0 0.17 0.17 {}
+C {pfet.sym} 1500 240 0 0 {name=Nsetp2 l=20n nfin=1}
+C {devices/lab_pin.sym} 1520 210 0 1 {lab=set_n}
+C {devices/lab_pin.sym} 1480 240 0 0 {lab=upper}
+C {devices/lab_pin.sym} 1520 270 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 1520 240 0 1 {lab=vdd}
+T {sized with Nsetp1} 1570 270 0 0 0.17 0.17 {}
+C {nfet.sym} 1800 240 0 0 {name=Nsetn1 l=20n nfin=1}
+C {devices/lab_pin.sym} 1820 210 0 1 {lab=set_n}
+C {devices/lab_pin.sym} 1780 240 0 0 {lab=s2b}
+C {devices/lab_pin.sym} 1820 270 0 1 {lab=set_x}
+C {devices/lab_pin.sym} 1820 240 0 1 {lab=vss}
+T {clock on top of the stack} 1870 270 0 0 0.17 0.17 {}
+C {nfet.sym} 0 400 0 0 {name=Nsetn2 l=20n nfin=1}
+C {devices/lab_pin.sym} 20 370 0 1 {lab=set_x}
+C {devices/lab_pin.sym} -20 400 0 0 {lab=upper}
+C {devices/lab_pin.sym} 20 430 0 1 {lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {lab=vss}
+T {sized with Nsetp1} 70 430 0 0 0.17 0.17 {}
+C {pfet.sym} 300 400 0 0 {name=Nrstp1 l=20n nfin=1}
+C {devices/lab_pin.sym} 320 370 0 1 {lab=reset_n}
+C {devices/lab_pin.sym} 280 400 0 0 {lab=s2b}
+C {devices/lab_pin.sym} 320 430 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 320 400 0 1 {lab=vdd}
-T {sized with Nmfp1} 370 430 0 0 0.17 0.17 {}
-C {nfet.sym} 600 400 0 0 {name=Nmfn2 l=20n nfin=1}
-C {devices/lab_pin.sym} 620 370 0 1 {lab=em}
-C {devices/lab_pin.sym} 580 400 0 0 {lab=s2b}
-C {devices/lab_pin.sym} 620 430 0 1 {lab=mf_n}
-C {devices/lab_pin.sym} 620 400 0 1 {lab=vss}
-T {sized with Nmfp1} 670 430 0 0 0.17 0.17 {}
-C {nfet.sym} 900 400 0 0 {name=Nmfn1 l=20n nfin=1}
-C {devices/lab_pin.sym} 920 370 0 1 {lab=mf_n}
-C {devices/lab_pin.sym} 880 400 0 0 {lab=emb}
-C {devices/lab_pin.sym} 920 430 0 1 {lab=vss}
-C {devices/lab_pin.sym} 920 400 0 1 {lab=vss}
-T {sized with Nmfp1} 970 430 0 0 0.17 0.17 {}
-C {nfet.sym} 0 560 0 0 {name=Nstn l=20n nfin=1}
-C {devices/lab_pin.sym} 20 530 0 1 {lab=emb}
-C {devices/lab_pin.sym} -20 560 0 0 {lab=s2b}
-C {devices/lab_pin.sym} 20 590 0 1 {lab=es}
-C {devices/lab_pin.sym} 20 560 0 1 {lab=vss}
-T {slave open while s2a is low, so the gate input moves only then} 70 590 0 0 0.17 0.17 {}
-C {pfet.sym} 300 560 0 0 {name=Nstp l=20n nfin=1}
-C {devices/lab_pin.sym} 320 530 0 1 {lab=emb}
-C {devices/lab_pin.sym} 280 560 0 0 {lab=s2a}
-C {devices/lab_pin.sym} 320 590 0 1 {lab=es}
+T {falls at the s2b rise when en is low} 370 430 0 0 0.17 0.17 {}
+C {pfet.sym} 600 400 0 0 {name=Nrstp2 l=20n nfin=1}
+C {devices/lab_pin.sym} 620 370 0 1 {lab=reset_n}
+C {devices/lab_pin.sym} 580 400 0 0 {lab=set_n}
+C {devices/lab_pin.sym} 620 430 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 620 400 0 1 {lab=vdd}
+T {sized with Nrstp1} 670 430 0 0 0.17 0.17 {}
+C {pfet.sym} 900 400 0 0 {name=Nrstp3 l=20n nfin=1}
+C {devices/lab_pin.sym} 920 370 0 1 {lab=reset_n}
+C {devices/lab_pin.sym} 880 400 0 0 {lab=lower}
+C {devices/lab_pin.sym} 920 430 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 920 400 0 1 {lab=vdd}
+T {sized with Nrstp1} 970 430 0 0 0.17 0.17 {}
+C {nfet.sym} 1200 400 0 0 {name=Nrstn1 l=20n nfin=1}
+C {devices/lab_pin.sym} 1220 370 0 1 {lab=reset_n}
+C {devices/lab_pin.sym} 1180 400 0 0 {lab=s2b}
+C {devices/lab_pin.sym} 1220 430 0 1 {lab=reset_x1}
+C {devices/lab_pin.sym} 1220 400 0 1 {lab=vss}
+T {clock on top of the stack} 1270 430 0 0 0.17 0.17 {}
+C {nfet.sym} 1500 400 0 0 {name=Nrstn2 l=20n nfin=1}
+C {devices/lab_pin.sym} 1520 370 0 1 {lab=reset_x1}
+C {devices/lab_pin.sym} 1480 400 0 0 {lab=set_n}
+C {devices/lab_pin.sym} 1520 430 0 1 {lab=reset_x2}
+C {devices/lab_pin.sym} 1520 400 0 1 {lab=vss}
+T {sized with Nrstp1} 1570 430 0 0 0.17 0.17 {}
+C {nfet.sym} 1800 400 0 0 {name=Nrstn3 l=20n nfin=1}
+C {devices/lab_pin.sym} 1820 370 0 1 {lab=reset_x2}
+C {devices/lab_pin.sym} 1780 400 0 0 {lab=lower}
+C {devices/lab_pin.sym} 1820 430 0 1 {lab=vss}
+C {devices/lab_pin.sym} 1820 400 0 1 {lab=vss}
+T {sized with Nrstp1} 1870 430 0 0 0.17 0.17 {}
+C {pfet.sym} 0 560 0 0 {name=Nlowp1 l=20n nfin=1}
+C {devices/lab_pin.sym} 20 530 0 1 {lab=lower}
+C {devices/lab_pin.sym} -20 560 0 0 {lab=reset_n}
+C {devices/lab_pin.sym} 20 590 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 20 560 0 1 {lab=vdd}
+T {lower input latch, minimum, enable is slow} 70 590 0 0 0.17 0.17 {}
+C {pfet.sym} 300 560 0 0 {name=Nlowp2 l=20n nfin=1}
+C {devices/lab_pin.sym} 320 530 0 1 {lab=lower}
+C {devices/lab_pin.sym} 280 560 0 0 {lab=en}
+C {devices/lab_pin.sym} 320 590 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 320 560 0 1 {lab=vdd}
-T {sized with Nstn} 370 590 0 0 0.17 0.17 {}
-C {pfet.sym} 600 560 0 0 {name=Nsip l=20n nfin=1}
-C {devices/lab_pin.sym} 620 530 0 1 {lab=eg}
-C {devices/lab_pin.sym} 580 560 0 0 {lab=es}
-C {devices/lab_pin.sym} 620 590 0 1 {lab=vdd}
-C {devices/lab_pin.sym} 620 560 0 1 {lab=vdd}
-T {minimum, settles within half a period} 670 590 0 0 0.17 0.17 {}
-C {nfet.sym} 900 560 0 0 {name=Nsin l=20n nfin=1}
-C {devices/lab_pin.sym} 920 530 0 1 {lab=eg}
-C {devices/lab_pin.sym} 880 560 0 0 {lab=es}
+T {sized with Nlowp1} 370 590 0 0 0.17 0.17 {}
+C {nfet.sym} 600 560 0 0 {name=Nlown1 l=20n nfin=1}
+C {devices/lab_pin.sym} 620 530 0 1 {lab=lower}
+C {devices/lab_pin.sym} 580 560 0 0 {lab=reset_n}
+C {devices/lab_pin.sym} 620 590 0 1 {lab=lower_x}
+C {devices/lab_pin.sym} 620 560 0 1 {lab=vss}
+T {sized with Nlowp1} 670 590 0 0 0.17 0.17 {}
+C {nfet.sym} 900 560 0 0 {name=Nlown2 l=20n nfin=1}
+C {devices/lab_pin.sym} 920 530 0 1 {lab=lower_x}
+C {devices/lab_pin.sym} 880 560 0 0 {lab=en}
 C {devices/lab_pin.sym} 920 590 0 1 {lab=vss}
 C {devices/lab_pin.sym} 920 560 0 1 {lab=vss}
-T {sized with Nsip} 970 590 0 0 0.17 0.17 {}
-C {pfet.sym} 0 720 0 0 {name=Nsfp1 l=20n nfin=1}
-C {devices/lab_pin.sym} 20 690 0 1 {lab=sf_p}
-C {devices/lab_pin.sym} -20 720 0 0 {lab=eg}
-C {devices/lab_pin.sym} 20 750 0 1 {lab=vdd}
-C {devices/lab_pin.sym} 20 720 0 1 {lab=vdd}
-T {slave keeper, on while s2a is high} 70 750 0 0 0.17 0.17 {}
-C {pfet.sym} 300 720 0 0 {name=Nsfp2 l=20n nfin=1}
-C {devices/lab_pin.sym} 320 690 0 1 {lab=es}
-C {devices/lab_pin.sym} 280 720 0 0 {lab=s2b}
-C {devices/lab_pin.sym} 320 750 0 1 {lab=sf_p}
+T {sized with Nlowp1} 970 590 0 0 0.17 0.17 {}
+C {pfet.sym} 1200 560 0 0 {name=Negp1 l=20n nfin=1}
+C {devices/lab_pin.sym} 1220 530 0 1 {lab=eg}
+C {devices/lab_pin.sym} 1180 560 0 0 {lab=set_n}
+C {devices/lab_pin.sym} 1220 590 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 1220 560 0 1 {lab=vdd}
+T {output latch, static, so no node is fought} 1270 590 0 0 0.17 0.17 {}
+C {pfet.sym} 1500 560 0 0 {name=Negp2 l=20n nfin=1}
+C {devices/lab_pin.sym} 1520 530 0 1 {lab=eg}
+C {devices/lab_pin.sym} 1480 560 0 0 {lab=egb}
+C {devices/lab_pin.sym} 1520 590 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 1520 560 0 1 {lab=vdd}
+T {sized with Negp1} 1570 590 0 0 0.17 0.17 {}
+C {nfet.sym} 1800 560 0 0 {name=Negn1 l=20n nfin=1}
+C {devices/lab_pin.sym} 1820 530 0 1 {lab=eg}
+C {devices/lab_pin.sym} 1780 560 0 0 {lab=set_n}
+C {devices/lab_pin.sym} 1820 590 0 1 {lab=eg_x}
+C {devices/lab_pin.sym} 1820 560 0 1 {lab=vss}
+T {sized with Negp1} 1870 590 0 0 0.17 0.17 {}
+C {nfet.sym} 0 720 0 0 {name=Negn2 l=20n nfin=1}
+C {devices/lab_pin.sym} 20 690 0 1 {lab=eg_x}
+C {devices/lab_pin.sym} -20 720 0 0 {lab=egb}
+C {devices/lab_pin.sym} 20 750 0 1 {lab=vss}
+C {devices/lab_pin.sym} 20 720 0 1 {lab=vss}
+T {sized with Negp1} 70 750 0 0 0.17 0.17 {}
+C {pfet.sym} 300 720 0 0 {name=Negbp1 l=20n nfin=1}
+C {devices/lab_pin.sym} 320 690 0 1 {lab=egb}
+C {devices/lab_pin.sym} 280 720 0 0 {lab=reset_n}
+C {devices/lab_pin.sym} 320 750 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 320 720 0 1 {lab=vdd}
-T {sized with Nsfp1} 370 750 0 0 0.17 0.17 {}
-C {nfet.sym} 600 720 0 0 {name=Nsfn2 l=20n nfin=1}
-C {devices/lab_pin.sym} 620 690 0 1 {lab=es}
-C {devices/lab_pin.sym} 580 720 0 0 {lab=s2a}
-C {devices/lab_pin.sym} 620 750 0 1 {lab=sf_n}
-C {devices/lab_pin.sym} 620 720 0 1 {lab=vss}
-T {sized with Nsfp1} 670 750 0 0 0.17 0.17 {}
-C {nfet.sym} 900 720 0 0 {name=Nsfn1 l=20n nfin=1}
-C {devices/lab_pin.sym} 920 690 0 1 {lab=sf_n}
-C {devices/lab_pin.sym} 880 720 0 0 {lab=eg}
-C {devices/lab_pin.sym} 920 750 0 1 {lab=vss}
+T {twin of the eg nand} 370 750 0 0 0.17 0.17 {}
+C {pfet.sym} 600 720 0 0 {name=Negbp2 l=20n nfin=1}
+C {devices/lab_pin.sym} 620 690 0 1 {lab=egb}
+C {devices/lab_pin.sym} 580 720 0 0 {lab=eg}
+C {devices/lab_pin.sym} 620 750 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 620 720 0 1 {lab=vdd}
+T {sized with Negbp1} 670 750 0 0 0.17 0.17 {}
+C {nfet.sym} 900 720 0 0 {name=Negbn1 l=20n nfin=1}
+C {devices/lab_pin.sym} 920 690 0 1 {lab=egb}
+C {devices/lab_pin.sym} 880 720 0 0 {lab=reset_n}
+C {devices/lab_pin.sym} 920 750 0 1 {lab=egb_x}
 C {devices/lab_pin.sym} 920 720 0 1 {lab=vss}
-T {sized with Nsfp1} 970 750 0 0 0.17 0.17 {}
+T {sized with Negbp1} 970 750 0 0 0.17 0.17 {}
+C {nfet.sym} 1200 720 0 0 {name=Negbn2 l=20n nfin=1}
+C {devices/lab_pin.sym} 1220 690 0 1 {lab=egb_x}
+C {devices/lab_pin.sym} 1180 720 0 0 {lab=eg}
+C {devices/lab_pin.sym} 1220 750 0 1 {lab=vss}
+C {devices/lab_pin.sym} 1220 720 0 1 {lab=vss}
+T {sized with Negbp1} 1270 750 0 0 0.17 0.17 {}
 C {pfet.sym} 0 880 0 0 {name=Ngp1 l=20n nfin=2}
 C {devices/lab_pin.sym} 20 850 0 1 {lab=outb}
 C {devices/lab_pin.sym} -20 880 0 0 {lab=s2a}
@@ -250,28 +310,28 @@ C {devices/capa.sym} 800 1280 0 0 {name=C6 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 800 1250 0 0 {lab=s2b}
 C {devices/lab_pin.sym} 800 1310 0 0 {lab=vss}
 C {devices/capa.sym} 960 1280 0 0 {name=C7 m=1 value="\{cwire*cfac\}"}
-C {devices/lab_pin.sym} 960 1250 0 0 {lab=em}
+C {devices/lab_pin.sym} 960 1250 0 0 {lab=upper}
 C {devices/lab_pin.sym} 960 1310 0 0 {lab=vss}
 C {devices/capa.sym} 1120 1280 0 0 {name=C8 m=1 value="\{cwire*cfac\}"}
-C {devices/lab_pin.sym} 1120 1250 0 0 {lab=emb}
+C {devices/lab_pin.sym} 1120 1250 0 0 {lab=set_n}
 C {devices/lab_pin.sym} 1120 1310 0 0 {lab=vss}
 C {devices/capa.sym} 0 1420 0 0 {name=C9 m=1 value="\{cwire*cfac\}"}
-C {devices/lab_pin.sym} 0 1390 0 0 {lab=mf_p}
+C {devices/lab_pin.sym} 0 1390 0 0 {lab=reset_n}
 C {devices/lab_pin.sym} 0 1450 0 0 {lab=vss}
 C {devices/capa.sym} 160 1420 0 0 {name=C10 m=1 value="\{cwire*cfac\}"}
-C {devices/lab_pin.sym} 160 1390 0 0 {lab=mf_n}
+C {devices/lab_pin.sym} 160 1390 0 0 {lab=lower}
 C {devices/lab_pin.sym} 160 1450 0 0 {lab=vss}
 C {devices/capa.sym} 320 1420 0 0 {name=C11 m=1 value="\{cwire*cfac\}"}
-C {devices/lab_pin.sym} 320 1390 0 0 {lab=es}
+C {devices/lab_pin.sym} 320 1390 0 0 {lab=egb}
 C {devices/lab_pin.sym} 320 1450 0 0 {lab=vss}
 C {devices/capa.sym} 480 1420 0 0 {name=C12 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 480 1390 0 0 {lab=eg}
 C {devices/lab_pin.sym} 480 1450 0 0 {lab=vss}
 C {devices/capa.sym} 640 1420 0 0 {name=C13 m=1 value="\{cwire*cfac\}"}
-C {devices/lab_pin.sym} 640 1390 0 0 {lab=sf_p}
+C {devices/lab_pin.sym} 640 1390 0 0 {lab=upper_x}
 C {devices/lab_pin.sym} 640 1450 0 0 {lab=vss}
 C {devices/capa.sym} 800 1420 0 0 {name=C14 m=1 value="\{cwire*cfac\}"}
-C {devices/lab_pin.sym} 800 1390 0 0 {lab=sf_n}
+C {devices/lab_pin.sym} 800 1390 0 0 {lab=set_x}
 C {devices/lab_pin.sym} 800 1450 0 0 {lab=vss}
 C {devices/capa.sym} 960 1420 0 0 {name=C15 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 960 1390 0 0 {lab=outb}
@@ -295,3 +355,18 @@ C {devices/res.sym} -240 600 0 0 {name=R2 m=1 value="\{400k*rfac\}"}
 C {devices/lab_pin.sym} -240 570 0 0 {lab=g1b}
 C {devices/lab_pin.sym} -240 630 0 0 {lab=s1b}
 T {twin feedback} -220 635 0 0 0.17 0.17 {}
+C {devices/capa.sym} 0 1700 0 0 {name=C19 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 0 1670 0 0 {lab=reset_x1}
+C {devices/lab_pin.sym} 0 1730 0 0 {lab=vss}
+C {devices/capa.sym} 160 1700 0 0 {name=C20 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 160 1670 0 0 {lab=reset_x2}
+C {devices/lab_pin.sym} 160 1730 0 0 {lab=vss}
+C {devices/capa.sym} 320 1700 0 0 {name=C21 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 320 1670 0 0 {lab=lower_x}
+C {devices/lab_pin.sym} 320 1730 0 0 {lab=vss}
+C {devices/capa.sym} 480 1700 0 0 {name=C22 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 480 1670 0 0 {lab=eg_x}
+C {devices/lab_pin.sym} 480 1730 0 0 {lab=vss}
+C {devices/capa.sym} 640 1700 0 0 {name=C23 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 640 1670 0 0 {lab=egb_x}
+C {devices/lab_pin.sym} 640 1730 0 0 {lab=vss}

@@ -47,6 +47,15 @@ xdivq tapq rst divqq divqb vdd vss div2_tspc
 xdiv4 tap4 rst div4q div4b vdd vss div2_tspc
 
 * ----------------------------------------------------------------------------
+* Dummy clock loads
+* ----------------------------------------------------------------------------
+* The dummy converters' outputs carry the clock load of clki and clkq. Left
+* with their wire alone, each out edge ends inside one time step and ngspice
+* stops with "timestep too small" once the output gate opens.
+cdummy2 out2  vss {2f*cfac}
+cdummy4 out4  vss {2f*cfac}
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 cw1   vtop   vss {cwire*cfac}

@@ -128,6 +128,31 @@ def test_edges_bad_input_fails(call):
         call()
 
 
+def test_high_since_takes_last_rise():
+    # Rises at 10 ps, falls at 40 ps, rises again at 70 ps for good
+    t = np.array([0.0, 20.0, 30.0, 50.0, 60.0, 80.0, 100.0]) * PS
+    v = np.array([0.0, VDD, VDD, 0.0, 0.0, VDD, VDD])
+    assert measure.high_since(t, v, VDD / 2) / PS == pytest.approx(70.0)
+    # One rise only
+    v = np.array([0.0, 0.0, 0.0, 0.0, 0.0, VDD, VDD])
+    assert measure.high_since(t, v, VDD / 2) / PS == pytest.approx(70.0)
+    assert measure.high_since(t, np.full(t.size, VDD), VDD / 2) == 0.0
+
+
+def test_high_since_off_centre_level():
+    t = np.array([0.0, 10.0, 20.0]) * PS
+    v = np.array([0.0, 0.0, 0.4])
+    assert measure.high_since(t, v, 0.1) / PS == pytest.approx(12.5)
+
+
+@pytest.mark.parametrize("v", [[VDD, VDD, 0.0], [0.0, 0.0, 0.0],
+                               [0.0, VDD], [0.0, float("nan"), VDD]])
+def test_high_since_closed_or_bad_fails(v):
+    t = np.arange(3) * PS
+    with pytest.raises(ValueError):
+        measure.high_since(t, v, VDD / 2)
+
+
 # ------------------------------------------------------------------------------
 # Lock error
 # ------------------------------------------------------------------------------

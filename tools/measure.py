@@ -163,6 +163,24 @@ def frequency(edges):
     return 1.0 / period(edges)
 
 
+def high_since(t, v, level):
+    """Time from which v stays above level to the end of the waveform.
+
+    The time is the interpolated crossing of the last rise, or the first
+    sample when v never falls to level.
+    """
+    t, v = _waveform(t, v)
+    level = _number("level", level)
+    if v[-1] <= level:
+        raise ValueError(f"the signal ends at or below {level:g}")
+    below = np.nonzero(v <= level)[0]
+    if below.size == 0:
+        return float(t[0])
+    last = below[-1]
+    share = (level - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + share * (t[last + 1] - t[last]))
+
+
 # ------------------------------------------------------------------------------
 # Lock error at the PFD
 # ------------------------------------------------------------------------------

@@ -68,7 +68,7 @@ setplot const
 let sum_rise = 0
 let sum_fall = 0
 let worst_edge = 0
-foreach dev ni1ap ni1an ni1bp ni1bn ni2ap ni2an ni2bp ni2bn nk2ap nk2an nk2bp nk2bn nmtn nmtp nmip nmin nmfp1 nmfp2 nmfn2 nmfn1 nstn nstp nsip nsin nsfp1 nsfp2 nsfn2 nsfn1 ngp1 ngp2 ngn1 ngn2 nop non ntp ntn
+foreach dev ni1ap ni1an ni1bp ni1bn ni2ap ni2an ni2bp ni2bn nk2ap nk2an nk2bp nk2bn nupp1 nupp2 nupn1 nupn2 nsetp1 nsetp2 nsetn1 nsetn2 nrstp1 nrstp2 nrstp3 nrstn1 nrstn2 nrstn3 nlowp1 nlowp2 nlown1 nlown2 negp1 negp2 negn1 negn2 negbp1 negbp2 negbn1 negbn2 ngp1 ngp2 ngn1 ngn2 nop non ntp ntn
   alter n.xdut.$dev delvtrand = 0.015
   tran 1p 1.4n 0 1p
   meas tran rk when v(out)=vmid rise=1 from=0.8n

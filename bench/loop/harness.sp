@@ -41,31 +41,32 @@ xrefdrv    refsrc   ref   vbench 0 ref_driver
 * 1 ps because d_cosim drives every input low at time zero.
 
 vrstn      rstn     0  pwl(0 0 50p 0 70p {vdd})
-asense     [ref rstn above below inside] [dref drstn dabove dbelow dinside] ctrl_adc
+asense     [ref fb rstn above below inside] [dref dfb drstn dabove dbelow dinside] ctrl_adc
 .model ctrl_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 
-actrl      [dref drstn dabove dbelow dinside]
+actrl      [dref dfb drstn dabove dbelow dinside]
 + [dband3 dband2 dband1 dband0 dtherm30 dtherm29 dtherm28 dtherm27 dtherm26
 + dtherm25 dtherm24 dtherm23 dtherm22 dtherm21 dtherm20 dtherm19 dtherm18
 + dtherm17 dtherm16 dtherm15 dtherm14 dtherm13 dtherm12 dtherm11 dtherm10
 + dtherm9 dtherm8 dtherm7 dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1
 + dtherm0 dpump2 dpump1 dpump0 dramp dlocked douten dpfdrst dpumpen dpark
-+ dcalfail doscen] ctrl
++ dcalfail doscen dbiasen dreflost] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"] delay=1p
 
+* bias_en and ref_lost are recorded only: the bench holds the bias on.
 adrive
 + [dband3 dband2 dband1 dband0 dtherm30 dtherm29 dtherm28 dtherm27 dtherm26
 + dtherm25 dtherm24 dtherm23 dtherm22 dtherm21 dtherm20 dtherm19 dtherm18
 + dtherm17 dtherm16 dtherm15 dtherm14 dtherm13 dtherm12 dtherm11 dtherm10
 + dtherm9 dtherm8 dtherm7 dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1
 + dtherm0 dpump2 dpump1 dpump0 dramp dlocked douten dpfdrst dpumpen dpark
-+ dcalfail doscen]
++ dcalfail doscen dbiasen dreflost]
 + [band3 band2 band1 band0 therm30 therm29 therm28 therm27
 + therm26 therm25 therm24 therm23 therm22 therm21 therm20
 + therm19 therm18 therm17 therm16 therm15 therm14 therm13
 + therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0 pump2 pump1 pump0 ramp
-+ locked out_en pfd_rst pump_en park cal_fail osc_en] ctrl_dac
++ locked out_en pfd_rst pump_en park cal_fail osc_en bias_en ref_lost] ctrl_dac
 .model ctrl_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p)
 
 * ------------------------------------------------------------------------------
@@ -75,22 +76,16 @@ adrive
 xcore      vdd 0 ref divclk pfd_rst pump_en park bias_on pump2 pump1 pump0
 + vctrl iprop pbias above below inside fb pll_core
 
-* The output gate is held closed through the run. Opening it while the
-* ring runs stops ngspice with "timestep too small" a few hundred ps later,
-* on transistors, so out_en from the controller is recorded but drives
-* nothing here, and the figures are taken on the ungated I tap, which is the
-* same clock ahead of the gate.
-vgate      gate_closed 0 0
-xvco       vdd 0 osc_en gate_closed band3 band2 band1 band0
+xvco       vdd 0 osc_en out_en band3 band2 band1 band0
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23
 + therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15
 + therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7
 + therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ ramp vctrl iprop pbias pfd_rst outi outq divclk vco
++ ramp vctrl iprop pbias pfd_rst clki clkq divclk vco
 
 * User clock loads
-cloadi     outi     0  {2f*cfac}
-cloadq     outq     0  {2f*cfac}
+cloadi     clki     0  {2f*cfac}
+cloadq     clkq     0  {2f*cfac}
 
 * ------------------------------------------------------------------------------
 * Wire loads of the top-level nets
@@ -105,8 +100,8 @@ cw7        above    0  {cwire*cfac}
 cw8        below    0  {cwire*cfac}
 cw9        inside   0  {cwire*cfac}
 cw10       fb       0  {cwire*cfac}
-cw11       outi     0  {cwire*cfac}
-cw12       outq     0  {cwire*cfac}
+cw11       clki     0  {cwire*cfac}
+cw12       clkq     0  {cwire*cfac}
 cw13       out_en   0  {cwire*cfac}
 
 * ------------------------------------------------------------------------------
@@ -127,7 +122,7 @@ cw13       out_en   0  {cwire*cfac}
 .tran {tstep} {tstop} 0 {tstep} uic
 
 .control
-save v(ref) v(fb) v(xvco.tapi) v(out_en) v(vctrl) v(vdd) i(vdd)
+save v(ref) v(fb) v(xvco.tapi) v(clki) v(clkq) v(out_en) v(vctrl) v(vdd) i(vdd)
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5)
 + v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11)
 + v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17)
@@ -137,7 +132,7 @@ save v(ref) v(fb) v(xvco.tapi) v(out_en) v(vctrl) v(vdd) i(vdd)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(ref) v(fb) v(xvco.tapi) v(out_en) v(vctrl) v(vdd) i(vdd)
+wrdata loop.dat v(ref) v(fb) v(xvco.tapi) v(clki) v(clkq) v(out_en) v(vctrl) v(vdd) i(vdd)
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5)
 + v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11)
 + v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17)

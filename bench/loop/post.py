@@ -33,7 +33,7 @@ def main(argv):
             if marker in text:
                 raise SystemExit(f"post.py: the simulation stopped early ({marker.strip()})")
 
-    names = ["v(ref)", "v(fb)", "v(xvco.tapi)", "v(vdd)", "i(vdd)"]
+    names = ["v(ref)", "v(fb)", "v(clki)", "v(out_en)", "v(vdd)", "i(vdd)"]
     names += [f"v(therm{bit})" for bit in range(THERM_BITS)]
     data = measure.read_wrdata(folder / "loop.dat", names)
     t = data["time"]
@@ -45,9 +45,6 @@ def main(argv):
     ref = measure.crossings(t, data["v(ref)"], level, "rise")
     fb = measure.crossings(t, data["v(fb)"], level, "rise")
     bits = [data[f"v(therm{bit})"] for bit in range(THERM_BITS)]
-
-    # The spur is taken on the I converter's ungated tap, since the bench
-    # holds the output gate closed.
 
     # Each figure is measured on its own, so that one that cannot be measured
     # (too few reference edges in a short run, say) leaves its row
@@ -70,12 +67,28 @@ def main(argv):
     def lock_error():
         return measure.lock_error(ref, fb, cycles=LOCK_CYCLES, t_stop=t_stop) * 1e12
 
+    # Spur and power are taken on the delivered I output, so out_en must have
+    # risen a reference cycle before each window and held since.
+    def clock_edges(start):
+        try:
+            opened = measure.high_since(t, data["v(out_en)"], level)
+        except ValueError as error:
+            raise ValueError(f"out_en: {error}") from None
+        if opened > start - 1 / F_REF:
+            raise ValueError(f"out_en rose at {opened * 1e9:.2f} ns, later than "
+                             f"{(start - 1 / F_REF) * 1e9:.2f} ns")
+        edges = measure.crossings(t, data["v(clki)"], level, "rise")
+        edges = edges[edges >= start]
+        if edges.size < 4 * (t_stop - start) * F_REF:
+            raise ValueError(f"clki rose {edges.size} times in the window")
+        return edges
+
     def spur():
-        out = measure.crossings(t, data["v(xvco.tapi)"], level, "rise")
-        return measure.reference_spur(out[out >= t_stop - SPUR_CYCLES / F_REF], F_REF)
+        return measure.reference_spur(clock_edges(t_stop - SPUR_CYCLES / F_REF), F_REF)
 
     def power():
         window = t_stop - LOCK_CYCLES / F_REF
+        clock_edges(window)
         return measure.average_power(t, data["i(vdd)"], vdd, window, t_stop) * 1e3
 
     figures = [("first_error_ps", first_error, "{:.1f}"), ("therm_steps", steps, "{:d}"),

@@ -19,7 +19,7 @@ The loop is shown below with its leaf cells in brackets.
             |   |   [div2_tspc] <-- tap -- [d2c] x4 <-- [ring_stage] x4 <-- vtop <-- [ring_tail] <-- band, therm
             |                                 |                                  |
             +---------------------------------|----------------------------------+
-                                              +--> outi, outq (gated)
+                                              +--> clki, clkq (gated)
 ```
 
 ## 2. Results
