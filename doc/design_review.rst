@@ -94,10 +94,45 @@ A second reading of the plan and the specification found four more cases. They a
    * - S3
      - The quadrature budget assumed 30 mV/ps edges, but a four-stage ring at 3.2 GHz gives about 10 mV/ps, so a converter's offset moves its edge three times further than budgeted.
      - high
-     - Budget at the measured edge rate: the ring gives 14 mV/ps at 3.3 GHz (ring bench), and the converters take their input through a capacitor into self-biased inverters, which cancels their own threshold offset (0.55 to 0.93 ps of edge spread at tt from a 15 mV per-device offset check, Output converters, dividers and PFD, Section 3). The per-area scaling of the drawn offset belongs to the quadrature bench.
-     - Not built yet (quadrature bench); listed.
+     - Budget at the measured edge rate: the ring gives 14 mV/ps at 3.3 GHz (ring bench), and the converters take their input through a capacitor into self-biased inverters, which cancels their own threshold offset (0.55 to 0.93 ps of edge spread at tt from a 15 mV per-device offset check, Output converters, dividers and PFD, Section 3). The plan now draws each transistor's threshold offset with a sigma of 15 mV for one fin at l = 20 nm, divided by the square root of nfin times l over 20 nm, and budgets the error at the slowest corner's edge rate, so the converters' input devices are sized from that rule.
+     - Not built yet (the 20-seed quadrature bench with the area-scaled rule); listed as quadrature_error.
    * - S4
      - No step said when the outputs open after reset or standby, so a bench and the controller could choose different times.
      - medium
      - out_en opens at the first Locked after reset, which comes long after the ring and the converters' input bias have settled (PLL controller, Section 1).
      - Logic tracking test (out_en at the first Locked, held when Locked drops). The steps bench driven by the controller's own enable sequence is not built yet and is listed.
+
+3. Review of the first loop
+===========================
+
+The first closed loop on transistors was read as netlists, decks, logs and waveforms, and its CI run was repeated on a clean clone. Four findings came from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Every schematic was written by a generator script and said so, so a change made in xschem was undone by the next generator run.
+     - medium
+     - The schematics are the sources. The generator and its comparison test were removed, and each device keeps the reason for its size as a text beside it.
+     - The build's xschem netlists, which were compared before and after the change and are identical.
+   * - R12
+     - Opening the converters' output gate while the ring ran stopped ngspice with "timestep too small", so the loop bench held the gate closed, took power without the output drivers and the spur on the ungated tap, and no run showed the outputs opening.
+     - high
+     - Two causes were found. The dummy converters' outputs carried only their wire, so each of their edges ended inside one 6 ps time step, and at ff the retiming flop's master node was fought at the clock edge. The dummy outputs now carry the same 2 fF clock load as clki and clkq, and the flop is a static edge-triggered flop whose nodes each have one driver. out_en drives the gate in the loop bench, and power and spur are taken on the delivered outputs.
+     - The converter gate bench (d2c_gate_tb, eight openings and closings at tt, ss and ff) and the loop bench, which at tt locks with the gate opened at the first Locked (lock error 3.51 ps, spur -62.7 dBc on clki, 0.856 mW, from a signoff sim run of the loop bench on the schematic netlists). At ff the gate bench still needs a 3 ps step (listed as output_gate_ff), and the steps bench is not built yet.
+   * - R13
+     - Only the typical corner locked. At ss the run started from the typical corner's codes, outside the fine range, and at ff ngspice stopped at 1.53 ns with "timestep too small" at the reference node.
+     - high
+     - Not fixed yet. Each corner is to start from the codes that the band search chooses there, through the bring-up register, and the collapse at the reference node is to be found and mended.
+     - lock_corners and reference_spur at ss and ff, which stay in signoff/pending until then.
+   * - R14
+     - 300 ns of the closed loop took 36 to 43 minutes of CPU at tt and 33 to 38 at ss, against 30 minutes a corner.
+     - medium
+     - Not fixed yet. The shortest run that still shows the comparators, the tracking logic and the settling, or the specification's two-run form where a corner cannot get under 30 minutes.
+     - The CPU time of each corner's run, recorded in the closed-loop datasheet (Closed loop, Section 3); listed as loop_run_time.
