@@ -18,7 +18,7 @@ THERM_PRESET ?= 18
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist rtl test logic loop loop-behavioural ring plots clean
+.PHONY: all build netlist rtl test logic model loop loop-behavioural ring plots clean
 
 all: ring loop plots
 
@@ -64,10 +64,13 @@ logic:
 # ------------------------------------------------------------------------------
 
 RING_RUN := build/signoff/devon_quad.sim.ring/spec/ring/$(CORNER)
-LOOP_RUN := build/signoff/devon_quad.sim.loop/spec/loop/$(CORNER)
+LOOP_RUN := build/signoff/devon_quad.sim.loop/spec/loop/$(CORNER)/transistor
 
 ring: build
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
+
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)

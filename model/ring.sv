@@ -62,7 +62,7 @@ module ring
     localparam real LONG_WAIT = 1e-6;
 
     real  phase, last_time, start_time, next_toggle, legs;
-    logic running, divider_free, divided;
+    logic running, start_pending, divider_free, divided;
     event changed;
 
     initial begin
@@ -71,6 +71,7 @@ module ring
         start_time = 0.0;
         next_toggle = 0.0;
         running = 1'b0;
+        start_pending = 1'b0;
         divider_free = 1'b0;
         legs_effective = 16.0;
         frequency = 0.0;
@@ -80,6 +81,7 @@ module ring
 
     task automatic advance();
         real now, span;
+        logic started;
         now = $realtime * 1e-12;
         span = now - last_time;
         if (running && span > 0.0)
@@ -90,21 +92,32 @@ module ring
             legs_effective = legs;
         last_time = now;
 
-        if (running && !(osc_en && bias_ready))
+        if (!(osc_en && bias_ready)) begin
             running = 1'b0;
-        if (!running && osc_en && bias_ready && now >= start_time && start_time > 0.0) begin
+            start_pending = 1'b0;
+        end
+        started = start_pending && now >= start_time;
+        if (started) begin
             running = 1'b1;
-            phase = 0.0;
-            next_toggle = 4.0 + release_delay * frequency;
+            start_pending = 1'b0;
         end
         frequency = running ? ring_frequency(tail_current(legs_effective, vctrl, pull)) : 0.0;
+
+        // A negative restart time, a ring whose first cycles run ahead of
+        // its settled frequency, starts at once with its phase moved on.
+        if (started) begin
+            phase = RESTART < 0.0 ? -RESTART * frequency : 0.0;
+            next_toggle = 4.0 + release_delay * frequency;
+        end
     endtask
 
     // Start after the restart time
     always @(posedge osc_en or posedge bias_ready) begin
-        if (osc_en && bias_ready) begin
-            start_time = $realtime * 1e-12 + RESTART;
-            #(RESTART * 1e12);
+        if (osc_en && bias_ready && !running) begin
+            start_pending = 1'b1;
+            start_time = $realtime * 1e-12 + (RESTART > 0.0 ? RESTART : 0.0);
+            if (RESTART > 0.0)
+                #(RESTART * 1e12);
             ->changed;
         end
     end

@@ -27,7 +27,9 @@ xcpint     up upb dn dnb vctrl pump_en pump[2] pump[1] pump[0] pbias nbias vdd v
 xcpprop    up upb dn dnb iprop pump_en pump[2] pump[1] pump[0] pbias nbias vdd vss cp_prop
 
 * Loop capacitor
-ci         vctrl vss {2p*cfac}
+* 2.5 pF rather than 2 pF keeps the damping up at ff, where cfac 0.8 and the
+* high fine gain raise K_I against the calibrated K_P.
+ci         vctrl vss {2.5p*cfac}
 
 * Park switch
 * A full transmission gate, because vmid sits near mid-supply where neither

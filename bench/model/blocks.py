@@ -1,0 +1,919 @@
+# ------------------------------------------------------------------------------
+# blocks.py: block simulations that the loop model is fitted to
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from spice import SimulationError, crossings, deck_text, read_table, run_deck
+
+# ------------------------------------------------------------------------------
+# Shared pieces
+# ------------------------------------------------------------------------------
+
+INVERTER = """
+.subckt bench_inv a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+Nn y a vss vss nmos_lvt l=20n nfin=2
+.ends bench_inv
+"""
+
+THERM_GROUPS = ((0, 8), (8, 16), (16, 24), (24, 31))
+
+
+def therm_nodes():
+    """therm[30] down to therm[0], each tied to its group's source."""
+    nodes = []
+    for bit in range(30, -1, -1):
+        group = next(index for index, (low, high) in enumerate(THERM_GROUPS) if low <= bit < high)
+        nodes.append(f"tg{group}")
+    return " ".join(nodes)
+
+
+def therm_levels(count, vdd):
+    """Group voltages for a leg count of 0, 8, 16, 24 or 31."""
+    if count not in (0, 8, 16, 24, 31):
+        raise ValueError(f"leg count {count} cannot be set by groups")
+    return [vdd if count >= high else 0.0 for _, high in THERM_GROUPS]
+
+
+def band_levels(band, vdd):
+    return [vdd * ((band >> bit) & 1) for bit in (3, 2, 1, 0)]
+
+
+def wrdata(name, vectors):
+    return (f"set wr_singlescale\nset wr_vecnames\n"
+            f"wrdata {name} {' '.join(vectors)}")
+
+
+# ------------------------------------------------------------------------------
+# Ring against its current
+# ------------------------------------------------------------------------------
+# The whole oscillator starts from standby at band 4, 16 legs and vctrl at
+# vmid, and its current is then stepped by the band and by a current drawn
+# out of iprop. The vtop current is the sum of the band switches' currents.
+# The last level draws more than the tail's table covers, only to extend the
+# ring's curve above the highest current the loop can reach.
+
+RING_LEVELS = ((4, 16, 0.475, 0), (0, 16, 0.475, -100), (0, 16, 0.475, 100),
+               (4, 16, 0.475, 100), (8, 16, 0.475, 100), (15, 16, 0.475, 100),
+               (15, 16, 0.475, 320))
+RING_SETTLE = 0.4e-9
+LEG_SETTLE = 3e-9
+RING_START = 2.0e-9
+RING_ENABLE = 20e-12
+RING_SWITCHES = ("npsbase", "npss0", "npss1", "npsu1", "npsu2", "npsu3")
+
+
+def ring_plan(levels):
+    """Start, end and settle of each level: a settle (longer where the legs
+    move), then 2.6 periods of a slow estimate of the frequency, which
+    rises more slowly with the current above 400 uA."""
+    starts, ends, settles = [], [], []
+    now = RING_START
+    legs_before = levels[0][1]
+    for band, legs, _, pull_ua in levels:
+        current = (0.37 + 0.145 * band) * (295 + 6 * legs + pull_ua)
+        power = 0.55 if current < 400.0 else 0.35
+        slow_ghz = 0.7 * 3.0 * (current / 400.0) ** power
+        settle = LEG_SETTLE if legs != legs_before else RING_SETTLE
+        length = settle + 2.6 / (slow_ghz * 1e9)
+        starts.append(now)
+        ends.append(now + length)
+        settles.append(settle)
+        now += length
+        legs_before = legs
+    return starts, ends, settles
+
+
+def ramped_pwl(times, values, ramp=50e-12):
+    points = [f"0 {values[0]:.6g}"]
+    for time, before, after in zip(times[1:], values[:-1], values[1:]):
+        points.append(f"{(time - ramp)*1e12:.1f}p {before:.6g}")
+        points.append(f"{time*1e12:.1f}p {after:.6g}")
+    return " ".join(points)
+
+
+def ring_current_deck(corner, levels=RING_LEVELS):
+    vdd = corner.vdd
+    starts, ends, _ = ring_plan(levels)
+    sources = []
+    for bit, name in zip((3, 2, 1, 0), ("b3", "b2", "b1", "b0")):
+        values = [vdd * ((level[0] >> bit) & 1) for level in levels]
+        sources.append(f"v{name} {name} 0 pwl({ramped_pwl(starts, values)})")
+    for group in range(len(THERM_GROUPS)):
+        values = [therm_levels(level[1], vdd)[group] for level in levels]
+        sources.append(f"vtg{group} tg{group} 0 pwl({ramped_pwl(starts, values)})")
+    values = [level[2] * vdd for level in levels]
+    sources.append(f"vctl vctrl 0 pwl({ramped_pwl(starts, values)})")
+    values = [level[3] * 1e-6 for level in levels]
+    sources.append(f"ipull iprop 0 pwl({ramped_pwl(starts, values)})")
+    switches = " ".join(f"@n.xvco.xtail.{name}[ids]" for name in RING_SWITCHES)
+    body = f"""
+* Whole oscillator, its current stepped by its codes and proportional input
+.options rshunt=1e9
+vdd     vdd   0 {{vdd}}
+vbias   benable 0 {{vdd}}
+xbias   vdd 0 benable nbias pbias bias_cgm
+cnb     nbias 0 {{cwire*cfac}}
+ven     en    0 pwl(0 0 {RING_ENABLE*1e12 - 10:.0f}p 0 {RING_ENABLE*1e12 + 10:.0f}p {{vdd}})
+voen    oen   0 {{vdd}}
+vrst    rst   0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.35n 0)
+vramp   ramp  0 0
+{chr(10).join(sources)}
+cip     iprop 0 {{cwire*cfac}}
+xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes()} ramp vctrl iprop pbias rst
++       clki clkq clkdiv2 vco
+ccli    clki    0 {{1f*cfac}}
+cclq    clkq    0 {{1f*cfac}}
+ccld    clkdiv2 0 {{1f*cfac}}
+
+* The device models stall the Newton loop at steps above about 3 ps
+.tran 2p {ends[-1]*1e12:.0f}p 0 2p
+.control
+save v(en) v(xvco.tapi) v(xvco.vtop) {switches}
+run
+{wrdata('ring_current.txt', ['v(en)', 'v(xvco.tapi)', 'v(xvco.vtop)'] + switches.split())}
+.endc
+"""
+    return deck_text(corner, "oscillator against its current", body, vco=True), starts, ends
+
+
+def measure_ring_levels(table, starts, ends, settles, vdd):
+    """Mean vtop current, frequency and mean vtop over the last two whole
+    periods of each level."""
+    time = table["time"]
+    edges = crossings(time, table["v(xvco.tapi)"], 0.5 * vdd)
+    current = sum(np.abs(table[f"@n.xvco.xtail.{name}[ids]"]) for name in RING_SWITCHES)
+    result = []
+    for start, end, settle in zip(starts, ends, settles):
+        inside = edges[(edges > start + settle) & (edges <= end)]
+        if len(inside) < 3:
+            raise SimulationError(f"ring level from {start*1e9:.2f} ns: {len(inside)} edges, 3 needed")
+        first, last = inside[-3], inside[-1]
+        window = (time >= first) & (time <= last)
+        span = time[window][-1] - time[window][0]
+        vtop = np.trapezoid(table["v(xvco.vtop)"][window], time[window]) / span
+        mean = np.trapezoid(current[window], time[window]) / span
+        result.append((float(mean), 2.0 / (last - first), float(vtop)))
+    return result
+
+
+def measure_restart(table, end, vdd):
+    """Time from enable to where a ring running at once at its first level's
+    frequency would have given the same last edge of that level, edges
+    counted from 1.
+
+    The tap rises once as the hold pattern is set up, before the ring runs,
+    so edges are counted from the first rise after the tap's first fall."""
+    time = table["time"]
+    enable = crossings(time, table["v(en)"], 0.5 * vdd)
+    edges = crossings(time, table["v(xvco.tapi)"], 0.5 * vdd)
+    falls = crossings(time, table["v(xvco.tapi)"], 0.5 * vdd, rising=False)
+    if not len(enable):
+        raise SimulationError("ring: no enable edge")
+    falls = falls[falls > enable[0]]
+    if not len(falls):
+        raise SimulationError("ring: the tap never falls after enable")
+    edges = edges[(edges > falls[0]) & (edges <= end)]
+    if len(edges) < 5:
+        raise SimulationError(f"ring: {len(edges)} edges after enable, 5 needed")
+    period = (edges[-1] - edges[-3]) / 2
+    return float(edges[-1] - len(edges) * period - enable[0])
+
+
+def run_ring_current(corner):
+    text, starts, ends = ring_current_deck(corner)
+    _, _, settles = ring_plan(RING_LEVELS)
+    run_deck(corner, "ring_current", text)
+    columns = ["time", "v(en)", "v(xvco.tapi)", "v(xvco.vtop)"] + \
+        [f"@n.xvco.xtail.{name}[ids]" for name in RING_SWITCHES]
+    table = read_table(corner.path("ring_current.txt"), columns, 100)
+    levels = measure_ring_levels(table, starts, ends, settles, corner.vdd)
+    return {"levels": [{"band": code[0], "legs": code[1], "vctrl": code[2] * corner.vdd,
+                        "pull": code[3] * 1e-6, "current": current, "frequency": frequency,
+                        "vtop": vtop}
+                       for code, (current, frequency, vtop) in zip(RING_LEVELS, levels)],
+            "restart": measure_restart(table, ends[0], corner.vdd)}
+
+
+def fit_ring(levels):
+    """Cubic in log(current) for log(frequency) and linear for vtop."""
+    current = np.array([level["current"] for level in levels])
+    frequency = np.array([level["frequency"] for level in levels])
+    vtop = np.array([level["vtop"] for level in levels])
+    order = np.argsort(current)
+    current, frequency, vtop = current[order], frequency[order], vtop[order]
+    if np.any(np.diff(frequency) <= 0):
+        raise SimulationError("ring frequency does not rise with its current")
+    x = np.log(current / 1e-3)
+    coefficients = np.polyfit(x, np.log(frequency / 1e9), 3)
+    residual = np.exp(np.polyval(coefficients, x)) * 1e9 / frequency - 1
+    return {"log_coefficients": coefficients[::-1].tolist(),
+            "current_min": float(current[0]), "current_max": float(current[-1]),
+            "fit_error_pct": float(100 * np.max(np.abs(residual))),
+            "vtop_current": current.tolist(), "vtop": vtop.tolist(),
+            "frequency": frequency.tolist()}
+
+
+def ring_frequency(ring, current):
+    """Ring frequency (Hz) at a vtop current (A), as the model computes it."""
+    low, high = ring["current_min"], ring["current_max"]
+    coefficients = ring["log_coefficients"]
+
+    def at(value):
+        x = np.log(value / 1e-3)
+        return sum(c * x ** power for power, c in enumerate(coefficients))
+
+    def slope(value):
+        x = np.log(value / 1e-3)
+        return sum(power * c * x ** (power - 1) for power, c in enumerate(coefficients) if power)
+
+    current = np.asarray(current, dtype=float)
+    clipped = np.clip(current, low, high)
+    log_f = at(clipped) + slope(clipped) * (np.log(np.maximum(current, 1e-9)) - np.log(clipped))
+    return np.exp(log_f) * 1e9
+
+
+def ring_vtop(ring, current):
+    return float(np.interp(current, ring["vtop_current"], ring["vtop"]))
+
+
+# ------------------------------------------------------------------------------
+# Tail currents
+# ------------------------------------------------------------------------------
+# The tail pushes its current into a vtop held by a source, at the ring's own
+# vtop for that current. The diode current at iprop (the sum of every input)
+# is read from the diode itself.
+
+TAIL_VTOP_STEP = 0.01
+
+
+def tail_deck(corner, vtop_nominal, band_nominal):
+    vdd = corner.vdd
+    vmid = 0.475 * vdd
+    vtop_low, vtop_high = 0.2, round(vdd - 0.08, 3)
+    sweeps = []
+
+    # band sweeps of vtop
+    for band in range(16):
+        levels = band_levels(band, vdd)
+        for source, level in zip(("vb3", "vb2", "vb1", "vb0"), levels):
+            sweeps.append(f"alter @{source}[dc] = {level}")
+        sweeps.append(f"dc vvtop {vtop_low} {vtop_high} {TAIL_VTOP_STEP}")
+        sweeps.append(wrdata(f"tail_band{band}.txt", ["v(vtop)", "i(vvtop)"]))
+        sweeps.append("destroy all")
+
+    # fine input, leg count and proportional input at the nominal band
+    for source, level in zip(("vb3", "vb2", "vb1", "vb0"), band_levels(band_nominal, vdd)):
+        sweeps.append(f"alter @{source}[dc] = {level}")
+    sweeps.append(f"alter @vvtop[dc] = {vtop_nominal:.4f}")
+    sweeps.append(f"dc vctl 0 {vdd} 0.005")
+    sweeps.append(wrdata("tail_fine.txt", ["v(vctrl)", "i(vvtop)"]))
+    sweeps.append("destroy all")
+    for count in (0, 8, 24, 31, 16):
+        for group, level in enumerate(therm_levels(count, vdd)):
+            sweeps.append(f"alter @vtg{group}[dc] = {level}")
+        sweeps.append(f"dc vctl {vmid:.5f} {vmid:.5f} 0.01")
+        sweeps.append(wrdata(f"tail_legs{count}.txt", ["i(vvtop)"]))
+        sweeps.append("destroy all")
+    sweeps.append("dc ipull -100u 100u 10u")
+    sweeps.append(wrdata("tail_prop.txt", ["i(vvtop)", "v(iprop)"]))
+    sweeps.append("destroy all")
+
+    # proportional mirror pole, then the leg ramp filter with ramp high
+    sweeps.append("ac dec 20 1e6 1e11")
+    sweeps.append(wrdata("tail_prop_ac.txt", ["mag(i(vvtop))"]))
+    sweeps.append("destroy all")
+    sweeps.append("alter @ipull[acmag] = 0")
+    sweeps.append("alter @vtg0[acmag] = 1")
+    sweeps.append(f"alter @vramp[dc] = {vdd}")
+    sweeps.append("ac dec 20 1e3 1e9")
+    sweeps.append(wrdata("tail_ramp_ac.txt", ["mag(i(vvtop))"]))
+    control = "\n".join(sweeps)
+
+    body = f"""
+* Tail currents against codes, vtop, vctrl and the proportional input
+* At -40 C the operating points of the upper bands need a 1 Gohm shunt on
+* every node to converge.
+.options rshunt=1e9
+vdd     vdd   0 {{vdd}}
+ven     en    0 {{vdd}}
+xbias   vdd 0 en nbias pbias bias_cgm
+cnb     nbias 0 {{cwire*cfac}}
+vb3     b3    0 0
+vb2     b2    0 0
+vb1     b1    0 0
+vb0     b0    0 0
+vtg0    tg0   0 {{vdd}} ac 0
+vtg1    tg1   0 {{vdd}}
+vtg2    tg2   0 0
+vtg3    tg3   0 0
+vramp   ramp  0 0
+vctl    vctrl 0 {vmid:.5f}
+vvtop   vtop  0 {vtop_nominal:.4f}
+ipull   iprop 0 0 ac 1
+cip     iprop 0 {{cwire*cfac}}
+xtail   vdd 0 vtop b3 b2 b1 b0 {therm_nodes()} ramp vctrl iprop pbias en hold holdb ring_tail
+
+.control
+op
+{control}
+.endc
+"""
+    return deck_text(corner, "tail currents", body)
+
+
+def corner_pole(frequency, magnitude):
+    """Frequency at which magnitude falls 3 dB below its low-frequency value."""
+    frequency = np.asarray(frequency)
+    magnitude = np.asarray(magnitude)
+    reference = magnitude[0]
+    if reference <= 0:
+        raise SimulationError("no low-frequency response")
+    below = np.where(magnitude < reference / np.sqrt(2))[0]
+    if len(below) == 0:
+        raise SimulationError("response does not fall 3 dB within the sweep")
+    k = below[0]
+    if k == 0:
+        raise SimulationError("response is already 3 dB down at the first point")
+    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
+    y0, y1 = magnitude[k - 1], magnitude[k]
+    target = reference / np.sqrt(2)
+    return float(np.exp(x0 + (target - y0) / (y1 - y0) * (x1 - x0)))
+
+
+PROP_PULL = np.arange(-100e-6, 100.1e-6, 10e-6)
+
+
+def run_tail(corner, ring, band_nominal):
+    """Tail current in the form I = gain[band] * S(vctrl, legs, pull), with S
+    in amperes at the nominal band and the gain 1 there at mid-scale."""
+    vtop_nominal = ring_vtop(ring, 400e-6)
+    run_deck(corner, "tail", tail_deck(corner, vtop_nominal, band_nominal))
+
+    legs = {}
+    for count in (0, 8, 16, 24, 31):
+        table = read_table(corner.path(f"tail_legs{count}.txt"), ["i(vvtop)"], 1)
+        legs[count] = float(table["i(vvtop)"][0])
+    reference = legs[16]
+    if reference <= 0:
+        raise SimulationError("tail gives no current at mid-scale")
+
+    # band gains at the ring's own vtop
+    bands = []
+    for band in range(16):
+        table = read_table(corner.path(f"tail_band{band}.txt"), ["v(vtop)", "i(vvtop)"], 10)
+        vtop = table["v(vtop)"]
+        current = table["i(vvtop)"]
+        point = vtop_nominal
+        for _ in range(8):
+            point = ring_vtop(ring, float(np.interp(point, vtop, current)))
+        tail_current = float(np.interp(point, vtop, current))
+        bands.append({"band": band, "current": tail_current, "vtop": point,
+                      "gain": tail_current / reference})
+
+    fine = read_table(corner.path("tail_fine.txt"), ["v(vctrl)", "i(vvtop)"], 20)
+    prop = read_table(corner.path("tail_prop.txt"), ["i(vvtop)", "v(iprop)"], 10)
+    if len(prop["i(vvtop)"]) != len(PROP_PULL):
+        raise SimulationError(f"tail_prop.txt: {len(prop['i(vvtop)'])} rows, {len(PROP_PULL)} expected")
+    prop_ac = read_table(corner.path("tail_prop_ac.txt"), ["frequency", "mag(i(vvtop))"], 20)
+    ramp_ac = read_table(corner.path("tail_ramp_ac.txt"), ["frequency", "mag(i(vvtop))"], 20)
+    vmid = 0.475 * corner.vdd
+    fine_at_mid = float(np.interp(vmid, fine["v(vctrl)"], fine["i(vvtop)"]))
+    prop_at_zero = float(np.interp(0.0, PROP_PULL, prop["i(vvtop)"]))
+    return {"band_nominal": band_nominal, "vtop_nominal": vtop_nominal,
+            "reference": reference, "bands": bands,
+            "fine_vctrl": fine["v(vctrl)"].tolist(),
+            "fine_delta": (fine["i(vvtop)"] - fine_at_mid).tolist(),
+            "legs": {count: legs[count] - reference for count in legs},
+            "prop_pull": PROP_PULL.tolist(),
+            "prop_delta": (prop["i(vvtop)"] - prop_at_zero).tolist(),
+            "viprop": float(np.interp(0.0, PROP_PULL, prop["v(iprop)"])),
+            "prop_pole_hz": corner_pole(prop_ac["frequency"], prop_ac["mag(i(vvtop))"]),
+            "ramp_pole_hz": corner_pole(ramp_ac["frequency"], ramp_ac["mag(i(vvtop))"])}
+
+
+def tail_current(tail, band, legs, vctrl, pull):
+    """vtop current (A) as the model computes it."""
+    counts = sorted(tail["legs"])
+    leg_delta = np.interp(legs, counts, [tail["legs"][count] for count in counts])
+    fine_delta = np.interp(vctrl, tail["fine_vctrl"], tail["fine_delta"])
+    prop_delta = np.interp(pull, tail["prop_pull"], tail["prop_delta"])
+    return tail["bands"][band]["gain"] * (tail["reference"] + leg_delta + fine_delta + prop_delta)
+
+
+# ------------------------------------------------------------------------------
+# Pumps
+# ------------------------------------------------------------------------------
+# Each pump is held in up or in dn. The integral pumps drive a vctrl swept by
+# the analysis, and the proportional pumps the iprop node of a real tail.
+
+PUMP_SWEEP_STEP = 0.02
+
+# The sweep runs a little past both rails, where the pump's current reverses,
+# so that the model's vctrl settles at a rail instead of running past it.
+PUMP_MARGIN = 0.04
+
+
+def pumps_deck(corner, vtop_nominal):
+    vdd = corner.vdd
+    passes = []
+    for code in range(8):
+        for bit, source in ((2, "vc2"), (1, "vc1"), (0, "vc0")):
+            passes.append(f"alter @{source}[dc] = {vdd * ((code >> bit) & 1)}")
+        passes.append(f"dc vsw {-PUMP_MARGIN} {vdd + PUMP_MARGIN:.3f} {PUMP_SWEEP_STEP}")
+        passes.append(wrdata(f"pumps_code{code}.txt",
+                             ["v(sw)", "i(vmu)", "i(vmd)", "i(vpu)", "i(vpd)"]))
+        passes.append("destroy all")
+    control = "\n".join(passes)
+    therm = therm_nodes()
+    body = f"""
+* Pump currents against vctrl and code
+vdd     vdd   0 {{vdd}}
+ven     en    0 {{vdd}}
+voff    off   0 0
+xbias   vdd 0 en nbias pbias bias_cgm
+vc2     c2    0 0
+vc1     c1    0 0
+vc0     c0    0 0
+vtg0    tg0   0 {{vdd}}
+vtg1    tg1   0 {{vdd}}
+vtg2    tg2   0 0
+vtg3    tg3   0 0
+vb2     b2    0 {{vdd}}
+vsw     sw    0 0
+
+* integral pumps, up and dn
+eu      su    0 sw 0 1
+vmu     su    cu 0
+xu      vdd 0 0 vdd cu en c2 c1 c0 pbias nbias vdd 0 cp_int
+ed      sd    0 sw 0 1
+vmd     sd    cd 0
+xd      0 vdd vdd 0 cd en c2 c1 c0 pbias nbias vdd 0 cp_int
+
+* proportional pumps into real tails
+vtopu   topu  0 {vtop_nominal:.4f}
+xtu     vdd 0 topu off b2 off off {therm} off sw tu pbias en hu hbu ring_tail
+vpu     tu    ou 0
+xpu     vdd 0 0 vdd ou en c2 c1 c0 pbias nbias vdd 0 cp_prop
+vtopd   topd  0 {vtop_nominal:.4f}
+xtd     vdd 0 topd off b2 off off {therm} off sw td pbias en hd hbd ring_tail
+vpd     td    od 0
+xpd     0 vdd vdd 0 od en c2 c1 c0 pbias nbias vdd 0 cp_prop
+
+.control
+op
+{control}
+.endc
+"""
+    return deck_text(corner, "pump currents", body)
+
+
+def run_pumps(corner, vtop_nominal):
+    run_deck(corner, "pumps", pumps_deck(corner, vtop_nominal))
+    columns = ["v(sw)", "i(vmu)", "i(vmd)", "i(vpu)", "i(vpd)"]
+    vmid = 0.475 * corner.vdd
+    codes = []
+    for code in range(8):
+        table = read_table(corner.path(f"pumps_code{code}.txt"), columns, 20)
+        vctrl = table["v(sw)"]
+        up = -table["i(vmu)"]
+        down = table["i(vmd)"]
+        if np.interp(vmid, vctrl, up) <= 0 or np.interp(vmid, vctrl, down) <= 0:
+            raise SimulationError(f"integral pump code {code} gives no current at vmid")
+        prop_up = float(np.interp(vmid, vctrl, table["i(vpu)"]))
+        prop_down = float(-np.interp(vmid, vctrl, table["i(vpd)"]))
+        if prop_up <= 0 or prop_down <= 0:
+            raise SimulationError(f"proportional pump code {code} gives no current")
+        codes.append({"code": code, "up": up.tolist(), "down": down.tolist(),
+                      "prop_up": prop_up, "prop_down": prop_down})
+    return {"vctrl": vctrl.tolist(), "codes": codes}
+
+
+# ------------------------------------------------------------------------------
+# Standby leakage on C_I, park switch and thresholds
+# ------------------------------------------------------------------------------
+# Every device on vctrl in standby (integral pump off, tail off, both
+# comparators, park switch open) sits on one swept node, and a closed park
+# switch on another.
+
+def standby_deck(corner):
+    vdd = corner.vdd
+    therm = therm_nodes()
+    body = f"""
+* Standby leakage on vctrl, park switch and thresholds
+* The comparators' clock is held low. With it held high the operating point
+* does not converge.
+vdd     vdd   0 {{vdd}}
+ven     en    0 {{vdd}}
+voff    off   0 0
+xbias   vdd 0 en nbias pbias bias_cgm
+xladder vdd 0 vhigh vmid vlow thresholds
+vc2     c2    0 0
+vc1     c1    0 {{vdd}}
+vc0     c0    0 0
+vtg0    tg0   0 {{vdd}}
+vtg1    tg1   0 {{vdd}}
+vtg2    tg2   0 0
+vtg3    tg3   0 0
+vb2     b2    0 {{vdd}}
+vsw     sw    0 0
+
+* standby: every device on vctrl
+el      sl    0 sw 0 1
+vml     sl    lv 0
+xoff    0 vdd 0 vdd lv off c2 c1 c0 pbias nbias vdd 0 cp_int
+xts     vdd 0 tops off b2 off off {therm} off lv ts pbias off hs hbs ring_tail
+rtops   tops  0 {{1meg*rfac}}
+vclk    clk   0 0
+xhigh   lv vhigh clk above vdd 0 comparator
+xlow    vlow lv clk below vdd 0 comparator
+Nparkn  lv off vmid 0 nmos_lvt l=20n nfin=4
+Nparkp  lv vdd vmid vdd pmos_lvt l=20n nfin=4
+cw1     lv    0 {{cwire*cfac}}
+
+* park switch closed, against the ladder's vmid
+ep      sp    0 sw 0 1
+vmp     sp    pv 0
+Nclosen pv vdd vmid 0 nmos_lvt l=20n nfin=4
+Nclosep pv off vmid vdd pmos_lvt l=20n nfin=4
+
+.control
+op
+dc vsw 0 {vdd} 0.01
+{wrdata('standby.txt', ['v(sw)', 'i(vml)', 'i(vmp)', 'v(vhigh)', 'v(vmid)', 'v(vlow)'])}
+.endc
+"""
+    return deck_text(corner, "standby leakage and park switch", body)
+
+
+def measure_standby(table):
+    vctrl = table["v(sw)"]
+    # vml feeds the current that the standby devices draw from vctrl
+    leak = -table["i(vml)"]
+
+    # The closed park switch loads the ladder, so the thresholds are read
+    # where it carries no current, and its resistance (the ladder's included)
+    # from its current 50 mV either side of that point.
+    park = table["i(vmp)"]
+    if not (park[0] < 0 < park[-1] or park[0] > 0 > park[-1]):
+        raise SimulationError("park switch current does not change sign over the sweep")
+    order = np.argsort(park)
+    vmid = float(np.interp(0.0, park[order], vctrl[order]))
+    swing = np.interp(vmid + 0.05, vctrl, park) - np.interp(vmid - 0.05, vctrl, park)
+    if swing <= 0:
+        raise SimulationError("park switch conducts no current")
+    return {"vctrl": vctrl.tolist(), "leak": leak.tolist(),
+            "park_resistance": float(0.1 / swing),
+            "vhigh": float(np.interp(vmid, vctrl, table["v(vhigh)"])), "vmid": vmid,
+            "vlow": float(np.interp(vmid, vctrl, table["v(vlow)"]))}
+
+
+def run_standby(corner):
+    run_deck(corner, "standby", standby_deck(corner))
+    table = read_table(corner.path("standby.txt"),
+                       ["v(sw)", "i(vml)", "i(vmp)", "v(vhigh)", "v(vmid)", "v(vlow)"], 20)
+    return measure_standby(table)
+
+
+# ------------------------------------------------------------------------------
+# PFD
+# ------------------------------------------------------------------------------
+# Each cycle has its own skew (feedback minus reference), near zero for the
+# reset pulse and on both sides of the lock window's edges. The first cycle
+# follows the release of rst and is not measured.
+
+PFD_PERIOD = 1e-9
+PFD_SKEWS_PS = (0, -250, -190, -150, -120, -100, -80, -60, -40, 0, 10,
+                40, 60, 80, 100, 120, 150, 190, 250)
+PFD_REF_START = 0.7e-9
+
+
+def clock_pwl(rises, vdd, edge=20e-12, high=480e-12):
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{(rise - edge/2)*1e12:.1f}p 0", f"{(rise + edge/2)*1e12:.1f}p {vdd}",
+                   f"{(rise + high - edge/2)*1e12:.1f}p {vdd}", f"{(rise + high + edge/2)*1e12:.1f}p 0"]
+    return " ".join(points)
+
+
+def pfd_deck(corner):
+    cycles = len(PFD_SKEWS_PS)
+    stop = PFD_REF_START + (cycles + 0.1) * PFD_PERIOD
+    ref_rises = [PFD_REF_START + k * PFD_PERIOD for k in range(cycles + 1)]
+    fb_rises = [rise + skew * 1e-12 for rise, skew in zip(ref_rises, PFD_SKEWS_PS)]
+    vdd = corner.vdd
+    body = f"""
+* PFD reset pulse and lock window
+{INVERTER}
+.subckt pump_gates g vmid vdd vss np=20 nn=25
+Np vmid g vdd vdd pmos_lvt l=20n nfin={{np}}
+Nn vmid g vss vss nmos_lvt l=20n nfin={{nn}}
+.ends pump_gates
+vdd   vdd  0 {{vdd}}
+vmid  vmid 0 {{vdd/2}}
+vref  rf0  0 pwl({clock_pwl(ref_rises, vdd)})
+vfb   fb0  0 pwl({clock_pwl(fb_rises, vdd)})
+vrst  rs0  0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.32n 0)
+xr1   rf0  rf1 vdd 0 bench_inv
+xr2   rf1  ref vdd 0 bench_inv
+xf1   fb0  fb1 vdd 0 bench_inv
+xf2   fb1  fb  vdd 0 bench_inv
+xs1   rs0  rs1 vdd 0 bench_inv
+xs2   rs1  rst vdd 0 bench_inv
+xdut  ref fb rst up upb dn dnb inside vdd 0 pfd
+xlu   up   vmid vdd 0 pump_gates np=20 nn=25
+xlub  upb  vmid vdd 0 pump_gates np=20 nn=25
+xld   dn   vmid vdd 0 pump_gates np=25 nn=20
+xldb  dnb  vmid vdd 0 pump_gates np=25 nn=20
+cw1   ref  0 {{cwire*cfac}}
+cw2   fb   0 {{cwire*cfac}}
+cw3   up   0 {{cwire*cfac}}
+cw4   upb  0 {{cwire*cfac}}
+cw5   dn   0 {{cwire*cfac}}
+cw6   dnb  0 {{cwire*cfac}}
+cw7   inside 0 {{cwire*cfac}}
+cin   inside 0 0.5f
+
+* The operating point does not converge with the PFD's floating dynamic
+* nodes at ff, so the run starts from zero with rst asserted.
+.tran 1p {stop*1e12:.0f}p 0 1p uic
+.control
+run
+{wrdata('pfd.txt', ['v(ref)', 'v(fb)', 'v(up)', 'v(dn)', 'v(inside)'])}
+.endc
+"""
+    return deck_text(corner, "pfd reset pulse and lock window", body)
+
+
+def measure_pfd(table, vdd):
+    time = table["time"]
+    half = 0.5 * vdd
+    ref = crossings(time, table["v(ref)"], half)
+    fb = crossings(time, table["v(fb)"], half)
+    up_rise = crossings(time, table["v(up)"], half)
+    up_fall = crossings(time, table["v(up)"], half, rising=False)
+    down_rise = crossings(time, table["v(dn)"], half)
+    down_fall = crossings(time, table["v(dn)"], half, rising=False)
+    cycles = len(PFD_SKEWS_PS)
+    if len(ref) < cycles or len(fb) < cycles:
+        raise SimulationError(f"pfd: {len(ref)} reference and {len(fb)} feedback edges")
+    pulses, lead, lag = [], 0.0, 0.0
+    for k, edge in enumerate(ref[1:cycles], start=1):
+        partner = fb[np.argmin(np.abs(fb - edge))]
+        skew = partner - edge
+        sample = ref[k + 1] - 30e-12
+        inside = np.interp(sample, time, table["v(inside)"]) > half
+        if inside and skew < 0:
+            lead = max(lead, -skew)
+        if inside and skew >= 0:
+            lag = max(lag, skew)
+        start = min(edge, partner) - 5e-12
+        rises_up = up_rise[(up_rise > start) & (up_rise < start + 0.5 * PFD_PERIOD)]
+        rises_down = down_rise[(down_rise > start) & (down_rise < start + 0.5 * PFD_PERIOD)]
+        if abs(skew) <= 25e-12 and len(rises_up) and len(rises_down):
+            up_end = up_fall[up_fall > rises_up[0]]
+            down_end = down_fall[down_fall > rises_down[0]]
+            if len(up_end) and len(down_end):
+                pulses.append(min(up_end[0] - rises_up[0], down_end[0] - rises_down[0]))
+    if not pulses:
+        raise SimulationError("pfd: no up and dn pulse pair near zero skew")
+    if lead == 0.0 or lag == 0.0:
+        raise SimulationError("pfd: inside never high on one side of zero skew")
+    widest = max(abs(skew) for skew in PFD_SKEWS_PS) * 1e-12
+    if max(lead, lag) > widest - 1e-12:
+        raise SimulationError("pfd: the window reaches the widest skew of the run")
+    return {"reset_pulse": float(np.mean(pulses)), "window_lead": float(lead),
+            "window_lag": float(lag)}
+
+
+def run_pfd(corner):
+    run_deck(corner, "pfd", pfd_deck(corner))
+    table = read_table(corner.path("pfd.txt"),
+                       ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(inside)"], 100)
+    return measure_pfd(table, corner.vdd)
+
+
+# ------------------------------------------------------------------------------
+# Divider chain
+# ------------------------------------------------------------------------------
+# As in vco and pll_core: div2_tspc, an inverter, then two div2_static.
+
+DIVIDER_INPUT = 4e9
+DIVIDER_CYCLES = 21
+
+
+def divider_deck(corner):
+    period = 1 / DIVIDER_INPUT
+    stop = 0.4e-9 + DIVIDER_CYCLES * period
+    body = f"""
+* Divider chain ratio and delay
+{INVERTER}
+vdd   vdd  0 {{vdd}}
+vclk  ck0  0 pulse(0 {{vdd}} 0 {period*1e12/10:.1f}p {period*1e12/10:.1f}p {period*1e12*0.4:.1f}p {period*1e12:.1f}p)
+xc1   ck0  ck1 vdd 0 bench_inv
+xc2   ck1  clk vdd 0 bench_inv
+vrst  rs0  0 pwl(0 {{vdd}} 0.2n {{vdd}} 0.21n 0)
+xr1   rs0  rs1 vdd 0 bench_inv
+xr2   rs1  rst vdd 0 bench_inv
+xd1   clk  rst divclk divclkq vdd 0 div2_tspc
+Ninvn divclkb divclk 0 0 nmos_lvt l=20n nfin=2
+Ninvp divclkb divclk vdd vdd pmos_lvt l=20n nfin=3
+xd2   divclkb rst div4 div4b vdd 0 div2_static
+xd3   div4b rst fb fbb vdd 0 div2_static
+cw1   clk  0 {{cwire*cfac}}
+cw2   divclk 0 {{cwire*cfac}}
+cw3   divclkb 0 {{cwire*cfac}}
+cw4   div4 0 {{cwire*cfac}}
+cw5   div4b 0 {{cwire*cfac}}
+cw6   fb   0 {{cwire*cfac}}
+* fb also drives the PFD and the controller's counter
+cfb   fb   0 {{0.6f*cfac}}
+.tran 1p {stop*1e12:.0f}p 0 1p
+.control
+run
+{wrdata('divider.txt', ['v(clk)', 'v(fb)'])}
+.endc
+"""
+    return deck_text(corner, "divider chain", body)
+
+
+def measure_divider(table, vdd):
+    time = table["time"]
+    clock = crossings(time, table["v(clk)"], 0.5 * vdd)
+    output = crossings(time, table["v(fb)"], 0.5 * vdd)
+    if len(output) < 3:
+        raise SimulationError(f"divider: {len(output)} output edges, 3 needed")
+    ratios = [int(np.sum((clock > a) & (clock <= b))) for a, b in zip(output[:-1], output[1:])]
+    if any(ratio != 8 for ratio in ratios):
+        raise SimulationError(f"divider: ratios {ratios}, 8 expected")
+    delays = [edge - clock[clock < edge][-1] for edge in output[1:]]
+    return {"ratio": 8, "delay": float(np.mean(delays))}
+
+
+def run_divider(corner):
+    run_deck(corner, "divider", divider_deck(corner))
+    table = read_table(corner.path("divider.txt"), ["time", "v(clk)", "v(fb)"], 100)
+    return measure_divider(table, corner.vdd)
+
+
+# ------------------------------------------------------------------------------
+# Comparators
+# ------------------------------------------------------------------------------
+# One decision a reference cycle. The input steps 0.3 ns after each rising
+# clock edge, to the next overdrive of the list, and settles through 100 ohm
+# and a 2 pF share of the loop capacitor well before the next decision.
+
+COMPARATOR_PERIOD = 2.5e-9
+COMPARATOR_OVERDRIVE_MV = (8, -8, 2, -2, 0.5, -0.5)
+
+
+def comparator_deck(corner):
+    vdd = corner.vdd
+    first_edge = 0.2e-9 + 0.02e-9
+    high_points, low_points = [], []
+    for index, overdrive in enumerate(COMPARATOR_OVERDRIVE_MV):
+        start = first_edge + (index - 1) * COMPARATOR_PERIOD + 0.3e-9 if index else 0.0
+        high = 0.70 * vdd + overdrive * 1e-3
+        low = 0.25 * vdd - overdrive * 1e-3
+        if index:
+            high_points.append(f"{start*1e12:.1f}p {previous_high:.5f}")
+            low_points.append(f"{start*1e12:.1f}p {previous_low:.5f}")
+        high_points.append(f"{(start*1e12 + 20 if index else 0):.1f}p {high:.5f}")
+        low_points.append(f"{(start*1e12 + 20 if index else 0):.1f}p {low:.5f}")
+        previous_high, previous_low = high, low
+    stop = first_edge + len(COMPARATOR_OVERDRIVE_MV) * COMPARATOR_PERIOD
+    half = COMPARATOR_PERIOD / 2
+    body = f"""
+* Comparator offsets and decision delay
+vdd   vdd  0 {{vdd}}
+xth   vdd 0 vhigh vmid vlow thresholds
+vref  ref0 0 pulse(0 {{vdd}} 0.2n 20p 20p {half*1e12 - 20:.1f}p {COMPARATOR_PERIOD*1e12:.1f}p)
+Nd1p  ref1 ref0 vdd vdd pmos_lvt l=20n nfin=2
+Nd1n  ref1 ref0 0   0   nmos_lvt l=20n nfin=2
+Nd2p  clk  ref1 vdd vdd pmos_lvt l=20n nfin=4
+Nd2n  clk  ref1 0   0   nmos_lvt l=20n nfin=4
+vrh   rh 0 pwl({' '.join(high_points)})
+rrh   rh vch {{100*rfac}}
+cch   vch 0 {{2p*cfac}}
+vrl   rl 0 pwl({' '.join(low_points)})
+rrl   rl vcl {{100*rfac}}
+ccl   vcl 0 {{2p*cfac}}
+xhigh vch vhigh clk outh vdd 0 comparator
+xlow  vlow vcl  clk outl vdd 0 comparator
+Nlh   lh outh vdd vdd pmos_lvt l=20n nfin=2
+Nln   lh outh 0   0   nmos_lvt l=20n nfin=2
+Nll   ll outl vdd vdd pmos_lvt l=20n nfin=2
+Nlm   ll outl 0   0   nmos_lvt l=20n nfin=2
+
+* The comparators need tight charge and current tolerances at ff
+.options chgtol=1e-16 abstol=1e-13
+.tran 2p {stop*1e12:.0f}p
+.control
+run
+{wrdata('comparator.txt', ['v(clk)', 'v(outh)', 'v(outl)'])}
+.endc
+"""
+    return deck_text(corner, "comparator offsets and decision delay", body)
+
+
+def offset_from_decisions(overdrives, decisions):
+    """Offset (same unit as overdrives) from one decision per overdrive: the
+    comparator says 1 where the overdrive exceeds its offset."""
+    ones = [d for d, decision in zip(overdrives, decisions) if decision]
+    zeros = [d for d, decision in zip(overdrives, decisions) if not decision]
+    if not ones or not zeros:
+        raise SimulationError("comparator never decided both ways")
+    low, high = max(zeros), min(ones)
+    if low >= high:
+        raise SimulationError(f"comparator decisions are not monotonic ({low} then {high})")
+    return 0.5 * (low + high), 0.5 * (high - low)
+
+
+def measure_comparator(table, vdd):
+    time = table["time"]
+    clock = crossings(time, table["v(clk)"], 0.5 * vdd)
+    needed = len(COMPARATOR_OVERDRIVE_MV)
+    if len(clock) < needed:
+        raise SimulationError(f"comparator: {len(clock)} clock edges, {needed} needed")
+    result = {}
+    for name, column in (("high", "v(outh)"), ("low", "v(outl)")):
+        # the decision at clock edge k is on the overdrive set after edge k-1,
+        # and the first edge decides on the start-up state
+        decisions = []
+        for index in range(1, needed):
+            sample = clock[index] + 0.9 * COMPARATOR_PERIOD
+            decisions.append(np.interp(sample, time, table[column]) > 0.5 * vdd)
+        offset, resolution = offset_from_decisions(COMPARATOR_OVERDRIVE_MV[1:], decisions)
+        rises = crossings(time, table[column], 0.5 * vdd)
+        after = rises[rises > clock[1]]
+        if not len(after):
+            raise SimulationError(f"comparator {name}: no decision edge")
+        edge = clock[clock < after[0]][-1]
+        result[name] = {"offset": offset * 1e-3, "resolution": resolution * 1e-3,
+                        "delay": float(after[0] - edge)}
+    return result
+
+
+def run_comparator(corner):
+    run_deck(corner, "comparator", comparator_deck(corner))
+    table = read_table(corner.path("comparator.txt"), ["time", "v(clk)", "v(outh)", "v(outl)"], 100)
+    return measure_comparator(table, corner.vdd)
+
+
+# ------------------------------------------------------------------------------
+# Bias start
+# ------------------------------------------------------------------------------
+
+BIAS_STOP = 1.2e-6
+
+
+def bias_deck(corner):
+    body = f"""
+* Bias start from discharged nodes
+vdd   vdd  0 {{vdd}}
+vprob vddu 0 {{vdd}}
+ven   en   0 pwl(0 0 20p 0 40p {{vdd}})
+x1    vdd 0 en nbias pbias bias_cgm
+vpd   pd   0 {{vdd/2}}
+vnd   nd   0 {{vdd/2}}
+Nup   pd   pbias vddu vddu pmos_lvt l=40n nfin=2
+Nun   nd   nbias 0    0    nmos_lvt l=40n nfin=2
+vld   ld   0 {{vdd/2}}
+Nlp   ld   pbias vddu vddu pmos_lvt l=40n nfin=128
+Nln   ld   nbias 0    0    nmos_lvt l=40n nfin=24
+.ic v(x1.enb)=0 v(x1.pg)=0 v(x1.ng)=0 v(x1.s1)=0 v(x1.nr)=0 v(x1.sx)=0
++   v(x1.nbd)=0 v(x1.pbd)=0 v(nbias)=0 v(pbias)=0
+.tran 0.1n {BIAS_STOP*1e9:.0f}n 0 0.1n
+.control
+run
+{wrdata('bias.txt', ['v(en)', 'i(vpd)', 'i(vnd)'])}
+.endc
+"""
+    return deck_text(corner, "bias start", body)
+
+
+def measure_bias(table, vdd):
+    time = table["time"]
+    enable = crossings(time, table["v(en)"], 0.5 * vdd)
+    if not len(enable):
+        raise SimulationError("bias: no enable edge")
+    late = time > 0.9 * time[-1]
+    settled = True
+    outside = np.zeros_like(time, dtype=bool)
+    for column in ("i(vpd)", "i(vnd)"):
+        final = table[column][-1]
+        if abs(final) < 1e-7:
+            raise SimulationError(f"bias: {column} ends at {final:.3g} A, the bias did not start")
+        settled &= np.all(np.abs(table[column][late] - final) < 0.02 * abs(final))
+        outside |= np.abs(table[column] - final) > 0.1 * abs(final)
+    if not settled:
+        raise SimulationError("bias: still moving at the end of the run")
+    return {"start": float(time[outside][-1] - enable[0]),
+            "current": float(abs(table["i(vpd)"][-1]))}
+
+
+def run_bias(corner):
+    run_deck(corner, "bias", bias_deck(corner))
+    table = read_table(corner.path("bias.txt"), ["time", "v(en)", "i(vpd)", "i(vnd)"], 100)
+    return measure_bias(table, corner.vdd)

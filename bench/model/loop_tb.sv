@@ -1,0 +1,183 @@
+// -----------------------------------------------------------------------------
+// loop_tb.sv: cold lock, relock and phase step on the loop model
+// -----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module loop_tb;
+
+    logic        clk_ref, rst_n, standby, reg_write;
+    logic [3:0]  reg_address;
+    logic [15:0] reg_write_data, reg_read_data;
+    real         release_delay;
+    logic        fb, locked, out_en, cal_fail, ref_lost;
+    logic [3:0]  band;
+    logic [30:0] therm;
+    logic [2:0]  pump;
+    real         vctrl, frequency;
+    int          errors;
+
+    loop_model dut (.*);
+
+    // -------------------------------------------------------------------------
+    // Reference
+    // -------------------------------------------------------------------------
+    // shift_ps delays every edge from the next one on, which is a reference
+    // phase step.
+
+    int  fref_mhz;
+    real period_ps, shift_ps;
+
+    initial begin
+        if (!$value$plusargs("fref=%d", fref_mhz))
+            fref_mhz = 400;
+        period_ps = 1e6 / fref_mhz;
+        shift_ps = 0.0;
+        clk_ref = 1'b0;
+        #(0.3 * period_ps);
+        forever begin
+            clk_ref = 1'b1;
+            #(0.5 * period_ps);
+            clk_ref = 1'b0;
+            #(0.5 * period_ps + shift_ps);
+            shift_ps = 0.0;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Register port
+    // -------------------------------------------------------------------------
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        @(negedge clk_ref);
+        reg_address = address;
+        reg_write_data = data;
+        reg_write = 1'b1;
+        @(negedge clk_ref);
+        reg_write = 1'b0;
+    endtask
+
+    function automatic int leg_count(input logic [30:0] code);
+        int count;
+        count = 0;
+        for (int bit_index = 0; bit_index < 31; bit_index++)
+            count += code[bit_index];
+        return count;
+    endfunction
+
+    task automatic report_codes(input string label);
+        $display("result %s band %0d legs %0d pump %0d vctrl %.5f cal_fail %0d frequency %.6e",
+                 label, band, leg_count(therm), pump, vctrl, cal_fail, frequency);
+    endtask
+
+    // Wait for Locked for at most limit_ns of simulated time
+    task automatic wait_locked(input real limit_ns, output real waited_ns);
+        real start;
+        start = $realtime;
+        fork
+            wait (locked);
+            #(limit_ns * 1e3);
+        join_any
+        disable fork;
+        waited_ns = locked ? ($realtime - start) * 1e-3 : -1.0;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Edge record
+    // -------------------------------------------------------------------------
+    // While recording is set, every rising reference and feedback edge is
+    // printed in ps, and the bench pairs them.
+
+    logic recording;
+    initial recording = 1'b0;
+    always @(posedge clk_ref) if (recording) $display("result edge ref %.4f", $realtime);
+    always @(posedge fb) if (recording) $display("result edge fb %.4f", $realtime);
+
+    // -------------------------------------------------------------------------
+    // Scenarios
+    // -------------------------------------------------------------------------
+
+    string scenario;
+    real   lock_ns, release_time;
+
+    initial begin
+        if (!$value$plusargs("scenario=%s", scenario))
+            scenario = "cold";
+        rst_n = 1'b0;
+        standby = 1'b0;
+        reg_write = 1'b0;
+        reg_address = '0;
+        reg_write_data = '0;
+        release_delay = 0.0;
+
+        // cold start
+        #(20e3);
+        rst_n = 1'b1;
+        release_time = $realtime;
+        write_register(4'h3, 16'(fref_mhz));
+        wait_locked(40e3, lock_ns);
+        if (lock_ns >= 0.0)
+            lock_ns = ($realtime - release_time) * 1e-3;
+        $display("result cold_lock_ns %.3f", lock_ns);
+        report_codes("lock");
+
+        if (scenario == "cold" && lock_ns >= 0.0) begin
+            #(4e6);
+            report_codes("settled");
+        end
+        if (scenario == "relock" && lock_ns >= 0.0)
+            relock();
+        if (scenario == "step" && lock_ns >= 0.0)
+            phase_step();
+        $display("result errors %0d", errors);
+        $finish;
+    end
+
+    // Standby of hold_us, exit with the first feedback edge delayed by k/8
+    // of a reference period, so that it meets the reference at eight phases.
+    task automatic relock();
+        real hold_us, relock_ns, exit_time;
+        int  phases;
+        if (!$value$plusargs("hold_us=%f", hold_us))
+            hold_us = 1000.0;
+        if (!$value$plusargs("phases=%d", phases))
+            phases = 8;
+        #(6e6);
+        for (int k = 0; k < phases; k++) begin
+            @(posedge clk_ref);
+            #(0.25 * period_ps);
+            standby = 1'b1;
+            #(1e6);
+            dut.filter.hold_for(hold_us * 1e-6 - 1e-6);
+            $display("result standby %0d vctrl %.5f", k, vctrl);
+            release_delay = k * period_ps * 1e-12 / phases;
+            @(posedge clk_ref);
+            #(0.25 * period_ps);
+            standby = 1'b0;
+            exit_time = $realtime;
+            wait_locked(5e3, relock_ns);
+            if (relock_ns >= 0.0)
+                relock_ns = ($realtime - exit_time) * 1e-3;
+            $display("result relock_ns %0d %.3f", k, relock_ns);
+            report_codes("relock");
+            #(2e6);
+        end
+    endtask
+
+    // Reference phase step of step_ps after the loop has settled, with the
+    // edges recorded from 20 reference cycles before the step to 400 after.
+    task automatic phase_step();
+        real step_ps;
+        if (!$value$plusargs("step_ps=%f", step_ps))
+            step_ps = 20.0;
+        #(6e6);
+        report_codes("settled");
+        recording = 1'b1;
+        repeat (20) @(posedge clk_ref);
+        #1;
+        shift_ps = step_ps;
+        repeat (401) @(posedge clk_ref);
+        recording = 1'b0;
+    endtask
+
+endmodule

@@ -1,0 +1,350 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# run.py: model bench, block fits and loop model runs
+# ------------------------------------------------------------------------------
+
+import argparse
+import glob
+import json
+import os
+import resource
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, HERE)
+
+import blocks  # noqa: E402
+import fit  # noqa: E402
+import loop  # noqa: E402
+from spice import Corner, SimulationError, write_spiceinit  # noqa: E402
+
+REFERENCES_MHZ = (250, 300, 350, 400, 450, 500)
+RELOCK_REFERENCES_MHZ = (250, 500)
+STEP_REFERENCE_MHZ = 400
+STEP_PS = 20.0
+HOLD_US = 1000.0
+RELOCK_PHASES = 8
+TARGET = 3.2e9
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Block simulations and fit
+# ------------------------------------------------------------------------------
+
+def simulate_blocks(corner):
+    """Every block simulation at the corner, as one dictionary."""
+    write_spiceinit(corner)
+    fitted = {"corner": corner.name, "vdd": corner.vdd, "cfac": corner.cfac}
+    fitted["ring_run"] = blocks.run_ring_current(corner)
+    fitted["ring"] = blocks.fit_ring(fitted["ring_run"]["levels"])
+
+    # the tail's own sweeps are taken at the band nearest 3.2 GHz, judged
+    # from the ring alone at the nominal current of a mid band
+    fitted["tail"] = blocks.run_tail(corner, fitted["ring"], 4)
+    fitted["pumps"] = blocks.run_pumps(corner, fitted["tail"]["vtop_nominal"])
+    fitted["standby"] = blocks.run_standby(corner)
+    fitted["pfd"] = blocks.run_pfd(corner)
+    fitted["divider"] = blocks.run_divider(corner)
+    fitted["comparator"] = blocks.run_comparator(corner)
+    fitted["bias"] = blocks.run_bias(corner)
+    with open(corner.path("fitted.json"), "w") as handle:
+        json.dump(fitted, handle, indent=1)
+    return fitted
+
+
+def nearest_band(fitted, target, legs, vctrl):
+    errors = [abs(fit.frequency_at(fitted, band, legs, vctrl) - target) for band in range(16)]
+    return errors.index(min(errors))
+
+
+def block_figures(fitted):
+    pumps = fitted["pumps"]
+    standby = fitted["standby"]
+    vmid, vlow, vhigh = standby["vmid"], standby["vlow"], standby["vhigh"]
+    nominal = nearest_band(fitted, TARGET, 16, vmid)
+    gains = fit.loop_gains(fitted, nominal, 16, 2)
+    # the check leaves out levels that draw more from iprop than the tail's
+    # table covers, which exist only to extend the ring's curve
+    check_errors = []
+    reach = max(abs(pull) for pull in fitted["tail"]["prop_pull"])
+    for level in fitted["ring_run"]["levels"]:
+        if abs(level["pull"]) > reach * (1 + 1e-6):
+            continue
+        model = fit.frequency_at(fitted, level["band"], level["legs"], level["vctrl"], level["pull"])
+        check_errors.append(abs(model / level["frequency"] - 1) * 100)
+    leak_at_mid = float(fit.np.interp(vmid, standby["vctrl"], standby["leak"]))
+    up = fit.np.interp(vmid, pumps["vctrl"], pumps["codes"][2]["up"])
+    down = fit.np.interp(vmid, pumps["vctrl"], pumps["codes"][2]["down"])
+    return {
+        "fmin_band0_ghz": fit.frequency_at(fitted, 0, 0, vlow) / 1e9,
+        "fmax_band15_ghz": fit.frequency_at(fitted, 15, 31, vhigh) / 1e9,
+        "nominal_band": nominal,
+        "kvv_mhz_per_v": gains["kvv"] / 1e6,
+        "leg_step_mhz": (fit.frequency_at(fitted, nominal, 17, vmid)
+                         - fit.frequency_at(fitted, nominal, 16, vmid)) / 1e6,
+        "kick_mhz": gains["kick"] / 1e6,
+        "ii_code2_ua": gains["integral"] * 1e6,
+        "pump_mismatch_pct": 200 * abs(up - down) / (up + down),
+        "ring_fit_error_pct": fitted["ring"]["fit_error_pct"],
+        "ring_check_error_pct": max(check_errors),
+        "restart_ns": fitted["ring_run"]["restart"] * 1e9,
+        "pfd_reset_ps": fitted["pfd"]["reset_pulse"] * 1e12,
+        "window_lead_ps": fitted["pfd"]["window_lead"] * 1e12,
+        "window_lag_ps": fitted["pfd"]["window_lag"] * 1e12,
+        "divider_delay_ps": fitted["divider"]["delay"] * 1e12,
+        "offset_high_mv": fitted["comparator"]["high"]["offset"] * 1e3,
+        "offset_low_mv": fitted["comparator"]["low"]["offset"] * 1e3,
+        "leak_vmid_na": leak_at_mid * 1e9,
+        "park_kohm": standby["park_resistance"] / 1e3,
+        "ramp_tau_ns": 1e9 / (2 * 3.141592653589793 * fitted["tail"]["ramp_pole_hz"]),
+        "prop_pole_ghz": fitted["tail"]["prop_pole_hz"] / 1e9,
+        "bias_start_ns": fitted["bias"]["start"] * 1e9,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Loop model in Icarus
+# ------------------------------------------------------------------------------
+
+def build_model(corner, fitted):
+    params = corner.path("model_params.svh")
+    fit.write_params(params, fitted)
+    sources = [params] + sorted(glob.glob(os.path.join(ROOT, "model", "*.sv"))) \
+        + sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + [os.path.join(HERE, "loop_tb.sv")]
+    program = corner.path("loop_model.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-o", program] + sources,
+                            cwd=corner.run_dir, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(program):
+        raise ModelError("iverilog failed:\n" + result.stdout + result.stderr)
+    return program
+
+
+def run_model(corner, program, name, arguments):
+    """One Icarus run; its 'result' lines as lists of fields."""
+    log = corner.path(f"model_{name}.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["vvp", "-n", program] + arguments, cwd=corner.run_dir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner.cpu_seconds += after.ru_utime - before.ru_utime
+    corner.cpu_by_run[name] = after.ru_utime - before.ru_utime
+    if result.returncode != 0:
+        raise ModelError(f"{name}: vvp exited with {result.returncode}")
+    with open(log) as handle:
+        return parse_model_log(handle.read().splitlines(), name)
+
+
+def parse_model_log(lines, name):
+    if not any("$finish called" in line for line in lines):
+        raise ModelError(f"{name}: the testbench did not finish")
+    results = [line.split()[1:] for line in lines if line.startswith("result ")]
+    if not results:
+        raise ModelError(f"{name}: no results")
+    return results, [line for line in lines if line.startswith("assertion")]
+
+
+def single(results, key, name):
+    values = [fields for fields in results if fields[0] == key]
+    if len(values) != 1:
+        raise ModelError(f"{name}: {len(values)} '{key}' results, one expected")
+    return values[0]
+
+
+def codes_of(fields):
+    """band, legs, pump, vctrl from a 'lock'-style result line."""
+    named = dict(zip(fields[1::2], fields[2::2]))
+    try:
+        return {"band": int(named["band"]), "legs": int(named["legs"]),
+                "pump": int(named["pump"]), "vctrl": float(named["vctrl"]),
+                "cal_fail": int(named["cal_fail"])}
+    except (KeyError, ValueError):
+        raise ModelError(f"garbled codes: {' '.join(fields)}")
+
+
+def model_runs(corner, fitted, program):
+    runs = {"cold": {}, "relock": {}, "errors": 0, "assertions": []}
+
+    def account(name, results, assertions):
+        runs["errors"] += int(single(results, "errors", name)[1])
+        runs["assertions"] += assertions
+
+    # cold lock at each reference, with the codes after settling
+    for fref in REFERENCES_MHZ:
+        name = f"cold{fref}"
+        results, assertions = run_model(corner, program, name,
+                                        [f"+fref={fref}", "+scenario=cold"])
+        account(name, results, assertions)
+        lock_ns = float(single(results, "cold_lock_ns", name)[1])
+        if lock_ns < 0:
+            raise ModelError(f"{name}: no lock within the run")
+        runs["cold"][fref] = {"lock_ns": lock_ns,
+                              "codes": codes_of(single(results, "settled", name))}
+
+    # relock after a standby of HOLD_US at eight phases
+    for fref in RELOCK_REFERENCES_MHZ:
+        name = f"relock{fref}"
+        results, assertions = run_model(corner, program, name,
+                                        [f"+fref={fref}", "+scenario=relock",
+                                         f"+hold_us={HOLD_US}", f"+phases={RELOCK_PHASES}"])
+        account(name, results, assertions)
+        times = [float(fields[2]) for fields in results if fields[0] == "relock_ns"]
+        if len(times) != RELOCK_PHASES:
+            raise ModelError(f"{name}: {len(times)} relocks, {RELOCK_PHASES} expected")
+        if min(times) < 0:
+            raise ModelError(f"{name}: a relock did not lock within its run")
+        exits = [float(fields[3]) for fields in results if fields[0] == "standby"]
+        runs["relock"][fref] = {"times_ns": times, "vctrl_at_exit": exits}
+
+    # reference phase step
+    name = f"step{STEP_REFERENCE_MHZ}"
+    results, assertions = run_model(corner, program, name,
+                                    [f"+fref={STEP_REFERENCE_MHZ}", "+scenario=step",
+                                     f"+step_ps={STEP_PS}"])
+    account(name, results, assertions)
+    edges = {"ref": [], "fb": []}
+    for fields in results:
+        if fields[0] == "edge":
+            edges[fields[1]].append(float(fields[2]) * 1e-12)
+    if len(edges["ref"]) < 100 or len(edges["fb"]) < 100:
+        raise ModelError(f"{name}: {len(edges['ref'])} reference and {len(edges['fb'])} "
+                         "feedback edges recorded")
+    runs["step"] = {"reference": edges["ref"], "feedback": edges["fb"],
+                    "codes": codes_of(single(results, "settled", name))}
+    return runs
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def summarize(lock_ns, relock_ns, bandwidths, peakings):
+    """Worst figures over references and phases."""
+    if not lock_ns or not relock_ns or not bandwidths or not peakings:
+        raise ModelError("a figure has no runs behind it")
+    return {"cold_lock_us": max(lock_ns) / 1e3,
+            "relock_ns": max(relock_ns),
+            "bandwidth_min_mhz": min(bandwidths) / 1e6,
+            "bandwidth_max_mhz": max(bandwidths) / 1e6,
+            "peaking_db": max(peakings)}
+
+
+def loop_figures(fitted, runs):
+    bandwidths, peakings = [], []
+    for cold in runs["cold"].values():
+        codes = cold["codes"]
+        gains = fit.loop_gains(fitted, codes["band"], codes["legs"], codes["pump"], codes["vctrl"])
+        bandwidth, peaking = loop.bandwidth_and_peaking(gains["kick"], gains["ki"], fit.DIVIDE)
+        cold.update({"gains": gains, "bandwidth": bandwidth, "peaking": peaking})
+        bandwidths.append(bandwidth)
+        peakings.append(peaking)
+    figures = summarize([cold["lock_ns"] for cold in runs["cold"].values()],
+                        [time for relock in runs["relock"].values() for time in relock["times_ns"]],
+                        bandwidths, peakings)
+    figures["cal_fail_count"] = sum(cold["codes"]["cal_fail"] for cold in runs["cold"].values())
+
+    codes = runs["step"]["codes"]
+    gains = fit.loop_gains(fitted, codes["band"], codes["legs"], codes["pump"], codes["vctrl"])
+    # the step moves the 21st recorded reference edge
+    figures["step_mismatch_pct"] = loop.step_mismatch(runs["step"]["reference"],
+                                                      runs["step"]["feedback"], STEP_PS * 1e-12,
+                                                      gains["kick"], gains["ki"], fit.DIVIDE,
+                                                      first=20)
+    figures["assertion_failures"] = runs["errors"]
+    return figures
+
+
+def noise_budget(corner, fitted, runs):
+    """jitter_ps line of the noise budget at the 400 MHz codes, or None where
+    the budget is not in the tree."""
+    script = os.path.join(ROOT, "model", "noise_budget.py")
+    if not os.path.exists(script):
+        return None
+    codes = runs["cold"][400]["codes"]
+    gains = runs["cold"][400]["gains"]
+    folder = corner.path("noise")
+    os.makedirs(folder, exist_ok=True)
+    command = [sys.executable, script, "--dir", folder, "--header", corner.header,
+               "--netlist", corner.netlist, "--kp", f"{gains['kick']:.6e}",
+               "--ki", f"{gains['ki']:.6e}", "--n", str(fit.DIVIDE),
+               "--fout", f"{8 * 400e6:.6e}", "--corner", corner.name,
+               "--band", str(codes["band"]), "--therm", str(codes["legs"]),
+               "--pump", str(codes["pump"])]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner.cpu_seconds += after.ru_utime - before.ru_utime
+    corner.cpu_by_run["noise_budget"] = after.ru_utime - before.ru_utime
+    with open(corner.path("noise_budget.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"noise budget exited with {result.returncode}")
+    lines = [line for line in result.stdout.splitlines() if line.startswith("jitter_ps = ")]
+    if len(lines) != 1:
+        raise ModelError("noise budget printed no single jitter_ps line")
+    return float(lines[0].split("=")[1])
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Modes
+# ------------------------------------------------------------------------------
+
+def model_mode(corner):
+    fitted = simulate_blocks(corner)
+    figures = block_figures(fitted)
+    blocks_cpu = corner.cpu_seconds
+    program = build_model(corner, fitted)
+    runs = model_runs(corner, fitted, program)
+    figures.update(loop_figures(fitted, runs))
+    figures["blocks_cpu_s"] = blocks_cpu
+    figures["model_cpu_s"] = corner.cpu_seconds - blocks_cpu
+    with open(corner.path("runs.json"), "w") as handle:
+        json.dump(runs, handle, indent=1)
+
+    # A failed noise budget leaves jitter_ps unprinted, so that its row fails
+    # as unmeasured while the rows from the model's own runs stand.
+    try:
+        jitter = noise_budget(corner, fitted, runs)
+    except ModelError as error:
+        print(f"model bench: {error}, jitter_ps not printed", file=sys.stderr)
+        jitter = None
+    if jitter is not None:
+        figures["jitter_ps"] = jitter
+    with open(corner.path("cpu.json"), "w") as handle:
+        json.dump(corner.cpu_by_run, handle, indent=1)
+    print_figures(figures)
+    for line in runs["assertions"]:
+        print(line)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop model bench")
+    parser.add_argument("mode", choices=["model", "loop"])
+    arguments = parser.parse_args(argv)
+    # transistor.py imports this module, so it is loaded only here
+    if arguments.mode == "loop":
+        import transistor
+        return transistor.main([])
+    try:
+        corner = Corner.from_environment(ROOT)
+        if arguments.mode == "model":
+            model_mode(corner)
+    except (SimulationError, ModelError, fit.np.linalg.LinAlgError, loop.LoopError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+# ------------------------------------------------------------------------------
+# spice.py: ngspice runs and waveform reading for the model bench
+# ------------------------------------------------------------------------------
+
+import os
+import resource
+import subprocess
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ngspice can stop a run and still exit 0, so its log is searched as well.
+# A singular matrix met during gmin stepping is not listed, since the
+# stepping goes on, and a run that then fails is caught by the marks below.
+FAILURE_MARKS = ("aborted", "Timestep too small", "doAnalyses", "Error:", "error:", "Fatal")
+
+
+class Corner:
+    """Run folder and corner settings of one bench run."""
+
+    def __init__(self, run_dir, header, netlist, root, name, vdd, temp, rfac, cfac):
+        self.run_dir = run_dir
+        self.header = header
+        self.netlist = netlist
+        self.root = root
+        self.name = name
+        self.vdd = vdd
+        self.temp = temp
+        self.rfac = rfac
+        self.cfac = cfac
+        self.cpu_seconds = 0.0
+        self.cpu_by_run = {}
+
+    @classmethod
+    def from_environment(cls, root):
+        def need(key):
+            value = os.environ.get(key)
+            if not value:
+                raise SimulationError(f"{key} is not set")
+            return value
+
+        return cls(run_dir=need("SIGNOFF_DIR"), header=need("SIGNOFF_HEADER"),
+                   netlist=need("SIGNOFF_NETLIST"), root=root,
+                   name=need("SIGNOFF_CORNER"), vdd=float(need("SIGNOFF_VDD")),
+                   temp=float(need("SIGNOFF_TEMP")), rfac=float(need("SIGNOFF_RFAC")),
+                   cfac=float(need("SIGNOFF_CFAC")))
+
+    def path(self, name):
+        return os.path.join(self.run_dir, name)
+
+
+def write_spiceinit(corner):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    with open(corner.path(".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+        handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def deck_text(corner, title, body, vco=False):
+    lines = [title,
+             f".include {corner.header}",
+             ".param cwire=0.15f",
+             f".include {corner.netlist}"]
+    if vco:
+        lines.append(f".include {os.path.join(corner.root, 'spice', 'vco.sp')}")
+    lines.append(body.strip("\n"))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def check_log(text, name):
+    for mark in FAILURE_MARKS:
+        if mark in text:
+            line = next(l for l in text.splitlines() if mark in l)
+            raise SimulationError(f"{name}: ngspice reported '{line.strip()[:160]}'")
+
+
+def run_deck(corner, name, text):
+    deck = corner.path(name + ".sp")
+    log = corner.path(name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=corner.run_dir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    corner.cpu_seconds += spent
+    corner.cpu_by_run[name] = spent
+    with open(log, errors="replace") as handle:
+        output = handle.read()
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+    check_log(output, name)
+    return output
+
+
+def read_table(path, columns, min_rows=1):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise SimulationError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise SimulationError(f"{path}: empty")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise SimulationError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a number")
+    if len(rows) < min_rows:
+        raise SimulationError(f"{path}: {len(rows)} rows, at least {min_rows} expected")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: values that are not finite")
+    table = {}
+    for wanted in columns:
+        matches = [index for index, name in enumerate(names) if name.lower() == wanted.lower()]
+        if not matches:
+            raise SimulationError(f"{path}: no column {wanted}")
+        table[wanted] = data[:, matches[0]]
+    return table
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level."""
+    time = np.asarray(time)
+    value = np.asarray(value)
+    if rising:
+        index = np.where((value[:-1] < level) & (value[1:] >= level))[0]
+    else:
+        index = np.where((value[:-1] > level) & (value[1:] <= level))[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])

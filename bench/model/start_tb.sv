@@ -1,0 +1,102 @@
+// -----------------------------------------------------------------------------
+// start_tb.sv: loop model from the transistor deck's start
+// -----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module start_tb;
+
+    logic        clk_ref, rst_n, standby, reg_write;
+    logic [3:0]  reg_address;
+    logic [15:0] reg_write_data, reg_read_data;
+    real         release_delay;
+    logic        fb, locked, out_en, cal_fail, ref_lost;
+    logic [3:0]  band;
+    logic [30:0] therm;
+    logic [2:0]  pump;
+    real         vctrl, frequency;
+    int          errors;
+
+    loop_model dut (.*);
+
+    // -------------------------------------------------------------------------
+    // Start, reference and bring-up write
+    // -------------------------------------------------------------------------
+    // The transistor deck starts with the bias running and vctrl preset by
+    // .ic, so the bias model is held ready and the loop capacitor is set
+    // 1 fs in, after its own initial value. As in the co-simulation wrapper,
+    // the bring-up register is written from reset to the first reference
+    // edge, with the start skipped.
+
+    int  band_preset, legs_preset, pump_preset, fref_mhz;
+    real vctrl_start, first_edge_ps, release_ps, reset_ps, stop_ns, period_ps;
+
+    initial force dut.bias_ready = 1'b1;
+
+    initial begin
+        // every setting comes from the bench, which has the transistor run
+        if (!($value$plusargs("band=%d", band_preset) && $value$plusargs("legs=%d", legs_preset)
+              && $value$plusargs("pump=%d", pump_preset) && $value$plusargs("fref=%d", fref_mhz)
+              && $value$plusargs("vctrl=%f", vctrl_start)
+              && $value$plusargs("first_edge_ps=%f", first_edge_ps)
+              && $value$plusargs("release_ps=%f", release_ps)
+              && $value$plusargs("reset_ps=%f", reset_ps)
+              && $value$plusargs("stop_ns=%f", stop_ns)))
+            $fatal(1, "start_tb: a setting is missing");
+        period_ps = 1e6 / fref_mhz;
+        release_delay = release_ps * 1e-12;
+
+        clk_ref = 1'b0;
+        standby = 1'b0;
+        rst_n = 1'b0;
+        reg_address = 4'h7;
+        reg_write_data = {1'b1, 1'b1, 2'b00, 3'(pump_preset), 5'(legs_preset), 4'(band_preset)};
+        reg_write = 1'b1;
+        #0.001;
+        dut.filter.vctrl = vctrl_start;
+
+        fork
+            begin
+                #(first_edge_ps - 0.001);
+                forever begin
+                    clk_ref = 1'b1;
+                    #(0.5 * period_ps);
+                    clk_ref = 1'b0;
+                    #(0.5 * period_ps);
+                end
+            end
+            begin
+                #(reset_ps - 0.001);
+                rst_n = 1'b1;
+                @(posedge clk_ref);
+                reg_write <= 1'b0;
+            end
+            begin
+                #(stop_ns * 1e3 - 0.001);
+                $display("result codes band %0d legs %0d pump %0d vctrl %.5f", band,
+                         leg_count(therm), pump, vctrl);
+                $display("result errors %0d", errors);
+                $finish;
+            end
+        join
+    end
+
+    // -------------------------------------------------------------------------
+    // Record
+    // -------------------------------------------------------------------------
+
+    function automatic int leg_count(input logic [30:0] code);
+        int count;
+        count = 0;
+        for (int bit_index = 0; bit_index < 31; bit_index++)
+            count += code[bit_index];
+        return count;
+    endfunction
+
+    always @(posedge clk_ref) $display("result edge ref %.4f", $realtime);
+    always @(posedge fb) $display("result edge fb %.4f", $realtime);
+    always @(negedge dut.pfd_rst) $display("result release %.4f", $realtime);
+    always @(therm) $display("result legs %0d %.4f", leg_count(therm), $realtime);
+    always @(posedge locked) $display("result locked %.4f", $realtime);
+
+endmodule

@@ -1,0 +1,409 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# transistor.py: loop bench, transistor loop against the model
+# ------------------------------------------------------------------------------
+
+import argparse
+import glob
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import measure  # noqa: E402
+import run as model_bench  # noqa: E402
+from spice import Corner, SimulationError, check_log  # noqa: E402
+
+BAND_PS = 20.0
+SETTLED_CYCLES = 10
+FINAL_CYCLES = 10
+ALIGN_TOLERANCE_PS = 2.0
+FREF_MHZ = 400
+RESET_PS = 60.0
+
+
+class LoopBenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Start of the run
+# ------------------------------------------------------------------------------
+
+def presets(makefile):
+    """Bring-up band, thermometer and pump codes of the closed-loop run."""
+    with open(makefile) as handle:
+        text = handle.read()
+    codes = {}
+    for key, name in (("band", "BAND_PRESET"), ("legs", "THERM_PRESET"), ("pump", "PUMP_PRESET")):
+        found = re.findall(rf"^{name}\s*\??=\s*(\d+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise LoopBenchError(f"{makefile}: {len(found)} settings of {name}, one expected")
+        codes[key] = int(found[0])
+    return codes
+
+
+def vctrl_start(harness, vdd):
+    """The harness's .ic of vctrl, evaluated at the corner's supply."""
+    found = re.findall(r"^\.ic\s+v\(vctrl\)\s*=\s*\{([^}]*)\}", harness, re.MULTILINE)
+    if len(found) != 1:
+        raise LoopBenchError(f"{len(found)} .ic lines for vctrl in the harness, one expected")
+    expression = found[0]
+    if not re.fullmatch(r"[0-9.eE+\-*/() ]*vdd[0-9.eE+\-*/() ]*", expression):
+        raise LoopBenchError(f"cannot evaluate the vctrl start '{expression}'")
+    return float(eval(expression, {"__builtins__": {}}, {"vdd": vdd}))
+
+
+# ------------------------------------------------------------------------------
+# Transistor deck
+# ------------------------------------------------------------------------------
+
+COSIM_PATH = "$ROOT/build/rtl/ctrl_cosim.vvp"
+
+
+def harness_text(text, folder, tstop_ns=None):
+    """The harness with the project's paths written in and the controller
+    compiled in the run folder."""
+    if COSIM_PATH not in text:
+        raise LoopBenchError(f"the harness does not load {COSIM_PATH}")
+    text = text.replace(COSIM_PATH, os.path.join(folder, "ctrl_cosim.vvp"))
+    text = text.replace("$ROOT", ROOT)
+    if tstop_ns is not None:
+        text, count = re.subn(r"^\.param\s+tstop\s*=.*$", f".param tstop   = {tstop_ns:g}n",
+                              text, flags=re.MULTILINE)
+        if count != 1:
+            raise LoopBenchError("the harness sets no single tstop")
+    return text
+
+
+def deck_text(corner, body):
+    """Run deck from the body of bench/loop.sp, with absolute includes."""
+    lines = body.splitlines()[1:]
+    deck = [f"* loop bench at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C",
+            f".include {corner.header}",
+            f".include {corner.netlist}"]
+    for line in lines:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if match:
+            path = match.group(1)
+            if path == "bench/loop/harness.sp":
+                line = ".include harness.sp"
+            elif not os.path.isabs(path):
+                line = f".include {os.path.join(ROOT, path)}"
+        deck.append(line.replace("$ROOT", ROOT))
+    return "\n".join(deck) + "\n"
+
+
+def spiceinit_text():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    # XSPICE parts cut the truncation tolerance to 1 unless it is set, and a
+    # command bench does not get the configuration's init lines.
+    return ("set num_threads=1\n"
+            "set xtrtol=7\n"
+            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def compile_controller(folder, codes):
+    program = os.path.join(folder, "ctrl_cosim.vvp")
+    command = ["iverilog", "-g2012", "-s", "ctrl_cosim",
+               "-P", f"ctrl_cosim.BAND_PRESET={codes['band']}",
+               "-P", f"ctrl_cosim.PUMP_PRESET={codes['pump']}",
+               "-P", f"ctrl_cosim.THERM_PRESET={codes['legs']}",
+               "-P", f"ctrl_cosim.FREF_MHZ={FREF_MHZ}",
+               "-o", program, os.path.join(ROOT, "bench", "loop", "ctrl_cosim.sv")]
+    command += sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(program):
+        raise LoopBenchError("iverilog failed on the controller:\n" + result.stdout + result.stderr)
+
+
+def run_transistors(corner, codes, tstop_ns=None):
+    """Whole loop on transistors; its folder and the post script's output."""
+    folder = corner.path("transistor")
+    os.makedirs(folder, exist_ok=True)
+    compile_controller(folder, codes)
+    with open(os.path.join(ROOT, "bench", "loop", "harness.sp")) as handle:
+        harness = harness_text(handle.read(), folder, tstop_ns)
+    with open(os.path.join(ROOT, "bench", "loop.sp")) as handle:
+        deck = deck_text(corner, handle.read())
+    with open(os.path.join(folder, "harness.sp"), "w") as handle:
+        handle.write(harness)
+    with open(os.path.join(folder, "loop.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit_text())
+
+    log = os.path.join(folder, "run.log")
+    for stale in ("loop.dat", "run.log"):
+        if os.path.exists(os.path.join(folder, stale)):
+            os.remove(os.path.join(folder, stale))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    corner.cpu_seconds += spent
+    corner.cpu_by_run["transistor"] = spent
+    with open(log, errors="replace") as handle:
+        check_log(handle.read(), "transistor loop")
+    if result.returncode != 0:
+        raise SimulationError(f"transistor loop: ngspice exited with {result.returncode}")
+    if not os.path.exists(os.path.join(folder, "loop.dat")):
+        raise SimulationError("transistor loop: no loop.dat")
+    return folder
+
+
+def post(corner, folder):
+    """Figure lines of bench/loop/post.py on the transistor run."""
+    environment = dict(os.environ, SIGNOFF_VDD=f"{corner.vdd:g}")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "loop", "post.py"),
+                             folder], capture_output=True, text=True, env=environment)
+    if result.returncode != 0:
+        raise LoopBenchError(f"post.py exited with {result.returncode}: {result.stderr.strip()}")
+    return result.stdout.splitlines()
+
+
+def transistor_edges(path, vdd):
+    """Rising reference and feedback edges (s) of a transistor run's loop.dat,
+    and the run's end."""
+    try:
+        data = measure.read_wrdata(path, ["v(ref)", "v(fb)"])
+        reference = measure.crossings(data["time"], data["v(ref)"], 0.5 * vdd, "rise")
+        feedback = measure.crossings(data["time"], data["v(fb)"], 0.5 * vdd, "rise")
+    except ValueError as error:
+        raise LoopBenchError(f"transistor waveforms: {error}") from None
+    return reference, feedback, float(data["time"][-1])
+
+
+# ------------------------------------------------------------------------------
+# Phase error and settling
+# ------------------------------------------------------------------------------
+
+def phase_errors(reference, feedback, stop):
+    """Times from the first reference edge and feedback-minus-reference
+    offsets (s), one for each reference edge from the first feedback edge on.
+
+    Reference edges less than half a period before stop are left out, since
+    their feedback edge may fall after the run."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 3 or not np.all(np.isfinite(reference)):
+        raise ValueError(f"{reference.size} reference edges, or values that are not finite")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise ValueError("edge times are not increasing")
+    start = reference[0]
+    period = float(np.median(np.diff(reference)))
+    # the divider's reset can leave an edge before the first reference edge
+    feedback = feedback[feedback > start]
+    if feedback.size < 3 or not np.all(np.isfinite(feedback)):
+        raise ValueError(f"{feedback.size} feedback edges after the first reference edge")
+    reference = reference[reference <= stop - 0.5 * period]
+    first = int(np.argmin(np.abs(reference - feedback[0])))
+    reference = reference[first:]
+    if reference.size < 3:
+        raise ValueError("fewer than three reference edges after the first feedback edge")
+    offsets = measure.edge_offsets(reference, feedback)
+    return reference - start, offsets
+
+
+def band_settling(times, errors, band=BAND_PS * 1e-12, settled=SETTLED_CYCLES):
+    """Time at which |error| last leaves the band, interpolated between the
+    last sample outside and the next one, or 0 when it never leaves."""
+    times = np.asarray(times, dtype=float)
+    size = np.abs(np.asarray(errors, dtype=float))
+    if times.size != size.size or times.size < 2 or not np.all(np.isfinite(size)):
+        raise ValueError("phase error record is empty, garbled or not finite")
+    outside = np.nonzero(size > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    inside = times.size - 1 - last
+    if inside < settled:
+        raise ValueError(f"the error is inside {band * 1e12:.0f} ps for only {inside} cycles "
+                         f"at the end of the run, {settled} needed")
+    share = (size[last] - band) / (size[last] - size[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]))
+
+
+def decay_time(times, errors, final=FINAL_CYCLES):
+    """Time from the peak of |error - final value| to the moment it last
+    leaves 1/e of that peak, interpolated as in band_settling. An exponential
+    decay gives its own time constant. The final value is the median of the
+    last cycles, so a steady offset in lock does not count."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size < final + 3 or not np.all(np.isfinite(errors)):
+        raise ValueError("phase error record is too short, garbled or not finite")
+    deviation = np.abs(errors - np.median(errors[-final:]))
+    peak = int(np.argmax(deviation))
+    level = deviation[peak] / np.e
+    last = peak + int(np.nonzero(deviation[peak:] > level)[0][-1])
+    if deviation[peak] <= 0 or times.size - 1 - last < final:
+        raise ValueError("the error does not fall to 1/e of its peak well before the end")
+    share = (deviation[last] - level) / (deviation[last] - deviation[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - times[peak])
+
+
+def mismatch(model, transistors):
+    if not transistors > 0:
+        raise ValueError(f"a transistor settling of {transistors} cannot be compared")
+    return abs(model - transistors) / transistors * 100
+
+
+def compare(transistor, model):
+    """Settling figures of two (times, errors) records, transistors first."""
+    figures = {}
+    for name, (times, errors) in (("transistor", transistor), ("model", model)):
+        figures[f"settling_{name}_ns"] = band_settling(times, errors) * 1e9
+        figures[f"decay_{name}_ns"] = decay_time(times, errors) * 1e9
+    band = mismatch(figures["settling_model_ns"], figures["settling_transistor_ns"])
+    decay = mismatch(figures["decay_model_ns"], figures["decay_transistor_ns"])
+    figures["settling_mismatch_pct"] = max(band, decay)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Model from the same start
+# ------------------------------------------------------------------------------
+
+def build_start(corner):
+    """start_tb around the loop model, with the parameters build_model wrote."""
+    params = corner.path("model_params.svh")
+    if not os.path.exists(params):
+        raise LoopBenchError("model_params.svh is missing")
+    sources = [params] + sorted(glob.glob(os.path.join(ROOT, "model", "*.sv"))) \
+        + sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + [os.path.join(HERE, "start_tb.sv")]
+    program = corner.path("start_model.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-s", "start_tb", "-o", program] + sources,
+                            cwd=corner.run_dir, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(program):
+        raise LoopBenchError("iverilog failed on start_tb:\n" + result.stdout + result.stderr)
+    return program
+
+
+def start_edges(results):
+    edges = {"ref": [], "fb": []}
+    for fields in results:
+        if fields[0] == "edge":
+            if len(fields) != 3 or fields[1] not in edges:
+                raise LoopBenchError(f"garbled edge line: {' '.join(fields)}")
+            edges[fields[1]].append(float(fields[2]) * 1e-12)
+    return np.array(edges["ref"]), np.array(edges["fb"])
+
+
+def leg_steps(results, after):
+    """Thermometer changes after a time (s); the bring-up load at the first
+    reference edge is not a step."""
+    steps = 0
+    for fields in results:
+        if fields[0] == "legs":
+            if len(fields) != 3:
+                raise LoopBenchError(f"garbled legs line: {' '.join(fields)}")
+            steps += float(fields[2]) * 1e-12 > after
+    return steps
+
+
+def run_start(corner, program, name, settings):
+    arguments = [f"+{key}={value}" for key, value in settings.items()]
+    results, _ = model_bench.run_model(corner, program, name, arguments)
+    reference, feedback = start_edges(results)
+    if reference.size == 0:
+        raise LoopBenchError(f"{name}: no reference edge recorded")
+    return reference, feedback, {
+        "model_assertion_failures": int(model_bench.single(results, "errors", name)[1]),
+        "model_therm_steps": leg_steps(results, reference[0])}
+
+
+def model_from_start(corner, codes, first_edge, stop, target_error):
+    """Model run from the transistor deck's start. The first run shows the
+    model's own first phase error, and the second moves its first feedback
+    edge so that it meets the reference as the transistors' did."""
+    with open(os.path.join(ROOT, "bench", "loop", "harness.sp")) as handle:
+        start = vctrl_start(handle.read(), corner.vdd)
+    program = build_start(corner)
+    settings = {"band": codes["band"], "legs": codes["legs"], "pump": codes["pump"],
+                "fref": FREF_MHZ, "vctrl": f"{start:.6f}",
+                "first_edge_ps": f"{first_edge * 1e12:.4f}", "reset_ps": f"{RESET_PS:g}",
+                "stop_ns": f"{stop * 1e9:.4f}", "release_ps": "0"}
+    reference, feedback, _ = run_start(corner, program, "start_free", settings)
+    own_error = phase_errors(reference, feedback, stop)[1][0]
+
+    settings["release_ps"] = f"{(target_error - own_error) * 1e12:.4f}"
+    reference, feedback, figures = run_start(corner, program, "start", settings)
+    record = phase_errors(reference, feedback, stop)
+    if abs(record[1][0] - target_error) > ALIGN_TOLERANCE_PS * 1e-12:
+        raise LoopBenchError(f"the model's first error is {record[1][0] * 1e12:.1f} ps after "
+                             f"alignment, the transistors' {target_error * 1e12:.1f} ps")
+    figures["model_first_error_ps"] = own_error * 1e12
+    return record, figures
+
+
+# ------------------------------------------------------------------------------
+# Loop mode
+# ------------------------------------------------------------------------------
+
+def loop_mode(corner, tstop_ns=None, waveforms=None, params=None):
+    """Block fits, transistor loop, model from the same start and the
+    comparison. waveforms takes the transistor run from an earlier folder and
+    params the model parameters from an earlier model_params.svh; both are
+    for developing the comparison only."""
+    codes = presets(os.path.join(ROOT, "Makefile"))
+    if params is None:
+        fitted = model_bench.simulate_blocks(corner)
+        model_bench.build_model(corner, fitted)
+    else:
+        shutil.copyfile(params, corner.path("model_params.svh"))
+    blocks_cpu = corner.cpu_seconds
+
+    if waveforms is None:
+        waveforms = run_transistors(corner, codes, tstop_ns)
+    for line in post(corner, waveforms):
+        print(line)
+    transistor_cpu = corner.cpu_seconds - blocks_cpu
+
+    reference, feedback, stop = transistor_edges(os.path.join(waveforms, "loop.dat"), corner.vdd)
+    transistor = phase_errors(reference, feedback, stop)
+    model, extra = model_from_start(corner, codes, reference[0], stop, transistor[1][0])
+    figures = compare(transistor, model)
+    figures.update(extra)
+    figures["blocks_cpu_s"] = blocks_cpu
+    figures["transistor_cpu_s"] = transistor_cpu
+    figures["start_cpu_s"] = corner.cpu_seconds - blocks_cpu - transistor_cpu
+
+    with open(corner.path("settling.json"), "w") as handle:
+        json.dump({"transistor": [list(transistor[0]), list(transistor[1])],
+                   "model": [list(model[0]), list(model[1])]}, handle)
+    with open(corner.path("cpu.json"), "w") as handle:
+        json.dump(corner.cpu_by_run, handle, indent=1)
+    model_bench.print_figures(figures)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop bench: transistor loop against the model")
+    parser.add_argument("--tstop-ns", type=float, help="shorter transistor run, for a test")
+    parser.add_argument("--waveforms", help="folder of an earlier transistor run")
+    parser.add_argument("--params", help="model_params.svh of an earlier block run")
+    arguments = parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment(ROOT)
+        loop_mode(corner, arguments.tstop_ns, arguments.waveforms, arguments.params)
+    except (SimulationError, LoopBenchError, ValueError, model_bench.ModelError,
+            model_bench.fit.np.linalg.LinAlgError, model_bench.loop.LoopError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

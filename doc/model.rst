@@ -1,0 +1,270 @@
+.. ----------------------------------------------------------------------------
+.. model.rst: real-number loop model and its bench
+.. ----------------------------------------------------------------------------
+
+Loop model
+==========
+
+1. Design
+---------
+
+The loop model is a set of real-number SystemVerilog block models (model/)
+wired around the controller's own RTL (rtl/) in loop_model. It runs in
+Icarus. Every block model reads its parameters from one package,
+model_params, which the model bench writes for each corner from block
+simulations of the schematic netlists at that corner. The model holds no
+fitted value of its own.
+
+The model is event driven. The ring integrates its phase between events at
+a constant frequency and schedules the next feedback edge from it, so
+feedback edges fall at the exact time the phase reaches them. An event is
+any change of the codes, vctrl, the proportional current or an enable. The
+loop capacitor integrates its current in steps that move vctrl by at most
+1 mV, and in one step from the start to the end of each pump pulse. A cold
+lock of 8 µs takes 2 to 7 s of CPU, and a relock run with eight standby
+cycles takes 9 to 21 s.
+
+2. Block models
+---------------
+
+The equations of the block models and the simulation that fits each are
+given below. S is the tail current at the nominal band (band 4), gain is the
+band's current ratio against it, and F is the ring's frequency against its
+vtop current.
+
+============  ============================================================  ===========================
+Block         Model                                                         Fitted from
+============  ============================================================  ===========================
+ring          f = F(gain[band] · S(legs, vctrl, pull)), with log F a        ring_current, tail
+              cubic in log I, extended along its end slopes, started
+              RESTART after osc_en and the bias are both up
+tail          S = S16 + ΔS_legs(n) + ΔS_fine(vctrl) + ΔS_prop(pull),        tail
+              each a table, and gain[band] at the ring's own vtop
+leg ramp      n_eff → n with time constant RAMP_TAU while ramp is high,     tail (AC, ramp high)
+              at once while low
+divider       fb rises at the fourth I tap edge after release, toggles      divider
+              every four, DIVIDER_DELAY after the edge
+cp_int        I = en · (up · I_up(code, vctrl) − dn · I_dn(code, vctrl))    pumps
+cp_prop       pull = en · (up · I_Pup(code) − dn · I_Pdn(code))             pumps
+pfd           up on ref, dn on fb, both cleared PFD_RESET after the         pfd
+              second, and window high when fb − ref lies within
+              −WINDOW_LEAD to WINDOW_LAG, low after a missed edge
+comparator    out = (inp − inn > OFFSET), sampled on the rising             comparator
+              reference edge, COMPARATOR_DELAY later
+loop_filter   C_I dv/dt = I + leak(v) + park · (VMID − v)/PARK_RESISTANCE   standby
+bias          ready BIAS_START after bias_en, cleared at once               bias
+============  ============================================================  ===========================
+
+A standby of a millisecond is jumped by loop_filter's hold_for task, which
+integrates the leakage in 1 µs steps with the pumps off and park open.
+
+3. Block simulations
+--------------------
+
+bench/model/run.py writes and runs each deck in the run folder, on the
+schematic netlists of the corner, and fails on an ngspice abort or a missing
+or garbled waveform. The decks are listed below.
+
+=============  ==============================================================
+Deck           What it runs
+=============  ==============================================================
+ring_current   vco with its tail, bias and output loads at 16 legs and vctrl
+               at vmid, started from standby at band 4, then six levels of
+               band and current drawn from iprop (0.11 to 1.9 mA of vtop
+               current at tt), with the vtop current taken as the sum of
+               the band switches' drain currents
+tail           ring_tail with vtop held at the ring's own vtop: every band
+               against vtop, vctrl from 0 to vdd, 0 to 31 legs, ±100 µA
+               drawn from iprop, and the AC response from iprop and from a
+               leg with ramp high
+pumps          cp_int into a swept vctrl and cp_prop into a real tail, held
+               in up and in dn, at every pump code, with vctrl swept 40 mV
+               past both rails, where the pump current reverses
+standby        every device on vctrl in standby (pump off, tail off, both
+               comparators, park open), and a closed park switch against the
+               threshold ladder
+pfd            the PFD and its pump gate loads at skews of 0 and ±40 to
+               ±250 ps
+divider        div2_tspc, an inverter and two div2_static at 4 GHz
+comparator     both comparators at 400 MHz with overdrives of ±8, ±2 and
+               ±0.5 mV
+bias           bias_cgm enabled from discharged nodes
+=============  ==============================================================
+
+The ring check compares the model's frequency, from the tail's DC tables
+and the ring's fit, with the ring_current levels that draw no more from
+iprop than the tail's table covers. The restart time is taken where a ring
+running at once at the first level's frequency would give the same last
+edge of that level, counting edges from the first rise after the I tap's
+first fall, since the tap rises once as the hold pattern is set up.
+
+4. Assertions
+-------------
+
+loop_model counts every broken rule into errors, which the testbench
+prints. The rules are listed below.
+
+===============================  ===========================================
+Rule                             Check
+===============================  ===========================================
+thermometer shape                therm is ones from bit 0 at every change
+one leg per decision             the leg count moves by at most one while
+                                 the pumps are enabled
+hold-off                         steps at least 128 reference cycles apart
+                                 before the first Locked and 1.4 µs after
+band fixed while tracking        band does not change while pump_en is high
+outputs gated until Locked       out_en rises only with or after Locked
+                                 since the last reset or standby entry
+pumps off without a reference    pump_en is low 1 ps after ref_lost rises
+vctrl within the supply          −1 mV < vctrl < vdd + 1 mV at every change
+===============================  ===========================================
+
+5. Bench
+--------
+
+The bench is the command `python3 bench/model/run.py model`. After the
+block simulations and the fit it runs loop_tb in Icarus as follows.
+
+1. Cold start from reset to Locked at references of 250, 300, 350, 400,
+   450 and 500 MHz, band search and gain calibration included, and the
+   codes 4 µs after Locked.
+2. Relock at 250 and 500 MHz. Eight times in one run, the loop enters
+   standby, holds for 1 ms (1 µs simulated, the rest jumped), and leaves
+   standby with the first feedback edge after release moved later by k/8
+   of a reference period, k = 0 to 7, so that the PFD starts from eight
+   phase errors.
+3. A reference phase step of 20 ps at 400 MHz, 6 µs after Locked, with
+   every edge recorded for 420 reference cycles.
+
+The bandwidth and peaking come from the linear loop
+G(s) = (1/N)(K_P/s + K_I/s²) at the band, legs, pump code and vctrl that
+the model settled on at each reference. K_P is the slope of the ring
+frequency against the current drawn from iprop, times the proportional
+pump's current, and K_I = K_VV · I_I / C_I with K_VV and I_I taken at the
+same point. The proportional mirror's pole lies above 8 GHz at every
+corner, so it is left out. The step run checks the linear loop against the
+model: the phase error after the step is compared, edge by edge, with
+that of the linear loop from the same gains.
+
+The figures that the bench prints are defined below.
+
+=====================  ======================================================
+Figure                 Definition
+=====================  ======================================================
+cold_lock_us           worst time from reset release to Locked over the six
+                       references
+relock_ns              worst time from standby exit to Locked over both
+                       references and eight phases
+bandwidth_min_mhz      least -3 dB bandwidth of the linear loop over the six
+                       references
+bandwidth_max_mhz      greatest of the same
+peaking_db             greatest closed-loop peaking over the six references
+step_mismatch_pct      largest difference between the model's phase error
+                       after the step and the linear loop's, in percent of
+                       the step
+assertion_failures     broken rules over every model run
+jitter_ps              the noise budget's estimate (model/noise_budget.py)
+                       at the 400 MHz codes and gains
+fmin_band0_ghz         fitted frequency at band 0, no legs, vctrl at vlow
+fmax_band15_ghz        fitted frequency at band 15, 31 legs, vctrl at vhigh
+kvv_mhz_per_v          K_VV at the band nearest 3.2 GHz, 16 legs, vmid
+leg_step_mhz           frequency step from 16 to 17 legs there
+kick_mhz               K_P there, pump code 2
+ring_check_error_pct   largest error of the fitted ring against the
+                       ring_current levels
+=====================  ======================================================
+
+6. Results
+----------
+
+The figures below come from the model bench on the working tree before it
+was committed: `signoff sim signoff/devon_quad.toml model --corner tt` at tt,
+and the same command line (python3 bench/model/run.py model) with the
+SIGNOFF variables of the ss and ff corners at ss and ff. Block figures come
+from the schematic netlists, loop figures from the model fitted to them, and
+jitter_ps from the noise budget.
+
+=====================  =========  =========  =========  =====================
+Figure                 tt         ss         ff         Specification
+=====================  =========  =========  =========  =====================
+cold_lock_us           7.39       7.67       9.41       at most 20
+relock_ns              407        435        403        at most 600
+bandwidth_min_mhz      8.02       7.76       8.23       at least 5
+bandwidth_max_mhz      9.22       9.35       9.77       at most 12
+peaking_db             1.43       0.87       2.20       at most 2
+jitter_ps              6.30       4.31       not given  at most 4
+step_mismatch_pct      6.0        7.4        5.6
+assertion_failures     0          0          0
+cal_fail_count         0          0          0
+fmin_band0_ghz         1.394      1.292      1.461
+fmax_band15_ghz        5.64       4.52       6.40
+nominal band           4          7          4
+kvv_mhz_per_v          210        172        281
+leg_step_mhz           25.0       19.4       30.9
+kick_mhz (code 2)      378        342        421
+ii_code2_ua            41.0       36.4       44.3
+ring_check_error_pct   3.6        6.6        1.1
+restart_ns             0.67       1.00       0.38
+pfd_reset_ps           40.2       57.3       29.5
+window_lead_ps         100        150        80
+window_lag_ps          100        120        60
+divider_delay_ps       72.6       108.3      50.8
+offset_high_mv         -1.25      -5         -1.25
+offset_low_mv          1.25       -1.25      1.25
+leak_vmid_na           -0.0074    -0.0044    -0.014
+park_kohm              36.9       44.7       29.3
+ramp_tau_ns            997        1414       651
+bias_start_ns          154        297        75
+=====================  =========  =========  =========  =====================
+
+The window and offset figures are bounds set by the skews and overdrives of
+their decks: the window is the widest skew still inside (steps of 20 to
+40 ps), and the offset is the middle of the interval that the decisions
+allow (±0.75 mV for ±1.25 mV, ±3 mV for -5 mV).
+
+At ff the peaking reaches 2.20 dB, over the specification's 2 dB, at the
+300 MHz reference (band 1, pump code 2, K_P 285 MHz, K_VV 201 MHz/V), and
+2.14 dB at 250 MHz. There the gain calibration leaves K_P near 290 MHz
+while K_VV, and so K_I, stays high, and the damping falls. The noise budget
+stopped at ff with an aborted deck of its own, so no jitter figure is given
+there. The ring check is worst at band 15 with 100 µA drawn from iprop,
+where the tail's table, measured at band 4, overstates the proportional
+current's effect.
+
+The worst cold lock at each reference and corner is listed below, in µs.
+
+=========  =====  =====  =====  =====  =====  =====
+Corner     250    300    350    400    450    500
+=========  =====  =====  =====  =====  =====  =====
+tt         7.39   5.98   6.78   4.88   4.51   4.17
+ss         7.43   7.67   5.35   4.90   4.39   4.08
+ff         9.41   7.70   5.97   6.10   4.61   4.19
+=========  =====  =====  =====  =====  =====  =====
+
+One corner takes 4 to 5.5 minutes of CPU without the noise budget on the
+shared machine: 185 to 260 s of block simulations (ring_current 75 to
+120 s, pfd 45 to 60 s) and 55 to 70 s of Icarus runs. The noise budget
+adds 155 to 190 s at tt and ss.
+
+7. Limitations
+--------------
+
+The model leaves out the following.
+
+1. Noise. The model runs without noise, and the jitter figure is the noise
+   budget's estimate, not a result of the model runs.
+2. The proportional mirror's pole and the replica amplifier's dynamics in
+   cp_prop. The pole from iprop to vtop is above 8 GHz.
+3. The dependence of the tail current on vtop away from each band's own
+   operating point. Legs, vctrl and the proportional current add to the
+   current of the nominal band and are scaled by the band's gain.
+4. The comparators' kickback on vctrl and their hysteresis, and any
+   offset below the comparator deck's resolution (0.75 mV at tt).
+5. Mismatch. Every parameter is that of the schematic without offsets.
+6. The leakage is taken from an operating point with the comparators'
+   clock held low and the thresholds' ladder unloaded, and it acts at all
+   times, not only in standby.
+7. The PFD's dead zone and the curve of its gain near zero, and the pump
+   currents' settling at the start of each pulse.
+8. The loop mode of the bench, which will compare the model with the
+   transistor loop from the same start, is not built yet.

@@ -1,0 +1,3 @@
+* two loop capacitor lines
+ci         vctrl vss {2.5p*cfac}
+ci         vctrl vss {2p*cfac}

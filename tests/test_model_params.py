@@ -1,0 +1,116 @@
+# ------------------------------------------------------------------------------
+# test_model_params.py: parameter file and a cold lock of the loop model
+# ------------------------------------------------------------------------------
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench" / "model"))
+
+import fit  # noqa: E402
+import run  # noqa: E402
+
+VDD = 0.7
+
+
+def plan_fit():
+    """A corner written from the plan's round numbers: 3.2 GHz at 400 uA
+    rising as the current to the power 0.55, 25 MHz legs, 40 uA pumps."""
+    current = np.array([100, 200, 400, 800, 1600]) * 1e-6
+    frequency = 3.2e9 * (current / 400e-6) ** 0.55
+    ring = {"log_coefficients": [math.log(3.2) - 0.55 * math.log(0.4), 0.55, 0.0, 0.0],
+            "current_min": 100e-6, "current_max": 1600e-6, "fit_error_pct": 0.0,
+            "vtop_current": current.tolist(), "vtop": [0.3, 0.33, 0.37, 0.42, 0.5],
+            "frequency": frequency.tolist()}
+    vctrl = np.arange(0.0, VDD + 1e-9, 0.02)
+    leg = 400e-6 * ((1 + 25e6 / 3.2e9) ** (1 / 0.55) - 1)
+    tail = {"reference": 400e-6,
+            "bands": [{"band": b, "gain": 1.0 + 0.14 * (b - 4)} for b in range(16)],
+            "legs": {count: (count - 16) * leg for count in (0, 8, 16, 24, 31)},
+            "fine_vctrl": vctrl.tolist(), "fine_delta": (40e-6 * (vctrl - 0.3325)).tolist(),
+            "prop_pull": np.arange(-100e-6, 100.1e-6, 10e-6).tolist(),
+            "prop_delta": np.arange(-100e-6, 100.1e-6, 10e-6).tolist(),
+            "ramp_pole_hz": 155e3, "prop_pole_hz": 11e9}
+    codes = []
+    for code in range(8):
+        scale = 0.5 * 4 ** (code / 7)
+        codes.append({"code": code, "up": [40e-6 * scale] * len(vctrl),
+                      "down": [40e-6 * scale] * len(vctrl),
+                      "prop_up": 50e-6 * scale, "prop_down": 50e-6 * scale})
+    return {"corner": "plan", "vdd": VDD, "cfac": 1.0, "ring": ring, "tail": tail,
+            "pumps": {"vctrl": vctrl.tolist(), "codes": codes},
+            "standby": {"vctrl": vctrl.tolist(), "leak": [0.0] * len(vctrl),
+                        "park_resistance": 37e3, "vhigh": 0.49, "vmid": 0.3325, "vlow": 0.175},
+            "pfd": {"reset_pulse": 40e-12, "window_lead": 100e-12, "window_lag": 100e-12},
+            "comparator": {"high": {"offset": 0.0, "delay": 300e-12},
+                           "low": {"offset": 0.0, "delay": 300e-12}},
+            "divider": {"delay": 70e-12}, "bias": {"start": 150e-9},
+            "ring_run": {"restart": 0.35e-9}}
+
+
+def test_gains_at_the_plan_point():
+    fitted = plan_fit()
+    gains = fit.loop_gains(fitted, 4, 16, 2)
+    assert gains["frequency"] == pytest.approx(3.2e9, rel=1e-3)
+    # dF/dI = 0.55 f / I, times the proportional current of code 2
+    scale = 0.5 * 4 ** (2 / 7)
+    assert gains["kick"] == pytest.approx(0.55 * 3.2e9 / 400e-6 * 50e-6 * scale, rel=0.01)
+    assert gains["kvv"] == pytest.approx(0.55 * 3.2e9 / 400e-6 * 40e-6, rel=0.01)
+    assert gains["ki"] == pytest.approx(gains["kvv"] * 40e-6 * scale / fit.LOOP_CAPACITOR, rel=1e-6)
+
+
+def test_parameter_file_defines_every_name_the_model_uses():
+    text = fit.params_text(plan_fit())
+    used = set()
+    for source in (ROOT / "model").glob("*.sv"):
+        used |= set(re.findall(r"\b[A-Z][A-Z_]{2,}\b", source.read_text()))
+    defined = set(re.findall(r"localparam real (\w+)", text))
+    for name in ("VDD", "C_I", "RESTART", "PFD_RESET", "VMID", "OFFSET_HIGH", "BIAS_START"):
+        assert name in defined
+    functions = set(re.findall(r"function automatic real (\w+)\(", text))
+    for name in ("band_gain", "leg_delta", "fine_delta", "prop_delta", "int_up", "int_down",
+                 "prop_up", "prop_down", "leak"):
+        assert name in functions
+    missing = {name for name in used if name.isupper() and name not in defined} - {
+        "STEP_VOLTS", "QUIET_STEP", "RAMP_STEP", "LONG_WAIT", "HOLDOFF_LOCKED", "START",
+        "OFFSET", "DELAY"}
+    assert not missing
+
+
+def test_model_locks_at_400_mhz_on_plan_values(tmp_path):
+    params = tmp_path / "model_params.svh"
+    fit.write_params(params, plan_fit())
+    program = tmp_path / "loop.vvp"
+    sources = [str(params)] + sorted(str(p) for p in (ROOT / "model").glob("*.sv")) \
+        + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) \
+        + [str(ROOT / "bench" / "model" / "loop_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + sources, check=True,
+                   cwd=tmp_path)
+    result = subprocess.run(["vvp", "-n", str(program), "+fref=400", "+scenario=cold"],
+                            cwd=tmp_path, capture_output=True, text=True, check=True)
+    results, assertions = run.parse_model_log(result.stdout.splitlines(), "cold")
+    lock_ns = float(run.single(results, "cold_lock_ns", "cold")[1])
+    codes = run.codes_of(run.single(results, "settled", "cold"))
+    assert 1000 < lock_ns < 20000
+    assert codes["band"] == 4
+    assert codes["cal_fail"] == 0
+    assert int(run.single(results, "errors", "cold")[1]) == 0
+    assert assertions == []
+
+
+def test_loop_capacitor_read_from_the_core():
+    assert fit.loop_capacitor(ROOT / "tests" / "cases" / "model_core_ci.sp") == pytest.approx(2.5e-12)
+
+
+def test_loop_capacitor_needs_exactly_one_line():
+    with pytest.raises(ValueError):
+        fit.loop_capacitor(ROOT / "tests" / "cases" / "model_core_ci_twice.sp")
+    with pytest.raises(OSError):
+        fit.loop_capacitor(ROOT / "tests" / "cases" / "missing_core.sp")
