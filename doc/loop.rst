@@ -84,10 +84,9 @@ inverters. The controller starts from preset codes (band 4, thermometer 18,
 pump code 2), vctrl starts 15 mV above vhigh, and the bias cell starts from
 its running node voltages (Section 6). The first decision adds a leg, so the
 run shows the comparators, the tracking logic and the loop acting together,
-and it ends 300 ns after the start. The output gate is held closed through
-the run, because ngspice stops when it opens with the ring running (Section 6),
-so the controller's out_en is recorded but drives nothing, and the figures are
-taken on the ungated I tap.
+and it ends 300 ns after the start. The controller's out_en opens the
+converters' output gate at the first Locked, and the spur and power are taken
+on the delivered outputs, with clki and clkq switching into their loads.
 
 The bench prints the figures below. The first five come from the transistor
 run, the rest from the comparison of Section 4.
@@ -97,10 +96,10 @@ Figure                     Definition
 =========================  =============================================
 lock_error_ps              largest feedback-to-reference edge offset over
                            the last ten reference cycles
-spur_dbc                   reference spur of the I converter's ungated
-                           tap, from its edge times over the last twelve
-                           reference cycles
-power_mw                   mean power from vdd over the last ten cycles
+spur_dbc                   reference spur of clki, from its edge times
+                           over the last twelve reference cycles
+power_mw                   mean power from vdd over the last ten cycles,
+                           with clki and clkq switching
 therm_steps                thermometer steps taken by the controller in
                            the run
 first_error_ps             offset of the first feedback edge after release
@@ -270,12 +269,6 @@ same corner, set by .ic in bench/loop.sp. The ring, converters, dividers,
 PFD, pumps and comparators start from 0 V and are released by the controller
 at the first reference edge. Because the run uses uic, the supplies are
 given their own .ic, so that capacitors to vdd start with the right voltage.
-
-Opening the converters' output gate while the ring runs stops ngspice with
-"timestep too small" within a few hundred picoseconds, on the oscillator alone
-as well as in the loop. A 2 ps maximum step or a 1 fF shunt capacitance on
-every node clears it, but the first triples the CPU time and the second loads
-every node more than its wire load, so the loop bench keeps the gate closed.
 
 Three simulator settings are needed. The comparators' plate nodes need
 cshunt = 1e-17 F, without which the time step collapses at a decision. The

@@ -59,9 +59,9 @@ The results below come from the CI run of commit b6e218b (.ci/run on a clean clo
 
 ## 3. Status
 
-Every leaf block is drawn on transistors, the controller's tracking logic runs in the closed loop through d_cosim, and the loop is held to lock at the typical corner. The loop model, the band search, gain calibration, standby and loss of reference, the quadrature and steps benches, the controller's OpenROAD flow and the planted faults are not built yet. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
+Every leaf block is drawn on transistors. The controller holds the whole sequence of the plan (band search, gain calibration, tracking, Locked, standby, loss of reference and the bring-up register) and runs in the closed transistor loop through d_cosim, where the converters' output gate now opens at the first Locked. The loop model (model/) wires real-number block models around the controller's own RTL in Icarus, and the model bench fits it at each corner from block simulations of the schematic netlists. The loop bench runs the same fit, then the whole loop on transistors, and compares the model's settling with the transistors' from the same start. The noise budget (model/noise_budget.py) estimates the random jitter from kick sensitivities and device noise. The logic bench closes the controller's loops around the model in 20 cases.
 
-The closed loop on transistors takes longer than the 30 minutes of CPU per corner that the specification allows (Section 2 gives the figure), so the two-run form of the specification is the next step for it. In the CI run named in Section 2 the run took about 43 minutes of CPU at tt and 38 at ss, and stopped at ff within 2 ns (doc/loop.rst, Section 3).
+The jitter estimate is over the specification's 4 ps at tt, the loop locks on transistors at tt alone, and the closed loop on transistors takes longer than the 30 minutes of CPU per corner that the specification allows. The quadrature and steps benches and the controller's OpenROAD flow are not built yet. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
 
 ## 4. Use
 
@@ -69,7 +69,8 @@ Two commands set up and exercise a fresh machine from the repository's root:
 
 ```
 make            # netlists, the typical-corner closed loop, then the tuning-curve and lock-transient plots
-make test       # unit tests of the measurement code and the logic tests
+make test       # unit tests of the measurement, fitting and noise code, and the logic benches
+make model      # the model bench at CORNER (block fits, loop model, noise budget)
 ```
 
 The project needs these tools on the PATH: xschem, ngspice (with XSPICE, OSDI and d_cosim), Icarus Verilog, Yosys, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/devon_quad.toml` judges every row of the specification at the tt, ss and ff corners. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
@@ -83,8 +84,9 @@ The table below lists where each part lives.
 | cells/ | leaf cells as xschem schematics and symbols, with the device symbols in cells/devices |
 | spice/ | hand-written levels above the leaves: vco and pll_core |
 | rtl/ | the controller in synthesisable SystemVerilog |
-| bench/ | ngspice benches, behavioural views used only while closing the loop, and the logic tests |
+| model/ | real-number SystemVerilog block models with the loop's assertions, and the Python noise budget |
+| bench/ | ngspice benches, the model and loop bench script (bench/model), behavioural views used only while closing the loop, and the logic benches |
 | tools/ | measurement and plotting scripts |
 | tests/ | pytest tests, with their inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | datasheet sections (ring.rst, clock_path.rst, controller.rst, loop.rst), the design review table, design failure notes (doc/failures) and plots |
+| doc/ | datasheet sections (ring.rst, clock_path.rst, controller.rst, logic_bench.rst, model.rst, loop.rst, noise.rst), the design review table, design failure notes (doc/failures) and plots |
