@@ -20,12 +20,12 @@ The plan was reviewed before design work against the specification and its locke
      - Loop gains written with an extra factor of 2π, although the detector's 1/2π cancels the oscillator's 2π. The real loop would have had a 1.9 MHz bandwidth and 3.6 dB of peaking.
      - high
      - K_P is the proportional frequency kick and K_I = K_VV·I_I/C_I, giving f_n 2.9 MHz, ζ 1.1 and a 7.7 MHz bandwidth with a 320 MHz kick, 40 µA and 2 pF.
-     - The closed loop on transistors (loop bench) is sized from these equations with gains measured on the ring bench. The model's known-answer test and the bandwidth, peaking and model-agreement rows are not built yet.
+     - The model's known-answer test (proportional path alone, 50 MHz kick, N = 8, crossover 0.995 MHz, tests/test_model_loop.py), the bandwidth and peaking rows of the model bench at tt, ss and ff, and the loop bench's comparison of the model with the transistors (model_agreement).
    * - R2
      - Fixed-code drift over temperature exceeded the thermometer's reach, because a constant-gm current with an ideal resistor rises 22 to 41% from 25 to 125 °C.
      - high
      - Temperature correction in the bias, the band search keeps the nearer band, and the reach covers half a band step, count resolution and drift. Case S1 below widens the drift term to the full temperature range.
-     - Fixed-code drift deck of the ring at -40 and 125 °C. The model case that locks at one temperature extreme and ramps to the other is not built yet.
+     - Fixed-code drift deck of the ring at -40 and 125 °C. The model case that locks at one temperature extreme and ramps to the other is not built yet (listed as drift_crossings with the crossings).
    * - R3
      - Comparator offsets of 21 mV sigma collapsed the fine window at ss to less than one thermometer step, so the code hunted.
      - high
@@ -35,22 +35,22 @@ The plan was reviewed before design work against the specification and its locke
      - Every thermometer step threw the locked loop out of the ±100 ps lock window, so Locked dropped at each tracking step.
      - medium
      - After the first lock each leg ramps over at least 1 µs and the hold-off is a time longer than the ramp. Before the first lock legs switch at once.
-     - Logic tracking test (ramp and hold-off). The model case with a step while locked and the steps bench are not built yet.
+     - Logic tracking test (ramp and hold-off) and the loop model's hold-off assertion. The model case with a step while locked and the steps bench are not built yet (listed as ramp_legs and min_pulse).
    * - R5
      - The divider loaded only the I converter, and the output gate also stopped the feedback clock.
      - medium
      - Every converter has an ungated tap and a gated output, the divider takes the I tap, and the other three taps carry identical dummy divider inputs.
-     - vco netlist (four converters, three dummy divider inputs). The quadrature bench and the band-search logic case are not built yet.
+     - vco netlist (four converters, three dummy divider inputs), and the logic bench's cold starts from reset at 250, 400 and 500 MHz, in which the band search counts feedback edges while the outputs are gated. The quadrature bench is not built yet.
    * - R6
      - The band search could end with the target out of the thermometer's reach, and an interrupted search left a half-searched band.
      - high
      - A last step counts bands b and b+1 over 256 cycles and keeps the nearer, and an interrupted search is run again.
-     - Not built yet (band search and its logic bench cases).
+     - Logic bench cases with targets 0.5 to 1.7% below band boundaries on slow and fast parameter sets (no calibration failure), and the sequence testbench's cases that remove the reference or request standby during the search and calibration (the search is rerun).
    * - R7
      - Standby exit and loss of reference started from stale state: the detector held up on, vctrl leaked, and Locked had no clock.
      - high
      - Detector reset released with the divider on one reference edge, pumps enabled at the first feedback edge, comparators ignored for one hold-off after exit, vctrl parked if it leaked, loss of reference flagged within three feedback cycles.
-     - Detector reset is built and used in the loop bench. Standby and loss of reference are not built yet.
+     - The model bench's relock from standby at eight reference phases after a 1 ms hold with the leakage of the vctrl devices (relock_time), and the logic bench's loss-of-reference cases (pumps off within three feedback cycles, Locked dropped with no reference edge). The 1 ms standby at ss with the park-at-exit path is covered by the sequence testbench alone.
    * - R8
      - The narrowest-pulse row had no margin, and a 1000 to 0111 band step briefly turned on every leg.
      - medium
@@ -65,7 +65,7 @@ The plan was reviewed before design work against the specification and its locke
      - The oscillator's current gain moved about two times over bands and corners, so the bandwidth left its limits.
      - high
      - Gain calibration after the band search sets pump[2:0], scaling both pumps together.
-     - Not built yet (calibration and its logic and model cases).
+     - The model bench over references from 250 to 500 MHz at tt, ss and ff, each at the band and pump code that the controller's own search and calibration chose (bandwidth_low, bandwidth_high, peaking), and the sequence testbench's pump codes against known leg steps.
 
 2. Second review of the plan
 ============================
