@@ -10,10 +10,11 @@ ring start-up from latched and from discharged nodes
 .temp 25
 .param vdd=0.70 rfac=1.0 cfac=1.0 cwire=0.15f
 
-* Standby leaves ring and stack nodes held by leakage alone, which at -40 C is
-* too little for the operating point to converge. 1 Gohm to ground, with the
-* divider held in reset until the ring runs, is enough.
-.options rshunt=1e9
+* Standby leaves ring and stack nodes held by leakage alone. This deck runs at
+* 25 C, where 1 Tohm to ground is enough. The ring benches at -40 C use 1 Gohm,
+* which would pull the 10 Mohm pbias filter of ring_tail 1% low here, because
+* the operating point is solved with en high and the filter's bypass open.
+.options rshunt=1e12
 
 .include ../build/cells/bias_cgm.spice
 .include ../build/cells/ring_stage.spice
