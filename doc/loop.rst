@@ -10,7 +10,7 @@ Closed loop
 
 The reference drives the PFD (pfd) and clocks both window comparators and the
 controller. The PFD's up and dn pulses steer two pumps at once: the integral
-pump (cp_int) charges the 2 pF loop capacitor C_I, whose voltage vctrl sets the
+pump (cp_int) charges the 2.5 pF loop capacitor C_I, whose voltage vctrl sets the
 ring's fine current, and the proportional pump (cp_prop) draws current out of
 the ring tail's iprop node for the length of each pulse, which shifts the ring
 frequency by Δf_kick for that time. The proportional path replaces the series
@@ -34,27 +34,29 @@ leg step, and the loop then pulls vctrl back down into the window.
 2. Loop budget at tt
 --------------------
 
-The gains below are those of the ring bench and the pump benches at tt, on
-the schematic netlists, with pump code 2.
+The gains below are those of the ring bench at tt (signoff sim ring, on the
+schematic netlists with the tail redesigned for noise) and the pump benches
+at tt, with pump code 2. The bandwidth and peaking follow from them through
+the linear loop of bench/model/loop.py.
 
 =========================  ==============  ===========================
 Quantity                   Value           Source
 =========================  ==============  ===========================
-K_VV                       187 MHz/V       ring bench, tt
-Leg step                   25.1 MHz        ring bench, tt
-Δf_kick at 50 µA           328 MHz         ring bench, tt
+K_VV                       186 MHz/V       ring bench, tt
+Leg step                   24.7 MHz        ring bench, tt
+Δf_kick at 50 µA           325 MHz         ring bench, tt
 I_I, I_P (code 2)          41.0, 50.9 µA   pump benches, tt
-C_I                        2 pF            ideal, spread by cfac
-f_n                        3.2 MHz         from the values above
-ζ                          1.05            from the values above
--3 dB bandwidth            8.2 MHz         from the values above
-Peaking                    1.2 dB          from the values above
-Slowest closed-loop pole   67 ns           from the values above
+C_I                        2.5 pF          ideal, spread by cfac
+ζ                          1.04            K_P / (2·√(N·K_I))
+-3 dB bandwidth            7.9 MHz         linear loop
+Peaking                    1.2 dB          linear loop
 =========================  ==============  ===========================
 
-The bandwidth, peaking and their spread over corners and references belong to
-the loop model, which is not built yet, so those rows of the specification are
-open.
+C_I is 2.5 pF rather than the 2 pF of the first loop, because at ff the
+calibrated K_P stays near 300 MHz while cfac 0.8 and the high fine gain
+raise K_I, and the model bench gave 2.20 dB of peaking there with 2 pF. The
+bandwidth, peaking and their spread over corners and references are the
+model bench's figures (Loop model, Section 6).
 
 3. Loop bench
 -------------

@@ -177,44 +177,45 @@ ring_check_error_pct   largest error of the fitted ring against the
 6. Results
 ----------
 
-The figures below come from the model bench on the working tree before it
-was committed: `signoff sim signoff/devon_quad.toml model --corner tt` at tt,
-and the same command line (python3 bench/model/run.py model) with the
-SIGNOFF variables of the ss and ff corners at ss and ff. Block figures come
+The figures below come from the model bench in a run of .ci/run on a clean
+clone of commit 039cea2 (signoff run, tt, ss and ff). Block figures come
 from the schematic netlists, loop figures from the model fitted to them, and
-jitter_ps from the noise budget.
+jitter_ps from the noise budget (an estimate from simulated sensitivities
+and device noise).
 
 =====================  =========  =========  =========  =====================
 Figure                 tt         ss         ff         Specification
 =====================  =========  =========  =========  =====================
-cold_lock_us           7.39       7.67       9.41       at most 20
-relock_ns              407        435        403        at most 600
-bandwidth_min_mhz      8.02       7.76       8.23       at least 5
-bandwidth_max_mhz      9.22       9.35       9.77       at most 12
-peaking_db             1.43       0.87       2.20       at most 2
-jitter_ps              6.30       4.31       not given  at most 4
-step_mismatch_pct      6.0        7.4        5.6
+cold_lock_us           10.18      11.45      7.01       at most 20
+relock_ns              468        243        439        at most 600
+bandwidth_min_mhz      7.48       7.08       6.55       at least 5
+bandwidth_max_mhz      8.50       9.09       8.58       at most 12
+peaking_db             1.18       0.73       1.95       at most 2
+jitter_ps              2.29       2.71       not given  at most 4 (stretch 3)
+step_mismatch_pct      5.6        6.9        4.3
 assertion_failures     0          0          0
 cal_fail_count         0          0          0
-fmin_band0_ghz         1.394      1.292      1.461
-fmax_band15_ghz        5.64       4.52       6.40
-nominal band           4          7          4
-kvv_mhz_per_v          210        172        281
-leg_step_mhz           25.0       19.4       30.9
-kick_mhz (code 2)      378        342        421
+fmin_band0_ghz         1.460      1.340      1.550
+fmax_band15_ghz        5.76       4.53       6.65
+nominal_band           4          7          3
+kvv_mhz_per_v          198        161        232
+leg_step_mhz           24.3       16.8       27.9
+kick_mhz               357        322        348
 ii_code2_ua            41.0       36.4       44.3
-ring_check_error_pct   3.6        6.6        1.1
-restart_ns             0.67       1.00       0.38
+ring_check_error_pct   7.7        7.0        9.7
+restart_ns             0.68       1.01       0.39
 pfd_reset_ps           40.2       57.3       29.5
 window_lead_ps         100        150        80
 window_lag_ps          100        120        60
 divider_delay_ps       72.6       108.3      50.8
-offset_high_mv         -1.25      -5         -1.25
+offset_high_mv         -1.25      -5.00      -1.25
 offset_low_mv          1.25       -1.25      1.25
-leak_vmid_na           -0.0074    -0.0044    -0.014
+leak_vmid_na           -0.0074    -0.0040    -0.0148
 park_kohm              36.9       44.7       29.3
-ramp_tau_ns            997        1414       651
+ramp_tau_ns            1005       1426       646
 bias_start_ns          154        297        75
+blocks_cpu_s           254        237        286
+model_cpu_s            70         69         65
 =====================  =========  =========  =========  =====================
 
 The window and offset figures are bounds set by the skews and overdrives of
@@ -222,29 +223,17 @@ their decks: the window is the widest skew still inside (steps of 20 to
 40 ps), and the offset is the middle of the interval that the decisions
 allow (±0.75 mV for ±1.25 mV, ±3 mV for -5 mV).
 
-At ff the peaking reaches 2.20 dB, over the specification's 2 dB, at the
-300 MHz reference (band 1, pump code 2, K_P 285 MHz, K_VV 201 MHz/V), and
-2.14 dB at 250 MHz. There the gain calibration leaves K_P near 290 MHz
-while K_VV, and so K_I, stays high, and the damping falls. The noise budget
-stopped at ff with an aborted deck of its own, so no jitter figure is given
-there. The ring check is worst at band 15 with 100 µA drawn from iprop,
-where the tail's table, measured at band 4, overstates the proportional
-current's effect.
+Every row of the model is met at every corner except jitter at ff, where
+the noise budget stops in its kick fit at the codes that the search picks
+there (band 3, thermometer 21, pump code 1) and the bench gives no jitter
+figure. The peaking is highest at ff (1.95 dB), where cfac 0.8 and the high
+fine gain raise K_I against the calibrated K_P. With C_I at 2 pF it was
+2.20 dB there, over the limit, so C_I is 2.5 pF. The ring check is worst at
+band 15 with 100 µA drawn from iprop, where the tail's table, measured at
+the nominal band, overstates the proportional current's effect.
 
-The worst cold lock at each reference and corner is listed below, in µs.
-
-=========  =====  =====  =====  =====  =====  =====
-Corner     250    300    350    400    450    500
-=========  =====  =====  =====  =====  =====  =====
-tt         7.39   5.98   6.78   4.88   4.51   4.17
-ss         7.43   7.67   5.35   4.90   4.39   4.08
-ff         9.41   7.70   5.97   6.10   4.61   4.19
-=========  =====  =====  =====  =====  =====  =====
-
-One corner takes 4 to 5.5 minutes of CPU without the noise budget on the
-shared machine: 185 to 260 s of block simulations (ring_current 75 to
-120 s, pfd 45 to 60 s) and 55 to 70 s of Icarus runs. The noise budget
-adds 155 to 190 s at tt and ss.
+The CPU times above are those of one corner on the shared machine while the
+rest of the sign-off ran. The noise budget adds about 3 minutes a corner.
 
 7. Limitations
 --------------
