@@ -173,21 +173,7 @@ module closed_loop_tb;
         ideal_code = 2.0 + 7.0 * $ln(LEG_NOMINAL / leg_step_mhz(band_code)) / $ln(4.0);
     endfunction
 
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-        @(negedge clk_ref);
-        reg_address    = address;
-        reg_write_data = data;
-        reg_write      = 1'b1;
-        @(negedge clk_ref);
-        reg_write      = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [3:0] address, output logic [15:0] data);
-        @(negedge clk_ref);
-        reg_address = address;
-        @(negedge clk_ref);
-        data = reg_read_data;
-    endtask
+    `include "register_port.svh"
 
     function automatic logic [15:0] bringup_word(input int band_code, input int legs_on,
                                                  input int pump_code);

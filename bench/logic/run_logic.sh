@@ -56,7 +56,7 @@ cases=(
 
 for set in typical slow fast weak_legs; do
     # shellcheck disable=SC2086
-    iverilog -g2012 -Wall ${defines[$set]} -s closed_loop_tb -o "$out/closed_loop_$set.vvp" \
+    iverilog -g2012 -Wall -I bench/logic ${defines[$set]} -s closed_loop_tb -o "$out/closed_loop_$set.vvp" \
         bench/logic/plan_params.svh model/*.sv rtl/*.sv bench/logic/closed_loop_tb.sv
 done
 

@@ -98,21 +98,7 @@ module sequence_tb;
         repeat (count) @(negedge clk_ref);
     endtask
 
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-        @(negedge clk_ref);
-        reg_address    = address;
-        reg_write_data = data;
-        reg_write      = 1'b1;
-        @(negedge clk_ref);
-        reg_write      = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [3:0] address, output logic [15:0] data);
-        @(negedge clk_ref);
-        reg_address = address;
-        @(negedge clk_ref);
-        data = reg_read_data;
-    endtask
+    `include "register_port.svh"
 
     function automatic logic [15:0] bringup_word(input int band_code, input int legs_on,
                                                  input int pump_code, input bit skip);

@@ -119,21 +119,7 @@ module track_tb;
     // Register access and helpers
     // -------------------------------------------------------------------------
 
-    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-        @(negedge clk_ref);
-        reg_address    = address;
-        reg_write_data = data;
-        reg_write      = 1'b1;
-        @(negedge clk_ref);
-        reg_write      = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [3:0] address, output logic [15:0] data);
-        @(negedge clk_ref);
-        reg_address = address;
-        @(negedge clk_ref);
-        data = reg_read_data;
-    endtask
+    `include "register_port.svh"
 
     task automatic wait_cycles(input int count);
         repeat (count) @(negedge clk_ref);
