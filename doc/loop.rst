@@ -35,20 +35,19 @@ leg step, and the loop then pulls vctrl back down into the window.
 --------------------
 
 The gains below are those of the ring bench at tt (signoff sim ring, on the
-schematic netlists with the tail redesigned for noise) and the pump benches
-at tt, with pump code 2. The bandwidth and peaking follow from them through
+schematic netlists) and the pump benches at tt, with pump code 2. The bandwidth and peaking follow from them through
 the linear loop of bench/model/loop.py.
 
 =========================  ==============  ===========================
 Quantity                   Value           Source
 =========================  ==============  ===========================
-K_VV                       186 MHz/V       ring bench, tt
-Leg step                   24.7 MHz        ring bench, tt
-Δf_kick at 50 µA           325 MHz         ring bench, tt
+K_VV                       187 MHz/V       ring bench, tt
+Leg step                   25.1 MHz        ring bench, tt
+Δf_kick at 50 µA           328 MHz         ring bench, tt
 I_I, I_P (code 2)          41.0, 50.9 µA   pump benches, tt
 C_I                        2.5 pF          ideal, spread by cfac
-ζ                          1.04            K_P / (2·√(N·K_I))
--3 dB bandwidth            7.9 MHz         linear loop
+ζ                          1.05            K_P / (2·√(N·K_I))
+-3 dB bandwidth            8.0 MHz         linear loop
 Peaking                    1.2 dB          linear loop
 =========================  ==============  ===========================
 

@@ -181,7 +181,13 @@ The figures below come from the model bench in a run of .ci/run on a clean
 clone of commit 039cea2 (signoff run, tt, ss and ff). Block figures come
 from the schematic netlists, loop figures from the model fitted to them, and
 jitter_ps from the noise budget (an estimate from simulated sensitivities
-and device noise).
+and device noise). That commit had the ring tail redesigned for noise, which
+was taken out again because the closed loop on transistors did not lock
+with it (Random jitter, Section 4). With the product's ring tail and C_I at
+2.5 pF, the model bench at ff (signoff sim model at commit 33a4094) gave a
+cold lock of 9.41 µs, a relock of 435 ns, bandwidths of 7.83 to 9.29 MHz,
+1.87 dB of peaking and 9.95 ps of jitter, and the same bench at tt with C_I
+at 2 pF gave 6.30 ps and at ss 4.31 ps.
 
 =====================  =========  =========  =========  =====================
 Figure                 tt         ss         ff         Specification
@@ -223,10 +229,11 @@ their decks: the window is the widest skew still inside (steps of 20 to
 40 ps), and the offset is the middle of the interval that the decisions
 allow (±0.75 mV for ±1.25 mV, ±3 mV for -5 mV).
 
-Every row of the model is met at every corner except jitter at ff, where
-the noise budget stops in its kick fit at the codes that the search picks
-there (band 3, thermometer 21, pump code 1) and the bench gives no jitter
-figure. The peaking is highest at ff (1.95 dB), where cfac 0.8 and the high
+In the run of the table every row of the model is met at every corner
+except jitter at ff, where the noise budget stops in its kick fit at the
+codes that the search picks there (band 3, thermometer 21, pump code 1) and
+the bench gives no jitter figure. With the product's ring tail the jitter
+misses the specification's 4 ps at every corner. The peaking is highest at ff (1.95 dB), where cfac 0.8 and the high
 fine gain raise K_I against the calibrated K_P. With C_I at 2 pF it was
 2.20 dB there, over the limit, so C_I is 2.5 pF. The ring check is worst at
 band 15 with 100 µA drawn from iprop, where the tail's table, measured at

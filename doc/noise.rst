@@ -151,22 +151,21 @@ The runs below used K_P = 328 MHz and K_I = K_VV I_I / C_I with 187 MHz/V,
 corner (f_n 3.48 MHz, damping 0.94, bandwidth 8.3 MHz), because the model
 bench that fits the gains at each corner does not exist yet. Each column is
 one run of `python3 model/noise_budget.py` in its own folder on the
-schematic netlists of build/cells with the ring_tail of Section 4 (attempt 5,
-run folder /tmp/h7/attempt5), with a header made for that corner. The
+schematic netlists of build/cells, with a header made for that corner. The
 figures are estimates from simulated sensitivities and device noise.
 
 =============================  =========  =========  =========
 Contribution (ps rms)          tt         ss         ff
 =============================  =========  =========  =========
-ring                           1.052      1.441      0.952
-tail                           1.946      1.593      2.454
-bias                           0.021      0.009      0.050
+ring                           1.010      1.462      1.059
+tail                           4.448      3.206      5.765
+bias                           5.126      2.498      9.379
 integral pump                  0.197      0.259      0.119
-proportional pump              0.310      0.434      0.196
-divider                        0.099      0.179      0.062
+proportional pump              0.310      0.435      0.196
+divider                        0.100      0.179      0.062
 pfd                            0.187      0.317      0.128
-converters                     0.073      0.119      0.051
-total (jitter_ps)              2.254      2.240      2.647
+converters                     0.072      0.113      0.054
+total (jitter_ps)              6.876      4.366      11.065
 =============================  =========  =========  =========
 
 The conditions and intermediate figures of the same runs are given below.
@@ -175,49 +174,26 @@ The conditions and intermediate figures of the same runs are given below.
 Figure                                       tt         ss         ff
 ===========================================  =========  =========  =========
 band, thermometer                            4, 19      7, 20      4, 9
-ring frequency in the kick run (GHz)         3.201      3.213      3.189
-kick fit residual (fs rms)                   4.0        39         3.7
-mean vtop sensitivity (s/C)                  -1254      -991       -1369
-ring current from the tail (µA)              431        475        422
+ring frequency in the kick run (GHz)         3.188      3.202      3.180
+kick fit residual (fs rms)                   7.7        43         4.4
+mean vtop sensitivity (s/C)                  -1265      -970       -1362
+ring current from the tail (µA)              429        473        421
 up and dn pulse width at lock (ps)           39.6, 44.5 56.0, 64.1 29.0, 32.2
 pump currents, integral and prop. (µA)       41.0, 51.4 36.4, 45.7 44.3, 55.2
-CPU time of the run (min)                    2.6        2.3        2.5
+CPU time of the run (min)                    2.6        2.2        2.1
 ===========================================  =========  =========  =========
 
 The mean vtop sensitivity at tt corresponds to 4.0 MHz per µA into vtop,
-against 3.4 MHz/µA from the ring bench's 50 µA kick through a mirror gain of
-about 1.9. The total meets the specification's 4 ps and the 3 ps stretch at
-every corner with these gains, and the worst corner is ff at 2.65 ps. The
-devices of ring_tail now set it, followed by the ring's own devices. The bias
-cell's noise no longer reaches the ring, because the filter on Npref's gate
-removes it. The phase noise by source at tt is drawn in
-doc/plots/phase_noise.png.
-
-The tail's share is split by device below. Each device's spectrum is taken
-alone from the tail deck's .noise output through the same sensitivity,
-loop shaping and integration, by a script outside the project
-(/tmp/h7/attempt5/tail_split.py, decks in /tmp/h7/final_bd_tt, _ss and _ff)
-whose totals equal the tail row above. The devices add in power.
-
-===========================================  =========  =========  =========
-Tail device (ps rms)                         tt         ss         ff
-===========================================  =========  =========  =========
-Npsum, summing diode at iprop                0.90       0.76       1.08
-Nnbase, base sink                            0.82       0.72       1.00
-Nndia, diode of the local reference          0.75       0.64       0.95
-Rramp, ramp filter resistor                  0.72       0.39       1.06
-Npref, local reference                       0.63       0.52       0.82
-Npmu1, band mirror segment                   0.58       0.42       0.65
-Nnsink, leg sum sink                         0.50       0.44       0.49
-Npmbase, band mirror base                    0.44       0.32       0.49
-Rpf, pbias filter resistor                   0.21       0.09       0.47
-===========================================  =========  =========  =========
-
-The band mirror (Npsum and the pmos legs at l=40n) is mostly white noise at
-the offsets that count, and lowering it needs more overdrive than the
-headroom above vtop allows at ss. The ring figure moves by up to 0.3 ps at ss
-between runs whose ring cells are identical (Section 4), which is the spread
-of the kick fit.
+against 3.5 MHz/µA from the ring bench's 50 µA kick through a mirror gain of
+about 1.9. The total misses the specification's 4 ps at tt and ff, and the
+worst corner is ff. The tail and its bias set it: the whole ring current is
+copied from the 20 µA local reference of ring_tail, so the noise of pbias
+(the bias_cgm output filter device Nf1 and the bias core) and of that
+reference's diode reaches vtop with a current gain of more than ten. The
+10 MΩ ramp resistor gives about half of the tail's noise at 1 MHz at tt.
+These sources sit near the loop's natural frequency, where the high-pass of
+the loop does not suppress them. The ring's own devices give about 1 ps.
+The phase noise by source at tt is drawn in doc/plots/phase_noise.png.
 
 4. Design changes for noise
 ---------------------------
@@ -240,7 +216,7 @@ budget at tt, ss and ff with the gains of Section 3.
    and the 2 µs bypass of the pbias filter after en rises.
 4. The enable switch restored as a transmission gate of 64 fins a side.
 5. The diode, sinks and legs at 1 µA a fin (l=160n) and the base sink at
-   149 µA. This is the design of Section 3 and of the ring datasheet.
+   149 µA.
 
 The totals and outcomes of the attempts are listed below.
 
@@ -263,8 +239,17 @@ leg sum"). The booster of attempt 3 cleared it. The standby dump of the
 reference current (attempts 2 and 3) made the drift deck's -40 °C operating
 point fail (failure note "Standby operating point lost at -40 °C"), and
 attempt 4's sinks at 2 µA a fin flattened the tail's temperature slope
-(failure note "Sink density changed the fixed-code drift"). The ramp and
-start-up checks of the final tail are in the ring datasheet.
+(failure note "Sink density changed the fixed-code drift").
+
+Attempt 5 met the ring bench at tt, ss and ff, but in a run of .ci/run on a
+clean clone of commit 039cea2 the closed loop on transistors at tt did not
+lock with it (first phase error -506.5 ps, 840 ps over the last ten
+reference cycles, against 26.9 and 11.8 ps with the earlier tail in the same
+loop bench). The cause has not been found yet. The new filter and bypass
+nodes of the tail start from 0 V in the loop run, which starts with uic from
+preset bias voltages, and that is the first thing to check. The product
+therefore keeps the earlier ring_tail, whose figures are those of Section 3,
+and the jitter row stays open.
 
 5. Limitations
 --------------

@@ -61,7 +61,7 @@ The results below come from the CI run of commit b6e218b (.ci/run on a clean clo
 
 Every leaf block is drawn on transistors. The controller holds the whole sequence of the plan (band search, gain calibration, tracking, Locked, standby, loss of reference and the bring-up register) and runs in the closed transistor loop through d_cosim, where the converters' output gate now opens at the first Locked. The loop model (model/) wires real-number block models around the controller's own RTL in Icarus, and the model bench fits it at each corner from block simulations of the schematic netlists. The loop bench runs the same fit, then the whole loop on transistors, and compares the model's settling with the transistors' from the same start. The noise budget (model/noise_budget.py) estimates the random jitter from kick sensitivities and device noise. The logic bench closes the controller's loops around the model in 20 cases.
 
-The jitter estimate is within the 3 ps stretch at tt and ss after the ring tail was redesigned for noise, and at ff the model bench gives no jitter figure, because the noise budget stops in its kick fit at the codes that the search picks there. The loop locks on transistors at tt alone, and the closed loop on transistors takes longer than the 30 minutes of CPU per corner that the specification allows. The quadrature and steps benches and the controller's OpenROAD flow are not built yet. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
+The jitter estimate (6.3 ps at tt, 4.3 at ss and 9.95 at ff) is over the specification's 4 ps. A ring tail redesigned for noise gave 2.25 to 2.65 ps, but the closed loop on transistors at tt did not lock with it, so it was taken out and the jitter row stays open (doc/noise.rst, Section 4). The loop locks on transistors at tt alone, and the closed loop on transistors takes longer than the 30 minutes of CPU per corner that the specification allows. The quadrature and steps benches and the controller's OpenROAD flow are not built yet. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
 
 ## 4. Use
 
