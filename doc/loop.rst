@@ -200,6 +200,29 @@ and fails the bench.
 4.3 Results and CPU time
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
+The loop bench was run whole at tt with signoff sim loop --corner tt on a
+clean clone of commit 33a4094 (schematic netlists, C_I 2.5 pF, the output
+gate opened by out_en at the first Locked). The table gives its figures.
+
+=========================  ============  ==========
+Figure                     Transistors   Model
+=========================  ============  ==========
+lock_error_ps              11.8
+spur_dbc (clki)            -53.1
+power_mw                   0.856
+therm_steps                1             1
+first_error_ps             26.9
+Band settling time         232.1 ns      257.2 ns
+Decay time                 95.7 ns       103.8 ns
+settling_mismatch_pct      10.8
+CPU time                   2284 s        0.5 s
+=========================  ============  ==========
+
+The block fit took 247 s of CPU in the same run. At ss the loop does not
+lock from the typical corner's presets and at ff the transistor run stops
+in ngspice, so the bench exits non-zero at both and gives no figure there.
+The earlier comparison below was made before C_I was raised to 2.5 pF.
+
 The comparison has been run at tt only, outside signoff, on the waveforms
 of a whole transistor run of this deck (signoff sim loop in its deck form,
 in a working copy at commit 9ecd62f with the output gate held closed, on the
