@@ -11,14 +11,13 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL      := $(wildcard rtl/*.sv)
 
-# Closed-loop presets (bench/loop.sp)
-BAND_PRESET  ?= 4
-PUMP_PRESET  ?= 2
-THERM_PRESET ?= 18
+# Corner whose start codes (bench/loop/presets.csv) the controller of the
+# behavioural deck is built with
+PRESET_CORNER ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist rtl test logic model loop loop-behavioural ring plots clean
+.PHONY: all build netlist rtl test logic model loop loop-whole loop-behavioural ring crossings plots clean
 
 all: ring loop plots
 
@@ -42,8 +41,8 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 
 rtl: build/rtl/ctrl_cosim.vvp build/rtl/pll_ctrl.json
 
-build/rtl/ctrl_cosim.vvp: bench/loop/ctrl_cosim.sv $(RTL) bench/loop/build_ctrl_cosim.sh Makefile
-	bench/loop/build_ctrl_cosim.sh $(BAND_PRESET) $(PUMP_PRESET) $(THERM_PRESET)
+build/rtl/ctrl_cosim.vvp: bench/loop/ctrl_cosim.sv $(RTL) bench/loop/build_ctrl_cosim.sh bench/loop/presets.csv Makefile
+	bench/loop/build_ctrl_cosim.sh $(PRESET_CORNER)
 
 build/rtl/pll_ctrl.json: $(RTL)
 	@mkdir -p build/rtl
@@ -64,7 +63,7 @@ logic:
 # ------------------------------------------------------------------------------
 
 RING_RUN := build/signoff/devon_quad.sim.ring/spec/ring/$(CORNER)
-LOOP_RUN := build/signoff/devon_quad.sim.loop/spec/loop/$(CORNER)/transistor
+LOOP_PLOT := build/signoff/devon_quad.sim.loop/spec/loop/$(CORNER)/settling
 
 ring: build
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
@@ -74,6 +73,11 @@ model: build
 
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# The whole transistor loop (300 ns, about 40 minutes of CPU a corner) in
+# place of the two-run form, outside CI. Its results are recorded by hand.
+loop-whole: build
+	LOOP_RUN=whole $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # The behavioural deck runs outside signoff, in its own folder, with the
 # project's path written in for the includes and d_cosim.
@@ -89,13 +93,20 @@ loop-behavioural: rtl
 	cd $(BEHAVIOURAL) && ngspice -b deck.sp > run.log 2>&1
 	$(PYTHON) bench/loop/post.py $(BEHAVIOURAL)
 
+# Block benches at the crossings of the corner ranges, outside CI. Results go
+# to build/crossings/results.rst, failures included.
+CROSSINGS_JOBS ?= 1
+
+crossings: netlist
+	$(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS)
+
 # Plots of the last ring and loop runs at CORNER
 plots:
 	@mkdir -p doc/plots
 	$(PYTHON) tools/plot_tuning.py $(RING_RUN)/ring_tuning.dat --corner $(CORNER) \
 	    --run "signoff sim ring, schematic" --out doc/plots/tuning_curves.png
-	$(PYTHON) tools/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png \
-	    "loop bench at $(CORNER), schematic netlists (signoff sim loop)"
+	$(PYTHON) tools/plot_lock.py $(LOOP_PLOT) doc/plots/lock_transient.png \
+	    "settling run of the loop bench at $(CORNER), fitted oscillator and divider views (signoff sim loop)"
 
 clean:
 	rm -rf build

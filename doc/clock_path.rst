@@ -141,7 +141,139 @@ pfd ref, fb    inverters of two fins
 pfd inside     0.5 fF
 =============  ======================================================================
 
-6. Limitations
+6. Code steps, standby and restarts
+-----------------------------------
+
+The steps bench (bench/steps/run.py) runs the oscillator (vco, with
+bias_cgm, the four converters, div2_tspc and its three dummies) and the two
+div2_static stages of pll_core on the schematic netlists, and drives them
+with the controller's own outputs. pll_ctrl runs in Icarus inside a short
+testbench (bench/steps/steps_tb.sv) with a 500 MHz reference, and every
+change of osc_en, out_en, band, therm, ramp and pfd_rst is recorded. Each
+run replays a window of a recording as PWL sources with 30 ps edges, each
+through two inverters on a bench supply, and every wait longer than 3 ns
+between two changes is cut to 3 ns. The order of the changes, and their
+spacing where it is below 3 ns, are those of the controller. The controller
+is recorded rather than run in d_cosim because the transient costs about
+7 s of CPU for each simulated ns, and the lock count, the restart wait and
+the hold-offs would add several hundred ns with the ring running.
+
+Two recordings are made from reset, one with band 8 and one with band 7 as
+the reset band (the BAND_RESET parameter). Each holds a bring-up write of
+the other band and 16 legs, without the skip bit, so that the bring-up band
+is loaded at the end of the start wait with the ring running. The band-8
+recording then goes on with one leg up and one leg down before the first
+Locked, Locked with inside_window held high, a standby of 1 µs, the exit and
+Locked again, a ramped leg after the exit hold-off, and a standby request of
+one reference cycle, the shortest that the controller takes. The runs made
+from the recordings are listed below, in the order in which they run.
+
+=========  ===============================  ===============================================  ==========================
+Run        Starts from                      Sequence replayed                                Judged
+=========  ===============================  ===============================================  ==========================
+standby    ring nodes and vtop at 0 V,      exit, divider release, outputs and ramp opened   pulses, restart from
+           osc_en low, band 7, 16 legs      at Locked, ramped leg, shortest standby          discharged nodes, restart
+                                            (out_en falls, pfd_rst and osc_en follow 3 and   after the shortest standby
+                                            4 ns later, osc_en low for 2 ns), restart
+therm      snapshot of the standby run      one leg up (16 to 17), one leg down 3 ns later,  pulses
+           before the ramped leg            both at once
+band_up    the same snapshot                band 0111 to 1000, divider release 1 ns later,   pulses
+                                            at four phases of the ring
+band_down  snapshot at the end of the       band 1000 to 0111, divider release 1 ns later,   pulses
+           first band_up run                at four phases of the ring
+latched    outputs of each stage equal,     shortest standby and its restart                 restart
+           stages 1 and 3 at 0 V, 2 and 4
+           at half the supply, osc_en high
+=========  ===============================  ===============================================  ==========================
+
+The controller opens the outputs only at the first Locked, after which the
+band is fixed and every leg ramps over about 1 µs. The therm, band_up and
+band_down runs therefore hold out_en high themselves, so that steps which
+the controller makes behind a closed gate reach clki and clkq. The band
+steps change the period by about 8% within one cycle, so the pulse that
+they cut short depends on where in the cycle they land. Each band step is
+therefore run four times, with the step placed 0, 1/8, 1/2 and 5/8 of a
+period later in the ring's cycle, and with clkq a quarter period after
+clki the outputs see the step at every eighth of a period.
+
+A run that starts from a snapshot takes every node voltage of the earlier
+run at that time as .ic, except the bench's lines and drivers, the divider
+nodes and the drive of the ramp switch, which the operating point solves
+again for the new run's lines. This saves the 6 to 8 ns that the
+converters' input bias needs after a cold start. The standby run cannot
+save it, so its outputs reopen 6 ns after the restart, where the controller
+opens them 84 ns after it.
+
+A pulse is measured at half the supply, from one edge to the next, and an
+edge counts once the output has gone on to the far tenth of the supply. The
+pulse is divided by the mean of the two periods around it (edge j-1 to
+j+1, and edge j to j+2). A low span longer than three median periods is the
+gated output, and a pulse next to it is judged against its other period
+alone. A swing that leaves one rail and returns without reaching the other
+is a partial pulse, and any partial pulse sets min_pulse_pct to 0. The
+figure is the narrowest high or low pulse at clki and clkq over every run
+that judges pulses.
+
+A restart is timed at the I tap, from the osc_en edge at the oscillator to
+the first rising edge from which every period stays within 2% of the
+settled period (the median of the last four periods in the window), and at
+least six periods must follow it. After a standby the controller waits
+20 ns before it releases the PFD and divider (Section 2.3 of the controller
+datasheet), and the model's relock time counts that wait as the ring's
+restart, so every restart must settle within 20 ns (project row
+ring_restart). The model's ring itself starts restart_ns after osc_en
+(0.68, 1.01 and 0.39 ns at tt, ss and ff, Section 6 of the model
+datasheet), a delay fitted to the start from hold rather than a settling
+time. A restart that does not settle within its window, or an ngspice run
+that stops, fails the bench.
+
+The figures below come from `signoff sim signoff/devon_quad.toml steps
+--corner X` at each corner, on the schematic netlists, with ngspice at a
+3 ps step. Every run starts with 16 legs and vctrl at vmid, and with band 7
+except the band_down runs, which start at band 8.
+
+===================================================  =========  =========  =========  ==================
+Figure                                               tt         ss         ff         Specification
+===================================================  =========  =========  =========  ==================
+standby_pulse_pct (exit, ramped leg, entry)          49.00      48.45      49.36
+therm_pulse_pct (legs at once)                       49.05      48.72      49.25
+band_up_pulse_pct (0111 to 1000, four phases)        48.16      47.79      48.54
+band_down_pulse_pct (1000 to 0111, four phases)      47.48      47.08      48.04
+min_pulse_pct                                        47.48      47.08      48.04      at least 45
+partial pulses                                       0          0          0
+restart_discharged_ns                                1.258      1.679      0.917
+restart_short_ns                                     1.040      1.118      0.858
+restart_latched_ns                                   1.041      1.122      0.858
+restart_ns (slowest)                                 1.258      1.679      0.917      at most 20
+ring frequency, band 7, 16 legs (GHz)                3.73       3.15       4.12
+CPU, all eleven runs (s)                             488        546        529
+===================================================  =========  =========  =========  ==================
+
+Every narrowest pulse is a low pulse. Before any step the outputs sit at
+about 51% high (a low pulse of 49.0% at tt and 48.7% at ss). A band step
+shortens the low pulse in progress, or the next one, against the mean of
+the old and new periods, by up to 1.5 points at tt and 1.6 at ss, and the
+phase of the step moves the figure by up to 1.5 points. The leg steps move
+the period by less than 1% and cost less than 0.1 point. In the standby
+run the narrowest pulse is the first low pulse after the outputs reopen,
+where the converters' input bias is still settling. The shortest standby
+gates the outputs before the ring stops, with the rest of the ramped leg
+switched in by the ramp bypass at the same edge, and leaves no partial
+pulse. The CPU times were taken on a shared machine with a load of about
+ten processes on eight cores, and a repeat of the tt run, with the same
+figures, took 535 s.
+
+Two band runs at tt, each with the step at one phase, were repeated
+outside signoff. band_up at a 2 ps step gave 48.72% against 48.70% at
+3 ps, and band_down at a 4 ps step gave 47.66% against 47.64%. A 4 ps step
+stops the standby run at ff with "Timestep too small", so every corner runs
+at 3 ps. The bench replays every line of a code with no skew between them,
+so the make-before-break of the band segments is seen only as the segment
+drivers make it. Of a ramped leg the bench runs the first 3 ns and the
+standby entry that cuts it short, and a whole ramp of about 1 µs was not
+run. The runs have no mismatch.
+
+7. Limitations
 --------------
 
 The converter's input bias settles over about 3 ns from a cold start, so

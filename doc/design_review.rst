@@ -25,17 +25,17 @@ The plan was reviewed before design work against the specification and its locke
      - Fixed-code drift over temperature exceeded the thermometer's reach, because a constant-gm current with an ideal resistor rises 22 to 41% from 25 to 125 °C.
      - high
      - Temperature correction in the bias, the band search keeps the nearer band, and the reach covers half a band step, count resolution and drift. Case S1 below widens the drift term to the full temperature range.
-     - Fixed-code drift deck of the ring at -40 and 125 °C. The model case that locks at one temperature extreme and ramps to the other is not built yet (listed as drift_crossings with the crossings).
+     - Fixed-code drift deck of the ring at -40 and 125 °C. make crossings (crossings datasheet, Section 4) shows the drift over the limit where resistor and transistor corners cross, listed as drift_crossings. The model case that locks at one temperature extreme and ramps to the other is not built yet.
    * - R3
      - Comparator offsets of 21 mV sigma collapsed the fine window at ss to less than one thermometer step, so the code hunted.
      - high
      - Comparators auto-zeroed on one reference phase, offset at most 20 mV at 3 sigma, window 0.25 to 0.70 of vdd, two thermometer steps to a window.
-     - Comparator block bench with fixed seeds. The 20-seed window bench at every corner is not built yet.
+     - Comparator block bench with fixed seeds, and the window bench (20 seeds at tt, ss and ff, project row comparator_window): 2.6 to 2.8 legs from signoff sim runs of the window bench (tracking datasheet).
    * - R4
      - Every thermometer step threw the locked loop out of the ±100 ps lock window, so Locked dropped at each tracking step.
      - medium
      - After the first lock each leg ramps over at least 1 µs and the hold-off is a time longer than the ramp. Before the first lock legs switch at once.
-     - Logic tracking test (ramp and hold-off) and the loop model's hold-off assertion. The model case with a step while locked and the steps bench are not built yet (listed as ramp_legs and min_pulse).
+     - Logic tracking test (ramp and hold-off) and the loop model's hold-off assertion. The steps bench (min_pulse, 47.1 to 48.0% at tt, ss and ff) and the ramp bench (ramp_phase_step, 0.045 UI at tt, 0.064 UI at ff, listed). No closed loop on transistors has run through a ramp.
    * - R5
      - The divider loaded only the I converter, and the output gate also stopped the feedback clock.
      - medium
@@ -55,12 +55,12 @@ The plan was reviewed before design work against the specification and its locke
      - The narrowest-pulse row had no margin, and a 1000 to 0111 band step briefly turned on every leg.
      - medium
      - Converter duty 48 to 52%, band steps make-before-break with unary upper bits, and a pulse counted against the mean of the two periods around it.
-     - Converter block bench (duty). The steps bench is not built yet.
+     - Converter block bench (duty) and the steps bench (min_pulse at tt, ss and ff).
    * - R9
      - Quadrature error had no budget and missed under mismatch.
      - high
      - A budget per block from each device's delay sensitivity, inverter-based converters, full-swing ring edges, light keepers. Case S3 below corrects the edge rate.
-     - Not built yet (sensitivity run and 20-seed quadrature bench).
+     - The quadrature bench (20 seeds at tt, ss and ff): worst seed 1.40, 1.75 and 1.19 degrees from signoff sim runs of the quadrature bench (quadrature datasheet). The per-device sensitivity run was not made.
    * - R10
      - The oscillator's current gain moved about two times over bands and corners, so the bandwidth left its limits.
      - high
@@ -90,17 +90,17 @@ A second reading of the plan and the specification found four more cases. They a
      - A four-stage pseudo-differential ring with one crossed connection has a stable state with both outputs of each stage equal, which light keepers cannot break after a long standby.
      - high
      - While the oscillator is off, and for 0.7 ns after it is enabled, every stage is held in the pattern of a running ring, so only the crossed stage fights it on release (Ring oscillator, Section 3).
-     - Ring start-up deck at tt, from fully discharged and from equal-output nodes: the ring restarts in 1.1 to 1.6 ns. The restarts at every corner in the steps bench are not built yet and are listed.
+     - Ring start-up deck at tt, from fully discharged and from equal-output nodes: the ring restarts in 1.1 to 1.6 ns. The steps bench restarts the ring from discharged nodes, equal outputs and the shortest standby at tt, ss and ff, within 1.7 ns (project row ring_restart).
    * - S3
      - The quadrature budget assumed 30 mV/ps edges, but a four-stage ring at 3.2 GHz gives about 10 mV/ps, so a converter's offset moves its edge three times further than budgeted.
      - high
      - Budget at the measured edge rate: the ring gives 14 mV/ps at 3.3 GHz (ring bench), and the converters take their input through a capacitor into self-biased inverters, which cancels their own threshold offset (0.55 to 0.93 ps of edge spread at tt from a 15 mV per-device offset check, Output converters, dividers and PFD, Section 3). The plan now draws each transistor's threshold offset with a sigma of 15 mV for one fin at l = 20 nm, divided by the square root of nfin times l over 20 nm, and budgets the error at the slowest corner's edge rate, so the converters' input devices are sized from that rule.
-     - Not built yet (the 20-seed quadrature bench with the area-scaled rule); listed as quadrature_error.
+     - The quadrature bench with the area-scaled rule (20 seeds at tt, ss and ff), worst seed 1.40, 1.75 and 1.19 degrees, and the planted fault q_converter_swapped that it catches.
    * - S4
      - No step said when the outputs open after reset or standby, so a bench and the controller could choose different times.
      - medium
      - out_en opens at the first Locked after reset, which comes long after the ring and the converters' input bias have settled (PLL controller, Section 1).
-     - Logic tracking test (out_en at the first Locked, held when Locked drops). The steps bench driven by the controller's own enable sequence is not built yet and is listed.
+     - Logic tracking test (out_en at the first Locked, held when Locked drops). The steps bench, which replays the controller's own enable sequence from Icarus through real drivers, including standby entry and exit.
 
 3. Review of the first loop
 ===========================
@@ -129,10 +129,10 @@ The first closed loop on transistors was read as netlists, decks, logs and wavef
    * - R13
      - Only the typical corner locked. At ss the run started from the typical corner's codes, outside the fine range, and at ff ngspice stopped at 1.53 ns with "timestep too small" at the reference node.
      - high
-     - Not fixed yet. Each corner is to start from the codes that the band search chooses there, through the bring-up register, and the collapse at the reference node is to be found and mended.
-     - lock_corners and reference_spur at ss and ff, which stay in signoff/pending until then.
+     - Each corner starts from the codes that the band search and the gain calibration choose there (band 4, 18 legs, pump 2 at tt; band 7, 18 legs, pump 3 at ss; band 4, 8 legs, pump 1 at ff), written once in the presets table that the bench reads and the closed-loop datasheet includes. With them the whole transistor loop locks at ss (10.15 ps, make loop-whole CORNER=ss). The ff stop is not at the reference node: it falls on whichever latching edge first ends inside one 6 ps step, and a series resistor on the reference, filtered controller inputs and the other changes tried only moved it. Its cause is not found, so the ff runs use a 3 ps step and the item stays open.
+     - The loop bench at tt, ss and ff in the two-run form (closed-loop datasheet, Section 8): lock_corners met at tt and ff and open at ss, where the settling run on fitted views does not settle; reference_spur met at every corner. The ff step is listed as output_gate_ff.
    * - R14
      - 300 ns of the closed loop took 36 to 43 minutes of CPU at tt and 33 to 38 at ss, against 30 minutes a corner.
      - medium
-     - Not fixed yet. The shortest run that still shows the comparators, the tracking logic and the settling, or the specification's two-run form where a corner cannot get under 30 minutes.
-     - The CPU time of each corner's run, recorded in the closed-loop datasheet (Closed loop, Section 3); listed as loop_run_time.
+     - The specification's two-run form is the loop bench's CI mode at every corner: a settling run with the oscillator and dividers as views fitted at the corner, and ten reference cycles on transistors started in lock, which check the count and the sign of the correction. The whole transistor run stays the make target loop-whole.
+     - The CPU time of each run at each corner, recorded in the closed-loop datasheet (Section 8): 18.8, 18.6 and 28.8 minutes at tt, ss and ff from signoff sim runs of the loop bench, and the project rows cycle_count and correction_sign.

@@ -61,7 +61,9 @@ model bench's figures (Loop model, Section 6).
 -------------
 
 The loop bench is a command bench (python3 bench/model/run.py loop) with
-every block in its cells. At its corner it runs three parts in turn:
+every block in its cells. In CI it runs the specification's two-run form
+(Section 8). With LOOP_RUN set to whole (make loop-whole CORNER=...) it
+runs the whole transistor loop instead, in three parts at its corner:
 
 1. the model bench's block simulations and fit, which give the loop model
    its parameters at that corner,
@@ -72,8 +74,8 @@ every block in its cells. At its corner it runs three parts in turn:
 
 The transistor deck is assembled in the run folder from the corner's header
 and netlists and the body of bench/loop.sp, with the project's paths written
-in. The co-simulated controller is compiled there as well, with the bring-up
-presets of the Makefile (BAND_PRESET, THERM_PRESET, PUMP_PRESET), which are
+in. The co-simulated controller is compiled there as well, with the start
+codes of the run's corner from the presets table (Section 7.1), which is
 the only place these codes are set for both runs. The run's .spiceinit sets
 xtrtol to 7 itself, since a command bench does not get the configuration's
 init lines. The bench fails when ngspice aborts, reports "Timestep too
@@ -81,8 +83,8 @@ small" or writes no waveforms.
 
 The transistor deck has every analog block on transistors and the
 controller (rtl/) in co-simulation through d_cosim and Icarus. The reference is a 400 MHz ideal edge through two real
-inverters. The controller starts from preset codes (band 4, thermometer 18,
-pump code 2), vctrl starts 15 mV above vhigh, and the bias cell starts from
+inverters. The controller starts from its corner's start codes (at tt band 4,
+thermometer 18, pump code 2), vctrl starts 15 mV above vhigh, and the bias cell starts from
 its running node voltages (Section 6). The first decision adds a leg, so the
 run shows the comparators, the tracking logic and the loop acting together,
 and it ends 300 ns after the start. The controller's out_en opens the
@@ -141,7 +143,8 @@ At tt the first decision adds leg 19 at 5.24 ns, the phase error peaks near
 at 83 ns (doc/plots/lock_transient.png). At ss the typical corner's band
 and thermometer presets leave the ring outside the fine range, so the loop
 does not lock in the run. At ff ngspice stops with "timestep too small" about
-1.5 ns into the ring's start. Both are open. Every corner's run takes more
+1.5 ns into the ring's start. Section 7 gives the corners' own start codes
+and the runs made with them. Every corner's run takes more
 than the 30 minutes of CPU that the specification allows for one corner, so
 the two-run form is the next step.
 
@@ -153,7 +156,7 @@ the two-run form is the next step.
 
 The loop model (the block models around the real pll_ctrl, fitted at the
 corner) is run by bench/model/start_tb.sv from the start of the transistor
-run. It takes the same bring-up codes from the Makefile, starts vctrl at the
+run. It takes the same start codes from the presets table, starts vctrl at the
 value of the harness's .ic (0.70 vdd + 15 mV), and puts its first reference
 edge where the transistor run's reference first crosses vdd/2. Its reset is
 released at 60 ps, and the bring-up register is written from reset to the
@@ -300,3 +303,375 @@ XSPICE parts cut the truncation tolerance to 1 unless xtrtol is set, so the
 configuration sets it to 7. The behavioural views drive the reference
 through a resistor, because transistor inverters next to the XSPICE views
 collapsed the time step at the reference edges.
+
+7. Corners
+----------
+
+7.1 Start codes
+~~~~~~~~~~~~~~~
+
+Each corner's run starts from the codes that the controller's own band
+search and gain calibration would reach there for 3.2 GHz from a 400 MHz
+reference, with the thermometer one leg short of its place in lock. The
+codes are set once, in bench/loop/presets.csv, which the loop bench, the
+quadrature bench and the controller build (make rtl, from the tt row) read.
+The table below is that file.
+
+.. csv-table::
+   :file: ../bench/loop/presets.csv
+   :header-rows: 1
+
+The codes follow three rules.
+
+- The band search counts the feedback with 16 legs and vctrl parked at
+  vmid (0.475 vdd). Its binary search and the final count of 256 cycles at
+  the band found and the next one up leave the band whose frequency there
+  is nearest 3.2 GHz.
+- The gain calibration counts 256 reference cycles at 8 and at 24 legs. At
+  400 MHz the difference is 80 counts per GHz, and the gain table with its
+  nominal leg step of 25.0 MHz gives code 1 for 36 to 43 counts, code 2 for
+  29 to 35, code 3 for 24 to 28 and code 4 for 20 to 23.
+- vctrl starts 15 mV above vhigh, so the first decision adds a leg. The
+  start thermometer is the largest at which the ring with vctrl at vhigh
+  stays below 3.2 GHz, so after that one step 3.2 GHz lies inside the
+  window and no second step is due within the run.
+
+The frequencies behind the rows are given below. Those of the chosen band
+at 16 legs and vmid, and of band 8 at ss, come from the ring bench
+(signoff sim signoff/devon_quad.toml ring --corner ss and --corner ff, and
+at tt the run recorded in the Ring datasheet, Section 5, all on the
+schematic netlists). The others come from runs of vco at fixed codes, with
+bias_cgm and the ring bench's loads, on the same schematic netlists and
+corner settings, made outside signoff in /tmp/h1/codes. The start of vctrl
+is 0.70 vdd + 15 mV (0.505 V at tt, 0.4805 V at ss, 0.5295 V at ff).
+
+======================================  ============  ============  ============
+Frequency (GHz)                         tt            ss            ff
+======================================  ============  ============  ============
+Chosen band, 16 legs, vmid              3.114 (4)     3.130 (7)     3.412 (4)
+Next band, 16 legs, vmid                3.323 (5)     3.389 (8)     2.879 (3)
+Chosen band, 8 legs, vmid               2.891         2.956         3.145
+Chosen band, 24 legs, vmid              3.302         3.265         3.648
+Calibration counts, 24 less 8 legs      32 to 34      24 to 26      39 to 41
+Start thermometer, vctrl at its start   3.1989 (18)   3.1915 (18)   3.2014 (8)
+One leg more, vctrl at its start        3.2226 (19)   3.2086 (19)   3.2363 (9)
+======================================  ============  ============  ============
+
+The ring bench's K_VV (187, 142 and 250 MHz/V at tt, ss and ff) moves the
+last two rows by 2.8, 2.1 and 3.8 MHz over the 15 mV down to vhigh. That
+leaves 3.1961 and 3.2198 GHz at tt, 3.1894 and 3.2065 GHz at ss, and
+3.1976 and 3.2326 GHz at ff on either side of 3.2 GHz. At ff the start
+thermometer is therefore 8 although the ring already runs 1.4 MHz above
+3.2 GHz there at the start of vctrl. The leg step that the calibration sees
+over 8 to 24 legs (19.3 MHz at ss) is larger than the ring bench's step
+from 16 to 17 legs (18.3 MHz), because the frequency rises less than
+linearly with the current, and the count puts ss at code 3 rather than 4.
+The tt row, the bring-up set of the first loop runs, follows the same
+rules.
+
+7.2 Fast corner
+~~~~~~~~~~~~~~~
+
+At ff the transistor run stops with "timestep too small" within its first
+edges. From the fast corner's codes the stop comes at 1.539 ns, on the
+first edges of a converter and its TSPC divider after the controller
+releases them on the first falling reference edge. Newton fails once on a
+6 ps step over a regenerative edge, and ngspice cuts the step down to
+7.5e-24 s without converging again. Short runs with one change each (design
+failure note "Closed loop at ff stops within its first edges") moved the
+stop between the detector's start, its release, the comparators and the
+converters' keeper pairs, and a slower edge on node ref or a filtered
+controller input did not remove it. At ff these edges end within one 6 ps
+step, and only a shorter maximum step let the deck run on (its first 3 ns
+ran with 4 ps, not with 5 ps). No mend in the circuit or in the reference's
+source impedance was found, so the loop bench still fails at ff.
+
+7.3 Whole runs at ss and ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole transistor run was made at ss with the loop bench as it stands
+(make loop-whole CORNER=ss, which runs signoff sim signoff/devon_quad.toml
+loop --corner ss with LOOP_RUN=whole, run folder
+build/signoff/devon_quad.sim.loop/spec/loop/ss, schematic netlists). At ff
+the same bench stops (Section 7.2), so the ff figures come from a copy of
+the tree in /tmp/h1/repo whose harness sets a maximum step of 3 ps, run
+through bench/model/transistor.py outside signoff at ff in /tmp/h1/ff3 on
+the schematic netlists. They show whether the loop locks from the fast
+corner's codes, and they are not the bench's figures. The table gives the
+transistor run's figures.
+
+==========================  ======================  ==================
+Figure                      ss                      ff (3 ps)
+==========================  ======================  ==================
+lock_error_ps               10.15                   0.85
+spur_dbc (clki)             -53.5                   -57.5
+power_mw                    0.791                   0.843
+therm_steps                 1                       1
+first_error_ps              92.5                    -72.1
+settling_mismatch_pct       none (model)            5.6
+Transistor run              about 39 min elapsed    69.6 min of CPU
+==========================  ======================  ==================
+
+At ss the first decision adds leg 19 at 7.74 ns. The phase error falls from
+92.5 ps and leaves the 20 ps band for the last time at 51.5 ns, with a
+decay time of 28.9 ns (both taken from the run's waveforms with the bench's
+own measures after it had exited), reaches -17 ps near 140 ns and
+creeps back to -8.6 ps at the end, and the last ten cycles stay within
+10.2 ps. Locked rises at 82.7 ns. vctrl ends at 0.472 V, 6 mV above vhigh
+(0.466 V), so in the loop the ring at 19 legs runs about 7 MHz below the
+fixed-code runs of Section 7.1, and the controller would add a twentieth
+leg once the hold-off after the first step has run out, after the end of
+the run. The bench still exits non-zero at ss, because the loop model from
+the same start (the model bench's fit at ss) does not settle within the
+run. Its error swings from 92.5 ps to -97 ps by 60 ns and is still -31 ps
+at 300 ns, so no band settling time and no settling_mismatch_pct exist.
+The model's tail is swept at band 4 and carried to the other bands by one
+gain per band, while the search and the run are at band 7 at ss, which is
+the first place to look for the difference. The ss transistor run is a
+single ngspice process on a shared machine, so its elapsed time bounds its
+CPU time, and the block fit took about 3.5 minutes there.
+
+At ff with the 3 ps step the first decision adds leg 9 at 5.24 ns. The
+error runs from -72.1 ps to a peak near -115 ps at 45 ns, leaves the 20 ps
+band for the last time at 152.1 ns, and ends at 0.8 ps with vctrl at
+0.422 V, inside the window. Locked rises at 162.7 ns and opens the output
+gate, so the converters' gate has run at ff inside the closed loop at this
+step. The model from the same start gives a band settling time of 160.7 ns
+and a decay time of 74.9 ns against the transistors' 152.1 and 79.1 ns,
+which is a mismatch of 5.6%. The run took 4179 s of CPU for the transistor
+run and 245 s for the block fit (transistor_cpu_s and blocks_cpu_s), more
+than twice the 30 minutes of the specification for one corner.
+
+Every run made for these corners is listed below. All are on the schematic
+netlists.
+
+=======  ===========  ==============================================  =====================================
+Corner   Codes        Run and folder                                  Result
+=======  ===========  ==============================================  =====================================
+ss       7, 18, 3     make loop-whole CORNER=ss, in                   locks, lock error 10.15 ps, model
+                      build/signoff/devon_quad.sim.loop/spec/loop/ss  does not settle, bench exits non-zero
+ss       7, 19, 3     transistor.py outside signoff with the first    lock error 44.9 ps at 300 ns, spur
+                      run's model fit, /tmp/h1/ss2                    -37.6 dBc, error peaks at -106 ps
+ff       4, 8, 1      3 ns of the bench's deck, /tmp/h1/ffrep         stops at 1.539 ns (Section 7.2)
+ff       4, 8, 1      transistor.py outside signoff, 3 ps maximum     locks, lock error 0.85 ps,
+                      step, /tmp/h1/ff3                               mismatch 5.6%
+=======  ===========  ==============================================  =====================================
+
+The codes are band, legs and pump code. The second ss run started one leg
+higher, so its first step took the ring about 18 MHz past 3.2 GHz. Its
+error peaked at -106 ps and was still -43 ps at 300 ns with vctrl at
+0.369 V, so the table keeps 18 legs at ss, whose run ends locked with vctrl
+just above vhigh.
+
+8. Two-run form
+---------------
+
+8.1 Runs
+~~~~~~~~
+
+The whole transistor run takes more than 30 minutes of CPU at every corner,
+so the loop bench runs the specification's two-run form in its place. The
+whole run stays the make target loop-whole (the same bench with LOOP_RUN
+set to whole), whose results are recorded in Sections 3 and 7. After the
+block fit, the bench makes the runs below, all with the harness and the
+co-simulated controller of the whole run and at the bench's corner.
+
+=================  ==========================================  ================
+Run                What it contains                            Length
+=================  ==========================================  ================
+start_transistors  the whole transistor deck from its start    4.5 ns
+start_views        the settling deck from the same start       4.5 ns
+settling           PFD, both pumps, comparators, thresholds,   300 ns
+                   bias, C_I and park switch on transistors,
+                   oscillator and dividers as fitted views
+prediction         the settling deck started in lock           6 ns
+cycles             the whole transistor deck started in lock,  31 ns
+                   output gate open
+=================  ==========================================  ================
+
+The settling run starts as the whole run does, from the corner's start
+codes with vctrl 15 mV above vhigh. The views' own first phase error
+differs from the transistors' (at tt -155 ps against +26.9 ps), so the two
+start runs measure both, and the settling run moves its first rising
+reference edge by the difference. The controller enables the ring on that
+edge and the later edges keep their times, so the settling run starts with
+the transistors' first error. The loop model is then run from the settling
+run's start and compared with it as in Section 4.
+
+Every run keeps the harness's maximum step of 6 ps, since a longer one
+stops at the PFD's release (design failure note "Settling run stopped at
+the PFD's release with a longer step"). At ff the whole transistor deck and
+the settling deck both stop with "timestep too small" at 6 ps (design
+failure note "Closed loop at ff stops within its first edges"), so every
+run there takes a maximum step of 3 ps.
+
+The cycles run starts from the end of the settling run. The controller is
+compiled with the settled thermometer, vctrl and iprop start at their
+values over the settling run's last reference cycle, and a bridge holds the
+output gate open from the start in place of the controller's out_en. Its
+first reference edge is moved so that the first feedback edge should land
+30 ps late. The offset that this needs is taken from the prediction run,
+corrected by the difference of the two start runs. The ring starts on the
+first reference edge, and the run ends ten reference cycles after the first
+feedback edge.
+
+8.2 Fitted views
+~~~~~~~~~~~~~~~~
+
+The oscillator view (bench/loop/views/ring_fitted.sp) stands for the ring,
+tail, converters and first divider, and the divider view
+(bench/loop/views/divider_fitted.sp) for the chain from the I tap to fb.
+The bench writes their parameters into the run folder (fitted_views.sp)
+from the block fit at its corner, and replaces the divider chain of
+pll_core with the divider view in a copy (settling_core.sp). The views
+compute what the loop model computes (Loop model, Section 2), from the
+sources below. They are behavioural and appear in the settling, start_views
+and prediction runs only, as the specification's two-run form allows.
+
+===========================  ==============================================
+View quantity                Source at the corner
+===========================  ==============================================
+Ring frequency               log-log cubic of the ring_current deck
+Band gain, legs, fine path   tail deck (band sweeps, leg counts, vctrl
+                             sweep)
+Diode and proportional gain  tail deck iprop sweep, both as functions of
+                             the iprop voltage
+Leg ramp time constant       tail deck AC response with ramp high
+Restart time                 ring_current deck
+Divider delay                divider deck
+===========================  ==============================================
+
+The oscillator view integrates the ring's phase in cycles on a node, from
+the restart time after osc_en, at the frequency of the fitted tail current.
+The proportional pump on transistors works into a diode view that passes
+the tail diode's current at each iprop voltage, and the frequency follows
+the iprop voltage through the same sweep, so the pump sees the load of the
+real tail. The divider view holds the ring's phase when rst falls and
+raises fb at the fourth tap edge after it and every eighth after that,
+delayed by the divider's delay. The views drive no clock outputs, so spur
+and power come from the cycles run.
+
+8.3 Count and sign
+~~~~~~~~~~~~~~~~~~
+
+The cycles run is judged on the edges below, all at vdd/2.
+
+- Count. Each of the ten reference edges from the first feedback edge on
+  owns the feedback edges within half a period of it, and must own exactly
+  one. Each feedback period among them must hold exactly eight rising edges
+  of the ring's I tap. count_errors is the number of cycles and periods
+  that break either rule.
+- Sign. The pumps' own nodes start from 0 V with the deck, so the
+  correction is judged from the first reference edge a period after
+  pump_en rises, for as long as the phase error keeps its sign there (at
+  least three cycles, at most ten). A late feedback edge must raise vctrl
+  over the window and draw a net charge out of iprop. The charge of each
+  cycle is the integral of v(iprop) from a quarter period before its
+  reference edge to a quarter after, less the line between those two
+  points, divided by the slope of the iprop voltage against the current
+  drawn in the tail deck. sign_errors counts the two that move the wrong
+  way. The bench fails when the error at the window's start is under 8 ps.
+
+The spur is fitted on the clki edges of the last eight reference cycles
+(20 ns), which separates the reference spur from components 50 MHz away.
+The run is still correcting its 30 ps start there, so the figure includes
+that correction and lies on the pessimistic side of a run held in lock.
+The power is the mean over the same window, with clki and clkq switching.
+
+8.4 Figures and CPU time
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the run that each figure of the bench comes from.
+
+=========================  =============================================
+Figure                     Run
+=========================  =============================================
+lock_error_ps              settling
+therm_steps                settling
+settling_mismatch_pct      settling against the loop model
+spur_dbc                   cycles
+power_mw                   cycles
+count_errors               cycles
+sign_errors                cycles
+=========================  =============================================
+
+8.5 Results
+~~~~~~~~~~~
+
+The bench was run in its two-run form with signoff sim loop on a private
+clone of commit cb9caf0 carrying the working tree of the time, on the
+schematic netlists, once at each corner. The table gives its figures.
+
+================================  ==========  ==========  ==========
+Figure                            tt          ss          ff
+================================  ==========  ==========  ==========
+lock_error_ps                     13.56       28.79       0.46
+therm_steps                       1           1           1
+First error, start_transistors    26.9 ps     92.5 ps     -72.3 ps
+First error, start_views          -155.0 ps   -107.6 ps   -149.0 ps
+First error, settling             31.3 ps     92.6 ps     -71.4 ps
+Band settling, settling run       236.0 ns    none        143.3 ns
+Band settling, model              257.7 ns    none        160.7 ns
+Decay time, settling run          102.6 ns    none        74.6 ns
+Decay time, model                 104.1 ns    none        75.0 ns
+settling_mismatch_pct             9.21        none        12.19
+count_errors                      0           0           0
+sign_errors                       0           0           0
+First error in the sign window    61.6 ps     77.0 ps     45.5 ps
+Cycles in the sign window         6           8           3
+vctrl change over the window      +3.09 mV    +5.83 mV    +1.32 mV
+Charge drawn from iprop           +9.21 fC    +18.6 fC    +3.74 fC
+spur_dbc (clki)                   -54.8       -38.2       -36.5
+power_mw                          0.867       0.803       0.856
+================================  ==========  ==========  ==========
+
+The CPU time of each run is printed by the bench as a figure, and the table
+below gives it. The ff runs take a maximum step of 3 ps (Section 8.1). A
+repeat at tt with the tree's final bench gave the same figures in
+17.8 minutes, so the times move by about a minute with the machine's load.
+
+================================  ==========  ==========  ==========
+Run                               tt          ss          ff
+================================  ==========  ==========  ==========
+Block simulations and fit         241 s       254 s       297 s
+start_transistors                 35 s        32 s        61 s
+start_views                       9 s         9 s         17 s
+settling                          563 s       573 s       904 s
+Loop model from the start         0.7 s       0.6 s       0.5 s
+prediction                        12 s        12 s        22 s
+cycles                            266 s       233 s       429 s
+Whole bench                       18.8 min    18.6 min    28.8 min
+================================  ==========  ==========  ==========
+
+At tt the settling run settles as the whole run did (232.1 ns band
+settling and 95.7 ns decay there, Section 4.3) and agrees with the loop
+model within 9.2%. At ff it settles and agrees with the model within 12.2%.
+The views and the loop model start the ring earlier than the transistors
+do. Their first feedback edge comes 182 ps ahead of the transistors' at tt,
+200 ps at ss and 77 ps at ff, and the model's own first error at tt is
+-194.8 ps, so the restart time that the ring_current deck gives does not
+carry over to the loop's start. The two start runs and the model's
+alignment (Section 4.1) take that difference out of both comparisons.
+
+At ss the settling run does not settle within its 300 ns. Its error swings
+from 92.6 ps to -83 ps by 70 ns and is still -27 ps at the end, while the
+whole transistor run at ss leaves the 20 ps band for the last time at
+51.5 ns (Section 7.3). The loop model from the same start follows the views
+(-97 ps near 75 ns, -34 ps at 278 ns), so the block fit at ss, which the
+views and the model share, misses what the transistors do after the leg
+step. A tail deck swept at band 7, the band of the ss run, gave the same
+gains at 19 legs and 0.43 V as band 4 carried over by the band gain
+(K_VV 162.4 against 162.2 MHz/V, leg step 19.1 MHz, K_P 391.5 against
+391.0 MHz, outside signoff in /tmp/h2/dev/ss7), so the carry-over is not
+the cause. The bench prints no settling_mismatch_pct at ss and exits
+non-zero there. The cycles run at ss starts from the views' unsettled end
+state, so its error a period after pump_en is 77 ps, and its spur includes
+that larger correction.
+
+The cycles run counts right and corrects with the right sign at every
+corner. Its spur comes within 3.2 dB of the specification's -35 dBc at ss
+and 1.5 dB at ff, where the whole transistor runs gave -53.5 dBc (ss,
+Section 7.3), because the window still holds the correction of a 45 to
+77 ps error. A cycles run started with a smaller offset, or a separate one
+held in lock, would give a fairer figure. At ff the whole bench takes
+28.8 minutes of CPU, close to the 30 that the specification allows.

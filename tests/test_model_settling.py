@@ -71,8 +71,10 @@ def test_transistor_waveforms_give_their_edges():
 
 
 def test_presets_and_start_voltage():
-    codes = transistor.presets(CASES / "loop_presets.mk")
-    assert codes == {"band": 4, "legs": 18, "pump": 2}
+    table = CASES / "loop_presets.csv"
+    assert transistor.presets("tt", table) == {"band": 4, "legs": 18, "pump": 2}
+    assert transistor.presets("ss", table) == {"band": 7, "legs": 19, "pump": 4}
+    assert transistor.presets("ff", table) == {"band": 3, "legs": 9, "pump": 1}
     harness = ".ic v(vctrl)={0.70*vdd + 0.015}\n"
     assert transistor.vctrl_start(harness, 0.7) == pytest.approx(0.505)
     assert transistor.vctrl_start(harness, 0.665) == pytest.approx(0.4805)
@@ -138,8 +140,16 @@ def test_worst_is_the_decay_when_the_band_time_agrees():
 
 def test_record_that_ends_outside_the_band_fails():
     times, errors = decay(60.0, 50.0, stop_ns=50.0)
-    with pytest.raises(ValueError, match="inside"):
+    with pytest.raises(transistor.NotSettledError, match="inside"):
         transistor.band_settling(times, errors)
+
+
+def test_garbled_record_is_not_taken_for_an_unsettled_one():
+    times, errors = decay(60.0, 50.0)
+    errors[40] = np.nan
+    with pytest.raises(ValueError) as raised:
+        transistor.band_settling(times, errors)
+    assert not isinstance(raised.value, transistor.NotSettledError)
 
 
 def test_garbled_or_short_record_fails():
@@ -183,8 +193,18 @@ def test_garbled_model_lines_fail():
 
 
 def test_missing_preset_or_odd_start_fails():
-    with pytest.raises(transistor.LoopBenchError, match="PUMP_PRESET"):
-        transistor.presets(CASES / "loop_presets_missing.mk")
+    with pytest.raises(transistor.LoopBenchError, match="columns"):
+        transistor.presets("tt", CASES / "loop_presets_no_pump.csv")
+    with pytest.raises(transistor.LoopBenchError, match="2 rows"):
+        transistor.presets("tt", CASES / "loop_presets_garbled.csv")
+    with pytest.raises(transistor.LoopBenchError, match="legs of ss"):
+        transistor.presets("ss", CASES / "loop_presets_garbled.csv")
+    with pytest.raises(transistor.LoopBenchError, match="legs of ff"):
+        transistor.presets("ff", CASES / "loop_presets_garbled.csv")
+    with pytest.raises(transistor.LoopBenchError, match="0 rows"):
+        transistor.presets("nominal", CASES / "loop_presets.csv")
+    with pytest.raises(transistor.LoopBenchError, match="presets table"):
+        transistor.presets("tt", CASES / "loop_presets_absent.csv")
     with pytest.raises(transistor.LoopBenchError):
         transistor.vctrl_start(".ic v(vctrl)={__import__('os')}\n", 0.7)
     with pytest.raises(transistor.LoopBenchError):

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import csv
 import glob
 import json
 import os
@@ -36,20 +37,37 @@ class LoopBenchError(RuntimeError):
     pass
 
 
+class NotSettledError(ValueError):
+    """A phase error record that does not stay inside the band at its end."""
+
+
 # ------------------------------------------------------------------------------
 # Start of the run
 # ------------------------------------------------------------------------------
 
-def presets(makefile):
-    """Bring-up band, thermometer and pump codes of the closed-loop run."""
-    with open(makefile) as handle:
-        text = handle.read()
+PRESETS = os.path.join(ROOT, "bench", "loop", "presets.csv")
+PRESET_RANGES = {"band": 15, "legs": 31, "pump": 7}
+
+
+def presets(corner, table=PRESETS):
+    """Start codes of the closed-loop run at a corner, from its row of the
+    presets table (columns corner, band, legs, pump)."""
+    try:
+        with open(table, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise LoopBenchError(f"presets table: {error}") from None
+    if not rows or set(rows[0]) != {"corner", *PRESET_RANGES}:
+        raise LoopBenchError(f"{table}: columns corner, band, legs, pump expected")
+    found = [row for row in rows if row["corner"].strip() == corner]
+    if len(found) != 1:
+        raise LoopBenchError(f"{table}: {len(found)} rows for corner {corner}, one expected")
     codes = {}
-    for key, name in (("band", "BAND_PRESET"), ("legs", "THERM_PRESET"), ("pump", "PUMP_PRESET")):
-        found = re.findall(rf"^{name}\s*\??=\s*(\d+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise LoopBenchError(f"{makefile}: {len(found)} settings of {name}, one expected")
-        codes[key] = int(found[0])
+    for key, top in PRESET_RANGES.items():
+        text = (found[0][key] or "").strip()
+        if not text.isdigit() or int(text) > top:
+            raise LoopBenchError(f"{table}: {key} of {corner} is '{text}', not 0 to {top}")
+        codes[key] = int(text)
     return codes
 
 
@@ -230,7 +248,7 @@ def band_settling(times, errors, band=BAND_PS * 1e-12, settled=SETTLED_CYCLES):
     last = int(outside[-1])
     inside = times.size - 1 - last
     if inside < settled:
-        raise ValueError(f"the error is inside {band * 1e12:.0f} ps for only {inside} cycles "
+        raise NotSettledError(f"the error is inside {band * 1e12:.0f} ps for only {inside} cycles "
                          f"at the end of the run, {settled} needed")
     share = (size[last] - band) / (size[last] - size[last + 1])
     return float(times[last] + share * (times[last + 1] - times[last]))
@@ -353,12 +371,12 @@ def model_from_start(corner, codes, first_edge, stop, target_error):
 # Loop mode
 # ------------------------------------------------------------------------------
 
-def loop_mode(corner, tstop_ns=None, waveforms=None, params=None):
-    """Block fits, transistor loop, model from the same start and the
+def whole_mode(corner, tstop_ns=None, waveforms=None, params=None):
+    """Block fits, whole transistor loop, model from the same start and the
     comparison. waveforms takes the transistor run from an earlier folder and
     params the model parameters from an earlier model_params.svh; both are
     for developing the comparison only."""
-    codes = presets(os.path.join(ROOT, "Makefile"))
+    codes = presets(corner.name)
     if params is None:
         fitted = model_bench.simulate_blocks(corner)
         model_bench.build_model(corner, fitted)
@@ -389,10 +407,101 @@ def loop_mode(corner, tstop_ns=None, waveforms=None, params=None):
     model_bench.print_figures(figures)
 
 
+def two_run_mode(corner):
+    """Block fits, the settling run on fitted views of the oscillator and
+    dividers, the model from its start, and ten reference cycles on
+    transistors started in lock."""
+    import two_run
+
+    codes = presets(corner.name)
+    fitted = model_bench.simulate_blocks(corner)
+    model_bench.build_model(corner, fitted)
+    spent = {"blocks_cpu_s": corner.cpu_seconds}
+
+    # start on transistors and on the views, then the settling run with the
+    # transistors' first error
+    started = two_run.run_start(corner, codes)
+    viewed = two_run.run_start(corner, codes, fitted)
+    offset = started - viewed
+    folder, parameters = two_run.run_settling(corner, codes, fitted, offset * 1e12)
+    data = two_run.read_run(folder, two_run.THERM_NAMES)
+    figures, record, state, changes = two_run.settling_figures(data, corner.vdd, FREF_MHZ * 1e6)
+    figures["start_transistors_error_ps"] = started * 1e12
+    figures["start_views_error_ps"] = viewed * 1e12
+    for time, old, new in changes:
+        print(f"settling run: thermometer step from {old} to {new} legs at {time * 1e9:.2f} ns",
+              file=sys.stderr)
+    model_bench.print_figures(figures)
+    sys.stdout.flush()
+    stop = float(data["time"][-1])
+    before = corner.cpu_seconds
+    with open(corner.path("settling.json"), "w") as handle:
+        json.dump({"settling": [list(record[0]), list(record[1])], "state": state}, handle)
+
+    # A comparison that cannot be made fails the bench after the cycles run,
+    # so that the cycles run's figures are still printed.
+    failure = None
+    try:
+        model, extra = model_from_start(corner, codes, state["reference_start"], stop,
+                                        state["first_error"])
+        with open(corner.path("model_settling.json"), "w") as handle:
+            json.dump([list(model[0]), list(model[1])], handle)
+        comparison = compare(record, model)
+        figures = {"settling_mismatch_pct": comparison["settling_mismatch_pct"],
+                   "settling_run_ns": comparison["settling_transistor_ns"],
+                   "settling_model_ns": comparison["settling_model_ns"],
+                   "decay_run_ns": comparison["decay_transistor_ns"],
+                   "decay_model_ns": comparison["decay_model_ns"]}
+        figures.update(extra)
+        model_bench.print_figures(figures)
+        sys.stdout.flush()
+    except NotSettledError as error:
+        # A record that does not settle has no settling time, so the bench
+        # prints no mismatch and the row reads as missed, while the figures
+        # of the other runs still count.
+        print(f"loop bench: no settling_mismatch_pct, {error}", file=sys.stderr)
+    except (LoopBenchError, ValueError, model_bench.ModelError) as error:
+        failure = error
+        print(f"loop bench: settling against the model: {error}", file=sys.stderr)
+    spent["model_cpu_s"] = corner.cpu_seconds - before
+
+    # ten cycles on transistors, started in lock with a known first error
+    locked = {"band": codes["band"], "legs": state["legs"], "pump": codes["pump"]}
+    two_run.run_prediction(corner, locked, fitted, state)
+    predicted = two_run.first_error(corner.path("prediction"), corner.vdd) + offset
+    shift = two_run.TARGET_OFFSET_PS - predicted * 1e12
+    folder = two_run.run_cycles(corner, locked, state, shift)
+    data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])
+    prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "v(iprop)"])
+    slope = float(np.polyfit(prop["i-sweep"], prop["v(iprop)"], 1)[0])
+    cycles = two_run.cycles_figures(data, corner.vdd, FREF_MHZ * 1e6, slope)
+    cycles["cycles_predicted_error_ps"] = predicted * 1e12
+    model_bench.print_figures(cycles)
+    for name in ("start_transistors", "start_views", "settling", "prediction", "cycles"):
+        spent[f"{name}_cpu_s"] = corner.cpu_by_run[name]
+    with open(corner.path("cpu.json"), "w") as handle:
+        json.dump(corner.cpu_by_run, handle, indent=1)
+    model_bench.print_figures(spent)
+    if failure is not None:
+        raise failure
+
+
+def loop_mode(corner, tstop_ns=None, waveforms=None, params=None):
+    """The two-run form, or the whole transistor run where LOOP_RUN is
+    'whole' or an argument of the whole run is given."""
+    run = os.environ.get("LOOP_RUN", "two")
+    if run not in ("two", "whole"):
+        raise LoopBenchError(f"LOOP_RUN is '{run}', not 'two' or 'whole'")
+    if run == "whole" or tstop_ns is not None or waveforms is not None or params is not None:
+        whole_mode(corner, tstop_ns, waveforms, params)
+    else:
+        two_run_mode(corner)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="loop bench: transistor loop against the model")
-    parser.add_argument("--tstop-ns", type=float, help="shorter transistor run, for a test")
-    parser.add_argument("--waveforms", help="folder of an earlier transistor run")
+    parser = argparse.ArgumentParser(description="loop bench: two-run form or whole transistor loop")
+    parser.add_argument("--tstop-ns", type=float, help="shorter whole transistor run, for a test")
+    parser.add_argument("--waveforms", help="folder of an earlier whole transistor run")
     parser.add_argument("--params", help="model_params.svh of an earlier block run")
     arguments = parser.parse_args(argv)
     try:

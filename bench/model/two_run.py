@@ -1,0 +1,522 @@
+# ------------------------------------------------------------------------------
+# two_run.py: settling run and ten transistor cycles of the loop bench
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import resource
+import subprocess
+
+import numpy as np
+
+import measure
+import transistor
+from spice import SimulationError, check_log
+
+SETTLING_STOP_NS = 300.0
+CYCLES = 10
+CYCLES_STOP_NS = 31.0
+PREDICTION_STOP_NS = 6.0
+TARGET_OFFSET_PS = 30.0
+SMALLEST_OFFSET_PS = 8.0
+SPUR_CYCLES = 8
+START_WIDTH_NS = 0.003
+START_STOP_NS = 4.5
+SHIFT_LIMITS_PS = (-100.0, 1100.0)
+BOOST_NS = 0.05
+
+# At ff the whole transistor deck and the settling deck stop with "timestep
+# too small" at a regenerative edge that ends inside one 6 ps step; 3 ps
+# carries them through.
+STEP_PS = {"ff": 3.0}
+
+VIEWS = os.path.join(transistor.ROOT, "bench", "loop", "views")
+CORE = os.path.join(transistor.ROOT, "spice", "pll_core.sp")
+DIVIDER_LINES = re.compile(r"^(Ndivinv[np]\s|x\S+\s.*\sdiv2_static\s*$)")
+DIVIDER_NODES = {"div4", "div4b", "fbb", "divclkb"}
+
+
+class TwoRunError(transistor.LoopBenchError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Fitted views
+# ------------------------------------------------------------------------------
+
+def view_parameters(fitted, prop_table):
+    """Parameters of ring_fitted and divider_fitted from the block fit.
+    prop_table holds the tail bench's iprop sweep (i-sweep, i(vvtop),
+    v(iprop)), from which the diode and the proportional gain are taken
+    against the iprop voltage."""
+    ring = fitted["ring"]
+    tail = fitted["tail"]
+    pull = np.asarray(prop_table["i-sweep"], dtype=float)
+    current = np.asarray(prop_table["i(vvtop)"], dtype=float)
+    voltage = np.asarray(prop_table["v(iprop)"], dtype=float)
+    if pull.size < 3 or not (pull.size == current.size == voltage.size):
+        raise TwoRunError("the iprop sweep is short or its columns differ in length")
+    if not np.all(np.diff(voltage) < 0):
+        raise TwoRunError("the iprop voltage does not fall as more current is drawn")
+    idle = float(np.interp(0.0, pull, current))
+    order = np.argsort(voltage)
+    counts = sorted(int(count) for count in tail["legs"])
+    legs = {int(count): value for count, value in tail["legs"].items()}
+    restart = float(fitted["ring_run"]["restart"]) * 1e9
+    return {
+        "coefficients": [float(value) for value in ring["log_coefficients"]],
+        "log_low": math.log(ring["current_min"] / 1e-3),
+        "log_high": math.log(ring["current_max"] / 1e-3),
+        "reference": tail["reference"] * 1e3,
+        "band_gain": [band["gain"] for band in tail["bands"]],
+        "leg_delta": [(count, legs[count] * 1e3) for count in counts],
+        "fine_delta": [(v, delta * 1e3) for v, delta in zip(tail["fine_vctrl"], tail["fine_delta"])],
+        "prop_delta": [(voltage[index], (current[index] - idle) * 1e3) for index in order],
+        "diode": [(voltage[index], pull[index]) for index in order],
+        "start_late": max(restart, 0.0) + START_WIDTH_NS,
+        "start_early": max(-restart, 0.0),
+        "ramp_tau": 1 / (2 * math.pi * tail["ramp_pole_hz"]),
+        "divider_delay": float(fitted["divider"]["delay"]),
+    }
+
+
+def table(points):
+    return np.array([point[0] for point in points]), np.array([point[1] for point in points])
+
+
+def view_frequency(parameters, band, legs, vctrl, viprop):
+    """Ring frequency (Hz) of ring_fitted at fixed inputs, as its sources
+    compute it."""
+    gain = np.interp(band, np.arange(len(parameters["band_gain"])), parameters["band_gain"])
+    current = parameters["reference"]
+    for key, value in (("leg_delta", legs), ("fine_delta", vctrl), ("prop_delta", viprop)):
+        x, y = table(parameters[key])
+        current += np.interp(value, x, y)
+    current *= gain
+    logi = math.log(max(current, 1e-6))
+    clipped = min(max(logi, parameters["log_low"]), parameters["log_high"])
+    c0, c1, c2, c3 = parameters["coefficients"]
+    value = c0 + clipped * (c1 + clipped * (c2 + clipped * c3))
+    value += (c1 + clipped * (2 * c2 + 3 * c3 * clipped)) * (logi - clipped)
+    return math.exp(value) * 1e9
+
+
+def pwl_function(name, points, clamp=True):
+    x, y = table(points)
+    if np.any(np.diff(x) <= 0):
+        raise TwoRunError(f"{name}: its table does not rise in x")
+    argument = f"min(max(x, {x[0]:.9g}), {x[-1]:.9g})" if clamp else "x"
+    pairs = ", ".join(f"{a:.9g}, {b:.9g}" for a, b in zip(x, y))
+    return f".func {name}(x) {{pwl({argument}, {pairs})}}"
+
+
+def views_text(parameters, corner_name):
+    c0, c1, c2, c3 = parameters["coefficients"]
+    scalars = [("ring_c0", c0), ("ring_c1", c1), ("ring_c2", c2), ("ring_c3", c3),
+               ("ring_log_low", parameters["log_low"]), ("ring_log_high", parameters["log_high"]),
+               ("ring_reference", parameters["reference"]),
+               ("ring_start_late", parameters["start_late"]),
+               ("ring_start_early", parameters["start_early"]),
+               ("ring_boost", BOOST_NS),
+               ("ring_ramp_tau", parameters["ramp_tau"]),
+               ("divider_delay", parameters["divider_delay"])]
+    width = max(len(name) for name, _ in scalars)
+    lines = ["* " + "-" * 78,
+             f"* fitted_views.sp: view parameters from the block fit at {corner_name}",
+             "* " + "-" * 78, ""]
+    lines += [f".param {name:<{width}} = {value:.9g}" for name, value in scalars]
+    lines.append("")
+    bands = [(index, gain) for index, gain in enumerate(parameters["band_gain"])]
+    lines.append(pwl_function("ring_band_gain", bands))
+    lines.append(pwl_function("ring_leg_delta", parameters["leg_delta"]))
+    lines.append(pwl_function("ring_fine_delta", parameters["fine_delta"]))
+    lines.append(pwl_function("ring_prop_delta", parameters["prop_delta"]))
+    # the diode runs on along its end slopes, past the currents of the sweep
+    lines.append(pwl_function("ring_diode", parameters["diode"], clamp=False))
+    return "\n".join(lines) + "\n"
+
+
+def core_text(text):
+    """pll_core with its divider chain replaced by divider_fitted."""
+    kept, removed, inserted = [], 0, False
+    for line in text.splitlines():
+        if DIVIDER_LINES.match(line):
+            removed += 1
+            if not inserted:
+                kept.append("xdivider   rst fb vdd vss                                  divider_fitted")
+                inserted = True
+            continue
+        fields = line.split()
+        if len(fields) == 4 and fields[0].startswith("cw") and fields[1] in DIVIDER_NODES:
+            continue
+        kept.append(line)
+    if removed != 4:
+        raise TwoRunError(f"pll_core: {removed} divider lines found, 4 expected "
+                          "(two inverter devices and two div2_static)")
+    return "\n".join(kept) + "\n"
+
+
+def settling_deck_text(deck):
+    """The transistor deck with vco and pll_core swapped for the views."""
+    swaps = {os.path.join(transistor.ROOT, "spice", "vco.sp"):
+             [".include fitted_views.sp", f".include {os.path.join(VIEWS, 'ring_fitted.sp')}"],
+             CORE: [f".include {os.path.join(VIEWS, 'divider_fitted.sp')}",
+                    ".include settling_core.sp"]}
+    lines, found = [], 0
+    for line in deck.splitlines():
+        match = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if match and match.group(1) in swaps:
+            lines += swaps[match.group(1)]
+            found += 1
+        else:
+            lines.append(line)
+    if found != 2:
+        raise TwoRunError(f"the loop deck includes {found} of vco.sp and pll_core.sp, 2 expected")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Harness variants
+# ------------------------------------------------------------------------------
+
+def replace_once(text, pattern, replacement, what):
+    text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    if count != 1:
+        raise TwoRunError(f"the harness holds {count} {what}, one expected")
+    return text
+
+
+def record_pump_nodes(text):
+    """Saves and writes v(iprop) and v(pump_en) beside v(vctrl)."""
+    text, count = re.subn(r" v\(vctrl\) ", " v(vctrl) v(iprop) v(pump_en) ", text)
+    if count != 2:
+        raise TwoRunError(f"the harness names v(vctrl) {count} times in its output lines, 2 expected")
+    return text
+
+
+def shift_first_edge(text, shift_ps):
+    """Moves the first rising reference edge by shift_ps and keeps the later
+    edges. The ring starts on that edge (osc_en), so the first feedback edge
+    moves against the reference by the same time."""
+    if not SHIFT_LIMITS_PS[0] <= shift_ps <= SHIFT_LIMITS_PS[1]:
+        raise TwoRunError(f"a first-edge shift of {shift_ps:.1f} ps lies outside "
+                          f"{SHIFT_LIMITS_PS[0]:g} to {SHIFT_LIMITS_PS[1]:g} ps")
+    # The regular edges start one period late and a series source adds the
+    # first high pulse.
+    first = (f"vreffirst  reffirst 0  pwl(0 0 {200 + shift_ps:.3f}p 0 {220 + shift_ps:.3f}p {{vdd}}"
+             f" {{200p+tref/2}} {{vdd}} {{220p+tref/2}} 0)")
+    return replace_once(text, r"^vrefsrc\s+refsrc\s+0\s+pulse\(0 \{vdd\} 200p (.*)$",
+                        "vrefsrc    refsrc   reffirst  pulse(0 {vdd} {200p+tref} \\1\n" + first,
+                        "reference sources")
+
+
+def set_stop(text, stop_ns):
+    return replace_once(text, r"^\.param\s+tstop\s*=.*$", f".param tstop   = {stop_ns:g}n",
+                        "tstop parameters")
+
+
+def start_harness(text, state, shift_ps, stop_ns):
+    """Harness started in lock: vctrl and iprop at the end state of the
+    settling run, and the first rising reference edge moved by shift_ps."""
+    text = set_stop(record_pump_nodes(text), stop_ns)
+    text = replace_once(text, r"^\.ic\s+v\(vctrl\)\s*=.*$",
+                        f".ic v(vctrl)={state['vctrl']:.6f} v(iprop)={state['iprop']:.6f}",
+                        ".ic lines for vctrl")
+    return shift_first_edge(text, shift_ps)
+
+
+def cycles_harness(text, state, shift_ps, stop_ns=CYCLES_STOP_NS):
+    """Harness of the ten-cycle run: started in lock, output gate open."""
+    text = start_harness(text, state, shift_ps, stop_ns)
+    # The controller opens the gate only at Locked, so its out_en drives a
+    # spare node and a bridge holds the gate open from the start.
+    text = replace_once(text, r"^(\+.*\slocked\s+)out_en(\s+pfd_rst.*)$", r"\1out_en_ctrl\2",
+                        "controller out_en outputs")
+    text += ("\n* Output gate held open\n"
+             "aopen      dopen    gate_open\n"
+             ".model gate_open d_pullup\n"
+             "agate      [dopen]  [out_en] ctrl_dac\n")
+    return text
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def limit_step(text, corner_name):
+    """Every run at a corner listed in STEP_PS takes that maximum step."""
+    if corner_name not in STEP_PS:
+        return text
+    return replace_once(text, r"^(\.tran \{tstep\} \{tstop\} 0 )\{tstep\}( uic)$",
+                        f"\\g<1>{STEP_PS[corner_name]:g}p\\2", "transient lines")
+
+
+def run_ngspice(corner, folder, name, deck, harness, codes):
+    harness = limit_step(harness, corner.name)
+    os.makedirs(folder, exist_ok=True)
+    transistor.compile_controller(folder, codes)
+    for file_name, text in (("harness.sp", harness), ("loop.sp", deck),
+                            (".spiceinit", transistor.spiceinit_text())):
+        with open(os.path.join(folder, file_name), "w") as handle:
+            handle.write(text)
+    for stale in ("loop.dat", "run.log"):
+        if os.path.exists(os.path.join(folder, stale)):
+            os.remove(os.path.join(folder, stale))
+    log = os.path.join(folder, "run.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    corner.cpu_seconds += spent
+    corner.cpu_by_run[name] = spent
+    with open(log, errors="replace") as handle:
+        check_log(handle.read(), name)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+    if not os.path.exists(os.path.join(folder, "loop.dat")):
+        raise SimulationError(f"{name}: no loop.dat")
+    return spent
+
+
+def loop_body():
+    with open(os.path.join(transistor.ROOT, "bench", "loop.sp")) as handle:
+        return handle.read()
+
+
+def harness_source():
+    with open(os.path.join(transistor.ROOT, "bench", "loop", "harness.sp")) as handle:
+        return handle.read()
+
+
+def write_views(corner, fitted, folder):
+    """fitted_views.sp and settling_core.sp in a run folder; the view
+    parameters."""
+    os.makedirs(folder, exist_ok=True)
+    prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "i(vvtop)", "v(iprop)"])
+    parameters = view_parameters(fitted, prop)
+    with open(os.path.join(folder, "fitted_views.sp"), "w") as handle:
+        handle.write(views_text(parameters, corner.name))
+    with open(CORE) as handle:
+        core = core_text(handle.read())
+    with open(os.path.join(folder, "settling_core.sp"), "w") as handle:
+        handle.write(core)
+    return parameters
+
+
+def views_deck(corner, legs):
+    deck = settling_deck_text(transistor.deck_text(corner, loop_body()))
+    # the legs of the view start at the preset, as the thermometer does
+    if not deck.endswith("\n.end\n"):
+        raise TwoRunError("the loop deck does not end with .end")
+    return deck[:-len(".end\n")] + f".ic v(xvco.legs)={legs}\n.end\n"
+
+
+def run_start(corner, codes, fitted=None):
+    """The first few nanoseconds of the whole run's start, on transistors or,
+    given the fit, on the views; the first feedback edge's offset (s)."""
+    name = "start_transistors" if fitted is None else "start_views"
+    folder = corner.path(name)
+    if fitted is None:
+        os.makedirs(folder, exist_ok=True)
+        deck = transistor.deck_text(corner, loop_body())
+    else:
+        write_views(corner, fitted, folder)
+        deck = views_deck(corner, codes["legs"])
+    harness = transistor.harness_text(harness_source(), folder, START_STOP_NS)
+    run_ngspice(corner, folder, name, deck, harness, codes)
+    return first_error(folder, corner.vdd)
+
+
+def run_settling(corner, codes, fitted, shift_ps, stop_ns=SETTLING_STOP_NS):
+    folder = corner.path("settling")
+    parameters = write_views(corner, fitted, folder)
+    harness = record_pump_nodes(transistor.harness_text(harness_source(), folder, stop_ns))
+    harness = shift_first_edge(harness, shift_ps)
+    run_ngspice(corner, folder, "settling", views_deck(corner, codes["legs"]), harness, codes)
+    return folder, parameters
+
+
+def run_prediction(corner, codes, fitted, state):
+    """A few cycles on the views from the ten-cycle run's start, for the
+    first feedback edge's offset with the first reference edge unmoved."""
+    folder = corner.path("prediction")
+    write_views(corner, fitted, folder)
+    harness = start_harness(transistor.harness_text(harness_source(), folder), state, 0.0,
+                            PREDICTION_STOP_NS)
+    run_ngspice(corner, folder, "prediction", views_deck(corner, codes["legs"]), harness, codes)
+    return folder
+
+
+def run_cycles(corner, codes, state, shift_ps):
+    folder = corner.path("cycles")
+    os.makedirs(folder, exist_ok=True)
+    deck = transistor.deck_text(corner, loop_body())
+    harness = cycles_harness(transistor.harness_text(harness_source(), folder), state, shift_ps)
+    run_ngspice(corner, folder, "cycles", deck, harness, codes)
+    return folder
+
+
+def first_error(folder, vdd):
+    data = measure.read_wrdata(os.path.join(folder, "loop.dat"), ["v(ref)", "v(fb)"])
+    time = data["time"]
+    reference = measure.crossings(time, data["v(ref)"], 0.5 * vdd, "rise")
+    feedback = measure.crossings(time, data["v(fb)"], 0.5 * vdd, "rise")
+    feedback = feedback[feedback > reference[0]]
+    if feedback.size == 0:
+        raise ValueError("no feedback edge after the first reference edge")
+    return -float(measure.edge_offsets(feedback[:1], reference)[0])
+
+
+# ------------------------------------------------------------------------------
+# Settling run figures
+# ------------------------------------------------------------------------------
+
+THERM_NAMES = [f"v(therm{bit})" for bit in range(31)]
+
+
+def read_run(folder, extra=()):
+    names = ["v(ref)", "v(fb)", "v(vctrl)", "v(iprop)"] + list(extra)
+    return measure.read_wrdata(os.path.join(folder, "loop.dat"), names)
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"fewer than three samples from {start:g} to {stop:g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def settling_figures(data, vdd, fref):
+    """Figures, phase error record and end state of the settling run."""
+    time = data["time"]
+    stop = float(time[-1])
+    reference = measure.crossings(time, data["v(ref)"], 0.5 * vdd, "rise")
+    feedback = measure.crossings(time, data["v(fb)"], 0.5 * vdd, "rise")
+    if reference.size < 3:
+        raise ValueError(f"{reference.size} reference edges in the settling run")
+    # the first edge may be moved, so the record counts from the grid
+    reference[0] = reference[1] - (reference[2] - reference[1])
+    record = transistor.phase_errors(reference, feedback, stop)
+    changes = measure.code_changes(time, [data[name] for name in THERM_NAMES], vdd)
+    legs = int(np.sum(np.array([data[name][-1] for name in THERM_NAMES]) > 0.5 * vdd))
+    period = 1 / fref
+    figures = {"lock_error_ps": measure.lock_error(reference, feedback, CYCLES, stop) * 1e12,
+               "therm_steps": len(changes),
+               "settling_first_error_ps": record[1][0] * 1e12}
+    state = {"legs": legs,
+             "vctrl": window_mean(time, data["v(vctrl)"], stop - period, stop),
+             "iprop": window_mean(time, data["v(iprop)"], stop - period, stop),
+             "first_error": float(record[1][0]),
+             "reference_start": float(reference[0])}
+    return figures, record, state, changes
+
+
+# ------------------------------------------------------------------------------
+# Ten transistor cycles
+# ------------------------------------------------------------------------------
+
+def count_errors(reference, feedback, taps, cycles=CYCLES):
+    """Reference cycles without exactly one feedback edge, and feedback
+    periods without exactly eight ring cycles, over the first cycles
+    reference edges from the first feedback edge on. Each reference edge owns
+    the feedback edges within half a period of it."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    taps = np.asarray(taps, dtype=float)
+    for name, edges in (("reference", reference), ("feedback", feedback), ("tap", taps)):
+        if edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise ValueError(f"{name} edges are too few, not finite or not increasing")
+    period = float(np.median(np.diff(reference)))
+    owners = reference[reference > feedback[0] - 0.5 * period]
+    if owners.size < cycles:
+        raise ValueError(f"{owners.size} reference cycles after the first feedback edge, "
+                         f"{cycles} needed")
+    owners = owners[:cycles]
+    errors = 0
+    for edge in owners:
+        errors += int(np.count_nonzero(np.abs(feedback - edge) < 0.5 * period) != 1)
+    used = feedback[(feedback > owners[0] - 0.5 * period) & (feedback < owners[-1] + 0.5 * period)]
+    if used.size and taps[-1] < used[-1]:
+        raise ValueError("the tap edges end before the last feedback edge")
+    for start, end in zip(used[:-1], used[1:]):
+        errors += int(np.count_nonzero((taps > start) & (taps <= end)) != 8)
+    return errors
+
+
+def correction_signs(time, vctrl, iprop, pump_en, reference, feedback, iprop_slope, vdd,
+                     cycles=CYCLES, smallest=SMALLEST_OFFSET_PS * 1e-12):
+    """Whether the pumps move vctrl and iprop the way that reduces the phase
+    error, from the first reference edge a period after pump_en rises, for
+    as long as the error keeps its sign there (at least three cycles).
+
+    A late feedback edge (positive error) must raise vctrl and draw a net
+    charge out of iprop, which speeds the ring up. The charge of each cycle
+    is the integral of v(iprop) from a quarter period before its reference
+    edge to a quarter after, less the straight line between those two
+    points, divided by the iprop voltage's slope against the current drawn
+    (negative)."""
+    time = np.asarray(time, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if not iprop_slope < 0:
+        raise ValueError(f"an iprop slope of {iprop_slope:g} V/A is not that of a diode")
+    enabled = measure.crossings(time, pump_en, 0.5 * vdd, "rise")
+    if enabled.size == 0:
+        raise ValueError("pump_en never rises")
+    period = float(np.median(np.diff(reference)))
+    edges = reference[(reference > feedback[0] - 0.5 * period)
+                      & (reference >= enabled[0] + period)][:cycles + 1]
+    if edges.size < 4:
+        raise ValueError(f"{edges.size} reference edges once the pumps run, at least 4 needed")
+    errors = measure.edge_offsets(edges, feedback)
+    first = float(errors[0])
+    if abs(first) < smallest:
+        raise ValueError(f"a first error of {first * 1e12:.1f} ps is too small to show a sign")
+    same = np.sign(errors) == np.sign(first)
+    held = int(np.argmin(same)) if not np.all(same) else min(edges.size - 1, cycles)
+    if held < 3:
+        raise ValueError(f"the error keeps its sign for {held} cycles, at least 3 needed")
+    quarter = 0.25 * period
+    before = np.interp([edges[0] - quarter, edges[held] - quarter], time, vctrl)
+    charge = 0.0
+    for edge in edges[:held]:
+        start, stop = edge - quarter, edge + quarter
+        inside = (time >= start) & (time <= stop)
+        ends = np.interp([start, stop], time, iprop)
+        line = ends[0] + (ends[1] - ends[0]) * (time[inside] - start) / (stop - start)
+        charge += np.trapezoid(iprop[inside] - line, time[inside]) / iprop_slope
+    vctrl_change = float(before[1] - before[0])
+    wrong = int(np.sign(vctrl_change) != np.sign(first)) + int(np.sign(charge) != np.sign(first))
+    return {"first_error": first, "last_error": float(errors[held - 1]), "cycles": held,
+            "vctrl_change": vctrl_change, "prop_charge": float(charge), "sign_errors": wrong}
+
+
+def cycles_figures(data, vdd, fref, iprop_slope):
+    time = data["time"]
+    stop = float(time[-1])
+    level = 0.5 * vdd
+    reference = measure.crossings(time, data["v(ref)"], level, "rise")
+    feedback = measure.crossings(time, data["v(fb)"], level, "rise")
+    feedback = feedback[feedback > reference[0]]
+    taps = measure.crossings(time, data["v(xvco.tapi)"], level, "rise")
+    reference = reference[reference <= stop - 0.5 / fref]
+    figures = {"count_errors": count_errors(reference, feedback, taps)}
+    signs = correction_signs(time, data["v(vctrl)"], data["v(iprop)"], data["v(pump_en)"],
+                             reference, feedback, iprop_slope, vdd)
+    figures.update({"sign_errors": signs["sign_errors"],
+                    "cycles_first_error_ps": signs["first_error"] * 1e12,
+                    "cycles_last_error_ps": signs["last_error"] * 1e12,
+                    "cycles_sign_window": signs["cycles"],
+                    "cycles_vctrl_change_mv": signs["vctrl_change"] * 1e3,
+                    "cycles_prop_charge_fc": signs["prop_charge"] * 1e15})
+    window = stop - SPUR_CYCLES / fref
+    opened = measure.high_since(time, data["v(out_en)"], level)
+    if opened > window:
+        raise ValueError(f"out_en rose at {opened * 1e9:.2f} ns, inside the spur window")
+    edges = measure.crossings(time, data["v(clki)"], level, "rise")
+    figures["spur_dbc"] = measure.reference_spur(edges[edges >= window], fref)
+    figures["power_mw"] = measure.average_power(time, data["i(vdd)"], vdd, window, stop) * 1e3
+    return figures

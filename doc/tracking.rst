@@ -1,0 +1,236 @@
+.. ----------------------------------------------------------------------------
+.. tracking.rst: tracking window and leg ramp datasheet
+.. ----------------------------------------------------------------------------
+
+Tracking window and leg ramp
+============================
+
+1. Design
+---------
+
+Two auto-zeroed comparators (comparator) sample vctrl at each rising
+reference edge, the high one against vhigh and the low one against vlow of
+the thresholds ladder. The ladder is made of ideal resistors, spread by rfac,
+with taps at 0.70 vdd (vhigh), 0.475 vdd (vmid) and 0.25 vdd (vlow), so the
+window between the taps is 0.45 vdd at every corner. When vctrl leaves the
+window the tracking logic (ctrl_track) adds or removes one thermometer leg,
+and the loop then pulls vctrl back by the shift that one leg causes, which
+is the leg's frequency step divided by the fine gain K_VV.
+
+The tracking has hysteresis only while that shift is smaller than the window
+between the two trip points. A window of less than one shift would make the
+code hunt between two legs, so the window must hold at least 1.5 legs at
+every corner with the comparators' offsets taken off.
+
+Once the loop has locked, ramp is high and each leg's current passes through
+the 10 MΩ and 100 fF filter in ring_tail (about 1 µs at tt), so the ring's
+frequency moves exponentially towards the new leg. The integral path
+follows the ramp with a phase error of about R·N/K_I for a ramp rate R, so
+the filter bounds the output phase step of a leg. The limit is 0.06 UI, one
+UI being a period at 3.2 GHz.
+
+2. Window bench
+---------------
+
+2.1 Method
+~~~~~~~~~~
+
+The window bench (python3 bench/window/run.py, a command bench with the
+oscillator's cells and both comparator cells) runs at tt, ss and ff. It
+takes the band, legs and pump code of its corner from the loop's preset
+table (bench/loop/presets.csv). A corner without a row takes the tt row and
+the bench prints a note saying so.
+
+The vctrl shift of one leg is measured on the whole oscillator (spice/vco.sp
+with bias_cgm) at the preset band and legs, with ramp low. One transient
+steps vctrl from vmid to vmid + 30 mV and vmid − 30 mV, then adds one leg
+at vmid. Each level's frequency is taken from an even number of I tap
+periods after it has settled. The fine gain is the slope between the two
+outer levels of vctrl, the leg step is the change from the first level to
+the last, and their ratio is the shift.
+
+The comparators run in one deck of 22 windows: a nominal window, a check
+window and one window for each of the 20 seeds (1 to 20). Each window has
+its own ladder, its own two-inverter reference buffer from a 400 MHz edge
+with 20 ps slopes, a logic inverter on each comparator output, and a
+vctrl node for each comparator held on 2.5 pF through 20 Ω, which settles
+a step within 0.5 ns. The comparators zero and decide exactly as in the
+loop. Every transistor instance of both comparators gets a threshold
+offset through the BSIM-CMG instance parameter delvtrand, drawn from a
+normal distribution with a sigma of 15 mV / √(nfin · l / 20 nm), in the
+netlist's device order. The high comparator of seed s draws from the
+generator seeded with s and the low one from s + 1000 (numpy default_rng).
+The ladder has no transistors.
+
+Each comparator's input is searched by successive approximation, one
+decision a reference cycle, starting at its nominal tap and moving by 8,
+4, 2, 1 and 0.5 mV, so that six decisions place the trip point within
+±0.25 mV over a range of ±15.75 mV. The deck takes its operating point with
+the reference low, so the comparators start zeroed. Each decision is read
+2 ns after its edge and the next level is applied then, while both
+comparators zero. The decision kept is the output just before the next
+edge, which the controller would sample, and a decision that changed after
+the read is counted and printed. A trip that lies outside the searched
+range fails the bench.
+
+A comparator's trip is taken midway between the lowest level it decided
+above its threshold and the highest level below that which it decided
+below. For each seed the effective window is vhigh − vlow, from the ladder
+taps in the run, less the magnitudes of both comparators' trip offsets, so
+that each offset is taken with the sign that narrows the window. The bench
+prints the narrowest window over the seeds, in legs.
+
+The check window puts 100 mV of delvtrand on the first zeroing nmos (Nz1n)
+of both comparators, a device whose shift the zeroing does not cancel,
+because it changes the charge that the switch leaves on the first stage.
+A device that the offset did not reach would repeat the nominal decisions
+exactly, so the bench fails unless both trips move from the nominal
+window's by at least one step of the search (0.5 mV).
+
+2.2 Figures
+~~~~~~~~~~~
+
+The bench prints the figures below.
+
+=========================  ====================================================
+Figure                     Definition
+=========================  ====================================================
+window_steps               narrowest effective window over the 20 seeds, in legs
+nominal_steps              window of the nominal comparators, in legs
+leg_shift_mv               vctrl shift of one leg at vmid
+fine_gain_mhz_per_v        K_VV at vmid, from vmid ± 30 mV
+leg_step_mhz               frequency step of the leg above the preset
+cpu_s                      CPU time of the bench's ngspice runs
+=========================  ====================================================
+
+Its other lines give the preset codes, the ring frequency at vmid, each
+seed's trip offsets and window, the worst seed, and the check window's
+trip shifts.
+
+3. Ramp bench
+-------------
+
+A whole microsecond of the closed loop on transistors would take about two
+hours of CPU, so the ramp bench (python3 bench/ramp/run.py) runs three
+shorter parts at its corner and the preset codes:
+
+1. the whole oscillator on transistors, the same four levels as the window
+   bench, which give K_VV, the leg step and the ring's mean vtop,
+2. the tail (ring_tail) alone on transistors with vtop held at that vtop,
+   ramp high throughout, the proportional pump (cp_prop) on its iprop and
+   the integral pump (cp_int) into a source at vmid. The pumps are switched
+   on in turn, then one leg is switched on and the run goes on for six
+   filter time constants (6 µs at tt), after which ramp falls so that the
+   leg's final current is reached at once,
+3. the linear loop of the closed-loop datasheet (Closed loop, Section 1),
+   with the detector and pumps taken as their averages over a reference
+   cycle, driven by the ring frequency that the tail's current gives
+   through the ramp.
+
+The tail's current through the ramp is turned into frequency with the leg
+step of part 1, scaled by the share of the leg's current reached at each
+time. The proportional kick Δf_kick is the tail's current change with the
+proportional pump on, turned into frequency with the same scale. K_I is
+K_VV · I_I / C_I with the mean of the integral pump's up and down currents
+and C_I = 2.5 pF · cfac. The figure is therefore the loop model's response
+to a ring frequency trajectory measured on transistors, and not a closed
+loop on transistors. The current-to-frequency scale is linear, which holds
+within a few per cent over the 0.8% frequency change of a leg and is
+coarser for the proportional kick.
+
+The bench prints the figures below.
+
+=========================  ====================================================
+Figure                     Definition
+=========================  ====================================================
+ramp_phase_ui              largest output phase error while the leg ramps, in
+                           output periods
+unramped_phase_ui          the same for the leg switched at once
+ramp_rise_us               10% to 90% time of the leg's current, ramp high
+leg_step_mhz               frequency step of the leg above the preset
+fine_gain_mhz_per_v        K_VV at vmid
+kick_mhz                   Δf_kick at the preset pump code
+integral_pump_ua           I_I at the preset pump code
+natural_mhz                natural frequency of the loop
+damping                    damping of the loop
+cpu_s                      CPU time of the bench's ngspice runs
+=========================  ====================================================
+
+4. Results
+----------
+
+The window bench was run with signoff sim window at each corner in the
+working tree at commit cb9caf0, on the schematic netlists. The table gives
+its figures. CPU times are those of the bench's ngspice runs, on a machine
+shared by other runs.
+
+=========================  ===========  ===========  ===========
+Figure                     tt           ss           ff
+=========================  ===========  ===========  ===========
+Preset band, legs, pump    4, 18, 2     7, 18, 3     4, 8, 1
+Ring at vmid (GHz)         3.164        3.168        3.145
+fine_gain_mhz_per_v        199.9        148.7        302.7
+leg_step_mhz               23.80        16.51        35.16
+leg_shift_mv               119.1        111.1        116.1
+Nominal window (mV)        312.4        296.3        327.1
+nominal_steps              2.623        2.668        2.816
+Worst seed                 1            11           8
+Worst window (mV)          311.4        294.8        324.6
+window_steps               2.615        2.654        2.795
+cpu_s                      725          772          776
+=========================  ===========  ===========  ===========
+
+Every trip offset over the 20 seeds lies within 4.2 mV of its tap, and
+the nominal comparators' own offsets are under 2.2 mV, so the window is set
+by the ladder and the leg shift, and the comparators take at most 0.06 legs
+from it. The row's 1.5 legs is met with a margin of more than one leg at
+every corner.
+
+The ramp bench was run with signoff sim ramp at each corner in the same
+working tree, on the schematic netlists. The table gives its figures.
+
+=========================  ===========  ===========  ===========
+Figure                     tt           ss           ff
+=========================  ===========  ===========  ===========
+ramp_phase_ui              0.0450       0.0335       0.0643
+unramped_phase_ui          0.420        0.335        0.550
+ramp_rise_us               2.55         3.71         1.59
+leg_step_mhz               23.80        16.51        35.16
+kick_mhz                   338          305          356
+integral_pump_ua           40.98        42.74        35.76
+natural_mhz                3.22         2.59         4.14
+damping                    1.04         1.17         0.86
+cpu_s                      211          289          186
+=========================  ===========  ===========  ===========
+
+At tt the largest phase error, 0.045 UI, comes 247 ns into the ramp, when
+the loop has taken up the ramp's first and steepest part. A leg switched at
+once would move the output phase by 0.42 UI, about nine times as much. The
+row is judged at tt alone.
+
+At ff the figure is 0.064 UI, over the 0.06 UI that holds at tt. The
+filter's time constant scales with rfac · cfac (0.64 at ff), so the leg
+ramps in 1.59 µs from 10% to 90%, while the leg step is 35 MHz against
+24 MHz at tt. The loop's higher K_I at ff does not make up for both. A
+ramp resistor of about 12 MΩ would bring ff under 0.06 UI if the error
+scales with the ramp rate, and that change to ring_tail is not made here,
+since it also moves the ramp resistor's noise.
+
+5. Limitations
+--------------
+
+The window bench takes about 12 minutes of CPU a corner, twice the 6
+minutes planned for it. About three quarters of it is the comparator deck,
+44 comparators through six decisions at the 2 ps step that the device
+models need (design failure note "Comparator decks stop above a 2 ps
+step"), and the rest is the 17.5 ns oscillator run.
+
+The fine gain is the slope over vmid ± 30 mV. It changes across the window
+(the ring bench gives 187 MHz/V at tt from vlow to vhigh), so the shift of
+a leg taken at vhigh or vlow can differ from the one used here by the same
+share.
+
+The ramp figure is the loop model's response to a ring frequency
+trajectory measured on transistors, and not a closed loop on transistors
+through the ramp. The current-to-frequency scale is linear, and the tail
+runs with vtop held by a source rather than loaded by the ring.

@@ -1,0 +1,222 @@
+# ------------------------------------------------------------------------------
+# test_steps_pulses.py: known-answer tests of the steps bench measurements
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES.parents[1] / "bench" / "steps"))
+
+import pulses  # noqa: E402
+import replay  # noqa: E402
+
+VDD = 0.7
+PS = 1e-12
+NS = 1e-9
+
+
+def waveform(edges, start, stop, first_level=0.0, slew=10 * PS, step=1 * PS):
+    """Clock sampled every step, toggling at each edge with a linear slew."""
+    time = np.arange(start, stop, step)
+    value = np.full(len(time), first_level)
+    level = first_level
+    for edge in edges:
+        target = VDD - level
+        ramp = np.clip((time - (edge - slew / 2)) / slew, 0.0, 1.0)
+        value = np.where(time >= edge - slew / 2, level + (target - level) * ramp, value)
+        level = target
+    return time, value
+
+
+def clock(period, duty, count, start=0.0):
+    edges = []
+    for k in range(count):
+        edges += [start + k * period, start + k * period + duty * period]
+    return edges
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def test_edges_known_times():
+    edges = clock(300 * PS, 0.4, 6, start=100 * PS)
+    time, value = waveform(edges, 0.0, 2 * NS)
+    found, directions, partial = pulses.clock_edges(time, value, VDD)
+    assert np.allclose(found, edges, atol=0.2 * PS)
+    assert list(directions) == [1, -1] * 6
+    assert partial == 0
+
+
+def test_partial_pulse_counted_not_edge():
+    time = np.arange(0, 1 * NS, 1 * PS)
+    value = np.where((time > 300 * PS) & (time < 340 * PS), 0.6 * VDD, 0.0)
+    found, _, partial = pulses.clock_edges(time, value, VDD)
+    assert len(found) == 0
+    assert partial == 1
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "short", "shape"])
+def test_edges_garbled_input_fails(garble):
+    time, value = waveform(clock(300 * PS, 0.5, 4, 100 * PS), 0.0, 1.5 * NS)
+    if garble == "nan":
+        value[100] = np.nan
+    elif garble == "backwards":
+        time[200], time[201] = time[201], time[200]
+    elif garble == "short":
+        time, value = time[:2], value[:2]
+    else:
+        value = value[:-1]
+    with pytest.raises(pulses.MeasurementError):
+        pulses.clock_edges(time, value, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Narrowest pulse
+# ------------------------------------------------------------------------------
+
+def test_duty_known_answer():
+    edges = clock(300 * PS, 0.4, 10)
+    share, _, direction = pulses.narrowest_pulse(edges, [1, -1] * 10, 0.0, 3 * NS)
+    assert share == pytest.approx(40.0, abs=1e-6)
+    assert direction == 1
+
+
+def test_pulse_against_mean_of_periods_around_it():
+    # periods change from 300 to 200 ps across the pulse from 300 to 400 ps
+    edges = np.array([0, 150, 300, 400, 500, 600, 700, 800]) * PS
+    share, time, direction = pulses.narrowest_pulse(edges, [1, -1] * 4, 0.0, 1 * NS)
+    assert share == pytest.approx(100.0 * 100 / 225, abs=1e-6)
+    assert time == pytest.approx(300 * PS)
+    assert direction == 1
+
+
+@pytest.mark.parametrize("order", ["narrow_first", "narrow_last"])
+def test_narrowest_in_both_orders(order):
+    edges = list(clock(300 * PS, 0.5, 12))
+    directions = [1, -1] * 12
+    narrow, wide = 3, 17
+    if order == "narrow_last":
+        narrow, wide = wide, narrow
+    edges[narrow] -= 30 * PS
+    edges[wide] -= 15 * PS
+    share, time, _ = pulses.narrowest_pulse(edges, directions, 0.0, 4 * NS)
+    # the shortened pulse ends 30 ps early, so one period around it is 270 ps
+    assert share == pytest.approx(100.0 * 120 / 285, abs=1e-6)
+    assert time == pytest.approx(edges[narrow - 1])
+
+
+def test_gated_span_is_not_a_pulse():
+    first = clock(300 * PS, 0.5, 5)
+    second = clock(300 * PS, 0.45, 5, start=5 * NS)
+    edges = first + second
+    share, time, _ = pulses.narrowest_pulse(edges, [1, -1] * 10, 0.0, 7 * NS)
+    assert share == pytest.approx(45.0, abs=1e-6)
+    assert time >= 5 * NS
+
+
+def test_gated_at_start_judges_first_pulse():
+    edges = [2 * NS, 2 * NS + 100 * PS] + clock(300 * PS, 0.5, 5, start=2 * NS + 300 * PS)
+    share, time, _ = pulses.narrowest_pulse(edges, [1, -1] * 6, 0.0, 4 * NS)
+    assert share == pytest.approx(100.0 / 3, abs=1e-6)
+    assert time == pytest.approx(2 * NS)
+
+
+def test_stuck_high_fails():
+    edges = clock(300 * PS, 0.5, 4) + [3 * NS, 6 * NS]
+    with pytest.raises(pulses.MeasurementError):
+        pulses.narrowest_pulse(edges, [1, -1] * 5, 0.0, 7 * NS)
+
+
+@pytest.mark.parametrize("garble", ["repeat", "backwards", "few", "nan", "outside"])
+def test_pulse_garbled_edges_fail(garble):
+    edges = np.array(clock(300 * PS, 0.5, 6))
+    directions = np.array([1, -1] * 6)
+    stop = 2 * NS
+    if garble == "repeat":
+        directions[4] = directions[3]
+    elif garble == "backwards":
+        edges[5], edges[6] = edges[6], edges[5]
+    elif garble == "few":
+        edges, directions = edges[:3], directions[:3]
+    elif garble == "nan":
+        edges[2] = np.nan
+    else:
+        stop = 1 * NS
+    with pytest.raises(pulses.MeasurementError):
+        pulses.narrowest_pulse(edges, directions, 0.0, stop)
+
+
+@pytest.mark.parametrize("results", [[(47.1, "clki"), (48.3, "clkq")], [(48.3, "clkq"), (47.1, "clki")]])
+def test_worst_in_both_orders(results):
+    assert pulses.worst(results) == (47.1, "clki")
+    assert pulses.worst(share for share, _ in results) == 47.1
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(pulses.MeasurementError):
+        pulses.worst([])
+
+
+# ------------------------------------------------------------------------------
+# Restart
+# ------------------------------------------------------------------------------
+
+def ring_start(enable, first_rise, slow, period, count):
+    rises = [first_rise, first_rise + slow]
+    while len(rises) < count:
+        rises.append(rises[-1] + period)
+    edges = []
+    for rise in rises:
+        edges += [rise, rise + period / 2]
+    return np.array(edges), np.array([1, -1] * len(rises))
+
+
+def test_restart_known_answer():
+    edges, directions = ring_start(1 * NS, 1.6 * NS, 500 * PS, 250 * PS, 20)
+    delay, frequency = pulses.restart_time(edges, directions, 1 * NS, 8 * NS)
+    assert delay == pytest.approx(1.1 * NS, abs=1 * PS)
+    assert frequency == pytest.approx(4e9, rel=1e-9)
+
+
+def test_restart_without_oscillation_fails():
+    edges, directions = ring_start(1 * NS, 1.6 * NS, 500 * PS, 250 * PS, 4)
+    with pytest.raises(pulses.MeasurementError):
+        pulses.restart_time(edges, directions, 1 * NS, 8 * NS)
+
+
+def test_restart_unsettled_fails():
+    rises = 1 * NS + np.cumsum(np.linspace(400, 250, 16) * PS)
+    edges = np.ravel(np.column_stack([rises, rises + 100 * PS]))
+    with pytest.raises(pulses.MeasurementError):
+        pulses.restart_time(edges, [1, -1] * 16, 1 * NS, 8 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Recordings
+# ------------------------------------------------------------------------------
+
+def test_record_windows():
+    rows = replay.read_record(CASES / "steps_record.txt")
+    assert replay.band_step_window(rows) == (1009000, 1010000)
+    assert replay.thermometer_window(rows) == (1115000, 1519000)
+    assert replay.standby_windows(rows) == (3193000, 5281000, 5295000, 5297000)
+
+
+def test_cut_shortens_long_waits_only():
+    rows = replay.read_record(CASES / "steps_record.txt")
+    initial, events, stop = replay.cut(rows, 3192000, 3290000, 3000, 1000)
+    assert initial["osc_en"] == 0
+    assert [bench for bench, _, _ in events] == [2000, 5000, 8000]
+    assert stop == 8000 + 3290000 - 3277000
+
+
+@pytest.mark.parametrize("name", ["steps_record_unknown.txt", "steps_record_backwards.txt",
+                                  "steps_record_therm.txt", "steps_record_missing.txt"])
+def test_record_garbled_fails(name):
+    with pytest.raises(replay.RecordError):
+        replay.read_record(CASES / name)

@@ -59,9 +59,11 @@ The results below come from the CI run of commit b6e218b (.ci/run on a clean clo
 
 ## 3. Status
 
-Every leaf block is drawn on transistors. The controller holds the whole sequence of the plan (band search, gain calibration, tracking, Locked, standby, loss of reference and the bring-up register) and runs in the closed transistor loop through d_cosim, where the converters' output gate now opens at the first Locked. The loop model (model/) wires real-number block models around the controller's own RTL in Icarus, and the model bench fits it at each corner from block simulations of the schematic netlists. The loop bench runs the same fit, then the whole loop on transistors, and compares the model's settling with the transistors' from the same start. The noise budget (model/noise_budget.py) estimates the random jitter from kick sensitivities and device noise. The logic bench closes the controller's loops around the model in 20 cases.
+Every leaf block is drawn on transistors. The controller holds the whole sequence of the plan (band search, gain calibration, tracking, Locked, standby, loss of reference and the bring-up register) and runs in the closed transistor loop through d_cosim, where the converters' output gate opens at the first Locked. The loop model (model/) wires real-number block models around the controller's own RTL in Icarus, and the model bench fits it at each corner from block simulations of the schematic netlists. The noise budget (model/noise_budget.py) estimates the random jitter from kick sensitivities and device noise. The logic bench closes the controller's loops around the model in 20 cases.
 
-The jitter estimate (6.3 ps at tt, 4.3 at ss and 9.95 at ff) is over the specification's 4 ps. A ring tail redesigned for noise gave 2.25 to 2.65 ps, but the closed loop on transistors at tt did not lock with it, so it was taken out and the jitter row stays open (doc/noise.rst, Section 4). The loop locks on transistors at tt alone, and the closed loop on transistors takes longer than the 30 minutes of CPU per corner that the specification allows. The quadrature and steps benches and the controller's OpenROAD flow are not built yet. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
+Each corner's closed loop starts from its own codes (bench/loop/presets.csv, the codes that the band search and the gain calibration choose there). The loop bench runs the block fit, then the specification's two-run form: a settling run with the oscillator and dividers as views fitted at the corner, compared with the model, and ten reference cycles on transistors started in lock, which check the count and the sign of the correction. The whole transistor loop, about 40 minutes of CPU a corner, stays the make target loop-whole. The quadrature bench (20 mismatch seeds), the steps bench (code steps, standby and restarts), the comparator window bench (20 seeds) and the leg ramp bench run at every corner. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives outside CI (doc/crossings.rst).
+
+The rows still open are these. The jitter estimate (6.3 ps at tt, 4.3 at ss and 9.95 at ff) is over the specification's 4 ps (doc/noise.rst, Section 4). At ss the settling run of the two-run form does not settle within its 300 ns, although the whole transistor run at ss locks, so lock_corners and model_agreement are open there. Every run of the loop at ff uses a 3 ps step, because the cause of the stop at the 6 ps step is not found. A ramped leg moves the phase by 0.064 UI at ff, over the 0.06 UI of its project row. The fixed-code drift misses at the crossings of resistor and transistor corners, and the controller's OpenROAD flow is not built yet. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
 
 ## 4. Use
 
@@ -71,6 +73,8 @@ Two commands set up and exercise a fresh machine from the repository's root:
 make            # netlists, the typical-corner closed loop, then the tuning-curve and lock-transient plots
 make test       # unit tests of the measurement, fitting and noise code, and the logic benches
 make model      # the model bench at CORNER (block fits, loop model, noise budget)
+make loop-whole CORNER=ss   # the whole transistor loop at a corner, about 40 minutes of CPU
+make crossings  # every block bench once at the corner crossings, outside CI (about 95 minutes with CROSSINGS_JOBS=2)
 ```
 
 The project needs these tools on the PATH: xschem, ngspice (with XSPICE, OSDI and d_cosim), Icarus Verilog, Yosys, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/devon_quad.toml` judges every row of the specification at the tt, ss and ff corners. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
@@ -89,4 +93,4 @@ The table below lists where each part lives.
 | tools/ | measurement and plotting scripts |
 | tests/ | pytest tests, with their inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | datasheet sections (ring.rst, clock_path.rst, controller.rst, logic_bench.rst, model.rst, loop.rst, noise.rst), the design review table, design failure notes (doc/failures) and plots |
+| doc/ | datasheet sections (ring.rst, clock_path.rst, quadrature.rst, controller.rst, logic_bench.rst, model.rst, loop.rst, tracking.rst, noise.rst, crossings.rst), the design review table, design failure notes (doc/failures) and plots |
