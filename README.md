@@ -26,36 +26,43 @@ The loop is shown below with its leaf cells in brackets.
 
 <!-- results begin -->
 
-The results below come from the CI run of commit b6e218b (.ci/run on a clean clone, signoff run at tt, ss and ff), which wrote build/signoff/devon_quad/spec/table.md, whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`. Figures come from the schematic netlists, with no layout extracted.
+The results below come from the CI run of commit e97f02d (.ci/run on a clean clone, signoff run at tt, ss and ff, 70 minutes of wall time on 8 cores), which wrote build/signoff/devon_quad/spec/table.md, whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Figures come from the schematic netlists, with no layout extracted.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached, lowest band | at most 2 | 1.4621 | GHz | ff | 1.2564 | 1.4621 | met on the schematic |
-| highest frequency reached, highest band | at least 4 | 4.3837 | GHz | ss | 4.3837 | 6.3727 | met on the schematic |
-| least overlap of adjacent bands, share of the lower band | at least 10 | 42.122 | % | ss | 42.122 | 51.542 | met on the schematic |
-| quadrature error at 3.2 GHz, worst of the fixed-seed mismatch run, untrimmed | at most 3 |  | deg |  |  |  | not measured |
-| narrowest output pulse across code steps and standby entry and exit, share of the period | at least 45 |  | % |  |  |  | not measured |
-| largest reference-to-feedback edge offset, last ten reference cycles, typical corner | at most 20 | 3.44 | ps | tt | 3.44 | 3.44 | met on the schematic |
-| largest reference-to-feedback edge offset, last ten reference cycles | at most 20 |  | ps |  |  |  | not measured |
-| reference spur at 3.2 GHz | at most -35 |  | dBc |  |  |  | not measured |
-| supply power at 3.2 GHz, locked | at most 20 | 0.831 | mW | tt | 0.831 | 0.831 | met on the schematic |
+| lowest frequency reached, lowest band | at most 2 | 1.4621 | GHz | ff | 1.2563 | 1.4621 | met on the schematic |
+| highest frequency reached, highest band | at least 4 | 4.3833 | GHz | ss | 4.3833 | 6.3727 | met on the schematic |
+| least overlap of adjacent bands, share of the lower band | at least 10 | 42.137 | % | ss | 42.137 | 51.533 | met on the schematic |
+| quadrature error at 3.2 GHz, worst of the fixed-seed mismatch run, untrimmed | at most 3 | 1.7486 | deg | ss | 1.1932 | 1.7486 | met on the schematic |
+| narrowest output pulse across code steps and standby entry and exit, share of the period | at least 45 | 47.08 | % | ss | 47.08 | 48.04 | met on the schematic |
+| largest reference-to-feedback edge offset, last ten reference cycles, typical corner | at most 20 | 13.562 | ps | tt | 13.562 | 13.562 | met on the schematic |
+| largest reference-to-feedback edge offset, last ten reference cycles | at most 20 | 28.787 | ps | ss | 0.45948 | 28.787 | missed on the schematic |
+| reference spur at 3.2 GHz | at most -35 | -36.518 | dBc | ff | -54.797 | -36.518 | met on the schematic |
+| supply power at 3.2 GHz, locked | at most 20 | 0.86723 | mW | tt | 0.86723 | 0.86723 | met on the schematic |
 | model against transistors, settling of a reference phase step | at most 20 |  | % |  |  |  | not measured |
-| relock from standby, worst reference phase error | at most 600 |  | ns |  |  |  | not measured |
-| cold lock including band search, worst reference | at most 20 |  | us |  |  |  | not measured |
-| least closed-loop bandwidth, references 250 to 500 MHz | at least 5 |  | MHz |  |  |  | not measured |
-| greatest closed-loop bandwidth, references 250 to 500 MHz | at most 12 |  | MHz |  |  |  | not measured |
-| closed-loop peaking, references 250 to 500 MHz | at most 2 |  | dB |  |  |  | not measured |
-| integrated rms jitter 100 kHz to 200 MHz at 3.2 GHz, from device noise | at most 4 |  | ps |  |  |  | not measured |
-| integrated rms jitter, stretch | at most 3 |  | ps |  |  |  | not measured (stretch) |
-| failed checks of the self-checking bench around the model, other than listed misses | at most 0 |  |  |  |  |  | not measured |
+| relock from standby, worst reference phase error | at most 600 | 435 | ns | ff | 403 | 435 | met on the schematic |
+| cold lock including band search, worst reference | at most 20 | 9.4132 | us | ff | 7.4012 | 9.4132 | met on the schematic |
+| least closed-loop bandwidth, references 250 to 500 MHz | at least 5 | 7.5374 | MHz | ss | 7.5374 | 7.8321 | met on the schematic |
+| greatest closed-loop bandwidth, references 250 to 500 MHz | at most 12 | 9.2928 | MHz | ff | 8.8921 | 9.2928 | met on the schematic |
+| closed-loop peaking, references 250 to 500 MHz | at most 2 | 1.8726 | dB | ff | 0.71824 | 1.8726 | met on the schematic |
+| integrated rms jitter 100 kHz to 200 MHz at 3.2 GHz, from device noise | at most 4 | 9.953 | ps | ff | 4.4383 | 9.953 | missed on the schematic |
+| integrated rms jitter, stretch | at most 3 | 9.953 | ps | ff | 4.4383 | 9.953 | missed on the schematic (stretch) |
+| failed checks of the self-checking bench around the model, other than listed misses | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | on-chip variation derate applied in the flow | at least 5 |  | % |  |  |  | not measured |
 | violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | thermometer steps taken by the tracking logic in the closed-loop run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.6145 |  | tt | 2.6145 | 2.7945 | met on the schematic |
+| largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.06426 |  | ff | 0.03346 | 0.06426 | missed on the schematic |
+| reference cycles without one feedback edge, or feedback periods without eight ring cycles, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| pump moves of vctrl or iprop against a known phase offset, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| slowest ring restart to a settled period, from discharged nodes, equal outputs and the shortest standby | at most 20 | 1.679 | ns | ss | 0.9167 | 1.679 | met on the schematic |
 
 <!-- results end -->
+
+The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists, and the model agreement compares that run with the loop model. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in lock. The relock, cold lock, bandwidth, peaking and jitter rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. At ff every closed-loop run uses a 3 ps step (signoff/pending, output_gate_ff). The faults check caught all three planted faults in this run. Of the 70 minutes, the benches at the three corners took 41 and the faults 20; the loop bench at ff (about 29 minutes of CPU with its 3 ps step) is the longest single run, and the quadrature fault reruns its bench at every corner.
 
 ## 3. Status
 
