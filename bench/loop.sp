@@ -31,7 +31,7 @@ cw1        mid vss {cwire*cfac}
 .ic v(xcore.xbias.nr)  = {preset(0.235, 0.252, 0.198)}
 .ic v(xcore.xbias.sx)  = {preset(0.015, 0.013, 0.023)}
 .ic v(xcore.xbias.nbd) = {preset(0.369, 0.373, 0.358)}
-.ic v(xcore.xbias.pbd) = {preset(0.288, 0.254, 0.330)}
-.ic v(pbias)           = {preset(0.288, 0.254, 0.330)}
+.ic v(xcore.xbias.pbd) = {preset(0.288, 0.2537, 0.330)}
+.ic v(pbias)           = {preset(0.288, 0.2538, 0.330)}
 .ic v(xcore.nbias)     = {preset(0.369, 0.373, 0.358)}
 .end

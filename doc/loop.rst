@@ -425,9 +425,8 @@ the run. The bench still exits non-zero at ss, because the loop model from
 the same start (the model bench's fit at ss) does not settle within the
 run. Its error swings from 92.5 ps to -97 ps by 60 ns and is still -31 ps
 at 300 ns, so no band settling time and no settling_mismatch_pct exist.
-The model's tail is swept at band 4 and carried to the other bands by one
-gain per band, while the search and the run are at band 7 at ss, which is
-the first place to look for the difference. The ss transistor run is a
+The cause was the block fit, which put the ring 0.57% fast at the ss
+operating point (Section 8.6). The ss transistor run is a
 single ngspice process on a shared machine, so its elapsed time bounds its
 CPU time, and the block fit took about 3.5 minutes there.
 
@@ -675,3 +674,39 @@ Section 7.3), because the window still holds the correction of a 45 to
 77 ps error. A cycles run started with a smaller offset, or a separate one
 held in lock, would give a fairer figure. At ff the whole bench takes
 28.8 minutes of CPU, close to the 30 that the specification allows.
+
+8.6 Fit at the loop's operating point
+-------------------------------------
+
+The ss miss above came from the block fit. At band 7, 19 legs and vctrl
+0.4746 V it gave 3.2182 GHz, while the ring in the whole transistor loop ran
+at about 3.2000 GHz, so the views and the model needed vctrl about 113 mV
+lower than the transistors. The fit now sweeps the tail at the corner's
+preset band with vtop loaded as the ring loads it, and runs the ring fit
+with the loop deck's cshunt and step. The design failure note on the loop
+model beside the ss run gives the parts of the offset. The table below
+gives the loop bench after the change, from signoff sim runs of the loop
+bench on the schematic netlists in a clone of the tree with the change
+(folders /tmp/h9/repo/build/signoff/devon_quad.sim.loop_tt, loop_ss and
+loop_ff).
+
+================================  ===============  ===============  ===============
+Figure                            tt               ss               ff
+================================  ===============  ===============  ===============
+lock_error_ps (settling run)      10.86            8.21             0.46
+settling_mismatch_pct             13.25            522.5            11.61
+Band settling, run / model (ns)   214.5 / 242.9    33.2 / 206.7     145.3 / 162.1
+count_errors / sign_errors        0 / 0            0 / 0            0 / 0
+spur_dbc (cycles run)             -46.9            -54.2            -37.1
+power_mw (cycles run)             0.867            0.801            0.856
+CPU of the bench                  1010 s           912 s            1739 s
+================================  ===============  ===============  ===============
+
+The settling run at ss now settles in 33.2 ns and locks, so lock_corners is
+met at every corner. The loop model from the same start still leaves the
+20 ps band with a trough of -28.9 ps near 100 ns, against -19.1 ps in the
+settling run, so its band settling time is 206.7 ns and the mismatch at ss
+is 522%. The model's slow undershoot is 1.3 to 1.5 times the settling
+run's at tt and ss, and its cause is not found. The model bench rows hold
+at every corner with the change (peaking 1.20, 0.75 and 1.87 dB at tt, ss
+and ff, signoff sim model in the same clone).

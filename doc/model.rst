@@ -28,9 +28,9 @@ cycles takes 9 to 21 s.
 ---------------
 
 The equations of the block models and the simulation that fits each are
-given below. S is the tail current at the nominal band (band 4), gain is the
-band's current ratio against it, and F is the ring's frequency against its
-vtop current.
+given below. S is the tail current at the nominal band (the corner's preset
+band from bench/loop/presets.csv), gain is the band's current ratio against
+it, and F is the ring's frequency against its vtop current.
 
 ============  ============================================================  ===========================
 Block         Model                                                         Fitted from
@@ -72,11 +72,14 @@ ring_current   vco with its tail, bias and output loads at 16 legs and vctrl
                at vmid, started from standby at band 4, then six levels of
                band and current drawn from iprop (0.11 to 1.9 mA of vtop
                current at tt), with the vtop current taken as the sum of
-               the band switches' drain currents
-tail           ring_tail with vtop held at the ring's own vtop: every band
-               against vtop, vctrl from 0 to vdd, 0 to 31 legs, ±100 µA
-               drawn from iprop, and the AC response from iprop and from a
-               leg with ramp high
+               the band switches' drain currents, run with the loop deck's
+               cshunt and maximum step (6 ps at ss, 3 ps at ff), and at tt
+               with 5 ps, since 6 ps stops this deck there
+tail           ring_tail with every band against vtop, then vtop loaded
+               by the tangent of the ring's vtop line at its 3.2 GHz
+               current (a source at the intercept behind the slope): vctrl
+               from 0 to vdd, 0 to 31 legs, ±100 µA drawn from iprop, and
+               the AC response from iprop and from a leg with ramp high
 pumps          cp_int into a swept vctrl and cp_prop into a real tail, held
                in up and in dn, at every pump code, with vctrl swept 40 mV
                past both rails, where the pump current reverses

@@ -141,6 +141,26 @@ def test_ring_fit_refuses_a_falling_frequency():
         blocks.fit_ring(levels)
 
 
+def test_ring_current_at_a_frequency():
+    current = np.array([100, 200, 400, 800, 1600]) * 1e-6
+    frequency = 3.2e9 * (current / 400e-6) ** 0.55
+    ring = blocks.fit_ring(levels_of(current, frequency))
+    assert blocks.ring_current_at(ring, 3.2e9) == pytest.approx(400e-6, rel=1e-3)
+    with pytest.raises(spice.SimulationError):
+        blocks.ring_current_at(ring, 10e9)
+
+
+def test_vtop_line_is_tangent_to_the_ring():
+    current = np.array([100, 200, 400, 800]) * 1e-6
+    vtop = 0.2 + 300 * current - 1e5 * current ** 2
+    ring = {"vtop_current": current.tolist(), "vtop": vtop.tolist()}
+    intercept, resistance = blocks.vtop_line(ring, 450e-6)
+    assert resistance == pytest.approx(300 - 2e5 * 450e-6, rel=1e-6)
+    assert intercept + resistance * 450e-6 == pytest.approx(blocks.ring_vtop(ring, 450e-6))
+    with pytest.raises(spice.SimulationError):
+        blocks.vtop_line({"vtop_current": current.tolist(), "vtop": vtop[::-1].tolist()}, 450e-6)
+
+
 def test_pole_of_a_first_order_response():
     frequency = np.logspace(3, 9, 121)
     magnitude = 2.0 / np.sqrt(1 + (frequency / 1.5e5) ** 2)

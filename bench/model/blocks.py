@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from spice import SimulationError, crossings, deck_text, read_table, run_deck
+from spice import LOOP_STEP_PS, SimulationError, crossings, deck_text, read_table, run_deck
 
 # ------------------------------------------------------------------------------
 # Shared pieces
@@ -63,6 +63,11 @@ RING_START = 2.0e-9
 RING_ENABLE = 20e-12
 RING_SWITCHES = ("npsbase", "npss0", "npss1", "npsu1", "npsu2", "npsu3")
 
+# The fit runs at the loop deck's maximum step, except at tt, where this deck
+# stops with "timestep too small" at xbias.enb near 1.06 ns with 6 ps and runs
+# through with 5 ps.
+RING_STEP_PS = {**LOOP_STEP_PS, "tt": 5.0}
+
 
 def ring_plan(levels):
     """Start, end and settle of each level: a settle (longer where the legs
@@ -108,9 +113,10 @@ def ring_current_deck(corner, levels=RING_LEVELS):
     values = [level[3] * 1e-6 for level in levels]
     sources.append(f"ipull iprop 0 pwl({ramped_pwl(starts, values)})")
     switches = " ".join(f"@n.xvco.xtail.{name}[ids]" for name in RING_SWITCHES)
+    step = RING_STEP_PS.get(corner.name, RING_STEP_PS["default"])
     body = f"""
 * Whole oscillator, its current stepped by its codes and proportional input
-.options rshunt=1e9
+.options rshunt=1e9 cshunt=1e-17
 vdd     vdd   0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm
@@ -127,8 +133,9 @@ ccli    clki    0 {{1f*cfac}}
 cclq    clkq    0 {{1f*cfac}}
 ccld    clkdiv2 0 {{1f*cfac}}
 
-* The device models stall the Newton loop at steps above about 3 ps
-.tran 2p {ends[-1]*1e12:.0f}p 0 2p
+* The loop deck's cshunt and maximum step are kept, so that the fitted ring
+* carries the loop's own numerical offset (about +0.2 % in frequency at ss).
+.tran 2p {ends[-1]*1e12:.0f}p 0 {step:g}p
 .control
 save v(en) v(xvco.tapi) v(xvco.vtop) {switches}
 run
@@ -238,17 +245,47 @@ def ring_vtop(ring, current):
     return float(np.interp(current, ring["vtop_current"], ring["vtop"]))
 
 
+def ring_current_at(ring, frequency):
+    """vtop current (A) at which the fitted ring runs at frequency (Hz)."""
+    currents = np.geomspace(ring["current_min"], ring["current_max"], 400)
+    frequencies = ring_frequency(ring, currents)
+    if np.any(np.diff(frequencies) <= 0):
+        raise SimulationError("fitted ring frequency does not rise with its current")
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise SimulationError(f"the ring does not reach {frequency/1e9:.3f} GHz within its run")
+    return float(np.interp(frequency, frequencies, currents))
+
+
+def vtop_line(ring, current):
+    """Intercept (V) and slope (ohm) of the ring's vtop against its current,
+    tangent at current to a parabola through the three nearest levels."""
+    currents = np.asarray(ring["vtop_current"], dtype=float)
+    vtops = np.asarray(ring["vtop"], dtype=float)
+    if currents.size < 3:
+        raise SimulationError("ring: fewer than three levels for its vtop line")
+    nearest = np.sort(np.argsort(np.abs(currents - current))[:3])
+    coefficients = np.polyfit(currents[nearest] / 1e-3, vtops[nearest], 2)
+    slope = float(np.polyval(np.polyder(coefficients), current / 1e-3)) / 1e-3
+    if slope <= 0:
+        raise SimulationError(f"ring vtop falls with its current near {current*1e6:.0f} uA")
+    return ring_vtop(ring, current) - slope * current, slope
+
+
 # ------------------------------------------------------------------------------
 # Tail currents
 # ------------------------------------------------------------------------------
-# The tail pushes its current into a vtop held by a source, at the ring's own
-# vtop for that current. The diode current at iprop (the sum of every input)
-# is read from the diode itself.
+# In the band sweeps the tail pushes its current into a vtop held by a source,
+# at the ring's own vtop for that current. The fine, leg and proportional
+# sweeps load vtop as the ring does, by the tangent of the ring's vtop line at
+# the operating current: a source at its intercept behind its slope. The
+# tail's output conductance takes back about a tenth of every increment, which
+# a vtop held still would miss. The diode current at iprop (the sum of every
+# input) is read from the diode itself.
 
 TAIL_VTOP_STEP = 0.01
 
 
-def tail_deck(corner, vtop_nominal, band_nominal):
+def tail_deck(corner, vtop_nominal, band_nominal, line):
     vdd = corner.vdd
     vmid = 0.475 * vdd
     vtop_low, vtop_high = 0.2, round(vdd - 0.08, 3)
@@ -266,7 +303,9 @@ def tail_deck(corner, vtop_nominal, band_nominal):
     # fine input, leg count and proportional input at the nominal band
     for source, level in zip(("vb3", "vb2", "vb1", "vb0"), band_levels(band_nominal, vdd)):
         sweeps.append(f"alter @{source}[dc] = {level}")
-    sweeps.append(f"alter @vvtop[dc] = {vtop_nominal:.4f}")
+    intercept, resistance = line
+    sweeps.append(f"alter @vvtop[dc] = {intercept:.5f}")
+    sweeps.append(f"alter @rline[resistance] = {resistance:.3f}")
     sweeps.append(f"dc vctl 0 {vdd} 0.005")
     sweeps.append(wrdata("tail_fine.txt", ["v(vctrl)", "i(vvtop)"]))
     sweeps.append("destroy all")
@@ -310,7 +349,8 @@ vtg2    tg2   0 0
 vtg3    tg3   0 0
 vramp   ramp  0 0
 vctl    vctrl 0 {vmid:.5f}
-vvtop   vtop  0 {vtop_nominal:.4f}
+vvtop   vtop  vline {vtop_nominal:.4f}
+rline   vline 0 1m
 ipull   iprop 0 0 ac 1
 cip     iprop 0 {{cwire*cfac}}
 xtail   vdd 0 vtop b3 b2 b1 b0 {therm_nodes()} ramp vctrl iprop pbias en hold holdb ring_tail
@@ -345,11 +385,13 @@ def corner_pole(frequency, magnitude):
 PROP_PULL = np.arange(-100e-6, 100.1e-6, 10e-6)
 
 
-def run_tail(corner, ring, band_nominal):
+def run_tail(corner, ring, band_nominal, frequency):
     """Tail current in the form I = gain[band] * S(vctrl, legs, pull), with S
-    in amperes at the nominal band and the gain 1 there at mid-scale."""
+    in amperes at the nominal band and the gain 1 there at mid-scale. vtop
+    is loaded along the ring's line at the current that gives frequency."""
     vtop_nominal = ring_vtop(ring, 400e-6)
-    run_deck(corner, "tail", tail_deck(corner, vtop_nominal, band_nominal))
+    line = vtop_line(ring, ring_current_at(ring, frequency))
+    run_deck(corner, "tail", tail_deck(corner, vtop_nominal, band_nominal, line))
 
     legs = {}
     for count in (0, 8, 16, 24, 31):
@@ -382,6 +424,7 @@ def run_tail(corner, ring, band_nominal):
     fine_at_mid = float(np.interp(vmid, fine["v(vctrl)"], fine["i(vvtop)"]))
     prop_at_zero = float(np.interp(0.0, PROP_PULL, prop["i(vvtop)"]))
     return {"band_nominal": band_nominal, "vtop_nominal": vtop_nominal,
+            "vtop_intercept": line[0], "vtop_resistance": line[1],
             "reference": reference, "bands": bands,
             "fine_vctrl": fine["v(vctrl)"].tolist(),
             "fine_delta": (fine["i(vvtop)"] - fine_at_mid).tolist(),

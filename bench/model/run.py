@@ -39,14 +39,19 @@ class ModelError(RuntimeError):
 
 def simulate_blocks(corner):
     """Every block simulation at the corner, as one dictionary."""
+    # transistor.py imports this module, so it is loaded only here
+    import transistor
+
     write_spiceinit(corner)
     fitted = {"corner": corner.name, "vdd": corner.vdd, "cfac": corner.cfac}
     fitted["ring_run"] = blocks.run_ring_current(corner)
     fitted["ring"] = blocks.fit_ring(fitted["ring_run"]["levels"])
 
-    # the tail's own sweeps are taken at the band nearest 3.2 GHz, judged
-    # from the ring alone at the nominal current of a mid band
-    fitted["tail"] = blocks.run_tail(corner, fitted["ring"], 4)
+    # The tail's own sweeps are taken at the corner's preset band, the band
+    # nearest 3.2 GHz at which the closed loop runs. The band sweeps come from
+    # the same tail run, so they cannot choose it.
+    band = transistor.presets(corner.name)["band"]
+    fitted["tail"] = blocks.run_tail(corner, fitted["ring"], band, TARGET)
     fitted["pumps"] = blocks.run_pumps(corner, fitted["tail"]["vtop_nominal"])
     fitted["standby"] = blocks.run_standby(corner)
     fitted["pfd"] = blocks.run_pfd(corner)

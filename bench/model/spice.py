@@ -13,6 +13,13 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Maximum transient step of the loop decks (tstep of bench/loop/harness.sp).
+# At ff the whole transistor deck and the settling deck stop with "timestep
+# too small" at a regenerative edge that ends inside one 6 ps step, and 3 ps
+# carries them through.
+LOOP_STEP_PS = {"default": 6.0, "ff": 3.0}
+
+
 # ngspice can stop a run and still exit 0, so its log is searched as well.
 # A singular matrix met during gmin stepping is not listed, since the
 # stepping goes on, and a run that then fails is caught by the marks below.

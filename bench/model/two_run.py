@@ -12,7 +12,7 @@ import numpy as np
 
 import measure
 import transistor
-from spice import SimulationError, check_log
+from spice import LOOP_STEP_PS, SimulationError, check_log
 
 SETTLING_STOP_NS = 300.0
 CYCLES = 10
@@ -25,11 +25,6 @@ START_WIDTH_NS = 0.003
 START_STOP_NS = 4.5
 SHIFT_LIMITS_PS = (-100.0, 1100.0)
 BOOST_NS = 0.05
-
-# At ff the whole transistor deck and the settling deck stop with "timestep
-# too small" at a regenerative edge that ends inside one 6 ps step; 3 ps
-# carries them through.
-STEP_PS = {"ff": 3.0}
 
 VIEWS = os.path.join(transistor.ROOT, "bench", "loop", "views")
 CORE = os.path.join(transistor.ROOT, "spice", "pll_core.sp")
@@ -245,11 +240,11 @@ def cycles_harness(text, state, shift_ps, stop_ns=CYCLES_STOP_NS):
 # ------------------------------------------------------------------------------
 
 def limit_step(text, corner_name):
-    """Every run at a corner listed in STEP_PS takes that maximum step."""
-    if corner_name not in STEP_PS:
+    """Every run at a corner listed in LOOP_STEP_PS takes that maximum step."""
+    if corner_name not in LOOP_STEP_PS:
         return text
     return replace_once(text, r"^(\.tran \{tstep\} \{tstop\} 0 )\{tstep\}( uic)$",
-                        f"\\g<1>{STEP_PS[corner_name]:g}p\\2", "transient lines")
+                        f"\\g<1>{LOOP_STEP_PS[corner_name]:g}p\\2", "transient lines")
 
 
 def run_ngspice(corner, folder, name, deck, harness, codes):

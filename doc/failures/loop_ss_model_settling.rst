@@ -4,16 +4,50 @@ Loop model does not settle beside the ss transistor run
 The whole loop bench at ss (make loop-whole CORNER=ss, schematic netlists),
 started from the slow corner's own codes (band 7, 18 legs, pump code 3),
 locked on transistors. The phase error fell from 92.5 ps into the 20 ps band
-by 51.5 ns and ended at -8.6 ps, with a lock error of 10.15 ps over the last
-ten cycles. The bench still exited non-zero, because the loop model run from
-the same start did not settle. Its error swung from 92.5 ps to -97 ps by
-60 ns and was still -31 ps at 300 ns, so the band settling measure found no
-ten cycles inside 20 ps at the end and no mismatch could be taken. The
-model's own first error was -143 ps against the transistors' 92.5 ps, so the
-alignment moved its first feedback edge by 236 ps.
+by 51.5 ns, with a lock error of 10.15 ps over the last ten cycles. The loop
+model and the settling run on fitted views, both started from the same state,
+did not settle within 300 ns, and the two-run loop bench gave a lock error of
+28.8 ps and no settling_mismatch_pct.
 
-The model's swing after the leg step (190 ps) is nearly twice the
-transistors' (110 ps), as at tt. The model bench sweeps the ring tail at
-band 4 and carries the currents to the other bands by one gain per band,
-while the run sits at band 7 at ss, which is the first suspect. The cause
-is not established and the model is unchanged.
+The block fit put the ring too fast. At band 7, 19 legs and vctrl 0.4746 V
+it gave 3.2182 GHz, while the ring in the transistor loop ran at about
+3.2000 GHz (0.57 % slower). The views and the model therefore needed vctrl
+about 113 mV lower, and the integral path takes over 200 ns to move it that
+far. A settling run with the view frequency scaled down by 0.57 % followed
+the transistor run (band settling 44.7 ns against 51.5 ns). The offset had
+four parts.
+
+1. The tail's fine, leg and iprop sweeps held vtop at a fixed voltage at band
+   4 (+0.32 %). In the ring vtop rises with the current (about 250 ohm at ss),
+   and the tail's output conductance (0.40 mS at band 7) takes back about
+   12 % of every increment, so one leg gave 21.1 µA in the ring against
+   23.9 µA in the fit.
+2. The ring fit ran without the loop deck's cshunt of 1e-17 F (+0.06 %).
+3. The ring fit ran at a 2 ps maximum step, the loop at 6 ps (+0.14 %).
+4. The ss preset of pbias and pbd in bench/loop.sp was 0.254 V, against
+   0.2538 V and 0.2537 V at DC (+0.05 %, on the transistor side).
+
+The tail's fine, leg and iprop sweeps are now taken at the corner's preset
+band, with vtop fed by a source at the intercept of the ring's vtop line in
+series with its slope, both taken at the current at which the fitted ring
+runs at 3.2 GHz (240 ohm and 0.283 V at ss). The ring fit runs with the
+loop deck's cshunt and maximum step (6 ps at ss, 3 ps at ff), and with 5 ps
+at tt, where 6 ps stops the fit deck with "timestep too small". The ss
+presets of pbias and pbd are the DC values.
+
+With these the fit of the two-run loop bench at ss gives 3.2039 GHz at the
+same codes (+0.12 %), and the bench gives a lock error of 8.21 ps. The settling run
+settles in 33.2 ns. The model still leaves the 20 ps band, with a trough of
+-28.9 ps near 100 ns against the settling run's -19.1 ps, so its band
+settling time is 206.7 ns and settling_mismatch_pct is 522 %. Its slow
+undershoot is 1.3 to 1.5 times the settling run's at tt and at ss. At tt
+both records fall far below the band and return slowly, so the mismatch is
+13 %, while at ss the settling run stays just inside the band. The difference between the model's and
+the views' slow undershoot is not explained, and the row stays missed at ss.
+
+A third attempt, outside the tree, also moved the ring fit's constant term
+so that the fit meets the measured levels at 3.2 GHz (-0.049% at ss). The
+loop bench at ss then gave a lock error of 4.82 ps and a mismatch of 246%
+(settling run 37.9 ns, model 131.2 ns, model trough -21.3 ps against the
+run's -12.0 ps), so the model's larger undershoot remained and the change
+was not kept (signoff sim loop in the clone /tmp/h9/exp).
