@@ -70,7 +70,7 @@ Every leaf block is drawn on transistors. The controller holds the whole sequenc
 
 Each corner's closed loop starts from its own codes (bench/loop/presets.csv, the codes that the band search and the gain calibration choose there). The loop bench runs the block fit, then the specification's two-run form: a settling run with the oscillator and dividers as views fitted at the corner, compared with the model, and ten reference cycles on transistors started in lock, which check the count and the sign of the correction. The whole transistor loop, about 40 minutes of CPU a corner, stays the make target loop-whole. The quadrature bench (20 mismatch seeds), the steps bench (code steps, standby and restarts), the comparator window bench (20 seeds) and the leg ramp bench run at every corner. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives outside CI (doc/crossings.rst).
 
-After that run, the block fit was changed to give the ring's frequency at the loop's operating point (the tail swept at the corner's band with vtop loaded as the ring loads it). With it the settling run at ss locks (8.21 ps, signoff sim loop in a clone of the changed tree, closed-loop datasheet Section 8.6), and the model bench rows still hold at every corner.
+After the CI run of Section 2, the block fit was changed to give the ring's frequency at the loop's operating point (the tail swept at the corner's band with vtop loaded as the ring loads it). With it the settling run at ss locks (8.21 ps, signoff sim loop in a clone of the changed tree, closed-loop datasheet Section 8.6), and the model bench rows still hold at every corner.
 
 The rows still open are these. The jitter estimate (6.3 ps at tt, 4.3 at ss and 9.95 at ff) is over the specification's 4 ps (doc/noise.rst, Section 4). At ss the loop model undershoots further than the settling run, so model_agreement is missed there (522%). Every run of the loop at ff uses a 3 ps step, because the cause of the stop at the 6 ps step is not found. A ramped leg moves the phase by 0.064 UI at ff, over the 0.06 UI of its project row. The fixed-code drift misses at the crossings of resistor and transistor corners, and the controller's OpenROAD flow is not built yet. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
 
