@@ -86,7 +86,9 @@ def check_log(text, name):
             raise SimulationError(f"{name}: ngspice reported '{line.strip()[:160]}'")
 
 
-def run_deck(corner, name, text):
+def run_deck(corner, name, text, log_filter=None):
+    """ngspice on one deck in the corner's folder; its log. log_filter takes
+    out of the log, before it is checked, lines the deck prints on purpose."""
     deck = corner.path(name + ".sp")
     log = corner.path(name + ".log")
     with open(deck, "w") as handle:
@@ -103,7 +105,7 @@ def run_deck(corner, name, text):
         output = handle.read()
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
-    check_log(output, name)
+    check_log(log_filter(output) if log_filter else output, name)
     return output
 
 

@@ -148,23 +148,28 @@ def compile_controller(folder, codes):
 def run_transistors(corner, codes, tstop_ns=None):
     """Whole loop on transistors; its folder and the post script's output."""
     folder = corner.path("transistor")
-    os.makedirs(folder, exist_ok=True)
-    compile_controller(folder, codes)
     with open(os.path.join(ROOT, "bench", "loop", "harness.sp")) as handle:
         harness = harness_text(handle.read(), folder, tstop_ns)
     with open(os.path.join(ROOT, "bench", "loop.sp")) as handle:
         deck = deck_text(corner, handle.read())
-    with open(os.path.join(folder, "harness.sp"), "w") as handle:
-        handle.write(harness)
-    with open(os.path.join(folder, "loop.sp"), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit_text())
+    run_loop_deck(corner, folder, "transistor", deck, harness, codes)
+    return folder
 
-    log = os.path.join(folder, "run.log")
+
+def run_loop_deck(corner, folder, name, deck, harness, codes):
+    """One loop deck with its controller and harness in folder; its CPU
+    seconds, also added to the corner under name."""
+    os.makedirs(folder, exist_ok=True)
+    compile_controller(folder, codes)
+    for file_name, text in (("harness.sp", harness), ("loop.sp", deck),
+                            (".spiceinit", spiceinit_text())):
+        with open(os.path.join(folder, file_name), "w") as handle:
+            handle.write(text)
     for stale in ("loop.dat", "run.log"):
         if os.path.exists(os.path.join(folder, stale)):
             os.remove(os.path.join(folder, stale))
+
+    log = os.path.join(folder, "run.log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder,
@@ -172,14 +177,14 @@ def run_transistors(corner, codes, tstop_ns=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     corner.cpu_seconds += spent
-    corner.cpu_by_run["transistor"] = spent
+    corner.cpu_by_run[name] = spent
     with open(log, errors="replace") as handle:
-        check_log(handle.read(), "transistor loop")
+        check_log(handle.read(), f"{name} loop")
     if result.returncode != 0:
-        raise SimulationError(f"transistor loop: ngspice exited with {result.returncode}")
+        raise SimulationError(f"{name} loop: ngspice exited with {result.returncode}")
     if not os.path.exists(os.path.join(folder, "loop.dat")):
-        raise SimulationError("transistor loop: no loop.dat")
-    return folder
+        raise SimulationError(f"{name} loop: no loop.dat")
+    return spent
 
 
 def post(corner, folder):

@@ -5,14 +5,12 @@
 import math
 import os
 import re
-import resource
-import subprocess
 
 import numpy as np
 
 import measure
 import transistor
-from spice import LOOP_STEP_PS, SimulationError, check_log
+from spice import LOOP_STEP_PS
 
 SETTLING_STOP_NS = 300.0
 CYCLES = 10
@@ -248,32 +246,8 @@ def limit_step(text, corner_name):
 
 
 def run_ngspice(corner, folder, name, deck, harness, codes):
-    harness = limit_step(harness, corner.name)
-    os.makedirs(folder, exist_ok=True)
-    transistor.compile_controller(folder, codes)
-    for file_name, text in (("harness.sp", harness), ("loop.sp", deck),
-                            (".spiceinit", transistor.spiceinit_text())):
-        with open(os.path.join(folder, file_name), "w") as handle:
-            handle.write(text)
-    for stale in ("loop.dat", "run.log"):
-        if os.path.exists(os.path.join(folder, stale)):
-            os.remove(os.path.join(folder, stale))
-    log = os.path.join(folder, "run.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    corner.cpu_seconds += spent
-    corner.cpu_by_run[name] = spent
-    with open(log, errors="replace") as handle:
-        check_log(handle.read(), name)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
-    if not os.path.exists(os.path.join(folder, "loop.dat")):
-        raise SimulationError(f"{name}: no loop.dat")
-    return spent
+    return transistor.run_loop_deck(corner, folder, name, deck,
+                                    limit_step(harness, corner.name), codes)
 
 
 def loop_body():

@@ -2,12 +2,9 @@
 # window_decks.py: comparator and oscillator decks of the window bench
 # ------------------------------------------------------------------------------
 
-import resource
-import subprocess
-
 import numpy as np
 
-from spice import SimulationError, check_log, crossings, deck_text, read_table, run_deck
+from spice import SimulationError, crossings, deck_text, read_table, run_deck
 
 import window_trips as trips
 
@@ -155,24 +152,7 @@ def drop_pauses(output, stops):
 
 
 def run_paused(corner, name, text, stops):
-    deck = corner.path(name + ".sp")
-    log = corner.path(name + ".log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=corner.run_dir,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    corner.cpu_seconds += spent
-    corner.cpu_by_run[name] = spent
-    with open(log, errors="replace") as handle:
-        output = handle.read()
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
-    check_log(drop_pauses(output, stops), name)
-    return output
+    return run_deck(corner, name, text, lambda output: drop_pauses(output, stops))
 
 
 def run_comparators(corner, name, subckts, copies):
