@@ -373,18 +373,16 @@ rules.
 ~~~~~~~~~~~~~~~
 
 At ff the transistor run stops with "timestep too small" within its first
-edges. From the fast corner's codes the stop comes at 1.539 ns, on the
-first edges of a converter and its TSPC divider after the controller
-releases them on the first falling reference edge. Newton fails once on a
-6 ps step over a regenerative edge, and ngspice cuts the step down to
-7.5e-24 s without converging again. Short runs with one change each (design
-failure note "Closed loop at ff stops within its first edges") moved the
-stop between the detector's start, its release, the comparators and the
-converters' keeper pairs, and a slower edge on node ref or a filtered
-controller input did not remove it. At ff these edges end within one 6 ps
-step, and only a shorter maximum step let the deck run on (its first 3 ns
-ran with 4 ps, not with 5 ps). No mend in the circuit or in the reference's
-source impedance was found, so the loop bench still fails at ff.
+edges when the maximum step is 6 ps. From the fast corner's codes the stop
+comes at 1.539 ns, on the first edges of a converter and its TSPC divider
+after the controller releases them. Such an edge ends inside one 6 ps step
+at ff, and the first Newton solve over it runs away, because the kit's
+BSIM-CMG has no voltage limiting. The iterate ends in NaN, and ngspice
+starts every retry from it, so no shorter step converges again (design
+failure note "Closed loop at ff stops within its first edges"). No mend in
+the circuit or in the reference's source impedance removes this. Every run
+at ff therefore takes a 3 ps maximum step, at which the deck's first 3 ns
+met no Newton failure.
 
 7.3 Whole runs at ss and ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

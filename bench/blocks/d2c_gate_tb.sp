@@ -62,9 +62,9 @@ cwt   tap vss {cwire*cfac}
 
 * The loop bench's 6 ps step, with no shunt capacitance, so the bench fails
 * where the loop would. At ff (told apart by its supply) the step is 3 ps,
-* because there every clock edge in the converter ends within one 6 ps step
-* and the transient stops at one of the first out edges after the gate
-* opens, with the old retiming flop as well. The start is from zero (uic),
+* because there a converter edge ends within one 6 ps step, the first Newton
+* solve over it runs away in the kit's BSIM-CMG (no voltage limiting) and
+* ngspice retries from the diverged iterate. The start is from zero (uic),
 * as in d2c_tb.
 .param tmax = {vdd > 0.72 ? 3p : 6p}
 .tran {tmax} 15n 0 {tmax} uic

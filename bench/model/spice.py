@@ -14,9 +14,10 @@ class SimulationError(RuntimeError):
 
 
 # Maximum transient step of the loop decks (tstep of bench/loop/harness.sp).
-# At ff the whole transistor deck and the settling deck stop with "timestep
-# too small" at a regenerative edge that ends inside one 6 ps step, and 3 ps
-# carries them through.
+# At ff an edge that ends inside one 6 ps step makes the first Newton solve
+# run away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice
+# retries from the diverged iterate, so the run stops with "timestep too
+# small". 3 ps carries the whole and settling decks through.
 LOOP_STEP_PS = {"default": 6.0, "ff": 3.0}
 
 
