@@ -180,10 +180,10 @@ C {devices/lab_pin.sym} -20 2500 0 0 {lab=nsum}
 C {devices/lab_pin.sym} 20 2530 0 1 {lab=vss}
 C {devices/lab_pin.sym} 20 2500 0 1 {lab=vss}
 T {diode of the sum; l=80n as the sinks} 120 2490 0 0 0.17 0.17 {}
-C {devices/res.sym} 20 2600 0 0 {name=Rramp m=1 value="\{10Meg*rfac\}"}
+C {devices/res.sym} 20 2600 0 0 {name=Rramp m=1 value="\{12Meg*rfac\}"}
 C {devices/lab_pin.sym} 20 2570 0 0 {lab=nsum}
 C {devices/lab_pin.sym} 20 2630 0 0 {lab=nramp}
-T {with Cramp, a 1 us time constant on the leg sum while ramp is high} 80 2590 0 0 0.17 0.17 {}
+T {with Cramp, a 1.2 us time constant on the leg sum while ramp is high; slow enough that a ramped leg stays under 0.06 UI at ff, where rfac and cfac shorten it} 80 2590 0 0 0.17 0.17 {}
 C {devices/capa.sym} 20 2700 0 0 {name=Cramp m=1 value="\{100f*cfac\}"}
 C {devices/lab_pin.sym} 20 2670 0 0 {lab=nramp}
 C {devices/lab_pin.sym} 20 2730 0 0 {lab=vss}

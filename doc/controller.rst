@@ -176,7 +176,7 @@ reg_read_data      out    16     register read data, one cycle after the address
 band               out    4      binary band code
 therm              out    31     thermometer, legs on from bit 0
 pump               out    3      pump scale code for both pumps
-ramp               out    1      legs ramp over 1 µs when high
+ramp               out    1      legs ramp over 1.2 µs when high
 locked             out    1      lock indicator
 out_en             out    1      output converter enable
 pfd_rst            out    1      PFD and divider reset

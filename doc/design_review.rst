@@ -35,7 +35,7 @@ The plan was reviewed before design work against the specification and its locke
      - Every thermometer step threw the locked loop out of the ±100 ps lock window, so Locked dropped at each tracking step.
      - medium
      - After the first lock each leg ramps over at least 1 µs and the hold-off is a time longer than the ramp. Before the first lock legs switch at once.
-     - Logic tracking test (ramp and hold-off) and the loop model's hold-off assertion. The steps bench (min_pulse, 47.1 to 48.0% at tt, ss and ff) and the ramp bench (ramp_phase_step, 0.045 UI at tt, 0.064 UI at ff, listed). No closed loop on transistors has run through a ramp.
+     - Logic tracking test (ramp and hold-off) and the loop model's hold-off assertion. The steps bench (min_pulse, 47.1 to 48.0% at tt, ss and ff) and the ramp bench (ramp_phase_step, 0.038 UI at tt and 0.055 UI at ff with the 12 MΩ ramp resistor, signoff sim ramp on the schematic netlists). No closed loop on transistors has run through a ramp.
    * - R5
      - The divider loaded only the I converter, and the output gate also stopped the feedback clock.
      - medium

@@ -190,7 +190,9 @@ with it (Random jitter, Section 4). With the product's ring tail and C_I at
 2.5 pF, the model bench at ff (signoff sim model at commit 33a4094) gave a
 cold lock of 9.41 µs, a relock of 435 ns, bandwidths of 7.83 to 9.29 MHz,
 1.87 dB of peaking and 9.95 ps of jitter, and the same bench at tt with C_I
-at 2 pF gave 6.30 ps and at ss 4.31 ps.
+at 2 pF gave 6.30 ps and at ss 4.31 ps. With the ramp resistor raised to 12 MΩ
+(signoff sim model at tt, schematic netlists) the bench gives a ramp_tau_ns
+of 1190 and 6.58 ps of jitter at tt.
 
 =====================  =========  =========  =========  =====================
 Figure                 tt         ss         ff         Specification

@@ -194,6 +194,9 @@ reference's diode reaches vtop with a current gain of more than ten. The
 These sources sit near the loop's natural frequency, where the high-pass of
 the loop does not suppress them. The ring's own devices give about 1 ps.
 The phase noise by source at tt is drawn in doc/plots/phase_noise.png.
+The ramp resistor has since been raised to 12 MΩ for the leg ramp at ff
+(Tracking window and leg ramp, Section 4.1), which took the model bench's
+estimate at tt from 6.709 to 6.577 ps.
 
 4. Design changes for noise
 ---------------------------

@@ -49,10 +49,10 @@ major carry and stretches the top of the range. The segment switches are
 pmos devices whose gate drivers have weak l=60n pull-ups and strong
 pull-downs, so a new segment turns on before an old one turns off.
 
-While ramp is high the thermometer sum passes through a 10 MΩ and 100 fF
-filter, so a leg moves the ring current over 2.4 µs from 10% to 90% at tt
-(tail alone). While ramp is low an eight-fin transmission gate bypasses
-the filter and a step settles within 1 ns at tt and 1.7 ns at ss.
+While ramp is high the thermometer sum passes through a 12 MΩ and 100 fF
+filter, so a leg moves the ring current over 3.1 µs from 10% to 90% at tt
+(ramp bench, tail alone). While ramp is low an eight-fin transmission gate
+bypasses the filter and a step settles within 1 ns at tt and 1.7 ns at ss.
 
 2. Ports
 --------
@@ -79,7 +79,7 @@ en         in     oscillator enable, low stops the tail and discharges vtop
 oen        in     converter output enable, to all four converters
 band       in     band code, binary, 0 is the lowest band
 therm      in     thermometer, legs on from bit 0
-ramp       in     high makes each leg ramp over about 2 µs, low switches it at once
+ramp       in     high makes each leg ramp over about 3 µs, low switches it at once
 vctrl      in     loop capacitor voltage, higher is faster
 iprop      inout  proportional input, current drawn out raises the frequency
 pbias      in     bias line of bias_cgm

@@ -23,7 +23,7 @@ code hunt between two legs, so the window must hold at least 1.5 legs at
 every corner with the comparators' offsets taken off.
 
 Once the loop has locked, ramp is high and each leg's current passes through
-the 10 MΩ and 100 fF filter in ring_tail (about 1 µs at tt), so the ring's
+the 12 MΩ and 100 fF filter in ring_tail (about 1.2 µs at tt), so the ring's
 frequency moves exponentially towards the new leg. The integral path
 follows the ramp with a phase error of about R·N/K_I for a ramp rate R, so
 the filter bounds the output phase step of a leg. The limit is 0.06 UI, one
@@ -120,7 +120,7 @@ shorter parts at its corner and the preset codes:
    ramp high throughout, the proportional pump (cp_prop) on its iprop and
    the integral pump (cp_int) into a source at vmid. The pumps are switched
    on in turn, then one leg is switched on and the run goes on for six
-   filter time constants (6 µs at tt), after which ramp falls so that the
+   filter time constants (7.2 µs at tt), after which ramp falls so that the
    leg's final current is reached at once,
 3. the linear loop of the closed-loop datasheet (Closed loop, Section 1),
    with the detector and pumps taken as their averages over a reference
@@ -186,35 +186,76 @@ by the ladder and the leg shift, and the comparators take at most 0.06 legs
 from it. The row's 1.5 legs is met with a margin of more than one leg at
 every corner.
 
-The ramp bench was run with signoff sim ramp at each corner in the same
-working tree, on the schematic netlists. The table gives its figures.
+The ramp bench was run with signoff sim ramp at each corner in the working
+tree after commit 5ed7fcd, with the 12 MΩ ramp resistor, on the schematic
+netlists. The table gives its figures.
 
 =========================  ===========  ===========  ===========
 Figure                     tt           ss           ff
 =========================  ===========  ===========  ===========
-ramp_phase_ui              0.0450       0.0335       0.0643
-unramped_phase_ui          0.420        0.335        0.550
-ramp_rise_us               2.55         3.71         1.59
-leg_step_mhz               23.80        16.51        35.16
-kick_mhz                   338          305          356
+ramp_phase_ui              0.0383       0.0284       0.0547
+unramped_phase_ui          0.422        0.336        0.551
+ramp_rise_us               3.11         4.54         1.92
+leg_step_mhz               23.81        16.64        35.17
+kick_mhz                   337          305          356
 integral_pump_ua           40.98        42.74        35.76
-natural_mhz                3.22         2.59         4.14
-damping                    1.04         1.17         0.86
-cpu_s                      211          289          186
+natural_mhz                3.22         2.61         4.14
+damping                    1.04         1.16         0.85
+cpu_s                      240          295          221
 =========================  ===========  ===========  ===========
 
-At tt the largest phase error, 0.045 UI, comes 247 ns into the ramp, when
+At tt the largest phase error, 0.038 UI, comes 257 ns into the ramp, when
 the loop has taken up the ramp's first and steepest part. A leg switched at
-once would move the output phase by 0.42 UI, about nine times as much. The
-row is judged at tt alone.
+once would move the output phase by 0.42 UI, about eleven times as much.
+The worst corner is ff, with 0.055 UI at 165 ns, where the filter's time
+constant scales with rfac · cfac (0.64) and the leg step is 35 MHz against
+24 MHz at tt.
 
-At ff the figure is 0.064 UI, over the 0.06 UI that holds at tt. The
-filter's time constant scales with rfac · cfac (0.64 at ff), so the leg
-ramps in 1.59 µs from 10% to 90%, while the leg step is 35 MHz against
-24 MHz at tt. The loop's higher K_I at ff does not make up for both. A
-ramp resistor of about 12 MΩ would bring ff under 0.06 UI if the error
-scales with the ramp rate, and that change to ring_tail is not made here,
-since it also moves the ramp resistor's noise.
+4.1 Ramp resistor
+~~~~~~~~~~~~~~~~~
+
+With a 10 MΩ ramp resistor the same bench gave 0.0450, 0.0335 and
+0.0643 UI at tt, ss and ff, with 10% to 90% times of 2.55, 3.71 and
+1.59 µs (working tree at commit cb9caf0, schematic netlists), so ff was
+over the limit (design failure note "Leg ramp too fast at ff"). The loop's
+higher K_I at ff did not make up for the shorter filter and the larger leg
+step.
+
+A steady frequency ramp leaves an error of its rate times N/K_I, so the
+figure follows the ramp's steepest rate, the leg step over the time
+constant. To choose the resistor, the tail current of the 10 MΩ run at ff
+was stretched in time and passed again through the bench's own loop
+response (ramp_response, run folder /tmp/h10b). The table gives the error
+against the time constant at ff.
+
+=====================  ================  ================
+Time constant scale    τ at ff (µs)      Error (UI)
+=====================  ================  ================
+1.0                    0.640             0.0643
+1.1                    0.704             0.0592
+1.2                    0.768             0.0548
+1.3                    0.832             0.0510
+1.5                    0.960             0.0449
+=====================  ================  ================
+
+The error falls slightly less than in inverse proportion, because its peak
+comes about 160 ns into the ramp, when a faster ramp has already lost more
+of its rate. A scale of 1.1 (11 MΩ) would leave 1.4% of margin at ff, less
+than the few per cent that the linear current-to-frequency scale can be
+off, so the resistor is 12 MΩ. Its predicted 0.0548 UI at ff was confirmed
+by the bench with 0.0547 UI. The resistor was raised rather than Cramp,
+because Cramp also loads the bypass, which sets the 1 ns settling of a leg
+step while ramp is low, and a larger Cramp would add capacitor area. The
+resistor is shorted by the bypass while ramp is low.
+
+The change lengthens the ramp by the same factor, to 3.11 µs at tt and
+4.54 µs at ss from 10% to 90%, further beyond the 1.4 µs default locked
+hold-off. Above the filter's corner (134 kHz at tt with 12 MΩ, from the
+model bench's ramp_tau_ns of 1190) the resistor's noise at the sink's gate
+falls as 1/(R·C²), so the larger resistor lowers it over nearly all of the
+jitter band. The model bench at tt (signoff sim model, same working tree,
+schematic netlists) gave 6.709 ps of jitter with 10 MΩ and 6.577 ps with
+12 MΩ, the tail's share falling from 4.419 to 4.242 ps.
 
 5. Limitations
 --------------

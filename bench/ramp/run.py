@@ -21,7 +21,7 @@ from spice import Corner, SimulationError, deck_text, read_table, run_deck, writ
 
 PRESETS = os.path.join(ROOT, "bench", "loop", "presets.csv")
 LOOP_CAPACITANCE = 2.5e-12
-RAMP_TAU = 1e-6
+RAMP_TAU = 1.2e-6
 
 # ------------------------------------------------------------------------------
 # Tail and pumps
