@@ -146,6 +146,18 @@ set band40 = "$&band40"
 set f32_25 = "$&f32_25"
 set f40_25 = "$&f40_25"
 
+* Windows of four 25 C periods
+* Each window must hold three rising edges at -40 and 125 C too, where a band
+* can run up to a quarter slower than at 25 C, so no stop is fixed in time.
+let tswitch = 2.5e-9 + 4/f32_25
+let tramp   = tswitch + 50e-12
+let tfrom40 = tswitch + 0.4e-9
+let tend40  = tfrom40 + 4/f40_25
+set tswitch = "$&tswitch"
+set tramp   = "$&tramp"
+set tfrom40 = "$&tfrom40"
+set tend40  = "$&tend40"
+
 * ------------------------------------------------------------------------------
 * Both bands at -40 C
 * ------------------------------------------------------------------------------
@@ -164,7 +176,7 @@ alter @vb2[pwl] = [ 0 $&h2 1 $&h2 ]
 alter @vb1[pwl] = [ 0 $&h1 1 $&h1 ]
 alter @vb0[pwl] = [ 0 $&h0 1 $&h0 ]
 delete all
-stop when time = 3.5e-9
+stop when time = $tswitch
 tran 2p 400n 0 2p
 let vdd_v = 0.70
 let b = $band32
@@ -188,17 +200,17 @@ let l3 = vdd_v*floor(b/8)
 let l2 = vdd_v*(floor(b/4) - 2*floor(b/8))
 let l1 = vdd_v*(floor(b/2) - 2*floor(b/4))
 let l0 = vdd_v*(b - 2*floor(b/2))
-alter @vb3[pwl] = [ 0 $&h3 3.5n $&h3 3.55n $&l3 1 $&l3 ]
-alter @vb2[pwl] = [ 0 $&h2 3.5n $&h2 3.55n $&l2 1 $&l2 ]
-alter @vb1[pwl] = [ 0 $&h1 3.5n $&h1 3.55n $&l1 1 $&l1 ]
-alter @vb0[pwl] = [ 0 $&h0 3.5n $&h0 3.55n $&l0 1 $&l0 ]
+alter @vb3[pwl] = [ 0 $&h3 $tswitch $&h3 $tramp $&l3 1 $&l3 ]
+alter @vb2[pwl] = [ 0 $&h2 $tswitch $&h2 $tramp $&l2 1 $&l2 ]
+alter @vb1[pwl] = [ 0 $&h1 $tswitch $&h1 $tramp $&l1 1 $&l1 ]
+alter @vb0[pwl] = [ 0 $&h0 $tswitch $&h0 $tramp $&l0 1 $&l0 ]
 delete all
-stop when time gt 4.8e-9
+stop when time gt $tend40
 resume
 let ta = 0
 let tb = 0
-meas tran ta when v(xvco.tapi)=0.35 rise=1 td=3.9n
-meas tran tb when v(xvco.tapi)=0.35 rise=3 td=3.9n
+meas tran ta when v(xvco.tapi)=0.35 rise=1 td=$tfrom40
+meas tran tb when v(xvco.tapi)=0.35 rise=3 td=$tfrom40
 if tb le ta
   echo "error: no oscillation at -40 C"
   quit 1
@@ -224,7 +236,7 @@ alter @vb2[pwl] = [ 0 $&h2 1 $&h2 ]
 alter @vb1[pwl] = [ 0 $&h1 1 $&h1 ]
 alter @vb0[pwl] = [ 0 $&h0 1 $&h0 ]
 delete all
-stop when time = 3.5e-9
+stop when time = $tswitch
 tran 2p 400n 0 2p
 let vdd_v = 0.70
 let b = $band32
@@ -248,17 +260,17 @@ let l3 = vdd_v*floor(b/8)
 let l2 = vdd_v*(floor(b/4) - 2*floor(b/8))
 let l1 = vdd_v*(floor(b/2) - 2*floor(b/4))
 let l0 = vdd_v*(b - 2*floor(b/2))
-alter @vb3[pwl] = [ 0 $&h3 3.5n $&h3 3.55n $&l3 1 $&l3 ]
-alter @vb2[pwl] = [ 0 $&h2 3.5n $&h2 3.55n $&l2 1 $&l2 ]
-alter @vb1[pwl] = [ 0 $&h1 3.5n $&h1 3.55n $&l1 1 $&l1 ]
-alter @vb0[pwl] = [ 0 $&h0 3.5n $&h0 3.55n $&l0 1 $&l0 ]
+alter @vb3[pwl] = [ 0 $&h3 $tswitch $&h3 $tramp $&l3 1 $&l3 ]
+alter @vb2[pwl] = [ 0 $&h2 $tswitch $&h2 $tramp $&l2 1 $&l2 ]
+alter @vb1[pwl] = [ 0 $&h1 $tswitch $&h1 $tramp $&l1 1 $&l1 ]
+alter @vb0[pwl] = [ 0 $&h0 $tswitch $&h0 $tramp $&l0 1 $&l0 ]
 delete all
-stop when time gt 4.8e-9
+stop when time gt $tend40
 resume
 let ta = 0
 let tb = 0
-meas tran ta when v(xvco.tapi)=0.35 rise=1 td=3.9n
-meas tran tb when v(xvco.tapi)=0.35 rise=3 td=3.9n
+meas tran ta when v(xvco.tapi)=0.35 rise=1 td=$tfrom40
+meas tran tb when v(xvco.tapi)=0.35 rise=3 td=$tfrom40
 if tb le ta
   echo "error: no oscillation at 125 C"
   quit 1

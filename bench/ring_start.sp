@@ -10,11 +10,11 @@ ring start-up from latched and from discharged nodes
 .temp 25
 .param vdd=0.70 rfac=1.0 cfac=1.0 cwire=0.15f
 
-* Standby leaves ring and stack nodes held by leakage alone. This deck runs at
-* 25 C, where 1 Tohm to ground is enough. The ring benches at -40 C use 1 Gohm,
-* which would pull the 10 Mohm pbias filter of ring_tail 1% low here, because
-* the operating point is solved with en high and the filter's bypass open.
-.options rshunt=1e12
+* Standby leaves ring and stack nodes held by leakage alone. At -40 C the
+* operating point fails with 1 Tohm to ground and 100 Gohm, and converges with
+* 10 Gohm, which is used at every corner. The ramp filter of ring_tail stays
+* bypassed with ramp low, so the shunt loads no high-resistance node here.
+.options rshunt=1e10
 
 .include ../build/cells/bias_cgm.spice
 .include ../build/cells/ring_stage.spice

@@ -85,6 +85,11 @@ restart deck (bench/ring_start.sp), the bias bench (bench/bias.sp) and
 comparator_tb, cp_int_tb, cp_prop_tb, pfd_tb, div2_tb, d2c_tb and
 d2c_gate_tb of bench/blocks.
 
+``tools/crossings.py --ci`` runs the same assembly at the three CI corners
+(tt, ss and ff, with the corner values of the locked limits) in place of the
+crossings, so that a changed deck can be compared with the figures it gave
+before at the corners that CI judges.
+
 3. Results
 ----------
 
@@ -93,8 +98,15 @@ netlists (build/crossings, netlists f8db9c912027), with two ngspice
 processes at a time. The first judgement took the drift deck's report at
 its own stops for a failure, so the table was judged again from the same
 logs (``tools/crossings.py --judge-only``) once the log rule had been
-corrected. A figure marked (m) misses a binding check, (n) lies outside the
-plan's nominal value, and a run marked failed gave no figure.
+corrected. The drift, restart, divider and comparator decks were then
+mended (Section 5) and run again at all seven crossings on the same
+netlists, by ``tools/crossings.py --bench NAME --crossing NAME`` into the
+same folder, two ngspice processes at a time. Their figures below come from
+those runs, and the whole table was then judged again from the logs. The
+ramp resistor of ring_tail has since become 12 MΩ (netlists ce9cd5680a23),
+and no crossing has been run on those netlists. A figure marked (m) misses
+a binding check, (n) lies outside the plan's nominal value, and a run
+marked failed gave no figure.
 
 The ring bench gives the figures below. Every crossing covers 2.0 to
 4.0 GHz with at least 31% band overlap and a fine window of at least 1.8
@@ -123,14 +135,14 @@ runs the crossing's process, supply and passives at -40, 25 and 125 °C.
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Figure            ss cold lo  ss cold hi  ff hot lo   ss rc 0.8   ff rc 1.2   tt rc 0.8   tt rc 1.2
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-drift_3g2_pct     7.775       6.786       6.493       13.95 (m)   10.46 (m)   failed      5.791
-drift_4g0_pct     12.33 (m)   9.82 (m)    4.295       18.27 (m)   5.429       failed      3.219
-f_3g2_cold_ghz    3.240       3.345       3.047       3.406       2.882                   2.990
-f_3g2_room_ghz    3.171       3.291       3.239       3.190       3.120                   3.170
-f_3g2_hot_ghz     2.993       3.121       3.257       2.961       3.208                   3.174
-f_4g0_cold_ghz    4.166       4.027       3.838       4.456       3.779                   3.934
-f_4g0_room_ghz    3.981       3.916       4.010       4.106       3.987                   4.065
-f_4g0_hot_ghz     3.676       3.642       3.919       3.706       3.995                   3.962
+drift_3g2_pct     7.775       6.786       6.493       13.95 (m)   10.46 (m)   4.304       5.791
+drift_4g0_pct     12.31 (m)   9.817 (m)   4.285       18.33 (m)   5.431       9.220 (m)   3.232
+f_3g2_cold_ghz    3.240       3.345       3.047       3.406       2.882       2.982       2.990
+f_3g2_room_ghz    3.171       3.291       3.239       3.190       3.120       2.975       3.170
+f_3g2_hot_ghz     2.993       3.121       3.257       2.961       3.208       2.854       3.174
+f_4g0_cold_ghz    4.165       4.027       3.838       4.458       3.778       4.022       3.934
+f_4g0_room_ghz    3.981       3.916       4.010       4.106       3.987       3.923       4.065
+f_4g0_hot_ghz     3.675       3.642       3.918       3.705       3.995       3.661       3.961
 bias drift_pct    13.14       14.26       37.64       1.124       43.19       13.54       35.60
 ibias_ua          9.061       9.953       10.13       12.17       6.172       13.08       7.923
 idd_ua            39.81       42.80       42.49       57.19       28.79       56.74       33.73
@@ -143,16 +155,15 @@ The same bench, run at the three CI corners through the same deck
 assembly in a scratch folder, gives 26.5% at tt, 24.5% at ss and 26.9% at
 ff.
 
-The restart deck gives the figures below. At -40 °C its operating point
-does not converge (Section 4).
+The restart deck gives the figures below.
 
 ========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Figure                    ss cold lo  ss cold hi  ff hot lo   ss rc 0.8   ff rc 1.2   tt rc 0.8   tt rc 1.2
 ========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-third_edge_latched_ns     failed      failed      1.128       1.147       failed      1.033       1.259
-third_edge_discharged_ns  failed      failed      1.598       1.325       failed      1.203       1.967
-f_discharged_ghz                                  3.098       3.137                   3.712       2.991
-edge_mv_per_ps                                    9.697       10.05                   16.02       12.87
+third_edge_latched_ns     1.229       1.104       1.128       1.147       1.454       1.033       1.259
+third_edge_discharged_ns  1.619       1.522       1.598       1.325       2.034       1.203       1.967
+f_discharged_ghz          3.239       3.591       3.098       3.137       2.702       3.712       2.991
+edge_mv_per_ps            16.59       18.61       9.695       10.05       12.48       16.01       12.87
 ========================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 The block benches give the figures below.
@@ -161,10 +172,10 @@ The block benches give the figures below.
 Figure            ss cold lo  ss cold hi  ff hot lo   ss rc 0.8   ff rc 1.2   tt rc 0.8   tt rc 1.2
 ================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 comparator
-offset_high_mv    -0.413      -1.147      -2.859      -3.149      failed      -2.393      -1.365
-offset_low_mv     2.579       1.357       -1.266      -1.400      failed      0.614       0.630
-decision_high_ps  380.6       338.6       282.6       359.4       failed      259.9       355.2
-decision_low_ps   381.2       339.1       282.9       359.7       failed      260.3       355.6
+offset_high_mv    -0.4131     -1.147      -2.856      -3.157      -0.8578     -2.393      -1.365
+offset_low_mv     2.338       1.357       -1.107      -1.400      1.406       0.6114      0.6296
+decision_high_ps  380.8       338.9       282.8       359.6       256.3       260.2       355.4
+decision_low_ps   381.5       339.4       283.0       359.9       256.7       260.5       355.9
 cp_int
 mismatch_pct      0.158       0.046       1.546       0.403       0.190       0.223       0.223
 ii_ua             38.95       40.54       42.28       39.82       41.88       40.99       40.99
@@ -178,8 +189,8 @@ reset_pulse_ps    47.16       41.79       41.34       50.84       35.73       38
 inside_lead_ps    110 (n)     90          120 (n)     140 (n)     80          100         110 (n)
 inside_lag_ps     100         90          110 (n)     130 (n)     80          90          100
 div2
-max_toggle_ghz    failed      failed      40          40          40          40          40
-static_max_ghz    failed      failed      20          18          20          20          20
+max_toggle_ghz    40          40          40          40          40          40          40
+static_max_ghz    18          20          20          18          20          20          20
 d2c
 duty_pct          49.73       49.54       50.06       50.31       49.17       50.04       49.30
 min_pulse_pct     49.73       49.54       50.06       50.31       49.17       50.04       49.30
@@ -200,26 +211,17 @@ did not stop there.
 4. Failures
 -----------
 
-Every block works at every crossing where its bench ran, and every
-specification row served by these benches is met there. The cases below
-missed a binding check or gave no figure. None is mended here, since the
-cells and decks belong to their own blocks, and each is listed with what it
-needs.
+Every block works at every crossing, and every specification row served by
+these benches is met there. The cases below miss a binding check or the
+plan's nominal value, and each is listed with what it needs.
 
 =====================  ======================  ============================================
 Case                   Crossings               Result
 =====================  ======================  ============================================
 Fixed-code drift       ss_rc_low, ff_rc_high,  drift over the 8% of the plan's ±4%
                        ss_cold_low,
-                       ss_cold_high
-Drift deck window      tt_rc_low               no figure at 125 °C, drift over 8% at
-                                               4.0 GHz in a corrected copy
-Divider operating      ss_cold_low,            no figure
-point                  ss_cold_high
-Restart operating      ss_cold_low,            no figure
-point                  ss_cold_high,
-                       ff_rc_high
-Comparator stop        ff_rc_high              no figure
+                       ss_cold_high,
+                       tt_rc_low
 PFD lock window        ss_cold_low,            wider than the plan's nominal ±100 ps
                        ff_hot_low, ss_rc_low,
                        tt_rc_high
@@ -238,67 +240,19 @@ against 26.5% at tt). At the crossings the bias bench gives 1.1% at ss with
 rfac 0.8, 13.1% and 14.3% at ss with rfac 1.0, 43.2% at ff with rfac 1.2 and
 37.6% at ff with rfac 1.0. The ring then falls with heat where the slope is
 low and rises where it is high. The drift deck gives 13.95% (3.2 GHz) and
-18.27% (4.0 GHz) at ss with rfac 0.8, 10.46% at 3.2 GHz at ff with rfac 1.2,
-and 12.33% and 9.82% at 4.0 GHz at ss with rfac 1.0, against 8% end to end.
-At tt with rfac 0.8 (13.5%) a corrected copy of the deck gives 9.21% at 4.0
-GHz (Section 4.2). A part locked at one end of the temperature range then
-needs more thermometer reach than the 6.5% that the reach budget of the ring
-datasheet (Section 4) allows, and the tracking logic would run out of legs
-and flag calibration failure. The correction needs a slope that holds for
-every pairing of resistor and transistor corners, for example one set by
-ratios of like devices, and the drift deck must then meet 8% at every
-crossing (design failure note "Bias temperature correction fails where
-corners cross").
+18.33% (4.0 GHz) at ss with rfac 0.8, 10.46% at 3.2 GHz at ff with rfac
+1.2, 12.31% and 9.82% at 4.0 GHz at ss with rfac 1.0, and 9.22% at 4.0 GHz
+at tt with rfac 0.8, where the bias rises 13.5%, against 8% end to end. A
+part locked at one end of the temperature range then needs more
+thermometer reach than the 6.5% that the reach budget of the ring datasheet
+(Section 4) allows, and the tracking logic would run out of legs and flag
+calibration failure. The correction
+needs a slope that holds for every pairing of resistor and transistor
+corners, for example one set by ratios of like devices, and the drift deck
+must then meet 8% at every crossing (design failure note "Bias temperature
+correction fails where corners cross").
 
-4.2 Drift deck window
-~~~~~~~~~~~~~~~~~~~~~
-
-At tt with rfac 0.8 the band nearest 3.2 GHz at 25 °C is band 3 at 2.97 GHz.
-The deck times two periods between 2.5 ns and a fixed stop at 3.5 ns, which
-holds only when the first edge comes early enough, and at 125 °C the third
-edge fell after the stop, so the deck ends with "no oscillation at 125 C". A
-copy of the deck that times one period at -40 and 125 °C instead of two (run
-once in a scratch folder, schematic netlists, not part of the target) gives
-2.979, 2.975 and 2.850 GHz at 3.2 GHz, a drift of 4.32%, and 9.21% at 4.0
-GHz, which misses 8% as well. The deck needs its first window to run until
-the edges it times have come, as its second window already does.
-
-4.3 Divider operating point at -40 °C
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-div2_tb solves an operating point for each clock frequency. At ss and -40 °C
-it fails ("Transient op failed", trouble at the clock inverter node ck1) for
-every second frequency at 0.665 V and for every frequency at 0.735 V. At
-0.665 V the dividers divided correctly at every frequency whose operating
-point converged, up to 36 GHz, but the deck's sweep goes on past a failed
-point and its figures are not taken. A copy of the deck at ss_cold_high with
-a 1 GΩ shunt (run once in a scratch folder, schematic netlists) converges at
-every frequency and gives 40 GHz for div2_tspc and 20 GHz for div2_static,
-so the dividers work there. The bench needs the start from zero with reset
-asserted that pfd_tb and d2c_tb use, or the 1 GΩ shunt of the ring benches
-at -40 °C.
-
-4.4 Restart operating point at -40 °C
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The restart deck sets rshunt to 1 TΩ, which its own note limits to 25 °C. At
--40 °C (ss_cold_low, ss_cold_high, ff_rc_high) the operating point fails at
-xbias.enb and the deck gives no figure. A copy of the deck at ss_cold_low
-with a 1 GΩ shunt (run once in a scratch folder, schematic netlists) gives a
-third edge 1.23 ns after a short standby and 1.62 ns after a long one, at
-3.24 GHz, so the ring restarts there. The deck needs the 1 GΩ shunt at -40
-°C, or a start that does not depend on leakage.
-
-4.5 Comparator stop at ff and rfac 1.2
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-comparator_tb stops with "timestep too small" at vhigh at 122.98 ns at ff,
--40 °C, 0.735 V and rfac 1.2, with no threshold offsets. This is the stop of
-the design failure note "Comparator bench stops at ff under mismatch", at
-the same time in the run, and its cause is still not found. The offsets and
-decision times at this crossing have no figure.
-
-4.6 PFD lock window
+4.2 PFD lock window
 ~~~~~~~~~~~~~~~~~~~
 
 The lock window follows gate delay and is 80 to 140 ps wide on either side
@@ -306,35 +260,114 @@ over the crossings, against the plan's nominal ±100 ps. This is the open
 item pfd_window_corners. The window still holds 0 and 75 ps and drops 150 ps
 at 250 MHz everywhere.
 
-5. CPU time
+5. Deck mends
+-------------
+
+In the first run four decks gave no figure at some crossings, because the
+deck itself failed there. Each was mended as listed below, without a change
+to the cells, to what the deck measures or to any check. Each failure has
+its own design failure note.
+
+=============  ============================  ===================================
+Deck           First run                     Mend
+=============  ============================  ===================================
+drift deck     no oscillation at 125 °C      both windows last four periods of
+               (tt_rc_low), the third edge   the 25 °C band, so the code switch
+               came after a fixed stop at    and the last stop follow the period
+               3.5 ns
+div2_tb        no operating point at ss and  1 GΩ shunt on every node, at every
+               -40 °C (ss_cold_low,          corner
+               ss_cold_high)
+restart deck   no operating point at -40 °C  10 GΩ shunt on every node, at every
+               with a 1 TΩ shunt             corner
+               (ss_cold_low, ss_cold_high,
+               ff_rc_high, and the CI
+               corner ff)
+comparator_tb  timestep too small at         wire load on the bench nets lh, ll,
+               122.98 ns (ff_rc_high)        ref1 and clk, which had none
+=============  ============================  ===================================
+
+The comparator stop came from the bench's own load inverters. In copies of
+the deck run once in a scratch folder at ff_rc_high, turning off the model
+card's gate-current model (igcmod) for the reference drivers and load
+inverters alone let the deck run through, while turning it off for any
+group of the comparators' own devices did not. A 0.15 fF wire load on the
+load inverters' outputs alone, with the card unchanged, also ran through
+(design failure note "Comparator bench stops at ff under mismatch").
+
+Each mended deck was run at the three CI corners with ``tools/crossings.py
+--ci``, before the change (from a copy of the decks as they were) and
+after it, on the netlists f8db9c912027, in scratch folders. The figures are
+listed below.
+
+========================  ========  ========  ========  ========  ========  ========
+Figure                    tt        tt        ss        ss        ff        ff
+                          before    after     before    after     before    after
+========================  ========  ========  ========  ========  ========  ========
+drift_3g2_pct             3.572     3.572     3.875     3.875     4.410     4.410
+drift_4g0_pct             4.815     4.806     6.805     6.798     3.874     3.870
+f_4g0_hot_ghz             3.851     3.851     3.724     3.725     3.809     3.809
+third_edge_latched_ns     1.124     1.124     1.228     1.228     failed    1.032
+third_edge_discharged_ns  1.566     1.566     2.013     2.013     failed    1.198
+f_discharged_ghz          3.329     3.329     2.838     2.838     failed    3.652
+max_toggle_ghz            40        40        36        36        40        40
+static_max_ghz            20        20        14        14        20        20
+reset_leak_pct            0.1003    0.1003    0.08413   0.08413   0.1192    0.1191
+first_edge_ps             283.3     283.3     290.3     290.3     278.7     278.7
+offset_high_mv            -1.630    -1.630    -2.119    -2.119    -1.390    -1.885
+offset_low_mv             0.8648    0.8648    -0.6368   -0.8778   2.113     1.634
+decision_high_ps          307.7     307.9     490.8     491.1     189.0     189.0
+decision_low_ps           308.0     308.3     491.4     491.6     189.2     189.3
+========================  ========  ========  ========  ========  ========  ========
+
+The drift deck's 3.2 GHz figures are unchanged. The 4.0 GHz band is now
+timed from 4.13 to 4.23 ns into the run instead of 3.9 ns, after a longer
+time at the 3.2 GHz code, and its drift moved by at most 0.009 points. The
+divider figures are unchanged but for 0.0001 points of reset leakage at ff.
+The
+restart deck gives the same figures at tt and ss with 10 GΩ as with 1 TΩ,
+and at ff it had not run before, since its operating point failed there
+too. The comparator's offsets are read from a ramp that moves 0.5 mV each
+reference cycle. The wire loads on ref1 and clk move the clock edge, and
+the decision on a ramp came one cycle apart in all four readings at ff and
+in one at ss, so those offsets moved by one or two steps of 0.25 mV and the
+decision times by at most 0.3 ps. The tt offsets are unchanged.
+
+At the crossings where the first run had figures, the reruns left the
+3.2 GHz drift and the restart times unchanged, and moved the 4.0 GHz drift
+by at most 0.06 points (18.27 to 18.33% at ss_rc_low), the comparator
+offsets by at most 0.24 mV and its decision times by at most 0.3 ps.
+The divider's toggle figures are unchanged at the five crossings where it
+ran before.
+
+6. CPU time
 -----------
 
 The target took 93 min 54 s in all with two ngspice processes at a time
 on a shared machine, and 174 min 29 s of CPU (``time make crossings``).
 The ngspice processes took the CPU times below, summed over the seven
-crossings.
+crossings. The drift, divider, comparator and restart decks are given with
+the times of their reruns (Section 5), which ran one process an invocation,
+two at a time.
 
 ==========  ===========  ==============  ================
 Bench       Runs         CPU a run (s)   CPU in all (s)
 ==========  ===========  ==============  ================
 ring        7            356 to 453      2844
-ring_drift  7            280 to 329      2146
+ring_drift  7            254 to 283      1870
+div2        7            240 to 272      1761
 pfd         7            206 to 259      1666
-div2        7            46 to 289       1514
-comparator  7            142 to 150      1025
-ring_start  7            21 to 156       598
+ring_start  7            120 to 170      1021
+comparator  7            125 to 156      986
 d2c         7            42 to 49        322
 bias        7            45 to 47        318
 d2c_gate    7            7 to 13         64
 cp_int      7            1               7
 cp_prop     7            0 to 1          6
-All         77                           10510
+All         77                           10865
 ==========  ===========  ==============  ================
 
-The short runs of div2 and ring_start are the ones whose operating point
-failed.
-
-6. Not run
+7. Not run
 ----------
 
 The quadrature, steps and window benches are command benches that were

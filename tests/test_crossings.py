@@ -219,3 +219,30 @@ def test_reading_a_finished_run(tmp_path, record, log, expected):
         assert crossings.read_figure(run.figures, "fmax_ghz") == pytest.approx(5.5497)
     else:
         assert expected in run.error
+
+
+# ------------------------------------------------------------------------------
+# CI corners
+# ------------------------------------------------------------------------------
+
+def test_ci_corners_match_the_locked_corners():
+    corners = {corner.name: corner for corner in crossings.CI_CORNERS}
+    assert (corners["tt"].vdd, corners["tt"].temp, corners["tt"].passives) == (0.70, 25, 1.0)
+    assert (corners["ss"].vdd, corners["ss"].temp, corners["ss"].passives) == (0.665, 125, 1.2)
+    assert (corners["ff"].vdd, corners["ff"].temp, corners["ff"].passives) == (0.735, -40, 0.8)
+
+
+def test_ci_option_judges_the_ci_corners_only(tmp_path, capsys):
+    folder = tmp_path / "ff" / "ring"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "crossings_ring.log", folder / "run.log")
+    (folder / "run.json").write_text('{"returncode": 0, "cpu_s": 7}')
+    status = crossings.main(["--ci", "--judge-only", "--bench", "ring", "--out", str(tmp_path)])
+    text = (tmp_path / "results.rst").read_text()
+    assert status == 1
+    assert "ff            ff       0.735    -40       0.8" in text
+    assert "ss_cold_low" not in text
+    rows = [line.split() for line in text.splitlines() if line.startswith(("tt ", "ss ", "ff "))]
+    assert ["ff", "ring", "fmax_ghz", "5.55", ">=", "4", "met"] in rows
+    assert ["tt", "ring", "run", "failed:", "not", "run"] in rows
+    capsys.readouterr()

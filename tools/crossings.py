@@ -46,6 +46,14 @@ CROSSINGS = [
     Crossing("tt_rc_high",   "tt",    0.700,  25,    1.2,        "passives alone"),
 ]
 
+# The CI corners through the same deck assembly, to compare a changed deck
+# with the figures it gave before.
+CI_CORNERS = [
+    Crossing("tt",           "tt",    0.700,  25,    1.0,        "CI corner"),
+    Crossing("ss",           "ss",    0.665,  125,   1.2,        "CI corner"),
+    Crossing("ff",           "ff",    0.735,  -40,   0.8,        "CI corner"),
+]
+
 
 # ------------------------------------------------------------------------------
 # Benches and their checks
@@ -515,7 +523,7 @@ def failed(row):
 # Results table
 # ------------------------------------------------------------------------------
 
-def table_text(rows, runs, elapsed_s, digest=""):
+def table_text(rows, runs, elapsed_s, digest="", listed=CROSSINGS):
     headings = ("Crossing", "Bench", "Figure", "Value", "Limit", "Status")
     cells = [(row.crossing, row.bench, row.figure,
               "" if row.value is None else f"{row.value:.4g}", row.limit, row.status)
@@ -532,7 +540,7 @@ def table_text(rows, runs, elapsed_s, digest=""):
     out += [crossing_rule,
             "Crossing      Process  vdd (V)  Temp (C)  Passives",
             crossing_rule]
-    for crossing in CROSSINGS:
+    for crossing in listed:
         out.append(f"{crossing.name:<12}  {crossing.process:<7}  {crossing.vdd:<7.3f}  "
                    f"{crossing.temp:<8g}  {crossing.passives:g}")
     out += [crossing_rule, "", "Each figure and its check are listed below.", "",
@@ -566,9 +574,12 @@ def main(argv=None):
     parser.add_argument("--results", default="results.rst", help="table, in the run folder")
     parser.add_argument("--judge-only", action="store_true",
                         help="judge the logs already in the run folder, run nothing")
+    parser.add_argument("--ci", action="store_true",
+                        help="run the CI corners in place of the crossings")
     args = parser.parse_args(argv)
 
-    crossings = [c for c in CROSSINGS if not args.crossing or c.name in args.crossing]
+    listed = CI_CORNERS if args.ci else CROSSINGS
+    crossings = [c for c in listed if not args.crossing or c.name in args.crossing]
     benches = [b for b in BENCHES if not args.bench or b.name in args.bench]
     if not crossings or not benches:
         parser.error("no crossing or bench selected")
@@ -597,11 +608,11 @@ def main(argv=None):
         elapsed = time.monotonic() - start
     digest = hashlib.sha1(cells.encode()).hexdigest()[:12]
 
-    runs.sort(key=lambda run: (CROSSINGS.index(run.crossing), BENCHES.index(run.bench)))
+    runs.sort(key=lambda run: (listed.index(run.crossing), BENCHES.index(run.bench)))
     rows = []
     for crossing in crossings:
         rows += judge(runs, crossing)
-    text = table_text(rows, runs, elapsed, digest)
+    text = table_text(rows, runs, elapsed, digest, listed)
     (out / args.results).write_text(text)
     print(text)
 

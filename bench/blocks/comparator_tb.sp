@@ -19,6 +19,8 @@ Nd1p  ref1 ref0 vdd vdd pmos_lvt l=20n nfin=2
 Nd1n  ref1 ref0 0   0   nmos_lvt l=20n nfin=2
 Nd2p  clk  ref1 vdd vdd pmos_lvt l=20n nfin=4
 Nd2n  clk  ref1 0   0   nmos_lvt l=20n nfin=4
+cwr1  ref1 0 {cwire*cfac}
+cwclk clk  0 {cwire*cfac}
 
 * ------------------------------------------------------------------------------
 * Control voltages, each held on 2 pF as the loop capacitor holds vctrl
@@ -43,9 +45,12 @@ Nlh   lh outh vdd vdd pmos_lvt l=20n nfin=2
 Nln   lh outh 0   0   nmos_lvt l=20n nfin=2
 Nll   ll outl vdd vdd pmos_lvt l=20n nfin=2
 Nlm   ll outl 0   0   nmos_lvt l=20n nfin=2
+cwlh  lh   0 {cwire*cfac}
+cwll  ll   0 {cwire*cfac}
 
 * Tighter charge and current tolerances cleared one timestep stop at vhigh
-* under mismatch at ff. Some seeds at ff still stop there.
+* under mismatch at ff. The stop reported at vhigh at ff, -40 C and rfac 1.2
+* came from the load inverters' outputs, and their wire loads clear it.
 .options chgtol=1e-16 abstol=1e-13
 .tran 2p 126n
 

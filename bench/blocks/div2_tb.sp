@@ -10,6 +10,11 @@
 .param period=100p tedge=10p
 .option method=trap
 
+* At ss and -40 C the operating point of each run fails on the clock
+* inverters with the divider nodes held by leakage alone. 1 Gohm to ground on
+* every node, as in the ring decks, fixes it and is slow beside any period here.
+.options rshunt=1e9
+
 .subckt inv2 a y vdd vss
 Np y a vdd vdd pmos_lvt l=20n nfin=2
 Nn y a vss vss nmos_lvt l=20n nfin=2
