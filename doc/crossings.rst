@@ -211,8 +211,9 @@ did not stop there.
 4. Failures
 -----------
 
-Every block works at every crossing, and every specification row served by
-these benches is met there. The cases below miss a binding check or the
+Every block bench of Section 3 works at every crossing, and every
+specification row served by these benches is met there. The command
+benches are in Section 7. The cases below miss a binding check or the
 plan's nominal value, and each is listed with what it needs.
 
 =====================  ======================  ============================================
@@ -367,17 +368,52 @@ cp_prop     7            0 to 1          6
 All         77                           10865
 ==========  ===========  ==============  ================
 
-7. Not run
+7. Command benches
+------------------
+
+The quadrature, steps and window benches run as signoff runs them, with
+the crossing's process as the corner name, so each takes that process's
+preset codes from the presets table. They were run once at the seven
+crossings by ``tools/crossings.py --bench quadrature --bench steps --bench
+window --jobs 5`` on a clean clone of commit dff0a0a (schematic netlists,
+with the 12 MΩ ramp resistor), in 1987 s of wall time and 8922 s of CPU.
+The table gives each bench's figure, or the reason that the run failed.
+
+============  ===============  ===============  ===============
+Crossing      error_deg        min_pulse_pct    window_steps
+============  ===============  ===============  ===============
+ss_cold_low   1.592            47.34            failed (a)
+ss_cold_high  1.422            47.23            failed (a)
+ff_hot_low    failed (b)       failed (c)       failed (d)
+ss_rc_low     1.721            failed (c)       3.194
+ff_rc_high    failed (b)       48.28            failed (b)
+tt_rc_low     1.361            47.37            2.667
+tt_rc_high    1.311            47.64            2.699
+============  ===============  ===============  ===============
+
+Every figure that was given meets its row (at most 3 degrees, at least 45%
+and at least 1.5 legs). The failed runs are failures of the bench decks at
+these crossings, and the blocks' behaviour there is not known:
+
+(a) The comparator deck's transient operating point fails at ss and -40 °C
+    (trouble with node r1nom), as the divider and restart decks' did before
+    their shunts were set (Section 5).
+(b) With the ff presets the ring runs well below 3.2 GHz at these
+    crossings (2.74 GHz at vmid at ff_hot_low), and the decks' fixed
+    measurement windows hold too few edges (2 of 3 rising edges from 3.70
+    to 4.60 ns in the quadrature deck, 3 of 5 from 4.50 to 6.50 ns in the
+    window deck's ring run). The codes that the band search would choose at
+    the crossing are not used.
+(c) The thermometer deck's transient operating point fails at 125 °C with
+    rfac 0.8 and at ff with 0.665 V (trouble with node xbias.enb).
+(d) The comparator deck ran, but ngspice wrote its first pause as "tran
+    simulation interrupted" instead of "doAnalyses: pause requested", so
+    the bench counted 4 of its 5 pauses and failed.
+
+8. Not run
 ----------
 
-The quadrature, steps and window benches are command benches that were
-being built while the target ran. They are in the target's list, run as
-signoff runs them with the crossing's process as the corner name (so they
-take that process's preset codes), and were not run at the crossings here,
-so the results table marks them "not run" and the target fails on them. At
-about 4, 4 and 15 minutes a corner they would add about 2.7 hours of CPU
-to the target. The comparator window under mismatch, the quadrature error,
-the narrowest pulse across code steps and standby, and the closed loop have
-therefore not been seen at any crossing. comparator_load_tb, the pump lock
-benches, d2c_mismatch_tb and d2c_power_tb were not run either, since each
-block's shortest functional bench stands for it.
+comparator_load_tb, the pump lock benches, d2c_mismatch_tb and
+d2c_power_tb were not run at the crossings, since each block's shortest
+functional bench stands for it. The closed loop has not been run at any
+crossing.
