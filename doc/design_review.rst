@@ -135,4 +135,4 @@ The first closed loop on transistors was read as netlists, decks, logs and wavef
      - 300 ns of the closed loop took 36 to 43 minutes of CPU at tt and 33 to 38 at ss, against 30 minutes a corner.
      - medium
      - The specification's two-run form is the loop bench's CI mode at every corner: a settling run with the oscillator and dividers as views fitted at the corner, and ten reference cycles on transistors started in lock, which check the count and the sign of the correction. The whole transistor run stays the make target loop-whole.
-     - The CPU time of each run at each corner, recorded in the closed-loop datasheet (Section 8): 18.8, 18.6 and 28.8 minutes at tt, ss and ff from signoff sim runs of the loop bench, and the project rows cycle_count and correction_sign.
+     - The CPU time of each run at each corner, recorded in the closed-loop datasheet (Section 8): 18.8, 18.6 and 28.8 minutes at tt, ss and ff from signoff sim runs of the loop bench, and 16.6, 16.2 and 25.5 minutes in the CI run of commit dff0a0a, with the project rows cycle_count and correction_sign met at every corner there.

@@ -708,3 +708,20 @@ is 522%. The model's slow undershoot is 1.3 to 1.5 times the settling
 run's at tt and ss, and its cause is not found. The model bench rows hold
 at every corner with the change (peaking 1.20, 0.75 and 1.87 dB at tt, ss
 and ff, signoff sim model in the same clone).
+
+The CI run of commit dff0a0a (.ci/run on a clean clone, schematic
+netlists), made after the ramp resistor of ring_tail was raised to 12 MΩ,
+gave the figures below. The ramp resistor is the only change to the
+circuit between the two tables. The tt figures moved most (lock error 9.66
+against 10.86 ps, spur -42.4 against -46.9 dBc), and the cause of the tt
+spur change was not looked into.
+
+================================  ===============  ===============  ===============
+Figure                            tt               ss               ff
+================================  ===============  ===============  ===============
+lock_error_ps (settling run)      9.66             8.21             0.46
+settling_mismatch_pct             14.84            522.4            11.58
+spur_dbc (cycles run)             -42.4            -54.0            -37.1
+power_mw (cycles run)             0.867            0.801            0.856
+CPU of the bench                  995 s            969 s            1529 s
+================================  ===============  ===============  ===============

@@ -26,27 +26,27 @@ The loop is shown below with its leaf cells in brackets.
 
 <!-- results begin -->
 
-The results below come from the CI run of commit e97f02d (.ci/run on a clean clone, signoff run at tt, ss and ff, 70 minutes of wall time on 8 cores), which wrote build/signoff/devon_quad/spec/table.md, whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Figures come from the schematic netlists, with no layout extracted.
+The results below come from the CI run of commit dff0a0a (.ci/run on a clean clone, signoff run at tt, ss and ff, 51 minutes of wall time on 8 cores), which wrote build/signoff/devon_quad/spec/table.md, whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Figures come from the schematic netlists, with no layout extracted.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached, lowest band | at most 2 | 1.4621 | GHz | ff | 1.2563 | 1.4621 | met on the schematic |
-| highest frequency reached, highest band | at least 4 | 4.3833 | GHz | ss | 4.3833 | 6.3727 | met on the schematic |
-| least overlap of adjacent bands, share of the lower band | at least 10 | 42.137 | % | ss | 42.137 | 51.533 | met on the schematic |
-| quadrature error at 3.2 GHz, worst of the fixed-seed mismatch run, untrimmed | at most 3 | 1.7486 | deg | ss | 1.1932 | 1.7486 | met on the schematic |
+| lowest frequency reached, lowest band | at most 2 | 1.4622 | GHz | ff | 1.2563 | 1.4622 | met on the schematic |
+| highest frequency reached, highest band | at least 4 | 4.3833 | GHz | ss | 4.3833 | 6.3731 | met on the schematic |
+| least overlap of adjacent bands, share of the lower band | at least 10 | 42.133 | % | ss | 42.133 | 51.565 | met on the schematic |
+| quadrature error at 3.2 GHz, worst of the fixed-seed mismatch run, untrimmed | at most 3 | 1.7485 | deg | ss | 1.1931 | 1.7485 | met on the schematic |
 | narrowest output pulse across code steps and standby entry and exit, share of the period | at least 45 | 47.08 | % | ss | 47.08 | 48.04 | met on the schematic |
-| largest reference-to-feedback edge offset, last ten reference cycles, typical corner | at most 20 | 13.562 | ps | tt | 13.562 | 13.562 | met on the schematic |
-| largest reference-to-feedback edge offset, last ten reference cycles | at most 20 | 28.787 | ps | ss | 0.45948 | 28.787 | missed on the schematic |
-| reference spur at 3.2 GHz | at most -35 | -36.518 | dBc | ff | -54.797 | -36.518 | met on the schematic |
-| supply power at 3.2 GHz, locked | at most 20 | 0.86723 | mW | tt | 0.86723 | 0.86723 | met on the schematic |
-| model against transistors, settling of a reference phase step | at most 20 |  | % |  |  |  | not measured |
-| relock from standby, worst reference phase error | at most 600 | 435 | ns | ff | 403 | 435 | met on the schematic |
-| cold lock including band search, worst reference | at most 20 | 9.4132 | us | ff | 7.4012 | 9.4132 | met on the schematic |
-| least closed-loop bandwidth, references 250 to 500 MHz | at least 5 | 7.5374 | MHz | ss | 7.5374 | 7.8321 | met on the schematic |
-| greatest closed-loop bandwidth, references 250 to 500 MHz | at most 12 | 9.2928 | MHz | ff | 8.8921 | 9.2928 | met on the schematic |
-| closed-loop peaking, references 250 to 500 MHz | at most 2 | 1.8726 | dB | ff | 0.71824 | 1.8726 | met on the schematic |
-| integrated rms jitter 100 kHz to 200 MHz at 3.2 GHz, from device noise | at most 4 | 9.953 | ps | ff | 4.4383 | 9.953 | missed on the schematic |
-| integrated rms jitter, stretch | at most 3 | 9.953 | ps | ff | 4.4383 | 9.953 | missed on the schematic (stretch) |
+| largest reference-to-feedback edge offset, last ten reference cycles, typical corner | at most 20 | 9.661 | ps | tt | 9.661 | 9.661 | met on the schematic |
+| largest reference-to-feedback edge offset, last ten reference cycles | at most 20 | 9.661 | ps | tt | 0.46084 | 9.661 | met on the schematic |
+| reference spur at 3.2 GHz | at most -35 | -37.109 | dBc | ff | -54.041 | -37.109 | met on the schematic |
+| supply power at 3.2 GHz, locked | at most 20 | 0.86718 | mW | tt | 0.86718 | 0.86718 | met on the schematic |
+| model against transistors, settling of a reference phase step | at most 20 | 522.43 | % | ss | 11.582 | 522.43 | missed on the schematic |
+| relock from standby, worst reference phase error | at most 600 | 423 | ns | tt | 239 | 423 | met on the schematic |
+| cold lock including band search, worst reference | at most 20 | 9.4492 | us | ff | 7.3852 | 9.4492 | met on the schematic |
+| least closed-loop bandwidth, references 250 to 500 MHz | at least 5 | 7.2414 | MHz | ss | 7.2414 | 7.8955 | met on the schematic |
+| greatest closed-loop bandwidth, references 250 to 500 MHz | at most 12 | 9.5243 | MHz | ss | 8.645 | 9.5243 | met on the schematic |
+| closed-loop peaking, references 250 to 500 MHz | at most 2 | 1.873 | dB | ff | 0.7915 | 1.873 | met on the schematic |
+| integrated rms jitter 100 kHz to 200 MHz at 3.2 GHz, from device noise | at most 4 | 10.022 | ps | ff | 4.5046 | 10.022 | missed on the schematic |
+| integrated rms jitter, stretch | at most 3 | 10.022 | ps | ff | 4.5046 | 10.022 | missed on the schematic (stretch) |
 | failed checks of the self-checking bench around the model, other than listed misses | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -54,15 +54,15 @@ The results below come from the CI run of commit e97f02d (.ci/run on a clean clo
 | on-chip variation derate applied in the flow | at least 5 |  | % |  |  |  | not measured |
 | violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | thermometer steps taken by the tracking logic in the closed-loop run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.6145 |  | tt | 2.6145 | 2.7945 | met on the schematic |
-| largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.06426 |  | ff | 0.03346 | 0.06426 | missed on the schematic |
+| narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.6148 |  | tt | 2.6148 | 2.7941 | met on the schematic |
+| largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.05475 |  | ff | 0.02836 | 0.05475 | met on the schematic |
 | reference cycles without one feedback edge, or feedback periods without eight ring cycles, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | pump moves of vctrl or iprop against a known phase offset, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | slowest ring restart to a settled period, from discharged nodes, equal outputs and the shortest standby | at most 20 | 1.679 | ns | ss | 0.9167 | 1.679 | met on the schematic |
 
 <!-- results end -->
 
-The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists, and the model agreement compares that run with the loop model. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in lock. The relock, cold lock, bandwidth, peaking and jitter rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. At ff every closed-loop run uses a 3 ps step (signoff/pending, output_gate_ff). The faults check caught all three planted faults in this run. Of the 70 minutes, the benches at the three corners took 41 and the faults 20; the loop bench at ff (about 29 minutes of CPU with its 3 ps step) is the longest single run, and the quadrature fault reruns its bench at every corner.
+The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists, and the model agreement compares that run with the loop model. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in lock. The relock, cold lock, bandwidth, peaking and jitter rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. At ff every closed-loop run uses a 3 ps step (signoff/pending, output_gate_ff). The faults check caught all three planted faults in this run. Of the 51 minutes, the benches at the three corners took 35 and the faults 15; the loop bench at ff (about 25 minutes of CPU with its 3 ps step) is the longest single run, and the quadrature fault reruns its bench at every corner.
 
 ## 3. Status
 
@@ -72,7 +72,7 @@ Each corner's closed loop starts from its own codes (bench/loop/presets.csv, the
 
 After the CI run of Section 2, the block fit was changed to give the ring's frequency at the loop's operating point (the tail swept at the corner's band with vtop loaded as the ring loads it). With it the settling run at ss locks (8.21 ps, signoff sim loop in a clone of the changed tree, closed-loop datasheet Section 8.6), and the model bench rows still hold at every corner.
 
-The rows still open are these. The jitter estimate (6.58 ps at tt, 4.3 at ss and 9.95 at ff) is over the specification's 4 ps (doc/noise.rst, Section 4). At ss the loop model undershoots further than the settling run, so model_agreement is missed there (522%). Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. With the 12 Mohm ramp resistor a ramped leg moves the phase by at most 0.055 UI (ff), but the leg ramp (3.1 µs at tt, 4.5 µs at ss from 10 to 90%) outlasts the 1.4 µs default hold-off after Locked. The fixed-code drift misses at the crossings of resistor and transistor corners, at ss and -40 °C and at tt with rfac 0.8, and the controller's OpenROAD flow is not built yet. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
+The rows still open are these. The jitter estimate (6.58 ps at tt, 4.50 at ss and 10.02 at ff) is over the specification's 4 ps (doc/noise.rst, Section 4). At ss the loop model undershoots further than the settling run, so model_agreement is missed there (522%). Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. With the 12 Mohm ramp resistor a ramped leg moves the phase by at most 0.055 UI (ff), but the leg ramp (3.1 µs at tt, 4.5 µs at ss from 10 to 90%) outlasts the 1.4 µs default hold-off after Locked. The fixed-code drift misses at the crossings of resistor and transistor corners, at ss and -40 °C and at tt with rfac 0.8, and the controller's OpenROAD flow is not built yet. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
 
 ## 4. Use
 
