@@ -226,10 +226,22 @@ def test_reading_a_finished_run(tmp_path, record, log, expected):
 # ------------------------------------------------------------------------------
 
 def test_ci_corners_match_the_locked_corners():
-    corners = {corner.name: corner for corner in crossings.CI_CORNERS}
+    corners = {corner.name: corner for corner in crossings.ci_corners()}
     assert (corners["tt"].vdd, corners["tt"].temp, corners["tt"].passives) == (0.70, 25, 1.0)
     assert (corners["ss"].vdd, corners["ss"].temp, corners["ss"].passives) == (0.665, 125, 1.2)
     assert (corners["ff"].vdd, corners["ff"].temp, corners["ff"].passives) == (0.735, -40, 0.8)
+
+
+def test_ci_corners_fail_without_corners_or_with_split_passives(tmp_path):
+    empty = tmp_path / "empty.toml"
+    empty.write_text('kind = "models"\n')
+    with pytest.raises(crossings.CrossingError):
+        crossings.ci_corners(empty)
+    split = tmp_path / "split.toml"
+    split.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 0.665\ntemp = 125\n'
+                     'params = {rfac = 1.2, cfac = 0.8}\n')
+    with pytest.raises(crossings.CrossingError):
+        crossings.ci_corners(split)
 
 
 def test_ci_option_judges_the_ci_corners_only(tmp_path, capsys):

@@ -13,6 +13,7 @@ import subprocess
 import sys
 import threading
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -46,13 +47,24 @@ CROSSINGS = [
     Crossing("tt_rc_high",   "tt",    0.700,  25,    1.2,        "passives alone"),
 ]
 
-# The CI corners through the same deck assembly, to compare a changed deck
-# with the figures it gave before.
-CI_CORNERS = [
-    Crossing("tt",           "tt",    0.700,  25,    1.0,        "CI corner"),
-    Crossing("ss",           "ss",    0.665,  125,   1.2,        "CI corner"),
-    Crossing("ff",           "ff",    0.735,  -40,   0.8,        "CI corner"),
-]
+LIMITS = ROOT / "signoff" / "devon_quad.limits.toml"
+
+
+def ci_corners(limits=LIMITS):
+    """The locked CI corners as crossings, to run a changed deck through the
+    same assembly and compare it with the figures it gave before."""
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if not corners:
+        raise CrossingError(f"{limits}: no [[corner]]")
+    listed = []
+    for corner in corners:
+        passives = corner["params"]["rfac"]
+        if corner["params"]["cfac"] != passives:
+            raise CrossingError(f"{limits}: corner {corner['name']} has rfac and cfac apart")
+        listed.append(Crossing(corner["name"], corner["process"], corner["vdd"],
+                               corner["temp"], passives, "CI corner"))
+    return listed
 
 
 # ------------------------------------------------------------------------------
@@ -578,7 +590,7 @@ def main(argv=None):
                         help="run the CI corners in place of the crossings")
     args = parser.parse_args(argv)
 
-    listed = CI_CORNERS if args.ci else CROSSINGS
+    listed = ci_corners() if args.ci else CROSSINGS
     crossings = [c for c in listed if not args.crossing or c.name in args.crossing]
     benches = [b for b in BENCHES if not args.bench or b.name in args.bench]
     if not crossings or not benches:
