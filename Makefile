@@ -19,7 +19,7 @@ export TMPDIR := /tmp
 
 .PHONY: all build netlist rtl test logic model loop loop-whole loop-behavioural ring crossings plots clean
 
-all: ring loop plots
+all: ring loop model plots
 
 build: netlist rtl
 
@@ -62,8 +62,20 @@ logic:
 # Benches and plots
 # ------------------------------------------------------------------------------
 
-RING_RUN := build/signoff/devon_quad.sim.ring/spec/ring/$(CORNER)
+# Plots come from the signoff sim runs below, or from a whole signoff run
+# given as PLOT_FROM (its output folder) with PLOT_RUN naming it.
+PLOT_FROM ?=
+ifeq ($(PLOT_FROM),)
+PLOT_RUN  ?= signoff sim
+RING_RUN  := build/signoff/devon_quad.sim.ring/spec/ring/$(CORNER)
 LOOP_PLOT := build/signoff/devon_quad.sim.loop/spec/loop/$(CORNER)/settling
+MODEL_RUN := build/signoff/devon_quad.sim.model/spec/model/$(CORNER)
+else
+PLOT_RUN  ?= signoff run
+RING_RUN  := $(PLOT_FROM)/spec/ring/$(CORNER)
+LOOP_PLOT := $(PLOT_FROM)/spec/loop/$(CORNER)/settling
+MODEL_RUN := $(PLOT_FROM)/spec/model/$(CORNER)
+endif
 
 ring: build
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
@@ -100,13 +112,15 @@ CROSSINGS_JOBS ?= 1
 crossings: netlist
 	$(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS)
 
-# Plots of the last ring and loop runs at CORNER
+# Plots of the ring, loop and model runs at CORNER
 plots:
 	@mkdir -p doc/plots
 	$(PYTHON) tools/plot_tuning.py $(RING_RUN)/ring_tuning.dat --corner $(CORNER) \
-	    --run "signoff sim ring, schematic" --out doc/plots/tuning_curves.png
+	    --run "$(PLOT_RUN), schematic" --out doc/plots/tuning_curves.png
 	$(PYTHON) tools/plot_lock.py $(LOOP_PLOT) doc/plots/lock_transient.png \
-	    "settling run of the loop bench at $(CORNER), fitted oscillator and divider views (signoff sim loop)"
+	    "settling run of the loop bench at $(CORNER), fitted oscillator and divider views, $(PLOT_RUN)"
+	$(PYTHON) tools/plot_phase_noise.py $(MODEL_RUN) doc/plots/phase_noise.png \
+	    "$(CORNER), 3.2 GHz, model bench on the schematic netlists, $(PLOT_RUN)"
 
 clean:
 	rm -rf build

@@ -136,3 +136,78 @@ The first closed loop on transistors was read as netlists, decks, logs and wavef
      - medium
      - The specification's two-run form is the loop bench's CI mode at every corner: a settling run with the oscillator and dividers as views fitted at the corner, and ten reference cycles on transistors started in lock, which check the count and the sign of the correction. The whole transistor run stays the make target loop-whole.
      - The CPU time of each run at each corner, recorded in the closed-loop datasheet (Section 8): 18.8, 18.6 and 28.8 minutes at tt, ss and ff from signoff sim runs of the loop bench, and 16.6, 16.2 and 25.5 minutes in the CI run of commit dff0a0a, with the project rows cycle_count and correction_sign met at every corner there.
+
+4. Review of the corners, the noise estimate and the closing runs
+=================================================================
+
+The tree of commit 53d71d9 was read against its CI run, with the closed loop's waveforms read edge by edge and the noise budget recomputed. Twelve findings came from it. None of them is mended in the tree yet, so each is covered by no run so far and stays open in signoff/pending under the key named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The jitter estimate is 6.58 ps at tt, 4.50 at ss and 10.02 at ff against 4 ps, while the loop draws 0.87 mW of the 20 mW allowed. The tail copies about 430 µA from a 20 µA local reference, so the flicker of the bias, the reference diode and the ramp resistor reaches vtop with a current gain above ten near the loop's natural frequency.
+     - high
+     - A tail with a local reference of at least a third of the ring current, its gate filtered from pbias by an RC of at least 10 µs with a bypass for the cold start, and a ramp resistor of at most 1 MΩ. Not made yet.
+     - Not covered yet. Pending as devon_quad:spec:jitter, with the five earlier attempts in the noise datasheet, Section 4.
+   * - R16
+     - The closed-loop decks start the bias nodes from voltages typed per corner (bench/loop.sp). The tail redesigned for noise added a filter node and a bypass timer that these presets did not cover, so under uic both started at 0 V, the ring ran far too fast for the run, and the loop at tt did not lock.
+     - high
+     - Every node that holds charge for longer than the run takes its DC value at the corner and preset codes from the same netlist in the same bench run, and the loop bench fails when the reference filter node starts more than 0.1 mV from pbias. Not made yet.
+     - Not covered yet. Pending as loop_typed_presets.
+   * - R17
+     - In the redesigned tail the filter bypass is timed by an RC on the ring's enable, which also falls in standby. A 1 µs reset leaves the filter node near vdd for 20 to 29 µs, so the band search and the gain calibration see a wrong ring and the loop never locks. After a 10 µs standby the bypass stays closed for 2 µs past exit, so the first microseconds of the open clock carry the unfiltered bias noise.
+     - high
+     - A controller output fast drives the bypass for a counted wait after reset only, and the reference runs from its own enable, which stays on in standby. Not made yet.
+     - Not covered yet. Pending as devon_quad:spec:jitter, which waits for the redesigned tail.
+   * - R18
+     - A 1 MΩ, 1 pF ramp filter has the time constant of the 10 MΩ, 100 fF filter that measured 0.064 UI at ff, and its sink is 4% larger than its diode, about 0.067 UI against 0.06.
+     - medium
+     - Size the ramp capacitor so that the 10 to 90% time at ff is no shorter than 1.92 µs, and match the sink to its diode. Not made yet, since the product tail keeps its 12 MΩ resistor, with which ramp_phase_step is met.
+     - ramp_phase_step of the ramp bench for the product tail (0.038, 0.028 and 0.055 UI at tt, ss and ff in the CI run of commit dff0a0a). The redesigned tail is not covered yet (pending as devon_quad:spec:jitter).
+   * - R19
+     - The redesign's 2.25 to 2.65 ps were taken with the typical corner's gains and a 2 pF C_I at every corner. With 2.5 pF times cfac and the ss gains more oscillator noise passes.
+     - medium
+     - The estimate at each corner with its own fitted gains and C_I.
+     - Not covered yet. Pending as devon_quad:spec:jitter.
+   * - R20
+     - The ten-cycle transistor run is not in lock. Its phase error runs from +44 to -59 ps at tt and from +64 to -85 ps at ff over its twelve cycles and still moves at the end, because the state handed over from the views does not hold the transistor ring at eight times the reference (2.485 ns against 2.5 ns at tt). The spur figure is a transient, not the locked spur.
+     - medium
+     - Start the ten cycles with vctrl where the transistor ring gives eight times the reference at the codes, from the block runs at the corner, then move one reference edge by a known 30 ps for the sign. Not made yet.
+     - Not covered yet. Pending as loop_cycles_spur.
+   * - R21
+     - The leg ramp's 10 to 90% time (3.11 µs at tt, 4.54 µs at ss) is longer than the 1.4 µs default hold-off after Locked, so a second leg can start while the first still ramps.
+     - medium
+     - A default hold-off no shorter than the slowest corner's ramp time with margin. Not made yet.
+     - Not covered yet. Pending as ramp_holdoff.
+   * - R22
+     - At ss the loop model undershoots to -28.9 ps and leaves the 20 ps band until 206.7 ns, while the settling run's trough is -19.1 ps, so model_agreement is 522%. The model's slow undershoot is 1.3 to 1.5 times the settling run's at tt too. The model and the views share the block fit, so a block model departs.
+     - high
+     - Record the states of the settling run and of the model from the same start, find the first that departs, and mend that block model or its fit, after the start state of R16. Not made yet.
+     - Not covered yet. Pending as devon_quad:spec:model_agreement.
+   * - R23
+     - Fixed-code drift at the crossings exceeds the thermometer's reach (13.95% end to end at ss with rfac 0.8 at 3.2 GHz against 8%), and no run shows the loop holding lock while the temperature moves.
+     - medium
+     - A bias temperature correction that follows the ring at every crossing of process and passives, or more reach, and a model run that sweeps the temperature from -40 to 125 °C once locked. Not made yet.
+     - Not covered yet. Pending as drift_crossings and temperature_tracking.
+   * - R24
+     - CI takes 40 to 51 minutes against its 30-minute aim. The quadrature fault reruns a 9-minute bench at three corners.
+     - low
+     - Aim each fault at a short bench and shorten the longest benches by simulating less that measures nothing. Not made yet.
+     - The CI run's wall time in the README. Pending as ci_time.
+   * - R25
+     - make loop-whole CORNER=ff stops at 0.79 ns with "timestep too small", since the whole form keeps the 6 ps step that the two-run decks replace with 3 ps at ff. At tt the whole run locks but the target exits 1, because the whole form prints no count or sign figure.
+     - medium
+     - The whole form takes the corner's step and prints the figures of the rows it feeds. Not made yet.
+     - Not covered yet. Pending as loop_whole_corners.
+   * - R26
+     - The ring's noise term at tt (-90.6 dBc/Hz at 1 MHz on its 1/f² line, 429 µA at 0.381 V) gives an oscillator figure of merit of -168.6 dB, 3.4 dB past the -165.2 dB that a CMOS inverter ring reaches at best (Abidi, Phase Noise and Jitter in CMOS Ring Oscillators, IEEE Journal of Solid-State Circuits, 2006), so the ring's share of the jitter is optimistic.
+     - medium
+     - Find what the kick and .noise estimate leaves out, or show why the bound does not apply, and test the estimator on a circuit whose answer is known in closed form. Not made yet.
+     - Not covered yet. Pending as ring_noise_bound.

@@ -79,7 +79,7 @@ The rows still open are these. The jitter estimate (6.58 ps at tt, 4.50 at ss an
 Two commands set up and exercise a fresh machine from the repository's root:
 
 ```
-make            # netlists, the typical-corner closed loop, then the tuning-curve and lock-transient plots
+make            # netlists, the typical-corner ring, closed loop and model, then the tuning-curve, lock-transient and phase-noise plots
 make test       # unit tests of the measurement, fitting and noise code, and the logic benches
 make model      # the model bench at CORNER (block fits, loop model, noise budget)
 make loop-whole CORNER=ss   # the whole transistor loop at a corner, about 40 minutes of CPU
