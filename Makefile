@@ -108,5 +108,62 @@ plots:
 	$(PYTHON) tools/plot_lock.py $(LOOP_PLOT) doc/plots/lock_transient.png \
 	    "settling run of the loop bench at $(CORNER), fitted oscillator and divider views (signoff sim loop)"
 
+# ------------------------------------------------------------------------------
+# Wire-load margins
+# ------------------------------------------------------------------------------
+# Every bench that simulates circuits, at tt, ss and ff with cwire doubled
+# from 0.15 to 0.30 fF, outside CI. The 0.15 fF figures come from NOMINAL, and
+# where that file is missing the same benches are first run with cwire at
+# 0.15 fF. signoff sim exits 1 when a row is missed, so only a higher status
+# stops the target, and tools/margins.py fails on a run that did not finish.
+# With make -j2 the two runs go side by side, NOMINAL_JOBS cores for the first.
+
+MARGIN_JOBS    ?= 5
+NOMINAL_JOBS   ?= $(MARGIN_JOBS)
+MARGIN_BENCHES := ring quadrature steps model loop window ramp
+MARGIN_CORNERS := tt,ss,ff
+MARGIN_OUT     := build/margins
+MARGIN_DOC     := doc/margins.rst
+NOMINAL        ?= build/signoff/devon_quad/spec/values.csv
+MARGIN_SIM      = $(SIGNOFF) sim $(CONFIG) $(MARGIN_BENCHES) --corner $(MARGIN_CORNERS)
+
+ifeq ($(wildcard $(NOMINAL)),)
+NOMINAL_USED   := $(MARGIN_OUT)/nominal/spec/values.csv
+NOMINAL_LOG    := $(MARGIN_OUT)/nominal.log
+NOMINAL_RUN     = signoff sim with --at cwire=0.15f at commit $$(cat $(MARGIN_OUT)/nominal.commit)
+MARGIN_NEEDS   := margins-nominal margins-doubled
+else
+NOMINAL_USED   := $(NOMINAL)
+NOMINAL_LOG    ?= $(patsubst %/spec/values.csv,%/report.json,$(NOMINAL))
+NOMINAL_RUN    ?= a signoff run with cwire at its default of 0.15 fF
+MARGIN_NEEDS   := margins-doubled
+endif
+
+# The commit of each run is kept beside its folder, which signoff empties.
+define margin_run
+	@mkdir -p $(MARGIN_OUT)
+	git describe --always --dirty > $(MARGIN_OUT)/$(1).commit
+	$(MARGIN_SIM) --at cwire=$(2) --out $(MARGIN_OUT)/$(1) -j $(3) > $(MARGIN_OUT)/$(1).log 2>&1; \
+	    status=$$?; tail -n 1 $(MARGIN_OUT)/$(1).log; test $$status -le 1
+endef
+
+.PHONY: margins margins-nominal margins-doubled margins-table
+
+margins: $(MARGIN_NEEDS)
+	$(MAKE) margins-table
+
+margins-nominal: build
+	$(call margin_run,nominal,0.15f,$(NOMINAL_JOBS))
+
+margins-doubled: build
+	$(call margin_run,doubled,0.3f,$(MARGIN_JOBS))
+
+margins-table:
+	$(PYTHON) tools/margins.py --config $(CONFIG) --benches $(shell echo $(MARGIN_BENCHES) | tr ' ' ,) \
+	    --nominal $(NOMINAL_USED) --nominal-log $(NOMINAL_LOG) --nominal-run "$(NOMINAL_RUN)" \
+	    --doubled $(MARGIN_OUT)/doubled/spec/values.csv --doubled-log $(MARGIN_OUT)/doubled.log \
+	    --doubled-run "signoff sim with --at cwire=0.3f at commit $$(cat $(MARGIN_OUT)/doubled.commit)" \
+	    --doc $(MARGIN_DOC)
+
 clean:
 	rm -rf build

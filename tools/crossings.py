@@ -18,6 +18,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import wire_load
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossings"
 
@@ -272,7 +274,7 @@ def header_text(crossing, temperature):
         f".param vdd={crossing.vdd}",
         f".param rfac={rfac}",
         f".param cfac={rfac}",
-        ".param cwire=0.15f",
+        wire_load.DEFAULT_LINE,
         "",
     ])
 

@@ -5,8 +5,14 @@
 import os
 import resource
 import subprocess
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
+    os.path.abspath(__file__)))), "tools"))
+
+import wire_load  # noqa: E402
 
 
 class SimulationError(RuntimeError):
@@ -71,7 +77,7 @@ def write_spiceinit(corner):
 def deck_text(corner, title, body, vco=False):
     lines = [title,
              f".include {corner.header}",
-             ".param cwire=0.15f",
+             wire_load.default_line(corner.header),
              f".include {corner.netlist}"]
     if vco:
         lines.append(f".include {os.path.join(corner.root, 'spice', 'vco.sp')}")

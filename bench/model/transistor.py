@@ -23,6 +23,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import measure  # noqa: E402
 import run as model_bench  # noqa: E402
+import wire_load  # noqa: E402
 from spice import Corner, SimulationError, check_log  # noqa: E402
 
 BAND_PS = 20.0
@@ -161,6 +162,7 @@ def run_loop_deck(corner, folder, name, deck, harness, codes):
     seconds, also added to the corner under name."""
     os.makedirs(folder, exist_ok=True)
     compile_controller(folder, codes)
+    harness = wire_load.settle(harness, corner.header)
     for file_name, text in (("harness.sp", harness), ("loop.sp", deck),
                             (".spiceinit", spiceinit_text())):
         with open(os.path.join(folder, file_name), "w") as handle:

@@ -12,9 +12,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import spacing  # noqa: E402
 from spacing import AnalysisError  # noqa: E402
+import wire_load  # noqa: E402
 from spice import Corner, SimulationError, run_deck, write_spiceinit  # noqa: E402
 
 TARGET = 3.2e9
@@ -105,7 +107,7 @@ def deck(corner, codes, params, initial, control):
                           ("@CODES@", codes), ("@INITIAL@", "\n".join(lines)),
                           ("@CONTROL@", control.strip("\n"))):
         text = text.replace(marker, value)
-    return text
+    return wire_load.settle(text, corner.header)
 
 
 def standby_params(corner, first, second):

@@ -14,9 +14,11 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import pulses  # noqa: E402
 import replay  # noqa: E402
+import wire_load  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -223,7 +225,7 @@ def initial_conditions(values):
 def deck_text(corner, name, title, sources, conditions, stop_ps):
     return f"""steps bench: {title}
 .include {corner.header}
-.param cwire=0.15f
+{wire_load.default_line(corner.header)}
 .include {corner.netlist}
 .include {os.path.join(ROOT, 'spice', 'vco.sp')}
 .include {os.path.join(HERE, 'clock_path.sp')}

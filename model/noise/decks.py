@@ -2,12 +2,18 @@
 # decks.py: transient and noise decks of the noise budget
 # ------------------------------------------------------------------------------
 
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+
+import wire_load  # noqa: E402
+
 RING_NODES = ["p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"]
-CWIRE = ".param cwire=0.15f"
 
 
 def preamble(title, header, netlist):
-    return [title, f".include {header}", f".include {netlist}", CWIRE]
+    return [title, f".include {header}", f".include {netlist}", wire_load.default_line(header)]
 
 
 def codes(band, therm, supply="{vdd}"):
