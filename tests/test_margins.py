@@ -135,7 +135,7 @@ def test_row_without_figure_names_the_failure(doc):
     lock = table_lines(doc, "lock_corners")
     assert [line[1] for line in lock] == ["tt", "ss", "ff", "worst"]
     assert {line[6] for line in lock} == {"no figure [1]"}
-    assert {line[7] for line in lock} == {""} and {line[-1] for line in lock} == {"no figure"}
+    assert {line[7] for line in lock} == {""} and {line[-1] for line in lock} == {"FAILS, no figure"}
     assert lock[0][4:6] == ["9.5", "10.5"]
     assert "[1] 0.30 fF run: 1 of 3 runs gave no value: at ff cwire=0.3f" in doc.read_text()
 

@@ -205,10 +205,10 @@ def worst(row, figures, corners):
 
 
 def status(row, nominal, doubled, is_judged):
-    if doubled is None:
-        return "no figure"
     if not is_judged:
-        return "not a corner of the row"
+        return "not a corner of the row" if doubled is not None else "no figure"
+    if doubled is None:
+        return "FAILS, no figure"
     word = "stretch, " * row.stretch
     if row.margin(doubled) >= 0:
         return word + "met"
