@@ -108,5 +108,22 @@ plots:
 	$(PYTHON) tools/plot_lock.py $(LOOP_PLOT) doc/plots/lock_transient.png \
 	    "settling run of the loop bench at $(CORNER), fitted oscillator and divider views (signoff sim loop)"
 
+# ------------------------------------------------------------------------------
+# Physical design
+# ------------------------------------------------------------------------------
+# The controller through ORFS on ASAP7 in build/flow, then the image of the
+# routed layout. Set FLOW_CORES to change the two threads of OpenROAD.
+
+FLOW_CORES ?= 2
+FLOW_GDS   := build/flow/results/asap7/pll_ctrl/base/6_final.gds
+
+.PHONY: flow flow-plot
+
+flow:
+	NUM_CORES=$(FLOW_CORES) flow/run.sh
+
+flow-plot:
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $(FLOW_GDS) doc/plots/pll_ctrl_routed.png
+
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+current_design pll_ctrl
+set_timing_derate -early 0.9500
+set_timing_derate -cell_delay -late 1.0500
