@@ -131,8 +131,10 @@ def main(argv=None):
         except (OSError, UnicodeDecodeError) as error:
             raise TableError(f"{readme}: cannot be read ({error})") from None
         sentence = (f"The results below come from {arguments.run}, which wrote "
-                    f"{arguments.table}, {verdict}. Figures come from the "
-                    "schematic netlists, with no layout extracted.")
+                    f"{arguments.table}, {verdict}. Circuit figures come from "
+                    "the schematic netlists with estimated wire loads, since "
+                    "no analog block is drawn. The sources of the model, "
+                    "logic and flow rows are given below the table.")
         readme.write_text(fill_readme(text, [sentence, ""] + table))
     except TableError as error:
         print(f"readme_table: {error}", file=sys.stderr)
