@@ -383,3 +383,110 @@ bench/loop/cosim_demo.sp runs the controller in d_cosim with a 400 MHz
 reference and above held high from 20 ns to 480 ns. Built with band 8,
 16 legs and pump code 2, the thermometer steps from 16 to 17 legs at 23.5 ns
 and to 18 legs 128 reference cycles later (run in /tmp/h1/demo).
+
+9. Physical design
+------------------
+
+pll_ctrl is placed and routed on the ASAP7 PDK by the stock
+OpenROAD-flow-scripts flow (ORFS), from synthesis of the same rtl/ sources
+through the routed GDS. The flow's settings are in flow/config.mk and its
+constraints in flow/constraint.sdc, and flow/run.sh runs it in build/flow and
+prints the figures of Section 9.3 (make flow, or the flow bench of signoff).
+The figures are read from the flow's own reports by tools/flow_report.py.
+
+9.1 Settings
+~~~~~~~~~~~~
+
+The settings that bear on the results are listed below.
+
+=========================  ======================================================
+Setting                    Value
+=========================  ======================================================
+clk_ref                    2000 ps (500 MHz), the top of the reference range
+clk_fb                     1255.3 ps (796.6 MHz), the ring's fmax_ghz of 6.373
+                           at ff (Ring oscillator datasheet, Section 5) over 8
+clock uncertainty          20 ps setup, 10 ps hold
+on-chip variation          set_timing_derate early 0.95, late 1.05
+ports                      20% of the clock period in and out, clk_fb ports
+                           (ref_lost, pump_en) against clk_fb, others clk_ref
+synthesis corner           slow (WC), without the platform's adder map
+timing corners             slow (SS, 100 °C) and fast (FF, 25 °C), NLDM views
+repair margins             20 ps setup, 20 ps hold, repair after the clock tree
+die                        48 µm × 48 µm, core inset 2.16 µm (1897 µm²)
+placement density          0.6
+routing layers             M2 to M7, clock from M4
+detailed routing           at most 20 passes
+=========================  ======================================================
+
+The platform's adder map builds the gain multiplier of ctrl_gain from
+ripple full adders, which missed the 2 ns reference period at the slow
+corner, so it is left out and Yosys maps the adders itself.
+
+The two clocks are asynchronous. Each crossing is bounded to one feedback
+period (set_max_delay with -ignore_clock_latency) and has no hold check,
+which keeps the Gray count's bits within one feedback period of each other.
+Asynchronous clock groups are not used, since they also remove such a bound.
+The crossings are listed below.
+
+==================================  ==================================  ===============================================
+From                                To                                  Reason
+==================================  ==================================  ===============================================
+clk_fb                              feedback_count.gray_meta            Gray count, one bit changes per feedback edge
+clk_fb                              reference_loss.lost_meta            loss flag into its two-flop synchroniser
+clk_ref                             reference_loss.sample_fall          reference toggle, sampled on the falling
+                                                                        feedback edge
+rst_n, divider_run, pump_allow      clk_fb registers                    clears released while the divider is held or
+                                                                        on the edge that releases it
+reference_loss.pump_en              registers.reg_read_data, locked     pump enable read as a level in Locked
+==================================  ==================================  ===============================================
+
+9.2 Sign-off steps left out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow's make lvs is left out, because it fails as installed. No DRC of
+the GDS by the kit's deck is run by the flow bench. The power is the flow's
+own estimate from report_power with OpenSTA's default activity (no
+simulation activity is read).
+
+9.3 Results
+~~~~~~~~~~~
+
+The results below come from the flow, run by signoff sim
+signoff/devon_quad.toml flow on commit a648072. Slack is the worst over the
+flow's path groups after parasitic extraction of the routed layout.
+
+================================  ==========  ==========  ==========
+Figure                            slow        fast        worst
+================================  ==========  ==========  ==========
+setup slack, ns                   0.251       0.421       0.251
+hold slack, ns                    0.054       0.018       0.018
+================================  ==========  ==========  ==========
+
+The other figures of the same run follow.
+
+================================  ============================================
+Figure                            Value
+================================  ============================================
+derate applied                    5 % (from the flow's final constraints)
+violations after routing          0
+standard cells                    7047, without fill
+cell area                         831.3 µm² (43.8% of the core)
+power, fast corner                8.86 mW (5.33 mW at the slow corner)
+runtime                           33 min wall, 57 min CPU, two threads
+================================  ============================================
+
+The routed layout (M2 blue, M3 red, M4 green, M5 yellow, M6 cyan, M7
+magenta) is shown below, drawn from the final GDS by tools/plot_layout.py
+(make flow-plot).
+
+.. image:: plots/pll_ctrl_routed.png
+   :width: 320px
+
+9.4 Planted fault
+~~~~~~~~~~~~~~~~~
+
+The fault flow_route_one_pass holds the detailed router to its initial route
+and one repair pass. Run by signoff sim signoff/devon_quad.toml flow on a copy
+of commit a648072 with the fault applied, the flow left 169 violations after
+routing (end-of-line keep-out, spacing and shorts), and the route violation
+row failed. Its slack and derate figures stayed within 2 ps of the clean run.

@@ -22,7 +22,7 @@ METALS = {
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw a GDS to a PNG with the kit's layer colours.")
+    parser = argparse.ArgumentParser(description="Draw the routing metals of a GDS to a PNG.")
     parser.add_argument("gds")
     parser.add_argument("out")
     parser.add_argument("--layers", default=os.path.expandvars(

@@ -72,7 +72,7 @@ Each corner's closed loop starts from its own codes (bench/loop/presets.csv, the
 
 After the CI run of Section 2, the block fit was changed to give the ring's frequency at the loop's operating point (the tail swept at the corner's band with vtop loaded as the ring loads it). With it the settling run at ss locks (8.21 ps, signoff sim loop in a clone of the changed tree, closed-loop datasheet Section 8.6), and the model bench rows still hold at every corner.
 
-The rows still open are these. The jitter estimate (6.58 ps at tt, 4.50 at ss and 10.02 at ff) is over the specification's 4 ps (doc/noise.rst, Section 4). At ss the loop model undershoots further than the settling run, so model_agreement is missed there (522%). Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. With the 12 Mohm ramp resistor a ramped leg moves the phase by at most 0.055 UI (ff), but the leg ramp (3.1 µs at tt, 4.5 µs at ss from 10 to 90%) outlasts the 1.4 µs default hold-off after Locked. The fixed-code drift misses at the crossings of resistor and transistor corners, at ss and -40 °C and at tt with rfac 0.8, and the controller's OpenROAD flow is not built yet. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
+The rows still open are these. The jitter estimate (6.58 ps at tt, 4.50 at ss and 10.02 at ff) is over the specification's 4 ps (doc/noise.rst, Section 4). At ss the loop model undershoots further than the settling run, so model_agreement is missed there (522%). Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. With the 12 Mohm ramp resistor a ramped leg moves the phase by at most 0.055 UI (ff), but the leg ramp (3.1 µs at tt, 4.5 µs at ss from 10 to 90%) outlasts the 1.4 µs default hold-off after Locked. The fixed-code drift misses at the crossings of resistor and transistor corners, at ss and -40 °C and at tt with rfac 0.8. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
 
 ## 4. Use
 
