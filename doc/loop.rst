@@ -140,7 +140,7 @@ CPU time            about 43 min  about 38 min      stopped at 1.5 ns
 
 At tt the first decision adds leg 19 at 5.24 ns, the phase error peaks near
 -65 ps at 70 ns and settles within 20 ps by about 195 ns, and Locked rises
-at 83 ns (doc/plots/lock_transient.png). At ss the typical corner's band
+at 83 ns. At ss the typical corner's band
 and thermometer presets leave the ring outside the fine range, so the loop
 does not lock in the run. At ff ngspice stops with "timestep too small" about
 1.5 ns into the ring's start. Section 7 gives the corners' own start codes
@@ -725,3 +725,34 @@ spur_dbc (cycles run)             -42.4            -54.0            -37.1
 power_mw (cycles run)             0.867            0.801            0.856
 CPU of the bench                  995 s            969 s            1529 s
 ================================  ===============  ===============  ===============
+
+The settling run at tt of the CI run of commit 3dedc5d is drawn in
+doc/plots/lock_transient.png (vctrl, legs on and the edge offset of each
+reference cycle). The first decision adds leg 19 at about 5 ns, the offset
+reaches about -80 ps near 55 ns and comes inside 20 ps near 200 ns.
+
+9. Power
+--------
+
+The power row of the specification is taken on transistors, from the ten
+reference cycles of the loop bench at tt with clki and clkq switching. The
+controller is not part of that netlist. Its power is estimated by the
+OpenROAD flow (PLL controller, Section 9) with OpenSTA's default switching
+activity at the flow's clocks (clk_ref at 500 MHz and clk_fb at 796.6 MHz),
+which are faster than the 400 MHz reference and 3.2 GHz output of the
+power row, so the controller's figure is an upper estimate. The table below
+gives both.
+
+===================================================  ==========  =====================================================
+Supply power                                         mW          Source
+===================================================  ==========  =====================================================
+analog loop at 3.2 GHz, tt, locked                   0.867       loop bench, cycles run, schematic netlists,
+                                                                 CI run of commit dff0a0a
+controller, flow estimate, fast corner               8.86        flow bench (OpenROAD report_power, default
+                                                                 activity), signoff sim on commit a648072
+controller, flow estimate, slow corner               5.33        the same flow run
+analog loop and controller, fast-corner estimate     9.73        sum of the first two lines
+===================================================  ==========  =====================================================
+
+The sum stays inside the specification's 20 mW, although the row itself
+judges only the transistor figure.

@@ -193,7 +193,7 @@ reference's diode reaches vtop with a current gain of more than ten. The
 10 MΩ ramp resistor gives about half of the tail's noise at 1 MHz at tt.
 These sources sit near the loop's natural frequency, where the high-pass of
 the loop does not suppress them. The ring's own devices give about 1 ps.
-The phase noise by source at tt is drawn in doc/plots/phase_noise.png.
+The phase noise by source at tt is drawn in doc/plots/phase_noise.png, from the model bench at tt of the CI run of commit 3dedc5d (6.58 ps in total).
 The ramp resistor has since been raised to 12 MΩ for the leg ramp at ff
 (Tracking window and leg ramp, Section 4.1), which took the model bench's
 estimate at tt from 6.709 to 6.577 ps.

@@ -181,8 +181,8 @@ The bench takes 5.5 to 6 minutes of CPU at one corner in one ngspice process
 on a shared machine.
 
 The band ranges at tt are drawn in doc/plots/tuning_curves.png, from the
-same bench. The restart deck (bench/ring_start.sp, tt, schematic) gives the
-figures below.
+ring bench at tt of the CI run of commit 3dedc5d. The restart deck
+(bench/ring_start.sp, tt, schematic) gives the figures below.
 
 ================================================  ======================================
 Restart at tt, band 5, schematic                  Value

@@ -9,6 +9,7 @@ RUN_FOLDER holds the loop bench's loop.dat; LABEL names the run and view.
 """
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -50,7 +51,7 @@ def main(argv):
     axes[2].axhline(-20, color="grey", ls="--", lw=0.6)
     axes[2].set_ylabel("fb - ref (ps)")
     axes[2].set_xlabel("time (ns)")
-    axes[0].set_title(f"Lock transient, {label}", fontsize=9)
+    axes[0].set_title(textwrap.fill(f"Lock transient, {label}", 90), fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

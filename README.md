@@ -85,9 +85,11 @@ make model      # the model bench at CORNER (block fits, loop model, noise budge
 make loop-whole CORNER=ss   # the whole transistor loop at a corner, about 40 minutes of CPU
 make crossings  # every block bench once at the corner crossings, outside CI (block decks about 95 minutes with CROSSINGS_JOBS=2, command benches about 2.5 hours of CPU more)
 python3 tools/crossings.py --ci --bench NAME  # a crossings deck at the three CI corners, to compare a changed deck
+make flow       # the controller through the OpenROAD flow on ASAP7 (about 33 minutes with two threads), then make flow-plot for its image
+make margins MARGIN_JOBS=5  # every circuit bench at tt, ss and ff with cwire doubled to 0.30 fF, and the margin table of doc/margins.rst
 ```
 
-The project needs these tools on the PATH: xschem, ngspice (with XSPICE, OSDI and d_cosim), Icarus Verilog, Yosys, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/devon_quad.toml` judges every row of the specification at the tt, ss and ff corners. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
+The project needs these tools on the PATH: xschem, ngspice (with XSPICE, OSDI and d_cosim), Icarus Verilog, Yosys, the OpenROAD flow scripts in $FLOW_HOME, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/devon_quad.toml` judges every row of the specification at the tt, ss and ff corners. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
 ## 5. Layout of the tree
 
@@ -98,9 +100,10 @@ The table below lists where each part lives.
 | cells/ | leaf cells as xschem schematics and symbols, with the device symbols in cells/devices |
 | spice/ | hand-written levels above the leaves: vco and pll_core |
 | rtl/ | the controller in synthesisable SystemVerilog |
+| flow/ | the controller's OpenROAD flow settings, constraints and run script |
 | model/ | real-number SystemVerilog block models with the loop's assertions, and the Python noise budget |
 | bench/ | ngspice benches, the model and loop bench script (bench/model), behavioural views used only while closing the loop, and the logic benches |
 | tools/ | measurement and plotting scripts |
-| tests/ | pytest tests, with their inputs in tests/cases |
+| tests/ | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | datasheet sections (ring.rst, clock_path.rst, quadrature.rst, controller.rst, logic_bench.rst, model.rst, loop.rst, tracking.rst, noise.rst, crossings.rst), the design review table, design failure notes (doc/failures) and plots |
+| doc/ | datasheet sections (ring.rst, clock_path.rst, quadrature.rst, controller.rst, logic_bench.rst, model.rst, loop.rst, tracking.rst, noise.rst, crossings.rst, margins.rst), the design review table, design failure notes (doc/failures) and plots |
