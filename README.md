@@ -26,7 +26,7 @@ The loop is shown below with its leaf cells in brackets.
 
 <!-- results begin -->
 
-The results below come from the CI run of commit dff0a0a (.ci/run on a clean clone, signoff run at tt, ss and ff, 51 minutes of wall time on 8 cores), which wrote build/signoff/devon_quad/spec/table.md, whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Figures come from the schematic netlists, with no layout extracted.
+The results below come from the CI run of commit 3dedc5d (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 90 minutes of wall time on 8 cores), which wrote build/signoff/devon_quad/spec/table.md, whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,10 +49,10 @@ The results below come from the CI run of commit dff0a0a (.ci/run on a clean clo
 | integrated rms jitter, stretch | at most 3 | 10.022 | ps | ff | 4.5046 | 10.022 | missed on the schematic (stretch) |
 | failed checks of the self-checking bench around the model, other than listed misses | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| on-chip variation derate applied in the flow | at least 5 |  | % |  |  |  | not measured |
-| violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.25095 | ns | tt | 0.25095 | 0.25095 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.018327 | ns | tt | 0.018327 | 0.018327 | met |
+| on-chip variation derate applied in the flow | at least 5 | 5 | % | tt | 5 | 5 | met |
+| violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | thermometer steps taken by the tracking logic in the closed-loop run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.6148 |  | tt | 2.6148 | 2.7941 | met on the schematic |
 | largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.05475 |  | ff | 0.02836 | 0.05475 | met on the schematic |
@@ -62,7 +62,9 @@ The results below come from the CI run of commit dff0a0a (.ci/run on a clean clo
 
 <!-- results end -->
 
-The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists, and the model agreement compares that run with the loop model. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in lock. The relock, cold lock, bandwidth, peaking and jitter rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. At ff every closed-loop run uses a 3 ps step (signoff/pending, output_gate_ff). The faults check caught all three planted faults in this run. Of the 51 minutes, the benches at the three corners took 35 and the faults 15; the loop bench at ff (about 25 minutes of CPU with its 3 ps step) is the longest single run, and the quadrature fault reruns its bench at every corner.
+The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists, and the model agreement compares that run with the loop model. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in lock. The relock, cold lock, bandwidth, peaking and jitter rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step (signoff/pending, output_gate_ff). The faults check caught all four planted faults in this run.
+
+Of the 90 minutes, the build and tests took about 2, the benches 59 and the faults 29. A signoff run --release at low priority shared the machine for the first 72 minutes. The CI run is over its 30-minute aim. The controller's flow is the longest bench (synthesis to routing in about 33 minutes with two threads on an otherwise idle machine and about 58 in this run, most of it in the detailed router), and its planted fault reruns it, while the loop bench at ff (about 25 minutes of CPU with its 3 ps step) and the quadrature fault, which reruns a 9-minute bench at three corners, come next (signoff/pending, ci_time).
 
 ## 3. Status
 
@@ -70,9 +72,13 @@ Every leaf block is drawn on transistors. The controller holds the whole sequenc
 
 Each corner's closed loop starts from its own codes (bench/loop/presets.csv, the codes that the band search and the gain calibration choose there). The loop bench runs the block fit, then the specification's two-run form: a settling run with the oscillator and dividers as views fitted at the corner, compared with the model, and ten reference cycles on transistors started in lock, which check the count and the sign of the correction. The whole transistor loop, about 40 minutes of CPU a corner, stays the make target loop-whole. The quadrature bench (20 mismatch seeds), the steps bench (code steps, standby and restarts), the comparator window bench (20 seeds) and the leg ramp bench run at every corner. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives outside CI (doc/crossings.rst).
 
-After the CI run of Section 2, the block fit was changed to give the ring's frequency at the loop's operating point (the tail swept at the corner's band with vtop loaded as the ring loads it). With it the settling run at ss locks (8.21 ps, signoff sim loop in a clone of the changed tree, closed-loop datasheet Section 8.6), and the model bench rows still hold at every corner.
+The controller is placed and routed by the stock OpenROAD flow on ASAP7 (flow/, `make flow`), with the reference at 500 MHz, the feedback clock at the ring's highest frequency at ff over 8 (1255.3 ps) and a 5% derate, timed at the slow and the fast corner. The flow bench reads the slack, the derate and the route violations from the flow's own reports. Its make lvs is left out because it fails as installed, and no DRC deck is run on its GDS (PLL controller datasheet, Section 9). Four planted faults guard the design: a lock counter one short (logic bench), the proportional pump drawn at half size (peaking on the model), the Q converter's inputs swapped (quadrature error) and the detailed router held to one pass (route violations of the flow).
 
-The rows still open are these. The jitter estimate (6.58 ps at tt, 4.50 at ss and 10.02 at ff) is over the specification's 4 ps (doc/noise.rst, Section 4). At ss the loop model undershoots further than the settling run, so model_agreement is missed there (522%). Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. With the 12 Mohm ramp resistor a ramped leg moves the phase by at most 0.055 UI (ff), but the leg ramp (3.1 µs at tt, 4.5 µs at ss from 10 to 90%) outlasts the 1.4 µs default hold-off after Locked. The fixed-code drift misses at the crossings of resistor and transistor corners, at ss and -40 °C and at tt with rfac 0.8. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the plan's reviews with the run that covers each.
+No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. `make margins` repeats every circuit bench at tt, ss and ff with the load doubled to 0.30 fF, set once as a parameter of the run (doc/margins.rst, runs at commit 6c894ba on the schematic netlists). Where figures were given, no row failed. The quadrature error lost the most margin (1.75 to 2.01 degrees at ss), and the ring's highest frequency at ss fell from 4.383 to 4.354 GHz. Four runs gave no figure with the doubled load: the steps bench at ss stops in a deck's operating point, the loop at ss does not settle from presets chosen with the lighter load, and the model and loop benches at ff stop in the comparator fit. signoff then gives those rows no figure at any corner, and the causes are in doc/margins.rst, Section 4.
+
+`signoff run signoff/devon_quad.toml --release` was started once, on a clean clone of commit 3dedc5d beside the CI run and at low priority, and was stopped before it finished, since it could not end in the time left, so no release verdict is recorded. A release applies the bars with nothing open, so it cannot pass while the rows of signoff/pending stand.
+
+The rows still open are these. The jitter estimate (6.58 ps at tt, 4.50 at ss and 10.02 at ff) is over the specification's 4 ps (doc/noise.rst, Section 4). At ss the loop model undershoots further than the settling run, so model_agreement is missed there (522%). Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. The leg ramp (3.1 µs at tt, 4.5 µs at ss from 10 to 90%) outlasts the 1.4 µs default hold-off after Locked. The fixed-code drift misses at the crossings of resistor and transistor corners, the closed-loop decks still start the bias nodes from typed voltages, and the ten-cycle run that gives the spur is not yet held in lock. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the reviews with the run that covers each (findings R15 to R26 are not covered yet).
 
 ## 4. Use
 
