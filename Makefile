@@ -130,16 +130,23 @@ plots:
 # where that file is missing the same benches are first run with cwire at
 # 0.15 fF. signoff sim exits 1 when a row is missed, so only a higher status
 # stops the target, and tools/margins.py fails on a run that did not finish.
-# With make -j2 the two runs go side by side, NOMINAL_JOBS cores for the first.
+# The doubled run is made one corner at a time, each a signoff sim of its
+# own, because signoff drops a row's figures at every corner of a run when
+# one corner stops. With make -j the corners go side by side, MARGIN_JOBS
+# simulations each.
 
 MARGIN_JOBS    ?= 5
 NOMINAL_JOBS   ?= $(MARGIN_JOBS)
 MARGIN_BENCHES := ring quadrature steps model loop window ramp
-MARGIN_CORNERS := tt,ss,ff
+MARGIN_CORNERS := tt ss ff
 MARGIN_OUT     := build/margins
 MARGIN_DOC     := doc/margins.rst
 NOMINAL        ?= build/signoff/devon_quad/spec/values.csv
-MARGIN_SIM      = $(SIGNOFF) sim $(CONFIG) $(MARGIN_BENCHES) --corner $(MARGIN_CORNERS)
+MARGIN_SIM      = $(SIGNOFF) sim $(CONFIG) $(MARGIN_BENCHES)
+DOUBLED_RUNS   := $(addprefix margins-doubled-,$(MARGIN_CORNERS))
+empty          :=
+space          := $(empty) $(empty)
+comma          := ,
 
 ifeq ($(wildcard $(NOMINAL)),)
 NOMINAL_USED   := $(MARGIN_OUT)/nominal/spec/values.csv
@@ -154,29 +161,32 @@ MARGIN_NEEDS   := margins-doubled
 endif
 
 # The commit of each run is kept beside its folder, which signoff empties.
+# Arguments: run name, corners (with commas), cwire, jobs.
 define margin_run
 	@mkdir -p $(MARGIN_OUT)
 	git describe --always --dirty > $(MARGIN_OUT)/$(1).commit
-	$(MARGIN_SIM) --at cwire=$(2) --out $(MARGIN_OUT)/$(1) -j $(3) > $(MARGIN_OUT)/$(1).log 2>&1; \
+	$(MARGIN_SIM) --corner $(2) --at cwire=$(3) --out $(MARGIN_OUT)/$(1) -j $(4) > $(MARGIN_OUT)/$(1).log 2>&1; \
 	    status=$$?; tail -n 1 $(MARGIN_OUT)/$(1).log; test $$status -le 1
 endef
 
-.PHONY: margins margins-nominal margins-doubled margins-table
+.PHONY: margins margins-nominal margins-doubled margins-table $(DOUBLED_RUNS)
 
 margins: $(MARGIN_NEEDS)
 	$(MAKE) margins-table
 
 margins-nominal: build
-	$(call margin_run,nominal,0.15f,$(NOMINAL_JOBS))
+	$(call margin_run,nominal,$(subst $(space),$(comma),$(MARGIN_CORNERS)),0.15f,$(NOMINAL_JOBS))
 
-margins-doubled: build
-	$(call margin_run,doubled,0.3f,$(MARGIN_JOBS))
+margins-doubled: $(DOUBLED_RUNS)
+
+$(DOUBLED_RUNS): margins-doubled-%: build
+	$(call margin_run,doubled-$*,$*,0.3f,$(MARGIN_JOBS))
 
 margins-table:
 	$(PYTHON) tools/margins.py --config $(CONFIG) --benches $(shell echo $(MARGIN_BENCHES) | tr ' ' ,) \
 	    --nominal $(NOMINAL_USED) --nominal-log $(NOMINAL_LOG) --nominal-run "$(NOMINAL_RUN)" \
-	    --doubled $(MARGIN_OUT)/doubled/spec/values.csv --doubled-log $(MARGIN_OUT)/doubled.log \
-	    --doubled-run "signoff sim with --at cwire=0.3f at commit $$(cat $(MARGIN_OUT)/doubled.commit)" \
+	    $(foreach corner,$(MARGIN_CORNERS),--doubled-corner $(corner) $(MARGIN_OUT)/doubled-$(corner)/spec/values.csv $(MARGIN_OUT)/doubled-$(corner).log) \
+	    --doubled-run "signoff sim with --at cwire=0.3f, one run a corner, at commit $$(cat $(MARGIN_OUT)/doubled-tt.commit)" \
 	    --doc $(MARGIN_DOC)
 
 # ------------------------------------------------------------------------------
