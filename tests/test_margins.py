@@ -202,3 +202,69 @@ def test_failures_from_a_signoff_report():
     assert failures["lock_corners"].startswith("1 of 3 runs gave no value: at ss")
     with pytest.raises(margins.MarginError, match="no spec items"):
         margins.read_failures(CASES / "signoff_report.json")
+
+
+# ------------------------------------------------------------------------------
+# Doubled run made one corner at a time
+# ------------------------------------------------------------------------------
+
+def corner_parts(*corners):
+    return [part for corner in corners for part in
+            ("--doubled-corner", corner, str(CASES / f"margins_doubled_{corner}.csv"),
+             str(CASES / f"margins_doubled_{corner}.log"))]
+
+
+def run_by_corner(doc, parts):
+    return margins.main(["--config", str(CONFIG), "--benches", BENCHES,
+                         "--nominal", str(CASES / "margins_nominal.csv"),
+                         "--nominal-log", str(CASES / "margins_nominal.log"),
+                         *parts, "--doc", str(doc)])
+
+
+def test_corner_runs_keep_the_corners_that_ran(doc):
+    assert run_by_corner(doc, corner_parts("tt", "ss", "ff")) == 0
+    lock = table_lines(doc, "lock_corners")
+    assert lock[0] == ["lock_corners", "tt", "at most 20", "ps", "9.5", "10.5", "4.9", "15.1", "144%", "met"]
+    assert lock[1][6:8] == ["12", "8"]
+    assert lock[2][6] == "no figure [1]" and lock[2][-1] == "FAILS, no figure"
+    assert lock[3][4:] == ["9.5 (tt)", "10.5", "12 (ss)", "8", "", "FAILS, no figure at ff"]
+    assert ("[1] 0.30 fF run at ff: 1 of 1 runs gave no value: at ff cwire=0.3f, the command of bench "
+            "loop printed: Error: Timestep too small") in doc.read_text()
+    text = doc.read_text()
+    assert all(str(CASES / f"margins_doubled_{corner}.csv") in text for corner in ("tt", "ss", "ff"))
+
+
+def test_corner_run_outside_the_rows_corners_does_not_fail_the_row(doc):
+    assert run_by_corner(doc, corner_parts("tt", "ss", "ff")) == 0
+    power = table_lines(doc, "power")
+    assert [line[-1] for line in power] == ["met", "not a corner of the row", "no figure", "met"]
+    assert power[-1][6:9] == ["1 (tt)", "19", "99%"]
+
+
+def test_corner_runs_agree_with_the_whole_run_where_both_ran(doc, tmp_path):
+    assert run_by_corner(doc, corner_parts("tt", "ss", "ff")) == 0
+    by_corner = table_lines(doc, "range_low")
+    assert run(doc) == 0
+    assert [line[6] for line in by_corner] == ["1.3", "1.2", "1.4", "1.4 (ff)"]
+    assert [line[6] for line in table_lines(doc, "range_low")] == [line[6] for line in by_corner]
+
+
+@pytest.mark.parametrize("corners", [("tt", "ss"), ("tt", "ss", "ss"), ("tt", "ss", "ff", "nokit")])
+def test_corner_runs_must_name_each_corner_once(doc, corners):
+    assert run_by_corner(doc, corner_parts(*corners[:3]) + (
+        ["--doubled-corner", corners[3], str(CASES / "margins_doubled_ff.csv"),
+         str(CASES / "margins_doubled_ff.log")] if len(corners) > 3 else [])) == 1
+    assert "Stale table." in doc.read_text()
+
+
+def test_corner_run_with_another_corners_figure_fails(doc):
+    parts = corner_parts("tt", "ss", "ff")
+    parts[2] = str(CASES / "margins_doubled.csv")
+    assert run_by_corner(doc, parts) == 1
+
+
+def test_whole_and_corner_runs_do_not_mix(doc):
+    assert run_by_corner(doc, corner_parts("tt", "ss", "ff") + [
+        "--doubled", str(CASES / "margins_doubled.csv"),
+        "--doubled-log", str(CASES / "margins_doubled.log")]) == 1
+    assert run_by_corner(doc, ["--doubled", str(CASES / "margins_doubled.csv")]) == 1

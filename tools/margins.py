@@ -60,10 +60,11 @@ class Row:
 
 @dataclass
 class Run:
-    """Figures of one signoff run: {row: {corner: value}} and {row: failure}."""
+    """Figures of one run, made by one or more signoff sims: {row: {corner:
+    value}}, and {row: {corner: (note, failure)}} where a corner gave none."""
 
     name: str
-    path: Path
+    paths: list = field(default_factory=list)
     figures: dict = field(default_factory=dict)
     failures: dict = field(default_factory=dict)
 
@@ -174,15 +175,33 @@ def read_failures(path):
     return found
 
 
-def read_run(name, values, log, rows, corners, benches):
-    run = Run(name, Path(values), read_values(values, rows, corners))
-    failures = read_failures(log)
-    for row in rows:
-        if row.bench not in benches or row.name in run.figures:
-            continue
-        if row.name not in failures:
-            raise MarginError(f"{log}: row {row.name} has no figure in {values} and no failure")
-        run.failures[row.name] = failures[row.name]
+def read_run(name, parts, rows, corners, benches):
+    """A run from its parts, each (values.csv, log, corners that it simulated).
+    A row of a run bench needs a figure or a failure at every corner of a part."""
+    run = Run(name)
+    for values, log, simulated in parts:
+        if unknown := [corner for corner in simulated if corner not in corners]:
+            raise MarginError(f"{values}: corner {', '.join(unknown)} is not in the configuration")
+        run.paths.append(Path(values))
+        figures = read_values(values, rows, corners)
+        for row_name, held in figures.items():
+            if outside := [corner for corner in held if corner not in simulated]:
+                raise MarginError(f"{values}: row {row_name} has a figure at {', '.join(outside)}, "
+                                  "a corner that this part did not simulate")
+            for corner, value in held.items():
+                if corner in run.figures.get(row_name, {}):
+                    raise MarginError(f"{values}: row {row_name} at {corner} is also in an earlier part")
+                run.figures.setdefault(row_name, {})[corner] = value
+        failures = read_failures(log)
+        label = name if len(simulated) > 1 else f"{name} at {simulated[0]}"
+        for row in rows:
+            missing = [corner for corner in simulated if corner not in figures.get(row.name, {})]
+            if row.bench not in benches or not missing:
+                continue
+            if row.name not in failures:
+                raise MarginError(f"{log}: row {row.name} has no figure in {values} and no failure")
+            for corner in missing:
+                run.failures.setdefault(row.name, {})[corner] = (label, failures[row.name])
     return run
 
 
@@ -204,12 +223,16 @@ def worst(row, figures, corners):
     return min(held, key=lambda pair: row.margin(pair[1])) if held else None
 
 
-def status(row, nominal, doubled, is_judged):
+def status(row, nominal, doubled, is_judged, missing=()):
+    """Words of a line; missing names the judged corners of a worst line
+    that gave no figure with doubled loads."""
     if not is_judged:
         return "not a corner of the row" if doubled is not None else "no figure"
     if doubled is None:
         return "FAILS, no figure"
     word = "stretch, " * row.stretch
+    if missing:
+        return word + f"FAILS, no figure at {', '.join(missing)}"
     if row.margin(doubled) >= 0:
         return word + "met"
     if nominal is not None and row.margin(nominal) >= 0:
@@ -231,20 +254,19 @@ def lines_of(row, corners, runs, notes, reasons):
         return [[row.name, "all", row.limit, row.unit, "not run", "", "not run", "", "",
                  f"not run [{notes[key]}]"]]
 
-    def failed(run):
-        key = f"{run.name}: {run.failures[row.name]}"
+    def note(key):
         notes.setdefault(key, len(notes) + 1)
         return f"no figure [{notes[key]}]"
 
     def cell(run, corner):
-        if row.name in run.failures:
-            return None, failed(run)
-        value = run.figures[row.name].get(corner)
-        if value is None:
-            key = f"{run.name}: no figure at {corner}, a corner that the run did not simulate for this row"
-            notes.setdefault(key, len(notes) + 1)
-            return None, f"no figure [{notes[key]}]"
-        return value, number(value)
+        value = run.figures.get(row.name, {}).get(corner)
+        if value is not None:
+            return value, number(value)
+        if corner in run.failures.get(row.name, {}):
+            label, text = run.failures[row.name][corner]
+            return None, note(f"{label}: {text}")
+        return None, note(f"{run.name}: no figure at {corner}, a corner that the run did not simulate "
+                          "for this row")
 
     lines = []
     for corner in corners:
@@ -255,16 +277,21 @@ def lines_of(row, corners, runs, notes, reasons):
                       kept(row, nominal, doubled),
                       status(row, nominal, doubled, corner in judged(row, corners))])
 
+    # The worst line takes the least margin of the corners that gave a figure;
+    # a judged corner without one fails the line, and Kept is then left out.
     worst_line = [row.name, "worst", row.limit, row.unit]
-    picked = []
+    picked, missing = [], []
     for run in runs:
-        pick = None if row.name in run.failures else worst(row, run.figures[row.name], judged(row, corners))
+        held = run.figures.get(row.name, {})
+        missing.append([corner for corner in judged(row, corners) if corner not in held])
+        pick = worst(row, held, judged(row, corners))
         if pick:
             worst_line += [f"{number(pick[1])} ({pick[0]})", number(row.margin(pick[1]))]
         else:
-            worst_line += [failed(run) if row.name in run.failures else "no figure", ""]
+            worst_line += [cell(run, judged(row, corners)[0])[1], ""]
         picked.append(pick and pick[1])
-    lines.append(worst_line + [kept(row, *picked), status(row, *picked, True)])
+    share = "" if any(missing) else kept(row, *picked)
+    lines.append(worst_line + [share, status(row, *picked, True, missing[1])])
     return lines
 
 
@@ -290,13 +317,18 @@ def table(rows, corners, runs, reasons):
     return lines
 
 
+def paths(run):
+    names = [str(path) for path in run.paths]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def block(rows, corners, runs, reasons, words):
     nominal, doubled = runs
     head = [BEGIN,
             ".. Generated by tools/margins.py; do not edit between the markers.",
             "",
-            f"The table below is generated by tools/margins.py from {nominal.path} "
-            f"({words[0]}) and {doubled.path} ({words[1]}). Every figure comes "
+            f"The table below is generated by tools/margins.py from {paths(nominal)} "
+            f"({words[0]}) and {paths(doubled)} ({words[1]}). Every figure comes "
             "from the schematic netlists with estimated wire loads, or from the "
             "loop model fitted to block runs of them where the row is a model row. "
             "A margin is the distance to the limit in the row's unit, positive when "
@@ -326,8 +358,12 @@ def main(argv=None):
     parser.add_argument("--nominal", required=True, help="spec/values.csv with cwire at 0.15 fF")
     parser.add_argument("--nominal-log", required=True, help="signoff sim's output or the run's report.json")
     parser.add_argument("--nominal-run", default="cwire at 0.15 fF", help="words that name the run")
-    parser.add_argument("--doubled", required=True, help="spec/values.csv with cwire at 0.30 fF")
-    parser.add_argument("--doubled-log", required=True, help="signoff sim's output of that run")
+    parser.add_argument("--doubled", help="spec/values.csv with cwire at 0.30 fF, every corner in one run")
+    parser.add_argument("--doubled-log", help="signoff sim's output of that run")
+    parser.add_argument("--doubled-corner", nargs=3, action="append", default=[],
+                        metavar=("CORNER", "VALUES", "LOG"),
+                        help="a run of one corner with cwire at 0.30 fF: its corner, spec/values.csv "
+                             "and signoff sim's output; given once a corner")
     parser.add_argument("--doubled-run", default="cwire at 0.30 fF", help="words that name the run")
     parser.add_argument("--doc", default="doc/margins.rst")
     arguments = parser.parse_args(argv)
@@ -345,8 +381,21 @@ def main(argv=None):
                 raise MarginError(f"row {row.name}: bench {row.bench} is not in the runs, "
                                   "and no reason to leave it out is known")
             reasons[row.bench] = NOT_ANALOG[row.bench]
-        runs = (read_run("0.15 fF run", arguments.nominal, arguments.nominal_log, rows, corners, benches),
-                read_run("0.30 fF run", arguments.doubled, arguments.doubled_log, rows, corners, benches))
+        whole = arguments.doubled is not None or arguments.doubled_log is not None
+        if whole == bool(arguments.doubled_corner) or (whole and None in (arguments.doubled,
+                                                                           arguments.doubled_log)):
+            raise MarginError("give either --doubled and --doubled-log, or --doubled-corner for every corner")
+        if whole:
+            doubled = [(arguments.doubled, arguments.doubled_log, corners)]
+        else:
+            doubled = [(values, log, [corner]) for corner, values, log in arguments.doubled_corner]
+            named = [corner for corner, _, _ in arguments.doubled_corner]
+            if sorted(named) != sorted(corners):
+                raise MarginError(f"--doubled-corner names {', '.join(named)}; "
+                                  f"the configuration's corners are {', '.join(corners)}")
+        runs = (read_run("0.15 fF run", [(arguments.nominal, arguments.nominal_log, corners)],
+                         rows, corners, benches),
+                read_run("0.30 fF run", doubled, rows, corners, benches))
         doc = Path(arguments.doc)
         try:
             text = doc.read_text()
