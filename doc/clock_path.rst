@@ -197,12 +197,17 @@ period later in the ring's cycle, and with clkq a quarter period after
 clki the outputs see the step at every eighth of a period.
 
 A run that starts from a snapshot takes every node voltage of the earlier
-run at that time as .ic, except the bench's lines and drivers, the divider
-nodes and the drive of the ramp switch, which the operating point solves
-again for the new run's lines. This saves the 6 to 8 ns that the
-converters' input bias needs after a cold start. The standby run cannot
-save it, so its outputs reopen 6 ns after the restart, where the controller
-opens them 84 ns after it.
+run at that time as .ic, except the bench's lines and drivers and the drive
+of the ramp switch, which the operating point solves again for the new
+run's lines. This saves the 6 to 8 ns that the converters' input bias needs
+after a cold start. The standby run cannot save it, so its outputs reopen
+6 ns after the restart, where the controller opens them 84 ns after it.
+The divider nodes are held only where the run starts with pfd_rst at its
+level in the snapshot (the therm run). The band runs start in reset, which
+sets the dividers, and the operating point solves them. A running divider
+left to the operating point has its clocks frozen mid-cycle and its dynamic
+nodes on the 1 GΩ shunt alone, and there gmin and source stepping failed
+at ss with doubled wire loads.
 
 A pulse is measured at half the supply, from one edge to the next, and an
 edge counts once the output has gone on to the far tenth of the supply. The

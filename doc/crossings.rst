@@ -410,6 +410,12 @@ these crossings, and the blocks' behaviour there is not known:
     simulation interrupted" instead of "doAnalyses: pause requested", so
     the bench counted 4 of its 5 pauses and failed.
 
+The thermometer deck now holds the dividers at the standby run's state
+(design failure note "Steps bench thermometer case fails its operating
+point"). Rerun alone with ``tools/crossings.py --crossing ss_rc_low --bench
+steps``, the steps bench gives 46.98% at ss_rc_low. ff_hot_low has not been
+rerun.
+
 8. Not run
 ----------
 

@@ -295,6 +295,14 @@ ff the narrowest pulse is 47.23% and 47.83% (47.48% and 48.04% at 0.15 fF),
 and the slowest restart 1.28 ns and 0.930 ns, so min_pulse keeps about 90%
 of its margin at those corners.
 
+The deck's start was mended afterwards, and the thermometer case now holds
+the dividers at the standby run's state (design failure note "Steps bench
+thermometer case fails its operating point"). A rerun of the steps bench
+alone at ss with 0.30 fF gives a narrowest pulse of 46.73% and a slowest
+restart of 1.712 ns, against 47.08% and 1.679 ns at 0.15 fF, so min_pulse
+keeps 83% of its margin at ss. The table above is from the run before the
+mend.
+
 4.3 Loop bench at ss
 ~~~~~~~~~~~~~~~~~~~~
 

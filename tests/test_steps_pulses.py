@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# test_steps_pulses.py: known-answer tests of the steps bench measurements
+# test_steps_pulses.py: steps bench measurements and snapshot hand-over
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -13,6 +14,11 @@ sys.path.insert(0, str(CASES.parents[1] / "bench" / "steps"))
 
 import pulses  # noqa: E402
 import replay  # noqa: E402
+
+# Other benches have a run.py of their own, so this one is loaded by path
+_spec = importlib.util.spec_from_file_location("steps_run", CASES.parents[1] / "bench" / "steps" / "run.py")
+steps_run = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(steps_run)
 
 VDD = 0.7
 PS = 1e-12
@@ -220,3 +226,55 @@ def test_cut_shortens_long_waits_only():
 def test_record_garbled_fails(name):
     with pytest.raises(replay.RecordError):
         replay.read_record(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# Snapshot hand-over
+# ------------------------------------------------------------------------------
+
+RING = {"xvco.p1", "xvco.n1", "xvco.p2", "xvco.n2", "xvco.p3", "xvco.n3", "xvco.p4", "xvco.n4"}
+KEPT = RING | {"xvco.vtop", "xvco.tap4", "xbias.enb", "nbias"}
+DIVIDERS = {"xvco.xdivi.st3", "xvco.xdiv4.n2", "xvco.divib", "clkdiv2", "divclkb", "xdiv4.m1",
+            "xdiv8.sf_p", "fb", "fbload"}
+
+
+def snapshot_waves():
+    """The case's node voltages at 1 ns, after a first sample at 0 V."""
+    lines = (CASES / "steps_snapshot.txt").read_text().split("\n")[1:]
+    waves = {"time": np.array([0.0, 1 * NS])}
+    for line in lines:
+        if line.strip():
+            name, volts = line.split()
+            waves[name] = np.array([0.0, float(volts)])
+    return waves
+
+
+def test_snapshot_keeps_dividers_drops_lines():
+    values = steps_run.snapshot(snapshot_waves(), 1 * NS)
+    assert set(values) == KEPT | DIVIDERS
+    assert values["xvco.xdiv4.n2"] == pytest.approx(0.7012)
+    assert values["xvco.n2"] == pytest.approx(-0.0148)
+
+
+def test_thermometer_run_holds_dividers():
+    rows = replay.read_record(CASES / "steps_record.txt")
+    values = steps_run.snapshot(snapshot_waves(), 1 * NS)
+    _, ramped, _, _ = replay.standby_windows(rows)
+    first, _ = replay.thermometer_window(rows)
+    taken = replay.state_at(rows, ramped - 1)
+    starting = replay.state_at(rows, first - steps_run.LEAD_PS)
+    held = steps_run.held_nodes(values, taken, starting)
+    assert held == values
+    assert steps_run.initial_conditions(held).count(".ic v(") == len(KEPT | DIVIDERS)
+
+
+def test_band_run_in_reset_leaves_dividers():
+    rows = replay.read_record(CASES / "steps_record.txt")
+    values = steps_run.snapshot(snapshot_waves(), 1 * NS)
+    _, ramped, _, _ = replay.standby_windows(rows)
+    step, _ = replay.band_step_window(rows)
+    taken = replay.state_at(rows, ramped - 1)
+    starting = replay.state_at(rows, step - steps_run.BAND_LEAD_PS)
+    held = steps_run.held_nodes(values, taken, starting)
+    assert set(held) == KEPT
+    assert "v(clkdiv2)" not in steps_run.initial_conditions(held)

@@ -54,11 +54,17 @@ LINES = (["osc_en", "out_en", "ramp", "pfd_rst"] + [f"band{bit}" for bit in rang
          + [f"therm{bit}" for bit in range(30, -1, -1)])
 
 # Nodes left out of a snapshot and solved again in the operating point: the
-# bench's own lines and drivers, the dividers, whose reset may differ between
-# runs, and the ramp switch drive, whose line may differ.
+# bench's own lines and drivers, and the ramp switch drive, whose line may
+# differ.
 SNAPSHOT_SKIP = re.compile(r"^(vdd|vbench|bias_on|vset|osc_en|out_en|ramp|pfd_rst|band\d|therm\d+"
-                           r"|source_.*|xdriver_.*|clkdiv2|divclkb|div4b?|fbb?|fbload"
-                           r"|xdiv[48]\..*|xvco\.xdiv.*|xvco\.div.*|xvco\.xtail\.rampb)$")
+                           r"|source_.*|xdriver_.*|xvco\.xtail\.rampb)$")
+
+# Divider nodes are held to the snapshot where a run starts with pfd_rst at
+# the snapshot's level, because a running divider left to the operating point
+# has its clocks frozen mid-cycle and its dynamic nodes on the shunt alone,
+# where gmin and source stepping can fail. Where the reset differs it sets
+# them, and the operating point solves them.
+DIVIDER_NODES = re.compile(r"^(clkdiv2|divclkb|div4b?|fbb?|fbload|xdiv[48]\..*|xvco\.xdiv.*|xvco\.div.*)$")
 
 RING_NODES = ["xvco.p1", "xvco.n1", "xvco.p2", "xvco.n2", "xvco.p3", "xvco.n3",
               "xvco.p4", "xvco.n4"]
@@ -257,6 +263,14 @@ def snapshot(waves, time):
     return values
 
 
+def held_nodes(values, taken, starting):
+    """The snapshot values to hold in a run that starts in controller state
+    starting, from a snapshot taken in state taken."""
+    if taken["pfd_rst"] == starting["pfd_rst"]:
+        return dict(values)
+    return {node: value for node, value in values.items() if not DIVIDER_NODES.match(node)}
+
+
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
@@ -337,8 +351,9 @@ def thermometer_case(corner, upper, settled, settled_state, figures):
     state = replay.state_at(upper, first - 1)
     if (state["band"], replay.legs(state)) != (settled_state["band"], replay.legs(settled_state)):
         raise BenchError("the leg steps start from other codes than the snapshot")
+    held = held_nodes(settled, settled_state, replay.state_at(upper, first - LEAD_PS))
     waves, _, end = simulate(corner, "therm", upper, first - LEAD_PS, second + STEP_TAIL_PS,
-                             {"out_en": 1}, initial_conditions(settled), "legs at once")
+                             {"out_en": 1}, initial_conditions(held), "legs at once")
     figures["therm_pulse_pct"] = output_pulse(corner, "therm", waves, end)
 
 
@@ -351,11 +366,13 @@ def band_cases(corner, lower, upper, settled, settled_state, period, figures):
     found = []
     for index, phase in enumerate(BAND_PHASES):
         lead = BAND_LEAD_PS + round(phase * period * 1e12)
+        held = held_nodes(settled, settled_state, replay.state_at(lower, step - lead))
         waves, _, end = simulate(corner, f"band_up_{index}", lower, step - lead, release + BAND_TAIL_PS,
-                                 {"out_en": 1}, initial_conditions(settled), "band 0111 to 1000")
+                                 {"out_en": 1}, initial_conditions(held), "band 0111 to 1000")
         found.append(output_pulse(corner, f"band_up_{index}", waves, end))
         if index == 0:
             stepped = snapshot(waves, end)
+            stepped_state = replay.state_at(lower, release + BAND_TAIL_PS)
     figures["band_up_pulse_pct"] = (pulses.worst(found)[0], sum(runts for _, runts in found))
 
     step, release = replay.band_step_window(upper)
@@ -364,8 +381,9 @@ def band_cases(corner, lower, upper, settled, settled_state, period, figures):
     found = []
     for index, phase in enumerate(BAND_PHASES):
         lead = BAND_LEAD_PS + round(phase * period * 1e12)
+        held = held_nodes(stepped, stepped_state, replay.state_at(upper, step - lead))
         waves, _, end = simulate(corner, f"band_down_{index}", upper, step - lead, release + BAND_TAIL_PS,
-                                 {"out_en": 1}, initial_conditions(stepped), "band 1000 to 0111")
+                                 {"out_en": 1}, initial_conditions(held), "band 1000 to 0111")
         found.append(output_pulse(corner, f"band_down_{index}", waves, end))
     figures["band_down_pulse_pct"] = (pulses.worst(found)[0], sum(runts for _, runts in found))
 
