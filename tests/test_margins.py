@@ -268,3 +268,16 @@ def test_whole_and_corner_runs_do_not_mix(doc):
         "--doubled", str(CASES / "margins_doubled.csv"),
         "--doubled-log", str(CASES / "margins_doubled.log")]) == 1
     assert run_by_corner(doc, ["--doubled", str(CASES / "margins_doubled.csv")]) == 1
+
+
+def test_row_kept_only_at_its_own_corner_needs_no_failure(doc, tmp_path):
+    values = tmp_path / "nominal.csv"
+    values.write_text("".join(line + "\n" for line in (CASES / "margins_nominal.csv").read_text().splitlines()
+                              if not line.startswith(("power,ss", "power,ff"))))
+    log = tmp_path / "nominal.log"
+    log.write_text("".join(line + "\n" for line in (CASES / "margins_nominal.log").read_text().splitlines()
+                           if not line.startswith("row power")))
+    assert run(doc, nominal=values, nominal_log=log) == 0
+    power = table_lines(doc, "power")
+    assert [line[4] for line in power] == ["0.9", "no figure [3]", "no figure [4]", "0.9 (tt)"]
+    assert "[3] 0.15 fF run: no figure at ss, which is not a corner of the row" in doc.read_text()

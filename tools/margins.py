@@ -198,9 +198,12 @@ def read_run(name, parts, rows, corners, benches):
             missing = [corner for corner in simulated if corner not in figures.get(row.name, {})]
             if row.bench not in benches or not missing:
                 continue
-            if row.name not in failures:
+
+            # A signoff run may keep a row's figures at the row's own corners only
+            judged_missing = [corner for corner in missing if not row.corners or corner in row.corners]
+            if judged_missing and row.name not in failures:
                 raise MarginError(f"{log}: row {row.name} has no figure in {values} and no failure")
-            for corner in missing:
+            for corner in judged_missing:
                 run.failures.setdefault(row.name, {})[corner] = (label, failures[row.name])
     return run
 
@@ -265,8 +268,7 @@ def lines_of(row, corners, runs, notes, reasons):
         if corner in run.failures.get(row.name, {}):
             label, text = run.failures[row.name][corner]
             return None, note(f"{label}: {text}")
-        return None, note(f"{run.name}: no figure at {corner}, a corner that the run did not simulate "
-                          "for this row")
+        return None, note(f"{run.name}: no figure at {corner}, which is not a corner of the row")
 
     lines = []
     for corner in corners:
