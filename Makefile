@@ -186,7 +186,7 @@ margins-table:
 	$(PYTHON) tools/margins.py --config $(CONFIG) --benches $(shell echo $(MARGIN_BENCHES) | tr ' ' ,) \
 	    --nominal $(NOMINAL_USED) --nominal-log $(NOMINAL_LOG) --nominal-run "$(NOMINAL_RUN)" \
 	    $(foreach corner,$(MARGIN_CORNERS),--doubled-corner $(corner) $(MARGIN_OUT)/doubled-$(corner)/spec/values.csv $(MARGIN_OUT)/doubled-$(corner).log) \
-	    --doubled-run "signoff sim with --at cwire=0.3f, one run a corner, at commit $$(cat $(MARGIN_OUT)/doubled-tt.commit)" \
+	    --doubled-run "signoff sim with --at cwire=0.3f, one run a corner, at commits $$(for corner in $(MARGIN_CORNERS); do printf '%s (%s), ' $$(cat $(MARGIN_OUT)/doubled-$$corner.commit) $$corner; done | sed 's/, $$//')" \
 	    --doc $(MARGIN_DOC)
 
 # ------------------------------------------------------------------------------
