@@ -189,6 +189,198 @@ def test_comparator_that_never_switches_or_is_not_monotonic_fails():
         blocks.offset_from_decisions([-8, 2, -2], [True, False, True])
 
 
+def test_comparator_that_never_switches_is_told_from_one_that_is_not_monotonic():
+    # the first may be placed by the wide list, the second is an error
+    with pytest.raises(blocks.OffsetNotPlaced, match="0 at every overdrive from -8 to 2"):
+        blocks.offset_from_decisions([-8, 2, -2], [False, False, False])
+    with pytest.raises(spice.SimulationError) as error:
+        blocks.offset_from_decisions([-8, 2, -2], [True, False, True])
+    assert not isinstance(error.value, blocks.OffsetNotPlaced)
+
+
+def decided(overdrives, offset):
+    return [d > offset for d in overdrives]
+
+
+@pytest.mark.parametrize("offset, placed, resolution", [
+    (2.6, 2.75, 0.75), (7.9, 7.25, 0.75), (-7.9, -7.25, 0.75), (-4.0, -4.25, 0.75),
+    (-1.25, -1.25, 0.75), (0.1, 0.0, 0.5)])
+def test_wide_list_places_offsets_up_to_eight_millivolts(offset, placed, resolution):
+    overdrives = blocks.COMPARATOR_WIDE_OVERDRIVE_MV[1:]
+    assert blocks.offset_from_decisions(overdrives, decided(overdrives, offset)) \
+        == pytest.approx((placed, resolution))
+
+
+def test_first_list_cannot_place_an_offset_above_two_millivolts():
+    overdrives = blocks.COMPARATOR_OVERDRIVE_MV[1:]
+    with pytest.raises(blocks.OffsetNotPlaced):
+        blocks.offset_from_decisions(overdrives, decided(overdrives, 2.6))
+
+
+@pytest.mark.parametrize("offset", [8.5, -8.5])
+def test_wide_list_cannot_place_an_offset_beyond_eight_millivolts(offset):
+    overdrives = blocks.COMPARATOR_WIDE_OVERDRIVE_MV[1:]
+    with pytest.raises(blocks.OffsetNotPlaced):
+        blocks.offset_from_decisions(overdrives, decided(overdrives, offset))
+
+
+def test_wide_list_holds_the_first_and_starts_as_it_does():
+    first, wide = blocks.COMPARATOR_OVERDRIVE_MV, blocks.COMPARATOR_WIDE_OVERDRIVE_MV
+    assert wide[:2] == first[:2]
+    assert set(first[1:]) <= set(wide[1:])
+    assert (min(wide[1:]), max(wide[1:])) == (-8, 8)
+    # every decision follows one of the opposite sign
+    assert all(a * b < 0 for a, b in zip(wide[:-1], wide[1:]))
+
+
+# A comparator deck's waveforms, drawn with a known offset and delay for each
+# comparator, as ngspice's wrdata writes them
+
+FIRST_EDGE = 0.22e-9
+
+
+def comparator_waves(overdrives, offsets, delays, step=2 * PS):
+    """offsets[name] is the comparator's offset in mV, or its decisions on
+    every overdrive of the list, the start-up state first."""
+    period = blocks.COMPARATOR_PERIOD
+    stop = FIRST_EDGE + len(overdrives) * period
+    clock = []
+    for index in range(len(overdrives)):
+        clock += [FIRST_EDGE + index * period, FIRST_EDGE + (index + 0.5) * period]
+    time, clock_wave = square(clock, stop, step=step)
+    columns = {"time": time, "v(clk)": clock_wave}
+    for name, column in (("high", "v(outh)"), ("low", "v(outl)")):
+        # the output after edge k is the decision on overdrives[k], and it
+        # starts low
+        if isinstance(offsets[name], (int, float)):
+            decisions = [overdrive > offsets[name] for overdrive in overdrives]
+        else:
+            decisions = offsets[name]
+        level, toggles = False, []
+        for index, decision in enumerate(decisions):
+            if decision != level:
+                level = not level
+                toggles.append(FIRST_EDGE + index * period + delays[name])
+        columns[column] = square(toggles, stop, step=step)[1]
+    return columns
+
+
+def write_waves(path, columns):
+    names = ["time", "v(clk)", "v(outh)", "v(outl)"]
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, rows, fmt="%.9e", header=" ".join(names), comments="")
+
+
+class DeckStub:
+    """Stands in for ngspice: run_deck writes each deck's waveforms, drawn
+    from the comparators' offsets in that deck."""
+
+    def __init__(self, folder, offsets, delays):
+        self.folder, self.offsets, self.delays, self.decks = folder, offsets, delays, {}
+
+    def run_deck(self, corner, name, text):
+        self.decks[name] = text
+        overdrives = (blocks.COMPARATOR_OVERDRIVE_MV if name == "comparator"
+                      else blocks.COMPARATOR_WIDE_OVERDRIVE_MV)
+        write_waves(self.folder / f"{name}.txt",
+                    comparator_waves(overdrives, self.offsets[name], self.delays))
+        return ""
+
+
+@pytest.fixture
+def comparator_corner(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("SIGNOFF_CWIRE", raising=False)
+    return spice.Corner(str(tmp_path), "tests/cases/model_comparator_header.spice",
+                        "build/cells/cells.spice", ".", "tt", VDD, 25, 1.0, 1.0)
+
+
+def run_stubbed(corner, monkeypatch, offsets, delays):
+    stub = DeckStub(Path(corner.run_dir), offsets, delays)
+    monkeypatch.setattr(blocks, "run_deck", stub.run_deck)
+    return stub, blocks.run_comparator(corner)
+
+
+def test_first_comparator_deck_is_the_deck_of_before(comparator_corner):
+    # model_comparator_deck.sp was written by the deck of commit b7e9944
+    expected = (CASES / "model_comparator_deck.sp").read_text()
+    assert blocks.comparator_deck(comparator_corner) == expected
+
+
+def test_wide_comparator_deck_carries_the_bench_net_loads(comparator_corner):
+    text = blocks.comparator_deck(comparator_corner, blocks.COMPARATOR_WIDE_OVERDRIVE_MV,
+                                  "comparator_wide", bench_loads=True)
+    lines = [" ".join(line.split()) for line in text.splitlines()]
+    for net in ("ref1", "clk", "lh", "ll"):
+        assert any(line.endswith(f" {net} 0 {{cwire*cfac}}") for line in lines)
+    assert "wrdata comparator_wide.txt" in text
+    assert ".tran 2p 32720p" in text
+    assert ".options chgtol=1e-16 abstol=1e-13" in text
+    # no step of either input is larger than the first deck's 16 mV or
+    # faster than its 20 ps
+    for line in text.splitlines():
+        if line.startswith(("vrh", "vrl")):
+            points = line.split("pwl(")[1].rstrip(")").split()
+            times = [float(t.rstrip("p")) for t in points[0::2]]
+            values = [float(v) for v in points[1::2]]
+            for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+                assert abs(v1 - v0) <= 0.016 + 1e-9
+                if v1 != v0:
+                    assert t1 - t0 == pytest.approx(20.0)
+    assert "cwlh" not in blocks.comparator_deck(comparator_corner)
+
+
+def test_comparator_placed_by_the_first_deck_runs_no_other(comparator_corner, monkeypatch):
+    offsets = {"comparator": {"high": -1.0, "low": 1.0}}
+    delays = {"high": 190 * PS, "low": 210 * PS}
+    stub, result = run_stubbed(comparator_corner, monkeypatch, offsets, delays)
+    assert list(stub.decks) == ["comparator"]
+    assert "deck" not in result
+    assert result["high"]["offset"] == pytest.approx(-1.25e-3)
+    assert result["high"]["resolution"] == pytest.approx(0.75e-3)
+    assert result["low"]["offset"] == pytest.approx(1.25e-3)
+    # the first rise follows the +2 mV decision after -8 mV
+    assert result["high"]["delay"] == pytest.approx(190 * PS, abs=0.1 * PS)
+    assert result["low"]["delay"] == pytest.approx(210 * PS, abs=0.1 * PS)
+
+
+def test_offset_above_two_millivolts_is_placed_by_the_wide_deck(comparator_corner, monkeypatch,
+                                                               capsys):
+    # as at ff with 0.30 fF: the low comparator decides 0 at every overdrive
+    # of the first list
+    offsets = {"comparator": {"high": -1.0, "low": 2.6},
+               "comparator_wide": {"high": -1.0, "low": 2.6}}
+    delays = {"high": 205 * PS, "low": 209 * PS}
+    stub, result = run_stubbed(comparator_corner, monkeypatch, offsets, delays)
+    assert list(stub.decks) == ["comparator", "comparator_wide"]
+    assert result["deck"] == "comparator_wide"
+    assert result["low"]["offset"] == pytest.approx(2.75e-3)
+    assert result["low"]["resolution"] == pytest.approx(0.75e-3)
+    assert result["high"]["offset"] == pytest.approx(-1.25e-3)
+    assert result["high"]["resolution"] == pytest.approx(0.75e-3)
+    assert result["low"]["delay"] == pytest.approx(209 * PS, abs=0.1 * PS)
+    assert "comparator low never decided both ways" in capsys.readouterr().err
+
+
+def test_offset_beyond_eight_millivolts_fails_loudly(comparator_corner, monkeypatch):
+    offsets = {"comparator": {"high": -1.0, "low": 9.0},
+               "comparator_wide": {"high": -1.0, "low": 9.0}}
+    delays = {"high": 205 * PS, "low": 209 * PS}
+    with pytest.raises(blocks.OffsetNotPlaced, match="outside the -8 to \\+8 mV"):
+        run_stubbed(comparator_corner, monkeypatch, offsets, delays)
+
+
+def test_decisions_that_are_not_monotonic_fail_without_a_wide_deck(comparator_corner,
+                                                                   monkeypatch):
+    # the high comparator says 1 at -2 mV and 0 at +0.5 mV
+    offsets = {"comparator": {"high": [True, False, True, True, False, True], "low": 1.0}}
+    stub = DeckStub(Path(comparator_corner.run_dir), offsets, {"high": 190 * PS, "low": 190 * PS})
+    monkeypatch.setattr(blocks, "run_deck", stub.run_deck)
+    with pytest.raises(spice.SimulationError, match="comparator high decisions are not monotonic"):
+        blocks.run_comparator(comparator_corner)
+    assert list(stub.decks) == ["comparator"]
+
+
 def divided(ratio, delay, period=250 * PS, cycles=40):
     clock = [k * period / 2 for k in range(1, 2 * cycles)]
     rises = clock[::2]

@@ -2,6 +2,8 @@
 # blocks.py: block simulations that the loop model is fitted to
 # ------------------------------------------------------------------------------
 
+import sys
+
 import numpy as np
 
 from spice import LOOP_STEP_PS, SimulationError, crossings, deck_text, read_table, run_deck
@@ -806,16 +808,45 @@ def run_divider(corner):
 # One decision a reference cycle. The input steps 0.3 ns after each rising
 # clock edge, to the next overdrive of the list, and settles through 100 ohm
 # and a 2 pF share of the loop capacitor well before the next decision.
+#
+# The first deck's list places an offset only between -8 and +2 mV. Where it
+# cannot place one of the two offsets (a comparator that decides the same way
+# at every overdrive), a second deck with the wide list is run, and both
+# comparators' figures are then taken from it. The wide list places an offset
+# anywhere between -8 and +8 mV, to within 0.75 mV (0.5 mV between -0.5 and
+# +0.5 mV), and every decision follows one of the opposite sign, as in the
+# first list. It starts as the first list does, with +8 mV as the start-up
+# state and -8 mV as the first decision, so that its first rising decision,
+# on which the delay is taken, is the +8 mV decision after -8 mV. The wide
+# deck also carries the wire load on the four bench nets that lack it (ref1,
+# clk and the load inverters' outputs lh and ll, as
+# bench/blocks/comparator_tb.sp does): without it, wider lists stopped with
+# "timestep too small" at vhigh at ff, at 0.15 and at 0.30 fF
+# (doc/failures/margins_comparator_offset_ff.rst). The first deck is kept as
+# it was, so that the figures it gives stay the same.
 
 COMPARATOR_PERIOD = 2.5e-9
 COMPARATOR_OVERDRIVE_MV = (8, -8, 2, -2, 0.5, -0.5)
+COMPARATOR_WIDE_OVERDRIVE_MV = (8, -8, 8, -6.5, 6.5, -5, 5, -3.5, 3.5, -2, 2, -0.5, 0.5)
+COMPARATOR_COLUMNS = ["time", "v(clk)", "v(outh)", "v(outl)"]
+
+BENCH_NET_LOADS = """
+cwr1  ref1 0 {cwire*cfac}
+cwclk clk  0 {cwire*cfac}
+cwlh  lh   0 {cwire*cfac}
+cwll  ll   0 {cwire*cfac}"""
 
 
-def comparator_deck(corner):
+class OffsetNotPlaced(SimulationError):
+    """A comparator decided the same way at every overdrive of a list."""
+
+
+def comparator_deck(corner, overdrives=COMPARATOR_OVERDRIVE_MV, name="comparator",
+                    bench_loads=False):
     vdd = corner.vdd
     first_edge = 0.2e-9 + 0.02e-9
     high_points, low_points = [], []
-    for index, overdrive in enumerate(COMPARATOR_OVERDRIVE_MV):
+    for index, overdrive in enumerate(overdrives):
         start = first_edge + (index - 1) * COMPARATOR_PERIOD + 0.3e-9 if index else 0.0
         high = 0.70 * vdd + overdrive * 1e-3
         low = 0.25 * vdd - overdrive * 1e-3
@@ -825,8 +856,9 @@ def comparator_deck(corner):
         high_points.append(f"{(start*1e12 + 20 if index else 0):.1f}p {high:.5f}")
         low_points.append(f"{(start*1e12 + 20 if index else 0):.1f}p {low:.5f}")
         previous_high, previous_low = high, low
-    stop = first_edge + len(COMPARATOR_OVERDRIVE_MV) * COMPARATOR_PERIOD
+    stop = first_edge + len(overdrives) * COMPARATOR_PERIOD
     half = COMPARATOR_PERIOD / 2
+    loads = BENCH_NET_LOADS if bench_loads else ""
     body = f"""
 * Comparator offsets and decision delay
 vdd   vdd  0 {{vdd}}
@@ -847,47 +879,60 @@ xlow  vlow vcl  clk outl vdd 0 comparator
 Nlh   lh outh vdd vdd pmos_lvt l=20n nfin=2
 Nln   lh outh 0   0   nmos_lvt l=20n nfin=2
 Nll   ll outl vdd vdd pmos_lvt l=20n nfin=2
-Nlm   ll outl 0   0   nmos_lvt l=20n nfin=2
+Nlm   ll outl 0   0   nmos_lvt l=20n nfin=2{loads}
 
 * The comparators need tight charge and current tolerances at ff
 .options chgtol=1e-16 abstol=1e-13
 .tran 2p {stop*1e12:.0f}p
 .control
 run
-{wrdata('comparator.txt', ['v(clk)', 'v(outh)', 'v(outl)'])}
+{wrdata(name + '.txt', ['v(clk)', 'v(outh)', 'v(outl)'])}
 .endc
 """
     return deck_text(corner, "comparator offsets and decision delay", body)
 
 
-def offset_from_decisions(overdrives, decisions):
+def offset_from_decisions(overdrives, decisions, who="comparator", unit=""):
     """Offset (same unit as overdrives) from one decision per overdrive: the
-    comparator says 1 where the overdrive exceeds its offset."""
+    comparator says 1 where the overdrive exceeds its offset. A comparator
+    that decides the same way at every overdrive raises OffsetNotPlaced."""
     ones = [d for d, decision in zip(overdrives, decisions) if decision]
     zeros = [d for d, decision in zip(overdrives, decisions) if not decision]
     if not ones or not zeros:
-        raise SimulationError("comparator never decided both ways")
+        said = 1 if ones else 0
+        raise OffsetNotPlaced(f"{who} never decided both ways ({said} at every overdrive "
+                              f"from {min(overdrives):g} to {max(overdrives):g}{unit})")
     low, high = max(zeros), min(ones)
     if low >= high:
-        raise SimulationError(f"comparator decisions are not monotonic ({low} then {high})")
+        raise SimulationError(f"{who} decisions are not monotonic ({low} then {high})")
     return 0.5 * (low + high), 0.5 * (high - low)
 
 
-def measure_comparator(table, vdd):
+def comparator_decisions(table, vdd, overdrives):
+    """Clock edges, and each comparator's decisions on overdrives[1:]."""
     time = table["time"]
     clock = crossings(time, table["v(clk)"], 0.5 * vdd)
-    needed = len(COMPARATOR_OVERDRIVE_MV)
+    needed = len(overdrives)
     if len(clock) < needed:
         raise SimulationError(f"comparator: {len(clock)} clock edges, {needed} needed")
-    result = {}
+    decisions = {}
     for name, column in (("high", "v(outh)"), ("low", "v(outl)")):
         # the decision at clock edge k is on the overdrive set after edge k-1,
         # and the first edge decides on the start-up state
-        decisions = []
+        decisions[name] = []
         for index in range(1, needed):
             sample = clock[index] + 0.9 * COMPARATOR_PERIOD
-            decisions.append(np.interp(sample, time, table[column]) > 0.5 * vdd)
-        offset, resolution = offset_from_decisions(COMPARATOR_OVERDRIVE_MV[1:], decisions)
+            decisions[name].append(np.interp(sample, time, table[column]) > 0.5 * vdd)
+    return clock, decisions
+
+
+def measure_comparator(table, vdd, overdrives=COMPARATOR_OVERDRIVE_MV):
+    time = table["time"]
+    clock, decisions = comparator_decisions(table, vdd, overdrives)
+    result = {}
+    for name, column in (("high", "v(outh)"), ("low", "v(outl)")):
+        offset, resolution = offset_from_decisions(overdrives[1:], decisions[name],
+                                                   f"comparator {name}", " mV")
         rises = crossings(time, table[column], 0.5 * vdd)
         after = rises[rises > clock[1]]
         if not len(after):
@@ -899,9 +944,27 @@ def measure_comparator(table, vdd):
 
 
 def run_comparator(corner):
+    """Offsets, resolutions and decision delays of both comparators, from
+    the first deck, or from the wide deck where the first cannot place an
+    offset."""
     run_deck(corner, "comparator", comparator_deck(corner))
-    table = read_table(corner.path("comparator.txt"), ["time", "v(clk)", "v(outh)", "v(outl)"], 100)
-    return measure_comparator(table, corner.vdd)
+    table = read_table(corner.path("comparator.txt"), COMPARATOR_COLUMNS, 100)
+    try:
+        return measure_comparator(table, corner.vdd)
+    except OffsetNotPlaced as error:
+        print(f"model bench: {error} in the first deck, so the wide deck is run",
+              file=sys.stderr)
+    name = "comparator_wide"
+    run_deck(corner, name, comparator_deck(corner, COMPARATOR_WIDE_OVERDRIVE_MV, name,
+                                           bench_loads=True))
+    table = read_table(corner.path(name + ".txt"), COMPARATOR_COLUMNS, 100)
+    try:
+        result = measure_comparator(table, corner.vdd, COMPARATOR_WIDE_OVERDRIVE_MV)
+    except OffsetNotPlaced as error:
+        raise OffsetNotPlaced(f"{error} in the wide deck, so its offset lies outside "
+                              f"the -8 to +8 mV that the fit can place") from None
+    result["deck"] = name
+    return result
 
 
 # ------------------------------------------------------------------------------
