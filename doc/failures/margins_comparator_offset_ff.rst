@@ -53,3 +53,7 @@ Runs (schematic netlists, ff at -40 °C and 0.735 V).
   first deck, and ss gives high -2.75 ± 0.75 mV, inside the first deck's
   -5 ± 3 mV. At 0.30 fF it gives -2.75/+1.25 mV at tt and -4.25/-1.25 mV
   at ss. None of these runs stopped.
+- At 0.30 fF and ff, signoff sim loop: the block fit takes the same wide
+  deck and the bench runs through (lock error 1.78 ps, spur -38.6 dBc,
+  0.870 mW, one thermometer step, no count or sign errors), but the settling
+  run and the model differ by 30.4%, against the 20% of model_agreement.
