@@ -809,21 +809,12 @@ def run_divider(corner):
 # clock edge, to the next overdrive of the list, and settles through 100 ohm
 # and a 2 pF share of the loop capacitor well before the next decision.
 #
-# The first deck's list places an offset only between -8 and +2 mV. Where it
-# cannot place one of the two offsets (a comparator that decides the same way
-# at every overdrive), a second deck with the wide list is run, and both
-# comparators' figures are then taken from it. The wide list places an offset
-# anywhere between -8 and +8 mV, to within 0.75 mV (0.5 mV between -0.5 and
-# +0.5 mV), and every decision follows one of the opposite sign, as in the
-# first list. It starts as the first list does, with +8 mV as the start-up
-# state and -8 mV as the first decision, so that its first rising decision,
-# on which the delay is taken, is the +8 mV decision after -8 mV. The wide
-# deck also carries the wire load on the four bench nets that lack it (ref1,
-# clk and the load inverters' outputs lh and ll, as
-# bench/blocks/comparator_tb.sp does): without it, wider lists stopped with
-# "timestep too small" at vhigh at ff, at 0.15 and at 0.30 fF
-# (doc/failures/margins_comparator_offset_ff.rst). The first deck is kept as
-# it was, so that the figures it gives stay the same.
+# The first list places an offset only between -8 and +2 mV. Where a
+# comparator decides the same way at every overdrive, a wide list from -8 to
+# +8 mV runs in a second deck and both comparators take their figures from
+# it. The first deck stays as it was, so that its figures do not move. The
+# wide deck loads the bench nets ref1, clk, lh and ll, because without the
+# load on the inverter outputs it stops with "timestep too small" at ff.
 
 COMPARATOR_PERIOD = 2.5e-9
 COMPARATOR_OVERDRIVE_MV = (8, -8, 2, -2, 0.5, -0.5)

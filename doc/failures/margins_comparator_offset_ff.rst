@@ -16,7 +16,7 @@ Cause of the stop. It lies in the bench deck, not at vhigh. Each stop came
 delay at ff, while the inputs step only 300 ps after the edge: the stop is
 at a decision, when the load inverters switch. Their outputs lh and ll, and
 the bench nets ref1 and clk, had no wire load, the cause already found for
-bench/blocks/comparator_tb.sp (comparator_timestep_ff.rst). With the wide
+the comparator block bench (failure note on the comparator bench stopping at ff under mismatch). With the wide
 list at ff, the deck stopped at 2.909 ns (0.15 fF) and 5.425 or 12.925 ns
 (0.30 fF, two orders of the list). With the wire load on lh and ll alone it
 ran through at both loads. With the load on ref1 and clk alone it still

@@ -1,4 +1,5 @@
 comparator offsets and decision delay
+* Written by comparator_deck of bench/model/blocks.py at commit b7e9944, a test case of the model bench's tests
 .include tests/cases/model_comparator_header.spice
 .param cwire=0.15f
 .include build/cells/cells.spice
