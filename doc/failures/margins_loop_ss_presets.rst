@@ -16,3 +16,8 @@ second leg is held off for 128 reference cycles (320 ns), which ends after
 the 300 ns run. The presets must be taken again from a band search with the
 loads that the layout gives. This has not been done, because the presets
 are the CI corners' start codes and stay those of the 0.15 fF design.
+
+The ss run of the margin table at commit f6fc9cb ends the same way. Its
+settling run starts 152 ps from lock and is never inside 20 ps for ten
+cycles, so the bench stops at the settling measure, before the ten-cycle
+run. The loop rows have no figure at ss with the doubled load.
