@@ -256,25 +256,23 @@ def test_snapshot_keeps_dividers_drops_lines():
     assert values["xvco.n2"] == pytest.approx(-0.0148)
 
 
-def test_thermometer_run_holds_dividers():
+def held_at(start):
+    """Snapshot nodes held in a run that starts at start(rows), the snapshot
+    taken just before the standby run's ramped leg."""
     rows = replay.read_record(CASES / "steps_record.txt")
     values = steps_run.snapshot(snapshot_waves(), 1 * NS)
     _, ramped, _, _ = replay.standby_windows(rows)
-    first, _ = replay.thermometer_window(rows)
     taken = replay.state_at(rows, ramped - 1)
-    starting = replay.state_at(rows, first - steps_run.LEAD_PS)
-    held = steps_run.held_nodes(values, taken, starting)
+    return values, steps_run.held_nodes(values, taken, replay.state_at(rows, start(rows)))
+
+
+def test_thermometer_run_holds_dividers():
+    values, held = held_at(lambda rows: replay.thermometer_window(rows)[0] - steps_run.LEAD_PS)
     assert held == values
     assert steps_run.initial_conditions(held).count(".ic v(") == len(KEPT | DIVIDERS)
 
 
 def test_band_run_in_reset_leaves_dividers():
-    rows = replay.read_record(CASES / "steps_record.txt")
-    values = steps_run.snapshot(snapshot_waves(), 1 * NS)
-    _, ramped, _, _ = replay.standby_windows(rows)
-    step, _ = replay.band_step_window(rows)
-    taken = replay.state_at(rows, ramped - 1)
-    starting = replay.state_at(rows, step - steps_run.BAND_LEAD_PS)
-    held = steps_run.held_nodes(values, taken, starting)
+    _, held = held_at(lambda rows: replay.band_step_window(rows)[0] - steps_run.BAND_LEAD_PS)
     assert set(held) == KEPT
     assert "v(clkdiv2)" not in steps_run.initial_conditions(held)

@@ -74,7 +74,7 @@ Each corner's closed loop starts from its own codes (bench/loop/presets.csv, the
 
 The controller is placed and routed by the stock OpenROAD flow on ASAP7 (flow/, `make flow`), with the reference at 500 MHz, the feedback clock at the ring's highest frequency at ff over 8 (1255.3 ps) and a 5% derate, timed at the slow and the fast corner. The flow bench reads the slack, the derate and the route violations from the flow's own reports. Its make lvs is left out because it fails as installed, and no DRC deck is run on its GDS (PLL controller datasheet, Section 9). Four planted faults guard the design: a lock counter one short (logic bench), the proportional pump drawn at half size (peaking on the model), the Q converter's inputs swapped (quadrature error) and the detailed router held to one pass (route violations of the flow).
 
-No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. `make margins` repeats every circuit bench at tt, ss and ff with the load doubled to 0.30 fF, set once as a parameter of the run (doc/margins.rst, runs at commit 6c894ba on the schematic netlists). Where figures were given, no row failed. The quadrature error lost the most margin (1.75 to 2.01 degrees at ss), and the ring's highest frequency at ss fell from 4.383 to 4.354 GHz. Four runs gave no figure with the doubled load: the steps bench at ss stops in a deck's operating point, the loop at ss does not settle from presets chosen with the lighter load, and the model and loop benches at ff stop in the comparator fit. signoff then gives those rows no figure at any corner, and the causes are in doc/margins.rst, Section 4.
+No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. `make margins` repeats every circuit bench at tt, ss and ff with the load doubled to 0.30 fF, set once as a parameter of the run and run one corner at a time, and writes the margin of every row at every corner into doc/margins.rst (schematic netlists, commits 10e14c4, f6fc9cb and 5c28fbd, against the CI run of commit 3dedc5d). Every row is met with the doubled load except three. The loop at ss does not settle from the start codes chosen for the lighter load, so the loop rows have no figure there. The model agreement fails at tt (41.6%) and ff (30.4%), and the jitter, already missed, rises to 10.51 ps at ff. Of the rows that are met, the quadrature error keeps the least of its margin (79%, 1.75 to 2.01 degrees at ss) and the peaking at ff the least margin in its unit (1.889 against 2 dB).
 
 `signoff run signoff/devon_quad.toml --release` was started once, on a clean clone of commit 3dedc5d beside the CI run and at low priority, and was stopped before it finished, since it could not end in the time left, so no release verdict is recorded. A release applies the bars with nothing open, so it cannot pass while the rows of signoff/pending stand.
 
@@ -92,7 +92,7 @@ make loop-whole CORNER=ss   # the whole transistor loop at a corner, about 40 mi
 make crossings  # every block bench once at the corner crossings, outside CI (block decks about 95 minutes with CROSSINGS_JOBS=2, command benches about 2.5 hours of CPU more)
 python3 tools/crossings.py --ci --bench NAME  # a crossings deck at the three CI corners, to compare a changed deck
 make flow       # the controller through the OpenROAD flow on ASAP7 (about 33 minutes with two threads), then make flow-plot for its image
-make margins MARGIN_JOBS=5  # every circuit bench at tt, ss and ff with cwire doubled to 0.30 fF, and the margin table of doc/margins.rst
+make -j3 margins MARGIN_JOBS=2  # every circuit bench with cwire doubled to 0.30 fF, one run a corner, and the margin table of doc/margins.rst
 ```
 
 The project needs these tools on the PATH: xschem, ngspice (with XSPICE, OSDI and d_cosim), Icarus Verilog, Yosys, the OpenROAD flow scripts in $FLOW_HOME, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/devon_quad.toml` judges every row of the specification at the tt, ss and ff corners. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
