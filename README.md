@@ -26,7 +26,7 @@ The loop is shown below with its leaf cells in brackets.
 
 <!-- results begin -->
 
-The results below come from the CI run of commit 3dedc5d (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 90 minutes of wall time on 8 cores), which wrote build/signoff/devon_quad/spec/table.md, whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
+The results below come from the CI run of commit 5c28fbd (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 93 minutes of wall time on 8 cores shared with other runs), which wrote build/signoff/devon_quad/spec/table.md, whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The results below come from the CI run of commit 3dedc5d (.ci/run on a clean clo
 
 The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists, and the model agreement compares that run with the loop model. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in lock. The relock, cold lock, bandwidth, peaking and jitter rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step (signoff/pending, output_gate_ff). The faults check caught all four planted faults in this run.
 
-Of the 90 minutes, the build and tests took about 2, the benches 59 and the faults 29. A signoff run --release at low priority shared the machine for the first 72 minutes. The CI run is over its 30-minute aim. The controller's flow is the longest bench (synthesis to routing in about 33 minutes with two threads on an otherwise idle machine and about 58 in this run, most of it in the detailed router), and its planted fault reruns it, while the loop bench at ff (about 25 minutes of CPU with its 3 ps step) and the quadrature fault, which reruns a 9-minute bench at three corners, come next (signoff/pending, ci_time).
+Of the 93 minutes, the build and tests took about 2, the benches 51 and the faults 41. The machine was shared for the first 45 minutes with a margin run at ff and for the last 40 with the release run, so the faults, which came last, took 12 minutes longer than in the CI run of commit 3dedc5d. The CI run is over its 30-minute aim. The controller's flow is the longest bench (synthesis to routing in about 33 minutes with two threads, 21 of them in the detailed router), and its planted fault reruns it, while the loop bench at ff (about 25 minutes of CPU with its 3 ps step) and the quadrature fault, which reruns a 9-minute bench at three corners, come next (signoff/pending, ci_time).
 
 ## 3. Status
 
