@@ -40,7 +40,7 @@ The plan was reviewed before design work against the specification and its locke
      - The divider loaded only the I converter, and the output gate also stopped the feedback clock.
      - medium
      - Every converter has an ungated tap and a gated output, the divider takes the I tap, and the other three taps carry identical dummy divider inputs.
-     - vco netlist (four converters, three dummy divider inputs), and the logic bench's cold starts from reset at 250, 400 and 500 MHz, in which the band search counts feedback edges while the outputs are gated. The quadrature bench is not built yet.
+     - vco netlist (four converters, three dummy divider inputs), and the logic bench's cold starts from reset at 250, 400 and 500 MHz, in which the band search counts feedback edges while the outputs are gated. The quadrature bench (20 seeds at tt, ss and ff) runs the four converters with their dummy divider inputs.
    * - R6
      - The band search could end with the target out of the thermometer's reach, and an interrupted search left a half-searched band.
      - high
@@ -85,7 +85,7 @@ A second reading of the plan and the specification found four more cases. They a
      - The reach budget counted half of the fixed-code drift. A part locked at -40 °C that warms to 125 °C needs the whole end-to-end drift (8% for ±4%), 384 MHz at 3.2 GHz and 451 MHz at 4.0 GHz, against 320 MHz of reach. The end bands had the same shortfall beyond 2.0 and 4.0 GHz.
      - high
      - The reach budget counts the whole end-to-end drift from either end of the temperature range, and the legs were enlarged to 4 µA. At tt the thermometer reaches 328 MHz up from mid-scale at 3.2 GHz against 232 MHz needed, and 378 MHz at 4.0 GHz against 289 MHz (Ring oscillator, Section 4).
-     - Ring drift deck at -40, 25 and 125 °C at tt with the real bias cell (3.6% spread at 3.2 GHz, 4.8% at 4.0 GHz). Drift at ss and ff and where resistor and transistor corners cross is not run yet and is listed.
+     - Ring drift deck at -40, 25 and 125 °C at tt with the real bias cell (3.6% spread at 3.2 GHz, 4.8% at 4.0 GHz). make crossings runs the same deck where process, supply, temperature and passives cross (crossings datasheet, Section 4), and the drift is over the 8% where resistor and transistor corners cross, listed as drift_crossings.
    * - S2
      - A four-stage pseudo-differential ring with one crossed connection has a stable state with both outputs of each stage equal, which light keepers cannot break after a long standby.
      - high
