@@ -76,7 +76,7 @@ The controller is placed and routed by the stock OpenROAD flow on ASAP7 (flow/, 
 
 No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. `make margins` repeats every circuit bench at tt, ss and ff with the load doubled to 0.30 fF, set once as a parameter of the run and run one corner at a time, and writes the margin of every row at every corner into doc/margins.rst (schematic netlists, commits 10e14c4, f6fc9cb and 5c28fbd, against the CI run of commit 3dedc5d). Every row is met with the doubled load except three. The loop at ss does not settle from the start codes chosen for the lighter load, so the loop rows have no figure there. The model agreement fails at tt (41.6%) and ff (30.4%), and the jitter, already missed, rises to 10.51 ps at ff. Of the rows that are met, the quadrature error keeps the least of its margin (79%, 1.75 to 2.01 degrees at ss) and the peaking at ff the least margin in its unit (1.889 against 2 dB).
 
-`signoff run signoff/devon_quad.toml --release` was started once, on a clean clone of commit 3dedc5d beside the CI run and at low priority, and was stopped before it finished, since it could not end in the time left, so no release verdict is recorded. A release applies the bars with nothing open, so it cannot pass while the rows of signoff/pending stand.
+`signoff run signoff/devon_quad.toml --release` was run once to its end, on a clean clone of commit 6d3b5e9 (the circuits, benches and configuration of the CI run of commit 5c28fbd, with the margin datasheet added), and took 80 minutes of wall time. Its last line reads `SIGNOFF FAIL devon_quad (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and it exited 1. The lock check passed, the faults check caught all four faults, and the spec check passed 26 of 28 rows. The two rows that fail are the open rows of signoff/pending, model_agreement (522% at ss) and jitter (10.02 ps at ff), which a release does not let stand open. An earlier release run, on commit 2430858 at low priority beside the margin runs, ran its benches into signoff's time-outs (the ring bench at tt had not finished after 20 minutes), so it measured nothing and was stopped.
 
 The rows still open are these. The jitter estimate (6.58 ps at tt, 4.50 at ss and 10.02 at ff) is over the specification's 4 ps (doc/noise.rst, Section 4). At ss the loop model undershoots further than the settling run, so model_agreement is missed there (522%). Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. The leg ramp (3.1 µs at tt, 4.5 µs at ss from 10 to 90%) outlasts the 1.4 µs default hold-off after Locked. The fixed-code drift misses at the crossings of resistor and transistor corners, the closed-loop decks still start the bias nodes from typed voltages, and the ten-cycle run that gives the spur is not yet held in lock. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the reviews with the run that covers each (findings R15 to R26 are not covered yet).
 
