@@ -144,9 +144,6 @@ MARGIN_DOC     := doc/margins.rst
 NOMINAL        ?= build/signoff/devon_quad/spec/values.csv
 MARGIN_SIM      = $(SIGNOFF) sim $(CONFIG) $(MARGIN_BENCHES)
 DOUBLED_RUNS   := $(addprefix margins-doubled-,$(MARGIN_CORNERS))
-empty          :=
-space          := $(empty) $(empty)
-comma          := ,
 
 ifeq ($(wildcard $(NOMINAL)),)
 NOMINAL_USED   := $(MARGIN_OUT)/nominal/spec/values.csv
@@ -175,7 +172,7 @@ margins: $(MARGIN_NEEDS)
 	$(MAKE) margins-table
 
 margins-nominal: build
-	$(call margin_run,nominal,$(subst $(space),$(comma),$(MARGIN_CORNERS)),0.15f,$(NOMINAL_JOBS))
+	$(call margin_run,nominal,$(shell echo $(MARGIN_CORNERS) | tr ' ' ,),0.15f,$(NOMINAL_JOBS))
 
 margins-doubled: $(DOUBLED_RUNS)
 

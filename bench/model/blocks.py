@@ -877,7 +877,7 @@ Nlm   ll outl 0   0   nmos_lvt l=20n nfin=2{loads}
 .tran 2p {stop*1e12:.0f}p
 .control
 run
-{wrdata(name + '.txt', ['v(clk)', 'v(outh)', 'v(outl)'])}
+{wrdata(name + '.txt', COMPARATOR_COLUMNS[1:])}
 .endc
 """
     return deck_text(corner, "comparator offsets and decision delay", body)
@@ -899,31 +899,21 @@ def offset_from_decisions(overdrives, decisions, who="comparator", unit=""):
     return 0.5 * (low + high), 0.5 * (high - low)
 
 
-def comparator_decisions(table, vdd, overdrives):
-    """Clock edges, and each comparator's decisions on overdrives[1:]."""
+def measure_comparator(table, vdd, overdrives=COMPARATOR_OVERDRIVE_MV):
     time = table["time"]
     clock = crossings(time, table["v(clk)"], 0.5 * vdd)
     needed = len(overdrives)
     if len(clock) < needed:
         raise SimulationError(f"comparator: {len(clock)} clock edges, {needed} needed")
-    decisions = {}
+    result = {}
     for name, column in (("high", "v(outh)"), ("low", "v(outl)")):
         # the decision at clock edge k is on the overdrive set after edge k-1,
         # and the first edge decides on the start-up state
-        decisions[name] = []
+        decisions = []
         for index in range(1, needed):
             sample = clock[index] + 0.9 * COMPARATOR_PERIOD
-            decisions[name].append(np.interp(sample, time, table[column]) > 0.5 * vdd)
-    return clock, decisions
-
-
-def measure_comparator(table, vdd, overdrives=COMPARATOR_OVERDRIVE_MV):
-    time = table["time"]
-    clock, decisions = comparator_decisions(table, vdd, overdrives)
-    result = {}
-    for name, column in (("high", "v(outh)"), ("low", "v(outl)")):
-        offset, resolution = offset_from_decisions(overdrives[1:], decisions[name],
-                                                   f"comparator {name}", " mV")
+            decisions.append(np.interp(sample, time, table[column]) > 0.5 * vdd)
+        offset, resolution = offset_from_decisions(overdrives[1:], decisions, f"comparator {name}", " mV")
         rises = crossings(time, table[column], 0.5 * vdd)
         after = rises[rises > clock[1]]
         if not len(after):
