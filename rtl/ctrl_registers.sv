@@ -5,13 +5,14 @@
 `timescale 1ps/1ps
 
 module ctrl_registers #(
-    parameter int BAND_RESET    = 8,
-    parameter int THERM_RESET   = 16,
-    parameter int PUMP_RESET    = 3,
-    parameter int FREF_RESET    = 400,
-    parameter int HOLDOFF_RESET = 1400,
-    parameter int START_RESET   = 1000,
-    parameter int LEG_RESET     = 250
+    parameter int BAND_RESET,
+    parameter int THERM_RESET,
+    parameter int PUMP_RESET,
+    parameter int FREF_RESET,
+    parameter int HOLDOFF_RESET,
+    parameter int START_RESET,
+    parameter int FILTER_RESET,
+    parameter int LEG_RESET
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -43,6 +44,7 @@ module ctrl_registers #(
     output logic [8:0]  fref_mhz,
     output logic [15:0] holdoff_ns,
     output logic [15:0] start_ns,
+    output logic [15:0] filter_ns,
     output logic [9:0]  leg_nominal,
     output logic        cal_fail_clear
 );
@@ -65,6 +67,7 @@ module ctrl_registers #(
     localparam logic [3:0] ADDRESS_COUNT    = 4'hb;
     localparam logic [3:0] ADDRESS_LOW      = 4'hc;
     localparam logic [3:0] ADDRESS_HIGH     = 4'hd;
+    localparam logic [3:0] ADDRESS_FILTER   = 4'he;
 
     localparam int STATE_STANDBY = 8;
     localparam int STATE_TRACK   = 5;
@@ -121,12 +124,14 @@ module ctrl_registers #(
             fref_mhz    <= 9'(FREF_RESET);
             holdoff_ns  <= 16'(HOLDOFF_RESET);
             start_ns    <= 16'(START_RESET);
+            filter_ns   <= 16'(FILTER_RESET);
             leg_nominal <= 10'(LEG_RESET);
         end else if (reg_write) begin
             case (reg_address)
                 ADDRESS_FREF:    fref_mhz    <= reg_write_data[8:0];
                 ADDRESS_HOLDOFF: holdoff_ns  <= reg_write_data;
                 ADDRESS_START:   start_ns    <= reg_write_data;
+                ADDRESS_FILTER:  filter_ns   <= reg_write_data;
                 ADDRESS_LEG:     leg_nominal <= reg_write_data[9:0];
                 default: ;
             endcase
@@ -184,6 +189,7 @@ module ctrl_registers #(
                 ADDRESS_COUNT:    reg_read_data <= {4'b0, last_count};
                 ADDRESS_LOW:      reg_read_data <= {4'b0, count_low};
                 ADDRESS_HIGH:     reg_read_data <= {4'b0, count_high};
+                ADDRESS_FILTER:   reg_read_data <= filter_ns;
                 default:          reg_read_data <= '0;
             endcase
     end

@@ -5,10 +5,11 @@
 `timescale 1ps/1ps
 
 module ctrl_sequence #(
-    parameter int BAND_RESET  = 8,
-    parameter int PUMP_RESET  = 3,
-    parameter int FREF_RESET  = 400,
-    parameter int START_RESET = 1000
+    parameter int BAND_RESET,
+    parameter int PUMP_RESET,
+    parameter int FREF_RESET,
+    parameter int START_RESET,
+    parameter int FILTER_RESET
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -20,6 +21,7 @@ module ctrl_sequence #(
 
     input  logic [8:0]  fref_mhz,
     input  logic [15:0] start_ns,
+    input  logic [15:0] filter_ns,
     input  logic        bringup_enable,
     input  logic        bringup_skip,
     input  logic [3:0]  bringup_band,
@@ -44,6 +46,7 @@ module ctrl_sequence #(
 
     output logic        osc_en,
     output logic        bias_en,
+    output logic        fast,
     output logic        park,
     output logic        pfd_hold,
     output logic        track_run,
@@ -110,14 +113,25 @@ module ctrl_sequence #(
     // ns times fref in MHz, so a time becomes reference cycles without a
     // divider. A count window of N cycles is a limit of N * 1000.
 
-    logic [25:0] elapsed, elapsed_next, limit, start_limit;
-    logic        timer_done, timer_clear;
+    logic [25:0] elapsed, elapsed_next, limit, start_limit, filter_limit, product;
+    logic        timer_done, timer_clear, product_filter;
+
+    // One multiplier serves the start and filter waits on alternate cycles,
+    // so a new register value reaches its limit within two cycles.
+    assign product = 26'(product_filter ? filter_ns : start_ns) * 26'(fref_mhz);
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            start_limit <= 26'(START_RESET * FREF_RESET);
-        else
-            start_limit <= 26'(start_ns) * 26'(fref_mhz);
+        if (!rst_n) begin
+            product_filter <= 1'b0;
+            start_limit    <= 26'(START_RESET * FREF_RESET);
+            filter_limit   <= 26'(FILTER_RESET * FREF_RESET);
+        end else begin
+            product_filter <= !product_filter;
+            if (product_filter)
+                filter_limit <= product;
+            else
+                start_limit <= product;
+        end
     end
 
     always_comb begin
@@ -136,6 +150,25 @@ module ctrl_sequence #(
 
     assign elapsed_next = elapsed + 26'd1000;
     assign timer_done   = elapsed_next >= limit;
+
+    // -------------------------------------------------------------------------
+    // Filter bypass
+    // -------------------------------------------------------------------------
+    // fast rises with the bias at the first edge after reset and falls when
+    // the filter wait ends. Its timer runs on through standby, where the bias
+    // and the filter stay on, and nothing but a reset raises fast again.
+
+    logic [25:0] filter_elapsed;
+    logic        filter_done, fast_next;
+
+    assign filter_done = filter_elapsed + 26'd1000 >= filter_limit;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            filter_elapsed <= '0;
+        else if (fast)
+            filter_elapsed <= filter_elapsed + 26'd1000;
+    end
 
     // -------------------------------------------------------------------------
     // Standby request
@@ -201,10 +234,12 @@ module ctrl_sequence #(
                     state_next = START;
             end
 
+            // The search starts a cycle after fast falls, so the bypass is
+            // released before the first settling wait begins.
             START: begin
-                if (bringup_enable && (bringup_skip || timer_done))
+                if (bringup_enable && (bringup_skip || (timer_done && !fast)))
                     bringup = 1'b1;
-                else if (timer_done) begin
+                else if (timer_done && !fast) begin
                     step_begin = 1'b1;
                     step_index = 3'd0;
                 end
@@ -433,6 +468,14 @@ module ctrl_sequence #(
         endcase
     end
 
+    // A bring-up that skips the waits drops fast with them.
+    always_comb begin
+        if (state == OFF)
+            fast_next = state_next == START && filter_limit != '0;
+        else
+            fast_next = fast && !filter_done && state_next != TRACK;
+    end
+
     // -------------------------------------------------------------------------
     // Registers
     // -------------------------------------------------------------------------
@@ -452,6 +495,7 @@ module ctrl_sequence #(
             best_count <= '0;
             osc_en     <= 1'b0;
             bias_en    <= 1'b0;
+            fast       <= 1'b0;
             park       <= 1'b1;
             pfd_hold   <= 1'b1;
             track_run  <= 1'b0;
@@ -469,6 +513,7 @@ module ctrl_sequence #(
             best_count <= best_count_next;
             osc_en     <= osc_en_next;
             bias_en    <= bias_en_next;
+            fast       <= fast_next;
             park       <= park_next;
             pfd_hold   <= pfd_hold_next;
             track_run  <= track_run_next;

@@ -5,7 +5,7 @@
 `timescale 1ps/1ps
 
 module ctrl_track #(
-    parameter int THERM_RESET = 16
+    parameter int THERM_RESET
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -9,8 +9,9 @@ module pll_ctrl #(
     parameter int THERM_RESET   = 16,
     parameter int PUMP_RESET    = 3,
     parameter int FREF_RESET    = 400,
-    parameter int HOLDOFF_RESET = 1400,
+    parameter int HOLDOFF_RESET = 6000,
     parameter int START_RESET   = 1000,
+    parameter int FILTER_RESET  = 4000,
     parameter int LEG_RESET     = 250
 ) (
     input  logic        clk_ref,
@@ -39,6 +40,8 @@ module pll_ctrl #(
     output logic        cal_fail,
     output logic        osc_en,
     output logic        bias_en,
+    output logic        fast,
+    output logic        ref_en,
     output logic        ref_lost
 );
 
@@ -47,7 +50,7 @@ module pll_ctrl #(
     logic [4:0]  bringup_legs;
     logic [2:0]  bringup_pump;
     logic [8:0]  fref_mhz;
-    logic [15:0] holdoff_ns, start_ns;
+    logic [15:0] holdoff_ns, start_ns, filter_ns;
     logic [9:0]  leg_nominal;
     logic        cal_fail_clear, cal_fail_set;
 
@@ -72,7 +75,8 @@ module pll_ctrl #(
         .BAND_RESET     (BAND_RESET),
         .PUMP_RESET     (PUMP_RESET),
         .FREF_RESET     (FREF_RESET),
-        .START_RESET    (START_RESET)
+        .START_RESET    (START_RESET),
+        .FILTER_RESET   (FILTER_RESET)
     ) sequence_control (
         .clk            (clk_ref),
         .rst_n          (rst_n),
@@ -82,6 +86,7 @@ module pll_ctrl #(
         .below          (below),
         .fref_mhz       (fref_mhz),
         .start_ns       (start_ns),
+        .filter_ns      (filter_ns),
         .bringup_enable (bringup_enable),
         .bringup_skip   (bringup_skip),
         .bringup_band   (bringup_band),
@@ -102,6 +107,7 @@ module pll_ctrl #(
         .cal_fail_set   (cal_fail_set),
         .osc_en         (osc_en),
         .bias_en        (bias_en),
+        .fast           (fast),
         .park           (park),
         .pfd_hold       (pfd_hold),
         .track_run      (track_run),
@@ -111,6 +117,10 @@ module pll_ctrl #(
         .count_low      (count_low),
         .count_high     (count_high)
     );
+
+    // The tail's local reference and its filter run whenever the bias does,
+    // in standby and under loss of reference too.
+    assign ref_en = bias_en;
 
     // -------------------------------------------------------------------------
     // PFD, divider and pump release
@@ -232,6 +242,7 @@ module pll_ctrl #(
         .FREF_RESET     (FREF_RESET),
         .HOLDOFF_RESET  (HOLDOFF_RESET),
         .START_RESET    (START_RESET),
+        .FILTER_RESET   (FILTER_RESET),
         .LEG_RESET      (LEG_RESET)
     ) registers (
         .clk            (clk_ref),
@@ -261,6 +272,7 @@ module pll_ctrl #(
         .fref_mhz       (fref_mhz),
         .holdoff_ns     (holdoff_ns),
         .start_ns       (start_ns),
+        .filter_ns      (filter_ns),
         .leg_nominal    (leg_nominal),
         .cal_fail_clear (cal_fail_clear)
     );

@@ -17,6 +17,6 @@
     logic [30:0] therm;
     logic [2:0]  pump;
     logic        ramp, locked, out_en, pfd_rst, pump_en, park, cal_fail, osc_en;
-    logic        bias_en, ref_lost;
+    logic        bias_en, fast, ref_en, ref_lost;
 
     pll_ctrl dut (.*);

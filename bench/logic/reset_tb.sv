@@ -43,6 +43,8 @@ module reset_tb;
         count_unknown(phase, "cal_fail",      32'(cal_fail),      1);
         count_unknown(phase, "osc_en",        32'(osc_en),        1);
         count_unknown(phase, "bias_en",       32'(bias_en),       1);
+        count_unknown(phase, "fast",          32'(fast),          1);
+        count_unknown(phase, "ref_en",        32'(ref_en),        1);
         count_unknown(phase, "ref_lost",      32'(ref_lost),      1);
     endtask
 

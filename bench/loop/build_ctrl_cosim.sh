@@ -24,11 +24,15 @@ for code in "$band" "$legs" "$pump"; do
     fi
 done
 
+# The loop bench starts every node, the tail's reference filter included,
+# from its DC solution, so the controller is built without the filter wait
+# and never raises fast.
 mkdir -p build/rtl
 iverilog -g2012 -s ctrl_cosim \
     -P ctrl_cosim.BAND_PRESET="$band" \
     -P ctrl_cosim.PUMP_PRESET="$pump" \
     -P ctrl_cosim.THERM_PRESET="$legs" \
+    -P ctrl_cosim.FILTER_NS=0 \
     -o build/rtl/ctrl_cosim.vvp \
     bench/loop/ctrl_cosim.sv rtl/*.sv
 echo "build/rtl/ctrl_cosim.vvp at $corner: band $band, $legs legs, pump code $pump"

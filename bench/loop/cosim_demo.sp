@@ -28,7 +28,7 @@ aadc [clk_a fb_a rst_a above_a below_a inside_a] [clk fb rst_n above below insid
 actrl [clk fb rst_n above below inside] [b3 b2 b1 b0 t30 t29 t28 t27 t26 t25
 + t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5
 + t4 t3 t2 t1 t0 p2 p1 p0 ramp locked out_en pfd_rst pump_en park cal_fail
-+ osc_en bias_en ref_lost] ctrl
++ osc_en bias_en fast ref_en ref_lost] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["build/rtl/ctrl_cosim.vvp"]
 + delay=1p
 

@@ -10,6 +10,7 @@ module ctrl_cosim #(
     parameter int THERM_PRESET = 16,
     parameter int PUMP_PRESET  = 3,
     parameter int FREF_MHZ     = 400,
+    parameter int FILTER_NS    = 0,
     parameter bit SKIP_START   = 1'b1
 ) (
     input  logic        clk_ref,
@@ -31,6 +32,8 @@ module ctrl_cosim #(
     output logic        cal_fail,
     output logic        osc_en,
     output logic        bias_en,
+    output logic        fast,
+    output logic        ref_en,
     output logic        ref_lost
 );
 
@@ -67,12 +70,15 @@ module ctrl_cosim #(
     end
 
     // The presets are also the reset codes, so the codes hold still from
-    // time zero and the bench sees no code step at the first edge.
+    // time zero and the bench sees no code step at the first edge. The loop
+    // bench starts the tail's filter from its DC solution, so the filter wait
+    // is 0 unless the build sets it.
     pll_ctrl #(
         .BAND_RESET     (BAND_PRESET),
         .THERM_RESET    (THERM_PRESET),
         .PUMP_RESET     (PUMP_PRESET),
-        .FREF_RESET     (FREF_MHZ)
+        .FREF_RESET     (FREF_MHZ),
+        .FILTER_RESET   (FILTER_NS)
     ) controller (
         .clk_ref        (clk_ref),
         .clk_fb         (clk_fb),
@@ -97,6 +103,8 @@ module ctrl_cosim #(
         .cal_fail       (cal_fail),
         .osc_en         (osc_en),
         .bias_en        (bias_en),
+        .fast           (fast),
+        .ref_en         (ref_en),
         .ref_lost       (ref_lost)
     );
 

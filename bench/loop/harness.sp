@@ -50,23 +50,24 @@ actrl      [dref dfb drstn dabove dbelow dinside]
 + dtherm17 dtherm16 dtherm15 dtherm14 dtherm13 dtherm12 dtherm11 dtherm10
 + dtherm9 dtherm8 dtherm7 dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1
 + dtherm0 dpump2 dpump1 dpump0 dramp dlocked douten dpfdrst dpumpen dpark
-+ dcalfail doscen dbiasen dreflost] ctrl
++ dcalfail doscen dbiasen dfast drefen dreflost] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"] delay=1p
 
-* bias_en and ref_lost are recorded only: the bench holds the bias on.
+* bias_en and ref_lost are recorded only, since the bench holds the bias on.
 adrive
 + [dband3 dband2 dband1 dband0 dtherm30 dtherm29 dtherm28 dtherm27 dtherm26
 + dtherm25 dtherm24 dtherm23 dtherm22 dtherm21 dtherm20 dtherm19 dtherm18
 + dtherm17 dtherm16 dtherm15 dtherm14 dtherm13 dtherm12 dtherm11 dtherm10
 + dtherm9 dtherm8 dtherm7 dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1
 + dtherm0 dpump2 dpump1 dpump0 dramp dlocked douten dpfdrst dpumpen dpark
-+ dcalfail doscen dbiasen dreflost]
++ dcalfail doscen dbiasen dfast drefen dreflost]
 + [band3 band2 band1 band0 therm30 therm29 therm28 therm27
 + therm26 therm25 therm24 therm23 therm22 therm21 therm20
 + therm19 therm18 therm17 therm16 therm15 therm14 therm13
 + therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
 + therm4 therm3 therm2 therm1 therm0 pump2 pump1 pump0 ramp
-+ locked out_en pfd_rst pump_en park cal_fail osc_en bias_en ref_lost] ctrl_dac
++ locked out_en pfd_rst pump_en park cal_fail osc_en bias_en fast ref_en
++ ref_lost] ctrl_dac
 .model ctrl_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p)
 
 * ------------------------------------------------------------------------------
@@ -81,7 +82,7 @@ xvco       vdd 0 osc_en out_en band3 band2 band1 band0
 + therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15
 + therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7
 + therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ ramp vctrl iprop pbias pfd_rst clki clkq divclk vco
++ ramp fast ref_en vctrl iprop pbias pfd_rst clki clkq divclk vco
 
 * User clock loads
 cloadi     clki     0  {2f*cfac}

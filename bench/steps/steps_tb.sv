@@ -35,10 +35,13 @@ module steps_tb #(
     logic [30:0] therm;
     logic [2:0]  pump;
     logic        ramp, locked, out_en, pfd_rst, pump_en, park, cal_fail, osc_en;
-    logic        bias_en, ref_lost;
+    logic        bias_en, fast, ref_en, ref_lost;
 
+    // The steps deck holds the bias and the tail's filter at their DC
+    // values, with fast low, so the filter wait is left out here.
     pll_ctrl #(
-        .BAND_RESET (BAND_RESET)
+        .BAND_RESET   (BAND_RESET),
+        .FILTER_RESET (0)
     ) dut (.*);
 
     always #(PERIOD_PS / 2) clk_ref = !clk_ref;
@@ -157,7 +160,8 @@ module steps_tb #(
         wait (out_en == 1'b1);
 
         // a ramped leg after the exit hold-off, then the shortest standby
-        cycles(1000);
+        wait (dut.track.holding == 1'b0);
+        cycles(100);
         pulse_above();
         cycles(2);
         @(negedge clk_ref);

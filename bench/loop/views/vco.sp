@@ -10,7 +10,7 @@
 + therm[16] therm[15] therm[14] therm[13] therm[12] therm[11] therm[10] therm[9]
 + therm[8] therm[7] therm[6] therm[5] therm[4] therm[3] therm[2] therm[1]
 + therm[0]
-+ ramp vctrl iprop pbias rst clki clkq clkdiv2
++ ramp fast ref_en vctrl iprop pbias rst clki clkq clkdiv2
 
 * Proportional input held at the diode's 0.33 V
 vdiode     vdd iprop {vdd - 0.33}
