@@ -13,6 +13,7 @@ module ctrl_track #(
     input  logic        load,
     input  logic        hold,
     input  logic        enable,
+    input  logic        freeze,
     input  logic        above,
     input  logic        below,
     input  logic        lock_seen,
@@ -75,8 +76,11 @@ module ctrl_track #(
     assign holdoff_limit = lock_seen ? holdoff_product : 26'(PRELOCK_HOLDOFF);
     assign elapsed_next  = elapsed + (lock_seen ? 26'd1000 : 26'd1);
     assign holdoff_over  = elapsed_next >= holdoff_limit;
-    assign decide        = enable && (step_up || step_down)
-                           && (!holding || holdoff_over);
+
+    // Standby entry clears lock_seen, which would end a locked hold-off at
+    // once, so decisions stop at the gate edge while the pumps still run.
+    assign decide = enable && !freeze && (step_up || step_down)
+                    && (!holding || holdoff_over);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -197,6 +197,7 @@ module pll_ctrl #(
         .load           (therm_load),
         .hold           (holdoff_start),
         .enable         (pump_allow),
+        .freeze         (lock_forget),
         .above          (above),
         .below          (below),
         .lock_seen      (lock_seen),

@@ -13,6 +13,10 @@ module closed_loop_tb;
     localparam real  KICK_TARGET    = 320.0;
     localparam real  LEG_NOMINAL    = 25.0;
     localparam real  WATCHDOG_US    = 80.0;
+    localparam real  FILTER_NS      = 4000.0;
+    localparam real  HOLDOFF_NS     = 6000.0;
+    localparam real  RAMP_SLOW_NS   = 4800.0;
+    localparam int   STATE_START    = 1;
     localparam int   STATE_MEASURE  = 2;
     localparam int   STATE_TRACK    = 5;
 
@@ -24,6 +28,7 @@ module closed_loop_tb;
     localparam logic [3:0] ADDRESS_COUNT    = 4'hb;
     localparam logic [3:0] ADDRESS_LOW      = 4'hc;
     localparam logic [3:0] ADDRESS_HIGH     = 4'hd;
+    localparam logic [3:0] ADDRESS_FILTER   = 4'he;
 
     // -------------------------------------------------------------------------
     // Loop model with the controller
@@ -40,7 +45,9 @@ module closed_loop_tb;
     real         vctrl, frequency;
     int          errors;
 
-    loop_model dut (.*);
+    loop_model #(
+        .HOLDOFF_LOCKED (HOLDOFF_NS * 1.0e-9)
+    ) dut (.*);
 
     // -------------------------------------------------------------------------
     // Reference with a stop
@@ -111,6 +118,58 @@ module closed_loop_tb;
         check(lock_since_start || locked,
               $sformatf("out_en rose at %.3f ns before a Locked", $realtime * 1.0e-3));
     end
+
+    // -------------------------------------------------------------------------
+    // Filter bypass and local reference
+    // -------------------------------------------------------------------------
+    // fast may rise only with bias_en at the first edge after a reset, and
+    // ref_en must follow bias_en, so standby and loss of reference leave the
+    // tail's reference on with its bypass open.
+
+    int  fast_rises     = 0;
+    int  fast_rise_edge = -1;
+    int  fast_fall_edge = -1;
+    int  search_edge    = -1;
+    real bias_rise_time = -1.0;
+    real fast_rise_time = -1.0;
+    real fast_fall_time = -1.0;
+
+    always @(posedge dut.bias_en) bias_rise_time = $realtime;
+
+    always @(posedge dut.controller.fast) begin
+        fast_rises++;
+        fast_rise_edge = ref_edges;
+        fast_rise_time = $realtime;
+        #1;
+        check(bias_rise_time == fast_rise_time
+              && dut.controller.state_code == 4'(STATE_START),
+              $sformatf("fast rose at %.3f ns without bias_en after a reset",
+                        fast_rise_time * 1.0e-3));
+    end
+
+    always @(negedge dut.controller.fast) begin
+        fast_fall_edge = ref_edges;
+        fast_fall_time = $realtime;
+    end
+
+    always @(dut.controller.state_code)
+        if (dut.controller.state_code == 4'(STATE_MEASURE) && search_edge < 0)
+            search_edge = ref_edges;
+
+    always @(dut.controller.ref_en or dut.bias_en) begin
+        #1;
+        check(dut.controller.ref_en === dut.bias_en,
+              $sformatf("ref_en %b against bias_en %b at %.3f ns", dut.controller.ref_en,
+                        dut.bias_en, $realtime * 1.0e-3));
+    end
+
+    // Tail inputs of a locked loop, after its one filter wait
+    task automatic check_tail(input string what, input int rises);
+        check(dut.controller.fast === 1'b0 && dut.controller.ref_en === 1'b1
+              && fast_rises == rises,
+              $sformatf("%s: fast %b ref_en %b, fast rose %0d times against %0d", what,
+                        dut.controller.fast, dut.controller.ref_en, fast_rises, rises));
+    endtask
 
     // -------------------------------------------------------------------------
     // Helpers
@@ -199,6 +258,9 @@ module closed_loop_tb;
     real release_time = 0.0;
 
     task automatic reset_loop(input real fref_mhz);
+        fast_rise_edge = -1;
+        fast_fall_edge = -1;
+        search_edge    = -1;
         period_ps = 1.0e6 / fref_mhz;
         ref_on    = 1'b1;
         standby   = 1'b0;
@@ -391,14 +453,22 @@ module closed_loop_tb;
                  lock_ns, band, pump, legs(therm));
     endtask
 
-    // Bring-up start at the nominal codes and a settled lock
-    task automatic locked_start(input real fref_mhz);
+    // Settled lock from a bring-up at the nominal codes, or from a cold
+    // start through the filter wait, search and calibration
+    task automatic locked_start(input real fref_mhz, input bit cold = 1'b0);
         real lock_ns;
         int  band_code;
-        band_code = nearest_band(8.0 * fref_mhz);
-        bringup_start(fref_mhz, band_code, 16, $rtoi(ideal_code(band_code) + 0.5));
-        wait_locked(5.0e3, lock_ns);
-        check(lock_ns >= 0.0, "no Locked within 5 us of a bring-up start");
+        if (cold) begin
+            reset_loop(fref_mhz);
+            write_register(ADDRESS_FREF, 16'($rtoi(fref_mhz + 0.5)));
+            wait_locked(COLD_LIMIT_US * 1.0e3, lock_ns);
+            check(lock_ns >= 0.0, $sformatf("no Locked within %.0f us", COLD_LIMIT_US));
+        end else begin
+            band_code = nearest_band(8.0 * fref_mhz);
+            bringup_start(fref_mhz, band_code, 16, $rtoi(ideal_code(band_code) + 0.5));
+            wait_locked(5.0e3, lock_ns);
+            check(lock_ns >= 0.0, "no Locked within 5 us of a bring-up start");
+        end
         #(3.0e6);
     endtask
 
@@ -406,14 +476,16 @@ module closed_loop_tb;
     // Loss of reference while Locked
     // -------------------------------------------------------------------------
 
-    task automatic lose_locked();
+    task automatic lose_locked(input bit cold);
         real         missing, pump_off, lock_off, fb_period, vctrl_before, vctrl_off;
         real         frequency_off, shift_limit, lock_ns;
-        int          edges_before, edges_to_off, ref_edges_stop;
+        int          edges_before, edges_to_off, ref_edges_stop, rises;
         logic [30:0] therm_before;
         logic [15:0] status;
-        locked_start(400.0);
+        locked_start(400.0, cold);
+        rises = fast_rises;
         check(locked === 1'b1, "not locked before the reference stops");
+        check_tail("locked", rises);
 
         @(posedge clk_ref);
         ref_on       = 1'b0;
@@ -457,6 +529,7 @@ module closed_loop_tb;
               $sformatf("vctrl drifted %.2f mV with the pumps off", (vctrl - vctrl_off) * 1.0e3));
         check(absolute(frequency - frequency_off) <= 0.5e6 * leg_step_mhz(band),
               "ring frequency moved by half a leg with the pumps off");
+        check_tail("reference lost", rises);
 
         // return
         ref_on = 1'b1;
@@ -467,7 +540,10 @@ module closed_loop_tb;
         write_register(ADDRESS_STATUS, 16'h0010);
         read_register(ADDRESS_STATUS, status);
         check(!status[4], $sformatf("status %h, loss of reference not cleared", status));
-        $display("%s: relocked %.0f ns after the reference returned", case_name, lock_ns);
+        #(1.0e6);
+        check_tail("reference back", rises);
+        $display("%s: relocked %.0f ns after the reference returned, fast rose %0d times",
+                 case_name, lock_ns, fast_rises);
     endtask
 
     // -------------------------------------------------------------------------
@@ -560,13 +636,16 @@ module closed_loop_tb;
     // Standby at four reference phases
     // -------------------------------------------------------------------------
 
-    task automatic standby_phases();
+    task automatic standby_phases(input bit cold);
         logic [30:0] therm_before;
         logic [3:0]  band_before;
         logic [2:0]  pump_before;
         real         vctrl_before, relock_ns;
         bit          gated_first;
-        locked_start(400.0);
+        int          rises;
+        locked_start(400.0, cold);
+        rises = fast_rises;
+        check_tail("locked", rises);
         for (int phase = 0; phase < 4; phase++) begin
             @(posedge clk_ref);
             #(phase * period_ps / 4.0);
@@ -590,6 +669,7 @@ module closed_loop_tb;
             check(absolute(vctrl - vctrl_before) <= 5.0e-3,
                   $sformatf("phase %0d: vctrl moved %.2f mV in standby", phase,
                             (vctrl - vctrl_before) * 1.0e3));
+            check_tail($sformatf("phase %0d in standby", phase), rises);
 
             release_delay = phase * period_ps * 1.0e-12 / 4.0;
             @(posedge clk_ref);
@@ -604,6 +684,7 @@ module closed_loop_tb;
             $display("%s: phase %0d/4, relock %.0f ns, legs %0d", case_name, phase, relock_ns,
                      legs(therm));
             #(2.0e6);
+            check_tail($sformatf("phase %0d after exit", phase), rises);
         end
     endtask
 
@@ -678,16 +759,133 @@ module closed_loop_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Short resets
+    // -------------------------------------------------------------------------
+    // A 1 us reset drops the bias, so the cold start after it must close the
+    // filter bypass for the whole filter wait before the band search. The
+    // first reset is cut short halfway through the wait, which must then run
+    // again in full.
+
+    task automatic short_reset();
+        real lock_ns, high_ns;
+        int  wait_cycles_expected;
+        period_ps = 2500.0;
+        for (int pulse = 0; pulse < 2; pulse++) begin
+            @(negedge clk_ref) rst_n = 1'b0;
+            #(1.0e6);
+            check(!dut.bias_en && dut.controller.fast === 1'b0
+                  && dut.controller.ref_en === 1'b0,
+                  $sformatf("reset %0d: bias_en %b fast %b ref_en %b", pulse, dut.bias_en,
+                            dut.controller.fast, dut.controller.ref_en));
+            search_edge  = -1;
+            rst_n        = 1'b1;
+            release_time = $realtime;
+            write_register(ADDRESS_FREF, 16'd400);
+            if (pulse == 0) begin
+                #(0.5 * FILTER_NS * 1.0e3);
+                check(dut.controller.fast === 1'b1 && search_edge < 0,
+                      "fast low or search started halfway through the filter wait");
+            end
+        end
+
+        wait_locked(COLD_LIMIT_US * 1.0e3, lock_ns);
+        check(lock_ns >= 0.0, $sformatf("no Locked within %.0f us of the reset", COLD_LIMIT_US));
+        lock_ns              = ($realtime - release_time) * 1.0e-3;
+        wait_cycles_expected = $rtoi(FILTER_NS * 400.0 / 1000.0);
+        high_ns              = (fast_fall_time - fast_rise_time) * 1.0e-3;
+        check(fast_rises == 2 && fast_rise_time == bias_rise_time
+              && fast_rise_time > release_time,
+              $sformatf("fast rose %0d times, last at %.3f ns, bias_en at %.3f ns", fast_rises,
+                        fast_rise_time * 1.0e-3, bias_rise_time * 1.0e-3));
+        check(fast_fall_edge - fast_rise_edge == wait_cycles_expected
+              && absolute(high_ns - FILTER_NS) < 1.0e-3,
+              $sformatf("fast high %0d cycles (%.3f ns), %0d expected",
+                        fast_fall_edge - fast_rise_edge, high_ns, wait_cycles_expected));
+        check(search_edge == fast_fall_edge + 1,
+              $sformatf("search at edge %0d, fast fell at edge %0d", search_edge,
+                        fast_fall_edge));
+        #(2.0e6);
+        check_tail("locked after the resets", 2);
+        $display({"%s: fast high %.1f ns (%0d cycles) from bias_en, search one cycle after, ",
+                  "locked %.2f us after the second reset"},
+                 case_name, high_ns, fast_fall_edge - fast_rise_edge, lock_ns * 1.0e-3);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Two decisions in a row once Locked
+    // -------------------------------------------------------------------------
+    // The upper threshold is moved below vctrl, and the lower one out of
+    // reach, so the comparators ask for a leg at every edge. The second leg
+    // must wait for the hold-off, by which time the first leg's ramp has
+    // settled.
+
+    real legs_sampled;
+    always @(negedge clk_ref) legs_sampled = dut.legs_effective;
+
+    task automatic holdoff_locked();
+        real first_time, second_time, interval_ns, force_time, settled;
+        int  rises, legs_before, legs_first;
+        bit  stepped;
+        locked_start(400.0);
+        rises = fast_rises;
+        wait (dut.controller.track.holding === 1'b0);
+        @(negedge clk_ref);
+        legs_before = legs(therm);
+        force_time  = $realtime;
+        dut.vhigh   = 0.0;
+        dut.vlow    = -1.0;
+
+        fork
+            wait (legs(therm) != legs_before);
+            #(10.0 * period_ps);
+        join_any
+        disable fork;
+        first_time = $realtime;
+        legs_first = legs(therm);
+        check(legs_first == legs_before + 1 && dut.ramp
+              && first_time - force_time <= 3.0 * period_ps,
+              $sformatf("first decision %.1f ns after the threshold: %0d legs from %0d, ramp %b",
+                        (first_time - force_time) * 1.0e-3, legs_first, legs_before, dut.ramp));
+
+        fork
+            wait (legs(therm) != legs_first);
+            #(2.0 * HOLDOFF_NS * 1.0e3);
+        join_any
+        disable fork;
+        second_time = $realtime;
+        stepped     = legs(therm) == legs_first + 1;
+        settled     = (legs_sampled - legs_before) / (legs_first - legs_before);
+        dut.vhigh   = VHIGH;
+        dut.vlow    = VLOW;
+
+        interval_ns = (second_time - first_time) * 1.0e-3;
+        check(stepped && absolute(interval_ns - HOLDOFF_NS) < 0.5 * period_ps * 1.0e-3,
+              $sformatf("second decision %.1f ns after the first, hold-off %.0f ns", interval_ns,
+                        HOLDOFF_NS));
+        check(interval_ns >= RAMP_SLOW_NS,
+              $sformatf("steps %.1f ns apart, inside the slowest ramp of %.0f ns", interval_ns,
+                        RAMP_SLOW_NS));
+        check(settled >= 0.9,
+              $sformatf("first leg %.1f%% ramped at the second decision", 100.0 * settled));
+        check(out_en && dut.ramp,
+              $sformatf("out_en %b ramp %b at the second decision", out_en, dut.ramp));
+        check_tail("between the decisions", rises);
+        $display("%s: decisions %.1f and %.1f ns after the threshold moved, %.1f ns apart, first leg %.1f%% ramped",
+                 case_name, (first_time - force_time) * 1.0e-3, (second_time - force_time) * 1.0e-3,
+                 interval_ns, 100.0 * settled);
+    endtask
+
+    // -------------------------------------------------------------------------
     // Register writes and reads
     // -------------------------------------------------------------------------
 
     // address, writable bits and reset value of every writable register
-    logic [3:0]  writable_address[8] = '{4'h0, 4'h1, 4'h2, 4'h3, 4'h4, 4'h7, 4'h8, 4'h9};
-    logic [15:0] writable_mask[8]    = '{16'h000f, 16'h001f, 16'h0007, 16'h01ff, 16'hffff,
-                                         16'hcfff, 16'hffff, 16'h03ff};
-    logic [15:0] writable_reset[8]   = '{16'd8, 16'd16, 16'd3, 16'd400, 16'd1400,
+    logic [3:0]  writable_address[9] = '{4'h0, 4'h1, 4'h2, 4'h3, 4'h4, 4'h7, 4'h8, 4'h9, 4'he};
+    logic [15:0] writable_mask[9]    = '{16'h000f, 16'h001f, 16'h0007, 16'h01ff, 16'hffff,
+                                         16'hcfff, 16'hffff, 16'h03ff, 16'hffff};
+    logic [15:0] writable_reset[9]   = '{16'd8, 16'd16, 16'd3, 16'd400, 16'd6000,
                                          {1'b0, 1'b0, 2'b00, 3'd3, 5'd16, 4'd8},
-                                         16'd1000, 16'd250};
+                                         16'd1000, 16'd250, 16'd4000};
 
     logic [15:0] pattern_list[2] = '{16'ha5a5, 16'h5a5a};
 
@@ -697,20 +895,18 @@ module closed_loop_tb;
 
         // reset values
         reset_loop(400.0);
-        for (int i = 0; i < 8; i++) begin
+        foreach (writable_address[i]) begin
             read_register(writable_address[i], value);
             check(value == writable_reset[i],
                   $sformatf("register %h reads %h after reset, %h expected", writable_address[i],
                             value, writable_reset[i]));
         end
-        for (int address = 4'he; address <= 4'hf; address++) begin
-            read_register(4'(address), value);
-            check(value == 16'd0, $sformatf("unused register %h reads %h", address, value));
-        end
+        read_register(4'hf, value);
+        check(value == 16'd0, $sformatf("unused register f reads %h", value));
 
         // two patterns through every writable bit, bring-up enable kept low
         foreach (pattern_list[p]) begin
-            for (int i = 0; i < 8; i++) begin
+            foreach (writable_address[i]) begin
                 pattern = pattern_list[p] & writable_mask[i] & 16'h7fff;
                 write_register(writable_address[i], pattern);
                 read_register(writable_address[i], value);
@@ -730,8 +926,9 @@ module closed_loop_tb;
 
         // read-only registers ignore writes
         read_register(ADDRESS_CODES, codes);
-        for (int address = 4'ha; address <= 4'hf; address++)
+        for (int address = 4'ha; address <= 4'hd; address++)
             write_register(4'(address), 16'hffff);
+        write_register(4'hf, 16'hffff);
         write_register(ADDRESS_CODES, 16'hffff);
         read_register(ADDRESS_CODES, value);
         check(value == codes,
@@ -814,11 +1011,19 @@ module closed_loop_tb;
         else if (case_name == "lost_in_calibration")
             lose_in_measurement(7);
         else if (case_name == "lost_while_locked")
-            lose_locked();
+            lose_locked(1'b0);
+        else if (case_name == "lost_while_locked_cold")
+            lose_locked(1'b1);
         else if (case_name == "standby_in_search")
             standby_in_search();
         else if (case_name == "standby_phases")
-            standby_phases();
+            standby_phases(1'b0);
+        else if (case_name == "standby_phases_cold")
+            standby_phases(1'b1);
+        else if (case_name == "short_reset")
+            short_reset();
+        else if (case_name == "holdoff_locked")
+            holdoff_locked();
         else if (case_name == "reset_in_search")
             reset_in_search();
         else if (case_name == "thermometer_top")

@@ -56,7 +56,7 @@ package model_params;
     localparam real DIVIDER_DELAY    = 70.0e-12;
     localparam real RESTART          = 5.0e-9;
     localparam real BIAS_START       = 150.0e-9;
-    localparam real RAMP_TAU         = 300.0e-9;
+    localparam real RAMP_TAU         = 1.5e-6;
 
     // -------------------------------------------------------------------------
     // Ring and tail

@@ -11,6 +11,10 @@ module sequence_tb;
     localparam real LEG_TYPICAL  = 25.1;
     localparam real RING_STEP_PS = 10.0;
 
+    localparam int  START_NS      = 1000;
+    localparam int  FILTER_NS     = 4000;
+
+    localparam int  STATE_START   = 1;
     localparam int  STATE_MEASURE = 2;
     localparam int  STATE_TRACK   = 5;
     localparam int  STATE_STANDBY = 8;
@@ -114,7 +118,41 @@ module sequence_tb;
         end
     endtask
 
+    // -------------------------------------------------------------------------
+    // Filter bypass and local reference
+    // -------------------------------------------------------------------------
+    // fast may rise only with bias_en, at the first edge after a reset, and
+    // ref_en must equal bias_en at all times.
+
+    int  fast_rise_edge = -1;
+    int  fast_fall_edge = -1;
+    int  search_edge    = -1;
+    int  fast_rises     = 0;
+    time bias_rise_time = 0;
+
+    always @(posedge bias_en) bias_rise_time = $time;
+
+    always @(posedge fast) begin
+        fast_rise_edge = ref_edges;
+        fast_rises++;
+        #1 check("fast_with_bias", bias_rise_time == $time - 1 && dut.state_code == 4'(STATE_START),
+                 $sformatf("fast rose at %0d ps, bias_en at %0d ps", $time - 1, bias_rise_time));
+    end
+
+    always @(negedge fast) fast_fall_edge = ref_edges;
+
+    always @(dut.state_code)
+        if (dut.state_code == 4'(STATE_MEASURE) && search_edge < 0)
+            search_edge = ref_edges;
+
+    always @(ref_en or bias_en)
+        #1 check("ref_en_with_bias", ref_en === bias_en,
+                 $sformatf("ref_en %b bias_en %b", ref_en, bias_en));
+
     task automatic reset_controller(input real period, input real leg);
+        fast_rise_edge = -1;
+        fast_fall_edge = -1;
+        search_edge    = -1;
         period_ps = period;
         leg_mhz   = leg;
         ref_on    = 1'b1;
@@ -170,6 +208,7 @@ module sequence_tb;
     task automatic cold_start(input string name, input real period, input int fref_register,
                               input real leg);
         int  band_expected, code_expected, settle, cycles_expected, final_steps, cycles;
+        int  start_cycles, filter_cycles;
         bit  fail_expected, reached;
         int  first_edge;
         reset_controller(period, leg);
@@ -189,15 +228,28 @@ module sequence_tb;
         check({name, "_legs"}, legs(therm) == 16 && park == 1'b0,
               $sformatf("legs %0d park %b", legs(therm), park));
 
+        // The search starts a cycle after fast falls, or at the end of the
+        // start wait if that is later.
         settle          = (50 * fref_register + 999) / 1000;
         final_steps     = band_expected == 15 ? 1 : 2;
-        cycles_expected = fref_register + 4 * (settle + 66)
+        filter_cycles   = (FILTER_NS * fref_register + 999) / 1000;
+        start_cycles    = (START_NS * fref_register + 999) / 1000;
+        if (filter_cycles + 1 > start_cycles)
+            start_cycles = filter_cycles + 1;
+        cycles_expected = start_cycles + 4 * (settle + 66)
                           + (final_steps + 2) * (settle + 258) + 11;
         cycles = ref_edges - first_edge;
         check({name, "_cycles"}, cycles == cycles_expected,
               $sformatf("tracking after %0d cycles, expected %0d", cycles, cycles_expected));
         $display("%s: tracking after %0d cycles of %.1f ps, band %0d, pump %0d, cal_fail %b",
                  name, cycles, period, band, pump, cal_fail);
+
+        check({name, "_fast"}, fast_rise_edge == first_edge && !fast
+              && fast_fall_edge - fast_rise_edge == filter_cycles
+              && search_edge == fast_fall_edge + 1,
+              $sformatf("fast from edge %0d to %0d, %0d cycles, search at %0d",
+                        fast_rise_edge - first_edge, fast_fall_edge - first_edge,
+                        filter_cycles, search_edge - first_edge));
 
         @(posedge pump_en);
         wait_cycles(40);
@@ -384,6 +436,37 @@ module sequence_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Standby in the filter wait
+    // -------------------------------------------------------------------------
+    // The bias and the filter stay on in standby, so the wait runs on and
+    // fast falls on time. The start wait is taken again after the exit.
+
+    task automatic standby_in_filter();
+        bit reached;
+        int rises_before;
+        reset_controller(2500.0, LEG_TYPICAL);
+        rises_before = fast_rises;
+        wait_cycles(200);
+        check("filter_standby_fast", fast, "fast low 200 cycles into the filter wait");
+        standby = 1'b1;
+        wait_state(STATE_STANDBY, 20, reached);
+        check("filter_standby_held", reached && fast && ref_en && bias_en && !osc_en,
+              $sformatf("in standby fast %b ref_en %b bias_en %b osc_en %b", fast, ref_en,
+                        bias_en, osc_en));
+        wait_cycles(300);
+        standby = 1'b0;
+        wait_state(STATE_TRACK, 6000, reached);
+        check("filter_standby_tracks", reached && band == 4'd7 && pump == 3'd2 && !cal_fail,
+              $sformatf("band %0d pump %0d cal_fail %b", band, pump, cal_fail));
+        check("filter_standby_wait", fast_rises == rises_before + 1
+              && fast_fall_edge - fast_rise_edge == FILTER_NS * 400 / 1000
+              && search_edge == fast_fall_edge + 1,
+              $sformatf("fast rose %0d times, high %0d cycles, search %0d cycles after",
+                        fast_rises - rises_before, fast_fall_edge - fast_rise_edge,
+                        search_edge - fast_fall_edge));
+    endtask
+
+    // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
 
@@ -432,9 +515,10 @@ module sequence_tb;
         interrupt("final_lost",      5, 1'b0);
         interrupt("cal_lost",        7, 1'b0);
         interrupt("cal_standby",     6, 1'b1);
+        standby_in_filter();
 
         check("known_outputs", ^{band, therm, pump, ramp, locked, out_en, pfd_rst, pump_en,
-                                 park, cal_fail, osc_en, bias_en, ref_lost,
+                                 park, cal_fail, osc_en, bias_en, fast, ref_en, ref_lost,
                                  reg_read_data} !== 1'bx, "unknown output bit");
 
         $display("sequence_failures = %0d", failures);

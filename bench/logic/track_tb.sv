@@ -16,7 +16,8 @@ module track_tb;
     localparam real   SETTLE_GAIN = 0.05;
     localparam real   RAMP_CYCLES = 400.0;
     localparam int    FB_DELAY_PS = 100;
-    localparam int    START_WAIT  = 400;
+    localparam int    FILTER_WAIT = 1600;
+    localparam int    HOLDOFF     = 2400;
 
     // -------------------------------------------------------------------------
     // Controller
@@ -115,6 +116,12 @@ module track_tb;
     always @(band)
         if (rst_n && !park) band_changes++;
 
+    int fast_rises = 0;
+    int ref_en_mismatches = 0;
+
+    always @(posedge fast) fast_rises++;
+    always @(ref_en or bias_en) #1 if (ref_en !== bias_en) ref_en_mismatches++;
+
     // -------------------------------------------------------------------------
     // Register access and helpers
     // -------------------------------------------------------------------------
@@ -155,17 +162,19 @@ module track_tb;
               && band == 4'd8 && pump == 3'd3,
               $sformatf("therm %0d legs, band %0d, pump %0d", legs(therm), band, pump));
         check("reset_gates", park && pfd_rst && !pump_en && !out_en && !osc_en
-              && !bias_en && !ref_lost && !locked && !ramp && !cal_fail,
-              $sformatf("park %b pfd_rst %b pump_en %b out_en %b osc_en %b",
-                        park, pfd_rst, pump_en, out_en, osc_en));
+              && !bias_en && !fast && !ref_en && !ref_lost && !locked && !ramp && !cal_fail,
+              $sformatf("park %b pfd_rst %b pump_en %b out_en %b osc_en %b fast %b ref_en %b",
+                        park, pfd_rst, pump_en, out_en, osc_en, fast, ref_en));
         rst_n = 1'b1;
 
-        // bring-up codes written during the start wait
+        // Bring-up codes written during the start wait are taken a cycle
+        // after fast falls.
         first_step = cycle;
         write_register(4'h7, 16'h8708);
         @(negedge park) park_release_time = $time;
-        check("bringup_after_start", cycle - first_step == START_WAIT + 1,
-              $sformatf("tracking %0d cycles after reset", cycle - first_step));
+        check("bringup_after_start", cycle - first_step == FILTER_WAIT + 2 && !fast && ref_en,
+              $sformatf("tracking %0d cycles after reset, fast %b ref_en %b",
+                        cycle - first_step, fast, ref_en));
         @(negedge pfd_rst) pfd_release_time = $time;
         check("release_one_edge", pfd_release_time - park_release_time == PERIOD_PS / 2
               && !pump_en && clk_ref == 1'b0 && osc_en && bias_en,
@@ -201,31 +210,31 @@ module track_tb;
         wait_cycles(32);
         check("relock_at_32", locked, "Locked missing after a second 32 cycles");
 
-        // locked hold-off, 1.4 us at 400 MHz
+        // locked hold-off, 6 us at 400 MHz
         first_step = step_cycles.size();
         target_mhz = 20.6 * LEG_MHZ;
-        wait_quiet(2000, 10000);
+        wait_quiet(HOLDOFF + 500, 4 * HOLDOFF);
         check("locked_steps", step_cycles.size() - first_step == 2 && legs(therm) == 20,
               $sformatf("%0d steps, therm %0d legs", step_cycles.size() - first_step,
                         legs(therm)));
         if (step_cycles.size() - first_step >= 2)
-            check("locked_holdoff", interval(first_step + 1) == 560,
+            check("locked_holdoff", interval(first_step + 1) == HOLDOFF,
                   $sformatf("interval %0d cycles", interval(first_step + 1)));
 
         // hold-off from a 250 MHz reference register
         write_register(4'h3, 16'd250);
         first_step = step_cycles.size();
         target_mhz = 22.6 * LEG_MHZ;
-        wait_quiet(2000, 10000);
+        wait_quiet(HOLDOFF + 500, 4 * HOLDOFF);
         if (step_cycles.size() - first_step >= 2)
-            check("register_holdoff", interval(first_step + 1) == 350,
+            check("register_holdoff", interval(first_step + 1) == HOLDOFF * 250 / 400,
                   $sformatf("interval %0d cycles", interval(first_step + 1)));
         else
             check("register_holdoff", 0, "fewer than two steps");
 
         // top of the range
         target_mhz = 34.0 * LEG_MHZ;
-        wait_cycles(31 * 400);
+        wait_cycles(11 * HOLDOFF * 250 / 400);
         check("top_held", legs(therm) == 31 && is_thermometer(therm),
               $sformatf("therm %0d legs", legs(therm)));
         check("top_cal_fail", cal_fail, "cal_fail missing at the top");
@@ -239,7 +248,7 @@ module track_tb;
 
         // bottom of the range
         target_mhz = -3.0 * LEG_MHZ;
-        wait_cycles(33 * 400);
+        wait_cycles(33 * HOLDOFF * 250 / 400);
         check("bottom_held", legs(therm) == 0 && therm === 31'd0,
               $sformatf("therm %0d legs", legs(therm)));
         check("bottom_cal_fail", cal_fail, "cal_fail missing at the bottom");
@@ -250,9 +259,12 @@ module track_tb;
         check("band_fixed", band_changes == 0 && band == 4'd8,
               $sformatf("%0d band changes", band_changes));
         check("known_outputs", ^{band, therm, pump, ramp, locked, out_en, pfd_rst, pump_en,
-                                 park, cal_fail, osc_en, bias_en, ref_lost,
+                                 park, cal_fail, osc_en, bias_en, fast, ref_en, ref_lost,
                                  reg_read_data} !== 1'bx,
               "unknown output bit");
+        check("fast_once", fast_rises == 1 && ref_en_mismatches == 0,
+              $sformatf("fast rose %0d times, ref_en differed from bias_en %0d times",
+                        fast_rises, ref_en_mismatches));
 
         $display("track_failures = %0d", failures);
         $finish;

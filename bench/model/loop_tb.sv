@@ -17,7 +17,9 @@ module loop_tb;
     real         vctrl, frequency;
     int          errors;
 
-    loop_model dut (.*);
+    loop_model #(
+        .HOLDOFF_LOCKED (6000e-9)
+    ) dut (.*);
 
     // -------------------------------------------------------------------------
     // Reference
@@ -123,6 +125,7 @@ module loop_tb;
 
         if (scenario == "cold" && lock_ns >= 0.0) begin
             #(4e6);
+            wait_tracking(30.0);
             report_codes("settled");
         end
         if (scenario == "relock" && lock_ns >= 0.0)
@@ -132,6 +135,21 @@ module loop_tb;
         $display("result errors %0d", errors);
         $finish;
     end
+
+    // The thermometer has settled once no hold-off runs and both comparators
+    // have been quiet for 256 reference cycles. A leg that is still to come
+    // after the 6 us locked hold-off would otherwise be read as the loop's
+    // settled codes or fall into the phase step.
+    task automatic wait_tracking(input real limit_us);
+        int  quiet;
+        real start;
+        quiet = 0;
+        start = $realtime;
+        while (quiet < 256 && $realtime - start < limit_us * 1e6) begin
+            @(posedge clk_ref);
+            quiet = (dut.controller.track.holding || dut.above || dut.below) ? 0 : quiet + 1;
+        end
+    endtask
 
     // Standby of hold_us, exit with the first feedback edge delayed by k/8
     // of a reference period, so that it meets the reference at eight phases.
@@ -171,6 +189,7 @@ module loop_tb;
         if (!$value$plusargs("step_ps=%f", step_ps))
             step_ps = 20.0;
         #(6e6);
+        wait_tracking(30.0);
         report_codes("settled");
         recording = 1'b1;
         repeat (20) @(posedge clk_ref);
