@@ -27,16 +27,17 @@ ctrl_lock          lock detection from the PFD window
 ctrl_registers     register block
 =================  ==========================================================
 
-Every time that the sequence waits (start, settling, restart, locked
+Every time that the sequence waits (start, filter, settling, restart, locked
 hold-off) is given in ns and turned into reference cycles without a divider.
 A timer adds 1000 each cycle and the wait ends when the sum reaches the time
 in ns times the reference frequency register in MHz. A count window of N
-cycles is a limit of N times 1000.
+cycles is a limit of N times 1000. The start and filter waits share one
+multiplier, which updates their limits on alternate cycles.
 
-Every enable that reaches an analog block (osc_en, bias_en, park, pfd_rst)
-comes straight from a flop. pfd_rst is released on the falling reference
-edge, so the first rising edge that the PFD sees comes half a period after
-its reset has gone.
+Every enable that reaches an analog block (osc_en, bias_en, ref_en, fast,
+park, pfd_rst) comes straight from a flop, and ref_en is the bias_en flop
+itself. pfd_rst is released on the falling reference edge, so the first
+rising edge that the PFD sees comes half a period after its reset has gone.
 
 2. Sequence
 -----------
@@ -47,7 +48,28 @@ its reset has gone.
 After reset the codes are at mid-scale (band 8, 16 legs, pump code 3), the
 bias, ring and pumps are off, the outputs are gated and the PFD and divider
 are held. At the first reference edge the bias and ring are enabled with
-vctrl parked at vmid, and the start wait (start register, 1 µs) begins.
+vctrl parked at vmid, ref_en rises with bias_en, and fast rises with them,
+which shorts the tail's reference filter through its bypass. Two waits start
+at that edge and run side by side. The start wait (start register, 1 µs)
+covers the start of the bias and the ring. The filter wait (filter register,
+4 µs) covers the settling of the filter from its reset state, and fast falls
+at its end. The band search starts one cycle after fast falls, or at the end
+of the start wait if that is later. The order after reset is given below,
+with start and filter in ns, fref in MHz and each product divided by 1000
+and rounded up.
+
+==========================  ==========================================  ==========
+Event                       Reference edge after reset                  At 400 MHz
+==========================  ==========================================  ==========
+bias_en, ref_en, fast rise  1                                           1
+start wait over             1 + start × fref                            401
+fast falls                  1 + filter × fref                           1601
+band search starts          the later of 1 + start × fref and           1602
+                            2 + filter × fref
+==========================  ==========================================  ==========
+
+A filter wait of 0 never raises fast. fast is raised only at the first edge
+after a reset, and never on standby exit or on the return of the reference.
 
 The band search then runs from the top bit. For each bit the trial band has
 that bit set, the ring settles for 50 ns, and the feedback edges are counted
@@ -105,12 +127,14 @@ Locked after reset or standby exit and stay open until standby entry or reset.
 2.2 Bring-up
 ~~~~~~~~~~~~
 
-A write to the bring-up register with bit 15 set, made before the start wait
-ends, loads its band, legs and pump code and goes from start straight to
-tracking, skipping the search and calibration. With bit 14 also set the start
-wait is skipped as well. The sequencer sees the write in the cycle in which
-it is made, so a write held from reset to the first reference edge starts
-tracking at that edge. The closed-loop bench starts this way (Section 7).
+A write to the bring-up register with bit 15 set, made before the start and
+filter waits end, loads its band, legs and pump code and goes from start
+straight to tracking when both waits are over, skipping the search and
+calibration. With bit 14 also set both waits are skipped, and fast falls at
+the track entry if it was high. The sequencer sees the write in the cycle in
+which it is made, so a write held from reset to the first reference edge
+starts tracking at that edge and never raises fast. The closed-loop bench
+starts this way (Section 7).
 
 2.3 Standby
 ~~~~~~~~~~~
@@ -118,8 +142,10 @@ tracking at that edge. The closed-loop bench starts this way (Section 7).
 The standby input is a level and is synchronised by two flops, after which
 out_en falls at the next reference edge (the converters gate their outputs at
 a clock edge). The pumps and PFD stop at the falling edge one and a half
-cycles later, and the ring at the rising edge after it. The codes and the charge on C_I are held, park is off and
-the bias stays on.
+cycles later, and the ring at the rising edge after it. Leg decisions stop
+at the gate edge. The codes and the charge on C_I are held, park is off, and
+the bias and ref_en stay on, so the tail's filter needs no new wait on
+exit.
 
 On exit the ring restarts and the sequencer waits 20 ns. If either comparator
 then reports vctrl out of the window, vctrl is parked at vmid until both are
@@ -127,7 +153,10 @@ quiet, for at most 128 cycles. The PFD and divider are then released together
 on a falling reference edge, the pumps follow at the first feedback edge, and
 the comparators are ignored for one hold-off. A standby that interrupts the
 start, search or calibration is followed by that step again from its
-beginning (the search from its top bit, the calibration from 8 legs).
+beginning (the search from its top bit, the calibration from 8 legs). A
+standby inside the filter wait leaves fast high and its timer running, since
+the filter keeps settling, and the search after exit waits for fast to fall
+as it does after reset.
 
 2.4 Loss of reference
 ~~~~~~~~~~~~~~~~~~~~~
@@ -146,7 +175,7 @@ for. After each release the short count waits for a first change of the
 toggle, since the samples restart from zero.
 
 The flag clears both pumps asynchronously, and with them Locked, without a
-reference edge. The pumps then stay off until the sequencer has released the
+reference edge. bias_en and ref_en stay high and fast stays low. The pumps then stay off until the sequencer has released the
 PFD and divider again. When the reference returns, the flag falls at the next
 change of the toggle and reaches the reference domain through two flops. A
 search or calibration step is then run again from the beginning of its group,
@@ -176,7 +205,7 @@ reg_read_data      out    16     register read data, one cycle after the address
 band               out    4      binary band code
 therm              out    31     thermometer, legs on from bit 0
 pump               out    3      pump scale code for both pumps
-ramp               out    1      legs ramp over 1.2 µs when high
+ramp               out    1      legs ramp through the tail's ramp filter when high
 locked             out    1      lock indicator
 out_en             out    1      output converter enable
 pfd_rst            out    1      PFD and divider reset
@@ -185,15 +214,18 @@ park               out    1      pulls vctrl to vmid
 cal_fail           out    1      calibration out of range or thermometer end reached
 osc_en             out    1      ring enable
 bias_en            out    1      bias enable, held on in standby
+fast               out    1      tail's reference filter bypassed, high for the filter wait
+ref_en             out    1      tail's local reference and filter enabled, with bias_en
 ref_lost           out    1      loss of reference flag (feedback domain)
 =================  =====  =====  ==================================================
 
 4. Parameters
 -------------
 
-The module parameters set the reset values of the codes and registers. The
-d_cosim wrapper sets the code parameters to its presets, so the codes hold
-still from time zero.
+The module parameters set the reset values of the codes and registers, and
+each default is given in pll_ctrl alone. The d_cosim wrapper sets the code
+parameters to its presets, so the codes hold still from time zero, and the
+filter wait to 0.
 
 =============  =======  ====================================================
 Parameter      Default  Function
@@ -202,8 +234,9 @@ BAND_RESET     8        band output and bring-up band at reset
 THERM_RESET    16       legs on and bring-up legs at reset
 PUMP_RESET     3        pump code and bring-up pump code at reset
 FREF_RESET     400      reference frequency register at reset, MHz
-HOLDOFF_RESET  1400     locked hold-off register at reset, ns
+HOLDOFF_RESET  6000     locked hold-off register at reset, ns
 START_RESET    1000     start wait register at reset, ns
+FILTER_RESET   4000     filter wait register at reset, ns
 LEG_RESET      250      leg register at reset, 0.1 MHz
 =============  =======  ====================================================
 
@@ -245,7 +278,27 @@ Address  Name      Bits    Access  Function
 0xB      count     11:0    RO      feedback edges in the last window
 0xC      count8    11:0    RO      feedback edges at 8 legs, 256 cycles
 0xD      count24   11:0    RO      feedback edges at 24 legs, 256 cycles
+0xE      filter    15:0    RW      filter wait with fast high, ns, 0 for none
 =======  ========  ======  ======  ========================================================
+
+The three waits that a register sets have the reset values and reasons
+below.
+
+========  ========  =========================================================
+Register  Reset     Reason
+========  ========  =========================================================
+start     1000 ns   covers the start of the bias (about 150 ns) and of the
+                    ring before the first settling wait of the search
+filter    4000 ns   covers the settling of the tail's reference filter from
+                    its reset state (pbias at vdd) to within 0.1 mV of pbias
+                    at the slow and cold crossing with passives high. It is
+                    held in ns, as the other waits are, so that one value
+                    holds at every reference
+holdoff   6000 ns   longer than the leg ramp's 10 to 90% time at the slowest
+                    corner (about 4.8 µs at ss with 1 MΩ and 1.5 pF), so a
+                    second decision never starts a leg while the first still
+                    ramps
+========  ========  =========================================================
 
 The state and step codes read from register 0xA are given below.
 
@@ -267,24 +320,25 @@ State  Name          Function                  Step  Measurement
 6. Timing
 ---------
 
-Each step of the sequence takes the reference cycles below. A search step is
-its settling, a 64-cycle window and two cycles before its result is taken. A
-256-cycle step is built the same way.
+Each step of the sequence takes the reference cycles below. The start row is
+the filter wait and the cycle after it, since the filter wait is the longer
+of the two at reset. A search step is its settling, a 64-cycle window and two
+cycles before its result is taken. A 256-cycle step is built the same way.
 
 ==============================  =========  =========  =========
 Step                            250 MHz    400 MHz    500 MHz
 ==============================  =========  =========  =========
-start wait (1 µs)               250        400        500
+start and filter waits (4 µs)   1001       1601       2001
 settling (50 ns)                13         20         25
 search step, each of 4          79         86         91
 final step, each of 2           271        278        283
 calibration step, each of 2     271        278        283
 gain decision                   10         10         10
 PFD and divider reset           1          1          1
-reset to tracking               1661       1867       2007
+reset to tracking               2412       3068       3508
 restart after standby (20 ns)   5          8          10
 hold-off before first Locked    128        128        128
-hold-off after it (1.4 µs)      350        560        700
+hold-off after it (6 µs)        1500       2400       3000
 lock count                      32         32         32
 ==============================  =========  =========  =========
 
@@ -296,11 +350,11 @@ for cold lock.
 ==============================  =========  =========  =========
 Cold lock                       250 MHz    400 MHz    500 MHz
 ==============================  =========  =========  =========
-reset to tracking, cycles       1661       1867       2007
+reset to tracking, cycles       2412       3068       3508
 six tracking steps, cycles      768        768        768
 settling and lock, cycles       150        240        300
-total, cycles                   2579       2875       3075
-total, µs                       10.3       7.19       6.15
+total, cycles                   3330       4076       4576
+total, µs                       13.3       10.2       9.15
 ==============================  =========  =========  =========
 
 The reset-to-tracking row is measured by sequence_tb (Section 8), which counts
@@ -314,9 +368,12 @@ bench/loop/ctrl_cosim.sv wraps pll_ctrl for ngspice's d_cosim, with standby
 tied low. It holds a bring-up write with the skip bit from reset to the first
 reference edge, with the codes of its parameters BAND_PRESET, THERM_PRESET and
 PUMP_PRESET. The loop therefore tracks from the first reference edge, as it
-did before the sequence was added. The d_cosim inputs are ref, fb, rst_n,
-above, below and inside, and bias_en and ref_lost are recorded but drive
-nothing.
+did before the sequence was added, and fast is never raised. The loop bench
+starts every node from its DC solution, the tail's filter included, so the
+wrapper's filter wait (FILTER_NS) is 0, and bench/loop/build_ctrl_cosim.sh
+sets it so explicitly. The d_cosim inputs are ref, fb, rst_n, above, below
+and inside. The outputs fast and ref_en drive the oscillator's nodes of the
+same names, and bias_en and ref_lost are recorded but drive nothing.
 
 The behavioural deck (bench/loop/behavioural.sp with the typical corner's
 views, band 4, 18 legs, pump code 2) was run once with this controller in
@@ -327,7 +384,9 @@ ref_lost stayed low, and Locked rose at 172.7 ns against 175.2 ns before.
 post.py gave therm_steps = 1, lock_error_ps = 4.54 and spur_dbc = -62.4
 (4.94 and -60.1 with the previous controller). These figures come from the
 behavioural views, not from transistors, and the transistor loop was not run
-with this controller.
+with this controller. With fast and ref_en in the port lists (views that
+ignore both), make loop-behavioural at commit e56f79e gave therm_steps = 1,
+lock_error_ps = 6.66 and spur_dbc = -50.7 in build/loop_behavioural.
 
 8. Verification
 ---------------
@@ -337,16 +396,21 @@ prints their figures. reset_tb holds both clocks still through reset and
 counts every output bit that is unknown in reset and eight cycles after it.
 track_tb closes the tracking loop around a behavioural stand-in for vctrl
 (20 MHz legs, 130 MHz/V, 1 µs leg ramp after the first Locked) with a
-400 MHz reference, after a bring-up write during the start wait.
+400 MHz reference, after a bring-up write during the start wait, which is
+taken a cycle after fast falls. It checks the locked hold-off as 2400 cycles
+at 400 MHz and 1500 cycles with 250 MHz in the reference register.
 sequence_tb runs the sequence against a behavioural ring
 (1500 MHz + 250 MHz per band + the leg step per leg) and divide-by-8, and
-checks the cases listed below.
+checks the cases listed below. In every case fast may rise only with
+bias_en at the first edge after a reset, and ref_en must equal bias_en.
 
 ==========================================================  ===============================
 Case                                                        Checked
 ==========================================================  ===============================
 cold start at 250, 320, 400, 460 and 500 MHz                nearest band, pump code 2,
-                                                            exact cycles to tracking, Locked
+                                                            exact cycles to tracking, Locked,
+                                                            fast high for exactly the filter
+                                                            wait, search a cycle after
 targets 1% and 2% below a band boundary                     nearest band
 leg steps 14, 40 and 9 MHz at 400 MHz                       pump codes 5, 0 and 7
 leg steps 50, 5 and 0 MHz                                   cal_fail with codes 0, 7 and 7
@@ -359,10 +423,13 @@ reference stopped while Locked                              flag time, pumps and
                                                             at the flag, restart, relock
 reference stopped in search steps 1 and 5 and               step group run again, same
 calibration step 7, standby in steps 2 and 6                band and pump code
+standby 200 cycles into the filter wait                     fast high in standby, one rise,
+                                                            falls on time, search a cycle
+                                                            after, band and pump code
 ==========================================================  ===============================
 
-The figures of the RTL in Icarus, from run_logic.sh in build/logic, are
-listed below.
+The figures of the RTL in Icarus, from run_logic.sh in build/logic at
+commit 3bb2560, are listed below.
 
 ========================================================  ==========  =========
 Check                                                     Expected    Result
@@ -370,9 +437,9 @@ Check                                                     Expected    Result
 unknown output bits, in reset and after it                0           0
 track_tb failed checks                                    0           0
 sequence_tb failed checks                                 0           0
-reference edges from reset to tracking, 250 MHz           1661        1661
-reference edges from reset to tracking, 400 MHz           1867        1867
-reference edges from reset to tracking, 500 MHz           2007        2007
+reference edges from reset to tracking, 250 MHz           2412        2412
+reference edges from reset to tracking, 400 MHz           3068        3068
+reference edges from reset to tracking, 500 MHz           3508        3508
 flag after a missing reference edge, feedback periods     at most 3   2.42
 ========================================================  ==========  =========
 

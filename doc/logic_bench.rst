@@ -13,7 +13,9 @@ model. closed_loop_tb instantiates loop_model, which holds pll_ctrl and the
 block models (ring and divide-by-8, PFD with its lock window, both pumps,
 loop capacitor with park switch, comparators and bias). The bench drives the
 reference, reset, standby and the register port, and reads the codes, vctrl
-and the enables inside the model.
+and the enables inside the model, fast and ref_en among them. The model is
+built with a locked hold-off of 6 µs, so its rule on the spacing of ramped
+leg steps checks the controller's default.
 
 Every case runs in its own Icarus process, so no case inherits the state of
 another. A case prints one line for each failed check (FAIL case: what) and
@@ -28,7 +30,7 @@ unknown_outputs from reset_tb and unlisted_failures, the failed checks of
 every self-checking testbench whose name is not in
 bench/logic/listed_misses.txt. A compile error, a missing file, or a log
 without its single result line (or whose count disagrees with its FAIL lines)
-makes the script exit non-zero. The whole script took 52 s of CPU in the
+makes the script exit non-zero. The whole script took 58 s of CPU in the
 run of Section 4.
 
 2. Parameter sets
@@ -62,96 +64,122 @@ the typical set's, which is the spread the plan gives for the slow corner.
 The cases and their checks are listed below. Lock times are counted from the
 release of reset.
 
-====================  =========  ==============================================  ==================================================
-Case                  Set        Stimulus                                        Checks
-====================  =========  ==============================================  ==================================================
-cold_250              typical    cold start, 250 MHz reference                   Locked within 20 µs, band nearest the target,
-                                                                                 pump code within count resolution of the code that
-                                                                                 the leg step calls for, kick within ±15% of
-                                                                                 320 MHz, calibration counts against the ring,
-                                                                                 no cal_fail, legs within 16 ± 6 after 4 µs
-cold_400              typical    cold start, 400 MHz reference                   as cold_250
-cold_500              typical    cold start, 500 MHz reference                   as cold_250
-calibration_fails     weak_legs  target halfway between bands 6 and 7, legs      tracking reached, cal_fail and pump code 7,
-                                 far too weak to reach it                        park released, thermometer at an end after 10 µs
-boundary_slow_5       slow       target 0 to 2% below band 5, feedback start     as cold_250, and band 5 chosen
-                                 phase random, fixed seed for each case
-boundary_slow_9       slow       as boundary_slow_5, below band 9                as cold_250, and band 9 chosen
-boundary_slow_13      slow       as boundary_slow_5, below band 13               as cold_250, and band 13 chosen
-boundary_fast_1       fast       as boundary_slow_5, below band 1                as cold_250, and band 1 chosen
-boundary_fast_3       fast       as boundary_slow_5, below band 3                as cold_250, and band 3 chosen
-boundary_fast_5       fast       as boundary_slow_5, below band 5                as cold_250, and band 5 chosen
-lost_in_search        typical    reference stopped for 80 cycles in search       flag raised, band back to 8 and search step 0,
-                                 step 1                                          Locked with the nearest band, pump code within
-                                                                                 one of the ideal code, no cal_fail
-lost_in_calibration   typical    reference stopped for 80 cycles in              as lost_in_search, with calibration step 6 run
-                                 calibration step 7                              again
-lost_while_locked     typical    reference stopped for 100 cycles while Locked   pumps off within three feedback periods of the
-                                                                                 missing edge, Locked dropped with no reference
-                                                                                 edge, vctrl shift within the integral current for
-                                                                                 three feedback periods, codes, vctrl and
-                                                                                 frequency held, relock within 2 µs, status bit 4
-                                                                                 set and cleared by writing one
-standby_in_search     typical    standby in search step 3                        ring and pumps off, search rerun from step 0,
-                                                                                 Locked with the nearest band
-standby_phases        typical    2 µs standby from Locked, entry and exit at     outputs gated before the ring stops, codes and
-                                 four reference phases, feedback start phase     vctrl held, pumps and Locked off, relock within
-                                 moved with the exit phase                       600 ns, band and pump code kept
-reset_in_search       typical    reset 0.3 periods after a reference edge in     every output at its reset value, cold start after
-                                 search step 2                                   it to the nearest band
-thermometer_top       typical    bring-up two bands below the target, 24 legs    31 legs reached and held for 1000 cycles,
-                                                                                 cal_fail, band kept, cal_fail cleared by a status
-                                                                                 write and set again at the next decision
-thermometer_bottom    typical    bring-up three bands above the target, 8 legs   as thermometer_top, at 0 legs
-registers             typical    reset values, two patterns through every        read-back of every writable bit, shared code
-                                 writable register, writes to read-only ones     fields, read-only registers unchanged, codes,
-                                                                                 sequence, status and count registers in lock
-bringup               typical    bring-up write with skip at the nearest band,   Locked within 3 µs, loaded codes, no window or
-                                 16 legs and the pump code the leg calls for     calibration count taken, register read-back
-====================  =========  ==============================================  ==================================================
+======================  =========  ==============================================  ==================================================
+Case                    Set        Stimulus                                        Checks
+======================  =========  ==============================================  ==================================================
+cold_250                typical    cold start, 250 MHz reference                   Locked within 20 µs, band nearest the target,
+                                                                                   pump code within count resolution of the code that
+                                                                                   the leg step calls for, kick within ±15% of
+                                                                                   320 MHz, calibration counts against the ring,
+                                                                                   no cal_fail, legs within 16 ± 6 after 4 µs
+cold_400                typical    cold start, 400 MHz reference                   as cold_250
+cold_500                typical    cold start, 500 MHz reference                   as cold_250
+calibration_fails       weak_legs  target halfway between bands 6 and 7, legs      tracking reached, cal_fail and pump code 7,
+                                   far too weak to reach it                        park released, thermometer at an end after 10 µs
+boundary_slow_5         slow       target 0 to 2% below band 5, feedback start     as cold_250, and band 5 chosen
+                                   phase random, fixed seed for each case
+boundary_slow_9         slow       as boundary_slow_5, below band 9                as cold_250, and band 9 chosen
+boundary_slow_13        slow       as boundary_slow_5, below band 13               as cold_250, and band 13 chosen
+boundary_fast_1         fast       as boundary_slow_5, below band 1                as cold_250, and band 1 chosen
+boundary_fast_3         fast       as boundary_slow_5, below band 3                as cold_250, and band 3 chosen
+boundary_fast_5         fast       as boundary_slow_5, below band 5                as cold_250, and band 5 chosen
+lost_in_search          typical    reference stopped for 80 cycles in search       flag raised, band back to 8 and search step 0,
+                                   step 1                                          Locked with the nearest band, pump code within
+                                                                                   one of the ideal code, no cal_fail
+lost_in_calibration     typical    reference stopped for 80 cycles in              as lost_in_search, with calibration step 6 run
+                                   calibration step 7                              again
+lost_while_locked       typical    reference stopped for 100 cycles while Locked   pumps off within three feedback periods of the
+                                   after a bring-up                                missing edge, Locked dropped with no reference
+                                                                                   edge, vctrl shift within the integral current for
+                                                                                   three feedback periods, codes, vctrl and
+                                                                                   frequency held, relock within 2 µs, status bit 4
+                                                                                   set and cleared by writing one, fast low and
+                                                                                   ref_en high while locked, lost and back
+lost_while_locked_cold  typical    as lost_while_locked, after a cold start        as lost_while_locked, fast raised once in all
+                                   through the filter wait
+standby_in_search       typical    standby in search step 3                        ring and pumps off, search rerun from step 0,
+                                                                                   Locked with the nearest band
+standby_phases          typical    2 µs standby from Locked, entry and exit at     outputs gated before the ring stops, codes and
+                                   four reference phases, feedback start phase     vctrl held, pumps and Locked off, relock within
+                                   moved with the exit phase, after a bring-up     600 ns, band and pump code kept, fast low and
+                                                                                   ref_en high in standby and after exit
+standby_phases_cold     typical    as standby_phases, after a cold start through   as standby_phases, fast raised once in all
+                                   the filter wait
+short_reset             typical    1 µs reset, release, a second 1 µs reset        fast, bias_en and ref_en low in reset, fast
+                                   halfway through the filter wait, cold start     raised with bias_en and high for exactly the
+                                                                                   filter wait (1600 cycles), search a cycle after
+                                                                                   fast falls, Locked within 20 µs, fast low and
+                                                                                   ref_en high after it
+holdoff_locked          typical    thresholds moved so that the comparators ask    first leg within three cycles, second exactly
+                                   for a leg at every edge, once Locked after a    one hold-off (6 µs) later and no sooner than
+                                   bring-up                                        the slowest ramp's 4.8 µs, first leg at least
+                                                                                   90% ramped by then, ramp and out_en high, fast
+                                                                                   low and ref_en high
+reset_in_search         typical    reset 0.3 periods after a reference edge in     every output at its reset value, cold start after
+                                   search step 2                                   it to the nearest band
+thermometer_top         typical    bring-up two bands below the target, 24 legs    31 legs reached and held for 1000 cycles,
+                                                                                   cal_fail, band kept, cal_fail cleared by a status
+                                                                                   write and set again at the next decision
+thermometer_bottom      typical    bring-up three bands above the target, 8 legs   as thermometer_top, at 0 legs
+registers               typical    reset values, two patterns through every        read-back of every writable bit, shared code
+                                   writable register, writes to read-only ones     fields, read-only registers unchanged, codes,
+                                                                                   sequence, status and count registers in lock
+bringup                 typical    bring-up write with skip at the nearest band,   Locked within 3 µs, loaded codes, no window or
+                                   16 legs and the pump code the leg calls for     calibration count taken, register read-back
+======================  =========  ==============================================  ==================================================
 
-A monitor in every case checks that out_en rises only after a Locked since
-the last reset or standby entry.
+Monitors in every case check that out_en rises only after a Locked since
+the last reset or standby entry, that fast rises only together with bias_en
+at the first edge after a reset, and that ref_en equals bias_en.
 
 4. Results
 ----------
 
 The results below are from one run of bench/logic/run_logic.sh into
-build/logic, on the loop model with the typed parameter sets, so every figure
-comes from the model and none from a netlist. That run gave
-unknown_outputs = 0 and unlisted_failures = 0, with no failed check in
-track_tb or sequence_tb.
+build/logic at commit 3bb2560, on the loop model with the typed parameter
+sets, so every figure comes from the model and none from a netlist. That run
+gave unknown_outputs = 0 and unlisted_failures = 0, with 24 cases and 424
+checks, and no failed check in track_tb or sequence_tb. Every cold start
+waits 4 µs for the tail's filter before its search, so its Locked comes about
+3 µs later than with the former 1 µs start.
 
-====================  ======  ==========================================================
-Case                  Result  Figures of the run
-====================  ======  ==========================================================
-cold_250              pass    Locked at 6.94 µs, band 1, pump code 3 (ideal 3.11),
-                              313 MHz kick, 16 legs after settling
-cold_400              pass    Locked at 4.88 µs, band 6, pump code 2 (ideal 2.44),
-                              293 MHz kick, 19 legs after settling
-cold_500              pass    Locked at 4.19 µs, band 10, pump code 2 (ideal 2.06),
-                              316 MHz kick, 15 legs after settling
-calibration_fails     pass    2.29 MHz leg step, pump code 7, cal_fail, 31 legs
-boundary_slow_5       pass    1.23% below band 5, Locked at 6.92 µs, 15 legs
-boundary_slow_9       pass    0.52% below band 9, Locked at 5.39 µs, 15 legs
-boundary_slow_13      pass    1.72% below band 13, Locked at 5.13 µs, 13 legs
-boundary_fast_1       pass    1.31% below band 1, Locked at 6.03 µs, 15 legs
-boundary_fast_3       pass    0.95% below band 3, Locked at 5.01 µs, 16 legs
-boundary_fast_5       pass    0.60% below band 5, Locked at 4.46 µs, 16 legs
-lost_in_search        pass    Locked 3.88 µs after the reference returned, band 6,
-                              pump code 3
-lost_in_calibration   pass    Locked 1.64 µs after the reference returned, band 6,
-                              pump code 2
-lost_while_locked     pass    pumps off 2.20 feedback periods after the missing edge,
-                              vctrl moved by -108.8 mV (limit 146 mV), relock 106 ns
-standby_in_search     pass    Locked 3.90 µs after exit, band 6
-standby_phases        pass    relock 110, 144, 306 and 321 ns at the four phases
-reset_in_search       pass    Locked 4.88 µs after the second reset, band 6
-thermometer_top       pass    held at 31 legs with cal_fail
-thermometer_bottom    pass    held at 0 legs with cal_fail
-registers             pass    38 checks
-bringup               pass    Locked 321 ns after the write
-====================  ======  ==========================================================
+======================  ======  ==========================================================
+Case                    Result  Figures of the run
+======================  ======  ==========================================================
+cold_250                pass    Locked at 9.92 µs, band 1, pump code 3 (ideal 3.11),
+                                313 MHz kick, 16 legs after settling
+cold_400                pass    Locked at 7.89 µs, band 6, pump code 2 (ideal 2.44),
+                                293 MHz kick, 17 legs after settling
+cold_500                pass    Locked at 7.19 µs, band 10, pump code 2 (ideal 2.06),
+                                316 MHz kick, 15 legs after settling
+calibration_fails       pass    2.29 MHz leg step, pump code 7, cal_fail, 31 legs
+boundary_slow_5         pass    1.23% below band 5, Locked at 9.93 µs, 16 legs
+boundary_slow_9         pass    0.52% below band 9, Locked at 8.39 µs, 17 legs
+boundary_slow_13        pass    1.72% below band 13, Locked at 8.14 µs, 15 legs
+boundary_fast_1         pass    1.31% below band 1, Locked at 9.03 µs, 15 legs
+boundary_fast_3         pass    0.95% below band 3, Locked at 8.02 µs, 16 legs
+boundary_fast_5         pass    0.60% below band 5, Locked at 7.46 µs, 16 legs
+lost_in_search          pass    Locked 3.89 µs after the reference returned, band 6,
+                                pump code 2
+lost_in_calibration     pass    Locked 1.64 µs after the reference returned, band 6,
+                                pump code 2
+lost_while_locked       pass    pumps off 2.22 feedback periods after the missing edge,
+                                vctrl moved by -108.0 mV (limit 146 mV), relock 208 ns,
+                                fast never raised
+lost_while_locked_cold  pass    as lost_while_locked, fast raised once at the cold start
+standby_in_search       pass    Locked 3.90 µs after exit, band 6
+standby_phases          pass    relock 295, 239, 231 and 233 ns at the four phases
+standby_phases_cold     pass    as standby_phases, fast raised once at the cold start
+short_reset             pass    fast high 4000.0 ns (1600 cycles) from bias_en, search
+                                a cycle after, Locked 7.89 µs after the second reset
+holdoff_locked          pass    decisions 6.2 ns and 6006.2 ns after the thresholds moved,
+                                6000.0 ns apart, first leg 98.1% ramped
+reset_in_search         pass    Locked 7.88 µs after the second reset, band 6
+thermometer_top         pass    held at 31 legs with cal_fail
+thermometer_bottom      pass    held at 0 legs with cal_fail
+registers               pass    46 checks
+bringup                 pass    Locked 321 ns after the write
+======================  ======  ==========================================================
 
 Note that the vctrl shift on a loss of reference is large. The PFD holds DN
 on from the first feedback edge without a reference edge until the flag, and
