@@ -18,7 +18,8 @@ detector with the pump enable. The blocks are listed below.
 Module             Function
 =================  ==========================================================
 pll_ctrl           top, PFD and divider release on the falling reference edge
-ctrl_sequence      start, band search, calibration, track entry and standby
+ctrl_sequence      start and filter waits, band search, calibration, track entry
+                   and standby
 ctrl_count         feedback edge counter with Gray crossing and count window
 ctrl_refloss       loss-of-reference flag and pump enable (feedback domain)
 ctrl_gain          pump code from the calibration counts

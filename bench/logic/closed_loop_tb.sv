@@ -823,7 +823,7 @@ module closed_loop_tb;
     always @(negedge clk_ref) legs_sampled = dut.legs_effective;
 
     task automatic holdoff_locked();
-        real first_time, second_time, interval_ns, force_time, settled;
+        real first_time, second_time, interval_ns, move_time, settled;
         int  rises, legs_before, legs_first;
         bit  stepped;
         locked_start(400.0);
@@ -831,7 +831,7 @@ module closed_loop_tb;
         wait (dut.controller.track.holding === 1'b0);
         @(negedge clk_ref);
         legs_before = legs(therm);
-        force_time  = $realtime;
+        move_time   = $realtime;
         dut.vhigh   = 0.0;
         dut.vlow    = -1.0;
 
@@ -843,9 +843,9 @@ module closed_loop_tb;
         first_time = $realtime;
         legs_first = legs(therm);
         check(legs_first == legs_before + 1 && dut.ramp
-              && first_time - force_time <= 3.0 * period_ps,
+              && first_time - move_time <= 3.0 * period_ps,
               $sformatf("first decision %.1f ns after the threshold: %0d legs from %0d, ramp %b",
-                        (first_time - force_time) * 1.0e-3, legs_first, legs_before, dut.ramp));
+                        (first_time - move_time) * 1.0e-3, legs_first, legs_before, dut.ramp));
 
         fork
             wait (legs(therm) != legs_first);
@@ -870,9 +870,9 @@ module closed_loop_tb;
         check(out_en && dut.ramp,
               $sformatf("out_en %b ramp %b at the second decision", out_en, dut.ramp));
         check_tail("between the decisions", rises);
-        $display("%s: decisions %.1f and %.1f ns after the threshold moved, %.1f ns apart, first leg %.1f%% ramped",
-                 case_name, (first_time - force_time) * 1.0e-3, (second_time - force_time) * 1.0e-3,
-                 interval_ns, 100.0 * settled);
+        $display({"%s: decisions %.1f and %.1f ns after the thresholds moved, %.1f ns apart, ",
+                  "first leg %.1f%% ramped"}, case_name, (first_time - move_time) * 1.0e-3,
+                 (second_time - move_time) * 1.0e-3, interval_ns, 100.0 * settled);
     endtask
 
     // -------------------------------------------------------------------------
