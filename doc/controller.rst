@@ -519,15 +519,16 @@ simulation activity is read).
 9.3 Results
 ~~~~~~~~~~~
 
-The results below come from the flow, run by signoff sim
-signoff/devon_quad.toml flow on commit a648072. Slack is the worst over the
-flow's path groups after parasitic extraction of the routed layout.
+The results below come from the flow, run by make flow (flow/run.sh) on
+commit 3bb2560, with fast, ref_en and the filter wait in the RTL. Slack is
+the worst over the flow's path groups after parasitic extraction of the
+routed layout.
 
 ================================  ==========  ==========  ==========
 Figure                            slow        fast        worst
 ================================  ==========  ==========  ==========
-setup slack, ns                   0.251       0.421       0.251
-hold slack, ns                    0.054       0.018       0.018
+setup slack, ns                   0.209       0.431       0.209
+hold slack, ns                    0.054       0.019       0.019
 ================================  ==========  ==========  ==========
 
 The other figures of the same run follow.
@@ -537,10 +538,10 @@ Figure                            Value
 ================================  ============================================
 derate applied                    5 % (from the flow's final constraints)
 violations after routing          0
-standard cells                    7047, without fill
-cell area                         831.3 µm² (43.8% of the core)
-power, fast corner                8.86 mW (5.33 mW at the slow corner)
-runtime                           33 min wall, 57 min CPU, two threads
+standard cells                    7508, without fill
+cell area                         885.9 µm² (46.7% of the core)
+power, fast corner                9.46 mW (5.71 mW at the slow corner)
+runtime                           23 min wall, 39 min CPU, two threads
 ================================  ============================================
 
 The routed layout (M2 blue, M3 red, M4 green, M5 yellow, M6 cyan, M7
@@ -555,6 +556,6 @@ magenta) is shown below, drawn from the final GDS by tools/plot_layout.py
 
 The fault flow_route_one_pass holds the detailed router to its initial route
 and one repair pass. Run by signoff sim signoff/devon_quad.toml flow on a copy
-of commit a648072 with the fault applied, the flow left 169 violations after
+of commit a648072 (before the filter wait) with the fault applied, the flow left 169 violations after
 routing (end-of-line keep-out, spacing and shorts), and the route violation
 row failed. Its slack and derate figures stayed within 2 ps of the clean run.
