@@ -53,7 +53,7 @@ xvco vdd 0 en oen b3 b2 b1 b0
 + thigh thigh thigh thigh thigh thigh thigh thigh thigh thigh thigh thigh thigh thigh
 + t16
 + tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow
-+ ramp vctrl iprop pbias rst clki clkq clkdiv2 vco
++ ramp 0 benable vctrl iprop pbias rst clki clkq clkdiv2 vco
 
 * ------------------------------------------------------------------------------
 * Next-stage loads on the outputs

@@ -49,7 +49,7 @@ cnb   nbias 0 {cwire*cfac}
 xvco vdd 0 en oen b3 b2 b1 b0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + one one one one one one one one one one one one one one one one
-+ ramp vctrl iprop pbias rst clki clkq clkdiv2 vco
++ ramp 0 benable vctrl iprop pbias rst clki clkq clkdiv2 vco
 cip   iprop 0 {cwire*cfac}
 
 xloadi clki    vdd 0 ring_load

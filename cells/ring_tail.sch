@@ -13,12 +13,14 @@ C {devices/iopin.sym} -520 -380 0 0 {name=p3 lab=vtop}
 C {devices/ipin.sym} -520 -360 0 0 {name=p4 lab=band[3:0]}
 C {devices/ipin.sym} -520 -340 0 0 {name=p5 lab=therm[30:0]}
 C {devices/ipin.sym} -520 -320 0 0 {name=p6 lab=ramp}
-C {devices/ipin.sym} -520 -300 0 0 {name=p7 lab=vctrl}
-C {devices/iopin.sym} -520 -280 0 0 {name=p8 lab=iprop}
-C {devices/ipin.sym} -520 -260 0 0 {name=p9 lab=pbias}
-C {devices/ipin.sym} -520 -240 0 0 {name=p10 lab=en}
-C {devices/opin.sym} -520 -220 0 0 {name=p11 lab=hold}
-C {devices/opin.sym} -520 -200 0 0 {name=p12 lab=holdb}
+C {devices/ipin.sym} -520 -300 0 0 {name=p7 lab=fast}
+C {devices/ipin.sym} -520 -280 0 0 {name=p8 lab=ref_en}
+C {devices/ipin.sym} -520 -260 0 0 {name=p9 lab=vctrl}
+C {devices/iopin.sym} -520 -240 0 0 {name=p10 lab=iprop}
+C {devices/ipin.sym} -520 -220 0 0 {name=p11 lab=pbias}
+C {devices/ipin.sym} -520 -200 0 0 {name=p12 lab=en}
+C {devices/opin.sym} -520 -180 0 0 {name=p13 lab=hold}
+C {devices/opin.sym} -520 -160 0 0 {name=p14 lab=holdb}
 T {Enable and start-up hold} 0 -300 0 0 0.25 0.25 {}
 C {pfet.sym} 0 -200 0 0 {name=Npe l=20n nfin=2}
 C {devices/lab_pin.sym} 20 -230 0 1 {lab=enb}
@@ -69,36 +71,78 @@ C {devices/capa.sym} 300 0 0 0 {name=Cw2 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 300 -30 0 0 {lab=endly}
 C {devices/lab_pin.sym} 300 30 0 0 {lab=vss}
 T {Local sink bias} 0 700 0 0 0.25 0.25 {}
-C {pfet.sym} 0 800 0 0 {name=Npref l=40n nfin=4}
+C {pfet.sym} 0 800 0 0 {name=Npref l=40n nfin=32}
 C {devices/lab_pin.sym} 20 770 0 1 {lab=nref}
-C {devices/lab_pin.sym} -20 800 0 0 {lab=pbias}
+C {devices/lab_pin.sym} -20 800 0 0 {lab=pbf}
 C {devices/lab_pin.sym} 20 830 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 1 {lab=vdd}
-T {twice the bias contract device, 20 uA at tt} 120 790 0 0 0.17 0.17 {}
-C {pfet.sym} 0 900 0 0 {name=Npen l=20n nfin=4}
-C {devices/lab_pin.sym} 20 870 0 1 {lab=nbl}
-C {devices/lab_pin.sym} -20 900 0 0 {lab=enb}
-C {devices/lab_pin.sym} 20 930 0 1 {lab=nref}
-C {devices/lab_pin.sym} 20 900 0 1 {lab=vdd}
-T {cuts the reference while en is low; wide for a small drop} 120 890 0 0 0.17 0.17 {}
-C {nfet.sym} 0 1000 0 0 {name=Nndia l=80n nfin=20}
+T {sixteen bias contract devices on the filtered pbf, 160 uA at tt, over a third of the ring current, so the gain to vtop stays under three} 120 790 0 0 0.17 0.17 {}
+C {nfet.sym} 0 1000 0 0 {name=Nndia l=160n nfin=160}
 C {devices/lab_pin.sym} 20 970 0 1 {lab=nbl}
 C {devices/lab_pin.sym} -20 1000 0 0 {lab=nbl}
 C {devices/lab_pin.sym} 20 1030 0 1 {lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 1 {lab=vss}
-T {diode of every sink, 1 uA a fin; l=80n for output resistance and matching} 120 990 0 0 0.17 0.17 {}
-C {nfet.sym} 0 1100 0 0 {name=Nnoff l=20n nfin=2}
+C {pfet.sym} 0 900 0 0 {name=Npen l=20n nfin=64}
+C {devices/lab_pin.sym} 20 870 0 1 {lab=nbl}
+C {devices/lab_pin.sym} -20 900 0 0 {lab=refb}
+C {devices/lab_pin.sym} 20 930 0 1 {lab=nref}
+C {devices/lab_pin.sym} 20 900 0 1 {lab=vdd}
+T {cuts the reference while ref_en is low; with Nnen, about 20 mV at 160 uA} 120 890 0 0 0.17 0.17 {}
+C {nfet.sym} 600 900 0 0 {name=Nnen l=20n nfin=64}
+C {devices/lab_pin.sym} 620 870 0 1 {lab=nbl}
+C {devices/lab_pin.sym} 580 900 0 0 {lab=ref_en}
+C {devices/lab_pin.sym} 620 930 0 1 {lab=nref}
+C {devices/lab_pin.sym} 620 900 0 1 {lab=vss}
+T {nmos half, since nref sits too low for the pmos alone} 720 890 0 0 0.17 0.17 {}
+T {diode of every sink; 1 uA a fin as before keeps the temperature slope that the bias correction was set for, and l=160n lowers gm/I and flicker} 120 990 0 0 0.17 0.17 {}
+C {nfet.sym} 0 1100 0 0 {name=Nnoff l=20n nfin=8}
 C {devices/lab_pin.sym} 20 1070 0 1 {lab=nbl}
-C {devices/lab_pin.sym} -20 1100 0 0 {lab=enb}
+C {devices/lab_pin.sym} -20 1100 0 0 {lab=refb}
 C {devices/lab_pin.sym} 20 1130 0 1 {lab=vss}
 C {devices/lab_pin.sym} 20 1100 0 1 {lab=vss}
-T {turns every sink off while en is low} 120 1090 0 0 0.17 0.17 {}
+T {holds the diode off while ref_en is low} 120 1090 0 0 0.17 0.17 {}
 C {devices/capa.sym} 300 800 0 0 {name=Cw3 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 300 770 0 0 {lab=nref}
 C {devices/lab_pin.sym} 300 830 0 0 {lab=vss}
 C {devices/capa.sym} 300 1000 0 0 {name=Cw4 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 300 970 0 0 {lab=nbl}
 C {devices/lab_pin.sym} 300 1030 0 0 {lab=vss}
+C {nfet.sym} 600 1000 0 0 {name=Nnsg l=20n nfin=16}
+C {devices/lab_pin.sym} 620 970 0 1 {lab=nbs}
+C {devices/lab_pin.sym} 580 1000 0 0 {lab=en}
+C {devices/lab_pin.sym} 620 1030 0 1 {lab=nbl}
+C {devices/lab_pin.sym} 620 1000 0 1 {lab=vss}
+T {passes the diode's gate to the sinks while en is high; it carries no current, and it is wide so its noise stays below the diode's} 720 990 0 0 0.17 0.17 {}
+C {pfet.sym} 600 1100 0 0 {name=Npsg l=20n nfin=16}
+C {devices/lab_pin.sym} 620 1070 0 1 {lab=nbs}
+C {devices/lab_pin.sym} 580 1100 0 0 {lab=enb}
+C {devices/lab_pin.sym} 620 1130 0 1 {lab=nbl}
+C {devices/lab_pin.sym} 620 1100 0 1 {lab=vdd}
+T {pmos half of the same switch} 720 1090 0 0 0.17 0.17 {}
+C {nfet.sym} 600 1200 0 0 {name=Nnsoff l=20n nfin=8}
+C {devices/lab_pin.sym} 620 1170 0 1 {lab=nbs}
+C {devices/lab_pin.sym} 580 1200 0 0 {lab=enb}
+C {devices/lab_pin.sym} 620 1230 0 1 {lab=vss}
+C {devices/lab_pin.sym} 620 1200 0 1 {lab=vss}
+T {turns every sink off while en is low, so the reference stays on in standby without a current into iprop} 720 1190 0 0 0.17 0.17 {}
+C {pfet.sym} 0 1200 0 0 {name=Nprfi l=20n nfin=1}
+C {devices/lab_pin.sym} 20 1170 0 1 {lab=refb}
+C {devices/lab_pin.sym} -20 1200 0 0 {lab=ref_en}
+C {devices/lab_pin.sym} 20 1230 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 20 1200 0 1 {lab=vdd}
+T {minimum inverter, static control} 120 1190 0 0 0.17 0.17 {}
+C {nfet.sym} 300 1250 0 0 {name=Nnrfi l=20n nfin=1}
+C {devices/lab_pin.sym} 320 1220 0 1 {lab=refb}
+C {devices/lab_pin.sym} 280 1250 0 0 {lab=ref_en}
+C {devices/lab_pin.sym} 320 1280 0 1 {lab=vss}
+C {devices/lab_pin.sym} 320 1250 0 1 {lab=vss}
+T {see Nprfi} 420 1240 0 0 0.17 0.17 {}
+C {devices/capa.sym} 900 1000 0 0 {name=Cw32 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 900 970 0 0 {lab=nbs}
+C {devices/lab_pin.sym} 900 1030 0 0 {lab=vss}
+C {devices/capa.sym} 900 1200 0 0 {name=Cw33 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 900 1170 0 0 {lab=refb}
+C {devices/lab_pin.sym} 900 1230 0 0 {lab=vss}
 T {Summing diode at iprop} 0 1300 0 0 0.25 0.25 {}
 C {pfet.sym} 0 1400 0 0 {name=Npsum l=40n nfin=64}
 C {devices/lab_pin.sym} 20 1370 0 1 {lab=iprop}
@@ -112,12 +156,12 @@ C {devices/lab_pin.sym} -20 1500 0 0 {lab=en}
 C {devices/lab_pin.sym} 20 1530 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 20 1500 0 1 {lab=vdd}
 T {turns the band mirror off while en is low} 120 1490 0 0 0.17 0.17 {}
-C {nfet.sym} 0 1600 0 0 {name=Nnbase l=80n nfin=151}
+C {nfet.sym} 0 1600 0 0 {name=Nnbase l=160n nfin=149}
 C {devices/lab_pin.sym} 20 1570 0 1 {lab=iprop}
-C {devices/lab_pin.sym} -20 1600 0 0 {lab=nbl}
+C {devices/lab_pin.sym} -20 1600 0 0 {lab=nbs}
 C {devices/lab_pin.sym} 20 1630 0 1 {lab=vss}
 C {devices/lab_pin.sym} 20 1600 0 1 {lab=vss}
-T {standing current, 151 uA, keeps the diode on with 100 uA pushed into iprop} 120 1590 0 0 0.17 0.17 {}
+T {standing current, 149 uA, keeps the diode on with 100 uA pushed into iprop; this level balances the fixed-code drift of the 3.2 and 4.0 GHz bands} 120 1590 0 0 0.17 0.17 {}
 C {nfet.sym} 0 1700 0 0 {name=Nnfine l=40n nfin=32}
 C {devices/lab_pin.sym} 20 1670 0 1 {lab=iprop}
 C {devices/lab_pin.sym} -20 1700 0 0 {lab=vctrl}
@@ -132,12 +176,12 @@ C {devices/capa.sym} 300 1730 0 0 {name=Cw5 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 300 1700 0 0 {lab=nfs}
 C {devices/lab_pin.sym} 300 1760 0 0 {lab=vss}
 T {Thermometer legs} 0 2000 0 0 0.25 0.25 {}
-C {nfet.sym} 0 2100 0 0 {name=Nnleg[30:0] l=80n nfin=4}
+C {nfet.sym} 0 2100 0 0 {name=Nnleg[30:0] l=160n nfin=4}
 C {devices/lab_pin.sym} 20 2070 0 1 {lab=tleg[30:0]}
-C {devices/lab_pin.sym} -20 2100 0 0 {lab=nbl}
+C {devices/lab_pin.sym} -20 2100 0 0 {lab=nbs}
 C {devices/lab_pin.sym} 20 2130 0 1 {lab=vss}
 C {devices/lab_pin.sym} 20 2100 0 1 {lab=vss}
-T {one leg, 4 uA, a fifth of the reference} 120 2090 0 0 0.17 0.17 {}
+T {one leg, 4 uA, a fortieth of the reference} 120 2090 0 0 0.17 0.17 {}
 C {nfet.sym} 0 2200 0 0 {name=Nnsw[30:0] l=20n nfin=2}
 C {devices/lab_pin.sym} 20 2170 0 1 {lab=tsum}
 C {devices/lab_pin.sym} -20 2200 0 0 {lab=therm[30:0]}
@@ -147,9 +191,9 @@ T {leg switch, a few mV at 4 uA} 120 2190 0 0 0.17 0.17 {}
 C {devices/capa.sym} 300 2130 0 0 {name=Cw6[30:0] m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 300 2100 0 0 {lab=tleg[30:0]}
 C {devices/lab_pin.sym} 300 2160 0 0 {lab=vss}
-C {nfet.sym} 600 2100 0 0 {name=Nnlegz l=80n nfin=4}
+C {nfet.sym} 600 2100 0 0 {name=Nnlegz l=160n nfin=4}
 C {devices/lab_pin.sym} 620 2070 0 1 {lab=tlegz}
-C {devices/lab_pin.sym} 580 2100 0 0 {lab=nbl}
+C {devices/lab_pin.sym} 580 2100 0 0 {lab=nbs}
 C {devices/lab_pin.sym} 620 2130 0 1 {lab=vss}
 C {devices/lab_pin.sym} 620 2100 0 1 {lab=vss}
 T {always-on leg, so the sum mirror never runs dry when the code is 0} 720 2090 0 0 0.17 0.17 {}
@@ -174,49 +218,63 @@ C {devices/lab_pin.sym} -20 2400 0 0 {lab=tsum}
 C {devices/lab_pin.sym} 20 2430 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 20 2400 0 1 {lab=vdd}
 T {1:1 copy of the sum} 120 2390 0 0 0.17 0.17 {}
-C {nfet.sym} 0 2500 0 0 {name=Nnsdia l=80n nfin=24}
+C {nfet.sym} 0 2500 0 0 {name=Nnsdia l=160n nfin=24}
 C {devices/lab_pin.sym} 20 2470 0 1 {lab=nsum}
 C {devices/lab_pin.sym} -20 2500 0 0 {lab=nsum}
 C {devices/lab_pin.sym} 20 2530 0 1 {lab=vss}
 C {devices/lab_pin.sym} 20 2500 0 1 {lab=vss}
-T {diode of the sum; l=80n as the sinks} 120 2490 0 0 0.17 0.17 {}
-C {devices/res.sym} 20 2600 0 0 {name=Rramp m=1 value="\{12Meg*rfac\}"}
+T {diode of the sum; l=160n as the sinks} 120 2490 0 0 0.17 0.17 {}
+C {devices/res.sym} 20 2600 0 0 {name=Rramp m=1 value="\{1Meg*rfac\}"}
 C {devices/lab_pin.sym} 20 2570 0 0 {lab=nsum}
 C {devices/lab_pin.sym} 20 2630 0 0 {lab=nramp}
-T {with Cramp, a 1.2 us time constant on the leg sum while ramp is high; slow enough that a ramped leg stays under 0.06 UI at ff, where rfac and cfac shorten it} 80 2590 0 0 0.17 0.17 {}
-C {devices/capa.sym} 20 2700 0 0 {name=Cramp m=1 value="\{100f*cfac\}"}
+T {with Cramp, a 1.5 us time constant on the leg sum while ramp is high; a small resistor on a large capacitor puts little noise on nramp, and 1.5 pF keeps the 10 to 90% time at ff above 1.92 us} 80 2590 0 0 0.17 0.17 {}
+C {devices/capa.sym} 20 2700 0 0 {name=Cramp m=1 value="\{1.5p*cfac\}"}
 C {devices/lab_pin.sym} 20 2670 0 0 {lab=nramp}
 C {devices/lab_pin.sym} 20 2730 0 0 {lab=vss}
 T {see Rramp} 80 2690 0 0 0.17 0.17 {}
-C {nfet.sym} 0 2800 0 0 {name=Nnbyp l=20n nfin=8}
+C {nfet.sym} 0 2800 0 0 {name=Nnbyp l=20n nfin=96}
 C {devices/lab_pin.sym} 20 2770 0 1 {lab=nramp}
 C {devices/lab_pin.sym} -20 2800 0 0 {lab=rampb}
 C {devices/lab_pin.sym} 20 2830 0 1 {lab=nsum}
 C {devices/lab_pin.sym} 20 2800 0 1 {lab=vss}
 T {bypass, so legs switch at once while ramp is low} 120 2790 0 0 0.17 0.17 {}
-C {pfet.sym} 0 2900 0 0 {name=Npbyp l=20n nfin=8}
+C {pfet.sym} 0 2900 0 0 {name=Npbyp l=20n nfin=96}
 C {devices/lab_pin.sym} 20 2870 0 1 {lab=nramp}
-C {devices/lab_pin.sym} -20 2900 0 0 {lab=ramp}
+C {devices/lab_pin.sym} -20 2900 0 0 {lab=rampd}
 C {devices/lab_pin.sym} 20 2930 0 1 {lab=nsum}
 C {devices/lab_pin.sym} 20 2900 0 1 {lab=vdd}
-T {with Nnbyp, a leg step settles in 1 ns at tt} 120 2890 0 0 0.17 0.17 {}
-C {pfet.sym} 0 3000 0 0 {name=Npri l=20n nfin=1}
+T {with Nnbyp, wide enough that the booster, not the switch, sets how fast Cramp follows} 120 2890 0 0 0.17 0.17 {}
+C {pfet.sym} 0 3000 0 0 {name=Npri l=20n nfin=2}
 C {devices/lab_pin.sym} 20 2970 0 1 {lab=rampb}
 C {devices/lab_pin.sym} -20 3000 0 0 {lab=ramp}
 C {devices/lab_pin.sym} 20 3030 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 20 3000 0 1 {lab=vdd}
-T {minimum inverter, static control} 120 2990 0 0 0.17 0.17 {}
-C {nfet.sym} 0 3100 0 0 {name=Nnri l=20n nfin=1}
+T {static control, drives the bypass and booster switches} 120 2990 0 0 0.17 0.17 {}
+C {nfet.sym} 0 3100 0 0 {name=Nnri l=20n nfin=2}
 C {devices/lab_pin.sym} 20 3070 0 1 {lab=rampb}
 C {devices/lab_pin.sym} -20 3100 0 0 {lab=ramp}
 C {devices/lab_pin.sym} 20 3130 0 1 {lab=vss}
 C {devices/lab_pin.sym} 20 3100 0 1 {lab=vss}
-C {nfet.sym} 0 3200 0 0 {name=Nnsink l=80n nfin=24}
+C {nfet.sym} 0 3200 0 0 {name=Nnsink l=160n nfin=24}
 C {devices/lab_pin.sym} 20 3170 0 1 {lab=iprop}
 C {devices/lab_pin.sym} -20 3200 0 0 {lab=nramp}
 C {devices/lab_pin.sym} 20 3230 0 1 {lab=vss}
 C {devices/lab_pin.sym} 20 3200 0 1 {lab=vss}
-T {sinks the leg sum from iprop} 120 3190 0 0 0.17 0.17 {}
+T {sinks the leg sum from iprop; matched to Nnsdia, since a larger sink makes a ramped leg larger than a switched one and its phase step larger} 120 3190 0 0 0.17 0.17 {}
+C {pfet.sym} 0 3300 0 0 {name=Nprd l=20n nfin=4}
+C {devices/lab_pin.sym} 20 3270 0 1 {lab=rampd}
+C {devices/lab_pin.sym} -20 3300 0 0 {lab=rampb}
+C {devices/lab_pin.sym} 20 3330 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 20 3300 0 1 {lab=vdd}
+T {second inverter, so ramp itself sees only Npri and Nnri} 120 3290 0 0 0.17 0.17 {}
+C {nfet.sym} 0 3400 0 0 {name=Nnrd l=20n nfin=4}
+C {devices/lab_pin.sym} 20 3370 0 1 {lab=rampd}
+C {devices/lab_pin.sym} -20 3400 0 0 {lab=rampb}
+C {devices/lab_pin.sym} 20 3430 0 1 {lab=vss}
+C {devices/lab_pin.sym} 20 3400 0 1 {lab=vss}
+C {devices/capa.sym} 300 3330 0 0 {name=Cw25 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 300 3300 0 0 {lab=rampd}
+C {devices/lab_pin.sym} 300 3360 0 0 {lab=vss}
 C {devices/capa.sym} 300 2330 0 0 {name=Cw8 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 300 2300 0 0 {lab=tsum}
 C {devices/lab_pin.sym} 300 2360 0 0 {lab=vss}
@@ -430,3 +488,99 @@ C {devices/capa.sym} 1220 2900 0 0 {name=Cvtop m=1 value="\{200f*cfac\}"}
 C {devices/lab_pin.sym} 1220 2870 0 0 {lab=vtop}
 C {devices/lab_pin.sym} 1220 2930 0 0 {lab=vss}
 T {smooths the supply ripple of eight edges a cycle} 1280 2890 0 0 0.17 0.17 {}
+T {pbias filter} 2400 -300 0 0 0.25 0.25 {}
+C {devices/res.sym} 2420 -200 0 0 {name=Rpf m=1 value="\{10Meg*rfac\}"}
+C {devices/lab_pin.sym} 2420 -230 0 0 {lab=pbias}
+C {devices/lab_pin.sym} 2420 -170 0 0 {lab=pbf}
+T {with Cpf, 20 us and a pole near 8 kHz, so the noise of the bias cell no longer reaches the reference} 2480 -210 0 0 0.17 0.17 {}
+C {devices/capa.sym} 2420 -100 0 0 {name=Cpf m=1 value="\{2p*cfac\}"}
+C {devices/lab_pin.sym} 2420 -130 0 0 {lab=pbf}
+C {devices/lab_pin.sym} 2420 -70 0 0 {lab=vdd}
+T {to vdd, so pbf follows supply steps as pbias does} 2480 -110 0 0 0.17 0.17 {}
+C {nfet.sym} 2400 0 0 0 {name=Nnfb l=20n nfin=4}
+C {devices/lab_pin.sym} 2420 -30 0 1 {lab=pbf}
+C {devices/lab_pin.sym} 2380 0 0 0 {lab=fast}
+C {devices/lab_pin.sym} 2420 30 0 1 {lab=pbias}
+C {devices/lab_pin.sym} 2420 0 0 1 {lab=vss}
+T {bypass of Rpf while fast is high, for the counted start wait after reset and at no other time} 2520 -10 0 0 0.17 0.17 {}
+C {pfet.sym} 2400 100 0 0 {name=Npfb l=20n nfin=4}
+C {devices/lab_pin.sym} 2420 70 0 1 {lab=pbf}
+C {devices/lab_pin.sym} 2380 100 0 0 {lab=fastb}
+C {devices/lab_pin.sym} 2420 130 0 1 {lab=pbias}
+C {devices/lab_pin.sym} 2420 100 0 1 {lab=vdd}
+T {pmos half, for pbias near vdd at the start} 2520 90 0 0 0.17 0.17 {}
+C {pfet.sym} 2400 200 0 0 {name=Npfi l=20n nfin=1}
+C {devices/lab_pin.sym} 2420 170 0 1 {lab=fastb}
+C {devices/lab_pin.sym} 2380 200 0 0 {lab=fast}
+C {devices/lab_pin.sym} 2420 230 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 2420 200 0 1 {lab=vdd}
+T {minimum inverter, static control} 2520 190 0 0 0.17 0.17 {}
+C {nfet.sym} 2400 300 0 0 {name=Nnfi l=20n nfin=1}
+C {devices/lab_pin.sym} 2420 270 0 1 {lab=fastb}
+C {devices/lab_pin.sym} 2380 300 0 0 {lab=fast}
+C {devices/lab_pin.sym} 2420 330 0 1 {lab=vss}
+C {devices/lab_pin.sym} 2420 300 0 1 {lab=vss}
+T {see Npfi} 2520 290 0 0 0.17 0.17 {}
+C {devices/capa.sym} 3300 0 0 0 {name=Cw31 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 3300 -30 0 0 {lab=pbf}
+C {devices/lab_pin.sym} 3300 30 0 0 {lab=vss}
+C {devices/capa.sym} 3300 200 0 0 {name=Cw26 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 3300 170 0 0 {lab=fastb}
+C {devices/lab_pin.sym} 3300 230 0 0 {lab=vss}
+T {Ramp booster} 2400 1000 0 0 0.25 0.25 {}
+T {While ramp is low, twelve more copies of the sum mirror and its diode drive nsum, so Cramp follows a leg step in about 1 ns.} 2400 1030 0 0 0.17 0.17 {}
+T {Their gates are switched rather than their channels, so no switch drop upsets the ratio.} 2400 1050 0 0 0.17 0.17 {}
+C {pfet.sym} 2400 1150 0 0 {name=Nptbst l=40n nfin=384}
+C {devices/lab_pin.sym} 2420 1120 0 1 {lab=nsum}
+C {devices/lab_pin.sym} 2380 1150 0 0 {lab=gbp}
+C {devices/lab_pin.sym} 2420 1180 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 2420 1150 0 1 {lab=vdd}
+T {twelve times Nptmir, sized for 1.5 pF} 2520 1140 0 0 0.17 0.17 {}
+C {nfet.sym} 2400 1250 0 0 {name=Nnbst l=160n nfin=288}
+C {devices/lab_pin.sym} 2420 1220 0 1 {lab=nsum}
+C {devices/lab_pin.sym} 2380 1250 0 0 {lab=gbn}
+C {devices/lab_pin.sym} 2420 1280 0 1 {lab=vss}
+C {devices/lab_pin.sym} 2420 1250 0 1 {lab=vss}
+T {twelve times Nnsdia} 2520 1240 0 0 0.17 0.17 {}
+C {nfet.sym} 2400 1350 0 0 {name=Nnbgp l=20n nfin=32}
+C {devices/lab_pin.sym} 2420 1320 0 1 {lab=gbp}
+C {devices/lab_pin.sym} 2380 1350 0 0 {lab=rampb}
+C {devices/lab_pin.sym} 2420 1380 0 1 {lab=tsum}
+C {devices/lab_pin.sym} 2420 1350 0 1 {lab=vss}
+T {gate switch, tsum to Nptbst while ramp is low} 2520 1340 0 0 0.17 0.17 {}
+C {pfet.sym} 2400 1450 0 0 {name=Npbgp l=20n nfin=32}
+C {devices/lab_pin.sym} 2420 1420 0 1 {lab=gbp}
+C {devices/lab_pin.sym} 2380 1450 0 0 {lab=rampd}
+C {devices/lab_pin.sym} 2420 1480 0 1 {lab=tsum}
+C {devices/lab_pin.sym} 2420 1450 0 1 {lab=vdd}
+T {pmos half of the same switch} 2520 1440 0 0 0.17 0.17 {}
+C {pfet.sym} 2400 1550 0 0 {name=Npbgpo l=20n nfin=2}
+C {devices/lab_pin.sym} 2420 1520 0 1 {lab=gbp}
+C {devices/lab_pin.sym} 2380 1550 0 0 {lab=rampb}
+C {devices/lab_pin.sym} 2420 1580 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 2420 1550 0 1 {lab=vdd}
+T {holds Nptbst off while ramp is high} 2520 1540 0 0 0.17 0.17 {}
+C {nfet.sym} 2400 1650 0 0 {name=Nnbgn l=20n nfin=32}
+C {devices/lab_pin.sym} 2420 1620 0 1 {lab=gbn}
+C {devices/lab_pin.sym} 2380 1650 0 0 {lab=rampb}
+C {devices/lab_pin.sym} 2420 1680 0 1 {lab=nsum}
+C {devices/lab_pin.sym} 2420 1650 0 1 {lab=vss}
+T {gate switch, nsum to Nnbst while ramp is low} 2520 1640 0 0 0.17 0.17 {}
+C {pfet.sym} 2400 1750 0 0 {name=Npbgn l=20n nfin=32}
+C {devices/lab_pin.sym} 2420 1720 0 1 {lab=gbn}
+C {devices/lab_pin.sym} 2380 1750 0 0 {lab=rampd}
+C {devices/lab_pin.sym} 2420 1780 0 1 {lab=nsum}
+C {devices/lab_pin.sym} 2420 1750 0 1 {lab=vdd}
+T {pmos half of the same switch} 2520 1740 0 0 0.17 0.17 {}
+C {nfet.sym} 2400 1850 0 0 {name=Nnbgno l=20n nfin=2}
+C {devices/lab_pin.sym} 2420 1820 0 1 {lab=gbn}
+C {devices/lab_pin.sym} 2380 1850 0 0 {lab=rampd}
+C {devices/lab_pin.sym} 2420 1880 0 1 {lab=vss}
+C {devices/lab_pin.sym} 2420 1850 0 1 {lab=vss}
+T {holds Nnbst off while ramp is high} 2520 1840 0 0 0.17 0.17 {}
+C {devices/capa.sym} 3300 1150 0 0 {name=Cw29 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 3300 1120 0 0 {lab=gbp}
+C {devices/lab_pin.sym} 3300 1180 0 0 {lab=vss}
+C {devices/capa.sym} 3300 1250 0 0 {name=Cw30 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 3300 1220 0 0 {lab=gbn}
+C {devices/lab_pin.sym} 3300 1280 0 0 {lab=vss}

@@ -7,7 +7,7 @@
 + therm[22] therm[21] therm[20] therm[19] therm[18] therm[17] therm[16] therm[15]
 + therm[14] therm[13] therm[12] therm[11] therm[10] therm[9] therm[8] therm[7]
 + therm[6] therm[5] therm[4] therm[3] therm[2] therm[1] therm[0]
-+ ramp vctrl iprop pbias rst clki clkq clkdiv2
++ ramp fast ref_en vctrl iprop pbias rst clki clkq clkdiv2
 
 * ----------------------------------------------------------------------------
 * Tail
@@ -17,7 +17,7 @@ xtail vdd vss vtop band[3] band[2] band[1] band[0]
 + therm[22] therm[21] therm[20] therm[19] therm[18] therm[17] therm[16] therm[15]
 + therm[14] therm[13] therm[12] therm[11] therm[10] therm[9] therm[8] therm[7]
 + therm[6] therm[5] therm[4] therm[3] therm[2] therm[1] therm[0]
-+ ramp vctrl iprop pbias en hold holdb ring_tail
++ ramp fast ref_en vctrl iprop pbias en hold holdb ring_tail
 
 * ----------------------------------------------------------------------------
 * Ring

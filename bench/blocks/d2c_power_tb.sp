@@ -38,7 +38,7 @@ xvco vdd 0 en oen low high low low
 + low low low low low low low low low low low
 + high high high high high high high high high high
 + high high high high high high high high high high
-+ ramp vctrl iprop pbias rst clki clkq clkdiv2 vco
++ ramp 0 vbench vctrl iprop pbias rst clki clkq clkdiv2 vco
 
 * ------------------------------------------------------------------------------
 * Gate and clock loads

@@ -129,7 +129,7 @@ vrst    rst   0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.35n 0)
 vramp   ramp  0 0
 {chr(10).join(sources)}
 cip     iprop 0 {{cwire*cfac}}
-xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes()} ramp vctrl iprop pbias rst
+xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes()} ramp 0 benable vctrl iprop pbias rst
 +       clki clkq clkdiv2 vco
 ccli    clki    0 {{1f*cfac}}
 cclq    clkq    0 {{1f*cfac}}
@@ -355,7 +355,7 @@ vvtop   vtop  vline {vtop_nominal:.4f}
 rline   vline 0 1m
 ipull   iprop 0 0 ac 1
 cip     iprop 0 {{cwire*cfac}}
-xtail   vdd 0 vtop b3 b2 b1 b0 {therm_nodes()} ramp vctrl iprop pbias en hold holdb ring_tail
+xtail   vdd 0 vtop b3 b2 b1 b0 {therm_nodes()} ramp 0 en vctrl iprop pbias en hold holdb ring_tail
 
 .control
 op
@@ -498,11 +498,11 @@ xd      0 vdd vdd 0 cd en c2 c1 c0 pbias nbias vdd 0 cp_int
 
 * proportional pumps into real tails
 vtopu   topu  0 {vtop_nominal:.4f}
-xtu     vdd 0 topu off b2 off off {therm} off sw tu pbias en hu hbu ring_tail
+xtu     vdd 0 topu off b2 off off {therm} off 0 en sw tu pbias en hu hbu ring_tail
 vpu     tu    ou 0
 xpu     vdd 0 0 vdd ou en c2 c1 c0 pbias nbias vdd 0 cp_prop
 vtopd   topd  0 {vtop_nominal:.4f}
-xtd     vdd 0 topd off b2 off off {therm} off sw td pbias en hd hbd ring_tail
+xtd     vdd 0 topd off b2 off off {therm} off 0 en sw td pbias en hd hbd ring_tail
 vpd     td    od 0
 xpd     0 vdd vdd 0 od en c2 c1 c0 pbias nbias vdd 0 cp_prop
 
@@ -568,7 +568,7 @@ vsw     sw    0 0
 el      sl    0 sw 0 1
 vml     sl    lv 0
 xoff    0 vdd 0 vdd lv off c2 c1 c0 pbias nbias vdd 0 cp_int
-xts     vdd 0 tops off b2 off off {therm} off lv ts pbias off hs hbs ring_tail
+xts     vdd 0 tops off b2 off off {therm} off 0 en lv ts pbias off hs hbs ring_tail
 rtops   tops  0 {{1meg*rfac}}
 vclk    clk   0 0
 xhigh   lv vhigh clk above vdd 0 comparator

@@ -44,7 +44,7 @@ iprop   iprop 0 0
 xbias vdd 0 vdd nbias pbias bias_cgm
 
 xvco vdd 0 en oen @CODES@
-+ ramp vctrl iprop pbias rst clki clkq clkdiv2 vco
++ ramp 0 vdd vctrl iprop pbias rst clki clkq clkdiv2 vco
 
 * ------------------------------------------------------------------------------
 * Loads

@@ -75,7 +75,7 @@ vtoff   toff    0 0
 vtstep  tstep   0 {pulse(LEG_ON, 1.0, vdd)}
 vctl    vctrl   0 {vmid:.6f}
 vvtop   vtop    0 {vtop:.6f}
-xtail   vdd 0 vtop b3 b2 b1 b0 {decks.therm_nodes(legs)} ramp vctrl iprop pbias en hold holdb
+xtail   vdd 0 vtop b3 b2 b1 b0 {decks.therm_nodes(legs)} ramp 0 benable vctrl iprop pbias en hold holdb
 +       ring_tail
 
 * Pumps, code from the presets

@@ -34,7 +34,7 @@ xvco       vdd 0 osc_en out_en band3 band2 band1 band0
 + therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15
 + therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7
 + therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ ramp vctrl iprop pbias pfd_rst clki clkq clkdiv2 vco
++ ramp 0 bias_on vctrl iprop pbias pfd_rst clki clkq clkdiv2 vco
 
 * User clock loads, as in the loop bench
 cloadi     clki     0  {2f*cfac}

@@ -272,7 +272,7 @@ vtoff   toff    0 0
 vtstep  tstep   0 pwl({step})
 vctl    vctrl   0 pwl({vctrl})
 cip     iprop   0 {{cwire*cfac}}
-xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes(legs)} ramp vctrl iprop pbias rst
+xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes(legs)} ramp 0 benable vctrl iprop pbias rst
 +       clki clkq clkdiv2 vco
 ccli    clki    0 {{1f*cfac}}
 cclq    clkq    0 {{1f*cfac}}
