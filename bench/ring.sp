@@ -6,9 +6,10 @@ ring bench: tuning range, band overlap and loop gains of vco
 .param cwire=0.15f
 
 * Standby leaves ring and stack nodes held by leakage alone, which at -40 C is
-* too little for the operating point to converge. 1 Gohm to ground, with the
-* divider held in reset until the ring runs, is enough.
-.options rshunt=1e9
+* too little for the operating point to converge. 10 Gohm to ground, with the
+* divider held in reset until the ring runs, is enough. 1 Gohm pulled the
+* tail's 10 Mohm reference filter 4 mV low and the ring 3% fast.
+.options rshunt=1e10
 .include spice/vco.sp
 
 * ------------------------------------------------------------------------------

@@ -11,9 +11,10 @@ ring fixed-code frequency drift over temperature at tt
 .param vdd=0.70 rfac=1.0 cfac=1.0 cwire=0.15f
 
 * Standby leaves ring and stack nodes held by leakage alone, which at -40 C is
-* too little for the operating point to converge. 1 Gohm to ground, with the
-* divider held in reset until the ring runs, is enough.
-.options rshunt=1e9
+* too little for the operating point to converge. 10 Gohm to ground, with the
+* divider held in reset until the ring runs, is enough, and it leaves the
+* tail's 10 Mohm reference filter within 0.4 mV of pbias.
+.options rshunt=1e10
 
 .include ../build/cells/bias_cgm.spice
 .include ../build/cells/ring_stage.spice

@@ -11,7 +11,7 @@
 .include ../../build/cells/div2_tspc.spice
 .include ../../spice/vco.sp
 
-.option method=trap rshunt=1e9
+.option method=trap rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * Supplies and codes

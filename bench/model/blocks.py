@@ -118,7 +118,7 @@ def ring_current_deck(corner, levels=RING_LEVELS):
     step = RING_STEP_PS.get(corner.name, RING_STEP_PS["default"])
     body = f"""
 * Whole oscillator, its current stepped by its codes and proportional input
-.options rshunt=1e9 cshunt=1e-17
+.options rshunt=1e10 cshunt=1e-17
 vdd     vdd   0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm
@@ -334,9 +334,10 @@ def tail_deck(corner, vtop_nominal, band_nominal, line):
 
     body = f"""
 * Tail currents against codes, vtop, vctrl and the proportional input
-* At -40 C the operating points of the upper bands need a 1 Gohm shunt on
-* every node to converge.
-.options rshunt=1e9
+* At -40 C the operating points of the upper bands need a shunt on every
+* node to converge. 10 Gohm keeps the tail's reference filter within 0.4 mV
+* of pbias.
+.options rshunt=1e10
 vdd     vdd   0 {{vdd}}
 ven     en    0 {{vdd}}
 xbias   vdd 0 en nbias pbias bias_cgm

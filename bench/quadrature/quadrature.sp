@@ -13,8 +13,8 @@ quadrature bench: oscillator, converters and their loads at 3.2 GHz
 @PARAMS@
 
 * Standby leaves ring and stack nodes held by leakage alone, as in the ring
-* bench, so 1 Gohm to ground lets the operating point converge.
-.options rshunt=1e9
+* bench, so 10 Gohm to ground lets the operating point converge.
+.options rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * Supplies, enables and codes

@@ -21,7 +21,7 @@ from spice import Corner, SimulationError, deck_text, read_table, run_deck, writ
 
 PRESETS = os.path.join(ROOT, "bench", "loop", "presets.csv")
 LOOP_CAPACITANCE = 2.5e-12
-RAMP_TAU = 1.2e-6
+RAMP_TAU = 1.5e-6
 
 # ------------------------------------------------------------------------------
 # Tail and pumps
@@ -33,6 +33,7 @@ RAMP_TAU = 1.2e-6
 SETTLE = 40e-9
 PUMP_ON = 100e-9
 LEG_ON = 300e-9
+HOLDOFF = 6000e-9
 TAIL_STEP = 0.5e-9
 EDGE = 50e-12
 
@@ -43,18 +44,31 @@ def pulse(start, end, vdd, inverted=False):
             f"{end*1e12:.0f}p {high} {(end + EDGE)*1e12:.0f}p {low})")
 
 
-def tail_plan(corner):
-    """Pump windows, leg time, ramp length and the end of the run."""
+def tail_plan(corner, second=None):
+    """Pump windows, leg time, ramp length and the end of the run. second is
+    the time of a second leg, or None."""
     kick = (SETTLE, SETTLE + PUMP_ON)
     down = (kick[1], kick[1] + PUMP_ON)
     length = 6 * RAMP_TAU * corner.rfac * corner.cfac
-    bypass = LEG_ON + length
-    return {"kick": kick, "down": down, "bypass": bypass, "end": bypass + 50e-9}
+    bypass = (second if second else LEG_ON) + length
+    return {"kick": kick, "down": down, "bypass": bypass, "end": bypass + 50e-9,
+            "second": second}
 
 
-def tail_deck(corner, band, legs, pump, vtop):
+def therm_nodes(legs, second):
+    """As the window bench's, with the bit above the stepped one on at the
+    second leg's time."""
+    nodes = decks.therm_nodes(legs).split()
+    if second:
+        nodes[30 - (legs + 1)] = "tstep2"
+    return " ".join(nodes)
+
+
+def tail_deck(corner, band, legs, pump, vtop, second=None):
     vdd = corner.vdd
-    plan = tail_plan(corner)
+    plan = tail_plan(corner, second)
+    second_source = (f"vtstep2 tstep2  0 {pulse(second, 1.0, vdd)}" if second
+                     else "* one leg only")
     kick, down = plan["kick"], plan["down"]
     bands = [vdd * ((band >> bit) & 1) for bit in (3, 2, 1, 0)]
     pumps = [vdd * ((pump >> bit) & 1) for bit in (2, 1, 0)]
@@ -73,9 +87,10 @@ vb0     b0      0 {bands[3]:.4f}
 vton    ton     0 {{vdd}}
 vtoff   toff    0 0
 vtstep  tstep   0 {pulse(LEG_ON, 1.0, vdd)}
+{second_source}
 vctl    vctrl   0 {vmid:.6f}
 vvtop   vtop    0 {vtop:.6f}
-xtail   vdd 0 vtop b3 b2 b1 b0 {decks.therm_nodes(legs)} ramp 0 benable vctrl iprop pbias en hold holdb
+xtail   vdd 0 vtop b3 b2 b1 b0 {therm_nodes(legs, second)} ramp 0 benable vctrl iprop pbias en hold holdb
 +       ring_tail
 
 * Pumps, code from the presets
@@ -113,10 +128,11 @@ wrdata tail.txt i(vvtop) i(vci)
     return deck_text(corner, "tail through a ramped leg", body), plan
 
 
-def run_tail(corner, band, legs, pump, vtop):
-    text, plan = tail_deck(corner, band, legs, pump, vtop)
-    run_deck(corner, "tail", text)
-    table = read_table(corner.path("tail.txt"), ["time", "i(vvtop)", "i(vci)"], 100)
+def run_tail(corner, band, legs, pump, vtop, second=None):
+    name = "tail_two" if second else "tail"
+    text, plan = tail_deck(corner, band, legs, pump, vtop, second)
+    run_deck(corner, name, text.replace("tail.txt", f"{name}.txt"))
+    table = read_table(corner.path(f"{name}.txt"), ["time", "i(vvtop)", "i(vci)"], 100)
     time = table["time"]
     current = np.abs(table["i(vvtop)"])
     pump_current = table["i(vci)"]
@@ -184,7 +200,20 @@ def main():
           f"largest error {ramp_ui:.4f} UI at {grid[at_peak]*1e9:.0f} ns into the ramp, "
           f"{step_ui:.3f} UI for the same leg unramped")
 
+    # two legs once locked, the second one default hold-off after the first
+    two = run_tail(corner, band, legs, pump, vtop, second=LEG_ON + HOLDOFF)
+    two_time = two["time"][two["time"] >= LEG_ON] - LEG_ON
+    two_share = (two["current"][two["time"] >= LEG_ON] - two["before"]) / step
+    ramping = two_time <= two["plan"]["bypass"] - LEG_ON
+    two_grid, two_error = response.phase_error(two_time[ramping], leg * two_share[ramping],
+                                               integral_gain, kick)
+    two_peak, two_ui = response.largest(two_error)
+    print(f"two legs {HOLDOFF*1e9:.0f} ns apart: largest error {two_ui:.4f} UI at "
+          f"{two_grid[two_peak]*1e9:.0f} ns after the first, legs {step*1e6:.3f} and "
+          f"{(two['after'] - two['before'] - step)*1e6:.3f} uA")
+
     print(f"ramp_phase_ui = {ramp_ui:.5f}")
+    print(f"ramp_two_steps_ui = {two_ui:.5f}")
     print(f"unramped_phase_ui = {step_ui:.4f}")
     print(f"ramp_rise_us = {rise*1e6:.3f}")
     print(f"leg_step_mhz = {leg/1e6:.3f}")

@@ -7,7 +7,7 @@
 
 * Standby leaves ring and stack nodes held by leakage alone, which at -40 C is
 * too little for the operating point to converge, as in the ring bench.
-.options rshunt=1e9
+.options rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * Supplies and bias

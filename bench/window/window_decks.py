@@ -254,7 +254,7 @@ def ring_deck(corner, band, legs):
     b3, b2, b1, b0 = bands.split()
     body = f"""
 * Oscillator at its preset codes, vctrl and one leg stepped
-.options rshunt=1e9
+.options rshunt=1e10
 vdd     vdd     0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm

@@ -1,0 +1,115 @@
+* tail reference filter settling from reset
+* ------------------------------------------------------------------------------
+* tail_filter_tb.sp: pbf settling of ring_tail from the reset state
+* ------------------------------------------------------------------------------
+* Needs header.sp beside it: models, .temp, vdd, rfac, cfac and cwire.
+
+.include header.sp
+.include ../../build/cells/bias_cgm.spice
+.include ../../build/cells/ring_tail.spice
+
+.param tstart=20p tedge=20p
+
+* ------------------------------------------------------------------------------
+* Controls
+* ------------------------------------------------------------------------------
+* The operating point is the reset state: bias off with pbias held at vdd,
+* reference and ring off. bias_en, ref_en and fast rise together 20 ps into
+* the run. A maximum step above 0.1 ns stops the bias start-up with
+* "timestep too small". The ring's enable stays low, since it switches only
+* the sinks' gates and not the reference.
+
+vdd     vdd    0 {vdd}
+vbiasen bias_en 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
+vrefen  ref_en  0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
+ven     en      0 0
+vfast   fast    0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} 1 {vdd})
+vramp   ramp    0 0
+vctl    vctrl   0 {0.475*vdd}
+vhigh   high    0 {vdd}
+vlow    low     0 0
+
+* vtop held near its value at 3.2 GHz, so the band mirror carries its current
+vvtop   vtop    0 {0.55*vdd}
+
+* ------------------------------------------------------------------------------
+* Bias and tail
+* ------------------------------------------------------------------------------
+* Band 4 and thermometer 16, the start codes.
+
+xbias   vdd 0 bias_en nbias pbias bias_cgm
+cnb     nbias 0 {cwire*cfac}
+
+xtail   vdd 0 vtop low high low low
++ low low low low low low low low low low low low low low low
++ high high high high high high high high high high high high high high high high
++ ramp fast ref_en vctrl iprop pbias en hold holdb ring_tail
+cip     iprop 0 {cwire*cfac}
+
+.control
+set noaskquit
+save v(vdd) v(pbias) v(xtail.pbf) v(fast) @n.xtail.npref[ids]
+
+* ------------------------------------------------------------------------------
+* Run 1, fast high throughout
+* ------------------------------------------------------------------------------
+* The final pbias is taken at 40 us. The settling time is the last time pbf
+* lies 0.1 mV or more from it.
+
+tran 0.1n 40u 0 0.1n
+let pfinal = v(pbias)[length(time)-1]
+let vdd_pwl = v(vdd)[0]
+meas tran pmid find v(pbias) at=30u
+let drift_uv = (pfinal - pmid)*1e6
+let err = abs(v(xtail.pbf) - pfinal)
+let tsettle = vecmax(time*(err ge 1e-4))
+if tsettle le 0
+  echo "Error: pbf never left 0.1 mV of pbias"
+  quit 1
+end
+let settle_us = (tsettle - 20e-12)*1e6
+set pfinal_v = "$&pfinal"
+set vdd_v = "$&vdd_pwl"
+let iref_ua = abs(@n.xtail.npref[ids][length(time)-1])*1e6
+let pbias_v = pfinal
+echo "pbias_v = $&pbias_v"
+echo "reference_ua = $&iref_ua"
+echo "pbias_drift_30_40us_uv = $&drift_uv"
+echo "settle_us = $&settle_us"
+
+* ------------------------------------------------------------------------------
+* Run 2, fast dropped at the start wait
+* ------------------------------------------------------------------------------
+* The start wait proposed for the controller is tw. Offsets are taken from
+* the final pbias of run 1, just after the drop and 2 and 10 us later, while
+* pbf follows the rest of the bias settling through the filter.
+
+set tw = 4e-6
+let tdrop = 40e-12 + $tw
+let tdrop2 = tdrop + 20e-12
+let tend = tdrop + 12e-6
+set tdrop_s = "$&tdrop"
+alter @vfast[pwl] = [ 0 0 20p 0 40p $vdd_v $&tdrop $vdd_v $&tdrop2 0 1 0 ]
+tran 0.1n $&tend 0 0.1n
+let pfinal = $pfinal_v
+let tdrop = $tdrop_s
+let t1 = tdrop + 50e-9
+let t2 = tdrop + 2e-6
+let t3 = tdrop + 10e-6
+meas tran pbf1 find v(xtail.pbf) at=$&t1
+meas tran pbf2 find v(xtail.pbf) at=$&t2
+meas tran pbf3 find v(xtail.pbf) at=$&t3
+meas tran pbfb find v(xtail.pbf) at=$&tdrop
+let left_drop_uv = (pbf1 - pfinal)*1e6
+let left_2us_uv = (pbf2 - pfinal)*1e6
+let left_10us_uv = (pbf3 - pfinal)*1e6
+let step_uv = (pbf1 - pbfb)*1e6
+let wait_us = $tw*1e6
+echo "wait_us = $&wait_us"
+echo "drop_step_uv = $&step_uv"
+echo "left_at_drop_uv = $&left_drop_uv"
+echo "left_2us_uv = $&left_2us_uv"
+echo "left_10us_uv = $&left_10us_uv"
+.endc
+
+.end
