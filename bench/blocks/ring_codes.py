@@ -114,7 +114,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
     parser.add_argument("--out", required=True)
-    parser.add_argument("--shunt", type=float, default=1e9,
+    parser.add_argument("--shunt", type=float, default=1e10,
                         help="rshunt on every node, as in the ring bench")
     parser.add_argument("--level", action="append", required=True,
                         help="band,legs,vctrl as a fraction of vdd or vhigh+15m")

@@ -8,16 +8,17 @@
 .include ../../build/cells/bias_cgm.spice
 .include ../../build/cells/ring_tail.spice
 
-.param tstart=20p tedge=20p
+.param tstart=20p tedge=1n
 
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
 * The operating point is the reset state: bias off with pbias held at vdd,
-* reference and ring off. bias_en, ref_en and fast rise together 20 ps into
-* the run. A maximum step above 0.1 ns stops the bias start-up with
-* "timestep too small". The ring's enable stays low, since it switches only
-* the sinks' gates and not the reference.
+* reference and ring off. bias_en, ref_en and fast rise together over 1 ns,
+* 20 ps into the run. A maximum step above 0.1 ns, or a 20 ps edge at ss and
+* -40 C, stops the bias start-up with "timestep too small". The ring's
+* enable stays low, since it switches only the sinks' gates and not the
+* reference.
 
 vdd     vdd    0 {vdd}
 vbiasen bias_en 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
@@ -85,11 +86,11 @@ echo "settle_us = $&settle_us"
 * pbf follows the rest of the bias settling through the filter.
 
 set tw = 4e-6
-let tdrop = 40e-12 + $tw
+let tdrop = 1.02e-9 + $tw
 let tdrop2 = tdrop + 20e-12
 let tend = tdrop + 12e-6
 set tdrop_s = "$&tdrop"
-alter @vfast[pwl] = [ 0 0 20p 0 40p $vdd_v $&tdrop $vdd_v $&tdrop2 0 1 0 ]
+alter @vfast[pwl] = [ 0 0 20p 0 1.02n $vdd_v $&tdrop $vdd_v $&tdrop2 0 1 0 ]
 tran 0.1n $&tend 0 0.1n
 let pfinal = $pfinal_v
 let tdrop = $tdrop_s

@@ -10,3 +10,8 @@ same time the stop moved to pbias. The deck now holds the ring's enable low,
 which changes nothing on pbf, raises the three enables 20 ps into the run
 from the reset state's operating point, and uses a 0.1 ns maximum step, as
 the model bench's bias start does.
+
+At ss, -40 °C and 0.665 V the 20 ps edge stopped the same way on the bias
+cell's enable inverter 9 ps after the edge began, with the 0.1 ns step. The
+enables now rise over 1 ns, which the start passes at that crossing, and
+which is short beside the microseconds that the deck measures.
