@@ -29,7 +29,7 @@ ring_tail sources the vtop current through a pmos mirror whose input is the
 diode at iprop. The band code selects the mirror's output legs, and every
 other input adds current to the diode:
 
-1. a base sink of 151 µA and one leg of 4 µA that are always on,
+1. a base sink of 149 µA and one leg of 4 µA that are always on,
 2. 31 thermometer legs of 4 µA, summed through their own mirror,
 3. a degenerated nmos on vctrl, 28 kΩ in its source, which sinks more as
    vctrl rises,
@@ -39,8 +39,7 @@ other input adds current to the diode:
 Because the band scales the mirror ratio, a thermometer leg, the fine gain and
 the proportional kick are each a fixed share of the ring current, and so move
 the frequency by nearly the same fraction in every band. The mirror gain from
-iprop to vtop runs from 0.72 (band 0) to 5.2 (band 15). The sink currents are
-copied from pbias through a local 20 µA reference.
+iprop to vtop runs from 0.72 (band 0) to 5.2 (band 15).
 
 The band mirror has a base of 2.9 units. band[0] and band[1] switch one and
 two units. The upper two bits are decoded into three unary segments of five
@@ -49,10 +48,67 @@ major carry and stretches the top of the range. The segment switches are
 pmos devices whose gate drivers have weak l=60n pull-ups and strong
 pull-downs, so a new segment turns on before an old one turns off.
 
-While ramp is high the thermometer sum passes through a 12 MΩ and 100 fF
-filter, so a leg moves the ring current over 3.1 µs from 10% to 90% at tt
-(ramp bench, tail alone). While ramp is low an eight-fin transmission gate
-bypasses the filter and a step settles within 1 ns at tt and 1.7 ns at ss.
+1.1 Tail reference and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sinks are copied from a local reference of 160 µA at tt, more than a
+third of the ring current (436 µA at 3.2 GHz), so the current gain from the
+reference to vtop is about 2.7. Its diode, the sinks and the legs run at
+1 µA a fin with l=160n, which keeps the temperature slope for which the bias
+cell's correction was set (design failure note "Sink density changed the
+fixed-code drift"). The reference device's gate (pbf) is filtered from
+pbias by 10 MΩ and 2 pF (20 µs at tt, 12.8 µs at ff), so the noise of the
+bias cell reaches vtop only below about 8 kHz.
+
+The filter is bypassed while fast is high. The controller raises fast with
+bias_en after reset and drops it after a counted start wait, so the filter
+never has to settle from reset through its own time constant. The reference
+and its diode are switched by ref_en, which follows bias_en, and they stay on
+in standby and under loss of reference, so pbf holds its charge and a
+restart never waits for the filter. en switches only the ring's current: a
+transmission gate passes the diode's gate to the sinks while en is high and
+a pull-down holds the sinks off while it is low, and the same en drives
+hold and discharges vtop. The gate carries no current, so it adds no drop.
+
+While ramp is high the thermometer sum passes through 1 MΩ and 1.5 pF, so a
+leg reaches its new current over 3.78 µs from 10% to 90% at tt (Tracking
+window and leg ramp, Section 4). The resistor is small so that its noise on
+the capacitor is small, and the capacitor is sized so that the 10 to 90%
+time at ff stays above the 1.92 µs for which the ramp row was met. The sink
+that takes the sum out of iprop (Nnsink) matches its diode (Nnsdia), so a
+ramped leg equals a switched one. While ramp is low a 96-fin bypass shorts
+the resistor and twelve more copies of the sum mirror and its diode drive the
+capacitor, so a step settles in about 1 ns (Section 5).
+
+The devices of the reference, the filters and the enable paths are listed
+below with their reasons. The same reasons are written beside each device in
+the schematic.
+
+==============  ==============  =================================================
+Device          l, fins         Reason
+==============  ==============  =================================================
+Npref           40n, 32         reference, 160 µA from pbf, at least a third of
+                                the ring current
+Npen, Nnen      20n, 64         switch the reference with ref_en, about 20 mV at
+                                160 µA
+Nnoff           20n, 8          holds the diode off while ref_en is low
+Nndia           160n, 160       diode of every sink, 1 µA a fin
+Nnsg, Npsg      20n, 16         pass the diode's gate to the sinks while en is
+                                high, with no current through them
+Nnsoff          20n, 8          turns every sink off while en is low
+Nnbase          160n, 149       standing current that sets the tail's level
+Nnleg, Nnlegz   160n, 4         one leg of 4 µA each, Nnlegz always on
+Nnsdia          160n, 24        diode of the leg sum
+Nnsink          160n, 24        sinks the leg sum from iprop, matched to Nnsdia
+Rpf, Cpf        10 MΩ, 2 pF     reference filter, 20 µs, Cpf to vdd so that pbf
+                                follows supply steps as pbias does
+Nnfb, Npfb      20n, 4          bypass of Rpf while fast is high
+Rramp, Cramp    1 MΩ, 1.5 pF    leg ramp, 1.5 µs
+Nnbyp, Npbyp    20n, 96         bypass of Rramp while ramp is low
+Nptbst          40n, 384        booster, twelve times the sum mirror, gate
+                                switched while ramp is low
+Nnbst           160n, 288       booster, twelve times the sum diode
+==============  ==============  =================================================
 
 2. Ports
 --------
@@ -64,10 +120,10 @@ most significant down.
 Cell               Ports, in order
 =================  ===========================================================
 ring_stage         inp inn outp outn vtop vss hold holdb
-ring_tail          vdd vss vtop band[3:0] therm[30:0] ramp vctrl iprop pbias
-                   en hold holdb
-vco                vdd vss en oen band[3:0] therm[30:0] ramp vctrl iprop pbias
-                   rst clki clkq clkdiv2
+ring_tail          vdd vss vtop band[3:0] therm[30:0] ramp fast ref_en vctrl
+                   iprop pbias en hold holdb
+vco                vdd vss en oen band[3:0] therm[30:0] ramp fast ref_en vctrl
+                   iprop pbias rst clki clkq clkdiv2
 =================  ===========================================================
 
 The vco ports are described in the following table.
@@ -80,6 +136,8 @@ oen        in     converter output enable, to all four converters
 band       in     band code, binary, 0 is the lowest band
 therm      in     thermometer, legs on from bit 0
 ramp       in     high makes each leg ramp over about 3 µs, low switches it at once
+fast       in     high bypasses the tail's reference filter, during the start wait
+ref_en     in     tail reference enable, high with the bias, also in standby
 vctrl      in     loop capacitor voltage, higher is faster
 iprop      inout  proportional input, current drawn out raises the frequency
 pbias      in     bias line of bias_cgm
@@ -156,29 +214,78 @@ the highest 4.38 GHz at ss, which leaves the same margin beyond 2.0 and
 ----------
 
 The figures below come from the ring bench (bench/ring.sp) on the schematic
-netlists, run with each corner's models, temperature, supply and passives,
-with bias_cgm, four d2c converters and four div2_tspc inputs as the loads. The gains are taken at the band nearest 3.2 GHz with the thermometer
-at 16 and vctrl at vmid (0.475 vdd). The kick is the step for 50 µA drawn out
-of iprop, and the ring current is the current into vtop.
+netlists, run with signoff sim at tt, ss and ff in the working tree of
+commit bada1e3, with each corner's models, temperature, supply and
+passives, and with bias_cgm, four d2c converters and four div2_tspc inputs
+as the loads. ref_en is tied to the bias enable and fast is low. The gains
+are taken at the band nearest 3.2 GHz with the thermometer at 16 and vctrl
+at vmid (0.475 vdd). The kick is the step for 50 µA drawn out of iprop, and
+the ring current is the current into vtop.
 
 ==========================  =========  =========  =========  ====================
 Figure                      tt         ss         ff         Specification
 ==========================  =========  =========  =========  ====================
-fmin_ghz                    1.385      1.256      1.462      at most 2.0
-fmax_ghz                    5.550      4.384      6.373      at least 4.0
-overlap_pct                 47.2       42.1       51.5       at least 10
+fmin_ghz                    1.379      1.265      1.448      at most 2.0
+fmax_ghz                    5.525      4.354      6.354      at least 4.0
+overlap_pct                 46.4       38.4       50.4       at least 10
 preset band                 4          7          4
-f at preset (GHz)           3.114      3.131      3.412
-kvv_mhz_per_v               187        141        251
-therm_step_mhz              25.1       18.5       30.4
-band_step_mhz               210        259        238
-kick_mhz                    328        289        351
-ring_current_ua             412        454        475
-vtop at preset (V)          0.377      0.392      0.377
+f at preset (GHz)           3.116      3.135      3.415
+kvv_mhz_per_v               186.6      141.0      250.9
+therm_step_mhz              24.01      16.30      30.88
+band_step_mhz               209        258        239
+kick_mhz                    327        287        350
+ring_current_ua             412        455        476
+vtop at preset (V)          0.377      0.393      0.377
 ==========================  =========  =========  =========  ====================
 
-The bench takes 5.5 to 6 minutes of CPU at one corner in one ngspice process
-on a shared machine.
+The leg step at ss is 12% smaller than with the earlier tail (18.5 MHz),
+since the legs now run at l=160n, and at tt and ff it is within 4% of its
+earlier value. The local reference carries 160 µA at tt (tail filter deck,
+Section 5.1), 39% of the ring current at the preset.
+
+5.1 Tail block decks
+~~~~~~~~~~~~~~~~~~~~
+
+Two decks of ring_tail with bias_cgm run outside CI with make tail-blocks,
+at tt and at the slow and cold crossing with passives high (ss models,
+-40 °C, 0.665 V, rfac = cfac = 1.2). Each starts from the operating point of
+its own netlist at its corner.
+
+The filter deck (bench/blocks/tail_filter_tb.sp) solves the reset state
+(bias off and pbias held at vdd, reference and ring off) and raises bias_en,
+ref_en and fast together. A first run keeps fast high for 40 µs and gives
+the time after which pbf stays within 0.1 mV of the final pbias. A second
+run drops fast at a start wait of 4 µs and gives what is left on pbf. The
+leg deck (bench/blocks/tail_leg_tb.sp) holds vtop at 0.55 vdd with ramp
+low and switches leg 17 on, and gives the time to 98% of the step.
+
+The figures of both decks are listed below. The tt column was run with
+the decks of commit bada1e3 (enables over 20 ps), the crossing with those of
+commit d538946 (over 1 ns), both on the schematic netlists.
+
+==========================================  ===========  ===============
+Figure                                      tt           ss, -40 °C,
+                                                         0.665 V, 1.2
+==========================================  ===========  ===============
+pbias (V)                                   0.2879       0.2549
+Reference current (µA)                      159.6        109.6
+pbf within 0.1 mV of final pbias (µs)       1.12         1.70
+pbf step when fast drops at 4 µs (µV)       -2.5         -2.5
+pbf from final pbias, at the drop (µV)      -2.2         -2.7
+Same, 2 µs after the drop (µV)              18           6
+Same, 10 µs after the drop (µV)             83           36
+Leg step at vtop, ramp low (µA)             5.79         4.05
+Leg step to 98%, ramp low (ns)              1.18         1.97
+==========================================  ===========  ===============
+
+With fast high, pbf follows pbias through the bypass and is settled within 1.7
+µs of the enables at the slow and cold crossing. The controller's start wait
+is therefore 4 µs, more than twice that, and with it the drop of fast leaves
+pbf within 3 µV of pbias. After the drop pbf creeps away from pbias through
+the 10 MΩ filter, towards the offset that the reference device's gate leakage
+sets across Rpf (about 0.2 mV at tt, reached with the filter's 20 µs), which
+moves the reference by a few tenths of a per cent over the search and the
+calibration. The operating point of every bench includes that offset.
 
 The band ranges at tt are drawn in doc/plots/tuning_curves.png, from the
 ring bench at tt of the CI run of commit 3dedc5d. The restart deck
@@ -205,7 +312,8 @@ first quadrature budget assumed, so that budget is to be redone at the
 measured rate.
 
 The ring benches start from an operating point that converges at -40 °C only
-with rshunt=1e9 and the divider in reset. The shunt pulls the ramp node of
-ring_tail by up to four legs while ramp is high, so none of the ring decks
-runs with ramp high, and the ramp figures above come from a deck of the tail
-alone.
+with a shunt on every node and the divider in reset. The decks use 10 GΩ,
+which holds pbf about 0.4 mV below pbias (about 0.3% in frequency at tt),
+where 1 GΩ held it 4 mV low (design failure note "Simulator shunt loaded the
+reference filter"). The ring decks run with ramp low, and the ramp figures
+come from a deck of the tail alone.

@@ -23,7 +23,7 @@ code hunt between two legs, so the window must hold at least 1.5 legs at
 every corner with the comparators' offsets taken off.
 
 Once the loop has locked, ramp is high and each leg's current passes through
-the 12 MΩ and 100 fF filter in ring_tail (about 1.2 µs at tt), so the ring's
+the 1 MΩ and 1.5 pF filter in ring_tail (1.5 µs at tt), so the ring's
 frequency moves exponentially towards the new leg. The integral path
 follows the ramp with a phase error of about R·N/K_I for a ramp rate R, so
 the filter bounds the output phase step of a leg. The limit is 0.06 UI, one
@@ -120,12 +120,18 @@ shorter parts at its corner and the preset codes:
    ramp high throughout, the proportional pump (cp_prop) on its iprop and
    the integral pump (cp_int) into a source at vmid. The pumps are switched
    on in turn, then one leg is switched on and the run goes on for six
-   filter time constants (7.2 µs at tt), after which ramp falls so that the
+   filter time constants (9 µs at tt), after which ramp falls so that the
    leg's final current is reached at once,
 3. the linear loop of the closed-loop datasheet (Closed loop, Section 1),
    with the detector and pumps taken as their averages over a reference
    cycle, driven by the ring frequency that the tail's current gives
    through the ramp.
+
+Part 2 is run a second time with the next leg switched on 6000 ns after the
+first, the controller's default hold-off once locked, so that the second
+ramp starts while the first one is still a few per cent short at ss. The
+same loop gives the phase error of the two legs in a row, each leg's
+current turned into frequency with the first leg's scale.
 
 The tail's current through the ramp is turned into frequency with the leg
 step of part 1, scaled by the share of the leg's current reached at each
@@ -145,6 +151,7 @@ Figure                     Definition
 =========================  ====================================================
 ramp_phase_ui              largest output phase error while the leg ramps, in
                            output periods
+ramp_two_steps_ui          the same for two legs 6000 ns apart
 unramped_phase_ui          the same for the leg switched at once
 ramp_rise_us               10% to 90% time of the leg's current, ramp high
 leg_step_mhz               frequency step of the leg above the preset
@@ -187,29 +194,43 @@ from it. The row's 1.5 legs is met with a margin of more than one leg at
 every corner.
 
 The ramp bench was run with signoff sim ramp at each corner in the working
-tree after commit 5ed7fcd, with the 12 MΩ ramp resistor, on the schematic
-netlists. The table gives its figures.
+tree of commit d538946, with the tail of the Ring oscillator datasheet
+(Section 1.1), its 1 MΩ and 1.5 pF ramp filter and the start codes of that
+commit, on the schematic netlists. The table gives its figures.
 
 =========================  ===========  ===========  ===========
 Figure                     tt           ss           ff
 =========================  ===========  ===========  ===========
-ramp_phase_ui              0.0383       0.0284       0.0547
-unramped_phase_ui          0.422        0.336        0.551
-ramp_rise_us               3.11         4.54         1.92
-leg_step_mhz               23.81        16.64        35.17
-kick_mhz                   337          305          356
-integral_pump_ua           40.98        42.74        35.76
-natural_mhz                3.22         2.61         4.14
-damping                    1.04         1.16         0.85
-cpu_s                      240          295          221
+Preset band, legs, pump    4, 18, 2     7, 18, 4     4, 7, 1
+ramp_phase_ui              0.0308       0.0216       0.0465
+ramp_two_steps_ui          0.0309       0.0223       0.0465
+unramped_phase_ui          0.400        0.225        0.542
+ramp_rise_us               3.78         2.91         2.14
+leg_step_mhz               22.61        14.20        35.77
+fine_gain_mhz_per_v        198.0        149.5        308.1
+kick_mhz                   339          417          373
+integral_pump_ua           40.98        48.79        35.76
+natural_mhz                3.21         2.78         4.18
+damping                    1.05         1.49         0.89
+cpu_s                      285          346          231
 =========================  ===========  ===========  ===========
 
-At tt the largest phase error, 0.038 UI, comes 257 ns into the ramp, when
-the loop has taken up the ramp's first and steepest part. A leg switched at
-once would move the output phase by 0.42 UI, about eleven times as much.
-The worst corner is ff, with 0.055 UI at 165 ns, where the filter's time
-constant scales with rfac · cfac (0.64) and the leg step is 35 MHz against
-24 MHz at tt.
+The tt run was made at commit bada1e3, whose bench, tail and tt codes are
+those of d538946. At tt the largest phase error, 0.031 UI, comes 273 ns
+into the ramp, and a leg switched at once would move the output phase by
+0.40 UI. The worst corner is ff, with 0.047 UI at 174 ns, against 0.055 UI
+with the 12 MΩ filter of Section 4.1, since the 10 to 90% time there is now
+2.14 µs. A second leg one default hold-off (6000 ns) after the first adds
+almost nothing, because the first has nearly settled by then. At ff the
+two errors are equal, and at ss the second leg's error of 0.022 UI comes
+442 ns after it starts.
+
+At ss the 10 to 90% time of 2.91 µs is shorter than the filter alone gives
+(about 4.8 µs), because leakage into the ramp node at 125 °C leaves the
+ramped current 0.8 µA above its value with ramp low, against which the
+bench scales the leg (design failure note "Ramp node offset at ss and
+125 °C"). At ss the pump code is 4, from the new start codes, which
+raises the kick to 417 MHz and the damping to 1.49.
 
 4.1 Ramp resistor
 ~~~~~~~~~~~~~~~~~
@@ -256,6 +277,25 @@ falls as 1/(R·C²), so the larger resistor lowers it over nearly all of the
 jitter band. The model bench at tt (signoff sim model, same working tree,
 schematic netlists) gave 6.709 ps of jitter with 10 MΩ and 6.577 ps with
 12 MΩ, the tail's share falling from 4.419 to 4.242 ps.
+
+4.2 Ramp filter of the low-noise tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 12 MΩ resistor of Section 4.1 was the largest noise source of the tail
+near the loop's natural frequency (Random jitter, Section 4). The tail of
+the Ring oscillator datasheet (Section 1.1) uses 1 MΩ and 1.5 pF. With
+1 pF its time constant at ff (0.64 µs) would have matched the 10 MΩ filter
+that gave 0.064 UI there, so the capacitor was sized for a 10 to 90% time at
+ff above the 1.92 µs of the 12 MΩ filter. The sink that takes the leg sum
+out of iprop now matches its diode, since one fin more made a ramped leg 4%
+larger than a switched one. The booster that drives the capacitor while ramp
+is low grew from eight to twelve copies of the sum mirror and diode, so a
+leg step with ramp low still settles in about 1 ns (Ring oscillator,
+Section 5.1).
+
+The default hold-off once locked is 6000 ns, longer than the 10 to 90% time
+at ss. The bench's two-leg case starts the second leg one hold-off after the
+first, and its error is given in the table above as ramp_two_steps_ui.
 
 5. Limitations
 --------------
