@@ -6,9 +6,10 @@ ring bench: tuning range, band overlap and loop gains of vco
 .param cwire=0.15f
 
 * Standby leaves ring and stack nodes held by leakage alone, which at -40 C is
-* too little for the operating point to converge. 1 Gohm to ground, with the
-* divider held in reset until the ring runs, is enough.
-.options rshunt=1e9
+* too little for the operating point to converge. 10 Gohm to ground, with the
+* divider held in reset until the ring runs, is enough. 1 Gohm pulled the
+* tail's 10 Mohm reference filter 4 mV low and the ring 3% fast.
+.options rshunt=1e10
 .include spice/vco.sp
 
 * ------------------------------------------------------------------------------
@@ -53,7 +54,7 @@ xvco vdd 0 en oen b3 b2 b1 b0
 + thigh thigh thigh thigh thigh thigh thigh thigh thigh thigh thigh thigh thigh thigh
 + t16
 + tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow
-+ ramp vctrl iprop pbias rst clki clkq clkdiv2 vco
++ ramp 0 benable vctrl iprop pbias rst clki clkq clkdiv2 vco
 
 * ------------------------------------------------------------------------------
 * Next-stage loads on the outputs

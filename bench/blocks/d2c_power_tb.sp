@@ -11,7 +11,7 @@
 .include ../../build/cells/div2_tspc.spice
 .include ../../spice/vco.sp
 
-.option method=trap rshunt=1e9
+.option method=trap rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * Supplies and codes
@@ -38,7 +38,7 @@ xvco vdd 0 en oen low high low low
 + low low low low low low low low low low low
 + high high high high high high high high high high
 + high high high high high high high high high high
-+ ramp vctrl iprop pbias rst clki clkq clkdiv2 vco
++ ramp 0 vbench vctrl iprop pbias rst clki clkq clkdiv2 vco
 
 * ------------------------------------------------------------------------------
 * Gate and clock loads

@@ -13,8 +13,8 @@ quadrature bench: oscillator, converters and their loads at 3.2 GHz
 @PARAMS@
 
 * Standby leaves ring and stack nodes held by leakage alone, as in the ring
-* bench, so 1 Gohm to ground lets the operating point converge.
-.options rshunt=1e9
+* bench, so 10 Gohm to ground lets the operating point converge.
+.options rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * Supplies, enables and codes
@@ -44,7 +44,7 @@ iprop   iprop 0 0
 xbias vdd 0 vdd nbias pbias bias_cgm
 
 xvco vdd 0 en oen @CODES@
-+ ramp vctrl iprop pbias rst clki clkq clkdiv2 vco
++ ramp 0 vdd vctrl iprop pbias rst clki clkq clkdiv2 vco
 
 * ------------------------------------------------------------------------------
 * Loads

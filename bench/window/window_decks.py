@@ -254,7 +254,7 @@ def ring_deck(corner, band, legs):
     b3, b2, b1, b0 = bands.split()
     body = f"""
 * Oscillator at its preset codes, vctrl and one leg stepped
-.options rshunt=1e9
+.options rshunt=1e10
 vdd     vdd     0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm
@@ -272,7 +272,7 @@ vtoff   toff    0 0
 vtstep  tstep   0 pwl({step})
 vctl    vctrl   0 pwl({vctrl})
 cip     iprop   0 {{cwire*cfac}}
-xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes(legs)} ramp vctrl iprop pbias rst
+xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes(legs)} ramp 0 benable vctrl iprop pbias rst
 +       clki clkq clkdiv2 vco
 ccli    clki    0 {{1f*cfac}}
 cclq    clkq    0 {{1f*cfac}}
