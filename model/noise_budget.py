@@ -35,7 +35,7 @@ KICK_SPACING = {"p1": 2.0, "vtop": 3.5}
 KICK_SETTLE = {"p1": 1.0, "vtop": 2.0}
 KICK_FOLD = {"p1": 1.0, "vtop": 0.125}
 KICK_ORDER = ["p1", "p1", "vtop"] * 6 + ["p1", "p1"]
-KICK_WIDTH = 4e-12
+KICK_WIDTH = decks.KICK_WIDTH
 KICK_START = 3.2e-9
 BIAS_POINTS = 16
 
@@ -88,6 +88,7 @@ def arguments(argv):
     parser.add_argument("--pump", type=int, default=2, help="pump code")
     parser.add_argument("--low", type=float, default=100e3)
     parser.add_argument("--high", type=float, default=200e6)
+    parser.add_argument("--power", type=float, help="loop power (mW), for the jitter figure of merit")
     parser.add_argument("--plot", help="PNG of L(f) by source")
     args = parser.parse_args(argv)
     if args.ki is None:
@@ -228,26 +229,28 @@ def ring_run(args, folder, vco_body, period_estimate):
     return spice.read_raw(Path(folder) / "ring.raw"), kicks
 
 
-def sensitivities(vectors, kicks):
+def sensitivities(vectors, kicks, start=KICK_START, charge=KICK_CHARGE, settle=KICK_SETTLE,
+                  lead=1.2e-9):
+    """Shift per unit charge of every kick, from the differential p1 and n1 crossings."""
     time = vectors["time"]
     difference = wave(vectors, "p1") - wave(vectors, "n1")
     rising = isf.crossings(time, difference, True)
     falling = isf.crossings(time, difference, False)
-    begin = KICK_START - 1.2e-9
+    begin = start - lead
     edges = sorted([(t, True) for t in rising if t > begin] +
                    [(t, False) for t in falling if t > begin])
     period = float(np.median(np.diff(rising[rising > begin])))
-    settle = [KICK_SETTLE[node] * period for node, _ in kicks]
-    shifts, period, residual = isf.fit_shifts(edges, [t for _, t in kicks], settle,
+    waits = [settle[node] * period for node, _ in kicks]
+    shifts, period, residual = isf.fit_shifts(edges, [t for _, t in kicks], waits,
                                               KICK_WIDTH, 3 * period)
     centres = [t + KICK_WIDTH / 2 for _, t in kicks]
     kick_phase = isf.phases(centres, rising, period)
     samples = {}
     for (node, _), phase, shift in zip(kicks, kick_phase, shifts):
-        samples.setdefault(node, []).append((phase, shift / KICK_CHARGE[node]))
+        samples.setdefault(node, []).append((phase, shift / charge[node]))
     for node, points in samples.items():
         samples[node] = np.array(points)
-    clean = rising[(rising > begin) & (rising < KICK_START - period)]
+    clean = rising[(rising > begin) & (rising < start - period)]
     if clean.size == 0:
         raise SimulationError("no clean cycle before the first kick")
     return samples, period, residual, float(clean[-1])
@@ -288,65 +291,118 @@ STAGES = [("n4", "p4", "p1", "n1"), ("p1", "n1", "p2", "n2"),
           ("p2", "n2", "p3", "n3"), ("p3", "n3", "p4", "n4")]
 
 
-def ring_noise(args, folder, vectors, reference, period, sensitivity_at, f):
-    subckts = spice.read_subckts(Path(args.netlist).read_text())
-    ports, body = subckts["ring_stage"]
-    held, lines, output = {}, [], []
-    phase = np.arange(BIAS_POINTS) / BIAS_POINTS
-    for point in range(BIAS_POINTS):
-        time = reference + phase[point] * period
-        tag = f"b{point}_"
-        for node in decks.RING_NODES + ["vtop", "hold", "holdb"]:
-            held[tag + node] = at(vectors, f"v({node})", time)
-        held[tag + "vss"] = 0.0
-        for stage, nodes in enumerate(STAGES, start=1):
-            net = " ".join(tag + n for n in nodes)
-            lines.append(f"xs{point}_{stage} {net} {tag}vtop {tag}vss {tag}hold {tag}holdb ring_stage")
-        output += [(tag + "vtop", 1.0), (tag + "vss", 1.0)]
-    text = decks.held_noise(args.header, args.netlist, "ring stages held at bias points",
-                            lines, held, output, "ringnoise", NOISE_SWEEP)
-    spice.run(folder, "ringnoise.sp", text, expect=["ringnoise_noise.raw"])
-    noise = device_noise(spice.read_raw(Path(folder) / "ringnoise_noise.raw"))
+def terminals(line):
+    """Nets between which a device's noise current flows: drain and source, or both ends."""
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind == "n":
+        return words[1], words[3]
+    if kind == "r":
+        return words[1], words[2]
+    return None
 
-    sensitivity = sensitivity_at(phase)
+
+def held_rate(header, netlist, folder, name, cell, placements, voltages, sensitivity,
+              outputs, f):
+    """Timing-rate PSD (1/Hz) of copies of a cell, each held at the bias points.
+
+    placements gives the nets of every copy in port order, voltages the
+    voltage of every net at each bias point, and sensitivity the timing
+    sensitivity (s/C) of a net at each point (zero where absent). The
+    holding currents of the nets in outputs carry the noise out, so every
+    device must have exactly one terminal on them. Returns the whole rate and
+    its white part.
+    """
+    subckts = spice.read_subckts(Path(netlist).read_text())
+    if cell not in subckts:
+        raise SimulationError(f"cell {cell} is not in the netlist")
+    ports, body = subckts[cell]
+    count = len(voltages)
+    held, lines, output = {}, [], []
+    for point, level in enumerate(voltages):
+        tag = f"b{point}_"
+        for net, volts in level.items():
+            held[tag + net] = volts
+        for copy, nets in enumerate(placements, start=1):
+            lines.append(f"xs{point}_{copy} " + " ".join(tag + net for net in nets) + f" {cell}")
+        output += [(tag + net, 1.0) for net in outputs]
+    text = decks.held_noise(header, netlist, f"{cell} held at bias points",
+                            lines, held, output, name, NOISE_SWEEP)
+    spice.run(folder, f"{name}.sp", text, expect=[f"{name}_noise.raw"])
+    noise = device_noise(spice.read_raw(Path(folder) / f"{name}_noise.raw"))
+
+    zero = np.zeros(count)
     devices = {}
-    for point in range(BIAS_POINTS):
-        for stage, nodes in enumerate(STAGES, start=1):
-            mapping = dict(zip(ports, list(nodes) + ["vtop", "vss", "hold", "holdb"]))
+    for point in range(count):
+        for copy, nets in enumerate(placements, start=1):
+            mapping = dict(zip(ports, nets))
             for line in body:
-                words = line.split()
-                if words[0][0].lower() != "n":
+                ends = terminals(line)
+                if ends is None:
                     continue
-                key = f"n.xs{point}_{stage}.{words[0].lower()}"
+                device = line.split()[0].lower()
+                key = f"{device[0]}.xs{point}_{copy}.{device}"
                 if key not in noise:
                     raise SimulationError(f"no noise for {key}")
-                drain, source = mapping[words[1]], mapping[words[3]]
-                gain = (sensitivity.get(source, np.zeros(BIAS_POINTS))[point]
-                        - sensitivity.get(drain, np.zeros(BIAS_POINTS))[point])
-                entry = devices.setdefault((stage, words[0]), ([], [], []))
+                start, end = mapping[ends[0]], mapping[ends[1]]
+                if (start in outputs) == (end in outputs):
+                    raise SimulationError(f"{cell} {device} has no single terminal on "
+                                          f"{', '.join(outputs)}, so its noise is not seen")
+                gain = sensitivity.get(end, zero)[point] - sensitivity.get(start, zero)[point]
+                entry = devices.setdefault((copy, device), ([], [], []))
                 entry[0].append(gain)
                 entry[1].append(noise[key][0])
                 entry[2].append(noise[key][1])
     rate = np.zeros_like(f)
-    for gain, flicker, white in devices.values():
-        rate += loop.cyclostationary(gain, flicker, white, f)
-    return rate
+    white = 0.0
+    for gain, flicker, density in devices.values():
+        rate += loop.cyclostationary(gain, flicker, density, f)
+        white += float(loop.cyclostationary(gain, np.zeros(count), density, [1.0])[0])
+    return rate, white
+
+
+STAGES = [("n4", "p4", "p1", "n1"), ("p1", "n1", "p2", "n2"),
+          ("p2", "n2", "p3", "n3"), ("p3", "n3", "p4", "n4")]
+
+
+def ring_noise(args, folder, vectors, reference, period, sensitivity_at, f):
+    phase = np.arange(BIAS_POINTS) / BIAS_POINTS
+    voltages = []
+    for point in range(BIAS_POINTS):
+        time = reference + phase[point] * period
+        level = {node: at(vectors, f"v({node})", time)
+                 for node in decks.RING_NODES + ["vtop", "hold", "holdb"]}
+        level["vss"] = 0.0
+        voltages.append(level)
+    placements = [list(nodes) + ["vtop", "vss", "hold", "holdb"] for nodes in STAGES]
+    return held_rate(args.header, args.netlist, folder, "ringnoise", "ring_stage", placements,
+                     voltages, sensitivity_at(phase), ["vtop", "vss"], f)
 
 
 # ------------------------------------------------------------------------------
 # Tail, bias and pumps
 # ------------------------------------------------------------------------------
 
+TAIL_PORTS = (["vdd", "vss", "vtop"] + [f"band[{bit}]" for bit in range(3, -1, -1)]
+              + [f"therm[{leg}]" for leg in range(30, -1, -1)]
+              + ["ramp", "fast", "ref_en", "vctrl", "iprop", "pbias", "en", "hold", "holdb"])
+
+
 def tail_noise(args, folder, vdd, vtop, f):
+    ports = spice.read_subckts(Path(args.netlist).read_text())["ring_tail"][0]
+    # The ring_tail of the netlist may still be the one without fast and
+    # ref_en, so its ports are checked against both forms and wired by name.
+    earlier = [port for port in TAIL_PORTS if port not in ("fast", "ref_en")]
+    if ports not in (TAIL_PORTS, earlier):
+        raise SimulationError("ring_tail ports are not those of the tail interface")
     lines = decks.codes(args.band, args.therm) + [
         "xbias vdd vss benable nbias pbias bias_cgm",
         "cnb nbias vss {cwire*cfac}",
-        "xtail vdd vss vtop band[3] band[2] band[1] band[0] "
-        + " ".join(f"therm[{leg}]" for leg in range(30, -1, -1))
-        + " ramp vctrl iprop pbias en hold holdb ring_tail",
+        "xtail " + " ".join(ports) + " ring_tail",
     ]
+    # Locked state: bypass of the reference filter open, reference enabled
     held = {"vdd": vdd, "vss": 0.0, "benable": vdd, "en": vdd, "ramp": vdd,
-            "vctrl": 0.475 * vdd, "vtop": vtop}
+            "fast": 0.0, "ref_en": vdd, "vctrl": 0.475 * vdd, "vtop": vtop}
     text = decks.held_noise(args.header, args.netlist, "tail and bias at vtop",
                             lines, held, [("vtop", 1.0)], "tailnoise", SPECTRUM_SWEEP)
     spice.run(folder, "tailnoise.sp", text, expect=["tailnoise_noise.raw", "tailnoise_op.raw"])
@@ -572,7 +628,9 @@ def budget(args):
         return ring_sensitivity(samples, lags, phase)
 
     # Device noise
-    rate = {"ring": ring_noise(args, folder, ring_vectors, reference, period, sensitivity_at, f)}
+    ring_rate, ring_white = ring_noise(args, folder, ring_vectors, reference, period,
+                                       sensitivity_at, f)
+    rate = {"ring": ring_rate}
     groups, iprop, ring_current = tail_noise(args, folder, vdd, vtop, f)
     vtop_sensitivity = sensitivity_at(np.arange(64) / 64)["vtop"]
     for name in ("tail", "bias"):
@@ -605,7 +663,11 @@ def budget(args):
     contributions = {name: loop.jitter(f, ssb[name], args.fout, args.low, args.high)
                      for name in list(SOURCES) + ["total"]}
 
+    ring_power = ring_current * vtop
     details = {
+        "K_P (MHz)": args.kp / 1e6,
+        "K_I (Hz/s)": args.ki,
+        "C_I (pF)": args.ci * 1e12 if args.ci else "not given",
         "ring frequency (GHz)": f_ring / 1e9,
         "band, thermometer": f"{args.band}, {args.therm}",
         "kick fit residual (fs)": residual * 1e15,
@@ -613,6 +675,12 @@ def budget(args):
         "mean vtop sensitivity (s/C)": float(np.mean(vtop_sensitivity)),
         "mean p1 sensitivity (s/C)": float(np.mean(samples["p1"][:, 1])),
         "ring current from the tail (uA)": ring_current * 1e6,
+        "ring power into vtop (mW)": ring_power * 1e3,
+        "ring white timing rate (1/Hz)": ring_white,
+        "ring L(1 MHz) on its 1/f^2 line (dBc/Hz)":
+            10 * math.log10(ring_line(ring_white, args.fout, 1e6)),
+        "ring figure of merit (dB)": ring_fom(ring_white, ring_power),
+        "ring figure of merit at the supply (dB)": ring_fom(ring_white, ring_current * vdd),
         "pump pulse widths (ps)": ", ".join(f"{w * 1e12:.1f}" for w in widths),
         "integral pump current (uA)": pumps["cp_int"][2] * 1e6,
         "proportional pump current (uA)": pumps["cp_prop"][2] * 1e6,
@@ -622,6 +690,20 @@ def budget(args):
         details[f"{source} edge {edge} white jitter (fs)"] = sigma * 1e15
     write_tables(folder, f, ssb, samples, details)
     return contributions, ssb, f, details
+
+
+def ring_line(white, fout, offset):
+    """L(offset) of a white timing rate, free running."""
+    return float(loop.phase_noise(loop.free_running_timing(white, [offset]), fout)[0])
+
+
+def ring_fom(white, power):
+    """Oscillator figure of merit, L(df) (df/f0)^2 P / 1 mW in dB, of a white timing rate."""
+    return 10 * math.log10(white / 2 * power / 1e-3)
+
+
+def jitter_fom(jitter, power_mw):
+    return 10 * math.log10(jitter ** 2 * power_mw)
 
 
 def write_tables(folder, f, ssb, samples, details):
@@ -680,6 +762,11 @@ def main(argv=None):
     for name in SOURCES:
         print(f"source {name}: {contributions[name] * 1e12:.3f} ps rms")
     print(f"jitter_ps = {contributions['total'] * 1e12:.4f}")
+    print(f"ring_fom_db = {details['ring figure of merit (dB)']:.2f}")
+    if args.power:
+        print(f"jitter_fom_db = {jitter_fom(contributions['total'], args.power):.2f}")
+    else:
+        print("detail jitter figure of merit: no loop power given (--power)")
     if args.plot:
         corner = args.corner or "given corner"
         title = (f"Phase noise by source, {corner}, {args.fout / 1e9:g} GHz, schematic netlists "

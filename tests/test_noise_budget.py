@@ -14,7 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES.parents[1] / "model"))
 
 import noise_budget  # noqa: E402
-from noise import isf, loop, spice  # noqa: E402
+from noise import decks, isf, loop, spice  # noqa: E402
 
 FOUT = 3.2e9
 LOW, HIGH = 100e3, 200e6
@@ -264,15 +264,15 @@ def test_raw_without_devices_fails():
         noise_budget.device_noise(spice.read_raw(CASES / "noise_no_devices.raw"))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_failed_simulation_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = "broken deck\nx1 a b nosuchcell\n.tran 1p 1n\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(tmp_path, "broken.sp", deck, expect=["never.raw"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_missing_output_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = "quiet deck\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(tmp_path, "quiet.sp", deck, expect=["never.raw"])
@@ -286,3 +286,81 @@ def test_missing_header_exits_nonzero(tmp_path):
                            "--netlist", str(netlist), "--kp", "328e6", "--ki", "3.8e15",
                            "--n", "8", "--fout", "3.2e9", "--corner", "tt"])
     assert stop.value.code != 0
+
+
+# ------------------------------------------------------------------------------
+# Known answer: ideal LC oscillator
+# ------------------------------------------------------------------------------
+# For v = A sin(2 pi phase), a charge q on the tank's capacitor C moves the
+# edges by -q cos(2 pi phase) / (w C A), and the loss resistor's white noise
+# 4kT/R gives a timing rate of 4kT/R / (2 (w C A)^2).
+
+TANK_L = 63.326e-9
+TANK_C = 100e-15
+TANK_R = 80e3
+KT = 1.380649e-23 * 300.15
+TANK_W = 1 / math.sqrt(TANK_L * TANK_C)
+TANK_START = 100e-9
+TANK_KICKS = 20
+
+
+@pytest.fixture(scope="module")
+def tank(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("tank")
+    header, netlist = str(CASES / "lc_header.spice"), str(CASES / "lc_tank.spice")
+    period = 2 * math.pi / TANK_W
+    charge, settle = {"p1": 0.3e-15}, {"p1": 1.0}
+    kicks = isf.schedule(["p1"] * TANK_KICKS, TANK_START, period, {"p1": 2.0}, {"p1": 1.0})
+    body = ["xtank p1 vss lc_tank",
+            "vground vss 0 0",
+            "vn1 n1 0 0",
+            "istart 0 p1 pulse(0 10u 100p 10p 10p 100p)"]
+    text = decks.kicked_transient("LC oscillator with charge kicks", header, netlist, body,
+                                  kicks[-1][1] + 3.2 * period,
+                                  [(node, time, charge[node]) for node, time in kicks],
+                                  ["p1", "n1"], "tank.raw", 1e-12)
+    spice.run(folder, "tank.sp", text, expect=["tank.raw"])
+    vectors = spice.read_raw(folder / "tank.raw")
+    samples, period, residual, reference = noise_budget.sensitivities(
+        vectors, kicks, start=TANK_START, charge=charge, settle=settle)
+
+    time, p1 = vectors["time"], vectors["v(p1)"]
+    window = time > TANK_START - 1e-9
+    amplitude = 0.5 * (p1[window].max() - p1[window].min())
+
+    phase = np.arange(noise_budget.BIAS_POINTS) / noise_budget.BIAS_POINTS
+    voltages = [{"p1": noise_budget.at(vectors, "v(p1)", reference + point * period),
+                 "vss": 0.0} for point in phase]
+    points = samples["p1"]
+    sensitivity = {"p1": isf.periodic_interp(phase, points[:, 0], points[:, 1])}
+    f = np.logspace(4, 9, 11)
+    rate, white = noise_budget.held_rate(header, netlist, folder, "tanknoise", "tank_loss",
+                                         [["p1", "vss"]], voltages, sensitivity, ["vss"], f)
+    return {"samples": points, "period": period, "residual": residual,
+            "amplitude": amplitude, "rate": rate, "white": white, "f": f}
+
+
+def test_tank_runs_at_its_resonance(tank):
+    assert 1 / tank["period"] == pytest.approx(TANK_W / (2 * math.pi), rel=2e-3)
+    # 4 I R / pi of a hard limiter
+    assert tank["amplitude"] == pytest.approx(4 * 2.95e-6 * TANK_R / math.pi, rel=0.03)
+
+
+def test_tank_sensitivity_matches_closed_form(tank):
+    peak = 1 / (TANK_W * TANK_C * tank["amplitude"])
+    phase, found = tank["samples"][:, 0], tank["samples"][:, 1]
+    expected = -peak * np.cos(2 * np.pi * phase)
+    assert np.max(np.abs(found - expected)) < 0.03 * peak
+    assert tank["residual"] < 20e-15
+
+
+def test_tank_noise_matches_closed_form(tank):
+    rate = 4 * KT / TANK_R / (2 * (TANK_W * TANK_C * tank["amplitude"]) ** 2)
+    assert tank["white"] == pytest.approx(rate, rel=0.03)
+    assert tank["rate"] == pytest.approx(np.full(tank["f"].size, rate), rel=0.03)
+    # L(f) = kT / (R C^2 A^2 (2 pi f)^2), Leeson's tank-only line
+    fout = TANK_W / (2 * math.pi)
+    ssb = loop.phase_noise(loop.free_running_timing(tank["rate"], tank["f"]), fout)
+    line = KT / (TANK_R * (TANK_C * tank["amplitude"] * 2 * math.pi * tank["f"]) ** 2)
+    assert ssb == pytest.approx(line, rel=0.03)

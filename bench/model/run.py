@@ -266,8 +266,8 @@ def loop_figures(fitted, runs):
 
 
 def noise_budget(corner, fitted, runs):
-    """jitter_ps line of the noise budget at the 400 MHz codes, or None where
-    the budget is not in the tree."""
+    """jitter_ps and ring_fom_db of the noise budget at the 400 MHz codes, or
+    None where the budget is not in the tree."""
     script = os.path.join(ROOT, "model", "noise_budget.py")
     if not os.path.exists(script):
         return None
@@ -277,7 +277,8 @@ def noise_budget(corner, fitted, runs):
     os.makedirs(folder, exist_ok=True)
     command = [sys.executable, script, "--dir", folder, "--header", corner.header,
                "--netlist", corner.netlist, "--kp", f"{gains['kick']:.6e}",
-               "--ki", f"{gains['ki']:.6e}", "--n", str(fit.DIVIDE),
+               "--kvv", f"{gains['kvv']:.6e}", "--ii", f"{gains['integral']:.6e}",
+               "--ci", f"{fit.LOOP_CAPACITOR * fitted['cfac']:.6e}", "--n", str(fit.DIVIDE),
                "--fout", f"{8 * 400e6:.6e}", "--corner", corner.name,
                "--band", str(codes["band"]), "--therm", str(codes["legs"]),
                "--pump", str(codes["pump"])]
@@ -290,10 +291,13 @@ def noise_budget(corner, fitted, runs):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"noise budget exited with {result.returncode}")
-    lines = [line for line in result.stdout.splitlines() if line.startswith("jitter_ps = ")]
-    if len(lines) != 1:
-        raise ModelError("noise budget printed no single jitter_ps line")
-    return float(lines[0].split("=")[1])
+    found = {}
+    for name in ("jitter_ps", "ring_fom_db"):
+        lines = [line for line in result.stdout.splitlines() if line.startswith(f"{name} = ")]
+        if len(lines) != 1:
+            raise ModelError(f"noise budget printed no single {name} line")
+        found[name] = float(lines[0].split("=")[1])
+    return found
 
 
 def print_figures(figures):
@@ -325,7 +329,7 @@ def model_mode(corner):
         print(f"model bench: {error}, jitter_ps not printed", file=sys.stderr)
         jitter = None
     if jitter is not None:
-        figures["jitter_ps"] = jitter
+        figures.update(jitter)
     with open(corner.path("cpu.json"), "w") as handle:
         json.dump(corner.cpu_by_run, handle, indent=1)
     print_figures(figures)

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 import wire_load  # noqa: E402
 
 RING_NODES = ["p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"]
+KICK_WIDTH = 4e-12
 
 
 def preamble(title, header, netlist):
@@ -36,7 +37,7 @@ def ring_transient(header, netlist, vco_body, band, therm, stop, kicks=(),
     """vco at top level with its bias and output loads, kicked by charge pulses.
 
     kicks is a list of (node, time, charge); each kick is a 4 ps triangle of
-    current into the node.
+    current into the node. fast and ref_en hold the tail in its locked state.
     """
     lines = preamble("ring transient with charge kicks", header, netlist)
     lines += [
@@ -51,6 +52,8 @@ def ring_transient(header, netlist, vco_body, band, therm, stop, kicks=(),
         "voen     oen      0 {vdd}",
         "vrst     rst      0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
         "vramp    ramp     0 0",
+        "vfast    fast     0 0",
+        "vrefen   ref_en   0 {vdd}",
         "vctl     vset     0 {0.475*vdd}",
         "rctl     vset     vctrl 2k",
         "cctl     vctrl    0 50f",
@@ -73,22 +76,30 @@ def ring_transient(header, netlist, vco_body, band, therm, stop, kicks=(),
         ".ends ring_load",
     ]
 
+    lines += kick_sources(kicks)
+    lines += transient_control(saves, raw, stop, max_step)
+    return "\n".join(lines) + "\n"
+
+
+def kick_sources(kicks, width=KICK_WIDTH):
+    """One PWL current source a node, a triangle of the given charge at every kick."""
     by_node = {}
     for node, time, charge in kicks:
         by_node.setdefault(node, []).append((time, charge))
-    if by_node:
-        lines += ["", "* Charge kicks"]
+    lines = ["", "* Charge kicks"] if by_node else []
     for index, (node, pulses) in enumerate(sorted(by_node.items())):
-        width = 4e-12
         points = ["0 0"]
         for time, charge in sorted(pulses):
             peak = 2 * charge / width
             points += [f"{time:.6e} 0", f"{time + width / 2:.6e} {peak:.6e}",
                        f"{time + width:.6e} 0"]
         lines.append(f"ikick{index} 0 {node} pwl(" + " ".join(points) + ")")
+    return lines
 
+
+def transient_control(saves, raw, stop, max_step):
     vectors = " ".join(f"v({name})" for name in saves)
-    lines += [
+    return [
         "",
         ".control",
         "set noaskquit",
@@ -99,6 +110,13 @@ def ring_transient(header, netlist, vco_body, band, therm, stop, kicks=(),
         ".endc",
         ".end",
     ]
+
+
+def kicked_transient(title, header, netlist, body, stop, kicks, saves, raw, max_step):
+    """Any circuit body kicked by charge pulses, for a test with a known answer."""
+    lines = preamble(title, header, netlist) + [""] + list(body)
+    lines += kick_sources(kicks)
+    lines += transient_control(saves, raw, stop, max_step)
     return "\n".join(lines) + "\n"
 
 
