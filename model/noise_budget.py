@@ -39,6 +39,9 @@ KICK_WIDTH = decks.KICK_WIDTH
 KICK_START = 3.2e-9
 BIAS_POINTS = 16
 
+# Best figure of merit of a CMOS inverter ring at 300 K (Abidi, JSSC 2006)
+RING_BOUND = -165.2
+
 NOISE_SWEEP = (1e3, 1e9, 1)
 SPECTRUM_SWEEP = (1e3, 1e10, 10)
 FLICKER_AT = 1e3
@@ -113,6 +116,13 @@ def supply(header):
     match = re.search(r"\bvdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text())
     if not match:
         raise SimulationError(f"{header}: no vdd parameter")
+    return float(match.group(1))
+
+
+def temperature(header):
+    match = re.search(r"(?im)^\s*\.temp\s+([0-9.eE+-]+)", Path(header).read_text())
+    if not match:
+        raise SimulationError(f"{header}: no .temp line")
     return float(match.group(1))
 
 
@@ -311,7 +321,7 @@ def held_rate(header, netlist, folder, name, cell, placements, voltages, sensiti
     sensitivity (s/C) of a net at each point (zero where absent). The
     holding currents of the nets in outputs carry the noise out, so every
     device must have exactly one terminal on them. Returns the whole rate and
-    its white part.
+    the white rate of each device of the cell, summed over its copies.
     """
     subckts = spice.read_subckts(Path(netlist).read_text())
     if cell not in subckts:
@@ -354,10 +364,11 @@ def held_rate(header, netlist, folder, name, cell, placements, voltages, sensiti
                 entry[1].append(noise[key][0])
                 entry[2].append(noise[key][1])
     rate = np.zeros_like(f)
-    white = 0.0
-    for gain, flicker, density in devices.values():
+    white = {}
+    for (_, device), (gain, flicker, density) in devices.items():
         rate += loop.cyclostationary(gain, flicker, density, f)
-        white += float(loop.cyclostationary(gain, np.zeros(count), density, [1.0])[0])
+        part = float(loop.cyclostationary(gain, np.zeros(count), density, [1.0])[0])
+        white[device] = white.get(device, 0.0) + part
     return rate, white
 
 
@@ -628,8 +639,9 @@ def budget(args):
         return ring_sensitivity(samples, lags, phase)
 
     # Device noise
-    ring_rate, ring_white = ring_noise(args, folder, ring_vectors, reference, period,
-                                       sensitivity_at, f)
+    ring_rate, ring_devices = ring_noise(args, folder, ring_vectors, reference, period,
+                                         sensitivity_at, f)
+    ring_white = sum(ring_devices.values())
     rate = {"ring": ring_rate}
     groups, iprop, ring_current = tail_noise(args, folder, vdd, vtop, f)
     vtop_sensitivity = sensitivity_at(np.arange(64) / 64)["vtop"]
@@ -681,6 +693,8 @@ def budget(args):
             10 * math.log10(ring_line(ring_white, args.fout, 1e6)),
         "ring figure of merit (dB)": ring_fom(ring_white, ring_power),
         "ring figure of merit at the supply (dB)": ring_fom(ring_white, ring_current * vdd),
+        "inverter ring bound at the corner temperature (dB)":
+            RING_BOUND + 10 * math.log10((temperature(args.header) + 273.15) / 300),
         "pump pulse widths (ps)": ", ".join(f"{w * 1e12:.1f}" for w in widths),
         "integral pump current (uA)": pumps["cp_int"][2] * 1e6,
         "proportional pump current (uA)": pumps["cp_prop"][2] * 1e6,

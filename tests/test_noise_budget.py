@@ -335,8 +335,9 @@ def tank(tmp_path_factory):
     points = samples["p1"]
     sensitivity = {"p1": isf.periodic_interp(phase, points[:, 0], points[:, 1])}
     f = np.logspace(4, 9, 11)
-    rate, white = noise_budget.held_rate(header, netlist, folder, "tanknoise", "tank_loss",
-                                         [["p1", "vss"]], voltages, sensitivity, ["vss"], f)
+    rate, devices = noise_budget.held_rate(header, netlist, folder, "tanknoise", "tank_loss",
+                                           [["p1", "vss"]], voltages, sensitivity, ["vss"], f)
+    white = devices["rloss"]
     return {"samples": points, "period": period, "residual": residual,
             "amplitude": amplitude, "rate": rate, "white": white, "f": f}
 

@@ -33,7 +33,7 @@ def codes(band, therm, supply="{vdd}"):
 # ------------------------------------------------------------------------------
 
 def ring_transient(header, netlist, vco_body, band, therm, stop, kicks=(),
-                   saves=(), raw="ring.raw", max_step=1e-12):
+                   saves=(), raw="ring.raw", max_step=1e-12, extra=()):
     """vco at top level with its bias and output loads, kicked by charge pulses.
 
     kicks is a list of (node, time, charge); each kick is a 4 ps triangle of
@@ -77,6 +77,7 @@ def ring_transient(header, netlist, vco_body, band, therm, stop, kicks=(),
     ]
 
     lines += kick_sources(kicks)
+    lines += list(extra)
     lines += transient_control(saves, raw, stop, max_step)
     return "\n".join(lines) + "\n"
 
