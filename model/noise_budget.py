@@ -401,15 +401,12 @@ TAIL_PORTS = (["vdd", "vss", "vtop"] + [f"band[{bit}]" for bit in range(3, -1, -
 
 def tail_noise(args, folder, vdd, vtop, f):
     ports = spice.read_subckts(Path(args.netlist).read_text())["ring_tail"][0]
-    # The ring_tail of the netlist may still be the one without fast and
-    # ref_en, so its ports are checked against both forms and wired by name.
-    earlier = [port for port in TAIL_PORTS if port not in ("fast", "ref_en")]
-    if ports not in (TAIL_PORTS, earlier):
+    if ports != TAIL_PORTS:
         raise SimulationError("ring_tail ports are not those of the tail interface")
     lines = decks.codes(args.band, args.therm) + [
         "xbias vdd vss benable nbias pbias bias_cgm",
         "cnb nbias vss {cwire*cfac}",
-        "xtail " + " ".join(ports) + " ring_tail",
+        "xtail " + " ".join(TAIL_PORTS) + " ring_tail",
     ]
     # Locked state: bypass of the reference filter open, reference enabled
     held = {"vdd": vdd, "vss": 0.0, "benable": vdd, "en": vdd, "ramp": vdd,
