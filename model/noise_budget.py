@@ -690,6 +690,8 @@ def budget(args):
             10 * math.log10(ring_line(ring_white, args.fout, 1e6)),
         "ring figure of merit (dB)": ring_fom(ring_white, ring_power),
         "ring figure of merit at the supply (dB)": ring_fom(ring_white, ring_current * vdd),
+        "oscillator figure of merit with tail and bias at the supply (dB)":
+            ring_fom(ring_white + rate["tail"][-1] + rate["bias"][-1], ring_current * vdd),
         "inverter ring bound at the corner temperature (dB)":
             RING_BOUND + 10 * math.log10((temperature(args.header) + 273.15) / 300),
         "pump pulse widths (ps)": ", ".join(f"{w * 1e12:.1f}" for w in widths),
@@ -774,6 +776,8 @@ def main(argv=None):
         print(f"source {name}: {contributions[name] * 1e12:.3f} ps rms")
     print(f"jitter_ps = {contributions['total'] * 1e12:.4f}")
     print(f"ring_fom_db = {details['ring figure of merit (dB)']:.2f}")
+    print(f"oscillator_fom_db = "
+          f"{details['oscillator figure of merit with tail and bias at the supply (dB)']:.2f}")
     if args.power:
         print(f"jitter_fom_db = {jitter_fom(contributions['total'], args.power):.2f}")
     else:
