@@ -175,7 +175,7 @@ def test_figures_of_merit():
     # -90.6 dBc/Hz at 1 MHz from 3.2 GHz with 0.163 mW is -168.6 dB
     white = 2 * 10 ** (-9.06) * (1e6 / 3.2e9) ** 2
     assert noise_budget.ring_line(white, 3.2e9, 1e6) == pytest.approx(10 ** (-9.06))
-    assert noise_budget.ring_fom(white, 0.163e-3) == pytest.approx(-168.57, abs=0.01)
+    assert noise_budget.ring_fom(white, 0.163e-3) == pytest.approx(-168.58, abs=0.01)
     assert noise_budget.jitter_fom(2.5e-12, 0.85) == pytest.approx(-232.75, abs=0.01)
 
 
