@@ -36,7 +36,8 @@ KICK_SETTLE = {"p1": 1.0, "vtop": 2.0}
 KICK_FOLD = {"p1": 1.0, "vtop": 0.125}
 KICK_ORDER = ["p1", "p1", "vtop"] * 6 + ["p1", "p1"]
 KICK_WIDTH = decks.KICK_WIDTH
-KICK_START = 3.2e-9
+# The ring's period still moves by 0.5% at 3 ns at ss, so the kicks start later.
+KICK_START = 5e-9
 BIAS_POINTS = 16
 
 # Best figure of merit of a CMOS inverter ring at 300 K (Abidi, JSSC 2006)
