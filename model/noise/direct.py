@@ -56,9 +56,12 @@ def main(argv):
     periods = np.diff(rising)
     measured = np.var(np.diff(periods)) / 2
 
-    table = np.loadtxt(budget / "sensitivity.dat", dtype=str)
-    chosen = table[table[:, 0] == "p1"]
-    phase, value = chosen[:, 1].astype(float), chosen[:, 2].astype(float)
+    rows = [line.split() for line in (budget / "sensitivity.dat").read_text().splitlines()
+            if line.startswith("p1 ")]
+    if not rows:
+        raise spice.SimulationError("sensitivity.dat holds no p1 sensitivity")
+    phase = np.array([float(row[1]) for row in rows])
+    value = np.array([float(row[2]) for row in rows])
     grid = np.arange(256) / 256
     mean_square = float(np.mean(isf.periodic_interp(grid, phase, value) ** 2))
     predicted = mean_square * DENSITY / 2 * float(np.mean(periods))
