@@ -24,7 +24,8 @@ The kick run holds the body of vco at top level with bias_cgm, the four
 converters, the first divider on the I tap and the output loads of the ring
 bench, at the band and thermometer codes nearest 3.2 GHz at the corner. The
 three dummy dividers are left out, because they load only converter taps,
-two inverters away from the ring. Twenty kicks of charge are placed, each a
+two inverters away from the ring. The fast input of the tail is tied low
+and ref_en high. Twenty kicks of charge are placed from 5 ns on, each a
 4 ps triangle at a new phase of a new cycle, in the order p1, p1, vtop
 repeated. A kick on p1 carries 0.3 fC and is followed by at least two
 cycles, one of which settles. A kick on vtop carries 1 fC and is followed by
@@ -45,9 +46,16 @@ Sixteen copies of the four ring stages are held at the node voltages of
 sixteen equally spaced instants of one clean cycle, and one .noise run
 (sparse solver) gives every device's flicker coefficient (from 1 kHz) and
 white density (from 1 GHz). A device whose channel runs from node a to node
-b sees the sensitivity h_b - h_a at each instant. Its white noise enters the
-timing rate as the mean of (h_b - h_a)² S_w over the cycle, and its flicker
-as the square of the mean of (h_b - h_a) √K.
+b sees the sensitivity h_b - h_a at each instant, so a PMOS sees the
+difference between vtop and its drain. Its white noise enters the timing
+rate as the mean of (h_b - h_a)² S_w over the cycle, and its flicker as the
+square of the mean of (h_b - h_a) √K. The output of the .noise run is the
+current into the held vtop and vss, so a device must have exactly one
+terminal on those two nets or the script stops, because its noise would
+otherwise not be seen.
+
+The same code (held_rate in model/noise_budget.py) serves any cell held at
+bias points, and the known-answer test of Section 3 runs through it.
 
 1.3 Steady sources
 ~~~~~~~~~~~~~~~~~~
@@ -55,12 +63,16 @@ as the square of the mean of (h_b - h_a) √K.
 The sources below are taken with their whole .noise spectrum at ten points a
 decade, because the ramp resistor's noise is neither flicker nor white
 (failure note "Ramp resistor noise missed by a flicker and white split").
+The tail is held in the locked state, with the bypass of its pbf filter open
+(fast low) and its local reference on (ref_en high). The kick run ties fast
+and ref_en the same way.
 
 ===================  ==========================================  =================================
 Source               Circuit held for .noise                     Path to the output
 ===================  ==========================================  =================================
-tail                 ring_tail with ramp high, vtop at its       current into vtop, through the
-                     mean, vctrl at 0.475 vdd                    vtop sensitivity, loop high-pass
+tail                 ring_tail with ramp high, fast low,         current into vtop, through the
+                     ref_en high, vtop at its mean, vctrl at     vtop sensitivity, loop high-pass
+                     0.475 vdd
 bias                 bias_cgm driving the same ring_tail         same as tail
 integral pump        cp_int, up and dn on, vctrl at 0.475 vdd,   current into vctrl for the pulse
                      own bias_cgm                                share of each cycle, integral path
@@ -107,7 +119,10 @@ pfd           yu, tu, up and yd, td, dn                            f_ref        
 1.5 Loop and integration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-With G(s) = (1/N)(K_P/s + K_I/s²) and H = G/(1+G), the oscillator's sources
+The gains are those that the model bench fits at the corner, at the codes of
+its cold lock at 400 MHz. K_I is K_VV I_I / C_I with C_I = 2.5 pF times cfac,
+the loop capacitor of pll_core, which the model bench passes as --ci. With
+G(s) = (1/N)(K_P/s + K_I/s²) and H = G/(1+G), the oscillator's sources
 (ring, tail, bias) are shaped by |1 - H|², the edges at the detector by
 |H|², the integral pump by |G_I/(1+G)|² and the proportional pump by
 |G_P/(1+G)|², where G_I and G_P are the two terms of G. The output
@@ -121,11 +136,29 @@ for a power law between the 101 tabulated offsets, and the jitter is
 ------
 
 The script is called by the model bench with the gains it has fitted at the
-corner. It prints `jitter_ps = X` as its only figure and one line per source
-in the form `source ring: 1.01 ps rms`, writes phase_noise.dat (L(f) by
-source), sensitivity.dat and details.txt in the run folder, and exits
-non-zero when a simulation aborts, an output file is missing or garbled, or
-the ring runs more than 8% from the output frequency.
+corner. It prints one line per source in the form `source ring: 1.01 ps rms`
+and the figures below, writes phase_noise.dat (L(f) by source),
+sensitivity.dat and details.txt in the run folder, and exits non-zero when a
+simulation aborts, an output file is missing or garbled, or the ring runs
+more than 8% from the output frequency. The model bench passes jitter_ps and
+ring_fom_db on as its own figures.
+
+=================  ==========================================================
+Figure             Meaning
+=================  ==========================================================
+jitter_ps          integrated rms jitter, 100 kHz to 200 MHz (ps)
+ring_fom_db        figure of merit of the ring's own white noise, with the
+                   power into vtop (dB)
+oscillator_fom_db  figure of merit of the ring, tail and bias white noise at
+                   1 GHz offset, with the ring current times vdd (dB)
+jitter_fom_db      10 log10 of the jitter squared (s²) times the loop power
+                   (mW), printed only when --power is given
+=================  ==========================================================
+
+The oscillator figures of merit are L(Δf) (Δf/f_0)² P / 1 mW of the
+free-running 1/f² line, before the loop shapes it. The model bench has no
+loop power, so it prints no jitter_fom_db, and the column in Section 5 takes
+the loop power of the closed-loop datasheet.
 
 ==================  ==========================================================
 Option              Meaning
@@ -135,6 +168,8 @@ Option              Meaning
 --netlist           every cell as .subckt
 --kp                K_P (Hz)
 --ki                K_I (Hz/s), or --kvv, --ii and --ci in its place
+--kvv, --ii, --ci   K_VV (Hz/V), I_I (A) and C_I (F), as the model bench passes
+--power             loop power (mW), for jitter_fom_db
 --n                 feedback division
 --fout              output frequency (Hz)
 --corner            tt, ss or ff, for the default codes (else $SIGNOFF_CORNER)
@@ -143,62 +178,186 @@ Option              Meaning
 --plot              PNG of L(f) by source
 ==================  ==========================================================
 
-3. Results
+3. Known-answer test
+--------------------
+
+The kick fit and the held-device noise are checked on an oscillator whose
+answer is known in closed form, in tests/test_noise_budget.py. The circuit
+(tests/cases/lc_tank.spice) is a 2 GHz tank of 100 fF and 63.326 nH with an
+80 kΩ loss (Q = 100), kept oscillating by a noiseless limiter current
+2.95 µA tanh(v / 40 mV). The limiter is odd and memoryless, so the amplitude
+does not move the phase, and the loss resistor is the only noise. For
+v = A sin(2π φ) a charge q on the capacitor moves the edges by
+-q cos(2π φ) / (ω C A), and the resistor's 4kT/R gives a timing rate of
+(4kT/R) / (2 (ω C A)²), so L(f) = kT / (R C² A² (2π f)²).
+
+The test builds its kick deck with kicked_transient and kick_sources of
+model/noise/decks.py, fits the shifts with sensitivities of
+model/noise_budget.py, and holds the resistor at sixteen instants with
+held_rate, the functions that the budget uses for the ring. Twenty kicks of
+0.3 fC start at 100 ns, after the amplitude has settled. The tolerances and
+the figures of the run on commit 36f8903 are listed below. The whole test
+takes about 2 s and fails when ngspice is missing.
+
+==================================  ================  ===================
+Check                               Tolerance         Result
+==================================  ================  ===================
+frequency against 1/(2π √(LC))      0.2%              -0.002%
+amplitude against 4 I R / π         3%                -0.4% (0.2993 V)
+sensitivity at each kick            3% of the peak    1.3% of the peak
+white timing rate                   3%                -0.5%
+L(f) at 10 kHz to 1 GHz             3%                -0.5%
+==================================  ================  ===================
+
+The sensitivity error is of the order of 1/Q and of the limiter's
+transconductance against ω C, both about 1% here.
+
+4. The ring against the inverter ring bound
+-------------------------------------------
+
+At tt the ring's own white noise gives -90.6 dBc/Hz at 1 MHz from 3.2 GHz
+with 0.163 mW into vtop, a figure of merit of -168.6 dB. A CMOS inverter
+ring driven from a supply reaches -165.2 dB at best at 300 K (A. A. Abidi,
+"Phase Noise and Jitter in CMOS Ring Oscillators", IEEE JSSC, 2006). The
+estimate was taken apart to find the gap, on the model bench's run at tt of
+commit f452d73 with the earlier tail (jitter_ps 6.571, against 6.577 in the
+CI run of commit 5c28fbd, with the same ring and codes).
+
+=====================================================  ===========  ============
+Case                                                   white rate   figure of
+                                                       (1/Hz)       merit (dB)
+=====================================================  ===========  ============
+as estimated, 16 bias points, 14 kicks on p1           1.703e-16    -168.56
+64 bias points                                         1.739e-16    -168.47
+60 kicks on p1 and 64 bias points                      1.820e-16    -168.28
+vtop taken as a stiff supply (h_vtop = 0)              6.533e-16    -162.73
+=====================================================  ===========  ============
+
+The sampling of the cycle and of the sensitivity moves the figure by 0.3 dB
+at most. The vtop sensitivity moves it by 5.8 dB. A PMOS noise current
+takes charge from vtop and puts it on its drain, so it sees h_drain - h_vtop.
+Because the ring is fed from the tail's current and vtop holds no
+decoupling, h_vtop (-1265 s/C, flat over the cycle) is close to the drain's
+sensitivity while the PMOS charges it, and the charging noise cancels. In
+the inverter ring of the bound the supply is stiff, so every charging
+device's noise reaches its node. Held to a stiff vtop, this ring gives
+-162.7 dB, 2.5 dB short of the bound, so the bound holds for the ring as a
+voltage-fed oscillator.
+
+The charging current's noise is therefore the tail's, and the figure to set
+against the bound is that of the ring, the tail and the bias together. With
+their white noise at 1 GHz offset and the ring current times vdd, the
+oscillator figure of merit (oscillator_fom_db) is -159.0 dB at tt with the
+new tail, well short of the bound. The ring term alone (ring_fom_db) keeps
+its meaning as the share of the ring's own devices, and the estimator is
+not changed by the finding.
+
+A direct check of the kick sensitivity on the ring was run with
+model/noise/direct.py: a seeded white current of 4e-22 A²/Hz (2 ps samples)
+was injected into p1 of the kick run's circuit for 200 cycles, and the
+variance of the cycle-to-cycle period difference was set against the one
+that the kick sensitivity of the same budget folder predicts. On the run at
+tt with the earlier tail the period jitter was 239 fs against 274 fs
+predicted, a variance ratio of 0.76 with a statistical spread of about 12%.
+The kicks do not underestimate the ring's response to noise on its nodes,
+and if anything they overstate it by up to 1.2 dB.
+
+The kit's BSIM-CMG cards set no noise parameter, so the channel noise is the
+model's default. At l = 80 nm and 0.38 V across the device it is 0.41 to
+0.84 times the shot noise 2qI from strong to weak inversion, a γ of 0.42 to
+0.64 against gm, with no short-channel excess. Real devices of this length
+are noisier, so every device term of the budget, the ring's among them, is
+optimistic by that factor.
+
+5. Results
 ----------
 
-The runs below used K_P = 328 MHz and K_I = K_VV I_I / C_I with 187 MHz/V,
-41 µA and 2 pF, the typical corner's gains of the loop datasheet, at every
-corner (f_n 3.48 MHz, damping 0.94, bandwidth 8.3 MHz), because the model
-bench that fits the gains at each corner does not exist yet. Each column is
-one run of `python3 model/noise_budget.py` in its own folder on the
-schematic netlists of build/cells, with a header made for that corner. The
-figures are estimates from simulated sensitivities and device noise.
+The table gives the contributions at the three corners with the ring_tail of
+commit 84feee6 (160 µA local reference on the filtered pbf, 1 MΩ and 1.5 pF
+leg ramp). The column at ff is the model bench at ff on commit 855ecf2. The
+columns at tt and ss are the budget script on commit 855ecf2, run with the
+gains, codes, header and netlists of the model bench at that corner on
+commit 36f8903, because the kicks of those two benches still started at
+3.2 ns (Section 5.2). All are schematic netlists.
 
 =============================  =========  =========  =========
 Contribution (ps rms)          tt         ss         ff
 =============================  =========  =========  =========
-ring                           1.010      1.462      1.059
-tail                           4.448      3.206      5.765
-bias                           5.126      2.498      9.379
-integral pump                  0.197      0.259      0.119
-proportional pump              0.310      0.435      0.196
-divider                        0.100      0.179      0.062
-pfd                            0.187      0.317      0.128
-converters                     0.072      0.113      0.054
-total (jitter_ps)              6.876      4.366      11.065
+ring                           0.981      0.990      1.109
+tail                           2.160      1.800      2.136
+bias                           0.024      0.013      0.032
+integral pump                  0.165      0.113      0.136
+proportional pump              0.317      0.297      0.194
+divider                        0.098      0.180      0.063
+pfd                            0.184      0.319      0.132
+converters                     0.071      0.119      0.052
+total (jitter_ps)              2.410      2.114      2.423
 =============================  =========  =========  =========
 
+The same runs are set against the budget of the plan below, with the
+contributions of each group added in power.
+
+=============================  =========  =========  =========  =========
+Group (ps rms)                 Budget     tt         ss         ff
+=============================  =========  =========  =========  =========
+tail and bias                  1.5        2.160      1.800      2.136
+ring                           1.0 to 1.5 0.981      0.990      1.109
+pumps                          0.5        0.357      0.318      0.237
+clock path                     0.3        0.220      0.385      0.155
+total                          2.5        2.410      2.114      2.423
+=============================  =========  =========  =========  =========
+
+The total meets the specification's 4 ps and the 3 ps stretch row at every
+corner, and the 2.5 ps of the plan with 0.08 ps to spare at ff, the worst
+corner. The tail misses its own 1.5 ps at every corner and the clock path
+its 0.3 ps at ss. The tail's noise at vtop is now white over the band: at tt
+it is 8.9e-22 A²/Hz at 1 MHz, of which the 1 MΩ ramp resistor gives 29%,
+and 4.6e-22 A²/Hz at 1 GHz, spread over the sum and sink mirrors (Nnsg,
+Npsum, Nnbase, Nndia, Npsg and Npref, from 22% down to 8%). The phase noise
+by source at tt is drawn in doc/plots/phase_noise.png, from the model bench
+at tt on commit 36f8903 (2.42 ps in total).
+
+5.1 Conditions and figures of merit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The conditions and intermediate figures of the same runs are given below.
+The jitter figure of merit takes the loop power of the closed-loop
+datasheet (Closed loop, Section 8.5), which was measured with the earlier
+tail, and is to be taken again from the CI run's loop power with the new
+one, which adds about 0.1 mW of reference current.
 
-===========================================  =========  =========  =========
-Figure                                       tt         ss         ff
-===========================================  =========  =========  =========
-band, thermometer                            4, 19      7, 20      4, 9
-ring frequency in the kick run (GHz)         3.188      3.202      3.180
-kick fit residual (fs rms)                   7.7        43         4.4
-mean vtop sensitivity (s/C)                  -1265      -970       -1362
-ring current from the tail (µA)              429        473        421
-up and dn pulse width at lock (ps)           39.6, 44.5 56.0, 64.1 29.0, 32.2
-pump currents, integral and prop. (µA)       41.0, 51.4 36.4, 45.7 44.3, 55.2
-CPU time of the run (min)                    2.6        2.2        2.1
-===========================================  =========  =========  =========
+=============================================  ==========  ==========  ==========
+Figure                                         tt          ss          ff
+=============================================  ==========  ==========  ==========
+K_P (MHz)                                      345.2       384.7       322.0
+K_I (10^15 Hz/s)                               2.863       2.155       4.908
+C_I (pF)                                       2.5         3.0         2.0
+f_n (MHz), damping                             3.01, 1.14  2.61, 1.47  3.94, 0.81
+band, thermometer, pump code                   4, 16, 2    7, 16, 4    3, 23, 1
+ring frequency in the kick run (GHz)           3.215       3.189       3.197
+kick fit residual (fs rms)                     2.2         3.6         3.0
+vtop (V)                                       0.382       0.397       0.371
+ring current from the tail (µA)                408         452         390
+mean vtop sensitivity (s/C)                    -1243       -1009       -1352
+ring L(1 MHz), own white noise (dBc/Hz)        -90.6       -90.0       -89.8
+ring_fom_db (power into vtop)                  -168.8      -167.6      -168.3
+inverter ring bound at the temperature (dB)    -165.2      -164.0      -166.3
+oscillator_fom_db                              -159.0      -159.5      -159.3
+loop power, earlier tail (mW)                  0.867       0.803       0.856
+jitter figure of merit (dB)                    -233.0      -234.5      -233.0
+=============================================  ==========  ==========  ==========
 
-The mean vtop sensitivity at tt corresponds to 4.0 MHz per µA into vtop,
-against 3.5 MHz/µA from the ring bench's 50 µA kick through a mirror gain of
-about 1.9. The total misses the specification's 4 ps at tt and ff, and the
-worst corner is ff. The tail and its bias set it: the whole ring current is
-copied from the 20 µA local reference of ring_tail, so the noise of pbias
-(the bias_cgm output filter device Nf1 and the bias core) and of that
-reference's diode reaches vtop with a current gain of more than ten. The
-10 MΩ ramp resistor gives about half of the tail's noise at 1 MHz at tt.
-These sources sit near the loop's natural frequency, where the high-pass of
-the loop does not suppress them. The ring's own devices give about 1 ps.
-The phase noise by source at tt is drawn in doc/plots/phase_noise.png, from the model bench at tt of the CI run of commit 3dedc5d (6.58 ps in total).
-The ramp resistor has since been raised to 12 MΩ for the leg ramp at ff
-(Tracking window and leg ramp, Section 4.1), which took the model bench's
-estimate at tt from 6.709 to 6.577 ps.
+5.2 Earlier figures
+~~~~~~~~~~~~~~~~~~~
 
-4. Design changes for noise
+With the earlier ring_tail the CI run of commit 5c28fbd gave 6.58, 4.50 and
+10.02 ps at tt, ss and ff, with the tail and its bias at 4.5 to 10 ps. The
+first model bench runs with the new tail (commit 36f8903) gave 2.420 ps at tt
+and 2.730 ps at ss. At ss the ring term was 2.00 ps, because the first kick
+fell inside the ring's start (failure note "First kick inside the ring's
+start at ss"), and the kicks now start at 5 ns.
+
+7. Design changes for noise
 ---------------------------
 
 The first runs of this estimate, with the earlier ring_tail (run folders
@@ -208,7 +367,8 @@ cell (Nf1 and the core), of the reference's diode and of Npref reached vtop
 with a current gain of more than ten, and the 10 MΩ ramp resistor gave about
 half of the tail's noise at 1 MHz at tt. The changes were tried in the order
 below, each on top of the one before, and each attempt is one run of the
-budget at tt, ss and ff with the gains of Section 3.
+budget at tt, ss and ff with the typical corner's gains at every corner
+(K_P 328 MHz, K_I from 187 MHz/V, 41 µA and 2 pF).
 
 1. A 10 MΩ and 2 pF low-pass on Npref's gate, with no start-up bypass.
 2. The local reference raised to 160 µA (Npref of 32 fins, a diode of 80 fins),
@@ -247,14 +407,12 @@ attempt 4's sinks at 2 µA a fin flattened the tail's temperature slope
 Attempt 5 met the ring bench at tt, ss and ff, but in a run of .ci/run on a
 clean clone of commit 039cea2 the closed loop on transistors at tt did not
 lock with it (first phase error -506.5 ps, 840 ps over the last ten
-reference cycles, against 26.9 and 11.8 ps with the earlier tail in the same
-loop bench). The cause has not been found yet. The new filter and bypass
-nodes of the tail start from 0 V in the loop run, which starts with uic from
-preset bias voltages, and that is the first thing to check. The product
-therefore keeps the earlier ring_tail, whose figures are those of Section 3,
-and the jitter row stays open.
+reference cycles). The plan then took the reference's filter out of the
+start-up path with the fast and ref_en inputs (devon-quad architecture,
+Section 7), and the ring_tail of commit 84feee6 follows it. Its figures are
+those of Section 5.
 
-5. Limitations
+8. Limitations
 --------------
 
 The estimate leaves out the reference clock's own noise, supply and
@@ -264,7 +422,12 @@ shifted by their lag, and vtop's curve is assumed to repeat every eighth of a
 period. The kick run leaves out the dummy dividers. Edge jitter uses one
 crossing per node and the drive current at that crossing, not a sensitivity
 measured on the clock path. The folding of steady noise by the ripple of the
-sensitivity uses the white level at 1 GHz. The runs of Section 3 used the
-typical corner's loop gains at ss and ff, so their loop shaping is not that
-of those corners. No layout is extracted, and no run at the crossed corners
-of the specification has been made.
+sensitivity uses the white level at 1 GHz.
+
+The device noise is that of the kit's BSIM-CMG cards, which set no noise
+parameter, so the channel noise has no short-channel excess (Section 4).
+The ring term holds only the ring's own devices, and the noise of the
+current that charges the ring's nodes is in the tail term, so ring_fom_db
+is not an oscillator's figure of merit and oscillator_fom_db is the one to
+set against a bound. The direct check of Section 4 was run once, at tt with
+the earlier tail and one seed. No layout is extracted.
