@@ -196,7 +196,7 @@ model/noise/decks.py, fits the shifts with sensitivities of
 model/noise_budget.py, and holds the resistor at sixteen instants with
 held_rate, the functions that the budget uses for the ring. Twenty kicks of
 0.3 fC start at 100 ns, after the amplitude has settled. The tolerances and
-the figures of the run on commit 36f8903 are listed below. The whole test
+the figures of the run on commit 855ecf2 are listed below. The whole test
 takes about 2 s and fails when ngspice is missing.
 
 ==================================  ================  ===================
@@ -248,9 +248,9 @@ The charging current's noise is therefore the tail's, and the figure to set
 against the bound is that of the ring, the tail and the bias together. With
 their white noise at 1 GHz offset and the ring current times vdd, the
 oscillator figure of merit (oscillator_fom_db) is -159.0 dB at tt with the
-new tail, well short of the bound. The ring term alone (ring_fom_db) keeps
-its meaning as the share of the ring's own devices, and the estimator is
-not changed by the finding.
+new tail, well short of the bound. The ring term itself is right as it
+stands. The script now prints both figures, and ring_fom_db keeps its
+meaning as the share of the ring's own devices.
 
 A direct check of the kick sensitivity on the ring was run with
 model/noise/direct.py: a seeded white current of 4e-22 A²/Hz (2 ps samples)
@@ -263,11 +263,13 @@ The kicks do not underestimate the ring's response to noise on its nodes,
 and if anything they overstate it by up to 1.2 dB.
 
 The kit's BSIM-CMG cards set no noise parameter, so the channel noise is the
-model's default. At l = 80 nm and 0.38 V across the device it is 0.41 to
-0.84 times the shot noise 2qI from strong to weak inversion, a γ of 0.42 to
-0.64 against gm, with no short-channel excess. Real devices of this length
-are noisier, so every device term of the budget, the ring's among them, is
-optimistic by that factor.
+model's default. A .noise sweep of single devices of the ring's size
+(l = 80 nm, 128 and 192 fins, tt card, 25 °C, 0.38 V across the channel,
+gate at 0.1 to 0.38 V) gives 0.39 to 0.93 times the shot noise 2qI from
+strong to weak inversion, a γ of 0.42 to 0.64 against gm. A channel in weak
+inversion carries at least 2qI, so the model's noise is low by up to 1 dB
+there, and more where short-channel excess noise applies. Every device term
+of the budget shares this, the ring's among them.
 
 5. Results
 ----------
