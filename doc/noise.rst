@@ -247,8 +247,8 @@ voltage-fed oscillator.
 The charging current's noise is therefore the tail's, and the figure to set
 against the bound is that of the ring, the tail and the bias together. With
 their white noise at 1 GHz offset and the ring current times vdd, the
-oscillator figure of merit (oscillator_fom_db) is -159.0 dB at tt with the
-new tail, well short of the bound. The ring term itself is right as it
+oscillator figure of merit (oscillator_fom_db) is -158.9 dB at tt with the
+new tail (Section 5.1), well short of the bound. The ring term itself is right as it
 stands. The script now prints both figures, and ring_fom_db keeps its
 meaning as the share of the ring's own devices.
 
@@ -274,50 +274,51 @@ of the budget shares this, the ring's among them.
 5. Results
 ----------
 
-The table gives the contributions at the three corners with the ring_tail of
-commit 84feee6 (160 µA local reference on the filtered pbf, 1 MΩ and 1.5 pF
-leg ramp). The column at ff is the model bench at ff on commit 855ecf2. The
-columns at tt and ss are the budget script on commit 855ecf2, run with the
-gains, codes, header and netlists of the model bench at that corner on
-commit 36f8903, because the kicks of those two benches still started at
-3.2 ns (Section 5.2). All are schematic netlists.
+The table gives the contributions at the three corners from the model bench
+at tt, ss and ff on commit 43ef888, with the ring_tail of commit 84feee6
+(160 µA local reference on the filtered pbf, 1 MΩ and 1.5 pF leg ramp) and
+the tail's ring decks at a 10 GΩ shunt (commit bada1e3), on the schematic
+netlists. Each column used the corner's own fitted gains and C_I.
 
 =============================  =========  =========  =========
 Contribution (ps rms)          tt         ss         ff
 =============================  =========  =========  =========
-ring                           0.981      0.990      1.109
-tail                           2.160      1.800      2.136
-bias                           0.024      0.013      0.032
-integral pump                  0.165      0.113      0.136
-proportional pump              0.317      0.297      0.194
-divider                        0.098      0.180      0.063
-pfd                            0.184      0.319      0.132
-converters                     0.071      0.119      0.052
-total (jitter_ps)              2.410      2.114      2.423
+ring                           0.889      0.904      0.892
+tail                           2.175      1.748      2.547
+bias                           0.024      0.015      0.041
+integral pump                  0.167      0.093      0.150
+proportional pump              0.321      0.300      0.241
+divider                        0.099      0.179      0.064
+pfd                            0.186      0.317      0.134
+converters                     0.073      0.118      0.052
+total (jitter_ps)              2.388      2.029      2.719
 =============================  =========  =========  =========
 
 The same runs are set against the budget of the plan below, with the
 contributions of each group added in power.
 
-=============================  =========  =========  =========  =========
-Group (ps rms)                 Budget     tt         ss         ff
-=============================  =========  =========  =========  =========
-tail and bias                  1.5        2.160      1.800      2.136
-ring                           1.0 to 1.5 0.981      0.990      1.109
-pumps                          0.5        0.357      0.318      0.237
-clock path                     0.3        0.220      0.385      0.155
-total                          2.5        2.410      2.114      2.423
-=============================  =========  =========  =========  =========
+=============================  ==========  =========  =========  =========
+Group (ps rms)                 Budget      tt         ss         ff
+=============================  ==========  =========  =========  =========
+tail and bias                  1.5         2.175      1.748      2.547
+ring                           1.0 to 1.5  0.889      0.904      0.892
+pumps                          0.5         0.362      0.314      0.284
+clock path                     0.3         0.223      0.383      0.157
+total                          2.5         2.388      2.029      2.719
+=============================  ==========  =========  =========  =========
 
 The total meets the specification's 4 ps and the 3 ps stretch row at every
-corner, and the 2.5 ps of the plan with 0.08 ps to spare at ff, the worst
-corner. The tail misses its own 1.5 ps at every corner and the clock path
-its 0.3 ps at ss. The tail's noise at vtop is now white over the band: at tt
-it is 8.9e-22 A²/Hz at 1 MHz, of which the 1 MΩ ramp resistor gives 29%,
+corner, with 0.28 ps to spare against the stretch row at ff, the worst
+corner. It misses the plan's 2.5 ps at ff. The tail misses its own 1.5 ps at
+every corner, the clock path its 0.3 ps at ss, and the ring sits just under
+its 1.0 ps. The tail's noise at vtop is white over most of the band. At tt
+it is 9.2e-22 A²/Hz at 1 MHz, of which the 1 MΩ ramp resistor gives 32%,
 and 4.6e-22 A²/Hz at 1 GHz, spread over the sum and sink mirrors (Nnsg,
-Npsum, Nnbase, Nndia, Npsg and Npref, from 22% down to 8%). The phase noise
-by source at tt is drawn in doc/plots/phase_noise.png, from the model bench
-at tt on commit 36f8903 (2.42 ps in total).
+Npsum, Nnbase, Nndia, Npsg and Npref, from 21% down to 8%). At ff the ramp
+resistor gives 40% at 1 MHz and the pbf filter resistor 15% (failure note
+"Tail noise over the plan's budget"). The phase noise by source at tt is
+drawn in doc/plots/phase_noise.png, from the model bench at tt on commit
+43ef888 (2.39 ps in total).
 
 5.1 Conditions and figures of merit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -325,28 +326,29 @@ at tt on commit 36f8903 (2.42 ps in total).
 The conditions and intermediate figures of the same runs are given below.
 The jitter figure of merit takes the loop power of the closed-loop
 datasheet (Closed loop, Section 8.5), which was measured with the earlier
-tail, and is to be taken again from the CI run's loop power with the new
-one, which adds about 0.1 mW of reference current.
+tail. It is to be taken again from the CI run's loop power with the new
+tail, which adds about 0.1 mW of reference current.
 
 =============================================  ==========  ==========  ==========
 Figure                                         tt          ss          ff
 =============================================  ==========  ==========  ==========
-K_P (MHz)                                      345.2       384.7       322.0
-K_I (10^15 Hz/s)                               2.863       2.155       4.908
+K_P (MHz)                                      353.3       394.2       353.9
+K_I (10^15 Hz/s)                               3.007       1.549       4.654
 C_I (pF)                                       2.5         3.0         2.0
-f_n (MHz), damping                             3.01, 1.14  2.61, 1.47  3.94, 0.81
-band, thermometer, pump code                   4, 16, 2    7, 16, 4    3, 23, 1
-ring frequency in the kick run (GHz)           3.215       3.189       3.197
-kick fit residual (fs rms)                     2.2         3.6         3.0
-vtop (V)                                       0.382       0.397       0.371
-ring current from the tail (µA)                408         452         390
-mean vtop sensitivity (s/C)                    -1243       -1009       -1352
-ring L(1 MHz), own white noise (dBc/Hz)        -90.6       -90.0       -89.8
-ring_fom_db (power into vtop)                  -168.8      -167.6      -168.3
+f_n (MHz), damping                             3.09, 1.14  2.21, 1.77  3.84, 0.92
+band, thermometer, pump code                   4, 19, 2    7, 20, 4    4, 10, 1
+ring frequency in the kick run (GHz)           3.186       3.198       3.220
+kick fit residual (fs rms)                     1.5         3.4         4.0
+vtop (V)                                       0.381       0.397       0.372
+ring current from the tail (µA)                426         471         426
+mean vtop sensitivity (s/C)                    -1266       -997        -1330
+ring L(1 MHz), own white noise (dBc/Hz)        -91.4       -90.7       -91.3
+ring_fom_db (power into vtop)                  -169.4      -168.1      -169.4
 inverter ring bound at the temperature (dB)    -165.2      -164.0      -166.3
-oscillator_fom_db                              -159.0      -159.5      -159.3
+oscillator_fom_db                              -158.9      -159.7      -157.5
 loop power, earlier tail (mW)                  0.867       0.803       0.856
-jitter figure of merit (dB)                    -233.0      -234.5      -233.0
+jitter figure of merit (dB)                    -233.1      -234.8      -232.0
+CPU time of the budget (min)                   2.3         1.9         2.3
 =============================================  ==========  ==========  ==========
 
 5.2 Earlier figures
@@ -354,10 +356,17 @@ jitter figure of merit (dB)                    -233.0      -234.5      -233.0
 
 With the earlier ring_tail the CI run of commit 5c28fbd gave 6.58, 4.50 and
 10.02 ps at tt, ss and ff, with the tail and its bias at 4.5 to 10 ps. The
-first model bench runs with the new tail (commit 36f8903) gave 2.420 ps at tt
-and 2.730 ps at ss. At ss the ring term was 2.00 ps, because the first kick
-fell inside the ring's start (failure note "First kick inside the ring's
-start at ss"), and the kicks now start at 5 ns.
+first model bench runs with the new tail, on commits 36f8903 and 855ecf2,
+gave 2.420, 2.730 and 2.423 ps. At ss the ring term was 2.00 ps there,
+because the first kick fell inside the ring's start (failure note "First
+kick inside the ring's start at ss"). Those runs also held the kick run and
+the tail's block decks at a 1 GΩ shunt, which ran the ring 3% fast at its
+codes (failure note "Kick run shunt pulled the reference filter").
+
+6. Crossings
+------------
+
+CROSSINGS
 
 7. Design changes for noise
 ---------------------------
