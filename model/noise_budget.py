@@ -348,6 +348,9 @@ def held_rate(header, netlist, folder, name, cell, placements, voltages, sensiti
         for copy, nets in enumerate(placements, start=1):
             mapping = dict(zip(ports, nets))
             for line in body:
+                if line.split()[0][0].lower() == "x":
+                    raise SimulationError(f"{cell} holds an instance, and only a flat cell "
+                                          f"is held")
                 ends = terminals(line)
                 if ends is None:
                     continue
