@@ -366,7 +366,50 @@ codes (failure note "Kick run shunt pulled the reference filter").
 6. Crossings
 ------------
 
-CROSSINGS
+The budget was run once at the crossings of the specification's ranges
+(the list of tools/crossings.py), each through the model bench with the
+crossing's header (tools/crossings.py, header_text) and the cells of commit
+43ef888, so that the gains, codes and C_I are fitted at the crossing. Where
+the model bench failed, the budget was run once on its own with the gains
+and codes of the model bench at the nearest corner (Section 5). The figures
+of the crossings that ran are listed below.
+
+=============  =====  =======  ======  ============  ======  ======  =========  ===========
+Crossing       proc.  vdd (V)  T (°C)  rfac, cfac    ring    tail    total      ring_fom_db
+=============  =====  =======  ======  ============  ======  ======  =========  ===========
+ff_hot_low     ff     0.665    125     1.0           0.976   1.990   2.266      -167.6
+ss_rc_low      ss     0.665    125     0.8           0.865   1.398   1.694      -168.1
+TTRCLOW
+=============  =====  =======  ======  ============  ======  ======  =========  ===========
+
+The contributions are in ps rms. At ff_hot_low the kick run used band 6 and
+14 legs (3.203 GHz) with K_P of 376 MHz and C_I of 2.5 pF, and at ss_rc_low
+band 5 and 19 legs (3.193 GHz) with K_P of 430 MHz and C_I of 2.0 pF. Both
+stay under the 2.72 ps of ff.
+
+The other crossings gave no figure. Their failures are listed below.
+
+=============  ==========================================================
+Crossing       Failure
+=============  ==========================================================
+ss_cold_low    model bench: the standby deck's operating point at -40 °C
+               stops with "timestep too small" at xbias.enb. Budget alone
+               at the ss codes (band 7, 20 legs): the ring runs at
+               3.746 GHz, 17% fast, and the script stops.
+SSCOLDHIGH
+ff_rc_high     model bench: the ring current deck sees one ring edge after
+               3.69 ns where three are needed. Budget alone at the ff codes
+               (band 4, 10 legs): the first kick has fewer than two
+               settled edges before it, so the ring has not started by
+               3.8 ns.
+tt_rc_high     model bench: the ring current deck sees two ring edges after
+               3.69 ns. Budget alone at the tt codes (band 4, 19 legs): the
+               ring runs at 2.862 GHz, 11% slow, and the script stops.
+=============  ==========================================================
+
+Each model bench failure is in a block deck of the model bench, before the
+budget is reached, and the budget alone needs the crossing's own codes
+(failure note "Crossings without the model bench's codes").
 
 7. Design changes for noise
 ---------------------------
@@ -441,4 +484,5 @@ The ring term holds only the ring's own devices, and the noise of the
 current that charges the ring's nodes is in the tail term, so ring_fom_db
 is not an oscillator's figure of merit and oscillator_fom_db is the one to
 set against a bound. The direct check of Section 4 was run once, at tt with
-the earlier tail and one seed. No layout is extracted.
+the earlier tail and one seed. At four of the seven crossings no figure
+was obtained (Section 6). No layout is extracted.
