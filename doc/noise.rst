@@ -396,12 +396,15 @@ ss_cold_low    model bench: the standby deck's operating point at -40 °C
                stops with "timestep too small" at xbias.enb. Budget alone
                at the ss codes (band 7, 20 legs): the ring runs at
                3.746 GHz, 17% fast, and the script stops.
-SSCOLDHIGH
+ss_cold_high   model bench: the ring current deck's operating point at
+               -40 °C is singular (xvco.tap4). Budget alone at the ss codes
+               (band 7, 20 legs): the ring runs at 4.155 GHz, 30% fast, and
+               the script stops.
 ff_rc_high     model bench: the ring current deck sees one ring edge after
                3.69 ns where three are needed. Budget alone at the ff codes
-               (band 4, 10 legs): the first kick has fewer than two
-               settled edges before it, so the ring has not started by
-               3.8 ns.
+               (band 4, 10 legs): fewer than two ring edges fall in the
+               three periods before the first kick at 5 ns, so the ring
+               has not started by then.
 tt_rc_high     model bench: the ring current deck sees two ring edges after
                3.69 ns. Budget alone at the tt codes (band 4, 19 legs): the
                ring runs at 2.862 GHz, 11% slow, and the script stops.

@@ -7,8 +7,9 @@ the model bench's block decks did not reach an operating point at -40 °C,
 and at ff_rc_high and tt_rc_high its ring current deck saw fewer than three
 ring edges after 3.69 ns, so the model bench stopped before the budget. Run
 on its own with the codes of the nearest corner, the budget found the ring
-17% fast at ss_cold_low and 11% slow at tt_rc_high and stopped, as it must
-more than 8% from 3.2 GHz, and at ff_rc_high the ring had not started before
-the first kick. The budget needs the crossing's own codes, from the model
-bench's cold lock or from the ring bench at the crossing, and the block decks
-of the model bench need to run at -40 °C on ss and with the passives at 1.2.
+17% fast at ss_cold_low, 30% fast at ss_cold_high and 11% slow at
+tt_rc_high and stopped, as it must more than 8% from 3.2 GHz, and at
+ff_rc_high the ring had not started before the first kick. The budget needs
+the crossing's own codes, from the model bench's cold lock or from the ring
+bench at the crossing, and the block decks of the model bench need to run
+at -40 °C on ss and with the passives at 1.2.
