@@ -383,7 +383,7 @@ tt_rc_low      tt     0.700    25      0.8           0.920   1.619   1.890      
 =============  =====  =======  ======  ============  ======  ======  =========  ===========
 
 The contributions are in ps rms. At ff_hot_low the kick run used band 6 and
-14 legs (3.203 GHz) with K_P of 376 MHz and C_I of 2.5 pF, and at ss_rc_low
+14 legs (3.203 GHz) with K_P of 376 MHz and C_I of 2.5 pF, at ss_rc_low
 band 5 and 19 legs (3.193 GHz) with K_P of 430 MHz and C_I of 2.0 pF, and at
 tt_rc_low band 3 and 28 legs (3.194 GHz) with K_P of 383 MHz and C_I of
 2.0 pF. All three stay under the 2.72 ps of ff.
