@@ -7,7 +7,7 @@
 module loop_model
     import model_params::*;
 #(
-    parameter real HOLDOFF_LOCKED = 1400e-9
+    parameter real HOLDOFF_LOCKED = 6000e-9
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -69,7 +69,9 @@ module loop_model
         .cal_fail       (cal_fail),
         .osc_en         (osc_en),
         .bias_en        (bias_en),
-        .ref_lost       (ref_lost)
+        .ref_lost       (ref_lost),
+        .fast           (),
+        .ref_en         ()
     );
 
     // -------------------------------------------------------------------------
@@ -210,8 +212,10 @@ module loop_model
     // Band fixed while tracking
     logic [3:0] tracking_band;
     always @(posedge pump_en) tracking_band = band;
+    // The reset clears band and pump_en in the same time step, so a band
+    // change with rst_n low is not a change while tracking.
     always @(band)
-        if (pump_en)
+        if (pump_en && rst_n)
             assert (band == tracking_band)
                 else begin errors++; $display("assertion: band changed to %0d while tracking", band); end
 
