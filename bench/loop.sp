@@ -19,19 +19,4 @@ cw1        mid vss {cwire*cfac}
 
 .include bench/loop/harness.sp
 
-* Bias presets
-* Node voltages of a running bias_cgm at each corner, from a run of the cell
-* alone; the corner is told apart by its supply.
-.param preset_ss = {vdd < 0.68}
-.param preset_ff = {vdd > 0.72}
-.func  preset(tt, ss, ff) {preset_ss ? ss : (preset_ff ? ff : tt)}
-.ic v(xcore.xbias.ng)  = {preset(0.474, 0.461, 0.451)}
-.ic v(xcore.xbias.pg)  = {preset(0.428, 0.439, 0.438)}
-.ic v(xcore.xbias.s1)  = {preset(0.186, 0.189, 0.158)}
-.ic v(xcore.xbias.nr)  = {preset(0.235, 0.252, 0.198)}
-.ic v(xcore.xbias.sx)  = {preset(0.015, 0.013, 0.023)}
-.ic v(xcore.xbias.nbd) = {preset(0.369, 0.373, 0.358)}
-.ic v(xcore.xbias.pbd) = {preset(0.288, 0.2537, 0.330)}
-.ic v(pbias)           = {preset(0.288, 0.2538, 0.330)}
-.ic v(xcore.nbias)     = {preset(0.369, 0.373, 0.358)}
 .end

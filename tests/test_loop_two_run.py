@@ -122,19 +122,46 @@ def test_core_without_its_divider_fails():
 
 def test_cycles_harness_starts_in_lock_with_the_gate_open():
     text = (ROOT / "bench" / "loop" / "harness.sp").read_text()
-    harness = two_run.cycles_harness(text, {"vctrl": 0.41, "iprop": 0.318}, 12.5)
-    assert ".ic v(vctrl)=0.410000 v(iprop)=0.318000" in harness
+    harness = two_run.cycles_harness(text, 12.5, 400e6)
+    assert ".ic v(vctrl)" not in harness
     assert harness.count("out_en_ctrl") == 1
     assert "[dopen]  [out_en] ctrl_dac" in harness
-    assert "212.500p" in harness and "{200p+tref}" in harness
-    assert ".param tstop   = 31n" in harness
+    # first edge moved by 12.5 ps, the edges from the twelfth on 30 ps early
+    assert "212.500p 0 232.500p {vdd} 1450.000p" in harness
+    assert "2700.000p 0 2720.000p {vdd}" in harness
+    assert "30170.000p 0 30190.000p {vdd}" in harness
+    assert ".param tstop   = 43.92n" in harness
 
 
-def test_cycles_harness_without_vctrl_start_fails():
+def test_reference_edges_step_once():
+    edges, period = two_run.reference_edges(-8.0, 400e6)
+    assert period == pytest.approx(2500.0)
+    steps = np.diff(edges)
+    assert edges[0] == pytest.approx(192.0)
+    assert steps[0] == pytest.approx(2508.0)
+    assert steps[two_run.STEP_EDGE - 1] == pytest.approx(2500.0 - two_run.STEP_PS)
+    assert np.delete(steps, [0, two_run.STEP_EDGE - 1]) == pytest.approx(2500.0)
+
+
+def test_cycles_harness_without_its_reference_fails():
     text = (ROOT / "bench" / "loop" / "harness.sp").read_text()
-    broken = "\n".join(line for line in text.splitlines() if not line.startswith(".ic v(vctrl)"))
+    broken = "\n".join(line for line in text.splitlines() if not line.startswith("vrefsrc"))
     with pytest.raises(two_run.TwoRunError):
-        two_run.cycles_harness(broken, {"vctrl": 0.41, "iprop": 0.318}, 0.0)
+        two_run.cycles_harness(broken, 0.0, 400e6)
+
+
+def test_locked_vctrl_known_answer():
+    fitted, prop = block_fit()
+    parameters = two_run.view_parameters(fitted, prop)
+    # band 5, 16 legs, no pull: 2 GHz needs (2/3)^2 mA, so the fine path
+    # adds 44.4 uA at 0.2 mA/V above 0.3325 V
+    target = 2.0e9
+    current = (target / 3e9) ** 2 * 1e-3
+    expected = 0.3325 + (current - 0.4e-3) / 0.2e-3
+    vctrl = two_run.locked_vctrl(parameters, 5, 16, 0.32, target)
+    assert vctrl == pytest.approx(expected, abs=1e-6)
+    with pytest.raises(two_run.TwoRunError):
+        two_run.locked_vctrl(parameters, 5, 16, 0.32, 6e9)
 
 
 # ------------------------------------------------------------------------------

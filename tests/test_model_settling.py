@@ -75,9 +75,7 @@ def test_presets_and_start_voltage():
     assert transistor.presets("tt", table) == {"band": 4, "legs": 18, "pump": 2}
     assert transistor.presets("ss", table) == {"band": 7, "legs": 19, "pump": 4}
     assert transistor.presets("ff", table) == {"band": 3, "legs": 9, "pump": 1}
-    harness = ".ic v(vctrl)={0.70*vdd + 0.015}\n"
-    assert transistor.vctrl_start(harness, 0.7) == pytest.approx(0.505)
-    assert transistor.vctrl_start(harness, 0.665) == pytest.approx(0.4805)
+    assert transistor.start_vctrl(CASES / "loop_start") == pytest.approx(0.505015)
 
 
 def test_model_steps_leave_out_the_bring_up_load():
@@ -205,9 +203,7 @@ def test_missing_preset_or_odd_start_fails():
         transistor.presets("nominal", CASES / "loop_presets.csv")
     with pytest.raises(transistor.LoopBenchError, match="presets table"):
         transistor.presets("tt", CASES / "loop_presets_absent.csv")
-    with pytest.raises(transistor.LoopBenchError):
-        transistor.vctrl_start(".ic v(vctrl)={__import__('os')}\n", 0.7)
-    with pytest.raises(transistor.LoopBenchError):
-        transistor.vctrl_start(".ic v(vdd)={vdd}\n", 0.7)
+    with pytest.raises(transistor.LoopBenchError, match="no start of vctrl"):
+        transistor.start_vctrl(CASES / "loop_start_absent")
     with pytest.raises(transistor.LoopBenchError):
         transistor.harness_text(".param tstop = 300n\n", "/run")

@@ -20,9 +20,8 @@
 vdd        vdd      0  {vdd}
 vbench     vbench   0  {vdd}
 
-* The bias is taken as running when the run starts, with its nodes preset
-* by the including deck, since its own start-up (over 100 ns) is judged by
-* the bias bench and would only lengthen this run.
+* The bias is taken as running when the run starts, since its own start-up
+* (over 100 ns) is judged by the bias bench and would only lengthen this run.
 vbiason    bias_on  0  {vdd}
 
 * ------------------------------------------------------------------------------
@@ -107,10 +106,11 @@ cw13       out_en   0  {cwire*cfac}
 * ------------------------------------------------------------------------------
 * Start
 * ------------------------------------------------------------------------------
-* vctrl starts just above vhigh, so the first comparator decision steps the
-* thermometer before the loop settles.
-
-.ic v(vctrl)={0.70*vdd + 0.015}
+* The loop bench solves the operating point of each deck at its corner and
+* start codes, with the controller's outputs held at their start levels and
+* vctrl 15 mV above vhigh, and appends an .ic for every node that holds
+* charge longer than the run (bench/model/start_state.py). vctrl then starts
+* above vhigh, so the first comparator decision steps the thermometer.
 
 * With uic a capacitor to a supply starts from the supply's .ic, which is
 * 0 V unless given here.

@@ -23,6 +23,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import measure  # noqa: E402
 import run as model_bench  # noqa: E402
+import start_state  # noqa: E402
 import wire_load  # noqa: E402
 from spice import Corner, SimulationError, check_log  # noqa: E402
 
@@ -72,15 +73,15 @@ def presets(corner, table=PRESETS):
     return codes
 
 
-def vctrl_start(harness, vdd):
-    """The harness's .ic of vctrl, evaluated at the corner's supply."""
-    found = re.findall(r"^\.ic\s+v\(vctrl\)\s*=\s*\{([^}]*)\}", harness, re.MULTILINE)
-    if len(found) != 1:
-        raise LoopBenchError(f"{len(found)} .ic lines for vctrl in the harness, one expected")
-    expression = found[0]
-    if not re.fullmatch(r"[0-9.eE+\-*/() ]*vdd[0-9.eE+\-*/() ]*", expression):
-        raise LoopBenchError(f"cannot evaluate the vctrl start '{expression}'")
-    return float(eval(expression, {"__builtins__": {}}, {"vdd": vdd}))
+def start_vctrl(folder):
+    """vctrl at the start of a run, from the operating point it started
+    from."""
+    path = os.path.join(folder, "start_state.json")
+    try:
+        with open(path) as handle:
+            return float(json.load(handle)["vctrl"])
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise LoopBenchError(f"{path}: no start of vctrl ({error})") from None
 
 
 # ------------------------------------------------------------------------------
@@ -157,22 +158,42 @@ def run_transistors(corner, codes, tstop_ns=None):
     return folder
 
 
-def run_loop_deck(corner, folder, name, deck, harness, codes):
-    """One loop deck with its controller and harness in folder; its CPU
-    seconds, also added to the corner under name."""
+def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
+    """One loop deck with its controller and harness in folder, started from
+    the operating point of the same deck; its CPU seconds, also added to the
+    corner under name. start may give the op's levels (controller outputs
+    other than the reset levels), its vctrl (else the start rule) and
+    overrides (nodes whose .ic comes from another run)."""
+    start = start or {}
     os.makedirs(folder, exist_ok=True)
     compile_controller(folder, codes)
     harness = wire_load.settle(harness, corner.header)
-    for file_name, text in (("harness.sp", harness), ("loop.sp", deck),
-                            (".spiceinit", spiceinit_text())):
-        with open(os.path.join(folder, file_name), "w") as handle:
-            handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit_text())
     for stale in ("loop.dat", "run.log"):
         if os.path.exists(os.path.join(folder, stale)):
             os.remove(os.path.join(folder, stale))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # start state from the operating point
+    try:
+        voltages = start_state.solve(folder, deck, harness, codes, start.get("levels"),
+                                     start.get("vctrl"), check_log)
+        held = start_state.held_values(voltages)
+        offset = start_state.filter_check(voltages)
+    except start_state.StartStateError as error:
+        raise LoopBenchError(f"{name} loop: {error}") from None
+    overrides = start.get("overrides", {})
+    held_start = {**held, **overrides}
+    with open(os.path.join(folder, "start_state.json"), "w") as handle:
+        json.dump({"vctrl": held_start["vctrl"], "filter_offset": offset,
+                   "nodes": held_start}, handle, indent=1)
+    harness += start_state.ic_lines(held, overrides)
+    for file_name, text in (("harness.sp", harness), ("loop.sp", deck)):
+        with open(os.path.join(folder, file_name), "w") as handle:
+            handle.write(text)
 
     log = os.path.join(folder, "run.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
@@ -350,12 +371,11 @@ def run_start(corner, program, name, settings):
         "model_therm_steps": leg_steps(results, reference[0])}
 
 
-def model_from_start(corner, codes, first_edge, stop, target_error):
-    """Model run from the transistor deck's start. The first run shows the
-    model's own first phase error, and the second moves its first feedback
-    edge so that it meets the reference as the transistors' did."""
-    with open(os.path.join(ROOT, "bench", "loop", "harness.sp")) as handle:
-        start = vctrl_start(handle.read(), corner.vdd)
+def model_from_start(corner, codes, start, first_edge, stop, target_error):
+    """Model run from the transistor deck's start (vctrl at start). The first
+    run shows the model's own first phase error, and the second moves its
+    first feedback edge so that it meets the reference as the transistors'
+    did."""
     program = build_start(corner)
     settings = {"band": codes["band"], "legs": codes["legs"], "pump": codes["pump"],
                 "fref": FREF_MHZ, "vctrl": f"{start:.6f}",
@@ -399,7 +419,8 @@ def whole_mode(corner, tstop_ns=None, waveforms=None, params=None):
 
     reference, feedback, stop = transistor_edges(os.path.join(waveforms, "loop.dat"), corner.vdd)
     transistor = phase_errors(reference, feedback, stop)
-    model, extra = model_from_start(corner, codes, reference[0], stop, transistor[1][0])
+    model, extra = model_from_start(corner, codes, start_vctrl(waveforms), reference[0], stop,
+                                    transistor[1][0])
     figures = compare(transistor, model)
     figures.update(extra)
     figures["blocks_cpu_s"] = blocks_cpu
@@ -449,8 +470,8 @@ def two_run_mode(corner):
     # so that the cycles run's figures are still printed.
     failure = None
     try:
-        model, extra = model_from_start(corner, codes, state["reference_start"], stop,
-                                        state["first_error"])
+        model, extra = model_from_start(corner, codes, start_vctrl(folder),
+                                        state["reference_start"], stop, state["first_error"])
         with open(corner.path("model_settling.json"), "w") as handle:
             json.dump([list(model[0]), list(model[1])], handle)
         comparison = compare(record, model)
@@ -472,23 +493,35 @@ def two_run_mode(corner):
         print(f"loop bench: settling against the model: {error}", file=sys.stderr)
     spent["model_cpu_s"] = corner.cpu_seconds - before
 
-    # ten cycles on transistors, started in lock with a known first error
+    # Ten cycles on transistors held in lock: vctrl where the fitted ring
+    # runs at eight times the reference at the settled codes, and the first
+    # feedback edge at the settled phase.
+    fref = FREF_MHZ * 1e6
     locked = {"band": codes["band"], "legs": state["legs"], "pump": codes["pump"]}
-    two_run.run_prediction(corner, locked, fitted, state)
+    vctrl = two_run.locked_vctrl(parameters, codes["band"], state["legs"], state["iprop"], 8 * fref)
+    two_run.run_prediction(corner, locked, fitted, state, vctrl)
     predicted = two_run.first_error(corner.path("prediction"), corner.vdd) + offset
-    shift = two_run.TARGET_OFFSET_PS - predicted * 1e12
-    folder = two_run.run_cycles(corner, locked, state, shift)
+    shift = (state["final_error"] - predicted) * 1e12
+    folder = two_run.run_cycles(corner, locked, state, vctrl, shift, fref)
     data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])
     prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "v(iprop)"])
     slope = float(np.polyfit(prop["i-sweep"], prop["v(iprop)"], 1)[0])
-    cycles = two_run.cycles_figures(data, corner.vdd, FREF_MHZ * 1e6, slope)
+    cycles = two_run.cycles_figures(data, corner.vdd, fref, slope)
     cycles["cycles_predicted_error_ps"] = predicted * 1e12
+    cycles["cycles_settled_error_ps"] = state["final_error"] * 1e12
+    cycles["cycles_settled_vctrl"] = state["vctrl"]
+    cycles["cycles_vctrl_start"] = vctrl
     model_bench.print_figures(cycles)
     for name in ("start_transistors", "start_views", "settling", "prediction", "cycles"):
         spent[f"{name}_cpu_s"] = corner.cpu_by_run[name]
     with open(corner.path("cpu.json"), "w") as handle:
         json.dump(corner.cpu_by_run, handle, indent=1)
     model_bench.print_figures(spent)
+    if cycles["cycles_lock_error_ps"] > two_run.LOCK_PS:
+        raise LoopBenchError(f"the ten-cycle run leaves lock, error up to "
+                             f"{cycles['cycles_lock_error_ps']:.1f} ps against "
+                             f"{two_run.LOCK_PS:g} ps, so its count and spur are not those of "
+                             "a locked loop")
     if failure is not None:
         raise failure
 

@@ -14,11 +14,13 @@ from spice import LOOP_STEP_PS
 
 SETTLING_STOP_NS = 300.0
 CYCLES = 10
-CYCLES_STOP_NS = 31.0
 PREDICTION_STOP_NS = 6.0
-TARGET_OFFSET_PS = 30.0
+STEP_PS = 30.0
+STEP_EDGE = 12
+SIGN_CYCLES = 3
+SIGN_TAIL_CYCLES = 5.5
 SMALLEST_OFFSET_PS = 8.0
-SPUR_CYCLES = 8
+LOCK_PS = 20.0
 START_WIDTH_NS = 0.003
 START_STOP_NS = 4.5
 SHIFT_LIMITS_PS = (-100.0, 1100.0)
@@ -93,6 +95,25 @@ def view_frequency(parameters, band, legs, vctrl, viprop):
     value = c0 + clipped * (c1 + clipped * (c2 + clipped * c3))
     value += (c1 + clipped * (2 * c2 + 3 * c3 * clipped)) * (logi - clipped)
     return math.exp(value) * 1e9
+
+
+def locked_vctrl(parameters, band, legs, viprop, target):
+    """vctrl at which the fitted ring runs at target (Hz) at fixed codes and
+    iprop voltage."""
+    low, high = parameters["fine_delta"][0][0], parameters["fine_delta"][-1][0]
+    below = view_frequency(parameters, band, legs, low, viprop) - target
+    above = view_frequency(parameters, band, legs, high, viprop) - target
+    if below * above > 0:
+        raise TwoRunError(f"the fitted ring does not reach {target / 1e9:.4f} GHz at band {band}, "
+                          f"{legs} legs from vctrl {low:.3f} to {high:.3f} V")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        error = view_frequency(parameters, band, legs, middle, viprop) - target
+        if (error < 0) == (below < 0):
+            low, below = middle, error
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def pwl_function(name, points, clamp=True):
@@ -209,19 +230,45 @@ def set_stop(text, stop_ns):
                         "tstop parameters")
 
 
-def start_harness(text, state, shift_ps, stop_ns):
-    """Harness started in lock: vctrl and iprop at the end state of the
-    settling run, and the first rising reference edge moved by shift_ps."""
-    text = set_stop(record_pump_nodes(text), stop_ns)
-    text = replace_once(text, r"^\.ic\s+v\(vctrl\)\s*=.*$",
-                        f".ic v(vctrl)={state['vctrl']:.6f} v(iprop)={state['iprop']:.6f}",
-                        ".ic lines for vctrl")
-    return shift_first_edge(text, shift_ps)
+def start_harness(text, shift_ps, stop_ns):
+    """Harness started in lock, with the first rising reference edge moved
+    by shift_ps. vctrl and iprop are set by the run's start overrides."""
+    return shift_first_edge(set_stop(record_pump_nodes(text), stop_ns), shift_ps)
 
 
-def cycles_harness(text, state, shift_ps, stop_ns=CYCLES_STOP_NS):
-    """Harness of the ten-cycle run: started in lock, output gate open."""
-    text = start_harness(text, state, shift_ps, stop_ns)
+def reference_edges(shift_ps, fref, step_edge=STEP_EDGE, step_ps=STEP_PS):
+    """Rising edges (ps) of the ten-cycle run's reference: the first moved by
+    shift_ps, the grid of the harness after it, and every edge from
+    step_edge on step_ps early."""
+    period = 1e12 / fref
+    edges = [200.0 + shift_ps]
+    edges += [200.0 + index * period - (step_ps if index >= step_edge else 0.0)
+              for index in range(1, step_edge + 8)]
+    return edges, period
+
+
+def reference_pwl(shift_ps, fref):
+    edges, period = reference_edges(shift_ps, fref)
+    points = ["0 0"]
+    for index, edge in enumerate(edges):
+        # the first pulse falls on the grid, as shift_first_edge leaves it
+        fall = 200.0 + 0.5 * period if index == 0 else edge + 0.5 * period
+        points.append(f"{edge:.3f}p 0 {edge + 20:.3f}p {{vdd}} {fall:.3f}p {{vdd}} {fall + 20:.3f}p 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def cycles_stop_ns(fref):
+    edges, period = reference_edges(0.0, fref)
+    return (edges[STEP_EDGE] + SIGN_TAIL_CYCLES * period) * 1e-3
+
+
+def cycles_harness(text, shift_ps, fref):
+    """Harness of the ten-cycle run: started in lock, output gate open, and
+    the reference stepped STEP_PS early at edge STEP_EDGE."""
+    text = set_stop(record_pump_nodes(text), cycles_stop_ns(fref))
+    text = replace_once(text, r"^vrefsrc\s+refsrc\s+0\s+pulse\(0 \{vdd\} 200p .*$",
+                        "vrefsrc    refsrc   0  " + reference_pwl(shift_ps, fref),
+                        "reference sources")
     # The controller opens the gate only at Locked, so its out_en drives a
     # spare node and a bridge holds the gate open from the start.
     text = replace_once(text, r"^(\+.*\slocked\s+)out_en(\s+pfd_rst.*)$", r"\1out_en_ctrl\2",
@@ -245,9 +292,16 @@ def limit_step(text, corner_name):
                         f"\\g<1>{LOOP_STEP_PS[corner_name]:g}p\\2", "transient lines")
 
 
-def run_ngspice(corner, folder, name, deck, harness, codes):
+def run_ngspice(corner, folder, name, deck, harness, codes, start=None):
     return transistor.run_loop_deck(corner, folder, name, deck,
-                                    limit_step(harness, corner.name), codes)
+                                    limit_step(harness, corner.name), codes, start)
+
+
+def locked_start(state, vctrl, levels=None):
+    """Start of a run in lock: the operating point at the locked vctrl, with
+    vctrl and iprop set to the settled state."""
+    return {"vctrl": vctrl, "levels": levels or {},
+            "overrides": {"vctrl": vctrl, "iprop": state["iprop"]}}
 
 
 def loop_body():
@@ -308,23 +362,25 @@ def run_settling(corner, codes, fitted, shift_ps, stop_ns=SETTLING_STOP_NS):
     return folder, parameters
 
 
-def run_prediction(corner, codes, fitted, state):
+def run_prediction(corner, codes, fitted, state, vctrl):
     """A few cycles on the views from the ten-cycle run's start, for the
     first feedback edge's offset with the first reference edge unmoved."""
     folder = corner.path("prediction")
     write_views(corner, fitted, folder)
-    harness = start_harness(transistor.harness_text(harness_source(), folder), state, 0.0,
+    harness = start_harness(transistor.harness_text(harness_source(), folder), 0.0,
                             PREDICTION_STOP_NS)
-    run_ngspice(corner, folder, "prediction", views_deck(corner, codes["legs"]), harness, codes)
+    run_ngspice(corner, folder, "prediction", views_deck(corner, codes["legs"]), harness, codes,
+                locked_start(state, vctrl))
     return folder
 
 
-def run_cycles(corner, codes, state, shift_ps):
+def run_cycles(corner, codes, state, vctrl, shift_ps, fref):
     folder = corner.path("cycles")
     os.makedirs(folder, exist_ok=True)
     deck = transistor.deck_text(corner, loop_body())
-    harness = cycles_harness(transistor.harness_text(harness_source(), folder), state, shift_ps)
-    run_ngspice(corner, folder, "cycles", deck, harness, codes)
+    harness = cycles_harness(transistor.harness_text(harness_source(), folder), shift_ps, fref)
+    run_ngspice(corner, folder, "cycles", deck, harness, codes,
+                locked_start(state, vctrl, {"out_en": 1, "out_en_ctrl": 0}))
     return folder
 
 
@@ -379,6 +435,7 @@ def settling_figures(data, vdd, fref):
              "vctrl": window_mean(time, data["v(vctrl)"], stop - period, stop),
              "iprop": window_mean(time, data["v(iprop)"], stop - period, stop),
              "first_error": float(record[1][0]),
+             "final_error": float(np.median(record[1][-CYCLES:])),
              "reference_start": float(reference[0])}
     return figures, record, state, changes
 
@@ -416,10 +473,11 @@ def count_errors(reference, feedback, taps, cycles=CYCLES):
 
 
 def correction_signs(time, vctrl, iprop, pump_en, reference, feedback, iprop_slope, vdd,
-                     cycles=CYCLES, smallest=SMALLEST_OFFSET_PS * 1e-12):
+                     cycles=CYCLES, smallest=SMALLEST_OFFSET_PS * 1e-12, start=None):
     """Whether the pumps move vctrl and iprop the way that reduces the phase
-    error, from the first reference edge a period after pump_en rises, for
-    as long as the error keeps its sign there (at least three cycles).
+    error, from the first reference edge a period after pump_en rises (or
+    the first at or after start), for as long as the error keeps its sign
+    there (at least three cycles).
 
     A late feedback edge (positive error) must raise vctrl and draw a net
     charge out of iprop, which speeds the ring up. The charge of each cycle
@@ -436,8 +494,9 @@ def correction_signs(time, vctrl, iprop, pump_en, reference, feedback, iprop_slo
     if enabled.size == 0:
         raise ValueError("pump_en never rises")
     period = float(np.median(np.diff(reference)))
+    first_edge = enabled[0] + period if start is None else max(start, enabled[0] + period)
     edges = reference[(reference > feedback[0] - 0.5 * period)
-                      & (reference >= enabled[0] + period)][:cycles + 1]
+                      & (reference >= first_edge)][:cycles + 1]
     if edges.size < 4:
         raise ValueError(f"{edges.size} reference edges once the pumps run, at least 4 needed")
     errors = measure.edge_offsets(edges, feedback)
@@ -464,6 +523,8 @@ def correction_signs(time, vctrl, iprop, pump_en, reference, feedback, iprop_slo
 
 
 def cycles_figures(data, vdd, fref, iprop_slope):
+    """Count, lock error, spur and power over the ten cycles held in lock,
+    and the sign of the correction after the reference step."""
     time = data["time"]
     stop = float(time[-1])
     level = 0.5 * vdd
@@ -472,20 +533,38 @@ def cycles_figures(data, vdd, fref, iprop_slope):
     feedback = feedback[feedback > reference[0]]
     taps = measure.crossings(time, data["v(xvco.tapi)"], level, "rise")
     reference = reference[reference <= stop - 0.5 / fref]
-    figures = {"count_errors": count_errors(reference, feedback, taps)}
+    if reference.size <= STEP_EDGE + SIGN_CYCLES or feedback.size == 0:
+        raise ValueError(f"{reference.size} reference edges in the ten-cycle run, "
+                         f"more than {STEP_EDGE + SIGN_CYCLES} needed")
+    step = float(reference[STEP_EDGE])
+    period = 1 / fref
+    owners = reference[reference > feedback[0] - 0.5 * period][:CYCLES]
+    if owners.size < CYCLES or owners[-1] + 0.5 * period > step:
+        raise ValueError("the ten cycles from the first feedback edge do not end before "
+                         "the reference step")
+    figures = {"count_errors": count_errors(reference[reference < step], feedback, taps)}
+    errors = measure.edge_offsets(owners, feedback)
+    figures["cycles_lock_error_ps"] = float(np.max(np.abs(errors))) * 1e12
+    figures["cycles_first_error_ps"] = float(errors[0]) * 1e12
+    figures["cycles_drift_ps"] = float(errors[-1] - errors[0]) * 1e12
+
+    window = (float(owners[0]) + 0.5 * period, float(owners[0]) + (CYCLES + 0.5) * period)
+    opened = measure.high_since(time, data["v(out_en)"], level)
+    if opened > window[0]:
+        raise ValueError(f"out_en rose at {opened * 1e9:.2f} ns, inside the spur window")
+    edges = measure.crossings(time, data["v(clki)"], level, "rise")
+    edges = edges[(edges >= window[0]) & (edges < window[1])]
+    figures["spur_dbc"] = measure.reference_spur(edges, fref)
+    figures["power_mw"] = measure.average_power(time, data["i(vdd)"], vdd, *window) * 1e3
+
     signs = correction_signs(time, data["v(vctrl)"], data["v(iprop)"], data["v(pump_en)"],
-                             reference, feedback, iprop_slope, vdd)
+                             reference, feedback, iprop_slope, vdd, start=step - 0.25 * period)
+    if signs["cycles"] < SIGN_CYCLES:
+        raise ValueError(f"{signs['cycles']} cycles after the reference step, "
+                         f"{SIGN_CYCLES} needed")
     figures.update({"sign_errors": signs["sign_errors"],
-                    "cycles_first_error_ps": signs["first_error"] * 1e12,
-                    "cycles_last_error_ps": signs["last_error"] * 1e12,
+                    "cycles_step_error_ps": signs["first_error"] * 1e12,
                     "cycles_sign_window": signs["cycles"],
                     "cycles_vctrl_change_mv": signs["vctrl_change"] * 1e3,
                     "cycles_prop_charge_fc": signs["prop_charge"] * 1e15})
-    window = stop - SPUR_CYCLES / fref
-    opened = measure.high_since(time, data["v(out_en)"], level)
-    if opened > window:
-        raise ValueError(f"out_en rose at {opened * 1e9:.2f} ns, inside the spur window")
-    edges = measure.crossings(time, data["v(clki)"], level, "rise")
-    figures["spur_dbc"] = measure.reference_spur(edges[edges >= window], fref)
-    figures["power_mw"] = measure.average_power(time, data["i(vdd)"], vdd, window, stop) * 1e3
     return figures

@@ -1,0 +1,233 @@
+# ------------------------------------------------------------------------------
+# start_state.py: loop deck start from its operating point
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+
+START_RISE = 0.015
+FILTER_TOLERANCE = 0.1e-3
+FILTER_NODE = "xvco.xtail.pbf"
+
+# Controller outputs at the start of a run: the controller is in reset, the
+# bias is held on by the bench, and the codes are the run's presets. park is
+# held low, because the park switch would tie the held vctrl to vmid and drag
+# the thresholds ladder away from its own solution.
+RESET_LEVELS = {"osc_en": 0, "out_en": 0, "ramp": 0, "locked": 0, "pfd_rst": 1, "pump_en": 0,
+                "park": 0, "cal_fail": 0, "bias_en": 1, "ref_lost": 0, "fast": 0, "ref_en": 1}
+
+# Nodes that hold charge for longer than a run: C_I, the thresholds ladder,
+# the bias cell and its filters, both pumps, and the tail's reference and
+# leg-ramp filters.
+HELD_NODES = re.compile(r"^(vctrl|pbias|xcore\.nbias|xcore\.(vhigh|vmid|vlow)"
+                        r"|xcore\.xbias\..+|xcore\.xcp(int|prop)\..+"
+                        r"|xvco\.xtail\.(pbf|nramp))$")
+
+XSPICE_LINE = re.compile(r"^a\S*(\s|$)")
+CODE_NODE = re.compile(r"^(band|therm|pump)(\d+)$")
+
+
+class StartStateError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Operating point deck
+# ------------------------------------------------------------------------------
+
+def statements(text):
+    """Lines of a deck joined with their + continuations, with the line
+    numbers each statement spans."""
+    joined = []
+    for number, line in enumerate(text.splitlines()):
+        if line.startswith("+") and joined:
+            joined[-1][0].append(line)
+            joined[-1][1].append(number)
+        else:
+            joined.append(([line], [number]))
+    return joined
+
+
+def driven_nodes(text):
+    """Analog nodes driven through ctrl_dac bridges, in order."""
+    nodes = []
+    for lines, _ in statements(text):
+        if not XSPICE_LINE.match(lines[0]):
+            continue
+        statement = " ".join(line.lstrip("+") for line in lines)
+        groups = re.findall(r"\[([^\]]*)\]", statement)
+        if statement.split()[-1] == "ctrl_dac" and groups:
+            nodes += groups[-1].split()
+    return nodes
+
+
+def code_level(node, codes):
+    match = CODE_NODE.match(node)
+    if match is None:
+        return None
+    kind, bit = match.group(1), int(match.group(2))
+    if kind == "band":
+        return (codes["band"] >> bit) & 1
+    if kind == "therm":
+        return int(bit < codes["legs"])
+    return (codes["pump"] >> bit) & 1
+
+
+def node_levels(nodes, codes, levels):
+    """Level (0 or 1) of every driven node at the run's start."""
+    found = {}
+    for node in nodes:
+        level = code_level(node, codes)
+        if level is None:
+            if node not in levels:
+                raise StartStateError(f"no start level for the controller output {node}")
+            level = levels[node]
+        found[node] = level
+    return found
+
+
+def op_harness(text, codes, levels, vctrl=None):
+    """The harness with every XSPICE part replaced by sources at the start
+    levels, vctrl held at its start, and an operating point for a control
+    section. With vctrl None it follows the start rule, vhigh plus
+    START_RISE."""
+    nodes = driven_nodes(text)
+    if not nodes:
+        raise StartStateError("the harness drives no analog node through ctrl_dac")
+    found = node_levels(nodes, codes, {**RESET_LEVELS, **levels})
+
+    kept, control = [], False
+    for lines, _ in statements(text):
+        first = lines[0]
+        if re.match(r"^\.control\b", first):
+            control = True
+        if control:
+            if re.match(r"^\.endc\b", first):
+                control = False
+            continue
+        if XSPICE_LINE.match(first) or re.match(r"^\.(ic|tran|model)\b", first):
+            continue
+        kept += lines
+
+    sources = ["", "* Controller outputs at their start levels"]
+    for node, level in found.items():
+        sources.append(f"vop_{node:<10} {node:<10} 0  {{{level}*vdd}}")
+    sources.append("")
+    if vctrl is None:
+        sources += ["* vctrl on the start rule above vhigh",
+                    f"vop_rise   op_rise    0  {START_RISE:g}",
+                    "eop_vctrl  vctrl      op_rise  xcore.vhigh 0  1"]
+    else:
+        sources += ["* vctrl at the run's start", f"vop_vctrl  vctrl      0  {vctrl:.6f}"]
+    sources += ["", ".control", "op", "set filetype=ascii", "write start_op.raw", ".endc"]
+    return "\n".join(kept + sources) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Solution and initial conditions
+# ------------------------------------------------------------------------------
+
+def read_op(path):
+    """Node voltages of an ascii raw file written after an operating point."""
+    try:
+        with open(path, errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise StartStateError(f"{path}: {error.strerror}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise StartStateError(f"{path}: not an ascii raw file") from None
+    if points != 1:
+        raise StartStateError(f"{path}: {points} points, one operating point expected")
+    names = []
+    for line in lines[names_at:names_at + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise StartStateError(f"{path}: garbled variable line '{line.strip()}'")
+        names.append((fields[1].lower(), fields[2]))
+    fields = " ".join(lines[values_at:]).split()
+    if len(fields) != count + 1:
+        raise StartStateError(f"{path}: {len(fields) - 1} values for {count} variables")
+    try:
+        values = [float(field) for field in fields[1:]]
+    except ValueError:
+        raise StartStateError(f"{path}: a value is not a number") from None
+    voltages = {}
+    for (name, kind), value in zip(names, values):
+        if kind != "voltage":
+            continue
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        voltages[name] = value
+    if not voltages:
+        raise StartStateError(f"{path}: no node voltages")
+    return voltages
+
+
+def held_values(voltages, pattern=HELD_NODES):
+    held = {node: value for node, value in voltages.items() if pattern.match(node)}
+    for needed in ("vctrl", "pbias", "xcore.vhigh"):
+        if needed not in held:
+            raise StartStateError(f"the operating point has no node {needed}")
+    return held
+
+
+def filter_check(voltages, node=FILTER_NODE, tolerance=FILTER_TOLERANCE):
+    """Offset (V) of the tail's reference filter from pbias at the start, or
+    None for a tail without that filter. The loop bench fails when the
+    offset is over the tolerance."""
+    # Only the tail with a filtered reference has pbf, so a deck on the
+    # earlier tail or on the views passes with no check.
+    if node not in voltages:
+        return None
+    offset = voltages[node] - voltages["pbias"]
+    if abs(offset) > tolerance:
+        raise StartStateError(f"{node} starts {offset * 1e3:+.3f} mV from pbias, more than "
+                              f"{tolerance * 1e3:g} mV")
+    return offset
+
+
+def ic_lines(held, overrides=None):
+    """The start section of a run: one .ic for every held node, with the
+    nodes of overrides taken from another run's state."""
+    values = dict(held)
+    values.update(overrides or {})
+    lines = ["", "* Start from the operating point of this deck"]
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(values.items())]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None):
+    """Operating point of a loop deck in folder at the codes; its node
+    voltages. deck includes harness.sp, which is replaced by the operating
+    point's own harness."""
+    if ".include harness.sp" not in deck:
+        raise StartStateError("the loop deck does not include harness.sp")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "start_op_harness.sp"), "w") as handle:
+        handle.write(op_harness(harness, codes, levels or {}, vctrl))
+    with open(os.path.join(folder, "start_op.sp"), "w") as handle:
+        handle.write(deck.replace(".include harness.sp", ".include start_op_harness.sp"))
+    raw = os.path.join(folder, "start_op.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    log = os.path.join(folder, "start_op.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "start_op.sp"], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if log_check is not None:
+        log_check(text, "start operating point")
+    if result.returncode != 0:
+        raise StartStateError(f"start operating point: ngspice exited with {result.returncode}")
+    return read_op(raw)

@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------------------
+# test_loop_start.py: loop deck start from its operating point
+# ------------------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "bench" / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import start_state  # noqa: E402
+import two_run  # noqa: E402
+
+CODES = {"band": 4, "legs": 18, "pump": 2}
+
+
+def harness():
+    return (ROOT / "bench" / "loop" / "harness.sp").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Operating point deck
+# ------------------------------------------------------------------------------
+
+def test_op_harness_holds_the_controller_outputs_at_the_codes():
+    text = start_state.op_harness(harness(), CODES, {})
+    assert not re.search(r"^a", text, re.MULTILINE)
+    assert not re.search(r"^\.(ic|tran|model)\b", text, re.MULTILINE)
+    sources = dict(re.findall(r"^vop_(\S+)\s+\S+\s+0\s+\{(\d)\*vdd\}$", text, re.MULTILINE))
+    # band 4 is 0100, 18 legs are therm0 to therm17, pump code 2 is 010
+    assert [sources[f"band{bit}"] for bit in (3, 2, 1, 0)] == ["0", "1", "0", "0"]
+    assert sum(sources[f"therm{bit}"] == "1" for bit in range(31)) == 18
+    assert sources["therm17"] == "1" and sources["therm18"] == "0"
+    assert [sources[f"pump{bit}"] for bit in (2, 1, 0)] == ["0", "1", "0"]
+    assert sources["osc_en"] == "0" and sources["pfd_rst"] == "1" and sources["park"] == "0"
+    assert "eop_vctrl  vctrl      op_rise  xcore.vhigh 0  1" in text
+    assert "vop_rise   op_rise    0  0.015" in text
+    assert text.count(".control") == 1 and "\nop\n" in text
+
+
+def test_op_harness_of_the_cycles_run():
+    cycles = two_run.cycles_harness(harness(), 0.0, 400e6)
+    text = start_state.op_harness(cycles, {"band": 4, "legs": 19, "pump": 2},
+                                  {"out_en": 1, "out_en_ctrl": 0}, vctrl=0.4321)
+    assert re.search(r"^vop_out_en\s+out_en\s+0\s+\{1\*vdd\}$", text, re.MULTILINE)
+    assert re.search(r"^vop_out_en_ctrl\s+out_en_ctrl\s+0\s+\{0\*vdd\}$", text, re.MULTILINE)
+    assert "vop_vctrl  vctrl      0  0.432100" in text
+    assert "eop_vctrl" not in text
+
+
+def test_output_without_a_level_fails():
+    broken = harness().replace(" osc_en bias_en ref_lost]", " osc_en bias_en spare]")
+    with pytest.raises(start_state.StartStateError, match="spare"):
+        start_state.op_harness(broken, CODES, {})
+
+
+# ------------------------------------------------------------------------------
+# Solution and initial conditions
+# ------------------------------------------------------------------------------
+
+def test_operating_point_known_answer():
+    voltages = start_state.read_op(CASES / "loop_start_op.raw")
+    assert voltages["vctrl"] == pytest.approx(0.505)
+    assert "vdd#branch" not in voltages and len(voltages) == 7
+    held = start_state.held_values(voltages)
+    assert sorted(held) == ["pbias", "vctrl", "xcore.vhigh", "xcore.xbias.ng", "xvco.xtail.pbf"]
+    # pbf is 7 uV from pbias
+    assert start_state.filter_check(voltages) == pytest.approx(7e-6)
+    lines = start_state.ic_lines(held, {"iprop": 0.3195, "vctrl": 0.43}).splitlines()
+    assert ".ic v(iprop)=0.3195" in lines
+    assert ".ic v(vctrl)=0.43" in lines
+    assert ".ic v(xcore.xbias.ng)=0.474017" in lines
+    assert not any("tapi" in line for line in lines)
+
+
+def test_filter_far_from_pbias_fails():
+    voltages = start_state.read_op(CASES / "loop_start_op.raw")
+    voltages["xvco.xtail.pbf"] = voltages["pbias"] - 0.2e-3
+    with pytest.raises(start_state.StartStateError, match="-0.200 mV from pbias"):
+        start_state.filter_check(voltages)
+    del voltages["xvco.xtail.pbf"]
+    assert start_state.filter_check(voltages) is None
+
+
+def test_truncated_or_missing_solution_fails():
+    with pytest.raises(start_state.StartStateError, match="not an ascii raw"):
+        start_state.read_op(CASES / "loop_start_op_truncated.raw")
+    with pytest.raises(start_state.StartStateError):
+        start_state.read_op(CASES / "loop_start_op_absent.raw")
+    with pytest.raises(start_state.StartStateError, match="xcore.vhigh"):
+        start_state.held_values({"vctrl": 0.5, "pbias": 0.29})
