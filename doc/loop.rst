@@ -84,8 +84,9 @@ small" or writes no waveforms.
 The transistor deck has every analog block on transistors and the
 controller (rtl/) in co-simulation through d_cosim and Icarus. The reference is a 400 MHz ideal edge through two real
 inverters. The controller starts from its corner's start codes (at tt band 4,
-thermometer 18, pump code 2), vctrl starts 15 mV above vhigh, and the bias cell starts from
-its running node voltages (Section 6). The first decision adds a leg, so the
+thermometer 18, pump code 2), vctrl starts 15 mV above vhigh, and the bias
+cell, the pumps and the filters start from the operating point of the same
+deck (Section 6). The first decision adds a leg, so the
 run shows the comparators, the tracking logic and the loop acting together,
 and it ends 300 ns after the start. The controller's out_en opens the
 converters' output gate at the first Locked, and the spur and power are taken
@@ -156,8 +157,9 @@ the two-run form is the next step.
 
 The loop model (the block models around the real pll_ctrl, fitted at the
 corner) is run by bench/model/start_tb.sv from the start of the transistor
-run. It takes the same start codes from the presets table, starts vctrl at the
-value of the harness's .ic (0.70 vdd + 15 mV), and puts its first reference
+run. It takes the same start codes from the presets table, starts vctrl where the
+transistor run started it (vhigh of the operating point plus 15 mV, Section
+6), and puts its first reference
 edge where the transistor run's reference first crosses vdd/2. Its reset is
 released at 60 ps, and the bring-up register is written from reset to the
 first reference edge, as the co-simulation wrapper does, so the controller
@@ -289,13 +291,40 @@ small load on vctrl.
 6. Start of the run
 -------------------
 
-The bias cell takes 150 ns to start at tt and 300 ns at ss (bias bench), which
-would only lengthen the closed-loop run. The run therefore starts with the
-bias enabled and its nodes at the running voltages of a bias-only run at the
-same corner, set by .ic in bench/loop.sp. The ring, converters, dividers,
-PFD, pumps and comparators start from 0 V and are released by the controller
-at the first reference edge. Because the run uses uic, the supplies are
-given their own .ic, so that capacitors to vdd start with the right voltage.
+Every deck of the loop bench starts with uic from the operating point of the
+same deck, solved in the same bench run at its corner. The bias cell takes
+150 ns to start at tt and 300 ns at ss (bias bench), and several nodes sit
+behind time constants longer than a run, so a deck that started them from
+0 V would spend its run charging them. Before each transient the bench runs
+an operating point of the deck with every XSPICE part replaced by a source
+at the level the controller drives at the start. The codes are the run's
+start codes, osc_en, pump_en and out_en are low, pfd_rst is high, ref_en is
+high and fast is low. park is held low, because the park switch would tie
+the held vctrl to vmid and pull the thresholds ladder with it. vctrl is held
+at vhigh of the same solution plus 15 mV (Section 7.1), or at the locked
+value of a run started in lock (Section 8.1). The solution gives an .ic for
+the nodes in the table below, which the bench appends to the run's harness.
+The ring, converters, dividers and PFD start from 0 V and are released by
+the controller at the first reference edge. Because the run uses uic, the
+supplies are also given their own .ic, so that capacitors to vdd start with
+the right voltage.
+
+=============================================  ==========================================
+Nodes set from the operating point             Reason
+=============================================  ==========================================
+vctrl                                          C_I of 2.5 pF
+pbias, nbias and every node of bias_cgm        bias filters and the bias cell's start
+vhigh, vmid and vlow                           ladder capacitors (about 6 ns)
+every node of cp_int and cp_prop               amplifier and replica nodes on 200 fF
+xvco.xtail.nramp                               leg-ramp filter
+xvco.xtail.pbf                                 reference filter of the tail (20 µs)
+=============================================  ==========================================
+
+The bench fails when the reference filter node at the start is more than
+0.1 mV from pbias. On a tail without that node the check is not made.
+The node list and the check are in bench/model/start_state.py, and each run
+folder keeps the operating point deck (start_op.sp), its solution and the
+start values that the run took (start_state.json).
 
 Three simulator settings are needed. The comparators' plate nodes need
 cshunt = 1e-17 F, without which the time step collapses at a decision. The
@@ -343,7 +372,9 @@ at tt the run recorded in the Ring datasheet, Section 5, all on the
 schematic netlists). The others come from runs of vco at fixed codes, with
 bias_cgm and the ring bench's loads, on the same schematic netlists and
 corner settings, made outside signoff in /tmp/h1/codes. The start of vctrl
-is 0.70 vdd + 15 mV (0.505 V at tt, 0.4805 V at ss, 0.5295 V at ff).
+is vhigh of the deck's operating point plus 15 mV (Section 6). The ladder
+puts vhigh at 0.70 vdd, so vctrl starts at 0.505 V at tt, 0.4805 V at ss and
+0.5295 V at ff.
 
 ======================================  ============  ============  ============
 Frequency (GHz)                         tt            ss            ff
@@ -482,8 +513,8 @@ settling           PFD, both pumps, comparators, thresholds,   300 ns
                    bias, C_I and park switch on transistors,
                    oscillator and dividers as fitted views
 prediction         the settling deck started in lock           6 ns
-cycles             the whole transistor deck started in lock,  31 ns
-                   output gate open
+cycles             the whole transistor deck started in lock,  43.9 ns
+                   output gate open, one reference step
 =================  ==========================================  ================
 
 The settling run starts as the whole run does, from the corner's start
@@ -502,15 +533,21 @@ the settling deck both stop with "timestep too small" at 6 ps (design
 failure note "Closed loop at ff stops within its first edges"), so every
 run there takes a maximum step of 3 ps.
 
-The cycles run starts from the end of the settling run. The controller is
-compiled with the settled thermometer, vctrl and iprop start at their
-values over the settling run's last reference cycle, and a bridge holds the
-output gate open from the start in place of the controller's out_en. Its
-first reference edge is moved so that the first feedback edge should land
-30 ps late. The offset that this needs is taken from the prediction run,
-corrected by the difference of the two start runs. The ring starts on the
-first reference edge, and the run ends ten reference cycles after the first
-feedback edge.
+The cycles run starts in lock from the end of the settling run. The
+controller is compiled with the settled thermometer, iprop starts at its
+mean over the settling run's last reference cycle, and a bridge holds the
+output gate open from the start in place of the controller's out_en. vctrl
+does not take the settled value of the views. It starts where the fitted
+ring runs at eight times the reference at the settled codes and iprop
+(two_run.locked_vctrl, from the ring_current and tail decks of the block
+fit at the corner), and the operating point of the deck is solved with
+vctrl held there (Section 6). The first reference edge is moved so that the
+first feedback edge should land at the settled phase, the median error of
+the settling run's last ten cycles. The offset that this needs is taken
+from the prediction run, corrected by the difference of the two start runs.
+The ring starts on the first reference edge. The twelfth rising edge after
+the first and every later edge come 30 ps early, a phase step of the
+reference, and the run ends 5.5 periods after that step.
 
 8.2 Fitted views
 ~~~~~~~~~~~~~~~~
@@ -553,27 +590,29 @@ and power come from the cycles run.
 
 The cycles run is judged on the edges below, all at vdd/2.
 
-- Count. Each of the ten reference edges from the first feedback edge on
-  owns the feedback edges within half a period of it, and must own exactly
-  one. Each feedback period among them must hold exactly eight rising edges
-  of the ring's I tap. count_errors is the number of cycles and periods
-  that break either rule.
-- Sign. The pumps' own nodes start from 0 V with the deck, so the
-  correction is judged from the first reference edge a period after
-  pump_en rises, for as long as the phase error keeps its sign there (at
-  least three cycles, at most ten). A late feedback edge must raise vctrl
-  over the window and draw a net charge out of iprop. The charge of each
-  cycle is the integral of v(iprop) from a quarter period before its
-  reference edge to a quarter after, less the line between those two
-  points, divided by the slope of the iprop voltage against the current
-  drawn in the tail deck. sign_errors counts the two that move the wrong
-  way. The bench fails when the error at the window's start is under 8 ps.
+- Lock. The ten reference edges from the first feedback edge on must end
+  before the step, and the largest offset of their feedback edges is
+  cycles_lock_error_ps. The bench fails when it is over 20 ps, because the
+  count and the spur would not then be those of a locked loop.
+- Count. Each of those ten reference edges owns the feedback edges within
+  half a period of it, and must own exactly one. Each feedback period among
+  them must hold exactly eight rising edges of the ring's I tap.
+  count_errors is the number of cycles and periods that break either rule.
+- Sign. The step makes the feedback edge 30 ps late against the reference.
+  The correction is judged from the step edge for as long as the phase
+  error keeps its sign (at least three cycles, at most ten). A late feedback
+  edge must raise vctrl over the window and draw a net charge out of iprop.
+  The charge of each cycle is the integral of v(iprop) from a quarter
+  period before its reference edge to a quarter after, less the line
+  between those two points, divided by the slope of the iprop voltage
+  against the current drawn in the tail deck. sign_errors counts the two
+  that move the wrong way. The bench fails when the error at the step edge
+  is under 8 ps.
 
-The spur is fitted on the clki edges of the last eight reference cycles
-(20 ns), which separates the reference spur from components 50 MHz away.
-The run is still correcting its 30 ps start there, so the figure includes
-that correction and lies on the pessimistic side of a run held in lock.
-The power is the mean over the same window, with clki and clkq switching.
+The spur is fitted on the clki edges of the ten locked cycles (25 ns, from
+half a period after the first of them), which separates the reference spur
+from components 40 MHz away. The power is the mean over the same window,
+with clki and clkq switching.
 
 8.4 Figures and CPU time
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -586,10 +625,11 @@ Figure                     Run
 lock_error_ps              settling
 therm_steps                settling
 settling_mismatch_pct      settling against the loop model
-spur_dbc                   cycles
-power_mw                   cycles
-count_errors               cycles
-sign_errors                cycles
+spur_dbc                   cycles, ten locked cycles
+power_mw                   cycles, ten locked cycles
+count_errors               cycles, ten locked cycles
+cycles_lock_error_ps       cycles, ten locked cycles
+sign_errors                cycles, after the reference step
 =========================  =============================================
 
 8.5 Results
