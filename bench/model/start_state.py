@@ -177,16 +177,20 @@ def held_values(voltages, pattern=HELD_NODES):
     return held
 
 
-def filter_check(voltages, node=FILTER_NODE, tolerance=FILTER_TOLERANCE):
+def filter_offset(voltages, node=FILTER_NODE):
     """Offset (V) of the tail's reference filter from pbias at the start, or
-    None for a tail without that filter. The loop bench fails when the
-    offset is over the tolerance."""
+    None for a tail without that filter."""
     # Only the tail with a filtered reference has pbf, so a deck on the
-    # earlier tail or on the views passes with no check.
+    # earlier tail or on the views has no offset to check.
     if node not in voltages:
         return None
-    offset = voltages[node] - voltages["pbias"]
-    if abs(offset) > tolerance:
+    return voltages[node] - voltages["pbias"]
+
+
+def filter_check(voltages, node=FILTER_NODE, tolerance=FILTER_TOLERANCE):
+    """filter_offset, failing when it is over the tolerance."""
+    offset = filter_offset(voltages, node)
+    if offset is not None and abs(offset) > tolerance:
         raise StartStateError(f"{node} starts {offset * 1e3:+.3f} mV from pbias, more than "
                               f"{tolerance * 1e3:g} mV")
     return offset

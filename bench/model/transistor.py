@@ -180,9 +180,18 @@ def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
         voltages = start_state.solve(folder, deck, harness, codes, start.get("levels"),
                                      start.get("vctrl"), check_log)
         held = start_state.held_values(voltages)
-        offset = start_state.filter_check(voltages)
     except start_state.StartStateError as error:
         raise LoopBenchError(f"{name} loop: {error}") from None
+
+    # A filter far from pbias fails the bench once every run has printed
+    # its figures, so that the loop's figures on that tail are still seen.
+    offset = start_state.filter_offset(voltages)
+    try:
+        start_state.filter_check(voltages)
+    except start_state.StartStateError as error:
+        start_failures(corner).append(f"{name} loop: {error}")
+    if offset is not None:
+        corner.filter_offsets = {**getattr(corner, "filter_offsets", {}), name: offset}
     overrides = start.get("overrides", {})
     held_start = {**held, **overrides}
     with open(os.path.join(folder, "start_state.json"), "w") as handle:
@@ -208,6 +217,22 @@ def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
     if not os.path.exists(os.path.join(folder, "loop.dat")):
         raise SimulationError(f"{name} loop: no loop.dat")
     return spent
+
+
+def start_failures(corner):
+    if not hasattr(corner, "start_failures"):
+        corner.start_failures = []
+    return corner.start_failures
+
+
+def check_start(corner):
+    """Prints the filter offsets of the runs and fails on any start check
+    that failed."""
+    for name, offset in getattr(corner, "filter_offsets", {}).items():
+        print(f"{name}_filter_offset_mv = {offset * 1e3:.6g}")
+    failures = start_failures(corner)
+    if failures:
+        raise LoopBenchError("; ".join(failures))
 
 
 def post(corner, folder):
@@ -433,6 +458,7 @@ def whole_mode(corner, tstop_ns=None, waveforms=None, params=None):
     with open(corner.path("cpu.json"), "w") as handle:
         json.dump(corner.cpu_by_run, handle, indent=1)
     model_bench.print_figures(figures)
+    check_start(corner)
 
 
 def two_run_mode(corner):
@@ -517,6 +543,7 @@ def two_run_mode(corner):
     with open(corner.path("cpu.json"), "w") as handle:
         json.dump(corner.cpu_by_run, handle, indent=1)
     model_bench.print_figures(spent)
+    check_start(corner)
     if cycles["cycles_lock_error_ps"] > two_run.LOCK_PS:
         raise LoopBenchError(f"the ten-cycle run leaves lock, error up to "
                              f"{cycles['cycles_lock_error_ps']:.1f} ps against "
