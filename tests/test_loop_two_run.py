@@ -126,11 +126,11 @@ def test_cycles_harness_starts_in_lock_with_the_gate_open():
     assert ".ic v(vctrl)" not in harness
     assert harness.count("out_en_ctrl") == 1
     assert "[dopen]  [out_en] ctrl_dac" in harness
-    # first edge moved by 12.5 ps, the edges from the twelfth on 30 ps early
+    # first edge moved by 12.5 ps, the edges from the fifteenth on 30 ps early
     assert "212.500p 0 232.500p {vdd} 1450.000p" in harness
     assert "2700.000p 0 2720.000p {vdd}" in harness
-    assert "30170.000p 0 30190.000p {vdd}" in harness
-    assert ".param tstop   = 43.92n" in harness
+    assert "37670.000p 0 37690.000p {vdd}" in harness
+    assert ".param tstop   = 51.42n" in harness
 
 
 def test_reference_edges_step_once():

@@ -521,12 +521,14 @@ def two_run_mode(corner):
 
     # Ten cycles on transistors held in lock: vctrl where the fitted ring
     # runs at eight times the reference at the settled codes, and the first
-    # feedback edge at the settled phase.
+    # locked cycle at the settled phase. The ring takes its first cycles to
+    # start, so a short run of the same deck gives the first edge's shift.
     fref = FREF_MHZ * 1e6
     locked = {"band": codes["band"], "legs": state["legs"], "pump": codes["pump"]}
     vctrl = two_run.locked_vctrl(parameters, codes["band"], state["legs"], state["iprop"], 8 * fref)
-    two_run.run_prediction(corner, locked, fitted, state, vctrl)
-    predicted = two_run.first_error(corner.path("prediction"), corner.vdd) + offset
+    two_run.run_cycles(corner, locked, state, vctrl, 0.0, fref, "prediction",
+                       two_run.prediction_stop_ns(fref))
+    predicted = two_run.predicted_error(corner.path("prediction"), corner.vdd, fref)
     shift = (state["final_error"] - predicted) * 1e12
     folder = two_run.run_cycles(corner, locked, state, vctrl, shift, fref)
     data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])

@@ -14,9 +14,9 @@ from spice import LOOP_STEP_PS
 
 SETTLING_STOP_NS = 300.0
 CYCLES = 10
-PREDICTION_STOP_NS = 6.0
 STEP_PS = 30.0
-STEP_EDGE = 12
+START_CYCLES = 3
+STEP_EDGE = 15
 SIGN_CYCLES = 3
 SIGN_TAIL_CYCLES = 5.5
 SMALLEST_OFFSET_PS = 8.0
@@ -262,10 +262,16 @@ def cycles_stop_ns(fref):
     return (edges[STEP_EDGE] + SIGN_TAIL_CYCLES * period) * 1e-3
 
 
-def cycles_harness(text, shift_ps, fref):
+def prediction_stop_ns(fref):
+    edges, period = reference_edges(0.0, fref)
+    return (edges[START_CYCLES + 2] + 0.6 * period) * 1e-3
+
+
+def cycles_harness(text, shift_ps, fref, stop_ns=None):
     """Harness of the ten-cycle run: started in lock, output gate open, and
     the reference stepped STEP_PS early at edge STEP_EDGE."""
-    text = set_stop(record_pump_nodes(text), cycles_stop_ns(fref))
+    stop_ns = cycles_stop_ns(fref) if stop_ns is None else stop_ns
+    text = set_stop(record_pump_nodes(text), stop_ns)
     text = replace_once(text, r"^vrefsrc\s+refsrc\s+0\s+pulse\(0 \{vdd\} 200p .*$",
                         "vrefsrc    refsrc   0  " + reference_pwl(shift_ps, fref),
                         "reference sources")
@@ -362,26 +368,39 @@ def run_settling(corner, codes, fitted, shift_ps, stop_ns=SETTLING_STOP_NS):
     return folder, parameters
 
 
-def run_prediction(corner, codes, fitted, state, vctrl):
-    """A few cycles on the views from the ten-cycle run's start, for the
-    first feedback edge's offset with the first reference edge unmoved."""
-    folder = corner.path("prediction")
-    write_views(corner, fitted, folder)
-    harness = start_harness(transistor.harness_text(harness_source(), folder), 0.0,
-                            PREDICTION_STOP_NS)
-    run_ngspice(corner, folder, "prediction", views_deck(corner, codes["legs"]), harness, codes,
-                locked_start(state, vctrl))
-    return folder
-
-
-def run_cycles(corner, codes, state, vctrl, shift_ps, fref):
-    folder = corner.path("cycles")
+def run_cycles(corner, codes, state, vctrl, shift_ps, fref, name="cycles", stop_ns=None):
+    """The whole transistor deck started in lock; its folder. The prediction
+    run is its first cycles with the first reference edge unmoved."""
+    folder = corner.path(name)
     os.makedirs(folder, exist_ok=True)
     deck = transistor.deck_text(corner, loop_body())
-    harness = cycles_harness(transistor.harness_text(harness_source(), folder), shift_ps, fref)
-    run_ngspice(corner, folder, "cycles", deck, harness, codes,
+    harness = cycles_harness(transistor.harness_text(harness_source(), folder), shift_ps, fref,
+                             stop_ns)
+    run_ngspice(corner, folder, name, deck, harness, codes,
                 locked_start(state, vctrl, {"out_en": 1, "out_en_ctrl": 0}))
     return folder
+
+
+def locked_owners(reference, feedback, fref):
+    """The ten reference edges held in lock: from the first feedback edge
+    on, after the ring's start cycles."""
+    period = 1 / fref
+    return reference[reference > feedback[0] - 0.5 * period][START_CYCLES:START_CYCLES + CYCLES]
+
+
+def predicted_error(folder, vdd, fref):
+    """Error of the first locked cycle in the prediction run (s)."""
+    data = read_run(folder)
+    time = data["time"]
+    reference = measure.crossings(time, data["v(ref)"], 0.5 * vdd, "rise")
+    feedback = measure.crossings(time, data["v(fb)"], 0.5 * vdd, "rise")
+    feedback = feedback[feedback > reference[0]]
+    if feedback.size == 0:
+        raise ValueError("no feedback edge in the prediction run")
+    owners = locked_owners(reference, feedback, fref)
+    if owners.size == 0 or owners[0] > time[-1] - 0.5 / fref:
+        raise ValueError("the prediction run ends before its first locked cycle")
+    return float(measure.edge_offsets(owners[:1], feedback)[0])
 
 
 def first_error(folder, vdd):
@@ -538,11 +557,12 @@ def cycles_figures(data, vdd, fref, iprop_slope):
                          f"more than {STEP_EDGE + SIGN_CYCLES} needed")
     step = float(reference[STEP_EDGE])
     period = 1 / fref
-    owners = reference[reference > feedback[0] - 0.5 * period][:CYCLES]
+    owners = locked_owners(reference, feedback, fref)
     if owners.size < CYCLES or owners[-1] + 0.5 * period > step:
-        raise ValueError("the ten cycles from the first feedback edge do not end before "
-                         "the reference step")
-    figures = {"count_errors": count_errors(reference[reference < step], feedback, taps)}
+        raise ValueError("the ten locked cycles do not end before the reference step")
+    counted = (reference > owners[0] - 0.5 * period) & (reference < step)
+    figures = {"count_errors": count_errors(reference[counted],
+                                            feedback[feedback > owners[0] - 0.5 * period], taps)}
     errors = measure.edge_offsets(owners, feedback)
     figures["cycles_lock_error_ps"] = float(np.max(np.abs(errors))) * 1e12
     figures["cycles_first_error_ps"] = float(errors[0]) * 1e12
