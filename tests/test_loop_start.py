@@ -38,6 +38,7 @@ def test_op_harness_holds_the_controller_outputs_at_the_codes():
     assert sources["therm17"] == "1" and sources["therm18"] == "0"
     assert [sources[f"pump{bit}"] for bit in (2, 1, 0)] == ["0", "1", "0"]
     assert sources["osc_en"] == "0" and sources["pfd_rst"] == "1" and sources["park"] == "0"
+    assert sources["ref_en"] == "1" and sources["fast"] == "0"
     assert "eop_vctrl  vctrl      op_rise  xcore.vhigh 0  1" in text
     assert "vop_rise   op_rise    0  0.015" in text
     assert text.count(".control") == 1 and "\nop\n" in text
@@ -54,7 +55,7 @@ def test_op_harness_of_the_cycles_run():
 
 
 def test_output_without_a_level_fails():
-    broken = harness().replace(" osc_en bias_en ref_lost]", " osc_en bias_en spare]")
+    broken = harness().replace("ref_lost] ctrl_dac", "spare] ctrl_dac")
     with pytest.raises(start_state.StartStateError, match="spare"):
         start_state.op_harness(broken, CODES, {})
 
