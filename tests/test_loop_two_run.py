@@ -141,6 +141,8 @@ def test_reference_edges_step_once():
     assert steps[0] == pytest.approx(2508.0)
     assert steps[two_run.STEP_EDGE - 1] == pytest.approx(2500.0 - two_run.STEP_PS)
     assert np.delete(steps, [0, two_run.STEP_EDGE - 1]) == pytest.approx(2500.0)
+    with pytest.raises(two_run.TwoRunError, match="outside"):
+        two_run.reference_edges(-150.0, 400e6)
 
 
 def test_cycles_harness_without_its_reference_fails():

@@ -240,6 +240,9 @@ def reference_edges(shift_ps, fref, step_edge=STEP_EDGE, step_ps=STEP_PS):
     """Rising edges (ps) of the ten-cycle run's reference: the first moved by
     shift_ps, the grid of the harness after it, and every edge from
     step_edge on step_ps early."""
+    if not SHIFT_LIMITS_PS[0] <= shift_ps <= SHIFT_LIMITS_PS[1]:
+        raise TwoRunError(f"a first-edge shift of {shift_ps:.1f} ps lies outside "
+                          f"{SHIFT_LIMITS_PS[0]:g} to {SHIFT_LIMITS_PS[1]:g} ps")
     period = 1e12 / fref
     edges = [200.0 + shift_ps]
     edges += [200.0 + index * period - (step_ps if index >= step_edge else 0.0)
