@@ -19,16 +19,16 @@ the tt start codes (band 4, 18 legs, pump code 2), 40 ns long, outside
 signoff on the schematic netlists in build/pbf. They differ only in pbf at
 t = 0.
 
-=====================================  =====================  ======================
-Figure                                 pbf from the operating  pbf at 0 V
-                                       point (pbf_dc)          (pbf_zero)
-=====================================  =====================  ======================
-Feedback period after the first leg    2500.2 to 2501.9 ps    1706 to 1742 ps
-Ring frequency                         3.199 GHz               about 4.64 GHz
-Phase error over the last ten cycles   -3.7 to +2.7 ps         cycle slips, ±830 ps
-vctrl at 37.7 ns                       0.5004 V                0.183 V, falling
-                                                               13 mV a cycle
-=====================================  =====================  ======================
+=====================================  ========================  ========================
+Figure                                 pbf from the operating    pbf at 0 V (pbf_zero)
+                                       point (pbf_dc)
+=====================================  ========================  ========================
+Feedback period after the first leg    2500.2 to 2501.9 ps       1706 to 1742 ps
+Ring frequency                         3.199 GHz                 about 4.64 GHz
+Phase error over the last ten cycles   -3.7 to +2.7 ps           cycle slips, up to 830 ps
+vctrl at 37.7 ns                       0.5004 V                  0.183 V, falling 13 mV
+                                                                 a cycle
+=====================================  ========================  ========================
 
 Both runs add leg 19 at 5.24 ns. From the operating point the ring runs at
 eight times the reference and the error is within 3 ps after 20 ns. From
