@@ -268,10 +268,11 @@ def test_too_small_a_first_error_a_rising_diode_or_no_pumps_fails():
         two_run.correction_signs(time, vctrl, iprop, 0 * pump_en, reference, feedback, -350.0, 0.7)
 
 
-def test_fast_corner_gets_the_short_step():
+def test_fast_and_typical_corners_get_shorter_steps():
     text = (ROOT / "bench" / "loop" / "harness.sp").read_text()
     assert ".tran {tstep} {tstop} 0 3p uic" in two_run.limit_step(text, "ff")
-    assert two_run.limit_step(text, "tt") == text
+    assert ".tran {tstep} {tstop} 0 5p uic" in two_run.limit_step(text, "tt")
+    assert two_run.limit_step(text, "ss") == text
     broken = text.replace(".tran {tstep} {tstop} 0 {tstep} uic", ".tran 6p 300n uic")
     with pytest.raises(two_run.TwoRunError):
         two_run.limit_step(broken, "ff")

@@ -293,12 +293,18 @@ def cycles_harness(text, shift_ps, fref, stop_ns=None):
 # Runs
 # ------------------------------------------------------------------------------
 
+# At tt the views deck started from its operating point stops with
+# "timestep too small" at 1.8 ns with 6 ps and runs with 5 ps, so every run
+# at tt takes 5 ps.
+MAX_STEP_PS = {**LOOP_STEP_PS, "tt": 5.0}
+
+
 def limit_step(text, corner_name):
-    """Every run at a corner listed in LOOP_STEP_PS takes that maximum step."""
-    if corner_name not in LOOP_STEP_PS:
+    """Every run at a corner listed in MAX_STEP_PS takes that maximum step."""
+    if corner_name not in MAX_STEP_PS:
         return text
     return replace_once(text, r"^(\.tran \{tstep\} \{tstop\} 0 )\{tstep\}( uic)$",
-                        f"\\g<1>{LOOP_STEP_PS[corner_name]:g}p\\2", "transient lines")
+                        f"\\g<1>{MAX_STEP_PS[corner_name]:g}p\\2", "transient lines")
 
 
 def run_ngspice(corner, folder, name, deck, harness, codes, start=None):
