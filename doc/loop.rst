@@ -512,8 +512,9 @@ start_views        the settling deck from the same start       4.5 ns
 settling           PFD, both pumps, comparators, thresholds,   300 ns
                    bias, C_I and park switch on transistors,
                    oscillator and dividers as fitted views
-prediction         the settling deck started in lock           6 ns
-cycles             the whole transistor deck started in lock,  43.9 ns
+prediction         the whole transistor deck started in lock,  14.2 ns
+                   output gate open
+cycles             the whole transistor deck started in lock,  51.4 ns
                    output gate open, one reference step
 =================  ==========================================  ================
 
@@ -526,9 +527,12 @@ edge and the later edges keep their times, so the settling run starts with
 the transistors' first error. The loop model is then run from the settling
 run's start and compared with it as in Section 4.
 
-Every run keeps the harness's maximum step of 6 ps, since a longer one
-stops at the PFD's release (design failure note "Settling run stopped at
-the PFD's release with a longer step"). At ff the whole transistor deck and
+Every run at ss keeps the harness's maximum step of 6 ps, since a longer
+one stops at the PFD's release (design failure note "Settling run stopped
+at the PFD's release with a longer step"). At tt every run takes 5 ps,
+because the views deck started from its operating point stops at 6 ps
+(design failure note "Views deck at tt stopped at 1.8 ns once started from
+its operating point"). At ff the whole transistor deck and
 the settling deck both stop with "timestep too small" at 6 ps (design
 failure note "Closed loop at ff stops within its first edges"), so every
 run there takes a maximum step of 3 ps.
@@ -542,12 +546,15 @@ ring runs at eight times the reference at the settled codes and iprop
 (two_run.locked_vctrl, from the ring_current and tail decks of the block
 fit at the corner), and the operating point of the deck is solved with
 vctrl held there (Section 6). The first reference edge is moved so that the
-first feedback edge should land at the settled phase, the median error of
-the settling run's last ten cycles. The offset that this needs is taken
-from the prediction run, corrected by the difference of the two start runs.
-The ring starts on the first reference edge. The twelfth rising edge after
-the first and every later edge come 30 ps early, a phase step of the
-reference, and the run ends 5.5 periods after that step.
+ten locked cycles start at the settled phase, the median error of the
+settling run's last ten cycles. The ring starts on the first reference
+edge with its tail at 0 V and runs slow for its first three cycles, so the
+locked cycles are counted from the fourth reference edge after the first
+feedback edge. The prediction run is the same deck with the first edge
+unmoved, stopped after that fourth edge, and its error there gives the
+shift. The fifteenth rising edge after the first and every later edge come
+30 ps early, a phase step of the reference, and the run ends 5.5 periods
+after that step.
 
 8.2 Fitted views
 ~~~~~~~~~~~~~~~~
@@ -559,8 +566,8 @@ The bench writes their parameters into the run folder (fitted_views.sp)
 from the block fit at its corner, and replaces the divider chain of
 pll_core with the divider view in a copy (settling_core.sp). The views
 compute what the loop model computes (Loop model, Section 2), from the
-sources below. They are behavioural and appear in the settling, start_views
-and prediction runs only, as the specification's two-run form allows.
+sources below. They are behavioural and appear in the settling and
+start_views runs only, as the specification's two-run form allows.
 
 ===========================  ==============================================
 View quantity                Source at the corner
@@ -590,8 +597,8 @@ and power come from the cycles run.
 
 The cycles run is judged on the edges below, all at vdd/2.
 
-- Lock. The ten reference edges from the first feedback edge on must end
-  before the step, and the largest offset of their feedback edges is
+- Lock. The ten reference edges from the fourth after the first feedback
+  edge on must end before the step, and the largest offset of their feedback edges is
   cycles_lock_error_ps. The bench fails when it is over 20 ps, because the
   count and the spur would not then be those of a locked loop.
 - Count. Each of those ten reference edges owns the feedback edges within
