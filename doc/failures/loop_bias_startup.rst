@@ -9,3 +9,7 @@ frequency. The start-up is within the cold-lock budget but not within a short
 run, so the loop bench starts with the bias enabled and its nodes preset to
 their running voltages at the corner, and the bias start-up is judged by the
 bias bench.
+
+The typed node voltages were later replaced by the operating point of each
+deck at its corner and codes, solved in the same bench run (Loop bench,
+Section 6).
