@@ -95,3 +95,9 @@ def test_truncated_or_missing_solution_fails():
         start_state.read_op(CASES / "loop_start_op_absent.raw")
     with pytest.raises(start_state.StartStateError, match="xcore.vhigh"):
         start_state.held_values({"vctrl": 0.5, "pbias": 0.29})
+
+
+def test_shunts_leave_out_the_held_nodes_and_the_tail():
+    voltages = start_state.read_op(CASES / "loop_start_op.raw")
+    lines = start_state.shunt_lines(voltages).splitlines()
+    assert lines == ["rop_0 xvco.tapi 0 1e9"]

@@ -24,6 +24,11 @@ HELD_NODES = re.compile(r"^(vctrl|pbias|xcore\.nbias|xcore\.(vhigh|vmid|vlow)"
                         r"|xcore\.xbias\..+|xcore\.xcp(int|prop)\..+"
                         r"|xvco\.xtail\.(pbf|nramp))$")
 
+# Nodes left without a shunt where the operating point needs one: the held
+# nodes and the tail, whose ramp filter settles on leakage and moves by
+# 40 mV at tt with a shunt on its input.
+UNSHUNTED = re.compile(HELD_NODES.pattern + r"|^(xvco\.xtail\..+)$")
+
 XSPICE_LINE = re.compile(r"^a\S*(\s|$)")
 CODE_NODE = re.compile(r"^(band|therm|pump)(\d+)$")
 
@@ -210,6 +215,37 @@ def ic_lines(held, overrides=None):
 # Run
 # ------------------------------------------------------------------------------
 
+def run_op(folder, name, deck, harness, log_check):
+    """One operating point run in folder; its node voltages, or None when
+    ngspice reports that the operating point failed."""
+    with open(os.path.join(folder, name + "_harness.sp"), "w") as handle:
+        handle.write(harness.replace("write start_op.raw", f"write {name}.raw"))
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+        handle.write(deck.replace(".include harness.sp", f".include {name}_harness.sp"))
+    raw = os.path.join(folder, name + ".raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if "op simulation(s) aborted" in text and not os.path.exists(raw):
+        return None
+    if log_check is not None:
+        log_check(text, f"{name} operating point")
+    if result.returncode != 0:
+        raise StartStateError(f"{name} operating point: ngspice exited with {result.returncode}")
+    return read_op(raw)
+
+
+def shunt_lines(voltages, pattern=UNSHUNTED):
+    nodes = sorted(node for node in voltages if not pattern.match(node) and "#" not in node
+                   and node != "vdd")
+    return "\n".join(f"rop_{index} {node} 0 1e9" for index, node in enumerate(nodes)) + "\n"
+
+
 def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None):
     """Operating point of a loop deck in folder at the codes; its node
     voltages. deck includes harness.sp, which is replaced by the operating
@@ -217,21 +253,21 @@ def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None)
     if ".include harness.sp" not in deck:
         raise StartStateError("the loop deck does not include harness.sp")
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "start_op_harness.sp"), "w") as handle:
-        handle.write(op_harness(harness, codes, levels or {}, vctrl))
-    with open(os.path.join(folder, "start_op.sp"), "w") as handle:
-        handle.write(deck.replace(".include harness.sp", ".include start_op_harness.sp"))
-    raw = os.path.join(folder, "start_op.raw")
-    if os.path.exists(raw):
-        os.remove(raw)
-    log = os.path.join(folder, "start_op.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "start_op.sp"], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as handle:
-        text = handle.read()
-    if log_check is not None:
-        log_check(text, "start operating point")
-    if result.returncode != 0:
-        raise StartStateError(f"start operating point: ngspice exited with {result.returncode}")
-    return read_op(raw)
+    text = op_harness(harness, codes, levels or {}, vctrl)
+    voltages = run_op(folder, "start_op", deck, text, log_check)
+    if voltages is not None:
+        return voltages
+
+    # At ff the disabled ring and dividers leave nodes on leakage alone, and
+    # Newton diverges in the kit's models. 1 Gohm from every node outside the
+    # held nodes and the tail lets it converge and moves the held nodes by
+    # 61 uV at most at tt. A first run with rshunt names the nodes.
+    named = run_op(folder, "start_op_named", deck,
+                   text.replace(".control", ".options rshunt=1e9\n.control", 1), log_check)
+    if named is None:
+        raise StartStateError("start operating point: no solution, even with rshunt")
+    voltages = run_op(folder, "start_op_shunted", deck,
+                      text.replace(".control", shunt_lines(named) + ".control", 1), log_check)
+    if voltages is None:
+        raise StartStateError("start operating point: no solution with the nodes shunted")
+    return voltages
