@@ -261,13 +261,16 @@ def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None)
     # At ff the disabled ring and dividers leave nodes on leakage alone, and
     # Newton diverges in the kit's models. 1 Gohm from every node outside the
     # held nodes and the tail lets it converge and moves the held nodes by
-    # 61 uV at most at tt. A first run with rshunt names the nodes.
+    # 61 uV at most at tt. A first run with rshunt names the nodes. The tail
+    # before the filtered reference needs its own nodes shunted as well.
     named = run_op(folder, "start_op_named", deck,
                    text.replace(".control", ".options rshunt=1e9\n.control", 1), log_check)
     if named is None:
         raise StartStateError("start operating point: no solution, even with rshunt")
-    voltages = run_op(folder, "start_op_shunted", deck,
-                      text.replace(".control", shunt_lines(named) + ".control", 1), log_check)
-    if voltages is None:
-        raise StartStateError("start operating point: no solution with the nodes shunted")
-    return voltages
+    for name, pattern in (("start_op_shunted", UNSHUNTED), ("start_op_held", HELD_NODES)):
+        shunts = shunt_lines(named, pattern)
+        voltages = run_op(folder, name, deck, text.replace(".control", shunts + ".control", 1),
+                          log_check)
+        if voltages is not None:
+            return voltages
+    raise StartStateError("start operating point: no solution with the nodes shunted")
