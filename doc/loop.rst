@@ -778,6 +778,67 @@ doc/plots/lock_transient.png (vctrl, legs on and the edge offset of each
 reference cycle). The first decision adds leg 19 at about 5 ns, the offset
 reaches about -80 ps near 55 ns and comes inside 20 ps near 200 ns.
 
+8.7 Start from the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench was run with every deck started from its operating point
+(Section 6) and the ten-cycle run held in lock (Sections 8.1 and 8.3), with
+signoff sim loop on the schematic netlists. The first run (commit 476d7cf)
+counted its ten cycles from the first feedback edge and left the lock band
+in the ring's start cycles (design failure note "Ten-cycle run left the
+lock band in the ring's start cycles"). The second ran in a clone of
+commit 16dd469, the earlier tail, with the bench changes of commits
+ce1320c, 4abe058 and c13a1c9 applied (build/old/build/sim/loop_tt in the
+working tree). The table gives both at tt.
+
+================================  ===================  ===================
+Figure                            tt, 476d7cf          tt, 16dd469 with
+                                                       the bench changes
+================================  ===================  ===================
+lock_error_ps (settling run)      11.64                12.24
+settling_mismatch_pct             5.46                 3.65
+Band settling, run / model (ns)   221.3 / 233.3        225.1 / 233.3
+Decay time, run / model (ns)      102.7 / 106.0        102.8 / 105.9
+First error, start_transistors    9.0 ps               7.9 ps
+Settled error (last ten cycles)   -10.2 ps             -10.9 ps
+Settled vctrl of the views        0.4117 V             0.4138 V
+vctrl of the ten-cycle run        0.4128 V             0.4149 V
+cycles_lock_error_ps              21.2 (fails)         6.42
+Error, first and last locked      1.8 / 20.7 ps        -2.3 / 6.4 ps
+count_errors                      0                    0
+spur_dbc (clki)                   -43.8                -53.2
+power_mw                          0.851                0.855
+Error at the step edge            49.4 ps              36.3 ps
+Cycles in the sign window         4                    4
+vctrl change over the window      +2.97 mV             +2.18 mV
+Charge drawn from iprop           +8.91 fC             +6.13 fC
+sign_errors                       0                    0
+CPU of the settling run           317 s (6 ps)         415 s (5 ps)
+CPU of prediction and cycles      8 s and 237 s        111 s and 386 s
+================================  ===================  ===================
+
+Every loop row at tt is met in the second run. Held in lock, the ten-cycle
+run gives a spur of -53.2 dBc, against -53.0 dBc from the whole transistor
+run once settled at tt, where the earlier ten-cycle run gave -42.4 dBc
+while it still corrected a start 30 ps from lock. The earlier ten-cycle
+run's frequency error of 0.6% (feedback period 2.485 ns) came from its
+start state. From the operating point the transistor ring at the fitted
+vctrl holds the period within 0.5 ps of 2.5 ns once its start cycles are
+over, and the settling run agrees with the loop model within 3.7%.
+
+On the filtered-reference tail (commit 84feee6, merged with the
+controller of e56f79e) the bench does not reach the ten-cycle run at tt.
+The block fit's rshunt holds the tail's filter node 8 mV below pbias, so
+the fitted views run too fast and the settling run ends with vctrl at the
+rail (design failure note "Settling run on the filtered-reference tail ran
+to the rail"). Its operating point also puts the filter node 0.215 mV from
+pbias at tt, over the bench's 0.1 mV (design failure note "Reference
+filter node settles 0.2 mV from pbias"). Two 40 ns runs of the whole
+transistor deck at tt on that tail, one from the operating point and one
+with the filter node at 0 V, show that a filter node started at 0 V is why
+the first redesign did not lock (design failure note "Loop on the
+filtered-reference tail ran away from a reference filter at 0 V").
+
 9. Power
 --------
 
