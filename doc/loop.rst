@@ -788,36 +788,38 @@ counted its ten cycles from the first feedback edge and left the lock band
 in the ring's start cycles (design failure note "Ten-cycle run left the
 lock band in the ring's start cycles"). The second ran in a clone of
 commit 16dd469, the earlier tail, with the bench changes of commits
-ce1320c, 4abe058 and c13a1c9 applied (build/old/build/sim/loop_tt in the
-working tree). The table gives both at tt.
+ce1320c, 4abe058 and c13a1c9 applied (build/old/build/sim/loop_tt and
+loop_ss in the working tree), at tt and at ss. The table gives all three.
 
-================================  ===================  ===================
-Figure                            tt, 476d7cf          tt, 16dd469 with
-                                                       the bench changes
-================================  ===================  ===================
-lock_error_ps (settling run)      11.64                12.24
-settling_mismatch_pct             5.46                 3.65
-Band settling, run / model (ns)   221.3 / 233.3        225.1 / 233.3
-Decay time, run / model (ns)      102.7 / 106.0        102.8 / 105.9
-First error, start_transistors    9.0 ps               7.9 ps
-Settled error (last ten cycles)   -10.2 ps             -10.9 ps
-Settled vctrl of the views        0.4117 V             0.4138 V
-vctrl of the ten-cycle run        0.4128 V             0.4149 V
-cycles_lock_error_ps              21.2 (fails)         6.42
-Error, first and last locked      1.8 / 20.7 ps        -2.3 / 6.4 ps
-count_errors                      0                    0
-spur_dbc (clki)                   -43.8                -53.2
-power_mw                          0.851                0.855
-Error at the step edge            49.4 ps              36.3 ps
-Cycles in the sign window         4                    4
-vctrl change over the window      +2.97 mV             +2.18 mV
-Charge drawn from iprop           +8.91 fC             +6.13 fC
-sign_errors                       0                    0
-CPU of the settling run           317 s (6 ps)         415 s (5 ps)
-CPU of prediction and cycles      8 s and 237 s        111 s and 386 s
-================================  ===================  ===================
+================================  ===============  ===============  ===============
+Figure                            tt, 476d7cf      tt, 16dd469      ss, 16dd469
+                                                   with the bench   with the bench
+                                                   changes          changes
+================================  ===============  ===============  ===============
+lock_error_ps (settling run)      11.64            12.24            10.51
+settling_mismatch_pct             5.46             3.65             28.5 (missed)
+Band settling, run / model (ns)   221.3 / 233.3    225.1 / 233.3    148.7 / 191.1
+Decay time, run / model (ns)      102.7 / 106.0    102.8 / 105.9    15.5 / 16.6
+First error, start_transistors    9.0 ps           7.9 ps           65.8 ps
+Settled error (last ten cycles)   -10.2 ps         -10.9 ps         -9.9 ps
+Settled vctrl of the views        0.4117 V         0.4138 V         0.4556 V
+vctrl of the ten-cycle run        0.4128 V         0.4149 V         0.4560 V
+cycles_lock_error_ps              21.2 (fails)     6.42             10.24
+Error, first and last locked      1.8 / 20.7 ps    -2.3 / 6.4 ps    -0.6 / 10.2 ps
+count_errors                      0                0                0
+spur_dbc (clki)                   -43.8            -53.2            -50.4
+power_mw                          0.851            0.855            0.792
+Error at the step edge            49.4 ps          36.3 ps          40.7 ps
+Cycles in the sign window         4                4                4
+vctrl change over the window      +2.97 mV         +2.18 mV         +1.93 mV
+Charge drawn from iprop           +8.91 fC         +6.13 fC         +7.21 fC
+sign_errors                       0                0                0
+CPU of the settling run           317 s (6 ps)     415 s (5 ps)     355 s (6 ps)
+CPU of prediction and cycles      8 s and 237 s    111 s and 386 s  79 s and 292 s
+================================  ===============  ===============  ===============
 
-Every loop row at tt is met in the second run. Held in lock, the ten-cycle
+Every loop row at tt is met in the second run, and at ss every row but
+model_agreement, which improves from 522% (Section 8.6) to 28.5%. Held in lock, the ten-cycle
 run gives a spur of -53.2 dBc, against -53.0 dBc from the whole transistor
 run once settled at tt, where the earlier ten-cycle run gave -42.4 dBc
 while it still corrected a start 30 ps from lock. The earlier ten-cycle

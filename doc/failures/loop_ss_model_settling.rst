@@ -51,3 +51,9 @@ loop bench at ss then gave a lock error of 4.82 ps and a mismatch of 246%
 (settling run 37.9 ns, model 131.2 ns, model trough -21.3 ps against the
 run's -12.0 ps), so the model's larger undershoot remained and the change
 was not kept (signoff sim loop in the clone /tmp/h9/exp).
+
+With every deck started from its operating point (Loop bench, Section 8.7,
+a clone of commit 16dd469 with the bench changes of ce1320c, 4abe058 and
+c13a1c9), the settling run at ss leaves the 20 ps band for the last time at
+148.7 ns and the model at 191.1 ns, with decay times of 15.5 and 16.6 ns,
+so settling_mismatch_pct is 28.5%. The row is still missed at ss.
