@@ -819,14 +819,16 @@ CPU of prediction and cycles      8 s and 237 s    111 s and 386 s  79 s and 292
 ================================  ===============  ===============  ===============
 
 Every loop row at tt is met in the second run, and at ss every row but
-model_agreement, which improves from 522% (Section 8.6) to 28.5%. Held in lock, the ten-cycle
-run gives a spur of -53.2 dBc, against -53.0 dBc from the whole transistor
-run once settled at tt, where the earlier ten-cycle run gave -42.4 dBc
-while it still corrected a start 30 ps from lock. The earlier ten-cycle
-run's frequency error of 0.6% (feedback period 2.485 ns) came from its
-start state. From the operating point the transistor ring at the fitted
-vctrl holds the period within 0.5 ps of 2.5 ns once its start cycles are
-over, and the settling run agrees with the loop model within 3.7%.
+model_agreement, which falls from 522% (Section 8.6) to 28.5%. Held in
+lock, the ten-cycle run gives a spur of -53.2 dBc at tt and -50.4 dBc at
+ss, against -53.0 and -53.5 dBc from the whole transistor runs once
+settled, where the earlier ten-cycle run gave -42.4 and -54.0 dBc while it
+still corrected a start 30 ps from lock. The earlier run's frequency error
+of 0.6% at tt (feedback period 2.485 ns) came from its start state. From
+the operating point the transistor ring at the fitted vctrl holds the
+period within 0.5 ps of 2.5 ns once its start cycles are over, and the
+settling run at tt agrees with the loop model within 3.7%. The ff run was
+not made with these changes.
 
 On the filtered-reference tail (commit 84feee6, merged with the
 controller of e56f79e) the bench does not reach the ten-cycle run at tt.
