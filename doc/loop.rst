@@ -320,8 +320,19 @@ xvco.xtail.nramp                               leg-ramp filter
 xvco.xtail.pbf                                 reference filter of the tail (20 µs)
 =============================================  ==========================================
 
+At ff the operating point of the whole transistor deck does not converge,
+because the disabled ring and dividers leave nodes on leakage alone and
+Newton diverges in the kit's models. The bench then solves it again with
+1 GΩ from every node outside the held nodes and the tail to ground, after a
+run with rshunt that names the nodes, and with the tail's nodes shunted as
+well where that still fails (the earlier tail at ff). The held nodes carry
+no shunt, and at tt the shunts move them by 61 µV at most. A shunt on the
+reference filter node itself would hold it 1% below pbias, since the node
+is fed through 10 MΩ.
+
 The bench fails when the reference filter node at the start is more than
-0.1 mV from pbias. On a tail without that node the check is not made.
+0.1 mV from pbias, once every run has printed its figures. On a tail
+without that node the check is not made.
 The node list and the check are in bench/model/start_state.py, and each run
 folder keeps the operating point deck (start_op.sp), its solution and the
 start values that the run took (start_state.json).
@@ -827,8 +838,9 @@ still corrected a start 30 ps from lock. The earlier run's frequency error
 of 0.6% at tt (feedback period 2.485 ns) came from its start state. From
 the operating point the transistor ring at the fitted vctrl holds the
 period within 0.5 ps of 2.5 ns once its start cycles are over, and the
-settling run at tt agrees with the loop model within 3.7%. The ff run was
-not made with these changes.
+settling run at tt agrees with the loop model within 3.7%. No ff run with
+these changes has been completed. At ff the start operating point needs
+the fallback of Section 6 with every node but the held ones shunted.
 
 On the filtered-reference tail (commit 84feee6, merged with the
 controller of e56f79e) the bench does not reach the ten-cycle run at tt.
