@@ -42,22 +42,20 @@ class StartStateError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def statements(text):
-    """Lines of a deck joined with their + continuations, with the line
-    numbers each statement spans."""
+    """Lines of a deck grouped with their + continuations."""
     joined = []
-    for number, line in enumerate(text.splitlines()):
+    for line in text.splitlines():
         if line.startswith("+") and joined:
-            joined[-1][0].append(line)
-            joined[-1][1].append(number)
+            joined[-1].append(line)
         else:
-            joined.append(([line], [number]))
+            joined.append([line])
     return joined
 
 
 def driven_nodes(text):
     """Analog nodes driven through ctrl_dac bridges, in order."""
     nodes = []
-    for lines, _ in statements(text):
+    for lines in statements(text):
         if not XSPICE_LINE.match(lines[0]):
             continue
         statement = " ".join(line.lstrip("+") for line in lines)
@@ -103,7 +101,7 @@ def op_harness(text, codes, levels, vctrl=None):
     found = node_levels(nodes, codes, {**RESET_LEVELS, **levels})
 
     kept, control = [], False
-    for lines, _ in statements(text):
+    for lines in statements(text):
         first = lines[0]
         if re.match(r"^\.control\b", first):
             control = True
