@@ -84,8 +84,9 @@ small" or writes no waveforms.
 The transistor deck has every analog block on transistors and the
 controller (rtl/) in co-simulation through d_cosim and Icarus. The reference is a 400 MHz ideal edge through two real
 inverters. The controller starts from its corner's start codes (at tt band 4,
-thermometer 18, pump code 2), vctrl starts 15 mV above vhigh, and the bias cell starts from
-its running node voltages (Section 6). The first decision adds a leg, so the
+thermometer 18, pump code 2), vctrl starts 15 mV above vhigh, and the bias
+cell, the pumps and the filters start from the operating point of the same
+deck (Section 6). The first decision adds a leg, so the
 run shows the comparators, the tracking logic and the loop acting together,
 and it ends 300 ns after the start. The controller's out_en opens the
 converters' output gate at the first Locked, and the spur and power are taken
@@ -156,8 +157,9 @@ the two-run form is the next step.
 
 The loop model (the block models around the real pll_ctrl, fitted at the
 corner) is run by bench/model/start_tb.sv from the start of the transistor
-run. It takes the same start codes from the presets table, starts vctrl at the
-value of the harness's .ic (0.70 vdd + 15 mV), and puts its first reference
+run. It takes the same start codes from the presets table, starts vctrl where the
+transistor run started it (vhigh of the operating point plus 15 mV, Section
+6), and puts its first reference
 edge where the transistor run's reference first crosses vdd/2. Its reset is
 released at 60 ps, and the bring-up register is written from reset to the
 first reference edge, as the co-simulation wrapper does, so the controller
@@ -289,13 +291,51 @@ small load on vctrl.
 6. Start of the run
 -------------------
 
-The bias cell takes 150 ns to start at tt and 300 ns at ss (bias bench), which
-would only lengthen the closed-loop run. The run therefore starts with the
-bias enabled and its nodes at the running voltages of a bias-only run at the
-same corner, set by .ic in bench/loop.sp. The ring, converters, dividers,
-PFD, pumps and comparators start from 0 V and are released by the controller
-at the first reference edge. Because the run uses uic, the supplies are
-given their own .ic, so that capacitors to vdd start with the right voltage.
+Every deck of the loop bench starts with uic from the operating point of the
+same deck, solved in the same bench run at its corner. The bias cell takes
+150 ns to start at tt and 300 ns at ss (bias bench), and several nodes sit
+behind time constants longer than a run, so a deck that started them from
+0 V would spend its run charging them. Before each transient the bench runs
+an operating point of the deck with every XSPICE part replaced by a source
+at the level the controller drives at the start. The codes are the run's
+start codes, osc_en, pump_en and out_en are low, pfd_rst is high, ref_en is
+high and fast is low. park is held low, because the park switch would tie
+the held vctrl to vmid and pull the thresholds ladder with it. vctrl is held
+at vhigh of the same solution plus 15 mV (Section 7.1), or at the locked
+value of a run started in lock (Section 8.1). The solution gives an .ic for
+the nodes in the table below, which the bench appends to the run's harness.
+The ring, converters, dividers and PFD start from 0 V and are released by
+the controller at the first reference edge. Because the run uses uic, the
+supplies are also given their own .ic, so that capacitors to vdd start with
+the right voltage.
+
+=============================================  ==========================================
+Nodes set from the operating point             Reason
+=============================================  ==========================================
+vctrl                                          C_I of 2.5 pF
+pbias, nbias and every node of bias_cgm        bias filters and the bias cell's start
+vhigh, vmid and vlow                           ladder capacitors (about 6 ns)
+every node of cp_int and cp_prop               amplifier and replica nodes on 200 fF
+xvco.xtail.nramp                               leg-ramp filter
+xvco.xtail.pbf                                 reference filter of the tail (20 µs)
+=============================================  ==========================================
+
+At ff the operating point of the whole transistor deck does not converge,
+because the disabled ring and dividers leave nodes on leakage alone and
+Newton diverges in the kit's models. The bench then solves it again with
+1 GΩ from every node outside the held nodes and the tail to ground, after a
+run with rshunt that names the nodes, and with the tail's nodes shunted as
+well where that still fails (the earlier tail at ff). The held nodes carry
+no shunt, and at tt the shunts move them by 61 µV at most. A shunt on the
+reference filter node itself would hold it 1% below pbias, since the node
+is fed through 10 MΩ.
+
+The bench fails when the reference filter node at the start is more than
+0.1 mV from pbias, once every run has printed its figures. On a tail
+without that node the check is not made.
+The node list and the check are in bench/model/start_state.py, and each run
+folder keeps the operating point deck (start_op.sp), its solution and the
+start values that the run took (start_state.json).
 
 Three simulator settings are needed. The comparators' plate nodes need
 cshunt = 1e-17 F, without which the time step collapses at a decision. The
@@ -343,7 +383,9 @@ at tt the run recorded in the Ring datasheet, Section 5, all on the
 schematic netlists). The others come from runs of vco at fixed codes, with
 bias_cgm and the ring bench's loads, on the same schematic netlists and
 corner settings, made outside signoff in /tmp/h1/codes. The start of vctrl
-is 0.70 vdd + 15 mV (0.505 V at tt, 0.4805 V at ss, 0.5295 V at ff).
+is vhigh of the deck's operating point plus 15 mV (Section 6). The ladder
+puts vhigh at 0.70 vdd, so vctrl starts at 0.505 V at tt, 0.4805 V at ss and
+0.5295 V at ff.
 
 ======================================  ============  ============  ============
 Frequency (GHz)                         tt            ss            ff
@@ -481,9 +523,10 @@ start_views        the settling deck from the same start       4.5 ns
 settling           PFD, both pumps, comparators, thresholds,   300 ns
                    bias, C_I and park switch on transistors,
                    oscillator and dividers as fitted views
-prediction         the settling deck started in lock           6 ns
-cycles             the whole transistor deck started in lock,  31 ns
+prediction         the whole transistor deck started in lock,  14.2 ns
                    output gate open
+cycles             the whole transistor deck started in lock,  51.4 ns
+                   output gate open, one reference step
 =================  ==========================================  ================
 
 The settling run starts as the whole run does, from the corner's start
@@ -495,22 +538,34 @@ edge and the later edges keep their times, so the settling run starts with
 the transistors' first error. The loop model is then run from the settling
 run's start and compared with it as in Section 4.
 
-Every run keeps the harness's maximum step of 6 ps, since a longer one
-stops at the PFD's release (design failure note "Settling run stopped at
-the PFD's release with a longer step"). At ff the whole transistor deck and
+Every run at ss keeps the harness's maximum step of 6 ps, since a longer
+one stops at the PFD's release (design failure note "Settling run stopped
+at the PFD's release with a longer step"). At tt every run takes 5 ps,
+because the views deck started from its operating point stops at 6 ps
+(design failure note "Views deck at tt stopped at 1.8 ns once started from
+its operating point"). At ff the whole transistor deck and
 the settling deck both stop with "timestep too small" at 6 ps (design
 failure note "Closed loop at ff stops within its first edges"), so every
 run there takes a maximum step of 3 ps.
 
-The cycles run starts from the end of the settling run. The controller is
-compiled with the settled thermometer, vctrl and iprop start at their
-values over the settling run's last reference cycle, and a bridge holds the
-output gate open from the start in place of the controller's out_en. Its
-first reference edge is moved so that the first feedback edge should land
-30 ps late. The offset that this needs is taken from the prediction run,
-corrected by the difference of the two start runs. The ring starts on the
-first reference edge, and the run ends ten reference cycles after the first
-feedback edge.
+The cycles run starts in lock from the end of the settling run. The
+controller is compiled with the settled thermometer, iprop starts at its
+mean over the settling run's last reference cycle, and a bridge holds the
+output gate open from the start in place of the controller's out_en. vctrl
+does not take the settled value of the views. It starts where the fitted
+ring runs at eight times the reference at the settled codes and iprop
+(two_run.locked_vctrl, from the ring_current and tail decks of the block
+fit at the corner), and the operating point of the deck is solved with
+vctrl held there (Section 6). The first reference edge is moved so that the
+ten locked cycles start at the settled phase, the median error of the
+settling run's last ten cycles. The ring starts on the first reference
+edge with its tail at 0 V and runs slow for its first three cycles, so the
+locked cycles are counted from the fourth reference edge after the first
+feedback edge. The prediction run is the same deck with the first edge
+unmoved, stopped after that fourth edge, and its error there gives the
+shift. The fifteenth rising edge after the first and every later edge come
+30 ps early, a phase step of the reference, and the run ends 5.5 periods
+after that step.
 
 8.2 Fitted views
 ~~~~~~~~~~~~~~~~
@@ -522,8 +577,8 @@ The bench writes their parameters into the run folder (fitted_views.sp)
 from the block fit at its corner, and replaces the divider chain of
 pll_core with the divider view in a copy (settling_core.sp). The views
 compute what the loop model computes (Loop model, Section 2), from the
-sources below. They are behavioural and appear in the settling, start_views
-and prediction runs only, as the specification's two-run form allows.
+sources below. They are behavioural and appear in the settling and
+start_views runs only, as the specification's two-run form allows.
 
 ===========================  ==============================================
 View quantity                Source at the corner
@@ -553,27 +608,29 @@ and power come from the cycles run.
 
 The cycles run is judged on the edges below, all at vdd/2.
 
-- Count. Each of the ten reference edges from the first feedback edge on
-  owns the feedback edges within half a period of it, and must own exactly
-  one. Each feedback period among them must hold exactly eight rising edges
-  of the ring's I tap. count_errors is the number of cycles and periods
-  that break either rule.
-- Sign. The pumps' own nodes start from 0 V with the deck, so the
-  correction is judged from the first reference edge a period after
-  pump_en rises, for as long as the phase error keeps its sign there (at
-  least three cycles, at most ten). A late feedback edge must raise vctrl
-  over the window and draw a net charge out of iprop. The charge of each
-  cycle is the integral of v(iprop) from a quarter period before its
-  reference edge to a quarter after, less the line between those two
-  points, divided by the slope of the iprop voltage against the current
-  drawn in the tail deck. sign_errors counts the two that move the wrong
-  way. The bench fails when the error at the window's start is under 8 ps.
+- Lock. The ten reference edges from the fourth after the first feedback
+  edge on must end before the step, and the largest offset of their feedback edges is
+  cycles_lock_error_ps. The bench fails when it is over 20 ps, because the
+  count and the spur would not then be those of a locked loop.
+- Count. Each of those ten reference edges owns the feedback edges within
+  half a period of it, and must own exactly one. Each feedback period among
+  them must hold exactly eight rising edges of the ring's I tap.
+  count_errors is the number of cycles and periods that break either rule.
+- Sign. The step makes the feedback edge 30 ps late against the reference.
+  The correction is judged from the step edge for as long as the phase
+  error keeps its sign (at least three cycles, at most ten). A late feedback
+  edge must raise vctrl over the window and draw a net charge out of iprop.
+  The charge of each cycle is the integral of v(iprop) from a quarter
+  period before its reference edge to a quarter after, less the line
+  between those two points, divided by the slope of the iprop voltage
+  against the current drawn in the tail deck. sign_errors counts the two
+  that move the wrong way. The bench fails when the error at the step edge
+  is under 8 ps.
 
-The spur is fitted on the clki edges of the last eight reference cycles
-(20 ns), which separates the reference spur from components 50 MHz away.
-The run is still correcting its 30 ps start there, so the figure includes
-that correction and lies on the pessimistic side of a run held in lock.
-The power is the mean over the same window, with clki and clkq switching.
+The spur is fitted on the clki edges of the ten locked cycles (25 ns, from
+half a period after the first of them), which separates the reference spur
+from components 40 MHz away. The power is the mean over the same window,
+with clki and clkq switching.
 
 8.4 Figures and CPU time
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -586,10 +643,11 @@ Figure                     Run
 lock_error_ps              settling
 therm_steps                settling
 settling_mismatch_pct      settling against the loop model
-spur_dbc                   cycles
-power_mw                   cycles
-count_errors               cycles
-sign_errors                cycles
+spur_dbc                   cycles, ten locked cycles
+power_mw                   cycles, ten locked cycles
+count_errors               cycles, ten locked cycles
+cycles_lock_error_ps       cycles, ten locked cycles
+sign_errors                cycles, after the reference step
 =========================  =============================================
 
 8.5 Results
@@ -730,6 +788,72 @@ The settling run at tt of the CI run of commit 3dedc5d is drawn in
 doc/plots/lock_transient.png (vctrl, legs on and the edge offset of each
 reference cycle). The first decision adds leg 19 at about 5 ns, the offset
 reaches about -80 ps near 55 ns and comes inside 20 ps near 200 ns.
+
+8.7 Start from the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench was run with every deck started from its operating point
+(Section 6) and the ten-cycle run held in lock (Sections 8.1 and 8.3), with
+signoff sim loop on the schematic netlists. The first run (commit 476d7cf)
+counted its ten cycles from the first feedback edge and left the lock band
+in the ring's start cycles (design failure note "Ten-cycle run left the
+lock band in the ring's start cycles"). The second ran in a clone of
+commit 16dd469, the earlier tail, with the bench changes of commits
+ce1320c, 4abe058 and c13a1c9 applied (build/old/build/sim/loop_tt and
+loop_ss in the working tree), at tt and at ss. The table gives all three.
+
+================================  ===============  ===============  ===============
+Figure                            tt, 476d7cf      tt, 16dd469      ss, 16dd469
+                                                   with the bench   with the bench
+                                                   changes          changes
+================================  ===============  ===============  ===============
+lock_error_ps (settling run)      11.64            12.24            10.51
+settling_mismatch_pct             5.46             3.65             28.5 (missed)
+Band settling, run / model (ns)   221.3 / 233.3    225.1 / 233.3    148.7 / 191.1
+Decay time, run / model (ns)      102.7 / 106.0    102.8 / 105.9    15.5 / 16.6
+First error, start_transistors    9.0 ps           7.9 ps           65.8 ps
+Settled error (last ten cycles)   -10.2 ps         -10.9 ps         -9.9 ps
+Settled vctrl of the views        0.4117 V         0.4138 V         0.4556 V
+vctrl of the ten-cycle run        0.4128 V         0.4149 V         0.4560 V
+cycles_lock_error_ps              21.2 (fails)     6.42             10.24
+Error, first and last locked      1.8 / 20.7 ps    -2.3 / 6.4 ps    -0.6 / 10.2 ps
+count_errors                      0                0                0
+spur_dbc (clki)                   -43.8            -53.2            -50.4
+power_mw                          0.851            0.855            0.792
+Error at the step edge            49.4 ps          36.3 ps          40.7 ps
+Cycles in the sign window         4                4                4
+vctrl change over the window      +2.97 mV         +2.18 mV         +1.93 mV
+Charge drawn from iprop           +8.91 fC         +6.13 fC         +7.21 fC
+sign_errors                       0                0                0
+CPU of the settling run           317 s (6 ps)     415 s (5 ps)     355 s (6 ps)
+CPU of prediction and cycles      8 s and 237 s    111 s and 386 s  79 s and 292 s
+================================  ===============  ===============  ===============
+
+Every loop row at tt is met in the second run, and at ss every row but
+model_agreement, which falls from 522% (Section 8.6) to 28.5%. Held in
+lock, the ten-cycle run gives a spur of -53.2 dBc at tt and -50.4 dBc at
+ss, against -53.0 and -53.5 dBc from the whole transistor runs once
+settled, where the earlier ten-cycle run gave -42.4 and -54.0 dBc while it
+still corrected a start 30 ps from lock. The earlier run's frequency error
+of 0.6% at tt (feedback period 2.485 ns) came from its start state. From
+the operating point the transistor ring at the fitted vctrl holds the
+period within 0.5 ps of 2.5 ns once its start cycles are over, and the
+settling run at tt agrees with the loop model within 3.7%. No ff run with
+these changes has been completed. At ff the start operating point needs
+the fallback of Section 6 with every node but the held ones shunted.
+
+On the filtered-reference tail (commit 84feee6, merged with the
+controller of e56f79e) the bench does not reach the ten-cycle run at tt.
+The block fit's rshunt holds the tail's filter node 8 mV below pbias, so
+the fitted views run too fast and the settling run ends with vctrl at the
+rail (design failure note "Settling run on the filtered-reference tail ran
+to the rail"). Its operating point also puts the filter node 0.215 mV from
+pbias at tt, over the bench's 0.1 mV (design failure note "Reference
+filter node settles 0.2 mV from pbias"). Two 40 ns runs of the whole
+transistor deck at tt on that tail, one from the operating point and one
+with the filter node at 0 V, show that a filter node started at 0 V is why
+the first redesign did not lock (design failure note "Loop on the
+filtered-reference tail ran away from a reference filter at 0 V").
 
 9. Power
 --------

@@ -122,19 +122,48 @@ def test_core_without_its_divider_fails():
 
 def test_cycles_harness_starts_in_lock_with_the_gate_open():
     text = (ROOT / "bench" / "loop" / "harness.sp").read_text()
-    harness = two_run.cycles_harness(text, {"vctrl": 0.41, "iprop": 0.318}, 12.5)
-    assert ".ic v(vctrl)=0.410000 v(iprop)=0.318000" in harness
+    harness = two_run.cycles_harness(text, 12.5, 400e6)
+    assert ".ic v(vctrl)" not in harness
     assert harness.count("out_en_ctrl") == 1
     assert "[dopen]  [out_en] ctrl_dac" in harness
-    assert "212.500p" in harness and "{200p+tref}" in harness
-    assert ".param tstop   = 31n" in harness
+    # first edge moved by 12.5 ps, the edges from the fifteenth on 30 ps early
+    assert "212.500p 0 232.500p {vdd} 1450.000p" in harness
+    assert "2700.000p 0 2720.000p {vdd}" in harness
+    assert "37670.000p 0 37690.000p {vdd}" in harness
+    assert ".param tstop   = 51.42n" in harness
 
 
-def test_cycles_harness_without_vctrl_start_fails():
+def test_reference_edges_step_once():
+    edges, period = two_run.reference_edges(-8.0, 400e6)
+    assert period == pytest.approx(2500.0)
+    steps = np.diff(edges)
+    assert edges[0] == pytest.approx(192.0)
+    assert steps[0] == pytest.approx(2508.0)
+    assert steps[two_run.STEP_EDGE - 1] == pytest.approx(2500.0 - two_run.STEP_PS)
+    assert np.delete(steps, [0, two_run.STEP_EDGE - 1]) == pytest.approx(2500.0)
+    with pytest.raises(two_run.TwoRunError, match="outside"):
+        two_run.reference_edges(-150.0, 400e6)
+
+
+def test_cycles_harness_without_its_reference_fails():
     text = (ROOT / "bench" / "loop" / "harness.sp").read_text()
-    broken = "\n".join(line for line in text.splitlines() if not line.startswith(".ic v(vctrl)"))
+    broken = "\n".join(line for line in text.splitlines() if not line.startswith("vrefsrc"))
     with pytest.raises(two_run.TwoRunError):
-        two_run.cycles_harness(broken, {"vctrl": 0.41, "iprop": 0.318}, 0.0)
+        two_run.cycles_harness(broken, 0.0, 400e6)
+
+
+def test_locked_vctrl_known_answer():
+    fitted, prop = block_fit()
+    parameters = two_run.view_parameters(fitted, prop)
+    # band 5, 16 legs, no pull: 2 GHz needs (2/3)^2 mA, so the fine path
+    # adds 44.4 uA at 0.2 mA/V above 0.3325 V
+    target = 2.0e9
+    current = (target / 3e9) ** 2 * 1e-3
+    expected = 0.3325 + (current - 0.4e-3) / 0.2e-3
+    vctrl = two_run.locked_vctrl(parameters, 5, 16, 0.32, target)
+    assert vctrl == pytest.approx(expected, abs=1e-6)
+    with pytest.raises(two_run.TwoRunError):
+        two_run.locked_vctrl(parameters, 5, 16, 0.32, 6e9)
 
 
 # ------------------------------------------------------------------------------
@@ -239,10 +268,11 @@ def test_too_small_a_first_error_a_rising_diode_or_no_pumps_fails():
         two_run.correction_signs(time, vctrl, iprop, 0 * pump_en, reference, feedback, -350.0, 0.7)
 
 
-def test_fast_corner_gets_the_short_step():
+def test_fast_and_typical_corners_get_shorter_steps():
     text = (ROOT / "bench" / "loop" / "harness.sp").read_text()
     assert ".tran {tstep} {tstop} 0 3p uic" in two_run.limit_step(text, "ff")
-    assert two_run.limit_step(text, "tt") == text
+    assert ".tran {tstep} {tstop} 0 5p uic" in two_run.limit_step(text, "tt")
+    assert two_run.limit_step(text, "ss") == text
     broken = text.replace(".tran {tstep} {tstop} 0 {tstep} uic", ".tran 6p 300n uic")
     with pytest.raises(two_run.TwoRunError):
         two_run.limit_step(broken, "ff")
