@@ -254,6 +254,15 @@ ring frequency, band 7, 16 legs (GHz)                3.73       3.15       4.12
 CPU, all eleven runs (s)                             488        546        529
 ===================================================  =========  =========  =========  ==================
 
+The table was taken with the earlier ring_tail. With the low-noise tail (Ring
+oscillator, Section 1.1), whose reference stays on through standby with ref_en
+high, the bench was run again at tt (signoff sim steps at tt, working tree of
+commit d538946, schematic netlists): standby_pulse_pct 48.95, therm_pulse_pct
+49.04, band_up_pulse_pct 48.13, band_down_pulse_pct 47.52, min_pulse_pct
+47.52, no partial pulses, restart_discharged_ns 1.270, restart_short_ns 1.047,
+restart_latched_ns 1.048 and restart_ns 1.270, in 397 s of CPU. The ss and ff
+columns were not run again.
+
 Every narrowest pulse is a low pulse. Before any step the outputs sit at
 about 51% high (a low pulse of 49.0% at tt and 48.7% at ss). A band step
 shortens the low pulse in progress, or the next one, against the mean of

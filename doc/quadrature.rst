@@ -114,6 +114,13 @@ Worst seed's error (deg)                   +1.400       +1.749       +1.193
 ngspice CPU (s)                            549          499          574
 =========================================  ===========  ===========  ===========
 
+The table was taken with the earlier ring_tail. With the low-noise tail of the
+Ring oscillator datasheet (Section 1.1) the bench was run again at tt (signoff
+sim quadrature at tt, working tree of commit d538946, schematic netlists).
+vctrl of 0.490 V gives 3.1953 GHz, the nominal error is -0.032 degrees, the
+probe error -1.118 degrees, and the worst seed is again 18, at +1.298 degrees,
+in 377 s of ngspice CPU. The ss and ff columns were not run again.
+
 At tt and ss vctrl sits at the top of the fine window, so the ring runs 4
 and 11 MHz below 3.2 GHz with the preset codes, and at ff 3 MHz below. An
 error in degrees scales with the frequency, so 0.4% low changes it by 0.4%

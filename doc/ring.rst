@@ -178,6 +178,11 @@ Fine window, in thermometer legs            2.34         2.27         2.67
 Same, less two 20 mV comparator offsets     2.04         1.97         2.35
 ==========================================  ===========  ===========  ===========
 
+The table above and the budget below were taken with the earlier tail. With
+the present tail the ring bench's K_VV and leg step (Section 5) hold 2.45,
+2.59 and 2.69 legs across the window at tt, ss and ff, and 2.14, 2.24 and 2.36
+legs with two 20 mV offsets taken off.
+
 The thermometer must reach, from mid-scale, half a band step, one count of
 the band search and the whole fixed-code drift over -40 to 125 °C, since a
 part locked at one end of the range may be taken to the other. The count of
