@@ -181,7 +181,11 @@ Same, less two 20 mV comparator offsets     2.04         1.97         2.35
 The table above and the budget below were taken with the earlier tail. With
 the present tail the ring bench's K_VV and leg step (Section 5) hold 2.45,
 2.59 and 2.69 legs across the window at tt, ss and ff, and 2.14, 2.24 and 2.36
-legs with two 20 mV offsets taken off.
+legs with two 20 mV offsets taken off. The drift deck (bench/ring_drift.sp at
+tt, run with ngspice in the working tree of commit 3e68966, schematic
+netlists, with ref_en high and fast low) keeps bands 4 and 8 and gives 3.55%
+at 3.2 GHz (3.008, 3.119 and 3.056 GHz at -40, 25 and 125 °C) and 4.84% at 4.0
+GHz (3.994, 4.048 and 3.852 GHz), against 3.6% and 4.8% with the earlier tail.
 
 The thermometer must reach, from mid-scale, half a band step, one count of
 the band search and the whole fixed-code drift over -40 to 125 °C, since a
