@@ -313,6 +313,14 @@ Ring node swing                                   0.43 V
 Steepest ring edge                                14.4 mV/ps
 ================================================  ======================================
 
+The restart deck (bench/ring_start.sp, tt, run with ngspice in the working
+tree of commit 8233c4a, schematic netlists) was run again with the present
+tail. The equal-output state holds stage 1 at 0.017 V and stage 2 at 0.338 V
+with a tap swing of 0.08 mV, the third edge comes 1.09 ns after en from that
+state and 1.57 ns after 6 ns of standby, vtop falls to 0.06 mV in that
+standby, and both restarts run at 3.33 GHz with a 0.43 V swing and 14.4 mV/ps
+edges, as with the earlier tail.
+
 6. Limitations
 --------------
 

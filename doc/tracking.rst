@@ -187,6 +187,13 @@ window_steps               2.615        2.654        2.795
 cpu_s                      725          772          776
 =========================  ===========  ===========  ===========
 
+With the low-noise tail the window bench was run again at tt (signoff sim
+window at tt, working tree of commit 3e68966, schematic netlists). At the same
+codes the ring runs at 3.1636 GHz at vmid, with a fine gain of 198.0 MHz/V, a
+leg step of 22.61 MHz and a leg shift of 114.2 mV. The nominal window holds
+2.736 legs and the worst seed (1, 311.4 mV) 2.727 legs (window_steps), in 602
+s of CPU. The ss and ff columns were not run again.
+
 Every trip offset over the 20 seeds lies within 4.2 mV of its tap, and
 the nominal comparators' own offsets are under 2.2 mV, so the window is set
 by the ladder and the leg shift, and the comparators take at most 0.06 legs
