@@ -178,6 +178,15 @@ Fine window, in thermometer legs            2.34         2.27         2.67
 Same, less two 20 mV comparator offsets     2.04         1.97         2.35
 ==========================================  ===========  ===========  ===========
 
+The table above and the budget below were taken with the earlier tail. With
+the present tail the ring bench's K_VV and leg step (Section 5) hold 2.45,
+2.59 and 2.69 legs across the window at tt, ss and ff, and 2.14, 2.24 and 2.36
+legs with two 20 mV offsets taken off. The drift deck (bench/ring_drift.sp at
+tt, run with ngspice in the working tree of commit 3e68966, schematic
+netlists, with ref_en high and fast low) keeps bands 4 and 8 and gives 3.55%
+at 3.2 GHz (3.008, 3.119 and 3.056 GHz at -40, 25 and 125 °C) and 4.84% at 4.0
+GHz (3.994, 4.048 and 3.852 GHz), against 3.6% and 4.8% with the earlier tail.
+
 The thermometer must reach, from mid-scale, half a band step, one count of
 the band search and the whole fixed-code drift over -40 to 125 °C, since a
 part locked at one end of the range may be taken to the other. The count of
@@ -303,6 +312,14 @@ Frequency after either restart                    3.33 GHz
 Ring node swing                                   0.43 V
 Steepest ring edge                                14.4 mV/ps
 ================================================  ======================================
+
+The restart deck (bench/ring_start.sp, tt, run with ngspice in the working
+tree of commit 8233c4a, schematic netlists) was run again with the present
+tail. The equal-output state holds stage 1 at 0.017 V and stage 2 at 0.338 V
+with a tap swing of 0.08 mV, the third edge comes 1.09 ns after en from that
+state and 1.57 ns after 6 ns of standby, vtop falls to 0.06 mV in that
+standby, and both restarts run at 3.33 GHz with a 0.43 V swing and 14.4 mV/ps
+edges, as with the earlier tail.
 
 6. Limitations
 --------------
