@@ -86,7 +86,7 @@ Gain calibration counts the feedback edges at 8 and at 24 legs, over 256
 cycles each. The difference d is 512 × leg step / fref, so d × fref is
 512 times the leg step in MHz. The pump code is the code k whose scale,
 0.5 × 4^(k/7), brings scale × leg step nearest to the value that code 2 gives
-at the leg step in the leg register (25.0 MHz at reset). The comparison is
+at the leg step in the leg register (24.6 MHz at reset). The comparison is
 made against thresholds at the geometric midpoints of the scale table, one a
 cycle, with no divider. The thresholds are listed below as ratios of the
 measured leg step to the leg register.
@@ -238,7 +238,7 @@ FREF_RESET     400      reference frequency register at reset, MHz
 HOLDOFF_RESET  6000     locked hold-off register at reset, ns
 START_RESET    1000     start wait register at reset, ns
 FILTER_RESET   4000     filter wait register at reset, ns
-LEG_RESET      250      leg register at reset, 0.1 MHz
+LEG_RESET      246      leg register at reset, 0.1 MHz, the leg step at tt near 3.2 GHz
 =============  =======  ====================================================
 
 5. Registers

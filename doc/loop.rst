@@ -369,8 +369,8 @@ The codes follow three rules.
   is nearest 3.2 GHz.
 - The gain calibration counts 256 reference cycles at 8 and at 24 legs. At
   400 MHz the difference is 80 counts per GHz, and the gain table with its
-  nominal leg step of 25.0 MHz gives code 1 for 36 to 43 counts, code 2 for
-  29 to 35, code 3 for 24 to 28 and code 4 for 20 to 23.
+  nominal leg step of 24.6 MHz gives code 1 for 35 to 42 counts, code 2 for
+  29 to 34, code 3 for 24 to 28 and code 4 for 20 to 23.
 - vctrl starts 15 mV above vhigh, so the first decision adds a leg. The
   start thermometer is the largest at which the ring with vctrl at vhigh
   stays below 3.2 GHz, so after that one step 3.2 GHz lies inside the

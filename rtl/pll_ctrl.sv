@@ -12,7 +12,7 @@ module pll_ctrl #(
     parameter int HOLDOFF_RESET = 6000,
     parameter int START_RESET   = 1000,
     parameter int FILTER_RESET  = 4000,
-    parameter int LEG_RESET     = 250
+    parameter int LEG_RESET     = 246
 ) (
     input  logic        clk_ref,
     input  logic        clk_fb,

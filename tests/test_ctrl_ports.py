@@ -66,10 +66,10 @@ def test_drive_lines_pair_each_digital_output_with_its_node():
     assert [node.replace("_", "") for node in analog] == [net[1:] for net in digital]
 
 
-def test_vco_takes_fast_and_ref_en_after_ramp():
+def test_vco_takes_fast_and_the_held_reference_enable_after_ramp():
     ports = element(HARNESS.read_text(), "xvco").split()
     index = ports.index("ramp")
-    assert ports[index:index + 4] == ["ramp", "fast", "ref_en", "vctrl"]
+    assert ports[index:index + 4] == ["ramp", "fast", "bias_on", "vctrl"]
     for view in ("vco.sp", "ring_fitted.sp"):
         text = (ROOT / "bench" / "loop" / "views" / view).read_text()
         ports = subckt_ports(text, "vco")

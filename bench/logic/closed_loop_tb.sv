@@ -11,7 +11,7 @@ module closed_loop_tb;
     localparam real  COLD_LIMIT_US  = 20.0;
     localparam real  RELOCK_LIMIT   = 600.0;
     localparam real  KICK_TARGET    = 320.0;
-    localparam real  LEG_NOMINAL    = 25.0;
+    localparam real  LEG_NOMINAL    = 24.6;
     localparam real  WATCHDOG_US    = 80.0;
     localparam real  FILTER_NS      = 4000.0;
     localparam real  HOLDOFF_NS     = 6000.0;

@@ -52,7 +52,8 @@ actrl      [dref dfb drstn dabove dbelow dinside]
 + dcalfail doscen dbiasen dfast drefen dreflost] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"] delay=1p
 
-* bias_en and ref_lost are recorded only, since the bench holds the bias on.
+* bias_en, ref_en and ref_lost are recorded only, since the bench holds the
+* bias and the tail's reference on.
 adrive
 + [dband3 dband2 dband1 dband0 dtherm30 dtherm29 dtherm28 dtherm27 dtherm26
 + dtherm25 dtherm24 dtherm23 dtherm22 dtherm21 dtherm20 dtherm19 dtherm18
@@ -81,7 +82,7 @@ xvco       vdd 0 osc_en out_en band3 band2 band1 band0
 + therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15
 + therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7
 + therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ ramp fast ref_en vctrl iprop pbias pfd_rst clki clkq divclk vco
++ ramp fast bias_on vctrl iprop pbias pfd_rst clki clkq divclk vco
 
 * User clock loads
 cloadi     clki     0  {2f*cfac}
