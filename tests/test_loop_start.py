@@ -97,7 +97,8 @@ def test_truncated_or_missing_solution_fails():
         start_state.held_values({"vctrl": 0.5, "pbias": 0.29})
 
 
-def test_shunts_leave_out_the_held_nodes_and_the_tail():
-    voltages = start_state.read_op(CASES / "loop_start_op.raw")
-    lines = start_state.shunt_lines(voltages).splitlines()
-    assert lines == ["rop_0 xvco.tapi 0 1e9"]
+def test_pins_tie_every_node_to_its_voltage():
+    voltages = {"vdd": 0.7, "pbias": 0.29, "xvco.xtail.pbf": 0.2901, "vop_vctrl#branch": 1e-9}
+    lines = start_state.pin_lines(voltages).splitlines()
+    assert lines == ["rop_0 pbias op_pin_0 1e9", "vop_pin_0 op_pin_0 0 0.29",
+                     "rop_1 xvco.xtail.pbf op_pin_1 1e9", "vop_pin_1 op_pin_1 0 0.2901"]

@@ -9,6 +9,8 @@ import subprocess
 START_RISE = 0.015
 FILTER_TOLERANCE = 0.1e-3
 FILTER_NODE = "xvco.xtail.pbf"
+PIN_RUNS = 3
+PIN_TOLERANCE = 1e-6
 
 # Controller outputs at the start of a run: the controller is in reset, the
 # bias is held on by the bench, and the codes are the run's presets. park is
@@ -23,11 +25,6 @@ RESET_LEVELS = {"osc_en": 0, "out_en": 0, "ramp": 0, "locked": 0, "pfd_rst": 1, 
 HELD_NODES = re.compile(r"^(vctrl|pbias|xcore\.nbias|xcore\.(vhigh|vmid|vlow)"
                         r"|xcore\.xbias\..+|xcore\.xcp(int|prop)\..+"
                         r"|xvco\.xtail\.(pbf|nramp))$")
-
-# Nodes left without a shunt where the operating point needs one: the held
-# nodes and the tail, whose ramp filter settles on leakage and moves by
-# 40 mV at tt with a shunt on its input.
-UNSHUNTED = re.compile(HELD_NODES.pattern + r"|^(xvco\.xtail\..+)$")
 
 XSPICE_LINE = re.compile(r"^a\S*(\s|$)")
 CODE_NODE = re.compile(r"^(band|therm|pump)(\d+)$")
@@ -238,10 +235,15 @@ def run_op(folder, name, deck, harness, log_check):
     return read_op(raw)
 
 
-def shunt_lines(voltages, pattern=UNSHUNTED):
-    nodes = sorted(node for node in voltages if not pattern.match(node) and "#" not in node
-                   and node != "vdd")
-    return "\n".join(f"rop_{index} {node} 0 1e9" for index, node in enumerate(nodes)) + "\n"
+def pin_lines(voltages):
+    """1 Gohm from every node to a source at its voltage in voltages, so the
+    shunts carry no current where the solution has not moved."""
+    nodes = sorted(node for node in voltages if "#" not in node and node != "vdd")
+    lines = []
+    for index, node in enumerate(nodes):
+        lines.append(f"rop_{index} {node} op_pin_{index} 1e9")
+        lines.append(f"vop_pin_{index} op_pin_{index} 0 {voltages[node]:.9g}")
+    return "\n".join(lines) + "\n"
 
 
 def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None):
@@ -257,18 +259,23 @@ def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None)
         return voltages
 
     # At ff the disabled ring and dividers leave nodes on leakage alone, and
-    # Newton diverges in the kit's models. 1 Gohm from every node outside the
-    # held nodes and the tail lets it converge and moves the held nodes by
-    # 61 uV at most at tt. A first run with rshunt names the nodes. The tail
-    # before the filtered reference needs its own nodes shunted as well.
+    # Newton diverges in the kit's models. rshunt finds a solution, but its
+    # 1 Gohm to ground holds pbf 0.8 mV below pbias through the 1 Mohm
+    # filter. Each later run ties every node through 1 Gohm to its voltage in
+    # the run before, which cuts the shunts' error about a thousandfold a run.
     named = run_op(folder, "start_op_named", deck,
                    text.replace(".control", ".options rshunt=1e9\n.control", 1), log_check)
     if named is None:
         raise StartStateError("start operating point: no solution, even with rshunt")
-    for name, pattern in (("start_op_shunted", UNSHUNTED), ("start_op_held", HELD_NODES)):
-        shunts = shunt_lines(named, pattern)
-        voltages = run_op(folder, name, deck, text.replace(".control", shunts + ".control", 1),
-                          log_check)
-        if voltages is not None:
-            return voltages
-    raise StartStateError("start operating point: no solution with the nodes shunted")
+    previous = named
+    for run in range(1, PIN_RUNS + 1):
+        pinned = run_op(folder, f"start_op_pinned{run}", deck,
+                        text.replace(".control", pin_lines(previous) + ".control", 1), log_check)
+        if pinned is None:
+            raise StartStateError(f"start operating point: pinned run {run} has no solution")
+        moved = max(abs(pinned[node] - previous[node]) for node in held_values(pinned))
+        previous = pinned
+        if moved < PIN_TOLERANCE:
+            return pinned
+    raise StartStateError(f"start operating point: held nodes still move by {moved * 1e6:.1f} uV "
+                          f"after {PIN_RUNS} pinned runs")
