@@ -489,11 +489,11 @@ C {devices/lab_pin.sym} 1220 2870 0 0 {lab=vtop}
 C {devices/lab_pin.sym} 1220 2930 0 0 {lab=vss}
 T {smooths the supply ripple of eight edges a cycle} 1280 2890 0 0 0.17 0.17 {}
 T {pbias filter} 2400 -300 0 0 0.25 0.25 {}
-C {devices/res.sym} 2420 -200 0 0 {name=Rpf m=1 value="\{1Meg*rfac\}"}
+C {devices/res.sym} 2420 -200 0 0 {name=Rpf m=1 value="\{1.5Meg*rfac\}"}
 C {devices/lab_pin.sym} 2420 -230 0 0 {lab=pbias}
 C {devices/lab_pin.sym} 2420 -170 0 0 {lab=pbf}
-T {with Cpf, 16 us and a pole near 10 kHz, so the noise of the bias cell no longer reaches the reference; 1 Mohm, since the reference gates draw about 22 pA, which gave 0.2 mV across 10 Mohm} 2480 -210 0 0 0.17 0.17 {}
-C {devices/capa.sym} 2420 -100 0 0 {name=Cpf m=1 value="\{16p*cfac\}"}
+T {with Cpf, 10.5 us and a pole near 15 kHz, so the noise of the bias cell no longer reaches the reference; 1.5 Mohm, since the reference gates draw 22 pA at tt and 46 pA at ss, which gave 0.2 mV across 10 Mohm; 7 pF, since pbias charges Cpf through the bypass during the start wait} 2480 -210 0 0 0.17 0.17 {}
+C {devices/capa.sym} 2420 -100 0 0 {name=Cpf m=1 value="\{7p*cfac\}"}
 C {devices/lab_pin.sym} 2420 -130 0 0 {lab=pbf}
 C {devices/lab_pin.sym} 2420 -70 0 0 {lab=vdd}
 T {to vdd, so pbf follows supply steps as pbias does} 2480 -110 0 0 0.17 0.17 {}

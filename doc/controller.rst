@@ -53,7 +53,7 @@ vctrl parked at vmid, ref_en rises with bias_en, and fast rises with them,
 which shorts the tail's reference filter through its bypass. Two waits start
 at that edge and run side by side. The start wait (start register, 1 µs)
 covers the start of the bias and the ring. The filter wait (filter register,
-4 µs) covers the settling of the filter from its reset state, and fast falls
+6 µs) covers the settling of the filter from its reset state, and fast falls
 at its end. The band search starts one cycle after fast falls, or at the end
 of the start wait if that is later. The order after reset is given below,
 with start and filter in ns, fref in MHz and each product divided by 1000
@@ -290,9 +290,10 @@ Register  Reset     Reason
 ========  ========  =========================================================
 start     1000 ns   covers the start of the bias (about 150 ns) and of the
                     ring before the first settling wait of the search
-filter    4000 ns   covers the settling of the tail's reference filter from
+filter    6000 ns   covers the settling of the tail's reference filter from
                     its reset state (pbias at vdd) to within 0.1 mV of pbias
-                    at the slow and cold crossing with passives high. It is
+                    (1.5 MΩ and 7 pF, about 3 µs at tt, scaled by 1.5 for
+                    the slow and cold crossing with passives high). It is
                     held in ns, as the other waits are, so that one value
                     holds at every reference
 holdoff   6000 ns   longer than the leg ramp's 10 to 90% time at the slowest
@@ -329,14 +330,14 @@ cycles before its result is taken. A 256-cycle step is built the same way.
 ==============================  =========  =========  =========
 Step                            250 MHz    400 MHz    500 MHz
 ==============================  =========  =========  =========
-start and filter waits (4 µs)   1001       1601       2001
+start and filter waits (6 µs)   1501       2401       3001
 settling (50 ns)                13         20         25
 search step, each of 4          79         86         91
 final step, each of 2           271        278        283
 calibration step, each of 2     271        278        283
 gain decision                   10         10         10
 PFD and divider reset           1          1          1
-reset to tracking               2412       3068       3508
+reset to tracking               2912       3868       4508
 restart after standby (20 ns)   5          8          10
 hold-off before first Locked    128        128        128
 hold-off after it (6 µs)        1500       2400       3000

@@ -140,8 +140,12 @@ build/logic at commit 3bb2560, on the loop model with the typed parameter
 sets, so every figure comes from the model and none from a netlist. That run
 gave unknown_outputs = 0 and unlisted_failures = 0, with 24 cases and 424
 checks, and no failed check in track_tb or sequence_tb. Every cold start
-waits 4 µs for the tail's filter before its search, so its Locked comes about
-3 µs later than with the former 1 µs start.
+of that run waits 4 µs for the tail's filter before its search, so its Locked
+comes about 3 µs later than with the former 1 µs start. The filter wait's
+default has since risen to 6 µs with the tail's 7 pF filter capacitor. A
+rerun of the bench with it, in build/logic, again gave unknown_outputs = 0
+and unlisted_failures = 0, and each cold start's Locked comes about 2 µs
+later than in the table.
 
 ======================  ======  ==========================================================
 Case                    Result  Figures of the run

@@ -11,7 +11,7 @@ module pll_ctrl #(
     parameter int FREF_RESET    = 400,
     parameter int HOLDOFF_RESET = 6000,
     parameter int START_RESET   = 1000,
-    parameter int FILTER_RESET  = 4000,
+    parameter int FILTER_RESET  = 6000,
     parameter int LEG_RESET     = 246
 ) (
     input  logic        clk_ref,

@@ -13,7 +13,7 @@ module closed_loop_tb;
     localparam real  KICK_TARGET    = 320.0;
     localparam real  LEG_NOMINAL    = 24.6;
     localparam real  WATCHDOG_US    = 80.0;
-    localparam real  FILTER_NS      = 4000.0;
+    localparam real  FILTER_NS      = 6000.0;
     localparam real  HOLDOFF_NS     = 6000.0;
     localparam real  RAMP_SLOW_NS   = 4800.0;
     localparam int   STATE_START    = 1;
@@ -885,7 +885,7 @@ module closed_loop_tb;
                                          16'hcfff, 16'hffff, 16'h03ff, 16'hffff};
     logic [15:0] writable_reset[9]   = '{16'd8, 16'd16, 16'd3, 16'd400, 16'd6000,
                                          {1'b0, 1'b0, 2'b00, 3'd3, 5'd16, 4'd8},
-                                         16'd1000, 16'd246, 16'd4000};
+                                         16'd1000, 16'd246, 16'd6000};
 
     logic [15:0] pattern_list[2] = '{16'ha5a5, 16'h5a5a};
 

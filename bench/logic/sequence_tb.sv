@@ -12,7 +12,7 @@ module sequence_tb;
     localparam real RING_STEP_PS = 10.0;
 
     localparam int  START_NS      = 1000;
-    localparam int  FILTER_NS     = 4000;
+    localparam int  FILTER_NS     = 6000;
 
     localparam int  STATE_START   = 1;
     localparam int  STATE_MEASURE = 2;

@@ -16,7 +16,7 @@ module track_tb;
     localparam real   SETTLE_GAIN = 0.05;
     localparam real   RAMP_CYCLES = 400.0;
     localparam int    FB_DELAY_PS = 100;
-    localparam int    FILTER_WAIT = 1600;
+    localparam int    FILTER_WAIT = 2400;
     localparam int    HOLDOFF     = 2400;
 
     // -------------------------------------------------------------------------
