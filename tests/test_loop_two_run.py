@@ -166,6 +166,19 @@ def test_locked_vctrl_known_answer():
         two_run.locked_vctrl(parameters, 5, 16, 0.32, 6e9)
 
 
+def test_corrected_vctrl_removes_a_measured_drift():
+    fitted, prop = block_fit()
+    parameters = two_run.view_parameters(fitted, prop)
+    fref = 250e6
+    vctrl = two_run.locked_vctrl(parameters, 5, 16, 0.32, 8 * fref)
+    # a ring 0.2% slow makes each feedback edge 8 ps later at 250 MHz
+    slope = 0.002 / fref / 0.998
+    corrected = two_run.corrected_vctrl(parameters, 5, 16, vctrl, 0.32, slope, fref)
+    gained = (two_run.view_frequency(parameters, 5, 16, corrected, 0.32)
+              - two_run.view_frequency(parameters, 5, 16, vctrl, 0.32))
+    assert gained == pytest.approx(0.002 * 8 * fref, rel=0.02)
+
+
 # ------------------------------------------------------------------------------
 # Count
 # ------------------------------------------------------------------------------

@@ -525,10 +525,23 @@ def two_run_mode(corner):
     # start, so a short run of the same deck gives the first edge's shift.
     fref = FREF_MHZ * 1e6
     locked = {"band": codes["band"], "legs": state["legs"], "pump": codes["pump"]}
+    # The fit can miss the transistor ring by a few tenths of a percent, a
+    # drift of several ps a cycle, so a first prediction run measures the
+    # drift and a second, with vctrl moved by it along the fitted fine gain,
+    # gives the first-edge shift.
     vctrl = two_run.locked_vctrl(parameters, codes["band"], state["legs"], state["iprop"], 8 * fref)
     two_run.run_cycles(corner, locked, state, vctrl, 0.0, fref, "prediction",
                        two_run.prediction_stop_ns(fref))
-    predicted = two_run.predicted_error(corner.path("prediction"), corner.vdd, fref)
+    slope = two_run.error_slope(corner.path("prediction"), corner.vdd, fref)
+    fitted_vctrl = vctrl
+    if abs(slope) * 1e12 > two_run.SLOPE_TOLERANCE_PS:
+        vctrl = two_run.corrected_vctrl(parameters, codes["band"], state["legs"], vctrl,
+                                        state["iprop"], slope, fref)
+        two_run.run_cycles(corner, locked, state, vctrl, 0.0, fref, "prediction_corrected",
+                           two_run.prediction_stop_ns(fref))
+        predicted = two_run.predicted_error(corner.path("prediction_corrected"), corner.vdd, fref)
+    else:
+        predicted = two_run.predicted_error(corner.path("prediction"), corner.vdd, fref)
     shift = (state["final_error"] - predicted) * 1e12
     folder = two_run.run_cycles(corner, locked, state, vctrl, shift, fref)
     data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])
@@ -539,9 +552,13 @@ def two_run_mode(corner):
     cycles["cycles_settled_error_ps"] = state["final_error"] * 1e12
     cycles["cycles_settled_vctrl"] = state["vctrl"]
     cycles["cycles_vctrl_start"] = vctrl
+    cycles["cycles_vctrl_fitted"] = fitted_vctrl
+    cycles["prediction_slope_ps"] = slope * 1e12
     model_bench.print_figures(cycles)
-    for name in ("start_transistors", "start_views", "settling", "prediction", "cycles"):
-        spent[f"{name}_cpu_s"] = corner.cpu_by_run[name]
+    for name in ("start_transistors", "start_views", "settling", "prediction",
+                 "prediction_corrected", "cycles"):
+        if name in corner.cpu_by_run:
+            spent[f"{name}_cpu_s"] = corner.cpu_by_run[name]
     with open(corner.path("cpu.json"), "w") as handle:
         json.dump(corner.cpu_by_run, handle, indent=1)
     model_bench.print_figures(spent)
