@@ -154,38 +154,38 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
    * - R15
      - The jitter estimate is 6.58 ps at tt, 4.50 at ss and 10.02 at ff against 4 ps, while the loop draws 0.87 mW of the 20 mW allowed. The tail copies about 430 µA from a 20 µA local reference, so the flicker of the bias, the reference diode and the ramp resistor reaches vtop with a current gain above ten near the loop's natural frequency.
      - high
-     - A tail with a local reference of at least a third of the ring current, its gate filtered from pbias by an RC of at least 10 µs with a bypass for the cold start, and a ramp resistor of at most 1 MΩ. Not made yet.
-     - Not covered yet. Pending as devon_quad:spec:jitter, with the five earlier attempts in the noise datasheet, Section 4.
+     - ring_tail rebuilt to the architecture's tail noise section: a 160 µA local reference (39% of the ring current at tt) at 1 µA a fin and l = 160 nm on the filtered node pbf, the filter at 1.5 MΩ and 7 pF (10.5 µs) with a bypass on fast, and the leg-ramp filter at 1 MΩ and 1.5 pF.
+     - The jitter rows of the model bench at tt, ss and ff (2.39, 2.03 and 2.72 ps with the 10 MΩ and 2 pF filter, model bench on commit 43ef888, noise datasheet, Section 5; 2.42 ps at tt with the 1 MΩ and 16 pF filter, signoff sim model at commit 5ebcea1), and the CI run named in the README for the product tail. At the slow and cold crossing the reference carries 110 µA, under a third (pending as tail_reference_cold).
    * - R16
      - The closed-loop decks start the bias nodes from voltages typed per corner (bench/loop.sp). The tail redesigned for noise added a filter node and a bypass timer that these presets did not cover, so under uic both started at 0 V, the ring ran far too fast for the run, and the loop at tt did not lock.
      - high
-     - Every node that holds charge for longer than the run takes its DC value at the corner and preset codes from the same netlist in the same bench run, and the loop bench fails when the reference filter node starts more than 0.1 mV from pbias. Not made yet.
-     - Not covered yet. Pending as loop_typed_presets.
+     - Every loop deck runs an operating point of the same netlist at the corner and codes before its transient and starts each held node (vctrl, the bias cell, the ladder, both pumps, pbf and nramp) from it, and vctrl follows the start rule from the ladder's own vhigh. The bench fails when pbf starts more than 0.1 mV from pbias. Two 40 ns runs of the whole deck at tt (pbf from the operating point, pbf at 0 V) confirmed the 0 V filter node as the cause of the earlier failure to lock.
+     - The loop bench's start check (start_transistors_filter_offset_mv 0.021 mV at tt with the 1 MΩ filter, signoff sim loop at tt at commit 5ebcea1) and the design failure note on the loop that ran away from a reference filter at 0 V.
    * - R17
      - In the redesigned tail the filter bypass is timed by an RC on the ring's enable, which also falls in standby. A 1 µs reset leaves the filter node near vdd for 20 to 29 µs, so the band search and the gain calibration see a wrong ring and the loop never locks. After a 10 µs standby the bypass stays closed for 2 µs past exit, so the first microseconds of the open clock carry the unfiltered bias noise.
      - high
-     - A controller output fast drives the bypass for a counted wait after reset only, and the reference runs from its own enable, which stays on in standby. Not made yet.
-     - Not covered yet. Pending as devon_quad:spec:jitter, which waits for the redesigned tail.
+     - The controller's output fast closes the bypass for a counted filter wait (6 µs default) after reset only, and ref_en, which follows bias_en, keeps the reference and its filter on in standby and under loss of reference. en switches only the sinks' gates and the hold.
+     - Logic bench cases short_reset, standby_phases_cold and lost_while_locked_cold, which check fast and ref_en at every reference edge (logic datasheet). The wait's default is taken from the filter deck at tt and scaled to the slow and cold crossing, whose own deck does not converge (pending as tail_filter_wait).
    * - R18
      - A 1 MΩ, 1 pF ramp filter has the time constant of the 10 MΩ, 100 fF filter that measured 0.064 UI at ff, and its sink is 4% larger than its diode, about 0.067 UI against 0.06.
      - medium
-     - Size the ramp capacitor so that the 10 to 90% time at ff is no shorter than 1.92 µs, and match the sink to its diode. Not made yet, since the product tail keeps its 12 MΩ resistor, with which ramp_phase_step is met.
-     - ramp_phase_step of the ramp bench for the product tail (0.038, 0.028 and 0.055 UI at tt, ss and ff in the CI run of commit dff0a0a). The redesigned tail is not covered yet (pending as devon_quad:spec:jitter).
+     - Cramp is 1.5 pF with the 1 MΩ resistor, and the ramp sink is matched to its diode (24 fins, l = 160 nm).
+     - ramp_phase_step of the ramp bench at tt, ss and ff (0.0308, 0.0216 and 0.0465 UI, 10 to 90% time 3.78 µs at tt and 2.14 µs at ff, at commit bada1e3, tracking datasheet) and in the CI run. The time at ss reads short because of leakage into nramp (pending as ramp_node_leakage).
    * - R19
      - The redesign's 2.25 to 2.65 ps were taken with the typical corner's gains and a 2 pF C_I at every corner. With 2.5 pF times cfac and the ss gains more oscillator noise passes.
      - medium
-     - The estimate at each corner with its own fitted gains and C_I.
-     - Not covered yet. Pending as devon_quad:spec:jitter.
+     - The model bench passes each corner's fitted K_P and K_I and C_I of 2.5 pF times cfac to the budget, which prints the ring's oscillator figure of merit beside the jitter.
+     - jitter_ps of the model bench at tt, ss and ff, each from its own fit (noise datasheet, Section 5), and in the CI run.
    * - R20
      - The ten-cycle transistor run is not in lock. Its phase error runs from +44 to -59 ps at tt and from +64 to -85 ps at ff over its twelve cycles and still moves at the end, because the state handed over from the views does not hold the transistor ring at eight times the reference (2.485 ns against 2.5 ns at tt). The spur figure is a transient, not the locked spur.
      - medium
-     - Start the ten cycles with vctrl where the transistor ring gives eight times the reference at the codes, from the block runs at the corner, then move one reference edge by a known 30 ps for the sign. Not made yet.
-     - Not covered yet. Pending as loop_cycles_spur.
+     - The ten-cycle run starts from the settling run's codes, iprop and settled phase, with vctrl where the fitted ring runs at eight times the reference, moved by the drift that a first short transistor run of the same deck measures. It fails when the error leaves 20 ps, and after the tenth cycle every reference edge comes 30 ps early for the sign.
+     - cycle_count, correction_sign and reference_spur of the loop bench (cycles_lock_error_ps 12.9 ps and spur -59.2 dBc at tt, signoff sim loop at tt at commit 5ebcea1) and in the CI run at tt, ss and ff.
    * - R21
      - The leg ramp's 10 to 90% time (3.11 µs at tt, 4.54 µs at ss) is longer than the 1.4 µs default hold-off after Locked, so a second leg can start while the first still ramps.
      - medium
-     - A default hold-off no shorter than the slowest corner's ramp time with margin. Not made yet.
-     - Not covered yet. Pending as ramp_holdoff.
+     - The default hold-off after Locked is 6 µs, longer than the leg ramp's 10 to 90% time at the slowest corner (about 4.8 µs from the filter at ss).
+     - Logic bench case holdoff_locked (two decisions 6000.0 ns apart) and the ramp bench's case of two legs one hold-off apart (0.0309, 0.0223 and 0.0465 UI at tt, ss and ff at commit bada1e3).
    * - R22
      - At ss the loop model undershoots to -28.9 ps and leaves the 20 ps band until 206.7 ns, while the settling run's trough is -19.1 ps, so model_agreement is 522%. The model's slow undershoot is 1.3 to 1.5 times the settling run's at tt too. The model and the views share the block fit, so a block model departs.
      - high
@@ -209,5 +209,5 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
    * - R26
      - The ring's noise term at tt (-90.6 dBc/Hz at 1 MHz on its 1/f² line, 429 µA at 0.381 V) gives an oscillator figure of merit of -168.6 dB, 3.4 dB past the -165.2 dB that a CMOS inverter ring reaches at best (Abidi, Phase Noise and Jitter in CMOS Ring Oscillators, IEEE Journal of Solid-State Circuits, 2006), so the ring's share of the jitter is optimistic.
      - medium
-     - Find what the kick and .noise estimate leaves out, or show why the bound does not apply, and test the estimator on a circuit whose answer is known in closed form. Not made yet.
-     - Not covered yet. Pending as ring_noise_bound.
+     - The estimator is not at fault. vtop is fed by the tail with no decoupling, so a ring device's noise partly cancels against vtop's own sensitivity and the charging current's noise appears in the tail term. With vtop as a stiff supply the ring gives -162.7 dB, 2.5 dB short of the bound, and ring, tail and bias together give about -159 dB. A seeded noise run gave 0.76 ± 0.12 of the variance that the kick sensitivity predicts.
+     - The budget's known-answer test, an ideal LC oscillator run through the same kick and .noise code (sensitivity within 1.3% of peak, phase noise within 0.5%, tests/test_noise_budget.py), and ring_fom_db printed at each corner (-168.4 dB at tt, signoff sim model at commit 5ebcea1; noise datasheet, Section 4).

@@ -317,18 +317,23 @@ pbias, nbias and every node of bias_cgm        bias filters and the bias cell's 
 vhigh, vmid and vlow                           ladder capacitors (about 6 ns)
 every node of cp_int and cp_prop               amplifier and replica nodes on 200 fF
 xvco.xtail.nramp                               leg-ramp filter
-xvco.xtail.pbf                                 reference filter of the tail (20 µs)
+xvco.xtail.pbf                                 reference filter of the tail (10.5 µs)
 =============================================  ==========================================
 
 At ff the operating point of the whole transistor deck does not converge,
 because the disabled ring and dividers leave nodes on leakage alone and
-Newton diverges in the kit's models. The bench then solves it again with
-1 GΩ from every node outside the held nodes and the tail to ground, after a
-run with rshunt that names the nodes, and with the tail's nodes shunted as
-well where that still fails (the earlier tail at ff). The held nodes carry
-no shunt, and at tt the shunts move them by 61 µV at most. A shunt on the
-reference filter node itself would hold it 1% below pbias, since the node
-is fed through 10 MΩ.
+Newton diverges in the kit's models. The bench then solves it with rshunt
+(1 GΩ from every node to ground), which converges but holds pbf 0.8 mV below
+pbias through the filter resistor. Each later run ties every node through
+1 GΩ to its voltage in the run before, so the shunts carry almost no current
+at the answer and their error falls about a thousandfold a run on a node
+that the circuit holds. The bench stops when the held nodes move by less
+than 1 µV. After four such runs it takes the last one where vctrl, pbias,
+nbias, the ladder and pbf move by less than 1 µV, and fails otherwise. At
+ff the first of them moved pbf from 0.78 mV below pbias to 6 µV above it,
+and after three the nodes that only leakage defines still moved (the
+disabled pumps' amplifier nodes by up to 4 mV and nramp by 2.3 mV), while
+every node of that list moved by less than 20 nV.
 
 The bench fails when the reference filter node at the start is more than
 0.1 mV from pbias, once every run has printed its figures. On a tail

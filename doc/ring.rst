@@ -57,8 +57,11 @@ reference to vtop is about 2.7. Its diode, the sinks and the legs run at
 1 µA a fin with l=160n, which keeps the temperature slope for which the bias
 cell's correction was set (design failure note "Sink density changed the
 fixed-code drift"). The reference device's gate (pbf) is filtered from
-pbias by 10 MΩ and 2 pF (20 µs at tt, 12.8 µs at ff), so the noise of the
-bias cell reaches vtop only below about 8 kHz.
+pbias by 1.5 MΩ and 7 pF (10.5 µs at tt, 6.7 µs at ff), so the noise of the
+bias cell reaches vtop only below about 15 kHz. The resistor is kept small
+because the reference device's gate draws 22 pA at tt and 46 pA at ss, which
+across the 10 MΩ of the first filter held pbf 0.2 mV from pbias (design
+failure note "Reference filter node settles 0.2 mV from pbias").
 
 The filter is bypassed while fast is high. The controller raises fast with
 bias_en after reset and drops it after a counted start wait, so the filter
@@ -100,7 +103,7 @@ Nnbase          160n, 149       standing current that sets the tail's level
 Nnleg, Nnlegz   160n, 4         one leg of 4 µA each, Nnlegz always on
 Nnsdia          160n, 24        diode of the leg sum
 Nnsink          160n, 24        sinks the leg sum from iprop, matched to Nnsdia
-Rpf, Cpf        10 MΩ, 2 pF     reference filter, 20 µs, Cpf to vdd so that pbf
+Rpf, Cpf        1.5 MΩ, 7 pF    reference filter, 10.5 µs, Cpf to vdd so that pbf
                                 follows supply steps as pbias does
 Nnfb, Npfb      20n, 4          bypass of Rpf while fast is high
 Rramp, Cramp    1 MΩ, 1.5 pF    leg ramp, 1.5 µs
@@ -268,9 +271,10 @@ run drops fast at a start wait of 4 µs and gives what is left on pbf. The
 leg deck (bench/blocks/tail_leg_tb.sp) holds vtop at 0.55 vdd with ramp
 low and switches leg 17 on, and gives the time to 98% of the step.
 
-The figures of both decks are listed below. The tt column was run with
-the decks of commit bada1e3 (enables over 20 ps), the crossing with those of
-commit d538946 (over 1 ns), both on the schematic netlists.
+The figures of both decks are listed below for the first filter of 10 MΩ
+and 2 pF. The tt column was run with the decks of commit bada1e3 (enables
+over 20 ps), the crossing with those of commit d538946 (over 1 ns), both on
+the schematic netlists.
 
 ==========================================  ===========  ===============
 Figure                                      tt           ss, -40 °C,
@@ -295,6 +299,16 @@ the 10 MΩ filter, towards the offset that the reference device's gate leakage
 sets across Rpf (about 0.2 mV at tt, reached with the filter's 20 µs), which
 moves the reference by a few tenths of a per cent over the search and the
 calibration. The operating point of every bench includes that offset.
+
+The filter was therefore changed to 1.5 MΩ and 7 pF. A first try at 1 MΩ
+and 16 pF took 6.27 µs at tt to bring pbf within 0.1 mV of pbias through the
+bypass, since pbias charges the larger capacitor (make tail-blocks at commit
+5ebcea1), and left 4.6 mV at a 4 µs drop. The filter deck at tt with
+1.5 MΩ and 7 pF is given in Section 9.2. Its operating point at the slow and
+cold crossing does not converge with the 1 MΩ and 16 pF filter, and that
+crossing has not been run with 1.5 MΩ and 7 pF, so the filter wait's default
+of 6 µs is the tt figure scaled by the 1.5 that the first filter showed
+between tt and the crossing (listed in signoff/pending as tail_filter_wait).
 
 The band ranges at tt are drawn in doc/plots/tuning_curves.png, from the
 ring bench at tt of the CI run of commit 3dedc5d. The restart deck

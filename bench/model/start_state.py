@@ -5,12 +5,15 @@
 import os
 import re
 import subprocess
+import sys
 
 START_RISE = 0.015
 FILTER_TOLERANCE = 0.1e-3
 FILTER_NODE = "xvco.xtail.pbf"
-PIN_RUNS = 3
+PIN_RUNS = 4
 PIN_TOLERANCE = 1e-6
+PIN_SETTLED = ("vctrl", "pbias", "xcore.nbias", "xcore.vhigh", "xcore.vmid", "xcore.vlow",
+               FILTER_NODE)
 
 # Controller outputs at the start of a run: the controller is in reset, the
 # bias is held on by the bench, and the codes are the run's presets. park is
@@ -262,7 +265,8 @@ def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None)
     # Newton diverges in the kit's models. rshunt finds a solution, but its
     # 1 Gohm to ground holds pbf 0.8 mV below pbias through the 1 Mohm
     # filter. Each later run ties every node through 1 Gohm to its voltage in
-    # the run before, which cuts the shunts' error about a thousandfold a run.
+    # the run before, which cuts the shunts' error about a thousandfold a run
+    # on a node that the circuit holds. Weaker pins do not converge at ff.
     named = run_op(folder, "start_op_named", deck,
                    text.replace(".control", ".options rshunt=1e9\n.control", 1), log_check)
     if named is None:
@@ -273,9 +277,21 @@ def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None)
                         text.replace(".control", pin_lines(previous) + ".control", 1), log_check)
         if pinned is None:
             raise StartStateError(f"start operating point: pinned run {run} has no solution")
-        moved = max(abs(pinned[node] - previous[node]) for node in held_values(pinned))
+        moved = {node: abs(pinned[node] - previous[node]) for node in held_values(pinned)}
         previous = pinned
-        if moved < PIN_TOLERANCE:
+        if max(moved.values()) < PIN_TOLERANCE:
             return pinned
-    raise StartStateError(f"start operating point: held nodes still move by {moved * 1e6:.1f} uV "
-                          f"after {PIN_RUNS} pinned runs")
+
+    # Nodes that only leakage defines (the disabled pumps' amplifier nodes,
+    # for one) lose their error slowly under the pins. The start takes the
+    # last run where the nodes that set the ring and the checks have settled.
+    unsettled = [node for node in PIN_SETTLED if node in moved and moved[node] >= PIN_TOLERANCE]
+    if unsettled:
+        raise StartStateError(f"start operating point: {', '.join(unsettled)} still move by "
+                              f"{max(moved[node] for node in unsettled) * 1e6:.1f} uV after "
+                              f"{PIN_RUNS} pinned runs")
+    worst = max(moved, key=moved.get)
+    print(f"start operating point: {worst} still moves by {moved[worst] * 1e6:.1f} uV after "
+          f"{PIN_RUNS} pinned runs, the nodes that set the ring and the checks by less than "
+          f"{PIN_TOLERANCE * 1e6:g} uV", file=sys.stderr)
+    return previous
