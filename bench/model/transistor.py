@@ -526,22 +526,30 @@ def two_run_mode(corner):
     fref = FREF_MHZ * 1e6
     locked = {"band": codes["band"], "legs": state["legs"], "pump": codes["pump"]}
     # The fit can miss the transistor ring by a few tenths of a percent, a
-    # drift of several ps a cycle, so a first prediction run measures the
-    # drift and a second, with vctrl moved by it along the fitted fine gain,
+    # drift of several ps a cycle. A first prediction run measures the drift,
+    # a second moves vctrl by it along the fitted fine gain, and where the
+    # drift is still there a third takes the secant of the two. The last run
     # gives the first-edge shift.
     vctrl = two_run.locked_vctrl(parameters, codes["band"], state["legs"], state["iprop"], 8 * fref)
-    two_run.run_cycles(corner, locked, state, vctrl, 0.0, fref, "prediction",
-                       two_run.prediction_stop_ns(fref))
-    slope = two_run.error_slope(corner.path("prediction"), corner.vdd, fref)
     fitted_vctrl = vctrl
-    if abs(slope) * 1e12 > two_run.SLOPE_TOLERANCE_PS:
-        vctrl = two_run.corrected_vctrl(parameters, codes["band"], state["legs"], vctrl,
-                                        state["iprop"], slope, fref)
-        two_run.run_cycles(corner, locked, state, vctrl, 0.0, fref, "prediction_corrected",
+    tried = []
+    for name in ("prediction", "prediction_corrected", "prediction_secant"):
+        if tried:
+            if abs(tried[-1][1]) * 1e12 <= two_run.SLOPE_TOLERANCE_PS:
+                break
+            if len(tried) == 1:
+                vctrl = two_run.corrected_vctrl(parameters, codes["band"], state["legs"], vctrl,
+                                                state["iprop"], tried[0][1], fref)
+            else:
+                (first, first_drift), (second, second_drift) = tried
+                if second_drift == first_drift:
+                    raise LoopBenchError("the corrected vctrl left the drift as it was")
+                vctrl = second - second_drift * (second - first) / (second_drift - first_drift)
+        two_run.run_cycles(corner, locked, state, vctrl, 0.0, fref, name,
                            two_run.prediction_stop_ns(fref))
-        predicted = two_run.predicted_error(corner.path("prediction_corrected"), corner.vdd, fref)
-    else:
-        predicted = two_run.predicted_error(corner.path("prediction"), corner.vdd, fref)
+        tried.append((vctrl, two_run.error_slope(corner.path(name), corner.vdd, fref)))
+        last = name
+    predicted = two_run.predicted_error(corner.path(last), corner.vdd, fref)
     shift = (state["final_error"] - predicted) * 1e12
     folder = two_run.run_cycles(corner, locked, state, vctrl, shift, fref)
     data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])
@@ -553,10 +561,12 @@ def two_run_mode(corner):
     cycles["cycles_settled_vctrl"] = state["vctrl"]
     cycles["cycles_vctrl_start"] = vctrl
     cycles["cycles_vctrl_fitted"] = fitted_vctrl
-    cycles["prediction_slope_ps"] = slope * 1e12
+    for index, (tried_vctrl, drift) in enumerate(tried):
+        cycles[f"prediction{index + 1}_vctrl"] = tried_vctrl
+        cycles[f"prediction{index + 1}_drift_ps"] = drift * 1e12
     model_bench.print_figures(cycles)
     for name in ("start_transistors", "start_views", "settling", "prediction",
-                 "prediction_corrected", "cycles"):
+                 "prediction_corrected", "prediction_secant", "cycles"):
         if name in corner.cpu_by_run:
             spent[f"{name}_cpu_s"] = corner.cpu_by_run[name]
     with open(corner.path("cpu.json"), "w") as handle:
