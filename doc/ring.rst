@@ -303,12 +303,16 @@ calibration. The operating point of every bench includes that offset.
 The filter was therefore changed to 1.5 MΩ and 7 pF. A first try at 1 MΩ
 and 16 pF took 6.27 µs at tt to bring pbf within 0.1 mV of pbias through the
 bypass, since pbias charges the larger capacitor (make tail-blocks at commit
-5ebcea1), and left 4.6 mV at a 4 µs drop. The filter deck at tt with
-1.5 MΩ and 7 pF is given in Section 9.2. Its operating point at the slow and
-cold crossing does not converge with the 1 MΩ and 16 pF filter, and that
-crossing has not been run with 1.5 MΩ and 7 pF, so the filter wait's default
-of 6 µs is the tt figure scaled by the 1.5 that the first filter showed
-between tt and the crossing (listed in signoff/pending as tail_filter_wait).
+5ebcea1), and left 4.6 mV at a 4 µs drop. With 1.5 MΩ and 7 pF the filter
+deck at tt (make tail-blocks at commit 224a969, schematic netlists) brings
+pbf within 0.1 mV of pbias in 2.96 µs, and a drop of fast at 4 µs leaves
+2 µV, which grows to 7.1 µV 2 µs and 20.5 µV 10 µs after the drop as pbf
+moves towards the gate current's offset across Rpf. The filter deck's
+operating point at the slow and cold crossing does not converge with the
+1 MΩ and 16 pF filter, and that crossing has not been run with 1.5 MΩ and
+7 pF, so the filter wait's default of 6 µs is the tt figure scaled by the
+1.5 that the first filter showed between tt and the crossing, with margin
+(listed in signoff/pending as tail_filter_wait).
 
 The band ranges at tt are drawn in doc/plots/tuning_curves.png, from the
 ring bench at tt of the CI run of commit 3dedc5d. The restart deck

@@ -25,3 +25,8 @@ None in the loop bench, which keeps its 0.1 mV check and fails. The filter
 needs a resistor small enough that the gate current drops less than 0.1 mV
 at the worst corner (under about 4 MΩ at 22 pA), with the capacitor raised
 to keep the time constant, or a reference device with less gate area.
+
+The filter was then changed to 1.5 MΩ and 7 pF (commit 224a969), which
+keeps its time constant above 10 µs at tt and puts pbf 0.021 mV from pbias
+at tt and 0.083 mV at ss in the loop bench's start check (signoff sim loop
+at tt at commit 5ebcea1 with 1 MΩ, and at ss at commit 224a969 and later).
