@@ -549,7 +549,9 @@ def standby_deck(corner):
     body = f"""
 * Standby leakage on vctrl, park switch and thresholds
 * The comparators' clock is held low. With it held high the operating point
-* does not converge.
+* does not converge. At ff and -40 C Newton needs the bias cell's enable
+* inverter started at its logic level.
+.nodeset v(xbias.enb)=0
 vdd     vdd   0 {{vdd}}
 ven     en    0 {{vdd}}
 voff    off   0 0
