@@ -223,6 +223,41 @@ settling_mismatch_pct      10.8
 CPU time                   2284 s        0.5 s
 =========================  ============  ==========
 
+With the tail of the filtered reference, the whole loop was run at tt with
+make loop-whole CORNER=tt (LOOP_RUN=whole signoff sim loop --corner tt) at
+commit 8eb8f65, whose reference filter was 1 MΩ and 16 pF before the
+product's 1.5 MΩ and 7 pF, on the schematic netlists. Every node started
+from the deck's operating point, with pbf 0.021 mV from pbias. The table
+gives its figures.
+
+=========================  ============  ==========
+Figure                     Transistors   Model
+=========================  ============  ==========
+lock_error_ps              2.92
+spur_dbc (clki)            -61.2
+power_mw                   0.953
+therm_steps                1             1
+first_error_ps             -68.1         77.0
+Band settling time         148.6 ns      161.2 ns
+Decay time                 56.1 ns       123.7 ns
+settling_mismatch_pct      120.6
+CPU time                   2088 s        0.6 s
+=========================  ============  ==========
+
+The loop locks and the lock, spur and power rows are met. The whole form
+prints no count or sign figure, so those two rows have no value and the
+target exits 1 (pending as loop_whole_corners). The model from the same
+start gives a first error of the other sign and a decay twice as long, so
+model_agreement misses at 120.6% in this form (pending as
+devon_quad:spec:model_agreement). The power is 0.953 mW against 0.856 mW
+with the earlier tail. The ten-cycle run of the two-run form reads 1.60 mW
+at tt (signoff sim loop at tt at commit 5ebcea1). Its controller starts from
+reset and is not yet Locked, so ramp stays low through the run and the ramp
+booster, which runs twelve more copies of the sum mirror while ramp is low,
+conducts. How much of the difference the booster takes has not been
+measured, and the run does not yet hold ramp high as a locked loop does
+(pending as loop_cycles_ramp_state).
+
 The block fit took 247 s of CPU in the same run. At ss the loop does not
 lock from the typical corner's presets and at ff the transistor run stops
 in ngspice, so the bench exits non-zero at both and gives no figure there.
@@ -567,8 +602,16 @@ settling run's last ten cycles. The ring starts on the first reference
 edge with its tail at 0 V and runs slow for its first three cycles, so the
 locked cycles are counted from the fourth reference edge after the first
 feedback edge. The prediction run is the same deck with the first edge
-unmoved, stopped after that fourth edge, and its error there gives the
-shift. The fifteenth rising edge after the first and every later edge come
+unmoved, stopped after the eighth edge. The slope of its errors over the
+locked edges is the drift of the transistor ring against the fit. Where
+it exceeds 0.5 ps a cycle, a second prediction run moves vctrl by it along
+the fitted fine gain, and up to two more take the false position between
+the last run and the latest earlier one whose drift has the other sign,
+since the fine gain bends near the bottom of the window. At ss the fit
+placed vctrl at 0.4875 V, where the drift was -8.1 ps a cycle, and the
+fitted gain moved it to 0.3875 V (+5.9 ps) and the secant to 0.4296 V
+(+3.4 ps) (signoff sim loop at ss at commit ccd55a1, schematic netlists).
+The error at the fourth edge of the last prediction run gives the shift. The fifteenth rising edge after the first and every later edge come
 30 ps early, a phase step of the reference, and the run ends 5.5 periods
 after that step.
 

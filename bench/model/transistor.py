@@ -527,13 +527,14 @@ def two_run_mode(corner):
     locked = {"band": codes["band"], "legs": state["legs"], "pump": codes["pump"]}
     # The fit can miss the transistor ring by a few tenths of a percent, a
     # drift of several ps a cycle. A first prediction run measures the drift,
-    # a second moves vctrl by it along the fitted fine gain, and where the
-    # drift is still there a third takes the secant of the two. The last run
-    # gives the first-edge shift.
+    # a second moves vctrl by it along the fitted fine gain, and later runs
+    # take the false position between the last two runs whose drifts have
+    # opposite signs, since the fine gain bends near the bottom of the
+    # window. The last run gives the first-edge shift.
     vctrl = two_run.locked_vctrl(parameters, codes["band"], state["legs"], state["iprop"], 8 * fref)
     fitted_vctrl = vctrl
     tried = []
-    for name in ("prediction", "prediction_corrected", "prediction_secant"):
+    for index in range(two_run.PREDICTION_RUNS):
         if tried:
             if abs(tried[-1][1]) * 1e12 <= two_run.SLOPE_TOLERANCE_PS:
                 break
@@ -541,10 +542,8 @@ def two_run_mode(corner):
                 vctrl = two_run.corrected_vctrl(parameters, codes["band"], state["legs"], vctrl,
                                                 state["iprop"], tried[0][1], fref)
             else:
-                (first, first_drift), (second, second_drift) = tried
-                if second_drift == first_drift:
-                    raise LoopBenchError("the corrected vctrl left the drift as it was")
-                vctrl = second - second_drift * (second - first) / (second_drift - first_drift)
+                vctrl = two_run.false_position(tried)
+        name = "prediction" if index == 0 else f"prediction{index + 1}"
         two_run.run_cycles(corner, locked, state, vctrl, 0.0, fref, name,
                            two_run.prediction_stop_ns(fref))
         tried.append((vctrl, two_run.error_slope(corner.path(name), corner.vdd, fref)))
@@ -565,8 +564,8 @@ def two_run_mode(corner):
         cycles[f"prediction{index + 1}_vctrl"] = tried_vctrl
         cycles[f"prediction{index + 1}_drift_ps"] = drift * 1e12
     model_bench.print_figures(cycles)
-    for name in ("start_transistors", "start_views", "settling", "prediction",
-                 "prediction_corrected", "prediction_secant", "cycles"):
+    for name in ("start_transistors", "start_views", "settling", "prediction", "prediction2",
+                 "prediction3", "prediction4", "cycles"):
         if name in corner.cpu_by_run:
             spent[f"{name}_cpu_s"] = corner.cpu_by_run[name]
     with open(corner.path("cpu.json"), "w") as handle:

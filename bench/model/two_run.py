@@ -18,6 +18,7 @@ STEP_PS = 30.0
 START_CYCLES = 3
 PREDICTION_CYCLES = 5
 SLOPE_TOLERANCE_PS = 0.5
+PREDICTION_RUNS = 4
 STEP_EDGE = 15
 SIGN_CYCLES = 3
 SIGN_TAIL_CYCLES = 5.5
@@ -427,6 +428,18 @@ def error_slope(folder, vdd, fref):
     if errors.size < 3:
         raise ValueError(f"the prediction run holds {errors.size} locked cycles, three needed")
     return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
+
+
+def false_position(tried):
+    """Next vctrl from (vctrl, drift) pairs: the false position between the
+    last run and the latest earlier run whose drift has the other sign, or
+    the secant of the last two where every drift has one sign."""
+    last, last_drift = tried[-1]
+    other = [pair for pair in tried[:-1] if (pair[1] < 0) != (last_drift < 0)]
+    first, first_drift = other[-1] if other else tried[-2]
+    if first_drift == last_drift:
+        raise TwoRunError("two prediction runs left the same drift")
+    return last - last_drift * (last - first) / (last_drift - first_drift)
 
 
 def corrected_vctrl(parameters, band, legs, vctrl, viprop, slope, fref):
