@@ -411,6 +411,9 @@ def tail_noise(args, folder, vdd, vtop, f):
         "xbias vdd vss benable nbias pbias bias_cgm",
         "cnb nbias vss {cwire*cfac}",
         "xtail " + " ".join(TAIL_PORTS) + " ring_tail",
+        "* At ff and -40 C Newton needs the bias cell's enable inverter started",
+        "* at its logic level.",
+        ".nodeset v(xbias.enb)=0",
     ]
     # Locked state: bypass of the reference filter open, reference enabled
     held = {"vdd": vdd, "vss": 0.0, "benable": vdd, "en": vdd, "ramp": vdd,
@@ -436,6 +439,7 @@ def pump_noise(args, folder, vdd, iprop, f):
             tag = f"{cell}_{case}_"
             upb, dnb = ("off" if up == "on" else "on"), ("off" if dn == "on" else "on")
             lines += [f"xb{tag} vdd vss on {tag}nbias {tag}pbias bias_cgm",
+                      f".nodeset v(xb{tag}.enb)=0",
                       f"x{tag} {up} {upb} {dn} {dnb} {tag}{node} on {code} "
                       f"{tag}pbias {tag}nbias vdd vss {cell}"]
             held[tag + node] = volts
