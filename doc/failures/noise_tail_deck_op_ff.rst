@@ -11,12 +11,11 @@ The model bench then printed no jitter at ff, and the bench failed there.
 Cause
 -----
 
-Newton starts every node at 0 V. With the enable high, the inverter's
-output must fall to 0 V while the bias core starts from its own trivial
-state, and at ff and -40 °C the steps that ngspice takes towards the
-solution run into the core's second state and stall. The model bench's
-standby deck met the same failure on the same node after the filter
-change.
+ngspice names the enable inverter's output as the node in trouble, and
+Newton, gmin stepping and source stepping all start from 0 V there while
+the enable is high. Why the 1.5 MΩ and 7 pF filter tips the solve at ff and
+-40 °C was not traced further. The model bench's standby deck failed on the
+same node after the filter change.
 
 Fix
 ---
