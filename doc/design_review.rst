@@ -179,8 +179,8 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
    * - R20
      - The ten-cycle transistor run is not in lock. Its phase error runs from +44 to -59 ps at tt and from +64 to -85 ps at ff over its twelve cycles and still moves at the end, because the state handed over from the views does not hold the transistor ring at eight times the reference (2.485 ns against 2.5 ns at tt). The spur figure is a transient, not the locked spur.
      - medium
-     - The ten-cycle run starts from the settling run's codes, iprop and settled phase, with vctrl where the fitted ring runs at eight times the reference, moved by the drift that short transistor runs of the same deck measure (the fitted fine gain, then the false position, up to four runs). It fails when the error leaves 20 ps, and after the tenth cycle every reference edge comes 30 ps early for the sign.
-     - cycle_count, correction_sign and reference_spur of the loop bench (cycles_lock_error_ps 12.9 ps and spur -59.2 dBc at tt, signoff sim loop at tt at commit 5ebcea1) and in the CI run at tt, ss and ff.
+     - The ten-cycle run starts from the settling run's codes, iprop and settled phase, with vctrl where the fitted ring runs at eight times the reference. It fails when the error leaves 20 ps, and after the tenth cycle every reference edge comes 30 ps early for the sign.
+     - cycle_count, correction_sign and reference_spur of the loop bench (cycles_lock_error_ps 12.9 ps and spur -59.2 dBc at tt, signoff sim loop at tt at commit 5ebcea1). At ss the ten cycles leave lock (51.4 ps at commit 224a969), and three recorded attempts to move vctrl by a measured drift did not hold them (design failure note "Ten-cycle run drifted out of lock at ss"). Pending as loop_cycles_spur.
    * - R21
      - The leg ramp's 10 to 90% time (3.11 µs at tt, 4.54 µs at ss) is longer than the 1.4 µs default hold-off after Locked, so a second leg can start while the first still ramps.
      - medium

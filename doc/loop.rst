@@ -602,16 +602,9 @@ settling run's last ten cycles. The ring starts on the first reference
 edge with its tail at 0 V and runs slow for its first three cycles, so the
 locked cycles are counted from the fourth reference edge after the first
 feedback edge. The prediction run is the same deck with the first edge
-unmoved, stopped after the eighth edge. The slope of its errors over the
-locked edges is the drift of the transistor ring against the fit. Where
-it exceeds 0.5 ps a cycle, a second prediction run moves vctrl by it along
-the fitted fine gain, and up to two more take the false position between
-the last run and the latest earlier one whose drift has the other sign,
-since the fine gain bends near the bottom of the window. At ss the fit
-placed vctrl at 0.4875 V, where the drift was -8.1 ps a cycle, and the
-fitted gain moved it to 0.3875 V (+5.9 ps) and the secant to 0.4296 V
-(+3.4 ps) (signoff sim loop at ss at commit ccd55a1, schematic netlists).
-The error at the fourth edge of the last prediction run gives the shift. The fifteenth rising edge after the first and every later edge come
+unmoved, stopped after that fourth edge, and its error there gives the
+shift. At ss this start leaves the ten cycles out of lock (design failure
+note "Ten-cycle run drifted out of lock at ss"). The fifteenth rising edge after the first and every later edge come
 30 ps early, a phase step of the reference, and the run ends 5.5 periods
 after that step.
 

@@ -166,30 +166,6 @@ def test_locked_vctrl_known_answer():
         two_run.locked_vctrl(parameters, 5, 16, 0.32, 6e9)
 
 
-def test_false_position_keeps_the_bracket():
-    # drifts of the ss runs: the third run left the root between the first
-    # and itself, so the fourth interpolates there
-    tried = [(0.48753, -8.09117e-12), (0.3875, 5.87392e-12), (0.429574, 3.41847e-12)]
-    assert two_run.false_position(tried[:2]) == pytest.approx(0.429574, abs=1e-5)
-    expected = 0.429574 - 3.41847 * (0.429574 - 0.48753) / (3.41847 + 8.09117)
-    assert two_run.false_position(tried) == pytest.approx(expected, abs=1e-9)
-    with pytest.raises(two_run.TwoRunError):
-        two_run.false_position([(0.4, 1e-12), (0.5, 1e-12)])
-
-
-def test_corrected_vctrl_removes_a_measured_drift():
-    fitted, prop = block_fit()
-    parameters = two_run.view_parameters(fitted, prop)
-    fref = 250e6
-    vctrl = two_run.locked_vctrl(parameters, 5, 16, 0.32, 8 * fref)
-    # a ring 0.2% slow makes each feedback edge 8 ps later at 250 MHz
-    slope = 0.002 / fref / 0.998
-    corrected = two_run.corrected_vctrl(parameters, 5, 16, vctrl, 0.32, slope, fref)
-    gained = (two_run.view_frequency(parameters, 5, 16, corrected, 0.32)
-              - two_run.view_frequency(parameters, 5, 16, vctrl, 0.32))
-    assert gained == pytest.approx(0.002 * 8 * fref, rel=0.02)
-
-
 # ------------------------------------------------------------------------------
 # Count
 # ------------------------------------------------------------------------------

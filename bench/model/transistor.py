@@ -525,30 +525,10 @@ def two_run_mode(corner):
     # start, so a short run of the same deck gives the first edge's shift.
     fref = FREF_MHZ * 1e6
     locked = {"band": codes["band"], "legs": state["legs"], "pump": codes["pump"]}
-    # The fit can miss the transistor ring by a few tenths of a percent, a
-    # drift of several ps a cycle. A first prediction run measures the drift,
-    # a second moves vctrl by it along the fitted fine gain, and later runs
-    # take the false position between the last two runs whose drifts have
-    # opposite signs, since the fine gain bends near the bottom of the
-    # window. The last run gives the first-edge shift.
     vctrl = two_run.locked_vctrl(parameters, codes["band"], state["legs"], state["iprop"], 8 * fref)
-    fitted_vctrl = vctrl
-    tried = []
-    for index in range(two_run.PREDICTION_RUNS):
-        if tried:
-            if abs(tried[-1][1]) * 1e12 <= two_run.SLOPE_TOLERANCE_PS:
-                break
-            if len(tried) == 1:
-                vctrl = two_run.corrected_vctrl(parameters, codes["band"], state["legs"], vctrl,
-                                                state["iprop"], tried[0][1], fref)
-            else:
-                vctrl = two_run.false_position(tried)
-        name = "prediction" if index == 0 else f"prediction{index + 1}"
-        two_run.run_cycles(corner, locked, state, vctrl, 0.0, fref, name,
-                           two_run.prediction_stop_ns(fref))
-        tried.append((vctrl, two_run.error_slope(corner.path(name), corner.vdd, fref)))
-        last = name
-    predicted = two_run.predicted_error(corner.path(last), corner.vdd, fref)
+    two_run.run_cycles(corner, locked, state, vctrl, 0.0, fref, "prediction",
+                       two_run.prediction_stop_ns(fref))
+    predicted = two_run.predicted_error(corner.path("prediction"), corner.vdd, fref)
     shift = (state["final_error"] - predicted) * 1e12
     folder = two_run.run_cycles(corner, locked, state, vctrl, shift, fref)
     data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])
@@ -559,15 +539,9 @@ def two_run_mode(corner):
     cycles["cycles_settled_error_ps"] = state["final_error"] * 1e12
     cycles["cycles_settled_vctrl"] = state["vctrl"]
     cycles["cycles_vctrl_start"] = vctrl
-    cycles["cycles_vctrl_fitted"] = fitted_vctrl
-    for index, (tried_vctrl, drift) in enumerate(tried):
-        cycles[f"prediction{index + 1}_vctrl"] = tried_vctrl
-        cycles[f"prediction{index + 1}_drift_ps"] = drift * 1e12
     model_bench.print_figures(cycles)
-    for name in ("start_transistors", "start_views", "settling", "prediction", "prediction2",
-                 "prediction3", "prediction4", "cycles"):
-        if name in corner.cpu_by_run:
-            spent[f"{name}_cpu_s"] = corner.cpu_by_run[name]
+    for name in ("start_transistors", "start_views", "settling", "prediction", "cycles"):
+        spent[f"{name}_cpu_s"] = corner.cpu_by_run[name]
     with open(corner.path("cpu.json"), "w") as handle:
         json.dump(corner.cpu_by_run, handle, indent=1)
     model_bench.print_figures(spent)

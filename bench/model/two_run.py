@@ -16,9 +16,6 @@ SETTLING_STOP_NS = 300.0
 CYCLES = 10
 STEP_PS = 30.0
 START_CYCLES = 3
-PREDICTION_CYCLES = 5
-SLOPE_TOLERANCE_PS = 0.5
-PREDICTION_RUNS = 4
 STEP_EDGE = 15
 SIGN_CYCLES = 3
 SIGN_TAIL_CYCLES = 5.5
@@ -270,7 +267,7 @@ def cycles_stop_ns(fref):
 
 def prediction_stop_ns(fref):
     edges, period = reference_edges(0.0, fref)
-    return (edges[START_CYCLES + PREDICTION_CYCLES - 1] + 0.6 * period) * 1e-3
+    return (edges[START_CYCLES + 2] + 0.6 * period) * 1e-3
 
 
 def cycles_harness(text, shift_ps, fref, stop_ns=None):
@@ -400,8 +397,8 @@ def locked_owners(reference, feedback, fref):
     return reference[reference > feedback[0] - 0.5 * period][START_CYCLES:START_CYCLES + CYCLES]
 
 
-def predicted_errors(folder, vdd, fref):
-    """Errors of the locked cycles in the prediction run (s)."""
+def predicted_error(folder, vdd, fref):
+    """Error of the first locked cycle in the prediction run (s)."""
     data = read_run(folder)
     time = data["time"]
     reference = measure.crossings(time, data["v(ref)"], 0.5 * vdd, "rise")
@@ -410,49 +407,9 @@ def predicted_errors(folder, vdd, fref):
     if feedback.size == 0:
         raise ValueError("no feedback edge in the prediction run")
     owners = locked_owners(reference, feedback, fref)
-    owners = owners[owners <= time[-1] - 0.5 / fref]
-    if owners.size == 0:
+    if owners.size == 0 or owners[0] > time[-1] - 0.5 / fref:
         raise ValueError("the prediction run ends before its first locked cycle")
-    return measure.edge_offsets(owners, feedback)
-
-
-def predicted_error(folder, vdd, fref):
-    """Error of the first locked cycle in the prediction run (s)."""
-    return float(predicted_errors(folder, vdd, fref)[0])
-
-
-def error_slope(folder, vdd, fref):
-    """Change of the error from one locked cycle to the next in the
-    prediction run (s), a later feedback counting positive."""
-    errors = predicted_errors(folder, vdd, fref)
-    if errors.size < 3:
-        raise ValueError(f"the prediction run holds {errors.size} locked cycles, three needed")
-    return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
-
-
-def false_position(tried):
-    """Next vctrl from (vctrl, drift) pairs: the false position between the
-    last run and the latest earlier run whose drift has the other sign, or
-    the secant of the last two where every drift has one sign."""
-    last, last_drift = tried[-1]
-    other = [pair for pair in tried[:-1] if (pair[1] < 0) != (last_drift < 0)]
-    first, first_drift = other[-1] if other else tried[-2]
-    if first_drift == last_drift:
-        raise TwoRunError("two prediction runs left the same drift")
-    return last - last_drift * (last - first) / (last_drift - first_drift)
-
-
-def corrected_vctrl(parameters, band, legs, vctrl, viprop, slope, fref):
-    """vctrl moved along the fitted fine gain by the frequency error that an
-    error slope shows, so that the transistor ring runs at eight times the
-    reference."""
-    target = 8 * fref
-    running = target / (1 + slope * fref)
-    gain = (view_frequency(parameters, band, legs, vctrl + 1e-3, viprop)
-            - view_frequency(parameters, band, legs, vctrl - 1e-3, viprop)) / 2e-3
-    if gain <= 0:
-        raise TwoRunError(f"the fitted fine gain at vctrl {vctrl:.3f} V is not positive")
-    return vctrl + (target - running) / gain
+    return float(measure.edge_offsets(owners[:1], feedback)[0])
 
 
 def first_error(folder, vdd):
