@@ -30,10 +30,11 @@ Cause
 -----
 
 The slope of the first locked cycles is not the ring's frequency error
-alone. At tt it is not even monotonic in vctrl, so the loop's own response
-in those cycles (the proportional pump's kicks on iprop and the start of the
-pumps) takes a share of it that the runs did not separate. Moving vctrl by
-it made tt worse and left ss out of lock.
+alone. At tt it is not monotonic in vctrl, so something besides vctrl sets
+it in those cycles. The loop's own response (the pumps acting on iprop and
+vctrl from the first locked edge) is the candidate, and the runs did not
+separate it. Moving vctrl by the slope made tt worse and left ss out of
+lock.
 
 Fix
 ---
