@@ -363,8 +363,9 @@ pbias through the filter resistor. Each later run ties every node through
 1 GΩ to its voltage in the run before, so the shunts carry almost no current
 at the answer and their error falls about a thousandfold a run on a node
 that the circuit holds. The bench stops when the held nodes move by less
-than 1 µV. After four such runs it takes the last one where vctrl, pbias,
-nbias, the ladder and pbf move by less than 1 µV, and fails otherwise. At
+than 1 µV. After four such runs, or at a pinned run that finds no
+solution, it takes the last solved one where vctrl, pbias, nbias, the
+ladder and pbf moved by less than 1 µV, and fails otherwise. At
 ff the first of them moved pbf from 0.78 mV below pbias to 6 µV above it,
 and after three the nodes that only leakage defines still moved (the
 disabled pumps' amplifier nodes by up to 4 mV and nramp by 2.3 mV), while

@@ -271,14 +271,18 @@ def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None)
                    text.replace(".control", ".options rshunt=1e9\n.control", 1), log_check)
     if named is None:
         raise StartStateError("start operating point: no solution, even with rshunt")
-    previous = named
+    previous, moved, runs = named, None, 0
     for run in range(1, PIN_RUNS + 1):
         pinned = run_op(folder, f"start_op_pinned{run}", deck,
                         text.replace(".control", pin_lines(previous) + ".control", 1), log_check)
         if pinned is None:
-            raise StartStateError(f"start operating point: pinned run {run} has no solution")
+            # A later pinned run can lose Newton at ff, and the run before
+            # then stands if its settled nodes had stopped moving.
+            if moved is None:
+                raise StartStateError(f"start operating point: pinned run {run} has no solution")
+            break
         moved = {node: abs(pinned[node] - previous[node]) for node in held_values(pinned)}
-        previous = pinned
+        previous, runs = pinned, run
         if max(moved.values()) < PIN_TOLERANCE:
             return pinned
 
@@ -289,9 +293,9 @@ def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None)
     if unsettled:
         raise StartStateError(f"start operating point: {', '.join(unsettled)} still move by "
                               f"{max(moved[node] for node in unsettled) * 1e6:.1f} uV after "
-                              f"{PIN_RUNS} pinned runs")
+                              f"{runs} pinned runs")
     worst = max(moved, key=moved.get)
     print(f"start operating point: {worst} still moves by {moved[worst] * 1e6:.1f} uV after "
-          f"{PIN_RUNS} pinned runs, the nodes that set the ring and the checks by less than "
+          f"{runs} pinned runs, the nodes that set the ring and the checks by less than "
           f"{PIN_TOLERANCE * 1e6:g} uV", file=sys.stderr)
     return previous
