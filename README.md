@@ -24,6 +24,8 @@ The loop is shown below with its leaf cells in brackets.
 
 ## 2. Results
 
+The table is that of the last CI run that passed, made with the earlier ring tail. The CI run of the rebuilt tail and its figures are given in Section 3.
+
 <!-- results begin -->
 
 The results below come from the CI run of commit 5c28fbd (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 93 minutes of wall time on 8 cores shared with other runs), which wrote build/signoff/devon_quad/spec/table.md, whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
@@ -74,11 +76,15 @@ Each corner's closed loop starts from its own codes (bench/loop/presets.csv, the
 
 The controller is placed and routed by the stock OpenROAD flow on ASAP7 (flow/, `make flow`), with the reference at 500 MHz, the feedback clock at the ring's highest frequency at ff over 8 (1255.3 ps) and a 5% derate, timed at the slow and the fast corner. The flow bench reads the slack, the derate and the route violations from the flow's own reports. Its make lvs is left out because it fails as installed, and no DRC deck is run on its GDS (PLL controller datasheet, Section 9). Four planted faults guard the design: a lock counter one short (logic bench), the proportional pump drawn at half size (peaking on the model), the Q converter's inputs swapped (quadrature error) and the detailed router held to one pass (route violations of the flow).
 
-No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. `make margins` repeats every circuit bench at tt, ss and ff with the load doubled to 0.30 fF, set once as a parameter of the run and run one corner at a time, and writes the margin of every row at every corner into doc/margins.rst (schematic netlists, commits 10e14c4, f6fc9cb and 5c28fbd, against the CI run of commit 3dedc5d). Every row is met with the doubled load except three. The loop at ss does not settle from the start codes chosen for the lighter load, so the loop rows have no figure there. The model agreement fails at tt (41.6%) and ff (30.4%), and the jitter, already missed, rises to 10.51 ps at ff. Of the rows that are met, the quadrature error keeps the least of its margin (79%, 1.75 to 2.01 degrees at ss) and the peaking at ff the least margin in its unit (1.889 against 2 dB).
+No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. With the earlier ring tail, `make margins` repeated every circuit bench at tt, ss and ff with the load doubled to 0.30 fF, set once as a parameter of the run and run one corner at a time, and wrote the margin of every row at every corner into doc/margins.rst (schematic netlists, commits 10e14c4, f6fc9cb and 5c28fbd, against the CI run of commit 3dedc5d). Every row is met with the doubled load except three. The loop at ss does not settle from the start codes chosen for the lighter load, so the loop rows have no figure there. The model agreement fails at tt (41.6%) and ff (30.4%), and the jitter, already missed, rises to 10.51 ps at ff. Of the rows that are met, the quadrature error keeps the least of its margin (79%, 1.75 to 2.01 degrees at ss) and the peaking at ff the least margin in its unit (1.889 against 2 dB).
 
 `signoff run signoff/devon_quad.toml --release` was run once to its end, on a clean clone of commit 6d3b5e9 (the circuits, benches and configuration of the CI run of commit 5c28fbd, with the margin datasheet added), and took 80 minutes of wall time. Its last line reads `SIGNOFF FAIL devon_quad (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and it exited 1. The lock check passed, the faults check caught all four faults, and the spec check passed 26 of 28 rows. The two rows that fail are the open rows of signoff/pending, model_agreement (522% at ss) and jitter (10.02 ps at ff), which a release does not let stand open. An earlier release run, on commit 2430858 at low priority beside the margin runs, ran its benches into signoff's time-outs (the ring bench at tt had not finished after 20 minutes), so it measured nothing and was stopped.
 
-The rows still open are these. The jitter estimate (6.58 ps at tt, 4.50 at ss and 10.02 at ff) is over the specification's 4 ps (doc/noise.rst, Section 4). At ss the loop model undershoots further than the settling run, so model_agreement is missed there (522%). Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. The leg ramp (3.1 µs at tt, 4.5 µs at ss from 10 to 90%) outlasts the 1.4 µs default hold-off after Locked. The fixed-code drift misses at the crossings of resistor and transistor corners, the closed-loop decks still start the bias nodes from typed voltages, and the ten-cycle run that gives the spur is not yet held in lock. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the reviews with the run that covers each (findings R15 to R26 are not covered yet).
+The ring tail was rebuilt for noise after that release run (architecture, Section 7). Its local reference carries 160 µA at tt, 39% of the ring current, from a copy of pbias filtered by 1.5 MΩ and 7 pF, whose bypass the controller's new output fast closes for a 6 µs filter wait after reset only, and the reference stays on with ref_en in standby. The leg ramp uses 1 MΩ and 1.5 pF, and the default hold-off after Locked is 6 µs. Every loop deck now starts from the operating point of its own netlist at the corner and codes, with no typed node voltage, and fails when pbf starts more than 0.1 mV from pbias. The noise budget with this tail gives 2.42 ps at tt and 1.99 ps at ss (model bench in the CI run of commit 76254e3) and 2.73 ps at ff (the budget alone with that run's ff fit, after the mend below), inside the specification's 4 ps and the 3 ps stretch row. The whole transistor loop at tt locks with it (make loop-whole CORNER=tt at commit 8eb8f65: lock error 2.92 ps, spur -61.2 dBc, 0.953 mW), recorded in the closed-loop datasheet, Section 4.3.
+
+The CI run of commit 76254e3 (.ci/run on a clean clone with an empty HOME) did not pass. Its spec check passed 19 of 28 rows. Every ring, ramp, quadrature, pulse, window, restart, relock, cold-lock (12.4 to 15.1 µs), bandwidth, peaking, logic and flow row was met, and the ring restart at ff rose from 1.68 to 12.22 ns against 20 ns. The loop bench failed at all three corners, because that commit moved the ten-cycle run's vctrl by the drift of short transistor runs, which left tt (131.6 ps) and ss (35.4 ps) out of lock and lost an operating point at ff, so every loop row had no figure. The noise budget's tail deck lost its operating point at ff, so the jitter rows had no figure at ff. After that run the ten-cycle run went back to the fitted vctrl, a run out of lock now withholds only its count, sign, spur and power, a pinned operating point run that finds no solution leaves the one before it, and the noise decks start Newton at the bias enable inverter's logic level (design failure notes "Ten-cycle run drifted out of lock at ss" and "Tail noise deck lost its operating point at ff"). No whole CI run has been made on the tree after commit 76254e3.
+
+The rows still open are these. At ss the ten-cycle run leaves lock (51.4 ps at commit 224a969), so the spur, count and sign rows have no figure there. At ss the loop model undershoots further than the settling run, so model_agreement is missed there. Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. The fixed-code drift misses at the crossings of resistor and transistor corners. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the reviews with the run that covers each (findings R22 to R25 are not covered yet).
 
 ## 4. Use
 
