@@ -397,27 +397,30 @@ def locked_owners(reference, feedback, fref):
     return reference[reference > feedback[0] - 0.5 * period][START_CYCLES:START_CYCLES + CYCLES]
 
 
-def predicted_error(folder, vdd, fref):
-    """Error of the first locked cycle in the prediction run (s)."""
-    data = read_run(folder)
+def rising_edges(data, vdd):
+    """Rising reference edges of a run, and the feedback edges after the
+    first of them."""
     time = data["time"]
     reference = measure.crossings(time, data["v(ref)"], 0.5 * vdd, "rise")
     feedback = measure.crossings(time, data["v(fb)"], 0.5 * vdd, "rise")
-    feedback = feedback[feedback > reference[0]]
+    return reference, feedback[feedback > reference[0]]
+
+
+def predicted_error(folder, vdd, fref):
+    """Error of the first locked cycle in the prediction run (s)."""
+    data = read_run(folder)
+    reference, feedback = rising_edges(data, vdd)
     if feedback.size == 0:
         raise ValueError("no feedback edge in the prediction run")
     owners = locked_owners(reference, feedback, fref)
-    if owners.size == 0 or owners[0] > time[-1] - 0.5 / fref:
+    if owners.size == 0 or owners[0] > data["time"][-1] - 0.5 / fref:
         raise ValueError("the prediction run ends before its first locked cycle")
     return float(measure.edge_offsets(owners[:1], feedback)[0])
 
 
 def first_error(folder, vdd):
     data = measure.read_wrdata(os.path.join(folder, "loop.dat"), ["v(ref)", "v(fb)"])
-    time = data["time"]
-    reference = measure.crossings(time, data["v(ref)"], 0.5 * vdd, "rise")
-    feedback = measure.crossings(time, data["v(fb)"], 0.5 * vdd, "rise")
-    feedback = feedback[feedback > reference[0]]
+    reference, feedback = rising_edges(data, vdd)
     if feedback.size == 0:
         raise ValueError("no feedback edge after the first reference edge")
     return -float(measure.edge_offsets(feedback[:1], reference)[0])
