@@ -82,9 +82,9 @@ No analog block is drawn on ASAP7, so every net carries an estimated wire load o
 
 The ring tail was rebuilt for noise after that release run (architecture, Section 7). Its local reference carries 160 µA at tt, 39% of the ring current, from a copy of pbias filtered by 1.5 MΩ and 7 pF, whose bypass the controller's new output fast closes for a 6 µs filter wait after reset only, and the reference stays on with ref_en in standby. The leg ramp uses 1 MΩ and 1.5 pF, and the default hold-off after Locked is 6 µs. Every loop deck now starts from the operating point of its own netlist at the corner and codes, with no typed node voltage, and fails when pbf starts more than 0.1 mV from pbias. The noise budget with this tail gives 2.42 ps at tt and 1.99 ps at ss (model bench in the CI run of commit 76254e3) and 2.73 ps at ff (the budget alone with that run's ff fit, after the mend below), inside the specification's 4 ps and the 3 ps stretch row. The whole transistor loop at tt locks with it (make loop-whole CORNER=tt at commit 8eb8f65: lock error 2.92 ps, spur -61.2 dBc, 0.953 mW), recorded in the closed-loop datasheet, Section 4.3.
 
-The CI run of commit 76254e3 (.ci/run on a clean clone with an empty HOME, 69 minutes of wall time on 8 cores) did not pass. Its last line reads `SIGNOFF FAIL devon_quad (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and it exited 1. The lock check passed, the faults check caught all four planted faults, and the spec check passed 19 of 28 rows. Every ring, ramp, quadrature, pulse, window, restart, relock, cold-lock (12.4 to 15.1 µs), bandwidth, peaking, logic and flow row was met, and the ring restart at ff rose from 1.68 to 12.22 ns against 20 ns. The loop bench failed at all three corners, because that commit moved the ten-cycle run's vctrl by the drift of short transistor runs, which left tt (131.6 ps) and ss (35.4 ps) out of lock and lost an operating point at ff, so every loop row had no figure. The noise budget's tail deck lost its operating point at ff, so the jitter rows had no figure at ff. After that run the ten-cycle run went back to the fitted vctrl, a run out of lock now withholds only its count, sign, spur and power, a pinned operating point run that finds no solution leaves the one before it, and the noise decks start Newton at the bias enable inverter's logic level (design failure notes "Ten-cycle run drifted out of lock at ss" and "Tail noise deck lost its operating point at ff"). No whole CI run has been made on the tree after commit 76254e3. On that tree the loop bench at tt (signoff sim loop at tt at commit fb12264, schematic netlists) meets every loop row there: lock error 5.23 ps, ten cycles held within 14.4 ps, spur -50.7 dBc, 1.60 mW, model agreement 9.1%, no count or sign error. At ss on the same tree (signoff sim loop at ss) the settling run locks within 6.65 ps, but the ten cycles leave lock (48.7 ps), so the bench withholds their count, sign, spur and power and those rows have no figure at ss, and model_agreement reads 100% there.
+The CI run of commit 76254e3 (.ci/run on a clean clone with an empty HOME, 69 minutes of wall time on 8 cores) did not pass. Its last line reads `SIGNOFF FAIL devon_quad (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and it exited 1. The lock check passed, the faults check caught all four planted faults, and the spec check passed 19 of 28 rows. Every ring, ramp, quadrature, pulse, window, restart, relock, cold-lock (12.4 to 15.1 µs), bandwidth, peaking, logic and flow row was met, and the ring restart at ff rose from 1.68 to 12.22 ns against 20 ns. The loop bench failed at all three corners, because that commit moved the ten-cycle run's vctrl by the drift of short transistor runs, which left tt (131.6 ps) and ss (35.4 ps) out of lock and lost an operating point at ff, so every loop row had no figure. The noise budget's tail deck lost its operating point at ff, so the jitter rows had no figure at ff. After that run the ten-cycle run went back to the fitted vctrl, a run out of lock now withholds only its count, sign, spur and power, a pinned operating point run that finds no solution leaves the one before it, and the noise decks start Newton at the bias enable inverter's logic level (design failure notes "Ten-cycle run drifted out of lock at ss" and "Tail noise deck lost its operating point at ff"). No whole CI run has been made on the tree after commit 76254e3. On that tree the loop bench at tt (signoff sim loop at tt at commit fb12264, schematic netlists) meets every loop row there: lock error 5.23 ps, ten cycles held within 14.4 ps, spur -50.7 dBc, 1.60 mW, model agreement 9.1%, no count or sign error. At ss on the same tree (signoff sim loop at ss) the settling run locks within 6.65 ps, but the ten cycles leave lock (48.7 ps), so the bench withholds their count, sign, spur and power and those rows have no figure at ss, and model_agreement reads 100% there. At ff the settling run locks within 6.93 ps with 1.39% model agreement, and the ten cycles leave lock at 106.9 ps, so the same rows have no figure at ff.
 
-The rows still open are these. At ss the ten-cycle run leaves lock (51.4 ps at commit 224a969), so the spur, count and sign rows have no figure there. At ss the loop model undershoots further than the settling run, so model_agreement is missed there. Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. The fixed-code drift misses at the crossings of resistor and transistor corners. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the reviews with the run that covers each (findings R22 to R25 are not covered yet).
+The rows still open are these. At ss and ff the ten-cycle run leaves lock (48.7 and 106.9 ps), so the spur, count and sign rows have no figure there. At ss the loop model undershoots further than the settling run, so model_agreement is missed there. Every run of the loop at ff uses a 3 ps step, because at 6 ps the first Newton solve over a fast edge runs away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice retries from the diverged iterate. The fixed-code drift misses at the crossings of resistor and transistor corners. signoff/pending lists every row and part that is open, each with its reason, and doc/design_review.rst gives the findings of the reviews with the run that covers each (findings R22 to R25 are not covered yet).
 
 ## 4. Use
 
