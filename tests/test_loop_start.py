@@ -44,12 +44,15 @@ def test_op_harness_holds_the_controller_outputs_at_the_codes():
     assert text.count(".control") == 1 and "\nop\n" in text
 
 
-def test_op_harness_of_the_cycles_run():
+def test_op_harness_of_the_cycles_run_is_in_locked():
     cycles = two_run.cycles_harness(harness(), 0.0, 400e6)
-    text = start_state.op_harness(cycles, {"band": 4, "legs": 19, "pump": 2},
-                                  {"out_en": 1, "out_en_ctrl": 0}, vctrl=0.4321)
-    assert re.search(r"^vop_out_en\s+out_en\s+0\s+\{1\*vdd\}$", text, re.MULTILINE)
-    assert re.search(r"^vop_out_en_ctrl\s+out_en_ctrl\s+0\s+\{0\*vdd\}$", text, re.MULTILINE)
+    start = two_run.locked_start(0.4321)
+    assert start["locked"] is True
+    text = start_state.op_harness(cycles, {"band": 4, "legs": 19, "pump": 2}, start["levels"],
+                                  vctrl=start["vctrl"])
+    for node, level in (("out_en", 1), ("ramp", 1), ("locked", 1), ("pump_en", 1),
+                        ("pfd_rst", 1), ("osc_en", 1), ("fast", 0), ("park", 0)):
+        assert re.search(rf"^vop_{node}\s+{node}\s+0\s+\{{{level}\*vdd\}}$", text, re.MULTILINE)
     assert "vop_vctrl  vctrl      0  0.432100" in text
     assert "eop_vctrl" not in text
 

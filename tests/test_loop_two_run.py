@@ -120,17 +120,17 @@ def test_core_without_its_divider_fails():
 # Harness of the ten-cycle run
 # ------------------------------------------------------------------------------
 
-def test_cycles_harness_starts_in_lock_with_the_gate_open():
+def test_cycles_harness_moves_the_first_edge_and_steps_the_phase():
     text = (ROOT / "bench" / "loop" / "harness.sp").read_text()
     harness = two_run.cycles_harness(text, 12.5, 400e6)
     assert ".ic v(vctrl)" not in harness
-    assert harness.count("out_en_ctrl") == 1
-    assert "[dopen]  [out_en] ctrl_dac" in harness
-    # first edge moved by 12.5 ps, the edges from the fifteenth on 30 ps early
+    assert "out_en_ctrl" not in harness and "gate_open" not in harness
+    # first edge moved by 12.5 ps, the edges from the fourteenth on 120 ps early
     assert "212.500p 0 232.500p {vdd} 1450.000p" in harness
     assert "2700.000p 0 2720.000p {vdd}" in harness
-    assert "37670.000p 0 37690.000p {vdd}" in harness
-    assert ".param tstop   = 51.42n" in harness
+    assert "32700.000p 0 32720.000p {vdd}" in harness
+    assert "35080.000p 0 35100.000p {vdd}" in harness
+    assert ".param tstop   = 126.33n" in harness
 
 
 def test_reference_edges_step_once():

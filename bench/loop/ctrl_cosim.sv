@@ -11,7 +11,8 @@ module ctrl_cosim #(
     parameter int PUMP_PRESET  = 3,
     parameter int FREF_MHZ     = 400,
     parameter int FILTER_NS    = 0,
-    parameter bit SKIP_START   = 1'b1
+    parameter bit SKIP_START   = 1'b1,
+    parameter bit START_LOCKED = 1'b0
 ) (
     input  logic        clk_ref,
     input  logic        clk_fb,
@@ -67,6 +68,42 @@ module ctrl_cosim #(
             written <= 1'b0;
         else
             written <= 1'b1;
+    end
+
+    // -------------------------------------------------------------------------
+    // Start in Locked
+    // -------------------------------------------------------------------------
+    // The ten-cycle run starts from the locked state: lock seen (ramp high,
+    // outputs open) from time zero, the pumps enabled and idle under the PFD
+    // reset until the divider runs, and after the bring-up edge, which loads
+    // the codes and clears the hold-off, the lock count full and a hold-off
+    // just begun. Each forced variable keeps its value after the release
+    // until the controller assigns it again.
+
+    initial if (START_LOCKED) begin
+        force controller.lock.lock_seen = 1'b1;
+        force controller.pump_allow = 1'b1;
+        force controller.reference_loss.pump_on = 1'b1;
+        force controller.reference_loss.blocked = 1'b0;
+
+        @(posedge clk_ref);
+        #1;
+        force controller.lock.inside_count = 5'd31;
+        force controller.lock.locked = 1'b1;
+        force controller.track.holding = 1'b1;
+        force controller.track.elapsed = '0;
+        #1;
+        release controller.lock.lock_seen;
+        release controller.lock.inside_count;
+        release controller.lock.locked;
+        release controller.track.holding;
+        release controller.track.elapsed;
+
+        @(posedge clk_fb);
+        #1;
+        release controller.pump_allow;
+        release controller.reference_loss.pump_on;
+        release controller.reference_loss.blocked;
     end
 
     // The presets are also the reset codes, so the codes hold still from

@@ -26,10 +26,11 @@ module start_tb;
     // .ic, so the bias model is held ready and the loop capacitor is set
     // 1 fs in, after its own initial value. As in the co-simulation wrapper,
     // the bring-up register is written from reset to the first reference
-    // edge, with the start skipped.
+    // edge, with the start skipped. A phase step and a start in Locked are
+    // optional.
 
-    int  band_preset, legs_preset, pump_preset, fref_mhz;
-    real vctrl_start, first_edge_ps, release_ps, reset_ps, stop_ns, period_ps;
+    int  band_preset, legs_preset, pump_preset, fref_mhz, step_edge, start_locked;
+    real vctrl_start, first_edge_ps, release_ps, reset_ps, stop_ns, period_ps, step_ps;
 
     initial force dut.bias_ready = 1'b1;
 
@@ -43,6 +44,13 @@ module start_tb;
               && $value$plusargs("reset_ps=%f", reset_ps)
               && $value$plusargs("stop_ns=%f", stop_ns)))
             $fatal(1, "start_tb: a setting is missing");
+        // a phase step moves every reference edge from step_edge on
+        if (!$value$plusargs("step_edge=%d", step_edge))
+            step_edge = 0;
+        if (!$value$plusargs("step_ps=%f", step_ps))
+            step_ps = 0.0;
+        if (!$value$plusargs("locked=%d", start_locked))
+            start_locked = 0;
         period_ps = 1e6 / fref_mhz;
         release_delay = release_ps * 1e-12;
 
@@ -58,11 +66,11 @@ module start_tb;
         fork
             begin
                 #(first_edge_ps - 0.001);
-                forever begin
+                for (int edge = 1; ; edge++) begin
                     clk_ref = 1'b1;
                     #(0.5 * period_ps);
                     clk_ref = 1'b0;
-                    #(0.5 * period_ps);
+                    #(0.5 * period_ps - (edge == step_edge ? step_ps : 0.0));
                 end
             end
             begin
@@ -79,6 +87,42 @@ module start_tb;
                 $finish;
             end
         join
+    end
+
+    // -------------------------------------------------------------------------
+    // Start in Locked
+    // -------------------------------------------------------------------------
+    // As in the co-simulation wrapper: lock seen from time zero, the pumps
+    // enabled, and after the bring-up edge a full lock count and a hold-off
+    // just begun.
+
+    initial begin
+        #0.001;
+        if (start_locked != 0) begin
+            force dut.controller.lock.lock_seen = 1'b1;
+            force dut.controller.pump_allow = 1'b1;
+            force dut.controller.reference_loss.pump_on = 1'b1;
+            force dut.controller.reference_loss.blocked = 1'b0;
+
+            @(posedge clk_ref);
+            #1;
+            force dut.controller.lock.inside_count = 5'd31;
+            force dut.controller.lock.locked = 1'b1;
+            force dut.controller.track.holding = 1'b1;
+            force dut.controller.track.elapsed = '0;
+            #1;
+            release dut.controller.lock.lock_seen;
+            release dut.controller.lock.inside_count;
+            release dut.controller.lock.locked;
+            release dut.controller.track.holding;
+            release dut.controller.track.elapsed;
+
+            @(posedge fb);
+            #1;
+            release dut.controller.pump_allow;
+            release dut.controller.reference_loss.pump_on;
+            release dut.controller.reference_loss.blocked;
+        end
     end
 
     // -------------------------------------------------------------------------

@@ -134,13 +134,14 @@ def spiceinit_text():
             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
-def compile_controller(folder, codes):
+def compile_controller(folder, codes, locked=False):
     program = os.path.join(folder, "ctrl_cosim.vvp")
     command = ["iverilog", "-g2012", "-s", "ctrl_cosim",
                "-P", f"ctrl_cosim.BAND_PRESET={codes['band']}",
                "-P", f"ctrl_cosim.PUMP_PRESET={codes['pump']}",
                "-P", f"ctrl_cosim.THERM_PRESET={codes['legs']}",
                "-P", f"ctrl_cosim.FREF_MHZ={FREF_MHZ}",
+               "-P", f"ctrl_cosim.START_LOCKED={int(locked)}",
                "-o", program, os.path.join(ROOT, "bench", "loop", "ctrl_cosim.sv")]
     command += sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
     result = subprocess.run(command, capture_output=True, text=True)
@@ -164,10 +165,11 @@ def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
     the operating point of the same deck; its CPU seconds, also added to the
     corner under name. start may give the op's levels (controller outputs
     other than the reset levels), its vctrl (else the start rule) and
-    overrides (nodes whose .ic comes from another run)."""
+    overrides (nodes whose .ic comes from another run); locked starts the
+    controller in Locked."""
     start = start or {}
     os.makedirs(folder, exist_ok=True)
-    compile_controller(folder, codes)
+    compile_controller(folder, codes, start.get("locked", False))
     harness = wire_load.settle(harness, corner.header)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit_text())
@@ -420,6 +422,47 @@ def model_from_start(corner, codes, start, first_edge, stop, target_error):
     return record, figures
 
 
+# Model cycles before its phase step: enough for the model's own start from
+# the fitted locked vctrl to die away, far inside the hold-off
+MODEL_STEP_EDGE = 100
+
+
+def step_record(reference, feedback, step, stop):
+    """Times from the step edge and feedback-minus-reference offsets (s) of
+    every reference edge from the step edge on."""
+    reference = np.asarray(reference, dtype=float)
+    period = float(np.median(np.diff(reference)))
+    owners = reference[(reference >= step - 1e-12) & (reference <= stop - 0.5 * period)]
+    if owners.size < 3:
+        raise ValueError(f"{owners.size} reference edges after the phase step")
+    return owners - owners[0], measure.edge_offsets(owners, np.asarray(feedback, dtype=float))
+
+
+def model_phase_step(corner, codes, vctrl, step_ps, cycles):
+    """Loop model started in Locked at the codes and its own locked vctrl,
+    with the reference stepped step_ps early after MODEL_STEP_EDGE cycles;
+    its record from the step edge on, and its error before the step."""
+    program = build_start(corner)
+    period_ps = 1e6 / FREF_MHZ
+    first_ps = 200.0
+    stop = (first_ps + (MODEL_STEP_EDGE + cycles + 0.5) * period_ps) * 1e-12
+    settings = {"band": codes["band"], "legs": codes["legs"], "pump": codes["pump"],
+                "fref": FREF_MHZ, "vctrl": f"{vctrl:.6f}", "first_edge_ps": f"{first_ps:g}",
+                "reset_ps": f"{RESET_PS:g}", "stop_ns": f"{stop * 1e9:.4f}", "release_ps": "0",
+                "locked": 1, "step_edge": MODEL_STEP_EDGE, "step_ps": f"{step_ps:g}"}
+    reference, feedback, figures = run_start(corner, program, "step_model", settings)
+    if reference.size <= MODEL_STEP_EDGE:
+        raise LoopBenchError(f"the model's step run has {reference.size} reference edges")
+    step = reference[MODEL_STEP_EDGE]
+    before = measure.edge_offsets(reference[MODEL_STEP_EDGE - CYCLES_BEFORE:MODEL_STEP_EDGE],
+                                  feedback)
+    figures["step_model_before_ps"] = float(np.max(np.abs(before))) * 1e12
+    return step_record(reference, feedback, step, stop), figures
+
+
+CYCLES_BEFORE = 10
+
+
 # ------------------------------------------------------------------------------
 # Loop mode
 # ------------------------------------------------------------------------------
@@ -493,8 +536,8 @@ def two_run_mode(corner):
     with open(corner.path("settling.json"), "w") as handle:
         json.dump({"settling": [list(record[0]), list(record[1])], "state": state}, handle)
 
-    # A comparison that cannot be made fails the bench after the cycles run,
-    # so that the cycles run's figures are still printed.
+    # The start transient against the model from the same start is printed
+    # only, since the model is compared on a phase step in lock below.
     failure = None
     try:
         model, extra = model_from_start(corner, codes, start_vctrl(folder),
@@ -502,36 +545,42 @@ def two_run_mode(corner):
         with open(corner.path("model_settling.json"), "w") as handle:
             json.dump([list(model[0]), list(model[1])], handle)
         comparison = compare(record, model)
-        figures = {"settling_mismatch_pct": comparison["settling_mismatch_pct"],
-                   "settling_run_ns": comparison["settling_transistor_ns"],
-                   "settling_model_ns": comparison["settling_model_ns"],
-                   "decay_run_ns": comparison["decay_transistor_ns"],
-                   "decay_model_ns": comparison["decay_model_ns"]}
+        figures = {"start_mismatch_pct": comparison["settling_mismatch_pct"],
+                   "start_settling_run_ns": comparison["settling_transistor_ns"],
+                   "start_settling_model_ns": comparison["settling_model_ns"],
+                   "start_decay_run_ns": comparison["decay_transistor_ns"],
+                   "start_decay_model_ns": comparison["decay_model_ns"]}
         figures.update(extra)
         model_bench.print_figures(figures)
         sys.stdout.flush()
-    except NotSettledError as error:
-        # A record that does not settle has no settling time, so the bench
-        # prints no mismatch and the row reads as missed, while the figures
-        # of the other runs still count.
-        print(f"loop bench: no settling_mismatch_pct, {error}", file=sys.stderr)
     except (LoopBenchError, ValueError, model_bench.ModelError) as error:
-        failure = error
-        print(f"loop bench: settling against the model: {error}", file=sys.stderr)
+        print(f"loop bench: no start_mismatch_pct, {error}", file=sys.stderr)
     spent["model_cpu_s"] = corner.cpu_seconds - before
 
-    # Ten cycles on transistors held in lock: vctrl where the fitted ring
-    # runs at eight times the reference at the settled codes, and the first
-    # locked cycle at the settled phase. The ring takes its first cycles to
-    # start, so a short run of the same deck gives the first edge's shift.
+    # Ten cycles on transistors in Locked at the settled codes, with vctrl
+    # from an open-loop secant on the transistor ring over those cycles, and
+    # the first locked cycle at the settled phase. The ring takes its first
+    # cycles to start, so a short run of the same deck gives the first
+    # edge's shift.
+    import open_loop
+
     fref = FREF_MHZ * 1e6
+    period = 1 / fref
     locked = {"band": codes["band"], "legs": state["legs"], "pump": codes["pump"]}
-    vctrl = two_run.locked_vctrl(parameters, codes["band"], state["legs"], state["iprop"], 8 * fref)
-    two_run.run_cycles(corner, locked, state, vctrl, 0.0, fref, "prediction",
+    guess = two_run.locked_vctrl(parameters, codes["band"], state["legs"], state["iprop"], 8 * fref)
+    gain = (two_run.view_frequency(parameters, codes["band"], state["legs"], guess + 0.005,
+                                   state["iprop"])
+            - two_run.view_frequency(parameters, codes["band"], state["legs"], guess - 0.005,
+                                     state["iprop"])) / 0.01
+    window = (two_run.START_CYCLES * period + 0.2e-9,
+              (two_run.START_CYCLES + two_run.CYCLES) * period + 0.2e-9)
+    vctrl, points, voltages, _ = open_loop.secant(corner, "secant", locked, 8 * fref, window,
+                                                  guess, gain)
+    two_run.run_cycles(corner, locked, vctrl, 0.0, fref, "prediction",
                        two_run.prediction_stop_ns(fref))
     predicted = two_run.predicted_error(corner.path("prediction"), corner.vdd, fref)
     shift = (state["final_error"] - predicted) * 1e12
-    folder = two_run.run_cycles(corner, locked, state, vctrl, shift, fref)
+    folder = two_run.run_cycles(corner, locked, vctrl, shift, fref)
     data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])
     prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "v(iprop)"])
     slope = float(np.polyfit(prop["i-sweep"], prop["v(iprop)"], 1)[0])
@@ -539,7 +588,35 @@ def two_run_mode(corner):
     cycles["cycles_predicted_error_ps"] = predicted * 1e12
     cycles["cycles_settled_error_ps"] = state["final_error"] * 1e12
     cycles["cycles_settled_vctrl"] = state["vctrl"]
+    cycles["cycles_vctrl_guess"] = guess
     cycles["cycles_vctrl_start"] = vctrl
+    cycles["cycles_secant_runs"] = len(points)
+    cycles["cycles_secant_error_pct"] = (points[-1][1] / (8 * fref) - 1) * 100
+    cycles["cycles_window_margin_pct"] = open_loop.window_margin(voltages, vctrl)
+
+    # The phase step on transistors against the model from Locked at the same
+    # codes, each from its own locked vctrl
+    step_run = cycles.pop("step_record")
+    try:
+        step_model, extra = model_phase_step(corner, locked, guess, two_run.STEP_PS,
+                                             len(step_run[0]))
+        with open(corner.path("step.json"), "w") as handle:
+            json.dump({"transistors": [list(step_run[0]), list(step_run[1])],
+                       "model": [list(step_model[0]), list(step_model[1])]}, handle)
+        comparison = compare(step_run, step_model)
+        cycles.update({"settling_mismatch_pct": comparison["settling_mismatch_pct"],
+                       "step_settling_run_ns": comparison["settling_transistor_ns"],
+                       "step_settling_model_ns": comparison["settling_model_ns"],
+                       "step_decay_run_ns": comparison["decay_transistor_ns"],
+                       "step_decay_model_ns": comparison["decay_model_ns"]})
+        cycles.update(extra)
+    except NotSettledError as error:
+        # A record that does not settle has no settling time, so the bench
+        # prints no mismatch and the row reads as missed.
+        print(f"loop bench: no settling_mismatch_pct, {error}", file=sys.stderr)
+    except (LoopBenchError, ValueError, model_bench.ModelError) as error:
+        failure = error
+        print(f"loop bench: phase step against the model: {error}", file=sys.stderr)
 
     # Out of lock, the count, sign, spur and power of the run are not those
     # of a locked loop, so their rows get no figure from it.
@@ -550,6 +627,8 @@ def two_run_mode(corner):
         for name in LOCKED_FIGURES:
             cycles[f"unlocked_{name}"] = cycles.pop(name)
     model_bench.print_figures(cycles)
+    spent["secant_cpu_s"] = sum(value for key, value in corner.cpu_by_run.items()
+                                if key.startswith("secant"))
     for name in ("start_transistors", "start_views", "settling", "prediction", "cycles"):
         spent[f"{name}_cpu_s"] = corner.cpu_by_run[name]
     with open(corner.path("cpu.json"), "w") as handle:
@@ -561,12 +640,17 @@ def two_run_mode(corner):
 
 
 def loop_mode(corner, tstop_ns=None, waveforms=None, params=None):
-    """The two-run form, or the whole transistor run where LOOP_RUN is
-    'whole' or an argument of the whole run is given."""
+    """The two-run form, the whole transistor run where LOOP_RUN is 'whole'
+    or an argument of the whole run is given, or the open-loop ring where
+    LOOP_RUN is 'open'."""
     run = os.environ.get("LOOP_RUN", "two")
-    if run not in ("two", "whole"):
-        raise LoopBenchError(f"LOOP_RUN is '{run}', not 'two' or 'whole'")
-    if run == "whole" or tstop_ns is not None or waveforms is not None or params is not None:
+    if run not in ("two", "whole", "open"):
+        raise LoopBenchError(f"LOOP_RUN is '{run}', not 'two', 'whole' or 'open'")
+    if run == "open":
+        import open_loop
+
+        model_bench.print_figures(open_loop.open_mode(corner, FREF_MHZ * 1e6))
+    elif run == "whole" or tstop_ns is not None or waveforms is not None or params is not None:
         whole_mode(corner, tstop_ns, waveforms, params)
     else:
         two_run_mode(corner)

@@ -14,11 +14,11 @@ from spice import LOOP_STEP_PS
 
 SETTLING_STOP_NS = 300.0
 CYCLES = 10
-STEP_PS = 30.0
+STEP_PS = 120.0
 START_CYCLES = 3
-STEP_EDGE = 15
+STEP_EDGE = 14
 SIGN_CYCLES = 3
-SIGN_TAIL_CYCLES = 5.5
+STEP_TAIL_CYCLES = 36.5
 SMALLEST_OFFSET_PS = 8.0
 LOCK_PS = 20.0
 START_WIDTH_NS = 0.003
@@ -246,7 +246,7 @@ def reference_edges(shift_ps, fref, step_edge=STEP_EDGE, step_ps=STEP_PS):
     period = 1e12 / fref
     edges = [200.0 + shift_ps]
     edges += [200.0 + index * period - (step_ps if index >= step_edge else 0.0)
-              for index in range(1, step_edge + 8)]
+              for index in range(1, step_edge + int(STEP_TAIL_CYCLES) + 3)]
     return edges, period
 
 
@@ -262,7 +262,7 @@ def reference_pwl(shift_ps, fref):
 
 def cycles_stop_ns(fref):
     edges, period = reference_edges(0.0, fref)
-    return (edges[STEP_EDGE] + SIGN_TAIL_CYCLES * period) * 1e-3
+    return (edges[STEP_EDGE] + STEP_TAIL_CYCLES * period) * 1e-3
 
 
 def prediction_stop_ns(fref):
@@ -271,22 +271,14 @@ def prediction_stop_ns(fref):
 
 
 def cycles_harness(text, shift_ps, fref, stop_ns=None):
-    """Harness of the ten-cycle run: started in lock, output gate open, and
-    the reference stepped STEP_PS early at edge STEP_EDGE."""
+    """Harness of the ten-cycle run, with the first reference edge moved by
+    shift_ps and the reference stepped STEP_PS early at edge STEP_EDGE. The
+    controller starts in Locked, so the output gate is open throughout."""
     stop_ns = cycles_stop_ns(fref) if stop_ns is None else stop_ns
     text = set_stop(record_pump_nodes(text), stop_ns)
-    text = replace_once(text, r"^vrefsrc\s+refsrc\s+0\s+pulse\(0 \{vdd\} 200p .*$",
+    return replace_once(text, r"^vrefsrc\s+refsrc\s+0\s+pulse\(0 \{vdd\} 200p .*$",
                         "vrefsrc    refsrc   0  " + reference_pwl(shift_ps, fref),
                         "reference sources")
-    # The controller opens the gate only at Locked, so its out_en drives a
-    # spare node and a bridge holds the gate open from the start.
-    text = replace_once(text, r"^(\+.*\slocked\s+)out_en(\s+pfd_rst.*)$", r"\1out_en_ctrl\2",
-                        "controller out_en outputs")
-    text += ("\n* Output gate held open\n"
-             "aopen      dopen    gate_open\n"
-             ".model gate_open d_pullup\n"
-             "agate      [dopen]  [out_en] ctrl_dac\n")
-    return text
 
 
 # ------------------------------------------------------------------------------
@@ -312,11 +304,12 @@ def run_ngspice(corner, folder, name, deck, harness, codes, start=None):
                                     limit_step(harness, corner.name), codes, start)
 
 
-def locked_start(state, vctrl, levels=None):
-    """Start of a run in lock: the operating point at the locked vctrl, with
-    vctrl and iprop set to the settled state."""
-    return {"vctrl": vctrl, "levels": levels or {},
-            "overrides": {"vctrl": vctrl, "iprop": state["iprop"]}}
+def locked_start(vctrl):
+    """Start of a run in Locked: the controller in that state and every node
+    from the deck's operating point in it, at the locked vctrl."""
+    import open_loop
+
+    return {"vctrl": vctrl, "levels": dict(open_loop.LOCKED_LEVELS), "locked": True}
 
 
 def loop_body():
@@ -377,16 +370,16 @@ def run_settling(corner, codes, fitted, shift_ps, stop_ns=SETTLING_STOP_NS):
     return folder, parameters
 
 
-def run_cycles(corner, codes, state, vctrl, shift_ps, fref, name="cycles", stop_ns=None):
-    """The whole transistor deck started in lock; its folder. The prediction
-    run is its first cycles with the first reference edge unmoved."""
+def run_cycles(corner, codes, vctrl, shift_ps, fref, name="cycles", stop_ns=None):
+    """The whole transistor deck started in Locked; its folder. The
+    prediction run is its first cycles with the first reference edge
+    unmoved."""
     folder = corner.path(name)
     os.makedirs(folder, exist_ok=True)
     deck = transistor.deck_text(corner, loop_body())
     harness = cycles_harness(transistor.harness_text(harness_source(), folder), shift_ps, fref,
                              stop_ns)
-    run_ngspice(corner, folder, name, deck, harness, codes,
-                locked_start(state, vctrl, {"out_en": 1, "out_en_ctrl": 0}))
+    run_ngspice(corner, folder, name, deck, harness, codes, locked_start(vctrl))
     return folder
 
 
@@ -555,7 +548,8 @@ def correction_signs(time, vctrl, iprop, pump_en, reference, feedback, iprop_slo
 
 def cycles_figures(data, vdd, fref, iprop_slope):
     """Count, lock error, spur and power over the ten cycles held in lock,
-    and the sign of the correction after the reference step."""
+    the sign of the correction after the reference step, and the record of
+    the error from the step on (step_record)."""
     time = data["time"]
     stop = float(time[-1])
     level = 0.5 * vdd
@@ -594,6 +588,7 @@ def cycles_figures(data, vdd, fref, iprop_slope):
     if signs["cycles"] < SIGN_CYCLES:
         raise ValueError(f"{signs['cycles']} cycles after the reference step, "
                          f"{SIGN_CYCLES} needed")
+    figures["step_record"] = transistor.step_record(reference, feedback, step, stop)
     figures.update({"sign_errors": signs["sign_errors"],
                     "cycles_step_error_ps": signs["first_error"] * 1e12,
                     "cycles_sign_window": signs["cycles"],
