@@ -369,26 +369,22 @@ other rows are from the step timing above.
 bench/loop/ctrl_cosim.sv wraps pll_ctrl for ngspice's d_cosim, with standby
 tied low. It holds a bring-up write with the skip bit from reset to the first
 reference edge, with the codes of its parameters BAND_PRESET, THERM_PRESET and
-PUMP_PRESET. The loop therefore tracks from the first reference edge, as it
-did before the sequence was added, and fast is never raised. The loop bench
-starts every node from its DC solution, the tail's filter included, so the
-wrapper's filter wait (FILTER_NS) is 0, and bench/loop/build_ctrl_cosim.sh
-sets it so explicitly. The d_cosim inputs are ref, fb, rst_n, above, below
+PUMP_PRESET. The loop therefore tracks from the first reference edge, and
+fast is never raised. The loop bench starts every node from its DC solution,
+the tail's filter included, so the wrapper's filter wait (FILTER_NS) is 0,
+and bench/loop/build_ctrl_cosim.sh sets it so explicitly. The d_cosim inputs are ref, fb, rst_n, above, below
 and inside. The outputs fast and ref_en drive the oscillator's nodes of the
 same names, and bias_en and ref_lost are recorded but drive nothing.
 
-The behavioural deck (bench/loop/behavioural.sp with the typical corner's
-views, band 4, 18 legs, pump code 2) was run once with this controller in
-/tmp/h1/beh, outside signoff, and once with the previous controller for
-comparison. Park fell at 0.23 ns, the PFD and divider were released at
-1.48 ns, pump_en rose at 2.58 ns (19 ps after the first feedback edge),
-ref_lost stayed low, and Locked rose at 172.7 ns against 175.2 ns before.
-post.py gave therm_steps = 1, lock_error_ps = 4.54 and spur_dbc = -62.4
-(4.94 and -60.1 with the previous controller). These figures come from the
-behavioural views, not from transistors, and the transistor loop was not run
-with this controller. With fast and ref_en in the port lists (views that
-ignore both), make loop-behavioural at commit e56f79e gave therm_steps = 1,
-lock_error_ps = 6.66 and spur_dbc = -50.7 in build/loop_behavioural.
+make loop-behavioural runs the behavioural deck (bench/loop/behavioural.sp
+with the typical corner's views, band 4, 18 legs, pump code 2) with this
+controller, and at commit e56f79e, with views that ignore fast and ref_en, it
+gave therm_steps = 1, lock_error_ps = 6.66 and spur_dbc = -50.7. In the run
+of the same deck recorded with commit 54c3d72 (outside signoff), park fell at
+0.23 ns, the PFD and divider were released at 1.48 ns, pump_en rose at
+2.58 ns (19 ps after the first feedback edge), ref_lost stayed low, and
+Locked rose at 172.7 ns. These figures come from the behavioural views, not
+from transistors.
 
 8. Verification
 ---------------
@@ -451,7 +447,8 @@ In the flag case the behavioural feedback runs free at 418.8 MHz against
 bench/loop/cosim_demo.sp runs the controller in d_cosim with a 400 MHz
 reference and above held high from 20 ns to 480 ns. Built with band 8,
 16 legs and pump code 2, the thermometer steps from 16 to 17 legs at 23.5 ns
-and to 18 legs 128 reference cycles later (run in /tmp/h1/demo).
+and to 18 legs 128 reference cycles later (ngspice outside signoff,
+recorded with commit 54c3d72).
 
 9. Physical design
 ------------------

@@ -130,12 +130,12 @@ The first closed loop on transistors was read as netlists, decks, logs and wavef
      - Only the typical corner locked. At ss the run started from the typical corner's codes, outside the fine range, and at ff ngspice stopped at 1.53 ns with "timestep too small" at the reference node.
      - high
      - Each corner starts from the codes that the band search and the gain calibration choose there (band 4, 18 legs, pump 2 at tt; band 7, 18 legs, pump 3 at ss; band 4, 8 legs, pump 1 at ff), written once in the presets table that the bench reads and the closed-loop datasheet includes. With them the whole transistor loop locks at ss (10.15 ps, make loop-whole CORNER=ss). The ff stop is not at the reference node. An edge that ends inside one 6 ps step makes the first Newton solve run away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice starts every retry from the diverged iterate (design failure note on the closed loop at ff, with the iterate traces). No circuit or source-impedance change removes it, so the ff runs use a 3 ps step and the item stays open.
-     - The loop bench at tt, ss and ff in the two-run form (closed-loop datasheet, Section 8): lock_corners and reference_spur met at every corner after the block fit was moved to the loop's operating point (Section 8.6 there, 10.86, 8.21 and 0.46 ps); model_agreement is still missed at ss. The ff step is listed as output_gate_ff.
+     - The loop bench at tt, ss and ff in the two-run form (closed-loop datasheet, Section 7): lock_corners and reference_spur met at every corner after the block fit was moved to the loop's operating point (10.86, 8.21 and 0.46 ps, design failure note "Loop model does not settle beside the ss transistor run"), and model_agreement still missed at ss. The ff step is listed as output_gate_ff.
    * - R14
      - 300 ns of the closed loop took 36 to 43 minutes of CPU at tt and 33 to 38 at ss, against 30 minutes a corner.
      - medium
      - The specification's two-run form is the loop bench's CI mode at every corner: a settling run with the oscillator and dividers as views fitted at the corner, and ten reference cycles on transistors started in lock, which check the count and the sign of the correction. The whole transistor run stays the make target loop-whole.
-     - The CPU time of each run at each corner, recorded in the closed-loop datasheet (Section 8): 18.8, 18.6 and 28.8 minutes at tt, ss and ff from signoff sim runs of the loop bench, and 16.6, 16.2 and 25.5 minutes in the CI run of commit dff0a0a, with the project rows cycle_count and correction_sign met at every corner there.
+     - The CPU time of each run at each corner, recorded in the design failure note "Whole transistor loop took longer than 30 minutes of CPU a corner": 18.8, 18.6 and 28.8 minutes at tt, ss and ff from signoff sim runs of the loop bench, and 16.6, 16.2 and 25.5 minutes in the CI run of commit dff0a0a, with the project rows cycle_count and correction_sign met at every corner there.
 
 4. Review of the corners, the noise estimate and the closing runs
 =================================================================

@@ -40,9 +40,8 @@ as 0.3f, is passed on as a string and reaches ngspice unchanged, so
 2. Runs
 -------
 
-The 0.15 fF figures are those of the CI run of commit 3dedc5d (devon-quad
-README, Section 2), whose spec/values.csv and report.json were copied into
-build/margins/ci. The 0.30 fF figures come from ``make margins`` with that
+The 0.15 fF figures are those of the CI run of commit 3dedc5d, whose
+spec/values.csv and report.json were copied into build/margins/ci. The 0.30 fF figures come from ``make margins`` with that
 run as NOMINAL, which ran the benches one corner at a time, each corner a
 signoff sim of its own. signoff keeps a row's figures only when every corner
 of a run gave one, so one run of all three corners would lose the figures
@@ -97,10 +96,8 @@ steps.restart_ns       ns    1.258     1.258     1.258
 ramp.ramp_phase_ui           0.03833   0.03833   0.03833
 =====================  ====  ========  ========  ===============
 
-The runs without --at are in build/baseline_src/build/before_tt (53d71d9)
-and build/check/after_tt (6c894ba). At the other corners the 0.15 fF run
-gives the figures of the CI run of commit dff0a0a (devon-quad README,
-Section 2).
+At the other corners the 0.15 fF run gives the figures of the CI run of
+commit dff0a0a.
 
 2.2 Doubled load in force
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -311,7 +308,7 @@ the thermometer pulse at 0.15 fF is below 0.001 points.
 
 The loop does not settle at ss within the 300 ns settling run. The run
 starts from the ss preset codes (band 7, 18 legs), which follow the rules of
-the closed-loop datasheet (Section 7.1) with 0.15 fF loads, and the first
+the closed-loop datasheet (Closed loop, Section 4) with 0.15 fF loads, and the first
 decision adds leg 19 at 5.25 ns as before. With the doubled load the ring
 bench gives 3.107 GHz at those codes against 3.130 GHz, about 24 MHz slower
 and more than one leg step (18.3 MHz at ss), so vctrl climbs from 0.48 to
@@ -352,5 +349,5 @@ the model at 34.4 ns, so the mismatch is 41.6% against 14.8% at 0.15 fF. At
 ff the run takes 110.2 ns and the model 143.7 ns, 30.4% against 11.6%. Both
 runs still lock (4.9 ps at tt and 1.8 ps at ff). The model and the views
 share the block fit, so a block model departs from its transistors, as at
-ss with 0.15 fF (closed-loop datasheet, and signoff/pending,
-model_agreement). The cause was not found in these runs.
+ss with 0.15 fF (design failure note "Loop model does not settle beside
+the ss transistor run", and signoff/pending, model_agreement). The cause was not found in these runs.

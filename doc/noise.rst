@@ -324,10 +324,11 @@ drawn in doc/plots/phase_noise.png, from the model bench at tt on commit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The conditions and intermediate figures of the same runs are given below.
-The jitter figure of merit takes the loop power of the closed-loop
-datasheet (Closed loop, Section 8.5), which was measured with the earlier
-tail. It is to be taken again from the CI run's loop power with the new
-tail, which adds about 0.1 mW of reference current.
+The jitter figure of merit takes the loop power of the ten-cycle runs with
+the earlier tail (signoff sim loop at tt, ss and ff on the working tree of
+commit cb9caf0, schematic netlists). It is to be taken again from the CI
+run's loop power with the new tail, which adds about 0.1 mW of reference
+current.
 
 =============================================  ==========  ==========  ==========
 Figure                                         tt          ss          ff
@@ -418,15 +419,17 @@ budget is reached, and the budget alone needs the crossing's own codes
 7. Design changes for noise
 ---------------------------
 
-The first runs of this estimate, with the earlier ring_tail (run folders
-/tmp/h4/tt, ss and ff), gave 6.88, 4.37 and 11.06 ps. The whole ring current
+The first runs of this estimate, with the earlier ring_tail, gave 6.88, 4.37
+and 11.06 ps at tt, ss and ff. The whole ring current
 was copied from a 20 µA local reference on pbias, so the noise of the bias
 cell (Nf1 and the core), of the reference's diode and of Npref reached vtop
 with a current gain of more than ten, and the 10 MΩ ramp resistor gave about
 half of the tail's noise at 1 MHz at tt. The changes were tried in the order
 below, each on top of the one before, and each attempt is one run of the
-budget at tt, ss and ff with the typical corner's gains at every corner
-(K_P 328 MHz, K_I from 187 MHz/V, 41 µA and 2 pF).
+budget (model/noise_budget.py, outside signoff) at tt, ss and ff with the
+typical corner's gains at every corner (K_P 328 MHz, K_I from 187 MHz/V,
+41 µA and 2 pF). These runs were recorded with commit eb0bf25, and attempt 5
+is the ring_tail of commit 039cea2.
 
 1. A 10 MΩ and 2 pF low-pass on Npref's gate, with no start-up bypass.
 2. The local reference raised to 160 µA (Npref of 32 fins, a diode of 80 fins),
@@ -441,17 +444,17 @@ budget at tt, ss and ff with the typical corner's gains at every corner
 
 The totals and outcomes of the attempts are listed below.
 
-=========  =======  =======  =======  ==================  ==========================================
-Attempt    tt       ss       ff       Run folder          Outcome
-=========  =======  =======  =======  ==================  ==========================================
-earlier    6.876    4.366    11.065   /tmp/h4             misses 4 ps at tt and ff
-1          4.487    3.628    5.649    /tmp/h7/attempt1    bias removed, tail still 4.3 ps at tt
-2          25.53    16.70    16.71    /tmp/h7/attempt2    run invalid, kick fit residual 0.7 to
-                                                          1.2 ps, leg step 5.5 ns with ramp low
-3          2.203    2.206    2.602    /tmp/h7/attempt3    met, drift deck lost its -40 °C point
-4          2.187    2.077    2.577    /tmp/h7/attempt4    met, 4.0 GHz drift 5.15% against 4.81%
-5          2.254    2.240    2.647    /tmp/h7/attempt5    met, drift 3.45% and 4.82%
-=========  =======  =======  =======  ==================  ==========================================
+=========  =======  =======  =======  ==========================================
+Attempt    tt       ss       ff       Outcome
+=========  =======  =======  =======  ==========================================
+earlier    6.876    4.366    11.065   misses 4 ps at tt and ff
+1          4.487    3.628    5.649    bias removed, tail still 4.3 ps at tt
+2          25.53    16.70    16.71    run invalid, kick fit residual 0.7 to
+                                      1.2 ps, leg step 5.5 ns with ramp low
+3          2.203    2.206    2.602    met, drift deck lost its -40 °C point
+4          2.187    2.077    2.577    met, 4.0 GHz drift 5.15% against 4.81%
+5          2.254    2.240    2.647    met, drift 3.45% and 4.82%
+=========  =======  =======  =======  ==========================================
 
 In attempt 2 the 1 pF ramp capacitor behind the sum diode took several ns to
 charge after en rose, so the ring's frequency drifted during the kick run and

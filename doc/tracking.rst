@@ -253,8 +253,8 @@ A steady frequency ramp leaves an error of its rate times N/K_I, so the
 figure follows the ramp's steepest rate, the leg step over the time
 constant. To choose the resistor, the tail current of the 10 MΩ run at ff
 was stretched in time and passed again through the bench's own loop
-response (ramp_response, run folder /tmp/h10b). The table gives the error
-against the time constant at ff.
+response (ramp_response, outside signoff, recorded with commit dff0a0a). The
+table gives the error against the time constant at ff.
 
 =====================  ================  ================
 Time constant scale    τ at ff (µs)      Error (UI)

@@ -11,5 +11,5 @@ their running voltages at the corner, and the bias start-up is judged by the
 bias bench.
 
 The typed node voltages were later replaced by the operating point of each
-deck at its corner and codes, solved in the same bench run (Loop bench,
-Section 6).
+deck at its corner and codes, solved in the same bench run (Closed loop,
+Section 5).

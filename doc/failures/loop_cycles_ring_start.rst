@@ -2,8 +2,8 @@ Ten-cycle run left the lock band in the ring's start cycles
 ===========================================================
 
 The first ten-cycle run held in lock (signoff sim loop at tt, commit
-476d7cf, the tail before the filtered reference, schematic netlists, run
-folder build/sim/loop_tt) started every held node from the deck's
+476d7cf, the tail before the filtered reference, schematic netlists)
+started every held node from the deck's
 operating point and vctrl where the fitted ring gives 3.2 GHz (0.4128 V,
 settled vctrl of the views 0.4117 V). Its largest error over the ten cycles
 from the first feedback edge was 21.2 ps against the 20 ps lock band, so

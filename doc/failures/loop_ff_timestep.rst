@@ -39,21 +39,20 @@ which is why every earlier change moved the stop and none removed it.
 Experiments
 -----------
 
-The runs were made outside signoff in /tmp/h10a, one thread each, with
-ngspice 45 and the kit's compiled BSIM-CMG unless a row says otherwise.
+The runs were made outside signoff and recorded with commit 6723ea8, one
+thread each, with ngspice 45 and the kit's compiled BSIM-CMG unless a row says otherwise.
 d2c_gate_tb used the schematic netlists of d2c and div2_tspc at commit
 5ed7fcd with its step set to 6 ps unless a row gives another. The loop deck
-is that of the row "none, fast corner's codes" in the earlier table below,
-copied from /tmp/h1/ffrep/transistor/ffbase (schematic netlists of that
-run), 3 ns long.
+is that of the row "none, fast corner's codes" in the earlier table below
+(schematic netlists of that run), 3 ns long.
 The minimal deck is another netlist, two inverters of two fins each on their
 wire loads, driven by a pulse through a resistor. Newton iterates were read
 with a Verilog-A probe that carries no current and prints its node voltage
 at every load, so it sees the voltages at which each device is evaluated.
-The table gives each experiment, its run folder and its result.
+The table gives each experiment, the label of its run and its result.
 
 =================================  ==================  ===========================================
-Experiment                         Run folder          Result
+Experiment                         Run label           Result
 =================================  ==================  ===========================================
 d2c_gate_tb, 6 ps                  e1_base             stops at 4.41 ns, 921 accepted and 14
                                                        rejected points, 1414 iterations (14
@@ -107,7 +106,7 @@ It gives figures identical to the kit's model where both converge
 tt with 6 ps in e4_kit6_tt and e4_lim6_tt), so it changes the Newton path
 only. The level-1 models were sized to switch faster than ASAP7 at ff (edges
 of 0.85 ps and 3.8 ps against 2.1 ps and 6.1 to 6.8 ps for the kit's
-inverters, b1/edges.txt). With them Newton also fails at 6 and at 20 ps, but
+inverters, measured in run b1). With them Newton also fails at 6 and at 20 ps, but
 the limited iterates of out2 stay between -0.03 and 0.74 V and the first
 retry converges. The 12 input edges of d2c_gate_tb are 18 to 24.6 ps. In the
 minimal deck, 0.3 fF on each output slowed its edges from 2.1 to about 4 ps.
@@ -115,8 +114,8 @@ minimal deck, 0.3 fF on each output slowed its edges from 2.1 to about 4 ps.
 Earlier runs
 ------------
 
-Short runs of the loop bench's deck at ff (3 ns, in /tmp/h1/ffrep, outside
-signoff, schematic netlists) were made with one change each. The table gives
+Short runs of the loop bench's deck at ff (3 ns, outside signoff, schematic
+netlists, recorded with commit e97f02d) were made with one change each. The table gives
 where each stopped.
 
 =============================================  ==========================================
@@ -169,6 +168,10 @@ so every ff loop run and d2c_gate_tb at ff keep 3 ps, at which neither met a
 Newton failure. The bare inverters of the minimal deck (2 ps edges) still
 stopped at 3 ps in 4 of 50 runs and met no failure at 2 ps, so 3 ps holds
 for the edges of these benches and not for every edge the kit can make. A
-whole run of the deck at ff with a 3 ps maximum step, outside signoff
-(/tmp/h1/ff3, from a copy of the tree), ran its 300 ns and locked with a
-lock error of 0.85 ps, in 4179 s of CPU.
+whole run of the deck at ff with a 3 ps maximum step
+(bench/model/transistor.py outside signoff on a copy of the tree, recorded
+with commit e97f02d) ran its 300 ns and locked with a lock error of 0.85 ps,
+in 4179 s of CPU. Locked rose at 162.7 ns and opened the output gate, so the
+converters' gate ran at ff inside the closed loop at that step, and the loop
+model from the same start agreed within 5.6% (band settling 160.7 against
+152.1 ns, decay 74.9 against 79.1 ns).

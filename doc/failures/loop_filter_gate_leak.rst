@@ -10,7 +10,7 @@ Cause
 
 The reference device (Npref, 32 fins, l of 40 nm) draws a gate current of
 22.2 pA at the operating point (igtot in the operating point of the loop
-deck at tt, build/pbf/pbf_dc/leak_op.log). It flows through the 10 MΩ
+deck at tt, outside signoff, recorded with commit e8c6b5a). It flows through the 10 MΩ
 filter resistor, which drops 0.22 mV. The bypass switches add under 1 pA,
 and the figure does not move with gmin (0.215 mV at 1e-12 and at 1e-15 S),
 so it is the device's gate tunnelling. Any filter node that the gate can

@@ -16,7 +16,7 @@ cannot reach pbias within a run of a few hundred nanoseconds. Two runs of
 the whole transistor deck at tt confirm it. Both were made on the merged
 tail (commit 84feee6) and controller with the loop bench's start code, from
 the tt start codes (band 4, 18 legs, pump code 2), 40 ns long, outside
-signoff on the schematic netlists in build/pbf. They differ only in pbf at
+signoff on the schematic netlists, recorded with commit e8c6b5a. They differ only in pbf at
 t = 0.
 
 =====================================  ========================  ========================
@@ -40,6 +40,6 @@ Fix
 ---
 
 Every deck of the loop bench now starts from the operating point of the
-same deck at its corner and codes (Loop bench, Section 6), which gives pbf
+same deck at its corner and codes (Closed loop, Section 5), which gives pbf
 its DC value. The bench also checks at t = 0 that pbf is within 0.1 mV of
 pbias.

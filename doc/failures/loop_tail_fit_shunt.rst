@@ -3,7 +3,7 @@ Settling run on the filtered-reference tail ran to the rail
 
 The loop bench at tt on the filtered-reference tail (signoff sim loop at
 tt, commit 4abe058 with the tail of 84feee6 and the controller of e56f79e
-merged, schematic netlists, build/sim/loop_tt_tail) gave a lock error of
+merged, schematic netlists) gave a lock error of
 337.6 ps. The settling run added leg 19 at 5.24 ns as usual, then its error
 fell to -583 ps and settled at -337.6 ps with vctrl at 8.5 mV, and the
 bench stopped before the ten-cycle run because the fitted ring does not
@@ -29,5 +29,5 @@ Fix
 ---
 
 The block fit must solve pbf without a shunt on it, as the loop decks do
-(Loop bench, Section 6). Until it does, the loop bench on this tail has
+(Closed loop, Section 5). Until it does, the loop bench on this tail has
 no settling figure and no ten-cycle run.

@@ -4,7 +4,7 @@ Views deck at tt stopped at 1.8 ns once started from its operating point
 After the loop decks were started from their operating point and the
 filtered-reference tail and the controller with fast and ref_en were
 merged, the start_views run of the loop bench at tt (signoff sim loop,
-commit 51aecd6, schematic netlists, build/sim/loop_tt_tail) stopped with
+commit 51aecd6, schematic netlists) stopped with
 "timestep too small, cause unrecorded" at 1.815 ns, at the harness's 6 ps
 maximum step. The same run had passed on the earlier tail.
 

@@ -25,4 +25,5 @@ bench, give .nodeset v(xbias.enb)=0 (and its twin on each pump's bias
 cell), which only starts Newton at the inverter's logic level. The
 solution is still the deck's own. The tail deck at ff then converges, and
 the budget alone, run with the fitted gains and netlists of that CI run,
-gives 2.73 ps at ff (build/sim/noise_ff).
+gives 2.73 ps at ff (model/noise_budget.py outside signoff, with the deck
+change of commit 610a1ed).
