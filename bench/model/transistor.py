@@ -150,14 +150,44 @@ def compile_controller(folder, codes, locked=False):
 
 
 def run_transistors(corner, codes, tstop_ns=None):
-    """Whole loop on transistors; its folder and the post script's output."""
+    """Whole loop on transistors at the corner's step, with iprop and pump_en
+    recorded for the correction's sign; its folder."""
+    import two_run
+
     folder = corner.path("transistor")
     with open(os.path.join(ROOT, "bench", "loop", "harness.sp")) as handle:
-        harness = harness_text(handle.read(), folder, tstop_ns)
+        harness = two_run.record_pump_nodes(harness_text(handle.read(), folder, tstop_ns))
     with open(os.path.join(ROOT, "bench", "loop.sp")) as handle:
         deck = deck_text(corner, handle.read())
-    run_loop_deck(corner, folder, "transistor", deck, harness, codes)
+    run_loop_deck(corner, folder, "transistor", deck, two_run.limit_step(harness, corner.name),
+                  codes)
     return folder
+
+
+def whole_cycles(corner, folder):
+    """Count errors over the whole run's last ten cycles, and sign errors of
+    the pumps' first correction of the start error."""
+    import two_run
+
+    data = two_run.read_run(folder, ["v(xvco.tapi)", "v(pump_en)"])
+    time = data["time"]
+    level = 0.5 * corner.vdd
+    fref = FREF_MHZ * 1e6
+    reference = measure.crossings(time, data["v(ref)"], level, "rise")
+    feedback = measure.crossings(time, data["v(fb)"], level, "rise")
+    feedback = feedback[feedback > reference[0]]
+    taps = measure.crossings(time, data["v(xvco.tapi)"], level, "rise")
+    last = reference[reference <= time[-1] - 0.5 / fref][-two_run.CYCLES:]
+    figures = {"count_errors": two_run.count_errors(last, feedback[feedback > last[0] - 0.5 / fref],
+                                                    taps)}
+    prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "v(iprop)"])
+    slope = float(np.polyfit(prop["i-sweep"], prop["v(iprop)"], 1)[0])
+    signs = two_run.correction_signs(time, data["v(vctrl)"], data["v(iprop)"], data["v(pump_en)"],
+                                     reference, feedback, slope, corner.vdd)
+    figures.update({"sign_errors": signs["sign_errors"],
+                    "whole_sign_first_error_ps": signs["first_error"] * 1e12,
+                    "whole_sign_window": signs["cycles"]})
+    return figures
 
 
 def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
@@ -490,8 +520,14 @@ def whole_mode(corner, tstop_ns=None, waveforms=None, params=None):
     transistor = phase_errors(reference, feedback, stop)
     model, extra = model_from_start(corner, codes, start_vctrl(waveforms), reference[0], stop,
                                     transistor[1][0])
-    figures = compare(transistor, model)
+    comparison = compare(transistor, model)
+    figures = {"start_mismatch_pct": comparison["settling_mismatch_pct"],
+               "start_settling_run_ns": comparison["settling_transistor_ns"],
+               "start_settling_model_ns": comparison["settling_model_ns"],
+               "start_decay_run_ns": comparison["decay_transistor_ns"],
+               "start_decay_model_ns": comparison["decay_model_ns"]}
     figures.update(extra)
+    figures.update(whole_cycles(corner, waveforms))
     figures["blocks_cpu_s"] = blocks_cpu
     figures["transistor_cpu_s"] = transistor_cpu
     figures["start_cpu_s"] = corner.cpu_seconds - blocks_cpu - transistor_cpu
