@@ -22,7 +22,7 @@ def run_wrapper(folder, locked):
 
 def test_wrapper_starts_in_locked_and_holds_off_a_step(tmp_path):
     lines = run_wrapper(tmp_path, 1)
-    assert lines["start"] == ["ramp", "1", "out_en", "1", "pump_en", "1"]
+    assert lines["start"] == ["ramp", "1", "out_en", "1", "pump_en", "1", "park", "0"]
     assert lines["locked"] == ["ramp", "1", "out_en", "1", "pump_en", "1", "locked", "1",
                                "pfd_rst", "0", "osc_en", "1"]
     assert lines["codes"] == ["band", "7", "legs", "20", "pump", "4"]
@@ -33,5 +33,5 @@ def test_wrapper_starts_in_locked_and_holds_off_a_step(tmp_path):
 
 def test_wrapper_from_reset_is_not_locked(tmp_path):
     lines = run_wrapper(tmp_path, 0)
-    assert lines["start"] == ["ramp", "0", "out_en", "0", "pump_en", "0"]
+    assert lines["start"] == ["ramp", "0", "out_en", "0", "pump_en", "0", "park", "1"]
     assert lines["locked"][:6] == ["ramp", "0", "out_en", "0", "pump_en", "1"]

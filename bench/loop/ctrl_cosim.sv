@@ -74,13 +74,15 @@ module ctrl_cosim #(
     // Start in Locked
     // -------------------------------------------------------------------------
     // The ten-cycle run starts from the locked state: lock seen (ramp high,
-    // outputs open) from time zero, the pumps enabled and idle under the PFD
-    // reset until the divider runs, and after the bring-up edge, which loads
-    // the codes and clears the hold-off, the lock count full and a hold-off
-    // just begun. Each forced variable keeps its value after the release
-    // until the controller assigns it again.
+    // outputs open) and park low from time zero, the pumps enabled and idle
+    // under the PFD reset until the divider runs, and after the bring-up
+    // edge, which loads the codes and clears the hold-off, the lock count
+    // full and a hold-off just begun. Each forced variable keeps its value
+    // after the release until the controller assigns it again. park must
+    // stay low, because in reset it ties vctrl to vmid.
 
     initial if (START_LOCKED) begin
+        force controller.sequence_control.park = 1'b0;
         force controller.lock.lock_seen = 1'b1;
         force controller.pump_allow = 1'b1;
         force controller.reference_loss.pump_on = 1'b1;
@@ -93,6 +95,7 @@ module ctrl_cosim #(
         force controller.track.holding = 1'b1;
         force controller.track.elapsed = '0;
         #1;
+        release controller.sequence_control.park;
         release controller.lock.lock_seen;
         release controller.lock.inside_count;
         release controller.lock.locked;

@@ -31,6 +31,11 @@ SECANT_RUNS = 5
 SECANT_TOLERANCE = 2e-4
 SECOND_POINT_V = 0.02
 
+# The ring settles within its first nanoseconds, so 32 periods after 4 ns
+# give the frequency of the locked cycles (drift under 0.001% over 25 ns at
+# tt) at less than half the cost of running through them.
+SECANT_WINDOW = (4e-9, 14e-9)
+
 
 class OpenLoopError(transistor.LoopBenchError):
     pass
@@ -209,29 +214,30 @@ def environment_number(name, kind, default):
 def open_mode(corner, fref):
     """The ring at the corner's preset band and pump code and the designed
     step's legs (OPEN_LEGS to choose others), at the vctrl where it runs at
-    eight times the reference over the ten locked cycles, or at OPEN_VCTRL
-    for OPEN_STOP_NS; its frequency over the run and the window margin."""
+    eight times the reference, or at OPEN_VCTRL, and optionally for
+    OPEN_STOP_NS; its frequency over the locked cycles and over the run, and
+    the window margin."""
     import two_run
 
     codes = transistor.presets(corner.name)
     codes["legs"] = environment_number("OPEN_LEGS", int, codes["legs"] + 1)
     held = environment_number("OPEN_VCTRL", float, None)
     period = 1 / fref
-    window = (two_run.START_CYCLES * period + 0.2e-9,
-              (two_run.START_CYCLES + two_run.CYCLES) * period + 0.2e-9)
+    locked_cycles = (two_run.START_CYCLES * period + 0.2e-9,
+                     (two_run.START_CYCLES + two_run.CYCLES) * period + 0.2e-9)
     figures = {"open_band": codes["band"], "open_legs": codes["legs"], "open_pump": codes["pump"]}
 
     if held is None:
         # first guess at the middle of the window
         _, voltages = run(corner, corner.path("open_guess"), codes, 0.45, 1.0)
-        vctrl, points, voltages, data = secant(corner, "open_secant", codes, 8 * fref, window,
-                                               voltages["xcore.vmid"], None)
+        vctrl, points, voltages, _ = secant(corner, "open_secant", codes, 8 * fref,
+                                            SECANT_WINDOW, voltages["xcore.vmid"], None)
         figures.update({"open_vctrl": vctrl, "open_runs": len(points),
                         "open_error_pct": (points[-1][1] / (8 * fref) - 1) * 100})
     else:
         vctrl = held
-        data, voltages = run(corner, corner.path("open_check"), codes, vctrl,
-                             window[1] * 1e9 + 0.3)
+    data, voltages = run(corner, corner.path("open_check"), codes, vctrl,
+                         locked_cycles[1] * 1e9 + 0.3)
     edges = ring_edges(data, corner.vdd)
     stop_ns = environment_number("OPEN_STOP_NS", float, None)
     saved = os.environ.get("OPEN_SAVE", "").split()
@@ -246,9 +252,11 @@ def open_mode(corner, fref):
         for node in saved:
             values = data[f"v({node})"]
             figures[f"open_{node}_drift_mv"] = float(values[-1] - values[0]) * 1e3
-    middle = 0.5 * (window[0] + window[1])
-    figures["open_drift_pct"] = (frequency(edges, middle, window[1])
-                                 / frequency(edges, window[0], middle) - 1) * 100
+    # drift over the locked cycles, and their error at the vctrl found
+    middle = 0.5 * (locked_cycles[0] + locked_cycles[1])
+    figures["open_drift_pct"] = (frequency(edges, middle, locked_cycles[1])
+                                 / frequency(edges, locked_cycles[0], middle) - 1) * 100
+    figures["open_cycles_error_pct"] = (frequency(edges, *locked_cycles) / (8 * fref) - 1) * 100
     figures["open_vhigh"] = voltages["xcore.vhigh"]
     figures["open_vlow"] = voltages["xcore.vlow"]
     figures["open_window_margin_pct"] = window_margin(voltages, vctrl)

@@ -29,7 +29,7 @@ module start_tb;
     // edge, with the start skipped. A phase step and a start in Locked are
     // optional.
 
-    int  band_preset, legs_preset, pump_preset, fref_mhz, step_edge, start_locked;
+    int  band_preset, legs_preset, pump_preset, fref_mhz, step_edge, start_locked, edges;
     real vctrl_start, first_edge_ps, release_ps, reset_ps, stop_ns, period_ps, step_ps;
 
     initial force dut.bias_ready = 1'b1;
@@ -66,11 +66,13 @@ module start_tb;
         fork
             begin
                 #(first_edge_ps - 0.001);
-                for (int edge = 1; ; edge++) begin
+                edges = 0;
+                forever begin
                     clk_ref = 1'b1;
+                    edges++;
                     #(0.5 * period_ps);
                     clk_ref = 1'b0;
-                    #(0.5 * period_ps - (edge == step_edge ? step_ps : 0.0));
+                    #(0.5 * period_ps - (edges == step_edge ? step_ps : 0.0));
                 end
             end
             begin
@@ -92,25 +94,33 @@ module start_tb;
     // -------------------------------------------------------------------------
     // Start in Locked
     // -------------------------------------------------------------------------
-    // As in the co-simulation wrapper: lock seen from time zero, the pumps
-    // enabled, and after the bring-up edge a full lock count and a hold-off
-    // just begun.
+    // As in the co-simulation wrapper: lock seen and park low from time zero,
+    // and after the bring-up edge the pumps enabled, a full lock count, a
+    // hold-off just begun and the legs at the codes. The model has no
+    // operating point, so its pumps start after the codes load, which keeps
+    // its tracking checks from reading the load as a step.
 
     initial begin
         #0.001;
         if (start_locked != 0) begin
+            dut.lock_after_start = 1'b1;
+            force dut.controller.sequence_control.park = 1'b0;
             force dut.controller.lock.lock_seen = 1'b1;
-            force dut.controller.pump_allow = 1'b1;
-            force dut.controller.reference_loss.pump_on = 1'b1;
-            force dut.controller.reference_loss.blocked = 1'b0;
 
             @(posedge clk_ref);
             #1;
+            force dut.controller.pump_allow = 1'b1;
+            force dut.controller.reference_loss.pump_on = 1'b1;
+            force dut.controller.reference_loss.blocked = 1'b0;
             force dut.controller.lock.inside_count = 5'd31;
             force dut.controller.lock.locked = 1'b1;
             force dut.controller.track.holding = 1'b1;
             force dut.controller.track.elapsed = '0;
+            // the legs start at the codes, as the tail's ramp filter does in
+            // the transistor deck's operating point
+            dut.oscillator.legs_effective = legs_preset;
             #1;
+            release dut.controller.sequence_control.park;
             release dut.controller.lock.lock_seen;
             release dut.controller.lock.inside_count;
             release dut.controller.lock.locked;

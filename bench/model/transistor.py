@@ -452,9 +452,10 @@ def model_from_start(corner, codes, start, first_edge, stop, target_error):
     return record, figures
 
 
-# Model cycles before its phase step: enough for the model's own start from
-# the fitted locked vctrl to die away, far inside the hold-off
-MODEL_STEP_EDGE = 100
+# Model cycles before its phase step, from the fitted locked vctrl: the slow
+# tail of the model's own start dies away within them, and they end far
+# inside the hold-off
+MODEL_STEP_EDGE = 400
 
 
 def step_record(reference, feedback, step, stop):
@@ -469,7 +470,7 @@ def step_record(reference, feedback, step, stop):
 
 
 def model_phase_step(corner, codes, vctrl, step_ps, cycles):
-    """Loop model started in Locked at the codes and its own locked vctrl,
+    """Loop model started in Locked at the codes and the fitted locked vctrl,
     with the reference stepped step_ps early after MODEL_STEP_EDGE cycles;
     its record from the step edge on, and its error before the step."""
     program = build_start(corner)
@@ -601,17 +602,14 @@ def two_run_mode(corner):
     import open_loop
 
     fref = FREF_MHZ * 1e6
-    period = 1 / fref
     locked = {"band": codes["band"], "legs": state["legs"], "pump": codes["pump"]}
     guess = two_run.locked_vctrl(parameters, codes["band"], state["legs"], state["iprop"], 8 * fref)
     gain = (two_run.view_frequency(parameters, codes["band"], state["legs"], guess + 0.005,
                                    state["iprop"])
             - two_run.view_frequency(parameters, codes["band"], state["legs"], guess - 0.005,
                                      state["iprop"])) / 0.01
-    window = (two_run.START_CYCLES * period + 0.2e-9,
-              (two_run.START_CYCLES + two_run.CYCLES) * period + 0.2e-9)
-    vctrl, points, voltages, _ = open_loop.secant(corner, "secant", locked, 8 * fref, window,
-                                                  guess, gain)
+    vctrl, points, voltages, _ = open_loop.secant(corner, "secant", locked, 8 * fref,
+                                                  open_loop.SECANT_WINDOW, guess, gain)
     two_run.run_cycles(corner, locked, vctrl, 0.0, fref, "prediction",
                        two_run.prediction_stop_ns(fref))
     predicted = two_run.predicted_error(corner.path("prediction"), corner.vdd, fref)

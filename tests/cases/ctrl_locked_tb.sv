@@ -57,7 +57,7 @@ module ctrl_locked_tb #(
 
     initial begin
         #100;
-        $display("result start ramp %b out_en %b pump_en %b", ramp, out_en, pump_en);
+        $display("result start ramp %b out_en %b pump_en %b park %b", ramp, out_en, pump_en, park);
         #4900;
         $display("result locked ramp %b out_en %b pump_en %b locked %b pfd_rst %b osc_en %b",
                  ramp, out_en, pump_en, locked, pfd_rst, osc_en);
