@@ -125,12 +125,12 @@ def test_cycles_harness_moves_the_first_edge_and_steps_the_phase():
     harness = two_run.cycles_harness(text, 12.5, 400e6)
     assert ".ic v(vctrl)" not in harness
     assert "out_en_ctrl" not in harness and "gate_open" not in harness
-    # first edge moved by 12.5 ps, the edges from the fourteenth on 120 ps early
+    # first edge moved by 12.5 ps, the edges from the fourteenth on 100 ps early
     assert "212.500p 0 232.500p {vdd} 1450.000p" in harness
     assert "2700.000p 0 2720.000p {vdd}" in harness
     assert "32700.000p 0 32720.000p {vdd}" in harness
-    assert "35080.000p 0 35100.000p {vdd}" in harness
-    assert ".param tstop   = 126.33n" in harness
+    assert "35100.000p 0 35120.000p {vdd}" in harness
+    assert ".param tstop   = 126.35n" in harness
 
 
 def test_reference_edges_step_once():
