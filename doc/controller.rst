@@ -372,7 +372,12 @@ reference edge, with the codes of its parameters BAND_PRESET, THERM_PRESET and
 PUMP_PRESET. The loop therefore tracks from the first reference edge, and
 fast is never raised. The loop bench starts every node from its DC solution,
 the tail's filter included, so the wrapper's filter wait (FILTER_NS) is 0,
-and bench/loop/build_ctrl_cosim.sh sets it so explicitly. The d_cosim inputs are ref, fb, rst_n, above, below
+and bench/loop/build_ctrl_cosim.sh sets it so explicitly. With START_LOCKED
+set, as in the ten-cycle run, the wrapper starts the controller in Locked: it
+forces lock seen (ramp and out_en high) and park low from time zero and the
+pumps' enable from the start, and after the bring-up edge it sets a full lock
+count and a hold-off just begun, then releases every forced variable to the
+controller. The d_cosim inputs are ref, fb, rst_n, above, below
 and inside. The outputs fast and ref_en drive the oscillator's nodes of the
 same names, and bias_en and ref_lost are recorded but drive nothing.
 

@@ -267,5 +267,8 @@ The model leaves out the following.
    times, not only in standby.
 7. The PFD's dead zone and the curve of its gain near zero, and the pump
    currents' settling at the start of each pulse.
-8. The loop mode of the bench, which will compare the model with the
-   transistor loop from the same start, is not built yet.
+8. The model's start in Locked (start_tb with locked set) forces the
+   controller's lock state, hold-off and park, and sets the effective legs
+   to the codes. It has no operating point of its own, so it starts from the
+   fitted locked vctrl and is given 400 reference cycles to settle before
+   its phase step.
