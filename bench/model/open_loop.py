@@ -4,7 +4,6 @@
 
 import json
 import os
-import re
 import subprocess
 
 import numpy as np
@@ -53,19 +52,7 @@ def open_harness(text, codes, levels, vctrl, step_ps, stop_ns, saved=()):
     if not nodes:
         raise OpenLoopError("the harness drives no analog node through ctrl_dac")
     found = start_state.node_levels(nodes, codes, {**LOCKED_LEVELS, **levels})
-
-    kept, control = [], False
-    for lines in start_state.statements(text):
-        first = lines[0]
-        if re.match(r"^\.control\b", first):
-            control = True
-        if control:
-            if re.match(r"^\.endc\b", first):
-                control = False
-            continue
-        if start_state.XSPICE_LINE.match(first) or re.match(r"^\.(tran|model)\b", first):
-            continue
-        kept += lines
+    kept = start_state.analog_lines(text, ("tran", "model"))
 
     rise, top = OSC_START_PS
     sources = ["", "* Controller outputs held"]
@@ -126,7 +113,8 @@ def run(corner, folder, codes, vctrl, stop_ns, levels=None, saved=()):
         result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
     after = os.times()
-    spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    spent = (after.children_user - before.children_user
+             + after.children_system - before.children_system)
     name = os.path.basename(folder)
     corner.cpu_seconds += spent
     corner.cpu_by_run[name] = spent

@@ -90,16 +90,10 @@ def node_levels(nodes, codes, levels):
     return found
 
 
-def op_harness(text, codes, levels, vctrl=None):
-    """The harness with every XSPICE part replaced by sources at the start
-    levels, vctrl held at its start, and an operating point for a control
-    section. With vctrl None it follows the start rule, vhigh plus
-    START_RISE."""
-    nodes = driven_nodes(text)
-    if not nodes:
-        raise StartStateError("the harness drives no analog node through ctrl_dac")
-    found = node_levels(nodes, codes, {**RESET_LEVELS, **levels})
-
+def analog_lines(text, dropped):
+    """The harness's lines without its XSPICE parts, its control section and
+    the dot statements named in dropped."""
+    pattern = re.compile(r"^\.(" + "|".join(dropped) + r")\b")
     kept, control = [], False
     for lines in statements(text):
         first = lines[0]
@@ -109,9 +103,22 @@ def op_harness(text, codes, levels, vctrl=None):
             if re.match(r"^\.endc\b", first):
                 control = False
             continue
-        if XSPICE_LINE.match(first) or re.match(r"^\.(ic|tran|model)\b", first):
+        if XSPICE_LINE.match(first) or pattern.match(first):
             continue
         kept += lines
+    return kept
+
+
+def op_harness(text, codes, levels, vctrl=None):
+    """The harness with every XSPICE part replaced by sources at the start
+    levels, vctrl held at its start, and an operating point for a control
+    section. With vctrl None it follows the start rule, vhigh plus
+    START_RISE."""
+    nodes = driven_nodes(text)
+    if not nodes:
+        raise StartStateError("the harness drives no analog node through ctrl_dac")
+    found = node_levels(nodes, codes, {**RESET_LEVELS, **levels})
+    kept = analog_lines(text, ("ic", "tran", "model"))
 
     sources = ["", "* Controller outputs at their start levels"]
     for node, level in found.items():

@@ -377,6 +377,16 @@ def compare(transistor, model):
     return figures
 
 
+def compare_named(name, transistor, model):
+    """compare, with the figures named after the stimulus."""
+    figures = compare(transistor, model)
+    return {f"{name}_mismatch_pct": figures["settling_mismatch_pct"],
+            f"{name}_settling_run_ns": figures["settling_transistor_ns"],
+            f"{name}_settling_model_ns": figures["settling_model_ns"],
+            f"{name}_decay_run_ns": figures["decay_transistor_ns"],
+            f"{name}_decay_model_ns": figures["decay_model_ns"]}
+
+
 # ------------------------------------------------------------------------------
 # Model from the same start
 # ------------------------------------------------------------------------------
@@ -521,12 +531,7 @@ def whole_mode(corner, tstop_ns=None, waveforms=None, params=None):
     transistor = phase_errors(reference, feedback, stop)
     model, extra = model_from_start(corner, codes, start_vctrl(waveforms), reference[0], stop,
                                     transistor[1][0])
-    comparison = compare(transistor, model)
-    figures = {"start_mismatch_pct": comparison["settling_mismatch_pct"],
-               "start_settling_run_ns": comparison["settling_transistor_ns"],
-               "start_settling_model_ns": comparison["settling_model_ns"],
-               "start_decay_run_ns": comparison["decay_transistor_ns"],
-               "start_decay_model_ns": comparison["decay_model_ns"]}
+    figures = compare_named("start", transistor, model)
     figures.update(extra)
     figures.update(whole_cycles(corner, waveforms))
     figures["blocks_cpu_s"] = blocks_cpu
@@ -581,12 +586,7 @@ def two_run_mode(corner):
                                         state["reference_start"], stop, state["first_error"])
         with open(corner.path("model_settling.json"), "w") as handle:
             json.dump([list(model[0]), list(model[1])], handle)
-        comparison = compare(record, model)
-        figures = {"start_mismatch_pct": comparison["settling_mismatch_pct"],
-                   "start_settling_run_ns": comparison["settling_transistor_ns"],
-                   "start_settling_model_ns": comparison["settling_model_ns"],
-                   "start_decay_run_ns": comparison["decay_transistor_ns"],
-                   "start_decay_model_ns": comparison["decay_model_ns"]}
+        figures = compare_named("start", record, model)
         figures.update(extra)
         model_bench.print_figures(figures)
         sys.stdout.flush()
@@ -637,12 +637,9 @@ def two_run_mode(corner):
         with open(corner.path("step.json"), "w") as handle:
             json.dump({"transistors": [list(step_run[0]), list(step_run[1])],
                        "model": [list(step_model[0]), list(step_model[1])]}, handle)
-        comparison = compare(step_run, step_model)
-        cycles.update({"settling_mismatch_pct": comparison["settling_mismatch_pct"],
-                       "step_settling_run_ns": comparison["settling_transistor_ns"],
-                       "step_settling_model_ns": comparison["settling_model_ns"],
-                       "step_decay_run_ns": comparison["decay_transistor_ns"],
-                       "step_decay_model_ns": comparison["decay_model_ns"]})
+        comparison = compare_named("step", step_run, step_model)
+        comparison["settling_mismatch_pct"] = comparison.pop("step_mismatch_pct")
+        cycles.update(comparison)
         cycles.update(extra)
     except NotSettledError as error:
         # A record that does not settle has no settling time, so the bench
