@@ -12,6 +12,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
 
+from blocks import therm_nodes  # noqa: E402
 from spice import Corner, deck_text, run_deck, write_spiceinit  # noqa: E402
 
 CORNERS = {"tt": ("TT", 0.70, 25, 1.0),
@@ -37,14 +38,6 @@ def header_text(name):
                       f".param rfac={passives}",
                       f".param cfac={passives}",
                       ".param cwire=0.15f", ""])
-
-
-def therm_nodes():
-    nodes = []
-    for bit in range(30, -1, -1):
-        group = next(index for index, (low, high) in enumerate(GROUPS) if low <= bit < high)
-        nodes.append(f"g{group}")
-    return " ".join(nodes)
 
 
 def level_lines(band, legs, vctrl, vdd):
@@ -90,7 +83,7 @@ vctl    vset    0 0
 rctl    vset    vctrl 2k
 cctl    vctrl   0 50f
 iprop   iprop   0 0
-xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes()}
+xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes(GROUPS, 'g')}
 +       ramp 0 benable vctrl iprop pbias rst clki clkq clkdiv2 vco
 xloadi  clki    vdd 0 ring_load
 xloadq  clkq    vdd 0 ring_load

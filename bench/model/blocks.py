@@ -22,12 +22,12 @@ Nn y a vss vss nmos_lvt l=20n nfin=2
 THERM_GROUPS = ((0, 8), (8, 16), (16, 24), (24, 31))
 
 
-def therm_nodes():
+def therm_nodes(groups=THERM_GROUPS, prefix="tg"):
     """therm[30] down to therm[0], each tied to its group's source."""
     nodes = []
     for bit in range(30, -1, -1):
-        group = next(index for index, (low, high) in enumerate(THERM_GROUPS) if low <= bit < high)
-        nodes.append(f"tg{group}")
+        group = next(index for index, (low, high) in enumerate(groups) if low <= bit < high)
+        nodes.append(f"{prefix}{group}")
     return " ".join(nodes)
 
 
