@@ -150,13 +150,15 @@ def compile_controller(folder, codes, locked=False):
 
 
 def run_transistors(corner, codes, tstop_ns=None):
-    """Whole loop on transistors at the corner's step, with iprop and pump_en
-    recorded for the correction's sign; its folder."""
+    """Whole loop on transistors at the corner's step, as long as the
+    settling run unless tstop_ns is given, with iprop and pump_en recorded
+    for the correction's sign; its folder."""
     import two_run
 
     folder = corner.path("transistor")
+    stop_ns = two_run.SETTLING_STOP_NS if tstop_ns is None else tstop_ns
     with open(os.path.join(ROOT, "bench", "loop", "harness.sp")) as handle:
-        harness = two_run.record_pump_nodes(harness_text(handle.read(), folder, tstop_ns))
+        harness = two_run.record_pump_nodes(harness_text(handle.read(), folder, stop_ns))
     with open(os.path.join(ROOT, "bench", "loop.sp")) as handle:
         deck = deck_text(corner, handle.read())
     run_loop_deck(corner, folder, "transistor", deck, two_run.limit_step(harness, corner.name),

@@ -12,7 +12,7 @@ import measure
 import transistor
 from spice import LOOP_STEP_PS
 
-SETTLING_STOP_NS = 300.0
+SETTLING_STOP_NS = 600.0
 CYCLES = 10
 STEP_PS = 100.0
 START_CYCLES = 3
