@@ -285,3 +285,47 @@ def test_first_edge_shift_out_of_range_fails():
         two_run.shift_first_edge(text, -150.0)
     with pytest.raises(two_run.TwoRunError):
         two_run.shift_first_edge(text, 1500.0)
+
+
+# ------------------------------------------------------------------------------
+# Steady state of the closed loop from two short runs
+# ------------------------------------------------------------------------------
+
+def linear_loop(start_error, vctrl, drift, pull, gain, rate, balance, cycles=7):
+    errors, levels = [start_error], [vctrl]
+    for _ in range(cycles - 1):
+        error, level = errors[-1], levels[-1]
+        errors.append(error + drift - pull * error + gain * (level - vctrl))
+        levels.append(level + rate * (error - balance))
+    return np.array(errors), np.array(levels)
+
+
+def test_closed_loop_fit_known_answer():
+    # ring slow by 5 ps a cycle at zero error, pulled back by a tenth of the
+    # error a cycle, integral pump balanced at -3 ps
+    gain = -0.151e-9
+    runs = [linear_loop(40e-12, 0.36, 5e-12, 0.1, gain, 1.7e7, -3e-12),
+            linear_loop(-25e-12, 0.36, 5e-12, 0.1, gain, 1.7e7, -3e-12)]
+    fit = two_run.closed_loop_fit(runs, 0.36, gain)
+    assert fit["balance"] == pytest.approx(-3e-12, abs=1e-14)
+    assert fit["pull"] == pytest.approx(0.1, rel=1e-6)
+    # steady at the balance: 5 ps - 0.1 x (-3 ps) + gain x (v - 0.36) = 0
+    assert fit["vctrl"] == pytest.approx(0.36 + 5.3e-12 / 0.151e-9, rel=1e-6)
+
+
+def test_closed_loop_fit_of_a_fast_ring_lowers_vctrl():
+    gain = -0.151e-9
+    runs = [linear_loop(30e-12, 0.40, -4e-12, 0.1, gain, 1.7e7, 2e-12),
+            linear_loop(-30e-12, 0.40, -4e-12, 0.1, gain, 1.7e7, 2e-12)]
+    assert two_run.closed_loop_fit(runs, 0.40, gain)["vctrl"] < 0.40
+
+
+def test_closed_loop_fit_without_spread_or_with_a_wrong_pull_fails():
+    gain = -0.151e-9
+    flat = linear_loop(10e-12, 0.36, 0.0, 0.1, gain, 1.7e7, 10e-12)
+    with pytest.raises(ValueError, match="spread"):
+        two_run.closed_loop_fit([flat, flat], 0.36, gain)
+    pushed = [linear_loop(40e-12, 0.36, 5e-12, -0.1, gain, 1.7e7, -3e-12),
+              linear_loop(-25e-12, 0.36, 5e-12, -0.1, gain, 1.7e7, -3e-12)]
+    with pytest.raises(ValueError, match="positive"):
+        two_run.closed_loop_fit(pushed, 0.36, gain)

@@ -610,12 +610,28 @@ def two_run_mode(corner):
                                    state["iprop"])
             - two_run.view_frequency(parameters, codes["band"], state["legs"], guess - 0.005,
                                      state["iprop"])) / 0.01
-    vctrl, points, voltages, _ = open_loop.secant(corner, "secant", locked, 8 * fref,
-                                                  open_loop.SECANT_WINDOW, guess, gain)
-    two_run.run_cycles(corner, locked, vctrl, 0.0, fref, "prediction",
-                       two_run.prediction_stop_ns(fref))
+    opened, points, voltages, _ = open_loop.secant(corner, "secant", locked, 8 * fref,
+                                                   open_loop.SECANT_WINDOW, guess, gain)
+
+    # In the loop the proportional pump's pulses move iprop's mean, so the
+    # ring does not run where the open loop does. Two short runs at the
+    # secant's vctrl, one with the first edge moved, give the loop's own
+    # steady state.
+    slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+    cycle_gain = -8 * slope / (8 * fref) ** 2
+    stop_ns = two_run.prediction_stop_ns(fref)
+    runs = []
+    for name, shift in (("prediction", 0.0), ("probe", two_run.PROBE_SHIFT_PS)):
+        two_run.run_cycles(corner, locked, opened, shift, fref, name, stop_ns)
+        runs.append(two_run.cycle_states(corner.path(name), corner.vdd, fref))
+    fit = two_run.closed_loop_fit(runs, opened, cycle_gain)
+    vctrl = fit["vctrl"]
+
+    # the first locked cycle at the loop's balance, with the ring's start
+    # moved by the new vctrl over the cycles before it
     predicted = two_run.predicted_error(corner.path("prediction"), corner.vdd, fref)
-    shift = (state["final_error"] - predicted) * 1e12
+    predicted += cycle_gain * (vctrl - opened) * (two_run.START_CYCLES + 1)
+    shift = (fit["balance"] - predicted) * 1e12
     folder = two_run.run_cycles(corner, locked, vctrl, shift, fref)
     data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])
     prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "v(iprop)"])
@@ -625,9 +641,13 @@ def two_run_mode(corner):
     cycles["cycles_settled_error_ps"] = state["final_error"] * 1e12
     cycles["cycles_settled_vctrl"] = state["vctrl"]
     cycles["cycles_vctrl_guess"] = guess
-    cycles["cycles_vctrl_start"] = vctrl
+    cycles["cycles_vctrl_open"] = opened
     cycles["cycles_secant_runs"] = len(points)
     cycles["cycles_secant_error_pct"] = (points[-1][1] / (8 * fref) - 1) * 100
+    cycles["cycles_vctrl_start"] = vctrl
+    cycles["cycles_balance_ps"] = fit["balance"] * 1e12
+    cycles["cycles_pull"] = fit["pull"]
+    cycles["cycles_open_drift_ps"] = fit["drift"] * 1e12
     cycles["cycles_window_margin_pct"] = open_loop.window_margin(voltages, vctrl)
 
     # The phase step on transistors against the model from Locked at the same
@@ -662,7 +682,7 @@ def two_run_mode(corner):
     model_bench.print_figures(cycles)
     spent["secant_cpu_s"] = sum(value for key, value in corner.cpu_by_run.items()
                                 if key.startswith("secant"))
-    for name in ("start_transistors", "start_views", "settling", "prediction", "cycles"):
+    for name in ("start_transistors", "start_views", "settling", "prediction", "probe", "cycles"):
         spent[f"{name}_cpu_s"] = corner.cpu_by_run[name]
     with open(corner.path("cpu.json"), "w") as handle:
         json.dump(corner.cpu_by_run, handle, indent=1)

@@ -18,6 +18,8 @@ STEP_PS = 100.0
 START_CYCLES = 3
 STEP_EDGE = 14
 SIGN_CYCLES = 3
+PREDICTION_EDGES = 8
+PROBE_SHIFT_PS = -70.0
 STEP_TAIL_CYCLES = 36.5
 SMALLEST_OFFSET_PS = 8.0
 LOCK_PS = 20.0
@@ -267,7 +269,7 @@ def cycles_stop_ns(fref):
 
 def prediction_stop_ns(fref):
     edges, period = reference_edges(0.0, fref)
-    return (edges[START_CYCLES + 2] + 0.6 * period) * 1e-3
+    return (edges[PREDICTION_EDGES] + 0.6 * period) * 1e-3
 
 
 def cycles_harness(text, shift_ps, fref, stop_ns=None):
@@ -409,6 +411,50 @@ def predicted_error(folder, vdd, fref):
     if owners.size == 0 or owners[0] > data["time"][-1] - 0.5 / fref:
         raise ValueError("the prediction run ends before its first locked cycle")
     return float(measure.edge_offsets(owners[:1], feedback)[0])
+
+
+def cycle_states(folder, vdd, fref):
+    """Error at each reference edge from the first feedback edge on, and
+    vctrl a quarter period before each of those edges, skipping the first
+    compare of the PFD."""
+    data = read_run(folder)
+    reference, feedback = rising_edges(data, vdd)
+    period = 1 / fref
+    owners = reference[(reference > feedback[0] - 0.5 * period)
+                       & (reference <= data["time"][-1] - 0.5 * period)][1:]
+    if owners.size < 4:
+        raise ValueError(f"{owners.size} cycles in {os.path.basename(folder)}, at least 4 needed")
+    return (measure.edge_offsets(owners, feedback),
+            np.interp(owners - 0.25 * period, data["time"], data["v(vctrl)"]))
+
+
+def closed_loop_fit(runs, vctrl, cycle_gain):
+    """Steady state of the closed loop from short runs at one vctrl.
+
+    Each run gives, cycle by cycle, the error e and vctrl v. The error moves
+    by e[n+1] - e[n] = a - k e[n] + g (v[n] - vctrl), where g (s/V) is the
+    ring's change of the feedback period with vctrl, known from the open
+    loop, and k is the proportional path's pull. The integral pump moves
+    vctrl by v[n+1] - v[n] = c (e[n] - balance). The loop holds still at
+    the error balance, where the ring must run at vctrl - (a - k balance)/g."""
+    steps, errors, moves, starts = [], [], [], []
+    for error, level in runs:
+        error, level = np.asarray(error, dtype=float), np.asarray(level, dtype=float)
+        steps += list(np.diff(error) - cycle_gain * (level[:-1] - vctrl))
+        errors += list(error[:-1])
+        moves += list(np.diff(level))
+    errors = np.array(errors)
+    if errors.size < 4 or np.ptp(errors) < 10e-12:
+        raise ValueError("the runs do not spread the error by 10 ps, so the loop cannot be fitted")
+    slope, offset = np.polyfit(errors, steps, 1)
+    pull = -slope
+    charge, intercept = np.polyfit(errors, moves, 1)
+    if not pull > 0 or not charge > 0:
+        raise ValueError(f"the proportional pull ({pull:.3g}) and the integral rate "
+                         f"({charge:.3g} V/s) must both be positive")
+    balance = -intercept / charge
+    return {"vctrl": vctrl - (offset - pull * balance) / cycle_gain, "balance": balance,
+            "pull": pull, "rate": charge, "drift": offset}
 
 
 def first_error(folder, vdd):
