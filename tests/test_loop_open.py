@@ -161,3 +161,8 @@ def test_step_record_starts_at_the_step_edge():
     assert times[0] == 0.0 and times[1] == pytest.approx(period)
     assert record[0] == pytest.approx(120e-12) and record[2] == pytest.approx(30e-12)
     assert record.size == 26
+
+
+def test_saved_nodes_are_recorded_once():
+    assert open_loop.recorded(["iprop", "xvco.xtail.pbf"]) == [
+        "v(xvco.tapi)", "v(vctrl)", "v(iprop)", "v(xvco.xtail.pbf)"]

@@ -61,12 +61,19 @@ def open_harness(text, codes, levels, vctrl, step_ps, stop_ns, saved=()):
             sources.append(f"vol_{node:<10} {node:<10} 0  pwl(0 0 {rise:g}p 0 {top:g}p {{vdd}})")
         else:
             sources.append(f"vol_{node:<10} {node:<10} 0  {{{level}*vdd}}")
-    names = " ".join(["v(xvco.tapi)", "v(vctrl)", "v(iprop)"] + [f"v({node})" for node in saved])
+    names = " ".join(recorded(saved))
     sources += ["", "* vctrl held", f"vol_vctrl  vctrl      0  {vctrl:.6f}", "",
                 f".tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p uic",
                 ".control", f"save {names}", "run", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata open.dat {names}", "rusage totcputime", ".endc"]
     return "\n".join(kept + sources) + "\n"
+
+
+def recorded(saved):
+    """The vectors an open-loop run writes: the ring's tap, vctrl, iprop and
+    the nodes in saved, each once."""
+    names = ["v(xvco.tapi)", "v(vctrl)", "v(iprop)"]
+    return names + [f"v({node})" for node in saved if f"v({node})" not in names]
 
 
 def step_ps(corner_name):
@@ -123,8 +130,7 @@ def run(corner, folder, codes, vctrl, stop_ns, levels=None, saved=()):
     if result.returncode != 0 or not os.path.exists(data):
         raise SimulationError(f"{name} run: ngspice exited with {result.returncode} "
                               "or wrote no open.dat")
-    names = ["v(xvco.tapi)", "v(vctrl)", "v(iprop)"] + [f"v({node})" for node in saved]
-    return measure.read_wrdata(data, names), voltages
+    return measure.read_wrdata(data, recorded(saved)), voltages
 
 
 def ring_edges(data, vdd):
