@@ -229,9 +229,6 @@ def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
         corner.filter_offsets = {**getattr(corner, "filter_offsets", {}), name: offset}
     overrides = start.get("overrides", {})
     held_start = {**held, **overrides}
-    if start.get("record"):
-        harness = record_held(harness, sorted(node for node in held
-                                              if re.match(start["record"], node)))
     with open(os.path.join(folder, "start_state.json"), "w") as handle:
         json.dump({"vctrl": held_start["vctrl"], "filter_offset": offset,
                    "nodes": held_start}, handle, indent=1)
@@ -255,17 +252,6 @@ def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
     if not os.path.exists(os.path.join(folder, "loop.dat")):
         raise SimulationError(f"{name} loop: no loop.dat")
     return spent
-
-
-def record_held(harness, nodes):
-    """The harness that also writes the given held nodes to held.dat."""
-    if not nodes:
-        raise LoopBenchError("no held node to record")
-    names = " ".join(f"v({node})" for node in nodes)
-    if harness.count("\nrun\n") != 1 or harness.count("\nrusage totcputime\n") != 1:
-        raise LoopBenchError("the harness has no single run and rusage line")
-    harness = harness.replace("\nrun\n", f"\nsave {names}\nrun\n")
-    return harness.replace("\nrusage totcputime\n", f"\nwrdata held.dat {names}\nrusage totcputime\n")
 
 
 def start_failures(corner):
@@ -627,18 +613,16 @@ def two_run_mode(corner):
     opened, points, voltages, _ = open_loop.secant(corner, "secant", locked, 8 * fref,
                                                    open_loop.SECANT_WINDOW, guess, gain)
 
-    # The pumps' internal nodes start from the settling run in lock, since
-    # their replica amplifiers take hundreds of nanoseconds to leave the
-    # idle operating point. The loop's balance still differs from the open
-    # loop, so two short runs at the secant's vctrl, one with the first edge
-    # moved, give the loop's own steady state.
+    # In the loop the proportional pump's pulses move iprop's mean, so the
+    # ring does not run where the open loop does. Two short runs at the
+    # secant's vctrl, one with the first edge moved, give the loop's own
+    # steady state.
     slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
     cycle_gain = -8 * slope / (8 * fref) ** 2
-    pumps = two_run.settled_pumps(corner.path("settling"), corner.vdd, fref)
     stop_ns = two_run.prediction_stop_ns(fref)
     runs = []
     for name, shift in (("prediction", 0.0), ("probe", two_run.PROBE_SHIFT_PS)):
-        two_run.run_cycles(corner, locked, opened, shift, fref, name, stop_ns, pumps)
+        two_run.run_cycles(corner, locked, opened, shift, fref, name, stop_ns)
         runs.append(two_run.cycle_states(corner.path(name), corner.vdd, fref))
     fit = two_run.closed_loop_fit(runs, opened, cycle_gain)
     vctrl = fit["vctrl"]
@@ -648,7 +632,7 @@ def two_run_mode(corner):
     predicted = two_run.predicted_error(corner.path("prediction"), corner.vdd, fref)
     predicted += cycle_gain * (vctrl - opened) * (two_run.START_CYCLES + 1)
     shift = (fit["balance"] - predicted) * 1e12
-    folder = two_run.run_cycles(corner, locked, vctrl, shift, fref, pumps=pumps)
+    folder = two_run.run_cycles(corner, locked, vctrl, shift, fref)
     data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])
     prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "v(iprop)"])
     slope = float(np.polyfit(prop["i-sweep"], prop["v(iprop)"], 1)[0])

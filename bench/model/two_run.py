@@ -306,14 +306,12 @@ def run_ngspice(corner, folder, name, deck, harness, codes, start=None):
                                     limit_step(harness, corner.name), codes, start)
 
 
-def locked_start(vctrl, pumps=None):
+def locked_start(vctrl):
     """Start of a run in Locked: the controller in that state and every node
-    from the deck's operating point in it, at the locked vctrl, with the
-    pumps' internal nodes from the locked settling run where given."""
+    from the deck's operating point in it, at the locked vctrl."""
     import open_loop
 
-    return {"vctrl": vctrl, "levels": dict(open_loop.LOCKED_LEVELS), "locked": True,
-            "overrides": dict(pumps or {})}
+    return {"vctrl": vctrl, "levels": dict(open_loop.LOCKED_LEVELS), "locked": True}
 
 
 def loop_body():
@@ -365,39 +363,16 @@ def run_start(corner, codes, fitted=None):
     return first_error(folder, corner.vdd)
 
 
-# The pumps' internal nodes, which the ten-cycle runs take from the end of the
-# settling run
-PUMP_NODES = r"^xcore\.xcp(int|prop)\."
-
-
 def run_settling(corner, codes, fitted, shift_ps, stop_ns=SETTLING_STOP_NS):
     folder = corner.path("settling")
     parameters = write_views(corner, fitted, folder)
     harness = record_pump_nodes(transistor.harness_text(harness_source(), folder, stop_ns))
     harness = shift_first_edge(harness, shift_ps)
-    run_ngspice(corner, folder, "settling", views_deck(corner, codes["legs"]), harness, codes,
-                {"record": PUMP_NODES})
+    run_ngspice(corner, folder, "settling", views_deck(corner, codes["legs"]), harness, codes)
     return folder, parameters
 
 
-def settled_pumps(folder, vdd, fref):
-    """The pumps' internal nodes a quarter period before the settling run's
-    last reference edge, when the pumps are idle in lock."""
-    data = read_run(folder)
-    reference = measure.crossings(data["time"], data["v(ref)"], 0.5 * vdd, "rise")
-    reference = reference[reference <= data["time"][-1]]
-    if reference.size == 0:
-        raise ValueError("no reference edge in the settling run")
-    moment = reference[-1] - 0.25 / fref
-    held = measure.read_wrdata(os.path.join(folder, "held.dat"))
-    nodes = {name[2:-1]: float(np.interp(moment, held["time"], values))
-             for name, values in held.items() if name.startswith("v(")}
-    if not nodes:
-        raise ValueError("the settling run recorded no pump node")
-    return nodes
-
-
-def run_cycles(corner, codes, vctrl, shift_ps, fref, name="cycles", stop_ns=None, pumps=None):
+def run_cycles(corner, codes, vctrl, shift_ps, fref, name="cycles", stop_ns=None):
     """The whole transistor deck started in Locked; its folder. The
     prediction run is its first cycles with the first reference edge
     unmoved."""
@@ -406,7 +381,7 @@ def run_cycles(corner, codes, vctrl, shift_ps, fref, name="cycles", stop_ns=None
     deck = transistor.deck_text(corner, loop_body())
     harness = cycles_harness(transistor.harness_text(harness_source(), folder), shift_ps, fref,
                              stop_ns)
-    run_ngspice(corner, folder, name, deck, harness, codes, locked_start(vctrl, pumps))
+    run_ngspice(corner, folder, name, deck, harness, codes, locked_start(vctrl))
     return folder
 
 
