@@ -82,7 +82,8 @@ configuration's init lines. The bench fails when ngspice aborts, reports
 
 A run from the start codes begins with vctrl 15 mV above vhigh, so the first
 decision adds a leg and the comparators, the tracking logic and the loop act
-together. Such a run ends 300 ns after the start.
+together. Such a run ends 600 ns after the start, since vctrl must move
+from above vhigh to its place in the window (Section 4).
 
 4. Start codes
 --------------
@@ -109,18 +110,38 @@ The codes follow three rules.
   nominal leg step of 24.6 MHz gives code 1 for 35 to 42 counts, code 2 for
   29 to 34, code 3 for 24 to 28 and code 4 for 20 to 23.
 - vctrl starts 15 mV above vhigh, so the first decision adds a leg. The start
-  thermometer is the largest at which the ring with vctrl at vhigh stays below
-  3.2 GHz, so after that one step 3.2 GHz lies inside the window and no second
-  step is due within the run.
+  thermometer is chosen so that, after that one step, the transistor ring
+  runs at 3.2 GHz with vctrl at least a quarter of the window from either
+  threshold, and no second step is due.
 
-The codes were taken again on the present ring tail at commit d538946, from
-runs of vco at fixed codes (bench/blocks/ring_codes.py, schematic netlists).
-The frequencies of the preset bands at 16 legs and vmid (3.116,
-3.135 and 3.415 GHz) are those of the ring bench (Ring oscillator,
-Section 5). The ladder puts vhigh at 0.70 vdd, so vctrl starts at 0.505 V at
-tt, 0.4805 V at ss and 0.5295 V at ff. The design failure note "Loop at ss
-did not lock from the typical corner's codes" gives the run that showed
-why every corner needs codes of its own.
+The thermometer codes were taken with the open-loop form of the loop bench
+(LOOP_RUN=open with OPEN_LEGS, bench/model/open_loop.py), which finds by a
+secant the vctrl at which the whole transistor deck, held in the Locked state
+with vctrl driven, runs at 3.2 GHz at given codes. The table gives those runs
+(signoff sim loop at commit 307d791, schematic netlists) for the legs after
+the step.
+
+======  ======  ==============  =================  ==========================
+Corner  Legs    vctrl (V)       Window (V)         Margin to nearer threshold
+======  ======  ==============  =================  ==========================
+tt      19      0.4693          0.175 to 0.490     6.6%
+tt      20      0.3595          0.175 to 0.490     41.4%
+ss      20      0.3775          0.166 to 0.4655    29.4%
+ss      21      0.2799          0.166 to 0.4655    38.0%
+ff      9       0.4546          0.184 to 0.5145    18.1%
+ff      10      0.343           0.184 to 0.5145    48%
+======  ======  ==============  =================  ==========================
+
+The start thermometer is therefore 19 legs at tt, 20 at ss and 9 at ff, one
+short of the code in the rows with the larger margin. The ff row at 10 legs
+comes from one run at vctrl 0.35 V (0.067% fast) and the secant's slope. In
+lock the loop settles some millivolts from these values (Section 7.4), and the
+ten-cycle run prints the margin at its own vctrl (cycles_window_margin_pct).
+Moving vctrl from above vhigh to the middle of the window takes the loop
+several hundred nanoseconds, so the settling run and the whole run last
+600 ns. The design failure note "Loop at ss did not lock from the typical
+corner's codes" gives the run that showed why every corner needs codes of its
+own.
 
 5. Start state
 --------------
@@ -214,7 +235,7 @@ whole run.
 ~~~~~~~~~~~~~~~~
 
 The settling run starts as the whole run does, from the corner's start codes
-with vctrl 15 mV above vhigh, and lasts 300 ns. The fitted views fire their
+with vctrl 15 mV above vhigh, and lasts 600 ns. The fitted views fire their
 first feedback edge earlier than the transistors, so two start runs of
 4.5 ns (start_transistors on the whole deck, start_views on the settling
 deck) measure both first phase errors, and the settling run moves its first
@@ -366,40 +387,38 @@ clki and clkq switching.
 
 make loop-whole CORNER=... runs signoff sim signoff/devon_quad.toml loop with
 LOOP_RUN set to whole. After the block fit it runs the whole transistor deck
-for 300 ns from the corner's start codes, takes its figures with
-bench/loop/post.py, runs the loop model from the same start (Section 7.1) and
-compares the two settling records (Section 7.3). Its lock error and power
-are taken over the last ten reference cycles and its spur over the last
-twelve, with clki and clkq switching. It also prints therm_steps, the offset
-of the first feedback edge after release (first_error_ps),
-settling_mismatch_pct and the CPU time of each part.
+for 600 ns from the corner's start codes at the corner's step (Section 6),
+takes its figures with bench/loop/post.py, runs the loop model from the same
+start (Section 7.1) and compares the two start transients (start_mismatch_pct,
+printed only). Its lock error and power are taken over the last ten reference
+cycles and its spur over the last twelve, with clki and clkq switching.
+count_errors is taken over the last ten cycles, and sign_errors on the pumps'
+first correction of the start error, by the rules of Section 7.6. The whole
+form has no phase step, so it gives no settling_mismatch_pct and the
+model_agreement row reads as not measured there.
 
-The whole form has been recorded at tt only on the filtered-reference tail,
-with make loop-whole CORNER=tt at commit 8eb8f65 on the schematic netlists.
-That commit's reference filter was 1 MΩ and 16 pF, against the present
-1.5 MΩ and 7 pF. Every node started from the deck's operating point, with pbf
-0.021 mV from pbias. The table gives its figures.
+The table gives the whole form at every corner, run with the tree of
+commit 7329257 (tt and ff) and bab4b53 (ss), whose loop and start code are
+those of the present tree, on the schematic netlists. Every other row of the
+loop bench is met in these runs.
 
-=========================  ============  ==========
-Figure                     Transistors   Model
-=========================  ============  ==========
-lock_error_ps              2.92
-spur_dbc (clki)            -61.2
-power_mw                   0.953
-therm_steps                1             1
-first_error_ps             -68.1         77.0
-Band settling time         148.6 ns      161.2 ns
-Decay time                 56.1 ns       123.7 ns
-settling_mismatch_pct      120.6
-CPU time                   2088 s        0.6 s
-=========================  ============  ==========
+=========================  ==========  ==========  ==========
+Figure                     tt          ss          ff
+=========================  ==========  ==========  ==========
+lock_error_ps              2.93        12.64       1.14
+spur_dbc (clki)            -69.4       -49.2       -66.8
+power_mw                   0.961       0.901       0.965
+therm_steps                1           1           1
+count_errors               0           0           0
+sign_errors                0           0           0
+start_mismatch_pct         9.52        7.86        5.44
+Band settling, run (ns)    294.3       441.2       171.0
+Band settling, model (ns)  266.3       406.5       180.3
+Transistor CPU time (s)    1833        1483        2834
+=========================  ==========  ==========  ==========
 
-The loop locks, and the lock, spur and power rows are met. The model from the
-same start gives a first error of the other sign and a decay twice as long,
-so the comparison misses in this form (pending as
-devon_quad:spec:model_agreement). The whole form prints no count or sign
-figure, so the target exits 1, and it keeps the 6 ps step at ff (pending as
-loop_whole_corners).
+At the end of the run at tt vctrl is 0.3553 V with the error steady at
+-2.9 ps, which the ten-cycle run's start is compared with in Section 7.4.
 
 9. Behavioural views
 --------------------

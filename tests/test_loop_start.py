@@ -50,7 +50,10 @@ def test_op_harness_of_the_cycles_run_is_in_locked():
     assert start["locked"] is True
     text = start_state.op_harness(cycles, {"band": 4, "legs": 19, "pump": 2}, start["levels"],
                                   vctrl=start["vctrl"])
-    for node, level in (("out_en", 1), ("ramp", 1), ("locked", 1), ("pump_en", 1),
+    # the bench holds ramp high, and the controller's ramp drives a spare node
+    assert "vramphold  ramp     0  {vdd}" in text
+    assert not re.search(r"^vop_ramp\s", text, re.MULTILINE)
+    for node, level in (("out_en", 1), ("ramp_ctrl", 1), ("locked", 1), ("pump_en", 1),
                         ("pfd_rst", 1), ("osc_en", 1), ("fast", 0), ("park", 0)):
         assert re.search(rf"^vop_{node}\s+{node}\s+0\s+\{{{level}\*vdd\}}$", text, re.MULTILINE)
     assert "vop_vctrl  vctrl      0  0.432100" in text

@@ -613,10 +613,9 @@ def two_run_mode(corner):
     opened, points, voltages, _ = open_loop.secant(corner, "secant", locked, 8 * fref,
                                                    open_loop.SECANT_WINDOW, guess, gain)
 
-    # In the loop the proportional pump's pulses move iprop's mean, so the
-    # ring does not run where the open loop does. Two short runs at the
-    # secant's vctrl, one with the first edge moved, give the loop's own
-    # steady state.
+    # Two short runs at the secant's vctrl, one with the first edge moved,
+    # give the error at which the integral pump balances and what is left of
+    # the ring's drift once the pumps and dividers run.
     slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
     cycle_gain = -8 * slope / (8 * fref) ** 2
     stop_ns = two_run.prediction_stop_ns(fref)

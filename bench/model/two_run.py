@@ -274,13 +274,22 @@ def prediction_stop_ns(fref):
 
 def cycles_harness(text, shift_ps, fref, stop_ns=None):
     """Harness of the ten-cycle run, with the first reference edge moved by
-    shift_ps and the reference stepped STEP_PS early at edge STEP_EDGE. The
-    controller starts in Locked, so the output gate is open throughout."""
+    shift_ps, the reference stepped STEP_PS early at edge STEP_EDGE and ramp
+    held high. The controller starts in Locked, so the output gate is open
+    throughout."""
     stop_ns = cycles_stop_ns(fref) if stop_ns is None else stop_ns
     text = set_stop(record_pump_nodes(text), stop_ns)
-    return replace_once(text, r"^vrefsrc\s+refsrc\s+0\s+pulse\(0 \{vdd\} 200p .*$",
+    text = replace_once(text, r"^vrefsrc\s+refsrc\s+0\s+pulse\(0 \{vdd\} 200p .*$",
                         "vrefsrc    refsrc   0  " + reference_pwl(shift_ps, fref),
                         "reference sources")
+    # The bridges start every output at 0 V and reach their levels 30 ps
+    # later. A low ramp for that time would close the bypass onto nramp while
+    # the legs are off, and nramp, once ramp is high, keeps the error for
+    # microseconds. The bench holds ramp high, as Locked does, and the
+    # controller's ramp drives a spare node.
+    text = replace_once(text, r"^(\+.*\spump0\s+)ramp(\s*)$", r"\1ramp_ctrl\2",
+                        "controller ramp outputs")
+    return text + "\n* ramp held high in Locked\nvramphold  ramp     0  {vdd}\n"
 
 
 # ------------------------------------------------------------------------------
@@ -311,7 +320,7 @@ def locked_start(vctrl):
     from the deck's operating point in it, at the locked vctrl."""
     import open_loop
 
-    return {"vctrl": vctrl, "levels": dict(open_loop.LOCKED_LEVELS), "locked": True}
+    return {"vctrl": vctrl, "levels": {**open_loop.LOCKED_LEVELS, "ramp_ctrl": 1}, "locked": True}
 
 
 def loop_body():
