@@ -204,10 +204,45 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
    * - R25
      - make loop-whole CORNER=ff stops at 0.79 ns with "timestep too small", since the whole form keeps the 6 ps step that the two-run decks replace with 3 ps at ff. At tt the whole run locks but the target exits 1, because the whole form prints no count or sign figure.
      - medium
-     - The whole form takes the corner's step and prints the figures of the rows it feeds. Not made yet.
-     - Not covered yet. Pending as loop_whole_corners.
+     - The whole form takes the corner's step (3 ps at ff, 5 ps at tt) and prints count_errors over its last ten cycles and sign_errors on the pumps' first correction, and it runs 600 ns like the settling run.
+     - make loop-whole at tt, ss and ff (closed-loop datasheet, Section 8): lock error 2.93, 12.64 and 1.14 ps, spur -69.4, -49.2 and -66.8 dBc, count and sign 0 at every corner. The whole form has no phase step, so model_agreement has no figure there (pending as loop_whole_corners).
    * - R26
      - The ring's noise term at tt (-90.6 dBc/Hz at 1 MHz on its 1/f² line, 429 µA at 0.381 V) gives an oscillator figure of merit of -168.6 dB, 3.4 dB past the -165.2 dB that a CMOS inverter ring reaches at best (Abidi, Phase Noise and Jitter in CMOS Ring Oscillators, IEEE Journal of Solid-State Circuits, 2006), so the ring's share of the jitter is optimistic.
      - medium
      - The estimator is not at fault. vtop is fed by the tail with no decoupling, so a ring device's noise partly cancels against vtop's own sensitivity and the charging current's noise appears in the tail term. With vtop as a stiff supply the ring gives -162.7 dB, 2.5 dB short of the bound, and ring, tail and bias together give about -159 dB. A seeded noise run gave 0.76 ± 0.12 of the variance that the kick sensitivity predicts.
      - The budget's known-answer test, an ideal LC oscillator run through the same kick and .noise code (sensitivity within 1.3% of peak, phase noise within 0.5%, tests/test_noise_budget.py), and ring_fom_db printed at each corner (-168.4 dB at tt, signoff sim model at commit 5ebcea1; noise datasheet, Section 4).
+
+5. Review of the steady state and the model comparison
+=======================================================
+
+The tree of commit bdfaf60 was read against its CI run and against make loop-whole at ss and ff, with the waveforms read edge by edge. Four findings came from it. The table gives each with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The settled vctrl lies above vhigh at ss (0.490 V against 0.4655 V) and ff (0.545 V against 0.5145 V), so a leg step is still due after the hold-off, and the ten-cycle run starts its controller from reset with ramp low (the booster conducts, 1.60 mW) and takes that step at once, after which its error runs to -52 and -109 ps.
+     - high
+     - The start thermometer is 19 legs at tt, 20 at ss and 9 at ff, chosen with the open-loop form of the loop bench so that after the designed step the transistor ring runs at 3.2 GHz with 41, 38 and 48% of the window to the nearer threshold. The settling and whole runs last 600 ns, since vctrl now moves to the middle of the window. The ten-cycle run starts the co-simulated controller in Locked (lock seen, hold-off running, ramp high, park low, outputs open) from the deck's operating point in that state, takes vctrl from a secant on the open transistor ring to within 0.02%, corrects it by two short closed-loop runs, and holds ramp high with a bench source because the bridges start at 0 V (design failure note "Ten-cycle run in Locked drifted at its start").
+     - CI_R27
+   * - R28
+     - In the whole transistor run at ss vctrl climbs 22 mV from 12.7 to 288 ns with the codes fixed while the error decays with a time constant near 220 ns, and the model's decay time is 2.3 ns against 70.7 ns.
+     - high
+     - The open transistor ring at those codes does not drift over 300 ns from either start (3.19914 to 3.19902 GHz from the Locked operating point). The slow tail is the loop's own slow mode, which the model has with the same 233 ns time constant. The model's decay time flips with a ring frequency offset of 0.045% between the fit and the deck, and the model's proportional gain is 17% above the deck's. No mend is made to the model.
+     - Design failure note "Model decay time at ss hinges on the loop's slow tail" (LOOP_RUN=open and whole runs at ss at commit 307d791), and model_agreement on the phase step (R29).
+   * - R29
+     - The model comparison's stimulus is the start transient (vctrl above vhigh and a leg step), not a reference phase step, and the band measure flips between 0 and the full time near the band.
+     - high
+     - After its ten locked cycles the ten-cycle run steps every later reference edge 100 ps early, five times the band, and the loop model, started in Locked at the same codes and given 400 cycles to settle at its own vctrl, takes the same step. model_agreement compares the two records' band and decay times. The start-transient comparison is printed as start_mismatch_pct.
+     - CI_R29
+   * - R30
+     - README Section 3 and the closed-loop datasheet carry earlier runs beside the current ones, and 23 lines name machine folders.
+     - low
+     - The datasheets describe the current design, each figure by its command and commit. The history is in failure notes and no machine path is left.
+     - Reading the datasheets, README Section 3 and the closed-loop datasheet of this tree.

@@ -315,7 +315,10 @@ measures are taken from this record:
 
 For each measure the mismatch is the magnitude of the difference between the
 model's time and the transistors' time, in percent of the transistors' time,
-and settling_mismatch_pct is the larger of the two. The band time follows the
+and the comparison's figure is the larger of the two. It is printed as
+start_mismatch_pct for the start transient of the settling run and of the
+whole run, and as settling_mismatch_pct, which model_agreement judges, for the
+phase step of Section 7.5. The band time follows the
 size of the excursion and the decay time its shape, so a model must match
 both. A transistor record that never leaves the band gives nothing to compare
 and fails the bench.
@@ -324,32 +327,49 @@ and fails the bench.
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The ten-cycle run is the whole transistor deck at the settling run's codes,
-started in Locked. The co-simulated controller starts with lock seen, the
-hold-off after Locked running, ramp high and the outputs open, as a locked
-loop holds them. Every filter starts from its DC value in that state, from the
-operating point of the deck with the controller's outputs at those levels
-(Section 5). vctrl is found by a secant on the transistor ring with the loop
-open, at the same codes and state, to within 0.02% of eight times the
-reference. The run takes spur_dbc, power_mw, count_errors and
-cycles_lock_error_ps over ten locked reference cycles (Section 7.6).
+started in Locked. The co-simulation wrapper (built with START_LOCKED) starts
+the controller with lock seen, park low, the pumps enabled and, from the
+bring-up edge on, a full lock count and the hold-off after Locked running, so
+ramp is high and the outputs are open as a locked loop holds them. The bench
+holds ramp high with a source of its own and the controller's ramp drives a
+spare node, because the bridges start every output at 0 V for their first
+30 ps, which would close the bypass onto nramp (design failure note
+"Ten-cycle run in Locked drifted at its start"). Every held node starts from
+the operating point of the deck with the controller's outputs at the Locked
+levels, the ring enabled and the PFD in reset (Section 5).
 
-The start in Locked keeps the tail's ramp booster off, as in lock (design
-failure note "Ten-cycle run drew the ramp booster's current"), and the vctrl
-of the transistor ring replaces that of the fitted ring, which left the run
-out of lock at ss and ff (design failure note "Ten-cycle run drifted out of
-lock at ss").
+vctrl is found in three steps.
+
+1. A secant on the open transistor ring (bench/model/open_loop.py): the same
+   deck with the controller's outputs as sources at the Locked levels and
+   vctrl driven, from the fitted ring's vctrl, until the ring's mean
+   frequency from 4 to 14 ns is within 0.02% of 3.2 GHz.
+2. Two short closed-loop runs at that vctrl, one with its first reference
+   edge 70 ps early (prediction and probe), give cycle by cycle the error e
+   and vctrl v. A fit of e[n+1] - e[n] = a - k e[n] + g (v[n] - v0), with g
+   from the secant, and of v[n+1] - v[n] = c (e[n] - e0) gives the error e0
+   at which the integral pump balances and the vctrl at which the ring holds
+   still there.
+3. The run starts at that vctrl with its first reference edge moved so that
+   the first locked cycle starts at e0.
+
+The run then takes spur_dbc, power_mw, count_errors and cycles_lock_error_ps
+over ten locked reference cycles (Section 7.6). cycles_window_margin_pct gives
+the distance of the run's vctrl from the nearer threshold, in percent of the
+window.
 
 **Figures: to be filled from the CI run.**
 
 7.5 Reference phase step
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the locked state of Section 7.4, a reference phase step of at least
-100 ps is applied to the loop on transistors, and the loop model is run from
-the same state with the same step. The step starts both records well outside
-the 20 ps band, so each has a band settling time, and the two are compared
-with the measures of Section 7.3 for settling_mismatch_pct. The sign of the
-correction is judged after the step (Section 7.6).
+After the ten locked cycles, every reference edge from the fourteenth on comes
+100 ps early, five times the band, and the run goes on for 36 cycles. The loop
+model (start_tb with locked set) starts in Locked at the same codes from the
+fitted locked vctrl, runs 400 cycles to its own steady state and takes the
+same step. The records from the step edge on are compared with the measures of
+Section 7.3 for settling_mismatch_pct (model_agreement). The sign of the
+correction is judged on the same step (Section 7.6).
 
 **Figures: to be filled from the CI run.**
 
