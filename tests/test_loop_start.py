@@ -108,3 +108,9 @@ def test_pins_tie_every_node_to_its_voltage():
     lines = start_state.pin_lines(voltages).splitlines()
     assert lines == ["rop_0 pbias op_pin_0 1e9", "vop_pin_0 op_pin_0 0 0.29",
                      "rop_1 xvco.xtail.pbf op_pin_1 1e9", "vop_pin_1 op_pin_1 0 0.2901"]
+
+
+def test_locked_start_solved_elsewhere_sets_vctrl_apart():
+    start = two_run.locked_start(0.3612, solved=0.3591)
+    assert start["vctrl"] == 0.3591 and start["overrides"] == {"vctrl": 0.3612}
+    assert "overrides" not in two_run.locked_start(0.3612)

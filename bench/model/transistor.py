@@ -631,7 +631,10 @@ def two_run_mode(corner):
     predicted = two_run.predicted_error(corner.path("prediction"), corner.vdd, fref)
     predicted += cycle_gain * (vctrl - opened) * (two_run.START_CYCLES + 1)
     shift = (fit["balance"] - predicted) * 1e12
-    folder = two_run.run_cycles(corner, locked, vctrl, shift, fref)
+    # At ff Newton can miss the operating point at one vctrl and find it a
+    # few millivolts away, so the run starts from the operating point of
+    # the short runs, which converged, with vctrl set to its own value.
+    folder = two_run.run_cycles(corner, locked, vctrl, shift, fref, solved=opened)
     data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])
     prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "v(iprop)"])
     slope = float(np.polyfit(prop["i-sweep"], prop["v(iprop)"], 1)[0])

@@ -315,12 +315,17 @@ def run_ngspice(corner, folder, name, deck, harness, codes, start=None):
                                     limit_step(harness, corner.name), codes, start)
 
 
-def locked_start(vctrl):
+def locked_start(vctrl, solved=None):
     """Start of a run in Locked: the controller in that state and every node
-    from the deck's operating point in it, at the locked vctrl."""
+    from the deck's operating point in it, at the locked vctrl, or at solved
+    with vctrl then set apart."""
     import open_loop
 
-    return {"vctrl": vctrl, "levels": {**open_loop.LOCKED_LEVELS, "ramp_ctrl": 1}, "locked": True}
+    start = {"vctrl": vctrl if solved is None else solved,
+             "levels": {**open_loop.LOCKED_LEVELS, "ramp_ctrl": 1}, "locked": True}
+    if solved is not None:
+        start["overrides"] = {"vctrl": vctrl}
+    return start
 
 
 def loop_body():
@@ -381,7 +386,7 @@ def run_settling(corner, codes, fitted, shift_ps, stop_ns=SETTLING_STOP_NS):
     return folder, parameters
 
 
-def run_cycles(corner, codes, vctrl, shift_ps, fref, name="cycles", stop_ns=None):
+def run_cycles(corner, codes, vctrl, shift_ps, fref, name="cycles", stop_ns=None, solved=None):
     """The whole transistor deck started in Locked; its folder. The
     prediction run is its first cycles with the first reference edge
     unmoved."""
@@ -390,7 +395,7 @@ def run_cycles(corner, codes, vctrl, shift_ps, fref, name="cycles", stop_ns=None
     deck = transistor.deck_text(corner, loop_body())
     harness = cycles_harness(transistor.harness_text(harness_source(), folder), shift_ps, fref,
                              stop_ns)
-    run_ngspice(corner, folder, name, deck, harness, codes, locked_start(vctrl))
+    run_ngspice(corner, folder, name, deck, harness, codes, locked_start(vctrl, solved))
     return folder
 
 
