@@ -43,7 +43,7 @@ def test_table_replaces_block(readme):
     block = lines[begin + 1:end]
     assert "Stale text" not in text
     assert block[-6:-1] == TABLE.read_text().splitlines()
-    assert str(TABLE) in block[1] and VERDICT in block[1]
+    assert str(TABLE) not in block[1] and VERDICT in block[1]
     assert "schematic" in block[1]
     assert lines[:begin] == ["# devon-quad", "", "A quadrature clock PLL.", "",
                              "## Results", ""]

@@ -130,8 +130,8 @@ def main(argv=None):
             text = readme.read_text()
         except (OSError, UnicodeDecodeError) as error:
             raise TableError(f"{readme}: cannot be read ({error})") from None
-        sentence = (f"The results below come from {arguments.run}, which wrote "
-                    f"{arguments.table}, {verdict}. Circuit figures come from "
+        sentence = (f"The results below are the spec table of {arguments.run}, "
+                    f"{verdict}. Circuit figures come from "
                     "the schematic netlists with estimated wire loads, since "
                     "no analog block is drawn. The sources of the model, "
                     "logic and flow rows are given below the table.")
