@@ -230,7 +230,7 @@ The tree of commit bdfaf60 was read against its CI run and against make loop-who
      - The settled vctrl lies above vhigh at ss (0.490 V against 0.4655 V) and ff (0.545 V against 0.5145 V), so a leg step is still due after the hold-off, and the ten-cycle run starts its controller from reset with ramp low (the booster conducts, 1.60 mW) and takes that step at once, after which its error runs to -52 and -109 ps.
      - high
      - The start thermometer is 19 legs at tt, 20 at ss and 9 at ff, chosen with the open-loop form of the loop bench so that after the designed step the transistor ring runs at 3.2 GHz with 41, 38 and 48% of the window to the nearer threshold. The settling and whole runs last 600 ns, since vctrl now moves to the middle of the window. The ten-cycle run starts the co-simulated controller in Locked (lock seen, hold-off running, ramp high, park low, outputs open) from the deck's operating point in that state, takes vctrl from a secant on the open transistor ring to within 0.02%, corrects it by two short closed-loop runs, and holds ramp high with a bench source because the bridges start at 0 V (design failure note "Ten-cycle run in Locked drifted at its start").
-     - CI_R27
+     - The loop bench in the CI run of commit efc04c7 (closed-loop datasheet, Section 7.4): the ten locked cycles stay within 3.19, 7.08 and 1.73 ps at tt, ss and ff with no count or sign error, spurs of -43.5, -42.6 and -43.4 dBc and 0.961 mW at tt, with vctrl 41.0, 38.8 and 47.8% of the window from the nearer threshold. The open-loop runs that chose the start codes are in Section 4 of that datasheet.
    * - R28
      - In the whole transistor run at ss vctrl climbs 22 mV from 12.7 to 288 ns with the codes fixed while the error decays with a time constant near 220 ns, and the model's decay time is 2.3 ns against 70.7 ns.
      - high
@@ -240,7 +240,7 @@ The tree of commit bdfaf60 was read against its CI run and against make loop-who
      - The model comparison's stimulus is the start transient (vctrl above vhigh and a leg step), not a reference phase step, and the band measure flips between 0 and the full time near the band.
      - high
      - After its ten locked cycles the ten-cycle run steps every later reference edge 100 ps early, five times the band, and the loop model, started in Locked at the same codes and given 400 cycles to settle at its own vctrl, takes the same step. model_agreement compares the two records' band and decay times. The start-transient comparison is printed as start_mismatch_pct.
-     - CI_R29
+     - model_agreement in the CI run of commit efc04c7 (closed-loop datasheet, Section 7.5): 13.5% at tt and 9.7% at ff, and 24.2% at ss, which misses and stays pending with the model's larger proportional gain as its cause. The start transients compare within 0.73, 3.29 and 1.27%.
    * - R30
      - README Section 3 and the closed-loop datasheet carry earlier runs beside the current ones, and 23 lines name machine folders.
      - low

@@ -273,7 +273,7 @@ not settle beside the ss transistor run").
 
 The plot doc/plots/lock_transient.png draws vctrl, the legs on and the edge
 offset of each reference cycle of the settling run at tt in the CI run of
-commit 3dedc5d, on the ring tail before its rebuild for noise.
+commit efc04c7 (make plots with PLOT_FROM set to that run).
 
 7.2 Fitted views
 ~~~~~~~~~~~~~~~~
@@ -358,7 +358,27 @@ over ten locked reference cycles (Section 7.6). cycles_window_margin_pct gives
 the distance of the run's vctrl from the nearer threshold, in percent of the
 window.
 
-**Figures: to be filled from the CI run.**
+The table gives the run at every corner in the CI run of commit efc04c7
+(schematic netlists).
+
+==================================  ==========  ==========  ==========
+Figure                              tt          ss          ff
+==================================  ==========  ==========  ==========
+vctrl of the open-loop secant (V)   0.3591      0.2788      0.3430
+secant's error (%)                  -0.006      0.00004     0.003
+vctrl of the run (V)                0.3609      0.2822      0.3420
+balance of the integral pump (ps)   -3.2        -6.3        -2.0
+cycles_window_margin_pct            41.0        38.8        47.8
+cycles_lock_error_ps                3.19        7.08        1.73
+count_errors, sign_errors           0, 0        0, 0        0, 0
+spur_dbc (clki)                     -43.5       -42.6       -43.4
+power_mw                            0.961       0.902       0.966
+CPU time of the run (s)             374         302         686
+==================================  ==========  ==========  ==========
+
+The spur of ten cycles is higher than that of the last cycles of the whole
+run (Section 8), because 25 ns of record hold the few picoseconds by which
+the error still moves as a slow component beside the reference tone.
 
 7.5 Reference phase step
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -371,7 +391,23 @@ same step. The records from the step edge on are compared with the measures of
 Section 7.3 for settling_mismatch_pct (model_agreement). The sign of the
 correction is judged on the same step (Section 7.6).
 
-**Figures: to be filled from the CI run.**
+The table gives the comparison in the same CI run. The model's error before
+the step is within 0.2 ps of steady at every corner.
+
+==================================  ==========  ==========  ==========
+Figure                              tt          ss          ff
+==================================  ==========  ==========  ==========
+Band settling, transistors (ns)     25.6        24.1        24.3
+Band settling, model (ns)           29.1        29.9        26.5
+Decay time, transistors (ns)        22.5        22.1        22.0
+Decay time, model (ns)              24.1        22.7        24.1
+settling_mismatch_pct               13.5        24.2        9.7
+==================================  ==========  ==========  ==========
+
+At ss the model settles 24% later than the transistors, over the 20% of
+model_agreement. Its proportional gain is 17% above the deck's there (design
+failure note "Model decay time at ss hinges on the loop's slow tail"), and
+no mend is made to the model (pending as devon_quad:spec:model_agreement).
 
 7.6 Count and sign
 ~~~~~~~~~~~~~~~~~~

@@ -317,8 +317,8 @@ and 4.6e-22 A²/Hz at 1 GHz, spread over the sum and sink mirrors (Nnsg,
 Npsum, Nnbase, Nndia, Npsg and Npref, from 21% down to 8%). At ff the ramp
 resistor gives 40% at 1 MHz and the pbf filter resistor 15% (failure note
 "Tail noise over the plan's budget"). The phase noise by source at tt is
-drawn in doc/plots/phase_noise.png, from the model bench at tt on commit
-43ef888 (2.39 ps in total).
+drawn in doc/plots/phase_noise.png, from the model bench at tt in the CI
+run of commit efc04c7 (2.42 ps in total).
 
 5.1 Conditions and figures of merit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -315,7 +315,7 @@ operating point at the slow and cold crossing does not converge with the
 (listed in signoff/pending as tail_filter_wait).
 
 The band ranges at tt are drawn in doc/plots/tuning_curves.png, from the
-ring bench at tt of the CI run of commit 3dedc5d. The restart deck
+ring bench at tt of the CI run of commit efc04c7. The restart deck
 (bench/ring_start.sp, tt, schematic) gives the figures below.
 
 ================================================  ======================================

@@ -24,49 +24,49 @@ The loop is shown below with its leaf cells in brackets.
 
 ## 2. Results
 
-The table below is that of the CI run of commit 5c28fbd, made on the ring tail before its rebuild for noise. The status of the present design is given in Section 3.
+The table below is that of the CI run of the present design. Section 3 gives its closed-loop figures.
 
 <!-- results begin -->
 
-The results below come from the CI run of commit 5c28fbd (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 93 minutes of wall time on 8 cores shared with other runs), which wrote its spec table, whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
+The results below are the spec table of the CI run of commit efc04c7 (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 53 minutes of wall time on 8 cores), whose verdict line reads `SIGNOFF OPEN devon_quad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached, lowest band | at most 2 | 1.4622 | GHz | ff | 1.2563 | 1.4622 | met on the schematic |
-| highest frequency reached, highest band | at least 4 | 4.3833 | GHz | ss | 4.3833 | 6.3731 | met on the schematic |
-| least overlap of adjacent bands, share of the lower band | at least 10 | 42.133 | % | ss | 42.133 | 51.565 | met on the schematic |
-| quadrature error at 3.2 GHz, worst of the fixed-seed mismatch run, untrimmed | at most 3 | 1.7485 | deg | ss | 1.1931 | 1.7485 | met on the schematic |
-| narrowest output pulse across code steps and standby entry and exit, share of the period | at least 45 | 47.08 | % | ss | 47.08 | 48.04 | met on the schematic |
-| largest reference-to-feedback edge offset, last ten reference cycles, typical corner | at most 20 | 9.661 | ps | tt | 9.661 | 9.661 | met on the schematic |
-| largest reference-to-feedback edge offset, last ten reference cycles | at most 20 | 9.661 | ps | tt | 0.46084 | 9.661 | met on the schematic |
-| reference spur at 3.2 GHz | at most -35 | -37.109 | dBc | ff | -54.041 | -37.109 | met on the schematic |
-| supply power at 3.2 GHz, locked | at most 20 | 0.86718 | mW | tt | 0.86718 | 0.86718 | met on the schematic |
-| model against transistors, settling of a reference phase step | at most 20 | 522.43 | % | ss | 11.582 | 522.43 | missed on the schematic |
-| relock from standby, worst reference phase error | at most 600 | 423 | ns | tt | 239 | 423 | met on the schematic |
-| cold lock including band search, worst reference | at most 20 | 9.4492 | us | ff | 7.3852 | 9.4492 | met on the schematic |
-| least closed-loop bandwidth, references 250 to 500 MHz | at least 5 | 7.2414 | MHz | ss | 7.2414 | 7.8955 | met on the schematic |
-| greatest closed-loop bandwidth, references 250 to 500 MHz | at most 12 | 9.5243 | MHz | ss | 8.645 | 9.5243 | met on the schematic |
-| closed-loop peaking, references 250 to 500 MHz | at most 2 | 1.873 | dB | ff | 0.7915 | 1.873 | met on the schematic |
-| integrated rms jitter 100 kHz to 200 MHz at 3.2 GHz, from device noise | at most 4 | 10.022 | ps | ff | 4.5046 | 10.022 | missed on the schematic |
-| integrated rms jitter, stretch | at most 3 | 10.022 | ps | ff | 4.5046 | 10.022 | missed on the schematic (stretch) |
+| lowest frequency reached, lowest band | at most 2 | 1.4409 | GHz | ff | 1.2634 | 1.4409 | met on the schematic |
+| highest frequency reached, highest band | at least 4 | 4.3529 | GHz | ss | 4.3529 | 6.3355 | met on the schematic |
+| least overlap of adjacent bands, share of the lower band | at least 10 | 38.437 | % | ss | 38.437 | 50.442 | met on the schematic |
+| quadrature error at 3.2 GHz, worst of the fixed-seed mismatch run, untrimmed | at most 3 | 1.822 | deg | ss | 1.2148 | 1.822 | met on the schematic |
+| narrowest output pulse across code steps and standby entry and exit, share of the period | at least 45 | 47 | % | ss | 47 | 48.01 | met on the schematic |
+| largest reference-to-feedback edge offset, last ten reference cycles, typical corner | at most 20 | 2.9931 | ps | tt | 2.9931 | 2.9931 | met on the schematic |
+| largest reference-to-feedback edge offset, last ten reference cycles | at most 20 | 10.157 | ps | ss | 1.5465 | 10.157 | met on the schematic |
+| reference spur at 3.2 GHz | at most -35 | -42.633 | dBc | ss | -43.478 | -42.633 | met on the schematic |
+| supply power at 3.2 GHz, locked | at most 20 | 0.96146 | mW | tt | 0.96146 | 0.96146 | met on the schematic |
+| model against transistors, settling of a reference phase step | at most 20 | 24.23 | % | ss | 9.7371 | 24.23 | missed on the schematic |
+| relock from standby, worst reference phase error | at most 600 | 451 | ns | ss | 427 | 451 | met on the schematic |
+| cold lock including band search, worst reference | at most 20 | 15.109 | us | ff | 12.389 | 15.109 | met on the schematic |
+| least closed-loop bandwidth, references 250 to 500 MHz | at least 5 | 7.3666 | MHz | ss | 7.3666 | 8.0772 | met on the schematic |
+| greatest closed-loop bandwidth, references 250 to 500 MHz | at most 12 | 9.4937 | MHz | ss | 8.673 | 9.4937 | met on the schematic |
+| closed-loop peaking, references 250 to 500 MHz | at most 2 | 1.8629 | dB | ff | 0.7569 | 1.8629 | met on the schematic |
+| integrated rms jitter 100 kHz to 200 MHz at 3.2 GHz, from device noise | at most 4 | 2.7312 | ps | ff | 1.9895 | 2.7312 | met on the schematic |
+| integrated rms jitter, stretch | at most 3 | 2.7312 | ps | ff | 1.9895 | 2.7312 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model, other than listed misses | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.25095 | ns | tt | 0.25095 | 0.25095 | met |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.018327 | ns | tt | 0.018327 | 0.018327 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.25378 | ns | tt | 0.25378 | 0.25378 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.019104 | ns | tt | 0.019104 | 0.019104 | met |
 | on-chip variation derate applied in the flow | at least 5 | 5 | % | tt | 5 | 5 | met |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | thermometer steps taken by the tracking logic in the closed-loop run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.6148 |  | tt | 2.6148 | 2.7941 | met on the schematic |
-| largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.05475 |  | ff | 0.02836 | 0.05475 | met on the schematic |
+| narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.7403 |  | ff | 2.7403 | 3.3673 | met on the schematic |
+| largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.04731 |  | ff | 0.02016 | 0.04731 | met on the schematic |
 | reference cycles without one feedback edge, or feedback periods without eight ring cycles, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | pump moves of vctrl or iprop against a known phase offset, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| slowest ring restart to a settled period, from discharged nodes, equal outputs and the shortest standby | at most 20 | 1.679 | ns | ss | 0.9167 | 1.679 | met on the schematic |
+| slowest ring restart to a settled period, from discharged nodes, equal outputs and the shortest standby | at most 20 | 12.22 | ns | ff | 1.271 | 12.22 | met on the schematic |
 
 <!-- results end -->
 
-The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists, and the model agreement compares that run with the loop model. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in lock. The relock, cold lock, bandwidth, peaking and jitter rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step (signoff/pending, output_gate_ff). The faults check caught all four planted faults in this run.
+The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The relock, cold lock, bandwidth, peaking and jitter rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step (signoff/pending, output_gate_ff). The faults check caught all four planted faults in this run.
 
-Of the 93 minutes, the build and tests took about 2, the benches 51 and the faults 41. The machine was shared for the first 45 minutes with a margin run at ff and for the last 40 with a release run. The CI run is over its 30-minute aim. The controller's flow is the longest bench (synthesis to routing in about 33 minutes with two threads, 21 of them in the detailed router), and its planted fault reruns it, while the loop bench at ff (about 25 minutes of CPU with its 3 ps step) and the quadrature fault, which reruns a 9-minute bench at three corners, come next (signoff/pending, ci_time).
+Of the 53 minutes, the spec check took 43 (the loop bench at ff, about 40 minutes with its 3 ps step, is the longest) and the faults check 9.5. The CI run is over its 30-minute aim (signoff/pending, ci_time).
 
 ## 3. Status
 
@@ -78,18 +78,23 @@ The controller is placed and routed by the stock OpenROAD flow on ASAP7 (flow/, 
 
 No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. The wire-load margins datasheet gives every circuit row at tt, ss and ff with the load doubled to 0.30 fF (`make margins`). Its runs were made on the ring tail before its rebuild for noise and have not been repeated on the present tail (signoff/pending, margins_doubled_loads).
 
-The last CI run on the present tail, that of commit 76254e3 (.ci/run on a clean clone with an empty HOME), met every ring, ramp, quadrature, pulse, window, restart, relock, cold-lock, bandwidth, peaking, logic and flow row, and its faults check caught all four planted faults. Its loop rows and its jitter at ff had no figure, and the mends made after it are given in the design failure notes "Ten-cycle run drifted out of lock at ss" and "Tail noise deck lost its operating point at ff". No CI run has been made on the tree since, and no release run has been made on the present tail. The figures below come from single runs on that tree, on the schematic netlists.
+The CI run of commit efc04c7 (.ci/run on a clean clone with an empty HOME) gives the table of Section 2, with SIGNOFF OPEN: 27 of the 28 specification rows met at every corner, model_agreement open at ss, and all four planted faults caught. Its closed-loop figures are given in the table below, all on the schematic netlists. The lock error and the thermometer steps come from the settling run, the ten-cycle figures from the whole transistor deck started in Locked, and the model agreement from the 100 ps reference phase step applied to that run and to the loop model (Closed loop, Section 7).
 
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| lock error of the settling run (ps) | 5.23 | 6.65 | 6.93 | signoff sim signoff/devon_quad.toml loop --corner CORNER at commit fb12264 (tt) and commit 4c821d8 (ss, ff) |
-| settling run against the loop model (%) | 9.1 | 100 | 1.39 | the same runs |
-| integrated rms jitter (ps) | 2.42 | 1.99 | 2.73 | model bench in the CI run of commit 76254e3, and at ff model/noise_budget.py with that run's fit and the decks of commit 610a1ed |
-| whole transistor loop, lock error (ps), spur (dBc) and power (mW) | 2.92, -61.2, 0.953 | | | make loop-whole CORNER=tt at commit 8eb8f65, with the reference filter at 1 MΩ and 16 pF |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock error of the settling run (ps) | 2.99 | 10.16 | 1.55 |
+| largest error over the ten locked cycles (ps) | 3.19 | 7.08 | 1.73 |
+| count and sign errors | 0, 0 | 0, 0 | 0, 0 |
+| reference spur on clki (dBc) | -43.5 | -42.6 | -43.4 |
+| power, locked (mW) | 0.961 | 0.902 | 0.966 |
+| vctrl of the ten cycles and margin to the nearer threshold | 0.3609 V, 41.0% | 0.2822 V, 38.8% | 0.3420 V, 47.8% |
+| phase step, band settling on transistors and in the model (ns) | 25.6, 29.1 | 24.1, 29.9 | 24.3, 26.5 |
+| model_agreement (%) | 13.5 | 24.2 | 9.7 |
+| integrated rms jitter, model bench (ps) | 2.42 | 1.99 | 2.73 |
 
-**Ten cycles in lock and reference phase step: figures to be filled from the CI run.**
+make loop-whole ran at every corner with the same loop (Closed loop, Section 8). It locks within 2.93, 12.64 and 1.14 ps at tt, ss and ff, with spurs of -69.4, -49.2 and -66.8 dBc, 0.90 to 0.97 mW, and no count or sign error. The whole form has no phase step, so model_agreement has no figure there.
 
-The jitter is inside the specification's 4 ps and the 3 ps stretch row at every corner. signoff/pending lists every row and part that is open, each with its reason. Of the specification's rows, reference_spur, cycle_count and correction_sign have no figure at ss and ff, where the ten-cycle run started at the fitted vctrl left lock (48.7 and 106.9 ps at commit 4c821d8, loop_cycles_spur), and the power at tt was taken with ramp low (loop_cycles_ramp_state). model_agreement is missed at ss. Every loop run at ff takes a 3 ps step (output_gate_ff). The fixed-code drift misses at the crossings of resistor and transistor corners (drift_crossings), the whole form stops at ff and prints no count or sign (loop_whole_corners), and CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding, and findings R22 to R25 are not covered yet.
+signoff/pending lists every row and part that is open, each with its reason. Of the specification's rows, model_agreement misses at ss (24.2% against 20%), where the loop model's proportional gain is 17% above the transistors' (design failure note "Model decay time at ss hinges on the loop's slow tail"). Every loop run at ff takes a 3 ps step (output_gate_ff). The fixed-code drift misses at the crossings of resistor and transistor corners (drift_crossings), no run sweeps the temperature in lock (temperature_tracking), and CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding, and findings R22 to R24 are not covered yet.
 
 ## 4. Use
 
