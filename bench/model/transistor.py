@@ -166,6 +166,13 @@ def run_transistors(corner, codes, tstop_ns=None):
     return folder
 
 
+def iprop_slope(corner):
+    """Slope (V/A) of the iprop voltage against the current drawn, from the
+    tail deck's sweep."""
+    prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "v(iprop)"])
+    return float(np.polyfit(prop["i-sweep"], prop["v(iprop)"], 1)[0])
+
+
 def whole_cycles(corner, folder):
     """Count errors over the whole run's last ten cycles, and sign errors of
     the pumps' first correction of the start error."""
@@ -182,10 +189,8 @@ def whole_cycles(corner, folder):
     last = reference[reference <= time[-1] - 0.5 / fref][-two_run.CYCLES:]
     figures = {"count_errors": two_run.count_errors(last, feedback[feedback > last[0] - 0.5 / fref],
                                                     taps)}
-    prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "v(iprop)"])
-    slope = float(np.polyfit(prop["i-sweep"], prop["v(iprop)"], 1)[0])
     signs = two_run.correction_signs(time, data["v(vctrl)"], data["v(iprop)"], data["v(pump_en)"],
-                                     reference, feedback, slope, corner.vdd)
+                                     reference, feedback, iprop_slope(corner), corner.vdd)
     figures.update({"sign_errors": signs["sign_errors"],
                     "whole_sign_first_error_ps": signs["first_error"] * 1e12,
                     "whole_sign_window": signs["cycles"]})
@@ -468,6 +473,7 @@ def model_from_start(corner, codes, start, first_edge, stop, target_error):
 # tail of the model's own start dies away within them, and they end far
 # inside the hold-off
 MODEL_STEP_EDGE = 400
+CYCLES_BEFORE = 10
 
 
 def step_record(reference, feedback, step, stop):
@@ -501,9 +507,6 @@ def model_phase_step(corner, codes, vctrl, step_ps, cycles):
                                   feedback)
     figures["step_model_before_ps"] = float(np.max(np.abs(before))) * 1e12
     return step_record(reference, feedback, step, stop), figures
-
-
-CYCLES_BEFORE = 10
 
 
 # ------------------------------------------------------------------------------
@@ -615,9 +618,11 @@ def two_run_mode(corner):
 
     # Two short runs at the secant's vctrl, one with the first edge moved,
     # give the error at which the integral pump balances and what is left of
-    # the ring's drift once the pumps and dividers run.
-    slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-    cycle_gain = -8 * slope / (8 * fref) ** 2
+    # the ring's drift once the pumps and dividers run. A secant met at its
+    # first run keeps the fitted ring's gain.
+    if len(points) > 1:
+        gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+    cycle_gain = -8 * gain / (8 * fref) ** 2
     stop_ns = two_run.prediction_stop_ns(fref)
     runs = []
     for name, shift in (("prediction", 0.0), ("probe", two_run.PROBE_SHIFT_PS)):
@@ -636,9 +641,7 @@ def two_run_mode(corner):
     # the short runs, which converged, with vctrl set to its own value.
     folder = two_run.run_cycles(corner, locked, vctrl, shift, fref, solved=opened)
     data = two_run.read_run(folder, ["v(xvco.tapi)", "v(clki)", "v(out_en)", "v(pump_en)", "i(vdd)"])
-    prop = measure.read_wrdata(corner.path("tail_prop.txt"), ["i-sweep", "v(iprop)"])
-    slope = float(np.polyfit(prop["i-sweep"], prop["v(iprop)"], 1)[0])
-    cycles = two_run.cycles_figures(data, corner.vdd, fref, slope)
+    cycles = two_run.cycles_figures(data, corner.vdd, fref, iprop_slope(corner))
     cycles["cycles_predicted_error_ps"] = predicted * 1e12
     cycles["cycles_settled_error_ps"] = state["final_error"] * 1e12
     cycles["cycles_settled_vctrl"] = state["vctrl"]

@@ -451,7 +451,7 @@ def closed_loop_fit(runs, vctrl, cycle_gain):
     loop, and k is the proportional path's pull. The integral pump moves
     vctrl by v[n+1] - v[n] = c (e[n] - balance). The loop holds still at
     the error balance, where the ring must run at vctrl - (a - k balance)/g."""
-    steps, errors, moves, starts = [], [], [], []
+    steps, errors, moves = [], [], []
     for error, level in runs:
         error, level = np.asarray(error, dtype=float), np.asarray(level, dtype=float)
         steps += list(np.diff(error) - cycle_gain * (level[:-1] - vctrl))
