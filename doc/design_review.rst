@@ -125,12 +125,12 @@ The first closed loop on transistors was read as netlists, decks, logs and wavef
      - Opening the converters' output gate while the ring ran stopped ngspice with "timestep too small", so the loop bench held the gate closed, took power without the output drivers and the spur on the ungated tap, and no run showed the outputs opening.
      - high
      - Two causes were found. The dummy converters' outputs carried only their wire, so each of their edges ended inside one 6 ps time step, and at ff the retiming flop's master node was fought at the clock edge. The dummy outputs now carry the same 2 fF clock load as clki and clkq, and the flop is a static edge-triggered flop whose nodes each have one driver. out_en drives the gate in the loop bench, and power and spur are taken on the delivered outputs.
-     - The converter gate bench (d2c_gate_tb, eight openings and closings at tt, ss and ff) and the loop bench, which at tt locks with the gate opened at the first Locked (lock error 3.51 ps, spur -62.7 dBc on clki, 0.856 mW, from a signoff sim run of the loop bench on the schematic netlists). At ff the gate bench still needs a 3 ps step (listed as output_gate_ff), and the steps bench is not built yet.
+     - The converter gate bench (d2c_gate_tb, eight openings and closings at tt, ss and ff) and the loop bench, which at tt locks with the gate opened at the first Locked (lock error 3.51 ps, spur -62.7 dBc on clki, 0.856 mW, from a signoff sim run of the loop bench on the schematic netlists). At ff the gate bench needs a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6, and the steps bench is not built yet.
    * - R13
      - Only the typical corner locked. At ss the run started from the typical corner's codes, outside the fine range, and at ff ngspice stopped at 1.53 ns with "timestep too small" at the reference node.
      - high
      - Each corner starts from the codes that the band search and the gain calibration choose there (band 4, 18 legs, pump 2 at tt; band 7, 18 legs, pump 3 at ss; band 4, 8 legs, pump 1 at ff), written once in the presets table that the bench reads and the closed-loop datasheet includes. With them the whole transistor loop locks at ss (10.15 ps, make loop-whole CORNER=ss). The ff stop is not at the reference node. An edge that ends inside one 6 ps step makes the first Newton solve run away in the kit's BSIM-CMG, which has no voltage limiting, and ngspice starts every retry from the diverged iterate (design failure note on the closed loop at ff, with the iterate traces). No circuit or source-impedance change removes it, so the ff runs use a 3 ps step and the item stays open.
-     - The loop bench at tt, ss and ff in the two-run form (closed-loop datasheet, Section 7): lock_corners and reference_spur met at every corner after the block fit was moved to the loop's operating point (10.86, 8.21 and 0.46 ps, design failure note "Loop model does not settle beside the ss transistor run"), and model_agreement still missed at ss. The ff step is listed as output_gate_ff.
+     - The loop bench at tt, ss and ff in the two-run form (closed-loop datasheet, Section 7): lock_corners and reference_spur met at every corner after the block fit was moved to the loop's operating point (10.86, 8.21 and 0.46 ps, design failure note "Loop model does not settle beside the ss transistor run"), and model_agreement still missed at ss. The 3 ps step at ff is a simulator setting, given in the closed-loop datasheet, Section 6.
    * - R14
      - 300 ns of the closed loop took 36 to 43 minutes of CPU at tt and 33 to 38 at ss, against 30 minutes a corner.
      - medium

@@ -197,8 +197,10 @@ deck (start_op.sp), its solution and the start values that the run took
 6. Time step and simulator settings
 -----------------------------------
 
-Every run of the two-run form takes a maximum step of 3 ps at ff, 5 ps at tt
-and 6 ps, the harness's step, at ss and any other corner. At ff the kit's
+Every run of the loop bench, the whole form included, takes a maximum step of
+3 ps at ff, 5 ps at tt and 6 ps, the harness's step, at ss and any other
+corner. The converter's gate bench d2c_gate_tb runs ff at 3 ps as well. These
+steps are simulator settings, not figures of the design. At ff the kit's
 BSIM-CMG has no voltage limiting, so the first Newton solve over a converter
 or divider edge that ends inside one step of 5 ps or more can end in NaN, and
 ngspice starts every retry from that iterate. No mend in the circuit or in the
@@ -207,8 +209,9 @@ its operating point stops at 1.8 ns with 6 ps, and at ss a step longer than
 6 ps stops the settling run at the PFD's release. The design failure notes
 "Closed loop at ff stops within its first edges", "Views deck at tt stopped
 at 1.8 ns once started from its operating point" and "Settling run stopped at
-the PFD's release with a longer step" give the runs. The whole form keeps
-6 ps at every corner (pending as loop_whole_corners).
+the PFD's release with a longer step" give the runs, and "Closed loop
+stopped when the output gate opened" gives the converter's gate bench. At ff a
+step of 4 ps carries d2c_gate_tb and the deck's first 3 ns, and 5 ps stops.
 
 Three further settings are needed. The comparators' plate nodes need
 cshunt = 1e-17 F, without which the time step collapses at a decision. The

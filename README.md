@@ -64,7 +64,7 @@ The results below are the spec table of the CI run of commit efc04c7 (.ci/run on
 
 <!-- results end -->
 
-The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The relock, cold lock, bandwidth, peaking and jitter rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step (signoff/pending, output_gate_ff). The faults check caught all four planted faults in this run.
+The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The relock, cold lock, bandwidth, peaking and jitter rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6. The faults check caught all four planted faults in this run.
 
 Of the 53 minutes, the spec check took 43 (the loop bench at ff, about 40 minutes with its 3 ps step, is the longest) and the faults check 9.5. The CI run is over its 30-minute aim (signoff/pending, ci_time).
 
@@ -94,7 +94,7 @@ The CI run of commit efc04c7 (.ci/run on a clean clone with an empty HOME) gives
 
 make loop-whole ran at every corner with the same loop (Closed loop, Section 8). It locks within 2.93, 12.64 and 1.14 ps at tt, ss and ff, with spurs of -69.4, -49.2 and -66.8 dBc, 0.90 to 0.97 mW, and no count or sign error. The whole form has no phase step, so model_agreement has no figure there.
 
-signoff/pending lists every row and part that is open, each with its reason. Of the specification's rows, model_agreement misses at ss (24.2% against 20%), where the loop model's proportional gain is 17% above the transistors' (design failure note "Model decay time at ss hinges on the loop's slow tail"). Every loop run at ff takes a 3 ps step (output_gate_ff). The fixed-code drift misses at the crossings of resistor and transistor corners (drift_crossings), no run sweeps the temperature in lock (temperature_tracking), and CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding, and findings R22 to R24 are not covered yet.
+signoff/pending lists every row and part that is open, each with its reason. Of the specification's rows, model_agreement misses at ss (24.2% against 20%), where the loop model's proportional gain is 17% above the transistors' (design failure note "Model decay time at ss hinges on the loop's slow tail"). The fixed-code drift misses at the crossings of resistor and transistor corners (drift_crossings), no run sweeps the temperature in lock (temperature_tracking), and CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding, and findings R22 to R24 are not covered yet.
 
 ## 4. Use
 
