@@ -51,6 +51,11 @@ CALIBRATION_WINDOW = (0.3e-9, 2.2e-9)
 # Check of the restart: one seed run from standby
 STANDBY_STOP = 12e-9
 
+# The seeds are skipped when the nominal error alone is past the limit of the
+# quadrature_error row. That row is then left without a figure and fails, and
+# the planted Q converter fault is caught in the nominal stage.
+ROW_LIMIT_DEG = 3.0
+
 # Known offset that must move the error
 PROBE_DEVICE = "n.xvco.xconvq.ni1an"
 PROBE_OFFSET = 0.030
@@ -296,6 +301,11 @@ def bench(corner):
     nominal, hertz, state = run_nominal(corner, codes, saved_state(names, data), vctrl)
     print(f"vctrl {vctrl:.4f} V gives {hertz/1e9:.4f} GHz, {(hertz - TARGET)/1e6:+.1f} MHz from 3.2 GHz")
     print(f"nominal, no mismatch: {nominal:+.3f} deg")
+    print(f"nominal_deg = {abs(nominal):.4f}")
+    if abs(nominal) > ROW_LIMIT_DEG:
+        print(f"nominal error past {ROW_LIMIT_DEG:.0f} deg: no seed is run, and error_deg is not given")
+        print(f"ngspice CPU {corner.cpu_seconds:.0f} s")
+        return
 
     table = run_restart(corner, codes, "restart", state, vctrl, {}, {})
     restarted = restart_error(corner, table)
