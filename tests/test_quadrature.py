@@ -212,3 +212,42 @@ def test_codes_band_and_legs():
     nodes = run.code_nodes(4, 18).split()
     assert nodes[:4] == ["low", "high", "low", "low"]
     assert nodes[4:] == ["low"] * 13 + ["high"] * 18
+
+
+# ------------------------------------------------------------------------------
+# Nominal stage
+# ------------------------------------------------------------------------------
+
+class SeedReached(Exception):
+    pass
+
+
+def staged_bench(monkeypatch, nominal):
+    """The bench with its runs replaced, up to the restart that opens the
+    seed stage."""
+    corner = type("Corner", (), {"name": "tt", "vdd": VDD, "cpu_seconds": 0.0, "cpu_by_run": {}})()
+    monkeypatch.setattr(run, "write_spiceinit", lambda corner: None)
+    monkeypatch.setattr(run, "preset", lambda name: (4, 19))
+    monkeypatch.setattr(run, "run_start", lambda corner, codes: ([], {"n": -0.5, "p": 0.4}, [], None))
+    monkeypatch.setattr(run, "vctrl_for_target", lambda corner, names, data: (0.43, 3.19e9, 3.21e9))
+    monkeypatch.setattr(run, "saved_state", lambda names, data: {})
+    monkeypatch.setattr(run, "run_nominal", lambda corner, codes, state, vctrl: (nominal, 3.2e9, {}))
+
+    def restart(*arguments, **keywords):
+        raise SeedReached
+
+    monkeypatch.setattr(run, "run_restart", restart)
+    return corner
+
+
+def test_nominal_past_the_row_stops_before_the_seeds(monkeypatch, capsys):
+    run.bench(staged_bench(monkeypatch, 179.975))
+    printed = capsys.readouterr().out
+    assert "nominal_deg = 179.9750" in printed
+    assert "error_deg" not in printed.replace("error_deg is not given", "")
+
+
+def test_nominal_within_the_row_goes_on_to_the_seeds(monkeypatch, capsys):
+    with pytest.raises(SeedReached):
+        run.bench(staged_bench(monkeypatch, -0.031))
+    assert "nominal_deg = 0.0310" in capsys.readouterr().out
