@@ -276,3 +276,37 @@ def test_band_run_in_reset_leaves_dividers():
     _, held = held_at(lambda rows: replay.band_step_window(rows)[0] - steps_run.BAND_LEAD_PS)
     assert set(held) == KEPT
     assert "v(clkdiv2)" not in steps_run.initial_conditions(held)
+
+
+# ------------------------------------------------------------------------------
+# Band run lengths
+# ------------------------------------------------------------------------------
+
+LOWER_RECORD = """time_ps osc_en out_en band therm ramp pfd_rst locked
+1 0 0 7 0000ffff 0 1 0
+9000 1 0 7 0000ffff 0 1 0
+1009000 1 0 8 0000ffff 0 1 0
+1010000 1 0 8 0000ffff 0 0 0
+"""
+
+
+def test_band_runs_end_after_the_release_and_the_first_one_later(monkeypatch, tmp_path):
+    (tmp_path / "record_lower.txt").write_text(LOWER_RECORD)
+    lower = replay.read_record(tmp_path / "record_lower.txt")
+    upper = replay.read_record(CASES / "steps_record.txt")
+    stops = {}
+
+    def simulate(corner, name, rows, start, stop, forced, conditions, title):
+        stops[name] = stop
+        return {}, {}, stop * PS
+
+    monkeypatch.setattr(steps_run, "simulate", simulate)
+    monkeypatch.setattr(steps_run, "output_pulse", lambda corner, name, waves, end: (48.0, 0))
+    monkeypatch.setattr(steps_run, "snapshot", lambda waves, time: {})
+    step, release_up = replay.band_step_window(lower)
+    _, release_down = replay.band_step_window(upper)
+    steps_run.band_cases(None, lower, upper, {}, replay.state_at(lower, step - 1), 270 * PS, {})
+
+    assert stops["band_up_0"] == release_up + steps_run.SNAPSHOT_TAIL_PS
+    assert [stops[f"band_up_{index}"] for index in (1, 2, 3)] == [release_up + steps_run.BAND_TAIL_PS] * 3
+    assert [stops[f"band_down_{index}"] for index in range(4)] == [release_down + steps_run.BAND_TAIL_PS] * 4

@@ -25,24 +25,29 @@ import wire_load  # noqa: E402
 # ------------------------------------------------------------------------------
 
 # At 4 ps the ff standby run stops with "Timestep too small".
-STEP          = "3p"
+STEP             = "3p"
 
 # Every wait longer than GAP_PS between two controller changes is cut to it,
-# and a run starts LEAD_PS before its first change.
-GAP_PS        = 3000
-LEAD_PS       = 1000
-BAND_LEAD_PS  = 700
-BAND_TAIL_PS  = 1500
-STEP_TAIL_PS  = 2000
-START_TAIL_PS = 4000
-EDGE_PS       = 30
-SNAPSHOT_PS   = 50
-RESTART_WAIT  = 20e-9
-BAND_RESET    = {"upper": 8, "lower": 7}
+# and a run starts LEAD_PS before its first change. The leg and band runs end
+# 700 ps after their last change, which still judges the pulse in progress
+# and the next one against both their periods with the ring down to 2.2 GHz.
+# The first band_up run ends 1.5 ns after its release instead, because its
+# last point is the snapshot that every band_down run starts from.
+GAP_PS           = 3000
+LEAD_PS          = 1000
+BAND_LEAD_PS     = 700
+BAND_TAIL_PS     = 700
+SNAPSHOT_TAIL_PS = 1500
+STEP_TAIL_PS     = 700
+START_TAIL_PS    = 4000
+EDGE_PS          = 30
+SNAPSHOT_PS      = 50
+RESTART_WAIT     = 20e-9
+BAND_RESET       = {"upper": 8, "lower": 7}
 
 # Each band step is run at four phases of the ring, in periods. With clkq a
 # quarter period after clki, the outputs see the step at eighths of a period.
-BAND_PHASES   = (0.0, 0.125, 0.5, 0.625)
+BAND_PHASES      = (0.0, 0.125, 0.5, 0.625)
 
 PULSE_FIGURES   = ("standby_pulse_pct", "therm_pulse_pct", "band_up_pulse_pct", "band_down_pulse_pct")
 RESTART_FIGURES = ("restart_discharged_ns", "restart_short_ns", "restart_latched_ns")
@@ -366,13 +371,14 @@ def band_cases(corner, lower, upper, settled, settled_state, period, figures):
     found = []
     for index, phase in enumerate(BAND_PHASES):
         lead = BAND_LEAD_PS + round(phase * period * 1e12)
+        tail = SNAPSHOT_TAIL_PS if index == 0 else BAND_TAIL_PS
         held = held_nodes(settled, settled_state, replay.state_at(lower, step - lead))
-        waves, _, end = simulate(corner, f"band_up_{index}", lower, step - lead, release + BAND_TAIL_PS,
+        waves, _, end = simulate(corner, f"band_up_{index}", lower, step - lead, release + tail,
                                  {"out_en": 1}, initial_conditions(held), "band 0111 to 1000")
         found.append(output_pulse(corner, f"band_up_{index}", waves, end))
         if index == 0:
             stepped = snapshot(waves, end)
-            stepped_state = replay.state_at(lower, release + BAND_TAIL_PS)
+            stepped_state = replay.state_at(lower, release + tail)
     figures["band_up_pulse_pct"] = (pulses.worst(found)[0], sum(runts for _, runts in found))
 
     step, release = replay.band_step_window(upper)
