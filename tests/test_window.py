@@ -223,3 +223,25 @@ def test_a_real_failure_in_a_paused_run_is_kept():
 def test_missing_pauses_fail():
     with pytest.raises(spice.SimulationError):
         decks.drop_pauses(GMIN + STALE + PAUSE * 2, 5)
+
+
+# ------------------------------------------------------------------------------
+# Comparator deck timing
+# ------------------------------------------------------------------------------
+
+def test_deck_stops_at_each_decision_and_ends_after_the_last_sample(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    corner = type("Corner", (), {"header": str(header), "netlist": "cells.spice", "vdd": 0.7})()
+    copy = {"tag": "nom", "high": "comparator_nominal", "low": "comparator_nominal"}
+    text, _ = decks.comparator_deck(corner, [], [copy])
+
+    stops = [float(line.split()[-1]) for line in text.splitlines() if line.startswith("stop when time gt")]
+    reads = decks.edge_time(np.arange(decks.DECISIONS - 1)) + decks.DECISION_READ
+    assert stops == pytest.approx(list(reads))
+    assert f"pulse(0 {{vdd}} {decks.FIRST_EDGE*1e9:.2f}n" in text
+
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    stop = float(tran.split()[2].rstrip("p")) * 1e-12
+    last = decks.edge_time(decks.DECISIONS - 1) + decks.OUTPUT_SAMPLE
+    assert last < stop <= last + decks.GRID + 1e-15

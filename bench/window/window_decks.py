@@ -9,7 +9,7 @@ from spice import SimulationError, crossings, deck_text, read_table, run_deck
 import window_trips as trips
 
 PERIOD = 2.5e-9
-FIRST_EDGE = 0.5e-9
+FIRST_EDGE = 0.1e-9
 DECISION_READ = 2.0e-9
 INPUT_SAMPLE = 0.3e-9
 OUTPUT_SAMPLE = 2.4e-9
@@ -33,7 +33,8 @@ LOW_TAP = 0.25
 # The trip of each comparator is found by successive approximation, one
 # decision a reference cycle. The operating point is taken with the
 # reference low, so the comparators start zeroed and the first edge already
-# decides. Each decision is read 2 ns after its edge, which leaves a
+# decides. Every node holds its operating point until that edge, so it comes
+# after 0.1 ns. Each decision is read 2 ns after its edge, which leaves a
 # decision near the trip time to resolve, and the next level is applied
 # then, while both comparators are zeroing.
 
