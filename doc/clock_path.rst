@@ -232,36 +232,40 @@ datasheet), a delay fitted to the start from hold rather than a settling
 time. A restart that does not settle within its window, or an ngspice run
 that stops, fails the bench.
 
-The figures below come from `signoff sim signoff/devon_quad.toml steps
---corner X` at each corner, on the schematic netlists, with ngspice at a
+The figures below come from the steps bench in the CI run of commit
+efc04c7 (`signoff sim signoff/devon_quad.toml steps --corner X` at each
+corner inside `signoff run`), on the schematic netlists, with ngspice at a
 3 ps step. Every run starts with 16 legs and vctrl at vmid, and with band 7
 except the band_down runs, which start at band 8.
 
 ===================================================  =========  =========  =========  ==================
 Figure                                               tt         ss         ff         Specification
 ===================================================  =========  =========  =========  ==================
-standby_pulse_pct (exit, ramped leg, entry)          49.00      48.45      49.36
-therm_pulse_pct (legs at once)                       49.05      48.72      49.25
-band_up_pulse_pct (0111 to 1000, four phases)        48.16      47.79      48.54
-band_down_pulse_pct (1000 to 0111, four phases)      47.48      47.08      48.04
-min_pulse_pct                                        47.48      47.08      48.04      at least 45
+standby_pulse_pct (exit, ramped leg, entry)          48.98      48.44      49.27
+therm_pulse_pct (legs at once)                       49.03      48.72      49.33
+band_up_pulse_pct (0111 to 1000, four phases)        48.16      47.87      48.47
+band_down_pulse_pct (1000 to 0111, four phases)      47.53      47.00      48.01
+min_pulse_pct                                        47.53      47.00      48.01      at least 45
 partial pulses                                       0          0          0
-restart_discharged_ns                                1.258      1.679      0.917
-restart_short_ns                                     1.040      1.118      0.858
-restart_latched_ns                                   1.041      1.122      0.858
-restart_ns (slowest)                                 1.258      1.679      0.917      at most 20
-ring frequency, band 7, 16 legs (GHz)                3.73       3.15       4.12
-CPU, all eleven runs (s)                             488        546        529
+restart_discharged_ns                                1.271      1.691      12.22
+restart_short_ns                                     1.048      1.128      0.863
+restart_latched_ns                                   1.048      1.132      0.864
+restart_ns (slowest)                                 1.271      1.691      12.22      at most 20
+ring frequency after the restart (GHz)               3.72       3.15       4.10
+CPU, all eleven runs (s)                             179.5      172.3      187.2
 ===================================================  =========  =========  =========  ==================
 
-The table was taken with the earlier ring_tail. With the low-noise tail (Ring
-oscillator, Section 1.1), whose reference stays on through standby with ref_en
-high, the bench was run again at tt (signoff sim steps at tt, working tree of
-commit d538946, schematic netlists): standby_pulse_pct 48.95, therm_pulse_pct
-49.04, band_up_pulse_pct 48.13, band_down_pulse_pct 47.52, min_pulse_pct
-47.52, no partial pulses, restart_discharged_ns 1.270, restart_short_ns 1.047,
-restart_latched_ns 1.048 and restart_ns 1.270, in 397 s of CPU. The ss and ff
-columns were not run again.
+The restart from discharged nodes at ff takes 12.22 ns with the tail of the
+filtered reference, against 0.92 ns with the earlier ring_tail. Its cause
+has not been traced, and the figure keeps 39% of its limit.
+
+The leg and band runs end 0.7 ns after their last change, which still
+judges the pulse in progress and the next one against both their periods
+with the ring down to 2.2 GHz. The first band_up run ends 1.5 ns after its
+release, because every band_down run starts from its last point. With
+these ends (commit bdc49ca, signoff sim of the steps bench at tt, ss and ff)
+every figure of the table is unchanged, and the bench took 158.8, 157.8 and
+167.6 s of CPU at tt, ss and ff against 177.8 s at tt for the commit before.
 
 Every narrowest pulse is a low pulse. Before any step the outputs sit at
 about 51% high (a low pulse of 49.0% at tt and 48.7% at ss). A band step
@@ -273,9 +277,7 @@ run the narrowest pulse is the first low pulse after the outputs reopen,
 where the converters' input bias is still settling. The shortest standby
 gates the outputs before the ring stops, with the rest of the ramped leg
 switched in by the ramp bypass at the same edge, and leaves no partial
-pulse. The CPU times were taken on a shared machine with a load of about
-ten processes on eight cores, and a repeat of the tt run, with the same
-figures, took 535 s.
+pulse.
 
 Two band runs at tt, each with the step at one phase, were repeated
 outside signoff. band_up at a 2 ps step gave 48.72% against 48.70% at

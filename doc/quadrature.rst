@@ -88,8 +88,13 @@ the share at which the error does not drift. The bench runs as follows.
 
 Every run uses method=trap with a 2 ps maximum step, and fails the bench
 when ngspice reports an abort, a time step too small or an error, or when a
-measurement finds too few edges. The bench prints the worst seed's error as
-error_deg, and the nominal error in a line of its own.
+measurement finds too few edges. The bench prints the magnitude of the
+nominal error as nominal_deg once step 2 ends, and the worst seed's error as
+error_deg at the end. nominal_deg feeds the project row quadrature_nominal
+(at most 0.4 degrees, the share of the 3 degree row left once the plan's
+mismatch budget of about 2.6 degrees on the worst seed is taken). When the
+nominal error is past 3 degrees the bench stops before step 3 and prints no
+error_deg, so quadrature_error has no figure and fails as well.
 
 3. Results
 ----------
@@ -189,7 +194,14 @@ The circuit fault q_converter_swapped takes the Q converter's inputs from
 stage 3 in the wrong order, so clkq is inverted. Applied to a copy of the
 project, with the netlists rebuilt, signoff sim of the quadrature bench at
 tt read a nominal error of +179.97 degrees and error_deg of 181.61 (seed
-18), and the row was missed. ss and ff were not run with the fault. A first
+18), and the row was missed. The faults check aims the fault at the row
+quadrature_nominal, so that the bench stops after its nominal stage. On a
+patched copy of commit 11e06da, signoff sim of the quadrature bench read
+nominal_deg 179.97, 179.97 and 179.95 at tt, ss and ff, in 34, 47 and 35 s
+of ngspice CPU against 182 to 185 s for the whole bench, and printed no
+error_deg. The unpatched tree reads 0.030 degrees at tt (signoff sim at
+commit 24fae36), and the CI run of commit efc04c7 gives a nominal error of
+0.010 and 0.031 degrees at ss and ff. A first
 candidate, the dummy divider left off the Q tap, moved the nominal error at
 tt by 0.003 degrees only, because the tap has its own inverter, so the bench
 cannot be expected to catch it.
@@ -200,6 +212,6 @@ cannot be expected to catch it.
 The restart holds the nominal charge on the 1 pF filters of the bias lines,
 so a seed's bias offsets move the ring current over many nanoseconds after
 it. This moves the frequency slightly during the short seed runs, not the
-spacing in degrees. The bench takes 8.3 to 9.6 minutes of ngspice CPU a
-corner on a loaded machine, over the 4 minutes that the plan allows, and
-the planted fault reruns it at every corner.
+spacing in degrees. In the CI run of commit efc04c7 the bench took 182 to
+185 s of ngspice CPU a corner (start 20 to 22 s, nominal 14 to 26 s, seeds
+111 to 123 s), within the 4 minutes that the plan allows.

@@ -66,7 +66,9 @@ Each comparator's input is searched by successive approximation, one
 decision a reference cycle, starting at its nominal tap and moving by 8,
 4, 2, 1 and 0.5 mV, so that six decisions place the trip point within
 ±0.25 mV over a range of ±15.75 mV. The deck takes its operating point with
-the reference low, so the comparators start zeroed. Each decision is read
+the reference low, so the comparators start zeroed, and the first reference
+edge comes at 0.1 ns, since every node holds its operating point until
+then. Each decision is read
 2 ns after its edge and the next level is applied then, while both
 comparators zero. The decision kept is the output just before the next
 edge, which the controller would sample, and a decision that changed after
@@ -307,11 +309,11 @@ first, and its error is given in the table above as ramp_two_steps_ui.
 5. Limitations
 --------------
 
-The window bench takes about 12 minutes of CPU a corner, twice the 6
-minutes planned for it. About three quarters of it is the comparator deck,
-44 comparators through six decisions at the 2 ps step that the device
-models need (design failure note "Comparator decks stop above a 2 ps
-step"), and the rest is the 17.5 ns oscillator run.
+The window bench took 282 to 295 s of CPU a corner in the CI run of commit
+efc04c7, within the 6 minutes planned for it. About three quarters of it is
+the comparator deck, 44 comparators through six decisions at the 2 ps step
+that the device models need (design failure note "Comparator decks stop
+above a 2 ps step"), and the rest is the 17.5 ns oscillator run.
 
 The fine gain is the slope over vmid ± 30 mV. It changes across the window
 (the ring bench gives 187 MHz/V at tt from vlow to vhigh), so the shift of
