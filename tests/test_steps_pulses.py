@@ -202,6 +202,16 @@ def test_restart_unsettled_fails():
         pulses.restart_time(edges, [1, -1] * 16, 1 * NS, 8 * NS)
 
 
+def test_restart_window_ends_before_a_later_kick():
+    edges, directions = ring_start(1 * NS, 1.6 * NS, 500 * PS, 250 * PS, 40)
+    edges[edges > 8 * NS] += 6 * PS
+    edges[edges > 8.3 * NS] -= 6 * PS
+    delay, _ = pulses.restart_time(edges, directions, 1 * NS, 7 * NS)
+    assert delay == pytest.approx(1.1 * NS, abs=1 * PS)
+    late, _ = pulses.restart_time(edges, directions, 1 * NS, 11 * NS)
+    assert late > 6 * NS
+
+
 # ------------------------------------------------------------------------------
 # Recordings
 # ------------------------------------------------------------------------------
@@ -211,6 +221,21 @@ def test_record_windows():
     assert replay.band_step_window(rows) == (1009000, 1010000)
     assert replay.thermometer_window(rows) == (1115000, 1519000)
     assert replay.standby_windows(rows) == (3193000, 5281000, 5295000, 5297000)
+
+
+def test_code_change_after_each_restart():
+    rows = replay.read_record(CASES / "steps_record.txt")
+    assert replay.code_change(rows, 3193000) == 3277000
+    assert replay.code_change(rows, 5297000) == 5381000
+    assert replay.code_change(rows, 5381000) is None
+
+
+def test_settle_limit_stops_at_the_first_code_change():
+    rows = replay.read_record(CASES / "steps_record.txt")
+    times = {3193000: 1 * NS, 3214000: 4 * NS, 3277000: 7 * NS, 5281000: 10 * NS}
+    assert steps_run.settle_limit(rows, times, 3193000, 17 * NS) == 7 * NS
+    assert steps_run.settle_limit(rows, times, 3193000, 5 * NS) == 5 * NS
+    assert steps_run.settle_limit(rows, times, 5297000, 23 * NS) == 23 * NS
 
 
 def test_cut_shortens_long_waits_only():

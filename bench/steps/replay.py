@@ -73,6 +73,12 @@ def changes(rows, name, start=0, stop=None):
     return found
 
 
+def code_change(rows, start):
+    """The first change of band, legs or ramp after start, or None."""
+    found = [time for name in ("band", "legs", "ramp") for time, _ in changes(rows, name, start)]
+    return min(found) if found else None
+
+
 def cut(rows, start, stop, gap, lead):
     """State at start, then each change in (start, stop] at its bench time
     in ps, every wait longer than gap shortened to gap, start placed at
