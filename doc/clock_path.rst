@@ -222,50 +222,65 @@ that judges pulses.
 A restart is timed at the I tap, from the osc_en edge at the oscillator to
 the first rising edge from which every period stays within 2% of the
 settled period (the median of the last four periods in the window), and at
-least six periods must follow it. After a standby the controller waits
-20 ns before it releases the PFD and divider (Section 2.3 of the controller
-datasheet), and the model's relock time counts that wait as the ring's
-restart, so every restart must settle within 20 ns (project row
-ring_restart). The model's ring itself starts restart_ns after osc_en
-(0.68, 1.01 and 0.39 ns at tt, ss and ff, Section 6 of the model
-datasheet), a delay fitted to the start from hold rather than a settling
-time. A restart that does not settle within its window, or an ngspice run
-that stops, fails the bench.
+least six periods must follow it. The window ends at the osc_en fall or
+the end of the run, or earlier at the first change of band, legs or ramp
+after the osc_en edge, so the settled period is the one at the codes that
+the ring restarted with. The discharged restart is judged up to the Locked
+edge, 6 ns after osc_en, and the other two restarts up to the end of their
+runs. After a standby the controller waits 20 ns before it releases the
+PFD and divider (Section 2.3 of the controller datasheet), and the model's
+relock time counts that wait as the ring's restart, so every restart must
+settle within 20 ns (project row ring_restart). The model's ring itself
+starts restart_ns after osc_en (0.68, 1.01 and 0.39 ns at tt, ss and ff,
+Section 6 of the model datasheet), a delay fitted to the start from hold
+rather than a settling time. A restart that does not settle within its
+window, or an ngspice run that stops, fails the bench.
 
-The figures below come from the steps bench in the CI run of commit
-efc04c7 (`signoff sim signoff/devon_quad.toml steps --corner X` at each
-corner inside `signoff run`), on the schematic netlists, with ngspice at a
-3 ps step. Every run starts with 16 legs and vctrl at vmid, and with band 7
-except the band_down runs, which start at band 8.
+The figures below come from the steps bench at commit 162df8a
+(`signoff sim signoff/devon_quad.toml steps --corner X`, one run at each
+corner), on the schematic netlists, with ngspice at a 3 ps step. Every run
+starts with 16 legs and vctrl at vmid, and with band 7 except the band_down
+runs, which start at band 8.
 
 ===================================================  =========  =========  =========  ==================
 Figure                                               tt         ss         ff         Specification
 ===================================================  =========  =========  =========  ==================
 standby_pulse_pct (exit, ramped leg, entry)          48.98      48.44      49.27
 therm_pulse_pct (legs at once)                       49.03      48.72      49.33
-band_up_pulse_pct (0111 to 1000, four phases)        48.16      47.87      48.47
-band_down_pulse_pct (1000 to 0111, four phases)      47.53      47.00      48.01
-min_pulse_pct                                        47.53      47.00      48.01      at least 45
+band_up_pulse_pct (0111 to 1000, four phases)        48.18      47.86      48.52
+band_down_pulse_pct (1000 to 0111, four phases)      47.48      47.04      48.01
+min_pulse_pct                                        47.48      47.04      48.01      at least 45
 partial pulses                                       0          0          0
-restart_discharged_ns                                1.271      1.691      12.22
+restart_discharged_ns                                1.271      1.691      0.926
 restart_short_ns                                     1.048      1.128      0.863
 restart_latched_ns                                   1.048      1.132      0.864
-restart_ns (slowest)                                 1.271      1.691      12.22      at most 20
-ring frequency after the restart (GHz)               3.72       3.15       4.10
-CPU, all eleven runs (s)                             179.5      172.3      187.2
+restart_ns (slowest)                                 1.271      1.691      0.926      at most 20
+ring frequency after the restart (GHz)               3.70       3.13       4.07
+CPU, all eleven runs (s)                             158.4      154.2      164.6
 ===================================================  =========  =========  =========  ==================
 
-The restart from discharged nodes at ff takes 12.22 ns with the tail of the
-filtered reference, against 0.92 ns with the earlier ring_tail. Its cause
-has not been traced, and the figure keeps 39% of its limit.
+The ring frequency after the restart is that of the discharged restart,
+at band 7 and 16 legs. The ramp release at the standby entry stretches one
+period of the ring by 2.20% at ff, 1.65% at tt and 1.41% at ss, because the
+boost gates gbn and gbp are held at the rails while ramp is high and share
+their charge with nsum and tsum when it falls. Until commit 162df8a the
+discharged restart's window ran on past that edge to the osc_en fall, and
+at ff the bench read the stretch as settling at 12.22 ns (CI run of commit
+efc04c7, design failure note on the discharged restart read through the
+ramp release). The outputs are gated at the same edge, since ramp and out_en are
+one controller signal, and the standby run judges them across it. The band
+runs are placed in the ring's cycle with the period of the discharged
+restart, which is now the period at 16 legs, and their figures moved by up
+to 0.05 points.
 
 The leg and band runs end 0.7 ns after their last change, which still
 judges the pulse in progress and the next one against both their periods
 with the ring down to 2.2 GHz. The first band_up run ends 1.5 ns after its
 release, because every band_down run starts from its last point. With
 these ends (commit bdc49ca, signoff sim of the steps bench at tt, ss and ff)
-every figure of the table is unchanged, and the bench took 158.8, 157.8 and
-167.6 s of CPU at tt, ss and ff against 177.8 s at tt for the commit before.
+every figure of the CI run of commit efc04c7 was unchanged, and the bench
+took 158.8, 157.8 and 167.6 s of CPU at tt, ss and ff against 177.8 s at tt
+for the commit before.
 
 Every narrowest pulse is a low pulse. Before any step the outputs sit at
 about 51% high (a low pulse of 49.0% at tt and 48.7% at ss). A band step
