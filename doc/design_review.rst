@@ -90,7 +90,7 @@ A second reading of the plan and the specification found four more cases. They a
      - A four-stage pseudo-differential ring with one crossed connection has a stable state with both outputs of each stage equal, which light keepers cannot break after a long standby.
      - high
      - While the oscillator is off, and for 0.7 ns after it is enabled, every stage is held in the pattern of a running ring, so only the crossed stage fights it on release (Ring oscillator, Section 3).
-     - Ring start-up deck at tt, from fully discharged and from equal-output nodes: the ring restarts in 1.1 to 1.6 ns. The steps bench restarts the ring from discharged nodes, equal outputs and the shortest standby at tt, ss and ff, within 1.7 ns (project row ring_restart).
+     - Ring start-up deck at tt, from fully discharged and from equal-output nodes: the ring restarts in 1.1 to 1.6 ns. The steps bench restarts the ring from discharged nodes, equal outputs and the shortest standby at tt, ss and ff, within 1.7 ns (project row ring_restart, signoff sim of the steps bench at commit 162df8a, clock path datasheet, Section 6). The CI run of commit efc04c7 read 12.22 ns at ff, because the restart window then ran into the ramp release at the standby entry (design failure note "Discharged restart read through the ramp release").
    * - S3
      - The quadrature budget assumed 30 mV/ps edges, but a four-stage ring at 3.2 GHz gives about 10 mV/ps, so a converter's offset moves its edge three times further than budgeted.
      - high

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. steps_restart_ramp_release.rst: discharged restart at ff
+.. ----------------------------------------------------------------------------
+
 Discharged restart read through the ramp release
 ================================================
 
