@@ -10,6 +10,13 @@
 
 .param tstart=20p tedge=1n
 
+* The reset state's operating point at ss, -40 C and 0.665 V has nodes of the
+* disabled bias cell held by leakage alone, and Newton fails there without a
+* shunt. Each run therefore starts from the operating point with 10 Gohm on
+* every node and raises the shunt to 1e30 ohm at 10 ps, before the enables,
+* so that no shunt loads pbf behind Rpf while it is measured.
+.options rshunt=1e10
+
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
@@ -57,7 +64,11 @@ save v(vdd) v(pbias) v(xtail.pbf) v(fast) @n.xtail.npref[ids]
 * The final pbias is taken at 40 us. The settling time is the last time pbf
 * lies 0.1 mV or more from it.
 
+stop when time gt 10p
 tran 0.1n 40u 0 0.1n
+delete all
+option rshunt=1e30
+resume
 let pfinal = v(pbias)[length(time)-1]
 let vdd_pwl = v(vdd)[0]
 meas tran pmid find v(pbias) at=30u
@@ -79,19 +90,25 @@ echo "pbias_drift_30_40us_uv = $&drift_uv"
 echo "settle_us = $&settle_us"
 
 * ------------------------------------------------------------------------------
-* Run 2, fast dropped at the start wait
+* Run 2, fast dropped at the end of the filter wait
 * ------------------------------------------------------------------------------
-* The start wait proposed for the controller is tw. Offsets are taken from
-* the final pbias of run 1, just after the drop and 2 and 10 us later, while
-* pbf follows the rest of the bias settling through the filter.
+* tw is the controller's filter wait at reset (FILTER_RESET). Offsets are
+* taken from the final pbias of run 1, just after the drop and 2 and 10 us
+* later, while pbf follows the rest of the bias settling through the filter.
 
-set tw = 4e-6
+set tw = 6e-6
 let tdrop = 1.02e-9 + $tw
 let tdrop2 = tdrop + 20e-12
 let tend = tdrop + 12e-6
 set tdrop_s = "$&tdrop"
 alter @vfast[pwl] = [ 0 0 20p 0 1.02n $vdd_v $&tdrop $vdd_v $&tdrop2 0 1 0 ]
+option rshunt=1e10
+delete all
+stop when time gt 10p
 tran 0.1n $&tend 0 0.1n
+delete all
+option rshunt=1e30
+resume
 let pfinal = $pfinal_v
 let tdrop = $tdrop_s
 let t1 = tdrop + 50e-9
