@@ -237,7 +237,7 @@ PUMP_RESET     3        pump code and bring-up pump code at reset
 FREF_RESET     400      reference frequency register at reset, MHz
 HOLDOFF_RESET  6000     locked hold-off register at reset, ns
 START_RESET    1000     start wait register at reset, ns
-FILTER_RESET   4000     filter wait register at reset, ns
+FILTER_RESET   6000     filter wait register at reset, ns
 LEG_RESET      246      leg register at reset, 0.1 MHz, the leg step at tt near 3.2 GHz
 =============  =======  ====================================================
 
@@ -292,10 +292,11 @@ start     1000 ns   covers the start of the bias (about 150 ns) and of the
                     ring before the first settling wait of the search
 filter    6000 ns   covers the settling of the tail's reference filter from
                     its reset state (pbias at vdd) to within 0.1 mV of pbias
-                    (1.5 MΩ and 7 pF, about 3 µs at tt, scaled by 1.5 for
-                    the slow and cold crossing with passives high). It is
-                    held in ns, as the other waits are, so that one value
-                    holds at every reference
+                    through the bypass, 2.96 µs at tt and 4.47 µs at the
+                    slow and cold crossing with passives high (ring
+                    datasheet, Section 5.1), with 1.53 µs to spare there.
+                    It is held in ns, as the other waits are, so that one
+                    value holds at every reference
 holdoff   6000 ns   longer than the leg ramp's 10 to 90% time at the slowest
                     corner (about 4.8 µs at ss with 1 MΩ and 1.5 pF), so a
                     second decision never starts a leg while the first still
@@ -352,11 +353,11 @@ for cold lock.
 ==============================  =========  =========  =========
 Cold lock                       250 MHz    400 MHz    500 MHz
 ==============================  =========  =========  =========
-reset to tracking, cycles       2412       3068       3508
+reset to tracking, cycles       2912       3868       4508
 six tracking steps, cycles      768        768        768
 settling and lock, cycles       150        240        300
-total, cycles                   3330       4076       4576
-total, µs                       13.3       10.2       9.15
+total, cycles                   3830       4876       5576
+total, µs                       15.3       12.2       11.2
 ==============================  =========  =========  =========
 
 The reset-to-tracking row is measured by sequence_tb (Section 8), which counts
@@ -431,8 +432,8 @@ standby 200 cycles into the filter wait                     fast high in standby
                                                             after, band and pump code
 ==========================================================  ===============================
 
-The figures of the RTL in Icarus, from run_logic.sh in build/logic at
-commit 3bb2560, are listed below.
+The figures of the RTL in Icarus, from the logic bench in the CI run of
+commit efc04c7, are listed below.
 
 ========================================================  ==========  =========
 Check                                                     Expected    Result
@@ -440,9 +441,9 @@ Check                                                     Expected    Result
 unknown output bits, in reset and after it                0           0
 track_tb failed checks                                    0           0
 sequence_tb failed checks                                 0           0
-reference edges from reset to tracking, 250 MHz           2412        2412
-reference edges from reset to tracking, 400 MHz           3068        3068
-reference edges from reset to tracking, 500 MHz           3508        3508
+reference edges from reset to tracking, 250 MHz           2912        2912
+reference edges from reset to tracking, 400 MHz           3868        3868
+reference edges from reset to tracking, 500 MHz           4508        4508
 flag after a missing reference edge, feedback periods     at most 3   2.42
 ========================================================  ==========  =========
 

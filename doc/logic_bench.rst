@@ -107,7 +107,7 @@ standby_phases_cold     typical    as standby_phases, after a cold start through
                                    the filter wait
 short_reset             typical    1 µs reset, release, a second 1 µs reset        fast, bias_en and ref_en low in reset, fast
                                    halfway through the filter wait, cold start     raised with bias_en and high for exactly the
-                                                                                   filter wait (1600 cycles), search a cycle after
+                                                                                   filter wait (2400 cycles), search a cycle after
                                                                                    fast falls, Locked within 20 µs, fast low and
                                                                                    ref_en high after it
 holdoff_locked          typical    thresholds moved so that the comparators ask    first leg within three cycles, second exactly
