@@ -64,7 +64,7 @@ across the 10 MΩ of the first filter held pbf 0.2 mV from pbias (design
 failure note "Reference filter node settles 0.2 mV from pbias").
 
 The filter is bypassed while fast is high. The controller raises fast with
-bias_en after reset and drops it after a counted start wait, so the filter
+bias_en after reset and drops it after a counted filter wait, so the filter
 never has to settle from reset through its own time constant. The reference
 and its diode are switched by ref_en, which follows bias_en, and they stay on
 in standby and under loss of reference, so pbf holds its charge and a
@@ -267,14 +267,16 @@ The filter deck (bench/blocks/tail_filter_tb.sp) solves the reset state
 (bias off and pbias held at vdd, reference and ring off) and raises bias_en,
 ref_en and fast together. A first run keeps fast high for 40 µs and gives
 the time after which pbf stays within 0.1 mV of the final pbias. A second
-run drops fast at a start wait of 4 µs and gives what is left on pbf. The
-leg deck (bench/blocks/tail_leg_tb.sp) holds vtop at 0.55 vdd with ramp
+run drops fast at the end of the controller's filter wait at reset (6 µs)
+and gives what is left on pbf. The reset state converges at the crossing
+only with a shunt on every node, so the deck solves it with 10 GΩ and raises
+the shunt to 1e30 Ω 10 ps into each run, before the enables rise (design
+failure note "Reference filter deck lost its operating point at -40 °C").
+The leg deck (bench/blocks/tail_leg_tb.sp) holds vtop at 0.55 vdd with ramp
 low and switches leg 17 on, and gives the time to 98% of the step.
 
-The figures of both decks are listed below for the first filter of 10 MΩ
-and 2 pF. The tt column was run with the decks of commit bada1e3 (enables
-over 20 ps), the crossing with those of commit d538946 (over 1 ns), both on
-the schematic netlists.
+The figures below are from make tail-blocks at commit 774f1a3, on the
+schematic netlists.
 
 ==========================================  ===========  ===============
 Figure                                      tt           ss, -40 °C,
@@ -282,37 +284,21 @@ Figure                                      tt           ss, -40 °C,
 ==========================================  ===========  ===============
 pbias (V)                                   0.2879       0.2549
 Reference current (µA)                      159.6        109.6
-pbf within 0.1 mV of final pbias (µs)       1.12         1.70
-pbf step when fast drops at 4 µs (µV)       -2.5         -2.5
-pbf from final pbias, at the drop (µV)      -2.2         -2.7
-Same, 2 µs after the drop (µV)              18           6
-Same, 10 µs after the drop (µV)             83           36
-Leg step at vtop, ramp low (µA)             5.79         4.05
+pbf within 0.1 mV of final pbias (µs)       2.96         4.47
+pbf step when fast drops at 6 µs (µV)       -0.7         -0.7
+pbf from final pbias, at the drop (µV)      -0.4         1.2
+Same, 2 µs after the drop (µV)              5.1          3.3
+Same, 10 µs after the drop (µV)             19.5         9.8
+Leg step at vtop, ramp low (µA)             5.80         4.05
 Leg step to 98%, ramp low (ns)              1.18         1.97
 ==========================================  ===========  ===============
 
-With fast high, pbf follows pbias through the bypass and is settled within 1.7
-µs of the enables at the slow and cold crossing. The controller's start wait
-is therefore 4 µs, more than twice that, and with it the drop of fast leaves
-pbf within 3 µV of pbias. After the drop pbf creeps away from pbias through
-the 10 MΩ filter, towards the offset that the reference device's gate leakage
-sets across Rpf (about 0.2 mV at tt, reached with the filter's 20 µs), which
-moves the reference by a few tenths of a per cent over the search and the
-calibration. The operating point of every bench includes that offset.
-
-The filter was therefore changed to 1.5 MΩ and 7 pF. A first try at 1 MΩ
-and 16 pF took 6.27 µs at tt to bring pbf within 0.1 mV of pbias through the
-bypass, since pbias charges the larger capacitor (make tail-blocks at commit
-5ebcea1), and left 4.6 mV at a 4 µs drop. With 1.5 MΩ and 7 pF the filter
-deck at tt (make tail-blocks at commit 224a969, schematic netlists) brings
-pbf within 0.1 mV of pbias in 2.96 µs, and a drop of fast at 4 µs leaves
-2 µV, which grows to 7.1 µV 2 µs and 20.5 µV 10 µs after the drop as pbf
-moves towards the gate current's offset across Rpf. The filter deck's
-operating point at the slow and cold crossing does not converge with the
-1 MΩ and 16 pF filter, and that crossing has not been run with 1.5 MΩ and
-7 pF, so the filter wait's default of 6 µs is the tt figure scaled by the
-1.5 that the first filter showed between tt and the crossing, with margin
-(listed in signoff/pending as tail_filter_wait).
+The filter wait of 6 µs therefore covers the settling at the crossing with
+1.53 µs to spare, and fast drops with pbf within 1.2 µV of pbias. After
+the drop pbf moves slowly towards the offset that the reference device's
+gate current sets across Rpf. A 1 MΩ and 16 pF filter, tried before, took
+6.27 µs at tt, since pbias charges the larger capacitor through the bypass
+(make tail-blocks at commit 5ebcea1).
 
 The band ranges at tt are drawn in doc/plots/tuning_curves.png, from the
 ring bench at tt of the CI run of commit efc04c7. The restart deck
@@ -352,3 +338,17 @@ which holds pbf about 0.4 mV below pbias (about 0.3% in frequency at tt),
 where 1 GΩ held it 4 mV low (design failure note "Simulator shunt loaded the
 reference filter"). The ring decks run with ramp low, and the ramp figures
 come from a deck of the tail alone.
+
+At the slow and cold crossing with passives high the local reference
+carries 109.6 µA, 29.2% of the 374.8 µA that the ring draws at 3.2 GHz
+there (band 7, 16 legs), so the current gain from the reference to vtop is
+3.42. The reference follows the bias cell's unit current, which is 30% lower
+there than at tt. Npref at 37 fins with its diode at 185 fins would give
+33.8% and leave the ring current within 0.3% at fixed codes, and it is not
+made (design failure note "Tail reference under a third of the ring current
+when slow and cold").
+
+At ss and 125 °C the off booster pmos (Nptbst) leaks 0.82 µA into the leg
+sum's diode while ramp is high, so the tail current is 0.85 µA higher with
+ramp high than with ramp low at the same codes (design failure note "Ramp
+node offset at ss and 125 °C").
