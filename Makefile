@@ -113,13 +113,13 @@ crossings: netlist
 	$(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # Block decks of ring_tail, outside CI: the reference filter's settling from
-# reset (tail_filter_tb) and a leg step with ramp low (tail_leg_tb), at tt
-# and at the slow and cold crossing with passives high. Each deck runs in
-# build/tail_blocks/<case>/<deck>, and a log with an ngspice error or an
-# empty figure fails the target.
+# reset (tail_filter_tb) and a leg step with ramp low (tail_leg_tb), at tt,
+# at ss and at the slow and cold crossing with passives high. The filter
+# settles slowest at ss. Each deck runs in build/tail_blocks/<case>/<deck>,
+# and a log with an ngspice error or an empty figure fails the target.
 TAIL_BLOCKS      := build/tail_blocks
 TAIL_BLOCK_DECKS := tail_filter_tb tail_leg_tb
-TAIL_BLOCK_CASES := tt:TT:0.70:25:1.0 ss_cold_rc_high:SS:0.665:-40:1.2
+TAIL_BLOCK_CASES ?= tt:TT:0.70:25:1.0 ss:SS:0.665:125:1.2 ss_cold_rc_high:SS:0.665:-40:1.2
 
 tail-blocks: netlist
 	@for spec in $(TAIL_BLOCK_CASES); do for deck in $(TAIL_BLOCK_DECKS); do \
