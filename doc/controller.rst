@@ -292,11 +292,11 @@ start     1000 ns   covers the start of the bias (about 150 ns) and of the
                     ring before the first settling wait of the search
 filter    6000 ns   covers the settling of the tail's reference filter from
                     its reset state (pbias at vdd) to within 0.1 mV of pbias
-                    through the bypass, 2.96 µs at tt and 4.47 µs at the
-                    slow and cold crossing with passives high (ring
-                    datasheet, Section 5.1), with 1.53 µs to spare there.
-                    It is held in ns, as the other waits are, so that one
-                    value holds at every reference
+                    through the bypass, 2.96 µs at tt, 4.97 µs at ss and
+                    4.47 µs at the slow and cold crossing with passives
+                    high (ring datasheet, Section 5.1), so 1.03 µs are
+                    left at ss. It is held in ns, as the other waits are,
+                    so that one value holds at every reference
 holdoff   6000 ns   longer than the leg ramp's 10 to 90% time at the slowest
                     corner (about 4.8 µs at ss with 1 MΩ and 1.5 pF), so a
                     second decision never starts a leg while the first still

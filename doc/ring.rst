@@ -259,9 +259,9 @@ Section 5.1), 39% of the ring current at the preset.
 ~~~~~~~~~~~~~~~~~~~~
 
 Two decks of ring_tail with bias_cgm run outside CI with make tail-blocks,
-at tt and at the slow and cold crossing with passives high (ss models,
--40 °C, 0.665 V, rfac = cfac = 1.2). Each starts from the operating point of
-its own netlist at its corner.
+at tt, at ss and at the slow and cold crossing with passives high (ss
+models, -40 °C, 0.665 V, rfac = cfac = 1.2). Each starts from the operating
+point of its own netlist at its corner.
 
 The filter deck (bench/blocks/tail_filter_tb.sp) solves the reset state
 (bias off and pbias held at vdd, reference and ring off) and raises bias_en,
@@ -275,30 +275,32 @@ failure note "Reference filter deck lost its operating point at -40 °C").
 The leg deck (bench/blocks/tail_leg_tb.sp) holds vtop at 0.55 vdd with ramp
 low and switches leg 17 on, and gives the time to 98% of the step.
 
-The figures below are from make tail-blocks at commit 774f1a3, on the
-schematic netlists.
+The tt and crossing columns below are from make tail-blocks at commit
+774f1a3, and the ss column from the same target at commit 92d9404 with
+TAIL_BLOCK_CASES set to ss alone. The decks are the same in both commits,
+and every run is on the schematic netlists.
 
-==========================================  ===========  ===============
-Figure                                      tt           ss, -40 °C,
-                                                         0.665 V, 1.2
-==========================================  ===========  ===============
-pbias (V)                                   0.2879       0.2549
-Reference current (µA)                      159.6        109.6
-pbf within 0.1 mV of final pbias (µs)       2.96         4.47
-pbf step when fast drops at 6 µs (µV)       -0.7         -0.7
-pbf from final pbias, at the drop (µV)      -0.4         1.2
-Same, 2 µs after the drop (µV)              5.1          3.3
-Same, 10 µs after the drop (µV)             19.5         9.8
-Leg step at vtop, ramp low (µA)             5.80         4.05
-Leg step to 98%, ramp low (ns)              1.18         1.97
-==========================================  ===========  ===============
+==========================================  ===========  ===========  ===============
+Figure                                      tt           ss           ss, -40 °C,
+                                                                      0.665 V, 1.2
+==========================================  ===========  ===========  ===============
+pbias (V)                                   0.2879       0.2538       0.2549
+Reference current (µA)                      159.6        136.3        109.6
+pbf within 0.1 mV of final pbias (µs)       2.96         4.97         4.47
+pbf step when fast drops at 6 µs (µV)       -0.7         -0.3         -0.7
+pbf from final pbias, at the drop (µV)      -0.4         11.4         1.2
+Same, 2 µs after the drop (µV)              5.1          19.8         3.3
+Same, 10 µs after the drop (µV)             19.5         45           9.8
+Leg step at vtop, ramp low (µA)             5.80         3.88         4.05
+Leg step to 98%, ramp low (ns)              1.18         2.05         1.97
+==========================================  ===========  ===========  ===============
 
-The filter wait of 6 µs therefore covers the settling at the crossing with
-1.53 µs to spare, and fast drops with pbf within 1.2 µV of pbias. After
-the drop pbf moves slowly towards the offset that the reference device's
-gate current sets across Rpf. A 1 MΩ and 16 pF filter, tried before, took
-6.27 µs at tt, since pbias charges the larger capacitor through the bypass
-(make tail-blocks at commit 5ebcea1).
+The filter settles slowest at ss, and the filter wait of 6 µs covers it with
+1.03 µs to spare. fast then drops with pbf within 12 µV of pbias. After the
+drop pbf moves slowly towards the offset that the reference device's gate
+current sets across Rpf (0.083 mV at ss). A 1 MΩ and 16 pF filter, tried
+before, took 6.27 µs at tt, since pbias charges the larger capacitor through
+the bypass (make tail-blocks at commit 5ebcea1).
 
 The band ranges at tt are drawn in doc/plots/tuning_curves.png, from the
 ring bench at tt of the CI run of commit efc04c7. The restart deck
