@@ -155,7 +155,7 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
      - The jitter estimate is 6.58 ps at tt, 4.50 at ss and 10.02 at ff against 4 ps, while the loop draws 0.87 mW of the 20 mW allowed. The tail copies about 430 µA from a 20 µA local reference, so the flicker of the bias, the reference diode and the ramp resistor reaches vtop with a current gain above ten near the loop's natural frequency.
      - high
      - ring_tail rebuilt to the architecture's tail noise section: a 160 µA local reference (39% of the ring current at tt) at 1 µA a fin and l = 160 nm on the filtered node pbf, the filter at 1.5 MΩ and 7 pF (10.5 µs) with a bypass on fast, and the leg-ramp filter at 1 MΩ and 1.5 pF.
-     - The jitter rows of the model bench at tt, ss and ff (2.39, 2.03 and 2.72 ps with the 10 MΩ and 2 pF filter, model bench on commit 43ef888, noise datasheet, Section 5; 2.42 ps at tt with the 1 MΩ and 16 pF filter, signoff sim model at commit 5ebcea1), and the CI run named in the README for the product tail. At the slow and cold crossing the reference carries 110 µA, under a third (pending as tail_reference_cold).
+     - The jitter rows of the model bench at tt, ss and ff (2.39, 2.03 and 2.72 ps with the 10 MΩ and 2 pF filter, model bench on commit 43ef888, noise datasheet, Section 5; 2.42 ps at tt with the 1 MΩ and 16 pF filter, signoff sim model at commit 5ebcea1), and the CI run named in the README for the product tail. At the slow and cold crossing the reference carries 109.6 µA, 29.2% of the 374.8 µA ring current at 3.2 GHz, because the bias cell's unit current falls by 30.5% there (design failure note "Tail reference under a third of the ring current when slow and cold", pending as tail_reference_cold).
    * - R16
      - The closed-loop decks start the bias nodes from voltages typed per corner (bench/loop.sp). The tail redesigned for noise added a filter node and a bypass timer that these presets did not cover, so under uic both started at 0 V, the ring ran far too fast for the run, and the loop at tt did not lock.
      - high
@@ -165,12 +165,12 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
      - In the redesigned tail the filter bypass is timed by an RC on the ring's enable, which also falls in standby. A 1 µs reset leaves the filter node near vdd for 20 to 29 µs, so the band search and the gain calibration see a wrong ring and the loop never locks. After a 10 µs standby the bypass stays closed for 2 µs past exit, so the first microseconds of the open clock carry the unfiltered bias noise.
      - high
      - The controller's output fast closes the bypass for a counted filter wait (6 µs default) after reset only, and ref_en, which follows bias_en, keeps the reference and its filter on in standby and under loss of reference. en switches only the sinks' gates and the hold.
-     - Logic bench cases short_reset, standby_phases_cold and lost_while_locked_cold, which check fast and ref_en at every reference edge (logic datasheet). The wait's default is taken from the filter deck at tt and scaled to the slow and cold crossing, whose own deck does not converge (pending as tail_filter_wait).
+     - Logic bench cases short_reset, standby_phases_cold and lost_while_locked_cold, which check fast and ref_en at every reference edge (logic datasheet). The 6 µs default covers the filter deck's settling to within 0.1 mV of pbias, 2.96 µs at tt, 4.97 µs at ss and 4.47 µs at the slow and cold crossing with passives high (make tail-blocks at commits 774f1a3 and 92d9404, Ring oscillator datasheet, Section 5.1).
    * - R18
      - A 1 MΩ, 1 pF ramp filter has the time constant of the 10 MΩ, 100 fF filter that measured 0.064 UI at ff, and its sink is 4% larger than its diode, about 0.067 UI against 0.06.
      - medium
      - Cramp is 1.5 pF with the 1 MΩ resistor, and the ramp sink is matched to its diode (24 fins, l = 160 nm).
-     - ramp_phase_step of the ramp bench at tt, ss and ff (0.0308, 0.0216 and 0.0465 UI, 10 to 90% time 3.78 µs at tt and 2.14 µs at ff, at commit bada1e3, tracking datasheet) and in the CI run. The time at ss reads short because of leakage into nramp (pending as ramp_node_leakage).
+     - ramp_phase_step of the ramp bench at tt, ss and ff (0.0308, 0.0216 and 0.0465 UI, 10 to 90% time 3.78 µs at tt and 2.14 µs at ff, at commit bada1e3, tracking datasheet) and in the CI run. The time at ss reads short because the off booster pmos leaks 0.82 µA into the leg sum at 125 °C (design failure note on the ramp node offset, pending as ramp_node_leakage).
    * - R19
      - The redesign's 2.25 to 2.65 ps were taken with the typical corner's gains and a 2 pF C_I at every corner. With 2.5 pF times cfac and the ss gains more oscillator noise passes.
      - medium
