@@ -17,7 +17,7 @@ PRESET_CORNER ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist rtl test logic model loop loop-whole loop-behavioural ring crossings tail-blocks plots clean
+.PHONY: all build netlist rtl test logic model model-sweep loop loop-whole loop-behavioural ring crossings tail-blocks plots clean
 
 all: ring loop model plots
 
@@ -85,6 +85,11 @@ model: build
 
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# The model bench with its whole temperature sweep, -40 to 125 C and back, in
+# place of the part that CI runs. Its results are recorded by hand.
+model-sweep: build
+	MODEL_SWEEP=whole $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # The whole transistor loop (300 ns, about 40 minutes of CPU a corner) in
 # place of the two-run form, outside CI. Its results are recorded by hand.

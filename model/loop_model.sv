@@ -36,9 +36,13 @@ module loop_model
     real  int_current, pull, legs_effective;
     real  vhigh, vlow;
 
+    // The ring alone follows the temperature, which a testbench sets here.
+    real  temperature;
+
     initial begin
         vhigh = VHIGH;
         vlow = VLOW;
+        temperature = CORNER_TEMPERATURE;
     end
 
     // -------------------------------------------------------------------------
@@ -91,6 +95,7 @@ module loop_model
         .ramp           (ramp),
         .vctrl          (vctrl),
         .pull           (pull),
+        .temperature    (temperature),
         .divider_rst    (pfd_rst),
         .release_delay  (release_delay),
         .fb             (fb),

@@ -14,6 +14,7 @@ module ring
     input  logic        ramp,
     input  real         vctrl,
     input  real         pull,
+    input  real         temperature,
     input  logic        divider_rst,
     input  real         release_delay,
     output logic        fb,
@@ -21,10 +22,12 @@ module ring
     output real         legs_effective
 );
 
-    // f = F(gain[band] * S(legs, vctrl, pull))
+    // f = F(gain[band] * S(legs, vctrl, pull)) * D(temperature)
     // F is the ring's frequency against its vtop current, a cubic in
     // log-log, and S is the tail current at the nominal band. The legs pass
     // through the ramp filter when ramp is high and switch at once when low.
+    // D is the fixed-code drift against the corner's own temperature, a
+    // quadratic in the offset from it, and 1 at that temperature.
 
     function automatic real tail_current(input real legs, input real v, input real drawn);
         return band_gain(band) * (TAIL_REFERENCE + leg_delta(legs) + fine_delta(v) + prop_delta(drawn));
@@ -39,6 +42,12 @@ module ring
         slope = RING_C1 + x * (2.0 * RING_C2 + x * 3.0 * RING_C3);
         value = value + slope * ($ln((current > 1e-9 ? current : 1e-9) / 1e-3) - x);
         return $exp(value) * 1e9;
+    endfunction
+
+    function automatic real drift(input real celsius);
+        real offset;
+        offset = celsius - CORNER_TEMPERATURE;
+        return 1.0 + offset * (RING_DRIFT_LINEAR + offset * RING_DRIFT_SQUARE);
     endfunction
 
     function automatic int leg_count(input logic [30:0] code);
@@ -101,7 +110,8 @@ module ring
             running = 1'b1;
             start_pending = 1'b0;
         end
-        frequency = running ? ring_frequency(tail_current(legs_effective, vctrl, pull)) : 0.0;
+        frequency = running ? ring_frequency(tail_current(legs_effective, vctrl, pull))
+                              * drift(temperature) : 0.0;
 
         // A negative restart time, a ring whose first cycles run ahead of
         // its settled frequency, starts at once with its phase moved on.
@@ -122,7 +132,7 @@ module ring
         end
     end
 
-    always @(negedge osc_en or negedge bias_ready or band or ramp or vctrl or pull)
+    always @(negedge osc_en or negedge bias_ready or band or ramp or vctrl or pull or temperature)
         ->changed;
 
     // The leg count is kept, since it is read at every step.

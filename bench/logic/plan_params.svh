@@ -58,6 +58,11 @@ package model_params;
     localparam real BIAS_START       = 150.0e-9;
     localparam real RAMP_TAU         = 1.5e-6;
 
+    // No fixed-code drift in the plan set
+    localparam real CORNER_TEMPERATURE = 25.0;
+    localparam real RING_DRIFT_LINEAR  = 0.0;
+    localparam real RING_DRIFT_SQUARE  = 0.0;
+
     // -------------------------------------------------------------------------
     // Ring and tail
     // -------------------------------------------------------------------------

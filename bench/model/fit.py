@@ -12,6 +12,7 @@ from blocks import ring_frequency, tail_current
 
 CORE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "spice", "pll_core.sp")
 DIVIDE = 8
+NO_DRIFT = {"corner_temperature": 25.0, "linear": 0.0, "square": 0.0}
 
 
 def loop_capacitor(path=CORE):
@@ -113,6 +114,8 @@ def params_text(fitted):
     pull_step = pull_grid[1] - pull_grid[0]
     coefficients = ring["log_coefficients"]
     counts = sorted(tail["legs"])
+    # Without a drift run the ring does not follow the temperature.
+    drift = fitted.get("drift", NO_DRIFT)
 
     scalars = [
         ("VDD", fitted["vdd"]),
@@ -132,6 +135,9 @@ def params_text(fitted):
         ("OFFSET_LOW", comparator["low"]["offset"]),
         ("COMPARATOR_DELAY", 0.5 * (comparator["high"]["delay"] + comparator["low"]["delay"])),
         ("BIAS_START", fitted["bias"]["start"]),
+        ("CORNER_TEMPERATURE", drift["corner_temperature"]),
+        ("RING_DRIFT_LINEAR", drift["linear"]),
+        ("RING_DRIFT_SQUARE", drift["square"]),
     ]
     width = max(len(name) for name, _ in scalars)
     lines = ["// " + "-" * 77,

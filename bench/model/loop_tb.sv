@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// loop_tb.sv: cold lock, relock and phase step on the loop model
+// loop_tb.sv: cold lock, relock, phase step and temperature sweep
 // -----------------------------------------------------------------------------
 
 `timescale 1ps/1fs
@@ -17,8 +17,10 @@ module loop_tb;
     real         vctrl, frequency;
     int          errors;
 
+    localparam real HOLDOFF_LOCKED = 6000e-9;
+
     loop_model #(
-        .HOLDOFF_LOCKED (6000e-9)
+        .HOLDOFF_LOCKED (HOLDOFF_LOCKED)
     ) dut (.*);
 
     // -------------------------------------------------------------------------
@@ -100,7 +102,7 @@ module loop_tb;
     // -------------------------------------------------------------------------
 
     string scenario;
-    real   lock_ns, release_time;
+    real   lock_ns, release_time, sweep_from;
 
     initial begin
         if (!$value$plusargs("scenario=%s", scenario))
@@ -111,6 +113,12 @@ module loop_tb;
         reg_address = '0;
         reg_write_data = '0;
         release_delay = 0.0;
+        if (scenario == "sweep") begin
+            if ($value$plusargs("sweep_from=%f", sweep_from))
+                dut.temperature = sweep_from;
+            else
+                sweep_from = dut.temperature;
+        end
 
         // cold start
         #(20e3);
@@ -132,6 +140,8 @@ module loop_tb;
             relock();
         if (scenario == "step" && lock_ns >= 0.0)
             phase_step();
+        if (scenario == "sweep" && lock_ns >= 0.0)
+            temperature_sweep();
         $display("result errors %0d", errors);
         $finish;
     end
@@ -197,6 +207,91 @@ module loop_tb;
         shift_ps = step_ps;
         repeat (401) @(posedge clk_ref);
         recording = 1'b0;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Temperature sweep
+    // -------------------------------------------------------------------------
+    // From the settled lock the temperature moves at rate_c_per_us in steps
+    // of 10 ns to sweep_to and, with sweep_back set, back to the start. The
+    // watch ends two hold-offs after the last step, so that a leg still owed
+    // to the drift is taken and counted.
+
+    localparam real SWEEP_STEP_NS  = 10.0;
+    localparam real TRACE_EVERY_NS = 1000.0;
+
+    logic watching;
+    int   locked_drops, leg_steps, legs_low, legs_high;
+    real  vctrl_low, vctrl_high;
+
+    initial watching = 1'b0;
+
+    always @(negedge locked) if (watching) locked_drops++;
+
+    always @(therm) if (watching) begin
+        leg_steps++;
+        if (leg_count(therm) < legs_low) legs_low = leg_count(therm);
+        if (leg_count(therm) > legs_high) legs_high = leg_count(therm);
+    end
+
+    always @(vctrl) if (watching) begin
+        if (vctrl < vctrl_low) vctrl_low = vctrl;
+        if (vctrl > vctrl_high) vctrl_high = vctrl;
+    end
+
+    task automatic trace();
+        $display("result trace %.3f %.4f %0d %.5f %0d", $realtime * 1e-6, dut.temperature,
+                 leg_count(therm), vctrl, locked);
+    endtask
+
+    task automatic ramp_temperature(input real target, input real rate_c_per_us);
+        real start, span;
+        int  steps, per_trace;
+        start = dut.temperature;
+        span = target - start;
+        steps = $rtoi($ceil((span < 0.0 ? -span : span) / (rate_c_per_us * SWEEP_STEP_NS * 1e-3)));
+        per_trace = $rtoi(TRACE_EVERY_NS / SWEEP_STEP_NS);
+        for (int index = 1; index <= steps; index++) begin
+            #(SWEEP_STEP_NS * 1e3);
+            dut.temperature = start + span * index / steps;
+            if (index % per_trace == 0)
+                trace();
+        end
+    endtask
+
+    task automatic temperature_sweep();
+        real sweep_to, rate, start_time;
+        int  back;
+        if (!$value$plusargs("sweep_to=%f", sweep_to))
+            sweep_to = 125.0;
+        if (!$value$plusargs("rate_c_per_us=%f", rate))
+            rate = 0.5;
+        if (!$value$plusargs("sweep_back=%d", back))
+            back = 1;
+        #(4e6);
+        wait_tracking(30.0);
+        report_codes("settled");
+
+        locked_drops = locked ? 0 : 1;
+        leg_steps = 0;
+        legs_low = leg_count(therm);
+        legs_high = legs_low;
+        vctrl_low = vctrl;
+        vctrl_high = vctrl;
+        start_time = $realtime;
+        watching = 1'b1;
+        trace();
+        ramp_temperature(sweep_to, rate);
+        if (back)
+            ramp_temperature(sweep_from, rate);
+        #(2 * HOLDOFF_LOCKED * 1e12);
+        trace();
+        watching = 1'b0;
+
+        $display("result sweep locked_drops %0d leg_steps %0d legs_low %0d legs_high %0d vctrl_low %.5f vctrl_high %.5f sweep_us %.3f",
+                 locked_drops, leg_steps, legs_low, legs_high, vctrl_low, vctrl_high,
+                 ($realtime - start_time) * 1e-6);
+        report_codes("swept");
     endtask
 
 endmodule

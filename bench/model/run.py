@@ -7,6 +7,7 @@ import argparse
 import glob
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -16,6 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 
 import blocks  # noqa: E402
+import drift  # noqa: E402
 import fit  # noqa: E402
 import loop  # noqa: E402
 from spice import Corner, SimulationError, write_spiceinit  # noqa: E402
@@ -27,6 +29,13 @@ STEP_PS = 20.0
 HOLD_US = 1000.0
 RELOCK_PHASES = 8
 TARGET = 3.2e9
+
+# Temperature sweep
+SWEEP_REFERENCE_MHZ = 400
+SWEEP_LOW = -40.0
+SWEEP_HIGH = 125.0
+SWEEP_MARGIN = 5.0
+CONTROLLER = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
 
 
 class ModelError(RuntimeError):
@@ -226,6 +235,127 @@ def model_runs(corner, fitted, program):
 
 
 # ------------------------------------------------------------------------------
+# Temperature sweep
+# ------------------------------------------------------------------------------
+# The whole sweep locks at -40 C and runs to 125 C and back. The ci part locks
+# at the end where the drift is steepest and runs into the range by the drift
+# of CI_LEGS of the smallest leg step, and back, which takes the same time at
+# every corner. MODEL_SWEEP chooses the part, and MODEL_DRIFT ("T:f,T:f,T:f",
+# in C and Hz) replaces the drift run, to sweep with another corner's drift.
+
+SWEEP_PARTS = ("ci", "whole")
+CI_LEGS = 3
+
+
+def locked_holdoff(path=CONTROLLER):
+    """The controller's locked hold-off at reset (s), from pll_ctrl."""
+    with open(path) as handle:
+        values = re.findall(r"parameter\s+int\s+HOLDOFF_RESET\s*=\s*(\d+)", handle.read())
+    if len(values) != 1:
+        raise ModelError(f"{path}: {len(values)} HOLDOFF_RESET defaults, one expected")
+    return int(values[0]) * 1e-9
+
+
+def given_drift(text, corner_temperature):
+    """Drift fitted to the points of MODEL_DRIFT."""
+    try:
+        points = [tuple(float(value) for value in item.split(":")) for item in text.split(",")]
+    except ValueError:
+        raise ModelError(f"MODEL_DRIFT '{text}' is not T:f,T:f,T:f")
+    if len(points) < 3 or any(len(point) != 2 for point in points):
+        raise ModelError(f"MODEL_DRIFT '{text}' is not T:f,T:f,T:f")
+    temperatures, frequencies = zip(*sorted(points))
+    fitted = drift.fit_drift(temperatures, frequencies, corner_temperature)
+    fitted.update({"temperatures": list(temperatures), "frequencies": list(frequencies),
+                   "given": text})
+    return fitted
+
+
+def sweep_rate(fitted, band):
+    """Sweep rate (C/us), the rate that one leg a hold-off follows at the
+    steepest drift, and the smallest leg step as a share of the frequency."""
+    vmid = fitted["standby"]["vmid"]
+    frequencies = [fit.frequency_at(fitted, band, legs, vmid) for legs in range(32)]
+    leg = min(upper / lower - 1 for lower, upper in zip(frequencies, frequencies[1:]))
+    slope, _ = drift.steepest_slope(fitted["drift"], SWEEP_LOW, SWEEP_HIGH)
+    if leg <= 0 or slope <= 0:
+        raise ModelError(f"no sweep rate from a leg step of {leg:.3g} and a drift of {slope:.3g}/C")
+    followable = leg / (locked_holdoff() * slope) * 1e-6
+    return followable / SWEEP_MARGIN, followable, leg
+
+
+def sweep_span(fitted, leg, part):
+    """Start, far end and return of a part of the sweep."""
+    if part == "whole":
+        return SWEEP_LOW, SWEEP_HIGH, 1
+    slope, steepest = drift.steepest_slope(fitted["drift"], SWEEP_LOW, SWEEP_HIGH)
+    span = min(CI_LEGS * leg / slope, SWEEP_HIGH - SWEEP_LOW)
+    if steepest - SWEEP_LOW <= SWEEP_HIGH - steepest:
+        return SWEEP_LOW, SWEEP_LOW + span, 1
+    return SWEEP_HIGH, SWEEP_HIGH - span, 1
+
+
+def sweep_run(corner, program, rate, span, part):
+    start, end, back = span
+    name = f"sweep{SWEEP_REFERENCE_MHZ}"
+    results, assertions = run_model(corner, program, name,
+                                    [f"+fref={SWEEP_REFERENCE_MHZ}", "+scenario=sweep",
+                                     f"+sweep_from={start:g}", f"+sweep_to={end:g}",
+                                     f"+sweep_back={back}", f"+rate_c_per_us={rate:.6g}"])
+    fields = single(results, "sweep", name)
+    named = dict(zip(fields[1::2], fields[2::2]))
+    try:
+        sweep = {key: float(named[key]) for key in
+                 ("locked_drops", "leg_steps", "legs_low", "legs_high", "vctrl_low",
+                  "vctrl_high", "sweep_us")}
+    except (KeyError, ValueError):
+        raise ModelError(f"{name}: garbled sweep line: {' '.join(fields)}")
+    sweep["trace"] = [[float(value) for value in fields[1:]]
+                      for fields in results if fields[0] == "trace"]
+    sweep["settled"] = codes_of(single(results, "settled", name))
+    sweep["errors"] = int(single(results, "errors", name)[1])
+    sweep["assertions"] = assertions
+    sweep.update({"part": part, "from": start, "to": end, "back": back, "rate": rate})
+    return sweep
+
+
+def sweep_figures(fitted, sweep, followable, leg):
+    ratio = drift.drift_ratio(fitted["drift"], [SWEEP_LOW, 25.0, SWEEP_HIGH])
+    vmid = fitted["standby"]["vmid"]
+    return {
+        "drift_cold_pct": 100 * (ratio[0] - 1),
+        "drift_hot_pct": 100 * (ratio[2] - 1),
+        "drift_span_pct": 100 * (max(ratio) - min(ratio)) / ratio[1],
+        "leg_share_min_pct": 100 * leg,
+        "sweep_followable_c_per_us": followable,
+        "sweep_rate_c_per_us": sweep["rate"],
+        "sweep_from_c": sweep["from"],
+        "sweep_to_c": sweep["to"],
+        "sweep_us": sweep["sweep_us"],
+        "sweep_locked_drops": sweep["locked_drops"],
+        "sweep_leg_steps": sweep["leg_steps"],
+        "sweep_legs_low": sweep["legs_low"],
+        "sweep_legs_high": sweep["legs_high"],
+        "sweep_vctrl_low_v": sweep["vctrl_low"],
+        "sweep_vctrl_high_v": sweep["vctrl_high"],
+        "sweep_vctrl_excursion_mv": 1e3 * max(sweep["vctrl_high"] - vmid, vmid - sweep["vctrl_low"]),
+    }
+
+
+def temperature_sweep(corner, fitted, program, band):
+    """Figures of the sweep part chosen by MODEL_SWEEP, and its record."""
+    part = os.environ.get("MODEL_SWEEP", "ci")
+    if part not in SWEEP_PARTS:
+        raise ModelError(f"MODEL_SWEEP '{part}' is not one of {', '.join(SWEEP_PARTS)}")
+    rate, followable, leg = sweep_rate(fitted, band)
+    sweep = sweep_run(corner, program, rate, sweep_span(fitted, leg, part), part)
+    with open(corner.path("sweep.json"), "w") as handle:
+        json.dump({"drift": fitted["drift"], **sweep}, handle, indent=1)
+    figures = sweep_figures(fitted, sweep, followable, leg)
+    return figures, sweep
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -310,14 +440,46 @@ def print_figures(figures):
 # ------------------------------------------------------------------------------
 
 def model_mode(corner):
+    import transistor
+
     fitted = simulate_blocks(corner)
     figures = block_figures(fitted)
+
+    # Fixed-code drift at the tail's band. A drift run that fails leaves the
+    # ring without drift and the sweep out, while the other rows stand.
+    given = os.environ.get("MODEL_DRIFT")
+    band = transistor.presets(corner.name)["band"]
+    try:
+        if given:
+            fitted["drift"] = given_drift(given, corner.temp)
+        else:
+            estimate = fit.frequency_at(fitted, band, drift.DRIFT_LEGS, fitted["standby"]["vmid"])
+            fitted["drift"] = drift.run_drift(corner, band, estimate)
+    except SimulationError as error:
+        print(f"model bench: {error}, no drift and no sweep", file=sys.stderr)
+    with open(corner.path("fitted.json"), "w") as handle:
+        json.dump(fitted, handle, indent=1)
     blocks_cpu = corner.cpu_seconds
+
     program = build_model(corner, fitted)
     runs = model_runs(corner, fitted, program)
     figures.update(loop_figures(fitted, runs))
+
+    # A sweep that stops leaves its figures unprinted, so that its row fails
+    # as unmeasured while the other rows stand.
+    sweep_cpu = corner.cpu_seconds
+    try:
+        if "drift" in fitted:
+            swept, sweep = temperature_sweep(corner, fitted, program, figures["nominal_band"])
+            runs["errors"] += sweep["errors"]
+            runs["assertions"] += sweep["assertions"]
+            figures["assertion_failures"] = runs["errors"]
+            figures.update(swept)
+    except ModelError as error:
+        print(f"model bench: {error}, sweep figures not printed", file=sys.stderr)
     figures["blocks_cpu_s"] = blocks_cpu
-    figures["model_cpu_s"] = corner.cpu_seconds - blocks_cpu
+    figures["model_cpu_s"] = sweep_cpu - blocks_cpu
+    figures["sweep_cpu_s"] = corner.cpu_seconds - sweep_cpu
     with open(corner.path("runs.json"), "w") as handle:
         json.dump(runs, handle, indent=1)
 
