@@ -35,8 +35,8 @@ it, and F is the ring's frequency against its vtop current.
 ============  ============================================================  ===========================
 Block         Model                                                         Fitted from
 ============  ============================================================  ===========================
-ring          f = F(gain[band] · S(legs, vctrl, pull)), with log F a        ring_current, tail
-              cubic in log I, extended along its end slopes, started
+ring          f = F(gain[band] · S(legs, vctrl, pull)) · D(T), with log F   ring_current, tail, drift
+              a cubic in log I, extended along its end slopes, started
               RESTART after osc_en and the bias are both up
 tail          S = S16 + ΔS_legs(n) + ΔS_fine(vctrl) + ΔS_prop(pull),        tail
               each a table, and gain[band] at the ring's own vtop
@@ -57,6 +57,15 @@ bias          ready BIAS_START after bias_en, cleared at once               bias
 
 A standby of a millisecond is jumped by loop_filter's hold_for task, which
 integrates the leakage in 1 µs steps with the pumps off and park open.
+
+D(T) is the ring's fixed-code drift, the frequency at temperature T against
+that at the corner's own temperature Tc, written as
+1 + RING_DRIFT_LINEAR · (T − Tc) + RING_DRIFT_SQUARE · (T − Tc)². It is 1 at
+Tc, where every other run of the bench is made. The temperature is a
+variable of loop_model (temperature), which starts at CORNER_TEMPERATURE and
+which only a testbench changes. No other block model follows it. The loop
+bench and the logic bench write no drift, so their ring does not follow the
+temperature.
 
 3. Block simulations
 --------------------
@@ -92,7 +101,15 @@ divider        div2_tspc, an inverter and two div2_static at 4 GHz
 comparator     both comparators at 400 MHz with overdrives of ±8, ±2 and
                ±0.5 mV
 bias           bias_cgm enabled from discharged nodes
+drift          vco with its tail, bias and output loads at the preset band,
+               16 legs and vctrl at vmid, one transient at each of −40, 25
+               and 125 °C (and at the corner's temperature if it is none of
+               these), each from its own operating point, with the frequency
+               taken over the last six periods of a 2 ns start
 =============  ==============================================================
+
+The drift deck keeps the corner's process, supply and passives, so only the
+temperature moves. The quadratic D(T) passes through its three points.
 
 The ring check compares the model's frequency, from the tail's DC tables
 and the ring's fit, with the ring_current levels that draw no more from
@@ -138,6 +155,9 @@ block simulations and the fit it runs loop_tb in Icarus as follows.
    phase errors.
 3. A reference phase step of 20 ps at 400 MHz, 6 µs after Locked, with
    every edge recorded for 420 reference cycles.
+4. A temperature sweep at 400 MHz from a lock at one end of the range, at a
+   fifth of the rate that the tracking can follow (Tracking window and leg
+   ramp, Section 5).
 
 The bandwidth and peaking come from the linear loop
 G(s) = (1/N)(K_P/s + K_I/s²) at the band, legs, pump code and vctrl that
@@ -151,31 +171,53 @@ that of the linear loop from the same gains.
 
 The figures that the bench prints are defined below.
 
-=====================  ======================================================
-Figure                 Definition
-=====================  ======================================================
-cold_lock_us           worst time from reset release to Locked over the six
-                       references
-relock_ns              worst time from standby exit to Locked over both
-                       references and eight phases
-bandwidth_min_mhz      least -3 dB bandwidth of the linear loop over the six
-                       references
-bandwidth_max_mhz      greatest of the same
-peaking_db             greatest closed-loop peaking over the six references
-step_mismatch_pct      largest difference between the model's phase error
-                       after the step and the linear loop's, in percent of
-                       the step
-assertion_failures     broken rules over every model run
-jitter_ps              the noise budget's estimate (model/noise_budget.py)
-                       at the 400 MHz codes and gains
-fmin_band0_ghz         fitted frequency at band 0, no legs, vctrl at vlow
-fmax_band15_ghz        fitted frequency at band 15, 31 legs, vctrl at vhigh
-kvv_mhz_per_v          K_VV at the band nearest 3.2 GHz, 16 legs, vmid
-leg_step_mhz           frequency step from 16 to 17 legs there
-kick_mhz               K_P there, pump code 2
-ring_check_error_pct   largest error of the fitted ring against the
-                       ring_current levels
-=====================  ======================================================
+=========================  ======================================================
+Figure                     Definition
+=========================  ======================================================
+cold_lock_us               worst time from reset release to Locked over the six
+                           references
+relock_ns                  worst time from standby exit to Locked over both
+                           references and eight phases
+bandwidth_min_mhz          least -3 dB bandwidth of the linear loop over the six
+                           references
+bandwidth_max_mhz          greatest of the same
+peaking_db                 greatest closed-loop peaking over the six references
+step_mismatch_pct          largest difference between the model's phase error
+                           after the step and the linear loop's, in percent of
+                           the step
+assertion_failures         broken rules over every model run
+jitter_ps                  the noise budget's estimate (model/noise_budget.py)
+                           at the 400 MHz codes and gains
+fmin_band0_ghz             fitted frequency at band 0, no legs, vctrl at vlow
+fmax_band15_ghz            fitted frequency at band 15, 31 legs, vctrl at vhigh
+kvv_mhz_per_v              K_VV at the band nearest 3.2 GHz, 16 legs, vmid
+leg_step_mhz               frequency step from 16 to 17 legs there
+kick_mhz                   K_P there, pump code 2
+ring_check_error_pct       largest error of the fitted ring against the
+                           ring_current levels
+drift_cold_pct             D(−40 °C) − 1, in percent
+drift_hot_pct              D(125 °C) − 1, in percent
+drift_span_pct             highest less lowest of D at −40, 25 and 125 °C, in
+                           percent of D(25 °C)
+leg_share_min_pct          smallest leg step over the thermometer at the nominal
+                           band and vmid, in percent of the frequency
+sweep_followable_c_per_us  rate of temperature at which the steepest drift moves
+                           the ring by one smallest leg step a locked hold-off
+sweep_rate_c_per_us        rate of the sweep, a fifth of the above
+sweep_from_c               temperature at which the sweep locks and ends
+sweep_to_c                 far end of the sweep
+sweep_us                   time from the start of the sweep to the end of its
+                           watch, two hold-offs after the temperature stops
+sweep_locked_drops         falling edges of Locked in that time, and one more if
+                           Locked was low at its start
+sweep_leg_steps            thermometer changes in that time
+sweep_legs_low             fewest legs on in that time
+sweep_legs_high            most legs on in that time
+sweep_vctrl_low_v          lowest vctrl in that time
+sweep_vctrl_high_v         highest vctrl in that time
+sweep_vctrl_excursion_mv   largest distance of vctrl from vmid in that time
+sweep_cpu_s                CPU time of the sweep run
+=========================  ======================================================
 
 6. Results
 ----------
@@ -272,3 +314,7 @@ The model leaves out the following.
    to the codes. It has no operating point of its own, so it starts from the
    fitted locked vctrl and is given 400 reference cycles to settle before
    its phase step.
+9. Temperature outside the ring. The pumps, comparators, leakage, PFD and
+   leg ramp keep their values at the corner's temperature during a sweep,
+   and the ring's drift is one factor for every band, leg count and vctrl,
+   measured at the preset band with 16 legs.

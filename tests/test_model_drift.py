@@ -88,7 +88,9 @@ def test_locked_holdoff_is_the_controller_default():
 def test_sweep_rate_is_a_fifth_of_one_leg_a_holdoff():
     fitted = plan_fit()
     fitted["drift"] = {"corner_temperature": 25.0, "linear": -4e-4, "square": 0.0}
-    rate, followable, leg = run.sweep_rate(fitted, 4)
+    shares = run.leg_shares(fitted, 4)
+    rate, followable = run.sweep_rate(fitted, shares)
+    leg = min(shares)
     # The smallest step is the top leg, on a ring that rises as the current
     # to the power 0.55, against 0.04 %/C at the hot end.
     current = 400e-6 * ((1 + 25e6 / 3.2e9) ** (1 / 0.55) - 1)
@@ -103,19 +105,19 @@ def test_sweep_rate_is_a_fifth_of_one_leg_a_holdoff():
 def test_ci_part_starts_at_the_steeper_end(linear, square, start):
     fitted = plan_fit()
     fitted["drift"] = {"corner_temperature": 25.0, "linear": linear, "square": square}
-    _, _, leg = run.sweep_rate(fitted, 4)
+    shares = run.leg_shares(fitted, 4)
     slope, _ = drift.steepest_slope(fitted["drift"])
-    begin, end, back = run.sweep_span(fitted, leg, "ci")
+    begin, end, back = run.sweep_span(fitted, shares, "ci")
     assert begin == start and back == 1
-    assert abs(end - begin) == pytest.approx(run.CI_LEGS * leg / slope)
-    assert run.sweep_span(fitted, leg, "whole") == (-40.0, 125.0, 1)
+    assert abs(end - begin) == pytest.approx(run.CI_LEGS * shares[16] / slope)
+    assert run.sweep_span(fitted, shares, "whole") == (-40.0, 125.0, 1)
 
 
 def test_sweep_rate_needs_a_drift():
     fitted = plan_fit()
     fitted["drift"] = dict(fit.NO_DRIFT)
     with pytest.raises(run.ModelError):
-        run.sweep_rate(fitted, 4)
+        run.sweep_rate(fitted, run.leg_shares(fitted, 4))
 
 
 def test_parameter_file_carries_the_drift_or_none():

@@ -239,9 +239,9 @@ def model_runs(corner, fitted, program):
 # ------------------------------------------------------------------------------
 # The whole sweep locks at -40 C and runs to 125 C and back. The ci part locks
 # at the end where the drift is steepest and runs into the range by the drift
-# of CI_LEGS of the smallest leg step, and back, which takes the same time at
-# every corner. MODEL_SWEEP chooses the part, and MODEL_DRIFT ("T:f,T:f,T:f",
-# in C and Hz) replaces the drift run, to sweep with another corner's drift.
+# of CI_LEGS leg steps, and back. MODEL_SWEEP chooses the part, and
+# MODEL_DRIFT ("T:f,T:f,T:f", in C and Hz) replaces the drift run, to sweep
+# with another corner's drift.
 
 SWEEP_PARTS = ("ci", "whole")
 CI_LEGS = 3
@@ -271,25 +271,32 @@ def given_drift(text, corner_temperature):
     return fitted
 
 
-def sweep_rate(fitted, band):
-    """Sweep rate (C/us), the rate that one leg a hold-off follows at the
-    steepest drift, and the smallest leg step as a share of the frequency."""
+def leg_shares(fitted, band):
+    """Each leg step of the thermometer at vmid, as a share of the frequency
+    below it."""
     vmid = fitted["standby"]["vmid"]
     frequencies = [fit.frequency_at(fitted, band, legs, vmid) for legs in range(32)]
-    leg = min(upper / lower - 1 for lower, upper in zip(frequencies, frequencies[1:]))
+    return [upper / lower - 1 for lower, upper in zip(frequencies, frequencies[1:])]
+
+
+def sweep_rate(fitted, shares):
+    """Sweep rate (C/us) and the rate that one smallest leg step a hold-off
+    follows at the steepest drift."""
+    leg = min(shares)
     slope, _ = drift.steepest_slope(fitted["drift"], SWEEP_LOW, SWEEP_HIGH)
     if leg <= 0 or slope <= 0:
         raise ModelError(f"no sweep rate from a leg step of {leg:.3g} and a drift of {slope:.3g}/C")
     followable = leg / (locked_holdoff() * slope) * 1e-6
-    return followable / SWEEP_MARGIN, followable, leg
+    return followable / SWEEP_MARGIN, followable
 
 
-def sweep_span(fitted, leg, part):
-    """Start, far end and return of a part of the sweep."""
+def sweep_span(fitted, shares, part):
+    """Start, far end and return of a part of the sweep. The ci part's span
+    is counted in legs from 16 to 17, where tracking starts."""
     if part == "whole":
         return SWEEP_LOW, SWEEP_HIGH, 1
     slope, steepest = drift.steepest_slope(fitted["drift"], SWEEP_LOW, SWEEP_HIGH)
-    span = min(CI_LEGS * leg / slope, SWEEP_HIGH - SWEEP_LOW)
+    span = min(CI_LEGS * shares[16] / slope, SWEEP_HIGH - SWEEP_LOW)
     if steepest - SWEEP_LOW <= SWEEP_HIGH - steepest:
         return SWEEP_LOW, SWEEP_LOW + span, 1
     return SWEEP_HIGH, SWEEP_HIGH - span, 1
@@ -347,11 +354,12 @@ def temperature_sweep(corner, fitted, program, band):
     part = os.environ.get("MODEL_SWEEP", "ci")
     if part not in SWEEP_PARTS:
         raise ModelError(f"MODEL_SWEEP '{part}' is not one of {', '.join(SWEEP_PARTS)}")
-    rate, followable, leg = sweep_rate(fitted, band)
-    sweep = sweep_run(corner, program, rate, sweep_span(fitted, leg, part), part)
+    shares = leg_shares(fitted, band)
+    rate, followable = sweep_rate(fitted, shares)
+    sweep = sweep_run(corner, program, rate, sweep_span(fitted, shares, part), part)
     with open(corner.path("sweep.json"), "w") as handle:
         json.dump({"drift": fitted["drift"], **sweep}, handle, indent=1)
-    figures = sweep_figures(fitted, sweep, followable, leg)
+    figures = sweep_figures(fitted, sweep, followable, min(shares))
     return figures, sweep
 
 
