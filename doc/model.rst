@@ -289,6 +289,10 @@ the nominal band, overstates the proportional current's effect.
 The CPU times above are those of one corner on the shared machine while the
 rest of the sign-off ran. The noise budget adds about 3 minutes a corner.
 
+The fixed-code drift and the temperature sweep, with the model bench's CPU
+time since the sweep was added, are given in the tracking datasheet
+(Tracking window and leg ramp, Section 5.2).
+
 7. Limitations
 --------------
 

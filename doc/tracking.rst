@@ -304,7 +304,158 @@ The default hold-off once locked is 6000 ns, longer than the 10 to 90% time
 at ss. The bench's two-leg case starts the second leg one hold-off after the
 first, and its error is given in the table above as ramp_two_steps_ui.
 
-5. Limitations
+5. Temperature sweep
+--------------------
+
+5.1 Method
+~~~~~~~~~~
+
+The thermometer is there so that the loop follows slow drift without
+leaving the fine range. The model bench shows this on the loop model
+(Loop model, Section 5) after its other runs. Its ring model scales the
+frequency by the fixed-code drift D(T), which the bench fits from the drift
+deck at the corner's own process, supply and passives with only the
+temperature moved (Loop model, Sections 2 and 3). No other block follows
+the temperature.
+
+The tracking takes at most one leg step per locked hold-off, 6000 ns at
+reset. The fastest drift it can follow is therefore the temperature rate at
+which the steepest part of D over −40 to 125 °C moves the ring by the
+smallest leg step of the thermometer (at the nominal band and vmid) in one
+hold-off. The sweep runs at a fifth of that rate. The loop locks from reset
+at 400 MHz at the start temperature and settles as in the cold start run,
+and the temperature then moves in steps of 10 ns. The Locked drops, leg
+steps and vctrl range are counted from the start of the sweep to two
+hold-offs after the temperature stops.
+
+The bench runs one of the two parts below, chosen by MODEL_SWEEP.
+
+=======  ==================================================================
+Part     Sweep
+=======  ==================================================================
+ci       lock at the end of the range where D is steepest, into the range by
+         the drift of three leg steps at 16 legs, and back
+whole    lock at −40 °C, to 125 °C and back
+=======  ==================================================================
+
+CI runs the ci part, and the project row temperature_tracking holds its
+sweep_locked_drops to zero at every corner. The whole part is run by make
+model-sweep at CORNER, outside CI. MODEL_DRIFT replaces the drift deck with
+frequencies given at three or more temperatures (°C and Hz, for example
+-40:3.41e9,25:3.21e9,125:2.98e9), so that the loop can be swept with the
+drift of another corner.
+
+5.2 Results
+~~~~~~~~~~~
+
+The model bench was run once with each part at each corner, on the model
+fitted to the schematic netlists (MODEL_SWEEP=ci and MODEL_SWEEP=whole,
+signoff sim model, commit 6c138f6). The drift and the rate are the same in
+both parts and are listed below.
+
+=========================  ===========  ===========  ===========
+Figure                     tt           ss           ff
+=========================  ===========  ===========  ===========
+Band of the drift deck     4            7            4
+drift_cold_pct             −3.70        2.15         0
+drift_hot_pct              −1.89        0            0.71
+drift_span_pct             3.70         3.67         3.28
+leg_share_min_pct          0.524        0.303        0.650
+sweep_followable_c_per_us  0.969        0.659        1.300
+sweep_rate_c_per_us        0.194        0.132        0.260
+=========================  ===========  ===========  ===========
+
+At every corner the frequency at fixed codes is highest at 25 °C of the
+three temperatures run, so the drift changes sign inside the range. The
+steepest drift lies at −40 °C at tt and ff and at 125 °C at ss. The
+smallest leg step is the top one (30 to 31 legs), where the tail's legs
+give the least current.
+
+The sweeps gave the figures below.
+
+=========================  ===========  ===========  ===========
+Figure                     tt           ss           ff
+=========================  ===========  ===========  ===========
+ci part (°C)               −40 to       125 to       −40 to
+                           −15.7        106.5        −9.0
+sweep_us                   262.5        292.0        250.8
+sweep_locked_drops         0            0            0
+sweep_leg_steps            3            2            3
+Legs on                    14 to 16     19 to 20     8 to 10
+vctrl (V)                  0.174 to     0.167 to     0.182 to
+                           0.489        0.461        0.513
+sweep_vctrl_excursion_mv   159          148          167
+sweep_cpu_s                66           73           62
+whole part (°C)            −40 to 125   −40 to 125   −40 to 125
+                           and back     and back     and back
+sweep_us                   1714         2514         1282
+sweep_locked_drops         0            0            0
+sweep_leg_steps            9            16           7
+Legs on                    12 to 16     14 to 20     7 to 10
+vctrl (V)                  0.174 to     0.167 to     0.182 to
+                           0.489        0.461        0.513
+sweep_vctrl_excursion_mv   159          148          167
+sweep_cpu_s                384          556          285
+=========================  ===========  ===========  ===========
+
+The loop holds Locked through both parts at every corner, with no broken
+assertion. The thermometer moves by at most six legs, and vctrl stays
+within 1.5 mV of the window between vlow and vhigh, since each comparator
+trip is followed by one leg that pulls it back. The plot below shows the
+whole sweeps (model fitted to the schematic netlists, MODEL_SWEEP=whole
+signoff sim model at commit 6c138f6).
+
+.. image:: plots/temperature_sweep.png
+
+With the ci part a corner of the model bench takes 282 to 332 s of CPU, of
+which the drift deck takes 25 to 55 s and the sweep 62 to 73 s, against 176
+to 203 s in the CI run of commit efc04c7.
+
+5.3 Drift at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift deck of the ring bench (bench/ring_drift.sp) was run again at the
+five crossings where it had missed the plan's 8% end to end, with the tail
+of the filtered reference (tools/crossings.py --bench ring_drift, one
+crossing a run, commit d571a59, schematic netlists). It runs the crossing's
+process, supply and passives at −40, 25 and 125 °C at the bands nearest
+3.2 and 4.0 GHz at 25 °C, with 16 legs and vctrl at vmid. The table gives
+the new figures and, in parentheses, those of the earlier tail (Corner
+crossings, Section 5).
+
+=================  ===============  ===============  =================  ========
+Crossing           drift_3g2_pct    drift_4g0_pct    3.2 GHz band at    CPU (s)
+                                                     −40 and 125 °C
+                                                     (GHz)
+=================  ===============  ===============  =================  ========
+ss_rc_low          13.37 (13.95)    17.84 (18.33)    3.412, 2.984       141
+ss_cold_low        7.16 (7.78)      11.79 (12.31)    3.232, 3.005       102
+ff_rc_high         9.29 (10.46)     5.34 (5.43)      3.037, 3.341       115
+ss_cold_high       6.41 (6.79)      9.40 (9.82)      3.340, 3.129       101
+tt_rc_low          3.94 (4.30)      8.86 (9.22)      2.979, 2.863       113
+=================  ===============  ===============  =================  ========
+
+The new tail lowers every figure by 0.1 to 1.2 points, and the same six
+figures still miss 8%. The worst is ss_rc_low, whose ring at fixed codes
+falls from 3.412 GHz at −40 °C to 2.984 GHz at 125 °C, so a part locked at
+one end needs 14.4% of tuning towards the other.
+
+The whole sweep was run once at ss with that drift in place of the ss
+drift (MODEL_DRIFT=-40:3.41244e9,25:3.20653e9,125:2.98383e9
+MODEL_SWEEP=whole signoff sim model --corner ss, commit 6c138f6, model
+fitted to the schematic netlists). The sweep ran at 0.0975 °C/µs for
+3395 µs, in 907 s of CPU. The loop locked at −40 °C at band 5 with 15
+legs and reached 31 legs at 40.6 °C. vctrl then rose to 0.634 V, Locked
+fell at about 53 °C and returned at 52.8 °C on the way back, after which
+the thermometer came down to 15 legs again. The sweep gives one Locked drop
+(sweep_locked_drops 1, 32 leg steps, vctrl from 0.167 to 0.662 V), so the
+row temperature_tracking would miss with this drift (design failure note
+"Thermometer reach at ss against the drift of the slow crossing"). From 16
+legs at vmid to 31 legs at vhigh the ring gains 6.65% at ss, 10.7% at tt
+and 13.1% at ff, while this drift needs 14.4%. At ss the reach is short even
+of the plan's 8%.
+
+6. Limitations
 --------------
 
 The window bench takes about 12 minutes of CPU a corner, twice the 6
@@ -322,3 +473,10 @@ The ramp figure is the loop model's response to a ring frequency
 trajectory measured on transistors, and not a closed loop on transistors
 through the ramp. The current-to-frequency scale is linear, and the tail
 runs with vtop held by a source rather than loaded by the ring.
+
+The temperature sweep runs on the loop model, in which only the ring follows
+the temperature, and its drift is one factor for every code, measured at
+the preset band with 16 legs (Loop model, Section 7). The comparators,
+pumps, leakage and leg ramp keep their values at the corner's temperature.
+The drift deck runs three temperatures, so the drift between them is a
+quadratic through three points.
