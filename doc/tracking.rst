@@ -421,7 +421,7 @@ crossing a run, commit d571a59, schematic netlists). It runs the crossing's
 process, supply and passives at −40, 25 and 125 °C at the bands nearest
 3.2 and 4.0 GHz at 25 °C, with 16 legs and vctrl at vmid. The table gives
 the new figures and, in parentheses, those of the earlier tail (Corner
-crossings, Section 5).
+crossings, Section 3).
 
 =================  ===============  ===============  =================  ========
 Crossing           drift_3g2_pct    drift_4g0_pct    3.2 GHz band at    CPU (s)
