@@ -194,8 +194,8 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
    * - R23
      - Fixed-code drift at the crossings exceeds the thermometer's reach (13.95% end to end at ss with rfac 0.8 at 3.2 GHz against 8%), and no run shows the loop holding lock while the temperature moves.
      - medium
-     - A bias temperature correction that follows the ring at every crossing of process and passives, or more reach, and a model run that sweeps the temperature from -40 to 125 °C once locked. Not made yet.
-     - Not covered yet. Pending as drift_crossings and temperature_tracking.
+     - The ring model takes the temperature as an input, with its fixed-code drift fitted by the model bench from a drift deck of the whole oscillator at -40, 25 and 125 °C at the corner. Once locked, the model bench sweeps the temperature at no more than a fifth of one leg step per hold-off, and the project row temperature_tracking holds its Locked drops to zero. CI runs the part of the sweep that spans three leg steps, and make model-sweep runs -40 to 125 °C and back. The bias correction and the thermometer's reach are not changed.
+     - Model bench at tt, ss and ff at commit 6c138f6 (tracking datasheet, Section 5): no Locked drop in the CI part (3, 2 and 3 leg steps) or in the whole sweep (9, 16 and 7 leg steps). With the drift of the ss_rc_low crossing (13.37% at 3.2 GHz, make crossings drift deck at commit d571a59) the whole sweep at ss drops Locked once, because the 15 upper legs add only 6.65% at ss (design failure note "Thermometer reach at ss against the drift of the slow crossing"). Pending as drift_crossings.
    * - R24
      - CI takes 40 to 51 minutes against its 30-minute aim. The quadrature fault reruns a 9-minute bench at three corners.
      - low
