@@ -5,7 +5,9 @@
 """Prints lock_error_ps, spur_dbc, power_mw and therm_steps of a loop run.
 
 Reads loop.dat, written by the deck's wrdata in the run folder ($SIGNOFF_DIR,
-or the folder given as the only argument). It exits non-zero when the
+or the folder given as the first argument). A second argument (ns) ends the
+lock, spur and power windows there in place of the end of the run, before a
+reference phase step for instance. It exits non-zero when the
 simulation stopped early or the waveforms are missing or garbled, and prints
 "NAME not measured" in place of a figure that those waveforms cannot give.
 """
@@ -38,7 +40,7 @@ def main(argv):
     data = measure.read_wrdata(folder / "loop.dat", names)
     t = data["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", data["v(vdd)"][-1]))
-    t_stop = t[-1]
+    t_stop = float(argv[2]) * 1e-9 if len(argv) > 2 else t[-1]
 
     # Edges
     level = 0.5 * vdd
@@ -78,7 +80,7 @@ def main(argv):
             raise ValueError(f"out_en rose at {opened * 1e9:.2f} ns, later than "
                              f"{(start - 1 / F_REF) * 1e9:.2f} ns")
         edges = measure.crossings(t, data["v(clki)"], level, "rise")
-        edges = edges[edges >= start]
+        edges = edges[(edges >= start) & (edges < t_stop)]
         if edges.size < 4 * (t_stop - start) * F_REF:
             raise ValueError(f"clki rose {edges.size} times in the window")
         return edges

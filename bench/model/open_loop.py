@@ -4,7 +4,6 @@
 
 import json
 import os
-import subprocess
 
 import numpy as np
 
@@ -98,10 +97,11 @@ def run(corner, folder, codes, vctrl, stop_ns, levels=None, saved=()):
     harness = wire_load.settle(harness, corner.header)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(transistor.spiceinit_text())
-    before = os.times()
+    before = start_state.cpu_seconds()
     try:
         voltages = start_state.solve(folder, deck, harness, codes,
-                                     {**LOCKED_LEVELS, **levels}, vctrl, check_log)
+                                     {**LOCKED_LEVELS, **levels}, vctrl, check_log,
+                                     corner.name in start_state.SHUNT_FIRST)
         held = start_state.held_values(voltages)
     except start_state.StartStateError as error:
         raise OpenLoopError(f"open loop: {error}") from None
@@ -116,19 +116,16 @@ def run(corner, folder, codes, vctrl, stop_ns, levels=None, saved=()):
         os.remove(data)
 
     log = os.path.join(folder, "run.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = os.times()
-    spent = (after.children_user - before.children_user
-             + after.children_system - before.children_system)
+    returncode = start_state.run_ngspice(folder, "loop.sp", log)
+    spent = start_state.cpu_seconds() - before
     name = os.path.basename(folder)
-    corner.cpu_seconds += spent
-    corner.cpu_by_run[name] = spent
+    with transistor.RECORDS:
+        corner.cpu_seconds += spent
+        corner.cpu_by_run[name] = spent
     with open(log, errors="replace") as handle:
         check_log(handle.read(), f"{name} run")
-    if result.returncode != 0 or not os.path.exists(data):
-        raise SimulationError(f"{name} run: ngspice exited with {result.returncode} "
+    if returncode != 0 or not os.path.exists(data):
+        raise SimulationError(f"{name} run: ngspice exited with {returncode} "
                               "or wrote no open.dat")
     return measure.read_wrdata(data, recorded(saved)), voltages
 

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 START_RISE = 0.015
 FILTER_TOLERANCE = 0.1e-3
@@ -28,6 +29,11 @@ RESET_LEVELS = {"osc_en": 0, "out_en": 0, "ramp": 0, "locked": 0, "pfd_rst": 1, 
 HELD_NODES = re.compile(r"^(vctrl|pbias|xcore\.nbias|xcore\.(vhigh|vmid|vlow)"
                         r"|xcore\.xbias\..+|xcore\.xcp(int|prop)\..+"
                         r"|xvco\.xtail\.(pbf|nramp))$")
+
+# At ff the plain operating point of every loop deck fails after gmin
+# stepping, source stepping and the transient op, which costs 40 to 100 s of
+# CPU a deck, so the solve starts with rshunt there.
+SHUNT_FIRST = ("ff",)
 
 XSPICE_LINE = re.compile(r"^a\S*(\s|$)")
 CODE_NODE = re.compile(r"^(band|therm|pump)(\d+)$")
@@ -220,6 +226,27 @@ def ic_lines(held, overrides=None):
 # Run
 # ------------------------------------------------------------------------------
 
+_spent = threading.local()
+
+
+def cpu_seconds():
+    """CPU seconds of the ngspice runs made so far by this thread."""
+    return getattr(_spent, "seconds", 0.0)
+
+
+def run_ngspice(folder, deck, log):
+    """ngspice in batch on deck in folder, its output in log; the exit code.
+    The process's own CPU time is added to this thread's count, which stays
+    right while other runs go on at the same time."""
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _spent.seconds = cpu_seconds() + usage.ru_utime + usage.ru_stime
+    return process.returncode
+
+
 def run_op(folder, name, deck, harness, log_check):
     """One operating point run in folder; its node voltages, or None when
     ngspice reports that the operating point failed."""
@@ -231,17 +258,15 @@ def run_op(folder, name, deck, harness, log_check):
     if os.path.exists(raw):
         os.remove(raw)
     log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
+    returncode = run_ngspice(folder, name + ".sp", log)
     with open(log, errors="replace") as handle:
         text = handle.read()
     if "op simulation(s) aborted" in text and not os.path.exists(raw):
         return None
     if log_check is not None:
         log_check(text, f"{name} operating point")
-    if result.returncode != 0:
-        raise StartStateError(f"{name} operating point: ngspice exited with {result.returncode}")
+    if returncode != 0:
+        raise StartStateError(f"{name} operating point: ngspice exited with {returncode}")
     return read_op(raw)
 
 
@@ -256,17 +281,19 @@ def pin_lines(voltages):
     return "\n".join(lines) + "\n"
 
 
-def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None):
+def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None,
+          shunt_first=False):
     """Operating point of a loop deck in folder at the codes; its node
     voltages. deck includes harness.sp, which is replaced by the operating
-    point's own harness."""
+    point's own harness. shunt_first skips the plain solve."""
     if ".include harness.sp" not in deck:
         raise StartStateError("the loop deck does not include harness.sp")
     os.makedirs(folder, exist_ok=True)
     text = op_harness(harness, codes, levels or {}, vctrl)
-    voltages = run_op(folder, "start_op", deck, text, log_check)
-    if voltages is not None:
-        return voltages
+    if not shunt_first:
+        voltages = run_op(folder, "start_op", deck, text, log_check)
+        if voltages is not None:
+            return voltages
 
     # At ff the disabled ring and dividers leave nodes on leakage alone, and
     # Newton diverges in the kit's models. rshunt finds a solution, but its

@@ -4,15 +4,16 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import csv
 import glob
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -149,16 +150,17 @@ def compile_controller(folder, codes, locked=False):
         raise LoopBenchError("iverilog failed on the controller:\n" + result.stdout + result.stderr)
 
 
-def run_transistors(corner, codes, tstop_ns=None):
-    """Whole loop on transistors at the corner's step, as long as the
-    settling run unless tstop_ns is given, with iprop and pump_en recorded
-    for the correction's sign; its folder."""
+def run_transistors(corner, codes, tstop_ns=None, step_edge=None):
+    """Whole loop on transistors at the corner's step, with the reference
+    stepped at step_edge and iprop and pump_en recorded for the correction's
+    sign; its folder."""
     import two_run
 
     folder = corner.path("transistor")
-    stop_ns = two_run.SETTLING_STOP_NS if tstop_ns is None else tstop_ns
+    step_edge = two_run.WHOLE_STEP_EDGE if step_edge is None else step_edge
     with open(os.path.join(ROOT, "bench", "loop", "harness.sp")) as handle:
-        harness = two_run.record_pump_nodes(harness_text(handle.read(), folder, stop_ns))
+        harness = two_run.whole_harness(harness_text(handle.read(), folder), FREF_MHZ * 1e6,
+                                        step_edge, tstop_ns)
     with open(os.path.join(ROOT, "bench", "loop.sp")) as handle:
         deck = deck_text(corner, handle.read())
     run_loop_deck(corner, folder, "transistor", deck, two_run.limit_step(harness, corner.name),
@@ -173,12 +175,11 @@ def iprop_slope(corner):
     return float(np.polyfit(prop["i-sweep"], prop["v(iprop)"], 1)[0])
 
 
-def whole_cycles(corner, folder):
-    """Count errors over the whole run's last ten cycles, and sign errors of
-    the pumps' first correction of the start error."""
+def whole_cycles(corner, data, end):
+    """Count errors over the whole run's last ten cycles before end, and sign
+    errors of the pumps' first correction of the start error."""
     import two_run
 
-    data = two_run.read_run(folder, ["v(xvco.tapi)", "v(pump_en)"])
     time = data["time"]
     level = 0.5 * corner.vdd
     fref = FREF_MHZ * 1e6
@@ -186,7 +187,7 @@ def whole_cycles(corner, folder):
     feedback = measure.crossings(time, data["v(fb)"], level, "rise")
     feedback = feedback[feedback > reference[0]]
     taps = measure.crossings(time, data["v(xvco.tapi)"], level, "rise")
-    last = reference[reference <= time[-1] - 0.5 / fref][-two_run.CYCLES:]
+    last = reference[reference <= end - 0.5 / fref][-two_run.CYCLES:]
     figures = {"count_errors": two_run.count_errors(last, feedback[feedback > last[0] - 0.5 / fref],
                                                     taps)}
     signs = two_run.correction_signs(time, data["v(vctrl)"], data["v(iprop)"], data["v(pump_en)"],
@@ -195,6 +196,25 @@ def whole_cycles(corner, folder):
                     "whole_sign_first_error_ps": signs["first_error"] * 1e12,
                     "whole_sign_window": signs["cycles"]})
     return figures
+
+
+def whole_step_state(corner, data, codes, step):
+    """Codes and vctrl of the whole run at its step edge, and the time from
+    which the controller has held locked high up to that edge."""
+    import two_run
+
+    time = data["time"]
+    level = 0.5 * corner.vdd
+    before = time <= step
+    try:
+        locked = measure.high_since(time[before], data["v(locked)"][before], level)
+    except ValueError:
+        raise LoopBenchError(f"the controller is not in Locked at the step, "
+                             f"{step * 1e9:.2f} ns") from None
+    legs = sum(int(np.interp(step, time, data[name]) > level) for name in two_run.THERM_NAMES)
+    period = 1e-6 / FREF_MHZ
+    vctrl = two_run.window_mean(time, data["v(vctrl)"], step - period, step)
+    return {"band": codes["band"], "legs": legs, "pump": codes["pump"]}, vctrl, locked
 
 
 def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
@@ -213,12 +233,13 @@ def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
     for stale in ("loop.dat", "run.log"):
         if os.path.exists(os.path.join(folder, stale)):
             os.remove(os.path.join(folder, stale))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = start_state.cpu_seconds()
 
     # start state from the operating point
     try:
         voltages = start_state.solve(folder, deck, harness, codes, start.get("levels"),
-                                     start.get("vctrl"), check_log)
+                                     start.get("vctrl"), check_log,
+                                     corner.name in start_state.SHUNT_FIRST)
         held = start_state.held_values(voltages)
     except start_state.StartStateError as error:
         raise LoopBenchError(f"{name} loop: {error}") from None
@@ -229,9 +250,11 @@ def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
     try:
         start_state.filter_check(voltages)
     except start_state.StartStateError as error:
-        start_failures(corner).append(f"{name} loop: {error}")
+        with RECORDS:
+            start_failures(corner).append(f"{name} loop: {error}")
     if offset is not None:
-        corner.filter_offsets = {**getattr(corner, "filter_offsets", {}), name: offset}
+        with RECORDS:
+            corner.filter_offsets = {**getattr(corner, "filter_offsets", {}), name: offset}
     overrides = start.get("overrides", {})
     held_start = {**held, **overrides}
     with open(os.path.join(folder, "start_state.json"), "w") as handle:
@@ -243,20 +266,36 @@ def run_loop_deck(corner, folder, name, deck, harness, codes, start=None):
             handle.write(text)
 
     log = os.path.join(folder, "run.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    corner.cpu_seconds += spent
-    corner.cpu_by_run[name] = spent
+    returncode = start_state.run_ngspice(folder, "loop.sp", log)
+    spent = start_state.cpu_seconds() - before
+    with RECORDS:
+        corner.cpu_seconds += spent
+        corner.cpu_by_run[name] = spent
     with open(log, errors="replace") as handle:
         check_log(handle.read(), f"{name} loop")
-    if result.returncode != 0:
-        raise SimulationError(f"{name} loop: ngspice exited with {result.returncode}")
+    if returncode != 0:
+        raise SimulationError(f"{name} loop: ngspice exited with {returncode}")
     if not os.path.exists(os.path.join(folder, "loop.dat")):
         raise SimulationError(f"{name} loop: no loop.dat")
     return spent
+
+
+# Runs made at the same time share the corner's records
+RECORDS = threading.Lock()
+
+
+def run_together(corner, runs):
+    """(name, call) pairs run at once, one thread each; their results in
+    order. The corner's records then list the runs in the order given, as
+    if they had run one after the other."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [pool.submit(call) for _, call in runs]
+        results = [future.result() for future in futures]
+    for record in (corner.cpu_by_run, getattr(corner, "filter_offsets", {})):
+        for name, _ in runs:
+            if name in record:
+                record[name] = record.pop(name)
+    return results
 
 
 def start_failures(corner):
@@ -275,11 +314,14 @@ def check_start(corner):
         raise LoopBenchError("; ".join(failures))
 
 
-def post(corner, folder):
-    """Figure lines of bench/loop/post.py on the transistor run."""
+def post(corner, folder, end=None):
+    """Figure lines of bench/loop/post.py on the transistor run, with its
+    windows ending at end (s) where given."""
     environment = dict(os.environ, SIGNOFF_VDD=f"{corner.vdd:g}")
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "loop", "post.py"),
-                             folder], capture_output=True, text=True, env=environment)
+    command = [sys.executable, os.path.join(ROOT, "bench", "loop", "post.py"), folder]
+    if end is not None:
+        command.append(f"{end * 1e9:.6f}")
+    result = subprocess.run(command, capture_output=True, text=True, env=environment)
     if result.returncode != 0:
         raise LoopBenchError(f"post.py exited with {result.returncode}: {result.stderr.strip()}")
     return result.stdout.splitlines()
@@ -513,12 +555,16 @@ def model_phase_step(corner, codes, vctrl, step_ps, cycles):
 # Loop mode
 # ------------------------------------------------------------------------------
 
-def whole_mode(corner, tstop_ns=None, waveforms=None, params=None):
+def whole_mode(corner, tstop_ns=None, waveforms=None, params=None, step_edge=None):
     """Block fits, whole transistor loop, model from the same start and the
-    comparison. waveforms takes the transistor run from an earlier folder and
-    params the model parameters from an earlier model_params.svh; both are
-    for developing the comparison only."""
+    comparison of both, then the reference phase step on transistors against
+    the model from the same codes and vctrl. waveforms takes the transistor
+    run from an earlier folder and params the model parameters from an
+    earlier model_params.svh; both are for developing the comparison only."""
+    import two_run
+
     codes = presets(corner.name)
+    step_edge = two_run.WHOLE_STEP_EDGE if step_edge is None else step_edge
     if params is None:
         fitted = model_bench.simulate_blocks(corner)
         model_bench.build_model(corner, fitted)
@@ -527,29 +573,70 @@ def whole_mode(corner, tstop_ns=None, waveforms=None, params=None):
     blocks_cpu = corner.cpu_seconds
 
     if waveforms is None:
-        waveforms = run_transistors(corner, codes, tstop_ns)
-    for line in post(corner, waveforms):
-        print(line)
+        waveforms = run_transistors(corner, codes, tstop_ns, step_edge)
     transistor_cpu = corner.cpu_seconds - blocks_cpu
-
+    data = two_run.read_run(waveforms, ["v(xvco.tapi)", "v(pump_en)", "v(locked)"]
+                            + two_run.THERM_NAMES)
     reference, feedback, stop = transistor_edges(os.path.join(waveforms, "loop.dat"), corner.vdd)
-    transistor = phase_errors(reference, feedback, stop)
-    model, extra = model_from_start(corner, codes, start_vctrl(waveforms), reference[0], stop,
+    if reference.size <= step_edge + two_run.SIGN_CYCLES:
+        raise LoopBenchError(f"{reference.size} reference edges in the whole run, more than "
+                             f"{step_edge + two_run.SIGN_CYCLES} needed for its step")
+    step = float(reference[step_edge])
+
+    # lock, spur and power over the cycles before the step
+    for line in post(corner, waveforms, step):
+        print(line)
+    figures = whole_cycles(corner, data, step)
+    figures["whole_step_ns"] = step * 1e9
+    model_bench.print_figures(figures)
+    sys.stdout.flush()
+
+    # start transient against the model, up to the step
+    start_cpu = corner.cpu_seconds
+    transistor = phase_errors(reference, feedback, step)
+    model, extra = model_from_start(corner, codes, start_vctrl(waveforms), reference[0], step,
                                     transistor[1][0])
     figures = compare_named("start", transistor, model)
     figures.update(extra)
-    figures.update(whole_cycles(corner, waveforms))
-    figures["blocks_cpu_s"] = blocks_cpu
-    figures["transistor_cpu_s"] = transistor_cpu
-    figures["start_cpu_s"] = corner.cpu_seconds - blocks_cpu - transistor_cpu
-
+    model_bench.print_figures(figures)
+    sys.stdout.flush()
     with open(corner.path("settling.json"), "w") as handle:
         json.dump({"transistor": [list(transistor[0]), list(transistor[1])],
                    "model": [list(model[0]), list(model[1])]}, handle)
+
+    # The phase step on transistors against the model started in Locked at
+    # the codes and vctrl the transistors held at the step edge
+    failure = None
+    figures = {}
+    try:
+        locked_codes, vctrl, locked = whole_step_state(corner, data, codes, step)
+        figures.update({"whole_locked_ns": locked * 1e9, "whole_step_legs": locked_codes["legs"],
+                        "whole_step_vctrl": vctrl})
+        step_run = step_record(reference, feedback, step, stop)
+        step_model, extra = model_phase_step(corner, locked_codes, vctrl, two_run.STEP_PS,
+                                             len(step_run[0]))
+        with open(corner.path("step.json"), "w") as handle:
+            json.dump({"transistors": [list(step_run[0]), list(step_run[1])],
+                       "model": [list(step_model[0]), list(step_model[1])]}, handle)
+        comparison = compare_named("step", step_run, step_model)
+        comparison["settling_mismatch_pct"] = comparison.pop("step_mismatch_pct")
+        figures.update(comparison)
+        figures.update(extra)
+    except NotSettledError as error:
+        print(f"loop bench: no settling_mismatch_pct, {error}", file=sys.stderr)
+    except (LoopBenchError, ValueError, model_bench.ModelError) as error:
+        failure = error
+        print(f"loop bench: phase step against the model: {error}", file=sys.stderr)
+    model_bench.print_figures(figures)
+
+    spent = {"blocks_cpu_s": blocks_cpu, "transistor_cpu_s": transistor_cpu,
+             "model_cpu_s": corner.cpu_seconds - start_cpu}
     with open(corner.path("cpu.json"), "w") as handle:
         json.dump(corner.cpu_by_run, handle, indent=1)
-    model_bench.print_figures(figures)
+    model_bench.print_figures(spent)
     check_start(corner)
+    if failure is not None:
+        raise failure
 
 
 def two_run_mode(corner):
@@ -565,8 +652,9 @@ def two_run_mode(corner):
 
     # start on transistors and on the views, then the settling run with the
     # transistors' first error
-    started = two_run.run_start(corner, codes)
-    viewed = two_run.run_start(corner, codes, fitted)
+    started, viewed = run_together(corner, [
+        ("start_transistors", lambda: two_run.run_start(corner, codes)),
+        ("start_views", lambda: two_run.run_start(corner, codes, fitted))])
     offset = started - viewed
     folder, parameters = two_run.run_settling(corner, codes, fitted, offset * 1e12)
     data = two_run.read_run(folder, two_run.THERM_NAMES)
@@ -624,10 +712,10 @@ def two_run_mode(corner):
         gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
     cycle_gain = -8 * gain / (8 * fref) ** 2
     stop_ns = two_run.prediction_stop_ns(fref)
-    runs = []
-    for name, shift in (("prediction", 0.0), ("probe", two_run.PROBE_SHIFT_PS)):
-        two_run.run_cycles(corner, locked, opened, shift, fref, name, stop_ns)
-        runs.append(two_run.cycle_states(corner.path(name), corner.vdd, fref))
+    shifts = {"prediction": 0.0, "probe": two_run.PROBE_SHIFT_PS}
+    run_together(corner, [(name, lambda name=name, shift=shift: two_run.run_cycles(
+        corner, locked, opened, shift, fref, name, stop_ns)) for name, shift in shifts.items()])
+    runs = [two_run.cycle_states(corner.path(name), corner.vdd, fref) for name in shifts]
     fit = two_run.closed_loop_fit(runs, opened, cycle_gain)
     vctrl = fit["vctrl"]
 
@@ -697,7 +785,7 @@ def two_run_mode(corner):
         raise failure
 
 
-def loop_mode(corner, tstop_ns=None, waveforms=None, params=None):
+def loop_mode(corner, tstop_ns=None, waveforms=None, params=None, step_edge=None):
     """The two-run form, the whole transistor run where LOOP_RUN is 'whole'
     or an argument of the whole run is given, or the open-loop ring where
     LOOP_RUN is 'open'."""
@@ -708,8 +796,9 @@ def loop_mode(corner, tstop_ns=None, waveforms=None, params=None):
         import open_loop
 
         model_bench.print_figures(open_loop.open_mode(corner, FREF_MHZ * 1e6))
-    elif run == "whole" or tstop_ns is not None or waveforms is not None or params is not None:
-        whole_mode(corner, tstop_ns, waveforms, params)
+    elif run == "whole" or any(value is not None for value in (tstop_ns, waveforms, params,
+                                                                step_edge)):
+        whole_mode(corner, tstop_ns, waveforms, params, step_edge)
     else:
         two_run_mode(corner)
 
@@ -719,10 +808,13 @@ def main(argv=None):
     parser.add_argument("--tstop-ns", type=float, help="shorter whole transistor run, for a test")
     parser.add_argument("--waveforms", help="folder of an earlier whole transistor run")
     parser.add_argument("--params", help="model_params.svh of an earlier block run")
+    parser.add_argument("--step-edge", type=int,
+                        help="reference edge of the whole run's phase step, for a test")
     arguments = parser.parse_args(argv)
     try:
         corner = Corner.from_environment(ROOT)
-        loop_mode(corner, arguments.tstop_ns, arguments.waveforms, arguments.params)
+        loop_mode(corner, arguments.tstop_ns, arguments.waveforms, arguments.params,
+                  arguments.step_edge)
     except (SimulationError, LoopBenchError, ValueError, model_bench.ModelError,
             model_bench.fit.np.linalg.LinAlgError, model_bench.loop.LoopError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

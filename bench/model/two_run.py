@@ -26,6 +26,11 @@ LOCK_PS = 20.0
 START_WIDTH_NS = 0.003
 START_STOP_NS = 4.5
 SHIFT_LIMITS_PS = (-100.0, 1100.0)
+
+# The whole run steps its reference at edge 240 (600.2 ns). Its slowest start
+# (ss) entered the 20 ps band at 441 ns in the earlier 600 ns runs, so the ten
+# cycles before the step are measured on the same settled loop as those runs.
+WHOLE_STEP_EDGE = 240
 BOOST_NS = 0.05
 
 VIEWS = os.path.join(transistor.ROOT, "bench", "loop", "views")
@@ -252,8 +257,8 @@ def reference_edges(shift_ps, fref, step_edge=STEP_EDGE, step_ps=STEP_PS):
     return edges, period
 
 
-def reference_pwl(shift_ps, fref):
-    edges, period = reference_edges(shift_ps, fref)
+def reference_pwl(shift_ps, fref, step_edge=STEP_EDGE):
+    edges, period = reference_edges(shift_ps, fref, step_edge)
     points = ["0 0"]
     for index, edge in enumerate(edges):
         # the first pulse falls on the grid, as shift_first_edge leaves it
@@ -270,6 +275,21 @@ def cycles_stop_ns(fref):
 def prediction_stop_ns(fref):
     edges, period = reference_edges(0.0, fref)
     return (edges[PREDICTION_EDGES] + 0.6 * period) * 1e-3
+
+
+def whole_stop_ns(fref, step_edge=WHOLE_STEP_EDGE):
+    edges, period = reference_edges(0.0, fref, step_edge)
+    return (edges[step_edge] + STEP_TAIL_CYCLES * period) * 1e-3
+
+
+def whole_harness(text, fref, step_edge=WHOLE_STEP_EDGE, stop_ns=None):
+    """Harness of the whole run, with the reference stepped STEP_PS early at
+    step_edge and the pump nodes recorded."""
+    stop_ns = whole_stop_ns(fref, step_edge) if stop_ns is None else stop_ns
+    text = set_stop(record_pump_nodes(text), stop_ns)
+    return replace_once(text, r"^vrefsrc\s+refsrc\s+0\s+pulse\(0 \{vdd\} 200p .*$",
+                        "vrefsrc    refsrc   0  " + reference_pwl(0.0, fref, step_edge),
+                        "reference sources")
 
 
 def cycles_harness(text, shift_ps, fref, stop_ns=None):
