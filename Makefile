@@ -86,8 +86,9 @@ model: build
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-# The whole transistor loop (300 ns, about 40 minutes of CPU a corner) in
-# place of the two-run form, outside CI. Its results are recorded by hand.
+# The whole transistor loop in place of the two-run form, outside CI: 600 ns
+# to the reference phase step and 91 ns after it, about an hour of CPU at ff.
+# Its results are recorded by hand.
 loop-whole: build
 	LOOP_RUN=whole $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 

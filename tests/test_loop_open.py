@@ -4,6 +4,7 @@
 
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -166,3 +167,47 @@ def test_step_record_starts_at_the_step_edge():
 def test_saved_nodes_are_recorded_once():
     assert open_loop.recorded(["iprop", "xvco.xtail.pbf"]) == [
         "v(xvco.tapi)", "v(vctrl)", "v(iprop)", "v(xvco.xtail.pbf)"]
+
+
+# ------------------------------------------------------------------------------
+# Runs at the same time
+# ------------------------------------------------------------------------------
+
+def test_runs_together_keep_their_order(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.cpu_by_run = {"settling": 5.0}
+    corner.filter_offsets = {}
+    finished = []
+
+    def run(name, wait):
+        def call():
+            time.sleep(wait)
+            corner.cpu_by_run[name] = wait
+            corner.filter_offsets[name] = wait
+            finished.append(name)
+            return name.upper()
+        return call
+
+    results = transistor.run_together(corner, [("prediction", run("prediction", 0.2)),
+                                               ("probe", run("probe", 0.0))])
+    assert results == ["PREDICTION", "PROBE"]
+    assert finished == ["probe", "prediction"]
+    assert list(corner.cpu_by_run) == ["settling", "prediction", "probe"]
+    assert list(corner.filter_offsets) == ["prediction", "probe"]
+
+
+def test_a_failed_run_fails_the_group_after_the_others_end(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.cpu_by_run = {}
+    ended = []
+
+    def broken():
+        raise transistor.LoopBenchError("no operating point")
+
+    def slow():
+        time.sleep(0.1)
+        ended.append("probe")
+
+    with pytest.raises(transistor.LoopBenchError, match="operating point"):
+        transistor.run_together(corner, [("prediction", broken), ("probe", slow)])
+    assert ended == ["probe"]

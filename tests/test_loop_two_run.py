@@ -145,6 +145,20 @@ def test_reference_edges_step_once():
         two_run.reference_edges(-150.0, 400e6)
 
 
+def test_whole_harness_steps_the_reference_at_edge_240():
+    text = (ROOT / "bench" / "loop" / "harness.sp").read_text()
+    harness = two_run.whole_harness(text, 400e6)
+    assert "pulse(0 {vdd} 200p" not in harness
+    assert " v(vctrl) v(iprop) v(pump_en) " in harness
+    # edge 239 on the grid, edge 240 100 ps early, the run 36.5 cycles longer
+    assert "597700.000p 0 597720.000p {vdd}" in harness
+    assert "600100.000p 0 600120.000p {vdd} 601350.000p {vdd}" in harness
+    assert ".param tstop   = 691.35n" in harness
+    short = two_run.whole_harness(text, 400e6, step_edge=48, stop_ns=150.0)
+    assert "120100.000p 0 120120.000p {vdd}" in short
+    assert ".param tstop   = 150n" in short
+
+
 def test_cycles_harness_without_its_reference_fails():
     text = (ROOT / "bench" / "loop" / "harness.sp").read_text()
     broken = "\n".join(line for line in text.splitlines() if not line.startswith("vrefsrc"))

@@ -591,18 +591,21 @@ def whole_mode(corner, tstop_ns=None, waveforms=None, params=None, step_edge=Non
     model_bench.print_figures(figures)
     sys.stdout.flush()
 
-    # start transient against the model, up to the step
+    # start transient against the model up to the step, printed only
     start_cpu = corner.cpu_seconds
-    transistor = phase_errors(reference, feedback, step)
-    model, extra = model_from_start(corner, codes, start_vctrl(waveforms), reference[0], step,
-                                    transistor[1][0])
-    figures = compare_named("start", transistor, model)
-    figures.update(extra)
-    model_bench.print_figures(figures)
-    sys.stdout.flush()
-    with open(corner.path("settling.json"), "w") as handle:
-        json.dump({"transistor": [list(transistor[0]), list(transistor[1])],
-                   "model": [list(model[0]), list(model[1])]}, handle)
+    try:
+        transistor = phase_errors(reference, feedback, step)
+        model, extra = model_from_start(corner, codes, start_vctrl(waveforms), reference[0],
+                                        step, transistor[1][0])
+        with open(corner.path("settling.json"), "w") as handle:
+            json.dump({"transistor": [list(transistor[0]), list(transistor[1])],
+                       "model": [list(model[0]), list(model[1])]}, handle)
+        figures = compare_named("start", transistor, model)
+        figures.update(extra)
+        model_bench.print_figures(figures)
+        sys.stdout.flush()
+    except (LoopBenchError, ValueError, model_bench.ModelError) as error:
+        print(f"loop bench: no start_mismatch_pct, {error}", file=sys.stderr)
 
     # The phase step on transistors against the model started in Locked at
     # the codes and vctrl the transistors held at the step edge
