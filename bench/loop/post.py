@@ -73,7 +73,8 @@ def main(argv):
     # risen a reference cycle before each window and held since.
     def clock_edges(start):
         try:
-            opened = measure.high_since(t, data["v(out_en)"], level)
+            before = t <= t_stop
+            opened = measure.high_since(t[before], data["v(out_en)"][before], level)
         except ValueError as error:
             raise ValueError(f"out_en: {error}") from None
         if opened > start - 1 / F_REF:
