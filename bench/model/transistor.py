@@ -555,6 +555,24 @@ def model_phase_step(corner, codes, vctrl, step_ps, cycles):
 # Loop mode
 # ------------------------------------------------------------------------------
 
+def model_step_from_start(corner, codes, start, first_edge, stop, release, step_edge, step_ps):
+    """The model from the whole run's start with its first feedback edge
+    released as model_from_start aligns it (release, s), and every reference
+    edge from step_edge on step_ps early; its record from the step edge on,
+    and its error over the ten cycles before the step (s)."""
+    program = build_start(corner)
+    settings = {"band": codes["band"], "legs": codes["legs"], "pump": codes["pump"],
+                "fref": FREF_MHZ, "vctrl": f"{start:.6f}",
+                "first_edge_ps": f"{first_edge * 1e12:.4f}", "reset_ps": f"{RESET_PS:g}",
+                "stop_ns": f"{stop * 1e9:.4f}", "release_ps": f"{release * 1e12:.4f}",
+                "step_edge": step_edge, "step_ps": f"{step_ps:g}"}
+    reference, feedback, _ = run_start(corner, program, "start_step", settings)
+    if reference.size <= step_edge:
+        raise LoopBenchError(f"the model's run from the start has {reference.size} reference edges")
+    before = measure.edge_offsets(reference[step_edge - CYCLES_BEFORE:step_edge], feedback)
+    return step_record(reference, feedback, reference[step_edge], stop), before
+
+
 def whole_mode(corner, tstop_ns=None, waveforms=None, params=None, step_edge=None):
     """Block fits, whole transistor loop, model from the same start and the
     comparison of both, then the reference phase step on transistors against
@@ -593,6 +611,7 @@ def whole_mode(corner, tstop_ns=None, waveforms=None, params=None, step_edge=Non
 
     # start transient against the model up to the step, printed only
     start_cpu = corner.cpu_seconds
+    release = None
     try:
         transistor = phase_errors(reference, feedback, step)
         model, extra = model_from_start(corner, codes, start_vctrl(waveforms), reference[0],
@@ -600,6 +619,7 @@ def whole_mode(corner, tstop_ns=None, waveforms=None, params=None, step_edge=Non
         with open(corner.path("settling.json"), "w") as handle:
             json.dump({"transistor": [list(transistor[0]), list(transistor[1])],
                        "model": [list(model[0]), list(model[1])]}, handle)
+        release = transistor[1][0] - extra["model_first_error_ps"] * 1e-12
         figures = compare_named("start", transistor, model)
         figures.update(extra)
         model_bench.print_figures(figures)
@@ -607,8 +627,11 @@ def whole_mode(corner, tstop_ns=None, waveforms=None, params=None, step_edge=Non
     except (LoopBenchError, ValueError, model_bench.ModelError) as error:
         print(f"loop bench: no start_mismatch_pct, {error}", file=sys.stderr)
 
-    # The phase step on transistors against the model started in Locked at
-    # the codes and vctrl the transistors held at the step edge
+    # The phase step on transistors against the model run from the same start
+    # with the same step edge. At ss the transistors still carry about 12 ps
+    # of the start transient at edge 240, which a model started in its own
+    # steady state lacks, so that comparison is printed only
+    # (locked_step_mismatch_pct).
     failure = None
     figures = {}
     try:
@@ -616,15 +639,28 @@ def whole_mode(corner, tstop_ns=None, waveforms=None, params=None, step_edge=Non
         figures.update({"whole_locked_ns": locked * 1e9, "whole_step_legs": locked_codes["legs"],
                         "whole_step_vctrl": vctrl})
         step_run = step_record(reference, feedback, step, stop)
-        step_model, extra = model_phase_step(corner, locked_codes, vctrl, two_run.STEP_PS,
-                                             len(step_run[0]))
-        with open(corner.path("step.json"), "w") as handle:
-            json.dump({"transistors": [list(step_run[0]), list(step_run[1])],
-                       "model": [list(step_model[0]), list(step_model[1])]}, handle)
+        figures["whole_before_step_ps"] = measure.edge_offsets(
+            reference[step_edge - CYCLES_BEFORE:step_edge], feedback)[-1] * 1e12
+        if release is None:
+            raise LoopBenchError("the model has no aligned start to step from")
+        step_model, before = model_step_from_start(corner, codes, start_vctrl(waveforms),
+                                                   reference[0], stop, release, step_edge,
+                                                   two_run.STEP_PS)
+        figures["model_before_step_ps"] = before[-1] * 1e12
         comparison = compare_named("step", step_run, step_model)
         comparison["settling_mismatch_pct"] = comparison.pop("step_mismatch_pct")
         figures.update(comparison)
+        with open(corner.path("step.json"), "w") as handle:
+            json.dump({"transistors": [list(step_run[0]), list(step_run[1])],
+                       "model": [list(step_model[0]), list(step_model[1])]}, handle)
+        steady_model, extra = model_phase_step(corner, locked_codes, vctrl, two_run.STEP_PS,
+                                               len(step_run[0]))
         figures.update(extra)
+        try:
+            figures["locked_step_mismatch_pct"] = compare_named(
+                "step", step_run, steady_model)["step_mismatch_pct"]
+        except ValueError as error:
+            print(f"loop bench: no locked_step_mismatch_pct, {error}", file=sys.stderr)
     except NotSettledError as error:
         print(f"loop bench: no settling_mismatch_pct, {error}", file=sys.stderr)
     except (LoopBenchError, ValueError, model_bench.ModelError) as error:
