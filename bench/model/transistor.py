@@ -576,7 +576,7 @@ def model_step_from_start(corner, codes, start, first_edge, stop, release, step_
 def whole_mode(corner, tstop_ns=None, waveforms=None, params=None, step_edge=None):
     """Block fits, whole transistor loop, model from the same start and the
     comparison of both, then the reference phase step on transistors against
-    the model from the same codes and vctrl. waveforms takes the transistor
+    the model stepped at the same edge. waveforms takes the transistor
     run from an earlier folder and params the model parameters from an
     earlier model_params.svh; both are for developing the comparison only."""
     import two_run
