@@ -20,9 +20,8 @@ measure counts as faster settling.
 The whole form now runs the model from the same start, aligned at its first
 feedback edge as for the start comparison, with the same reference step at
 edge 240, so both records carry their own start transient into the step.
-The model's error before the step is then -6.9 ps. The same transistor run,
-processed again at commit 2b066c8 (transistor.py with --waveforms and
---params from that run), gives 22.08 ns against 25.14 ns in the band and
-21.54 against 21.48 ns in decay, a settling_mismatch_pct of 13.9%. The
-comparison with the model in steady state is still printed as
-locked_step_mismatch_pct.
+The model's error before the step is then -6.9 ps. The same command at
+commit c544dbe gives 22.08 ns against 25.14 ns in the band and 21.54
+against 21.48 ns in decay, a settling_mismatch_pct of 13.9%, with the
+transistor run unchanged. The comparison with the model in steady state is
+still printed as locked_step_mismatch_pct (35.5%).
