@@ -6,7 +6,7 @@ signoff/devon_quad.toml loop --corner ss with LOOP_RUN=whole, commit f364235,
 schematic netlists) stepped the reference 100 ps early at edge 240
 (600.12 ns) and compared the transistors with the loop model started in
 Locked at the same codes and vctrl. It gave a settling_mismatch_pct of
-35.5%: the transistors entered the 20 ps band 22.08 ns after the step and
+35.5%. The transistors entered the 20 ps band 22.08 ns after the step and
 the model 29.91 ns after it, while the decay times agreed within 5.4%
 (21.54 and 22.71 ns).
 
