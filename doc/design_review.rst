@@ -204,8 +204,8 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
    * - R25
      - make loop-whole CORNER=ff stops at 0.79 ns with "timestep too small", since the whole form keeps the 6 ps step that the two-run decks replace with 3 ps at ff. At tt the whole run locks but the target exits 1, because the whole form prints no count or sign figure.
      - medium
-     - The whole form takes the corner's step (3 ps at ff, 5 ps at tt) and prints count_errors over its last ten cycles and sign_errors on the pumps' first correction, and it runs 600 ns like the settling run.
-     - make loop-whole at tt, ss and ff (closed-loop datasheet, Section 8): lock error 2.93, 12.64 and 1.14 ps, spur -69.4, -49.2 and -66.8 dBc, count and sign 0 at every corner. The whole form has no phase step, so model_agreement has no figure there (pending as loop_whole_corners).
+     - The whole form takes the corner's step (3 ps at ff, 5 ps at tt), prints count_errors and sign_errors, and steps the reference 100 ps early at edge 240, with the loop model run from the same start and stepped at the same edge.
+     - The whole form at tt, ss and ff (signoff sim with LOOP_RUN=whole at commits f364235 and c544dbe, closed-loop datasheet, Section 8): lock error 2.94, 12.64 and 1.14 ps, spur -69.3, -49.1 and -66.8 dBc, count and sign 0, settling_mismatch_pct 8.97, 13.87 and 9.61% at every corner.
    * - R26
      - The ring's noise term at tt (-90.6 dBc/Hz at 1 MHz on its 1/f² line, 429 µA at 0.381 V) gives an oscillator figure of merit of -168.6 dB, 3.4 dB past the -165.2 dB that a CMOS inverter ring reaches at best (Abidi, Phase Noise and Jitter in CMOS Ring Oscillators, IEEE Journal of Solid-State Circuits, 2006), so the ring's share of the jitter is optimistic.
      - medium

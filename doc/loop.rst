@@ -446,38 +446,48 @@ clki and clkq switching.
 
 make loop-whole CORNER=... runs signoff sim signoff/devon_quad.toml loop with
 LOOP_RUN set to whole. After the block fit it runs the whole transistor deck
-for 600 ns from the corner's start codes at the corner's step (Section 6),
-takes its figures with bench/loop/post.py, runs the loop model from the same
-start (Section 7.1) and compares the two start transients (start_mismatch_pct,
-printed only). Its lock error and power are taken over the last ten reference
-cycles and its spur over the last twelve, with clki and clkq switching.
-count_errors is taken over the last ten cycles, and sign_errors on the pumps'
-first correction of the start error, by the rules of Section 7.6. The whole
-form has no phase step, so it gives no settling_mismatch_pct and the
-model_agreement row reads as not measured there.
+from the corner's start codes at the corner's step (Section 6). The reference
+steps 100 ps early at edge 240 (600.12 ns), and the run stops at 691.35 ns,
+36.5 cycles later. Edge 240 is where the earlier 600 ns whole runs ended,
+after every corner had entered the band (441 ns at ss), and the bench fails
+when the controller is not in Locked at the step. Lock error and power are
+taken over the last ten reference cycles before the step, the spur over the
+last twelve, with clki and clkq switching, and count_errors over the same ten
+cycles. sign_errors is taken on the pumps' first correction of the start
+error, by the rules of Section 7.6.
 
-The table gives the whole form at every corner, run with the tree of
-commit 7329257 (tt and ff) and bab4b53 (ss), whose loop and start code are
-those of the present tree, on the schematic netlists. Every other row of the
-loop bench is met in these runs.
+The loop model runs from the same start, aligned at its first feedback edge
+(Section 7.1), with the same step at edge 240, so both records carry their
+own start transient into the step. settling_mismatch_pct compares the two
+steps by the measures of Section 7.3. The start transients are compared as
+start_mismatch_pct, and the step of the model started in Locked from its own
+steady state (Section 7.5) as locked_step_mismatch_pct. Both are printed
+only. At ss the transistors still carry -11.9 ps of the start transient at
+the step, which decays in about 180 ns, so the comparison with the model in
+steady state reads 35.5% (design failure note "Whole-form phase step at ss
+compared with a model in steady state").
 
-=========================  ==========  ==========  ==========
-Figure                     tt          ss          ff
-=========================  ==========  ==========  ==========
-lock_error_ps              2.93        12.64       1.14
-spur_dbc (clki)            -69.4       -49.2       -66.8
-power_mw                   0.961       0.901       0.965
-therm_steps                1           1           1
-count_errors               0           0           0
-sign_errors                0           0           0
-start_mismatch_pct         9.52        7.86        5.44
-Band settling, run (ns)    294.3       441.2       171.0
-Band settling, model (ns)  266.3       406.5       180.3
-Transistor CPU time (s)    1833        1483        2834
-=========================  ==========  ==========  ==========
+The table gives the whole form at every corner, on the schematic netlists.
+The transistor runs are those of signoff sim with LOOP_RUN=whole at commit
+f364235 (tt and ff) and c544dbe (ss), and the model comparison was taken
+again on the same runs at commit 2b066c8. The loop and step code of those
+commits is that of the present tree. Every other row of the loop bench is met
+in these runs.
 
-At the end of the run at tt vctrl is 0.3553 V with the error steady at
--2.9 ps, which the ten-cycle run's start is compared with in Section 7.4.
+==============================  ==========  ==========  ==========
+Figure                          tt          ss          ff
+==============================  ==========  ==========  ==========
+lock_error_ps                   2.94        12.64       1.14
+spur_dbc (clki)                 -69.3       -49.1       -66.8
+power_mw                        0.961       0.901       0.965
+therm_steps                     1           1           1
+count_errors                    0           0           0
+sign_errors                     0           0           0
+settling_mismatch_pct           8.97        13.87       9.61
+locked_step_mismatch_pct        10.10       35.47       9.60
+start_mismatch_pct              9.43        7.86        5.44
+Transistor CPU time (s)         2097        1788        3185
+==============================  ==========  ==========  ==========
 
 9. Behavioural views
 --------------------
