@@ -19,11 +19,16 @@ module cp_int
     // Up and dn currents are tables against vctrl for each code, so the
     // mismatch between them is that of the cell. The standby leakage of every
     // device on vctrl belongs to loop_filter.
+    // The charge that a compare at zero skew leaves on vctrl in the
+    // transistor detector (edges, switches and comparator clocking) is
+    // spread over the reset pulse, while up and dn overlap. The loop then
+    // settles at the phase error that cancels it.
     always @(up or dn or en or pump or vctrl) begin
-        real source, sink;
-        source = up ? int_up(pump, vctrl) : 0.0;
-        sink   = dn ? int_down(pump, vctrl) : 0.0;
-        current = en ? source - sink : 0.0;
+        real source, sink, overlap;
+        source  = up ? int_up(pump, vctrl) : 0.0;
+        sink    = dn ? int_down(pump, vctrl) : 0.0;
+        overlap = up && dn ? overlap_charge(pump) / PFD_RESET : 0.0;
+        current = en ? source - sink + overlap : 0.0;
     end
 
     initial current = 0.0;

@@ -418,3 +418,75 @@ def test_bias_that_never_starts_fails():
              "i(vpd)": np.zeros_like(time), "i(vnd)": np.zeros_like(time)}
     with pytest.raises(spice.SimulationError):
         blocks.measure_bias(table, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Detector charge per cycle
+# ------------------------------------------------------------------------------
+
+def detector_table(idle, up, down, first_skew=-100 * PS, step=1 * PS):
+    """Reference and feedback edges sliding by DETECTOR_SLIDE a cycle, with
+    the integral pump's current as a pulse the width of the skew plus the
+    idle charge as a short spike at each compare. The proportional pump
+    draws twice that."""
+    period = blocks.DETECTOR_PERIOD
+    references = [blocks.DETECTOR_REF_START + index * period
+                  for index in range(blocks.DETECTOR_CYCLES + 1)]
+    skews = [first_skew + index * blocks.DETECTOR_SLIDE for index in range(len(references))]
+    feedback = [edge + skew for edge, skew in zip(references, skews)]
+    stop = references[-1]
+    rising = lambda edges: sorted(list(edges) + [edge + 0.5 * period for edge in edges])
+    time, ref = square(rising(references), stop, step=step)
+    _, fb = square(rising(feedback), stop, step=step)
+    current = np.zeros_like(time)
+    for edge, skew in zip(references, skews):
+        low, high = sorted((edge, edge + skew))
+        inside = (time >= low) & (time < high)
+        current[inside] = up if skew > 0 else -down
+        spike = (time >= high) & (time < high + 10 * PS)
+        current[spike] += idle / (10 * PS)
+    # vmi carries the pump's current back from vctrl, so it reads negative
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "i(vmi)": -current,
+            "i(vmp)": 2 * current}
+
+
+def test_detector_gives_the_idle_charge_and_pulse_currents():
+    table = detector_table(0.3e-15, 50e-6, 48e-6)
+    skews, integral, proportional = blocks.detector_cycles(table, VDD)
+    assert skews[0] == pytest.approx(-100 * PS + blocks.DETECTOR_SETTLE * blocks.DETECTOR_SLIDE,
+                                     abs=0.5 * PS)
+    fitted = blocks.skew_fit(skews, integral)
+    assert fitted["idle"] == pytest.approx(0.3e-15, rel=0.02)
+    assert fitted["up"] == pytest.approx(50e-6, rel=0.02)
+    assert fitted["down"] == pytest.approx(48e-6, rel=0.02)
+    assert blocks.skew_fit(skews, proportional)["up"] == pytest.approx(100e-6, rel=0.02)
+
+
+def test_skews_on_one_side_of_zero_fail():
+    skews = np.array([10, 20, 30, 40]) * PS
+    with pytest.raises(spice.SimulationError):
+        blocks.skew_fit(skews, skews * 50e-6)
+
+
+def test_divclk_slides_the_feedback_by_one_step_a_cycle():
+    pwl = blocks.divclk_pwl(0.5e-9, 30e-9, VDD).split()
+    falls = [float(pwl[index].rstrip("p")) * PS for index in range(2, len(pwl) - 3, 4)
+             if float(pwl[index + 3]) == 0.0]
+    # fb divides divclk by four, so four falling edges make a cycle
+    cycle = falls[4] - falls[0]
+    assert cycle == pytest.approx(blocks.DETECTOR_PERIOD + blocks.DETECTOR_SLIDE, rel=1e-9)
+
+
+def test_figures_between_codes_follow_a_line():
+    measured = [{"code": 0, "idle_charge": 0.1}, {"code": 4, "idle_charge": 0.3},
+                {"code": 7, "idle_charge": 0.6}]
+    assert blocks.in_code(measured, 2, "idle_charge") == pytest.approx(0.2)
+    assert blocks.in_code(measured, 5, "idle_charge") == pytest.approx(0.4)
+    assert blocks.detector_codes(4) == [0, 4, 7]
+    assert blocks.detector_codes(7) == [0, 7]
+
+
+def test_reference_driver_is_the_loop_decks():
+    text = blocks.ref_driver()
+    assert text.startswith(".subckt ref_driver in out vdd vss")
+    assert text.rstrip().endswith(".ends ref_driver")

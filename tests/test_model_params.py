@@ -43,9 +43,10 @@ def plan_fit():
         scale = 0.5 * 4 ** (code / 7)
         codes.append({"code": code, "up": [40e-6 * scale] * len(vctrl),
                       "down": [40e-6 * scale] * len(vctrl),
-                      "prop_up": 50e-6 * scale, "prop_down": 50e-6 * scale})
+                      "prop_up": 50e-6 * scale, "prop_down": 50e-6 * scale,
+                      "idle_charge": 0.1e-15})
     return {"corner": "plan", "vdd": VDD, "cfac": 1.0, "ring": ring, "tail": tail,
-            "pumps": {"vctrl": vctrl.tolist(), "codes": codes},
+            "pumps": {"vctrl": vctrl.tolist(), "codes": codes, "detector": {"vctrl": 0.315}},
             "standby": {"vctrl": vctrl.tolist(), "leak": [0.0] * len(vctrl),
                         "park_resistance": 37e3, "vhigh": 0.49, "vmid": 0.3325, "vlow": 0.175},
             "pfd": {"reset_pulse": 40e-12, "window_lead": 100e-12, "window_lag": 100e-12},
@@ -76,7 +77,7 @@ def test_parameter_file_defines_every_name_the_model_uses():
         assert name in defined
     functions = set(re.findall(r"function automatic real (\w+)\(", text))
     for name in ("band_gain", "leg_delta", "fine_delta", "prop_delta", "int_up", "int_down",
-                 "prop_up", "prop_down", "leak"):
+                 "prop_up", "prop_down", "overlap_charge", "leak"):
         assert name in functions
     missing = {name for name in used if name.isupper() and name not in defined} - {
         "STEP_VOLTS", "QUIET_STEP", "RAMP_STEP", "LONG_WAIT", "HOLDOFF_LOCKED", "START",
@@ -103,6 +104,17 @@ def test_model_locks_at_400_mhz_on_plan_values(tmp_path):
     assert codes["cal_fail"] == 0
     assert int(run.single(results, "errors", "cold")[1]) == 0
     assert assertions == []
+
+
+def test_overlap_charge_takes_out_the_dc_mismatch_over_the_reset_pulse():
+    fitted = plan_fit()
+    for code in fitted["pumps"]["codes"]:
+        code["up"] = [value + 1e-6 for value in code["up"]]
+    text = fit.params_text(fitted)
+    # 0.1 fC at zero skew, of which 1 uA over the 40 ps reset pulse is the DC mismatch
+    block = text[text.index("function automatic real overlap_charge"):]
+    value = float(re.search(r"3'd3: return (\S+);", block).group(1))
+    assert value == pytest.approx(0.1e-15 - 1e-6 * 40e-12, rel=1e-6)
 
 
 def test_loop_capacitor_read_from_the_core():

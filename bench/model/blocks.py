@@ -2,6 +2,8 @@
 # blocks.py: block simulations that the loop model is fitted to
 # ------------------------------------------------------------------------------
 
+import os
+import re
 import sys
 
 import numpy as np
@@ -515,7 +517,7 @@ op
     return deck_text(corner, "pump currents", body)
 
 
-def run_pumps(corner, vtop_nominal):
+def run_pumps(corner, vtop_nominal, preset_code):
     run_deck(corner, "pumps", pumps_deck(corner, vtop_nominal))
     columns = ["v(sw)", "i(vmu)", "i(vmd)", "i(vpu)", "i(vpd)"]
     vmid = 0.475 * corner.vdd
@@ -532,8 +534,194 @@ def run_pumps(corner, vtop_nominal):
         if prop_up <= 0 or prop_down <= 0:
             raise SimulationError(f"proportional pump code {code} gives no current")
         codes.append({"code": code, "up": up.tolist(), "down": down.tolist(),
-                      "prop_up": prop_up, "prop_down": prop_down})
-    return {"vctrl": vctrl.tolist(), "codes": codes}
+                      "prop_up_dc": prop_up, "prop_down_dc": prop_down})
+
+    # The proportional pump is its DC current scaled by what a short pulse
+    # delivers against it in the detector, and the integral pump carries the
+    # charge a compare leaves at zero skew.
+    detector = run_detector(corner, vtop_nominal, detector_codes(preset_code))
+    level = detector["vctrl"]
+    for entry in detector["codes"]:
+        dc = codes[entry["code"]]
+        entry["prop_up_ratio"] = entry["proportional"]["up"] / dc["prop_up_dc"]
+        entry["prop_down_ratio"] = entry["proportional"]["down"] / dc["prop_down_dc"]
+        entry["int_ratio"] = ((entry["integral"]["up"] + entry["integral"]["down"])
+                              / (np.interp(level, vctrl, dc["up"]) + np.interp(level, vctrl, dc["down"])))
+        entry["idle_charge"] = entry["integral"]["idle"]
+    for code in codes:
+        number = code["code"]
+        code["prop_up"] = code["prop_up_dc"] * in_code(detector["codes"], number, "prop_up_ratio")
+        code["prop_down"] = code["prop_down_dc"] * in_code(detector["codes"], number,
+                                                           "prop_down_ratio")
+        code["idle_charge"] = in_code(detector["codes"], number, "idle_charge")
+    return {"vctrl": vctrl.tolist(), "codes": codes, "detector": detector}
+
+
+# ------------------------------------------------------------------------------
+# Detector charge per cycle
+# ------------------------------------------------------------------------------
+# pll_core with vctrl held by a source, the proportional pump drawing from the
+# iprop node of a real tail, the reference through the loop deck's driver and
+# divclk from an ideal clock. divclk runs slightly slow, so the feedback edge
+# slides past the reference by DETECTOR_SLIDE a cycle and every cycle gives
+# the charge into vctrl and out of iprop at one skew. The fit against the
+# skew gives the pulse currents and the charge a compare leaves at zero skew
+# (the dividers' and the reference's edges, the pumps' switches and the
+# comparators' clocking together).
+
+DETECTOR_PERIOD = 2.5e-9
+DETECTOR_CYCLES = 8
+DETECTOR_SETTLE = 1
+DETECTOR_SLIDE = 25e-12
+# At ss the first feedback edge comes 0.8165 ns after a reference edge at
+# 0.7 ns with divclk starting at 0.5 ns, so a reference 100 ps behind it
+# gives skews from -75 to +75 ps over the measured cycles.
+DETECTOR_DIVCLK_START = 0.5e-9
+DETECTOR_REF_START = 1.6165e-9
+DETECTOR_WINDOW_LEAD = 0.3e-9
+DETECTOR_VCTRL = 0.45
+DETECTOR_END_CODES = (0, 7)
+DETECTOR_COLUMNS = ["time", "v(ref)", "v(fb)", "i(vmi)", "i(vmp)"]
+LOOP_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "loop.sp")
+
+
+def detector_codes(preset):
+    return sorted(set(DETECTOR_END_CODES) | {preset})
+
+
+def ref_driver(path=LOOP_DECK):
+    """The loop deck's reference driver, as that deck defines it."""
+    with open(path) as handle:
+        found = re.findall(r"^\.subckt ref_driver\b.*?^\.ends ref_driver\s*$", handle.read(),
+                           re.M | re.S)
+    if len(found) != 1:
+        raise SimulationError(f"{path}: {len(found)} ref_driver definitions, one expected")
+    return found[0]
+
+
+def divclk_pwl(start, stop, vdd):
+    # fb is divclk over four, and its period is longer by the slide
+    half = (DETECTOR_PERIOD + DETECTOR_SLIDE) / 8
+    points, time, level = ["0 0"], start, 0
+    while time < stop:
+        points.append(f"{time * 1e12:.2f}p {level * vdd:g} {time * 1e12 + 20:.2f}p {(1 - level) * vdd:g}")
+        level = 1 - level
+        time += half
+    return " ".join(points)
+
+
+def detector_file(code):
+    return f"detector_code{code}.txt"
+
+
+def detector_deck(corner, vtop_nominal, codes):
+    vdd = corner.vdd
+    references = [DETECTOR_REF_START + index * DETECTOR_PERIOD for index in range(DETECTOR_CYCLES)]
+    stop = references[-1] + DETECTOR_PERIOD - DETECTOR_WINDOW_LEAD + 50e-12
+    step = RING_STEP_PS.get(corner.name, RING_STEP_PS["default"])
+    passes = []
+    for code in codes:
+        for bit, source in ((2, "vc2"), (1, "vc1"), (0, "vc0")):
+            passes.append(f"alter @{source}[dc] = {vdd * ((code >> bit) & 1)}")
+        passes += ["run", wrdata(detector_file(code), DETECTOR_COLUMNS[1:]), "destroy all"]
+    control = "\n".join(passes)
+    therm = therm_nodes()
+    body = f"""
+* Detector charge per cycle
+.include {os.path.join(corner.root, "spice", "pll_core.sp")}
+{ref_driver()}
+{INVERTER}
+vdd   vdd  0 {{vdd}}
+ven   en   0 {{vdd}}
+voff  off  0 0
+vc2   c2   0 0
+vc1   c1   0 0
+vc0   c0   0 0
+vtg0  tg0  0 {{vdd}}
+vtg1  tg1  0 {{vdd}}
+vtg2  tg2  0 0
+vtg3  tg3  0 0
+vb2   b2   0 {{vdd}}
+
+* clocks
+vrsrc refsrc 0 pwl({clock_pwl(references, vdd, high=0.5 * DETECTOR_PERIOD)})
+xrdrv refsrc ref vdd 0 ref_driver
+vdsrc dc0  0 pwl({divclk_pwl(DETECTOR_DIVCLK_START, stop, vdd)})
+xd1   dc0  dc1 vdd 0 bench_inv
+xd2   dc1  divclk vdd 0 bench_inv
+vrst  rst  0 pwl(0 {{vdd}} 0.45n {{vdd}} 0.47n 0)
+
+* detector with vctrl held, park open
+vhold hold 0 {DETECTOR_VCTRL * vdd:.4f}
+vmi   hold vc  0
+xcore vdd 0 ref divclk rst en off en c2 c1 c0 vc pp pbias above below inside fb pll_core
+cab   above 0 {{cwire*cfac}}
+cbe   below 0 {{cwire*cfac}}
+cin   inside 0 {{cwire*cfac}}
+
+* real tail on iprop
+vtop  top  0 {vtop_nominal:.4f}
+xtail vdd 0 top off b2 off off {therm} off 0 en hold ip pbias en hp hbp ring_tail
+vmp   ip   pp  0
+
+.tran 1p {stop * 1e12:.0f}p 0 {step:g}p
+.control
+{control}
+.endc
+"""
+    return deck_text(corner, "detector charge per cycle", body)
+
+
+def detector_cycles(table, vdd):
+    """Skew (fb - ref, s) and the charges into vctrl and out of iprop (C) of
+    every reference cycle after the settling ones."""
+    time = table["time"]
+    references = crossings(time, table["v(ref)"], 0.5 * vdd)
+    feedback = crossings(time, table["v(fb)"], 0.5 * vdd)
+    if references.size < DETECTOR_CYCLES or feedback.size < DETECTOR_CYCLES:
+        raise SimulationError(f"detector: {references.size} reference and {feedback.size} "
+                              "feedback edges")
+    skews, integral, proportional = [], [], []
+    for edge in references[DETECTOR_SETTLE:DETECTOR_CYCLES]:
+        start = edge - DETECTOR_WINDOW_LEAD
+        inside = (time >= start) & (time <= start + DETECTOR_PERIOD)
+        if time[-1] < start + DETECTOR_PERIOD or np.count_nonzero(inside) < 10:
+            raise SimulationError(f"detector: the cycle at {edge * 1e9:.2f} ns is cut short")
+        skews.append(float(feedback[np.argmin(np.abs(feedback - edge))] - edge))
+        # vmi carries the integral pump's output current from vc back to hold
+        integral.append(-float(np.trapezoid(table["i(vmi)"][inside], time[inside])))
+        proportional.append(float(np.trapezoid(table["i(vmp)"][inside], time[inside])))
+    return np.array(skews), np.array(integral), np.array(proportional)
+
+
+def skew_fit(skews, charges):
+    """Charge at zero skew and the up and dn pulse currents, from charge =
+    idle + up * max(skew, 0) + down * min(skew, 0)."""
+    if np.count_nonzero(skews > 0) < 2 or np.count_nonzero(skews < 0) < 2:
+        raise SimulationError(f"detector: skews from {skews.min() * 1e12:.1f} to "
+                              f"{skews.max() * 1e12:.1f} ps do not reach both sides of zero")
+    basis = np.column_stack([np.ones_like(skews), np.maximum(skews, 0), np.minimum(skews, 0)])
+    (idle, up, down), *_ = np.linalg.lstsq(basis, charges, rcond=None)
+    return {"idle": float(idle), "up": float(up), "down": float(down)}
+
+
+def run_detector(corner, vtop_nominal, codes):
+    run_deck(corner, "detector", detector_deck(corner, vtop_nominal, codes))
+    measured = []
+    for code in codes:
+        table = read_table(corner.path(detector_file(code)), DETECTOR_COLUMNS, 100)
+        skews, integral, proportional = detector_cycles(table, corner.vdd)
+        measured.append({"code": code, "skews": skews.tolist(),
+                         "integral": skew_fit(skews, integral),
+                         "proportional": skew_fit(skews, proportional)})
+    return {"vctrl": DETECTOR_VCTRL * corner.vdd, "codes": measured}
+
+
+def in_code(measured, code, key):
+    """A measured figure at any code, linear in code between the measured
+    codes around it."""
+    codes = [entry["code"] for entry in measured]
+    return float(np.interp(code, codes, [entry[key] for entry in measured]))
 
 
 # ------------------------------------------------------------------------------

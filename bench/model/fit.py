@@ -181,6 +181,17 @@ def params_text(fitted):
         for code in pumps["codes"]:
             lines.append(f"            3'd{code['code']}: return {sv_real(code[key])};")
         lines += ["            default: return 0.0;", "        endcase", "    endfunction", ""]
+
+    # Charge a compare at zero skew leaves on vctrl beyond the DC mismatch of
+    # the pumps over the reset pulse, which int_up and int_down already carry
+    level = pumps["detector"]["vctrl"]
+    lines += ["    function automatic real overlap_charge(input logic [2:0] code);",
+              "        case (code)"]
+    for code in pumps["codes"]:
+        mismatch = float(np.interp(level, grid, code["up"]) - np.interp(level, grid, code["down"]))
+        excess = code["idle_charge"] - mismatch * pfd["reset_pulse"]
+        lines.append(f"            3'd{code['code']}: return {sv_real(excess)};")
+    lines += ["            default: return 0.0;", "        endcase", "    endfunction", ""]
     leak_grid = standby["vctrl"]
     lines += table_function("leak_point", "index", standby["leak"])
     lines += interpolator("leak", "leak_point", leak_grid[0], leak_grid[1] - leak_grid[0],

@@ -50,9 +50,9 @@ def simulate_blocks(corner):
     # The tail's own sweeps are taken at the corner's preset band, the band
     # nearest 3.2 GHz at which the closed loop runs. The band sweeps come from
     # the same tail run, so they cannot choose it.
-    band = transistor.presets(corner.name)["band"]
-    fitted["tail"] = blocks.run_tail(corner, fitted["ring"], band, TARGET)
-    fitted["pumps"] = blocks.run_pumps(corner, fitted["tail"]["vtop_nominal"])
+    presets = transistor.presets(corner.name)
+    fitted["tail"] = blocks.run_tail(corner, fitted["ring"], presets["band"], TARGET)
+    fitted["pumps"] = blocks.run_pumps(corner, fitted["tail"]["vtop_nominal"], presets["pump"])
     fitted["standby"] = blocks.run_standby(corner)
     fitted["pfd"] = blocks.run_pfd(corner)
     fitted["divider"] = blocks.run_divider(corner)
