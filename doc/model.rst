@@ -44,8 +44,9 @@ leg ramp      n_eff → n with time constant RAMP_TAU while ramp is high,     ta
               at once while low
 divider       fb rises at the fourth I tap edge after release, toggles      divider
               every four, DIVIDER_DELAY after the edge
-cp_int        I = en · (up · I_up(code, vctrl) − dn · I_dn(code, vctrl))    pumps
-cp_prop       pull = en · (up · I_Pup(code) − dn · I_Pdn(code))             pumps
+cp_int        I = en · (up · I_up(code, vctrl) − dn · I_dn(code, vctrl)     pumps, detector
+              + up · dn · Q_0(code) / PFD_RESET)
+cp_prop       pull = en · (up · I_Pup(code) − dn · I_Pdn(code))             pumps, detector
 pfd           up on ref, dn on fb, both cleared PFD_RESET after the         pfd
               second, and window high when fb − ref lies within
               −WINDOW_LEAD to WINDOW_LAG, low after a missed edge
@@ -57,6 +58,15 @@ bias          ready BIAS_START after bias_en, cleared at once               bias
 
 A standby of a millisecond is jumped by loop_filter's hold_for task, which
 integrates the leakage in 1 µs steps with the pumps off and park open.
+
+Q_0 is the charge that one compare at zero skew leaves on vctrl in the
+detector deck, less the DC mismatch of I_up and I_dn over the reset pulse,
+which the tables already carry. It is placed while up and dn overlap, so the
+loop model settles at the static phase error that cancels it, as the
+transistor loop does. I_Pup and I_Pdn are the DC currents of the pumps deck
+scaled by the ratio of the detector's pulse currents to them. Both are
+measured at codes 0 and 7 and at the corner's preset code, and taken as a
+line in the code between those.
 
 3. Block simulations
 --------------------
@@ -83,6 +93,13 @@ tail           ring_tail with every band against vtop, then vtop loaded
 pumps          cp_int into a swept vctrl and cp_prop into a real tail, held
                in up and in dn, at every pump code, with vctrl swept 40 mV
                past both rails, where the pump current reverses
+detector       pll_core with vctrl held at 0.45 vdd, iprop on a real tail,
+               the reference through the loop deck's driver and divclk from
+               an ideal clock 25 ps a cycle slow, at codes 0 and 7 and the
+               preset code. Each cycle gives the charge into vctrl and out
+               of iprop at one skew (fb − ref at vdd/2, from −66 to +85 ps at
+               ss), and a line on each side of zero skew gives the pulse
+               currents and the charge at zero skew
 standby        every device on vctrl in standby (pump off, tail off, both
                comparators, park open), and a closed park switch against the
                threshold ladder
@@ -259,14 +276,16 @@ The model leaves out the following.
 3. The dependence of the tail current on vtop away from each band's own
    operating point. Legs, vctrl and the proportional current add to the
    current of the nominal band and are scaled by the band's gain.
-4. The comparators' kickback on vctrl and their hysteresis, and any
-   offset below the comparator deck's resolution (0.75 mV at tt).
+4. The comparators' kickback on vctrl away from 0.45 vdd, their
+   hysteresis, and any offset below the comparator deck's resolution
+   (0.75 mV at tt). At 0.45 vdd their net charge per cycle is part of Q_0.
 5. Mismatch. Every parameter is that of the schematic without offsets.
 6. The leakage is taken from an operating point with the comparators'
    clock held low and the thresholds' ladder unloaded, and it acts at all
    times, not only in standby.
-7. The PFD's dead zone and the curve of its gain near zero, and the pump
-   currents' settling at the start of each pulse.
+7. The PFD's dead zone and the curve of its gain near zero, and the
+   dependence of Q_0 on vctrl. The pulse currents are lines fitted over
+   skews of up to ±90 ps.
 8. The model's start in Locked (start_tb with locked set) forces the
    controller's lock state, hold-off and park, and sets the effective legs
    to the codes. It has no operating point of its own, so it starts from the

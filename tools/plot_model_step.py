@@ -92,9 +92,17 @@ def model_at_step(references, states, times):
     step.json."""
     step = step_edge(references)
     owners = step + np.asarray(times)
-    # each state line falls three quarters of a period after its edge
-    rows = [int(np.argmin(np.abs(states[:, 0] - (owner - 0.25 / FREF)))) for owner in owners]
-    return states[rows, 1], states[rows, 2]
+    # A state line falls three quarters of a period after its edge, so the
+    # line before an owner edge holds vctrl a quarter period before it and
+    # the line after holds the charge of the cycle around it.
+    rows = np.array([int(np.argmin(np.abs(states[:, 0] - (owner - 0.25 / FREF))))
+                     for owner in owners])
+    # The run stops half a period after its last edge, before that edge's
+    # charge is printed.
+    after = rows + 1
+    charge = np.full(rows.size, np.nan)
+    charge[after < len(states)] = states[after[after < len(states)], 2]
+    return states[rows, 1], charge
 
 
 def records(run):

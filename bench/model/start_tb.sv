@@ -157,21 +157,23 @@ module start_tb;
     // vctrl a quarter period before the next reference edge, as the
     // transistor records are read, and the proportional charge since the
     // last such line (C, positive while current is drawn out of iprop)
-    real prop_charge, pull_since;
+    real prop_charge, pull_held, pull_since;
 
     initial begin
         prop_charge = 0.0;
+        pull_held = 0.0;
         pull_since = 0.0;
     end
 
     always @(dut.pull) begin
-        prop_charge += dut.pull * ($realtime - pull_since) * 1e-12;
+        prop_charge += pull_held * ($realtime - pull_since) * 1e-12;
+        pull_held = dut.pull;
         pull_since = $realtime;
     end
 
     always @(posedge clk_ref) begin
         #(0.75 * period_ps);
-        prop_charge += dut.pull * ($realtime - pull_since) * 1e-12;
+        prop_charge += pull_held * ($realtime - pull_since) * 1e-12;
         pull_since = $realtime;
         $display("result state %.4f %.7f %.6e", $realtime, vctrl, prop_charge);
         prop_charge = 0.0;
