@@ -17,7 +17,7 @@ PRESET_CORNER ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist rtl test logic model loop loop-whole loop-behavioural ring crossings tail-blocks plots clean
+.PHONY: all build netlist rtl test logic model loop loop-whole loop-behavioural ring crossings tail-blocks plots plot-model-step clean
 
 all: ring loop model plots
 
@@ -146,6 +146,15 @@ plots:
 	    "settling run of the loop bench at $(CORNER), fitted oscillator and divider views, $(PLOT_RUN)"
 	$(PYTHON) tools/plot_phase_noise.py $(MODEL_RUN) doc/plots/phase_noise.png \
 	    "$(CORNER), 3.2 GHz, model bench on the schematic netlists, $(PLOT_RUN)"
+
+# Phase step of the loop bench at ss, from STEP_FROM (a corner folder of the
+# loop bench) with STEP_RUN naming the run
+STEP_FROM ?= build/signoff/devon_quad.sim.loop/spec/loop/ss
+STEP_RUN  ?= signoff sim signoff/devon_quad.toml loop --corner ss
+plot-model-step:
+	@mkdir -p doc/plots
+	$(PYTHON) tools/plot_model_step.py $(STEP_FROM) doc/plots/model_vs_transistors.png \
+	    "Reference phase step at ss, ten-cycle transistor run and loop model, schematic netlists, $(STEP_RUN)"
 
 # ------------------------------------------------------------------------------
 # Wire-load margins
