@@ -391,23 +391,40 @@ same step. The records from the step edge on are compared with the measures of
 Section 7.3 for settling_mismatch_pct (model_agreement). The sign of the
 correction is judged on the same step (Section 7.6).
 
-The table gives the comparison in the same CI run. The model's error before
-the step is within 0.2 ps of steady at every corner.
+The transistor loop holds a static phase error in lock (cycles_balance_ps,
+-6.3 ps at ss), because each compare at zero skew leaves charge on vctrl
+(0.30 fC at ss and pump code 4). The loop model carries that charge as Q_0, measured on pll_core with
+vctrl held (loop model datasheet, Section 2), so it settles before the step
+at a like error (step_model_before_ps). The table gives the comparison with
+that model, each run signoff sim signoff/devon_quad.toml loop at commit
+f289cc8 on the schematic netlists.
 
 ==================================  ==========  ==========  ==========
 Figure                              tt          ss          ff
 ==================================  ==========  ==========  ==========
+Model error before, magnitude (ps)  2.71        6.20        2.19
 Band settling, transistors (ns)     25.6        24.1        24.3
-Band settling, model (ns)           29.1        29.9        26.5
+Band settling, model (ns)           27.3        25.0        25.0
 Decay time, transistors (ns)        22.5        22.1        22.0
-Decay time, model (ns)              24.1        22.7        24.1
-settling_mismatch_pct               13.5        24.2        9.7
+Decay time, model (ns)              24.1        21.8        23.6
+settling_mismatch_pct               6.84        3.66        7.70
 ==================================  ==========  ==========  ==========
 
-At ss the model settles 24% later than the transistors, over the 20% of
-model_agreement. Its proportional gain is 17% above the deck's there (design
-failure note "Model decay time at ss hinges on the loop's slow tail"), and
-no mend is made to the model (pending as devon_quad:spec:model_agreement).
+Before the model carried Q_0 it settled at zero error, and the CI run of
+commit efc04c7 gave 13.5, 24.2 and 9.7% (design failure note "Loop model
+settled without the detector's static phase error").
+
+The plot doc/plots/model_vs_transistors.png draws the step at ss from the
+run of commit f289cc8 above (make plot-model-step with STEP_FROM set to that
+run's ss folder), transistors (the ten-cycle run on the schematic netlists)
+against the loop model. It gives the error of each reference edge, the
+change of vctrl a quarter period before it, and the proportional charge of
+the cycle from there, on transistors the iprop integral of Section 7.6 over
+the whole cycle and in the model the pull current's integral. The error and
+vctrl follow the transistors within 3.6 ps and 0.65 mV, and the charge of
+the first cycle after the step is 5.5 fC on transistors and 5.8 fC in the
+model. The model ends 3.6 ps above the transistors at 87.5 ns (-13.8 against
+-17.4 ps), and its vctrl falls back more slowly after the peak.
 
 7.6 Count and sign
 ~~~~~~~~~~~~~~~~~~

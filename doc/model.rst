@@ -68,6 +68,19 @@ scaled by the ratio of the detector's pulse currents to them. Both are
 measured at codes 0 and 7 and at the corner's preset code, and taken as a
 line in the code between those.
 
+The detector gave the figures below at each corner's preset code, in the
+loop bench runs of the closed-loop datasheet, Section 7.5 (schematic
+netlists). The pulse ratios are against the DC currents of the pumps deck.
+
+====================================  ==============  ==============  ==============
+Figure                                tt              ss              ff
+====================================  ==============  ==============  ==============
+Preset code                           2               4               1
+Q_0 (fC)                              0.111           0.299           0.078
+Integral pulse current, up / dn (µA)  42.0 / 41.7     48.8 / 51.4     35.4 / 36.5
+Proportional pulse ratio, up / dn     0.988 / 1.016   0.996 / 1.029   1.018 / 0.997
+====================================  ==============  ==============  ==============
+
 3. Block simulations
 --------------------
 

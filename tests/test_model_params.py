@@ -126,3 +126,43 @@ def test_loop_capacitor_needs_exactly_one_line():
         fit.loop_capacitor(ROOT / "tests" / "cases" / "model_core_ci_twice.sp")
     with pytest.raises(OSError):
         fit.loop_capacitor(ROOT / "tests" / "cases" / "missing_core.sp")
+
+
+def locked_error(tmp_path, fitted, name):
+    """Mean phase error (s) over the last ten cycles of the model held in
+    Locked at the plan's codes and lock point."""
+    folder = tmp_path / name
+    folder.mkdir()
+    params = folder / "model_params.svh"
+    fit.write_params(params, fitted)
+    program = folder / "start.vvp"
+    sources = [str(params)] + sorted(str(p) for p in (ROOT / "model").glob("*.sv")) \
+        + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) \
+        + [str(ROOT / "bench" / "model" / "start_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "start_tb", "-o", str(program)] + sources,
+                   check=True, cwd=folder)
+    settings = ["+band=4", "+legs=16", "+pump=2", "+fref=400", "+vctrl=0.3325",
+                "+first_edge_ps=200", "+reset_ps=60", "+stop_ns=2001", "+release_ps=0",
+                "+locked=1"]
+    result = subprocess.run(["vvp", "-n", str(program)] + settings, cwd=folder,
+                            capture_output=True, text=True, check=True)
+    edges = {"ref": [], "fb": []}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields[:2] == ["result", "edge"]:
+            edges[fields[2]].append(float(fields[3]) * 1e-12)
+    reference = np.array(edges["ref"][-12:-2])
+    feedback = np.array(edges["fb"])
+    nearest = [feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in reference]
+    return float(np.mean(nearest))
+
+
+def test_model_in_lock_cancels_the_charge_of_a_compare(tmp_path):
+    quiet = plan_fit()
+    for code in quiet["pumps"]["codes"]:
+        code["idle_charge"] = 0.0
+    loaded = plan_fit()
+    # the integral pump at code 2 must make up 0.1 fC a cycle
+    current = 40e-6 * 0.5 * 4 ** (2 / 7)
+    shift = locked_error(tmp_path, loaded, "loaded") - locked_error(tmp_path, quiet, "quiet")
+    assert shift == pytest.approx(-0.1e-15 / current, rel=0.05)
