@@ -115,5 +115,18 @@ The model bench at tt (signoff sim signoff/devon_quad.toml model --corner
 tt, commit dbff264) gave a kick of 370.0 MHz against 365.3 MHz in the CI
 run of commit efc04c7, bandwidths of 8.20 to 8.75 MHz against 8.08 to
 8.67 MHz, 1.09 against 1.11 dB of peaking, a relock of 443 against 439 ns
-and 2.41 against 2.42 ps of jitter, with every row met. The model bench was
-not run at ss or ff.
+and 2.41 against 2.42 ps of jitter, with every row met. At ss and ff
+(commit a4d0812) every row of the model bench was met as well, as given in
+the table below against the CI run of commit efc04c7.
+
+=========================  ===================  ===================
+Figure                     ss, CI / a4d0812     ff, CI / a4d0812
+=========================  ===================  ===================
+Kick (MHz)                 303.9 / 308.6        412.4 / 416.0
+Bandwidth (MHz)            7.37-9.49 /          7.49-9.40 /
+                           7.46-9.60            7.52-9.45
+Peaking (dB)               0.757 / 0.729        1.863 / 1.836
+Relock (ns)                451 / 463            427 / 427
+Jitter (ps)                1.99 / 1.98          2.73 / 2.72
+CPU of the bench (s)       176 / 276            203 / 361
+=========================  ===================  ===================
