@@ -43,9 +43,10 @@ def plan_fit():
         scale = 0.5 * 4 ** (code / 7)
         codes.append({"code": code, "up": [40e-6 * scale] * len(vctrl),
                       "down": [40e-6 * scale] * len(vctrl),
-                      "prop_up": 50e-6 * scale, "prop_down": 50e-6 * scale})
+                      "prop_up": 50e-6 * scale, "prop_down": 50e-6 * scale,
+                      "idle_charge": 0.1e-15})
     return {"corner": "plan", "vdd": VDD, "cfac": 1.0, "ring": ring, "tail": tail,
-            "pumps": {"vctrl": vctrl.tolist(), "codes": codes},
+            "pumps": {"vctrl": vctrl.tolist(), "codes": codes, "detector": {"vctrl": 0.315}},
             "standby": {"vctrl": vctrl.tolist(), "leak": [0.0] * len(vctrl),
                         "park_resistance": 37e3, "vhigh": 0.49, "vmid": 0.3325, "vlow": 0.175},
             "pfd": {"reset_pulse": 40e-12, "window_lead": 100e-12, "window_lag": 100e-12},
@@ -76,7 +77,7 @@ def test_parameter_file_defines_every_name_the_model_uses():
         assert name in defined
     functions = set(re.findall(r"function automatic real (\w+)\(", text))
     for name in ("band_gain", "leg_delta", "fine_delta", "prop_delta", "int_up", "int_down",
-                 "prop_up", "prop_down", "leak"):
+                 "prop_up", "prop_down", "overlap_charge", "leak"):
         assert name in functions
     missing = {name for name in used if name.isupper() and name not in defined} - {
         "STEP_VOLTS", "QUIET_STEP", "RAMP_STEP", "LONG_WAIT", "HOLDOFF_LOCKED", "START",
@@ -105,6 +106,17 @@ def test_model_locks_at_400_mhz_on_plan_values(tmp_path):
     assert assertions == []
 
 
+def test_overlap_charge_takes_out_the_dc_mismatch_over_the_reset_pulse():
+    fitted = plan_fit()
+    for code in fitted["pumps"]["codes"]:
+        code["up"] = [value + 1e-6 for value in code["up"]]
+    text = fit.params_text(fitted)
+    # 0.1 fC at zero skew, of which 1 uA over the 40 ps reset pulse is the DC mismatch
+    block = text[text.index("function automatic real overlap_charge"):]
+    value = float(re.search(r"3'd3: return (\S+);", block).group(1))
+    assert value == pytest.approx(0.1e-15 - 1e-6 * 40e-12, rel=1e-6)
+
+
 def test_loop_capacitor_read_from_the_core():
     assert fit.loop_capacitor(ROOT / "tests" / "cases" / "model_core_ci.sp") == pytest.approx(2.5e-12)
 
@@ -114,3 +126,43 @@ def test_loop_capacitor_needs_exactly_one_line():
         fit.loop_capacitor(ROOT / "tests" / "cases" / "model_core_ci_twice.sp")
     with pytest.raises(OSError):
         fit.loop_capacitor(ROOT / "tests" / "cases" / "missing_core.sp")
+
+
+def locked_error(tmp_path, fitted, name):
+    """Mean phase error (s) over the last ten cycles of the model held in
+    Locked at the plan's codes and lock point."""
+    folder = tmp_path / name
+    folder.mkdir()
+    params = folder / "model_params.svh"
+    fit.write_params(params, fitted)
+    program = folder / "start.vvp"
+    sources = [str(params)] + sorted(str(p) for p in (ROOT / "model").glob("*.sv")) \
+        + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) \
+        + [str(ROOT / "bench" / "model" / "start_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "start_tb", "-o", str(program)] + sources,
+                   check=True, cwd=folder)
+    settings = ["+band=4", "+legs=16", "+pump=2", "+fref=400", "+vctrl=0.3325",
+                "+first_edge_ps=200", "+reset_ps=60", "+stop_ns=2001", "+release_ps=0",
+                "+locked=1"]
+    result = subprocess.run(["vvp", "-n", str(program)] + settings, cwd=folder,
+                            capture_output=True, text=True, check=True)
+    edges = {"ref": [], "fb": []}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields[:2] == ["result", "edge"]:
+            edges[fields[2]].append(float(fields[3]) * 1e-12)
+    reference = np.array(edges["ref"][-12:-2])
+    feedback = np.array(edges["fb"])
+    nearest = [feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in reference]
+    return float(np.mean(nearest))
+
+
+def test_model_in_lock_cancels_the_charge_of_a_compare(tmp_path):
+    quiet = plan_fit()
+    for code in quiet["pumps"]["codes"]:
+        code["idle_charge"] = 0.0
+    loaded = plan_fit()
+    # the integral pump at code 2 must make up 0.1 fC a cycle
+    current = 40e-6 * 0.5 * 4 ** (2 / 7)
+    shift = locked_error(tmp_path, loaded, "loaded") - locked_error(tmp_path, quiet, "quiet")
+    assert shift == pytest.approx(-0.1e-15 / current, rel=0.05)
