@@ -189,8 +189,8 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
    * - R22
      - At ss the loop model undershoots to -28.9 ps and leaves the 20 ps band until 206.7 ns, while the settling run's trough is -19.1 ps, so model_agreement is 522%. The model's slow undershoot is 1.3 to 1.5 times the settling run's at tt too. The model and the views share the block fit, so a block model departs.
      - high
-     - Record the states of the settling run and of the model from the same start, find the first that departs, and mend that block model or its fit, after the start state of R16. Not made yet.
-     - Not covered yet. Pending as devon_quad:spec:model_agreement.
+     - The records of the phase step on transistors and in the model were compared cycle by cycle. Fine gain and integral pump agree within 1.2% at every corner. The first state that departs is the static phase error: each compare at zero skew leaves about +0.3 fC on vctrl at ss, so the transistor loop holds still at -6.5 ps while the model held still at 0 ps. A detector deck of pll_core with vctrl held now measures that charge (Q_0) and the pulse currents at each corner, and cp_int carries Q_0 while up and dn overlap. The settling measure is unchanged.
+     - The loop bench at tt, ss and ff (signoff sim at commit f289cc8, schematic netlists, closed-loop datasheet, Section 7.5): model_agreement 6.84, 3.66 and 7.70%, with the model's static error at -2.71, -6.20 and -2.19 ps against the transistors' -3.16, -6.27 and -2.04 ps (design failure note "Loop model settled without the detector's static phase error"). The model's step is plotted beside the transistors' in doc/plots/model_vs_transistors.png. The CI run named in the README gives the figures of the present tree.
    * - R23
      - Fixed-code drift at the crossings exceeds the thermometer's reach (13.95% end to end at ss with rfac 0.8 at 3.2 GHz against 8%), and no run shows the loop holding lock while the temperature moves.
      - medium
@@ -240,7 +240,7 @@ The tree of commit bdfaf60 was read against its CI run and against make loop-who
      - The model comparison's stimulus is the start transient (vctrl above vhigh and a leg step), not a reference phase step, and the band measure flips between 0 and the full time near the band.
      - high
      - After its ten locked cycles the ten-cycle run steps every later reference edge 100 ps early, five times the band, and the loop model, started in Locked at the same codes and given 400 cycles to settle at its own vctrl, takes the same step. model_agreement compares the two records' band and decay times. The start-transient comparison is printed as start_mismatch_pct.
-     - model_agreement in the CI run of commit efc04c7 (closed-loop datasheet, Section 7.5): 13.5% at tt and 9.7% at ff, and 24.2% at ss, which misses and stays pending with the model's larger proportional gain as its cause. The start transients compare within 0.73, 3.29 and 1.27%.
+     - model_agreement in the CI run of commit efc04c7: 13.5% at tt, 24.2% at ss and 9.7% at ff, the ss figure missed because the model lacked the static phase error (R22). With Q_0 in the model, the loop bench at commit f289cc8 gives 6.84, 3.66 and 7.70% (closed-loop datasheet, Section 7.5).
    * - R30
      - README Section 3 and the closed-loop datasheet carry earlier runs beside the current ones, and 23 lines name machine folders.
      - low
