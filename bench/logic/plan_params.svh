@@ -154,6 +154,11 @@ package model_params;
         return PROPORTIONAL_CODE2 * pump_scale(code);
     endfunction
 
+    // The plan puts no charge on vctrl from a compare at zero skew
+    function automatic real overlap_charge(input logic [2:0] code);
+        return 0.0;
+    endfunction
+
     // Standby leakage of 2 nA at vmid, towards ground
     function automatic real leak(input real v);
         return -2.0e-9 * v / VMID;
