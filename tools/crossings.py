@@ -180,6 +180,13 @@ BENCHES = [
           command=("python3", "bench/window/run.py"),
           checks=(Check("window_steps", low=1.5, basis="plan, window in legs"),),
           reported=("nominal_steps", "leg_shift_mv", "fine_gain_mhz_per_v", "leg_step_mhz")),
+
+    # Block fits, loop model and noise budget, fitted at the crossing
+    Bench("model", "bench/model/run.py",
+          command=("python3", "bench/model/run.py", "model"),
+          checks=(Check("jitter_ps", high=4.0, basis="specification, jitter"),),
+          reported=("ring_fom_db", "nominal_band", "kick_mhz", "cold_lock_us",
+                    "blocks_cpu_s", "model_cpu_s")),
 ]
 
 
@@ -602,7 +609,7 @@ def main(argv=None):
 
     # Longest benches first, so that two processes end together.
     order = {name: index for index, name in enumerate(
-        ("quadrature", "steps", "window", "ring", "ring_drift", "pfd", "div2", "comparator",
+        ("quadrature", "steps", "window", "model", "ring", "ring_drift", "pfd", "div2", "comparator",
          "ring_start", "d2c", "bias", "d2c_gate", "cp_int", "cp_prop"))}
     runs = [Run(crossing, bench) for bench in benches for crossing in crossings]
     runs.sort(key=lambda run: order.get(run.bench.name, len(order)))

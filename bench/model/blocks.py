@@ -2,11 +2,13 @@
 # blocks.py: block simulations that the loop model is fitted to
 # ------------------------------------------------------------------------------
 
+import os
 import sys
 
 import numpy as np
 
 from spice import LOOP_STEP_PS, SimulationError, crossings, deck_text, read_table, run_deck
+from start_state import StartStateError, read_op
 
 # ------------------------------------------------------------------------------
 # Shared pieces
@@ -70,20 +72,47 @@ RING_SWITCHES = ("npsbase", "npss0", "npss1", "npsu1", "npsu2", "npsu3")
 # through with 5 ps.
 RING_STEP_PS = {**LOOP_STEP_PS, "tt": 5.0}
 
+# At ss and -40 C (0.735 V) the deck stops with "timestep too small" at iprop
+# near 2.0 ns with 6 ps and runs through with 5 ps.
+RING_COLD_STEP_PS = {"ss": 5.0}
 
-def ring_plan(levels):
+
+def ring_step_ps(corner):
+    if corner.temp < 0 and corner.name in RING_COLD_STEP_PS:
+        return RING_COLD_STEP_PS[corner.name]
+    return RING_STEP_PS.get(corner.name, RING_STEP_PS["default"])
+
+
+# Where a level holds fewer than three edges after its settle, a second deck
+# gives that level this many times the periods of the slow estimate. At the
+# cold and high-resistance crossings band 0 with 100 uA drawn runs at 0.7 to
+# 0.95 GHz, below the estimate. The first deck stays as it was, so that its
+# figures do not move where it measures every level.
+RING_STRETCH = 2.5
+
+
+class ShortLevel(SimulationError):
+    """Ring levels that held fewer than three edges after their settle."""
+
+    def __init__(self, message, levels):
+        super().__init__(message)
+        self.levels = levels
+
+
+def ring_plan(levels, stretched=()):
     """Start, end and settle of each level: a settle (longer where the legs
     move), then 2.6 periods of a slow estimate of the frequency, which
     rises more slowly with the current above 400 uA."""
     starts, ends, settles = [], [], []
     now = RING_START
     legs_before = levels[0][1]
-    for band, legs, _, pull_ua in levels:
+    for index, (band, legs, _, pull_ua) in enumerate(levels):
         current = (0.37 + 0.145 * band) * (295 + 6 * legs + pull_ua)
         power = 0.55 if current < 400.0 else 0.35
         slow_ghz = 0.7 * 3.0 * (current / 400.0) ** power
         settle = LEG_SETTLE if legs != legs_before else RING_SETTLE
-        length = settle + 2.6 / (slow_ghz * 1e9)
+        periods = 2.6 * (RING_STRETCH if index in stretched else 1.0)
+        length = settle + periods / (slow_ghz * 1e9)
         starts.append(now)
         ends.append(now + length)
         settles.append(settle)
@@ -100,13 +129,14 @@ def ramped_pwl(times, values, ramp=50e-12):
     return " ".join(points)
 
 
-def ring_current_deck(corner, levels=RING_LEVELS):
+def ring_circuit(corner, starts, levels):
+    """The oscillator, its bias and loads, with codes, vctrl and the drawn
+    current stepped at starts."""
     vdd = corner.vdd
-    starts, ends, _ = ring_plan(levels)
     sources = []
-    for bit, name in zip((3, 2, 1, 0), ("b3", "b2", "b1", "b0")):
+    for bit, node in zip((3, 2, 1, 0), ("b3", "b2", "b1", "b0")):
         values = [vdd * ((level[0] >> bit) & 1) for level in levels]
-        sources.append(f"v{name} {name} 0 pwl({ramped_pwl(starts, values)})")
+        sources.append(f"v{node} {node} 0 pwl({ramped_pwl(starts, values)})")
     for group in range(len(THERM_GROUPS)):
         values = [therm_levels(level[1], vdd)[group] for level in levels]
         sources.append(f"vtg{group} tg{group} 0 pwl({ramped_pwl(starts, values)})")
@@ -114,11 +144,7 @@ def ring_current_deck(corner, levels=RING_LEVELS):
     sources.append(f"vctl vctrl 0 pwl({ramped_pwl(starts, values)})")
     values = [level[3] * 1e-6 for level in levels]
     sources.append(f"ipull iprop 0 pwl({ramped_pwl(starts, values)})")
-    switches = " ".join(f"@n.xvco.xtail.{name}[ids]" for name in RING_SWITCHES)
-    step = RING_STEP_PS.get(corner.name, RING_STEP_PS["default"])
-    body = f"""
-* Whole oscillator, its current stepped by its codes and proportional input
-.options rshunt=1e10 cshunt=1e-17
+    return f"""
 vdd     vdd   0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm
@@ -134,6 +160,42 @@ xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes()} ramp 0 benable vctrl iprop pbia
 ccli    clki    0 {{1f*cfac}}
 cclq    clkq    0 {{1f*cfac}}
 ccld    clkdiv2 0 {{1f*cfac}}
+"""
+
+
+def ring_start_deck(corner, levels=RING_LEVELS):
+    starts, _, _ = ring_plan(levels)
+    body = f"""
+* Operating point of the oscillator deck with 1 Gohm on every node
+.options rshunt=1e9
+{ring_circuit(corner, starts, levels)}
+.control
+op
+set filetype=ascii
+write ring_start.raw
+.endc
+"""
+    return deck_text(corner, "oscillator start point", body, vco=True)
+
+
+def nodeset_lines(voltages):
+    return "\n".join(f".nodeset v({node})={value:.9g}"
+                     for node, value in sorted(voltages.items()) if "#" not in node)
+
+
+def ring_current_deck(corner, start, levels=RING_LEVELS, stretched=(), output="ring_current"):
+    starts, ends, _ = ring_plan(levels, stretched)
+    switches = " ".join(f"@n.xvco.xtail.{name}[ids]" for name in RING_SWITCHES)
+    step = ring_step_ps(corner)
+    body = f"""
+* Whole oscillator, its current stepped by its codes and proportional input
+.options rshunt=1e10 cshunt=1e-17
+{ring_circuit(corner, starts, levels)}
+* At ss and -40 C Newton, gmin and source stepping all fail from zero with
+* 10 Gohm shunts, so every node starts from the point solved with 1 Gohm.
+* The shunt pulls the tail's reference filter about 1 mV, and the nodeset
+* lets the point settle again with 10 Gohm.
+{nodeset_lines(start)}
 
 * The loop deck's cshunt and maximum step are kept, so that the fitted ring
 * carries the loop's own numerical offset (about +0.2 % in frequency at ss).
@@ -141,7 +203,7 @@ ccld    clkdiv2 0 {{1f*cfac}}
 .control
 save v(en) v(xvco.tapi) v(xvco.vtop) {switches}
 run
-{wrdata('ring_current.txt', ['v(en)', 'v(xvco.tapi)', 'v(xvco.vtop)'] + switches.split())}
+{wrdata(output + '.txt', ['v(en)', 'v(xvco.tapi)', 'v(xvco.vtop)'] + switches.split())}
 .endc
 """
     return deck_text(corner, "oscillator against its current", body, vco=True), starts, ends
@@ -153,11 +215,15 @@ def measure_ring_levels(table, starts, ends, settles, vdd):
     time = table["time"]
     edges = crossings(time, table["v(xvco.tapi)"], 0.5 * vdd)
     current = sum(np.abs(table[f"@n.xvco.xtail.{name}[ids]"]) for name in RING_SWITCHES)
+    counted = [edges[(edges > start + settle) & (edges <= end)]
+               for start, end, settle in zip(starts, ends, settles)]
+    short = [index for index, inside in enumerate(counted) if len(inside) < 3]
+    if short:
+        first = short[0]
+        raise ShortLevel(f"ring level from {starts[first]*1e9:.2f} ns: "
+                         f"{len(counted[first])} edges, 3 needed", short)
     result = []
-    for start, end, settle in zip(starts, ends, settles):
-        inside = edges[(edges > start + settle) & (edges <= end)]
-        if len(inside) < 3:
-            raise SimulationError(f"ring level from {start*1e9:.2f} ns: {len(inside)} edges, 3 needed")
+    for inside in counted:
         first, last = inside[-3], inside[-1]
         window = (time >= first) & (time <= last)
         span = time[window][-1] - time[window][0]
@@ -190,14 +256,39 @@ def measure_restart(table, end, vdd):
     return float(edges[-1] - len(edges) * period - enable[0])
 
 
-def run_ring_current(corner):
-    text, starts, ends = ring_current_deck(corner)
-    _, _, settles = ring_plan(RING_LEVELS)
-    run_deck(corner, "ring_current", text)
+def ring_current_table(corner, start, stretched, name):
+    text, starts, ends = ring_current_deck(corner, start, RING_LEVELS, stretched, name)
+    _, _, settles = ring_plan(RING_LEVELS, stretched)
+    run_deck(corner, name, text)
     columns = ["time", "v(en)", "v(xvco.tapi)", "v(xvco.vtop)"] + \
-        [f"@n.xvco.xtail.{name}[ids]" for name in RING_SWITCHES]
-    table = read_table(corner.path("ring_current.txt"), columns, 100)
-    levels = measure_ring_levels(table, starts, ends, settles, corner.vdd)
+        [f"@n.xvco.xtail.{switch}[ids]" for switch in RING_SWITCHES]
+    table = read_table(corner.path(name + ".txt"), columns, 100)
+    return table, starts, ends, settles
+
+
+def run_ring_start(corner):
+    """Node voltages of the shunted operating point of the oscillator deck."""
+    raw = corner.path("ring_start.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    run_deck(corner, "ring_start", ring_start_deck(corner))
+    try:
+        return read_op(raw)
+    except StartStateError as error:
+        raise SimulationError(f"ring_start: {error}") from None
+
+
+def run_ring_current(corner):
+    start = run_ring_start(corner)
+    table, starts, ends, settles = ring_current_table(corner, start, (), "ring_current")
+    try:
+        levels = measure_ring_levels(table, starts, ends, settles, corner.vdd)
+    except ShortLevel as error:
+        print(f"model bench: {error} in the first deck, so the long deck is run",
+              file=sys.stderr)
+        table, starts, ends, settles = ring_current_table(corner, start, error.levels,
+                                                          "ring_current_long")
+        levels = measure_ring_levels(table, starts, ends, settles, corner.vdd)
     return {"levels": [{"band": code[0], "legs": code[1], "vctrl": code[2] * corner.vdd,
                         "pull": code[3] * 1e-6, "current": current, "frequency": frequency,
                         "vtop": vtop}
@@ -552,6 +643,12 @@ def standby_deck(corner):
 * does not converge. At ff and -40 C Newton needs the bias cell's enable
 * inverter started at its logic level.
 .nodeset v(xbias.enb)=0
+
+* At ss and -40 C the disabled tail's switch nodes are held by leakage alone.
+* Newton then needs more than the default iterations for the point and for
+* the sweep, and 500 still stops at vsw = 0.31 V at 0.735 V. No shunt is
+* set, because 10 Gohm moves the leakage on vctrl from -7 pA to -0.46 nA.
+.options itl1=1000 itl2=1000
 vdd     vdd   0 {{vdd}}
 ven     en    0 {{vdd}}
 voff    off   0 0
@@ -757,6 +854,10 @@ def divider_deck(corner):
     body = f"""
 * Divider chain ratio and delay
 {INVERTER}
+* At ss and -40 C the operating point fails at the clock inverter (ck1) with
+* the divider nodes held by leakage alone. 1 Gohm on every node, as in
+* div2_tb, is far slower than any clock period of the run.
+.options rshunt=1e9
 vdd   vdd  0 {{vdd}}
 vclk  ck0  0 pulse(0 {{vdd}} 0 {period*1e12/10:.1f}p {period*1e12/10:.1f}p {period*1e12*0.4:.1f}p {period*1e12:.1f}p)
 xc1   ck0  ck1 vdd 0 bench_inv
