@@ -566,6 +566,9 @@ def pumps_deck(corner, vtop_nominal):
     therm = therm_nodes()
     body = f"""
 * Pump currents against vctrl and code
+* At ss, -40 C and 0.665 V Newton needs more than the default iterations
+* for some points of the sweeps, as in the standby deck.
+.options itl1=1000 itl2=1000
 vdd     vdd   0 {{vdd}}
 ven     en    0 {{vdd}}
 voff    off   0 0
@@ -919,6 +922,8 @@ def run_divider(corner):
 # it. The first deck stays as it was, so that its figures do not move. The
 # wide deck loads the bench nets ref1, clk, lh and ll, because without the
 # load on the inverter outputs it stops with "timestep too small" at ff.
+# The first deck stops that way at ff, -40 C and passives at 1.2, and the
+# wide deck is run there as well.
 
 COMPARATOR_PERIOD = 2.5e-9
 COMPARATOR_OVERDRIVE_MV = (8, -8, 2, -2, 0.5, -0.5)
@@ -1030,15 +1035,19 @@ def measure_comparator(table, vdd, overdrives=COMPARATOR_OVERDRIVE_MV):
 
 def run_comparator(corner):
     """Offsets, resolutions and decision delays of both comparators, from
-    the first deck, or from the wide deck where the first cannot place an
-    offset."""
-    run_deck(corner, "comparator", comparator_deck(corner))
-    table = read_table(corner.path("comparator.txt"), COMPARATOR_COLUMNS, 100)
+    the first deck, or from the wide deck where the first stops or cannot
+    place an offset."""
     try:
-        return measure_comparator(table, corner.vdd)
-    except OffsetNotPlaced as error:
-        print(f"model bench: {error} in the first deck, so the wide deck is run",
-              file=sys.stderr)
+        run_deck(corner, "comparator", comparator_deck(corner))
+    except SimulationError as error:
+        print(f"model bench: {error}, so the wide deck is run", file=sys.stderr)
+    else:
+        table = read_table(corner.path("comparator.txt"), COMPARATOR_COLUMNS, 100)
+        try:
+            return measure_comparator(table, corner.vdd)
+        except OffsetNotPlaced as error:
+            print(f"model bench: {error} in the first deck, so the wide deck is run",
+                  file=sys.stderr)
     name = "comparator_wide"
     run_deck(corner, name, comparator_deck(corner, COMPARATOR_WIDE_OVERDRIVE_MV, name,
                                            bench_loads=True))
