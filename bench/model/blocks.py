@@ -49,6 +49,18 @@ def wrdata(name, vectors):
             f"wrdata {name} {' '.join(vectors)}")
 
 
+def run_mended_on_stop(corner, name, deck, mended, mend):
+    """The deck, and where ngspice stops in it, the mended deck, which writes
+    the same tables. The deck runs first, so that its figures do not move
+    where it runs through."""
+    try:
+        run_deck(corner, name, deck)
+        return
+    except SimulationError as error:
+        print(f"model bench: {error}, so the deck runs again with {mend}", file=sys.stderr)
+    run_deck(corner, name + "_mended", mended)
+
+
 # ------------------------------------------------------------------------------
 # Ring against its current
 # ------------------------------------------------------------------------------
@@ -179,8 +191,13 @@ write ring_start.raw
 
 
 def nodeset_lines(voltages):
-    return "\n".join(f".nodeset v({node})={value:.9g}"
-                     for node, value in sorted(voltages.items()) if "#" not in node)
+    if voltages is None:
+        return ""
+    lines = ["* Every node starts from the point solved with 1 Gohm, and the point is",
+             "* then solved again with 10 Gohm."]
+    lines += [f".nodeset v({node})={value:.9g}"
+              for node, value in sorted(voltages.items()) if "#" not in node]
+    return "\n".join(lines)
 
 
 def ring_current_deck(corner, start, levels=RING_LEVELS, stretched=(), output="ring_current"):
@@ -191,10 +208,6 @@ def ring_current_deck(corner, start, levels=RING_LEVELS, stretched=(), output="r
 * Whole oscillator, its current stepped by its codes and proportional input
 .options rshunt=1e10 cshunt=1e-17
 {ring_circuit(corner, starts, levels)}
-* At ss and -40 C Newton, gmin and source stepping all fail from zero with
-* 10 Gohm shunts, so every node starts from the point solved with 1 Gohm.
-* The shunt pulls the tail's reference filter about 1 mV, and the nodeset
-* lets the point settle again with 10 Gohm.
 {nodeset_lines(start)}
 
 * The loop deck's cshunt and maximum step are kept, so that the fitted ring
@@ -279,8 +292,18 @@ def run_ring_start(corner):
 
 
 def run_ring_current(corner):
-    start = run_ring_start(corner)
-    table, starts, ends, settles = ring_current_table(corner, start, (), "ring_current")
+    # At ss and -40 C Newton, gmin and source stepping all fail from zero with
+    # the 10 Gohm shunts. 1 Gohm converges but holds the tail's reference
+    # filter about 1 mV low, so that point only starts the deck's own solve.
+    try:
+        start = None
+        table, starts, ends, settles = ring_current_table(corner, start, (), "ring_current")
+    except SimulationError as error:
+        print(f"model bench: {error}, so the deck starts from its shunted operating point",
+              file=sys.stderr)
+        start = run_ring_start(corner)
+        table, starts, ends, settles = ring_current_table(corner, start, (),
+                                                          "ring_current_started")
     try:
         levels = measure_ring_levels(table, starts, ends, settles, corner.vdd)
     except ShortLevel as error:
@@ -547,12 +570,20 @@ def tail_current(tail, band, legs, vctrl, pull):
 
 PUMP_SWEEP_STEP = 0.02
 
+# At ss and -40 C the disabled tail's switch nodes are held by leakage alone,
+# and the standby and pump sweeps stop where Newton runs out of iterations.
+# 1000 carries them through (500 still stops the standby sweep at 0.31 V at
+# 0.735 V). No shunt is set, because 10 Gohm moves the leakage on vctrl from
+# -7 pA to -0.46 nA. At tt the limit makes the two decks about 60 s slower,
+# so it is set only where the deck stops without it.
+PATIENT_NEWTON = ".options itl1=1000 itl2=1000"
+
 # The sweep runs a little past both rails, where the pump's current reverses,
 # so that the model's vctrl settles at a rail instead of running past it.
 PUMP_MARGIN = 0.04
 
 
-def pumps_deck(corner, vtop_nominal):
+def pumps_deck(corner, vtop_nominal, patient=False):
     vdd = corner.vdd
     passes = []
     for code in range(8):
@@ -566,9 +597,7 @@ def pumps_deck(corner, vtop_nominal):
     therm = therm_nodes()
     body = f"""
 * Pump currents against vctrl and code
-* At ss, -40 C and 0.665 V Newton needs more than the default iterations
-* for some points of the sweeps, as in the standby deck.
-.options itl1=1000 itl2=1000
+{PATIENT_NEWTON if patient else ""}
 vdd     vdd   0 {{vdd}}
 ven     en    0 {{vdd}}
 voff    off   0 0
@@ -610,7 +639,8 @@ op
 
 
 def run_pumps(corner, vtop_nominal):
-    run_deck(corner, "pumps", pumps_deck(corner, vtop_nominal))
+    run_mended_on_stop(corner, "pumps", pumps_deck(corner, vtop_nominal),
+                       pumps_deck(corner, vtop_nominal, patient=True), "more Newton iterations")
     columns = ["v(sw)", "i(vmu)", "i(vmd)", "i(vpu)", "i(vpd)"]
     vmid = 0.475 * corner.vdd
     codes = []
@@ -637,7 +667,7 @@ def run_pumps(corner, vtop_nominal):
 # comparators, park switch open) sits on one swept node, and a closed park
 # switch on another.
 
-def standby_deck(corner):
+def standby_deck(corner, patient=False):
     vdd = corner.vdd
     therm = therm_nodes()
     body = f"""
@@ -646,12 +676,7 @@ def standby_deck(corner):
 * does not converge. At ff and -40 C Newton needs the bias cell's enable
 * inverter started at its logic level.
 .nodeset v(xbias.enb)=0
-
-* At ss and -40 C the disabled tail's switch nodes are held by leakage alone.
-* Newton then needs more than the default iterations for the point and for
-* the sweep, and 500 still stops at vsw = 0.31 V at 0.735 V. No shunt is
-* set, because 10 Gohm moves the leakage on vctrl from -7 pA to -0.46 nA.
-.options itl1=1000 itl2=1000
+{PATIENT_NEWTON if patient else ""}
 vdd     vdd   0 {{vdd}}
 ven     en    0 {{vdd}}
 voff    off   0 0
@@ -718,7 +743,8 @@ def measure_standby(table):
 
 
 def run_standby(corner):
-    run_deck(corner, "standby", standby_deck(corner))
+    run_mended_on_stop(corner, "standby", standby_deck(corner),
+                       standby_deck(corner, patient=True), "more Newton iterations")
     table = read_table(corner.path("standby.txt"),
                        ["v(sw)", "i(vml)", "i(vmp)", "v(vhigh)", "v(vmid)", "v(vlow)"], 20)
     return measure_standby(table)
@@ -850,17 +876,19 @@ def run_pfd(corner):
 DIVIDER_INPUT = 4e9
 DIVIDER_CYCLES = 21
 
+# At ss and -40 C the operating point fails at the clock inverter (ck1) with
+# the divider nodes held by leakage alone. 1 Gohm on every node, as in
+# div2_tb, is far slower than any clock period of the run.
+DIVIDER_SHUNT = ".options rshunt=1e9"
 
-def divider_deck(corner):
+
+def divider_deck(corner, shunt=False):
     period = 1 / DIVIDER_INPUT
     stop = 0.4e-9 + DIVIDER_CYCLES * period
     body = f"""
 * Divider chain ratio and delay
 {INVERTER}
-* At ss and -40 C the operating point fails at the clock inverter (ck1) with
-* the divider nodes held by leakage alone. 1 Gohm on every node, as in
-* div2_tb, is far slower than any clock period of the run.
-.options rshunt=1e9
+{DIVIDER_SHUNT if shunt else ""}
 vdd   vdd  0 {{vdd}}
 vclk  ck0  0 pulse(0 {{vdd}} 0 {period*1e12/10:.1f}p {period*1e12/10:.1f}p {period*1e12*0.4:.1f}p {period*1e12:.1f}p)
 xc1   ck0  ck1 vdd 0 bench_inv
@@ -904,7 +932,8 @@ def measure_divider(table, vdd):
 
 
 def run_divider(corner):
-    run_deck(corner, "divider", divider_deck(corner))
+    run_mended_on_stop(corner, "divider", divider_deck(corner),
+                       divider_deck(corner, shunt=True), "1 Gohm on every node")
     table = read_table(corner.path("divider.txt"), ["time", "v(clk)", "v(fb)"], 100)
     return measure_divider(table, corner.vdd)
 
