@@ -73,6 +73,7 @@ d2c         duty_pct                       48 to 52                    plan, dut
 d2c         min_pulse_pct                  at least 45                 specification, narrowest pulse
 d2c_gate    min_pulse_pct                  at least 45                 specification, narrowest pulse
 d2c_gate    partial_pulses                 0                           no partial pulse
+model       jitter_ps                      at most 4                   specification, jitter
 ==========  =============================  ==========================  ==============================
 
 window_legs is the frequency span of the fine window (vlow to vhigh, less
@@ -415,6 +416,69 @@ The thermometer deck now holds the dividers at the standby run's state
 point"). Rerun alone with ``tools/crossings.py --crossing ss_rc_low --bench
 steps``, the steps bench gives 46.98% at ss_rc_low. ff_hot_low has not been
 rerun.
+
+7.1 Model bench
+~~~~~~~~~~~~~~~
+
+The model bench also runs at the crossings as a command bench (``--bench
+model``). It fits its blocks at the crossing, runs the loop model, and
+passes the gains and the codes of its cold lock at 400 MHz to the noise
+budget, so the budget takes the crossing's own codes. Its jitter_ps is
+judged against the specification's 4 ps, and its figures are given in the
+noise datasheet (Section 6).
+
+On commit d571a59 its block decks stopped at four crossings, and four
+more decks stopped further on as the first ones were mended. Each deck
+still runs first as it stands. Only where ngspice stops in it, or a ring
+level holds too few edges, does it run again with the mend listed below,
+so the decks at the CI corners are unchanged. The table names the
+crossings at which the final run used each mend.
+
+============  =========================================  ============================  ===================================
+Deck          Stop                                       Mend used at                  Mend
+============  =========================================  ============================  ===================================
+ring_current  operating point, then "timestep too        ss_cold_high                  .nodeset of every node from the
+              small" at 1.997 ns with 6 ps                                             point solved with 1 GΩ, and 5 ps
+                                                                                       at ss below 0 °C
+ring_current  fewer than three edges in the level at     ss_cold_low, ff_rc_high,      the short levels last 2.5 times
+              band 0 with 100 µA drawn                   tt_rc_high                    the estimated periods
+standby       operating point and sweep                  ss_cold_low, ss_cold_high     itl1 and itl2 at 1000
+pumps         sweep                                      ss_cold_low                   itl1 and itl2 at 1000
+divider       operating point, trouble at ck1            ss_cold_low, ss_cold_high     1 GΩ on every node
+comparator    "timestep too small" at 5.475 ns           ff_rc_high                    the wide deck, with the wire load
+                                                                                       on the bench nets
+============  =========================================  ============================  ===================================
+
+The causes and the trials behind each mend are in the design failure notes
+"Ring current deck of the model bench fails at the crossings", "Standby and
+pump sweeps of the model bench lost at ss and -40 °C" and "Divider and
+comparator decks of the model bench stop at the crossings".
+
+The mends were first set in every deck (commit 63243f3). The model bench at
+tt (``signoff sim signoff/devon_quad.toml model --corner tt``) then moved
+the figures below against the CI run of commit efc04c7, and the standby and
+pump decks took 62 s more CPU, so the mends are now used only where a deck
+stops. On commit eee71b2 every figure of the bench at tt is the same as in
+the CI run to the six digits printed, jitter_ps (2.424 ps) included, and
+its decks differ from those of the CI run in blank lines alone. The bench
+was not run at ss and ff, where its first decks are also those of the CI
+run.
+
+========================  ===========  ===========  ===========
+Figure at tt              CI, efc04c7  63243f3      eee71b2
+========================  ===========  ===========  ===========
+leg_step_mhz              22.6601      22.66        22.6601
+kick_mhz                  365.295      365.294      365.295
+ring_fit_error_pct        0.134219     0.134279     0.134219
+ring_check_error_pct      2.54021      2.54018      2.54021
+divider_delay_ps          72.5697      72.565       72.5697
+cold_lock_us              12.3892      12.3852      12.3892
+relock_ns                 439          427          439
+step_mismatch_pct         6.04037      6.0404       6.04037
+jitter_ps                 2.424        2.424        2.424
+blocks_cpu_s              74.75        140.9        77.45
+model_cpu_s               29.96        30.43        33.55
+========================  ===========  ===========  ===========
 
 8. Not run
 ----------

@@ -367,54 +367,90 @@ codes (failure note "Kick run shunt pulled the reference filter").
 6. Crossings
 ------------
 
-The budget was run once at the crossings of the specification's ranges
-(the list of tools/crossings.py), each through the model bench with the
-crossing's header (tools/crossings.py, header_text) and the cells of commit
-43ef888, so that the gains, codes and C_I are fitted at the crossing. Where
-the model bench failed, the budget was run once on its own with the gains
-and codes of the model bench at the nearest corner (Section 5). The figures
-of the crossings that ran are listed below.
+The budget was run at the seven crossings of the specification's ranges
+(Corner crossings, Section 1), each through the model bench with
+``tools/crossings.py --crossing NAME --bench model`` on commit eee71b2, one
+crossing at a time, on the schematic netlists (65de758c5d26). The tool
+writes the crossing's own header, and the model bench fits its gains and
+C_I and runs its cold lock at the crossing, so the budget takes the codes
+of that lock at 400 MHz. The block decks of the model bench were mended to
+run at these crossings (Corner crossings, Section 7.1). The contributions
+are listed below.
 
-=============  =====  =======  ======  ============  ======  ======  =========  ===========
-Crossing       proc.  vdd (V)  T (°C)  rfac, cfac    ring    tail    total      ring_fom_db
-=============  =====  =======  ======  ============  ======  ======  =========  ===========
-ff_hot_low     ff     0.665    125     1.0           0.976   1.990   2.266      -167.6
-ss_rc_low      ss     0.665    125     0.8           0.865   1.398   1.694      -168.1
-tt_rc_low      tt     0.700    25      0.8           0.920   1.619   1.890      -168.7
-=============  =====  =======  ======  ============  ======  ======  =========  ===========
+=============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Contribution (ps rms)          ss cold lo  ss cold hi  ff hot lo   ss rc 0.8   ff rc 1.2   tt rc 0.8   tt rc 1.2
+=============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+ring                           0.807       0.874       1.013       0.875       1.540       0.941       0.904
+tail                           2.438       2.509       1.956       1.350       3.468       1.615       2.485
+bias                           0.046       0.064       0.039       0.019       0.111       0.032       0.042
+integral pump                  0.190       0.176       0.151       0.074       0.259       0.116       0.294
+proportional pump              0.409       0.343       0.322       0.142       0.856       0.189       0.589
+divider                        0.114       0.090       0.121       0.179       0.061       0.106       0.103
+pfd                            0.170       0.155       0.247       0.327       0.122       0.191       0.186
+converters                     0.066       0.058       0.111       0.129       0.047       0.077       0.073
+total (jitter_ps)              2.6164      2.6925      2.2514      1.6646      3.9027      1.8962      2.7347
+=============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
-The contributions are in ps rms. At ff_hot_low the kick run used band 6 and
-14 legs (3.203 GHz) with K_P of 376 MHz and C_I of 2.5 pF, at ss_rc_low
-band 5 and 19 legs (3.193 GHz) with K_P of 430 MHz and C_I of 2.0 pF, and at
-tt_rc_low band 3 and 28 legs (3.194 GHz) with K_P of 383 MHz and C_I of
-2.0 pF. All three stay under the 2.72 ps of ff.
+Every crossing meets the specification's 4 ps. ff_rc_high misses the 3 ps
+stretch row, and ss_cold_low, ss_cold_high, ff_rc_high and tt_rc_high miss
+the plan's 2.5 ps. ff_rc_high locks at pump code 1 with C_I at 3.0 pF, has
+the slowest loop (f_n of 1.65 MHz) and carries the largest tail and pump
+terms. Its total has a margin of 0.10 ps, which the kick placement there
+does not support (Section 6.1).
 
-The other crossings gave no figure. Their failures are listed below.
+The conditions and intermediate figures of the same runs are given below.
+The CPU times are those of the whole model bench and of the budget within
+it.
 
-=============  ==========================================================
-Crossing       Failure
-=============  ==========================================================
-ss_cold_low    model bench: the standby deck's operating point at -40 °C
-               stops with "timestep too small" at xbias.enb. Budget alone
-               at the ss codes (band 7, 20 legs): the ring runs at
-               3.746 GHz, 17% fast, and the script stops.
-ss_cold_high   model bench: the ring current deck's operating point at
-               -40 °C is singular (xvco.tap4). Budget alone at the ss codes
-               (band 7, 20 legs): the ring runs at 4.155 GHz, 30% fast, and
-               the script stops.
-ff_rc_high     model bench: the ring current deck sees one ring edge after
-               3.69 ns where three are needed. Budget alone at the ff codes
-               (band 4, 10 legs): fewer than two ring edges fall in the
-               three periods before the first kick at 5 ns, so the ring
-               has not started by then.
-tt_rc_high     model bench: the ring current deck sees two ring edges after
-               3.69 ns. Budget alone at the tt codes (band 4, 19 legs): the
-               ring runs at 2.862 GHz, 11% slow, and the script stops.
-=============  ==========================================================
+===========================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                                       ss cold lo  ss cold hi  ff hot lo   ss rc 0.8   ff rc 1.2   tt rc 0.8   tt rc 1.2
+===========================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+band, thermometer, pump code                 5, 15, 2    4, 12, 1    6, 15, 3    5, 19, 6    8, 13, 1    3, 28, 3    6, 17, 2
+K_P (MHz)                                    422.0       351.1       375.8       431.2       332.4       385.6       364.0
+K_I (10^15 Hz/s)                             3.522       2.842       2.781       4.359       0.860       5.340       2.398
+C_I (pF)                                     2.5         2.5         2.5         2.0         3.0         2.0         3.0
+f_n (MHz)                                    3.34        3.00        2.97        3.72        1.65        4.11        2.76
+damping                                      1.26        1.16        1.26        1.15        2.00        0.93        1.31
+ring frequency in the kick run (GHz)         3.203       3.216       3.221       3.194       3.245       3.190       3.181
+kick fit residual (fs rms)                   2.0         2.1         1.2         0.6         2.3         1.6         2.3
+largest gap between p1 kicks (cycles)        0.124       0.096       0.140       0.135       0.571       0.118       0.194
+mean p1 sensitivity (s/C)                    -887        -740        -232        -493        +74         -584        -538
+ring_fom_db                                  -169.8      -169.8      -167.2      -168.0      -164.8      -168.4      -169.1
+oscillator_fom_db                            -158.1      -158.2      -158.2      -160.9      -154.8      -160.4      -157.6
+CPU time of the model bench (s)              565         320         207         208         260         222         226
+CPU time of the budget (s)                   85          83          81          93          87          86          89
+===========================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
-Each model bench failure is in a block deck of the model bench, before the
-budget is reached, and the budget alone needs the crossing's own codes
-(failure note "Crossings without the model bench's codes").
+The CPU time of the model bench includes the first decks that stopped
+before their mended runs (Corner crossings, Section 7.1), 195 s of it at
+ss_cold_low.
+
+The total depends on the pump code at which the model's cold lock settles.
+In a run on commit 63243f3, where those mends were set in every deck, the
+ring fit at tt_rc_high moved in its fifth digit and the cold lock at
+400 MHz settled at pump code 1 instead of 2. The budget then gave 3.110 ps
+there (f_n 2.48 MHz, tail 2.790 ps, proportional pump 0.785 ps). At the
+other six crossings that run gave the same totals to four digits.
+
+The first run at the crossings, on commit 43ef888 with the 10 MΩ and 2 pF
+reference filter of ring_tail, gave 2.266, 1.694 and 1.890 ps at
+ff_hot_low, ss_rc_low and tt_rc_low and stopped in the block decks at the
+other four (failure note "Crossings without the model bench's codes"). The
+filter has been 1.5 MΩ and 7 pF since commit 224a969, and the new run gives
+2.251, 1.665 and 1.896 ps at those three crossings.
+
+6.1 Kick phases at ff_rc_high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kicks are placed at phases of an assumed 3.2 GHz period. At ff_rc_high
+the ring ran at 3.245 GHz in the kick run, 1.4% fast, and the fourteen
+kicks on p1 fell between 0.40 and 0.83 of the cycle. The p1 curve is
+interpolated across the remaining 0.57 of the cycle, where the other
+crossings leave gaps of at most 0.19, and its mean came out positive. The
+ring term of 1.54 ps, and with it the total of 3.90 ps, is therefore not a
+reliable estimate at ff_rc_high, in either direction. The kicks need to be
+placed from the ring's measured period before this crossing can count as
+met (failure note "Kick phases bunched at ff_rc_high").
 
 7. Design changes for noise
 ---------------------------
@@ -491,5 +527,6 @@ The ring term holds only the ring's own devices, and the noise of the
 current that charges the ring's nodes is in the tail term, so ring_fom_db
 is not an oscillator's figure of merit and oscillator_fom_db is the one to
 set against a bound. The direct check of Section 4 was run once, at tt with
-the earlier tail and one seed. At four of the seven crossings no figure
-was obtained (Section 6). No layout is extracted.
+the earlier tail and one seed. The kicks are placed from an assumed 3.2 GHz
+period, and at ff_rc_high they covered less than half of the cycle
+(Section 6.1). No layout is extracted.

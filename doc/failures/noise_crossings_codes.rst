@@ -13,3 +13,10 @@ ff_rc_high the ring had not started before the first kick. The budget needs
 the crossing's own codes, from the model bench's cold lock or from the ring
 bench at the crossing, and the block decks of the model bench need to run
 at -40 °C on ss and with the passives at 1.2.
+
+The block decks were later mended at these crossings (design failure notes
+"Ring current deck of the model bench fails at the crossings", "Standby and
+pump sweeps of the model bench lost at ss and -40 °C" and "Divider and
+comparator decks of the model bench stop at the crossings"). The model bench
+then ran at all seven crossings on commit eee71b2 and passed its own codes
+to the budget (noise datasheet, Section 6).
