@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from spice import LOOP_STEP_PS, SimulationError, crossings, deck_text, read_table, run_deck
+from start_state import StartStateError, read_op
 
 # ------------------------------------------------------------------------------
 # Shared pieces
@@ -49,6 +50,18 @@ def wrdata(name, vectors):
             f"wrdata {name} {' '.join(vectors)}")
 
 
+def run_mended_on_stop(corner, name, deck, mended, mend):
+    """The deck, and where ngspice stops in it, the mended deck, which writes
+    the same tables. The deck runs first, so that its figures do not move
+    where it runs through."""
+    try:
+        run_deck(corner, name, deck)
+        return
+    except SimulationError as error:
+        print(f"model bench: {error}, so the deck runs again with {mend}", file=sys.stderr)
+    run_deck(corner, name + "_mended", mended)
+
+
 # ------------------------------------------------------------------------------
 # Ring against its current
 # ------------------------------------------------------------------------------
@@ -72,20 +85,47 @@ RING_SWITCHES = ("npsbase", "npss0", "npss1", "npsu1", "npsu2", "npsu3")
 # through with 5 ps.
 RING_STEP_PS = {**LOOP_STEP_PS, "tt": 5.0}
 
+# At ss and -40 C (0.735 V) the deck stops with "timestep too small" at iprop
+# near 2.0 ns with 6 ps and runs through with 5 ps.
+RING_COLD_STEP_PS = {"ss": 5.0}
 
-def ring_plan(levels):
+
+def ring_step_ps(corner):
+    if corner.temp < 0 and corner.name in RING_COLD_STEP_PS:
+        return RING_COLD_STEP_PS[corner.name]
+    return RING_STEP_PS.get(corner.name, RING_STEP_PS["default"])
+
+
+# Where a level holds fewer than three edges after its settle, a second deck
+# gives that level this many times the periods of the slow estimate. At the
+# cold and high-resistance crossings band 0 with 100 uA drawn runs at 0.7 to
+# 0.95 GHz, below the estimate. The first deck stays as it was, so that its
+# figures do not move where it measures every level.
+RING_STRETCH = 2.5
+
+
+class ShortLevel(SimulationError):
+    """Ring levels that held fewer than three edges after their settle."""
+
+    def __init__(self, message, levels):
+        super().__init__(message)
+        self.levels = levels
+
+
+def ring_plan(levels, stretched=()):
     """Start, end and settle of each level: a settle (longer where the legs
     move), then 2.6 periods of a slow estimate of the frequency, which
     rises more slowly with the current above 400 uA."""
     starts, ends, settles = [], [], []
     now = RING_START
     legs_before = levels[0][1]
-    for band, legs, _, pull_ua in levels:
+    for index, (band, legs, _, pull_ua) in enumerate(levels):
         current = (0.37 + 0.145 * band) * (295 + 6 * legs + pull_ua)
         power = 0.55 if current < 400.0 else 0.35
         slow_ghz = 0.7 * 3.0 * (current / 400.0) ** power
         settle = LEG_SETTLE if legs != legs_before else RING_SETTLE
-        length = settle + 2.6 / (slow_ghz * 1e9)
+        periods = 2.6 * (RING_STRETCH if index in stretched else 1.0)
+        length = settle + periods / (slow_ghz * 1e9)
         starts.append(now)
         ends.append(now + length)
         settles.append(settle)
@@ -102,13 +142,14 @@ def ramped_pwl(times, values, ramp=50e-12):
     return " ".join(points)
 
 
-def ring_current_deck(corner, levels=RING_LEVELS):
+def ring_circuit(corner, starts, levels):
+    """The oscillator, its bias and loads, with codes, vctrl and the drawn
+    current stepped at starts."""
     vdd = corner.vdd
-    starts, ends, _ = ring_plan(levels)
     sources = []
-    for bit, name in zip((3, 2, 1, 0), ("b3", "b2", "b1", "b0")):
+    for bit, node in zip((3, 2, 1, 0), ("b3", "b2", "b1", "b0")):
         values = [vdd * ((level[0] >> bit) & 1) for level in levels]
-        sources.append(f"v{name} {name} 0 pwl({ramped_pwl(starts, values)})")
+        sources.append(f"v{node} {node} 0 pwl({ramped_pwl(starts, values)})")
     for group in range(len(THERM_GROUPS)):
         values = [therm_levels(level[1], vdd)[group] for level in levels]
         sources.append(f"vtg{group} tg{group} 0 pwl({ramped_pwl(starts, values)})")
@@ -116,11 +157,7 @@ def ring_current_deck(corner, levels=RING_LEVELS):
     sources.append(f"vctl vctrl 0 pwl({ramped_pwl(starts, values)})")
     values = [level[3] * 1e-6 for level in levels]
     sources.append(f"ipull iprop 0 pwl({ramped_pwl(starts, values)})")
-    switches = " ".join(f"@n.xvco.xtail.{name}[ids]" for name in RING_SWITCHES)
-    step = RING_STEP_PS.get(corner.name, RING_STEP_PS["default"])
-    body = f"""
-* Whole oscillator, its current stepped by its codes and proportional input
-.options rshunt=1e10 cshunt=1e-17
+    return f"""
 vdd     vdd   0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm
@@ -136,6 +173,43 @@ xvco    vdd 0 en oen b3 b2 b1 b0 {therm_nodes()} ramp 0 benable vctrl iprop pbia
 ccli    clki    0 {{1f*cfac}}
 cclq    clkq    0 {{1f*cfac}}
 ccld    clkdiv2 0 {{1f*cfac}}
+"""
+
+
+def ring_start_deck(corner, levels=RING_LEVELS):
+    starts, _, _ = ring_plan(levels)
+    body = f"""
+* Operating point of the oscillator deck with 1 Gohm on every node
+.options rshunt=1e9
+{ring_circuit(corner, starts, levels)}
+.control
+op
+set filetype=ascii
+write ring_start.raw
+.endc
+"""
+    return deck_text(corner, "oscillator start point", body, vco=True)
+
+
+def nodeset_lines(voltages):
+    if voltages is None:
+        return ""
+    lines = ["* Every node starts from the point solved with 1 Gohm, and the point is",
+             "* then solved again with 10 Gohm."]
+    lines += [f".nodeset v({node})={value:.9g}"
+              for node, value in sorted(voltages.items()) if "#" not in node]
+    return "\n".join(lines)
+
+
+def ring_current_deck(corner, start, levels=RING_LEVELS, stretched=(), output="ring_current"):
+    starts, ends, _ = ring_plan(levels, stretched)
+    switches = " ".join(f"@n.xvco.xtail.{name}[ids]" for name in RING_SWITCHES)
+    step = ring_step_ps(corner)
+    body = f"""
+* Whole oscillator, its current stepped by its codes and proportional input
+.options rshunt=1e10 cshunt=1e-17
+{ring_circuit(corner, starts, levels)}
+{nodeset_lines(start)}
 
 * The loop deck's cshunt and maximum step are kept, so that the fitted ring
 * carries the loop's own numerical offset (about +0.2 % in frequency at ss).
@@ -143,7 +217,7 @@ ccld    clkdiv2 0 {{1f*cfac}}
 .control
 save v(en) v(xvco.tapi) v(xvco.vtop) {switches}
 run
-{wrdata('ring_current.txt', ['v(en)', 'v(xvco.tapi)', 'v(xvco.vtop)'] + switches.split())}
+{wrdata(output + '.txt', ['v(en)', 'v(xvco.tapi)', 'v(xvco.vtop)'] + switches.split())}
 .endc
 """
     return deck_text(corner, "oscillator against its current", body, vco=True), starts, ends
@@ -155,11 +229,15 @@ def measure_ring_levels(table, starts, ends, settles, vdd):
     time = table["time"]
     edges = crossings(time, table["v(xvco.tapi)"], 0.5 * vdd)
     current = sum(np.abs(table[f"@n.xvco.xtail.{name}[ids]"]) for name in RING_SWITCHES)
+    counted = [edges[(edges > start + settle) & (edges <= end)]
+               for start, end, settle in zip(starts, ends, settles)]
+    short = [index for index, inside in enumerate(counted) if len(inside) < 3]
+    if short:
+        first = short[0]
+        raise ShortLevel(f"ring level from {starts[first]*1e9:.2f} ns: "
+                         f"{len(counted[first])} edges, 3 needed", short)
     result = []
-    for start, end, settle in zip(starts, ends, settles):
-        inside = edges[(edges > start + settle) & (edges <= end)]
-        if len(inside) < 3:
-            raise SimulationError(f"ring level from {start*1e9:.2f} ns: {len(inside)} edges, 3 needed")
+    for inside in counted:
         first, last = inside[-3], inside[-1]
         window = (time >= first) & (time <= last)
         span = time[window][-1] - time[window][0]
@@ -192,14 +270,49 @@ def measure_restart(table, end, vdd):
     return float(edges[-1] - len(edges) * period - enable[0])
 
 
-def run_ring_current(corner):
-    text, starts, ends = ring_current_deck(corner)
-    _, _, settles = ring_plan(RING_LEVELS)
-    run_deck(corner, "ring_current", text)
+def ring_current_table(corner, start, stretched, name):
+    text, starts, ends = ring_current_deck(corner, start, RING_LEVELS, stretched, name)
+    _, _, settles = ring_plan(RING_LEVELS, stretched)
+    run_deck(corner, name, text)
     columns = ["time", "v(en)", "v(xvco.tapi)", "v(xvco.vtop)"] + \
-        [f"@n.xvco.xtail.{name}[ids]" for name in RING_SWITCHES]
-    table = read_table(corner.path("ring_current.txt"), columns, 100)
-    levels = measure_ring_levels(table, starts, ends, settles, corner.vdd)
+        [f"@n.xvco.xtail.{switch}[ids]" for switch in RING_SWITCHES]
+    table = read_table(corner.path(name + ".txt"), columns, 100)
+    return table, starts, ends, settles
+
+
+def run_ring_start(corner):
+    """Node voltages of the shunted operating point of the oscillator deck."""
+    raw = corner.path("ring_start.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    run_deck(corner, "ring_start", ring_start_deck(corner))
+    try:
+        return read_op(raw)
+    except StartStateError as error:
+        raise SimulationError(f"ring_start: {error}") from None
+
+
+def run_ring_current(corner):
+    # At ss and -40 C Newton, gmin and source stepping all fail from zero with
+    # the 10 Gohm shunts. 1 Gohm converges but holds the tail's reference
+    # filter about 1 mV low, so that point only starts the deck's own solve.
+    try:
+        start = None
+        table, starts, ends, settles = ring_current_table(corner, start, (), "ring_current")
+    except SimulationError as error:
+        print(f"model bench: {error}, so the deck starts from its shunted operating point",
+              file=sys.stderr)
+        start = run_ring_start(corner)
+        table, starts, ends, settles = ring_current_table(corner, start, (),
+                                                          "ring_current_started")
+    try:
+        levels = measure_ring_levels(table, starts, ends, settles, corner.vdd)
+    except ShortLevel as error:
+        print(f"model bench: {error} in the first deck, so the long deck is run",
+              file=sys.stderr)
+        table, starts, ends, settles = ring_current_table(corner, start, error.levels,
+                                                          "ring_current_long")
+        levels = measure_ring_levels(table, starts, ends, settles, corner.vdd)
     return {"levels": [{"band": code[0], "legs": code[1], "vctrl": code[2] * corner.vdd,
                         "pull": code[3] * 1e-6, "current": current, "frequency": frequency,
                         "vtop": vtop}
@@ -458,12 +571,20 @@ def tail_current(tail, band, legs, vctrl, pull):
 
 PUMP_SWEEP_STEP = 0.02
 
+# At ss and -40 C the disabled tail's switch nodes are held by leakage alone,
+# and the standby and pump sweeps stop where Newton runs out of iterations.
+# 1000 carries them through (500 still stops the standby sweep at 0.31 V at
+# 0.735 V). No shunt is set, because 10 Gohm moves the leakage on vctrl from
+# -7 pA to -0.46 nA. At tt the limit makes the two decks about 60 s slower,
+# so it is set only where the deck stops without it.
+PATIENT_NEWTON = ".options itl1=1000 itl2=1000"
+
 # The sweep runs a little past both rails, where the pump's current reverses,
 # so that the model's vctrl settles at a rail instead of running past it.
 PUMP_MARGIN = 0.04
 
 
-def pumps_deck(corner, vtop_nominal):
+def pumps_deck(corner, vtop_nominal, patient=False):
     vdd = corner.vdd
     passes = []
     for code in range(8):
@@ -477,6 +598,7 @@ def pumps_deck(corner, vtop_nominal):
     therm = therm_nodes()
     body = f"""
 * Pump currents against vctrl and code
+{PATIENT_NEWTON if patient else ""}
 vdd     vdd   0 {{vdd}}
 ven     en    0 {{vdd}}
 voff    off   0 0
@@ -518,7 +640,8 @@ op
 
 
 def run_pumps(corner, vtop_nominal, preset_code):
-    run_deck(corner, "pumps", pumps_deck(corner, vtop_nominal))
+    run_mended_on_stop(corner, "pumps", pumps_deck(corner, vtop_nominal),
+                       pumps_deck(corner, vtop_nominal, patient=True), "more Newton iterations")
     columns = ["v(sw)", "i(vmu)", "i(vmd)", "i(vpu)", "i(vpd)"]
     vmid = 0.475 * corner.vdd
     codes = []
@@ -735,7 +858,7 @@ def in_code(measured, code, key):
 # comparators, park switch open) sits on one swept node, and a closed park
 # switch on another.
 
-def standby_deck(corner):
+def standby_deck(corner, patient=False):
     vdd = corner.vdd
     therm = therm_nodes()
     body = f"""
@@ -744,6 +867,7 @@ def standby_deck(corner):
 * does not converge. At ff and -40 C Newton needs the bias cell's enable
 * inverter started at its logic level.
 .nodeset v(xbias.enb)=0
+{PATIENT_NEWTON if patient else ""}
 vdd     vdd   0 {{vdd}}
 ven     en    0 {{vdd}}
 voff    off   0 0
@@ -810,7 +934,8 @@ def measure_standby(table):
 
 
 def run_standby(corner):
-    run_deck(corner, "standby", standby_deck(corner))
+    run_mended_on_stop(corner, "standby", standby_deck(corner),
+                       standby_deck(corner, patient=True), "more Newton iterations")
     table = read_table(corner.path("standby.txt"),
                        ["v(sw)", "i(vml)", "i(vmp)", "v(vhigh)", "v(vmid)", "v(vlow)"], 20)
     return measure_standby(table)
@@ -942,13 +1067,19 @@ def run_pfd(corner):
 DIVIDER_INPUT = 4e9
 DIVIDER_CYCLES = 21
 
+# At ss and -40 C the operating point fails at the clock inverter (ck1) with
+# the divider nodes held by leakage alone. 1 Gohm on every node, as in
+# div2_tb, is far slower than any clock period of the run.
+DIVIDER_SHUNT = ".options rshunt=1e9"
 
-def divider_deck(corner):
+
+def divider_deck(corner, shunt=False):
     period = 1 / DIVIDER_INPUT
     stop = 0.4e-9 + DIVIDER_CYCLES * period
     body = f"""
 * Divider chain ratio and delay
 {INVERTER}
+{DIVIDER_SHUNT if shunt else ""}
 vdd   vdd  0 {{vdd}}
 vclk  ck0  0 pulse(0 {{vdd}} 0 {period*1e12/10:.1f}p {period*1e12/10:.1f}p {period*1e12*0.4:.1f}p {period*1e12:.1f}p)
 xc1   ck0  ck1 vdd 0 bench_inv
@@ -992,7 +1123,8 @@ def measure_divider(table, vdd):
 
 
 def run_divider(corner):
-    run_deck(corner, "divider", divider_deck(corner))
+    run_mended_on_stop(corner, "divider", divider_deck(corner),
+                       divider_deck(corner, shunt=True), "1 Gohm on every node")
     table = read_table(corner.path("divider.txt"), ["time", "v(clk)", "v(fb)"], 100)
     return measure_divider(table, corner.vdd)
 
@@ -1010,6 +1142,8 @@ def run_divider(corner):
 # it. The first deck stays as it was, so that its figures do not move. The
 # wide deck loads the bench nets ref1, clk, lh and ll, because without the
 # load on the inverter outputs it stops with "timestep too small" at ff.
+# The first deck stops that way at ff, -40 C and passives at 1.2, and the
+# wide deck is run there as well.
 
 COMPARATOR_PERIOD = 2.5e-9
 COMPARATOR_OVERDRIVE_MV = (8, -8, 2, -2, 0.5, -0.5)
@@ -1121,15 +1255,19 @@ def measure_comparator(table, vdd, overdrives=COMPARATOR_OVERDRIVE_MV):
 
 def run_comparator(corner):
     """Offsets, resolutions and decision delays of both comparators, from
-    the first deck, or from the wide deck where the first cannot place an
-    offset."""
-    run_deck(corner, "comparator", comparator_deck(corner))
-    table = read_table(corner.path("comparator.txt"), COMPARATOR_COLUMNS, 100)
+    the first deck, or from the wide deck where the first stops or cannot
+    place an offset."""
     try:
-        return measure_comparator(table, corner.vdd)
-    except OffsetNotPlaced as error:
-        print(f"model bench: {error} in the first deck, so the wide deck is run",
-              file=sys.stderr)
+        run_deck(corner, "comparator", comparator_deck(corner))
+    except SimulationError as error:
+        print(f"model bench: {error}, so the wide deck is run", file=sys.stderr)
+    else:
+        table = read_table(corner.path("comparator.txt"), COMPARATOR_COLUMNS, 100)
+        try:
+            return measure_comparator(table, corner.vdd)
+        except OffsetNotPlaced as error:
+            print(f"model bench: {error} in the first deck, so the wide deck is run",
+                  file=sys.stderr)
     name = "comparator_wide"
     run_deck(corner, name, comparator_deck(corner, COMPARATOR_WIDE_OVERDRIVE_MV, name,
                                            bench_loads=True))
