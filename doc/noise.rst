@@ -274,24 +274,24 @@ of the budget shares this, the ring's among them.
 5. Results
 ----------
 
-The table gives the contributions at the three corners from the model bench
-at tt, ss and ff on commit 43ef888, with the ring_tail of commit 84feee6
-(160 µA local reference on the filtered pbf, 1 MΩ and 1.5 pF leg ramp) and
-the tail's ring decks at a 10 GΩ shunt (commit bada1e3), on the schematic
-netlists. Each column used the corner's own fitted gains and C_I.
+.. noise-table begin
+
+The tables below are written by tools/noise_table.py from the model and loop
+benches of the CI run of commit efc04c7, on the schematic netlists. Each
+corner uses its own fitted gains and C_I.
 
 =============================  =========  =========  =========
 Contribution (ps rms)          tt         ss         ff
 =============================  =========  =========  =========
-ring                           0.889      0.904      0.892
-tail                           2.175      1.748      2.547
-bias                           0.024      0.015      0.041
-integral pump                  0.167      0.093      0.150
-proportional pump              0.321      0.300      0.241
-divider                        0.099      0.179      0.064
-pfd                            0.186      0.317      0.134
-converters                     0.073      0.118      0.052
-total (jitter_ps)              2.388      2.029      2.719
+ring                           0.989      0.839      0.950
+tail                           2.170      1.731      2.538
+bias                           0.042      0.022      0.074
+integral pump                  0.174      0.116      0.157
+proportional pump              0.322      0.301      0.241
+divider                        0.100      0.183      0.065
+pfd                            0.188      0.324      0.135
+converters                     0.075      0.119      0.054
+total (jitter_ps)              2.424      1.990      2.731
 =============================  =========  =========  =========
 
 The same runs are set against the budget of the plan below, with the
@@ -300,19 +300,32 @@ contributions of each group added in power.
 =============================  ==========  =========  =========  =========
 Group (ps rms)                 Budget      tt         ss         ff
 =============================  ==========  =========  =========  =========
-tail and bias                  1.5         2.175      1.748      2.547
-ring                           1.0 to 1.5  0.889      0.904      0.892
-pumps                          0.5         0.362      0.314      0.284
-clock path                     0.3         0.223      0.383      0.157
-total                          2.5         2.388      2.029      2.719
+tail and bias                  1.5         2.170      1.731      2.539
+ring                           1.0 to 1.5  0.989      0.839      0.950
+pumps                          0.5         0.366      0.323      0.288
+clock path                     0.3         0.226      0.391      0.159
+total                          2.5         2.424      1.990      2.731
 =============================  ==========  =========  =========  =========
 
+The jitter figure of merit takes the loop power of the ten locked cycles
+on transistors from the loop bench of the same run.
+
+=============================  =========  =========  =========
+Figure                         tt         ss         ff
+=============================  =========  =========  =========
+jitter (ps rms)                2.424      1.990      2.731
+loop power (mW)                0.961      0.902      0.966
+figure of merit (dB)           -232.5     -234.5     -231.4
+=============================  =========  =========  =========
+
+.. noise-table end
+
 The total meets the specification's 4 ps and the 3 ps stretch row at every
-corner, with 0.28 ps to spare against the stretch row at ff, the worst
-corner. It misses the plan's 2.5 ps at ff. The tail misses its own 1.5 ps at
-every corner, the clock path its 0.3 ps at ss, and the ring sits just under
-its 1.0 ps. The tail's noise at vtop is white over most of the band. At tt
-it is 9.2e-22 A²/Hz at 1 MHz, of which the 1 MΩ ramp resistor gives 32%,
+corner, and ff is the worst corner. It misses the plan's 2.5 ps at ff. The
+tail misses its own 1.5 ps at every corner and the clock path its 0.3 ps at
+ss, while the ring stays near its 1.0 ps. The tail's noise at vtop is white
+over most of the band. In the runs of commit 43ef888 (Section 5.1), at tt it
+is 9.2e-22 A²/Hz at 1 MHz, of which the 1 MΩ ramp resistor gives 32%,
 and 4.6e-22 A²/Hz at 1 GHz, spread over the sum and sink mirrors (Nnsg,
 Npsum, Nnbase, Nndia, Npsg and Npref, from 21% down to 8%). At ff the ramp
 resistor gives 40% at 1 MHz and the pbf filter resistor 15% (failure note
@@ -323,12 +336,11 @@ run of commit efc04c7 (2.42 ps in total).
 5.1 Conditions and figures of merit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The conditions and intermediate figures of the same runs are given below.
-The jitter figure of merit takes the loop power of the ten-cycle runs with
-the earlier tail (signoff sim loop at tt, ss and ff on the working tree of
-commit cb9caf0, schematic netlists). It is to be taken again from the CI
-run's loop power with the new tail, which adds about 0.1 mW of reference
-current.
+The conditions and intermediate figures of the noise budget are given below
+for the model bench at tt, ss and ff on commit 43ef888, with the ring_tail of
+commit 84feee6 (reference of 32 fins on the filtered pbf, 1 MΩ and 1.5 pF leg
+ramp) and the tail's ring decks at a 10 GΩ shunt (commit bada1e3), on the
+schematic netlists. The model bench log of every run prints the same figures.
 
 =============================================  ==========  ==========  ==========
 Figure                                         tt          ss          ff
@@ -347,8 +359,6 @@ ring L(1 MHz), own white noise (dBc/Hz)        -91.4       -90.7       -91.3
 ring_fom_db (power into vtop)                  -169.4      -168.1      -169.4
 inverter ring bound at the temperature (dB)    -165.2      -164.0      -166.3
 oscillator_fom_db                              -158.9      -159.7      -157.5
-loop power, earlier tail (mW)                  0.867       0.803       0.856
-jitter figure of merit (dB)                    -233.1      -234.8      -232.0
 CPU time of the budget (min)                   2.3         1.9         2.3
 =============================================  ==========  ==========  ==========
 
