@@ -277,21 +277,21 @@ of the budget shares this, the ring's among them.
 .. noise-table begin
 
 The tables below are written by tools/noise_table.py from the model and loop
-benches of the CI run of commit efc04c7, on the schematic netlists. Each
+benches of the CI run of commit e24442b, on the schematic netlists. Each
 corner uses its own fitted gains and C_I.
 
 =============================  =========  =========  =========
 Contribution (ps rms)          tt         ss         ff
 =============================  =========  =========  =========
-ring                           0.989      0.839      0.950
-tail                           2.170      1.731      2.538
-bias                           0.042      0.022      0.074
-integral pump                  0.174      0.116      0.157
-proportional pump              0.322      0.301      0.241
-divider                        0.100      0.183      0.065
-pfd                            0.188      0.324      0.135
+ring                           0.988      0.834      0.946
+tail                           2.169      1.721      2.528
+bias                           0.042      0.022      0.073
+integral pump                  0.173      0.114      0.157
+proportional pump              0.322      0.302      0.241
+divider                        0.100      0.184      0.065
+pfd                            0.188      0.325      0.135
 converters                     0.075      0.119      0.054
-total (jitter_ps)              2.424      1.990      2.731
+total (jitter_ps)              2.422      1.979      2.721
 =============================  =========  =========  =========
 
 The same runs are set against the budget of the plan below, with the
@@ -300,11 +300,11 @@ contributions of each group added in power.
 =============================  ==========  =========  =========  =========
 Group (ps rms)                 Budget      tt         ss         ff
 =============================  ==========  =========  =========  =========
-tail and bias                  1.5         2.170      1.731      2.539
-ring                           1.0 to 1.5  0.989      0.839      0.950
+tail and bias                  1.5         2.169      1.721      2.529
+ring                           1.0 to 1.5  0.988      0.834      0.946
 pumps                          0.5         0.366      0.323      0.288
-clock path                     0.3         0.226      0.391      0.159
-total                          2.5         2.424      1.990      2.731
+clock path                     0.3         0.226      0.392      0.159
+total                          2.5         2.422      1.979      2.721
 =============================  ==========  =========  =========  =========
 
 The jitter figure of merit takes the loop power of the ten locked cycles
@@ -313,9 +313,9 @@ on transistors from the loop bench of the same run.
 =============================  =========  =========  =========
 Figure                         tt         ss         ff
 =============================  =========  =========  =========
-jitter (ps rms)                2.424      1.990      2.731
+jitter (ps rms)                2.422      1.979      2.721
 loop power (mW)                0.961      0.902      0.966
-figure of merit (dB)           -232.5     -234.5     -231.4
+figure of merit (dB)           -232.5     -234.5     -231.5
 =============================  =========  =========  =========
 
 .. noise-table end
@@ -331,7 +331,7 @@ Npsum, Nnbase, Nndia, Npsg and Npref, from 21% down to 8%). At ff the ramp
 resistor gives 40% at 1 MHz and the pbf filter resistor 15% (failure note
 "Tail noise over the plan's budget"). The phase noise by source at tt is
 drawn in doc/plots/phase_noise.png, from the model bench at tt in the CI
-run of commit efc04c7 (2.42 ps in total).
+run of commit e24442b (2.42 ps in total).
 
 5.1 Conditions and figures of merit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -79,6 +79,17 @@ The smallest change that holds the third is Npref at 37 fins with Nndia at
 185 fins, which gives 126.4 µA and 33.8% at the crossing. The reference then
 carries 184.3 µA at tt, 24.7 µA more. Its larger gate raises the pbf offset
 at ss to 0.096 mV, close to the loop bench's 0.1 mV check, and 40 fins pass
-that check no longer. The change is not made, because the fits and presets
-of the loop rest on the drawn cell. With it, the drift deck, the noise
-budget and the loop bench are to be run again.
+that check no longer.
+
+The change was then tried on the whole design, as a branch that the tree
+does not carry (commit 951bda9 for the cell). make tail-blocks gave 184.3,
+157.2 and 126.5 µA at tt, ss and the crossing, with the filter settling
+unchanged (2.96, 4.97 and 4.47 µs), and signoff sim of the loop bench at ss
+met every loop row with pbf 0.0958 mV from pbias at its start. Its CI run
+(.ci/run on a clean clone of commit a7bc9df) met every row of the ring,
+quadrature, steps, window, model and loop benches at every corner, but the
+ramp bench's tail deck at ff lost its operating point ("Transient op
+failed, timestep too small" after gmin and source stepping), so
+ramp_phase_step had no figure. That deck holds vtop by a source and runs
+without a shunt. The cell keeps 32 fins until the deck converges with the
+new reference and the whole CI run is repeated.
