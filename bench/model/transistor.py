@@ -488,16 +488,21 @@ def run_start(corner, program, name, settings):
         "model_therm_steps": leg_steps(results, reference[0])}
 
 
+def start_settings(codes, start, first_edge, stop, release=0.0):
+    """start_tb plusargs for a run from the whole deck's start (times in s)."""
+    return {"band": codes["band"], "legs": codes["legs"], "pump": codes["pump"],
+            "fref": FREF_MHZ, "vctrl": f"{start:.6f}",
+            "first_edge_ps": f"{first_edge * 1e12:.4f}", "reset_ps": f"{RESET_PS:g}",
+            "stop_ns": f"{stop * 1e9:.4f}", "release_ps": f"{release * 1e12:.4f}"}
+
+
 def model_from_start(corner, codes, start, first_edge, stop, target_error):
     """Model run from the transistor deck's start (vctrl at start). The first
     run shows the model's own first phase error, and the second moves its
     first feedback edge so that it meets the reference as the transistors'
     did."""
     program = build_start(corner)
-    settings = {"band": codes["band"], "legs": codes["legs"], "pump": codes["pump"],
-                "fref": FREF_MHZ, "vctrl": f"{start:.6f}",
-                "first_edge_ps": f"{first_edge * 1e12:.4f}", "reset_ps": f"{RESET_PS:g}",
-                "stop_ns": f"{stop * 1e9:.4f}", "release_ps": "0"}
+    settings = start_settings(codes, start, first_edge, stop)
     reference, feedback, _ = run_start(corner, program, "start_free", settings)
     own_error = phase_errors(reference, feedback, stop)[1][0]
 
@@ -561,11 +566,8 @@ def model_step_from_start(corner, codes, start, first_edge, stop, release, step_
     edge from step_edge on step_ps early; its record from the step edge on,
     and its error over the ten cycles before the step (s)."""
     program = build_start(corner)
-    settings = {"band": codes["band"], "legs": codes["legs"], "pump": codes["pump"],
-                "fref": FREF_MHZ, "vctrl": f"{start:.6f}",
-                "first_edge_ps": f"{first_edge * 1e12:.4f}", "reset_ps": f"{RESET_PS:g}",
-                "stop_ns": f"{stop * 1e9:.4f}", "release_ps": f"{release * 1e12:.4f}",
-                "step_edge": step_edge, "step_ps": f"{step_ps:g}"}
+    settings = start_settings(codes, start, first_edge, stop, release)
+    settings.update({"step_edge": step_edge, "step_ps": f"{step_ps:g}"})
     reference, feedback, _ = run_start(corner, program, "start_step", settings)
     if reference.size <= step_edge:
         raise LoopBenchError(f"the model's run from the start has {reference.size} reference edges")
