@@ -71,13 +71,13 @@ C {devices/capa.sym} 300 0 0 0 {name=Cw2 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 300 -30 0 0 {lab=endly}
 C {devices/lab_pin.sym} 300 30 0 0 {lab=vss}
 T {Local sink bias} 0 700 0 0 0.25 0.25 {}
-C {pfet.sym} 0 800 0 0 {name=Npref l=40n nfin=32}
+C {pfet.sym} 0 800 0 0 {name=Npref l=40n nfin=37}
 C {devices/lab_pin.sym} 20 770 0 1 {lab=nref}
 C {devices/lab_pin.sym} -20 800 0 0 {lab=pbf}
 C {devices/lab_pin.sym} 20 830 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 1 {lab=vdd}
-T {sixteen bias contract devices on the filtered pbf, 160 uA at tt, over a third of the ring current, so the gain to vtop stays under three} 120 790 0 0 0.17 0.17 {}
-C {nfet.sym} 0 1000 0 0 {name=Nndia l=160n nfin=160}
+T {18.5 copies of the bias unit on the filtered pbf, 184 uA at tt, so the reference stays over a third of the ring current and the gain to vtop under three even at ss, -40 C and passives high (126 uA against 375 uA there); 40 fins would leave pbf more than 0.1 mV off pbias at ss through its gate current} 120 790 0 0 0.17 0.17 {}
+C {nfet.sym} 0 1000 0 0 {name=Nndia l=160n nfin=185}
 C {devices/lab_pin.sym} 20 970 0 1 {lab=nbl}
 C {devices/lab_pin.sym} -20 1000 0 0 {lab=nbl}
 C {devices/lab_pin.sym} 20 1030 0 1 {lab=vss}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 20 870 0 1 {lab=nbl}
 C {devices/lab_pin.sym} -20 900 0 0 {lab=refb}
 C {devices/lab_pin.sym} 20 930 0 1 {lab=nref}
 C {devices/lab_pin.sym} 20 900 0 1 {lab=vdd}
-T {cuts the reference while ref_en is low; with Nnen, about 20 mV at 160 uA} 120 890 0 0 0.17 0.17 {}
+T {cuts the reference while ref_en is low; with Nnen, about 23 mV at 184 uA} 120 890 0 0 0.17 0.17 {}
 C {nfet.sym} 600 900 0 0 {name=Nnen l=20n nfin=64}
 C {devices/lab_pin.sym} 620 870 0 1 {lab=nbl}
 C {devices/lab_pin.sym} 580 900 0 0 {lab=ref_en}

@@ -154,8 +154,8 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
    * - R15
      - The jitter estimate is 6.58 ps at tt, 4.50 at ss and 10.02 at ff against 4 ps, while the loop draws 0.87 mW of the 20 mW allowed. The tail copies about 430 µA from a 20 µA local reference, so the flicker of the bias, the reference diode and the ramp resistor reaches vtop with a current gain above ten near the loop's natural frequency.
      - high
-     - ring_tail rebuilt to the architecture's tail noise section: a 160 µA local reference (39% of the ring current at tt) at 1 µA a fin and l = 160 nm on the filtered node pbf, the filter at 1.5 MΩ and 7 pF (10.5 µs) with a bypass on fast, and the leg-ramp filter at 1 MΩ and 1.5 pF.
-     - The jitter rows of the model bench at tt, ss and ff (2.39, 2.03 and 2.72 ps with the 10 MΩ and 2 pF filter, model bench on commit 43ef888, noise datasheet, Section 5; 2.42 ps at tt with the 1 MΩ and 16 pF filter, signoff sim model at commit 5ebcea1), and the CI run named in the README for the product tail. At the slow and cold crossing the reference carries 109.6 µA, 29.2% of the 374.8 µA ring current at 3.2 GHz, because the bias cell's unit current falls by 30.5% there (design failure note "Tail reference under a third of the ring current when slow and cold", pending as tail_reference_cold).
+     - ring_tail rebuilt to the architecture's tail noise section: a local reference of 184 µA at tt (Npref 37 fins, diode 185 fins), over a third of the ring current at every corner and at the slow and cold crossing, at 1 µA a fin and l = 160 nm on the filtered node pbf, the filter at 1.5 MΩ and 7 pF (10.5 µs) with a bypass on fast, and the leg-ramp filter at 1 MΩ and 1.5 pF.
+     - The jitter rows of the model bench at tt, ss and ff (2.39, 2.03 and 2.72 ps with the 10 MΩ and 2 pF filter, model bench on commit 43ef888, noise datasheet, Section 5; 2.42 ps at tt with the 1 MΩ and 16 pF filter, signoff sim model at commit 5ebcea1), and the CI run named in the README for the product tail. At the slow and cold crossing the reference of 32 fins carried 109.6 µA, 29.2% of the 374.8 µA ring current at 3.2 GHz, because the bias cell's unit current falls by 30.5% there. With 37 fins and a 185-fin diode it carries 126.4 µA, 33.8% (design failure note "Tail reference under a third of the ring current when slow and cold").
    * - R16
      - The closed-loop decks start the bias nodes from voltages typed per corner (bench/loop.sp). The tail redesigned for noise added a filter node and a bypass timer that these presets did not cover, so under uic both started at 0 V, the ring ran far too fast for the run, and the loop at tt did not lock.
      - high

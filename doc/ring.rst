@@ -51,9 +51,9 @@ pull-downs, so a new segment turns on before an old one turns off.
 1.1 Tail reference and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sinks are copied from a local reference of 160 µA at tt, more than a
+The sinks are copied from a local reference of 184 µA at tt, more than a
 third of the ring current (436 µA at 3.2 GHz), so the current gain from the
-reference to vtop is about 2.7. Its diode, the sinks and the legs run at
+reference to vtop is about 2.4. Its diode, the sinks and the legs run at
 1 µA a fin with l=160n, which keeps the temperature slope for which the bias
 cell's correction was set (design failure note "Sink density changed the
 fixed-code drift"). The reference device's gate (pbf) is filtered from
@@ -90,12 +90,13 @@ the schematic.
 ==============  ==============  =================================================
 Device          l, fins         Reason
 ==============  ==============  =================================================
-Npref           40n, 32         reference, 160 µA from pbf, at least a third of
-                                the ring current
-Npen, Nnen      20n, 64         switch the reference with ref_en, about 20 mV at
-                                160 µA
+Npref           40n, 37         reference, 184 µA from pbf at tt, at least a
+                                third of the ring current at every corner and
+                                at the slow and cold crossing
+Npen, Nnen      20n, 64         switch the reference with ref_en, about 23 mV at
+                                184 µA
 Nnoff           20n, 8          holds the diode off while ref_en is low
-Nndia           160n, 160       diode of every sink, 1 µA a fin
+Nndia           160n, 185       diode of every sink, 1 µA a fin
 Nnsg, Npsg      20n, 16         pass the diode's gate to the sinks while en is
                                 high, with no current through them
 Nnsoff          20n, 8          turns every sink off while en is low
@@ -341,14 +342,15 @@ where 1 GΩ held it 4 mV low (design failure note "Simulator shunt loaded the
 reference filter"). The ring decks run with ramp low, and the ramp figures
 come from a deck of the tail alone.
 
-At the slow and cold crossing with passives high the local reference
-carries 109.6 µA, 29.2% of the 374.8 µA that the ring draws at 3.2 GHz
-there (band 7, 16 legs), so the current gain from the reference to vtop is
-3.42. The reference follows the bias cell's unit current, which is 30% lower
-there than at tt. Npref at 37 fins with its diode at 185 fins would give
-33.8% and leave the ring current within 0.3% at fixed codes, and it is not
-made (design failure note "Tail reference under a third of the ring current
-when slow and cold").
+The reference follows the bias cell's unit current, which is 30% lower at
+the slow and cold crossing with passives high than at tt. With Npref at 32
+fins and its diode at 160 the reference carried 109.6 µA there, 29.2% of the
+374.8 µA that the ring draws at 3.2 GHz (band 7, 16 legs). Npref is
+therefore 37 fins and its diode 185, which gives 126.4 µA and 33.8% there
+and leaves the ring current within 0.3% at fixed codes (design failure note
+"Tail reference under a third of the ring current when slow and cold").
+Its larger gate leaves pbf 0.096 mV from pbias at ss, inside the loop
+bench's 0.1 mV start check.
 
 At ss and 125 °C the off booster pmos (Nptbst) leaks 0.82 µA into the leg
 sum's diode while ramp is high, so the tail current is 0.85 µA higher with

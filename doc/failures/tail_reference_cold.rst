@@ -76,9 +76,9 @@ Fix
 ---
 
 The smallest change that holds the third is Npref at 37 fins with Nndia at
-185 fins, which gives 126.4 µA and 33.8% at the crossing. The reference then
-carries 184.3 µA at tt, 24.7 µA more. Its larger gate raises the pbf offset
-at ss to 0.096 mV, close to the loop bench's 0.1 mV check, and 40 fins pass
-that check no longer. The change is not made, because the fits and presets
-of the loop rest on the drawn cell. With it, the drift deck, the noise
-budget and the loop bench are to be run again.
+185 fins, which gives 126.4 µA and 33.8% at the crossing, and the cell now
+uses it. The reference carries 184.3 µA at tt, 24.7 µA more than before.
+Its larger gate raises the pbf offset at ss to 0.096 mV, close to the loop
+bench's 0.1 mV check, which 40 fins no longer pass. The loop bench, the
+drift deck and the noise budget are run again with it in the CI run named
+in the README.
