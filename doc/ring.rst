@@ -276,30 +276,28 @@ failure note "Reference filter deck lost its operating point at -40 °C").
 The leg deck (bench/blocks/tail_leg_tb.sp) holds vtop at 0.55 vdd with ramp
 low and switches leg 17 on, and gives the time to 98% of the step.
 
-The tt and crossing columns below are from make tail-blocks at commit
-774f1a3, and the ss column from the same target at commit 92d9404 with
-TAIL_BLOCK_CASES set to ss alone. The decks are the same in both commits,
-and every run is on the schematic netlists.
+The columns below are from make tail-blocks on the cell of commit 951bda9,
+one case a run with TAIL_BLOCK_CASES, on the schematic netlists.
 
 ==========================================  ===========  ===========  ===============
 Figure                                      tt           ss           ss, -40 °C,
                                                                       0.665 V, 1.2
 ==========================================  ===========  ===========  ===============
 pbias (V)                                   0.2879       0.2538       0.2549
-Reference current (µA)                      159.6        136.3        109.6
+Reference current (µA)                      184.3        157.2        126.5
 pbf within 0.1 mV of final pbias (µs)       2.96         4.97         4.47
 pbf step when fast drops at 6 µs (µV)       -0.7         -0.3         -0.7
-pbf from final pbias, at the drop (µV)      -0.4         11.4         1.2
-Same, 2 µs after the drop (µV)              5.1          19.8         3.3
-Same, 10 µs after the drop (µV)             19.5         45           9.8
-Leg step at vtop, ramp low (µA)             5.80         3.88         4.05
-Leg step to 98%, ramp low (ns)              1.18         2.05         1.97
+pbf from final pbias, at the drop (µV)      -0.2         11.8         1.3
+Same, 2 µs after the drop (µV)              6.1          21.8         3.8
+Same, 10 µs after the drop (µV)             22.8         51.6         11.4
+Leg step at vtop, ramp low (µA)             5.79         3.88         4.05
+Leg step to 98%, ramp low (ns)              1.19         2.05         1.97
 ==========================================  ===========  ===========  ===============
 
 The filter settles slowest at ss, and the filter wait of 6 µs covers it with
 1.03 µs to spare. fast then drops with pbf within 12 µV of pbias. After the
 drop pbf moves slowly towards the offset that the reference device's gate
-current sets across Rpf (0.083 mV at ss). A 1 MΩ and 16 pF filter, tried
+current sets across Rpf (0.096 mV at ss). A 1 MΩ and 16 pF filter, tried
 before, took 6.27 µs at tt, since pbias charges the larger capacitor through
 the bypass (make tail-blocks at commit 5ebcea1).
 
