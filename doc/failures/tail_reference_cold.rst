@@ -79,6 +79,10 @@ The smallest change that holds the third is Npref at 37 fins with Nndia at
 185 fins, which gives 126.4 µA and 33.8% at the crossing, and the cell now
 uses it. The reference carries 184.3 µA at tt, 24.7 µA more than before.
 Its larger gate raises the pbf offset at ss to 0.096 mV, close to the loop
-bench's 0.1 mV check, which 40 fins no longer pass. The loop bench, the
-drift deck and the noise budget are run again with it in the CI run named
-in the README.
+bench's 0.1 mV check, which 40 fins no longer pass. With the cell of commit
+951bda9, make tail-blocks gives 184.3, 157.2 and 126.5 µA at tt, ss and the
+crossing with the filter settling unchanged (Ring oscillator, Section 5.1),
+and signoff sim of the loop bench at ss meets every loop row with pbf
+0.0958 mV from pbias at its start (lock error 9.45 ps, model_agreement
+2.95%). The other benches are run again with it in the CI run named in the
+README.
