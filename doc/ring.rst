@@ -51,9 +51,9 @@ pull-downs, so a new segment turns on before an old one turns off.
 1.1 Tail reference and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sinks are copied from a local reference of 160 µA at tt, more than a
+The sinks are copied from a local reference of 184 µA at tt, more than a
 third of the ring current (436 µA at 3.2 GHz), so the current gain from the
-reference to vtop is about 2.7. Its diode, the sinks and the legs run at
+reference to vtop is about 2.4. Its diode, the sinks and the legs run at
 1 µA a fin with l=160n, which keeps the temperature slope for which the bias
 cell's correction was set (design failure note "Sink density changed the
 fixed-code drift"). The reference device's gate (pbf) is filtered from
@@ -90,12 +90,13 @@ the schematic.
 ==============  ==============  =================================================
 Device          l, fins         Reason
 ==============  ==============  =================================================
-Npref           40n, 32         reference, 160 µA from pbf, at least a third of
-                                the ring current
-Npen, Nnen      20n, 64         switch the reference with ref_en, about 20 mV at
-                                160 µA
+Npref           40n, 37         reference, 184 µA from pbf at tt, at least a
+                                third of the ring current at every corner and
+                                at the slow and cold crossing
+Npen, Nnen      20n, 64         switch the reference with ref_en, about 23 mV at
+                                184 µA
 Nnoff           20n, 8          holds the diode off while ref_en is low
-Nndia           160n, 160       diode of every sink, 1 µA a fin
+Nndia           160n, 185       diode of every sink, 1 µA a fin
 Nnsg, Npsg      20n, 16         pass the diode's gate to the sinks while en is
                                 high, with no current through them
 Nnsoff          20n, 8          turns every sink off while en is low
@@ -275,30 +276,28 @@ failure note "Reference filter deck lost its operating point at -40 °C").
 The leg deck (bench/blocks/tail_leg_tb.sp) holds vtop at 0.55 vdd with ramp
 low and switches leg 17 on, and gives the time to 98% of the step.
 
-The tt and crossing columns below are from make tail-blocks at commit
-774f1a3, and the ss column from the same target at commit 92d9404 with
-TAIL_BLOCK_CASES set to ss alone. The decks are the same in both commits,
-and every run is on the schematic netlists.
+The columns below are from make tail-blocks on the cell of commit 951bda9,
+one case a run with TAIL_BLOCK_CASES, on the schematic netlists.
 
 ==========================================  ===========  ===========  ===============
 Figure                                      tt           ss           ss, -40 °C,
                                                                       0.665 V, 1.2
 ==========================================  ===========  ===========  ===============
 pbias (V)                                   0.2879       0.2538       0.2549
-Reference current (µA)                      159.6        136.3        109.6
+Reference current (µA)                      184.3        157.2        126.5
 pbf within 0.1 mV of final pbias (µs)       2.96         4.97         4.47
 pbf step when fast drops at 6 µs (µV)       -0.7         -0.3         -0.7
-pbf from final pbias, at the drop (µV)      -0.4         11.4         1.2
-Same, 2 µs after the drop (µV)              5.1          19.8         3.3
-Same, 10 µs after the drop (µV)             19.5         45           9.8
-Leg step at vtop, ramp low (µA)             5.80         3.88         4.05
-Leg step to 98%, ramp low (ns)              1.18         2.05         1.97
+pbf from final pbias, at the drop (µV)      -0.2         11.8         1.3
+Same, 2 µs after the drop (µV)              6.1          21.8         3.8
+Same, 10 µs after the drop (µV)             22.8         51.6         11.4
+Leg step at vtop, ramp low (µA)             5.79         3.88         4.05
+Leg step to 98%, ramp low (ns)              1.19         2.05         1.97
 ==========================================  ===========  ===========  ===============
 
 The filter settles slowest at ss, and the filter wait of 6 µs covers it with
 1.03 µs to spare. fast then drops with pbf within 12 µV of pbias. After the
 drop pbf moves slowly towards the offset that the reference device's gate
-current sets across Rpf (0.083 mV at ss). A 1 MΩ and 16 pF filter, tried
+current sets across Rpf (0.096 mV at ss). A 1 MΩ and 16 pF filter, tried
 before, took 6.27 µs at tt, since pbias charges the larger capacitor through
 the bypass (make tail-blocks at commit 5ebcea1).
 
@@ -341,14 +340,15 @@ where 1 GΩ held it 4 mV low (design failure note "Simulator shunt loaded the
 reference filter"). The ring decks run with ramp low, and the ramp figures
 come from a deck of the tail alone.
 
-At the slow and cold crossing with passives high the local reference
-carries 109.6 µA, 29.2% of the 374.8 µA that the ring draws at 3.2 GHz
-there (band 7, 16 legs), so the current gain from the reference to vtop is
-3.42. The reference follows the bias cell's unit current, which is 30% lower
-there than at tt. Npref at 37 fins with its diode at 185 fins would give
-33.8% and leave the ring current within 0.3% at fixed codes, and it is not
-made (design failure note "Tail reference under a third of the ring current
-when slow and cold").
+The reference follows the bias cell's unit current, which is 30% lower at
+the slow and cold crossing with passives high than at tt. With Npref at 32
+fins and its diode at 160 the reference carried 109.6 µA there, 29.2% of the
+374.8 µA that the ring draws at 3.2 GHz (band 7, 16 legs). Npref is
+therefore 37 fins and its diode 185, which gives 126.4 µA and 33.8% there
+and leaves the ring current within 0.3% at fixed codes (design failure note
+"Tail reference under a third of the ring current when slow and cold").
+Its larger gate leaves pbf 0.096 mV from pbias at ss, inside the loop
+bench's 0.1 mV start check.
 
 At ss and 125 °C the off booster pmos (Nptbst) leaks 0.82 µA into the leg
 sum's diode while ramp is high, so the tail current is 0.85 µA higher with
