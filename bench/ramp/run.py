@@ -75,6 +75,9 @@ def tail_deck(corner, band, legs, pump, vtop, second=None):
     vmid = decks.VMID_TAP * vdd
     body = f"""
 * Tail alone through a ramped leg, with both pumps on its inputs
+* At ff and -40 C Newton needs the bias cell's enable inverter started at its
+* logic level, as in the model bench's standby deck; the node is still solved.
+.nodeset v(xbias.enb)=0
 vdd     vdd     0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm
