@@ -140,7 +140,7 @@ The first closed loop on transistors was read as netlists, decks, logs and wavef
 4. Review of the corners, the noise estimate and the closing runs
 =================================================================
 
-The tree of commit 53d71d9 was read against its CI run, with the closed loop's waveforms read edge by edge and the noise budget recomputed. Twelve findings came from it. None of them is mended in the tree yet, so each is covered by no run so far and stays open in signoff/pending under the key named in its last column.
+The tree of commit 53d71d9 was read against its CI run, with the closed loop's waveforms read edge by edge and the noise budget recomputed. Twelve findings came from it. The table gives each with its fix and the runs that cover it, and a finding that is still open names its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
      - The ten-cycle transistor run is not in lock. Its phase error runs from +44 to -59 ps at tt and from +64 to -85 ps at ff over its twelve cycles and still moves at the end, because the state handed over from the views does not hold the transistor ring at eight times the reference (2.485 ns against 2.5 ns at tt). The spur figure is a transient, not the locked spur.
      - medium
      - The ten-cycle run starts from the settling run's codes, iprop and settled phase, with vctrl where the fitted ring runs at eight times the reference. It fails when the error leaves 20 ps, and after the tenth cycle every reference edge comes 30 ps early for the sign.
-     - cycle_count, correction_sign and reference_spur of the loop bench (cycles_lock_error_ps 12.9 ps and spur -59.2 dBc at tt, signoff sim loop at tt at commit 5ebcea1). At ss the ten cycles leave lock (51.4 ps at commit 224a969), and three recorded attempts to move vctrl by a measured drift did not hold them (design failure note "Ten-cycle run drifted out of lock at ss"). Pending as loop_cycles_spur.
+     - cycle_count, correction_sign and reference_spur of the loop bench (cycles_lock_error_ps 12.9 ps and spur -59.2 dBc at tt, signoff sim loop at tt at commit 5ebcea1). At ss the ten cycles then left lock (51.4 ps at commit 224a969), and three recorded attempts to move vctrl by a measured drift did not hold them (design failure note "Ten-cycle run drifted out of lock at ss"). The run started in Locked (R27) holds the ten cycles in lock at every corner, and the CI run named in the README gives the count, sign and spur from them.
    * - R21
      - The leg ramp's 10 to 90% time (3.11 µs at tt, 4.54 µs at ss) is longer than the 1.4 µs default hold-off after Locked, so a second leg can start while the first still ramps.
      - medium
