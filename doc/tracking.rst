@@ -202,44 +202,43 @@ by the ladder and the leg shift, and the comparators take at most 0.06 legs
 from it. The row's 1.5 legs is met with a margin of more than one leg at
 every corner.
 
-The ramp bench was run with signoff sim ramp at each corner in the working
-tree of commit d538946, with the tail of the Ring oscillator datasheet
-(Section 1.1), its 1 MΩ and 1.5 pF ramp filter and the start codes of that
-commit, on the schematic netlists. The table gives its figures.
+The ramp bench was run with signoff sim ramp at each corner at commit
+81943bc, with the tail of the Ring oscillator datasheet (Section 1.1), its
+1 MΩ and 1.5 pF ramp filter and the start codes of bench/loop/presets.csv,
+on the schematic netlists. The table gives its figures.
 
 =========================  ===========  ===========  ===========
 Figure                     tt           ss           ff
 =========================  ===========  ===========  ===========
-Preset band, legs, pump    4, 18, 2     7, 18, 4     4, 7, 1
-ramp_phase_ui              0.0308       0.0216       0.0465
-ramp_two_steps_ui          0.0309       0.0223       0.0465
-unramped_phase_ui          0.400        0.225        0.542
-ramp_rise_us               3.78         2.91         2.14
-leg_step_mhz               22.61        14.20        35.77
-fine_gain_mhz_per_v        198.0        149.5        308.1
-kick_mhz                   339          417          373
+Preset band, legs, pump    4, 19, 2     7, 20, 4     4, 9, 1
+ramp_phase_ui              0.0301       0.0200       0.0470
+ramp_two_steps_ui          0.0302       0.0206       0.0470
+unramped_phase_ui          0.393        0.210        0.536
+ramp_rise_us               3.80         2.87         2.17
+leg_step_mhz               21.87        12.87        34.50
+fine_gain_mhz_per_v        196.3        148.5        293.7
+kick_mhz                   331          402          363
 integral_pump_ua           40.98        48.79        35.76
-natural_mhz                3.21         2.78         4.18
-damping                    1.05         1.49         0.89
-cpu_s                      285          346          231
+natural_mhz                3.19         2.77         4.08
+damping                    1.03         1.45         0.89
+cpu_s                      286          320          172
 =========================  ===========  ===========  ===========
 
-The tt run was made at commit bada1e3, whose bench, tail and tt codes are
-those of d538946. At tt the largest phase error, 0.031 UI, comes 273 ns
-into the ramp, and a leg switched at once would move the output phase by
-0.40 UI. The worst corner is ff, with 0.047 UI at 174 ns, against 0.055 UI
-with the 12 MΩ filter of Section 4.1, since the 10 to 90% time there is now
-2.14 µs. A second leg one default hold-off (6000 ns) after the first adds
-almost nothing, because the first has nearly settled by then. At ff the
-two errors are equal, and at ss the second leg's error of 0.022 UI comes
-442 ns after it starts.
+At tt the largest phase error, 0.030 UI, comes 269 ns into the ramp, and a
+leg switched at once would move the output phase by 0.39 UI. The worst
+corner is ff, with 0.047 UI at 177 ns, against 0.055 UI with the 12 MΩ
+filter of Section 4.1, since the 10 to 90% time there is now 2.17 µs. A
+second leg one default hold-off (6000 ns) after the first adds almost
+nothing, because the first has nearly settled by then. At ff the two errors
+are equal, and at ss the second leg's error of 0.021 UI comes 431 ns after
+it starts.
 
-At ss the 10 to 90% time of 2.91 µs is shorter than the filter alone gives
+At ss the 10 to 90% time of 2.87 µs is shorter than the filter alone gives
 (about 4.8 µs), because leakage into the ramp node at 125 °C leaves the
 ramped current 0.8 µA above its value with ramp low, against which the
 bench scales the leg (design failure note "Ramp node offset at ss and
-125 °C"). At ss the pump code is 4, from the new start codes, which
-raises the kick to 417 MHz and the damping to 1.49.
+125 °C"). At ss the pump code is 4, which raises the kick to 402 MHz and
+the damping to 1.45.
 
 4.1 Ramp resistor
 ~~~~~~~~~~~~~~~~~

@@ -81,15 +81,19 @@ carries 184.3 µA at tt, 24.7 µA more. Its larger gate raises the pbf offset
 at ss to 0.096 mV, close to the loop bench's 0.1 mV check, and 40 fins pass
 that check no longer.
 
-The change was then tried on the whole design, as a branch that the tree
-does not carry (commit 951bda9 for the cell). make tail-blocks gave 184.3,
-157.2 and 126.5 µA at tt, ss and the crossing, with the filter settling
-unchanged (2.96, 4.97 and 4.47 µs), and signoff sim of the loop bench at ss
-met every loop row with pbf 0.0958 mV from pbias at its start. Its CI run
-(.ci/run on a clean clone of commit a7bc9df) met every row of the ring,
-quadrature, steps, window, model and loop benches at every corner, but the
-ramp bench's tail deck at ff lost its operating point ("Transient op
-failed, timestep too small" after gmin and source stepping), so
-ramp_phase_step had no figure. That deck holds vtop by a source and runs
-without a shunt. The cell keeps 32 fins until the deck converges with the
-new reference and the whole CI run is repeated.
+The change was first tried on the whole design in a branch (commit 951bda9
+for the cell). make tail-blocks gave 184.3, 157.2 and 126.5 µA at tt, ss and
+the crossing, with the filter settling unchanged (2.96, 4.97 and 4.47 µs),
+and signoff sim of the loop bench at ss met every loop row with pbf
+0.0958 mV from pbias at its start. Its CI run (.ci/run on a clean clone of
+commit a7bc9df) met every row of the ring, quadrature, steps, window, model
+and loop benches at every corner, but the ramp bench's tail deck at ff
+(-40 °C) stopped at its first time point with "trouble with node
+xbias.enb", so ramp_phase_step had no figure. The bias cell's enable
+inverter is the node that the model bench's standby deck already starts
+Newton from at its logic level at ff and -40 °C, and the ramp bench's tail
+deck now does the same with a nodeset (commit 81943bc), which leaves the
+node to be solved. signoff sim of the ramp bench at that commit then gives
+ramp_phase_ui 0.03012, 0.01999 and 0.04701 at tt, ss and ff (0.03048,
+0.02016 and 0.04731 with 32 fins in the CI run of commit e24442b), with
+10 to 90% times of 3.80, 2.87 and 2.17 µs, and the cell carries 37 fins.
