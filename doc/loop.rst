@@ -486,25 +486,26 @@ steady state reads 35.5% (design failure note "Whole-form phase step at ss
 compared with a model in steady state").
 
 The table gives the whole form at every corner, on the schematic netlists.
-The transistor runs are those of signoff sim with LOOP_RUN=whole at commit
-f364235 (tt and ff) and c544dbe (ss), and the model comparison was taken
-again on the same runs at commit 2b066c8. The loop and step code of those
-commits is that of the present tree. Every other row of the loop bench is met
-in these runs.
+The tt column is make loop-whole CORNER=tt at commit 1effe82, with the tail
+reference of 37 fins. The ss and ff columns are signoff sim with
+LOOP_RUN=whole at commits c544dbe (ss) and f364235 (ff), with the earlier
+reference of 32 fins, and their model comparison was taken again on the same
+runs at commit 2b066c8. The loop and step code of those commits is that of
+the present tree. Every other row of the loop bench is met in these runs.
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss          ff
 ==============================  ==========  ==========  ==========
-lock_error_ps                   2.94        12.64       1.14
-spur_dbc (clki)                 -69.3       -49.1       -66.8
-power_mw                        0.961       0.901       0.965
+lock_error_ps                   2.87        12.64       1.14
+spur_dbc (clki)                 -69.6       -49.1       -66.8
+power_mw                        0.978       0.901       0.965
 therm_steps                     1           1           1
 count_errors                    0           0           0
 sign_errors                     0           0           0
-settling_mismatch_pct           8.97        13.87       9.61
-locked_step_mismatch_pct        10.10       35.47       9.60
-start_mismatch_pct              9.43        7.86        5.44
-Transistor CPU time (s)         2097        1788        3185
+settling_mismatch_pct           5.76        13.87       9.61
+locked_step_mismatch_pct        6.47        35.47       9.60
+start_mismatch_pct              5.26        7.86        5.44
+Transistor CPU time (s)         2945        1788        3185
 ==============================  ==========  ==========  ==========
 
 9. Behavioural views
@@ -529,12 +530,12 @@ below gives both, with the analog loop from the whole form at tt.
 ===================================================  ==========  =====================================================
 Supply power                                         mW          Source
 ===================================================  ==========  =====================================================
-analog loop at 3.2 GHz, tt, locked                   0.953       make loop-whole CORNER=tt at commit 8eb8f65,
+analog loop at 3.2 GHz, tt, locked                   0.978       make loop-whole CORNER=tt at commit 1effe82,
                                                                  schematic netlists (Section 8)
 controller, flow estimate, fast corner               8.86        flow bench (OpenROAD report_power, default
                                                                  activity), signoff sim on commit a648072
 controller, flow estimate, slow corner               5.33        the same flow run
-analog loop and controller, fast-corner estimate     9.81        sum of the first two lines
+analog loop and controller, fast-corner estimate     9.84        sum of the first two lines
 ===================================================  ==========  =====================================================
 
 The sum stays inside the specification's 20 mW, although the row itself

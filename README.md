@@ -95,7 +95,7 @@ The CI run of commit e24442b (.ci/run on a clean clone with an empty HOME) gives
 | model_agreement (%) | 6.84 | 3.66 | 7.70 |
 | integrated rms jitter, model bench (ps) | 2.42 | 1.98 | 2.72 |
 
-make loop-whole ran at every corner with the same loop and a 100 ps reference phase step at edge 240 (Closed loop, Section 8, signoff sim with LOOP_RUN=whole at commits f364235 and c544dbe). It locks within 2.94, 12.64 and 1.14 ps at tt, ss and ff, with spurs of -69.3, -49.1 and -66.8 dBc, 0.90 to 0.97 mW, no count or sign error, and a settling_mismatch_pct against the loop model from the same start of 8.97, 13.87 and 9.61%.
+make loop-whole ran at every corner with the same loop and a 100 ps reference phase step at edge 240 (Closed loop, Section 8): at tt at commit 1effe82 with the tail reference of 37 fins, and at ss and ff with signoff sim and LOOP_RUN=whole at commits c544dbe and f364235 with the earlier reference of 32 fins. It locks within 2.87, 12.64 and 1.14 ps at tt, ss and ff, with spurs of -69.6, -49.1 and -66.8 dBc, 0.90 to 0.98 mW, no count or sign error, and a settling_mismatch_pct against the loop model from the same start of 5.76, 13.87 and 9.61%.
 
 signoff/pending lists every row and part that is open, each with its reason. Every specification row is met at every corner. The fixed-code drift misses the plan's 8% at the crossings of resistor and transistor corners, and with the worst crossing's drift the model's temperature sweep at ss drops Locked once, because the upper legs add too little at ss (drift_crossings). At the slow and cold crossing the tail's reference carries 29% of the ring current, under the third it is built for (tail_reference_cold). The noise budget runs at all seven crossings, and at ff_rc_high it misses the 3 ps stretch with a ring term that is not reliable there (noise_crossings). CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding.
 
