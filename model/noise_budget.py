@@ -38,6 +38,11 @@ KICK_ORDER = ["p1", "p1", "vtop"] * 6 + ["p1", "p1"]
 KICK_WIDTH = decks.KICK_WIDTH
 # The ring's period still moves by 0.5% at 3 ns at ss, so the kicks start later.
 KICK_START = 5e-9
+# The free run reaches this many cycles past KICK_START.
+FREE_CYCLES = 12
+# As scheduled the p1 kicks leave at most 0.11 of a cycle empty. Beyond 0.25 the
+# interpolated p1 curve is not trusted, so the budget stops.
+KICK_GAP_LIMIT = 0.25
 BIAS_POINTS = 16
 
 # Best figure of merit of a CMOS inverter ring at 300 K (Abidi, JSSC 2006)
@@ -219,11 +224,41 @@ def op_current(vectors, index):
 # Ring and kicks
 # ------------------------------------------------------------------------------
 
-def ring_run(args, folder, vco_body, period_estimate):
-    kicks = isf.schedule(KICK_ORDER, KICK_START, period_estimate, KICK_SPACING, KICK_FOLD)
-    stop = kicks[-1][1] + 3.2 * period_estimate
-    body = [line for line in vco_body
+def ring_body(vco_body):
+    return [line for line in vco_body
             if line.split()[0].lower() not in ("xdiv2", "xdivq", "xdiv4")]
+
+
+def rising_edges(vectors, begin):
+    """Rising crossings of the differential p1 and n1 after a time."""
+    difference = wave(vectors, "p1") - wave(vectors, "n1")
+    rising = isf.crossings(vectors["time"], difference, True)
+    return rising[rising > begin]
+
+
+def measured_period(vectors, start):
+    """Median period from start on, and the first rising edge after start."""
+    rising = rising_edges(vectors, start)
+    if rising.size < 4:
+        raise SimulationError(f"ring has {rising.size} rising edges after "
+                              f"{start * 1e9:g} ns, too few for its period")
+    return float(np.median(np.diff(rising))), float(rising[0])
+
+
+def free_run(args, folder, vco_body, period_estimate):
+    """The kick run's circuit without kicks, to time the kicks from the ring's own period."""
+    stop = KICK_START + FREE_CYCLES * period_estimate
+    text = decks.ring_transient(
+        args.header, args.netlist, ring_body(vco_body), args.band, args.therm, stop,
+        saves=["p1", "n1"], raw="free.raw", max_step=2e-12)
+    spice.run(folder, "free.sp", text, expect=["free.raw"])
+    return measured_period(spice.read_raw(Path(folder) / "free.raw"), KICK_START)
+
+
+def ring_run(args, folder, vco_body, period, first_edge):
+    kicks = isf.schedule(KICK_ORDER, first_edge, period, KICK_SPACING, KICK_FOLD)
+    stop = kicks[-1][1] + 3.2 * period
+    body = ring_body(vco_body)
     saves = decks.RING_NODES + ["vtop", "hold", "holdb", "tapi", "clki", "clkdiv2",
                                 "divib", "oen", "rst", "vdd", "vss"]
     subckts = spice.read_subckts(Path(args.netlist).read_text())
@@ -630,13 +665,20 @@ def budget(args):
     vco_body = spice.read_subckts((ROOT / "spice" / "vco.sp").read_text())["vco"][1]
     cells = {name: instance(vco_body, name) for name in ("xconvi", "xdivi")}
 
+    # Ring period without kicks
+    free_period, first_edge = free_run(args, folder, vco_body, 1 / args.fout)
+    if abs(1 / (free_period * args.fout) - 1) > 0.08:
+        raise SimulationError(f"ring runs at {1e-9 / free_period:.3f} GHz, more than 8% "
+                              f"from {args.fout / 1e9:.3f} GHz: set --band and --therm")
+
     # Ring sensitivities
-    ring_vectors, kicks = ring_run(args, folder, vco_body, 1 / args.fout)
+    ring_vectors, kicks = ring_run(args, folder, vco_body, free_period, first_edge)
     samples, period, residual, reference = sensitivities(ring_vectors, kicks)
     f_ring = 1 / period
-    if abs(f_ring / args.fout - 1) > 0.08:
-        raise SimulationError(f"ring runs at {f_ring / 1e9:.3f} GHz, more than 8% "
-                              f"from {args.fout / 1e9:.3f} GHz: set --band and --therm")
+    gap = isf.largest_gap(samples["p1"][:, 0])
+    if gap > KICK_GAP_LIMIT:
+        raise SimulationError(f"p1 kicks leave {gap:.3f} of the cycle empty, "
+                              f"more than {KICK_GAP_LIMIT}")
     lags = node_lags(ring_vectors, reference, period)
     vtop = at(ring_vectors, "v(vtop)", reference)
 
@@ -686,6 +728,8 @@ def budget(args):
         "K_I (Hz/s)": args.ki,
         "C_I (pF)": args.ci * 1e12 if args.ci else "not given",
         "ring frequency (GHz)": f_ring / 1e9,
+        "free-running ring frequency (GHz)": 1e-9 / free_period,
+        "largest gap between p1 kicks (cycles)": gap,
         "band, thermometer": f"{args.band}, {args.therm}",
         "kick fit residual (fs)": residual * 1e15,
         "vtop (V)": vtop,

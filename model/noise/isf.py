@@ -42,6 +42,14 @@ def schedule(nodes, start, period, spacing, fold):
     return kicks
 
 
+def largest_gap(phases, fold=1.0):
+    """Widest interval of the cycle, in cycles, that holds no kick phase."""
+    points = np.sort(np.asarray(phases, dtype=float) % fold)
+    if points.size == 0:
+        raise ValueError("no kick phases")
+    return float(np.max(np.diff(np.concatenate([points, [points[0] + fold]]))))
+
+
 def fit_shifts(edges, kick_times, settle, width, span):
     """Timing shift of every kick, from the settled edges on either side of it.
 
