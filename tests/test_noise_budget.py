@@ -236,6 +236,66 @@ def test_schedule_keeps_spacing_and_spreads_phases():
     assert np.max(np.diff(p1)) < 0.3
 
 
+def test_largest_gap_wraps_around_the_cycle():
+    assert isf.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert isf.largest_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
+    assert isf.largest_gap([0.3]) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        isf.largest_gap([])
+
+
+# ------------------------------------------------------------------------------
+# Kick timing from the measured period
+# ------------------------------------------------------------------------------
+# The ring of the ff_rc_high crossing ran 1.4% faster than 3.2 GHz, and kicks
+# timed from 1/fout bunched into less than half of its cycle.
+
+def ring_waves(frequency, stop=25e-9, offset=0.37):
+    time = np.arange(0.0, stop, 0.5e-12)
+    p1 = np.sin(2 * np.pi * (frequency * time - offset))
+    return {"time": time, "v(p1)": p1, "v(n1)": -p1}
+
+
+def p1_phases(vectors, kicks, period):
+    rising = noise_budget.rising_edges(vectors, 0.0)
+    centres = [time + noise_budget.KICK_WIDTH / 2 for node, time in kicks if node == "p1"]
+    return isf.phases(centres, rising, period)
+
+
+def test_measured_period_and_first_edge():
+    frequency = 3.245e9
+    period, first = noise_budget.measured_period(ring_waves(frequency), noise_budget.KICK_START)
+    assert period == pytest.approx(1 / frequency, rel=1e-5)
+    expected = (math.ceil(noise_budget.KICK_START * frequency - 0.37) + 0.37) / frequency
+    assert first == pytest.approx(expected, abs=1e-15)
+
+
+def test_measured_period_needs_edges():
+    with pytest.raises(spice.SimulationError):
+        noise_budget.measured_period(ring_waves(3.2e9, stop=5.5e-9), noise_budget.KICK_START)
+
+
+@pytest.mark.parametrize("frequency", [3.245e9, 3.181e9, 3.2e9])
+def test_kicks_cover_the_cycle_at_the_measured_period(frequency):
+    vectors = ring_waves(frequency)
+    period, first = noise_budget.measured_period(vectors, noise_budget.KICK_START)
+    kicks = isf.schedule(noise_budget.KICK_ORDER, first, period, noise_budget.KICK_SPACING,
+                         noise_budget.KICK_FOLD)
+    found = p1_phases(vectors, kicks, period)
+    index = [n for n, (node, _) in enumerate(kicks) if node == "p1"]
+    designed = (np.array(index) * isf.GOLDEN) % 1.0 + noise_budget.KICK_WIDTH / 2 / period
+    assert found == pytest.approx(designed, abs=1e-3)
+    assert isf.largest_gap(found) < 0.12
+
+
+def test_kicks_from_the_target_period_bunch():
+    vectors = ring_waves(3.245e9)
+    kicks = isf.schedule(noise_budget.KICK_ORDER, noise_budget.KICK_START, 1 / 3.2e9,
+                         noise_budget.KICK_SPACING, noise_budget.KICK_FOLD)
+    found = p1_phases(vectors, kicks, 1 / 3.245e9)
+    assert isf.largest_gap(found) > noise_budget.KICK_GAP_LIMIT
+
+
 def test_periodic_interpolation_wraps():
     value = isf.periodic_interp([0.95, 0.05], [0.1, 0.9], [1.0, 3.0])
     assert value == pytest.approx([2.5, 1.5])
