@@ -706,6 +706,10 @@ DETECTOR_WINDOW_LEAD = 0.3e-9
 DETECTOR_VCTRL = 0.45
 DETECTOR_END_CODES = (0, 7)
 DETECTOR_COLUMNS = ["time", "v(ref)", "v(fb)", "i(vmi)", "i(vmp)"]
+# Where the deck stops, it runs again with PATIENT_NEWTON and a 3 ps step.
+# At ff_rc_high its operating point needs the iterations, and at ss_cold_high
+# its transient stops at xrdrv.mid with 6 ps.
+DETECTOR_PATIENT_STEP_PS = 3.0
 LOOP_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "loop.sp")
 
 
@@ -738,11 +742,13 @@ def detector_file(code):
     return f"detector_code{code}.txt"
 
 
-def detector_deck(corner, vtop_nominal, codes):
+def detector_deck(corner, vtop_nominal, codes, patient=False):
     vdd = corner.vdd
     references = [DETECTOR_REF_START + index * DETECTOR_PERIOD for index in range(DETECTOR_CYCLES)]
     stop = references[-1] + DETECTOR_PERIOD - DETECTOR_WINDOW_LEAD + 50e-12
     step = RING_STEP_PS.get(corner.name, RING_STEP_PS["default"])
+    if patient:
+        step = min(step, DETECTOR_PATIENT_STEP_PS)
     passes = []
     for code in codes:
         for bit, source in ((2, "vc2"), (1, "vc1"), (0, "vc0")):
@@ -755,6 +761,7 @@ def detector_deck(corner, vtop_nominal, codes):
 * The operating point does not converge at ff without a shunt on every node.
 * 10 Gohm moves the charge of a cycle by less than 0.1 aC at vdd.
 .options rshunt=1e10 cshunt=1e-17
+{PATIENT_NEWTON if patient else ""}
 .include {os.path.join(corner.root, "spice", "pll_core.sp")}
 {ref_driver()}
 {INVERTER}
@@ -833,7 +840,9 @@ def skew_fit(skews, charges):
 
 
 def run_detector(corner, vtop_nominal, codes):
-    run_deck(corner, "detector", detector_deck(corner, vtop_nominal, codes))
+    run_mended_on_stop(corner, "detector", detector_deck(corner, vtop_nominal, codes),
+                       detector_deck(corner, vtop_nominal, codes, patient=True),
+                       "more Newton iterations and a 3 ps step")
     measured = []
     for code in codes:
         table = read_table(corner.path(detector_file(code)), DETECTOR_COLUMNS, 100)
