@@ -447,12 +447,18 @@ pumps         sweep                                      ss_cold_low            
 divider       operating point, trouble at ck1            ss_cold_low, ss_cold_high     1 GΩ on every node
 comparator    "timestep too small" at 5.475 ns           ff_rc_high                    the wide deck, with the wire load
                                                                                        on the bench nets
+detector      "timestep too small" at 3.246 ns with      ss_cold_high, ff_rc_high      itl1 and itl2 at 1000, and a step
+              6 ps, operating point                                                    of at most 3 ps
 ============  =========================================  ============================  ===================================
 
 The causes and the trials behind each mend are in the design failure notes
 "Ring current deck of the model bench fails at the crossings", "Standby and
-pump sweeps of the model bench lost at ss and -40 °C" and "Divider and
-comparator decks of the model bench stop at the crossings".
+pump sweeps of the model bench lost at ss and -40 °C", "Divider and
+comparator decks of the model bench stop at the crossings" and "Detector
+deck stops at two crossings". The detector deck was added to the bench
+after the run of commit eee71b2, and its row comes from the runs of commits
+4e4ed90 and 5be3d34 (noise datasheet, Section 6). In those runs the drift
+deck stopped at ss_rc_low and ss_cold_high and has no mend.
 
 The mends were first set in every deck (commit 63243f3). The model bench at
 tt (``signoff sim signoff/devon_quad.toml model --corner tt``) then moved

@@ -25,14 +25,29 @@ converters, the first divider on the I tap and the output loads of the ring
 bench, at the band and thermometer codes nearest 3.2 GHz at the corner. The
 three dummy dividers are left out, because they load only converter taps,
 two inverters away from the ring. The fast input of the tail is tied low
-and ref_en high. Twenty kicks of charge are placed from 5 ns on, each a
-4 ps triangle at a new phase of a new cycle, in the order p1, p1, vtop
-repeated. A kick on p1 carries 0.3 fC and is followed by at least two
-cycles, one of which settles. A kick on vtop carries 1 fC and is followed by
-at least 3.5 cycles, two of which settle. The shift of each kick comes from
-a fit of the differential p1 and n1 crossings within three periods on either
-side of it, with a local period, because the ring's period drifts by about
-0.1% over the run (failure note "Ring period drift spoiled the kick shifts").
+and ref_en high.
+
+The kicks are timed from the ring's own period at those codes. The same
+circuit first runs without kicks to twelve cycles past 5 ns, and the period
+is the median spacing of its differential p1 and n1 rising crossings after
+5 ns. Twenty kicks of charge are then placed from the first of those
+crossings, each a 4 ps triangle in a new cycle, in the order p1, p1, vtop
+repeated. Kick k sits at the phase k·0.618 (modulo 1) of the measured
+period, or at an eighth of that for vtop, so the fourteen kicks on p1 leave
+at most 0.11 of the cycle empty. Because the kick run repeats the free run
+up to the first kick, the phases found in the kick run match the planned
+ones to within the ring's drift and the shifts of the earlier kicks
+(Section 8). The budget stops when the kicks on p1 leave more than 0.25 of
+the cycle empty. Before commit 5ea55c3 the kicks were timed from 1/f_out,
+and a ring 1.4% fast bunched them into less than half of its cycle (failure
+note "Kick phases bunched at ff_rc_high").
+
+A kick on p1 carries 0.3 fC and is followed by at least two cycles, one of
+which settles. A kick on vtop carries 1 fC and is followed by at least 3.5
+cycles, two of which settle. The shift of each kick comes from a fit of the
+differential p1 and n1 crossings within three periods on either side of it,
+with a local period, because the ring's period drifts by about 0.1% over
+the run (failure note "Ring period drift spoiled the kick shifts").
 
 The sensitivity h (s/C) is the shift per unit charge, a later edge counting
 positive. Every other ring output takes the p1 curve delayed by its own lag
@@ -139,9 +154,10 @@ The script is called by the model bench with the gains it has fitted at the
 corner. It prints one line per source in the form `source ring: 1.01 ps rms`
 and the figures below, writes phase_noise.dat (L(f) by source),
 sensitivity.dat and details.txt in the run folder, and exits non-zero when a
-simulation aborts, an output file is missing or garbled, or the ring runs
-more than 8% from the output frequency. The model bench passes jitter_ps and
-ring_fom_db on as its own figures.
+simulation aborts, an output file is missing or garbled, the ring runs
+more than 8% from the output frequency in the free run, or the kicks on p1
+leave too much of the cycle empty (Section 1.1). The model bench passes
+jitter_ps and ring_fom_db on as its own figures.
 
 =================  ==========================================================
 Figure             Meaning
@@ -211,6 +227,12 @@ L(f) at 10 kHz to 1 GHz             3%                -0.5%
 
 The sensitivity error is of the order of 1/Q and of the limiter's
 transconductance against ω C, both about 1% here.
+
+The same file checks the kick timing on sampled sine waves for p1 and n1 at
+3.245, 3.181 and 3.2 GHz. The period and first edge that the budget reads
+from them give kick phases within 0.001 of a cycle of the planned ones,
+leaving less than 0.12 of the cycle empty. Kicks timed from 1/f_out on the
+3.245 GHz wave leave more than 0.25 of it empty, as at ff_rc_high.
 
 4. The ring against the inverter ring bound
 -------------------------------------------
@@ -374,39 +396,82 @@ kick inside the ring's start at ss"). Those runs also held the kick run and
 the tail's block decks at a 1 GΩ shunt, which ran the ring 3% fast at its
 codes (failure note "Kick run shunt pulled the reference filter").
 
+5.3 Kicks timed from the measured period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench was run at tt, ss and ff with the kicks timed from the
+ring's measured period (Section 1.1), one corner at a time with
+``signoff sim signoff/devon_quad.toml model --corner CORNER`` on commit
+5ea55c3, on the schematic netlists. This tree carries the tail reference of
+37 fins with a 185-fin diode, where the CI run of commit e24442b had 32
+fins, so every difference in the table below holds both changes. The bench
+printed jitter and jitter_stretch as met at all three corners.
+
+=====================================  ========  ========  ========  ========  ========  ========
+Figure                                 tt        tt, CI    ss        ss, CI    ff        ff, CI
+=====================================  ========  ========  ========  ========  ========  ========
+jitter_ps                              2.394     2.422     2.022     1.979     2.703     2.721
+ring (ps rms)                          0.972     0.988     0.965     0.834     0.951     0.946
+tail (ps rms)                          2.145     2.169     1.702     1.721     2.507     2.528
+ring_fom_db                            -168.58   -168.41   -167.45   -168.72   -168.85   -168.88
+ring frequency in the kick run (GHz)   3.177     3.179     3.193     3.196     3.206     3.207
+largest gap between p1 kicks (cycles)  0.103     0.193     0.101     0.152     0.103     0.122
+CPU time of the budget (s)             187       90        183       84        138       98
+CPU time of the model bench (s)        642       428       636       416       689       525
+=====================================  ========  ========  ========  ========  ========  ========
+
+To separate the two changes at ss, the budget of commit 81943bc, with its
+kicks timed from 1/f_out, was run on its own with the netlist, header,
+gains and codes of the ss run above. It gave 1.995 ps with a ring term of
+0.906 ps (ring_fom_db -168.0, largest gap 0.126). The kick timing therefore
+raises the ring term at ss by 0.06 ps, and the tail reference accounts for
+the rest of the rise from 0.834 ps. Two sets of fourteen kick phases moved
+ring_fom_db by 0.55 dB there, more than the 0.3 dB that the sampling tests
+of Section 4 found at tt.
+
+The free run took 43 s of CPU at tt when its deck was run again alone, and
+it holds about a third of the kick run's time points. The rest of the rise in the budget's CPU time over the CI run was
+not traced. These runs shared the machine with other simulations, and the
+earlier budget took 98 s on the same ss inputs.
+
 6. Crossings
 ------------
 
 The budget was run at the seven crossings of the specification's ranges
-(Corner crossings, Section 1), each through the model bench with
-``tools/crossings.py --crossing NAME --bench model`` on commit eee71b2, one
-crossing at a time, on the schematic netlists (65de758c5d26). The tool
-writes the crossing's own header, and the model bench fits its gains and
-C_I and runs its cold lock at the crossing, so the budget takes the codes
-of that lock at 400 MHz. The block decks of the model bench were mended to
-run at these crossings (Corner crossings, Section 7.1). The contributions
-are listed below.
+(Corner crossings, Section 1) through the model bench, with
+``python3 tools/crossings.py --bench model --jobs 4`` on commit 4e4ed90, on
+the schematic netlists (d49765b1dcb5) with the tail reference of 37 fins.
+The tool writes the crossing's own header, and the model bench fits its
+gains and C_I and runs its cold lock at the crossing, so the budget takes
+the codes of that lock at 400 MHz.
+
+At ss_cold_high and ff_rc_high the model bench stopped in its detector
+deck in that run, before the budget (failure note "Detector deck stops at
+two crossings"). Once the deck was mended, those two crossings were run
+again with ``python3 tools/crossings.py --bench model --crossing
+ss_cold_high --crossing ff_rc_high --jobs 2`` on commit 5be3d34, on the
+same netlists. The contributions are listed below.
 
 =============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Contribution (ps rms)          ss cold lo  ss cold hi  ff hot lo   ss rc 0.8   ff rc 1.2   tt rc 0.8   tt rc 1.2
 =============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-ring                           0.807       0.874       1.013       0.875       1.540       0.941       0.904
-tail                           2.438       2.509       1.956       1.350       3.468       1.615       2.485
-bias                           0.046       0.064       0.039       0.019       0.111       0.032       0.042
-integral pump                  0.190       0.176       0.151       0.074       0.259       0.116       0.294
-proportional pump              0.409       0.343       0.322       0.142       0.856       0.189       0.589
-divider                        0.114       0.090       0.121       0.179       0.061       0.106       0.103
-pfd                            0.170       0.155       0.247       0.327       0.122       0.191       0.186
-converters                     0.066       0.058       0.111       0.129       0.047       0.077       0.073
-total (jitter_ps)              2.6164      2.6925      2.2514      1.6646      3.9027      1.8962      2.7347
+ring                           0.806       0.884       1.020       0.945       0.962       0.917       0.955
+tail                           2.371       2.455       1.917       1.372       3.378       1.594       2.453
+bias                           0.043       0.061       0.038       0.018       0.101       0.033       0.042
+integral pump                  0.193       0.179       0.155       0.087       0.287       0.112       0.293
+proportional pump              0.413       0.345       0.324       0.154       0.853       0.190       0.589
+divider                        0.115       0.091       0.122       0.175       0.061       0.106       0.103
+pfd                            0.172       0.156       0.248       0.321       0.122       0.191       0.186
+converters                     0.067       0.058       0.114       0.128       0.047       0.078       0.071
+total (jitter_ps)              2.5547      2.6457      2.2219      1.7198      3.6295      1.8671      2.7228
 =============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 Every crossing meets the specification's 4 ps. ff_rc_high misses the 3 ps
-stretch row, and ss_cold_low, ss_cold_high, ff_rc_high and tt_rc_high miss
-the plan's 2.5 ps. ff_rc_high locks at pump code 1 with C_I at 3.0 pF, has
-the slowest loop (f_n of 1.65 MHz) and carries the largest tail and pump
-terms. Its total has a margin of 0.10 ps, which the kick placement there
-does not support (Section 6.1).
+stretch row with 3.63 ps. Its tail term alone is 3.38 ps, and its loop is
+the slowest of the crossings (pump code 1, C_I of 3.0 pF, f_n of 1.80 MHz).
+ss_cold_low, ss_cold_high, ff_rc_high and tt_rc_high miss the plan's 2.5
+ps. The ring term is 0.81 to 1.02 ps at every crossing, and the kicks on p1
+leave at most 0.106 of the cycle empty.
 
 The conditions and intermediate figures of the same runs are given below.
 The CPU times are those of the whole model bench and of the budget within
@@ -415,52 +480,67 @@ it.
 ===========================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Figure                                       ss cold lo  ss cold hi  ff hot lo   ss rc 0.8   ff rc 1.2   tt rc 0.8   tt rc 1.2
 ===========================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-band, thermometer, pump code                 5, 15, 2    4, 12, 1    6, 15, 3    5, 19, 6    8, 13, 1    3, 28, 3    6, 17, 2
-K_P (MHz)                                    422.0       351.1       375.8       431.2       332.4       385.6       364.0
-K_I (10^15 Hz/s)                             3.522       2.842       2.781       4.359       0.860       5.340       2.398
+band, thermometer, pump code                 5, 15, 2    4, 12, 1    6, 15, 3    5, 20, 5    8, 13, 1    3, 28, 3    6, 17, 2
+K_P (MHz)                                    429.5       353.7       379.2       401.7       329.7       390.1       364.3
+K_I (10^15 Hz/s)                             3.693       2.974       2.933       4.551       1.018       5.096       2.390
 C_I (pF)                                     2.5         2.5         2.5         2.0         3.0         2.0         3.0
-f_n (MHz)                                    3.34        3.00        2.97        3.72        1.65        4.11        2.76
-damping                                      1.26        1.16        1.26        1.15        2.00        0.93        1.31
-ring frequency in the kick run (GHz)         3.203       3.216       3.221       3.194       3.245       3.190       3.181
-kick fit residual (fs rms)                   2.0         2.1         1.2         0.6         2.3         1.6         2.3
-largest gap between p1 kicks (cycles)        0.124       0.096       0.140       0.135       0.571       0.118       0.194
-mean p1 sensitivity (s/C)                    -887        -740        -232        -493        +74         -584        -538
-ring_fom_db                                  -169.8      -169.8      -167.2      -168.0      -164.8      -168.4      -169.1
-oscillator_fom_db                            -158.1      -158.2      -158.2      -160.9      -154.8      -160.4      -157.6
-CPU time of the model bench (s)              565         320         207         208         260         222         226
-CPU time of the budget (s)                   85          83          81          93          87          86          89
+f_n (MHz)                                    3.42        3.07        3.05        3.80        1.80        4.02        2.75
+damping                                      1.25        1.15        1.24        1.05        1.83        0.97        1.32
+ring frequency in the kick run (GHz)         3.199       3.214       3.219       3.198       3.244       3.187       3.180
+kick fit residual (fs rms)                   2.1         1.9         0.9         0.6         3.1         1.6         2.3
+largest gap between p1 kicks (cycles)        0.106       0.106       0.099       0.100       0.104       0.103       0.103
+mean p1 sensitivity (s/C)                    -792        -797        -458        -512        -654        -645        -648
+ring_fom_db                                  -169.7      -169.7      -167.1      -167.6      -169.0      -168.6      -168.6
+oscillator_fom_db                            -158.2      -158.3      -158.3      -160.9      -155.5      -160.5      -157.6
+CPU time of the model bench (s)              784         728         692         499         919         615         566
+CPU time of the budget (s)                   139         145         140         121         133         166         151
 ===========================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
-The CPU time of the model bench includes the first decks that stopped
-before their mended runs (Corner crossings, Section 7.1), 195 s of it at
-ss_cold_low.
+At ss_cold_high and ff_rc_high the CPU time includes the detector deck
+that stopped before its mended run. The drift deck stopped at ss_rc_low
+(initial time point, node xbias.enb) and at ss_cold_high ("timestep too
+small" at 1.82 ns, node xbias.pg), so those two runs have no drift and no
+temperature sweep. Neither affects the budget.
 
-The total depends on the pump code at which the model's cold lock settles.
-In a run on commit 63243f3, where those mends were set in every deck, the
-ring fit at tt_rc_high moved in its fifth digit and the cold lock at
-400 MHz settled at pump code 1 instead of 2. The budget then gave 3.110 ps
-there (f_n 2.48 MHz, tail 2.790 ps, proportional pump 0.785 ps). At the
-other six crossings that run gave the same totals to four digits.
+The totals also depend on the pump code at which the model's cold lock
+settles. In a run on commit 63243f3 a change in the fifth digit of the ring
+fit at tt_rc_high moved the cold lock at 400 MHz from pump code 2 to 1, and
+the budget gave 3.110 ps there in place of 2.735 ps. The present run locked
+tt_rc_high at code 2 again and gives 2.723 ps.
 
-The first run at the crossings, on commit 43ef888 with the 10 MΩ and 2 pF
-reference filter of ring_tail, gave 2.266, 1.694 and 1.890 ps at
-ff_hot_low, ss_rc_low and tt_rc_low and stopped in the block decks at the
-other four (failure note "Crossings without the model bench's codes"). The
-filter has been 1.5 MΩ and 7 pF since commit 224a969, and the new run gives
-2.251, 1.665 and 1.896 ps at those three crossings.
+The run on commit eee71b2, with the kicks timed from 1/f_out and the 32-fin
+reference, gave 2.616, 2.693, 2.251, 1.665, 3.903, 1.896 and 2.735 ps in
+the order of the table.
 
 6.1 Kick phases at ff_rc_high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kicks are placed at phases of an assumed 3.2 GHz period. At ff_rc_high
-the ring ran at 3.245 GHz in the kick run, 1.4% fast, and the fourteen
-kicks on p1 fell between 0.40 and 0.83 of the cycle. The p1 curve is
-interpolated across the remaining 0.57 of the cycle, where the other
-crossings leave gaps of at most 0.19, and its mean came out positive. The
-ring term of 1.54 ps, and with it the total of 3.90 ps, is therefore not a
-reliable estimate at ff_rc_high, in either direction. The kicks need to be
-placed from the ring's measured period before this crossing can count as
-met (failure note "Kick phases bunched at ff_rc_high").
+At ff_rc_high the ring runs 1.4% fast at its codes. To show the effect of
+the kick timing alone, the budgets of commits 81943bc and 5ea55c3 were run
+on the same inputs, before the detector deck was mended (the ff_rc_high
+header and netlist of the first crossings run above, with the gains and
+codes of commit eee71b2, which match the codes of the run on commit
+5be3d34). Their figures are listed below.
+
+=====================================  ===============  ===============
+Figure                                 from 1/f_out     from the ring
+=====================================  ===============  ===============
+ring frequency in the kick run (GHz)   3.244            3.244
+kicks on p1 (phase range, cycles)      0.39 to 0.83     0.01 to 0.92
+largest gap between p1 kicks (cycles)  0.560            0.104
+mean p1 sensitivity (s/C)              +85              -654
+ring_fom_db                            -165.7           -169.0
+ring (ps rms)                          1.403            0.958
+total (jitter_ps)                      3.752            3.639
+CPU time of the budget (s)             111              157
+=====================================  ===============  ===============
+
+Timed from 1/f_out, the kicks on p1 bunched into less than half of the
+cycle, and the mean p1 sensitivity came out positive where every other run
+gives -458 to -797 s/C. Timed from the ring, they cover the cycle as at the
+other crossings, and the ring term falls to 0.96 ps, in line with the CI
+corners. The total at ff_rc_high still misses 3 ps, because of its tail and
+proportional pump terms.
 
 7. Design changes for noise
 ---------------------------
@@ -537,6 +617,7 @@ The ring term holds only the ring's own devices, and the noise of the
 current that charges the ring's nodes is in the tail term, so ring_fom_db
 is not an oscillator's figure of merit and oscillator_fom_db is the one to
 set against a bound. The direct check of Section 4 was run once, at tt with
-the earlier tail and one seed. The kicks are placed from an assumed 3.2 GHz
-period, and at ff_rc_high they covered less than half of the cycle
-(Section 6.1). No layout is extracted.
+the earlier tail and one seed. The kicks are timed from the median period
+of twelve cycles of the free run. The ring's drift over the longer kick run
+and the shifts that the earlier kicks cause move the later kicks from their
+planned phases, by up to 0.034 of a cycle at tt. No layout is extracted.

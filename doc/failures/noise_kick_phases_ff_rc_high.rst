@@ -26,8 +26,24 @@ cycle.
 Fix
 ---
 
-The kicks must be placed from the ring's own period at the kick run's
-codes, for example from the edges before the first kick, or the fitted
-ring frequency at those codes. model/noise_budget.py has not been changed,
-so the figure at ff_rc_high stands as an unreliable estimate (noise
-datasheet, Section 6.1).
+From commit 5ea55c3 the budget runs the kick run's circuit without kicks
+to twelve cycles past 5 ns, takes the median period of its differential p1
+and n1 rising crossings, and places the kicks from the first of those
+crossings at golden-ratio phases of that period. It stops when the kicks on
+p1 leave more than 0.25 of the cycle empty.
+
+Both budgets were run on the same inputs at ff_rc_high (the crossing's
+header and netlist from ``python3 tools/crossings.py --bench model --jobs 4``
+on commit 4e4ed90, with the gains and codes of the run on commit eee71b2,
+since the model bench stopped in its detector deck there). The earlier
+budget (commit 81943bc) reproduced the fault, with the p1 kicks between
+0.39 and 0.83 of the cycle, a largest gap of 0.560, a mean p1 sensitivity
+of +85 s/C and a ring term of 1.403 ps (3.752 ps in total). The budget of
+commit 5ea55c3 left at most 0.104 of the cycle empty and gave a mean p1
+sensitivity of -654 s/C, a ring term of 0.958 ps and 3.639 ps in total
+(noise datasheet, Section 6.1). The ring at 3.244 GHz was the same in both.
+Through the model bench, once its detector deck was mended (commit
+5be3d34), the budget at ff_rc_high gave the same ring term within 0.004 ps
+and 3.630 ps in total. The total still misses the 3 ps stretch row at
+ff_rc_high, because of the tail (3.38 ps) and the proportional pump
+(0.85 ps).
