@@ -490,3 +490,21 @@ def test_reference_driver_is_the_loop_decks():
     text = blocks.ref_driver()
     assert text.startswith(".subckt ref_driver in out vdd vss")
     assert text.rstrip().endswith(".ends ref_driver")
+
+
+@pytest.mark.parametrize("name, plain_step, patient_step", [("ss", "6p", "3p"), ("ff", "3p", "3p")])
+def test_patient_detector_deck_adds_iterations_and_a_finer_step(tmp_path, monkeypatch, name,
+                                                                  plain_step, patient_step):
+    monkeypatch.chdir(ROOT)
+    corner = spice.Corner(str(tmp_path), "tests/cases/model_comparator_header.spice",
+                          "build/cells/cells.spice", ".", name, VDD, 25, 1.0, 1.0)
+    plain = blocks.detector_deck(corner, 0.38, [0, 4, 7]).splitlines()
+    patient = blocks.detector_deck(corner, 0.38, [0, 4, 7], patient=True).splitlines()
+    assert blocks.PATIENT_NEWTON not in plain
+    assert blocks.PATIENT_NEWTON in patient
+    tran = [line for line in plain if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].endswith(f" 0 {plain_step}")
+    assert [line for line in patient if line.startswith(".tran")][0].endswith(f" 0 {patient_step}")
+    tables = [line for line in plain if "wrdata" in line]
+    assert len(tables) == 3
+    assert tables == [line for line in patient if "wrdata" in line]
