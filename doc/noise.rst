@@ -430,8 +430,8 @@ ring_fom_db by 0.55 dB there, more than the 0.3 dB that the sampling tests
 of Section 4 found at tt.
 
 The free run took 43 s of CPU at tt when its deck was run again alone, and
-it holds about a third of the kick run's time points. The rest of the rise in the budget's CPU time over the CI run was
-not traced. These runs shared the machine with other simulations, and the
+it holds about a third of the kick run's time points. The rest of the
+rise in the budget's CPU time over the CI run was not traced. These runs shared the machine with other simulations, and the
 earlier budget took 98 s on the same ss inputs.
 
 6. Crossings
