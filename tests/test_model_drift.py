@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import drift  # noqa: E402
 import fit  # noqa: E402
 import run  # noqa: E402
+import spice  # noqa: E402
 from spice import SimulationError  # noqa: E402
 from test_model_params import plan_fit  # noqa: E402
 
@@ -57,6 +58,25 @@ def test_drift_fit_needs_three_frequencies():
         drift.fit_drift([-40, 125], [3.1e9, 3.3e9], 25.0)
     with pytest.raises(SimulationError):
         drift.fit_drift([-40, 25, 125], [3.1e9, 0.0, 3.3e9], 25.0)
+
+
+@pytest.mark.parametrize("name, plain_step, patient_step", [("ss", "6p", "3p"), ("ff", "3p", "3p")])
+def test_patient_drift_deck_starts_the_enable_inverter_and_takes_a_finer_step(
+        tmp_path, monkeypatch, name, plain_step, patient_step):
+    monkeypatch.chdir(ROOT)
+    corner = spice.Corner(str(tmp_path), "tests/cases/model_comparator_header.spice",
+                          "build/cells/cells.spice", ".", name, 0.7, -40, 1.0, 1.0)
+    temperatures = drift.drift_temperatures(-40.0)
+    plain = drift.drift_deck(corner, 7, temperatures, 5e-9).splitlines()
+    patient = drift.drift_deck(corner, 7, temperatures, 5e-9, patient=True).splitlines()
+    assert drift.PATIENT_START not in plain
+    assert drift.PATIENT_START in patient
+    steps = [[line.split()[-1] for line in deck if line.startswith("tran ")]
+             for deck in (plain, patient)]
+    assert steps == [[plain_step] * 3, [patient_step] * 3]
+    tables = [line for line in plain if "wrdata" in line]
+    assert len(tables) == 3
+    assert tables == [line for line in patient if "wrdata" in line]
 
 
 def test_drift_frequency_from_the_last_whole_periods():

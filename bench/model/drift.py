@@ -4,8 +4,8 @@
 
 import numpy as np
 
-from blocks import RING_STEP_PS, band_levels, therm_levels, therm_nodes, wrdata
-from spice import SimulationError, crossings, deck_text, read_table, run_deck
+from blocks import RING_STEP_PS, band_levels, run_mended_on_stop, therm_levels, therm_nodes, wrdata
+from spice import SimulationError, crossings, deck_text, read_table
 
 DRIFT_TEMPERATURES = (-40.0, 25.0, 125.0)
 DRIFT_LEGS = 16
@@ -32,13 +32,23 @@ def drift_temperatures(corner_temperature):
 # transient with its own operating point, so bias_cgm and the tail's
 # reference filter start settled at that temperature.
 
-def drift_deck(corner, band, temperatures, length):
+# At ss and -40 C with passives low the operating point is lost at the bias
+# cell's enable inverter, and with passives high the first transient stops at
+# the bias cell's diode gate. The mended deck starts the inverter at its
+# logic level and takes at most a 3 ps step.
+PATIENT_START = ".nodeset v(xbias.enb)=0"
+PATIENT_STEP_PS = 3.0
+
+
+def drift_deck(corner, band, temperatures, length, patient=False):
     vdd = corner.vdd
     sources = [f"v{name} {name} 0 {level:g}"
                for name, level in zip(("b3", "b2", "b1", "b0"), band_levels(band, vdd))]
     sources += [f"vtg{group} tg{group} 0 {level:g}"
                 for group, level in enumerate(therm_levels(DRIFT_LEGS, vdd))]
     step = RING_STEP_PS.get(corner.name, RING_STEP_PS["default"])
+    if patient:
+        step = min(step, PATIENT_STEP_PS)
     runs = []
     for index, temperature in enumerate(temperatures):
         runs += [f"option temp={temperature:g}",
@@ -48,6 +58,7 @@ def drift_deck(corner, band, temperatures, length):
     body = f"""
 * Whole oscillator at fixed codes, one transient a temperature
 .options rshunt=1e10 cshunt=1e-17
+{PATIENT_START if patient else ""}
 vdd     vdd   0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm
@@ -123,7 +134,9 @@ def run_drift(corner, band, frequency):
     """Fixed-code frequency at each drift temperature and the fitted ratio."""
     temperatures = drift_temperatures(corner.temp)
     length = DRIFT_START + (DRIFT_PERIODS + 2) / (SLOWEST_RATIO * frequency)
-    run_deck(corner, "drift", drift_deck(corner, band, temperatures, length))
+    run_mended_on_stop(corner, "drift", drift_deck(corner, band, temperatures, length),
+                       drift_deck(corner, band, temperatures, length, patient=True),
+                       "the bias enable inverter started at its level and a 3 ps step")
     frequencies = []
     for index in range(len(temperatures)):
         table = read_table(corner.path(f"drift_{index}.txt"), ["time", "v(xvco.tapi)"], 100)
