@@ -449,6 +449,9 @@ comparator    "timestep too small" at 5.475 ns           ff_rc_high             
                                                                                        on the bench nets
 detector      "timestep too small" at 3.246 ns with      ss_cold_high, ff_rc_high      itl1 and itl2 at 1000, and a step
               6 ps, operating point                                                    of at most 3 ps
+drift         operating point at -40 °C, trouble at      ss_rc_low, ss_cold_high       .nodeset of xbias.enb at its logic
+              xbias.enb; "timestep too small" at                                       level, and a step of at most 3 ps
+              1.823 ns at -40 °C, trouble at xbias.pg
 ============  =========================================  ============================  ===================================
 
 The causes and the trials behind each mend are in the design failure notes
@@ -458,7 +461,14 @@ comparator decks of the model bench stop at the crossings" and "Detector
 deck stops at two crossings". The detector deck was added to the bench
 after the run of commit eee71b2, and its row comes from the runs of commits
 4e4ed90 and 5be3d34 (noise datasheet, Section 6). In those runs the drift
-deck stopped at ss_rc_low and ss_cold_high and has no mend.
+deck stopped at ss_rc_low and ss_cold_high. With its mend (commit d362e97)
+``python3 tools/crossings.py --bench model --crossing ss_rc_low --crossing
+ss_cold_high --jobs 2`` ran both through, with jitter_ps unchanged at 1.720
+and 2.646 ps. At ss_cold_high the drift span is 9.41% and the CI part of the
+temperature sweep holds Locked with no drop. At ss_rc_low the sweep's lock
+at its start fails (the loop model ends at band 3 and 31 legs with cal_fail
+set), so the sweep prints no figure there. This belongs to the drift at
+that crossing (Section 4.1).
 
 The mends were first set in every deck (commit 63243f3). The model bench at
 tt (``signoff sim signoff/devon_quad.toml model --corner tt``) then moved
