@@ -14,6 +14,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
+import code_search  # noqa: E402
 import spacing  # noqa: E402
 from spacing import AnalysisError  # noqa: E402
 import wire_load  # noqa: E402
@@ -33,6 +34,11 @@ VCTRL_FIRST = 0.475
 VCTRL_SECOND = 0.60
 WINDOW_LOW = 0.25
 WINDOW_HIGH = 0.70
+
+# Code search, used only where the preset codes cannot reach 3.2 GHz inside
+# the fine window. Each trial runs from standby at vmid.
+SEARCH_STOP = 4.6e-9
+SEARCH_WINDOW = (2.2e-9, 4.6e-9)
 
 # Nominal run, restarted from the start at the vctrl for 3.2 GHz
 NOMINAL_STOP = 4.4e-9
@@ -72,6 +78,10 @@ SOURCE_NODES = ("vdd", "en", "rst", "gate", "ramp", "high", "low", "vset", "vctr
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class OutOfReach(BenchError):
     pass
 
 
@@ -187,7 +197,29 @@ def vctrl_for_target(corner, names, data):
     if abs(second - first) < 1e6:
         raise BenchError(f"vctrl moves the frequency by {abs(second - first)/1e6:.2f} MHz only")
     vctrl = low + (TARGET - first) * (high - low) / (second - first)
-    return min(max(vctrl, WINDOW_LOW * corner.vdd), WINDOW_HIGH * corner.vdd), first, second
+    if not WINDOW_LOW * corner.vdd <= vctrl <= WINDOW_HIGH * corner.vdd:
+        raise OutOfReach(f"3.2 GHz needs vctrl {vctrl:.3f} V, outside the fine window "
+                         f"({first/1e9:.4f} GHz at {low:.3f} V, {second/1e9:.4f} GHz at {high:.3f} V)")
+    return vctrl, first, second
+
+
+def ring_frequency(corner, band, legs):
+    """Frequency at vmid from standby, at the given codes."""
+    name = f"search_b{band}_l{legs}"
+    vmid = VCTRL_FIRST * corner.vdd
+    control = f"""
+save v(clki)
+{tran_line(SEARCH_STOP)}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(clki)
+"""
+    run_deck(corner, name, deck(corner, code_nodes(band, legs),
+                                standby_params(corner, vmid, vmid), {}, control))
+    table = spacing.read_columns(corner.path(f"{name}.txt"), ["time", "v(clki)"])
+    hertz = spacing.frequency(table["time"], table["v(clki)"], corner.vdd / 2, *SEARCH_WINDOW)
+    print(f"search: band {band}, {legs} legs, {hertz/1e9:.4f} GHz at vmid")
+    return hertz
 
 
 def saved_state(names, data):
@@ -292,7 +324,19 @@ def bench(corner):
     print(f"preset at {corner.name}: band {band}, {legs} legs")
 
     devices, slopes, names, data = run_start(corner, codes)
-    vctrl, first, second = vctrl_for_target(corner, names, data)
+    try:
+        vctrl, first, second = vctrl_for_target(corner, names, data)
+    except (OutOfReach, AnalysisError) as error:
+        print(f"preset codes: {error}")
+        try:
+            band, legs = code_search.search_codes(
+                band, legs, lambda b, l: ring_frequency(corner, b, l), TARGET)
+        except code_search.CodeSearchError as error:
+            raise BenchError(f"code search: {error}")
+        codes = code_nodes(band, legs)
+        print(f"codes for 3.2 GHz at {corner.name}: band {band}, {legs} legs")
+        devices, slopes, names, data = run_start(corner, codes)
+        vctrl, first, second = vctrl_for_target(corner, names, data)
     print(f"start: {first/1e9:.4f} GHz at vctrl {VCTRL_FIRST*corner.vdd:.3f} V, "
           f"{second/1e9:.4f} GHz at {VCTRL_SECOND*corner.vdd:.3f} V; "
           f"{len(devices)} transistors")

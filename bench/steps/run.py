@@ -233,6 +233,13 @@ def initial_conditions(values):
     return "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(values.items()))
 
 
+# At ff and -40 C with the passives at 1.2, Newton needs the bias cell's
+# enable inverter started at its logic level in a run from standby, as in the
+# model bench's standby deck. The node is still solved. The runs from a
+# snapshot hold it by .ic instead.
+BIAS_NODESET = ".nodeset v(xbias.enb)=0"
+
+
 def deck_text(corner, name, title, sources, conditions, stop_ps):
     return f"""steps bench: {title}
 .include {corner.header}
@@ -350,7 +357,8 @@ def standby_case(corner, upper, figures):
     discharged = {node: 0.0 for node in RING_NODES + ["xvco.vtop"]}
     waves, times, end = simulate(corner, "standby", upper, exit_time - LEAD_PS,
                                  short_start + START_TAIL_PS, {},
-                                 initial_conditions(discharged), "standby exit and entry")
+                                 initial_conditions(discharged) + "\n" + BIAS_NODESET,
+                                 "standby exit and entry")
     figures["standby_pulse_pct"] = output_pulse(corner, "standby", waves, end)
     first = enable_time(waves, True, 0.0)
     stop = enable_time(waves, False, first)
@@ -415,7 +423,8 @@ def latched_case(corner, upper, figures):
     _, _, short_stop, short_start = replay.standby_windows(upper)
     latched = {node: (0.0 if node[-1] in "13" else 0.5 * corner.vdd) for node in RING_NODES}
     waves, times, end = simulate(corner, "latched", upper, short_stop - LEAD_PS, short_start + START_TAIL_PS,
-                                 {}, initial_conditions(latched), "restart from equal outputs")
+                                 {}, initial_conditions(latched) + "\n" + BIAS_NODESET,
+                                 "restart from equal outputs")
     stop = enable_time(waves, False, 0.0)
     index = int(np.searchsorted(waves["time"], stop)) - 1
     for stage in range(1, 5):

@@ -11,12 +11,16 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
 
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+import code_search  # noqa: E402
 import window_decks as decks  # noqa: E402
 import window_trips as trips  # noqa: E402
 from spice import Corner, SimulationError, write_spiceinit  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
 PRESETS = os.path.join(ROOT, "bench", "loop", "presets.csv")
+TARGET = 3.2e9
 
 # A shift on the first stage's zeroing nmos is not cancelled by the zeroing,
 # since it changes the charge that the switch leaves on the stage input. A
@@ -45,6 +49,47 @@ def comparator_copies(body, devices):
     return subckts, copies
 
 
+def check_reach(corner, levels):
+    """Fails where 3.2 GHz needs a vctrl outside the fine window."""
+    middle, above, below, _ = (level["frequency"] for level in levels)
+    gain = (above - below) / (2 * decks.FINE_STEP)
+    if gain <= 0:
+        raise trips.MeasureError(f"fine gain {gain:.4g} Hz/V is not positive")
+    vctrl = decks.VMID_TAP * corner.vdd + (TARGET - middle) / gain
+    if not decks.LOW_TAP * corner.vdd <= vctrl <= decks.HIGH_TAP * corner.vdd:
+        raise trips.MeasureError(f"3.2 GHz needs vctrl {vctrl:.3f} V, outside the fine window "
+                                 f"({middle/1e9:.4f} GHz at vmid)")
+
+
+def search_frequency(corner, band, legs):
+    levels = decks.run_ring(corner, band, legs, decks.search_levels(legs),
+                            f"search_b{band}_l{legs}")
+    print(f"search: band {band}, {legs} legs, {levels[0]['frequency']/1e9:.4f} GHz at vmid")
+    return levels[0]["frequency"]
+
+
+def ring_at_target(corner, band, legs):
+    """Ring levels at the preset codes, or at the codes found for 3.2 GHz
+    where the preset codes cannot reach it inside the fine window."""
+    try:
+        levels = decks.run_ring(corner, band, legs)
+        check_reach(corner, levels)
+        return levels, band, legs
+    except trips.MeasureError as error:
+        print(f"preset codes: {error}")
+    try:
+        band, legs = code_search.search_codes(
+            band, legs, lambda b, l: search_frequency(corner, b, l), TARGET)
+    except code_search.CodeSearchError as error:
+        raise trips.MeasureError(f"code search: {error}")
+    if legs > 30:
+        raise trips.MeasureError("the code search chose all 31 legs, so no leg can be added")
+    print(f"codes for 3.2 GHz at {corner.name}: band {band}, {legs} legs")
+    levels = decks.run_ring(corner, band, legs)
+    check_reach(corner, levels)
+    return levels, band, legs
+
+
 def window_of(entry):
     high = trips.trip_offset(entry["high_difference"], entry["high_decision"])
     low = trips.trip_offset(entry["low_difference"], entry["low_decision"])
@@ -63,7 +108,7 @@ def main():
         print(f"note: {corner.name} has no row in bench/loop/presets.csv, so the tt codes are used")
 
     # leg shift
-    levels = decks.run_ring(corner, band, legs)
+    levels, band, legs = ring_at_target(corner, band, legs)
     middle, above, below, next_leg = (level["frequency"] for level in levels)
     gain, leg, shift = trips.leg_shift(middle, next_leg, below, above, decks.FINE_STEP)
     print(f"ring at vmid: {middle/1e9:.4f} GHz, fine gain {gain/1e6:.1f} MHz/V, "

@@ -219,6 +219,12 @@ def ring_levels(legs):
             (legs + 1, 0.0, 3e-9, 2e-9))
 
 
+# A code search trial is the first level alone, measured over 3 ns so that
+# it holds enough edges with the ring down at 2 GHz.
+def search_levels(legs):
+    return ((legs, 0.0, 4.5e-9, 3e-9),)
+
+
 def ring_plan(levels):
     starts, ends, settles = [], [], []
     now = 0.0
@@ -245,17 +251,20 @@ def therm_nodes(legs):
                     for bit in range(30, -1, -1))
 
 
-def ring_deck(corner, band, legs):
+def ring_deck(corner, band, legs, levels=None, name="ring"):
     vdd = corner.vdd
-    levels = ring_levels(legs)
+    levels = levels or ring_levels(legs)
     starts, ends, _ = ring_plan(levels)
     step = stepped_pwl(starts, [vdd if level[0] > legs else 0.0 for level in levels])
     vctrl = stepped_pwl(starts, [(VMID_TAP * vdd + level[1]) for level in levels])
     bands = " ".join(f"{vdd * ((band >> bit) & 1):.4f}" for bit in (3, 2, 1, 0))
     b3, b2, b1, b0 = bands.split()
     body = f"""
-* Oscillator at its preset codes, vctrl and one leg stepped
+* Oscillator at its codes, vctrl and one leg stepped
 .options rshunt=1e10
+* At -40 C Newton needs the bias cell's enable inverter started at its logic
+* level, as in the model bench's standby deck. The node is still solved.
+.nodeset v(xbias.enb)=0
 vdd     vdd     0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm
@@ -286,17 +295,17 @@ save v(xvco.tapi) v(xvco.vtop)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ring.txt v(xvco.tapi) v(xvco.vtop)
+wrdata {name}.txt v(xvco.tapi) v(xvco.vtop)
 .endc
 """
     return deck_text(corner, "oscillator leg step and fine gain", body, vco=True), levels
 
 
-def run_ring(corner, band, legs):
+def run_ring(corner, band, legs, levels=None, name="ring"):
     """Frequency and mean vtop of each level."""
-    text, levels = ring_deck(corner, band, legs)
-    run_deck(corner, "ring", text)
-    table = read_table(corner.path("ring.txt"), ["time", "v(xvco.tapi)", "v(xvco.vtop)"], 100)
+    text, levels = ring_deck(corner, band, legs, levels, name)
+    run_deck(corner, name, text)
+    table = read_table(corner.path(f"{name}.txt"), ["time", "v(xvco.tapi)", "v(xvco.vtop)"], 100)
     edges = crossings(table["time"], table["v(xvco.tapi)"], 0.5 * corner.vdd)
     starts, ends, settles = ring_plan(levels)
     result = []
