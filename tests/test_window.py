@@ -208,6 +208,15 @@ def test_pauses_and_the_stale_first_message_are_dropped():
     spice.check_log(decks.drop_pauses(GMIN + PAUSE * 5, 5), "run")
 
 
+def test_the_stale_message_after_source_stepping_is_dropped():
+    stepped = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+               "Note: Starting source stepping\nNote: Source stepping completed\n")
+    spice.check_log(decks.drop_pauses(stepped + STALE + PAUSE * 4, 5), "run")
+    failed = stepped.replace("Note: Source stepping completed", "Warning: source stepping failed")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(decks.drop_pauses(failed + STALE + PAUSE * 4, 5), "run")
+
+
 def test_a_real_failure_in_a_paused_run_is_kept():
     later = GMIN + PAUSE + STALE + PAUSE * 3
     with pytest.raises(spice.SimulationError):

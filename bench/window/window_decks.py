@@ -134,18 +134,19 @@ wrdata comparators.txt {' '.join(saves)}
 
 
 # Each stop of a paused transient prints "doAnalyses: pause requested". When
-# the operating point needed gmin stepping, the first stop prints the last
-# Newton failure of that stepping instead, as if the pause had failed. Both
-# are dropped, once for each stop set, before the log is searched for
-# failures.
+# the operating point needed gmin or source stepping, the first stop prints
+# the last Newton failure of that stepping instead, as if the pause had
+# failed. Both are dropped, once for each stop set, before the log is
+# searched for failures.
 PAUSE = "doAnalyses: pause requested\n"
 STALE_PAUSE = "doAnalyses: Too many iterations without convergence\n"
+STEPPING_DONE = ("Dynamic gmin stepping completed", "Source stepping completed")
 
 
 def drop_pauses(output, stops):
     first = output.find("doAnalyses")
     if first >= 0 and output.startswith(STALE_PAUSE, first) and \
-            "Dynamic gmin stepping completed" in output[:first]:
+            any(done in output[:first] for done in STEPPING_DONE):
         output = output[:first] + PAUSE + output[first + len(STALE_PAUSE):]
     if output.count(PAUSE) != stops:
         raise SimulationError(f"{output.count(PAUSE)} pauses in the log, {stops} stops set")
