@@ -50,6 +50,24 @@ def test_uneven_bands_are_corrected_by_the_legs():
     assert abs(measure(band, legs) - TARGET) <= 14e6
 
 
+def test_a_short_first_band_step_is_corrected_by_the_second_move():
+    # ss_cold_high at commit 7539897: 218 MHz from band 7 to 6, 376 MHz a
+    # band below that, 27 MHz a leg
+    def measure(band, legs):
+        base = 1.5e9 + 376e6 * min(band, 6) + 218e6 * max(band - 6, 0)
+        return base + 27e6 * legs
+    calls = []
+
+    def counted(band, legs):
+        calls.append((band, legs))
+        return measure(band, legs)
+
+    band, legs = code_search.search_codes(7, 20, counted, TARGET)
+    assert abs(measure(band, legs) - TARGET) <= 13.5e6
+    assert 2 <= legs <= 29
+    assert len(calls) <= 8
+
+
 def test_flat_legs_fail():
     with pytest.raises(code_search.CodeSearchError):
         code_search.search_codes(4, 9, lambda band, legs: 3.0e9, TARGET)

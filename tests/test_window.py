@@ -254,3 +254,43 @@ def test_deck_stops_at_each_decision_and_ends_after_the_last_sample(tmp_path):
     stop = float(tran.split()[2].rstrip("p")) * 1e-12
     last = decks.edge_time(decks.DECISIONS - 1) + decks.OUTPUT_SAMPLE
     assert last < stop <= last + decks.GRID + 1e-15
+
+
+def test_comparator_deck_runs_again_with_a_shunt_where_the_operating_point_is_lost(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.param vdd=0.665\n")
+    corner = type("Corner", (), {"header": str(header), "netlist": "cells.spice", "vdd": 0.665,
+                                 "path": lambda self, name: str(tmp_path / name)})()
+    copy = {"tag": "nom", "high": "comparator_nominal", "low": "comparator_nominal"}
+    plain, _ = decks.comparator_deck(corner, [], [copy])
+    assert "rshunt" not in plain
+    decks_run = []
+
+    def run_paused(corner, name, text, stops):
+        decks_run.append((name, text))
+        if len(decks_run) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise spice.SimulationError("0 pauses in the log, 5 stops set")
+
+    monkeypatch.setattr(decks, "run_paused", run_paused)
+    monkeypatch.setattr(decks, "read_comparators", lambda corner, name, copies, saves: {})
+    decks.run_comparators(corner, "comparators", [], [copy])
+    assert [name for name, _ in decks_run] == ["comparators", "comparators_shunt"]
+    assert decks_run[0][1] == plain
+    assert ".options rshunt=1e10" in decks_run[1][1]
+
+
+def test_comparator_deck_failure_without_a_lost_operating_point_is_kept(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.param vdd=0.665\n")
+    corner = type("Corner", (), {"header": str(header), "netlist": "cells.spice", "vdd": 0.665,
+                                 "path": lambda self, name: str(tmp_path / name)})()
+    copy = {"tag": "nom", "high": "comparator_nominal", "low": "comparator_nominal"}
+
+    def run_paused(corner, name, text, stops):
+        (tmp_path / f"{name}.log").write_text("Error: timestep too small\n")
+        raise spice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(decks, "run_paused", run_paused)
+    with pytest.raises(spice.SimulationError):
+        decks.run_comparators(corner, "comparators", [], [copy])

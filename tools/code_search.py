@@ -5,6 +5,7 @@
 LEG_PROBE    = 8
 MIDDLE_LEGS  = 16
 EDGE_LEGS    = 2
+BAND_MOVES   = 4
 CORRECTIONS  = 3
 TOP_BAND     = 15
 TOP_LEGS     = 31
@@ -18,8 +19,10 @@ def search_codes(band, legs, measure, target):
     """Band and legs within half a leg of target, from measure(band, legs).
 
     The leg step is taken from a probe eight legs away. Where the legs
-    needed fall near either end of the thermometer, the band is moved by
-    the step of one band and the legs restart from mid-scale."""
+    needed fall near either end of the thermometer, the band moves by the
+    step between the last two bands tried, the first time to the next band,
+    and the legs restart from mid-scale. The band steps are not even, so
+    both moves are repeated on what was measured."""
     measured = {}
 
     def at(trial_band, trial_legs):
@@ -33,25 +36,42 @@ def search_codes(band, legs, measure, target):
     leg_step = (at(band, probe) - first) / (probe - legs)
     if leg_step <= 0:
         raise CodeSearchError(f"{LEG_PROBE} legs do not raise the frequency")
-    wanted = legs + (target - first) / leg_step
 
-    # band step
-    if not EDGE_LEGS <= wanted <= TOP_LEGS - EDGE_LEGS:
-        other = band + (1 if wanted > legs else -1)
-        if not 0 <= other <= TOP_BAND:
-            raise CodeSearchError(f"the target lies beyond band {band}")
-        band_step = (at(other, legs) - first) / (other - band)
+    def middle(trial_band, trial_legs):
+        return at(trial_band, trial_legs) + leg_step * (MIDDLE_LEGS - trial_legs)
+
+    # band
+    previous = None
+    for _ in range(BAND_MOVES + 1):
+        wanted = legs + (target - at(band, legs)) / leg_step
+        if EDGE_LEGS <= wanted <= TOP_LEGS - EDGE_LEGS:
+            break
+        if previous is None:
+            other = band + (1 if wanted > legs else -1)
+            if not 0 <= other <= TOP_BAND:
+                raise CodeSearchError(f"the target lies beyond band {band}")
+            previous = (other, middle(other, legs))
+        band_step = (previous[1] - middle(band, legs)) / (previous[0] - band)
         if band_step <= 0:
             raise CodeSearchError("a higher band does not raise the frequency")
-        shift = (target - first - leg_step * (MIDDLE_LEGS - legs)) / band_step
-        band = min(max(band + round(shift), 0), TOP_BAND)
-        legs = MIDDLE_LEGS
-        wanted = legs + (target - at(band, legs)) / leg_step
+        moved = band + round((target - middle(band, legs)) / band_step)
+        if moved == band:
+            moved = band + (1 if wanted > legs else -1)
+        moved = min(max(moved, 0), TOP_BAND)
+        if moved == band:
+            raise CodeSearchError(f"the target lies beyond band {band}")
+        previous = (band, middle(band, legs))
+        band, legs = moved, MIDDLE_LEGS
+    else:
+        raise CodeSearchError(f"no band within {BAND_MOVES} moves")
 
-    # legs
+    # legs, with the leg step taken again within the band
     for _ in range(CORRECTIONS):
+        tried = legs
         legs = min(max(round(wanted), 0), TOP_LEGS)
         found = at(band, legs)
+        if legs != tried and (found - at(band, tried)) / (legs - tried) > 0:
+            leg_step = (found - at(band, tried)) / (legs - tried)
         if abs(found - target) <= leg_step / 2:
             return band, legs
         wanted = legs + (target - found) / leg_step

@@ -116,6 +116,32 @@ def run_deck(corner, name, text, log_filter=None):
     return output
 
 
+# A deck from standby at -40 C can lose its operating point with the sparse
+# solver and find it with KLU, or the other way round, so such a deck runs
+# again with KLU before anything else is changed. The first deck is kept as
+# it was, so that the corners where it converges do not move.
+LOST_OPERATING_POINT = "Transient op failed"
+KLU_LINE = ".options klu"
+
+
+def run_deck_or_klu(corner, name, text, log_filter=None):
+    """run_deck, and where the operating point is lost, the same deck with
+    KLU under name_klu; the log of the run that stood."""
+    try:
+        return run_deck(corner, name, text, log_filter)
+    except SimulationError as error:
+        with open(corner.path(name + ".log"), errors="replace") as handle:
+            if LOST_OPERATING_POINT not in handle.read():
+                raise
+        print(f"{name}: operating point lost ({error}), run again with KLU")
+    lines = text.rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise SimulationError(f"{name}: the deck does not end with .end")
+    lines[-1:] = ["* run again with KLU, since the sparse solver lost the operating point",
+                  KLU_LINE, ".end"]
+    return run_deck(corner, f"{name}_klu", "\n".join(lines) + "\n", log_filter)
+
+
 def read_table(path, columns, min_rows=1):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.exists(path):

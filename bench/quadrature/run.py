@@ -18,7 +18,7 @@ import code_search  # noqa: E402
 import spacing  # noqa: E402
 from spacing import AnalysisError  # noqa: E402
 import wire_load  # noqa: E402
-from spice import Corner, SimulationError, run_deck, write_spiceinit  # noqa: E402
+from spice import Corner, SimulationError, run_deck, run_deck_or_klu, write_spiceinit  # noqa: E402
 
 TARGET = 3.2e9
 PRESETS = os.path.join(ROOT, "bench", "loop", "presets.csv")
@@ -170,7 +170,7 @@ alter {device_p} delvtrand = 0
 write start.raw
 """
     params = standby_params(corner, VCTRL_FIRST * corner.vdd, VCTRL_SECOND * corner.vdd)
-    log = run_deck(corner, "start", deck(corner, codes, params, {}, control))
+    log = run_deck_or_klu(corner, "start", deck(corner, codes, params, {}, control))
     devices = spacing.parse_devices(log)
     trips = spacing.printed_values(log, gate)
     if len(trips) != 3:
@@ -214,8 +214,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(clki)
 """
-    run_deck(corner, name, deck(corner, code_nodes(band, legs),
-                                standby_params(corner, vmid, vmid), {}, control))
+    run_deck_or_klu(corner, name, deck(corner, code_nodes(band, legs),
+                                       standby_params(corner, vmid, vmid), {}, control))
     table = spacing.read_columns(corner.path(f"{name}.txt"), ["time", "v(clki)"])
     hertz = spacing.frequency(table["time"], table["v(clki)"], corner.vdd / 2, *SEARCH_WINDOW)
     print(f"search: band {band}, {legs} legs, {hertz/1e9:.4f} GHz at vmid")

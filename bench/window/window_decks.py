@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from spice import SimulationError, crossings, deck_text, read_table, run_deck
+from spice import SimulationError, crossings, deck_text, read_table, run_deck, run_deck_or_klu
 
 import window_trips as trips
 
@@ -70,7 +70,7 @@ def search_control(copies, vdd):
     return lines
 
 
-def comparator_deck(corner, subckts, copies):
+def comparator_deck(corner, subckts, copies, shunt=False):
     """copies: dicts with tag and the names of the high and low subckts."""
     vdd = corner.vdd
     stop = edge_time(DECISIONS - 1) + OUTPUT_SAMPLE + GRID
@@ -115,7 +115,7 @@ def comparator_deck(corner, subckts, copies):
 * collapses at a decision. The tolerances are those of the comparator bench,
 * and steps over 2 ps stall the device models' Newton loop.
 .options cshunt=1e-17 chgtol=1e-16 abstol=1e-13 noopiter
-
+""" + (SHUNT_LINES if shunt else "") + f"""
 .control
 save {' '.join(saves)}
 stop when time gt {first:.6e}
@@ -131,6 +131,15 @@ wrdata comparators.txt {' '.join(saves)}
 .endc
 """
     return deck_text(corner, "comparator trip points under mismatch", body), saves
+
+
+# Where the operating point is lost (ss at -40 C, trouble at the reference
+# inverter), the deck runs again with 10 Gohm on every node, as the ring
+# decks have. The first deck keeps no shunt, so the CI corners do not move.
+SHUNT_LINES = """* 10 Gohm on every node, for the operating point at ss and -40 C
+.options rshunt=1e10
+"""
+LOST_OPERATING_POINT = "Transient op failed"
 
 
 # Each stop of a paused transient prints "doAnalyses: pause requested". When
@@ -164,7 +173,15 @@ def run_comparators(corner, name, subckts, copies):
     controller would see. A decision that changed after the search read it
     only steered the search, and is counted as late."""
     text, saves = comparator_deck(corner, subckts, copies)
-    run_paused(corner, name, text, DECISIONS - 1)
+    try:
+        run_paused(corner, name, text, DECISIONS - 1)
+    except SimulationError as error:
+        with open(corner.path(name + ".log"), errors="replace") as handle:
+            if LOST_OPERATING_POINT not in handle.read():
+                raise
+        print(f"{name}: operating point lost ({error}), run again with 10 Gohm on every node")
+        text, saves = comparator_deck(corner, subckts, copies, shunt=True)
+        run_paused(corner, f"{name}_shunt", text, DECISIONS - 1)
     return read_comparators(corner, name, copies, saves)
 
 
@@ -305,7 +322,7 @@ wrdata {name}.txt v(xvco.tapi) v(xvco.vtop)
 def run_ring(corner, band, legs, levels=None, name="ring"):
     """Frequency and mean vtop of each level."""
     text, levels = ring_deck(corner, band, legs, levels, name)
-    run_deck(corner, name, text)
+    run_deck_or_klu(corner, name, text)
     table = read_table(corner.path(f"{name}.txt"), ["time", "v(xvco.tapi)", "v(xvco.vtop)"], 100)
     edges = crossings(table["time"], table["v(xvco.tapi)"], 0.5 * corner.vdd)
     starts, ends, settles = ring_plan(levels)
