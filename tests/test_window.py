@@ -294,3 +294,32 @@ def test_comparator_deck_failure_without_a_lost_operating_point_is_kept(tmp_path
     monkeypatch.setattr(decks, "run_paused", run_paused)
     with pytest.raises(spice.SimulationError):
         decks.run_comparators(corner, "comparators", [], [copy])
+
+
+def test_a_deck_that_stops_runs_again_with_klu(tmp_path, monkeypatch):
+    corner = type("Corner", (), {"path": lambda self, name: str(tmp_path / name)})()
+    decks_run = []
+
+    def run_deck(corner, name, text, log_filter=None):
+        decks_run.append((name, text))
+        if len(decks_run) == 1:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise spice.SimulationError("ngspice exited with 1")
+        return "log"
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    assert spice.run_deck_or_klu(corner, "ring", "title\nR1 a 0 1\n.end\n") == "log"
+    assert [name for name, _ in decks_run] == ["ring", "ring_klu"]
+    assert decks_run[1][1].splitlines()[-2:] == [".options klu", ".end"]
+
+
+def test_a_deck_that_fails_otherwise_does_not_run_again(tmp_path, monkeypatch):
+    corner = type("Corner", (), {"path": lambda self, name: str(tmp_path / name)})()
+
+    def run_deck(corner, name, text, log_filter=None):
+        (tmp_path / f"{name}.log").write_text("Error: no such vector\n")
+        raise spice.SimulationError("no such vector")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    with pytest.raises(spice.SimulationError):
+        spice.run_deck_or_klu(corner, "ring", "title\n.end\n")

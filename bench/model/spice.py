@@ -118,27 +118,29 @@ def run_deck(corner, name, text, log_filter=None):
 
 # A deck from standby at -40 C can lose its operating point with the sparse
 # solver and find it with KLU, or the other way round, so such a deck runs
-# again with KLU before anything else is changed. The first deck is kept as
-# it was, so that the corners where it converges do not move.
-LOST_OPERATING_POINT = "Transient op failed"
+# again with KLU before anything else is changed. One deck at ff and 125 C
+# also ran through with KLU after a time step collapse at its last point.
+# The first deck is kept as it was, so that the corners where it runs do not
+# move.
+SOLVER_STOPS = ("Transient op failed", "Timestep too small")
 KLU_LINE = ".options klu"
 
 
 def run_deck_or_klu(corner, name, text, log_filter=None):
-    """run_deck, and where the operating point is lost, the same deck with
-    KLU under name_klu; the log of the run that stood."""
+    """run_deck, and where the solver stops, the same deck with KLU under
+    name_klu; the log of the run that stood."""
     try:
         return run_deck(corner, name, text, log_filter)
     except SimulationError as error:
         with open(corner.path(name + ".log"), errors="replace") as handle:
-            if LOST_OPERATING_POINT not in handle.read():
-                raise
-        print(f"{name}: operating point lost ({error}), run again with KLU")
+            log = handle.read()
+        if not any(stop in log for stop in SOLVER_STOPS):
+            raise
+        print(f"{name}: the sparse solver stopped ({error}), run again with KLU")
     lines = text.rstrip("\n").split("\n")
     if lines[-1].strip().lower() != ".end":
         raise SimulationError(f"{name}: the deck does not end with .end")
-    lines[-1:] = ["* run again with KLU, since the sparse solver lost the operating point",
-                  KLU_LINE, ".end"]
+    lines[-1:] = ["* run again with KLU, since the sparse solver stopped", KLU_LINE, ".end"]
     return run_deck(corner, f"{name}_klu", "\n".join(lines) + "\n", log_filter)
 
 
