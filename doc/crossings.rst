@@ -373,49 +373,61 @@ All         77                           10865
 ------------------
 
 The quadrature, steps and window benches run as signoff runs them, with
-the crossing's process as the corner name, so each takes that process's
-preset codes from the presets table. They were run once at the seven
-crossings by ``tools/crossings.py --bench quadrature --bench steps --bench
-window --jobs 5`` on a clean clone of commit dff0a0a (schematic netlists,
-with the 12 MΩ ramp resistor), in 1987 s of wall time and 8922 s of CPU.
-The table gives each bench's figure, or the reason that the run failed.
+the crossing's process as the corner name. The steps bench takes its codes
+from the controller's own sequence. The quadrature and window benches start
+from that process's row of the presets table, and where those codes cannot
+reach 3.2 GHz inside the fine window they search the band and legs for
+3.2 GHz at the crossing (Quadrature error, Section 2). The process presets
+missed 3.2 GHz at all seven crossings, so both benches ran at the codes
+found. The figures below come from the schematic netlists of the present
+ring_tail (reference of 37 fins, netlists aadede5af396), one run of each
+bench at each crossing.
 
-============  ===============  ===============  ===============
-Crossing      error_deg        min_pulse_pct    window_steps
-============  ===============  ===============  ===============
-ss_cold_low   1.592            47.34            failed (a)
-ss_cold_high  1.422            47.23            failed (a)
-ff_hot_low    failed (b)       failed (c)       failed (d)
-ss_rc_low     1.721            failed (c)       3.194
-ff_rc_high    failed (b)       48.28            failed (b)
-tt_rc_low     1.361            47.37            2.667
-tt_rc_high    1.311            47.64            2.699
-============  ===============  ===============  ===============
+==============  ===========  ============  ===========  ===============  ============
+Crossing        Band, legs   Quadrature    error_deg    min_pulse_pct    window_steps
+                             run at (GHz)
+==============  ===========  ============  ===========  ===============  ============
+ss_cold_low     5, 15        3.2045        1.554        47.38            2.914
+ss_cold_high    4, 12        3.2055        1.264        47.27            2.705
+ff_hot_low      6, 14        3.2010        1.555        47.46            2.317
+ss_rc_low       5, 20        3.2002        1.708        47.13            4.226
+ff_rc_high      8, 12        3.2102        1.291        48.26            3.326
+tt_rc_low       3, 29        3.2004        1.361        47.34            3.695
+tt_rc_high      6, 18        3.2085        1.422        47.62            2.817
+==============  ===========  ============  ===========  ===============  ============
 
-Every figure that was given meets its row (at most 3 degrees, at least 45%
-and at least 1.5 legs). The failed runs are failures of the bench decks at
-these crossings, and the blocks' behaviour there is not known:
+Every figure meets its row (at most 3 degrees, at least 45% and at least
+1.5 legs). The window bench found the same codes as the quadrature bench at
+every crossing. Its ring at vmid ran at 3.197 to 3.214 GHz, with a fine gain
+of 143 to 337 MHz/V and a leg step of 9.9 to 33.1 MHz.
 
-(a) The comparator deck's transient operating point fails at ss and -40 °C
-    (trouble with node r1nom), as the divider and restart decks' did before
-    their shunts were set (Section 5).
-(b) With the ff presets the ring runs well below 3.2 GHz at these
-    crossings (2.74 GHz at vmid at ff_hot_low), and the decks' fixed
-    measurement windows hold too few edges (2 of 3 rising edges from 3.70
-    to 4.60 ns in the quadrature deck, 3 of 5 from 4.50 to 6.50 ns in the
-    window deck's ring run). The codes that the band search would choose at
-    the crossing are not used.
-(c) The thermometer deck's transient operating point fails at 125 °C with
-    rfac 0.8 and at ff with 0.665 V (trouble with node xbias.enb).
-(d) The comparator deck ran, but ngspice wrote its first pause as "tran
-    simulation interrupted" instead of "doAnalyses: pause requested", so
-    the bench counted 4 of its 5 pauses and failed.
+Each run is one invocation of ``tools/crossings.py --bench NAME --crossing
+NAME --jobs 1 --out FOLDER``, two at a time, except the runs of the first
+pass (Section 7.2), which came from one invocation with ``--jobs 2``. The
+commit of each run is listed below. The bench files of the earlier commits
+differ from those of 1686c1d only in mends that the run did not reach (a
+deck that stopped would have failed it), and in the code search's band
+move after the first. Replayed on the frequencies that each run measured,
+the search of 1686c1d picks the same codes.
 
-The thermometer deck now holds the dividers at the standby run's state
-(design failure note "Steps bench thermometer case fails its operating
-point"). Rerun alone with ``tools/crossings.py --crossing ss_rc_low --bench
-steps``, the steps bench gives 46.98% at ss_rc_low. ff_hot_low has not been
-rerun.
+============  ===================  ===================  ===================
+Crossing      quadrature           steps                window
+============  ===================  ===================  ===================
+ss_cold_low   18d71b2 (449 s)      81943bc (276 s)      18d71b2 (817 s)
+ss_cold_high  18d71b2 (409 s)      81943bc (262 s)      18d71b2 (799 s)
+ff_hot_low    7539897 (371 s)      81943bc (231 s)      1686c1d (570 s)
+ss_rc_low     (a) (399 s)          81943bc (211 s)      f3a60e0 (677 s)
+ff_rc_high    18d71b2 (433 s)      18d71b2 (194 s)      18d71b2 (702 s)
+tt_rc_low     18d71b2 (434 s)      81943bc (227 s)      7539897 (735 s)
+tt_rc_high    18d71b2 (418 s)      81943bc (263 s)      7539897 (617 s)
+============  ===================  ===================  ===================
+
+The CPU time of each run is given in parentheses. (a) The quadrature run at
+ss_rc_low started from the working tree between 7539897 and 18d71b2, with
+the code search of 18d71b2 and without the KLU rerun, which no deck of that
+run needed. The steps bench ran at 81943bc at six crossings, before its
+standby and latched runs took the nodeset of Section 7.2, and was not run
+again there.
 
 7.1 Model bench
 ~~~~~~~~~~~~~~~
@@ -479,6 +491,133 @@ jitter_ps                 2.424        2.424        2.424
 blocks_cpu_s              74.75        140.9        77.45
 model_cpu_s               29.96        30.43        33.55
 ========================  ===========  ===========  ===========
+
+7.2 First run and mends
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first pass was one run of ``tools/crossings.py --bench quadrature
+--bench steps --bench window --jobs 2`` on commit 81943bc, in 3361 s of
+wall time and 6614 s of CPU. Its quadrature and steps runs and the window
+run at ss_cold_high ran the benches of that commit, with the results below.
+The bench had been changed in the working tree before its other six window
+runs started, so those ran the code search, and three of them stand in the
+table above.
+
+============  ===========================  ===============  ==================
+Crossing      error_deg (seeds run at)     min_pulse_pct    window_steps
+============  ===========================  ===============  ==================
+ss_cold_low   1.627 (3.708 GHz)            47.38            see below
+ss_cold_high  1.417 (4.109 GHz)            47.27            failed (c)
+ff_hot_low    failed (a)                   47.46            see below
+ss_rc_low     1.743 (3.486 GHz)            47.13            see below
+ff_rc_high    failed (a)                   failed (b)       see below
+tt_rc_low     1.323 (3.528 GHz)            47.34            see below
+tt_rc_high    1.390 (2.881 GHz)            47.62            see below
+============  ===========================  ===============  ==================
+
+The process presets put the ring at vmid between 2.31 GHz (ff_rc_high) and
+4.14 GHz (ss_cold_high). The quadrature bench held the vctrl for 3.2 GHz to
+the fine window without a message, so five of its figures were not taken
+at 3.2 GHz, and (a) at ff_hot_low and ff_rc_high its second start level
+held two rising edges, where three are needed. (b) The steps bench's standby run and (c) the window
+bench's ring deck lost their operating points. The later window runs then
+lost the operating point of a search trial at ff_rc_high and of the
+comparator deck at ss_cold_low, and at ff_hot_low they counted 4 of the 5
+pauses of a comparator deck that had run through.
+
+The decks were mended as listed below, without a change to the cells, to
+what the decks measure or to any check. The mends in the last two rows run
+only where a deck has lost its operating point, so that elsewhere the decks
+are unchanged. Each failure has its own design failure note.
+
+=============================  =========================  ===================================
+Failure                        Crossings                  Mend
+=============================  =========================  ===================================
+codes far from 3.2 GHz         all seven                  a vctrl outside the fine window
+                                                          fails, and the band and legs are
+                                                          searched where the presets miss
+stale first pause after        ff_hot_low                 taken as the first pause after
+source stepping                                           source stepping as after gmin
+                                                          stepping
+standby deck's operating       steps and window at        .nodeset v(xbias.enb)=0 in the
+point                          ss_cold_high, ff_rc_high   steps bench's standby and latched
+                                                          runs and the window ring deck
+standby deck's operating       quadrature and window at   the deck once more with KLU
+point, with the nodeset        ss_cold_low,
+                               ss_cold_high, ff_rc_high
+comparator deck's operating    ss_cold_low,               the deck once more with 10 GΩ on
+point                          ss_cold_high, ff_rc_high   every node
+=============================  =========================  ===================================
+
+The notes are "Quadrature and window benches off 3.2 GHz at the
+crossings", "Window bench pause after source stepping", "Command bench
+decks from standby lose their operating point at -40 °C" and "Window
+comparator deck loses its operating point at ss and -40 °C". In the runs of
+the first table, the KLU rerun was used for the quadrature start at
+ss_cold_low, for one quadrature search trial at ff_rc_high, and for window
+ring and search decks at ss_cold_high (8), ff_rc_high (2) and ff_hot_low
+(1). The comparator deck's shunt was used at ss_cold_low, ss_cold_high and
+ff_rc_high.
+
+7.3 CI corners after the mends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the CI corners the preset codes reach 3.2 GHz and no deck stops, so the
+code search and the reruns with KLU or the shunt do not run there. The
+quadrature decks are therefore those of before and the bench was not run
+again at tt, ss or ff. The nodeset does change the steps bench's standby
+and latched decks and the window bench's ring deck at every corner. Both
+benches were run with ``signoff sim signoff/devon_quad.toml BENCH --corner
+C`` at commit 1686c1d (at ff on 18d71b2, whose bench files differ only in
+when the KLU rerun is used), and no rerun with KLU or the shunt was made.
+The figures are compared below with the CI run of commit e24442b.
+
+========================  ========  ========  ========  ========  ========  ========
+Figure                    tt        tt        ss        ss        ff        ff
+                          e24442b   1686c1d   e24442b   1686c1d   e24442b   18d71b2
+========================  ========  ========  ========  ========  ========  ========
+standby_pulse_pct         48.98     49.00     48.44     48.45     49.27     49.20
+therm_pulse_pct           49.03     49.05     48.72     48.73     49.33     49.31
+band_up_pulse_pct         48.18     48.20     47.86     47.88     48.52     48.50
+band_down_pulse_pct       47.48     47.47     47.04     47.00     48.01     47.97
+min_pulse_pct             47.48     47.47     47.04     47.00     48.01     47.97
+restart_ns                1.271     1.271     1.691     1.691     0.9255    0.9254
+restart_latched_ns        1.048     1.048     1.132     1.132     0.8637    0.8636
+window_steps              2.7536    2.8031    3.3673    3.2988    2.7403    2.7636
+leg_shift_mv              113.07    111.07    87.55     89.37     118.44    117.45
+fine_gain_mhz_per_v       194.69    198.77    146.25    143.90    292.47    293.75
+leg_step_mhz              22.013    22.078    12.804    12.860    34.642    34.500
+========================  ========  ========  ========  ========  ========  ========
+
+These runs differ from the CI run in the nodeset and also in ring_tail,
+whose reference has 37 fins here against 32 in commit e24442b. To separate
+the two, the decks that carry the nodeset were run again alone, from the
+same folders with only the nodeset line taken out. The results are listed
+below.
+
+============================================  ==========  ==========  ==========
+Without the nodeset                           tt          ss          ff
+============================================  ==========  ==========  ==========
+steps standby run, largest edge shift (fs)    42          374         7
+steps standby run, narrowest pulse moved by   0.0004      0.0002      0.0003
+(points)
+steps latched run, largest edge shift (fs)    1.6         0.2         0.7
+window leg_shift_mv                           111.43      86.69       117.45
+window fine_gain_mhz_per_v                    196.29      148.50      293.74
+window_steps, from the same comparators       2.794       3.401       2.764
+============================================  ==========  ==========  ==========
+
+The steps bench's standby and latched runs are the same but for edge
+shifts below 0.4 ps. Its thermometer and band runs start from the standby
+run's snapshot and were not run again without the nodeset. The difference
+of the steps figures from the CI run is therefore taken to come from the
+tail. In the window bench's ring deck the two operating points differ by at
+most 64 µV at tt (tail nodes tsum and gbp), which is within ngspice's
+tolerances. The fine gain is read from two 2 ns levels while slow nodes of
+the oscillator still settle from that start, and it moved by 1.3% at tt,
+3.2% at ss and 0.004% at ff, and window_steps with it. The comparator_window
+row (at least 1.5 legs) is met either way. This sensitivity of the fine
+gain to the starting point is not mended here.
 
 8. Not run
 ----------

@@ -71,8 +71,10 @@ seed 1, restarted once with none of the shift and once with all of it, as
 the share at which the error does not drift. The bench runs as follows.
 
 1. Start from standby with vctrl at 0.475 of vdd, stepped to 0.60 of vdd at
-   3.2 ns. The frequency at each level gives the vctrl for 3.2 GHz, held to
-   the fine window (0.25 to 0.70 of vdd).
+   3.2 ns. The frequency at each level gives the vctrl for 3.2 GHz, which
+   must lie in the fine window (0.25 to 0.70 of vdd). Where it does not,
+   or where the second level holds too few edges, the codes are searched
+   (below) and the start is run again at the codes found.
 2. Nominal rounds of 4.4 ns at that vctrl, each restarted from the last,
    until the error over 2.0 to 3.2 ns and over 3.2 to 4.4 ns differs by
    0.05 degrees or less (at most four rounds).
@@ -85,6 +87,18 @@ the share at which the error does not drift. The bench runs as follows.
 6. The twenty seeds, 1.9 ns each, measured over the last even number of
    whole cycles from 0.3 ns. The divider on each tap loads alternate cycles
    differently, so an odd count is cut by one.
+
+The code search (tools/code_search.py) runs the oscillator from standby at
+vmid for 4.6 ns and takes the frequency from 2.2 ns on. It measures the
+preset codes and eight legs away for the leg step. Where the legs for
+3.2 GHz fall within two legs of either end of the thermometer, it moves the
+band by the step between the last two bands measured, starting with the
+next band, and restarts from 16 legs. It then corrects the legs until the
+ring is within half a leg of 3.2 GHz, and fails after four band moves or
+three corrections. The preset codes reach 3.2 GHz at every CI corner, so
+the search runs only at the corner crossings (Corner crossings, Section 7).
+A start or search deck that loses its operating point runs once more with
+the KLU solver.
 
 Every run uses method=trap with a 2 ps maximum step, and fails the bench
 when ngspice reports an abort, a time step too small or an error, or when a

@@ -39,7 +39,11 @@ The window bench (python3 bench/window/run.py, a command bench with the
 oscillator's cells and both comparator cells) runs at tt, ss and ff. It
 takes the band, legs and pump code of its corner from the loop's preset
 table (bench/loop/presets.csv). A corner without a row takes the tt row and
-the bench prints a note saying so.
+the bench prints a note saying so. Where 3.2 GHz needs a vctrl outside the
+fine window at those codes, or a level holds too few edges, the band and
+legs are searched as in the quadrature bench (Quadrature error,
+Section 2), with one level of 7.5 ns a trial measured from 4.5 ns. This
+happens only at the corner crossings.
 
 The vctrl shift of one leg is measured on the whole oscillator (spice/vco.sp
 with bias_cgm) at the preset band and legs, with ramp low. One transient
@@ -73,7 +77,9 @@ then. Each decision is read
 comparators zero. The decision kept is the output just before the next
 edge, which the controller would sample, and a decision that changed after
 the read is counted and printed. A trip that lies outside the searched
-range fails the bench.
+range fails the bench. Where the comparator deck loses its operating point,
+as at ss and -40 °C, it runs once more with 10 GΩ on every node, and where
+the oscillator deck loses it, once more with the KLU solver.
 
 A comparator's trip is taken midway between the lowest level it decided
 above its threshold and the highest level below that which it decided
