@@ -15,3 +15,8 @@ The text is now taken for the first pause where either dynamic gmin
 stepping or source stepping completed. A count of pauses that differs from
 the count of stops still fails the run, and so does that text anywhere
 else. The rule only reads the log, so no deck changed.
+
+The stop was met in the first pass at ff_hot_low, on the working tree of
+commit f3a60e0. At commit 1686c1d the comparator deck there again found
+its operating point by source stepping, and the bench ran through (Corner
+crossings, Section 7).
