@@ -97,8 +97,8 @@ next band, and restarts from 16 legs. It then corrects the legs until the
 ring is within half a leg of 3.2 GHz, and fails after four band moves or
 three corrections. The preset codes reach 3.2 GHz at every CI corner, so
 the search runs only at the corner crossings (Corner crossings, Section 7).
-A start or search deck that loses its operating point runs once more with
-the KLU solver.
+A start or search deck that loses its operating point, or stops with a
+time step too small, runs once more with the KLU solver.
 
 Every run uses method=trap with a 2 ps maximum step, and fails the bench
 when ngspice reports an abort, a time step too small or an error, or when a

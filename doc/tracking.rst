@@ -78,8 +78,9 @@ comparators zero. The decision kept is the output just before the next
 edge, which the controller would sample, and a decision that changed after
 the read is counted and printed. A trip that lies outside the searched
 range fails the bench. Where the comparator deck loses its operating point,
-as at ss and -40 °C, it runs once more with 10 GΩ on every node, and where
-the oscillator deck loses it, once more with the KLU solver.
+as at ss and -40 °C, it runs once more with 10 GΩ on every node. Where an
+oscillator deck loses it or stops with a time step too small, it runs once
+more with the KLU solver.
 
 A comparator's trip is taken midway between the lowest level it decided
 above its threshold and the highest level below that which it decided
