@@ -208,6 +208,15 @@ def test_pauses_and_the_stale_first_message_are_dropped():
     spice.check_log(decks.drop_pauses(GMIN + PAUSE * 5, 5), "run")
 
 
+def test_the_stale_message_after_source_stepping_is_dropped():
+    stepped = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+               "Note: Starting source stepping\nNote: Source stepping completed\n")
+    spice.check_log(decks.drop_pauses(stepped + STALE + PAUSE * 4, 5), "run")
+    failed = stepped.replace("Note: Source stepping completed", "Warning: source stepping failed")
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(decks.drop_pauses(failed + STALE + PAUSE * 4, 5), "run")
+
+
 def test_a_real_failure_in_a_paused_run_is_kept():
     later = GMIN + PAUSE + STALE + PAUSE * 3
     with pytest.raises(spice.SimulationError):
@@ -245,3 +254,72 @@ def test_deck_stops_at_each_decision_and_ends_after_the_last_sample(tmp_path):
     stop = float(tran.split()[2].rstrip("p")) * 1e-12
     last = decks.edge_time(decks.DECISIONS - 1) + decks.OUTPUT_SAMPLE
     assert last < stop <= last + decks.GRID + 1e-15
+
+
+def test_comparator_deck_runs_again_with_a_shunt_where_the_operating_point_is_lost(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.param vdd=0.665\n")
+    corner = type("Corner", (), {"header": str(header), "netlist": "cells.spice", "vdd": 0.665,
+                                 "path": lambda self, name: str(tmp_path / name)})()
+    copy = {"tag": "nom", "high": "comparator_nominal", "low": "comparator_nominal"}
+    plain, _ = decks.comparator_deck(corner, [], [copy])
+    assert "rshunt" not in plain
+    decks_run = []
+
+    def run_paused(corner, name, text, stops):
+        decks_run.append((name, text))
+        if len(decks_run) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise spice.SimulationError("0 pauses in the log, 5 stops set")
+
+    monkeypatch.setattr(decks, "run_paused", run_paused)
+    monkeypatch.setattr(decks, "read_comparators", lambda corner, name, copies, saves: {})
+    decks.run_comparators(corner, "comparators", [], [copy])
+    assert [name for name, _ in decks_run] == ["comparators", "comparators_shunt"]
+    assert decks_run[0][1] == plain
+    assert ".options rshunt=1e10" in decks_run[1][1]
+
+
+def test_comparator_deck_failure_without_a_lost_operating_point_is_kept(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.param vdd=0.665\n")
+    corner = type("Corner", (), {"header": str(header), "netlist": "cells.spice", "vdd": 0.665,
+                                 "path": lambda self, name: str(tmp_path / name)})()
+    copy = {"tag": "nom", "high": "comparator_nominal", "low": "comparator_nominal"}
+
+    def run_paused(corner, name, text, stops):
+        (tmp_path / f"{name}.log").write_text("Error: timestep too small\n")
+        raise spice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(decks, "run_paused", run_paused)
+    with pytest.raises(spice.SimulationError):
+        decks.run_comparators(corner, "comparators", [], [copy])
+
+
+def test_a_deck_that_stops_runs_again_with_klu(tmp_path, monkeypatch):
+    corner = type("Corner", (), {"path": lambda self, name: str(tmp_path / name)})()
+    decks_run = []
+
+    def run_deck(corner, name, text, log_filter=None):
+        decks_run.append((name, text))
+        if len(decks_run) == 1:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise spice.SimulationError("ngspice exited with 1")
+        return "log"
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    assert spice.run_deck_or_klu(corner, "ring", "title\nR1 a 0 1\n.end\n") == "log"
+    assert [name for name, _ in decks_run] == ["ring", "ring_klu"]
+    assert decks_run[1][1].splitlines()[-2:] == [".options klu", ".end"]
+
+
+def test_a_deck_that_fails_otherwise_does_not_run_again(tmp_path, monkeypatch):
+    corner = type("Corner", (), {"path": lambda self, name: str(tmp_path / name)})()
+
+    def run_deck(corner, name, text, log_filter=None):
+        (tmp_path / f"{name}.log").write_text("Error: no such vector\n")
+        raise spice.SimulationError("no such vector")
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    with pytest.raises(spice.SimulationError):
+        spice.run_deck_or_klu(corner, "ring", "title\n.end\n")

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from spice import SimulationError, crossings, deck_text, read_table, run_deck
+from spice import SimulationError, crossings, deck_text, read_table, run_deck, run_deck_or_klu
 
 import window_trips as trips
 
@@ -70,7 +70,7 @@ def search_control(copies, vdd):
     return lines
 
 
-def comparator_deck(corner, subckts, copies):
+def comparator_deck(corner, subckts, copies, shunt=False):
     """copies: dicts with tag and the names of the high and low subckts."""
     vdd = corner.vdd
     stop = edge_time(DECISIONS - 1) + OUTPUT_SAMPLE + GRID
@@ -115,7 +115,7 @@ def comparator_deck(corner, subckts, copies):
 * collapses at a decision. The tolerances are those of the comparator bench,
 * and steps over 2 ps stall the device models' Newton loop.
 .options cshunt=1e-17 chgtol=1e-16 abstol=1e-13 noopiter
-
+""" + (SHUNT_LINES if shunt else "") + f"""
 .control
 save {' '.join(saves)}
 stop when time gt {first:.6e}
@@ -133,19 +133,29 @@ wrdata comparators.txt {' '.join(saves)}
     return deck_text(corner, "comparator trip points under mismatch", body), saves
 
 
+# Where the operating point is lost (ss at -40 C, trouble at the reference
+# inverter), the deck runs again with 10 Gohm on every node, as the ring
+# decks have. The first deck keeps no shunt, so the CI corners do not move.
+SHUNT_LINES = """* 10 Gohm on every node, for the operating point at ss and -40 C
+.options rshunt=1e10
+"""
+LOST_OPERATING_POINT = "Transient op failed"
+
+
 # Each stop of a paused transient prints "doAnalyses: pause requested". When
-# the operating point needed gmin stepping, the first stop prints the last
-# Newton failure of that stepping instead, as if the pause had failed. Both
-# are dropped, once for each stop set, before the log is searched for
-# failures.
+# the operating point needed gmin or source stepping, the first stop prints
+# the last Newton failure of that stepping instead, as if the pause had
+# failed. Both are dropped, once for each stop set, before the log is
+# searched for failures.
 PAUSE = "doAnalyses: pause requested\n"
 STALE_PAUSE = "doAnalyses: Too many iterations without convergence\n"
+STEPPING_DONE = ("Dynamic gmin stepping completed", "Source stepping completed")
 
 
 def drop_pauses(output, stops):
     first = output.find("doAnalyses")
     if first >= 0 and output.startswith(STALE_PAUSE, first) and \
-            "Dynamic gmin stepping completed" in output[:first]:
+            any(done in output[:first] for done in STEPPING_DONE):
         output = output[:first] + PAUSE + output[first + len(STALE_PAUSE):]
     if output.count(PAUSE) != stops:
         raise SimulationError(f"{output.count(PAUSE)} pauses in the log, {stops} stops set")
@@ -163,7 +173,15 @@ def run_comparators(corner, name, subckts, copies):
     controller would see. A decision that changed after the search read it
     only steered the search, and is counted as late."""
     text, saves = comparator_deck(corner, subckts, copies)
-    run_paused(corner, name, text, DECISIONS - 1)
+    try:
+        run_paused(corner, name, text, DECISIONS - 1)
+    except SimulationError as error:
+        with open(corner.path(name + ".log"), errors="replace") as handle:
+            if LOST_OPERATING_POINT not in handle.read():
+                raise
+        print(f"{name}: operating point lost ({error}), run again with 10 Gohm on every node")
+        text, saves = comparator_deck(corner, subckts, copies, shunt=True)
+        run_paused(corner, f"{name}_shunt", text, DECISIONS - 1)
     return read_comparators(corner, name, copies, saves)
 
 
@@ -219,6 +237,12 @@ def ring_levels(legs):
             (legs + 1, 0.0, 3e-9, 2e-9))
 
 
+# A code search trial is the first level alone, measured over 3 ns so that
+# it holds enough edges with the ring down at 2 GHz.
+def search_levels(legs):
+    return ((legs, 0.0, 4.5e-9, 3e-9),)
+
+
 def ring_plan(levels):
     starts, ends, settles = [], [], []
     now = 0.0
@@ -245,17 +269,20 @@ def therm_nodes(legs):
                     for bit in range(30, -1, -1))
 
 
-def ring_deck(corner, band, legs):
+def ring_deck(corner, band, legs, levels=None, name="ring"):
     vdd = corner.vdd
-    levels = ring_levels(legs)
+    levels = levels or ring_levels(legs)
     starts, ends, _ = ring_plan(levels)
     step = stepped_pwl(starts, [vdd if level[0] > legs else 0.0 for level in levels])
     vctrl = stepped_pwl(starts, [(VMID_TAP * vdd + level[1]) for level in levels])
     bands = " ".join(f"{vdd * ((band >> bit) & 1):.4f}" for bit in (3, 2, 1, 0))
     b3, b2, b1, b0 = bands.split()
     body = f"""
-* Oscillator at its preset codes, vctrl and one leg stepped
+* Oscillator at its codes, vctrl and one leg stepped
 .options rshunt=1e10
+* At -40 C Newton needs the bias cell's enable inverter started at its logic
+* level, as in the model bench's standby deck. The node is still solved.
+.nodeset v(xbias.enb)=0
 vdd     vdd     0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm
@@ -286,17 +313,17 @@ save v(xvco.tapi) v(xvco.vtop)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ring.txt v(xvco.tapi) v(xvco.vtop)
+wrdata {name}.txt v(xvco.tapi) v(xvco.vtop)
 .endc
 """
     return deck_text(corner, "oscillator leg step and fine gain", body, vco=True), levels
 
 
-def run_ring(corner, band, legs):
+def run_ring(corner, band, legs, levels=None, name="ring"):
     """Frequency and mean vtop of each level."""
-    text, levels = ring_deck(corner, band, legs)
-    run_deck(corner, "ring", text)
-    table = read_table(corner.path("ring.txt"), ["time", "v(xvco.tapi)", "v(xvco.vtop)"], 100)
+    text, levels = ring_deck(corner, band, legs, levels, name)
+    run_deck_or_klu(corner, name, text)
+    table = read_table(corner.path(f"{name}.txt"), ["time", "v(xvco.tapi)", "v(xvco.vtop)"], 100)
     edges = crossings(table["time"], table["v(xvco.tapi)"], 0.5 * corner.vdd)
     starts, ends, settles = ring_plan(levels)
     result = []
