@@ -155,7 +155,7 @@ def run_start(corner, codes):
     device_n, device_p = (f"n.xvco.{CONVERTERS[0]}.{name}" for name in INPUT_GATES["g1a"])
     control = f"""
 set filetype=binary
-listing e
+listing e > devices.lst
 op
 print {gate}
 alter {device_n} delvtrand = {TRIP_PROBE}
@@ -170,8 +170,17 @@ alter {device_p} delvtrand = 0
 write start.raw
 """
     params = standby_params(corner, VCTRL_FIRST * corner.vdd, VCTRL_SECOND * corner.vdd)
+
+    # The listing goes to its own file, because in the log the notes of gmin
+    # stepping can land inside one of its lines and drop that transistor.
+    listing = corner.path("devices.lst")
+    if os.path.exists(listing):
+        os.remove(listing)
     log = run_deck_or_klu(corner, "start", deck(corner, codes, params, {}, control))
-    devices = spacing.parse_devices(log)
+    if not os.path.exists(listing):
+        raise BenchError("start: no device listing written")
+    with open(listing) as handle:
+        devices = spacing.parse_devices(handle.read())
     trips = spacing.printed_values(log, gate)
     if len(trips) != 3:
         raise BenchError(f"start: {len(trips)} trip points printed, 3 expected")
