@@ -209,15 +209,33 @@ C {devices/lab_pin.sym} 900 2160 0 0 {lab=vss}
 C {pfet.sym} 0 2300 0 0 {name=Nptdia l=40n nfin=32}
 C {devices/lab_pin.sym} 20 2270 0 1 {lab=tsum}
 C {devices/lab_pin.sym} -20 2300 0 0 {lab=tsum}
-C {devices/lab_pin.sym} 20 2330 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 20 2330 0 1 {lab=sdia}
 C {devices/lab_pin.sym} 20 2300 0 1 {lab=vdd}
 T {sums the legs, up to 128 uA} 120 2290 0 0 0.17 0.17 {}
 C {pfet.sym} 0 2400 0 0 {name=Nptmir l=40n nfin=32}
 C {devices/lab_pin.sym} 20 2370 0 1 {lab=nsum}
 C {devices/lab_pin.sym} -20 2400 0 0 {lab=tsum}
-C {devices/lab_pin.sym} 20 2430 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 20 2430 0 1 {lab=smir}
 C {devices/lab_pin.sym} 20 2400 0 1 {lab=vdd}
 T {1:1 copy of the sum} 120 2390 0 0 0.17 0.17 {}
+C {pfet.sym} 600 2300 0 0 {name=Nptdsw l=40n nfin=32}
+C {devices/lab_pin.sym} 620 2270 0 1 {lab=sdia}
+C {devices/lab_pin.sym} 580 2300 0 0 {lab=vss}
+C {devices/lab_pin.sym} 620 2330 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 620 2300 0 1 {lab=vdd}
+T {always on, a twelfth of Nptbsw, so the diode and its mirror see the booster's source drop} 720 2290 0 0 0.17 0.17 {}
+C {pfet.sym} 600 2400 0 0 {name=Nptmsw l=40n nfin=32}
+C {devices/lab_pin.sym} 620 2370 0 1 {lab=smir}
+C {devices/lab_pin.sym} 580 2400 0 0 {lab=vss}
+C {devices/lab_pin.sym} 620 2430 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 620 2400 0 1 {lab=vdd}
+T {see Nptdsw} 720 2390 0 0 0.17 0.17 {}
+C {devices/capa.sym} 900 2330 0 0 {name=Cw27 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 900 2300 0 0 {lab=sdia}
+C {devices/lab_pin.sym} 900 2360 0 0 {lab=vss}
+C {devices/capa.sym} 900 2430 0 0 {name=Cw28 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 900 2400 0 0 {lab=smir}
+C {devices/lab_pin.sym} 900 2460 0 0 {lab=vss}
 C {nfet.sym} 0 2500 0 0 {name=Nnsdia l=160n nfin=24}
 C {devices/lab_pin.sym} 20 2470 0 1 {lab=nsum}
 C {devices/lab_pin.sym} -20 2500 0 0 {lab=nsum}
@@ -529,11 +547,11 @@ C {devices/lab_pin.sym} 3300 170 0 0 {lab=fastb}
 C {devices/lab_pin.sym} 3300 230 0 0 {lab=vss}
 T {Ramp booster} 2400 1000 0 0 0.25 0.25 {}
 T {While ramp is low, twelve more copies of the sum mirror and its diode drive nsum, so Cramp follows a leg step in about 1 ns.} 2400 1030 0 0 0.17 0.17 {}
-T {Their gates are switched rather than their channels, so no switch drop upsets the ratio.} 2400 1050 0 0 0.17 0.17 {}
+T {Their gates are switched. Nptbst also sits on a source switch whose drop Nptdsw and Nptmsw repeat at 1:12, so the ratio holds.} 2400 1050 0 0 0.17 0.17 {}
 C {pfet.sym} 2400 1150 0 0 {name=Nptbst l=40n nfin=384}
 C {devices/lab_pin.sym} 2420 1120 0 1 {lab=nsum}
 C {devices/lab_pin.sym} 2380 1150 0 0 {lab=gbp}
-C {devices/lab_pin.sym} 2420 1180 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 2420 1180 0 1 {lab=sbst}
 C {devices/lab_pin.sym} 2420 1150 0 1 {lab=vdd}
 T {twelve times Nptmir, sized for 1.5 pF} 2520 1140 0 0 0.17 0.17 {}
 C {nfet.sym} 2400 1250 0 0 {name=Nnbst l=160n nfin=288}
@@ -578,6 +596,15 @@ C {devices/lab_pin.sym} 2380 1850 0 0 {lab=rampd}
 C {devices/lab_pin.sym} 2420 1880 0 1 {lab=vss}
 C {devices/lab_pin.sym} 2420 1850 0 1 {lab=vss}
 T {holds Nnbst off while ramp is high} 2520 1840 0 0 0.17 0.17 {}
+C {pfet.sym} 2400 1950 0 0 {name=Nptbsw l=40n nfin=384}
+C {devices/lab_pin.sym} 2420 1920 0 1 {lab=sbst}
+C {devices/lab_pin.sym} 2380 1950 0 0 {lab=rampd}
+C {devices/lab_pin.sym} 2420 1980 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 2420 1950 0 1 {lab=vdd}
+T {stacked under Nptbst and off while ramp is high, which cuts the leakage into nsum at ss and 125 C from 0.82 to 0.40 uA. The rest roughly balances what the gate switches and Nnbst draw out of nsum. A narrower or shorter switch drops more and shrinks the legs at ss.} 2520 1940 0 0 0.17 0.17 {}
+C {devices/capa.sym} 3300 1350 0 0 {name=Cw34 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 3300 1320 0 0 {lab=sbst}
+C {devices/lab_pin.sym} 3300 1380 0 0 {lab=vss}
 C {devices/capa.sym} 3300 1150 0 0 {name=Cw29 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 3300 1120 0 0 {lab=gbp}
 C {devices/lab_pin.sym} 3300 1180 0 0 {lab=vss}
