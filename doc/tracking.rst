@@ -203,42 +203,46 @@ from it. The row's 1.5 legs is met with a margin of more than one leg at
 every corner.
 
 The ramp bench was run with signoff sim ramp at each corner at commit
-81943bc, with the tail of the Ring oscillator datasheet (Section 1.1), its
-1 MΩ and 1.5 pF ramp filter and the start codes of bench/loop/presets.csv,
-on the schematic netlists. The table gives its figures.
+9f8b28f, with the tail of the Ring oscillator datasheet (Section 1.1), its
+1 MΩ and 1.5 pF ramp filter, the booster's source switch and the start codes
+of bench/loop/presets.csv, on the schematic netlists. The table gives its
+figures.
 
 =========================  ===========  ===========  ===========
 Figure                     tt           ss           ff
 =========================  ===========  ===========  ===========
 Preset band, legs, pump    4, 19, 2     7, 20, 4     4, 9, 1
-ramp_phase_ui              0.0301       0.0200       0.0470
-ramp_two_steps_ui          0.0302       0.0206       0.0470
-unramped_phase_ui          0.393        0.210        0.536
-ramp_rise_us               3.80         2.87         2.17
-leg_step_mhz               21.87        12.87        34.50
-fine_gain_mhz_per_v        196.3        148.5        293.7
-kick_mhz                   331          402          363
+ramp_phase_ui              0.0299       0.0164       0.0454
+ramp_two_steps_ui          0.0299       0.0167       0.0454
+unramped_phase_ui          0.390        0.222        0.538
+ramp_rise_us               3.87         4.36         2.35
+leg_step_mhz               21.78        12.08        34.20
+fine_gain_mhz_per_v        196.1        149.0        298.3
+kick_mhz                   333          340          354
 integral_pump_ua           40.98        48.79        35.76
-natural_mhz                3.19         2.77         4.08
-damping                    1.03         1.45         0.89
-cpu_s                      286          320          172
+natural_mhz                3.19         2.77         4.11
+damping                    1.04         1.22         0.86
+cpu_s                      193          289          153
 =========================  ===========  ===========  ===========
 
-At tt the largest phase error, 0.030 UI, comes 269 ns into the ramp, and a
+At tt the largest phase error, 0.030 UI, comes 270 ns into the ramp, and a
 leg switched at once would move the output phase by 0.39 UI. The worst
-corner is ff, with 0.047 UI at 177 ns, against 0.055 UI with the 12 MΩ
-filter of Section 4.1, since the 10 to 90% time there is now 2.17 µs. A
+corner is ff, with 0.045 UI at 171 ns, against 0.055 UI with the 12 MΩ
+filter of Section 4.1, since the 10 to 90% time there is now 2.35 µs. A
 second leg one default hold-off (6000 ns) after the first adds almost
 nothing, because the first has nearly settled by then. At ff the two errors
-are equal, and at ss the second leg's error of 0.021 UI comes 431 ns after
+are equal, and at ss the second leg's error of 0.017 UI comes 374 ns after
 it starts.
 
-At ss the 10 to 90% time of 2.87 µs is shorter than the filter alone gives
-(about 4.8 µs), because leakage into the ramp node at 125 °C leaves the
-ramped current 0.8 µA above its value with ramp low, against which the
-bench scales the leg (design failure note "Ramp node offset at ss and
-125 °C"). At ss the pump code is 4, which raises the kick to 402 MHz and
-the damping to 1.45.
+At ss the 10 to 90% time is 4.36 µs, close to the 4.8 µs of the filter
+alone. The ramped current there ends 0.13 µA above its value with ramp low,
+against which the bench scales the leg. Before the booster's source switch
+the off booster leaked enough at 125 °C to leave it 0.77 µA above, which
+gave 2.87 µs and understated the leg (3.63 µA, where the second leg read
+4.27 µA) (design failure note "Ramp node offset at ss and 125 °C"). At ss
+the pump code is 4, which gives a kick of 340 MHz and a damping of 1.22.
+The figures of commit 81943bc, without the switch, were 0.0301, 0.0200 and
+0.0470 UI at tt, ss and ff, with 10 to 90% times of 3.80, 2.87 and 2.17 µs.
 
 4.1 Ramp resistor
 ~~~~~~~~~~~~~~~~~
