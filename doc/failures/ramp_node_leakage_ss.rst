@@ -190,9 +190,12 @@ and pbf 0.0958 mV from pbias at its start. The CI run of commit e24442b
 3.66% there. The loop bench took 20.8 minutes of wall time and 1318 s of
 CPU on two cores.
 
+signoff sim of the loop bench at ff at the same commit also met every loop
+row, with a lock error of 1.50 ps, -43.71 dBc, 0.985 mW and a model
+agreement of 9.22%, in 39.9 minutes of wall time and 2536 s of CPU.
+
 The operating point with ramp low at ff (-40 °C) did not converge from
 scratch on the tree's netlist, while the same circuit with its devices in
-another order (the copy) did. The ramp bench at ff, which starts with ramp
-high, converged. The loop bench at tt and ff, the model, ring and window
-benches and the noise budget were not run with the new cell, so their
-operating points at ff with it are untested.
+another order (the copy) did. The ramp and loop benches at ff converged.
+The loop bench at tt, the model, ring and window benches and the noise
+budget were not run with the new cell.
