@@ -170,7 +170,7 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
      - A 1 MΩ, 1 pF ramp filter has the time constant of the 10 MΩ, 100 fF filter that measured 0.064 UI at ff, and its sink is 4% larger than its diode, about 0.067 UI against 0.06.
      - medium
      - Cramp is 1.5 pF with the 1 MΩ resistor, and the ramp sink is matched to its diode (24 fins, l = 160 nm).
-     - ramp_phase_step of the ramp bench at tt, ss and ff (0.0301, 0.0200 and 0.0470 UI, 10 to 90% time 3.80 µs at tt and 2.17 µs at ff, signoff sim ramp at commit 81943bc, tracking datasheet) and in the CI run. The time at ss reads short because the off booster pmos leaks 0.82 µA into the leg sum at 125 °C (design failure note on the ramp node offset, pending as ramp_node_leakage).
+     - ramp_phase_step of the ramp bench at tt, ss and ff (0.0299, 0.0164 and 0.0454 UI, 10 to 90% time 3.87, 4.36 and 2.35 µs, signoff sim ramp at commit 9f8b28f, tracking datasheet) and in the CI run named in the README. A source switch on the booster pmos, off while ramp is high, cuts the ramp-high offset at ss and 125 °C from 0.75 to 0.14 µA (design failure note on the ramp node offset).
    * - R19
      - The redesign's 2.25 to 2.65 ps were taken with the typical corner's gains and a 2 pF C_I at every corner. With 2.5 pF times cfac and the ss gains more oscillator noise passes.
      - medium
@@ -185,7 +185,7 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
      - The leg ramp's 10 to 90% time (3.11 µs at tt, 4.54 µs at ss) is longer than the 1.4 µs default hold-off after Locked, so a second leg can start while the first still ramps.
      - medium
      - The default hold-off after Locked is 6 µs, longer than the leg ramp's 10 to 90% time at the slowest corner (about 4.8 µs from the filter at ss).
-     - Logic bench case holdoff_locked (two decisions 6000.0 ns apart) and the ramp bench's case of two legs one hold-off apart (0.0302, 0.0206 and 0.0470 UI at tt, ss and ff, signoff sim ramp at commit 81943bc).
+     - Logic bench case holdoff_locked (two decisions 6000.0 ns apart) and the ramp bench's case of two legs one hold-off apart (0.0299, 0.0167 and 0.0454 UI at tt, ss and ff, signoff sim ramp at commit 9f8b28f).
    * - R22
      - At ss the loop model undershoots to -28.9 ps and leaves the 20 ps band until 206.7 ns, while the settling run's trough is -19.1 ps, so model_agreement is 522%. The model's slow undershoot is 1.3 to 1.5 times the settling run's at tt too. The model and the views share the block fit, so a block model departs.
      - high

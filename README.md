@@ -72,7 +72,7 @@ Of the 62 minutes, the spec check took 44.6 and the faults check 16.8. Both shar
 
 ## 3. Status
 
-Every leaf block is drawn on transistors. The controller holds the whole sequence of the plan (band search, gain calibration, tracking, Locked, standby, loss of reference and the bring-up register) and runs in the closed transistor loop through d_cosim, where the converters' output gate opens at Locked. The ring tail's local reference carries 184 µA at tt, 42% of the ring current, and more than a third at every corner and at the slow and cold crossing, from a copy of pbias filtered by 1.5 MΩ and 7 pF. The controller's output fast closes the filter's bypass for a 6 µs filter wait after reset only, and ref_en keeps the reference on in standby. The leg ramp uses 1 MΩ and 1.5 pF, and the default hold-off after Locked is 6 µs (architecture, Section 7). The loop model (model/) wires real-number block models around the controller's own RTL in Icarus, and the model bench fits it at each corner from block simulations of the schematic netlists. The noise budget (model/noise_budget.py) estimates the random jitter from kick sensitivities and device noise. The logic bench closes the controller's loops around the model in 20 cases.
+Every leaf block is drawn on transistors. The controller holds the whole sequence of the plan (band search, gain calibration, tracking, Locked, standby, loss of reference and the bring-up register) and runs in the closed transistor loop through d_cosim, where the converters' output gate opens at Locked. The ring tail's local reference carries 184 µA at tt, 42% of the ring current, and more than a third at every corner and at the slow and cold crossing, from a copy of pbias filtered by 1.5 MΩ and 7 pF. The controller's output fast closes the filter's bypass for a 6 µs filter wait after reset only, and ref_en keeps the reference on in standby. The leg ramp uses 1 MΩ and 1.5 pF, the ramp booster's pmos sits on a source switch that is off while ramp is high, and the default hold-off after Locked is 6 µs (architecture, Section 7). The loop model (model/) wires real-number block models around the controller's own RTL in Icarus, and the model bench fits it at each corner from block simulations of the schematic netlists. The noise budget (model/noise_budget.py) estimates the random jitter from kick sensitivities and device noise. The logic bench closes the controller's loops around the model in 20 cases.
 
 Each corner's closed loop starts from its own codes (bench/loop/presets.csv), and every loop deck starts from the operating point of its own netlist at the corner and codes. The loop bench runs the block fit and then the specification's two-run form: a settling run with the oscillator and dividers as views fitted at the corner, ten reference cycles on transistors started in Locked, and a reference phase step of at least 100 ps applied to the locked loop on transistors and to the loop model from the same state (Closed loop, Section 7). The whole transistor loop, 30 to 55 minutes of CPU a corner, stays the make target loop-whole, with the same 100 ps phase step at reference edge 240 compared with the loop model from the same start. Once locked, the model bench sweeps the temperature at a fifth of the rate that the thermometer can follow and counts the Locked drops (project row temperature_tracking, Tracking window and leg ramp, Section 5). The quadrature bench (20 mismatch seeds), the steps bench (code steps, standby and restarts), the comparator window bench (20 seeds) and the leg ramp bench run at every corner. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives outside CI (Corner crossings).
 
