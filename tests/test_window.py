@@ -256,12 +256,16 @@ def test_deck_stops_at_each_decision_and_ends_after_the_last_sample(tmp_path):
     assert last < stop <= last + decks.GRID + 1e-15
 
 
-def test_comparator_deck_runs_again_with_a_shunt_where_the_operating_point_is_lost(tmp_path, monkeypatch):
+def ss_comparator_corner(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* ss\n.param vdd=0.665\n")
     corner = type("Corner", (), {"header": str(header), "netlist": "cells.spice", "vdd": 0.665,
                                  "path": lambda self, name: str(tmp_path / name)})()
-    copy = {"tag": "nom", "high": "comparator_nominal", "low": "comparator_nominal"}
+    return corner, {"tag": "nom", "high": "comparator_nominal", "low": "comparator_nominal"}
+
+
+def test_comparator_deck_runs_again_with_a_shunt_where_the_operating_point_is_lost(tmp_path, monkeypatch):
+    corner, copy = ss_comparator_corner(tmp_path)
     plain, _ = decks.comparator_deck(corner, [], [copy])
     assert "rshunt" not in plain
     decks_run = []
@@ -281,11 +285,7 @@ def test_comparator_deck_runs_again_with_a_shunt_where_the_operating_point_is_lo
 
 
 def test_comparator_deck_failure_without_a_lost_operating_point_is_kept(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* ss\n.param vdd=0.665\n")
-    corner = type("Corner", (), {"header": str(header), "netlist": "cells.spice", "vdd": 0.665,
-                                 "path": lambda self, name: str(tmp_path / name)})()
-    copy = {"tag": "nom", "high": "comparator_nominal", "low": "comparator_nominal"}
+    corner, copy = ss_comparator_corner(tmp_path)
 
     def run_paused(corner, name, text, stops):
         (tmp_path / f"{name}.log").write_text("Error: timestep too small\n")
