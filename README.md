@@ -97,7 +97,7 @@ The CI run of commit e24442b (.ci/run on a clean clone with an empty HOME) gives
 
 make loop-whole ran at every corner with the same loop and a 100 ps reference phase step at edge 240 (Closed loop, Section 8): at tt at commit 1effe82 with the tail reference of 37 fins, and at ss and ff with signoff sim and LOOP_RUN=whole at commits c544dbe and f364235 with the earlier reference of 32 fins. It locks within 2.87, 12.64 and 1.14 ps at tt, ss and ff, with spurs of -69.6, -49.1 and -66.8 dBc, 0.90 to 0.98 mW, no count or sign error, and a settling_mismatch_pct against the loop model from the same start of 5.76, 13.87 and 9.61%.
 
-signoff/pending lists every row and part that is open, each with its reason. Every specification row is met at every corner. The fixed-code drift misses the plan's 8% at the crossings of resistor and transistor corners, and with the worst crossing's drift the model's temperature sweep at ss drops Locked once, because the upper legs add too little at ss (drift_crossings). At the slow and cold crossing the tail's reference carries 29% of the ring current, under the third it is built for (tail_reference_cold). The noise budget runs at all seven crossings, and at ff_rc_high it misses the 3 ps stretch with a ring term that is not reliable there (noise_crossings). CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding.
+signoff/pending lists every row and part that is open, each with its reason. Every specification row is met at every corner. The fixed-code drift misses the plan's 8% at the crossings of resistor and transistor corners, and with the worst crossing's drift the model's temperature sweep at ss drops Locked once, because the upper legs add too little at ss (drift_crossings). The noise budget, with its kicks timed from the ring's measured period, meets the 4 ps at all seven crossings, and at ff_rc_high it misses the 3 ps stretch with 3.63 ps, mostly from the tail (noise_crossings). The quadrature, steps and window benches meet their rows at every crossing. CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding.
 
 ## 4. Use
 
