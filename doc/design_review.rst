@@ -200,7 +200,7 @@ The tree of commit 53d71d9 was read against its CI run, with the closed loop's w
      - CI takes 40 to 51 minutes against its 30-minute aim. The quadrature fault reruns a 9-minute bench at three corners.
      - low
      - The quadrature fault is aimed at the project row quadrature_nominal, which the quadrature bench gives before its seeds, so the fault run stops after the nominal stage (34 to 47 s of CPU a corner against 182 to 185 s). The loop bench runs its independent transistor runs side by side and no longer tries the plain operating point that fails at ff after 40 to 100 s of CPU. The steps bench ends its leg and band runs 0.7 ns after their last change, and the window bench's first reference edge comes at 0.1 ns. Every figure of those benches is unchanged at tt, ss and ff.
-     - signoff sim of the loop bench at ff at commit 2b066c8: 28 minutes of wall time against about 40, figures as in the CI run of commit efc04c7. The CI run of commit e24442b took 62 minutes on a shared machine (README, Section 2), over the aim, with the loop bench at ff and the flow's planted fault as the longest jobs. Pending as ci_time.
+     - signoff sim of the loop bench at ff at commit 2b066c8: 28 minutes of wall time against about 40, figures as in the CI run of commit efc04c7. The CI run of commit 402de99 took 64 minutes (README, Section 2), over the aim, with the loop bench at ff and the flow's planted fault as the longest jobs. Pending as ci_time.
    * - R25
      - make loop-whole CORNER=ff stops at 0.79 ns with "timestep too small", since the whole form keeps the 6 ps step that the two-run decks replace with 3 ps at ff. At tt the whole run locks but the target exits 1, because the whole form prints no count or sign figure.
      - medium

@@ -276,7 +276,7 @@ not settle beside the ss transistor run").
 
 The plot doc/plots/lock_transient.png draws vctrl, the legs on and the edge
 offset of each reference cycle of the settling run at tt in the CI run of
-commit e24442b (make plots with PLOT_FROM set to that run).
+commit 402de99 (make plots with PLOT_FROM set to that run).
 
 7.2 Fitted views
 ~~~~~~~~~~~~~~~~
@@ -400,8 +400,11 @@ The transistor loop holds a static phase error in lock (cycles_balance_ps,
 vctrl held (loop model datasheet, Section 2), so it settles before the step
 at a like error (step_model_before_ps). The table gives the comparison with
 that model, each run signoff sim signoff/devon_quad.toml loop at commit
-f289cc8 on the schematic netlists. The CI run of commit e24442b gives the
-same figures at every corner.
+f289cc8 on the schematic netlists, before the tail reference of 37 fins
+and the booster's source switch. The CI run of commit 402de99, with both,
+gives settling_mismatch_pct 5.88, 4.75 and 9.22% at tt, ss and ff, with
+band settling of 26.4, 26.0 and 24.0 ns on transistors and 27.5, 24.8 and
+24.7 ns in the model.
 
 ==================================  ==========  ==========  ==========
 Figure                              tt          ss          ff
@@ -419,7 +422,7 @@ commit efc04c7 gave 13.5, 24.2 and 9.7% (design failure note "Loop model
 settled without the detector's static phase error").
 
 The plot doc/plots/model_vs_transistors.png draws the step at ss from the
-CI run of commit e24442b (make plot-model-step with STEP_FROM set to that
+CI run of commit 402de99 (make plot-model-step with STEP_FROM set to that
 run's ss folder), transistors (the ten-cycle run on the schematic netlists)
 against the loop model. It gives the error of each reference edge, the
 change of vctrl a quarter period before it, and the proportional charge of

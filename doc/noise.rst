@@ -299,21 +299,21 @@ of the budget shares this, the ring's among them.
 .. noise-table begin
 
 The tables below are written by tools/noise_table.py from the model and loop
-benches of the CI run of commit e24442b, on the schematic netlists. Each
+benches of the CI run of commit 402de99, on the schematic netlists. Each
 corner uses its own fitted gains and C_I.
 
 =============================  =========  =========  =========
 Contribution (ps rms)          tt         ss         ff
 =============================  =========  =========  =========
-ring                           0.988      0.834      0.946
-tail                           2.169      1.721      2.528
-bias                           0.042      0.022      0.073
-integral pump                  0.173      0.114      0.157
-proportional pump              0.322      0.302      0.241
-divider                        0.100      0.184      0.065
-pfd                            0.188      0.325      0.135
-converters                     0.075      0.119      0.054
-total (jitter_ps)              2.422      1.979      2.721
+ring                           0.956      0.964      0.948
+tail                           2.118      1.722      2.573
+bias                           0.041      0.025      0.122
+integral pump                  0.176      0.102      0.098
+proportional pump              0.322      0.304      0.241
+divider                        0.100      0.183      0.060
+pfd                            0.188      0.323      0.125
+converters                     0.072      0.119      0.053
+total (jitter_ps)              2.363      2.037      2.761
 =============================  =========  =========  =========
 
 The same runs are set against the budget of the plan below, with the
@@ -322,11 +322,11 @@ contributions of each group added in power.
 =============================  ==========  =========  =========  =========
 Group (ps rms)                 Budget      tt         ss         ff
 =============================  ==========  =========  =========  =========
-tail and bias                  1.5         2.169      1.721      2.529
-ring                           1.0 to 1.5  0.988      0.834      0.946
-pumps                          0.5         0.366      0.323      0.288
-clock path                     0.3         0.226      0.392      0.159
-total                          2.5         2.422      1.979      2.721
+tail and bias                  1.5         2.118      1.722      2.576
+ring                           1.0 to 1.5  0.956      0.964      0.948
+pumps                          0.5         0.367      0.321      0.260
+clock path                     0.3         0.225      0.390      0.148
+total                          2.5         2.363      2.037      2.761
 =============================  ==========  =========  =========  =========
 
 The jitter figure of merit takes the loop power of the ten locked cycles
@@ -335,9 +335,9 @@ on transistors from the loop bench of the same run.
 =============================  =========  =========  =========
 Figure                         tt         ss         ff
 =============================  =========  =========  =========
-jitter (ps rms)                2.422      1.979      2.721
-loop power (mW)                0.961      0.902      0.966
-figure of merit (dB)           -232.5     -234.5     -231.5
+jitter (ps rms)                2.363      2.037      2.761
+loop power (mW)                0.977      0.913      0.985
+figure of merit (dB)           -232.6     -234.2     -231.2
 =============================  =========  =========  =========
 
 .. noise-table end
@@ -353,7 +353,7 @@ Npsum, Nnbase, Nndia, Npsg and Npref, from 21% down to 8%). At ff the ramp
 resistor gives 40% at 1 MHz and the pbf filter resistor 15% (failure note
 "Tail noise over the plan's budget"). The phase noise by source at tt is
 drawn in doc/plots/phase_noise.png, from the model bench at tt in the CI
-run of commit e24442b (2.42 ps in total).
+run of commit 402de99 (2.36 ps in total).
 
 5.1 Conditions and figures of merit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -317,7 +317,7 @@ before, took 6.27 µs at tt, since pbias charges the larger capacitor through
 the bypass (make tail-blocks at commit 5ebcea1).
 
 The band ranges at tt are drawn in doc/plots/tuning_curves.png, from the
-ring bench at tt of the CI run of commit e24442b. The restart deck
+ring bench at tt of the CI run of commit 402de99. The restart deck
 (bench/ring_start.sp, tt, schematic) gives the figures below.
 
 ================================================  ======================================

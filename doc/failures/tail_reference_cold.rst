@@ -97,3 +97,6 @@ node to be solved. signoff sim of the ramp bench at that commit then gives
 ramp_phase_ui 0.03012, 0.01999 and 0.04701 at tt, ss and ff (0.03048,
 0.02016 and 0.04731 with 32 fins in the CI run of commit e24442b), with
 10 to 90% times of 3.80, 2.87 and 2.17 µs, and the cell carries 37 fins.
+The CI run of commit 402de99, with this reference and the booster's source
+switch (design failure note on the ramp node offset), meets every row at
+tt, ss and ff.

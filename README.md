@@ -28,27 +28,27 @@ The table below is that of the CI run of the present design. Section 3 gives its
 
 <!-- results begin -->
 
-The results below are the spec table of the CI run of commit e24442b (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 62 minutes of wall time on 8 cores shared with other runs), whose verdict line reads `SIGNOFF PASS devon_quad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
+The results below are the spec table of the CI run of commit 402de99 (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 64 minutes of wall time on 8 cores), whose verdict line reads `SIGNOFF PASS devon_quad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached, lowest band | at most 2 | 1.4409 | GHz | ff | 1.2634 | 1.4409 | met on the schematic |
-| highest frequency reached, highest band | at least 4 | 4.3529 | GHz | ss | 4.3529 | 6.3355 | met on the schematic |
-| least overlap of adjacent bands, share of the lower band | at least 10 | 38.437 | % | ss | 38.437 | 50.442 | met on the schematic |
-| quadrature error at 3.2 GHz, worst of the fixed-seed mismatch run, untrimmed | at most 3 | 1.822 | deg | ss | 1.2148 | 1.822 | met on the schematic |
-| narrowest output pulse across code steps and standby entry and exit, share of the period | at least 45 | 47.04 | % | ss | 47.04 | 48.01 | met on the schematic |
-| largest reference-to-feedback edge offset, last ten reference cycles, typical corner | at most 20 | 2.9931 | ps | tt | 2.9931 | 2.9931 | met on the schematic |
-| largest reference-to-feedback edge offset, last ten reference cycles | at most 20 | 10.157 | ps | ss | 1.5465 | 10.157 | met on the schematic |
-| reference spur at 3.2 GHz | at most -35 | -42.633 | dBc | ss | -43.478 | -42.633 | met on the schematic |
-| supply power at 3.2 GHz, locked | at most 20 | 0.96146 | mW | tt | 0.96146 | 0.96146 | met on the schematic |
-| model against transistors, settling of a reference phase step | at most 20 | 7.7033 | % | ff | 3.6593 | 7.7033 | met on the schematic |
-| relock from standby, worst reference phase error | at most 600 | 463 | ns | ss | 427 | 463 | met on the schematic |
-| cold lock including band search, worst reference | at most 20 | 15.113 | us | ff | 12.389 | 15.113 | met on the schematic |
-| least closed-loop bandwidth, references 250 to 500 MHz | at least 5 | 7.4584 | MHz | ss | 7.4584 | 8.1304 | met on the schematic |
-| greatest closed-loop bandwidth, references 250 to 500 MHz | at most 12 | 9.5979 | MHz | ss | 8.6717 | 9.5979 | met on the schematic |
-| closed-loop peaking, references 250 to 500 MHz | at most 2 | 1.8363 | dB | ff | 0.72875 | 1.8363 | met on the schematic |
-| integrated rms jitter 100 kHz to 200 MHz at 3.2 GHz, from device noise | at most 4 | 2.7206 | ps | ff | 1.9793 | 2.7206 | met on the schematic |
-| integrated rms jitter, stretch | at most 3 | 2.7206 | ps | ff | 1.9793 | 2.7206 | met on the schematic (stretch) |
+| lowest frequency reached, lowest band | at most 2 | 1.4402 | GHz | ff | 1.2614 | 1.4402 | met on the schematic |
+| highest frequency reached, highest band | at least 4 | 4.335 | GHz | ss | 4.335 | 6.3259 | met on the schematic |
+| least overlap of adjacent bands, share of the lower band | at least 10 | 36.684 | % | ss | 36.684 | 50.281 | met on the schematic |
+| quadrature error at 3.2 GHz, worst of the fixed-seed mismatch run, untrimmed | at most 3 | 1.7804 | deg | ss | 1.1857 | 1.7804 | met on the schematic |
+| narrowest output pulse across code steps and standby entry and exit, share of the period | at least 45 | 47.07 | % | ss | 47.07 | 48 | met on the schematic |
+| largest reference-to-feedback edge offset, last ten reference cycles, typical corner | at most 20 | 2.6705 | ps | tt | 2.6705 | 2.6705 | met on the schematic |
+| largest reference-to-feedback edge offset, last ten reference cycles | at most 20 | 7.0796 | ps | ss | 1.5041 | 7.0796 | met on the schematic |
+| reference spur at 3.2 GHz | at most -35 | -42.272 | dBc | ss | -43.712 | -42.272 | met on the schematic |
+| supply power at 3.2 GHz, locked | at most 20 | 0.97715 | mW | tt | 0.97715 | 0.97715 | met on the schematic |
+| model against transistors, settling of a reference phase step | at most 20 | 9.2187 | % | ff | 4.7499 | 9.2187 | met on the schematic |
+| relock from standby, worst reference phase error | at most 600 | 511 | ns | ss | 435 | 511 | met on the schematic |
+| cold lock including band search, worst reference | at most 20 | 14.917 | us | ff | 12.381 | 14.917 | met on the schematic |
+| least closed-loop bandwidth, references 250 to 500 MHz | at least 5 | 7.6125 | MHz | ss | 7.6125 | 7.927 | met on the schematic |
+| greatest closed-loop bandwidth, references 250 to 500 MHz | at most 12 | 9.6343 | MHz | ss | 8.7086 | 9.6343 | met on the schematic |
+| closed-loop peaking, references 250 to 500 MHz | at most 2 | 1.8285 | dB | ff | 0.69296 | 1.8285 | met on the schematic |
+| integrated rms jitter 100 kHz to 200 MHz at 3.2 GHz, from device noise | at most 4 | 2.7607 | ps | ff | 2.0374 | 2.7607 | met on the schematic |
+| integrated rms jitter, stretch | at most 3 | 2.7607 | ps | ff | 2.0374 | 2.7607 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model, other than listed misses | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.25378 | ns | tt | 0.25378 | 0.25378 | met |
@@ -56,19 +56,19 @@ The results below are the spec table of the CI run of commit e24442b (.ci/run on
 | on-chip variation derate applied in the flow | at least 5 | 5 | % | tt | 5 | 5 | met |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | thermometer steps taken by the tracking logic in the closed-loop run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.7403 |  | ff | 2.7403 | 3.3673 | met on the schematic |
-| largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.04731 |  | ff | 0.02016 | 0.04731 | met on the schematic |
+| narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.8035 |  | tt | 2.8035 | 3.5455 | met on the schematic |
+| largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.04539 |  | ff | 0.01674 | 0.04539 | met on the schematic |
 | Locked drops of the loop model while the temperature moves at a fifth of the rate that one leg a hold-off follows, at the steepest part of the ring's fixed-code drift | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | reference cycles without one feedback edge, or feedback periods without eight ring cycles, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | pump moves of vctrl or iprop against a known phase offset, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| quadrature error at 3.2 GHz without mismatch, from the nominal stage of the quadrature bench | at most 0.4 | 0.031 | deg | ff | 0.0103 | 0.031 | met on the schematic |
-| slowest ring restart to a settled period, from discharged nodes, equal outputs and the shortest standby | at most 20 | 1.691 | ns | ss | 0.9255 | 1.691 | met on the schematic |
+| quadrature error at 3.2 GHz without mismatch, from the nominal stage of the quadrature bench | at most 0.4 | 0.0301 | deg | tt | 0.0102 | 0.0301 | met on the schematic |
+| slowest ring restart to a settled period, from discharged nodes, equal outputs and the shortest standby | at most 20 | 1.692 | ns | ss | 0.9258 | 1.692 | met on the schematic |
 
 <!-- results end -->
 
 The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The relock, cold lock, bandwidth, peaking, jitter and temperature-tracking rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6. The faults check caught all four planted faults in this run.
 
-Of the 62 minutes, the spec check took 44.6 and the faults check 16.8. Both shared the 8 cores with other work: during the spec check a loop bench at ss and three tail block decks ran beside it, and during the faults check a second CI run, so the machine carried a load of up to 13. The loop bench at ff is the longest bench, 34.4 minutes of CPU with its 3 ps step (a 600 ns settling run, the open-loop secant, two short closed-loop runs side by side and 126 ns of the whole transistor deck), and it sets the spec check's length. The flow's planted fault, which reruns the OpenROAD flow, sets the faults check's. CI stays over its 30-minute aim (signoff/pending, ci_time).
+Of the 64 minutes, the spec check took 46.0 and the faults check 17.4, with no other simulation on the machine. The loop bench at ff is the longest bench, 42.7 minutes of CPU with its 3 ps step (a 600 ns settling run, the open-loop secant, two short closed-loop runs side by side and 126 ns of the whole transistor deck), and it sets the spec check's length. The flow's planted fault, which reruns the OpenROAD flow, sets the faults check's. CI stays over its 30-minute aim (signoff/pending, ci_time).
 
 ## 3. Status
 
@@ -80,20 +80,20 @@ The controller is placed and routed by the stock OpenROAD flow on ASAP7 (flow/, 
 
 No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. The wire-load margins datasheet gives every circuit row at tt, ss and ff with the load doubled to 0.30 fF (`make margins`). Its runs were made on the ring tail before its rebuild for noise and have not been repeated on the present tail (signoff/pending, margins_doubled_loads).
 
-The CI run of commit e24442b (.ci/run on a clean clone with an empty HOME) gives the table of Section 2, with SIGNOFF PASS: all 30 specification and project rows met at every corner and all four planted faults caught. Its closed-loop figures are given in the table below, all on the schematic netlists. The lock error and the thermometer steps come from the settling run, the ten-cycle figures from the whole transistor deck started in Locked, and the model agreement from the 100 ps reference phase step applied to that run and to the loop model (Closed loop, Section 7).
+The CI run of commit 402de99 (.ci/run on a clean clone with an empty HOME) gives the table of Section 2, with SIGNOFF PASS: all 30 specification and project rows met at every corner and all four planted faults caught. Its closed-loop figures are given in the table below, all on the schematic netlists. The lock error and the thermometer steps come from the settling run, the ten-cycle figures from the whole transistor deck started in Locked, and the model agreement from the 100 ps reference phase step applied to that run and to the loop model (Closed loop, Section 7).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock error of the settling run (ps) | 2.99 | 10.16 | 1.55 |
-| largest error over the ten locked cycles (ps) | 3.19 | 7.08 | 1.73 |
+| lock error of the settling run (ps) | 2.67 | 7.08 | 1.50 |
+| largest error over the ten locked cycles (ps) | 3.71 | 7.12 | 1.94 |
 | count and sign errors | 0, 0 | 0, 0 | 0, 0 |
-| reference spur on clki (dBc) | -43.5 | -42.6 | -43.4 |
-| power, locked (mW) | 0.961 | 0.902 | 0.966 |
-| vctrl of the ten cycles and margin to the nearer threshold | 0.3609 V, 41.0% | 0.2822 V, 38.8% | 0.3420 V, 47.8% |
-| static phase error in lock, transistors (ps) | -3.16 | -6.27 | -2.04 |
-| phase step, band settling on transistors and in the model (ns) | 25.6, 27.3 | 24.1, 25.0 | 24.3, 25.0 |
-| model_agreement (%) | 6.84 | 3.66 | 7.70 |
-| integrated rms jitter, model bench (ps) | 2.42 | 1.98 | 2.72 |
+| reference spur on clki (dBc) | -43.1 | -42.3 | -43.7 |
+| power, locked (mW) | 0.977 | 0.913 | 0.985 |
+| vctrl of the ten cycles and margin to the nearer threshold | 0.3901 V, 31.7% | 0.3721 V, 31.2% | 0.3543 V, 48.4% |
+| static phase error in lock, transistors (ps) | -2.64 | -6.68 | -1.50 |
+| phase step, band settling on transistors and in the model (ns) | 26.4, 27.5 | 26.0, 24.8 | 24.0, 24.7 |
+| model_agreement (%) | 5.88 | 4.75 | 9.22 |
+| integrated rms jitter, model bench (ps) | 2.36 | 2.04 | 2.76 |
 
 make loop-whole ran at every corner with the same loop and a 100 ps reference phase step at edge 240 (Closed loop, Section 8): at tt at commit 1effe82 with the tail reference of 37 fins, and at ss and ff with signoff sim and LOOP_RUN=whole at commits c544dbe and f364235 with the earlier reference of 32 fins. It locks within 2.87, 12.64 and 1.14 ps at tt, ss and ff, with spurs of -69.6, -49.1 and -66.8 dBc, 0.90 to 0.98 mW, no count or sign error, and a settling_mismatch_pct against the loop model from the same start of 5.76, 13.87 and 9.61%.
 
