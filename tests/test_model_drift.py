@@ -69,8 +69,8 @@ def test_patient_drift_deck_starts_the_enable_inverter_and_takes_a_finer_step(
     temperatures = drift.drift_temperatures(-40.0)
     plain = drift.drift_deck(corner, 7, temperatures, 5e-9).splitlines()
     patient = drift.drift_deck(corner, 7, temperatures, 5e-9, patient=True).splitlines()
-    assert drift.PATIENT_START not in plain
-    assert drift.PATIENT_START in patient
+    assert spice.BIAS_ENABLE_NODESET not in plain
+    assert spice.BIAS_ENABLE_NODESET in patient
     steps = [[line.split()[-1] for line in deck if line.startswith("tran ")]
              for deck in (plain, patient)]
     assert steps == [[plain_step] * 3, [patient_step] * 3]

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from spice import LOOP_STEP_PS, SimulationError, crossings, deck_text, read_table, run_deck
+from spice import BIAS_ENABLE_NODESET, LOOP_STEP_PS, SimulationError, crossings, deck_text, read_table, run_deck
 from start_state import StartStateError, read_op
 
 # ------------------------------------------------------------------------------
@@ -578,6 +578,8 @@ PUMP_SWEEP_STEP = 0.02
 # -7 pA to -0.46 nA. At tt the limit makes the two decks about 60 s slower,
 # so it is set only where the deck stops without it.
 PATIENT_NEWTON = ".options itl1=1000 itl2=1000"
+# Largest step of a deck run again where it stopped
+PATIENT_STEP_PS = 3.0
 
 # The sweep runs a little past both rails, where the pump's current reverses,
 # so that the model's vctrl settles at a rail instead of running past it.
@@ -706,10 +708,9 @@ DETECTOR_WINDOW_LEAD = 0.3e-9
 DETECTOR_VCTRL = 0.45
 DETECTOR_END_CODES = (0, 7)
 DETECTOR_COLUMNS = ["time", "v(ref)", "v(fb)", "i(vmi)", "i(vmp)"]
-# Where the deck stops, it runs again with PATIENT_NEWTON and a 3 ps step.
+# Where the deck stops, it runs again with PATIENT_NEWTON and PATIENT_STEP_PS.
 # At ff_rc_high its operating point needs the iterations, and at ss_cold_high
 # its transient stops at xrdrv.mid with 6 ps.
-DETECTOR_PATIENT_STEP_PS = 3.0
 LOOP_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "loop.sp")
 
 
@@ -748,7 +749,7 @@ def detector_deck(corner, vtop_nominal, codes, patient=False):
     stop = references[-1] + DETECTOR_PERIOD - DETECTOR_WINDOW_LEAD + 50e-12
     step = RING_STEP_PS.get(corner.name, RING_STEP_PS["default"])
     if patient:
-        step = min(step, DETECTOR_PATIENT_STEP_PS)
+        step = min(step, PATIENT_STEP_PS)
     passes = []
     for code in codes:
         for bit, source in ((2, "vc2"), (1, "vc1"), (0, "vc0")):
@@ -873,9 +874,8 @@ def standby_deck(corner, patient=False):
     body = f"""
 * Standby leakage on vctrl, park switch and thresholds
 * The comparators' clock is held low. With it held high the operating point
-* does not converge. At ff and -40 C Newton needs the bias cell's enable
-* inverter started at its logic level.
-.nodeset v(xbias.enb)=0
+* does not converge.
+{BIAS_ENABLE_NODESET}
 {PATIENT_NEWTON if patient else ""}
 vdd     vdd   0 {{vdd}}
 ven     en    0 {{vdd}}

@@ -4,8 +4,9 @@
 
 import numpy as np
 
-from blocks import RING_STEP_PS, band_levels, run_mended_on_stop, therm_levels, therm_nodes, wrdata
-from spice import SimulationError, crossings, deck_text, read_table
+from blocks import (PATIENT_STEP_PS, RING_STEP_PS, band_levels, run_mended_on_stop, therm_levels,
+                    therm_nodes, wrdata)
+from spice import BIAS_ENABLE_NODESET, SimulationError, crossings, deck_text, read_table
 
 DRIFT_TEMPERATURES = (-40.0, 25.0, 125.0)
 DRIFT_LEGS = 16
@@ -36,8 +37,6 @@ def drift_temperatures(corner_temperature):
 # cell's enable inverter, and with passives high the first transient stops at
 # the bias cell's diode gate. The mended deck starts the inverter at its
 # logic level and takes at most a 3 ps step.
-PATIENT_START = ".nodeset v(xbias.enb)=0"
-PATIENT_STEP_PS = 3.0
 
 
 def drift_deck(corner, band, temperatures, length, patient=False):
@@ -58,7 +57,7 @@ def drift_deck(corner, band, temperatures, length, patient=False):
     body = f"""
 * Whole oscillator at fixed codes, one transient a temperature
 .options rshunt=1e10 cshunt=1e-17
-{PATIENT_START if patient else ""}
+{BIAS_ENABLE_NODESET if patient else ""}
 vdd     vdd   0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm

@@ -116,6 +116,12 @@ def run_deck(corner, name, text, log_filter=None):
     return output
 
 
+# At -40 C Newton can lose the operating point at the bias cell's enable
+# inverter, so decks that meet it start that node at its logic level. A
+# nodeset only guides Newton, and the node is still solved.
+BIAS_ENABLE_NODESET = ".nodeset v(xbias.enb)=0"
+
+
 # A deck from standby at -40 C can lose its operating point with the sparse
 # solver and find it with KLU, or the other way round, so such a deck runs
 # again with KLU before anything else is changed. One deck at ff and 125 C

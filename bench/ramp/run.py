@@ -17,7 +17,8 @@ sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
 import window_decks as decks  # noqa: E402
 import window_trips as trips  # noqa: E402
 import ramp_response as response  # noqa: E402
-from spice import Corner, SimulationError, deck_text, read_table, run_deck, write_spiceinit  # noqa: E402
+from spice import (BIAS_ENABLE_NODESET, Corner, SimulationError, deck_text, read_table,  # noqa: E402
+                   run_deck, write_spiceinit)
 
 PRESETS = os.path.join(ROOT, "bench", "loop", "presets.csv")
 LOOP_CAPACITANCE = 2.5e-12
@@ -75,9 +76,7 @@ def tail_deck(corner, band, legs, pump, vtop, second=None):
     vmid = decks.VMID_TAP * vdd
     body = f"""
 * Tail alone through a ramped leg, with both pumps on its inputs
-* At ff and -40 C Newton needs the bias cell's enable inverter started at its
-* logic level, as in the model bench's standby deck; the node is still solved.
-.nodeset v(xbias.enb)=0
+{BIAS_ENABLE_NODESET}
 vdd     vdd     0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm

@@ -4,7 +4,8 @@
 
 import numpy as np
 
-from spice import SimulationError, crossings, deck_text, read_table, run_deck, run_deck_or_klu
+from spice import (BIAS_ENABLE_NODESET, SimulationError, crossings, deck_text, read_table,
+                   run_deck, run_deck_or_klu)
 
 import window_trips as trips
 
@@ -280,9 +281,7 @@ def ring_deck(corner, band, legs, levels=None, name="ring"):
     body = f"""
 * Oscillator at its codes, vctrl and one leg stepped
 .options rshunt=1e10
-* At -40 C Newton needs the bias cell's enable inverter started at its logic
-* level, as in the model bench's standby deck. The node is still solved.
-.nodeset v(xbias.enb)=0
+{BIAS_ENABLE_NODESET}
 vdd     vdd     0 {{vdd}}
 vbias   benable 0 {{vdd}}
 xbias   vdd 0 benable nbias pbias bias_cgm
