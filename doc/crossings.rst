@@ -232,7 +232,10 @@ PFD lock window        ss_cold_low,            wider than the plan's nominal ±1
 4.1 Fixed-code drift
 ~~~~~~~~~~~~~~~~~~~~
 
-This is the known case drift_crossings. The temperature correction of
+This is the known case drift_crossings. At ss and 0.665 V, with the ss
+corner's passives at +20%, a part that locks at 4.0 GHz at -40 °C loses
+lock as it heats to 125 °C, because its band's whole thermometer range ends
+below 4.0 GHz. This case fails. The temperature correction of
 bias_cgm sets a rise of the unit current from -40 to 125 °C that offsets the
 ring's fall of frequency at constant tail current. Its slope follows both
 the resistor and the transistors. Slow transistors and rfac 0.8 both lower

@@ -246,3 +246,23 @@ The tree of commit bdfaf60 was read against its CI run and against make loop-who
      - low
      - The datasheets describe the current design, each figure by its command and commit. The history is in failure notes and no machine path is left.
      - Reading the datasheets, README Section 3 and the closed-loop datasheet of this tree.
+
+6. Later findings
+=================
+
+The cases below were found after the reviews above. The table gives each with its fix, or the reason for none, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - At ss, 0.665 V, passives +20%, a part locked at 4.0 GHz at -40 °C loses lock by 125 °C, as its band's thermometer range ends below 4.0 GHz.
+     - high
+     - Open as drift_crossings.
+     - Named as failing in the pending list.

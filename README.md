@@ -80,7 +80,7 @@ The controller is placed and routed by the stock OpenROAD flow on ASAP7 (flow/, 
 
 No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. The wire-load margins datasheet gives every circuit row at tt, ss and ff with the load doubled to 0.30 fF (`make margins`). Its runs were made on the ring tail before its rebuild for noise and have not been repeated on the present tail (signoff/pending, margins_doubled_loads).
 
-The CI run of commit 402de99 (.ci/run on a clean clone with an empty HOME) gives the table of Section 2, with SIGNOFF PASS: all 30 specification and project rows met at every corner and all four planted faults caught. Its closed-loop figures are given in the table below, all on the schematic netlists. The lock error and the thermometer steps come from the settling run, the ten-cycle figures from the whole transistor deck started in Locked, and the model agreement from the 100 ps reference phase step applied to that run and to the loop model (Closed loop, Section 7).
+The CI run of commit 402de99 (.ci/run on a clean clone with an empty HOME) gives the table of Section 2, with SIGNOFF PASS: all 30 specification and project rows met at the tt, ss and ff corners that CI runs and all four planted faults caught. Its closed-loop figures are given in the table below, all on the schematic netlists. The lock error and the thermometer steps come from the settling run, the ten-cycle figures from the whole transistor deck started in Locked, and the model agreement from the 100 ps reference phase step applied to that run and to the loop model (Closed loop, Section 7).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -97,7 +97,7 @@ The CI run of commit 402de99 (.ci/run on a clean clone with an empty HOME) gives
 
 make loop-whole ran at every corner with the same loop and a 100 ps reference phase step at edge 240 (Closed loop, Section 8): at tt at commit 1effe82 with the tail reference of 37 fins, and at ss and ff with signoff sim and LOOP_RUN=whole at commits c544dbe and f364235 with the earlier reference of 32 fins. It locks within 2.87, 12.64 and 1.14 ps at tt, ss and ff, with spurs of -69.6, -49.1 and -66.8 dBc, 0.90 to 0.98 mW, no count or sign error, and a settling_mismatch_pct against the loop model from the same start of 5.76, 13.87 and 9.61%.
 
-signoff/pending lists every row and part that is open, each with its reason. Every specification row is met at every corner. The fixed-code drift misses the plan's 8% at the crossings of resistor and transistor corners, and with the worst crossing's drift the model's temperature sweep at ss drops Locked once, because the upper legs add too little at ss (drift_crossings). The noise budget, with its kicks timed from the ring's measured period, meets the 4 ps at all seven crossings, and at ff_rc_high it misses the 3 ps stretch with 3.63 ps, mostly from the tail (noise_crossings). The quadrature, steps and window benches meet their rows at every crossing. CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding.
+signoff/pending lists every row and part that is open, each with its reason. Every specification row is met at the tt, ss and ff corners that CI runs, and nowhere else is every row judged. The fixed-code drift misses the plan's 8% at the crossings of resistor and transistor corners, and with the worst crossing's drift the model's temperature sweep at ss drops Locked once, because the upper legs add too little at ss (drift_crossings). At ss and 0.665 V, with the ss corner's passives at +20%, a part that locks at 4.0 GHz at -40 °C loses lock as it heats to 125 °C, because its band's whole thermometer range ends below 4.0 GHz. This case fails. The noise budget, with its kicks timed from the ring's measured period, meets the 4 ps at all seven crossings, and at ff_rc_high it misses the 3 ps stretch with 3.63 ps, mostly from the tail (noise_crossings). The quadrature, steps and window benches meet their rows at every crossing. CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding.
 
 ## 4. Use
 
