@@ -104,6 +104,15 @@ module loop_tb;
     string scenario;
     real   lock_ns, release_time, sweep_from;
 
+    // Codes and time at the first entry into tracking after reset
+    initial begin
+        @(posedge rst_n);
+        @(posedge dut.controller.track_run);
+        #1;
+        $display("result track band %0d legs %0d pump %0d vctrl %.5f cal_fail %0d time_ns %.3f",
+                 band, leg_count(therm), pump, vctrl, cal_fail, ($realtime - release_time) * 1e-3);
+    end
+
     initial begin
         if (!$value$plusargs("scenario=%s", scenario))
             scenario = "cold";

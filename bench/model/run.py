@@ -509,12 +509,18 @@ def model_mode(corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop model bench")
-    parser.add_argument("mode", choices=["model", "loop"])
-    arguments = parser.parse_args(argv)
-    # transistor.py imports this module, so it is loaded only here
+    parser.add_argument("mode", choices=["model", "loop", "acquire"])
+    arguments, rest = parser.parse_known_args(argv)
+    if rest and arguments.mode != "acquire":
+        parser.error(f"unknown arguments {' '.join(rest)}")
+    # transistor.py and acquire.py import this module, so they are loaded
+    # only here
     if arguments.mode == "loop":
         import transistor
         return transistor.main([])
+    if arguments.mode == "acquire":
+        import acquire
+        return acquire.main(rest)
     try:
         corner = Corner.from_environment(ROOT)
         if arguments.mode == "model":

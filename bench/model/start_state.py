@@ -9,6 +9,7 @@ import sys
 import threading
 
 START_RISE = 0.015
+PARKED = "parked"
 FILTER_TOLERANCE = 0.1e-3
 FILTER_NODE = "xvco.xtail.pbf"
 PIN_RUNS = 4
@@ -119,7 +120,8 @@ def op_harness(text, codes, levels, vctrl=None):
     """The harness with every XSPICE part replaced by sources at the start
     levels, vctrl held at its start, and an operating point for a control
     section. With vctrl None it follows the start rule, vhigh plus
-    START_RISE."""
+    START_RISE, and with vctrl PARKED the park switch, which must then be
+    high, holds it at vmid."""
     nodes = driven_nodes(text)
     if not nodes:
         raise StartStateError("the harness drives no analog node through ctrl_dac")
@@ -134,6 +136,10 @@ def op_harness(text, codes, levels, vctrl=None):
         sources += ["* vctrl on the start rule above vhigh",
                     f"vop_rise   op_rise    0  {START_RISE:g}",
                     "eop_vctrl  vctrl      op_rise  xcore.vhigh 0  1"]
+    elif vctrl == PARKED:
+        if found.get("park") != 1:
+            raise StartStateError("a start with vctrl parked needs park high")
+        sources += ["* vctrl parked at vmid by the park switch"]
     else:
         sources += ["* vctrl at the run's start", f"vop_vctrl  vctrl      0  {vctrl:.6f}"]
     sources += ["", ".control", "op", "set filetype=ascii", "write start_op.raw", ".endc"]
