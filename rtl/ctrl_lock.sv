@@ -11,6 +11,7 @@ module ctrl_lock (
     input  logic enable,
     input  logic forget,
     input  logic inside_window,
+    input  logic outside,
 
     output logic locked,
     output logic lock_seen
@@ -21,8 +22,12 @@ module ctrl_lock (
     logic [4:0] inside_count;
     logic       counting, lock_now;
 
-    // Locked rises on the 32nd consecutive cycle inside the window
-    assign counting = enable && !forget && inside_window;
+    // Locked rises on the 32nd consecutive cycle inside the window. Until
+    // the first Locked a cycle counts only while both comparators also
+    // report vctrl between the thresholds, so the outputs open and the legs
+    // start to ramp with the integral path clear of the rails.
+    assign counting = enable && !forget && inside_window
+                      && (lock_seen || !outside);
     assign lock_now = counting && inside_count == 5'(LOCK_CYCLES - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -27,7 +27,8 @@ module ctrl_track #(
     output logic [30:0] therm,
     output logic [4:0]  therm_count,
     output logic [7:0]  step_count,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic        outside
 );
 
     localparam int          PRELOCK_HOLDOFF = 128;
@@ -53,6 +54,7 @@ module ctrl_track #(
 
     assign step_up   = above_q && !below_q;
     assign step_down = below_q && !above_q;
+    assign outside   = above_q || below_q;
 
     // -------------------------------------------------------------------------
     // Hold-off timer

@@ -63,7 +63,7 @@ module pll_ctrl #(
     logic [4:0]  therm_legs, therm_count;
     logic [7:0]  step_count;
     logic        pfd_hold, track_run, lost;
-    logic        locked_count, lock_seen;
+    logic        locked_count, lock_seen, outside;
     logic [3:0]  state_code;
     logic [2:0]  step_code;
 
@@ -209,7 +209,8 @@ module pll_ctrl #(
         .therm          (therm),
         .therm_count    (therm_count),
         .step_count     (step_count),
-        .cal_fail       (cal_fail)
+        .cal_fail       (cal_fail),
+        .outside        (outside)
     );
 
     ctrl_lock lock (
@@ -218,6 +219,7 @@ module pll_ctrl #(
         .enable         (pump_allow),
         .forget         (lock_forget),
         .inside_window  (inside_window),
+        .outside        (outside),
         .locked         (locked_count),
         .lock_seen      (lock_seen)
     );
