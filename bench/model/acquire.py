@@ -47,6 +47,11 @@ def search_codes(corner, program):
     name = f"cold{transistor.FREF_MHZ}"
     results, _ = model_bench.run_model(corner, program, name,
                                        [f"+fref={transistor.FREF_MHZ}", "+scenario=cold"])
+    return track_entry(results, name)
+
+
+def track_entry(results, name):
+    """Codes and time (s) of the model's 'track' result line."""
     fields = model_bench.single(results, "track", name)
     codes = model_bench.codes_of(fields)
     named = dict(zip(fields[1::2], fields[2::2]))
