@@ -467,6 +467,120 @@ module sequence_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Comparators and the lock count
+    // -------------------------------------------------------------------------
+    // Until the first Locked after reset or standby exit a cycle counts only
+    // while both registered comparator decisions are quiet. A comparator
+    // input that falls before an edge is registered at that edge, so the
+    // count starts at the edge after it and Locked rises at the 33rd edge.
+
+    int step_edges[$];
+    int lock_rises     = 0;
+    int lock_rise_edge = 0;
+    int lock_falls     = 0;
+    int inside_edges   = 0;
+
+    always @(dut.step_count)
+        if (dut.step_count != 8'd0)
+            step_edges.push_back(ref_edges);
+
+    always @(posedge locked) begin
+        lock_rises++;
+        lock_rise_edge = ref_edges;
+    end
+    always @(negedge locked) lock_falls++;
+    always @(posedge clk_ref) if (inside_window) inside_edges++;
+
+    task automatic drive_comparator(input bit use_below, input bit value);
+        if (use_below)
+            below = value;
+        else
+            above = value;
+    endtask
+
+    // Pre-lock steps at 128 cycles while a comparator is out, whatever the
+    // window reports, then Locked 32 cycles after the decision falls
+    task automatic outside_before_lock(input string name, input bit use_below, input int first,
+                                       input int legs_start, input int cycles);
+        int inside_before, rises_before, steps, wrong_intervals, since_step, quiet_edge;
+        inside_before = inside_edges;
+        rises_before  = lock_rises;
+        wait_cycles(cycles);
+
+        steps = step_edges.size() - first;
+        wrong_intervals = 0;
+        for (int i = first + 1; i < step_edges.size(); i++)
+            if (step_edges[i] - step_edges[i - 1] != 128)
+                wrong_intervals++;
+        since_step = steps > 0 ? ref_edges - step_edges[step_edges.size() - 1] : -1;
+        check({name, "_held"}, lock_rises == rises_before && !locked && !out_en && !ramp
+              && inside_edges - inside_before >= cycles - 10,
+              $sformatf("%0d Locked rises, out_en %b ramp %b, window inside %0d of %0d cycles",
+                        lock_rises - rises_before, out_en, ramp, inside_edges - inside_before,
+                        cycles));
+        check({name, "_steps"}, steps >= cycles / 128 - 1 && wrong_intervals == 0
+              && since_step >= 0 && since_step <= 128
+              && legs(therm) == legs_start + (use_below ? -steps : steps),
+              $sformatf("%0d steps, %0d not 128 cycles apart, last %0d cycles ago, %0d legs",
+                        steps, wrong_intervals, since_step, legs(therm)));
+
+        drive_comparator(use_below, 1'b0);
+        quiet_edge = ref_edges + 1;
+        wait_cycles(32);
+        check({name, "_not_at_32"}, !locked && !out_en,
+              "Locked 31 cycles after the registered decision fell");
+        wait_cycles(1);
+        check({name, "_lock_at_32"}, locked && out_en && ramp,
+              "Locked missing 32 cycles after the registered decision fell");
+        $display("%s: %0d pre-lock steps %0s, %0d legs, Locked %0d edges after the decision fell",
+                 name, steps, wrong_intervals == 0 ? "128 cycles apart" : "at other spacings",
+                 legs(therm), lock_rise_edge - quiet_edge);
+    endtask
+
+    task automatic prelock_outside(input string name, input bit use_below);
+        int  first, falls_before, steps_before;
+        reset_controller(2500.0, LEG_TYPICAL);
+        window_ok = 1'b1;
+        drive_comparator(use_below, 1'b1);
+        first = step_edges.size();
+        write_register(4'h7, bringup_word(7, 16, 2, 1'b1));
+        @(posedge pump_en);
+        outside_before_lock(name, use_below, first, 16, 600);
+
+        // once Locked, the window alone counts
+        falls_before = lock_falls;
+        steps_before = step_edges.size();
+        drive_comparator(use_below, 1'b1);
+        wait_cycles(200);
+        drive_comparator(use_below, 1'b0);
+        drive_comparator(!use_below, 1'b1);
+        wait_cycles(200);
+        drive_comparator(!use_below, 1'b0);
+        wait_cycles(4);
+        check({name, "_held_locked"}, lock_falls == falls_before && locked && out_en,
+              $sformatf("Locked fell %0d times with the window inside, out_en %b",
+                        lock_falls - falls_before, out_en));
+        $display("%s: Locked held through 400 cycles of comparator trips, %0d steps in them",
+                 name, step_edges.size() - steps_before);
+    endtask
+
+    // Standby exit forgets the first Locked, so the comparators count again
+    task automatic standby_outside(input string name);
+        int  first;
+        check({name, "_from_locked"}, locked, "not Locked before standby");
+        standby = 1'b1;
+        @(negedge osc_en);
+        wait_cycles(50);
+        above     = 1'b1;
+        window_ok = 1'b1;
+        standby   = 1'b0;
+        @(negedge park);
+        first = step_edges.size();
+        @(posedge pump_en);
+        outside_before_lock(name, 1'b0, first, legs(therm), 600);
+    endtask
+
+    // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
 
@@ -516,6 +630,11 @@ module sequence_tb;
         interrupt("cal_lost",        7, 1'b0);
         interrupt("cal_standby",     6, 1'b1);
         standby_in_filter();
+
+        // comparators against the PFD window before and after the first Locked
+        prelock_outside("prelock_above", 1'b0);
+        standby_outside("standby_above");
+        prelock_outside("prelock_below", 1'b1);
 
         check("known_outputs", ^{band, therm, pump, ramp, locked, out_en, pfd_rst, pump_en,
                                  park, cal_fail, osc_en, bias_en, fast, ref_en, ref_lost,

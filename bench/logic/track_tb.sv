@@ -116,6 +116,12 @@ module track_tb;
     always @(band)
         if (rst_n && !park) band_changes++;
 
+    int lock_falls = 0;
+    int above_edges = 0;
+
+    always @(negedge locked) if (rst_n) lock_falls++;
+    always @(posedge clk_ref) if (above) above_edges++;
+
     int fast_rises = 0;
     int ref_en_mismatches = 0;
 
@@ -152,6 +158,7 @@ module track_tb;
     // -------------------------------------------------------------------------
 
     int          first_step, pfd_release_time, park_release_time;
+    int          falls_before, above_before;
     logic [15:0] status;
 
     initial begin
@@ -211,9 +218,15 @@ module track_tb;
         check("relock_at_32", locked, "Locked missing after a second 32 cycles");
 
         // locked hold-off, 6 us at 400 MHz
-        first_step = step_cycles.size();
-        target_mhz = 20.6 * LEG_MHZ;
+        first_step   = step_cycles.size();
+        falls_before = lock_falls;
+        above_before = above_edges;
+        target_mhz   = 20.6 * LEG_MHZ;
         wait_quiet(HOLDOFF + 500, 4 * HOLDOFF);
+        check("locked_through_steps", lock_falls == falls_before && above_edges > above_before
+              && locked && out_en,
+              $sformatf("Locked fell %0d times with the window inside, above for %0d cycles",
+                        lock_falls - falls_before, above_edges - above_before));
         check("locked_steps", step_cycles.size() - first_step == 2 && legs(therm) == 20,
               $sformatf("%0d steps, therm %0d legs", step_cycles.size() - first_step,
                         legs(therm)));
