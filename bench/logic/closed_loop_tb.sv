@@ -286,7 +286,7 @@ module closed_loop_tb;
     // -------------------------------------------------------------------------
 
     task automatic cold_start(input real fref_mhz, input int band_required);
-        real         target_mhz, lock_ns, ideal, tolerance, kick, difference;
+        real         target_mhz, lock_ns, ideal, tolerance, kick, difference, vctrl_locked;
         int          band_expected, legs_final;
         logic [15:0] count_low, count_high;
         real         expected_low, expected_high;
@@ -300,6 +300,13 @@ module closed_loop_tb;
         if (lock_ns < 0.0)
             return;
         lock_ns = ($realtime - release_time) * 1.0e-3;
+
+        // The first Locked waits for both comparators, so vctrl is inside
+        // their window when it comes.
+        vctrl_locked = vctrl;
+        check(vctrl_locked > VLOW && vctrl_locked < VHIGH,
+              $sformatf("vctrl %.3f V at the first Locked, window %.3f to %.3f V", vctrl_locked,
+                        VLOW, VHIGH));
 
         // band nearest the target, within two counts of 256 cycles
         band_expected = nearest_band(target_mhz);
@@ -345,6 +352,7 @@ module closed_loop_tb;
               $sformatf("%0d legs after settling, outside 16 +- 6", legs_final));
         check(locked && out_en, $sformatf("locked %b out_en %b after settling", locked, out_en));
         $display("%s: %0d legs, vctrl %.3f V after settling", case_name, legs_final, vctrl);
+        $display("%s: vctrl %.3f V at the first Locked", case_name, vctrl_locked);
     endtask
 
     // -------------------------------------------------------------------------
