@@ -24,7 +24,7 @@ ctrl_count         feedback edge counter with Gray crossing and count window
 ctrl_refloss       loss-of-reference flag and pump enable (feedback domain)
 ctrl_gain          pump code from the calibration counts
 ctrl_track         thermometer tracking with hold-off
-ctrl_lock          lock detection from the PFD window
+ctrl_lock          lock detection from the PFD window and the comparators
 ctrl_registers     register block
 =================  ==========================================================
 
@@ -120,10 +120,25 @@ cycles. From the first Locked on, ramp is high and the hold-off is the hold-off
 register. A decision that would step past 0 or 31 legs holds the code and sets
 cal_fail. The band never changes while tracking.
 
-Locked is asserted on the 32nd consecutive reference cycle with inside_window
-high and dropped after any cycle with it low. Locked also needs pump_en, so it
-falls with the pumps. The outputs (out_en) and the leg ramp open at the first
-Locked after reset or standby exit and stay open until standby entry or reset.
+Locked is asserted on the 32nd consecutive reference cycle that counts and
+dropped after any cycle that does not. Until the first Locked after reset or
+standby exit, a cycle counts only with inside_window high and both
+comparators' registered decisions (above_q and below_q in ctrl_track, one
+cycle behind the inputs) reporting vctrl between vlow and vhigh. From the
+first Locked on, inside_window alone decides, so a comparator that trips
+while locked steps a leg but leaves Locked high. Locked also needs pump_en,
+so it falls with the pumps. The outputs (out_en) and the leg ramp open at the
+first Locked after reset or standby exit and stay open until standby entry or
+reset.
+
+The comparator condition is needed because the PFD window sees phase, not
+vctrl. A loop that has caught phase with vctrl beyond a threshold still has
+legs to take, and a Locked at that point would switch the hold-off to its
+locked value, so the remaining legs would come one per locked hold-off and
+the leg ramp would open with the integral pump near the rail. The pre-lock
+steps therefore go on at 128 cycles until vctrl is inside the window, and
+only then is the lock count taken. A pre-lock hold-off still running at the
+first Locked is finished against the locked hold-off.
 
 2.2 Bring-up
 ~~~~~~~~~~~~
@@ -152,12 +167,14 @@ On exit the ring restarts and the sequencer waits 20 ns. If either comparator
 then reports vctrl out of the window, vctrl is parked at vmid until both are
 quiet, for at most 128 cycles. The PFD and divider are then released together
 on a falling reference edge, the pumps follow at the first feedback edge, and
-the comparators are ignored for one hold-off. A standby that interrupts the
-start, search or calibration is followed by that step again from its
-beginning (the search from its top bit, the calibration from 8 legs). A
-standby inside the filter wait leaves fast high and its timer running, since
-the filter keeps settling, and the search after exit waits for fast to fall
-as it does after reset.
+the comparators are ignored for one hold-off. Standby clears the record of
+the first Locked, so after exit the hold-off is the pre-lock one and Locked
+again needs both comparators quiet as well as the window. A standby that
+interrupts the start, search or calibration is followed by that step again
+from its beginning (the search from its top bit, the calibration from 8
+legs). A standby inside the filter wait leaves fast high and its timer
+running, since the filter keeps settling, and the search after exit waits for
+fast to fall as it does after reset.
 
 2.4 Loss of reference
 ~~~~~~~~~~~~~~~~~~~~~
@@ -345,24 +362,60 @@ hold-off after it (6 µs)        1500       2400       3000
 lock count                      32         32         32
 ==============================  =========  =========  =========
 
-The cold-lock budget below adds the tracking that follows. It takes the plan's
-six tracking steps at most, each a pre-lock hold-off, and its 0.6 µs for
-settling and the lock count. Every budget is within the specification's 20 µs
-for cold lock.
+The cold-lock budget adds the tracking that follows the track entry. The band
+search keeps the band whose frequency at 16 legs and vmid is nearest the
+target, so tracking can start up to half a band step and one count of the
+search away from it, several legs. Each leg still due is taken as a pre-lock
+step, one comparator decision followed by a 128-cycle hold-off, and Locked
+then needs the PFD window and both comparators quiet for 32 cycles. Since
+Locked cannot come while a comparator reports vctrl outside the window, no
+leg of the cold start waits for a locked hold-off.
+
+The number of pre-lock steps at each corner is the start error in legs less
+half the fine window, rounded up. The start error is half the band step plus
+the count resolution at 500 MHz (15.6 MHz), the coarsest reference. The band
+and leg steps are those of the ring bench on the schematic netlists at the
+band nearest 3.2 GHz (Ring oscillator datasheet, Section 5), and the half
+window is taken with two 20 mV comparator offsets off (same datasheet,
+Section 4). The figures are listed below.
+
+==================================  =========  =========  =========
+Pre-lock steps                      tt         ss         ff
+==================================  =========  =========  =========
+half band step, MHz                 104.5      129.0      119.5
+leg step, MHz                       24.01      16.30      30.88
+start error, legs                   5.00       8.87       4.38
+half the fine window, legs          1.07       1.12       1.18
+pre-lock steps                      4          8          4
+==================================  =========  =========  =========
+
+The budget below therefore takes eight pre-lock steps, the most that any
+corner needs (ss, where the leg step is smallest against the band step),
+and the plan's 0.6 µs for settling after the last step and the lock count.
+It assumes that vctrl settles within each 128-cycle hold-off. A decision
+taken before it has settled adds a leg that must be taken back, at 128
+cycles for each.
 
 ==============================  =========  =========  =========
 Cold lock                       250 MHz    400 MHz    500 MHz
 ==============================  =========  =========  =========
 reset to tracking, cycles       2912       3868       4508
-six tracking steps, cycles      768        768        768
+eight pre-lock steps, cycles    1024       1024       1024
 settling and lock, cycles       150        240        300
-total, cycles                   3830       4876       5576
-total, µs                       15.3       12.2       11.2
+total, cycles                   4086       5132       5832
+total, µs                       16.3       12.8       11.7
 ==============================  =========  =========  =========
 
 The reset-to-tracking row is measured by sequence_tb (Section 8), which counts
 the reference edges from the first edge after reset to the track entry. The
-other rows are from the step timing above.
+other rows are from the step timing above. Every total is within the
+specification's 20 µs for cold lock, which would leave room for 15 pre-lock
+steps at 250 MHz, 30 at 400 MHz and 40 at 500 MHz. The cold starts of the
+logic bench, around the loop model with the plan's typed parameter sets,
+lock 9.42 to 12.59 µs after reset (Logic bench, Section 4).
+
+The loop model's cold lock at each corner is given in the Loop model
+datasheet, Section 6.
 
 7. Closed-loop bench
 --------------------
@@ -402,7 +455,9 @@ track_tb closes the tracking loop around a behavioural stand-in for vctrl
 (20 MHz legs, 130 MHz/V, 1 µs leg ramp after the first Locked) with a
 400 MHz reference, after a bring-up write during the start wait, which is
 taken a cycle after fast falls. It checks the locked hold-off as 2400 cycles
-at 400 MHz and 1500 cycles with 250 MHz in the reference register.
+at 400 MHz and 1500 cycles with 250 MHz in the reference register, and that
+Locked holds through the locked leg steps, which the comparators call for
+while inside_window stays high.
 sequence_tb runs the sequence against a behavioural ring
 (1500 MHz + 250 MHz per band + the leg step per leg) and divide-by-8, and
 checks the cases listed below. In every case fast may rise only with
@@ -430,10 +485,19 @@ calibration step 7, standby in steps 2 and 6                band and pump code
 standby 200 cycles into the filter wait                     fast high in standby, one rise,
                                                             falls on time, search a cycle
                                                             after, band and pump code
+above, then below, held for 600 cycles with inside_window   Locked low, pre-lock steps
+high after a bring-up (prelock_above, prelock_below)        128 cycles apart and still
+                                                            going, Locked 32 cycles after
+                                                            the registered decision falls
+above, then below, for 200 cycles each once Locked,         Locked held
+inside_window high
+above held for 600 cycles with inside_window high after     as before the first Locked
+standby exit (standby_above)
 ==========================================================  ===============================
 
-The figures of the RTL in Icarus, from the logic bench in the CI run of
-commit efc04c7, are listed below.
+The figures of the RTL in Icarus, from make logic (bench/logic/run_logic.sh)
+in the working tree of commit caa2386 with the RTL of commit 21a12d9, are
+listed below.
 
 ========================================================  ==========  =========
 Check                                                     Expected    Result
@@ -445,7 +509,24 @@ reference edges from reset to tracking, 250 MHz           2912        2912
 reference edges from reset to tracking, 400 MHz           3868        3868
 reference edges from reset to tracking, 500 MHz           4508        4508
 flag after a missing reference edge, feedback periods     at most 3   2.42
+pre-lock steps in 600 cycles with a comparator out        at least 3  5, 4, 5
+edges from the decision's fall to Locked                  32          32
+Locked drops with the window inside once Locked           0           0
 ========================================================  ==========  =========
+
+The three pre-lock step counts are those of prelock_above, standby_above and
+prelock_below, every step 128 cycles after the one before. A step within the
+200-cycle trips after the first Locked was not seen, since the hold-off of
+the last pre-lock step was still running at Locked and is then timed against
+the locked hold-off.
+
+With the RTL of commit a882eb5, from before the comparator condition, the
+same testbenches give 15 failed checks. In sequence_tb Locked came with a
+comparator out, before the second pre-lock step, and six of the nine cold
+starts of the logic bench locked with vctrl outside the window (Logic bench,
+Section 4). The planted fault lock_count_short, applied to a copy of commit
+caa2386, gives 4 (Locked a cycle early in track_tb and in each of the three
+cases above).
 
 In the flag case the behavioural feedback runs free at 418.8 MHz against
 400 MHz, so its phase to the reference is not that of lock.
@@ -523,15 +604,15 @@ simulation activity is read).
 9.3 Results
 ~~~~~~~~~~~
 
-The results below come from the flow, run by make flow (flow/run.sh) on
-commit 3bb2560, with fast, ref_en and the filter wait in the RTL. Slack is
-the worst over the flow's path groups after parasitic extraction of the
-routed layout.
+The results below come from the flow bench, run by signoff sim
+signoff/devon_quad.toml flow (flow/run.sh) on commit 21a12d9, with the
+comparator condition of the lock count in the RTL. Slack is the worst over
+the flow's path groups after parasitic extraction of the routed layout.
 
 ================================  ==========  ==========  ==========
 Figure                            slow        fast        worst
 ================================  ==========  ==========  ==========
-setup slack, ns                   0.209       0.431       0.209
+setup slack, ns                   0.242       0.414       0.242
 hold slack, ns                    0.054       0.019       0.019
 ================================  ==========  ==========  ==========
 
@@ -542,15 +623,19 @@ Figure                            Value
 ================================  ============================================
 derate applied                    5 % (from the flow's final constraints)
 violations after routing          0
-standard cells                    7508, without fill
-cell area                         885.9 µm² (46.7% of the core)
-power, fast corner                9.46 mW (5.71 mW at the slow corner)
-runtime                           23 min wall, 39 min CPU, two threads
+standard cells                    7685, without fill
+cell area                         906.2 µm² (47.8% of the core)
+power, fast corner                7.36 mW (4.46 mW at the slow corner)
+runtime                           33 min wall, 57 min CPU, two threads
 ================================  ============================================
 
+The earlier run of commit 3bb2560 (make flow) gave setup slacks of 0.209 and
+0.431 ns and the same hold slacks, derate and route violations, with 7508
+cells and 9.46 mW at the fast corner.
+
 The routed layout (M2 blue, M3 red, M4 green, M5 yellow, M6 cyan, M7
-magenta) is shown below, drawn from the final GDS by tools/plot_layout.py
-(make flow-plot).
+magenta) is shown below, drawn from the final GDS of the run of commit
+21a12d9 by tools/plot_layout.py (make flow-plot).
 
 .. image:: plots/pll_ctrl_routed.png
    :width: 320px

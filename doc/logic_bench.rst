@@ -30,8 +30,9 @@ unknown_outputs from reset_tb and unlisted_failures, the failed checks of
 every self-checking testbench whose name is not in
 bench/logic/listed_misses.txt. A compile error, a missing file, or a log
 without its single result line (or whose count disagrees with its FAIL lines)
-makes the script exit non-zero. The whole script took 58 s of CPU in the
-run of Section 4.
+makes the script exit non-zero. The whole script took 71 s of CPU in the
+run of Section 4. The cases of track_tb and sequence_tb are listed in the
+PLL controller datasheet, Section 8.
 
 2. Parameter sets
 -----------------
@@ -67,7 +68,8 @@ release of reset.
 ======================  =========  ==============================================  ==================================================
 Case                    Set        Stimulus                                        Checks
 ======================  =========  ==============================================  ==================================================
-cold_250                typical    cold start, 250 MHz reference                   Locked within 20 µs, band nearest the target,
+cold_250                typical    cold start, 250 MHz reference                   Locked within 20 µs, vctrl between vlow and vhigh
+                                                                                   at the first Locked, band nearest the target,
                                                                                    pump code within count resolution of the code that
                                                                                    the leg step calls for, kick within ±15% of
                                                                                    320 MHz, calibration counts against the ring,
@@ -135,55 +137,64 @@ at the first edge after a reset, and that ref_en equals bias_en.
 4. Results
 ----------
 
-The results below are from one run of bench/logic/run_logic.sh into
-build/logic at commit 3bb2560, on the loop model with the typed parameter
-sets, so every figure comes from the model and none from a netlist. That run
-gave unknown_outputs = 0 and unlisted_failures = 0, with 24 cases and 424
+The results below are from one run of make logic (bench/logic/run_logic.sh)
+into build/logic in the working tree of commit caa2386, with the RTL of
+commit 21a12d9, in which the lock count waits for both comparators until the
+first Locked. They come from the loop model with the typed parameter sets, so
+every figure comes from the model and none from a netlist. That run gave
+unknown_outputs = 0 and unlisted_failures = 0, with 24 cases and 433
 checks, and no failed check in track_tb or sequence_tb. Every cold start
-of that run waits 4 µs for the tail's filter before its search, so its Locked
-comes about 3 µs later than with the former 1 µs start. The filter wait's
-default has since risen to 6 µs with the tail's 7 pF filter capacitor. A
-rerun of the bench with it, in build/logic, again gave unknown_outputs = 0
-and unlisted_failures = 0, and each cold start's Locked comes about 2 µs
-later than in the table.
+waits 6 µs for the tail's filter before its search. The vctrl column is the
+value at the first Locked, against a window of 0.175 to 0.490 V.
 
-======================  ======  ==========================================================
-Case                    Result  Figures of the run
-======================  ======  ==========================================================
-cold_250                pass    Locked at 9.92 µs, band 1, pump code 3 (ideal 3.11),
-                                313 MHz kick, 16 legs after settling
-cold_400                pass    Locked at 7.89 µs, band 6, pump code 2 (ideal 2.44),
-                                293 MHz kick, 17 legs after settling
-cold_500                pass    Locked at 7.19 µs, band 10, pump code 2 (ideal 2.06),
-                                316 MHz kick, 15 legs after settling
-calibration_fails       pass    2.29 MHz leg step, pump code 7, cal_fail, 31 legs
-boundary_slow_5         pass    1.23% below band 5, Locked at 9.93 µs, 16 legs
-boundary_slow_9         pass    0.52% below band 9, Locked at 8.39 µs, 17 legs
-boundary_slow_13        pass    1.72% below band 13, Locked at 8.14 µs, 15 legs
-boundary_fast_1         pass    1.31% below band 1, Locked at 9.03 µs, 15 legs
-boundary_fast_3         pass    0.95% below band 3, Locked at 8.02 µs, 16 legs
-boundary_fast_5         pass    0.60% below band 5, Locked at 7.46 µs, 16 legs
-lost_in_search          pass    Locked 3.89 µs after the reference returned, band 6,
-                                pump code 2
-lost_in_calibration     pass    Locked 1.64 µs after the reference returned, band 6,
-                                pump code 2
-lost_while_locked       pass    pumps off 2.22 feedback periods after the missing edge,
-                                vctrl moved by -108.0 mV (limit 146 mV), relock 208 ns,
-                                fast never raised
-lost_while_locked_cold  pass    as lost_while_locked, fast raised once at the cold start
-standby_in_search       pass    Locked 3.90 µs after exit, band 6
-standby_phases          pass    relock 295, 239, 231 and 233 ns at the four phases
-standby_phases_cold     pass    as standby_phases, fast raised once at the cold start
-short_reset             pass    fast high 4000.0 ns (1600 cycles) from bias_en, search
-                                a cycle after, Locked 7.89 µs after the second reset
-holdoff_locked          pass    decisions 6.2 ns and 6006.2 ns after the thresholds moved,
-                                6000.0 ns apart, first leg 98.1% ramped
-reset_in_search         pass    Locked 7.88 µs after the second reset, band 6
-thermometer_top         pass    held at 31 legs with cal_fail
-thermometer_bottom      pass    held at 0 legs with cal_fail
-registers               pass    46 checks
-bringup                 pass    Locked 321 ns after the write
-======================  ======  ==========================================================
+======================  ======  ========  ========================================================
+Case                    Result  vctrl, V  Figures of the run
+======================  ======  ========  ========================================================
+cold_250                pass    0.484     Locked at 11.92 µs, band 1, pump code 3 (ideal 3.03),
+                                          313 MHz kick, 16 legs after settling
+cold_400                pass    0.365     Locked at 10.57 µs, band 6, pump code 2 (ideal 2.36),
+                                          293 MHz kick, 19 legs after settling
+cold_500                pass    0.177     Locked at 9.42 µs, band 10, pump code 2 (ideal 1.98),
+                                          316 MHz kick, 15 legs after settling
+calibration_fails       pass              2.29 MHz leg step, pump code 7, cal_fail, 31 legs,
+                                          vctrl 0.671 V and no Locked
+boundary_slow_5         pass    0.185     1.23% below band 5, Locked at 12.59 µs, 15 legs
+boundary_slow_9         pass    0.176     0.52% below band 9, Locked at 10.84 µs, 16 legs
+boundary_slow_13        pass    0.204     1.72% below band 13, Locked at 10.79 µs, 13 legs
+boundary_fast_1         pass    0.303     1.31% below band 1, Locked at 11.04 µs, 15 legs
+boundary_fast_3         pass    0.196     0.95% below band 3, Locked at 10.03 µs, 16 legs
+boundary_fast_5         pass    0.209     0.60% below band 5, Locked at 9.69 µs, 16 legs
+lost_in_search          pass              Locked 4.57 µs after the reference returned, band 6,
+                                          pump code 2
+lost_in_calibration     pass              Locked 2.32 µs after the reference returned, band 6,
+                                          pump code 2
+lost_while_locked       pass              pumps off 2.21 feedback periods after the missing edge,
+                                          vctrl moved by -108.0 mV (limit 146 mV), relock 91 ns,
+                                          fast never raised
+lost_while_locked_cold  pass              as lost_while_locked, fast raised once at the cold start
+standby_in_search       pass              Locked 4.59 µs after exit, band 6
+standby_phases          pass              relock 130, 237, 306 and 321 ns at the four phases
+standby_phases_cold     pass              relock 130, 144, 281 and 331 ns, fast raised once at the
+                                          cold start
+short_reset             pass              fast high 6000.0 ns (2400 cycles) from bias_en, search
+                                          a cycle after, Locked 10.57 µs after the second reset
+holdoff_locked          pass              decisions 6.2 ns and 6006.2 ns after the thresholds moved,
+                                          6000.0 ns apart, first leg 98.2% ramped
+reset_in_search         pass              Locked 10.56 µs after the second reset, band 6
+thermometer_top         pass              held at 31 legs with cal_fail
+thermometer_bottom      pass              held at 0 legs with cal_fail
+registers               pass              46 checks
+bringup                 pass              Locked 1006 ns after the write, 19 legs
+======================  ======  ========  ========================================================
+
+The same testbenches with the RTL of commit a882eb5, from before the lock
+count waited for the comparators, locked six of the nine cold starts with
+vctrl outside the window, 30 to 150 mV beyond a threshold (0.640 V in
+cold_400, 0.031 V in boundary_slow_13), and those six failed the vctrl check.
+There the first Locked came while legs were still due, and from it the
+hold-off was the locked 6 µs. With the comparators in the count, those starts lock
+0.19 to 0.68 µs later (cold_400 at 10.57 µs against 9.89 µs, with 19 legs
+against 17), and the bring-up case at 1006 ns after the write against 321 ns.
 
 Note that the vctrl shift on a loss of reference is large. The PFD holds DN
 on from the first feedback edge without a reference edge until the flag, and
