@@ -22,15 +22,19 @@ module ring
     output real         legs_effective
 );
 
-    // f = F(gain[band] * S(legs, vctrl, pull)) * D(temperature)
+    // f = F(gain[band] * S(legs, vctrl, pull, rise)) * D(temperature)
     // F is the ring's frequency against its vtop current, a cubic in
     // log-log, and S is the tail current at the nominal band. The legs pass
     // through the ramp filter when ramp is high and switch at once when low.
+    // When ramp rises the tail steps by the fitted ramp_rise at the legs of
+    // that moment, and the step decays with the ramp filter's RAMP_TAU.
     // D is the fixed-code drift against the corner's own temperature, a
     // quadratic in the offset from it, and 1 at that temperature.
 
-    function automatic real tail_current(input real legs, input real v, input real drawn);
-        return band_gain(band) * (TAIL_REFERENCE + leg_delta(legs) + fine_delta(v) + prop_delta(drawn));
+    function automatic real tail_current(input real legs, input real v, input real drawn,
+                                         input real rise);
+        return band_gain(band) * (TAIL_REFERENCE + leg_delta(legs) + fine_delta(v) + prop_delta(drawn)
+                                  + rise);
     endfunction
 
     function automatic real ring_frequency(input real current);
@@ -67,10 +71,12 @@ module ring
     // release_delay moves that first edge later, so that a testbench can
     // start the loop from any phase error.
 
-    localparam real RAMP_STEP = 10e-9;
-    localparam real LONG_WAIT = 1e-6;
+    localparam real RAMP_STEP  = 10e-9;
+    localparam real LONG_WAIT  = 1e-6;
+    localparam real RISE_FLOOR = 1e-9;
 
     real  phase, last_time, start_time, next_toggle, legs;
+    real  rise_step, rise_time, rise_offset;
     logic running, start_pending, divider_free, divided;
     event changed;
 
@@ -83,6 +89,9 @@ module ring
         start_pending = 1'b0;
         divider_free = 1'b0;
         legs_effective = 16.0;
+        rise_step = 0.0;
+        rise_time = 0.0;
+        rise_offset = 0.0;
         frequency = 0.0;
         divided = 1'b0;
         fb = 1'b0;
@@ -99,6 +108,7 @@ module ring
             legs_effective = legs + (legs_effective - legs) * $exp(-span / RAMP_TAU);
         else if (!ramp)
             legs_effective = legs;
+        rise_offset = ramp ? rise_step * $exp(-(now - rise_time) / RAMP_TAU) : 0.0;
         last_time = now;
 
         if (!(osc_en && bias_ready)) begin
@@ -110,7 +120,7 @@ module ring
             running = 1'b1;
             start_pending = 1'b0;
         end
-        frequency = running ? ring_frequency(tail_current(legs_effective, vctrl, pull))
+        frequency = running ? ring_frequency(tail_current(legs_effective, vctrl, pull, rise_offset))
                               * drift(temperature) : 0.0;
 
         // A negative restart time, a ring whose first cycles run ahead of
@@ -132,8 +142,16 @@ module ring
         end
     end
 
-    always @(negedge osc_en or negedge bias_ready or band or ramp or vctrl or pull or temperature)
+    always @(negedge osc_en or negedge bias_ready or band or negedge ramp or vctrl or pull
+             or temperature)
         ->changed;
+
+    // Ramp rise
+    always @(posedge ramp) begin
+        rise_step = ramp_rise(legs);
+        rise_time = $realtime * 1e-12;
+        ->changed;
+    end
 
     // The leg count is kept, since it is read at every step.
     initial legs = 16.0;
@@ -161,7 +179,8 @@ module ring
         wait_time = LONG_WAIT;
         if (running && divider_free && frequency > 0.0)
             wait_time = (next_toggle - phase) / frequency;
-        if (ramp && (legs_effective - legs > 1e-3 || legs - legs_effective > 1e-3)
+        if (ramp && (legs_effective - legs > 1e-3 || legs - legs_effective > 1e-3
+                     || rise_offset > RISE_FLOOR || rise_offset < -RISE_FLOOR)
                 && wait_time > RAMP_STEP)
             wait_time = RAMP_STEP;
         if (wait_time < 1e-15)

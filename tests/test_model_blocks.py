@@ -71,6 +71,70 @@ def test_model_log_gives_codes():
     assert assertions == []
 
 
+# ------------------------------------------------------------------------------
+# Cold lock that holds
+# ------------------------------------------------------------------------------
+
+def cold_results(name):
+    results, _ = run.parse_model_log((CASES / name).read_text().splitlines(), "cold")
+    return results
+
+
+def test_cold_lock_held_from_the_first_locked():
+    lock = run.cold_lock_of(cold_results("model_tb_cold.log"), "cold")
+    assert lock == {"first_lock_ns": pytest.approx(4880.75), "lock_ns": pytest.approx(4880.75),
+                    "drops": 0, "watch_ns": pytest.approx(15406.689)}
+
+
+def test_cold_lock_after_drops_is_the_last_rise():
+    lock = run.cold_lock_of(cold_results("model_tb_cold_relocked.log"), "cold")
+    assert lock["first_lock_ns"] == pytest.approx(4880.75)
+    assert lock["lock_ns"] == pytest.approx(6230.75)
+    assert lock["drops"] == 2
+
+
+@pytest.mark.parametrize("name", ["model_tb_cold_unlocked.log", "model_tb_cold_garbled_drops.log",
+                                  "model_tb_cold_disagree.log",
+                                  "model_tb_cold_first_missing.log"])
+def test_cold_run_unlocked_garbled_or_incomplete_fails(name):
+    with pytest.raises(run.ModelError):
+        run.cold_lock_of(cold_results(name), "cold")
+
+
+# ------------------------------------------------------------------------------
+# Tail step at the ramp rise
+# ------------------------------------------------------------------------------
+
+def rise_record(step, tau, rise=blocks.RAMP_RISE_AT, stop=blocks.RAMP_RISE_STOP, level=400e-6):
+    """Tail current with a step at the rise that decays with tau, sampled
+    densely at the edge and sparsely elsewhere, with a 1 ns switching glitch."""
+    time = np.unique(np.concatenate([np.linspace(0.0, rise, 21),
+                                     np.linspace(rise, rise + 2e-9, 400),
+                                     np.linspace(rise + 2e-9, stop, 60)]))
+    current = np.where(time <= rise, level, level + step * np.exp(-(time - rise) / tau))
+    glitch = (time > rise) & (time < rise + 1e-9)
+    current[glitch] += 20e-6
+    return time, current
+
+
+@pytest.mark.parametrize("step", [-3.44e-6, 0.03e-6])
+def test_ramp_rise_step_of_a_known_decay(step):
+    time, current = rise_record(step, 1.5e-6)
+    assert blocks.ramp_rise_step(time, current, 1.5e-6) == pytest.approx(step, rel=1e-3, abs=1e-10)
+
+
+def test_ramp_rise_step_needs_the_whole_window_and_a_time_constant():
+    time, current = rise_record(-3.44e-6, 1.5e-6)
+    short = time < blocks.RAMP_RISE_AT + 30e-9
+    with pytest.raises(spice.SimulationError):
+        blocks.ramp_rise_step(time[short], current[short], 1.5e-6)
+    late = time > 0.6 * blocks.RAMP_RISE_AT
+    with pytest.raises(spice.SimulationError):
+        blocks.ramp_rise_step(time[late], current[late], 1.5e-6)
+    with pytest.raises(spice.SimulationError):
+        blocks.ramp_rise_step(time, current, 0.0)
+
+
 def test_truncated_or_garbled_model_log_fails():
     lines = (CASES / "model_tb_truncated.log").read_text().splitlines()
     with pytest.raises(run.ModelError):

@@ -132,6 +132,24 @@ def test_worst_figures_in_both_orders(order):
     assert figures["peaking_db"] == 1.7
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_cold_figures_in_both_orders(order):
+    runs = [(250, 9100.0, 10400.0, 1), (400, 10900.0, 10900.0, 0), (500, 8200.0, 8300.0, 2)]
+    cold = {fref: {"first_lock_ns": first, "lock_ns": held, "drops": drops}
+            for fref, first, held, drops in runs[::order]}
+    figures = run.cold_figures(cold)
+    assert figures["cold_first_lock_us"] == pytest.approx(10.9)
+    assert figures["cold_locked_drops"] == 3
+    assert figures["cold_lock_250_us"] == pytest.approx(10.4)
+    assert figures["cold_lock_500_us"] == pytest.approx(8.3)
+    assert list(figures)[2:] == ["cold_lock_250_us", "cold_lock_400_us", "cold_lock_500_us"]
+
+
+def test_cold_figures_need_runs():
+    with pytest.raises(run.ModelError):
+        run.cold_figures({})
+
+
 def test_worst_figures_need_runs():
     with pytest.raises(run.ModelError):
         run.summarize([], [100.0], [8e6], [1.0])

@@ -37,6 +37,7 @@ def plan_fit():
             "fine_vctrl": vctrl.tolist(), "fine_delta": (40e-6 * (vctrl - 0.3325)).tolist(),
             "prop_pull": np.arange(-100e-6, 100.1e-6, 10e-6).tolist(),
             "prop_delta": np.arange(-100e-6, 100.1e-6, 10e-6).tolist(),
+            "ramp_rise": {count: -0.2e-6 * count for count in (0, 8, 16, 24, 31)},
             "ramp_pole_hz": 155e3, "prop_pole_hz": 11e9}
     codes = []
     for code in range(8):
@@ -76,12 +77,12 @@ def test_parameter_file_defines_every_name_the_model_uses():
     for name in ("VDD", "C_I", "RESTART", "PFD_RESET", "VMID", "OFFSET_HIGH", "BIAS_START"):
         assert name in defined
     functions = set(re.findall(r"function automatic real (\w+)\(", text))
-    for name in ("band_gain", "leg_delta", "fine_delta", "prop_delta", "int_up", "int_down",
-                 "prop_up", "prop_down", "overlap_charge", "leak"):
+    for name in ("band_gain", "leg_delta", "ramp_rise", "fine_delta", "prop_delta", "int_up",
+                 "int_down", "prop_up", "prop_down", "overlap_charge", "leak"):
         assert name in functions
     missing = {name for name in used if name.isupper() and name not in defined} - {
-        "STEP_VOLTS", "QUIET_STEP", "RAMP_STEP", "LONG_WAIT", "HOLDOFF_LOCKED", "START",
-        "OFFSET", "DELAY"}
+        "STEP_VOLTS", "QUIET_STEP", "RAMP_STEP", "RISE_FLOOR", "LONG_WAIT", "HOLDOFF_LOCKED",
+        "START", "OFFSET", "DELAY"}
     assert not missing
 
 
@@ -166,3 +167,82 @@ def test_model_in_lock_cancels_the_charge_of_a_compare(tmp_path):
     current = 40e-6 * 0.5 * 4 ** (2 / 7)
     shift = locked_error(tmp_path, loaded, "loaded") - locked_error(tmp_path, quiet, "quiet")
     assert shift == pytest.approx(-0.1e-15 / current, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Tail step at the ramp rise
+# ------------------------------------------------------------------------------
+
+RISE_TB = """
+`timescale 1ps/1fs
+module rise_tb;
+    import model_params::*;
+    logic        osc_en, bias_ready, ramp, divider_rst, fb;
+    logic [3:0]  band;
+    logic [30:0] therm;
+    real         vctrl, pull, temperature, release_delay, frequency, legs_effective;
+
+    ring dut (.*);
+
+    initial begin
+        osc_en = 1'b1; bias_ready = 1'b1; ramp = 1'b0; divider_rst = 1'b1;
+        band = 4'd4; therm = 31'((64'd1 << LEGS) - 1);
+        vctrl = 0.3325; pull = 0.0; temperature = CORNER_TEMPERATURE; release_delay = 0.0;
+        #200000;
+        $display("result before %.6e", frequency);
+        ramp = 1'b1;
+        #1;
+        $display("result rise %.6e", frequency);
+        // the ring advances every 10 ns while the step decays
+        #1000000;
+        $display("result later %.6e", frequency);
+        ramp = 1'b0;
+        #1;
+        $display("result low %.6e", frequency);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_ramp_rise_frequency_of_the_plan():
+    fitted = plan_fit()
+    # 16 legs at vmid draw 400 uA at the nominal band, and the rise takes 3.2 uA
+    expected = 3.2e9 * ((400e-6 - 3.2e-6) / 400e-6) ** 0.55 - 3.2e9
+    assert fit.ramp_rise_frequency(fitted, 4, 16, 0.3325) == pytest.approx(expected, rel=1e-6)
+    assert fit.ramp_rise_frequency(fitted, 4, 0, 0.3325) == 0.0
+
+
+def test_ramp_rise_table_needs_the_leg_counts():
+    fitted = plan_fit()
+    del fitted["tail"]["ramp_rise"][31]
+    with pytest.raises(ValueError):
+        fit.params_text(fitted)
+
+
+@pytest.mark.parametrize("legs", [16, 20])
+def test_ring_steps_at_the_ramp_rise_and_relaxes(tmp_path, legs):
+    fitted = plan_fit()
+    params = tmp_path / "model_params.svh"
+    fit.write_params(params, fitted)
+    bench = tmp_path / "rise_tb.sv"
+    bench.write_text(RISE_TB.replace("LEGS", str(legs)))
+    program = tmp_path / "rise.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "rise_tb", "-o", str(program), str(params),
+                    str(ROOT / "model" / "ring.sv"), str(bench)], check=True, cwd=tmp_path)
+    result = subprocess.run(["vvp", "-n", str(program)], cwd=tmp_path, capture_output=True,
+                            text=True, check=True)
+    values = {fields[1]: float(fields[2]) for fields in
+              (line.split() for line in result.stdout.splitlines()) if fields[0] == "result"}
+
+    # 0.2 uA a leg in the plan's table, against a tail of 400 uA and 25 MHz legs
+    leg = 400e-6 * ((1 + 25e6 / 3.2e9) ** (1 / 0.55) - 1)
+    current = 400e-6 + (legs - 16) * leg
+    step = -0.2e-6 * legs
+    tau = 1 / (2 * math.pi * 155e3)
+    def frequency(offset):
+        return 3.2e9 * ((current + offset) / 400e-6) ** 0.55
+    assert values["before"] == pytest.approx(frequency(0.0), rel=1e-6)
+    assert values["rise"] == pytest.approx(frequency(step), rel=1e-6)
+    assert values["later"] == pytest.approx(frequency(step * math.exp(-1e-6 / tau)), rel=1e-6)
+    assert values["low"] == pytest.approx(frequency(0.0), rel=1e-6)

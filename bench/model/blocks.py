@@ -401,6 +401,19 @@ def vtop_line(ring, current):
 
 TAIL_VTOP_STEP = 0.01
 
+# The last count is the nominal 16, at which the sweeps after it run.
+TAIL_LEG_COUNTS = (0, 8, 24, 31, 16)
+
+# Ramp rise, with the edge of the loop deck's controller outputs. The fit
+# starts once the switching has settled (about 2 ns) and ends far inside the
+# ramp filter's time constant.
+RAMP_RISE_AT = 20e-9
+RAMP_RISE_EDGE = 30e-12
+RAMP_RISE_STEP = 20e-12
+RAMP_RISE_STOP = 65e-9
+RAMP_FIT_FROM = 5e-9
+RAMP_FIT_TO = 40e-9
+
 
 def tail_deck(corner, vtop_nominal, band_nominal, line):
     vdd = corner.vdd
@@ -426,7 +439,7 @@ def tail_deck(corner, vtop_nominal, band_nominal, line):
     sweeps.append(f"dc vctl 0 {vdd} 0.005")
     sweeps.append(wrdata("tail_fine.txt", ["v(vctrl)", "i(vvtop)"]))
     sweeps.append("destroy all")
-    for count in (0, 8, 24, 31, 16):
+    for count in TAIL_LEG_COUNTS:
         for group, level in enumerate(therm_levels(count, vdd)):
             sweeps.append(f"alter @vtg{group}[dc] = {level}")
         sweeps.append(f"dc vctl {vmid:.5f} {vmid:.5f} 0.01")
@@ -445,6 +458,17 @@ def tail_deck(corner, vtop_nominal, band_nominal, line):
     sweeps.append(f"alter @vramp[dc] = {vdd}")
     sweeps.append("ac dec 20 1e3 1e9")
     sweeps.append(wrdata("tail_ramp_ac.txt", ["mag(i(vvtop))"]))
+    sweeps.append("destroy all")
+
+    # ramp rising from low at each leg count, from its own operating point
+    sweeps.append("alter @vramp[dc] = 0")
+    for count in TAIL_LEG_COUNTS:
+        for group, level in enumerate(therm_levels(count, vdd)):
+            sweeps.append(f"alter @vtg{group}[dc] = {level}")
+        sweeps.append(f"tran {RAMP_RISE_STEP * 1e12:g}p {RAMP_RISE_STOP * 1e9:g}n 0 "
+                      f"{RAMP_RISE_STEP * 1e12:g}p")
+        sweeps.append(wrdata(f"tail_ramp_rise{count}.txt", ["i(vvtop)"]))
+        sweeps.append("destroy all")
     control = "\n".join(sweeps)
 
     body = f"""
@@ -465,7 +489,8 @@ vtg0    tg0   0 {{vdd}} ac 0
 vtg1    tg1   0 {{vdd}}
 vtg2    tg2   0 0
 vtg3    tg3   0 0
-vramp   ramp  0 0
+vramp   ramp  rstep 0
+vrstep  rstep 0 pwl(0 0 {RAMP_RISE_AT * 1e9:g}n 0 {(RAMP_RISE_AT + RAMP_RISE_EDGE) * 1e9:g}n {{vdd}})
 vctl    vctrl 0 {vmid:.5f}
 vvtop   vtop  vline {vtop_nominal:.4f}
 rline   vline 0 1m
@@ -538,6 +563,12 @@ def run_tail(corner, ring, band_nominal, frequency):
         raise SimulationError(f"tail_prop.txt: {len(prop['i(vvtop)'])} rows, {len(PROP_PULL)} expected")
     prop_ac = read_table(corner.path("tail_prop_ac.txt"), ["frequency", "mag(i(vvtop))"], 20)
     ramp_ac = read_table(corner.path("tail_ramp_ac.txt"), ["frequency", "mag(i(vvtop))"], 20)
+    ramp_pole = corner_pole(ramp_ac["frequency"], ramp_ac["mag(i(vvtop))"])
+    ramp_rise = {}
+    for count in TAIL_LEG_COUNTS:
+        rise = read_table(corner.path(f"tail_ramp_rise{count}.txt"), ["time", "i(vvtop)"], 100)
+        ramp_rise[count] = ramp_rise_step(rise["time"], rise["i(vvtop)"],
+                                          1 / (2 * np.pi * ramp_pole))
     vmid = 0.475 * corner.vdd
     fine_at_mid = float(np.interp(vmid, fine["v(vctrl)"], fine["i(vvtop)"]))
     prop_at_zero = float(np.interp(0.0, PROP_PULL, prop["i(vvtop)"]))
@@ -551,7 +582,29 @@ def run_tail(corner, ring, band_nominal, frequency):
             "prop_delta": (prop["i(vvtop)"] - prop_at_zero).tolist(),
             "viprop": float(np.interp(0.0, PROP_PULL, prop["v(iprop)"])),
             "prop_pole_hz": corner_pole(prop_ac["frequency"], prop_ac["mag(i(vvtop))"]),
-            "ramp_pole_hz": corner_pole(ramp_ac["frequency"], ramp_ac["mag(i(vvtop))"])}
+            "ramp_pole_hz": ramp_pole,
+            "ramp_rise": ramp_rise}
+
+
+def ramp_rise_step(time, current, tau, rise=RAMP_RISE_AT, start=RAMP_FIT_FROM,
+                   end=RAMP_FIT_TO, spacing=0.1e-9):
+    """Step of the tail current when ramp rises (A): the amplitude of a decay
+    with the ramp filter's time constant, fitted from start to end after the
+    rise, against the mean current over the second half of the time before
+    it. Both are read on an even grid, since the simulator's steps crowd at
+    the edge."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if tau <= 0:
+        raise SimulationError(f"ramp rise: time constant of {tau:.3g} s")
+    if time.size < 2 or time[0] > 0.5 * rise or time[-1] < rise + end:
+        raise SimulationError("ramp rise: the run does not cover the fit window")
+    before = np.arange(0.5 * rise, rise, spacing)
+    after = np.arange(rise + start, rise + end, spacing)
+    level = float(np.mean(np.interp(before, time, current)))
+    decay = np.exp(-(after - rise) / tau)
+    offset = np.interp(after, time, current) - level
+    return float(np.dot(decay, offset) / np.dot(decay, decay))
 
 
 def tail_current(tail, band, legs, vctrl, pull):

@@ -36,6 +36,18 @@ def frequency_at(fitted, band, legs, vctrl, pull=0.0):
     return float(ring_frequency(fitted["ring"], current))
 
 
+def ramp_rise_frequency(fitted, band, legs, vctrl):
+    """Frequency step (Hz) when ramp rises at a band, leg count and vctrl."""
+    tail = fitted["tail"]
+    counts = sorted(int(count) for count in tail["ramp_rise"])
+    steps = {int(count): value for count, value in tail["ramp_rise"].items()}
+    step = float(np.interp(legs, counts, [steps[count] for count in counts]))
+    current = tail_current(tail, band, legs, vctrl, 0.0)
+    gain = tail["bands"][band]["gain"]
+    return float(ring_frequency(fitted["ring"], current + gain * step)
+                 - ring_frequency(fitted["ring"], current))
+
+
 def loop_gains(fitted, band, legs, code, vctrl=None):
     """K_P (Hz), K_VV (Hz/V), I_I (A) and K_I (Hz/s) at a band, leg count and
     pump code, with vctrl at vmid unless given."""
@@ -113,7 +125,7 @@ def params_text(fitted):
     pull_grid = tail["prop_pull"]
     pull_step = pull_grid[1] - pull_grid[0]
     coefficients = ring["log_coefficients"]
-    counts = sorted(tail["legs"])
+    counts = sorted(int(count) for count in tail["legs"])
     # Without a drift run the ring does not follow the temperature.
     drift = fitted.get("drift", NO_DRIFT)
 
@@ -155,7 +167,8 @@ def params_text(fitted):
               "        return band_gain_point(int'(band));",
               "    endfunction", ""]
     lines += table_function("leg_count_point", "index", counts)
-    lines += table_function("leg_delta_point", "index", [tail["legs"][c] for c in counts])
+    legs = {int(count): value for count, value in tail["legs"].items()}
+    lines += table_function("leg_delta_point", "index", [legs[c] for c in counts])
     lines += ["    function automatic real leg_delta(input real legs);",
               "        int index;",
               "        index = 0;",
@@ -163,6 +176,20 @@ def params_text(fitted):
               "            index++;",
               "        return leg_delta_point(index) + (legs - leg_count_point(index))",
               "             * (leg_delta_point(index + 1) - leg_delta_point(index))",
+              "             / (leg_count_point(index + 1) - leg_count_point(index));",
+              "    endfunction", ""]
+    # tail step when ramp rises, at the leg count of the rise
+    rise = {int(count): value for count, value in tail["ramp_rise"].items()}
+    if sorted(rise) != counts:
+        raise ValueError(f"ramp rise steps at {sorted(rise)} legs, the leg table has {counts}")
+    lines += table_function("ramp_rise_point", "index", [rise[c] for c in counts])
+    lines += ["    function automatic real ramp_rise(input real legs);",
+              "        int index;",
+              "        index = 0;",
+              f"        while (index < {len(counts) - 2} && legs > leg_count_point(index + 1))",
+              "            index++;",
+              "        return ramp_rise_point(index) + (legs - leg_count_point(index))",
+              "             * (ramp_rise_point(index + 1) - ramp_rise_point(index))",
               "             / (leg_count_point(index + 1) - leg_count_point(index));",
               "    endfunction", ""]
     lines += table_function("fine_point", "index", tail["fine_delta"])

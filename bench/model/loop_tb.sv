@@ -137,14 +137,14 @@ module loop_tb;
         wait_locked(40e3, lock_ns);
         if (lock_ns >= 0.0)
             lock_ns = ($realtime - release_time) * 1e-3;
-        $display("result cold_lock_ns %.3f", lock_ns);
+        $display("result first_lock_ns %.3f", lock_ns);
         report_codes("lock");
 
-        if (scenario == "cold" && lock_ns >= 0.0) begin
-            #(4e6);
-            wait_tracking(30.0);
-            report_codes("settled");
-        end
+        if (scenario == "cold" && lock_ns >= 0.0)
+            cold_watch();
+        else if (scenario == "cold")
+            $display("result cold_lock_ns -1.000 drops 0 watch_ns %.3f",
+                     ($realtime - release_time) * 1e-3);
         if (scenario == "relock" && lock_ns >= 0.0)
             relock();
         if (scenario == "step" && lock_ns >= 0.0)
@@ -154,6 +154,40 @@ module loop_tb;
         $display("result errors %0d", errors);
         $finish;
     end
+
+    // -------------------------------------------------------------------------
+    // Cold lock that holds
+    // -------------------------------------------------------------------------
+    // From the first Locked the run goes on for 4 us and until tracking has
+    // settled, and at least for a locked hold-off and three ramp time
+    // constants, so that the ramp rise and the first ramped leg after it are
+    // watched. The cold lock is the last rise of Locked, and a run that ends
+    // unlocked gives -1.
+
+    int  cold_drops;
+    real last_rise;
+    logic cold_watching;
+
+    initial cold_watching = 1'b0;
+    always @(negedge locked) if (cold_watching) cold_drops++;
+    always @(posedge locked) if (cold_watching) last_rise = $realtime;
+
+    task automatic cold_watch();
+        real watch_end, held_ns;
+        cold_drops = 0;
+        last_rise = $realtime;
+        cold_watching = 1'b1;
+        watch_end = $realtime + (HOLDOFF_LOCKED + 3.0 * model_params::RAMP_TAU) * 1e12;
+        #(4e6);
+        wait_tracking(30.0);
+        report_codes("settled");
+        if ($realtime < watch_end)
+            #(watch_end - $realtime);
+        cold_watching = 1'b0;
+        held_ns = locked ? (last_rise - release_time) * 1e-3 : -1.0;
+        $display("result cold_lock_ns %.3f drops %0d watch_ns %.3f", held_ns, cold_drops,
+                 ($realtime - release_time) * 1e-3);
+    endtask
 
     // The thermometer has settled once no hold-off runs and both comparators
     // have been quiet for 256 reference cycles. A leg that is still to come

@@ -117,6 +117,8 @@ def block_figures(fitted):
         "leak_vmid_na": leak_at_mid * 1e9,
         "park_kohm": standby["park_resistance"] / 1e3,
         "ramp_tau_ns": 1e9 / (2 * 3.141592653589793 * fitted["tail"]["ramp_pole_hz"]),
+        "ramp_rise_ua": fitted["tail"]["ramp_rise"][16] * 1e6,
+        "ramp_rise_mhz": fit.ramp_rise_frequency(fitted, nominal, 16, vmid) / 1e6,
         "prop_pole_ghz": fitted["tail"]["prop_pole_hz"] / 1e9,
         "bias_start_ns": fitted["bias"]["start"] * 1e9,
     }
@@ -182,6 +184,29 @@ def codes_of(fields):
         raise ModelError(f"garbled codes: {' '.join(fields)}")
 
 
+def cold_lock_of(results, name):
+    """First Locked, held lock and end of the watch (ns) and the Locked drops
+    between them, from a cold run. A run that ends unlocked fails."""
+    first = single(results, "first_lock_ns", name)
+    held = single(results, "cold_lock_ns", name)
+    named = dict(zip(held[2::2], held[3::2]))
+    try:
+        lock = {"first_lock_ns": float(first[1]), "lock_ns": float(held[1]),
+                "drops": int(named["drops"]), "watch_ns": float(named["watch_ns"])}
+    except (IndexError, KeyError, ValueError):
+        raise ModelError(f"{name}: garbled lock lines: {' '.join(first)}; {' '.join(held)}")
+    if lock["first_lock_ns"] < 0:
+        raise ModelError(f"{name}: no lock within the run")
+    if lock["lock_ns"] < 0:
+        raise ModelError(f"{name}: Locked is low at the end of the watch, "
+                         f"{lock['drops']} drops after the first Locked")
+    if (lock["drops"] < 0 or lock["lock_ns"] < lock["first_lock_ns"]
+            or lock["watch_ns"] < lock["lock_ns"]
+            or (lock["drops"] == 0) != (lock["lock_ns"] == lock["first_lock_ns"])):
+        raise ModelError(f"{name}: lock lines that disagree: {' '.join(first)}; {' '.join(held)}")
+    return lock
+
+
 def model_runs(corner, fitted, program):
     runs = {"cold": {}, "relock": {}, "errors": 0, "assertions": []}
 
@@ -195,10 +220,7 @@ def model_runs(corner, fitted, program):
         results, assertions = run_model(corner, program, name,
                                         [f"+fref={fref}", "+scenario=cold"])
         account(name, results, assertions)
-        lock_ns = float(single(results, "cold_lock_ns", name)[1])
-        if lock_ns < 0:
-            raise ModelError(f"{name}: no lock within the run")
-        runs["cold"][fref] = {"lock_ns": lock_ns,
+        runs["cold"][fref] = {**cold_lock_of(results, name),
                               "codes": codes_of(single(results, "settled", name))}
 
     # relock after a standby of HOLD_US at eight phases
@@ -378,6 +400,18 @@ def summarize(lock_ns, relock_ns, bandwidths, peakings):
             "peaking_db": max(peakings)}
 
 
+def cold_figures(cold):
+    """Latest first Locked, drops after it over every reference, and the
+    held lock at each reference."""
+    if not cold:
+        raise ModelError("no cold runs")
+    figures = {"cold_first_lock_us": max(run["first_lock_ns"] for run in cold.values()) / 1e3,
+               "cold_locked_drops": sum(run["drops"] for run in cold.values())}
+    for fref in sorted(cold):
+        figures[f"cold_lock_{fref}_us"] = cold[fref]["lock_ns"] / 1e3
+    return figures
+
+
 def loop_figures(fitted, runs):
     bandwidths, peakings = [], []
     for cold in runs["cold"].values():
@@ -387,9 +421,10 @@ def loop_figures(fitted, runs):
         cold.update({"gains": gains, "bandwidth": bandwidth, "peaking": peaking})
         bandwidths.append(bandwidth)
         peakings.append(peaking)
-    figures = summarize([cold["lock_ns"] for cold in runs["cold"].values()],
-                        [time for relock in runs["relock"].values() for time in relock["times_ns"]],
-                        bandwidths, peakings)
+    worst = summarize([cold["lock_ns"] for cold in runs["cold"].values()],
+                      [time for relock in runs["relock"].values() for time in relock["times_ns"]],
+                      bandwidths, peakings)
+    figures = {"cold_lock_us": worst.pop("cold_lock_us"), **cold_figures(runs["cold"]), **worst}
     figures["cal_fail_count"] = sum(cold["codes"]["cal_fail"] for cold in runs["cold"].values())
 
     codes = runs["step"]["codes"]

@@ -152,6 +152,8 @@ module start_tb;
     always @(negedge dut.pfd_rst) $display("result release %.4f", $realtime);
     always @(therm) $display("result legs %0d %.4f", leg_count(therm), $realtime);
     always @(posedge locked) $display("result locked %.4f", $realtime);
+    always @(negedge locked) $display("result unlocked %.4f", $realtime);
+    always @(posedge dut.ramp) $display("result ramp %.4f", $realtime);
 
     // State of each cycle
     // vctrl a quarter period before the next reference edge, as the
