@@ -21,8 +21,9 @@ feedback edges fall at the exact time the phase reaches them. An event is
 any change of the codes, vctrl, the proportional current or an enable. The
 loop capacitor integrates its current in steps that move vctrl by at most
 1 mV, and in one step from the start to the end of each pump pulse. A cold
-lock of 8 µs takes 2 to 7 s of CPU, and a relock run with eight standby
-cycles takes 9 to 21 s.
+run, which the bench watches to 18 to 28 µs after reset release, takes 4 to
+11 s of CPU, and a relock run with eight standby cycles takes 12 to 23 s
+(signoff sim model at tt, ss and ff, commit 3335801).
 
 2. Block models
 ---------------
@@ -38,10 +39,14 @@ Block         Model                                                         Fitt
 ring          f = F(gain[band] · S(legs, vctrl, pull)) · D(T), with log F   ring_current, tail, drift
               a cubic in log I, extended along its end slopes, started
               RESTART after osc_en and the bias are both up
-tail          S = S16 + ΔS_legs(n) + ΔS_fine(vctrl) + ΔS_prop(pull),        tail
-              each a table, and gain[band] at the ring's own vtop
+tail          S = S16 + ΔS_legs(n) + ΔS_fine(vctrl) + ΔS_prop(pull)         tail
+              + ΔS_rise, each a table, and gain[band] at the ring's own
+              vtop
 leg ramp      n_eff → n with time constant RAMP_TAU while ramp is high,     tail (AC, ramp high)
               at once while low
+ramp rise     ΔS_rise = R(n_r) · exp(−(t − t_r)/RAMP_TAU) while ramp is     tail (transient, ramp
+              high, 0 while low, with t_r the rise of ramp and n_r the      rising)
+              legs at that time
 divider       fb rises at the fourth I tap edge after release, toggles      divider
               every four, DIVIDER_DELAY after the edge
 cp_int        I = en · (up · I_up(code, vctrl) − dn · I_dn(code, vctrl)     pumps, detector
@@ -58,6 +63,32 @@ bias          ready BIAS_START after bias_en, cleared at once               bias
 
 A standby of a millisecond is jumped by loop_filter's hold_for task, which
 integrates the leakage in 1 µs steps with the pumps off and park open.
+
+When ramp rises (at the first Locked after reset or standby) the bypass of
+the tail's ramp filter opens and the booster switches off, and their charge
+moves the ramp node. The tail current steps and then returns with the ramp
+filter's time constant. R(n) is measured at the nominal band and vmid at 0,
+8, 16, 24 and 31 legs and is taken as a line in the leg count between them,
+as ΔS_legs is. The steps fitted by the model bench are given below in µA,
+with the frequency step at the band nearest 3.2 GHz, 16 legs and vmid
+(signoff sim model at commit 3335801, schematic netlists).
+
+=====================  =========  =========  =========
+R(n)                   tt         ss         ff
+=====================  =========  =========  =========
+0 legs                 -0.12      -0.08      -0.26
+8 legs                 -1.16      -1.41      -0.89
+16 legs                -3.44      -3.19      -3.60
+24 legs                -6.17      -4.50      -7.83
+31 legs                -8.44      -5.05      -12.21
+16 legs (MHz)          -14.8      -11.7      -15.0
+=====================  =========  =========  =========
+
+The integral pump's tables run from 40 mV below ground to at least 25 mV
+above the supply in 20 mV steps, so the model's pump loses its current near
+the rails as the cell does. In the same runs the up current at code 2 was
+41.0 µA at vmid, 16.1 µA 40 mV below the supply and 8.7 µA 20 mV below it
+at tt (36.4, 11.4 and 6.0 µA at ss, 44.3, 20.9 and 11.6 µA at ff).
 
 D(T) is the ring's fixed-code drift, the frequency at temperature T against
 that at the corner's own temperature Tc, written as
@@ -110,8 +141,10 @@ ring_current   vco with its tail, bias and output loads at 16 legs and vctrl
 tail           ring_tail with every band against vtop, then vtop loaded
                by the tangent of the ring's vtop line at its 3.2 GHz
                current (a source at the intercept behind the slope): vctrl
-               from 0 to vdd, 0 to 31 legs, ±100 µA drawn from iprop, and
-               the AC response from iprop and from a leg with ramp high
+               from 0 to vdd, 0 to 31 legs, ±100 µA drawn from iprop, the
+               AC response from iprop and from a leg with ramp high, and at
+               0, 8, 16, 24 and 31 legs a transient from the operating
+               point in which ramp rises with a 30 ps edge
 pumps          cp_int into a swept vctrl and cp_prop into a real tail, held
                in up and in dn, at every pump code, with vctrl swept 40 mV
                past both rails, where the pump current reverses
@@ -137,6 +170,11 @@ drift          vco with its tail, bias and output loads at the preset band,
                these), each from its own operating point, with the frequency
                taken over the last six periods of a 2 ns start
 =============  ==============================================================
+
+The step R(n) of each ramp transient is the amplitude of a decay with
+RAMP_TAU (from the AC response) fitted to the tail current from 5 to 40 ns
+after the edge, against the mean current over the 10 ns before it. The
+switching settles within about 2 ns.
 
 The drift deck keeps the corner's process, supply and passives, so only the
 temperature moves. The quadratic D(T) passes through its three points.
@@ -175,9 +213,14 @@ vctrl within the supply          −1 mV < vctrl < vdd + 1 mV at every change
 The bench is the command `python3 bench/model/run.py model`. After the
 block simulations and the fit it runs loop_tb in Icarus as follows.
 
-1. Cold start from reset to Locked at references of 250, 300, 350, 400,
-   450 and 500 MHz, band search and gain calibration included, and the
-   codes 4 µs after Locked.
+1. Cold start from reset at references of 250, 300, 350, 400, 450 and
+   500 MHz, band search and gain calibration included. From the first
+   Locked the run goes on for 4 µs and until tracking has settled (no
+   hold-off running and both comparators quiet for 256 reference cycles),
+   where the codes are read, and at least until a locked hold-off and three
+   RAMP_TAU have passed. The watch therefore covers the rise of ramp and
+   the first ramped leg step after it. The Locked drops in the watch are
+   counted, and a run that ends with Locked low fails the bench.
 2. Relock at 250 and 500 MHz. Eight times in one run, the loop enters
    standby, holds for 1 ms (1 µs simulated, the rest jumped), and leaves
    standby with the first feedback edge after release moved later by k/8
@@ -204,10 +247,16 @@ The figures that the bench prints are defined below.
 =========================  ======================================================
 Figure                     Definition
 =========================  ======================================================
-cold_lock_us               worst time from reset release to Locked over the six
+cold_lock_us               worst time from reset release to the last rise of
+                           Locked in the watch over the six references (Locked
+                           is high from that rise to the end of the watch)
+cold_first_lock_us         latest first Locked after reset release over the six
                            references
-relock_ns                  worst time from standby exit to Locked over both
-                           references and eight phases
+cold_locked_drops          falling edges of Locked after the first Locked, summed
+                           over the six references
+cold_lock_F_us             cold_lock_us at the reference of F MHz alone
+relock_ns                  worst time from standby exit to the first Locked over
+                           both references and eight phases
 bandwidth_min_mhz          least -3 dB bandwidth of the linear loop over the six
                            references
 bandwidth_max_mhz          greatest of the same
@@ -222,6 +271,9 @@ fmin_band0_ghz             fitted frequency at band 0, no legs, vctrl at vlow
 fmax_band15_ghz            fitted frequency at band 15, 31 legs, vctrl at vhigh
 kvv_mhz_per_v              K_VV at the band nearest 3.2 GHz, 16 legs, vmid
 leg_step_mhz               frequency step from 16 to 17 legs there
+ramp_rise_ua               R(16), the tail's step when ramp rises at 16 legs
+ramp_rise_mhz              the frequency step of R(16) at the band nearest
+                           3.2 GHz, 16 legs and vmid
 kick_mhz                   K_P there, pump code 2
 ring_check_error_pct       largest error of the fitted ring against the
                            ring_current levels
@@ -252,76 +304,143 @@ sweep_cpu_s                CPU time of the sweep run
 6. Results
 ----------
 
-The figures below come from the model bench in a run of .ci/run on a clean
-clone of commit 039cea2 (signoff run, tt, ss and ff). Block figures come
-from the schematic netlists, loop figures from the model fitted to them, and
+The figures below come from `signoff sim signoff/devon_quad.toml model
+--corner C` at tt, ss and ff, the three corners at the same time, on the
+working tree that was committed as 3335801. Block figures come from the
+schematic netlists, loop figures from the model fitted to them, and
 jitter_ps from the noise budget (an estimate from simulated sensitivities
-and device noise). That commit had the ring tail redesigned for noise, which
-was taken out again because the closed loop on transistors did not lock
-with it (Random jitter, Section 4). With the product's ring tail and C_I at
-2.5 pF, the model bench at ff (signoff sim model at commit 33a4094) gave a
-cold lock of 9.41 µs, a relock of 435 ns, bandwidths of 7.83 to 9.29 MHz,
-1.87 dB of peaking and 9.95 ps of jitter, and the same bench at tt with C_I
-at 2 pF gave 6.30 ps and at ss 4.31 ps. With the ramp resistor raised to 12 MΩ
-(signoff sim model at tt, schematic netlists) the bench gives a ramp_tau_ns
-of 1190 and 6.58 ps of jitter at tt.
+and device noise). The ring tail is the drawn one, with the ramp rise steps
+of Section 2.
 
-=====================  =========  =========  =========  =====================
-Figure                 tt         ss         ff         Specification
-=====================  =========  =========  =========  =====================
-cold_lock_us           10.18      11.45      7.01       at most 20
-relock_ns              468        243        439        at most 600
-bandwidth_min_mhz      7.48       7.08       6.55       at least 5
-bandwidth_max_mhz      8.50       9.09       8.58       at most 12
-peaking_db             1.18       0.73       1.95       at most 2
-jitter_ps              2.29       2.71       not given  at most 4 (stretch 3)
-step_mismatch_pct      5.6        6.9        4.3
-assertion_failures     0          0          0
-cal_fail_count         0          0          0
-fmin_band0_ghz         1.460      1.340      1.550
-fmax_band15_ghz        5.76       4.53       6.65
-nominal_band           4          7          3
-kvv_mhz_per_v          198        161        232
-leg_step_mhz           24.3       16.8       27.9
-kick_mhz               357        322        348
-ii_code2_ua            41.0       36.4       44.3
-ring_check_error_pct   7.7        7.0        9.7
-restart_ns             0.68       1.01       0.39
-pfd_reset_ps           40.2       57.3       29.5
-window_lead_ps         100        150        80
-window_lag_ps          100        120        60
-divider_delay_ps       72.6       108.3      50.8
-offset_high_mv         -1.25      -5.00      -1.25
-offset_low_mv          1.25       -1.25      1.25
-leak_vmid_na           -0.0074    -0.0040    -0.0148
-park_kohm              36.9       44.7       29.3
-ramp_tau_ns            1005       1426       646
-bias_start_ns          154        297        75
-blocks_cpu_s           254        237        286
-model_cpu_s            70         69         65
-=====================  =========  =========  =========  =====================
+=========================  =========  =========  =========  =====================
+Figure                     tt         ss         ff         Specification
+=========================  =========  =========  =========  =====================
+cold_lock_us               13.13      15.33      15.78      at most 20
+cold_first_lock_us         13.09      15.33      15.53
+cold_locked_drops          1          0          3
+relock_ns                  455        475        435        at most 600
+bandwidth_min_mhz          8.25       7.74       7.72       at least 5
+bandwidth_max_mhz          8.71       9.62       9.26       at most 12
+peaking_db                 1.10       0.77       1.83       at most 2
+jitter_ps                  2.36       2.01       2.71       at most 4 (stretch 3)
+sweep_locked_drops         0          0          0          at most 0
+step_mismatch_pct          6.7        10.5       5.1
+assertion_failures         0          0          0
+cal_fail_count             0          0          0
+fmin_band0_ghz             1.400      1.310      1.462
+fmax_band15_ghz            5.54       4.40       6.32
+nominal_band               4          7          4
+kvv_mhz_per_v              203        154        275
+leg_step_mhz               22.3       14.1       29.2
+kick_mhz                   365        311        416
+ii_code2_ua                41.0       36.4       44.3
+ring_check_error_pct       2.6        3.6        0.3
+restart_ns                 0.69       1.02       0.39
+pfd_reset_ps               40.2       57.3       29.5
+window_lead_ps             100        150        80
+window_lag_ps              100        120        60
+divider_delay_ps           72.6       108.3      50.8
+offset_high_mv             -1.25      -5.00      -1.25
+offset_low_mv              1.25       -1.25      1.25
+leak_vmid_na               -0.0077    -0.0039    -0.0144
+park_kohm                  36.9       44.7       29.3
+ramp_tau_ns                1509       2147       968
+ramp_rise_ua               -3.44      -3.19      -3.60
+ramp_rise_mhz              -14.8      -11.7      -15.0
+bias_start_ns              154        297        75
+blocks_cpu_s               544        507        838
+model_cpu_s                98         90         76
+sweep_cpu_s                147        171        134
+=========================  =========  =========  =========  =====================
 
-The window and offset figures are bounds set by the skews and overdrives of
-their decks: the window is the widest skew still inside (steps of 20 to
-40 ps), and the offset is the middle of the interval that the decisions
-allow (±0.75 mV for ±1.25 mV, ±3 mV for -5 mV).
+Every row of the model is met at every corner. The window and offset
+figures are bounds set by the skews and overdrives of their decks: the
+window is the widest skew still inside (steps of 20 to 40 ps), and the
+offset is the middle of the interval that the decisions allow (±0.75 mV for
+±1.25 mV, ±3 mV for -5 mV). The ring check is worst where the tail's table,
+measured at the nominal band, is used far from it. The CPU times are those
+of one corner while other simulations ran on the machine. The tail deck's
+ramp transients add about 45 s to blocks_cpu_s (tail deck 61 to 70 s,
+against 15 s in signoff sim model at tt on commit 21a12d9), and the longer
+cold watch about 40 s to model_cpu_s. The noise budget adds about 4
+minutes a corner.
 
-In the run of the table every row of the model is met at every corner
-except jitter at ff, where the noise budget stops in its kick fit at the
-codes that the search picks there (band 3, thermometer 21, pump code 1) and
-the bench gives no jitter figure. With the product's ring tail the jitter
-misses the specification's 4 ps at every corner. The peaking is highest at ff (1.95 dB), where cfac 0.8 and the high
-fine gain raise K_I against the calibrated K_P. With C_I at 2 pF it was
-2.20 dB there, over the limit, so C_I is 2.5 pF. The ring check is worst at
-band 15 with 100 µA drawn from iprop, where the tail's table, measured at
-the nominal band, overstates the proportional current's effect.
+The cold lock at each reference is given below in µs, as the held lock with
+the first Locked in parentheses where Locked dropped after it.
 
-The CPU times above are those of one corner on the shared machine while the
-rest of the sign-off ran. The noise budget adds about 3 minutes a corner.
+=========  ===============  ===============  ===============
+Reference  tt               ss               ff
+=========  ===============  ===============  ===============
+250 MHz    13.09            13.53            15.78 (15.53)
+300 MHz    11.11            15.33            13.27
+350 MHz    13.13 (12.97)    10.29            11.12 (10.96)
+400 MHz    10.88            11.28            11.59
+450 MHz    10.21            9.39             9.50
+500 MHz    9.08             9.08             9.51 (9.36)
+=========  ===============  ===============  ===============
 
-The fixed-code drift and the temperature sweep, with the model bench's CPU
-time since the sweep was added, are given in the tracking datasheet
-(Tracking window and leg ramp, Section 5.2).
+Each drop comes 12 to 40 ns after the first Locked, which raises ramp so
+that the tail steps down, and Locked returns 123 to 240 ns later with no leg
+step in between (traces of the same model runs in Icarus). Every drop is at
+a reference where the first Locked comes with 14 or more legs on (24 legs
+at tt 350 MHz and ff 250 MHz, 14 at ff 350 MHz and 15 at ff 500 MHz), and
+three of the four are at ff, whose PFD window is the narrowest. With R(n)
+set to zero in the fitted parameters of the same runs (loop model in
+Icarus, outside the bench) the loop keeps its first Locked at tt
+350 MHz and at ff 250, 350 and 500 MHz (design failure note "Locked drops
+at the ramp rise with many legs on"). The same bench at tt on commit
+21a12d9, which took the cold lock at the first Locked and had no ramp rise
+step, gave a cold_lock_us of 13.09, the first Locked of the present run, a
+relock of 451 ns, bandwidths of 8.25 to 8.71 MHz, 1.10 dB of peaking and
+2.36 ps of jitter.
+
+Earlier runs set two of the loop's values. With C_I at 2 pF the peaking at
+ff was 2.20 dB, over the limit, so C_I is 2.5 pF (signoff sim model at
+commit 33a4094 gave 1.87 dB with 2.5 pF). With the ramp resistor raised to
+12 MΩ the bench gave a ramp_tau_ns of 1190 and 6.58 ps of jitter at tt.
+
+6.1 Tracking from the band search's codes
+-----------------------------------------
+
+The acquire bench tracks on transistors from the band search's codes at tt
+(band 4, 16 legs, pump code 2, vctrl parked at vmid, 400 MHz). Its run at
+commit a882eb5, under the earlier lock rule by which a cycle counted towards
+the first Locked whatever the comparators reported, had its first Locked at
+468 ns with vctrl 170 mV above vhigh. When ramp rose the tail stepped down
+by about 4.2 µA, and Locked fell 20 ns later for good. That run was not
+repeated for this datasheet. The loop model was run from the same start
+with start_tb, the parameters of the tt run above (model_params.svh) and
+the reference's first edge at 220 ps, for 20 µs::
+
+   iverilog -g2012 -s start_tb -o start.vvp model_params.svh model/*.sv rtl/*.sv bench/model/start_tb.sv
+   vvp -n start.vvp +band=4 +legs=16 +pump=2 +fref=400 +vctrl=0.332501 +first_edge_ps=220 \
+       +reset_ps=60 +release_ps=0 +stop_ns=20000
+
+The earlier rule is the rtl/ of commit a882eb5 and the present rule that of
+commit 3335801. Without the step, ramp_rise_point was set to zero in
+model_params.svh. The results are given below (from the model).
+
+==========================  =============  =============  =============  =============
+Run                         earlier rule,  earlier rule,  present rule,  present rule,
+                            drawn tail     no step        drawn tail     no step
+==========================  =============  =============  =============  =============
+First Locked (ns)           492.7          492.7          1212.7         1212.7
+Legs at first Locked        18             18             20             20
+vctrl at first Locked (V)   0.681          0.681          0.413          0.413
+Locked drops after it       1 (510.2 ns)   0              0              0
+Last rise of Locked (ns)    1842.7         492.7          1212.7         1212.7
+==========================  =============  =============  =============  =============
+
+With the earlier rule and the drawn tail the model loses its first Locked
+17.5 ns after it, with vctrl 190 mV above vhigh and 20 mV from the supply,
+as the transistors did. Times are from the start of the run. The model
+regains Locked at 1.84 µs, after the end of the 1.3 µs transistor run,
+while vctrl stays within 20 mV of the supply until the locked hold-offs
+have added two legs (vctrl below vhigh at 12.66 µs). Without the step the
+first Locked holds under either rule. With the present rule the model's
+first Locked comes at 20 legs with vctrl inside the thresholds, and it
+holds. R(n) gives 4.1 µA at 18 legs at tt, close to the step seen on
+transistors.
 
 7. Limitations
 --------------
@@ -354,3 +473,9 @@ The model leaves out the following.
    leg ramp keep their values at the corner's temperature during a sweep,
    and the ring's drift is one factor for every band, leg count and vctrl,
    measured at the preset band with 16 legs.
+10. The ramp rise step's dependence on vctrl and on the band. R(n) is
+    measured at vmid and the nominal band and scaled by the band's gain. A
+    leg step while the rise decays does not change its amplitude.
+11. Drops of Locked after a relock. The relock scenario times the first
+    Locked after standby exit, and ramp rises there with its step, but the
+    drops that may follow are not counted.
