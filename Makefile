@@ -119,24 +119,30 @@ crossings: netlist
 	$(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # Block decks of ring_tail, outside CI: the reference filter's settling from
-# reset (tail_filter_tb) and a leg step with ramp low (tail_leg_tb), at tt,
-# at ss and at the slow and cold crossing with passives high. The filter
-# settles slowest at ss. Each deck runs in build/tail_blocks/<case>/<deck>,
-# and a log with an ngspice error or an empty figure fails the target.
+# reset (tail_filter_tb), a leg step with ramp low (tail_leg_tb) and the
+# ramp's rise and fall (tail_ramp_tb), at tt, at ss and at the slow and cold
+# crossing with passives high. The filter settles slowest at ss. The header
+# carries the band, legs and pump of the process's row of the loop presets.
+# Each deck runs in build/tail_blocks/<case>/<deck>, and a log with an
+# ngspice error or an empty figure fails the target.
 TAIL_BLOCKS      := build/tail_blocks
-TAIL_BLOCK_DECKS := tail_filter_tb tail_leg_tb
+TAIL_BLOCK_DECKS := tail_filter_tb tail_leg_tb tail_ramp_tb
 TAIL_BLOCK_CASES ?= tt:TT:0.70:25:1.0 ss:SS:0.665:125:1.2 ss_cold_rc_high:SS:0.665:-40:1.2
+PRESETS          := bench/loop/presets.csv
 
 tail-blocks: netlist
 	@for spec in $(TAIL_BLOCK_CASES); do for deck in $(TAIL_BLOCK_DECKS); do \
 	    set -- $$(echo $$spec | tr ':' ' '); \
 	    folder=$(TAIL_BLOCKS)/$$1/$$deck; mkdir -p $$folder; \
+	    codes=$$(awk -F, -v row=$$(echo $$2 | tr A-Z a-z) \
+	        '$$1 == row {print ".param band=" $$2 " legs=" $$3 " pump=" $$4}' $(PRESETS)); \
+	    if [ -z "$$codes" ]; then echo "$$1: no row for $$2 in $(PRESETS)"; exit 1; fi; \
 	    printf '%s\n' "* $$1: $$2, $$3 V, $$4 C, rfac = cfac = $$5" \
 	        ".include $${PDK_ROOT:-/opt/pdk}/asap7/models/ngspice/7nm_$$2.pm" \
 	        ".option method=trap" ".temp $$4" ".param vdd=$$3" \
-	        ".param rfac=$$5" ".param cfac=$$5" ".param cwire=0.15f" > $$folder/header.sp; \
+	        ".param rfac=$$5" ".param cfac=$$5" ".param cwire=0.15f" "$$codes" > $$folder/header.sp; \
 	    printf 'set num_threads=1\nosdi %s\n' "$${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" > $$folder/.spiceinit; \
-	    sed 's|^\.include \.\./\.\./build/cells/|.include $(CURDIR)/build/cells/|' bench/blocks/$$deck.sp > $$folder/deck.sp; \
+	    sed -E 's#^\.include \.\./\.\./(build/cells|spice)/#.include $(CURDIR)/\1/#' bench/blocks/$$deck.sp > $$folder/deck.sp; \
 	    (cd $$folder && ngspice -b deck.sp > run.log 2>&1); \
 	    if grep -qE 'Error|aborted|Timestep too small|= *$$' $$folder/run.log; then \
 	        echo "$$1 $$deck: failed, see $$folder/run.log"; exit 1; fi; \

@@ -258,16 +258,16 @@ C {devices/lab_pin.sym} 20 2800 0 1 {lab=vss}
 T {bypass, so legs switch at once while ramp is low} 120 2790 0 0 0.17 0.17 {}
 C {pfet.sym} 0 2900 0 0 {name=Npbyp l=20n nfin=96}
 C {devices/lab_pin.sym} 20 2870 0 1 {lab=nramp}
-C {devices/lab_pin.sym} -20 2900 0 0 {lab=rampd}
+C {devices/lab_pin.sym} -20 2900 0 0 {lab=rampp}
 C {devices/lab_pin.sym} 20 2930 0 1 {lab=nsum}
 C {devices/lab_pin.sym} 20 2900 0 1 {lab=vdd}
-T {with Nnbyp, wide enough that the booster, not the switch, sets how fast Cramp follows} 120 2890 0 0 0.17 0.17 {}
+T {with Nnbyp, wide enough that the booster, not the switch, sets how fast Cramp follows; its gate is rampp alone, so it opens just after Nnbyp and before the booster is cut} 120 2890 0 0 0.17 0.17 {}
 C {pfet.sym} 0 3000 0 0 {name=Npri l=20n nfin=2}
 C {devices/lab_pin.sym} 20 2970 0 1 {lab=rampb}
 C {devices/lab_pin.sym} -20 3000 0 0 {lab=ramp}
 C {devices/lab_pin.sym} 20 3030 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 20 3000 0 1 {lab=vdd}
-T {static control, drives the bypass and booster switches} 120 2990 0 0 0.17 0.17 {}
+T {small, so ramp sees a light load; drives Nnbyp and the rampp inverter} 120 2990 0 0 0.17 0.17 {}
 C {nfet.sym} 0 3100 0 0 {name=Nnri l=20n nfin=2}
 C {devices/lab_pin.sym} 20 3070 0 1 {lab=rampb}
 C {devices/lab_pin.sym} -20 3100 0 0 {lab=ramp}
@@ -279,20 +279,48 @@ C {devices/lab_pin.sym} -20 3200 0 0 {lab=nramp}
 C {devices/lab_pin.sym} 20 3230 0 1 {lab=vss}
 C {devices/lab_pin.sym} 20 3200 0 1 {lab=vss}
 T {sinks the leg sum from iprop; matched to Nnsdia, since a larger sink makes a ramped leg larger than a switched one and its phase step larger} 120 3190 0 0 0.17 0.17 {}
-C {pfet.sym} 0 3300 0 0 {name=Nprd l=20n nfin=4}
-C {devices/lab_pin.sym} 20 3270 0 1 {lab=rampd}
+C {pfet.sym} 0 3300 0 0 {name=Nprp l=20n nfin=4}
+C {devices/lab_pin.sym} 20 3270 0 1 {lab=rampp}
 C {devices/lab_pin.sym} -20 3300 0 0 {lab=rampb}
 C {devices/lab_pin.sym} 20 3330 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 20 3300 0 1 {lab=vdd}
-T {second inverter, so ramp itself sees only Npri and Nnri} 120 3290 0 0 0.17 0.17 {}
-C {nfet.sym} 0 3400 0 0 {name=Nnrd l=20n nfin=4}
-C {devices/lab_pin.sym} 20 3370 0 1 {lab=rampd}
+T {drives Npbyp alone; 4 fins on its 96 put rampp 19 ps behind rampb at tt, so the bypass is open before boostb moves} 120 3290 0 0 0.17 0.17 {}
+C {nfet.sym} 0 3400 0 0 {name=Nnrp l=20n nfin=4}
+C {devices/lab_pin.sym} 20 3370 0 1 {lab=rampp}
 C {devices/lab_pin.sym} -20 3400 0 0 {lab=rampb}
 C {devices/lab_pin.sym} 20 3430 0 1 {lab=vss}
 C {devices/lab_pin.sym} 20 3400 0 1 {lab=vss}
-C {devices/capa.sym} 300 3330 0 0 {name=Cw25 m=1 value="\{cwire*cfac\}"}
-C {devices/lab_pin.sym} 300 3300 0 0 {lab=rampd}
+C {devices/capa.sym} 300 3330 0 0 {name=Cw35 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 300 3300 0 0 {lab=rampp}
 C {devices/lab_pin.sym} 300 3360 0 0 {lab=vss}
+C {pfet.sym} 0 3500 0 0 {name=Nprb l=20n nfin=2}
+C {devices/lab_pin.sym} 20 3470 0 1 {lab=boostb}
+C {devices/lab_pin.sym} -20 3500 0 0 {lab=rampp}
+C {devices/lab_pin.sym} 20 3530 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 20 3500 0 1 {lab=vdd}
+T {2 fins, a light load on rampp; drives the booster's nmos switches, Npbgpo and Nprd, Nnrd, 16 ps after rampp at tt} 120 3490 0 0 0.17 0.17 {}
+C {nfet.sym} 0 3600 0 0 {name=Nnrb l=20n nfin=2}
+C {devices/lab_pin.sym} 20 3570 0 1 {lab=boostb}
+C {devices/lab_pin.sym} -20 3600 0 0 {lab=rampp}
+C {devices/lab_pin.sym} 20 3630 0 1 {lab=vss}
+C {devices/lab_pin.sym} 20 3600 0 1 {lab=vss}
+C {devices/capa.sym} 300 3530 0 0 {name=Cw36 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 300 3500 0 0 {lab=boostb}
+C {devices/lab_pin.sym} 300 3560 0 0 {lab=vss}
+C {pfet.sym} 0 3700 0 0 {name=Nprd l=20n nfin=4}
+C {devices/lab_pin.sym} 20 3670 0 1 {lab=boostd}
+C {devices/lab_pin.sym} -20 3700 0 0 {lab=boostb}
+C {devices/lab_pin.sym} 20 3730 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 20 3700 0 1 {lab=vdd}
+T {4 fins on the booster's pmos switches and the 384-fin Nptbsw, as before; boostd moves about 0.1 ns after boostb} 120 3690 0 0 0.17 0.17 {}
+C {nfet.sym} 0 3800 0 0 {name=Nnrd l=20n nfin=4}
+C {devices/lab_pin.sym} 20 3770 0 1 {lab=boostd}
+C {devices/lab_pin.sym} -20 3800 0 0 {lab=boostb}
+C {devices/lab_pin.sym} 20 3830 0 1 {lab=vss}
+C {devices/lab_pin.sym} 20 3800 0 1 {lab=vss}
+C {devices/capa.sym} 300 3730 0 0 {name=Cw25 m=1 value="\{cwire*cfac\}"}
+C {devices/lab_pin.sym} 300 3700 0 0 {lab=boostd}
+C {devices/lab_pin.sym} 300 3760 0 0 {lab=vss}
 C {devices/capa.sym} 300 2330 0 0 {name=Cw8 m=1 value="\{cwire*cfac\}"}
 C {devices/lab_pin.sym} 300 2300 0 0 {lab=tsum}
 C {devices/lab_pin.sym} 300 2360 0 0 {lab=vss}
@@ -548,6 +576,7 @@ C {devices/lab_pin.sym} 3300 230 0 0 {lab=vss}
 T {Ramp booster} 2400 1000 0 0 0.25 0.25 {}
 T {While ramp is low, twelve more copies of the sum mirror and its diode drive nsum, so Cramp follows a leg step in about 1 ns.} 2400 1030 0 0 0.17 0.17 {}
 T {Their gates are switched. Nptbst also sits on a source switch whose drop Nptdsw and Nptmsw repeat at 1:12, so the ratio holds.} 2400 1050 0 0 0.17 0.17 {}
+T {The switches follow boostb and boostd, two inverters behind the bypass. Cut first, the booster pulled nsum down by 0.4 V while the bypass was still closed, and Cramp lost 3.4 mV.} 2400 1070 0 0 0.17 0.17 {}
 C {pfet.sym} 2400 1150 0 0 {name=Nptbst l=40n nfin=384}
 C {devices/lab_pin.sym} 2420 1120 0 1 {lab=nsum}
 C {devices/lab_pin.sym} 2380 1150 0 0 {lab=gbp}
@@ -562,43 +591,43 @@ C {devices/lab_pin.sym} 2420 1250 0 1 {lab=vss}
 T {twelve times Nnsdia} 2520 1240 0 0 0.17 0.17 {}
 C {nfet.sym} 2400 1350 0 0 {name=Nnbgp l=20n nfin=32}
 C {devices/lab_pin.sym} 2420 1320 0 1 {lab=gbp}
-C {devices/lab_pin.sym} 2380 1350 0 0 {lab=rampb}
+C {devices/lab_pin.sym} 2380 1350 0 0 {lab=boostb}
 C {devices/lab_pin.sym} 2420 1380 0 1 {lab=tsum}
 C {devices/lab_pin.sym} 2420 1350 0 1 {lab=vss}
 T {gate switch, tsum to Nptbst while ramp is low} 2520 1340 0 0 0.17 0.17 {}
 C {pfet.sym} 2400 1450 0 0 {name=Npbgp l=20n nfin=32}
 C {devices/lab_pin.sym} 2420 1420 0 1 {lab=gbp}
-C {devices/lab_pin.sym} 2380 1450 0 0 {lab=rampd}
+C {devices/lab_pin.sym} 2380 1450 0 0 {lab=boostd}
 C {devices/lab_pin.sym} 2420 1480 0 1 {lab=tsum}
 C {devices/lab_pin.sym} 2420 1450 0 1 {lab=vdd}
 T {pmos half of the same switch} 2520 1440 0 0 0.17 0.17 {}
 C {pfet.sym} 2400 1550 0 0 {name=Npbgpo l=20n nfin=2}
 C {devices/lab_pin.sym} 2420 1520 0 1 {lab=gbp}
-C {devices/lab_pin.sym} 2380 1550 0 0 {lab=rampb}
+C {devices/lab_pin.sym} 2380 1550 0 0 {lab=boostb}
 C {devices/lab_pin.sym} 2420 1580 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 2420 1550 0 1 {lab=vdd}
 T {holds Nptbst off while ramp is high} 2520 1540 0 0 0.17 0.17 {}
 C {nfet.sym} 2400 1650 0 0 {name=Nnbgn l=20n nfin=32}
 C {devices/lab_pin.sym} 2420 1620 0 1 {lab=gbn}
-C {devices/lab_pin.sym} 2380 1650 0 0 {lab=rampb}
+C {devices/lab_pin.sym} 2380 1650 0 0 {lab=boostb}
 C {devices/lab_pin.sym} 2420 1680 0 1 {lab=nsum}
 C {devices/lab_pin.sym} 2420 1650 0 1 {lab=vss}
 T {gate switch, nsum to Nnbst while ramp is low} 2520 1640 0 0 0.17 0.17 {}
 C {pfet.sym} 2400 1750 0 0 {name=Npbgn l=20n nfin=32}
 C {devices/lab_pin.sym} 2420 1720 0 1 {lab=gbn}
-C {devices/lab_pin.sym} 2380 1750 0 0 {lab=rampd}
+C {devices/lab_pin.sym} 2380 1750 0 0 {lab=boostd}
 C {devices/lab_pin.sym} 2420 1780 0 1 {lab=nsum}
 C {devices/lab_pin.sym} 2420 1750 0 1 {lab=vdd}
 T {pmos half of the same switch} 2520 1740 0 0 0.17 0.17 {}
 C {nfet.sym} 2400 1850 0 0 {name=Nnbgno l=20n nfin=2}
 C {devices/lab_pin.sym} 2420 1820 0 1 {lab=gbn}
-C {devices/lab_pin.sym} 2380 1850 0 0 {lab=rampd}
+C {devices/lab_pin.sym} 2380 1850 0 0 {lab=boostd}
 C {devices/lab_pin.sym} 2420 1880 0 1 {lab=vss}
 C {devices/lab_pin.sym} 2420 1850 0 1 {lab=vss}
 T {holds Nnbst off while ramp is high} 2520 1840 0 0 0.17 0.17 {}
 C {pfet.sym} 2400 1950 0 0 {name=Nptbsw l=40n nfin=384}
 C {devices/lab_pin.sym} 2420 1920 0 1 {lab=sbst}
-C {devices/lab_pin.sym} 2380 1950 0 0 {lab=rampd}
+C {devices/lab_pin.sym} 2380 1950 0 0 {lab=boostd}
 C {devices/lab_pin.sym} 2420 1980 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 2420 1950 0 1 {lab=vdd}
 T {stacked under Nptbst and off while ramp is high, which cuts the leakage into nsum at ss and 125 C from 0.82 to 0.40 uA. The rest roughly balances what the gate switches and Nnbst draw out of nsum. A narrower or shorter switch drops more and shrinks the legs at ss.} 2520 1940 0 0 0.17 0.17 {}
