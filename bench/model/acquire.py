@@ -21,9 +21,9 @@ import transistor  # noqa: E402
 import two_run  # noqa: E402
 from spice import Corner, SimulationError  # noqa: E402
 
-# The run covers three pre-lock leg steps (128 reference cycles each), the
+# The run covers four pre-lock leg steps (128 reference cycles each), the
 # settling and lock count after the last, and HOLD_NS of Locked after it.
-STOP_NS = 1300.0
+STOP_NS = 1700.0
 HOLD_NS = 400.0
 SPUR_DELAY_NS = 10.0
 FREF = transistor.FREF_MHZ * 1e6

@@ -4,7 +4,7 @@ Model cold lock taken at the first Locked
 The model bench took the cold lock as the time of the first Locked and
 stopped watching Locked there, and its ring had no step of the tail current
 when ramp rises. The acquire bench's transistor run at tt (commit a882eb5)
-lost its first Locked 20 ns after it, when ramp rose with vctrl 170 mV above
+lost its first Locked 10 ns after it, when ramp rose with vctrl 175 mV above
 vhigh and the tail stepped down by about 4.2 µA, while the model bench
 reported a cold lock that met the specification.
 

@@ -20,7 +20,9 @@ first Locked.
 Fix
 ---
 
-A tail in which the bypass of the ramp filter opens before the booster
-switches is expected to cut the step at tt to about +0.03 µA at 16 legs.
-That tail is not in this tree, and the model bench has not been run with
-it.
+The bypass of the ramp filter now opens before the booster switches (commit
+ebf8774, design failure note "Tail current step at the ramp rise"). The
+model bench at commit 1def637 (signoff sim model at tt, ss and ff,
+schematic netlists) fits a step at the ramp rise of -0.017, +0.064 and
+-0.245 µA at 16 legs, against -3.44, -3.19 and -3.60 µA before, and no
+cold start drops Locked after its first Locked at any corner or reference.
