@@ -406,9 +406,9 @@ The acquire bench tracks on transistors from the band search's codes at tt
 (band 4, 16 legs, pump code 2, vctrl parked at vmid, 400 MHz). Its run at
 commit a882eb5, under the earlier lock rule by which a cycle counted towards
 the first Locked whatever the comparators reported, had its first Locked at
-468 ns with vctrl 170 mV above vhigh. When ramp rose the tail stepped down
-by about 4.2 µA, and Locked fell 20 ns later for good. That run was not
-repeated for this datasheet. The loop model was run from the same start
+505 ns with 18 legs and vctrl 175 mV above vhigh. When ramp rose the tail
+stepped down by about 4.2 µA, and Locked fell 10 ns later for good (design
+failure note "Cold start that loses its first Locked"). The loop model was run from the same start
 with start_tb, the parameters of the tt run above (model_params.svh) and
 the reference's first edge at 220 ps, for 20 µs::
 
