@@ -17,6 +17,11 @@
 * so that no shunt loads pbf behind Rpf while it is measured.
 .options rshunt=1e10
 
+* With the ramp chain of four inverters in ring_tail, the sparse solver
+* stopped at tt with "timestep too small" on xbias.ng 0.5 ns into the bias
+* start, so the deck uses KLU.
+.options klu
+
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
