@@ -17,11 +17,6 @@
 * so that no shunt loads pbf behind Rpf while it is measured.
 .options rshunt=1e10
 
-* With the ramp chain of four inverters in ring_tail, the sparse solver
-* stopped at tt with "timestep too small" on xbias.ng 0.5 ns into the bias
-* start, so the deck uses KLU.
-.options klu
-
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
@@ -31,9 +26,24 @@
 * -40 C, stops the bias start-up with "timestep too small". The ring's
 * enable stays low, since it switches only the sinks' gates and not the
 * reference.
+*
+* bias_en is written point by point, every 20 ps of its edge, which holds
+* the step to 20 ps through the bias start. With the 0.1 ns step alone the
+* start stopped at tt on xbias.enb or xbias.ng once ring_tail had its ramp
+* chain of four inverters, with either solver, depending on the run's length.
 
 vdd     vdd    0 {vdd}
-vbiasen bias_en 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
+vbiasen bias_en 0 pwl(0 0 {tstart} 0
++ {tstart+0.02*tedge} {0.02*vdd} {tstart+0.04*tedge} {0.04*vdd} {tstart+0.06*tedge} {0.06*vdd} {tstart+0.08*tedge} {0.08*vdd} {tstart+0.10*tedge} {0.10*vdd}
++ {tstart+0.12*tedge} {0.12*vdd} {tstart+0.14*tedge} {0.14*vdd} {tstart+0.16*tedge} {0.16*vdd} {tstart+0.18*tedge} {0.18*vdd} {tstart+0.20*tedge} {0.20*vdd}
++ {tstart+0.22*tedge} {0.22*vdd} {tstart+0.24*tedge} {0.24*vdd} {tstart+0.26*tedge} {0.26*vdd} {tstart+0.28*tedge} {0.28*vdd} {tstart+0.30*tedge} {0.30*vdd}
++ {tstart+0.32*tedge} {0.32*vdd} {tstart+0.34*tedge} {0.34*vdd} {tstart+0.36*tedge} {0.36*vdd} {tstart+0.38*tedge} {0.38*vdd} {tstart+0.40*tedge} {0.40*vdd}
++ {tstart+0.42*tedge} {0.42*vdd} {tstart+0.44*tedge} {0.44*vdd} {tstart+0.46*tedge} {0.46*vdd} {tstart+0.48*tedge} {0.48*vdd} {tstart+0.50*tedge} {0.50*vdd}
++ {tstart+0.52*tedge} {0.52*vdd} {tstart+0.54*tedge} {0.54*vdd} {tstart+0.56*tedge} {0.56*vdd} {tstart+0.58*tedge} {0.58*vdd} {tstart+0.60*tedge} {0.60*vdd}
++ {tstart+0.62*tedge} {0.62*vdd} {tstart+0.64*tedge} {0.64*vdd} {tstart+0.66*tedge} {0.66*vdd} {tstart+0.68*tedge} {0.68*vdd} {tstart+0.70*tedge} {0.70*vdd}
++ {tstart+0.72*tedge} {0.72*vdd} {tstart+0.74*tedge} {0.74*vdd} {tstart+0.76*tedge} {0.76*vdd} {tstart+0.78*tedge} {0.78*vdd} {tstart+0.80*tedge} {0.80*vdd}
++ {tstart+0.82*tedge} {0.82*vdd} {tstart+0.84*tedge} {0.84*vdd} {tstart+0.86*tedge} {0.86*vdd} {tstart+0.88*tedge} {0.88*vdd} {tstart+0.90*tedge} {0.90*vdd}
++ {tstart+0.92*tedge} {0.92*vdd} {tstart+0.94*tedge} {0.94*vdd} {tstart+0.96*tedge} {0.96*vdd} {tstart+0.98*tedge} {0.98*vdd} {tstart+1.00*tedge} {1.00*vdd})
 vrefen  ref_en  0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
 ven     en      0 0
 vfast   fast    0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} 1 {vdd})
