@@ -197,11 +197,15 @@ period later in the ring's cycle, and with clkq a quarter period after
 clki the outputs see the step at every eighth of a period.
 
 A run that starts from a snapshot takes every node voltage of the earlier
-run at that time as .ic, except the bench's lines and drivers and the drive
-of the ramp switch, which the operating point solves again for the new
-run's lines. This saves the 6 to 8 ns that the converters' input bias needs
-after a cold start. The standby run cannot save it, so its outputs reopen
-6 ns after the restart, where the controller opens them 84 ns after it.
+run at that time as .ic, except the bench's lines and drivers and the first
+inverter of the tail's ramp chain (rampb), which the operating point solves
+again for the new run's lines. This saves the 6 to 8 ns that the
+converters' input bias needs after a cold start. The standby run cannot
+save it, so its outputs reopen 6 ns after the restart, where the controller
+opens them 84 ns after it. The later inverters of the ramp chain keep their
+snapshot levels until the run starts, so a run that starts with ramp low
+from a snapshot taken with ramp high (therm and band_up) sees the ramp
+switches change at its first step.
 The divider nodes are held only where the run starts with pfd_rst at its
 level in the snapshot (the therm run). The band runs start in reset, which
 sets the dividers, and the operating point solves them. A running divider
@@ -236,7 +240,7 @@ Section 6 of the model datasheet), a delay fitted to the start from hold
 rather than a settling time. A restart that does not settle within its
 window, or an ngspice run that stops, fails the bench.
 
-The figures below come from the steps bench at commit 162df8a
+The figures below come from the steps bench at commit ebf8774
 (`signoff sim signoff/devon_quad.toml steps --corner X`, one run at each
 corner), on the schematic netlists, with ngspice at a 3 ps step. Every run
 starts with 16 legs and vctrl at vmid, and with band 7 except the band_down
@@ -245,30 +249,49 @@ runs, which start at band 8.
 ===================================================  =========  =========  =========  ==================
 Figure                                               tt         ss         ff         Specification
 ===================================================  =========  =========  =========  ==================
-standby_pulse_pct (exit, ramped leg, entry)          48.98      48.44      49.27
-therm_pulse_pct (legs at once)                       49.03      48.72      49.33
-band_up_pulse_pct (0111 to 1000, four phases)        48.18      47.86      48.52
-band_down_pulse_pct (1000 to 0111, four phases)      47.48      47.04      48.01
-min_pulse_pct                                        47.48      47.04      48.01      at least 45
+standby_pulse_pct (exit, ramped leg, entry)          48.96      48.45      49.25
+therm_pulse_pct (legs at once)                       49.05      48.73      49.34
+band_up_pulse_pct (0111 to 1000, four phases)        48.16      47.84      48.47
+band_down_pulse_pct (1000 to 0111, four phases)      47.46      47.01      48.12
+min_pulse_pct                                        47.46      47.01      48.12      at least 45
 partial pulses                                       0          0          0
-restart_discharged_ns                                1.271      1.691      0.926
-restart_short_ns                                     1.048      1.128      0.863
-restart_latched_ns                                   1.048      1.132      0.864
-restart_ns (slowest)                                 1.271      1.691      0.926      at most 20
-ring frequency after the restart (GHz)               3.70       3.13       4.07
-CPU, all eleven runs (s)                             158.4      154.2      164.6
+restart_discharged_ns                                1.271      1.692      0.926
+restart_short_ns                                     1.046      1.130      0.864
+restart_latched_ns                                   1.049      1.133      0.864
+restart_ns (slowest)                                 1.271      1.692      0.926      at most 20
+ring frequency after the restart (GHz)               3.69       3.13       4.07
+CPU, all eleven runs (s)                             388        368        444
 ===================================================  =========  =========  =========  ==================
 
+The cell of commit ebf8774 opens the tail's ramp bypass before it cuts the
+booster, so the tail current no longer steps down when ramp rises at
+Locked (design failure note "Tail current step at the ramp rise"). The
+same bench on the cell of commit 21a12d9 (an export of that commit, same
+command) gave min_pulse_pct of 47.48, 47.07 and 48.00 at tt, ss and ff,
+standby_pulse_pct of 49.00, 48.46 and 49.15 and restarts within 0.003 ns of
+the table. min_pulse_pct is therefore 0.02 and 0.06 points lower at tt and
+ss and 0.12 higher at ff. Without the step the ring runs faster from the
+Locked edge on, so the snapshot before the ramped leg holds it at another
+phase, and every band pulse at tt and ss comes about 10 ps earlier in its
+run, which moves the worst of the four phases. At tt the narrowest standby
+pulse is the last one before the outputs close at the standby entry, and
+the period after it now stretches by 1.75% where it stretched by 1.40%
+(periods of the I tap in the saved standby run, against the median of the
+2 ns before the entry), since the tail current dips deeper when ramp falls.
+The CPU times are those of a machine shared with other runs.
+
 The ring frequency after the restart is that of the discharged restart,
-at band 7 and 16 legs. The ramp release at the standby entry stretches one
-period of the ring by 2.20% at ff, 1.65% at tt and 1.41% at ss, because the
-boost gates gbn and gbp are held at the rails while ramp is high and share
-their charge with nsum and tsum when it falls. Until commit 162df8a the
-discharged restart's window ran on past that edge to the osc_en fall, and
-at ff the bench read the stretch as settling at 12.22 ns (CI run of commit
-efc04c7, design failure note on the discharged restart read through the
-ramp release). The outputs are gated at the same edge, since ramp and out_en are
-one controller signal, and the standby run judges them across it. The band
+at band 7 and 16 legs. The ramp release at the standby entry stretches the
+ring's periods because the boost gates gbn and gbp are held at the rails
+while ramp is high and share their charge with nsum and tsum when it
+falls. In the CI run of commit efc04c7 one period was stretched by 2.20% at
+ff, 1.65% at tt and 1.41% at ss. The discharged restart's window then ran on
+past that edge to the osc_en fall, and at ff the bench read the stretch as
+settling at 12.22 ns (design failure note on the discharged restart read
+through the ramp release), until commit 162df8a ended the window at the
+first code change. The outputs are gated at the same edge, since ramp and
+out_en are one controller signal, and the standby run judges them across
+it. The band
 runs are placed in the ring's cycle with the period of the discharged
 restart, which is now the period at 16 legs, and their figures moved by up
 to 0.05 points.

@@ -87,6 +87,21 @@ leakage into the sum at ss and 125 °C. Always-on switches of a twelfth of
 its size under the sum diode and mirror repeat its drop, so the booster
 still carries twelve times the mirror while ramp is low.
 
+ramp drives a chain of four inverters, and the switches follow it in that
+order. The first (rampb) drives Nnbyp, the second (rampp) drives Npbyp
+alone, and the third and fourth (boostb and boostd) drive the booster's gate
+switches and its source switch. At tt rampp follows rampb by 19 ps, boostb
+follows rampp by 16 ps and boostd comes about 0.1 ns later (a copy of the
+ramp deck of Section 5.1 at a 1 ps step). When ramp rises the booster's
+pmos is cut before its nmos, so nsum falls by about 0.4 V for a few hundred
+picoseconds. The bypass must already be open by then, because Cramp would
+otherwise follow nsum and the sink would take less current until the ramp
+filter recovered. When ramp falls the bypass closes before the
+booster returns, and the tail current dips for about 2 ns while the
+booster's gates share their charge with nsum and tsum. The figures of both
+edges are given in Section 5.1 (design failure note "Tail current step at
+the ramp rise").
+
 The devices of the reference, the filters and the enable paths are listed
 below with their reasons. The same reasons are written beside each device in
 the schematic.
@@ -113,6 +128,14 @@ Rpf, Cpf        1.5 MΩ, 7 pF    reference filter, 10.5 µs, Cpf to vdd so that 
 Nnfb, Npfb      20n, 4          bypass of Rpf while fast is high
 Rramp, Cramp    1 MΩ, 1.5 pF    leg ramp, 1.5 µs
 Nnbyp, Npbyp    20n, 96         bypass of Rramp while ramp is low
+Npri, Nnri      20n, 2          first ramp inverter (rampb), a light load on ramp,
+                                drives Nnbyp
+Nprp, Nnrp      20n, 4          second inverter (rampp), drives Npbyp alone so
+                                that the bypass opens first
+Nprb, Nnrb      20n, 2          third inverter (boostb), drives Nnbgp, Nnbgn and
+                                Npbgpo after the bypass has opened
+Nprd, Nnrd      20n, 4          fourth inverter (boostd), drives Npbgp, Npbgn,
+                                Nnbgno and Nptbsw last
 Nptbst          40n, 384        booster, twelve times the sum mirror, gate
                                 switched while ramp is low
 Nnbst           160n, 288       booster, twelve times the sum diode
@@ -268,7 +291,7 @@ Section 5.1), 39% of the ring current at the preset.
 5.1 Tail block decks
 ~~~~~~~~~~~~~~~~~~~~
 
-Two decks of ring_tail with bias_cgm run outside CI with make tail-blocks,
+Three decks of ring_tail with bias_cgm run outside CI with make tail-blocks,
 at tt, at ss and at the slow and cold crossing with passives high (ss
 models, -40 °C, 0.665 V, rfac = cfac = 1.2). Each starts from the operating
 point of its own netlist at its corner.
@@ -283,11 +306,30 @@ only with a shunt on every node, so the deck solves it with 10 GΩ and raises
 the shunt to 1e30 Ω 10 ps into each run, before the enables rise (design
 failure note "Reference filter deck lost its operating point at -40 °C").
 The leg deck (bench/blocks/tail_leg_tb.sp) holds vtop at 0.55 vdd with ramp
-low and switches leg 17 on, and gives the time to 98% of the step.
+low and switches leg 17 on, and gives the time to 98% of the step. Since the
+ramp switches gained their chain of four inverters, the filter deck writes
+bias_en every 20 ps of its edge, which holds the step to 20 ps through the
+bias start. With the 0.1 ns step alone that start stopped at tt with
+"timestep too small".
 
-The columns below are from make tail-blocks on the cell of commit 9f8b28f,
-which carries the booster's source switch, on the schematic netlists. The
-six decks took 43 minutes of CPU.
+The ramp deck (bench/blocks/tail_ramp_tb.sp) runs the tail as in lock, with
+vctrl at vmid, the proportional pump enabled and idle on iprop, and the
+band, legs and pump code of the process's row of the loop presets (band 4
+and 19 legs at tt, band 7 and 20 legs at ss and at the crossing). A first
+run of the whole oscillator at those codes gives the ring's mean vtop over
+six I tap periods, and a second run holds vtop there with the oscillator
+disabled. ramp rises 20 ns into the second run and falls 120 ns later. The
+steps are taken from 2 ns means before each edge and 1 ns means after it,
+and the dip is the lowest current within 5 ns of the fall. Both runs solve
+their operating point with 10 GΩ on every node, which the oscillator's
+point needs at -40 °C, and the second run raises the shunt to 1e30 Ω 10 ps
+in. With the shunt left on, a copy of the deck without the oscillator read
+nramp 0.008 mV lower 100 ns after the rise at tt, since the shunt pulls it
+down behind Rramp.
+
+The columns below are from make tail-blocks at commit 7e0fc5f, whose cell
+opens the ramp bypass before the booster is cut, on the schematic netlists.
+Each ramp deck took 7 to 8 minutes of CPU.
 
 ==========================================  ===========  ===========  ===============
 Figure                                      tt           ss           ss, -40 °C,
@@ -299,10 +341,38 @@ pbf within 0.1 mV of final pbias (µs)       2.96         4.97         4.47
 pbf step when fast drops at 6 µs (µV)       -0.7         -0.3         -0.7
 pbf from final pbias, at the drop (µV)      -0.2         11.8         1.3
 Same, 2 µs after the drop (µV)              6.1          21.8         3.8
-Same, 10 µs after the drop (µV)             22.9         51.6         11.4
+Same, 10 µs after the drop (µV)             22.8         51.6         11.4
 Leg step at vtop, ramp low (µA)             5.74         3.75         4.04
 Leg step to 98%, ramp low (ns)              1.20         2.07         1.98
+Ring at the presets, vctrl at vmid (GHz)    3.174        3.187        3.305
+Ring's mean vtop (V)                        0.3794       0.3959       0.4039
+Tail current, ramp low (µA)                 425.86       468.75       394.68
+Step 5 ns after the ramp rise (µA)          +0.046       +0.095       -0.004
+Step 100 ns after the ramp rise (µA)        +0.033       +0.096       -0.011
+nramp 5 ns after the ramp rise (mV)         +0.036       +0.096       -0.002
+nramp 100 ns after the ramp rise (mV)       +0.028       +0.098       -0.005
+Current within 5 ns of the rise (µA)        -0.40/+0.79  -0.29/+0.96  -0.55/+0.23
+Lowest nsum within 5 ns of the rise (mV)    -401.7       -386.9       -402.5
+Largest dip within 5 ns of the fall (µA)    -24.18       -15.07       -15.45
+Fall settled to within 0.1 µA (ns)          1.86         2.83         2.69
+Change 20 ns after the fall (µA)            -0.036       -0.099       +0.007
 ==========================================  ===========  ===========  ===============
+
+The same deck on the cell of commit 21a12d9, whose bypass pmos shared its
+driver with the booster's switches, stepped by -4.63, -4.37 and -2.68 µA
+5 ns after the rise (design failure note "Tail current step at the ramp
+rise"). What is left at tt is the charge that the two bypass halves inject
+into Cramp as they open, and at ss the step is 0.1 mV on nramp, 2% of the
+fault's.
+
+The ramp deck was also run at ff (ff models, -40 °C, 0.735 V, rfac = cfac
+= 0.8, band 4 and 9 legs) with ngspice in the folder layout of make
+tail-blocks, outside the target. There the cell of commit 21a12d9 stepped
+by -1.38 µA and the present cell steps by -0.43 µA 5 ns after the rise
+(-0.30 mV on nramp), 0.05 of the ramp bench's leg of 7.94 µA at ff, and the
+fall dips by up to 29.5 µA. At -40 °C the nmos half of the bypass injects
+more charge into Cramp than the pmos half returns, and that imbalance is
+most of the step that remains at ff.
 
 Without the source switch (commit 951bda9) the leg steps were 5.79, 3.88
 and 4.05 µA and took 1.19, 2.05 and 1.97 ns, with the same filter figures.

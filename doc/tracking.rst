@@ -209,28 +209,40 @@ by the ladder and the leg shift, and the comparators take at most 0.06 legs
 from it. The row's 1.5 legs is met with a margin of more than one leg at
 every corner.
 
-The ramp bench was run with signoff sim ramp at each corner at commit
-9f8b28f, with the tail of the Ring oscillator datasheet (Section 1.1), its
-1 MΩ and 1.5 pF ramp filter, the booster's source switch and the start codes
-of bench/loop/presets.csv, on the schematic netlists. The table gives its
+The ramp bench was run with signoff sim ramp at each corner
+(`signoff sim signoff/devon_quad.toml ramp --corner X`) at commit ebf8774,
+with the tail of the Ring oscillator datasheet (Section 1.1), its 1 MΩ and
+1.5 pF ramp filter, the booster's source switch, the ramp switches that open
+the bypass before the booster is cut and the start codes of
+bench/loop/presets.csv, on the schematic netlists. The table gives its
 figures.
 
 =========================  ===========  ===========  ===========
 Figure                     tt           ss           ff
 =========================  ===========  ===========  ===========
 Preset band, legs, pump    4, 19, 2     7, 20, 4     4, 9, 1
-ramp_phase_ui              0.0299       0.0164       0.0454
-ramp_two_steps_ui          0.0299       0.0167       0.0454
-unramped_phase_ui          0.390        0.222        0.538
-ramp_rise_us               3.87         4.36         2.35
-leg_step_mhz               21.78        12.08        34.20
-fine_gain_mhz_per_v        196.1        149.0        298.3
-kick_mhz                   333          340          354
+ramp_phase_ui              0.02984      0.01641      0.04535
+ramp_two_steps_ui          0.02990      0.01676      0.04535
+unramped_phase_ui          0.390        0.223        0.538
+ramp_rise_us               3.874        4.361        2.356
+leg_step_mhz               21.79        12.16        34.18
+fine_gain_mhz_per_v        196.4        149.7        298.6
+kick_mhz                   333          342          354
 integral_pump_ua           40.98        48.79        35.76
-natural_mhz                3.19         2.77         4.11
-damping                    1.04         1.22         0.86
-cpu_s                      193          289          153
+natural_mhz                3.19         2.78         4.11
+damping                    1.04         1.23         0.86
+cpu_s                      364          552          282
 =========================  ===========  ===========  ===========
+
+The bench starts its tail with ramp high and lowers ramp only after the leg
+has settled, so it never sees the ramp rise, and the order of the ramp
+switches does not reach its figures. At ss the cell of commit 21a12d9 gave
+0.01674 UI (signoff sim ramp at ss on an export of that commit), 2% above
+the table. The difference comes from the oscillator part, which runs with
+ramp low, where the two cells differ only in the wire loads of the new
+nets, and which read a fine gain of 146.4 against 149.7 MHz/V. That gain
+is taken between two levels of 2 ns, 60 mV apart, and no further cause of
+the 2% was looked for.
 
 At tt the largest phase error, 0.030 UI, comes 270 ns into the ramp, and a
 leg switched at once would move the output phase by 0.39 UI. The worst
