@@ -114,3 +114,22 @@ def test_locked_start_solved_elsewhere_sets_vctrl_apart():
     start = two_run.locked_start(0.3612, solved=0.3591)
     assert start["vctrl"] == 0.3591 and start["overrides"] == {"vctrl": 0.3612}
     assert "overrides" not in two_run.locked_start(0.3612)
+
+
+def test_operating_point_lost_by_the_sparse_solver_is_taken_again_with_klu(monkeypatch, tmp_path):
+    calls = []
+
+    def run_op(folder, name, deck, harness, log_check):
+        calls.append((name, ".options klu" in harness))
+        return {"vctrl": 0.5} if ".options klu" in harness else None
+
+    monkeypatch.setattr(start_state, "run_op", run_op)
+    text = ".options rshunt=1e9\n.control\nop\n.endc\n"
+    assert start_state.run_op_or_klu(tmp_path, "start_op_named", "", text, None) == {"vctrl": 0.5}
+    assert calls == [("start_op_named", False), ("start_op_named_klu", True)]
+
+
+def test_operating_point_lost_by_both_solvers_stays_lost(monkeypatch, tmp_path):
+    monkeypatch.setattr(start_state, "run_op", lambda *arguments: None)
+    assert start_state.run_op_or_klu(tmp_path, "start_op_named", "", ".control\n.endc\n",
+                                     None) is None

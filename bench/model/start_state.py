@@ -276,6 +276,22 @@ def run_op(folder, name, deck, harness, log_check):
     return read_op(raw)
 
 
+# At ff and -40 C an operating point that the sparse solver loses with
+# rshunt can be found by KLU, as on the open loop's second secant deck with
+# the ramp chain of the present ring_tail, so such a run is made again with
+# KLU before the solve gives up.
+KLU_OPTION = ".options klu\n"
+
+
+def run_op_or_klu(folder, name, deck, harness, log_check):
+    """run_op, and where it finds no solution the same run with KLU."""
+    voltages = run_op(folder, name, deck, harness, log_check)
+    if voltages is None:
+        voltages = run_op(folder, name + "_klu", deck,
+                          harness.replace(".control", KLU_OPTION + ".control", 1), log_check)
+    return voltages
+
+
 def pin_lines(voltages):
     """1 Gohm from every node to a source at its voltage in voltages, so the
     shunts carry no current where the solution has not moved."""
@@ -307,14 +323,15 @@ def solve(folder, deck, harness, codes, levels=None, vctrl=None, log_check=None,
     # filter. Each later run ties every node through 1 Gohm to its voltage in
     # the run before, which cuts the shunts' error about a thousandfold a run
     # on a node that the circuit holds. Weaker pins do not converge at ff.
-    named = run_op(folder, "start_op_named", deck,
-                   text.replace(".control", ".options rshunt=1e9\n.control", 1), log_check)
+    named = run_op_or_klu(folder, "start_op_named", deck,
+                          text.replace(".control", ".options rshunt=1e9\n.control", 1), log_check)
     if named is None:
         raise StartStateError("start operating point: no solution, even with rshunt")
     previous, moved, runs = named, None, 0
     for run in range(1, PIN_RUNS + 1):
-        pinned = run_op(folder, f"start_op_pinned{run}", deck,
-                        text.replace(".control", pin_lines(previous) + ".control", 1), log_check)
+        pinned = run_op_or_klu(folder, f"start_op_pinned{run}", deck,
+                               text.replace(".control", pin_lines(previous) + ".control", 1),
+                               log_check)
         if pinned is None:
             # A later pinned run can lose Newton at ff, and the run before
             # then stands if its settled nodes had stopped moving.
