@@ -138,7 +138,10 @@ locked value, so the remaining legs would come one per locked hold-off and
 the leg ramp would open with the integral pump near the rail. The pre-lock
 steps therefore go on at 128 cycles until vctrl is inside the window, and
 only then is the lock count taken. A pre-lock hold-off still running at the
-first Locked is finished against the locked hold-off.
+first Locked is finished against the locked hold-off. A part whose target
+lies beyond the fine window at 0 or 31 legs therefore gets no Locked at all,
+with cal_fail set and the outputs gated, where it would earlier have locked
+with vctrl outside the window and opened them.
 
 2.2 Bring-up
 ~~~~~~~~~~~~

@@ -266,3 +266,8 @@ The cases below were found after the reviews above. The table gives each with it
      - high
      - Open as drift_crossings.
      - Named as failing in the pending list.
+   * - R32
+     - From the search's codes at tt, Locked came with vctrl 175 mV over vhigh, the ramp rise cut the tail 4.2 µA, then Locked fell.
+     - high
+     - First Locked waits for the comparators. Bypass opens before booster.
+     - Acquire bench rows.

@@ -157,7 +157,9 @@ Before each transient the bench solves an operating point of the deck with
 every XSPICE part replaced by a source at the controller's start level. From
 the start codes the controller is in reset (osc_en, pump_en and out_en low,
 pfd_rst and ref_en high, fast low), and vctrl is held at vhigh of the same
-solution plus 15 mV. park is held low, because the park switch would tie the
+solution plus 15 mV. The acquire bench (Section 9) holds park high instead
+and sets no source on vctrl, so the park switch holds it at vmid. Otherwise
+park is held low, because the park switch would tie the
 held vctrl to vmid and pull the thresholds ladder with it. A run started in
 lock takes the levels and vctrl of Section 7.4. The solution gives an .ic for
 the nodes in the table below, and the supplies get their own .ic, so that
@@ -185,7 +187,11 @@ almost no current at the answer and their error falls about a thousandfold a
 run on a node that the circuit holds. The bench stops when the held nodes
 move by less than 1 µV. After four such runs, or at a pinned run that finds
 no solution, it takes the last solved one where vctrl, pbias, nbias, the
-ladder and pbf moved by less than 1 µV, and fails otherwise.
+ladder and pbf moved by less than 1 µV, and fails otherwise. A shunted or
+pinned run that the sparse solver cannot solve is run again with KLU, which
+the second secant deck of the open loop at ff needed once the ring tail had
+its present ramp chain (signoff sim loop at ff at commit 1def637 stopped
+there, and the same deck with KLU converged).
 
 The bench fails when the reference filter node at the start is more than
 0.1 mV from pbias, once every run has printed its figures. On a tail without
@@ -511,8 +517,8 @@ start_mismatch_pct              5.26        7.86        5.44
 Transistor CPU time (s)         2945        1788        3185
 ==============================  ==========  ==========  ==========
 
-9. Behavioural views
---------------------
+10. Behavioural views
+---------------------
 
 make loop-behavioural closes the same harness and co-simulated controller
 around behavioural views of every block (bench/loop/views), which are never
@@ -520,7 +526,7 @@ part of the transistor deck. With the controller of commit e56f79e it gave
 therm_steps 1, lock_error_ps 6.66 and spur_dbc -50.7 (PLL controller,
 Section 7). These figures come from the views, not from transistors.
 
-10. Power
+11. Power
 ---------
 
 The power row of the specification is taken from the ten cycles in lock at
