@@ -119,6 +119,11 @@ package model_params;
         return drawn * MIRROR_GAIN;
     endfunction
 
+    // The plan names no tail step when ramp rises.
+    function automatic real ramp_rise(input real legs);
+        return 0.0;
+    endfunction
+
     // -------------------------------------------------------------------------
     // Pumps
     // -------------------------------------------------------------------------
