@@ -104,6 +104,19 @@ def interpolator(name, table, grid_start, grid_step, count):
             "    endfunction", ""]
 
 
+def leg_interpolator(name, table, count):
+    """Linear interpolation of a table over the leg counts of leg_count_point."""
+    return [f"    function automatic real {name}(input real legs);",
+            "        int index;",
+            "        index = 0;",
+            f"        while (index < {count - 2} && legs > leg_count_point(index + 1))",
+            "            index++;",
+            f"        return {table}(index) + (legs - leg_count_point(index))",
+            f"             * ({table}(index + 1) - {table}(index))",
+            "             / (leg_count_point(index + 1) - leg_count_point(index));",
+            "    endfunction", ""]
+
+
 def code_tables(name, codes, key):
     lines = []
     for code in codes:
@@ -169,29 +182,13 @@ def params_text(fitted):
     lines += table_function("leg_count_point", "index", counts)
     legs = {int(count): value for count, value in tail["legs"].items()}
     lines += table_function("leg_delta_point", "index", [legs[c] for c in counts])
-    lines += ["    function automatic real leg_delta(input real legs);",
-              "        int index;",
-              "        index = 0;",
-              f"        while (index < {len(counts) - 2} && legs > leg_count_point(index + 1))",
-              "            index++;",
-              "        return leg_delta_point(index) + (legs - leg_count_point(index))",
-              "             * (leg_delta_point(index + 1) - leg_delta_point(index))",
-              "             / (leg_count_point(index + 1) - leg_count_point(index));",
-              "    endfunction", ""]
+    lines += leg_interpolator("leg_delta", "leg_delta_point", len(counts))
     # tail step when ramp rises, at the leg count of the rise
     rise = {int(count): value for count, value in tail["ramp_rise"].items()}
     if sorted(rise) != counts:
         raise ValueError(f"ramp rise steps at {sorted(rise)} legs, the leg table has {counts}")
     lines += table_function("ramp_rise_point", "index", [rise[c] for c in counts])
-    lines += ["    function automatic real ramp_rise(input real legs);",
-              "        int index;",
-              "        index = 0;",
-              f"        while (index < {len(counts) - 2} && legs > leg_count_point(index + 1))",
-              "            index++;",
-              "        return ramp_rise_point(index) + (legs - leg_count_point(index))",
-              "             * (ramp_rise_point(index + 1) - ramp_rise_point(index))",
-              "             / (leg_count_point(index + 1) - leg_count_point(index));",
-              "    endfunction", ""]
+    lines += leg_interpolator("ramp_rise", "ramp_rise_point", len(counts))
     lines += table_function("fine_point", "index", tail["fine_delta"])
     lines += interpolator("fine_delta", "fine_point", fine_grid[0], fine_step, len(fine_grid))
     lines += table_function("prop_point", "index", tail["prop_delta"])
