@@ -71,22 +71,24 @@ filter's time constant. R(n) is measured at the nominal band and vmid at 0,
 8, 16, 24 and 31 legs and is taken as a line in the leg count between them,
 as ΔS_legs is. The steps fitted by the model bench are given below in µA,
 with the frequency step at the band nearest 3.2 GHz, 16 legs and vmid
-(signoff sim model at commit 3335801, schematic netlists).
+(model bench of the CI run of commit f50282b, schematic netlists). The ramp
+filter's bypass opens before the booster is cut, so the steps are within
+0.5 µA at every count (Ring oscillator, Section 1.1).
 
 =====================  =========  =========  =========
 R(n)                   tt         ss         ff
 =====================  =========  =========  =========
-0 legs                 -0.12      -0.08      -0.26
-8 legs                 -1.16      -1.41      -0.89
-16 legs                -3.44      -3.19      -3.60
-24 legs                -6.17      -4.50      -7.83
-31 legs                -8.44      -5.05      -12.21
-16 legs (MHz)          -14.8      -11.7      -15.0
+0 legs                 -0.11      -0.06      -0.25
+8 legs                 -0.12      -0.02      -0.42
+16 legs                -0.02      +0.06      -0.25
+24 legs                +0.08      +0.11      +0.01
+31 legs                +0.15      +0.14      +0.23
+16 legs (MHz)          -0.07      +0.23      -1.02
 =====================  =========  =========  =========
 
 The integral pump's tables run from 40 mV below ground to at least 25 mV
 above the supply in 20 mV steps, so the model's pump loses its current near
-the rails as the cell does. In the same runs the up current at code 2 was
+the rails as the cell does. In the same run the up current at code 2 was
 41.0 µA at vmid, 16.1 µA 40 mV below the supply and 8.7 µA 20 mV below it
 at tt (36.4, 11.4 and 6.0 µA at ss, 44.3, 20.9 and 11.6 µA at ff).
 
@@ -304,10 +306,9 @@ sweep_cpu_s                CPU time of the sweep run
 6. Results
 ----------
 
-The figures below come from `signoff sim signoff/devon_quad.toml model
---corner C` at tt, ss and ff, the three corners at the same time, on the
-working tree that was committed as 3335801. Block figures come from the
-schematic netlists, loop figures from the model fitted to them, and
+The figures below come from the model bench of the CI run of commit f50282b
+(.ci/run on a clean clone, signoff run at tt, ss and ff). Block figures come
+from the schematic netlists, loop figures from the model fitted to them, and
 jitter_ps from the noise budget (an estimate from simulated sensitivities
 and device noise). The ring tail is the drawn one, with the ramp rise steps
 of Section 2.
@@ -315,16 +316,16 @@ of Section 2.
 =========================  =========  =========  =========  =====================
 Figure                     tt         ss         ff         Specification
 =========================  =========  =========  =========  =====================
-cold_lock_us               13.13      15.33      15.78      at most 20
+cold_lock_us               13.09      15.33      15.53      at most 20
 cold_first_lock_us         13.09      15.33      15.53
-cold_locked_drops          1          0          3
-relock_ns                  455        475        435        at most 600
-bandwidth_min_mhz          8.25       7.74       7.72       at least 5
-bandwidth_max_mhz          8.71       9.62       9.26       at most 12
+cold_locked_drops          0          0          0
+relock_ns                  451        423        435        at most 600
+bandwidth_min_mhz          8.25       7.75       7.71       at least 5
+bandwidth_max_mhz          8.71       9.63       9.26       at most 12
 peaking_db                 1.10       0.77       1.83       at most 2
 jitter_ps                  2.36       2.01       2.71       at most 4 (stretch 3)
 sweep_locked_drops         0          0          0          at most 0
-step_mismatch_pct          6.7        10.5       5.1
+step_mismatch_pct          6.7        10.4       5.2
 assertion_failures         0          0          0
 cal_fail_count             0          0          0
 fmin_band0_ghz             1.400      1.310      1.462
@@ -342,15 +343,15 @@ window_lag_ps              100        120        60
 divider_delay_ps           72.6       108.3      50.8
 offset_high_mv             -1.25      -5.00      -1.25
 offset_low_mv              1.25       -1.25      1.25
-leak_vmid_na               -0.0077    -0.0039    -0.0144
+leak_vmid_na               -0.0081    -0.0041    -0.0148
 park_kohm                  36.9       44.7       29.3
 ramp_tau_ns                1509       2147       968
-ramp_rise_ua               -3.44      -3.19      -3.60
-ramp_rise_mhz              -14.8      -11.7      -15.0
+ramp_rise_ua               -0.02      +0.06      -0.25
+ramp_rise_mhz              -0.07      +0.23      -1.02
 bias_start_ns              154        297        75
-blocks_cpu_s               544        507        838
-model_cpu_s                98         90         76
-sweep_cpu_s                147        171        134
+blocks_cpu_s               521        441        671
+model_cpu_s                68         70         76
+sweep_cpu_s                158        176        128
 =========================  =========  =========  =========  =====================
 
 Every row of the model is met at every corner. The window and offset
@@ -359,40 +360,23 @@ window is the widest skew still inside (steps of 20 to 40 ps), and the
 offset is the middle of the interval that the decisions allow (±0.75 mV for
 ±1.25 mV, ±3 mV for -5 mV). The ring check is worst where the tail's table,
 measured at the nominal band, is used far from it. The CPU times are those
-of one corner while other simulations ran on the machine. The tail deck's
-ramp transients add about 45 s to blocks_cpu_s (tail deck 61 to 70 s,
-against 15 s in signoff sim model at tt on commit 21a12d9), and the longer
-cold watch about 40 s to model_cpu_s. The noise budget adds about 4
-minutes a corner.
+of one corner while the other benches of CI ran on the machine. The noise
+budget adds about 4 minutes a corner.
 
-The cold lock at each reference is given below in µs, as the held lock with
-the first Locked in parentheses where Locked dropped after it.
+The cold lock at each reference is given below in µs. It is the time to a
+Locked that holds, and in this run no Locked dropped after the first, so it
+is also the time to the first Locked.
 
 =========  ===============  ===============  ===============
 Reference  tt               ss               ff
 =========  ===============  ===============  ===============
-250 MHz    13.09            13.53            15.78 (15.53)
-300 MHz    11.11            15.33            13.27
-350 MHz    13.13 (12.97)    10.29            11.12 (10.96)
-400 MHz    10.88            11.28            11.59
-450 MHz    10.21            9.39             9.50
-500 MHz    9.08             9.08             9.51 (9.36)
+250 MHz    13.09            13.55            15.53
+300 MHz    11.10            15.33            13.28
+350 MHz    12.97            10.29            10.95
+400 MHz    10.89            11.28            11.59
+450 MHz    10.22            9.39             9.49
+500 MHz    9.08             9.08             9.35
 =========  ===============  ===============  ===============
-
-Each drop comes 12 to 40 ns after the first Locked, which raises ramp so
-that the tail steps down, and Locked returns 123 to 240 ns later with no leg
-step in between (traces of the same model runs in Icarus). Every drop is at
-a reference where the first Locked comes with 14 or more legs on (24 legs
-at tt 350 MHz and ff 250 MHz, 14 at ff 350 MHz and 15 at ff 500 MHz), and
-three of the four are at ff, whose PFD window is the narrowest. With R(n)
-set to zero in the fitted parameters of the same runs (loop model in
-Icarus, outside the bench) the loop keeps its first Locked at tt
-350 MHz and at ff 250, 350 and 500 MHz (design failure note "Locked drops
-at the ramp rise with many legs on"). The same bench at tt on commit
-21a12d9, which took the cold lock at the first Locked and had no ramp rise
-step, gave a cold_lock_us of 13.09, the first Locked of the present run, a
-relock of 451 ns, bandwidths of 8.25 to 8.71 MHz, 1.10 dB of peaking and
-2.36 ps of jitter.
 
 Earlier runs set two of the loop's values. With C_I at 2 pF the peaking at
 ff was 2.20 dB, over the limit, so C_I is 2.5 pF (signoff sim model at
@@ -403,44 +387,19 @@ commit 33a4094 gave 1.87 dB with 2.5 pF). With the ramp resistor raised to
 -----------------------------------------
 
 The acquire bench tracks on transistors from the band search's codes at tt
-(band 4, 16 legs, pump code 2, vctrl parked at vmid, 400 MHz). Its run at
-commit a882eb5, under the earlier lock rule by which a cycle counted towards
-the first Locked whatever the comparators reported, had its first Locked at
-505 ns with 18 legs and vctrl 175 mV above vhigh. When ramp rose the tail
-stepped down by about 4.2 µA, and Locked fell 10 ns later for good (design
-failure note "Cold start that loses its first Locked"). The loop model was run from the same start
-with start_tb, the parameters of the tt run above (model_params.svh) and
-the reference's first edge at 220 ps, for 20 µs::
+(band 4, 16 legs, pump code 2, vctrl parked at vmid, 400 MHz; Closed loop,
+Section 9). The loop model was run from the same start with start_tb, the
+parameters of the tt run above (model_params.svh of the CI run of commit
+f50282b) and the reference's first edge at 220 ps, for 20 µs::
 
    iverilog -g2012 -s start_tb -o start.vvp model_params.svh model/*.sv rtl/*.sv bench/model/start_tb.sv
    vvp -n start.vvp +band=4 +legs=16 +pump=2 +fref=400 +vctrl=0.332501 +first_edge_ps=220 \
        +reset_ps=60 +release_ps=0 +stop_ns=20000
 
-The earlier rule is the rtl/ of commit a882eb5 and the present rule that of
-commit 3335801. Without the step, ramp_rise_point was set to zero in
-model_params.svh. The results are given below (from the model).
-
-==========================  =============  =============  =============  =============
-Run                         earlier rule,  earlier rule,  present rule,  present rule,
-                            drawn tail     no step        drawn tail     no step
-==========================  =============  =============  =============  =============
-First Locked (ns)           492.7          492.7          1212.7         1212.7
-Legs at first Locked        18             18             20             20
-vctrl at first Locked (V)   0.681          0.681          0.413          0.413
-Locked drops after it       1 (510.2 ns)   0              0              0
-Last rise of Locked (ns)    1842.7         492.7          1212.7         1212.7
-==========================  =============  =============  =============  =============
-
-With the earlier rule and the drawn tail the model loses its first Locked
-17.5 ns after it, with vctrl 190 mV above vhigh and 20 mV from the supply,
-as the transistors did. Times are from the start of the run. The model
-regains Locked at 1.84 µs, after the end of the 1.3 µs transistor run,
-while vctrl stays within 20 mV of the supply until the locked hold-offs
-have added two legs (vctrl below vhigh at 12.66 µs). Without the step the
-first Locked holds under either rule. With the present rule the model's
-first Locked comes at 20 legs with vctrl inside the thresholds, and it
-holds. R(n) gives 4.1 µA at 18 legs at tt, close to the step seen on
-transistors.
+It adds legs at 65.2, 385.2, 705.2 and 1025.2 ns from the start of the run,
+one per 128-cycle hold-off, and its first Locked comes at 1212.7 ns with 20
+legs and vctrl at 0.413 V, inside the thresholds. Locked holds to the end of
+the run (from the model).
 
 7. Limitations
 --------------
