@@ -517,6 +517,75 @@ start_mismatch_pct              5.26        7.86        5.44
 Transistor CPU time (s)         2945        1788        3185
 ==============================  ==========  ==========  ==========
 
+9. Tracking from the band search's codes
+----------------------------------------
+
+signoff sim signoff/devon_quad.toml acquire runs the cold start's tracking on
+the whole transistor deck at tt and 400 MHz (bench/model/acquire.py). After
+the block fit, the loop model's cold start at the corner gives the codes that
+the band search and gain calibration leave and the time at which tracking
+begins. The transistor deck starts from those codes (band 4, 16 legs, pump
+code 2) with vctrl parked at vmid by the park switch (Section 5), and runs
+for 1700 ns at the corner's step. Band 4 at 16 legs runs about 3.5 legs below
+3.2 GHz, so vctrl climbs above vhigh and the controller adds legs, one per
+128 reference cycles, before its first Locked.
+
+The bench prints every thermometer step and every edge of Locked. Its
+figures are the count of Locked falls after the first rise
+(acquire_locked_drops), the reference spur of the edges of clki from 10 ns
+after the first Locked to the end of the run (acquire_spur), and the cold
+lock: the model's time to the entry into tracking plus the time from the
+first reference edge to the last rise of Locked, where Locked stays high from
+that rise to the end and the end is at least 400 ns after it
+(acquire_cold_lock). A run that does not hold Locked that long gives no cold
+lock, and the row fails.
+
+The table gives the last run that ended, signoff sim signoff/devon_quad.toml
+acquire --corner tt at commit 1def637, on the schematic netlists. Its
+circuits, controller and deck are those of the present tree, but it stopped
+at 1300 ns, 110 ns after its first Locked, so it gives no cold lock. No
+1700 ns run of the present bench has yet reached its end: in the CI run of
+commit f50282b it was stopped by the bench's time-out (Section 9.1).
+
+==========================================  ====================
+Event or figure                             tt, 400 MHz
+==========================================  ====================
+tracking starts after reset (model)         9.67 µs
+thermometer 16 to 17 legs                   65.24 ns
+thermometer 17 to 18 legs                   385.24 ns
+thermometer 18 to 19 legs                   705.24 ns
+thermometer 19 to 20 legs                   1025.24 ns
+Locked rises                                1190.24 ns
+legs and vctrl at the first Locked          20, 0.419 V
+locked_drops to 1300 ns                     0
+open_spur_dbc, 1200 to 1300 ns              -40.6
+held_lock_ns and cold_lock_us               not measured
+vctrl and lock error at 1300 ns             0.398 V, 21.2 ps
+Transistor CPU time (s)                     9526
+==========================================  ====================
+
+Times of the events are from the start of the run, with the first reference
+edge at 0.22 ns. vctrl is still above vhigh at the end of the 128-cycle
+hold-off after each of the first three steps, so the controller takes a
+fourth. With 20 legs vctrl falls inside the window, and the first Locked
+comes once the feedback has been inside the PFD window with both comparators quiet for 32 cycles, as
+the lock rule asks (PLL controller, Section 6). Locked opens out_en and
+raises ramp. The tail's step at the ramp rise is within 0.1 µA at tt (Ring
+oscillator, Section 5.1), and Locked stayed high to the end of the run. The
+loop model from the same start takes the same four steps and first locks at
+1212.7 ns with 20 legs, and its Locked holds to 20 µs (Loop model,
+Section 6.1).
+
+9.1 Run time
+~~~~~~~~~~~~
+
+The block fit and the model's cold start take about 7 minutes, and the
+transistor run moves 8 to 12 ns of simulated time a minute at tt, so the
+bench takes a little over three hours on one core. In the CI run of commit
+f50282b its transistor run had reached 1670 ns when the bench's time-out of
+180 minutes stopped it, and the three acquire rows had no value. The
+time-out is now 300 minutes (signoff/devon_quad.toml).
+
 10. Behavioural views
 ---------------------
 

@@ -28,76 +28,79 @@ The table below is that of the CI run of the present design. Section 3 gives its
 
 <!-- results begin -->
 
-The results below are the spec table of the CI run of commit 402de99 (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 64 minutes of wall time on 8 cores), whose verdict line reads `SIGNOFF PASS devon_quad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
+The results below are the spec table of the CI run of commit f50282b (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 248 minutes of wall time on 8 cores), whose verdict line reads `SIGNOFF FAIL devon_quad (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lowest frequency reached, lowest band | at most 2 | 1.4402 | GHz | ff | 1.2614 | 1.4402 | met on the schematic |
-| highest frequency reached, highest band | at least 4 | 4.335 | GHz | ss | 4.335 | 6.3259 | met on the schematic |
-| least overlap of adjacent bands, share of the lower band | at least 10 | 36.684 | % | ss | 36.684 | 50.281 | met on the schematic |
-| quadrature error at 3.2 GHz, worst of the fixed-seed mismatch run, untrimmed | at most 3 | 1.7804 | deg | ss | 1.1857 | 1.7804 | met on the schematic |
-| narrowest output pulse across code steps and standby entry and exit, share of the period | at least 45 | 47.07 | % | ss | 47.07 | 48 | met on the schematic |
-| largest reference-to-feedback edge offset, last ten reference cycles, typical corner | at most 20 | 2.6705 | ps | tt | 2.6705 | 2.6705 | met on the schematic |
-| largest reference-to-feedback edge offset, last ten reference cycles | at most 20 | 7.0796 | ps | ss | 1.5041 | 7.0796 | met on the schematic |
-| reference spur at 3.2 GHz | at most -35 | -42.272 | dBc | ss | -43.712 | -42.272 | met on the schematic |
+| highest frequency reached, highest band | at least 4 | 4.3346 | GHz | ss | 4.3346 | 6.3271 | met on the schematic |
+| least overlap of adjacent bands, share of the lower band | at least 10 | 36.68 | % | ss | 36.68 | 50.264 | met on the schematic |
+| quadrature error at 3.2 GHz, worst of the fixed-seed mismatch run, untrimmed | at most 3 | 1.7768 | deg | ss | 1.1617 | 1.7768 | met on the schematic |
+| narrowest output pulse across code steps and standby entry and exit, share of the period | at least 45 | 47.01 | % | ss | 47.01 | 48.12 | met on the schematic |
+| largest reference-to-feedback edge offset, last ten reference cycles, typical corner | at most 20 | 2.6691 | ps | tt | 2.6691 | 2.6691 | met on the schematic |
+| largest reference-to-feedback edge offset, last ten reference cycles | at most 20 | 6.6849 | ps | ss | 1.504 | 6.6849 | met on the schematic |
+| reference spur at 3.2 GHz | at most -35 | -42.275 | dBc | ss | -43.644 | -42.275 | met on the schematic |
 | supply power at 3.2 GHz, locked | at most 20 | 0.97715 | mW | tt | 0.97715 | 0.97715 | met on the schematic |
-| model against transistors, settling of a reference phase step | at most 20 | 9.2187 | % | ff | 4.7499 | 9.2187 | met on the schematic |
-| relock from standby, worst reference phase error | at most 600 | 511 | ns | ss | 435 | 511 | met on the schematic |
-| cold lock including band search, worst reference | at most 20 | 14.917 | us | ff | 12.381 | 14.917 | met on the schematic |
-| least closed-loop bandwidth, references 250 to 500 MHz | at least 5 | 7.6125 | MHz | ss | 7.6125 | 7.927 | met on the schematic |
-| greatest closed-loop bandwidth, references 250 to 500 MHz | at most 12 | 9.6343 | MHz | ss | 8.7086 | 9.6343 | met on the schematic |
-| closed-loop peaking, references 250 to 500 MHz | at most 2 | 1.8285 | dB | ff | 0.69296 | 1.8285 | met on the schematic |
-| integrated rms jitter 100 kHz to 200 MHz at 3.2 GHz, from device noise | at most 4 | 2.7607 | ps | ff | 2.0374 | 2.7607 | met on the schematic |
-| integrated rms jitter, stretch | at most 3 | 2.7607 | ps | ff | 2.0374 | 2.7607 | met on the schematic (stretch) |
+| model against transistors, settling of a reference phase step | at most 20 | 8.8456 | % | ff | 4.5151 | 8.8456 | met on the schematic |
+| relock from standby, worst reference phase error | at most 600 | 451 | ns | tt | 423 | 451 | met on the schematic |
+| cold lock including band search, worst reference | at most 20 | 15.529 | us | ff | 13.093 | 15.529 | met on the schematic |
+| least closed-loop bandwidth, references 250 to 500 MHz | at least 5 | 7.7092 | MHz | ff | 7.7092 | 8.2516 | met on the schematic |
+| greatest closed-loop bandwidth, references 250 to 500 MHz | at most 12 | 9.6256 | MHz | ss | 8.7081 | 9.6256 | met on the schematic |
+| closed-loop peaking, references 250 to 500 MHz | at most 2 | 1.8275 | dB | ff | 0.77136 | 1.8275 | met on the schematic |
+| integrated rms jitter 100 kHz to 200 MHz at 3.2 GHz, from device noise | at most 4 | 2.7053 | ps | ff | 2.0055 | 2.7053 | met on the schematic |
+| integrated rms jitter, stretch | at most 3 | 2.7053 | ps | ff | 2.0055 | 2.7053 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model, other than listed misses | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.25378 | ns | tt | 0.25378 | 0.25378 | met |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.019104 | ns | tt | 0.019104 | 0.019104 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.24172 | ns | tt | 0.24172 | 0.24172 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.018546 | ns | tt | 0.018546 | 0.018546 | met |
 | on-chip variation derate applied in the flow | at least 5 | 5 | % | tt | 5 | 5 | met |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | thermometer steps taken by the tracking logic in the closed-loop run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.8035 |  | tt | 2.8035 | 3.5455 | met on the schematic |
-| largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.04539 |  | ff | 0.01674 | 0.04539 | met on the schematic |
+| narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.8062 |  | tt | 2.8062 | 3.6292 | met on the schematic |
+| largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.04535 |  | ff | 0.01641 | 0.04535 | met on the schematic |
 | Locked drops of the loop model while the temperature moves at a fifth of the rate that one leg a hold-off follows, at the steepest part of the ring's fixed-code drift | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | reference cycles without one feedback edge, or feedback periods without eight ring cycles, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | pump moves of vctrl or iprop against a known phase offset, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| quadrature error at 3.2 GHz without mismatch, from the nominal stage of the quadrature bench | at most 0.4 | 0.0301 | deg | tt | 0.0102 | 0.0301 | met on the schematic |
-| slowest ring restart to a settled period, from discharged nodes, equal outputs and the shortest standby | at most 20 | 1.692 | ns | ss | 0.9258 | 1.692 | met on the schematic |
+| quadrature error at 3.2 GHz without mismatch, from the nominal stage of the quadrature bench | at most 0.4 | 0.0306 | deg | tt | 0.0102 | 0.0306 | met on the schematic |
+| Locked drops after the first Locked, closed loop on transistors tracking from the band search's codes with vctrl parked at vmid | at most 0 |  |  |  |  |  | not measured |
+| reference spur on clki from 10 ns after the first Locked to the end of the same run | at most -35 |  | dBc |  |  |  | not measured |
+| cold lock of the same run: reset to tracking in the loop model, then tracking on transistors to a Locked that holds to the end | at most 20 |  | us |  |  |  | not measured |
+| slowest ring restart to a settled period, from discharged nodes, equal outputs and the shortest standby | at most 20 | 1.692 | ns | ss | 0.9259 | 1.692 | met on the schematic |
 
 <!-- results end -->
 
-The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The relock, cold lock, bandwidth, peaking, jitter and temperature-tracking rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6. The faults check caught all four planted faults in this run.
+The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The three acquire rows (Locked drops after the first Locked, the spur of the opened clki and the cold lock with tracking on transistors) come from the whole schematic netlist tracking from the band search's codes at tt, with the time to the entry into tracking from the loop model. The relock, cold lock, bandwidth, peaking, jitter and temperature-tracking rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6. The faults check caught all four planted faults in this run.
 
-Of the 64 minutes, the spec check took 46.0 and the faults check 17.4, with no other simulation on the machine. The loop bench at ff is the longest bench, 42.7 minutes of CPU with its 3 ps step (a 600 ns settling run, the open-loop secant, two short closed-loop runs side by side and 126 ns of the whole transistor deck), and it sets the spec check's length. The flow's planted fault, which reruns the OpenROAD flow, sets the faults check's. CI stays over its 30-minute aim (signoff/pending, ci_time).
+The spec check took 214 minutes, with nothing else on the machine but one 15-second loop model run and two pytest runs. The acquire bench sets it: its whole transistor loop tracks on one core for 1700 ns from the band search's codes, a little over three hours, and in this run its 180-minute time-out stopped it at 1670 ns, so its three rows have no value (Closed loop, Section 9.1). Its time-out is now 300 minutes. Every other bench ended within about 80 minutes, the longest of them the loop bench at ff with its 3 ps step. The faults check took 31 minutes, set by the flow's planted fault, which reruns the OpenROAD flow. CI stays over its 30-minute aim (signoff/pending, ci_time).
 
 ## 3. Status
 
-Every leaf block is drawn on transistors. The controller holds the whole sequence of the plan (band search, gain calibration, tracking, Locked, standby, loss of reference and the bring-up register) and runs in the closed transistor loop through d_cosim, where the converters' output gate opens at Locked. The ring tail's local reference carries 184 µA at tt, 42% of the ring current, and more than a third at every corner and at the slow and cold crossing, from a copy of pbias filtered by 1.5 MΩ and 7 pF. The controller's output fast closes the filter's bypass for a 6 µs filter wait after reset only, and ref_en keeps the reference on in standby. The leg ramp uses 1 MΩ and 1.5 pF, the ramp booster's pmos sits on a source switch that is off while ramp is high, and the default hold-off after Locked is 6 µs (architecture, Section 7). The loop model (model/) wires real-number block models around the controller's own RTL in Icarus, and the model bench fits it at each corner from block simulations of the schematic netlists. The noise budget (model/noise_budget.py) estimates the random jitter from kick sensitivities and device noise. The logic bench closes the controller's loops around the model in 20 cases.
+Every leaf block is drawn on transistors. The controller holds the whole sequence of the plan (band search, gain calibration, tracking, Locked, standby, loss of reference and the bring-up register) and runs in the closed transistor loop through d_cosim, where the converters' output gate opens at Locked. The ring tail's local reference carries 184 µA at tt, 42% of the ring current, and more than a third at every corner and at the slow and cold crossing, from a copy of pbias filtered by 1.5 MΩ and 7 pF. The controller's output fast closes the filter's bypass for a 6 µs filter wait after reset only, and ref_en keeps the reference on in standby. The leg ramp uses 1 MΩ and 1.5 pF, the ramp booster's pmos sits on a source switch that is off while ramp is high, and when ramp rises the ramp filter's bypass opens before the booster is cut, so the tail does not step down (Ring oscillator, Section 1.1). Before the first Locked a reference cycle counts towards Locked only while both comparators report vctrl between the thresholds, and the default hold-off after Locked is 6 µs (architecture, Section 7). The loop model (model/) wires real-number block models around the controller's own RTL in Icarus, and the model bench fits it at each corner from block simulations of the schematic netlists. The noise budget (model/noise_budget.py) estimates the random jitter from kick sensitivities and device noise. The logic bench closes the controller's loops around the model in 24 cases.
 
-Each corner's closed loop starts from its own codes (bench/loop/presets.csv), and every loop deck starts from the operating point of its own netlist at the corner and codes. The loop bench runs the block fit and then the specification's two-run form: a settling run with the oscillator and dividers as views fitted at the corner, ten reference cycles on transistors started in Locked, and a reference phase step of at least 100 ps applied to the locked loop on transistors and to the loop model from the same state (Closed loop, Section 7). The whole transistor loop, 30 to 55 minutes of CPU a corner, stays the make target loop-whole, with the same 100 ps phase step at reference edge 240 compared with the loop model from the same start. Once locked, the model bench sweeps the temperature at a fifth of the rate that the thermometer can follow and counts the Locked drops (project row temperature_tracking, Tracking window and leg ramp, Section 5). The quadrature bench (20 mismatch seeds), the steps bench (code steps, standby and restarts), the comparator window bench (20 seeds) and the leg ramp bench run at every corner. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives outside CI (Corner crossings).
+Each corner's closed loop starts from its own codes (bench/loop/presets.csv), and every loop deck starts from the operating point of its own netlist at the corner and codes. The loop bench runs the block fit and then the specification's two-run form: a settling run with the oscillator and dividers as views fitted at the corner, ten reference cycles on transistors started in Locked, and a reference phase step of at least 100 ps applied to the locked loop on transistors and to the loop model from the same state (Closed loop, Section 7). The whole transistor loop, 30 to 55 minutes of CPU a corner, stays the make target loop-whole, with the same 100 ps phase step at reference edge 240 compared with the loop model from the same start. The acquire bench runs the cold start's tracking on the whole transistor deck at tt and 400 MHz, from the codes that the model's band search and calibration leave (band 4, 16 legs, pump code 2, vctrl parked at vmid), and counts the Locked drops after the first Locked, the spur of the opened clki and the cold lock to a Locked that holds (Closed loop, Section 9). The model's cold lock is likewise the time to a Locked that holds. Once locked, the model bench sweeps the temperature at a fifth of the rate that the thermometer can follow and counts the Locked drops (project row temperature_tracking, Tracking window and leg ramp, Section 5). The quadrature bench (20 mismatch seeds), the steps bench (code steps, standby and restarts), the comparator window bench (20 seeds) and the leg ramp bench run at every corner. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives outside CI (Corner crossings).
 
 The controller is placed and routed by the stock OpenROAD flow on ASAP7 (flow/, `make flow`), with the reference at 500 MHz, the feedback clock at the ring's highest frequency at ff over 8 (1255.3 ps) and a 5% derate, timed at the slow and the fast corner. The flow bench reads the slack, the derate and the route violations from the flow's own reports. Its make lvs is left out because it fails as installed, and no DRC deck is run on its GDS (PLL controller datasheet, Section 9). Four planted faults guard the design: a lock counter one short (logic bench), the proportional pump drawn at half size (peaking on the model), the Q converter's inputs swapped (quadrature error without mismatch, project row quadrature_nominal) and the detailed router held to one pass (route violations of the flow).
 
 No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. The wire-load margins datasheet gives every circuit row at tt, ss and ff with the load doubled to 0.30 fF (`make margins`). Its runs were made on the ring tail before its rebuild for noise and have not been repeated on the present tail (signoff/pending, margins_doubled_loads).
 
-The CI run of commit 402de99 (.ci/run on a clean clone with an empty HOME) gives the table of Section 2, with SIGNOFF PASS: all 30 specification and project rows met at the tt, ss and ff corners that CI runs and all four planted faults caught. Its closed-loop figures are given in the table below, all on the schematic netlists. The lock error and the thermometer steps come from the settling run, the ten-cycle figures from the whole transistor deck started in Locked, and the model agreement from the 100 ps reference phase step applied to that run and to the loop model (Closed loop, Section 7).
+The CI run of commit f50282b (.ci/run on a clean clone with an empty HOME) gives the table of Section 2: 30 of its 33 specification and project rows met at the tt, ss and ff corners that CI runs, and the three acquire rows with no value, because the bench's time-out stopped its transistor run at 1670 ns of 1700. The faults check caught all four planted faults. The last acquire run that ended, at commit 1def637 with the same circuits and controller but 1300 ns long, first locked at 1190 ns with 20 legs and vctrl 0.419 V, held Locked to its end with no drop, and gave -40.6 dBc on the opened clki; it ended too soon after the first Locked to give the cold lock (Closed loop, Section 9). The closed-loop figures of the CI run are given in the table below, all on the schematic netlists. The lock error and the thermometer steps come from the settling run, the ten-cycle figures from the whole transistor deck started in Locked, and the model agreement from the 100 ps reference phase step applied to that run and to the loop model (Closed loop, Section 7).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock error of the settling run (ps) | 2.67 | 7.08 | 1.50 |
-| largest error over the ten locked cycles (ps) | 3.71 | 7.12 | 1.94 |
+| lock error of the settling run (ps) | 2.67 | 6.68 | 1.50 |
+| largest error over the ten locked cycles (ps) | 3.70 | 7.11 | 1.88 |
 | count and sign errors | 0, 0 | 0, 0 | 0, 0 |
-| reference spur on clki (dBc) | -43.1 | -42.3 | -43.7 |
+| reference spur on clki (dBc) | -43.1 | -42.3 | -43.6 |
 | power, locked (mW) | 0.977 | 0.913 | 0.985 |
-| vctrl of the ten cycles and margin to the nearer threshold | 0.3901 V, 31.7% | 0.3721 V, 31.2% | 0.3543 V, 48.4% |
-| static phase error in lock, transistors (ps) | -2.64 | -6.68 | -1.50 |
-| phase step, band settling on transistors and in the model (ns) | 26.4, 27.5 | 26.0, 24.8 | 24.0, 24.7 |
-| model_agreement (%) | 5.88 | 4.75 | 9.22 |
-| integrated rms jitter, model bench (ps) | 2.36 | 2.04 | 2.76 |
+| vctrl of the ten cycles and margin to the nearer threshold | 0.3902 V, 31.7% | 0.3728 V, 31.0% | 0.3543 V, 48.4% |
+| static phase error in lock, transistors (ps) | -2.64 | -6.27 | -1.50 |
+| phase step, band settling on transistors and in the model (ns) | 26.4, 27.5 | 26.0, 24.8 | 24.1, 24.8 |
+| model_agreement (%) | 5.86 | 4.52 | 8.85 |
+| integrated rms jitter, model bench (ps) | 2.36 | 2.01 | 2.71 |
 
 make loop-whole ran at every corner with the same loop and a 100 ps reference phase step at edge 240 (Closed loop, Section 8): at tt at commit 1effe82 with the tail reference of 37 fins, and at ss and ff with signoff sim and LOOP_RUN=whole at commits c544dbe and f364235 with the earlier reference of 32 fins. It locks within 2.87, 12.64 and 1.14 ps at tt, ss and ff, with spurs of -69.6, -49.1 and -66.8 dBc, 0.90 to 0.98 mW, no count or sign error, and a settling_mismatch_pct against the loop model from the same start of 5.76, 13.87 and 9.61%.
 
-signoff/pending lists every row and part that is open, each with its reason. Every specification row is met at the tt, ss and ff corners that CI runs, and nowhere else is every row judged. The fixed-code drift misses the plan's 8% at the crossings of resistor and transistor corners, and with the worst crossing's drift the model's temperature sweep at ss drops Locked once, because the upper legs add too little at ss (drift_crossings). At ss and 0.665 V, with the ss corner's passives at +20%, a part that locks at 4.0 GHz at -40 °C loses lock as it heats to 125 °C, because its band's whole thermometer range ends below 4.0 GHz. This case fails. The noise budget, with its kicks timed from the ring's measured period, meets the 4 ps at all seven crossings, and at ff_rc_high it misses the 3 ps stretch with 3.63 ps, mostly from the tail (noise_crossings). The quadrature, steps and window benches meet their rows at every crossing. CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding.
+signoff/pending lists every row and part that is open, each with its reason. Every specification row is met at the tt, ss and ff corners that CI runs, and nowhere else is every row judged. The three acquire rows have not yet been judged on a run that reached its end, and the transistors' cold lock from the band search's codes is not yet measured. The fixed-code drift misses the plan's 8% at the crossings of resistor and transistor corners, and with the worst crossing's drift the model's temperature sweep at ss drops Locked once, because the upper legs add too little at ss (drift_crossings). At ss and 0.665 V, with the ss corner's passives at +20%, a part that locks at 4.0 GHz at -40 °C loses lock as it heats to 125 °C, because its band's whole thermometer range ends below 4.0 GHz. This case fails. The noise budget, with its kicks timed from the ring's measured period, meets the 4 ps at all seven crossings, and at ff_rc_high it misses the 3 ps stretch with 3.63 ps, mostly from the tail (noise_crossings). The quadrature, steps and window benches meet their rows at every crossing. CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding.
 
 ## 4. Use
 
