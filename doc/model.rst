@@ -173,6 +173,15 @@ drift          vco with its tail, bias and output loads at the preset band,
                taken over the last six periods of a 2 ns start
 =============  ==============================================================
 
+Decks that need nothing from each other run side by side, with at most four
+ngspice or Icarus processes at once. The tail, pumps and detector decks hold
+vtop at a point of the ring's fit, so they follow ring_current, while the
+other blocks run beside it. The detector runs one deck for each code
+(detector_code0 and so on) and the drift one deck for each temperature
+(drift_0 and so on). Each of these transients starts from its own operating
+point, so its table is the same as in a deck shared with the others. Where
+one of them stops, all of them run again mended.
+
 The step R(n) of each ramp transient is the amplitude of a decay with
 RAMP_TAU (from the AC response) fitted to the tail current from 5 to 40 ns
 after the edge, against the mean current over the 10 ns before it. The
@@ -213,7 +222,9 @@ vctrl within the supply          −1 mV < vctrl < vdd + 1 mV at every change
 --------
 
 The bench is the command `python3 bench/model/run.py model`. After the
-block simulations and the fit it runs loop_tb in Icarus as follows.
+block simulations and the fit it runs loop_tb in Icarus as follows. The runs
+of items 1 to 3 are made side by side, and the sweep runs beside the noise
+budget.
 
 1. Cold start from reset at references of 250, 300, 350, 400, 450 and
    500 MHz, band search and gain calibration included. From the first

@@ -572,3 +572,21 @@ def test_patient_detector_deck_adds_iterations_and_a_finer_step(tmp_path, monkey
     tables = [line for line in plain if "wrdata" in line]
     assert len(tables) == 3
     assert tables == [line for line in patient if "wrdata" in line]
+
+
+def deck_passes(text):
+    """Text before .control and the passes of the control block."""
+    head, control = text.split(".control\n")
+    return head, control.split(".endc")[0].split("destroy all\n")[:-1]
+
+
+@pytest.mark.parametrize("patient", [False, True])
+def test_one_code_deck_is_the_pass_of_that_code(tmp_path, monkeypatch, patient):
+    monkeypatch.chdir(ROOT)
+    corner = spice.Corner(str(tmp_path), "tests/cases/model_comparator_header.spice",
+                          "build/cells/cells.spice", ".", "tt", VDD, 25, 1.0, 1.0)
+    head, passes = deck_passes(blocks.detector_deck(corner, 0.38, [0, 4, 7], patient=patient))
+    assert len(passes) == 3
+    for code, expected in zip((0, 4, 7), passes):
+        assert deck_passes(blocks.detector_deck(corner, 0.38, [code], patient=patient)) \
+            == (head, [expected])

@@ -79,6 +79,25 @@ def test_patient_drift_deck_starts_the_enable_inverter_and_takes_a_finer_step(
     assert tables == [line for line in patient if "wrdata" in line]
 
 
+@pytest.mark.parametrize("patient", [False, True])
+def test_one_temperature_deck_is_the_pass_of_that_temperature(tmp_path, monkeypatch, patient):
+    monkeypatch.chdir(ROOT)
+    corner = spice.Corner(str(tmp_path), "tests/cases/model_comparator_header.spice",
+                          "build/cells/cells.spice", ".", "ss", 0.7, 85, 1.0, 1.0)
+    temperatures = drift.drift_temperatures(85.0)
+
+    def passes(text):
+        head, control = text.split(".control\nsave v(xvco.tapi)\n")
+        return head, control.split(".endc")[0].split("destroy all\n")[:-1]
+
+    head, whole = passes(drift.drift_deck(corner, 7, temperatures, 5e-9, patient=patient))
+    assert len(whole) == 4
+    for index, temperature in enumerate(temperatures):
+        alone = drift.drift_deck(corner, 7, [temperature], 5e-9, patient=patient, first=index)
+        assert passes(alone) == (head, [whole[index]])
+        assert f"wrdata drift_{index}.txt" in alone
+
+
 def test_drift_frequency_from_the_last_whole_periods():
     time = np.linspace(0, 6e-9, 60001)
     tap = 0.35 + 0.35 * np.sin(2 * np.pi * 3.0e9 * time)

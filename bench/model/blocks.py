@@ -8,7 +8,8 @@ import sys
 
 import numpy as np
 
-from spice import BIAS_ENABLE_NODESET, LOOP_STEP_PS, SimulationError, crossings, deck_text, read_table, run_deck
+from spice import (BIAS_ENABLE_NODESET, LOOP_STEP_PS, SimulationError, crossings, deck_text,
+                   read_table, run_deck, side_by_side)
 from start_state import StartStateError, read_op
 
 # ------------------------------------------------------------------------------
@@ -50,16 +51,21 @@ def wrdata(name, vectors):
             f"wrdata {name} {' '.join(vectors)}")
 
 
-def run_mended_on_stop(corner, name, deck, mended, mend):
-    """The deck, and where ngspice stops in it, the mended deck, which writes
-    the same tables. The deck runs first, so that its figures do not move
-    where it runs through."""
+def run_mended_on_stop(corner, decks, mend):
+    """Decks given as (name, deck, mended) side by side, and where ngspice
+    stops in any of them, every mended deck, which write the same tables.
+    The decks run first, so that their figures do not move where they run
+    through. One stop mends them all, so that the tables of one fit come
+    from decks with the same settings."""
     try:
-        run_deck(corner, name, deck)
+        side_by_side(*[lambda name=name, deck=deck: run_deck(corner, name, deck)
+                       for name, deck, _ in decks])
         return
     except SimulationError as error:
-        print(f"model bench: {error}, so the deck runs again with {mend}", file=sys.stderr)
-    run_deck(corner, name + "_mended", mended)
+        again = "the deck runs" if len(decks) == 1 else "the decks run"
+        print(f"model bench: {error}, so {again} again with {mend}", file=sys.stderr)
+    side_by_side(*[lambda name=name, mended=mended: run_deck(corner, name + "_mended", mended)
+                   for name, _, mended in decks])
 
 
 # ------------------------------------------------------------------------------
@@ -373,6 +379,11 @@ def ring_current_at(ring, frequency):
     return float(np.interp(frequency, frequencies, currents))
 
 
+def nominal_vtop(ring):
+    """vtop (V) that holds the tail's band sweeps and the pumps' tails."""
+    return ring_vtop(ring, 400e-6)
+
+
 def vtop_line(ring, current):
     """Intercept (V) and slope (ohm) of the ring's vtop against its current,
     tangent at current to a parabola through the three nearest levels."""
@@ -532,7 +543,7 @@ def run_tail(corner, ring, band_nominal, frequency):
     """Tail current in the form I = gain[band] * S(vctrl, legs, pull), with S
     in amperes at the nominal band and the gain 1 there at mid-scale. vtop
     is loaded along the ring's line at the current that gives frequency."""
-    vtop_nominal = ring_vtop(ring, 400e-6)
+    vtop_nominal = nominal_vtop(ring)
     line = vtop_line(ring, ring_current_at(ring, frequency))
     run_deck(corner, "tail", tail_deck(corner, vtop_nominal, band_nominal, line))
 
@@ -694,9 +705,11 @@ op
     return deck_text(corner, "pump currents", body)
 
 
-def run_pumps(corner, vtop_nominal, preset_code):
-    run_mended_on_stop(corner, "pumps", pumps_deck(corner, vtop_nominal),
-                       pumps_deck(corner, vtop_nominal, patient=True), "more Newton iterations")
+def pump_sweeps(corner, vtop_nominal):
+    """vctrl of the sweeps and the DC currents of each code."""
+    run_mended_on_stop(corner, [("pumps", pumps_deck(corner, vtop_nominal),
+                                 pumps_deck(corner, vtop_nominal, patient=True))],
+                       "more Newton iterations")
     columns = ["v(sw)", "i(vmu)", "i(vmd)", "i(vpu)", "i(vpd)"]
     vmid = 0.475 * corner.vdd
     codes = []
@@ -713,11 +726,17 @@ def run_pumps(corner, vtop_nominal, preset_code):
             raise SimulationError(f"proportional pump code {code} gives no current")
         codes.append({"code": code, "up": up.tolist(), "down": down.tolist(),
                       "prop_up_dc": prop_up, "prop_down_dc": prop_down})
+    return vctrl, codes
+
+
+def run_pumps(corner, vtop_nominal, preset_code):
+    (vctrl, codes), detector = side_by_side(
+        lambda: pump_sweeps(corner, vtop_nominal),
+        lambda: run_detector(corner, vtop_nominal, detector_codes(preset_code)))
 
     # The proportional pump is its DC current scaled by what a short pulse
     # delivers against it in the detector, and the integral pump carries the
     # charge a compare leaves at zero skew.
-    detector = run_detector(corner, vtop_nominal, detector_codes(preset_code))
     level = detector["vctrl"]
     for entry in detector["codes"]:
         dc = codes[entry["code"]]
@@ -761,9 +780,9 @@ DETECTOR_WINDOW_LEAD = 0.3e-9
 DETECTOR_VCTRL = 0.45
 DETECTOR_END_CODES = (0, 7)
 DETECTOR_COLUMNS = ["time", "v(ref)", "v(fb)", "i(vmi)", "i(vmp)"]
-# Where the deck stops, it runs again with PATIENT_NEWTON and PATIENT_STEP_PS.
-# At ff_rc_high its operating point needs the iterations, and at ss_cold_high
-# its transient stops at xrdrv.mid with 6 ps.
+# Where a code's deck stops, every code runs again with PATIENT_NEWTON and
+# PATIENT_STEP_PS. At ff_rc_high the operating point needs the iterations, and
+# at ss_cold_high the transient stops at xrdrv.mid with 6 ps.
 LOOP_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "loop.sp")
 
 
@@ -894,9 +913,12 @@ def skew_fit(skews, charges):
 
 
 def run_detector(corner, vtop_nominal, codes):
-    run_mended_on_stop(corner, "detector", detector_deck(corner, vtop_nominal, codes),
-                       detector_deck(corner, vtop_nominal, codes, patient=True),
-                       "more Newton iterations and a 3 ps step")
+    # Each code runs in a deck of its own, side by side. A code's transient
+    # starts from its own operating point, so its table is the same as after
+    # other codes in one deck.
+    decks = [(f"detector_code{code}", detector_deck(corner, vtop_nominal, [code]),
+              detector_deck(corner, vtop_nominal, [code], patient=True)) for code in codes]
+    run_mended_on_stop(corner, decks, "more Newton iterations and a 3 ps step")
     measured = []
     for code in codes:
         table = read_table(corner.path(detector_file(code)), DETECTOR_COLUMNS, 100)
@@ -996,8 +1018,8 @@ def measure_standby(table):
 
 
 def run_standby(corner):
-    run_mended_on_stop(corner, "standby", standby_deck(corner),
-                       standby_deck(corner, patient=True), "more Newton iterations")
+    run_mended_on_stop(corner, [("standby", standby_deck(corner),
+                                 standby_deck(corner, patient=True))], "more Newton iterations")
     table = read_table(corner.path("standby.txt"),
                        ["v(sw)", "i(vml)", "i(vmp)", "v(vhigh)", "v(vmid)", "v(vlow)"], 20)
     return measure_standby(table)
@@ -1185,8 +1207,8 @@ def measure_divider(table, vdd):
 
 
 def run_divider(corner):
-    run_mended_on_stop(corner, "divider", divider_deck(corner),
-                       divider_deck(corner, shunt=True), "1 Gohm on every node")
+    run_mended_on_stop(corner, [("divider", divider_deck(corner),
+                                 divider_deck(corner, shunt=True))], "1 Gohm on every node")
     table = read_table(corner.path("divider.txt"), ["time", "v(clk)", "v(fb)"], 100)
     return measure_divider(table, corner.vdd)
 

@@ -39,7 +39,7 @@ def drift_temperatures(corner_temperature):
 # logic level and takes at most a 3 ps step.
 
 
-def drift_deck(corner, band, temperatures, length, patient=False):
+def drift_deck(corner, band, temperatures, length, patient=False, first=0):
     vdd = corner.vdd
     sources = [f"v{name} {name} 0 {level:g}"
                for name, level in zip(("b3", "b2", "b1", "b0"), band_levels(band, vdd))]
@@ -49,7 +49,7 @@ def drift_deck(corner, band, temperatures, length, patient=False):
     if patient:
         step = min(step, PATIENT_STEP_PS)
     runs = []
-    for index, temperature in enumerate(temperatures):
+    for index, temperature in enumerate(temperatures, start=first):
         runs += [f"option temp={temperature:g}",
                  f"tran 2p {length * 1e12:.0f}p 0 {step:g}p",
                  wrdata(f"drift_{index}.txt", ["v(xvco.tapi)"]),
@@ -133,9 +133,14 @@ def run_drift(corner, band, frequency):
     """Fixed-code frequency at each drift temperature and the fitted ratio."""
     temperatures = drift_temperatures(corner.temp)
     length = DRIFT_START + (DRIFT_PERIODS + 2) / (SLOWEST_RATIO * frequency)
-    run_mended_on_stop(corner, "drift", drift_deck(corner, band, temperatures, length),
-                       drift_deck(corner, band, temperatures, length, patient=True),
+
+    # one deck a temperature, side by side
+    decks = [(f"drift_{index}", drift_deck(corner, band, [temperature], length, first=index),
+              drift_deck(corner, band, [temperature], length, patient=True, first=index))
+             for index, temperature in enumerate(temperatures)]
+    run_mended_on_stop(corner, decks,
                        "the bias enable inverter started at its level and a 3 ps step")
+
     frequencies = []
     for index in range(len(temperatures)):
         table = read_table(corner.path(f"drift_{index}.txt"), ["time", "v(xvco.tapi)"], 100)

@@ -8,9 +8,9 @@ import glob
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
+import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
@@ -20,7 +20,8 @@ import blocks  # noqa: E402
 import drift  # noqa: E402
 import fit  # noqa: E402
 import loop  # noqa: E402
-from spice import Corner, SimulationError, write_spiceinit  # noqa: E402
+from spice import (Corner, SimulationError, record_cpu, run_process, side_by_side,  # noqa: E402
+                   write_spiceinit)
 
 REFERENCES_MHZ = (250, 300, 350, 400, 450, 500)
 RELOCK_REFERENCES_MHZ = (250, 500)
@@ -52,21 +53,31 @@ def simulate_blocks(corner):
     import transistor
 
     write_spiceinit(corner)
-    fitted = {"corner": corner.name, "vdd": corner.vdd, "cfac": corner.cfac}
-    fitted["ring_run"] = blocks.run_ring_current(corner)
-    fitted["ring"] = blocks.fit_ring(fitted["ring_run"]["levels"])
 
-    # The tail's own sweeps are taken at the corner's preset band, the band
-    # nearest 3.2 GHz at which the closed loop runs. The band sweeps come from
-    # the same tail run, so they cannot choose it.
-    presets = transistor.presets(corner.name)
-    fitted["tail"] = blocks.run_tail(corner, fitted["ring"], presets["band"], TARGET)
-    fitted["pumps"] = blocks.run_pumps(corner, fitted["tail"]["vtop_nominal"], presets["pump"])
-    fitted["standby"] = blocks.run_standby(corner)
-    fitted["pfd"] = blocks.run_pfd(corner)
-    fitted["divider"] = blocks.run_divider(corner)
-    fitted["comparator"] = blocks.run_comparator(corner)
-    fitted["bias"] = blocks.run_bias(corner)
+    def ring_tail_pumps():
+        ring_run = blocks.run_ring_current(corner)
+        ring = blocks.fit_ring(ring_run["levels"])
+
+        # The tail's own sweeps are taken at the corner's preset band, the
+        # band nearest 3.2 GHz at which the closed loop runs. The band sweeps
+        # come from the same tail run, so they cannot choose it. The pumps
+        # need the ring's vtop alone.
+        presets = transistor.presets(corner.name)
+        tail, pumps = side_by_side(
+            lambda: blocks.run_tail(corner, ring, presets["band"], TARGET),
+            lambda: blocks.run_pumps(corner, blocks.nominal_vtop(ring), presets["pump"]))
+        return {"ring_run": ring_run, "ring": ring, "tail": tail, "pumps": pumps}
+
+    # the other blocks need nothing from the ring
+    found = side_by_side(ring_tail_pumps,
+                         lambda: blocks.run_standby(corner),
+                         lambda: blocks.run_pfd(corner),
+                         lambda: blocks.run_divider(corner),
+                         lambda: blocks.run_comparator(corner),
+                         lambda: blocks.run_bias(corner))
+    fitted = {"corner": corner.name, "vdd": corner.vdd, "cfac": corner.cfac, **found[0]}
+    for name, result in zip(("standby", "pfd", "divider", "comparator", "bias"), found[1:]):
+        fitted[name] = result
     with open(corner.path("fitted.json"), "w") as handle:
         json.dump(fitted, handle, indent=1)
     return fitted
@@ -144,15 +155,12 @@ def build_model(corner, fitted):
 def run_model(corner, program, name, arguments):
     """One Icarus run; its 'result' lines as lists of fields."""
     log = corner.path(f"model_{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        result = subprocess.run(["vvp", "-n", program] + arguments, cwd=corner.run_dir,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.cpu_seconds += after.ru_utime - before.ru_utime
-    corner.cpu_by_run[name] = after.ru_utime - before.ru_utime
-    if result.returncode != 0:
-        raise ModelError(f"{name}: vvp exited with {result.returncode}")
+        returncode, usage = run_process(["vvp", "-n", program] + arguments, corner.run_dir,
+                                        handle)
+    record_cpu(corner, name, usage.ru_utime)
+    if returncode != 0:
+        raise ModelError(f"{name}: vvp exited with {returncode}")
     with open(log) as handle:
         return parse_model_log(handle.read().splitlines(), name)
 
@@ -207,43 +215,24 @@ def cold_lock_of(results, name):
     return lock
 
 
-def model_runs(corner, fitted, program):
-    runs = {"cold": {}, "relock": {}, "errors": 0, "assertions": []}
+def cold_record(results, name):
+    """Cold lock at a reference, with the codes after settling."""
+    return {**cold_lock_of(results, name), "codes": codes_of(single(results, "settled", name))}
 
-    def account(name, results, assertions):
-        runs["errors"] += int(single(results, "errors", name)[1])
-        runs["assertions"] += assertions
 
-    # cold lock at each reference, with the codes after settling
-    for fref in REFERENCES_MHZ:
-        name = f"cold{fref}"
-        results, assertions = run_model(corner, program, name,
-                                        [f"+fref={fref}", "+scenario=cold"])
-        account(name, results, assertions)
-        runs["cold"][fref] = {**cold_lock_of(results, name),
-                              "codes": codes_of(single(results, "settled", name))}
+def relock_record(results, name):
+    """Relocks after a standby of HOLD_US at each phase."""
+    times = [float(fields[2]) for fields in results if fields[0] == "relock_ns"]
+    if len(times) != RELOCK_PHASES:
+        raise ModelError(f"{name}: {len(times)} relocks, {RELOCK_PHASES} expected")
+    if min(times) < 0:
+        raise ModelError(f"{name}: a relock did not lock within its run")
+    exits = [float(fields[3]) for fields in results if fields[0] == "standby"]
+    return {"times_ns": times, "vctrl_at_exit": exits}
 
-    # relock after a standby of HOLD_US at eight phases
-    for fref in RELOCK_REFERENCES_MHZ:
-        name = f"relock{fref}"
-        results, assertions = run_model(corner, program, name,
-                                        [f"+fref={fref}", "+scenario=relock",
-                                         f"+hold_us={HOLD_US}", f"+phases={RELOCK_PHASES}"])
-        account(name, results, assertions)
-        times = [float(fields[2]) for fields in results if fields[0] == "relock_ns"]
-        if len(times) != RELOCK_PHASES:
-            raise ModelError(f"{name}: {len(times)} relocks, {RELOCK_PHASES} expected")
-        if min(times) < 0:
-            raise ModelError(f"{name}: a relock did not lock within its run")
-        exits = [float(fields[3]) for fields in results if fields[0] == "standby"]
-        runs["relock"][fref] = {"times_ns": times, "vctrl_at_exit": exits}
 
-    # reference phase step
-    name = f"step{STEP_REFERENCE_MHZ}"
-    results, assertions = run_model(corner, program, name,
-                                    [f"+fref={STEP_REFERENCE_MHZ}", "+scenario=step",
-                                     f"+step_ps={STEP_PS}"])
-    account(name, results, assertions)
+def step_record(results, name):
+    """Reference and feedback edges around a reference phase step."""
     edges = {"ref": [], "fb": []}
     for fields in results:
         if fields[0] == "edge":
@@ -251,9 +240,32 @@ def model_runs(corner, fitted, program):
     if len(edges["ref"]) < 100 or len(edges["fb"]) < 100:
         raise ModelError(f"{name}: {len(edges['ref'])} reference and {len(edges['fb'])} "
                          "feedback edges recorded")
-    runs["step"] = {"reference": edges["ref"], "feedback": edges["fb"],
-                    "codes": codes_of(single(results, "settled", name))}
-    return runs
+    return {"reference": edges["ref"], "feedback": edges["fb"],
+            "codes": codes_of(single(results, "settled", name))}
+
+
+def model_runs(corner, fitted, program):
+    def counted(name, arguments, record):
+        results, assertions = run_model(corner, program, name, arguments)
+        return int(single(results, "errors", name)[1]), assertions, record(results, name)
+
+    scenarios = [(f"cold{fref}", [f"+fref={fref}", "+scenario=cold"], cold_record)
+                 for fref in REFERENCES_MHZ]
+    scenarios += [(f"relock{fref}", [f"+fref={fref}", "+scenario=relock", f"+hold_us={HOLD_US}",
+                                     f"+phases={RELOCK_PHASES}"], relock_record)
+                  for fref in RELOCK_REFERENCES_MHZ]
+    scenarios += [(f"step{STEP_REFERENCE_MHZ}", [f"+fref={STEP_REFERENCE_MHZ}", "+scenario=step",
+                                                 f"+step_ps={STEP_PS}"], step_record)]
+
+    # every run side by side, gathered in the order of the scenarios
+    done = side_by_side(*[lambda scenario=scenario: counted(*scenario) for scenario in scenarios])
+    records = [record for _, _, record in done]
+    relocks = len(REFERENCES_MHZ) + len(RELOCK_REFERENCES_MHZ)
+    return {"cold": dict(zip(REFERENCES_MHZ, records[:len(REFERENCES_MHZ)])),
+            "relock": dict(zip(RELOCK_REFERENCES_MHZ, records[len(REFERENCES_MHZ):relocks])),
+            "errors": sum(errors for errors, _, _ in done),
+            "assertions": [line for _, assertions, _ in done for line in assertions],
+            "step": records[relocks]}
 
 
 # ------------------------------------------------------------------------------
@@ -455,18 +467,19 @@ def noise_budget(corner, fitted, runs):
                "--fout", f"{8 * 400e6:.6e}", "--corner", corner.name,
                "--band", str(codes["band"]), "--therm", str(codes["legs"]),
                "--pump", str(codes["pump"])]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.cpu_seconds += after.ru_utime - before.ru_utime
-    corner.cpu_by_run["noise_budget"] = after.ru_utime - before.ru_utime
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        returncode, usage = run_process(command, ROOT, out, err)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    record_cpu(corner, "noise_budget", usage.ru_utime)
     with open(corner.path("noise_budget.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ModelError(f"noise budget exited with {result.returncode}")
+        handle.write(stdout + stderr)
+    if returncode != 0:
+        raise ModelError(f"noise budget exited with {returncode}")
     found = {}
     for name in ("jitter_ps", "ring_fom_db"):
-        lines = [line for line in result.stdout.splitlines() if line.startswith(f"{name} = ")]
+        lines = [line for line in stdout.splitlines() if line.startswith(f"{name} = ")]
         if len(lines) != 1:
             raise ModelError(f"noise budget printed no single {name} line")
         found[name] = float(lines[0].split("=")[1])
@@ -507,33 +520,46 @@ def model_mode(corner):
     program = build_model(corner, fitted)
     runs = model_runs(corner, fitted, program)
     figures.update(loop_figures(fitted, runs))
+    model_cpu = corner.cpu_seconds - blocks_cpu
+
+    # The sweep and the noise budget run side by side. Each hands back the
+    # ModelError that stopped it, so that the messages below keep their order.
+    def sweep_part():
+        try:
+            if "drift" in fitted:
+                return temperature_sweep(corner, fitted, program, figures["nominal_band"])
+        except ModelError as error:
+            return error
+
+    def noise_part():
+        try:
+            return noise_budget(corner, fitted, runs)
+        except ModelError as error:
+            return error
+
+    swept, jitter = side_by_side(sweep_part, noise_part)
 
     # A sweep that stops leaves its figures unprinted, so that its row fails
     # as unmeasured while the other rows stand.
-    sweep_cpu = corner.cpu_seconds
-    try:
-        if "drift" in fitted:
-            swept, sweep = temperature_sweep(corner, fitted, program, figures["nominal_band"])
-            runs["errors"] += sweep["errors"]
-            runs["assertions"] += sweep["assertions"]
-            figures["assertion_failures"] = runs["errors"]
-            figures.update(swept)
-    except ModelError as error:
-        print(f"model bench: {error}, sweep figures not printed", file=sys.stderr)
+    if isinstance(swept, ModelError):
+        print(f"model bench: {swept}, sweep figures not printed", file=sys.stderr)
+    elif swept is not None:
+        found, sweep = swept
+        runs["errors"] += sweep["errors"]
+        runs["assertions"] += sweep["assertions"]
+        figures["assertion_failures"] = runs["errors"]
+        figures.update(found)
     figures["blocks_cpu_s"] = blocks_cpu
-    figures["model_cpu_s"] = sweep_cpu - blocks_cpu
-    figures["sweep_cpu_s"] = corner.cpu_seconds - sweep_cpu
+    figures["model_cpu_s"] = model_cpu
+    figures["sweep_cpu_s"] = corner.cpu_by_run.get(f"sweep{SWEEP_REFERENCE_MHZ}", 0.0)
     with open(corner.path("runs.json"), "w") as handle:
         json.dump(runs, handle, indent=1)
 
     # A failed noise budget leaves jitter_ps unprinted, so that its row fails
     # as unmeasured while the rows from the model's own runs stand.
-    try:
-        jitter = noise_budget(corner, fitted, runs)
-    except ModelError as error:
-        print(f"model bench: {error}, jitter_ps not printed", file=sys.stderr)
-        jitter = None
-    if jitter is not None:
+    if isinstance(jitter, ModelError):
+        print(f"model bench: {jitter}, jitter_ps not printed", file=sys.stderr)
+    elif jitter is not None:
         figures.update(jitter)
     with open(corner.path("cpu.json"), "w") as handle:
         json.dump(corner.cpu_by_run, handle, indent=1)

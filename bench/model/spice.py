@@ -2,10 +2,11 @@
 # spice.py: ngspice runs and waveform reading for the model bench
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
 import os
-import resource
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -67,6 +68,39 @@ class Corner:
         return os.path.join(self.run_dir, name)
 
 
+# Processes of the bench at once, however its side-by-side calls nest
+PROCESS_LIMIT = 4
+PROCESSES = threading.BoundedSemaphore(PROCESS_LIMIT)
+
+# Runs made at the same time share the corner's records
+RECORDS = threading.Lock()
+
+
+def side_by_side(*calls):
+    """The calls at once, one thread each; their results in order. Every
+    call ends before the first error in that order is raised, as if they
+    had run one after the other."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
+def run_process(command, cwd, stdout, stderr=subprocess.STDOUT):
+    """command in cwd within the process limit; its exit code and its own
+    resource usage, which stays right while other runs go on."""
+    with PROCESSES:
+        process = subprocess.Popen(command, cwd=cwd, stdout=stdout, stderr=stderr)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage
+
+
+def record_cpu(corner, name, seconds):
+    with RECORDS:
+        corner.cpu_seconds += seconds
+        corner.cpu_by_run[name] = seconds
+
+
 def write_spiceinit(corner):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     with open(corner.path(".spiceinit"), "w") as handle:
@@ -100,18 +134,13 @@ def run_deck(corner, name, text, log_filter=None):
     log = corner.path(name + ".log")
     with open(deck, "w") as handle:
         handle.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=corner.run_dir,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    corner.cpu_seconds += spent
-    corner.cpu_by_run[name] = spent
+        returncode, usage = run_process(["ngspice", "-b", deck], corner.run_dir, handle)
+    record_cpu(corner, name, usage.ru_utime + usage.ru_stime)
     with open(log, errors="replace") as handle:
         output = handle.read()
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {returncode}")
     check_log(log_filter(output) if log_filter else output, name)
     return output
 
