@@ -17,7 +17,7 @@ PRESET_CORNER ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlist rtl test logic model model-sweep loop loop-whole loop-behavioural ring crossings tail-blocks plots plot-model-step clean
+.PHONY: all build netlist rtl test logic model model-sweep loop loop-whole acquire-whole loop-behavioural ring crossings tail-blocks plots plot-model-step clean
 
 all: ring loop model plots
 
@@ -96,6 +96,12 @@ model-sweep: build
 # Its results are recorded by hand.
 loop-whole: build
 	LOOP_RUN=whole $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# The cold start's leg walk on transistors as well, in place of the model's:
+# 1700 ns of the whole deck from the band search's codes, about three hours of
+# CPU at tt. Its results are recorded by hand.
+acquire-whole: build
+	ACQUIRE_RUN=whole $(SIGNOFF) sim $(CONFIG) acquire --corner tt
 
 # The behavioural deck runs outside signoff, in its own folder, with the
 # project's path written in for the includes and d_cosim.

@@ -271,3 +271,8 @@ The cases below were found after the reviews above. The table gives each with it
      - high
      - First Locked waits for the comparators. Bypass opens before booster.
      - Acquire bench rows.
+   * - R33
+     - The acquire bench's whole transistor tracking from the search's codes needs about three hours of CPU, more than the CI run's two hours.
+     - medium
+     - CI runs the leg walk in the model and transistors from its last legs.
+     - Acquire bench rows, make acquire-whole.

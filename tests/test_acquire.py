@@ -150,3 +150,58 @@ def test_track_entry_garbled_or_failed_fails():
     with pytest.raises(acquire.model_bench.ModelError):
         acquire.track_entry(track("band four legs 16 pump 2 vctrl 0.3 cal_fail 0 time_ns 9.0"),
                             "cold400")
+
+
+# ------------------------------------------------------------------------------
+# Leg walk in the model
+# ------------------------------------------------------------------------------
+
+WALK_LINES = """legs 16 0.0000
+unlocked 0.0000
+legs 20 200.0000
+legs 21 65200.0000
+legs 22 385200.0000
+ramp 572700.0000
+locked 572700.0000"""
+
+
+def walk_results(text=WALK_LINES):
+    return [line.split() for line in text.splitlines()]
+
+
+def test_walk_known_answer():
+    legs, rises, falls = acquire.walk_events(walk_results())
+    walk = acquire.walk_of(legs, rises, falls, 200e-12, 3000e-9, 20)
+    assert walk["walk_legs"] == 22
+    assert walk["walk_steps"] == 2
+    assert walk["walk_ns"] == pytest.approx(385.0)
+    assert walk["walk_held_lock_ns"] == pytest.approx(572.5)
+    assert walk["walk_locked_drops"] == 0
+
+
+def test_walk_without_steps_starts_at_the_load():
+    text = "legs 16 0.0000\nunlocked 0.0000\nlegs 20 200.0000\nlocked 82700.0000"
+    legs, rises, falls = acquire.walk_events(walk_results(text))
+    walk = acquire.walk_of(legs, rises, falls, 200e-12, 3000e-9, 20)
+    assert (walk["walk_legs"], walk["walk_steps"], walk["walk_ns"]) == (20, 0, 0.0)
+
+
+def test_walk_counts_a_drop_and_ignores_later_steps():
+    text = WALK_LINES + "\nunlocked 600000.0000\nlocked 700000.0000\nlegs 23 1500000.0000"
+    legs, rises, falls = acquire.walk_events(walk_results(text))
+    walk = acquire.walk_of(legs, rises, falls, 200e-12, 3000e-9, 20)
+    assert walk["walk_locked_drops"] == 1
+    assert walk["walk_held_lock_ns"] == pytest.approx(699.8)
+    assert walk["walk_legs"] == 22
+
+
+def test_walk_that_does_not_hold_fails():
+    text = WALK_LINES + "\nunlocked 600000.0000"
+    legs, rises, falls = acquire.walk_events(walk_results(text))
+    with pytest.raises(ValueError, match="does not rise again"):
+        acquire.walk_of(legs, rises, falls, 200e-12, 3000e-9, 20)
+
+
+def test_walk_garbled_line_fails():
+    with pytest.raises(acquire.AcquireError, match="garbled"):
+        acquire.walk_events(walk_results("legs twenty 200.0000"))

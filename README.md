@@ -69,7 +69,7 @@ The results below are the spec table of the CI run of commit f50282b (.ci/run on
 
 <!-- results end -->
 
-The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The three acquire rows (Locked drops after the first Locked, the spur of the opened clki and the cold lock with tracking on transistors) come from the whole schematic netlist tracking from the band search's codes at tt, with the time to the entry into tracking from the loop model. The relock, cold lock, bandwidth, peaking, jitter and temperature-tracking rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6. The faults check caught all four planted faults in this run.
+The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The three acquire rows (Locked drops after the first Locked, the spur of the opened clki and the cold lock) come from the acquire bench's two-run form at tt: the loop model's band search, calibration and leg walk from the search's codes, then the whole schematic netlist from the walk's last legs through the first Locked and at least 250 ns of Locked after it. The relock, cold lock, bandwidth, peaking, jitter and temperature-tracking rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6. The faults check caught all four planted faults in this run.
 
 The spec check took 214 minutes, with nothing else on the machine but one 15-second loop model run and two pytest runs. The acquire bench sets it: its whole transistor loop tracks on one core for 1700 ns from the band search's codes, a little over three hours, and in this run its 180-minute time-out stopped it at 1670 ns, so its three rows have no value (Closed loop, Section 9.1). Its time-out is now 300 minutes. Every other bench ended within about 80 minutes, the longest of them the loop bench at ff with its 3 ps step. The faults check took 31 minutes, with the flow's planted fault (which reruns the OpenROAD flow) and the model bench of the pump fault among its runs. CI stays over its 30-minute aim (signoff/pending, ci_time).
 
@@ -77,7 +77,7 @@ The spec check took 214 minutes, with nothing else on the machine but one 15-sec
 
 Every leaf block is drawn on transistors. The controller holds the whole sequence of the plan (band search, gain calibration, tracking, Locked, standby, loss of reference and the bring-up register) and runs in the closed transistor loop through d_cosim, where the converters' output gate opens at Locked. The ring tail's local reference carries 184 µA at tt, 42% of the ring current, and more than a third at every corner and at the slow and cold crossing, from a copy of pbias filtered by 1.5 MΩ and 7 pF. The controller's output fast closes the filter's bypass for a 6 µs filter wait after reset only, and ref_en keeps the reference on in standby. The leg ramp uses 1 MΩ and 1.5 pF, the ramp booster's pmos sits on a source switch that is off while ramp is high, and when ramp rises the ramp filter's bypass opens before the booster is cut, so the tail does not step down (Ring oscillator, Section 1.1). Before the first Locked a reference cycle counts towards Locked only while both comparators report vctrl between the thresholds, and the default hold-off after Locked is 6 µs (architecture, Section 7). The loop model (model/) wires real-number block models around the controller's own RTL in Icarus, and the model bench fits it at each corner from block simulations of the schematic netlists. The noise budget (model/noise_budget.py) estimates the random jitter from kick sensitivities and device noise. The logic bench closes the controller's loops around the model in 24 cases.
 
-Each corner's closed loop starts from its own codes (bench/loop/presets.csv), and every loop deck starts from the operating point of its own netlist at the corner and codes. The loop bench runs the block fit and then the specification's two-run form: a settling run with the oscillator and dividers as views fitted at the corner, ten reference cycles on transistors started in Locked, and a reference phase step of at least 100 ps applied to the locked loop on transistors and to the loop model from the same state (Closed loop, Section 7). The whole transistor loop, 30 to 55 minutes of CPU a corner, stays the make target loop-whole, with the same 100 ps phase step at reference edge 240 compared with the loop model from the same start. The acquire bench runs the cold start's tracking on the whole transistor deck at tt and 400 MHz, from the codes that the model's band search and calibration leave (band 4, 16 legs, pump code 2, vctrl parked at vmid), and counts the Locked drops after the first Locked, the spur of the opened clki and the cold lock to a Locked that holds (Closed loop, Section 9). The model's cold lock is likewise the time to a Locked that holds. Once locked, the model bench sweeps the temperature at a fifth of the rate that the thermometer can follow and counts the Locked drops (project row temperature_tracking, Tracking window and leg ramp, Section 5). The quadrature bench (20 mismatch seeds), the steps bench (code steps, standby and restarts), the comparator window bench (20 seeds) and the leg ramp bench run at every corner. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives outside CI (Corner crossings).
+Each corner's closed loop starts from its own codes (bench/loop/presets.csv), and every loop deck starts from the operating point of its own netlist at the corner and codes. The loop bench runs the block fit and then the specification's two-run form: a settling run with the oscillator and dividers as views fitted at the corner, ten reference cycles on transistors started in Locked, and a reference phase step of at least 100 ps applied to the locked loop on transistors and to the loop model from the same state (Closed loop, Section 7). The whole transistor loop, 30 to 55 minutes of CPU a corner, stays the make target loop-whole, with the same 100 ps phase step at reference edge 240 compared with the loop model from the same start. The acquire bench takes the cold start at tt and 400 MHz from the codes that the model's band search and calibration leave (band 4, 16 legs, pump code 2, vctrl parked at vmid). In CI the loop model takes the leg walk from there, and the whole transistor deck starts from the walk's last legs with vctrl parked at vmid. The bench counts the Locked drops after the first Locked and gives the spur of the opened clki and the cold lock to a Locked that holds (Closed loop, Section 9). The whole tracking on transistors from the search's codes, about three hours of CPU, stays the make target acquire-whole. The model's cold lock is likewise the time to a Locked that holds. Once locked, the model bench sweeps the temperature at a fifth of the rate that the thermometer can follow and counts the Locked drops (project row temperature_tracking, Tracking window and leg ramp, Section 5). The quadrature bench (20 mismatch seeds), the steps bench (code steps, standby and restarts), the comparator window bench (20 seeds) and the leg ramp bench run at every corner. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives outside CI (Corner crossings).
 
 The controller is placed and routed by the stock OpenROAD flow on ASAP7 (flow/, `make flow`), with the reference at 500 MHz, the feedback clock at the ring's highest frequency at ff over 8 (1255.3 ps) and a 5% derate, timed at the slow and the fast corner. The flow bench reads the slack, the derate and the route violations from the flow's own reports. Its make lvs is left out because it fails as installed, and no DRC deck is run on its GDS (PLL controller datasheet, Section 9). Four planted faults guard the design: a lock counter one short (logic bench), the proportional pump drawn at half size (peaking on the model), the Q converter's inputs swapped (quadrature error without mismatch, project row quadrature_nominal) and the detailed router held to one pass (route violations of the flow).
 
