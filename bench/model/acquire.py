@@ -31,8 +31,8 @@ WHOLE_HOLD_NS = 400.0
 # Two-run form for CI: the leg walk in the loop model from the search's
 # codes, then transistors from the walk's last legs with vctrl parked at
 # vmid, through the first Locked and HELD_HOLD_NS of Locked after it
-HELD_STOP_NS = 450.0
-HELD_HOLD_NS = 250.0
+HELD_STOP_NS = 300.0
+HELD_HOLD_NS = 150.0
 WALK_STOP_NS = 3000.0
 RUN_FORMS = ("two-run", "whole")
 

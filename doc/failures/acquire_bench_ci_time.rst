@@ -28,8 +28,8 @@ The bench now runs the plan's two-run form in CI, as the loop bench does.
 The loop model, fitted at the corner, takes the leg walk from the band
 search's codes (start_tb, the same start as the transistor run). The whole
 transistor deck then starts from the walk's last legs with vctrl parked at
-vmid and runs 450 ns, through the first Locked, the opening of the leg
-ramp and at least 250 ns of Locked. The cold lock adds the model's time to
+vmid and runs 300 ns, through the first Locked, the opening of the leg
+ramp and at least 150 ns of Locked. The cold lock adds the model's time to
 the entry into tracking, its time to the last leg step and the transistors'
 time to the Locked that holds. The whole run stays the make target
 acquire-whole, and its results are recorded in the closed-loop datasheet,

@@ -69,7 +69,7 @@ The results below are the spec table of the CI run of commit f50282b (.ci/run on
 
 <!-- results end -->
 
-The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The three acquire rows (Locked drops after the first Locked, the spur of the opened clki and the cold lock) come from the acquire bench's two-run form at tt: the loop model's band search, calibration and leg walk from the search's codes, then the whole schematic netlist from the walk's last legs through the first Locked and at least 250 ns of Locked after it. The relock, cold lock, bandwidth, peaking, jitter and temperature-tracking rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6. The faults check caught all four planted faults in this run.
+The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The three acquire rows (Locked drops after the first Locked, the spur of the opened clki and the cold lock) come from the acquire bench's two-run form at tt: the loop model's band search, calibration and leg walk from the search's codes, then the whole schematic netlist from the walk's last legs through the first Locked and at least 150 ns of Locked after it. The relock, cold lock, bandwidth, peaking, jitter and temperature-tracking rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6. The faults check caught all four planted faults in this run.
 
 The spec check took 214 minutes, with nothing else on the machine but one 15-second loop model run and two pytest runs. The acquire bench sets it: its whole transistor loop tracks on one core for 1700 ns from the band search's codes, a little over three hours, and in this run its 180-minute time-out stopped it at 1670 ns, so its three rows have no value (Closed loop, Section 9.1). Its time-out is now 300 minutes. Every other bench ended within about 80 minutes, the longest of them the loop bench at ff with its 3 ps step. The faults check took 31 minutes, with the flow's planted fault (which reruns the OpenROAD flow) and the model bench of the pump fault among its runs. CI stays over its 30-minute aim (signoff/pending, ci_time).
 
