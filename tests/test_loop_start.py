@@ -133,3 +133,18 @@ def test_operating_point_lost_by_both_solvers_stays_lost(monkeypatch, tmp_path):
     monkeypatch.setattr(start_state, "run_op", lambda *arguments: None)
     assert start_state.run_op_or_klu(tmp_path, "start_op_named", "", ".control\n.endc\n",
                                      None) is None
+
+
+# ------------------------------------------------------------------------------
+# Priority of the loop decks
+# ------------------------------------------------------------------------------
+
+def test_priority_refused_is_noted_once(monkeypatch, capsys):
+    def refuse(which, pid, value):
+        raise PermissionError("not permitted")
+
+    monkeypatch.setattr(start_state.os, "setpriority", refuse)
+    monkeypatch.setattr(start_state, "_priority_noted", [])
+    start_state.raise_priority(1)
+    start_state.raise_priority(1)
+    assert capsys.readouterr().err.count("loop decks run at normal priority") == 1

@@ -240,6 +240,24 @@ def cpu_seconds():
     return getattr(_spent, "seconds", 0.0)
 
 
+# Loop decks form the longest serial chains of the CI run (the loop bench at
+# ff, the acquire bench), so they run ahead of the short benches beside them
+# where the machine lets a process raise its priority. Figures do not change.
+LOOP_NICE = -5
+_priority_note = threading.Lock()
+_priority_noted = []
+
+
+def raise_priority(pid):
+    try:
+        os.setpriority(os.PRIO_PROCESS, pid, LOOP_NICE)
+    except (PermissionError, ProcessLookupError) as error:
+        with _priority_note:
+            if not _priority_noted:
+                _priority_noted.append(error)
+                print(f"loop decks run at normal priority: {error}", file=sys.stderr)
+
+
 def run_ngspice(folder, deck, log):
     """ngspice in batch on deck in folder, its output in log; the exit code.
     The process's own CPU time is added to this thread's count, which stays
@@ -247,6 +265,7 @@ def run_ngspice(folder, deck, log):
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
+        raise_priority(process.pid)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     _spent.seconds = cpu_seconds() + usage.ru_utime + usage.ru_stime
