@@ -520,32 +520,83 @@ Transistor CPU time (s)         2945        1788        3185
 9. Tracking from the band search's codes
 ----------------------------------------
 
-signoff sim signoff/devon_quad.toml acquire runs the cold start's tracking on
-the whole transistor deck at tt and 400 MHz (bench/model/acquire.py). After
-the block fit, the loop model's cold start at the corner gives the codes that
-the band search and gain calibration leave and the time at which tracking
-begins. The transistor deck starts from those codes (band 4, 16 legs, pump
-code 2) with vctrl parked at vmid by the park switch (Section 5), and runs
-for 1700 ns at the corner's step. Band 4 at 16 legs runs about 3.5 legs below
-3.2 GHz, so vctrl climbs above vhigh and the controller adds legs, one per
-128 reference cycles, before its first Locked.
+The acquire bench (bench/model/acquire.py) takes the cold start at tt and
+400 MHz from the codes that the band search and gain calibration leave.
+After the block fit, the loop model's cold start at the corner gives those
+codes (band 4, 16 legs, pump code 2) and the time at which tracking begins.
+Band 4 at 16 legs runs about 3.5 legs below 3.2 GHz, so vctrl climbs above
+vhigh and the controller adds legs, one per 128 reference cycles, before
+its first Locked.
+
+The whole tracking on transistors takes about three hours of CPU, more than
+the CI run's two hours, so CI runs a two-run form. The loop model tracks
+from the search's codes with vctrl at vmid (start_tb, the start of Loop
+model, Section 6.1) and gives the legs at its Locked that holds and the time
+of its last leg step. The whole transistor deck then starts from those legs
+with vctrl parked at vmid by the park switch (Section 5) and runs for 300 ns
+at the corner's step, through the first Locked and the opening of the leg
+ramp. ACQUIRE_RUN=whole (make acquire-whole) runs the whole deck from the
+search's codes for 1700 ns instead.
 
 The bench prints every thermometer step and every edge of Locked. Its
-figures are the count of Locked falls after the first rise
-(acquire_locked_drops), the reference spur of the edges of clki from 10 ns
-after the first Locked to the end of the run (acquire_spur), and the cold
-lock: the model's time to the entry into tracking plus the time from the
-first reference edge to the last rise of Locked, where Locked stays high from
-that rise to the end and the end is at least 400 ns after it
-(acquire_cold_lock). A run that does not hold Locked that long gives no cold
-lock, and the row fails.
+figures are taken as the table below gives.
 
-The table gives the last run that ended, signoff sim signoff/devon_quad.toml
-acquire --corner tt at commit 1def637, on the schematic netlists. Its
-circuits, controller and deck are those of the present tree, but it stopped
-at 1300 ns, 110 ns after its first Locked, so it gives no cold lock. No
-1700 ns run of the present bench has yet reached its end: in the CI run of
-commit f50282b it was stopped by the bench's time-out (Section 9.1).
+=============  =======================================================  ====================
+Figure         Taken as                                                 Row
+=============  =======================================================  ====================
+locked_drops   falls of Locked after its first rise on transistors,     acquire_locked_drops
+               with the falls after the model's first Locked added in
+               the two-run form
+open_spur_dbc  reference spur of the clki edges from 10 ns after the    acquire_spur
+               first Locked to the end of the transistor run
+held_lock_ns   first reference edge to the last rise of Locked, where
+               Locked stays high to the end and the end is at least
+               150 ns after it (400 ns in the whole run)
+cold_lock_us   the model's entry into tracking, the model's time to     acquire_cold_lock
+               its last leg step in the two-run form, and held_lock_ns
+=============  =======================================================  ====================
+
+A run that does not hold Locked that long gives no cold lock, and the row
+fails.
+
+9.1 Two-run form
+~~~~~~~~~~~~~~~~
+
+The table gives the acquire bench of the CI run of commit dc36abd. The walk
+comes from the loop model fitted in that run, and the rest from the
+schematic netlists. Times are from the start of each run, with the first
+reference edge at 0.2 ns in the model and 0.22 ns on transistors.
+
+==========================================  ==============================
+Event or figure                             tt, 400 MHz
+==========================================  ==============================
+tracking starts after reset (model)         9.67 µs
+model, thermometer 16 to 20 legs            65.2, 385.2, 705.2, 1025.2 ns
+model, Locked that holds                    1212.7 ns, 20 legs
+transistors, first Locked                   82.74 ns
+vctrl at the first Locked                   0.358 V
+locked_drops (model, transistors)           0, 0
+open_spur_dbc                               -43.4
+held_lock_ns                                82.52
+cold_lock_us                                10.78
+vctrl and lock error at the end             0.392 V, 1.94 ps
+Transistor CPU time (s)                     1909
+==========================================  ==============================
+
+The model takes its four steps at 128-cycle intervals, as the whole run on
+transistors does (Section 9.2). From 20 legs and vmid the transistors lock
+after 32 reference cycles inside the window, with vctrl still settling
+towards its locked value, and Locked opens out_en and raises ramp. Locked
+then stays high to the end of the run.
+
+9.2 Whole run
+~~~~~~~~~~~~~
+
+The whole run, signoff sim signoff/devon_quad.toml acquire --corner tt at
+commit 5bbbd9f, whose circuits, controller and deck are those of the present
+tree, ran the form that make acquire-whole now runs, on the schematic
+netlists. Times of the events are from the start of the run, with the first
+reference edge at 0.22 ns.
 
 ==========================================  ====================
 Event or figure                             tt, 400 MHz
@@ -557,34 +608,33 @@ thermometer 18 to 19 legs                   705.24 ns
 thermometer 19 to 20 legs                   1025.24 ns
 Locked rises                                1190.24 ns
 legs and vctrl at the first Locked          20, 0.419 V
-locked_drops to 1300 ns                     0
-open_spur_dbc, 1200 to 1300 ns              -40.6
-held_lock_ns and cold_lock_us               not measured
-vctrl and lock error at 1300 ns             0.398 V, 21.2 ps
-Transistor CPU time (s)                     9526
+locked_drops                                0
+open_spur_dbc                               -52.1
+held_lock_ns                                1190.0
+cold_lock_us                                10.86
+vctrl and lock error at 1700 ns             0.393 V, 3.23 ps
+Transistor CPU time (s)                     11196
 ==========================================  ====================
 
-Times of the events are from the start of the run, with the first reference
-edge at 0.22 ns. vctrl is still above vhigh at the end of the 128-cycle
-hold-off after each of the first three steps, so the controller takes a
-fourth. With 20 legs vctrl falls inside the window, and the first Locked
-comes once the feedback has been inside the PFD window with both comparators quiet for 32 cycles, as
+vctrl is still above vhigh at the end of the 128-cycle hold-off after each
+of the first three steps, so the controller takes a fourth. With 20 legs
+vctrl falls inside the window, and the first Locked comes once the feedback
+has been inside the PFD window with both comparators quiet for 32 cycles, as
 the lock rule asks (PLL controller, Section 6). Locked opens out_en and
 raises ramp. The tail's step at the ramp rise is within 0.1 µA at tt (Ring
-oscillator, Section 5.1), and Locked stayed high to the end of the run. The
-loop model from the same start takes the same four steps and first locks at
-1212.7 ns with 20 legs, and its Locked holds to 20 µs (Loop model,
-Section 6.1).
+oscillator, Section 5.1), and Locked stays high for the 510 ns to the end of
+the run. The model's walk in the two-run form takes the same four steps at
+the same times, and its Locked comes 22 ns later than on transistors.
 
-9.1 Run time
+9.3 Run time
 ~~~~~~~~~~~~
 
-The block fit and the model's cold start take about 7 minutes, and the
-transistor run moves 8 to 12 ns of simulated time a minute at tt, so the
-bench takes a little over three hours on one core. In the CI run of commit
-f50282b its transistor run had reached 1670 ns when the bench's time-out of
-180 minutes stopped it, and the three acquire rows had no value. The
-time-out is now 300 minutes (signoff/devon_quad.toml).
+In the CI run of commit dc36abd the acquire bench took 39 minutes on one
+core: 452 s of CPU for the block fit and the model runs, and 1909 s for the
+300 ns transistor run. Sign-off started it 21 minutes into the spec check,
+once the benches of the specification's own rows had their slots. The whole
+run from the search's codes takes about three hours on one core (Section
+9.2).
 
 10. Behavioural views
 ---------------------

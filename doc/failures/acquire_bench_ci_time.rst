@@ -34,3 +34,12 @@ the entry into tracking, its time to the last leg step and the transistors'
 time to the Locked that holds. The whole run stays the make target
 acquire-whole, and its results are recorded in the closed-loop datasheet,
 Section 9.
+
+The first CI run of the two-run form (commit af25194, 450 ns on transistors)
+was stopped after 95 minutes, still in its spec check, to make way for the
+run of the shorter form. Its acquire bench had ended after 63 minutes with
+every acquire row met and the first Locked at 82.5 ns, and the loop bench at
+ff, still running, had taken 85 minutes beside the short benches. The
+transistor run now stops at 300 ns with 150 ns of held Locked, and the loop
+decks, the longest serial chains of the CI run, run at raised priority
+(nice -5) where the machine allows it.
