@@ -400,8 +400,8 @@ commit 33a4094 gave 1.87 dB with 2.5 pF). With the ramp resistor raised to
 The acquire bench starts tracking from the band search's codes at tt (band
 4, 16 legs, pump code 2, vctrl at vmid, 400 MHz; Closed loop, Section 9). In
 CI the loop model takes the leg walk from that start with start_tb, and the
-transistors start from the walk's last legs. The loop model was also run by
-hand from the same start with start_tb, the
+transistors start from the walk's last legs. The loop model was also run
+outside the bench from the same start with start_tb, the
 parameters of the tt run above (model_params.svh of the CI run of commit
 f50282b) and the reference's first edge at 220 ps, for 20 µs::
 
