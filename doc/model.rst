@@ -36,9 +36,10 @@ it, and F is the ring's frequency against its vtop current.
 ============  ============================================================  ===========================
 Block         Model                                                         Fitted from
 ============  ============================================================  ===========================
-ring          f = F(gain[band] · S(legs, vctrl, pull)) · D(T), with log F   ring_current, tail, drift
-              a cubic in log I, extended along its end slopes, started
-              RESTART after osc_en and the bias are both up
+ring          f = F(gain[band] · S(legs, vctrl, pull)) · D(T) · (1 + s),    ring_current, tail, drift
+              with log F a cubic in log I, extended along its end slopes,
+              started RESTART after osc_en and the bias are both up; s is
+              a shift that a testbench sets (0 otherwise)
 tail          S = S16 + ΔS_legs(n) + ΔS_fine(vctrl) + ΔS_prop(pull)         tail
               + ΔS_rise, each a table, and gain[band] at the ring's own
               vtop
@@ -223,8 +224,8 @@ vctrl within the supply          −1 mV < vctrl < vdd + 1 mV at every change
 
 The bench is the command `python3 bench/model/run.py model`. After the
 block simulations and the fit it runs loop_tb in Icarus as follows. The runs
-of items 1 to 3 are made side by side, and the sweep runs beside the noise
-budget.
+of items 1, 2 and 4 are made side by side, and then those of item 3 run
+beside the sweep and the noise budget.
 
 1. Cold start from reset at references of 250, 300, 350, 400, 450 and
    500 MHz, band search and gain calibration included. From the first
@@ -239,9 +240,22 @@ budget.
    standby with the first feedback edge after release moved later by k/8
    of a reference period, k = 0 to 7, so that the PFD starts from eight
    phase errors.
-3. A reference phase step of 20 ps at 400 MHz, 6 µs after Locked, with
+3. Relock with vctrl next to a threshold, at 250 and 500 MHz, once with
+   vctrl at 0.69 vdd (below vhigh) and once at 0.26 vdd (above vlow). From
+   the cold lock the ring's shift s moves slowly, over 2 µs a pass, until
+   the mean of vctrl over 64 reference cycles lies within 0.5 mV of that
+   value, at the codes of the lock. Sixteen times in one run, the thermometer
+   settles, the lock point is set again, the loop enters standby for 1.5 µs
+   and leaves it with the first feedback edge moved later by k/16 of a
+   reference period, k = 0 to 15. Each relock is timed from the exit to
+   the first Locked and to the last rise of Locked before the next standby
+   entry (or the settled end after the last), a Locked that holds, and the
+   Locked drops between the two are counted. A standby entered more than
+   1 mV from the value or unlocked, or a relock that has no Locked that
+   holds, withholds the figures of that side.
+4. A reference phase step of 20 ps at 400 MHz, 6 µs after Locked, with
    every edge recorded for 420 reference cycles.
-4. A temperature sweep at 400 MHz from a lock at one end of the range, at a
+5. A temperature sweep at 400 MHz from a lock at one end of the range, at a
    fifth of the rate that the tracking can follow (Tracking window and leg
    ramp, Section 5).
 
@@ -270,6 +284,16 @@ cold_locked_drops          falling edges of Locked after the first Locked, summe
 cold_lock_F_us             cold_lock_us at the reference of F MHz alone
 relock_ns                  worst time from standby exit to the first Locked over
                            both references and eight phases
+relock_vhigh_ns            worst time from standby exit to a Locked that holds
+                           over both references and sixteen phases, vctrl held
+                           at 0.69 vdd at standby entry (item 3)
+relock_vhigh_first_ns      worst time from standby exit to the first Locked in
+                           the same runs
+relock_vhigh_drops         Locked drops between the first Locked and the one
+                           that holds, summed over the same runs
+relock_vlow_ns             as relock_vhigh_ns, vctrl held at 0.26 vdd
+relock_vlow_first_ns       as relock_vhigh_first_ns, at 0.26 vdd
+relock_vlow_drops          as relock_vhigh_drops, at 0.26 vdd
 bandwidth_min_mhz          least -3 dB bandwidth of the linear loop over the six
                            references
 bandwidth_max_mhz          greatest of the same

@@ -36,13 +36,15 @@ module loop_model
     real  int_current, pull, legs_effective;
     real  vhigh, vlow;
 
-    // The ring alone follows the temperature, which a testbench sets here.
-    real  temperature;
+    // The ring alone follows the temperature and a relative frequency shift,
+    // which a testbench sets here.
+    real  temperature, shift;
 
     initial begin
         vhigh = VHIGH;
         vlow = VLOW;
         temperature = CORNER_TEMPERATURE;
+        shift = 0.0;
     end
 
     // -------------------------------------------------------------------------
@@ -96,6 +98,7 @@ module loop_model
         .vctrl          (vctrl),
         .pull           (pull),
         .temperature    (temperature),
+        .shift          (shift),
         .divider_rst    (pfd_rst),
         .release_delay  (release_delay),
         .fb             (fb),

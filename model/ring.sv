@@ -15,6 +15,7 @@ module ring
     input  real         vctrl,
     input  real         pull,
     input  real         temperature,
+    input  real         shift,
     input  logic        divider_rst,
     input  real         release_delay,
     output logic        fb,
@@ -22,14 +23,16 @@ module ring
     output real         legs_effective
 );
 
-    // f = F(gain[band] * S(legs, vctrl, pull, rise)) * D(temperature)
+    // f = F(gain[band] * S(legs, vctrl, pull, rise)) * D(temperature) * (1 + shift)
     // F is the ring's frequency against its vtop current, a cubic in
     // log-log, and S is the tail current at the nominal band. The legs pass
     // through the ramp filter when ramp is high and switch at once when low.
     // When ramp rises the tail steps by the fitted ramp_rise at the legs of
     // that moment, and the step decays with the ramp filter's RAMP_TAU.
     // D is the fixed-code drift against the corner's own temperature, a
-    // quadratic in the offset from it, and 1 at that temperature.
+    // quadratic in the offset from it, and 1 at that temperature. shift is a
+    // relative change of the frequency that a testbench sets, for a slow
+    // drift of the ring from any cause, and is 0 otherwise.
 
     function automatic real tail_current(input real legs, input real v, input real drawn,
                                          input real rise);
@@ -121,7 +124,7 @@ module ring
             start_pending = 1'b0;
         end
         frequency = running ? ring_frequency(tail_current(legs_effective, vctrl, pull, rise_offset))
-                              * drift(temperature) : 0.0;
+                              * drift(temperature) * (1.0 + shift) : 0.0;
 
         // A negative restart time, a ring whose first cycles run ahead of
         // its settled frequency, starts at once with its phase moved on.
@@ -143,7 +146,7 @@ module ring
     end
 
     always @(negedge osc_en or negedge bias_ready or band or negedge ramp or vctrl or pull
-             or temperature)
+             or temperature or shift)
         ->changed;
 
     // Ramp rise

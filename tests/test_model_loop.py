@@ -153,3 +153,66 @@ def test_cold_figures_need_runs():
 def test_worst_figures_need_runs():
     with pytest.raises(run.ModelError):
         run.summarize([], [100.0], [8e6], [1.0])
+
+
+# ------------------------------------------------------------------------------
+# Relock with vctrl next to a threshold
+# ------------------------------------------------------------------------------
+
+def near_results(times, means, locked=1, drops=0, first=None):
+    """Result fields of a relock_near run, as run_model returns them."""
+    first = times if first is None else first
+    results = []
+    for k, (time, start, mean) in enumerate(zip(times, first, means)):
+        results.append(["near_entry", str(k), "vctrl", f"{mean:.5f}", "mean", f"{mean:.5f}",
+                        "shift", "-0.011280", "legs", "12", "locked", str(locked)])
+        results.append(["near_held", str(k), "first_ns", f"{start:.3f}", "held_ns", f"{time:.3f}",
+                        "drops", str(drops)])
+    return results
+
+
+def test_near_record_keeps_every_relock():
+    times = [179.0 + 4 * k for k in range(run.NEAR_PHASES)]
+    first = [time - 100.0 for time in times]
+    record = run.near_record(0.45885)(near_results(times, [0.4589] * run.NEAR_PHASES, drops=1,
+                                                   first=first), "near_vhigh250")
+    assert record["times_ns"] == times
+    assert record["first_ns"] == first
+    assert record["drops"] == run.NEAR_PHASES
+
+
+def test_near_record_refuses_a_standby_away_from_the_target():
+    means = [0.4589] * run.NEAR_PHASES
+    means[5] = 0.4589 - 2 * run.NEAR_TOLERANCE
+    record = run.near_record(0.4589)(near_results([200.0] * run.NEAR_PHASES, means), "near")
+    assert "error" in record
+
+
+def test_near_record_refuses_an_unlocked_entry_and_a_missed_relock():
+    record = run.near_record(0.4589)(near_results([200.0] * run.NEAR_PHASES,
+                                                  [0.4589] * run.NEAR_PHASES, locked=0), "near")
+    assert "error" in record
+    times = [200.0] * run.NEAR_PHASES
+    times[3] = -1.0
+    record = run.near_record(0.4589)(near_results(times, [0.4589] * run.NEAR_PHASES), "near")
+    assert "error" in record
+    # a relock whose Locked was low again at the next standby entry
+    record = run.near_record(0.4589)(near_results(times, [0.4589] * run.NEAR_PHASES,
+                                                  first=[200.0] * run.NEAR_PHASES), "near")
+    assert "error" in record
+
+
+def test_near_record_counts_its_phases():
+    results = near_results([200.0] * (run.NEAR_PHASES - 1), [0.4589] * (run.NEAR_PHASES - 1))
+    assert "error" in run.near_record(0.4589)(results, "near")
+
+
+def test_near_figures_take_the_worst_and_withhold_a_failed_side(capsys):
+    near = {"vhigh250": {"times_ns": [163.0, 247.0], "first_ns": [163.0, 247.0], "drops": 0},
+            "vhigh500": {"times_ns": [91.0, 237.5], "first_ns": [91.0, 141.5], "drops": 1},
+            "vlow250": {"times_ns": [423.0], "first_ns": [423.0], "drops": 0},
+            "vlow500": {"error": "near_vlow500: a relock did not lock within its run"}}
+    figures = run.near_figures(near)
+    assert figures == {"relock_vhigh_ns": 247.0, "relock_vhigh_first_ns": 247.0,
+                       "relock_vhigh_drops": 1}
+    assert "relock_vlow_ns not printed" in capsys.readouterr().err

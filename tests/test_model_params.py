@@ -180,14 +180,15 @@ module rise_tb;
     logic        osc_en, bias_ready, ramp, divider_rst, fb;
     logic [3:0]  band;
     logic [30:0] therm;
-    real         vctrl, pull, temperature, release_delay, frequency, legs_effective;
+    real         vctrl, pull, temperature, shift, release_delay, frequency, legs_effective;
 
     ring dut (.*);
 
     initial begin
         osc_en = 1'b1; bias_ready = 1'b1; ramp = 1'b0; divider_rst = 1'b1;
         band = 4'd4; therm = 31'((64'd1 << LEGS) - 1);
-        vctrl = 0.3325; pull = 0.0; temperature = CORNER_TEMPERATURE; release_delay = 0.0;
+        vctrl = 0.3325; pull = 0.0; temperature = CORNER_TEMPERATURE; shift = 0.0;
+        release_delay = 0.0;
         #200000;
         $display("result before %.6e", frequency);
         ramp = 1'b1;

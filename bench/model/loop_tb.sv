@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// loop_tb.sv: cold lock, relock, phase step and temperature sweep
+// loop_tb.sv: cold lock, relocks, phase step and temperature sweep
 // -----------------------------------------------------------------------------
 
 `timescale 1ps/1fs
@@ -147,6 +147,8 @@ module loop_tb;
                      ($realtime - release_time) * 1e-3);
         if (scenario == "relock" && lock_ns >= 0.0)
             relock();
+        if (scenario == "relock_near" && lock_ns >= 0.0)
+            relock_near();
         if (scenario == "step" && lock_ns >= 0.0)
             phase_step();
         if (scenario == "sweep" && lock_ns >= 0.0)
@@ -233,6 +235,122 @@ module loop_tb;
             report_codes("relock");
             #(2e6);
         end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Relock with vctrl near a threshold
+    // -------------------------------------------------------------------------
+    // A slow shift of the ring's frequency moves the lock point until vctrl
+    // settles at share × VDD, at the codes of the cold lock. Each of the
+    // phases cycles then enters standby from there for hold_ns and exits
+    // with the first feedback edge delayed by k/phases of a reference period.
+    // Before every standby the thermometer settles and the lock point is set
+    // again, so that a leg taken in one relock does not move the start of
+    // the next.
+
+    localparam real SHIFT_STEP_NS   = 10.0;
+    localparam real SHIFT_RAMP_NS   = 2000.0;
+    localparam real SHIFT_SETTLE_NS = 2000.0;
+    localparam real HOLD_TOLERANCE  = 0.5e-3;
+    localparam int  HOLD_PASSES     = 6;
+    localparam int  MEAN_CYCLES     = 64;
+
+    // Ring frequency at the present codes and vctrl v, without the pumps,
+    // the ramp rise, the drift or the shift
+    function automatic real ring_at(input real v);
+        return dut.oscillator.ring_frequency(
+            dut.oscillator.tail_current(leg_count(therm), v, 0.0, 0.0));
+    endfunction
+
+    task automatic mean_vctrl(output real mean);
+        mean = 0.0;
+        repeat (MEAN_CYCLES) begin
+            @(posedge clk_ref);
+            mean += vctrl / MEAN_CYCLES;
+        end
+    endtask
+
+    task automatic ramp_shift(input real target);
+        real start;
+        int  steps;
+        start = dut.shift;
+        steps = $rtoi(SHIFT_RAMP_NS / SHIFT_STEP_NS);
+        for (int index = 1; index <= steps; index++) begin
+            #(SHIFT_STEP_NS * 1e3);
+            dut.shift = start + (target - start) * index / steps;
+        end
+    endtask
+
+    // The frequency that vctrl gives at the lock point is the one that the
+    // target must give, so each pass scales the shift by their ratio.
+    task automatic hold_lock_point(input real target, output real settled);
+        int passes;
+        passes = 0;
+        mean_vctrl(settled);
+        while ((settled - target > HOLD_TOLERANCE || target - settled > HOLD_TOLERANCE)
+               && passes < HOLD_PASSES) begin
+            ramp_shift((1.0 + dut.shift) * ring_at(settled) / ring_at(target) - 1.0);
+            #(SHIFT_SETTLE_NS * 1e3);
+            mean_vctrl(settled);
+            passes++;
+        end
+    endtask
+
+    // From each relock to the next standby entry, or to the settled end
+    // after the last, the Locked drops and the last rise of Locked are kept.
+    // The relock is timed to that rise, a Locked that holds.
+    int   near_drops;
+    real  near_rise;
+    logic near_watching;
+    initial near_watching = 1'b0;
+    always @(negedge locked) if (near_watching) near_drops++;
+    always @(posedge locked) if (near_watching) near_rise = $realtime;
+
+    task automatic near_close(input int k, input real exit_time, input real first_ns);
+        near_watching = 1'b0;
+        $display("result near_held %0d first_ns %.3f held_ns %.3f drops %0d", k, first_ns,
+                 (first_ns >= 0.0 && locked) ? (near_rise - exit_time) * 1e-3 : -1.0,
+                 near_drops);
+    endtask
+
+    task automatic relock_near();
+        real share, hold_ns, target, entry, relock_ns, exit_time;
+        int  phases;
+        if (!$value$plusargs("share=%f", share))
+            share = 0.69;
+        if (!$value$plusargs("hold_ns=%f", hold_ns))
+            hold_ns = 1500.0;
+        if (!$value$plusargs("phases=%d", phases))
+            phases = 16;
+        target = share * model_params::VDD;
+        #(6e6);
+        for (int k = 0; k < phases; k++) begin
+            wait_tracking(30.0);
+            hold_lock_point(target, entry);
+            @(posedge clk_ref);
+            #(0.25 * period_ps);
+            if (k > 0)
+                near_close(k - 1, exit_time, relock_ns);
+            $display("result near_entry %0d vctrl %.5f mean %.5f shift %.6f legs %0d locked %0d",
+                     k, vctrl, entry, dut.shift, leg_count(therm), locked);
+            standby = 1'b1;
+            #(hold_ns * 1e3);
+            release_delay = k * period_ps * 1e-12 / phases;
+            @(posedge clk_ref);
+            #(0.25 * period_ps);
+            $display("result near_exit %0d vctrl %.5f", k, vctrl);
+            standby = 1'b0;
+            exit_time = $realtime;
+            wait_locked(5e3, relock_ns);
+            if (relock_ns >= 0.0)
+                relock_ns = ($realtime - exit_time) * 1e-3;
+            near_drops = 0;
+            near_rise = $realtime;
+            near_watching = locked;
+            report_codes("near_relock");
+        end
+        wait_tracking(30.0);
+        near_close(phases - 1, exit_time, relock_ns);
     endtask
 
     // Reference phase step of step_ps after the loop has settled, with the

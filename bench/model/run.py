@@ -29,6 +29,12 @@ STEP_REFERENCE_MHZ = 400
 STEP_PS = 20.0
 HOLD_US = 1000.0
 RELOCK_PHASES = 8
+# Relock with vctrl near a threshold at standby entry: the share of the supply
+# that vctrl is held at, the standby and the phases in sixteenths of a period
+NEAR_SHARES = {"vhigh": 0.69, "vlow": 0.26}
+NEAR_HOLD_NS = 1500.0
+NEAR_PHASES = 16
+NEAR_TOLERANCE = 1e-3
 TARGET = 3.2e9
 
 # Temperature sweep
@@ -231,6 +237,42 @@ def relock_record(results, name):
     return {"times_ns": times, "vctrl_at_exit": exits}
 
 
+def near_record(target):
+    """Relocks after a standby entered with vctrl held at target, at each
+    phase: the first Locked, the Locked that holds and the drops between
+    them, and the vctrl and legs at each standby entry. A run that breaks
+    the row's premise or misses a relock gives its reason in place of the
+    times, so that only the figure of its row is withheld."""
+    def record(results, name):
+        held = [dict(zip(fields[2::2], fields[3::2])) for fields in results
+                if fields[0] == "near_held"]
+        entries = [dict(zip(fields[2::2], fields[3::2])) for fields in results
+                   if fields[0] == "near_entry"]
+        if len(held) != NEAR_PHASES or len(entries) != NEAR_PHASES:
+            return {"error": f"{name}: {len(held)} relocks and {len(entries)} standby "
+                             f"entries, {NEAR_PHASES} expected"}
+        try:
+            first = [float(line["first_ns"]) for line in held]
+            times = [float(line["held_ns"]) for line in held]
+            drops = sum(int(line["drops"]) for line in held)
+            means = [float(entry["mean"]) for entry in entries]
+            legs = [int(entry["legs"]) for entry in entries]
+            locked = [int(entry["locked"]) for entry in entries]
+        except (KeyError, ValueError):
+            return {"error": f"{name}: garbled relock or standby entry lines"}
+        if min(first) < 0 or min(times) < 0:
+            return {"error": f"{name}: a relock did not lock, or did not hold Locked, "
+                             "within its run"}
+        # the row's premise: every standby starts locked with vctrl at target
+        worst = max(abs(mean - target) for mean in means)
+        if worst > NEAR_TOLERANCE or min(locked) != 1:
+            return {"error": f"{name}: a standby entered {worst * 1e3:.2f} mV from "
+                             f"{target:.4f} V, or unlocked"}
+        return {"times_ns": times, "first_ns": first, "drops": drops,
+                "vctrl_at_entry": means, "legs_at_entry": legs, "target": target}
+    return record
+
+
 def step_record(results, name):
     """Reference and feedback edges around a reference phase step."""
     edges = {"ref": [], "fb": []}
@@ -266,6 +308,26 @@ def model_runs(corner, fitted, program):
             "errors": sum(errors for errors, _, _ in done),
             "assertions": [line for _, assertions, _ in done for line in assertions],
             "step": records[relocks]}
+
+
+def near_runs(corner, fitted, program):
+    """Relocks with vctrl held next to each threshold, at both relock
+    references, side by side: their records by side and reference, and
+    their assertion counts and lines."""
+    near = [(side, fref) for side in NEAR_SHARES for fref in RELOCK_REFERENCES_MHZ]
+
+    def one(side, fref):
+        name = f"near_{side}{fref}"
+        results, assertions = run_model(corner, program, name, [
+            f"+fref={fref}", "+scenario=relock_near", f"+share={NEAR_SHARES[side]}",
+            f"+hold_ns={NEAR_HOLD_NS}", f"+phases={NEAR_PHASES}"])
+        record = near_record(NEAR_SHARES[side] * fitted["vdd"])(results, name)
+        return int(single(results, "errors", name)[1]), assertions, record
+
+    done = side_by_side(*[lambda side=side, fref=fref: one(side, fref) for side, fref in near])
+    return {"near": {f"{side}{fref}": record for (side, fref), (_, _, record) in zip(near, done)},
+            "errors": sum(errors for errors, _, _ in done),
+            "assertions": [line for _, assertions, _ in done for line in assertions]}
 
 
 # ------------------------------------------------------------------------------
@@ -424,6 +486,25 @@ def cold_figures(cold):
     return figures
 
 
+def near_figures(near):
+    """Worst relock to a Locked that holds, and to the first Locked, over
+    references and phases with vctrl held near each threshold at standby
+    entry, and the drops between them. A side with a failed run has no
+    figures, so that its row fails as unmeasured while the others stand."""
+    figures = {}
+    for side in NEAR_SHARES:
+        runs = [record for name, record in near.items() if name.startswith(side)]
+        failed = [run["error"] for run in runs if "error" in run]
+        if not runs or failed:
+            print(f"model bench: relock_{side}_ns not printed: "
+                  f"{'; '.join(failed) or 'no runs'}", file=sys.stderr)
+            continue
+        figures[f"relock_{side}_ns"] = max(max(run["times_ns"]) for run in runs)
+        figures[f"relock_{side}_first_ns"] = max(max(run["first_ns"]) for run in runs)
+        figures[f"relock_{side}_drops"] = sum(run["drops"] for run in runs)
+    return figures
+
+
 def loop_figures(fitted, runs):
     bandwidths, peakings = [], []
     for cold in runs["cold"].values():
@@ -522,8 +603,9 @@ def model_mode(corner):
     figures.update(loop_figures(fitted, runs))
     model_cpu = corner.cpu_seconds - blocks_cpu
 
-    # The sweep and the noise budget run side by side. Each hands back the
-    # ModelError that stopped it, so that the messages below keep their order.
+    # The sweep, the noise budget and the relocks next to a threshold run
+    # side by side. The first two hand back the ModelError that stopped them,
+    # so that the messages below keep their order.
     def sweep_part():
         try:
             if "drift" in fitted:
@@ -537,7 +619,24 @@ def model_mode(corner):
         except ModelError as error:
             return error
 
-    swept, jitter = side_by_side(sweep_part, noise_part)
+    def near_part():
+        try:
+            return near_runs(corner, fitted, program)
+        except ModelError as error:
+            return error
+
+    swept, jitter, near = side_by_side(sweep_part, noise_part, near_part)
+
+    # A relock run that stops leaves the figures of both near rows unprinted.
+    if isinstance(near, ModelError):
+        print(f"model bench: {near}, relock_vhigh_ns and relock_vlow_ns not printed",
+              file=sys.stderr)
+    else:
+        runs["near"] = near["near"]
+        runs["errors"] += near["errors"]
+        runs["assertions"] += near["assertions"]
+        figures["assertion_failures"] = runs["errors"]
+        figures.update(near_figures(near["near"]))
 
     # A sweep that stops leaves its figures unprinted, so that its row fails
     # as unmeasured while the other rows stand.
