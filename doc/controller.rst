@@ -121,23 +121,28 @@ register. A decision that would step past 0 or 31 legs holds the code and sets
 cal_fail. The band never changes while tracking.
 
 Locked is asserted on the 32nd consecutive reference cycle that counts and
-dropped after any cycle that does not. Until the first Locked after reset or
-standby exit, a cycle counts only with inside_window high and both
-comparators' registered decisions (above_q and below_q in ctrl_track, one
-cycle behind the inputs) reporting vctrl between vlow and vhigh. From the
-first Locked on, inside_window alone decides, so a comparator that trips
-while locked steps a leg but leaves Locked high. Locked also needs pump_en,
-so it falls with the pumps. The outputs (out_en) and the leg ramp open at the
-first Locked after reset or standby exit and stay open until standby entry or
-reset.
+dropped after any cycle that does not. Until the codes that the search and
+calibration or a bring-up write loaded have had a Locked, a cycle counts
+only with inside_window high and both comparators' registered decisions
+(above_q and below_q in ctrl_track, one cycle behind the inputs) reporting
+vctrl between vlow and vhigh. From that Locked on, inside_window alone
+decides, so a comparator that trips while locked steps a leg but leaves
+Locked high. The codes keep their Locked through standby and loss of
+reference, which hold them, and lose it only when they are loaded again.
+Locked also needs pump_en, so it falls with the pumps. The outputs (out_en)
+and the leg ramp open at the first Locked after reset or standby exit and
+stay open until standby entry or reset.
 
 The comparator condition is needed because the PFD window sees phase, not
-vctrl. A loop that has caught phase with vctrl beyond a threshold still has
-legs to take, and a Locked at that point would switch the hold-off to its
-locked value, so the remaining legs would come one per locked hold-off and
-the leg ramp would open with the integral pump near the rail. The pre-lock
-steps therefore go on at 128 cycles until vctrl is inside the window, and
-only then is the lock count taken. A pre-lock hold-off still running at the
+vctrl. A loop that has caught phase from the search's codes with vctrl
+beyond a threshold still has legs to take, and a Locked at that point would
+switch the hold-off to its locked value, so the remaining legs would come one
+per locked hold-off and the leg ramp would open with the integral pump near
+the rail. The pre-lock steps therefore go on at 128 cycles until vctrl is
+inside the window, and only then is the lock count taken. Codes that have
+had a Locked have no leg due from the search, so a comparator that trips
+after that shows where the lock point lies or how the phase is pulled in,
+and it no longer holds the count back. A pre-lock hold-off still running at the
 first Locked is finished against the locked hold-off. A part whose target
 lies beyond the fine window at 0 or 31 legs therefore gets no Locked at all,
 with cal_fail set and the outputs gated, where it would earlier have locked
@@ -171,8 +176,20 @@ then reports vctrl out of the window, vctrl is parked at vmid until both are
 quiet, for at most 128 cycles. The PFD and divider are then released together
 on a falling reference edge, the pumps follow at the first feedback edge, and
 the comparators are ignored for one hold-off. Standby clears the record of
-the first Locked, so after exit the hold-off is the pre-lock one and Locked
-again needs both comparators quiet as well as the window. A standby that
+the first Locked, so after exit the hold-off is the pre-lock one, and ramp
+and the outputs wait for a new Locked. Codes that had a Locked before the
+standby keep it, so that Locked needs the window alone (Section 2.1). The
+phase pull-in after exit can take vctrl across a threshold for several
+hundred nanoseconds when the lock point lies next to it, and the count does
+not wait for vctrl to come back. A Locked inside the hold-off after exit
+turns that hold-off into the locked one, so a comparator that the pull-in
+still holds out steps no leg, and a leg that is due steps about one locked
+hold-off after that Locked, ramped. A standby before the codes' first Locked
+leaves the comparator condition in force. At 500 MHz the 32 cycles of the
+count last 64 ns, and after a large phase error the phase can stay inside
+the window that long while the pull-in still overshoots, so a first Locked
+can drop once before the Locked that holds (Loop model datasheet,
+Section 6.2). A standby that
 interrupts the start, search or calibration is followed by that step again
 from its beginning (the search from its top bit, the calibration from 8
 legs). A standby inside the filter wait leaves fast high and its timer
@@ -480,7 +497,9 @@ bring-up written during reset                               codes and tracking a
                                                             edge, PFD half a cycle later,
                                                             pumps at the first feedback edge
 standby from Locked, inside and outside the window          gate order, codes held, park,
-                                                            release edge, hold-off, relock
+                                                            release edge, comparators ignored
+                                                            for the locked hold-off after
+                                                            exit, relock
 reference stopped while Locked                              flag time, pumps and Locked off
                                                             at the flag, restart, relock
 reference stopped in search steps 1 and 5 and               step group run again, same
@@ -494,8 +513,12 @@ high after a bring-up (prelock_above, prelock_below)        128 cycles apart and
                                                             the registered decision falls
 above, then below, for 200 cycles each once Locked,         Locked held
 inside_window high
-above held for 600 cycles with inside_window high after     as before the first Locked
-standby exit (standby_above)
+above held with inside_window high after a standby exit     Locked 33 edges after the track
+from Locked (standby_above)                                 entry, no step until the locked
+                                                            hold-off ends, Locked held
+above held with inside_window high from a bring-up and      as before the first Locked
+through a standby before the first Locked
+(standby_before_lock)
 ==========================================================  ===============================
 
 The figures of the RTL in Icarus, from make logic (bench/logic/run_logic.sh)

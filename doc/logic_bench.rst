@@ -107,6 +107,13 @@ standby_phases          typical    2 µs standby from Locked, entry and exit at 
                                                                                    ref_en high in standby and after exit
 standby_phases_cold     typical    as standby_phases, after a cold start through   as standby_phases, fast raised once in all
                                    the filter wait
+standby_near_vhigh_250  typical    lock at 250 MHz after a bring-up, the ring's    vctrl within 1 mV of 0.69 vdd and Locked at
+                                   shift moving vctrl to 0.69 vdd, then 1.5 µs     each standby entry, relock within 600 ns,
+                                   standby with exit at eight reference phases,    thermometer unchanged at Locked
+                                   the lock point set again before each
+standby_near_vhigh_500  typical    as standby_near_vhigh_250, at 500 MHz           as standby_near_vhigh_250
+standby_near_vlow_250   typical    as standby_near_vhigh_250, vctrl at 0.26 vdd    as standby_near_vhigh_250
+standby_near_vlow_500   typical    as standby_near_vlow_250, at 500 MHz            as standby_near_vhigh_250
 short_reset             typical    1 µs reset, release, a second 1 µs reset        fast, bias_en and ref_en low in reset, fast
                                    halfway through the filter wait, cold start     raised with bias_en and high for exactly the
                                                                                    filter wait (2400 cycles), search a cycle after

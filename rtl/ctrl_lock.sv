@@ -10,11 +10,13 @@ module ctrl_lock (
 
     input  logic enable,
     input  logic forget,
+    input  logic load,
     input  logic inside_window,
     input  logic outside,
 
     output logic locked,
-    output logic lock_seen
+    output logic lock_seen,
+    output logic codes_locked
 );
 
     localparam int LOCK_CYCLES = 32;
@@ -23,11 +25,15 @@ module ctrl_lock (
     logic       counting, lock_now;
 
     // Locked rises on the 32nd consecutive cycle inside the window. Until
-    // the first Locked a cycle counts only while both comparators also
-    // report vctrl between the thresholds, so the outputs open and the legs
-    // start to ramp with the integral path clear of the rails.
+    // the codes that the search, calibration or a bring-up write loaded have
+    // had a Locked, a cycle counts only while both comparators also report
+    // vctrl between the thresholds, since legs may still be due: the outputs
+    // then open and the legs start to ramp with the integral path clear of
+    // the rails. Standby keeps the codes and codes_locked, so after its exit
+    // the window alone counts, and a comparator that the phase pull-in trips
+    // does not hold Locked back.
     assign counting = enable && !forget && inside_window
-                      && (lock_seen || !outside);
+                      && (codes_locked || !outside);
     assign lock_now = counting && inside_count == 5'(LOCK_CYCLES - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -35,14 +41,16 @@ module ctrl_lock (
             inside_count <= '0;
             locked       <= 1'b0;
             lock_seen    <= 1'b0;
+            codes_locked <= 1'b0;
         end else begin
             if (counting && !lock_now)
                 inside_count <= inside_count + 5'd1;
             else if (!counting)
                 inside_count <= '0;
 
-            locked    <= lock_now;
-            lock_seen <= !forget && (lock_seen || lock_now);
+            locked       <= lock_now;
+            lock_seen    <= !forget && (lock_seen || lock_now);
+            codes_locked <= !load && (codes_locked || lock_now);
         end
     end
 

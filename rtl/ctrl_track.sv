@@ -17,6 +17,7 @@ module ctrl_track #(
     input  logic        above,
     input  logic        below,
     input  logic        lock_seen,
+    input  logic        codes_locked,
 
     input  logic [4:0]  load_legs,
     input  logic [8:0]  fref_mhz,
@@ -63,8 +64,12 @@ module ctrl_track #(
     // cycle adds 1000 and the hold-off ends when the sum reaches the hold-off
     // in ns times the reference frequency in MHz, which needs no divider. The
     // product is registered to keep the multiplier out of the decision path.
+    // A hold-off that the sequencer starts (standby exit, loss of reference)
+    // while the codes have had a Locked is the locked one (long_hold), so the
+    // comparators are ignored while the phase is pulled in again; the steps
+    // after it, until a new Locked, come at the pre-lock spacing.
 
-    logic        holding;
+    logic        holding, long_hold, locked_timing;
     logic [25:0] elapsed, elapsed_next, holdoff_product, holdoff_limit;
     logic        holdoff_over, decide;
 
@@ -75,8 +80,9 @@ module ctrl_track #(
             holdoff_product <= 26'(holdoff_ns) * 26'(fref_mhz);
     end
 
-    assign holdoff_limit = lock_seen ? holdoff_product : 26'(PRELOCK_HOLDOFF);
-    assign elapsed_next  = elapsed + (lock_seen ? 26'd1000 : 26'd1);
+    assign locked_timing = lock_seen || long_hold;
+    assign holdoff_limit = locked_timing ? holdoff_product : 26'(PRELOCK_HOLDOFF);
+    assign elapsed_next  = elapsed + (locked_timing ? 26'd1000 : 26'd1);
     assign holdoff_over  = elapsed_next >= holdoff_limit;
 
     // Standby entry clears lock_seen, which would end a locked hold-off at
@@ -86,20 +92,25 @@ module ctrl_track #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            holding <= 1'b0;
-            elapsed <= '0;
+            holding   <= 1'b0;
+            long_hold <= 1'b0;
+            elapsed   <= '0;
         end else if (hold) begin
-            holding <= 1'b1;
-            elapsed <= '0;
+            holding   <= 1'b1;
+            long_hold <= codes_locked;
+            elapsed   <= '0;
         end else if (load) begin
-            holding <= 1'b0;
-            elapsed <= '0;
+            holding   <= 1'b0;
+            long_hold <= 1'b0;
+            elapsed   <= '0;
         end else if (decide) begin
-            holding <= 1'b1;
-            elapsed <= '0;
+            holding   <= 1'b1;
+            long_hold <= 1'b0;
+            elapsed   <= '0;
         end else if (holding) begin
-            holding <= !holdoff_over;
-            elapsed <= elapsed_next;
+            holding   <= !holdoff_over;
+            long_hold <= long_hold && !holdoff_over;
+            elapsed   <= elapsed_next;
         end
     end
 

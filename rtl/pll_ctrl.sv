@@ -63,7 +63,7 @@ module pll_ctrl #(
     logic [4:0]  therm_legs, therm_count;
     logic [7:0]  step_count;
     logic        pfd_hold, track_run, lost;
-    logic        locked_count, lock_seen, outside;
+    logic        locked_count, lock_seen, codes_locked, outside;
     logic [3:0]  state_code;
     logic [2:0]  step_code;
 
@@ -201,6 +201,7 @@ module pll_ctrl #(
         .above          (above),
         .below          (below),
         .lock_seen      (lock_seen),
+        .codes_locked   (codes_locked),
         .load_legs      (therm_legs),
         .fref_mhz       (fref_mhz),
         .holdoff_ns     (holdoff_ns),
@@ -218,10 +219,12 @@ module pll_ctrl #(
         .rst_n          (rst_n),
         .enable         (pump_allow),
         .forget         (lock_forget),
+        .load           (therm_load),
         .inside_window  (inside_window),
         .outside        (outside),
         .locked         (locked_count),
-        .lock_seen      (lock_seen)
+        .lock_seen      (lock_seen),
+        .codes_locked   (codes_locked)
     );
 
     // Locked needs the pumps on, so a loss of reference clears it at once,

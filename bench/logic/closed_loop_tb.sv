@@ -697,6 +697,79 @@ module closed_loop_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Standby with vctrl next to a threshold
+    // -------------------------------------------------------------------------
+    // A slow shift of the ring moves the lock point until vctrl sits at
+    // share × VDD, at the codes of the lock. The loop then enters standby for
+    // 1.5 us and leaves it at eight reference phases. The phase pull-in takes
+    // vctrl across the nearer threshold for a while, and Locked must still
+    // come within the relock limit with the codes kept.
+
+    localparam real NEAR_STANDBY_NS = 1500.0;
+    localparam real NEAR_RAMP_NS    = 2000.0;
+    localparam real NEAR_SETTLE_NS  = 3000.0;
+    localparam real NEAR_TOLERANCE  = 1.0e-3;
+
+    task automatic mean_vctrl(output real mean);
+        mean = 0.0;
+        repeat (64) begin
+            @(posedge clk_ref);
+            mean += vctrl / 64.0;
+        end
+    endtask
+
+    task automatic hold_vctrl(input real target, output real settled);
+        real start, goal;
+        mean_vctrl(settled);
+        for (int pass = 0; pass < 4 && absolute(settled - target) > NEAR_TOLERANCE; pass++) begin
+            start = dut.shift;
+            goal = (1.0 + start) * ring_mhz(band, legs(therm), settled)
+                   / ring_mhz(band, legs(therm), target) - 1.0;
+            for (int index = 1; index <= 200; index++) begin
+                #(NEAR_RAMP_NS * 1.0e3 / 200.0);
+                dut.shift = start + (goal - start) * index / 200.0;
+            end
+            #(NEAR_SETTLE_NS * 1.0e3);
+            mean_vctrl(settled);
+        end
+    endtask
+
+    task automatic standby_near(input real share, input real fref_mhz);
+        real         target, settled, relock_ns, worst;
+        logic [30:0] therm_before;
+        target = share * VDD;
+        locked_start(fref_mhz);
+        worst = 0.0;
+        for (int phase = 0; phase < 8; phase++) begin
+            hold_vctrl(target, settled);
+            check(absolute(settled - target) <= NEAR_TOLERANCE && locked === 1'b1,
+                  $sformatf("phase %0d: vctrl at %.4f V against %.4f V, Locked %b", phase,
+                            settled, target, locked));
+            therm_before = therm;
+            @(posedge clk_ref);
+            #(period_ps / 4.0);
+            standby = 1'b1;
+            #(NEAR_STANDBY_NS * 1.0e3);
+            release_delay = phase * period_ps * 1.0e-12 / 8.0;
+            @(posedge clk_ref);
+            #(period_ps / 4.0);
+            standby = 1'b0;
+            wait_locked(2.0e3, relock_ns);
+            check(relock_ns >= 0.0 && relock_ns <= RELOCK_LIMIT,
+                  $sformatf("phase %0d: relock after %.0f ns, limit %.0f ns", phase, relock_ns,
+                            RELOCK_LIMIT));
+            check(therm === therm_before,
+                  $sformatf("phase %0d: legs %0d at Locked, %0d before standby", phase,
+                            legs(therm), legs(therm_before)));
+            if (relock_ns > worst)
+                worst = relock_ns;
+            #(NEAR_SETTLE_NS * 1.0e3);
+        end
+        $display("%s: vctrl at %.4f V, worst relock %.0f ns over eight phases", case_name,
+                 target, worst);
+    endtask
+
+    // -------------------------------------------------------------------------
     // Reset in the middle of the search
     // -------------------------------------------------------------------------
 
@@ -1028,6 +1101,14 @@ module closed_loop_tb;
             standby_phases(1'b0);
         else if (case_name == "standby_phases_cold")
             standby_phases(1'b1);
+        else if (case_name == "standby_near_vhigh_250")
+            standby_near(0.69, 250.0);
+        else if (case_name == "standby_near_vhigh_500")
+            standby_near(0.69, 500.0);
+        else if (case_name == "standby_near_vlow_250")
+            standby_near(0.26, 250.0);
+        else if (case_name == "standby_near_vlow_500")
+            standby_near(0.26, 500.0);
         else if (case_name == "short_reset")
             short_reset();
         else if (case_name == "holdoff_locked")

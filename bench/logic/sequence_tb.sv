@@ -338,17 +338,19 @@ module sequence_tb;
         @(posedge clk_fb) #1;
         check({name, "_pump_first_fb"}, pump_en, "pump_en low after the first feedback edge");
 
-        // comparators ignored for one hold-off
+        // codes that had a Locked: comparators ignored for one locked
+        // hold-off (6000 ns, 2400 cycles at 400 MHz), then a step at once
         steps_before = dut.step_count;
         above = 1'b1;
-        wait_cycles(100);
+        wait_cycles(2380);
         check({name, "_ignored"}, dut.step_count == 8'(steps_before),
-              "thermometer stepped inside the hold-off after exit");
+              "thermometer stepped inside the locked hold-off after exit");
         wait_cycles(40);
         above     = 1'b0;
         window_ok = 1'b1;
-        check({name, "_after_holdoff"}, dut.step_count == 8'(steps_before + 1),
-              $sformatf("%0d steps after the hold-off", dut.step_count - steps_before));
+        check({name, "_after_holdoff"}, dut.step_count == 8'(steps_before + 1) && !ramp,
+              $sformatf("%0d steps after the hold-off, ramp %b", dut.step_count - steps_before,
+                        ramp));
         wait_state(STATE_TRACK, 10, reached);
         wait_cycles(40);
         check({name, "_relock"}, locked && out_en, "no Locked after exit");
@@ -469,8 +471,8 @@ module sequence_tb;
     // -------------------------------------------------------------------------
     // Comparators and the lock count
     // -------------------------------------------------------------------------
-    // Until the first Locked after reset or standby exit a cycle counts only
-    // while both registered comparator decisions are quiet. A comparator
+    // Until the loaded codes have had a Locked a cycle counts only while both
+    // registered comparator decisions are quiet. A comparator
     // input that falls before an edge is registered at that edge, so the
     // count starts at the edge after it and Locked rises at the 33rd edge.
 
@@ -564,9 +566,12 @@ module sequence_tb;
                  name, step_edges.size() - steps_before);
     endtask
 
-    // Standby exit forgets the first Locked, so the comparators count again
+    // Standby keeps the codes that had a Locked, so after its exit the window
+    // alone counts. A comparator held out does not hold Locked back, and the
+    // hold-off after exit is the locked one, so it steps a leg only when that
+    // is over.
     task automatic standby_outside(input string name);
-        int  first;
+        int first, track_edge, wait_edges, step_edge, falls_before;
         check({name, "_from_locked"}, locked, "not Locked before standby");
         standby = 1'b1;
         @(negedge osc_en);
@@ -574,6 +579,47 @@ module sequence_tb;
         above     = 1'b1;
         window_ok = 1'b1;
         standby   = 1'b0;
+        @(negedge park);
+        track_edge = ref_edges;
+        first = step_edges.size();
+        @(posedge pump_en);
+        wait_cycles(40);
+        check({name, "_locked"}, locked && out_en && ramp && step_edges.size() == first,
+              $sformatf("Locked %b out_en %b ramp %b, %0d steps, 40 cycles after the pumps",
+                        locked, out_en, ramp, step_edges.size() - first));
+        falls_before = lock_falls;
+        wait_edges = 0;
+        while (step_edges.size() == first && wait_edges < 3000) begin
+            @(negedge clk_ref);
+            wait_edges++;
+        end
+        // the hold-off register's 6000 ns are 2400 cycles at 400 MHz
+        step_edge = step_edges.size() > first ? step_edges[first] - track_edge : -1;
+        check({name, "_locked_holdoff"}, step_edge >= 2390 && step_edge <= 2410 && locked
+              && lock_falls == falls_before,
+              $sformatf("first step %0d cycles after the track entry, Locked %b, %0d falls",
+                        step_edge, locked, lock_falls - falls_before));
+        above = 1'b0;
+        $display("%s: Locked %0d edges after the track entry with a comparator out, first step %0d cycles after the entry",
+                 name, lock_rise_edge - track_edge, step_edge);
+    endtask
+
+    // A standby before the first Locked of the loaded codes leaves legs that
+    // may still be due, so after its exit the comparators count again.
+    task automatic prelock_standby(input string name);
+        int first;
+        reset_controller(2500.0, LEG_TYPICAL);
+        window_ok = 1'b1;
+        above     = 1'b1;
+        write_register(4'h7, bringup_word(7, 16, 2, 1'b1));
+        @(posedge pump_en);
+        wait_cycles(200);
+        check({name, "_unlocked"}, !locked && !out_en,
+              "Locked with a comparator out before standby");
+        standby = 1'b1;
+        @(negedge osc_en);
+        wait_cycles(50);
+        standby = 1'b0;
         @(negedge park);
         first = step_edges.size();
         @(posedge pump_en);
@@ -634,6 +680,7 @@ module sequence_tb;
         // comparators against the PFD window before and after the first Locked
         prelock_outside("prelock_above", 1'b0);
         standby_outside("standby_above");
+        prelock_standby("standby_before_lock");
         prelock_outside("prelock_below", 1'b1);
 
         check("known_outputs", ^{band, therm, pump, ramp, locked, out_en, pfd_rst, pump_en,
