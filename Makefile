@@ -52,7 +52,8 @@ build/rtl/pll_ctrl.json: $(RTL)
 # Tests
 # ------------------------------------------------------------------------------
 
-test: logic
+# The logic benches run in sign-off (the logic bench) and with make logic.
+test:
 	$(PYTHON) -m pytest -q tests
 
 logic:

@@ -108,7 +108,8 @@ Two commands set up and exercise a fresh machine from the repository's root:
 
 ```
 make            # netlists, the typical-corner ring, closed loop and model, then the tuning-curve, lock-transient and phase-noise plots
-make test       # unit tests of the measurement, fitting and noise code, and the logic benches
+make test       # unit tests of the measurement, fitting and noise code
+make logic      # the logic benches alone, which sign-off also runs
 make model      # the model bench at CORNER (block fits, loop model, noise budget)
 make loop-whole CORNER=ss   # the whole transistor loop at a corner with its phase step, 30 to 55 minutes of CPU
 make model-sweep CORNER=ss  # the model bench with its whole temperature sweep, -40 to 125 C and back
