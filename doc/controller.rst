@@ -522,8 +522,7 @@ through a standby before the first Locked
 ==========================================================  ===============================
 
 The figures of the RTL in Icarus, from make logic (bench/logic/run_logic.sh)
-in the working tree of commit caa2386 with the RTL of commit 21a12d9, are
-listed below.
+on commit 3c9be8c, are listed below.
 
 ========================================================  ==========  =========
 Check                                                     Expected    Result
@@ -534,25 +533,33 @@ sequence_tb failed checks                                 0           0
 reference edges from reset to tracking, 250 MHz           2912        2912
 reference edges from reset to tracking, 400 MHz           3868        3868
 reference edges from reset to tracking, 500 MHz           4508        4508
-flag after a missing reference edge, feedback periods     at most 3   2.42
+flag after a missing reference edge, feedback periods     at most 3   2.08
 pre-lock steps in 600 cycles with a comparator out        at least 3  5, 4, 5
 edges from the decision's fall to Locked                  32          32
 Locked drops with the window inside once Locked           0           0
+edges from the track entry after a standby from Locked    33          33
+to Locked, with a comparator out
+cycles from that entry to the first step                  2400        2400
 ========================================================  ==========  =========
 
-The three pre-lock step counts are those of prelock_above, standby_above and
-prelock_below, every step 128 cycles after the one before. A step within the
+The three pre-lock step counts are those of prelock_above,
+standby_before_lock and prelock_below, every step 128 cycles after the one
+before. A step within the
 200-cycle trips after the first Locked was not seen, since the hold-off of
 the last pre-lock step was still running at Locked and is then timed against
 the locked hold-off.
 
-With the RTL of commit a882eb5, from before the comparator condition, the
-same testbenches give 15 failed checks. In sequence_tb Locked came with a
-comparator out, before the second pre-lock step, and six of the nine cold
-starts of the logic bench locked with vctrl outside the window (Logic bench,
-Section 4). The planted fault lock_count_short, applied to a copy of commit
-caa2386, gives 4 (Locked a cycle early in track_tb and in each of the three
-cases above).
+With the RTL of commit 237eb60, from before codes kept their Locked through
+standby, the same testbenches give 10 failed checks: in sequence_tb Locked
+waited for the comparator after a standby from Locked and a leg stepped
+inside the hold-off after the exit, and in the logic bench a leg stepped in
+the relocks of standby_near_vhigh_500 (Logic bench, Section 4). With the RTL
+of commit a882eb5, from before the comparator condition, the testbenches of
+commit caa2386 gave 15 failed checks: Locked came with a comparator out,
+before the second pre-lock step, and six of the nine cold starts of the
+logic bench locked with vctrl outside the window. The planted fault
+lock_count_short, applied to a copy of commit 3c9be8c, gives 4 (Locked a
+cycle early in track_tb and in each of the three cases above).
 
 In the flag case the behavioural feedback runs free at 418.8 MHz against
 400 MHz, so its phase to the reference is not that of lock.

@@ -276,3 +276,8 @@ The cases below were found after the reviews above. The table gives each with it
      - medium
      - CI runs the leg walk in the model and transistors from its last legs.
      - Acquire bench rows, make acquire-whole.
+   * - R34
+     - Standby entered with vctrl next to vhigh at ss, 250 MHz: the pull-in held a comparator out; relock 947 ns.
+     - high
+     - Locked codes keep their Locked through standby: window alone counts, locked hold-off after exit.
+     - Rows relock_near_vhigh, relock_near_vlow.

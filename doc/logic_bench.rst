@@ -145,12 +145,12 @@ at the first edge after a reset, and that ref_en equals bias_en.
 ----------
 
 The results below are from one run of make logic (bench/logic/run_logic.sh)
-into build/logic in the working tree of commit caa2386, with the RTL of
-commit 21a12d9, in which the lock count waits for both comparators until the
-first Locked. They come from the loop model with the typed parameter sets, so
-every figure comes from the model and none from a netlist. That run gave
-unknown_outputs = 0 and unlisted_failures = 0, with 24 cases and 433
-checks, and no failed check in track_tb or sequence_tb. Every cold start
+into build/logic on commit 3c9be8c, in which the lock count waits for both
+comparators until the loaded codes have had a Locked. They come from the
+loop model with the typed parameter sets, so every figure comes from the
+model and none from a netlist. That run gave unknown_outputs = 0 and
+unlisted_failures = 0, with 28 cases and 585 checks, and no failed check in
+track_tb or sequence_tb. Every cold start
 waits 6 µs for the tail's filter before its search. The vctrl column is the
 value at the first Locked, against a window of 0.175 to 0.490 V.
 
@@ -183,6 +183,11 @@ standby_in_search       pass              Locked 4.59 µs after exit, band 6
 standby_phases          pass              relock 130, 237, 306 and 321 ns at the four phases
 standby_phases_cold     pass              relock 130, 144, 281 and 331 ns, fast raised once at the
                                           cold start
+standby_near_vhigh_250  pass              vctrl held at 0.483 V, worst relock 379 ns over eight
+                                          phases, legs kept
+standby_near_vhigh_500  pass              vctrl held at 0.483 V, worst relock 252 ns, legs kept
+standby_near_vlow_250   pass              vctrl held at 0.182 V, worst relock 423 ns, legs kept
+standby_near_vlow_500   pass              vctrl held at 0.182 V, worst relock 300 ns, legs kept
 short_reset             pass              fast high 6000.0 ns (2400 cycles) from bias_en, search
                                           a cycle after, Locked 10.57 µs after the second reset
 holdoff_locked          pass              decisions 6.2 ns and 6006.2 ns after the thresholds moved,
@@ -194,13 +199,19 @@ registers               pass              46 checks
 bringup                 pass              Locked 1006 ns after the write, 19 legs
 ======================  ======  ========  ========================================================
 
-The same testbenches with the RTL of commit a882eb5, from before the lock
-count waited for the comparators, locked six of the nine cold starts with
-vctrl outside the window, 30 to 150 mV beyond a threshold (0.640 V in
-cold_400, 0.031 V in boundary_slow_13), and those six failed the vctrl check.
-There the first Locked came while legs were still due, and from it the
-hold-off was the locked 6 µs. With the comparators in the count, those starts lock
-0.19 to 0.68 µs later (cold_400 at 10.57 µs against 9.89 µs, with 19 legs
+With the RTL of commit 237eb60, from before codes kept their Locked through
+standby, the testbenches of commit 3c9be8c give 10 failed checks: a leg
+stepped in each relock of standby_near_vhigh_500 from phase 3 on, and in
+sequence_tb Locked waited for the comparators after a standby from Locked
+and a leg stepped inside the hold-off after the exit.
+
+The testbenches of commit caa2386 with the RTL of commit a882eb5, from
+before the lock count waited for the comparators, locked six of the nine
+cold starts with vctrl outside the window, 30 to 150 mV beyond a threshold
+(0.640 V in cold_400, 0.031 V in boundary_slow_13), and those six failed the
+vctrl check. There the first Locked came while legs were still due, and from
+it the hold-off was the locked 6 µs. With the comparators in the count,
+those starts lock 0.19 to 0.68 µs later (cold_400 at 10.57 µs against 9.89 µs, with 19 legs
 against 17), and the bring-up case at 1006 ns after the write against 321 ns.
 
 Note that the vctrl shift on a loss of reference is large. The PFD holds DN

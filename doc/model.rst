@@ -438,6 +438,38 @@ one per 128-cycle hold-off, and its first Locked comes at 1212.7 ns with 20
 legs and vctrl at 0.413 V, inside the thresholds. Locked holds to the end of
 the run (from the model).
 
+6.2 Relock next to a threshold
+------------------------------
+
+The relock_near runs (Section 5, item 3) from signoff sim
+signoff/devon_quad.toml model at tt, ss and ff on commit 3c9be8c (loop
+model fitted to the schematic netlists at each corner) gave the figures
+below. The relocks are in ns from standby exit to a Locked that holds,
+worst over the sixteen phases. Every standby began locked within 0.3 mV of
+its target, and no leg stepped in any relock.
+
+=======================================  =========  =========  =========
+Figure                                   tt         ss         ff
+=======================================  =========  =========  =========
+vctrl held near vhigh, 0.69 vdd (V)      0.4830     0.4588     0.5071
+relock at 250 MHz                        503        247        447
+relock at 500 MHz                        311.5      145.5      335.5
+relock_vhigh_drops                       2          0          0
+vctrl held near vlow, 0.26 vdd (V)       0.1820     0.1729     0.1911
+relock at 250 MHz                        439        423        399
+relock at 500 MHz                        289.5      135.5      291.5
+relock_vlow_drops                        0          0          0
+legs at the cold lock, 250 and 500 MHz   13, 16     12, 16     24, 15
+=======================================  =========  =========  =========
+
+relock_near_vhigh and relock_near_vlow are met at every corner. The two
+drops at tt come at 500 MHz near vhigh, at phases 10 and 11: the first
+Locked came at 141.5 and 143.5 ns while the pull-in still overshot, fell
+once, and the Locked that holds came at 237.5 and 259.5 ns. At 500 MHz the
+32 cycles of the lock count last 64 ns, shorter than that overshoot. The
+four runs took 144 to 148 s of CPU a corner beside the sweep and the noise
+budget.
+
 7. Limitations
 --------------
 
@@ -472,6 +504,8 @@ The model leaves out the following.
 10. The ramp rise step's dependence on vctrl and on the band. R(n) is
     measured at vmid and the nominal band and scaled by the band's gain. A
     leg step while the rise decays does not change its amplitude.
-11. Drops of Locked after a relock. The relock scenario times the first
-    Locked after standby exit, and ramp rises there with its step, but the
-    drops that may follow are not counted.
+11. Drops of Locked after a relock. The relock scenario of relock_time
+    times the first Locked after standby exit, and ramp rises there with
+    its step, but the drops that may follow are not counted. The
+    relock_near runs count them and time the Locked that holds
+    (Section 6.2).
