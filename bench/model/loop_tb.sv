@@ -158,6 +158,26 @@ module loop_tb;
     end
 
     // -------------------------------------------------------------------------
+    // Locked watch
+    // -------------------------------------------------------------------------
+    // While lock_watching is set, the drops of Locked are counted and its last
+    // rise is kept, so that a lock is timed to a Locked that holds.
+
+    int   lock_drops;
+    real  last_rise;
+    logic lock_watching;
+
+    initial lock_watching = 1'b0;
+    always @(negedge locked) if (lock_watching) lock_drops++;
+    always @(posedge locked) if (lock_watching) last_rise = $realtime;
+
+    task automatic start_watch();
+        lock_drops = 0;
+        last_rise = $realtime;
+        lock_watching = locked;
+    endtask
+
+    // -------------------------------------------------------------------------
     // Cold lock that holds
     // -------------------------------------------------------------------------
     // From the first Locked the run goes on for 4 us and until tracking has
@@ -166,28 +186,18 @@ module loop_tb;
     // watched. The cold lock is the last rise of Locked, and a run that ends
     // unlocked gives -1.
 
-    int  cold_drops;
-    real last_rise;
-    logic cold_watching;
-
-    initial cold_watching = 1'b0;
-    always @(negedge locked) if (cold_watching) cold_drops++;
-    always @(posedge locked) if (cold_watching) last_rise = $realtime;
-
     task automatic cold_watch();
         real watch_end, held_ns;
-        cold_drops = 0;
-        last_rise = $realtime;
-        cold_watching = 1'b1;
+        start_watch();
         watch_end = $realtime + (HOLDOFF_LOCKED + 3.0 * model_params::RAMP_TAU) * 1e12;
         #(4e6);
         wait_tracking(30.0);
         report_codes("settled");
         if ($realtime < watch_end)
             #(watch_end - $realtime);
-        cold_watching = 1'b0;
+        lock_watching = 1'b0;
         held_ns = locked ? (last_rise - release_time) * 1e-3 : -1.0;
-        $display("result cold_lock_ns %.3f drops %0d watch_ns %.3f", held_ns, cold_drops,
+        $display("result cold_lock_ns %.3f drops %0d watch_ns %.3f", held_ns, lock_drops,
                  ($realtime - release_time) * 1e-3);
     endtask
 
@@ -296,21 +306,13 @@ module loop_tb;
         end
     endtask
 
-    // From each relock to the next standby entry, or to the settled end
-    // after the last, the Locked drops and the last rise of Locked are kept.
-    // The relock is timed to that rise, a Locked that holds.
-    int   near_drops;
-    real  near_rise;
-    logic near_watching;
-    initial near_watching = 1'b0;
-    always @(negedge locked) if (near_watching) near_drops++;
-    always @(posedge locked) if (near_watching) near_rise = $realtime;
-
+    // Each relock is watched to the next standby entry, or to the settled end
+    // after the last, and timed to the last rise of Locked in that time.
     task automatic near_close(input int k, input real exit_time, input real first_ns);
-        near_watching = 1'b0;
+        lock_watching = 1'b0;
         $display("result near_held %0d first_ns %.3f held_ns %.3f drops %0d", k, first_ns,
-                 (first_ns >= 0.0 && locked) ? (near_rise - exit_time) * 1e-3 : -1.0,
-                 near_drops);
+                 (first_ns >= 0.0 && locked) ? (last_rise - exit_time) * 1e-3 : -1.0,
+                 lock_drops);
     endtask
 
     task automatic relock_near();
@@ -344,9 +346,7 @@ module loop_tb;
             wait_locked(5e3, relock_ns);
             if (relock_ns >= 0.0)
                 relock_ns = ($realtime - exit_time) * 1e-3;
-            near_drops = 0;
-            near_rise = $realtime;
-            near_watching = locked;
+            start_watch();
             report_codes("near_relock");
         end
         wait_tracking(30.0);
