@@ -637,15 +637,15 @@ simulation activity is read).
 9.3 Results
 ~~~~~~~~~~~
 
-The results below come from the flow bench, run by signoff sim
-signoff/devon_quad.toml flow (flow/run.sh) on commit 21a12d9, with the
-comparator condition of the lock count in the RTL. Slack is the worst over
-the flow's path groups after parasitic extraction of the routed layout.
+The results below come from the flow bench (flow/run.sh) in the CI run of
+commit 0a6114b, with codes_locked in the lock count and the hold-off. Slack
+is the worst over the flow's path groups after parasitic extraction of the
+routed layout.
 
 ================================  ==========  ==========  ==========
 Figure                            slow        fast        worst
 ================================  ==========  ==========  ==========
-setup slack, ns                   0.242       0.414       0.242
+setup slack, ns                   0.140       0.417       0.140
 hold slack, ns                    0.054       0.019       0.019
 ================================  ==========  ==========  ==========
 
@@ -656,19 +656,24 @@ Figure                            Value
 ================================  ============================================
 derate applied                    5 % (from the flow's final constraints)
 violations after routing          0
-standard cells                    7685, without fill
-cell area                         906.2 µm² (47.8% of the core)
-power, fast corner                7.36 mW (4.46 mW at the slow corner)
-runtime                           33 min wall, 57 min CPU, two threads
+standard cells                    7713, without fill
+cell area                         905.7 µm²
+power, fast corner                8.03 mW
+runtime                           1591 s of wall time for ORFS, two threads,
+                                  beside the other benches of CI
 ================================  ============================================
 
-The earlier run of commit 3bb2560 (make flow) gave setup slacks of 0.209 and
-0.431 ns and the same hold slacks, derate and route violations, with 7508
-cells and 9.46 mW at the fast corner.
+The run of commit 21a12d9 (signoff sim), before codes_locked, gave setup
+slacks of 0.242 and 0.414 ns, hold slacks of 0.054 and 0.019 ns, 7685
+cells, 906.2 µm² and 7.36 mW at the fast corner. The earlier run of commit
+3bb2560 (make flow) gave setup slacks of 0.209 and 0.431 ns and the same
+hold slacks, derate and route violations, with 7508 cells and 9.46 mW at
+the fast corner.
 
 The routed layout (M2 blue, M3 red, M4 green, M5 yellow, M6 cyan, M7
 magenta) is shown below, drawn from the final GDS of the run of commit
-21a12d9 by tools/plot_layout.py (make flow-plot).
+21a12d9 by tools/plot_layout.py (make flow-plot); it was not drawn again
+from the run of commit 0a6114b.
 
 .. image:: plots/pll_ctrl_routed.png
    :width: 320px

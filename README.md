@@ -28,7 +28,7 @@ The table below is that of the CI run of the present design. Section 3 gives its
 
 <!-- results begin -->
 
-The results below are the spec table of the CI run of commit dc36abd (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 95 minutes of wall time on 8 cores), whose verdict line reads `SIGNOFF PASS devon_quad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
+The results below are the spec table of the CI run of commit 0a6114b (.ci/run on a clean clone with an empty HOME, signoff run at tt, ss and ff, 71 minutes of wall time on 8 cores), whose verdict line reads `SIGNOFF PASS devon_quad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Circuit figures come from the schematic netlists with estimated wire loads, since no analog block is drawn. The sources of the model, logic and flow rows are given below the table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,8 +51,8 @@ The results below are the spec table of the CI run of commit dc36abd (.ci/run on
 | integrated rms jitter, stretch | at most 3 | 2.7053 | ps | ff | 2.0055 | 2.7053 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model, other than listed misses | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.24172 | ns | tt | 0.24172 | 0.24172 | met |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.018546 | ns | tt | 0.018546 | 0.018546 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.13951 | ns | tt | 0.13951 | 0.13951 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.01859 | ns | tt | 0.01859 | 0.01859 | met |
 | on-chip variation derate applied in the flow | at least 5 | 5 | % | tt | 5 | 5 | met |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Locked drops after the first Locked: the loop model's leg walk from the band search's codes, then the closed loop on transistors from the walk's last legs with vctrl parked at vmid | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -62,6 +62,8 @@ The results below are the spec table of the CI run of commit dc36abd (.ci/run on
 | narrowest vctrl window between the comparator trips over 20 mismatch seeds, in thermometer legs | at least 1.5 | 2.8062 |  | tt | 2.8062 | 3.6292 | met on the schematic |
 | largest output phase error of the locked loop while one leg ramps, in periods at 3.2 GHz | at most 0.06 | 0.04535 |  | ff | 0.01641 | 0.04535 | met on the schematic |
 | Locked drops of the loop model while the temperature moves at a fifth of the rate that one leg a hold-off follows, at the steepest part of the ring's fixed-code drift | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| relock of the loop model to a Locked that holds, from a standby of 1.5 us entered in lock with vctrl held at 0.69 vdd, below vhigh, at 250 and 500 MHz, with the first feedback edge late by 0 to 15 sixteenths of a reference period | at most 600 | 503 | ns | tt | 247 | 503 | met on the schematic |
+| as relock_near_vhigh, with vctrl held at 0.26 vdd, above vlow | at most 600 | 439 | ns | tt | 399 | 439 | met on the schematic |
 | reference cycles without one feedback edge, or feedback periods without eight ring cycles, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | pump moves of vctrl or iprop against a known phase offset, in ten cycles on transistors started in lock | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | quadrature error at 3.2 GHz without mismatch, from the nominal stage of the quadrature bench | at most 0.4 | 0.0306 | deg | tt | 0.0102 | 0.0306 | met on the schematic |
@@ -69,7 +71,7 @@ The results below are the spec table of the CI run of commit dc36abd (.ci/run on
 
 <!-- results end -->
 
-The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The three acquire rows (Locked drops after the first Locked, the spur of the opened clki and the cold lock) come from the acquire bench's two-run form at tt: the loop model's band search, calibration and leg walk from the search's codes, then the whole schematic netlist from the walk's last legs through the first Locked and at least 150 ns of Locked after it. The relock, cold lock, bandwidth, peaking, jitter and temperature-tracking rows come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6. The faults check caught all four planted faults in this run.
+The rows come from these sources. The range, overlap, quadrature, pulse, window, ramp and restart rows come from transistor benches on the schematic netlists. The closed-loop rows come from the specification's two-run form. The lock error and the thermometer steps are taken from the settling run, whose oscillator and dividers are views fitted at the corner and whose other blocks are the schematic netlists. Spur, power, count and sign are taken from ten reference cycles of the whole schematic netlist started in Locked, and the model agreement compares a 100 ps reference phase step applied to that run with the same step in the loop model. The three acquire rows (Locked drops after the first Locked, the spur of the opened clki and the cold lock) come from the acquire bench's two-run form at tt: the loop model's band search, calibration and leg walk from the search's codes, then the whole schematic netlist from the walk's last legs through the first Locked and at least 150 ns of Locked after it. The relock, cold lock, bandwidth, peaking, jitter and temperature-tracking rows, and the two relocks with vctrl held next to a threshold, come from the loop model, fitted at each corner to block simulations of the schematic netlists. The logic rows come from Icarus, and the four flow rows from the reports of the controller's OpenROAD flow (PLL controller datasheet, Section 9). At ff every closed-loop run uses a 3 ps step, a simulator setting given in the closed-loop datasheet, Section 6. The faults check caught all four planted faults in this run.
 
 The spec check took 76 minutes and the faults check 18, on 8 cores that also carried the whole acquire run of Closed loop, Section 9.2 on one core. The loop bench at ff sets the spec check: its serial chain of transistor runs with the 3 ps step took 69 minutes. Its loop decks, like every loop deck, run at raised priority (nice -5) where the machine allows it, so that the short benches beside them fill the other cores. The acquire bench took 39 minutes, from 21 minutes into the check, when sign-off gave it a slot after the benches of the specification's own rows (Closed loop, Section 9.3). The faults check reruns the OpenROAD flow for the router's planted fault, which sets it, and the model bench at three corners for the pump's, whose independent decks run side by side. CI stays over its 30-minute aim (signoff/pending, ci_time).
 
@@ -83,7 +85,7 @@ The controller is placed and routed by the stock OpenROAD flow on ASAP7 (flow/, 
 
 No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF. The wire-load margins datasheet gives every circuit row at tt, ss and ff with the load doubled to 0.30 fF (`make margins`). Its runs were made on the ring tail before its rebuild for noise and have not been repeated on the present tail (signoff/pending, margins_doubled_loads).
 
-The CI run of commit dc36abd (.ci/run on a clean clone with an empty HOME) gives the table of Section 2: all 33 specification and project rows met at the tt, ss and ff corners that CI runs, with the verdict SIGNOFF PASS, and 558 tests passed. The faults check caught all four planted faults. In its acquire bench the transistors, started from the model walk's 20 legs, first locked 82.5 ns after their first reference edge and held Locked to the end of the 300 ns run with no drop, -43.4 dBc on the opened clki and a cold lock of 10.78 µs (Closed loop, Section 9.1). The closed-loop figures of the CI run are given in the table below, all on the schematic netlists. The lock error and the thermometer steps come from the settling run, the ten-cycle figures from the whole transistor deck started in Locked, and the model agreement from the 100 ps reference phase step applied to that run and to the loop model (Closed loop, Section 7).
+The CI run of commit 0a6114b (.ci/run on a clean clone with an empty HOME) gives the table of Section 2: all 35 specification and project rows met at the tt, ss and ff corners that CI runs, with the verdict SIGNOFF PASS, and 563 tests passed. The faults check caught all four planted faults. In its acquire bench the transistors, started from the model walk's 20 legs, first locked 82.5 ns after their first reference edge and held Locked to the end of the 300 ns run with no drop, -43.4 dBc on the opened clki and a cold lock of 10.78 µs (Closed loop, Section 9.1). The closed-loop figures of the CI run are given in the table below, all on the schematic netlists. The lock error and the thermometer steps come from the settling run, the ten-cycle figures from the whole transistor deck started in Locked, and the model agreement from the 100 ps reference phase step applied to that run and to the loop model (Closed loop, Section 7).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -100,7 +102,7 @@ The CI run of commit dc36abd (.ci/run on a clean clone with an empty HOME) gives
 
 make loop-whole ran at every corner with the same loop and a 100 ps reference phase step at edge 240 (Closed loop, Section 8): at tt at commit 1effe82 with the tail reference of 37 fins, and at ss and ff with signoff sim and LOOP_RUN=whole at commits c544dbe and f364235 with the earlier reference of 32 fins. It locks within 2.87, 12.64 and 1.14 ps at tt, ss and ff, with spurs of -69.6, -49.1 and -66.8 dBc, 0.90 to 0.98 mW, no count or sign error, and a settling_mismatch_pct against the loop model from the same start of 5.76, 13.87 and 9.61%.
 
-signoff/pending lists every row and part that is open, each with its reason. Every specification row is met at the tt, ss and ff corners that CI runs, and nowhere else is every row judged. The whole tracking on transistors from the band search's codes at tt (make acquire-whole, commit 5bbbd9f) held its first Locked to the end with no drop, -52.1 dBc on the opened clki and a cold lock of 10.86 µs (Closed loop, Section 9.2). The fixed-code drift misses the plan's 8% at the crossings of resistor and transistor corners, and with the worst crossing's drift the model's temperature sweep at ss drops Locked once, because the upper legs add too little at ss (drift_crossings). At ss and 0.665 V, with the ss corner's passives at +20%, a part that locks at 4.0 GHz at -40 °C loses lock as it heats to 125 °C, because its band's whole thermometer range ends below 4.0 GHz. This case fails. The noise budget, with its kicks timed from the ring's measured period, meets the 4 ps at all seven crossings, and at ff_rc_high it misses the 3 ps stretch with 3.63 ps, mostly from the tail (noise_crossings). The quadrature, steps and window benches meet their rows at every crossing. CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding.
+signoff/pending lists every row and part that is open, each with its reason. Every specification row is met at the tt, ss and ff corners that CI runs, and nowhere else is every row judged. After a standby exit the lock count takes the PFD window alone for codes that have had a Locked, and at tt and 500 MHz with vctrl held next to vhigh two of the sixteen relocks give a first Locked that drops once before the Locked that holds (Loop model datasheet, Section 6.2). The whole tracking on transistors from the band search's codes at tt (make acquire-whole, commit 5bbbd9f) held its first Locked to the end with no drop, -52.1 dBc on the opened clki and a cold lock of 10.86 µs (Closed loop, Section 9.2). The fixed-code drift misses the plan's 8% at the crossings of resistor and transistor corners, and with the worst crossing's drift the model's temperature sweep at ss drops Locked once, because the upper legs add too little at ss (drift_crossings). At ss and 0.665 V, with the ss corner's passives at +20%, a part that locks at 4.0 GHz at -40 °C loses lock as it heats to 125 °C, because its band's whole thermometer range ends below 4.0 GHz. This case fails. The noise budget, with its kicks timed from the ring's measured period, meets the 4 ps at all seven crossings, and at ff_rc_high it misses the 3 ps stretch with 3.63 ps, mostly from the tail (noise_crossings). The quadrature, steps and window benches meet their rows at every crossing. CI takes longer than its 30-minute aim (ci_time). The design review findings give the run that covers each finding.
 
 ## 4. Use
 
