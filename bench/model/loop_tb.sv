@@ -216,6 +216,26 @@ module loop_tb;
         end
     endtask
 
+    // Standby is entered and left a quarter period after a reference edge.
+    // The exit delays the first feedback edge by k/phases of a reference
+    // period and times the relock from the exit to the first Locked, or
+    // gives -1.
+    task automatic standby_edge();
+        @(posedge clk_ref);
+        #(0.25 * period_ps);
+    endtask
+
+    task automatic leave_standby(input int k, input int phases, output real exit_time,
+                                 output real relock_ns);
+        release_delay = k * period_ps * 1e-12 / phases;
+        standby_edge();
+        standby = 1'b0;
+        exit_time = $realtime;
+        wait_locked(5e3, relock_ns);
+        if (relock_ns >= 0.0)
+            relock_ns = ($realtime - exit_time) * 1e-3;
+    endtask
+
     // Standby of hold_us, exit with the first feedback edge delayed by k/8
     // of a reference period, so that it meets the reference at eight phases.
     task automatic relock();
@@ -227,20 +247,12 @@ module loop_tb;
             phases = 8;
         #(6e6);
         for (int k = 0; k < phases; k++) begin
-            @(posedge clk_ref);
-            #(0.25 * period_ps);
+            standby_edge();
             standby = 1'b1;
             #(1e6);
             dut.filter.hold_for(hold_us * 1e-6 - 1e-6);
             $display("result standby %0d vctrl %.5f", k, vctrl);
-            release_delay = k * period_ps * 1e-12 / phases;
-            @(posedge clk_ref);
-            #(0.25 * period_ps);
-            standby = 1'b0;
-            exit_time = $realtime;
-            wait_locked(5e3, relock_ns);
-            if (relock_ns >= 0.0)
-                relock_ns = ($realtime - exit_time) * 1e-3;
+            leave_standby(k, phases, exit_time, relock_ns);
             $display("result relock_ns %0d %.3f", k, relock_ns);
             report_codes("relock");
             #(2e6);
@@ -329,23 +341,15 @@ module loop_tb;
         for (int k = 0; k < phases; k++) begin
             wait_tracking(30.0);
             hold_lock_point(target, entry);
-            @(posedge clk_ref);
-            #(0.25 * period_ps);
+            standby_edge();
             if (k > 0)
                 near_close(k - 1, exit_time, relock_ns);
             $display("result near_entry %0d vctrl %.5f mean %.5f shift %.6f legs %0d locked %0d",
                      k, vctrl, entry, dut.shift, leg_count(therm), locked);
             standby = 1'b1;
             #(hold_ns * 1e3);
-            release_delay = k * period_ps * 1e-12 / phases;
-            @(posedge clk_ref);
-            #(0.25 * period_ps);
             $display("result near_exit %0d vctrl %.5f", k, vctrl);
-            standby = 1'b0;
-            exit_time = $realtime;
-            wait_locked(5e3, relock_ns);
-            if (relock_ns >= 0.0)
-                relock_ns = ($realtime - exit_time) * 1e-3;
+            leave_standby(k, phases, exit_time, relock_ns);
             start_watch();
             report_codes("near_relock");
         end

@@ -286,11 +286,14 @@ def step_record(results, name):
             "codes": codes_of(single(results, "settled", name))}
 
 
-def model_runs(corner, fitted, program):
-    def counted(name, arguments, record):
-        results, assertions = run_model(corner, program, name, arguments)
-        return int(single(results, "errors", name)[1]), assertions, record(results, name)
+def counted_run(corner, program, name, arguments, record):
+    """One Icarus run: its count of failed assertions, their lines, and
+    the record that record() makes of its results."""
+    results, assertions = run_model(corner, program, name, arguments)
+    return int(single(results, "errors", name)[1]), assertions, record(results, name)
 
+
+def model_runs(corner, fitted, program):
     scenarios = [(f"cold{fref}", [f"+fref={fref}", "+scenario=cold"], cold_record)
                  for fref in REFERENCES_MHZ]
     scenarios += [(f"relock{fref}", [f"+fref={fref}", "+scenario=relock", f"+hold_us={HOLD_US}",
@@ -300,7 +303,8 @@ def model_runs(corner, fitted, program):
                                                  f"+step_ps={STEP_PS}"], step_record)]
 
     # every run side by side, gathered in the order of the scenarios
-    done = side_by_side(*[lambda scenario=scenario: counted(*scenario) for scenario in scenarios])
+    done = side_by_side(*[lambda scenario=scenario: counted_run(corner, program, *scenario)
+                          for scenario in scenarios])
     records = [record for _, _, record in done]
     relocks = len(REFERENCES_MHZ) + len(RELOCK_REFERENCES_MHZ)
     return {"cold": dict(zip(REFERENCES_MHZ, records[:len(REFERENCES_MHZ)])),
@@ -317,12 +321,10 @@ def near_runs(corner, fitted, program):
     near = [(side, fref) for side in NEAR_SHARES for fref in RELOCK_REFERENCES_MHZ]
 
     def one(side, fref):
-        name = f"near_{side}{fref}"
-        results, assertions = run_model(corner, program, name, [
+        return counted_run(corner, program, f"near_{side}{fref}", [
             f"+fref={fref}", "+scenario=relock_near", f"+share={NEAR_SHARES[side]}",
-            f"+hold_ns={NEAR_HOLD_NS}", f"+phases={NEAR_PHASES}"])
-        record = near_record(NEAR_SHARES[side] * fitted["vdd"])(results, name)
-        return int(single(results, "errors", name)[1]), assertions, record
+            f"+hold_ns={NEAR_HOLD_NS}", f"+phases={NEAR_PHASES}"],
+            near_record(NEAR_SHARES[side] * fitted["vdd"]))
 
     done = side_by_side(*[lambda side=side, fref=fref: one(side, fref) for side, fref in near])
     return {"near": {f"{side}{fref}": record for (side, fref), (_, _, record) in zip(near, done)},
@@ -604,8 +606,8 @@ def model_mode(corner):
     model_cpu = corner.cpu_seconds - blocks_cpu
 
     # The sweep, the noise budget and the relocks next to a threshold run
-    # side by side. The first two hand back the ModelError that stopped them,
-    # so that the messages below keep their order.
+    # side by side. Each hands back the ModelError that stopped it, so that
+    # the messages below keep their order.
     def sweep_part():
         try:
             if "drift" in fitted:
